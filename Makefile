@@ -1,0 +1,53 @@
+# SUMLOC: make lock (the main job: the transistor loop at typical), make test (what CI runs).
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+CONFIG := signoff/sumloc.toml
+BENCH = $(PY) benches/spicerun.py
+
+.PHONY: setup test pytest signoff pending lock model review r3 r4 r8 r9 r11 clean
+
+setup: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The test command: measurement and model tests, then signoff whole, then the pending list.
+test: setup
+	$(PY) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
+	@cat signoff/pending
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+# The main job: the closed loop on transistors at typical (about half an hour on one core).
+lock: setup
+	signoff sim $(CONFIG) lock --corner tt
+
+# The behavioural loop (model/), its figures and plot.
+model: setup
+	$(PY) model/run_behav.py
+
+# Runs behind the review table (docs/design-review.md); each names its bench and corner.
+review: r3 r4 r8 r9 r11
+r3: setup
+	$(BENCH) benches/hold_tb.sp --corner ss --dir runs/review/r3
+r4: setup
+	$(BENCH) benches/standby.sp --corner tt --dir runs/review/r4
+r8: setup
+	$(BENCH) benches/div_tb.sp --corner tt --dir runs/review/r8_86 --set fin_ghz=8.6
+r9: setup
+	$(BENCH) benches/quad_tb.sp --corner tt --dir runs/review/r9
+r11: setup
+	$(BENCH) benches/vco_tune.sp --corner tt --dir runs/review/r11_tt --set band=31 --set vt=0.25
+	$(BENCH) benches/vco_tune.sp --corner ff --dir runs/review/r11_ff --set band=31 --set vt=0.25
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,219 @@
+bias_tb: SUMLOC bias reference, 18 legs into NMOS diodes; leg currents, standby, start-up
+* The bias block with every leg loaded by a stand-in NMOS diode of a receiving block,
+* through a 0 V ammeter and an estimated 50 fF route (cparasitic) a leg. Three diode
+* sizes put the pins at the ends and middle of the 0.3-0.8 V range:
+*   lo  W/L = 8u/1u   (pin ~0.29 V): ib_vcoa, ib_c0i
+*   hi  W/L = 0.6u/2u (pin ~0.6-0.8 V): ib_vcob, ib_c3q
+*   mid W/L = 2u/1u   (pin ~0.4 V): the other fourteen legs
+* Figures:
+*   p_standby_uw   supply power with every enable low (op)
+*   ileg_off_na    largest leg current with its enable low (op)
+*   ileg_min_ua, ileg_max_ua, ileg_mean_ua, ileg_spread_pct   the 18 legs, all enables high (op);
+*                  spread = (max - min) / mean
+*   vpin_min_v, vpin_max_v   lowest and highest pin voltage, all enables high
+*   p_on_uw        supply power with all legs on (op)
+*   istart_ua      ib_lpf current at the end of the supply ramp run (tran)
+*   tstart_us      time from the start of the supply ramp to ib_lpf at 90 % of its
+*                  final value (supply 0 V to vdd in tramp, enables ramp with it)
+* Known answers: the spread formula on 9, 11, 10 and on 11, 9, 10 (both 20 %); the start-up
+* read on a reference ramp (0 to 1 in tramp, 90 % at 0.9 tramp). A miss prints an error
+* line and fails the bench.
+.include {ROOT}/ip/bias.sp
+.param tramp=10u
+.param trx={tramp}
+.csparam vddc={vdd}
+.csparam tstop={trx+30u}
+.csparam tmeas={trx+29u}
+.csparam trampc={trx}
+
+* known-answer ramp (bench only)
+Vkr kr 0 dc 0 pwl(0 0 {tramp} 1)
+Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Ven en 0 dc 0 pwl(0 0 {tramp} {vdd})
+XB en en en en en en en
++ ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq
++ ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q vdd 0 bias
+
+VA01 ib_vcoa d01 0
+XD01 d01 d01 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCW01 ib_vcoa 0 cparasitic c=50f
+VA02 ib_vcob d02 0
+XD02 d02 d02 0 0 sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCW02 ib_vcob 0 cparasitic c=50f
+VA03 ib_sspd d03 0
+XD03 d03 d03 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW03 ib_sspd 0 cparasitic c=50f
+VA04 ib_pump d04 0
+XD04 d04 d04 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW04 ib_pump 0 cparasitic c=50f
+VA05 ib_fll d05 0
+XD05 d05 d05 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW05 ib_fll 0 cparasitic c=50f
+VA06 ib_div d06 0
+XD06 d06 d06 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW06 ib_div 0 cparasitic c=50f
+VA07 ib_lpf d07 0
+XD07 d07 d07 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW07 ib_lpf 0 cparasitic c=50f
+VA08 ib_quad d08 0
+XD08 d08 d08 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW08 ib_quad 0 cparasitic c=50f
+VA09 ib_prei d09 0
+XD09 d09 d09 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW09 ib_prei 0 cparasitic c=50f
+VA10 ib_preq d10 0
+XD10 d10 d10 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW10 ib_preq 0 cparasitic c=50f
+VA11 ib_c0i d11 0
+XD11 d11 d11 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCW11 ib_c0i 0 cparasitic c=50f
+VA12 ib_c0q d12 0
+XD12 d12 d12 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW12 ib_c0q 0 cparasitic c=50f
+VA13 ib_c1i d13 0
+XD13 d13 d13 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW13 ib_c1i 0 cparasitic c=50f
+VA14 ib_c1q d14 0
+XD14 d14 d14 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW14 ib_c1q 0 cparasitic c=50f
+VA15 ib_c2i d15 0
+XD15 d15 d15 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW15 ib_c2i 0 cparasitic c=50f
+VA16 ib_c2q d16 0
+XD16 d16 d16 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW16 ib_c2q 0 cparasitic c=50f
+VA17 ib_c3i d17 0
+XD17 d17 d17 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCW17 ib_c3i 0 cparasitic c=50f
+VA18 ib_c3q d18 0
+XD18 d18 d18 0 0 sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCW18 ib_c3q 0 cparasitic c=50f
+
+.control
+set num_threads=1
+* ---- standby: every enable low ----
+op
+let p_standby_uw = -i(vdd) * vddc * 1e6
+let ioff = vector(18)
+let ioff[0] = i(va01)
+let ioff[1] = i(va02)
+let ioff[2] = i(va03)
+let ioff[3] = i(va04)
+let ioff[4] = i(va05)
+let ioff[5] = i(va06)
+let ioff[6] = i(va07)
+let ioff[7] = i(va08)
+let ioff[8] = i(va09)
+let ioff[9] = i(va10)
+let ioff[10] = i(va11)
+let ioff[11] = i(va12)
+let ioff[12] = i(va13)
+let ioff[13] = i(va14)
+let ioff[14] = i(va15)
+let ioff[15] = i(va16)
+let ioff[16] = i(va17)
+let ioff[17] = i(va18)
+let ileg_off_na = vecmax(abs(ioff)) * 1e9
+echo "p_standby_uw = $&p_standby_uw"
+echo "ileg_off_na = $&ileg_off_na"
+* ---- every enable high ----
+alter ven dc = $&vddc
+op
+let ion = vector(18)
+let ion[0] = i(va01)
+let ion[1] = i(va02)
+let ion[2] = i(va03)
+let ion[3] = i(va04)
+let ion[4] = i(va05)
+let ion[5] = i(va06)
+let ion[6] = i(va07)
+let ion[7] = i(va08)
+let ion[8] = i(va09)
+let ion[9] = i(va10)
+let ion[10] = i(va11)
+let ion[11] = i(va12)
+let ion[12] = i(va13)
+let ion[13] = i(va14)
+let ion[14] = i(va15)
+let ion[15] = i(va16)
+let ion[16] = i(va17)
+let ion[17] = i(va18)
+let vpin = vector(18)
+let vpin[0] = v(ib_vcoa)
+let vpin[1] = v(ib_vcob)
+let vpin[2] = v(ib_sspd)
+let vpin[3] = v(ib_pump)
+let vpin[4] = v(ib_fll)
+let vpin[5] = v(ib_div)
+let vpin[6] = v(ib_lpf)
+let vpin[7] = v(ib_quad)
+let vpin[8] = v(ib_prei)
+let vpin[9] = v(ib_preq)
+let vpin[10] = v(ib_c0i)
+let vpin[11] = v(ib_c0q)
+let vpin[12] = v(ib_c1i)
+let vpin[13] = v(ib_c1q)
+let vpin[14] = v(ib_c2i)
+let vpin[15] = v(ib_c2q)
+let vpin[16] = v(ib_c3i)
+let vpin[17] = v(ib_c3q)
+* known answers of the spread lines, both orders: 9, 11, 10 and 11, 9, 10 give 20 %
+let ka = vector(3)
+let ka[0] = 9
+let ka[1] = 11
+let ka[2] = 10
+let kb = vector(3)
+let kb[0] = 11
+let kb[1] = 9
+let kb[2] = 10
+foreach vn ka kb ion
+  let sp = 100 * (vecmax($vn) - vecmin($vn)) / mean($vn)
+  set spread_$vn = "$&sp"
+end
+if abs($spread_ka - 20) > 1e-6
+  echo "ERROR: known answer missed: spread, order 9 11 10"
+end
+if abs($spread_kb - 20) > 1e-6
+  echo "ERROR: known answer missed: spread, order 11 9 10"
+end
+let ileg_min_ua = vecmin(ion) * 1e6
+let ileg_max_ua = vecmax(ion) * 1e6
+let ileg_mean_ua = mean(ion) * 1e6
+let ileg_spread_pct = $spread_ion
+let vpin_min_v = vecmin(vpin)
+let vpin_max_v = vecmax(vpin)
+let p_on_uw = -i(vdd) * vddc * 1e6
+print ion vpin
+echo "ileg_min_ua = $&ileg_min_ua"
+echo "ileg_max_ua = $&ileg_max_ua"
+echo "ileg_mean_ua = $&ileg_mean_ua"
+echo "ileg_spread_pct = $&ileg_spread_pct"
+echo "vpin_min_v = $&vpin_min_v"
+echo "vpin_max_v = $&vpin_max_v"
+echo "p_on_uw = $&p_on_uw"
+* ---- start-up from a 0 V supply ramp ----
+tran 10n $&tstop
+* case 0: the ib_lpf leg current; case 1: the reference ramp (90 % at 0.9 tramp)
+foreach k 0 1
+  if $k = 0
+    set sg = "i(va07)"
+  else
+    set sg = "v(kr)"
+  end
+  meas tran sfin find $sg at=$&tmeas
+  let sth = 0.9 * sfin
+  meas tran sst when $sg=$&sth rise=1
+  set fin_$k = "$&sfin"
+  set tst_$k = "$&sst"
+end
+let ref_tstart_frac = $tst_1 / trampc
+if abs(ref_tstart_frac - 0.9) > 0.002
+  echo "ERROR: known answer missed: start-up read on the reference ramp"
+end
+let istart_ua = $fin_0 * 1e6
+let tstart_us = $tst_0 * 1e6
+echo "istart_ua = $&istart_ua"
+echo "tstart_us = $&tstart_us"
+echo "ref_tstart_frac = $&ref_tstart_frac"
+.endc
+.end

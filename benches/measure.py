@@ -1,0 +1,474 @@
+"""Measurements of SUMLOC's benches on ngspice waveforms.
+
+Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`:
+one header line of vector names (time first), then one row of numbers a time point.
+Times are in seconds, voltages in volts, currents in amperes.
+
+Sign convention of the loop: it locks the rising zero crossing of the VCO's differential
+signal to the rising edge of the reference.  The detector error is the time of that
+crossing minus the sampling instant, so a late VCO gives a positive error; at the
+sampling instant its signal is still below zero, so the held voltage is negative.
+
+Every function raises ValueError on an input it cannot answer from: a missing or empty
+input, a non-finite value, a time axis that does not strictly increase, vectors of
+unequal lengths, or too few crossings.  None returns a silent zero or NaN.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+EDGES = ("rise", "fall")
+ROLES = ("vp", "vn", "ref", "hp", "hn", "sp", "sn", "vdd", "idd")
+
+
+# ---- input checks ----
+
+def _vector(x, name):
+    """x as a non-empty, finite, one-dimensional float array."""
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1:
+        raise ValueError(f"{name}: expected a one-dimensional array, got shape {a.shape}")
+    if a.size == 0:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: non-finite value at index {int(np.flatnonzero(~np.isfinite(a))[0])}")
+    return a
+
+
+def _time(t):
+    """t as a time axis: at least two points, strictly increasing."""
+    t = _vector(t, "time")
+    if t.size < 2:
+        raise ValueError("time: fewer than two points")
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        k = int(bad[0])
+        raise ValueError(f"time: not strictly increasing at index {k + 1} ({t[k]:.10g} then {t[k + 1]:.10g})")
+    return t
+
+
+def _series(t, v, name="v"):
+    """A time axis and one vector on it, of equal lengths."""
+    t = _time(t)
+    v = _vector(v, name)
+    if v.size != t.size:
+        raise ValueError(f"{name}: {v.size} points against {t.size} time points")
+    return t, v
+
+
+def _finite(x, name):
+    x = float(x)
+    if not math.isfinite(x):
+        raise ValueError(f"{name}: not finite ({x!r})")
+    return x
+
+
+# ---- reading ----
+
+def read_wrdata(path):
+    """The vectors of an ngspice `wrdata` file, by name: key 'time' and each vector name
+    as the header writes it.
+
+    The file is one header line of names, the first of them `time`, then rows of as many
+    numbers.  Lines before the header that start with '*' or '#' are comments; blank lines
+    are ignored.  A missing or empty file, a header without time first, a repeated name,
+    no data row, a row of another length or with a non-number, a non-finite value or a
+    time that does not strictly increase raises ValueError.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot be read ({exc.strerror or exc})") from exc
+    lines = text.splitlines()
+    k = 0
+    while k < len(lines) and (not lines[k].strip() or lines[k].lstrip()[:1] in ("*", "#")):
+        k += 1
+    if k == len(lines):
+        raise ValueError(f"{path}: empty (no header line)")
+    names = lines[k].split()
+    if names[0] != "time":
+        raise ValueError(f"{path}:{k + 1}: header does not start with 'time': {lines[k].strip()[:80]!r}")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}:{k + 1}: a vector name is repeated in the header")
+    body = lines[k + 1:]
+    if not any(l.strip() for l in body):
+        raise ValueError(f"{path}: no data rows after the header")
+    try:
+        table = np.loadtxt(body, dtype=float, comments=None, ndmin=2)
+    except ValueError as exc:
+        for j, line in enumerate(body, start=k + 2):
+            row = line.split()
+            if row and len(row) != len(names):
+                raise ValueError(f"{path}:{j}: {len(row)} fields, the header has {len(names)}") from exc
+            try:
+                [float(f) for f in row]
+            except ValueError:
+                raise ValueError(f"{path}:{j}: not a number row: {line.strip()[:80]!r}") from exc
+        raise ValueError(f"{path}: unreadable data ({exc})") from exc
+    if table.shape[1] != len(names):
+        raise ValueError(f"{path}: {table.shape[1]} columns, the header has {len(names)}")
+    if not np.all(np.isfinite(table)):
+        j = int(np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0])
+        raise ValueError(f"{path}: non-finite value in data row {j + 1}")
+    data = {n: table[:, c].copy() for c, n in enumerate(names)}
+    try:
+        _time(data["time"])
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from exc
+    return data
+
+
+# ---- crossings and the detector error ----
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times at which v crosses level, rising (below level, then at or above it) or
+    falling (at or above, then below), linearly interpolated between the two samples.
+    An empty array if there is none."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+    t, v = _series(t, v)
+    level = _finite(level, "level")
+    high = v >= level
+    if edge == "rise":
+        k = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        k = np.flatnonzero(high[:-1] & ~high[1:])
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def detector_error(t, vdiff, t_samples):
+    """Timing form of the detector error: for each sampling instant, the time of the
+    nearest rising zero crossing of vdiff minus the instant (s).  Positive: the VCO is
+    late (its crossing comes after the instant).  Each instant must lie between two
+    rising crossings, so that the nearest one is in the record; a tie goes to the
+    earlier crossing."""
+    c = crossings(t, vdiff, 0.0, "rise")
+    ts = _vector(t_samples, "t_samples")
+    if c.size < 2:
+        raise ValueError(f"detector_error: {c.size} rising zero crossing(s), need two or more")
+    out = np.flatnonzero((ts < c[0]) | (ts > c[-1]))
+    if out.size:
+        raise ValueError(f"detector_error: sampling instant {ts[out[0]]:.6g} is outside the rising "
+                         f"crossings [{c[0]:.6g}, {c[-1]:.6g}]")
+    j = np.clip(np.searchsorted(c, ts), 1, c.size - 1)
+    before = c[j - 1] - ts
+    after = c[j] - ts
+    return np.where(np.abs(after) < np.abs(before), after, before)
+
+
+def held_error(vhold, amp, f_vco):
+    """Voltage form of the detector error: -asin(vhold / amp) / (2 pi f_vco) (s), for a
+    held sample vhold of a sine of amplitude amp and frequency f_vco; it covers errors
+    within a quarter VCO period.  Arrays broadcast; the answer is an array, one element
+    for scalars.  |vhold| > amp, amp <= 0 or f_vco <= 0 raises."""
+    vhold, amp, f_vco = np.broadcast_arrays(np.atleast_1d(np.asarray(vhold, dtype=float)),
+                                            np.asarray(amp, dtype=float),
+                                            np.asarray(f_vco, dtype=float))
+    for a, name in ((vhold, "vhold"), (amp, "amp"), (f_vco, "f_vco")):
+        _vector(a.ravel(), name)
+    if np.any(amp <= 0):
+        raise ValueError("held_error: amplitude not positive")
+    if np.any(f_vco <= 0):
+        raise ValueError("held_error: frequency not positive")
+    over = np.flatnonzero(np.abs(vhold.ravel()) > amp.ravel())
+    if over.size:
+        k = int(over[0])
+        raise ValueError(f"held_error: |vhold| = {abs(vhold.ravel()[k]):.6g} exceeds the amplitude "
+                         f"{amp.ravel()[k]:.6g} (index {k})")
+    return -np.arcsin(vhold / amp) / (2 * np.pi * f_vco)
+
+
+# ---- cycle counts ----
+
+def cycle_counts(t, vdiff, t_edges):
+    """Number of rising zero crossings of vdiff in each window [t_k + T/2, t_k+1 + T/2)
+    between consecutive reference edges t_k, T the median VCO period of the record.
+    The half-period shift keeps a crossing locked to a reference edge off the window
+    boundaries.  Every window must lie inside the record."""
+    t, vdiff = _series(t, vdiff, "vdiff")
+    c = crossings(t, vdiff, 0.0, "rise")
+    if c.size < 2:
+        raise ValueError(f"cycle_counts: {c.size} rising zero crossing(s), need two or more for the period")
+    e = _vector(t_edges, "t_edges")
+    if e.size < 2:
+        raise ValueError("cycle_counts: fewer than two reference edges")
+    if np.any(np.diff(e) <= 0):
+        raise ValueError("cycle_counts: reference edges not strictly increasing")
+    half = 0.5 * float(np.median(np.diff(c)))
+    lo = e[:-1] + half
+    hi = e[1:] + half
+    if lo[0] < t[0] or hi[-1] > t[-1]:
+        raise ValueError(f"cycle_counts: windows [{lo[0]:.6g}, {hi[-1]:.6g}) reach outside the record "
+                         f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    return (np.searchsorted(c, hi, "left") - np.searchsorted(c, lo, "left")).astype(int)
+
+
+def slips(counts, n):
+    """Number of windows whose cycle count differs from n."""
+    if isinstance(n, bool) or int(n) != n or n <= 0:
+        raise ValueError(f"slips: n must be a positive integer, not {n!r}")
+    c = _vector(counts, "counts")
+    if np.any(c != np.round(c)):
+        raise ValueError("slips: counts are not integers")
+    return int(np.count_nonzero(c != n))
+
+
+# ---- reductions ----
+
+def rms(x):
+    """Root mean square of x."""
+    x = _vector(x, "x")
+    return float(np.sqrt(np.mean(x * x)))
+
+
+def signed_worst(x):
+    """The element of x of largest magnitude, with its sign; a tie goes to the first."""
+    x = _vector(x, "x")
+    return float(x[int(np.argmax(np.abs(x)))])
+
+
+def supply_power(t, v, i, t0, t1):
+    """Mean of -v*i over [t0, t1] by trapezoidal integration (W).  i is ngspice's current
+    through the supply source, negative when the source delivers power.  The power is
+    interpolated linearly at the window's ends, which must lie inside the record."""
+    t, v = _series(t, v, "v")
+    _, i = _series(t, i, "i")
+    t0 = _finite(t0, "t0")
+    t1 = _finite(t1, "t1")
+    if not t0 < t1:
+        raise ValueError(f"supply_power: empty window [{t0:.6g}, {t1:.6g}]")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"supply_power: window [{t0:.6g}, {t1:.6g}] outside the record [{t[0]:.6g}, {t[-1]:.6g}]")
+    p = -v * i
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    pp = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
+    return float(trapezoid(pp, tt) / (t1 - t0))
+
+
+# ---- the lock bench ----
+
+def _names(names, role):
+    x = names[role]
+    lst = [x] if isinstance(x, str) else list(x)
+    if not lst or not all(isinstance(s, str) for s in lst):
+        raise ValueError(f"lock_figures: role {role!r} must name one vector or a list of them")
+    return lst
+
+
+def vco_frequency(t, vdiff, t0, t1):
+    """Mean frequency of vdiff over [t0, t1] (Hz): whole periods between the first and
+    the last rising zero crossings inside the window, over their span.  Fewer than two
+    crossings in the window raises."""
+    t, vdiff = _series(t, vdiff, "vdiff")
+    t0 = _finite(t0, "t0")
+    t1 = _finite(t1, "t1")
+    if not t0 < t1:
+        raise ValueError(f"vco_frequency: empty window [{t0:.6g}, {t1:.6g}]")
+    c = crossings(t, vdiff, 0.0, "rise")
+    c = c[(c >= t0) & (c <= t1)]
+    if c.size < 2:
+        raise ValueError(f"vco_frequency: {c.size} rising crossing(s) in [{t0:.6g}, {t1:.6g}]")
+    return float((c.size - 1) / (c[-1] - c[0]))
+
+
+def _roles(data, names, roles):
+    """The time axis and each role's vector; the supplies as lists."""
+    missing = [r for r in roles if r not in names]
+    if missing:
+        raise ValueError(f"lock_figures: roles without a vector name: {missing}")
+    if "time" not in data:
+        raise ValueError("lock_figures: no 'time' vector")
+    t = _time(data["time"])
+
+    def vec(name):
+        if name not in data:
+            raise ValueError(f"lock_figures: vector {name!r} not in the data "
+                             f"(has {sorted(k for k in data if k != 'time')})")
+        return _series(t, data[name], name)[1]
+
+    out = {"t": t}
+    for r in roles:
+        if r in ("vdd", "idd"):
+            out[r] = [vec(s) for s in _names(names, r)]
+        else:
+            out[r] = vec(names[r])
+    return out
+
+
+def sample_errors(data, names):
+    """Every sampling instant of a record and the detector error there.
+
+    names maps the roles 'vp', 'vn', 'ref', 'hp', 'hn', 'sp', 'sn' and 'vdd' to vector
+    names, as in lock_figures.  The instants are the rising crossings of ref at half the
+    first supply's median voltage that have a hold phase (a falling ref crossing) and a
+    whole VCO cycle around them inside the record.  Returns a dict of arrays:
+      t_ref          the instants (s)
+      vhold          hp - hn at the middle of each hold phase (V)
+      amp            peak of |sp - sn| from the instant to the next instant, or over one
+                     reference period for the last (V)
+      f_loc          frequency of the VCO cycle of vp - vn around the instant (Hz)
+      held_err_ps    held_error(vhold, amp, f_loc) (ps)
+      timing_err_ps  detector_error of vp - vn at the instant (ps)
+    """
+    r = _roles(data, names, ("vp", "vn", "ref", "hp", "hn", "sp", "sn", "vdd"))
+    t = r["t"]
+    vdiff = r["vp"] - r["vn"]
+    vheld = r["hp"] - r["hn"]
+    vsamp = np.abs(r["sp"] - r["sn"])
+    level = 0.5 * float(np.median(r["vdd"][0]))
+    if level <= 0:
+        raise ValueError(f"sample_errors: supply {names['vdd']!r} not positive")
+    rises = crossings(t, r["ref"], level, "rise")
+    falls = crossings(t, r["ref"], level, "fall")
+    c = crossings(t, vdiff, 0.0, "rise")
+    if c.size < 2:
+        raise ValueError(f"sample_errors: {c.size} rising crossing(s) of vp - vn")
+    if rises.size < 2:
+        raise ValueError(f"sample_errors: {rises.size} rising reference edge(s)")
+    per = float(np.median(np.diff(rises)))
+    keep = []
+    for k, a in enumerate(rises):
+        j = np.searchsorted(falls, a, "right")
+        m = np.searchsorted(c, a, "right")
+        if j < falls.size and falls[j] < a + per and 1 <= m < c.size:
+            keep.append(k)
+    if not keep:
+        raise ValueError("sample_errors: no sampling instant with a hold phase and a VCO cycle")
+    ts = rises[keep]
+    vh, amp, f = [], [], []
+    for a in ts:
+        j = np.searchsorted(falls, a, "right")
+        vh.append(float(np.interp(0.5 * (a + falls[j]), t, vheld)))
+        i0, i1 = np.searchsorted(t, a, "left"), np.searchsorted(t, min(a + per, t[-1]), "right")
+        if i1 <= i0:
+            raise ValueError(f"sample_errors: no samples in the reference cycle from {a:.6g}")
+        amp.append(float(np.max(vsamp[i0:i1])))
+        m = np.searchsorted(c, a, "right")
+        f.append(1.0 / (c[m] - c[m - 1]))
+    vh, amp, f = np.array(vh), np.array(amp), np.array(f)
+    return {
+        "t_ref": ts,
+        "vhold": vh,
+        "amp": amp,
+        "f_loc": f,
+        "held_err_ps": held_error(vh, amp, f) * 1e12,
+        "timing_err_ps": detector_error(t, vdiff, ts) * 1e12,
+    }
+
+
+def lock_figures(data, names, n=32, last=20):
+    """The lock bench's figures from a read_wrdata dict.
+
+    names maps roles to vector names: 'vp', 'vn' (core A tank), 'ref' (ref_s, a 0..vdd
+    clock), 'hp', 'hn' (held nodes), 'sp', 'sn' (the sampler's input), 'vdd' and 'idd'
+    (supply voltage and source current, each one name or a list of them, in pairs).
+
+    The sampling instants are the rising crossings of ref at half the first supply's
+    median voltage; the hold phase after an instant lasts until ref's next falling
+    crossing.  The judged window is the last `last` reference cycles [t_k, t_k+1) whose
+    count window [t_k + T/2, t_k+1 + T/2) ends inside the record.  For each cycle:
+      vhold   hp - hn at the middle of the hold phase (V)
+      amp     peak of |sp - sn| over the cycle (V)
+      held    held_error(vhold, amp, f), f the VCO frequency (vp - vn) of the VCO cycle
+              around the instant (ps)
+      timing  detector_error of vp - vn at the instant (ps)
+      counts  cycle_counts of vp - vn
+    Figures:
+      err_ps     rms of held over the window
+      skew_ps    mean of timing over the window
+      err0_ps    held of the first sampling instant of the record
+      slips      windows whose count is not n
+      power_mw   sum over the supplies of supply_power from the window's first edge to
+                 its last (mW)
+      f_vco_ghz  mean VCO frequency over the window: whole periods between its first
+                 and last rising crossings of vp - vn, over their span
+    and the per-cycle arrays t_ref (s), vhold, amp, held_err_ps, timing_err_ps, counts.
+    """
+    if isinstance(n, bool) or int(n) != n or n <= 0:
+        raise ValueError(f"lock_figures: n must be a positive integer, not {n!r}")
+    if isinstance(last, bool) or int(last) != last or last <= 0:
+        raise ValueError(f"lock_figures: last must be a positive integer, not {last!r}")
+    missing = [r for r in ROLES if r not in names]
+    if missing:
+        raise ValueError(f"lock_figures: roles without a vector name: {missing}")
+    if "time" not in data:
+        raise ValueError("lock_figures: no 'time' vector")
+    t = _time(data["time"])
+
+    def vec(name):
+        if name not in data:
+            raise ValueError(f"lock_figures: vector {name!r} not in the data "
+                             f"(has {sorted(k for k in data if k != 'time')})")
+        return _series(t, data[name], name)[1]
+
+    vdiff = vec(names["vp"]) - vec(names["vn"])
+    ref = vec(names["ref"])
+    vheld = vec(names["hp"]) - vec(names["hn"])
+    vsamp = np.abs(vec(names["sp"]) - vec(names["sn"]))
+    vdds = [vec(s) for s in _names(names, "vdd")]
+    idds = [vec(s) for s in _names(names, "idd")]
+    if len(vdds) != len(idds):
+        raise ValueError(f"lock_figures: {len(vdds)} supply voltages against {len(idds)} currents")
+
+    level = 0.5 * float(np.median(vdds[0]))
+    if level <= 0:
+        raise ValueError(f"lock_figures: supply {names['vdd']!r} not positive")
+    rises = crossings(t, ref, level, "rise")
+    falls = crossings(t, ref, level, "fall")
+    c = crossings(t, vdiff, 0.0, "rise")
+    if c.size < 2:
+        raise ValueError(f"lock_figures: {c.size} rising crossing(s) of vp - vn")
+    half = 0.5 * float(np.median(np.diff(c)))
+    edges = rises[rises + half <= t[-1]]
+    if edges.size < last + 1:
+        raise ValueError(f"lock_figures: {edges.size} reference edges in the record, need {last + 1}")
+    e = edges[-(last + 1):]
+
+    def sample(k_edges):
+        """vhold, amp and local VCO frequency at the instants k_edges[:-1]."""
+        vh, amp, f = [], [], []
+        for a, b in zip(k_edges[:-1], k_edges[1:]):
+            j = np.searchsorted(falls, a, "right")
+            if j >= falls.size or falls[j] >= b:
+                raise ValueError(f"lock_figures: no hold phase (falling ref edge) after the instant {a:.6g}")
+            vh.append(float(np.interp(0.5 * (a + falls[j]), t, vheld)))
+            i0, i1 = np.searchsorted(t, a, "left"), np.searchsorted(t, b, "left")
+            if i1 <= i0:
+                raise ValueError(f"lock_figures: no samples in the reference cycle from {a:.6g}")
+            amp.append(float(np.max(vsamp[i0:i1])))
+            m = np.searchsorted(c, a, "right")
+            if m < 1 or m >= c.size:
+                raise ValueError(f"lock_figures: no VCO cycle around the instant {a:.6g}")
+            f.append(1.0 / (c[m] - c[m - 1]))
+        return np.array(vh), np.array(amp), np.array(f)
+
+    vhold, amp, f_loc = sample(e)
+    held = held_error(vhold, amp, f_loc) * 1e12
+    timing = detector_error(t, vdiff, e[:-1]) * 1e12
+    counts = cycle_counts(t, vdiff, e)
+    v0, a0, f0 = sample(rises[:2])
+    err0 = float(held_error(v0, a0, f0)[0]) * 1e12
+
+    win = c[(c >= e[0]) & (c <= e[-1])]
+    if win.size < 2:
+        raise ValueError("lock_figures: fewer than two VCO crossings in the window")
+    f_vco = (win.size - 1) / (win[-1] - win[0])
+    power = sum(supply_power(t, v, i, e[0], e[-1]) for v, i in zip(vdds, idds))
+    return {
+        "err_ps": rms(held),
+        "skew_ps": float(np.mean(timing)),
+        "err0_ps": err0,
+        "slips": slips(counts, n),
+        "power_mw": power * 1e3,
+        "f_vco_ghz": f_vco / 1e9,
+        "t_ref": e[:-1].copy(),
+        "vhold": vhold,
+        "amp": amp,
+        "held_err_ps": held,
+        "timing_err_ps": timing,
+        "counts": counts,
+    }

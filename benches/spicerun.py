@@ -1,0 +1,123 @@
+"""Run a plain ngspice deck of the project at one corner, outside signoff.
+
+The header is the one signoff gives a bench: the kit's corner libraries, the
+temperature, the supply and the corner's parameters, read from the locked
+corner table in signoff/sumloc.limits.toml.  Inside a signoff command bench the
+header signoff wrote ($SIGNOFF_HEADER) is used as it is.
+
+    python3 benches/spicerun.py DECK --corner tt --dir runs/NAME [--set k=v]
+
+In the deck, {ROOT} stands for the project's root, {RUN} for the run folder,
+{KITCELLS} for the kit's standard-cell netlist;
+{name} for any --set value.  Figures are the deck's lines 'name = number'.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+
+
+def corners():
+    """The corners of the locked limits file, by name."""
+    data = tomllib.loads((ROOT / "signoff" / "sumloc.limits.toml").read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header(corner):
+    """SPICE lines equal in effect to signoff's header for this corner."""
+    c = corners()[corner]
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(c.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(c.get("cap"), "cap_typ")
+    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(c.get("hbt"), "hbt_typ")
+    p = c["process"]
+    lines = [
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    for k, v in c.get("params", {}).items():
+        lines.append(f".param {k}={v}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(run_dir):
+    """A run folder with the kit's .spiceinit beside the deck."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    return run_dir
+
+
+def run(deck_text, run_dir, name="deck", timeout=3600):
+    """Run one deck in run_dir; return (figures, log).  A failed run raises."""
+    run_dir = prepare(run_dir)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    # gmin and source stepping may fail on the way to an operating point that the
+    # transient's own op then finds; a run whose op fails says so in other words
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small", l, re.I)
+           and not re.search(r"gmin stepping failed|source stepping failed", l, re.I)]
+    if proc.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice run {deck} failed: " + "; ".join(bad[:5]))
+    return figures(log), log
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last value of each name."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def render(template, run_dir, values):
+    text = template.replace("{ROOT}", str(ROOT)).replace("{RUN}", str(Path(run_dir).resolve()))
+    text = text.replace("{KITCELLS}", str(KIT_CELLS))
+    for k, v in values.items():
+        text = text.replace("{" + k + "}", str(v))
+    return text
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--set", action="append", default=[], help="k=v substituted for {k}")
+    a = ap.parse_args(argv)
+    values = dict(kv.split("=", 1) for kv in a.set)
+    body = render(Path(a.deck).read_text(), a.dir, values)
+    title, _, rest = body.partition("\n")
+    text = title + "\n" + header(a.corner) + rest
+    figs, _ = run(text, a.dir, name=Path(a.deck).stem)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

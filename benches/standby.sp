@@ -1,0 +1,65 @@
+* standby: the whole SUMLOC IP in standby at one corner, supply power of the analog blocks
+* Standby as the plan sets it: oscillator, pumps, dividers and buffers off (their enables
+* low, which also switches their bias legs off at the source), the filter's T-switch open
+* with its follower holding vtune (hold = 1, en_lpf = 1), the band code held, the bias
+* core on, the reference still arriving and the /4 that clocks the logic still running.
+* The power is averaged over 8 reference cycles after 40 ns of settling.
+.include {KITCELLS}
+.include {ROOT}/ip/bias.sp
+.include {ROOT}/ip/coil.sp
+.include {ROOT}/ip/vco_core.sp
+.include {ROOT}/ip/refbuf.sp
+.include {ROOT}/ip/sspd.sp
+.include {ROOT}/ip/sspd_pump.sp
+.include {ROOT}/ip/lpf.sp
+.include {ROOT}/ip/div_cml.sp
+.include {ROOT}/ip/div_tspc.sp
+.include {ROOT}/ip/pfd.sp
+.include {ROOT}/ip/dz_pump.sp
+.include {ROOT}/ip/quad_div.sp
+.include {ROOT}/ip/pre_buf.sp
+.include {ROOT}/ip/clk_buf.sp
+.include {ROOT}/ip/vco.sp
+.include {ROOT}/ip/div64.sp
+.include {ROOT}/ip/sumloc.sp
+
+vsup vdd 0 {vdd}
+* reference: 0/vdd square at 250 MHz through 50 Ohm, 100 ps edges
+vref refsrc 0 pulse(0 {vdd} 1n 125p 125p 1.875n 4n)
+rref refsrc ref_in 50
+cpad ref_in 0 100f
+* logic levels in standby: band 16 held, every enable low but the filter's, hold on
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 {vdd}
+ven_ref en_ref 0 0
+ven_vco en_vco 0 0
+ven_sspd en_sspd 0 0
+ven_pump en_pump 0 0
+ven_fll en_fll 0 0
+ven_div en_div 0 0
+ven_lpf en_lpf 0 {vdd}
+ven_clk en_clk 0 0
+vhold hold 0 {vdd}
+vpre0 preset0 0 0
+vpre1 preset1 0 0
+vrst rst_div 0 {vdd}
+xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
++ hold preset0 preset1 rst_div clk_ctrl d64 win_lo win_hi vtune
++ l0i_p l0i_n l0q_p l0q_n l1i_p l1i_n l1q_p l1q_n
++ l2i_p l2i_n l2q_p l2q_n l3i_p l3i_n l3q_p l3q_n vdd 0 sumloc
+cclk clk_ctrl 0 3f
+cd64 d64 0 3f
+.ic v(xip.lf)=0.6 v(xip.vtune)=0.6
+.tran 5p 72n 0 20p
+.control
+set num_threads=1
+run
+meas tran isup avg i(vsup) from=40n to=72n
+let p_uw = -isup*{vdd}*1e6
+echo "power_uw = $&p_uw"
+meas tran vt_end find v(xip.vtune) at=72n
+.endc
+.end

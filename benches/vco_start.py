@@ -1,0 +1,110 @@
+"""The oscillator's start from standby (benches/vco_start.sp), measured.
+
+    python3 benches/vco_start.py --corner tt [--band 16 --vt 0.6 --tstop-ns 400]
+
+Prints, for core A (and B where named):
+  start_ns    from en rising to the differential amplitude reaching 90 % of its final value
+  settle_ns   from en rising to the frequency staying within 1 MHz of its final value
+              (frequency of each 2 ns window of whole periods)
+  f_final_ghz mean frequency over the last 20 ns
+  amp_v       final differential peak amplitude (mean of the last 20 ns's peaks)
+  started     1 when both cores oscillate at the end, else 0 (the run then exits 1)
+A noiseless run: the start time is that of the bench's seed charge, stated in the deck.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+T_EN = 2e-9          # en rises here (deck)
+WIN = 2e-9           # frequency window
+F_TOL = 1e6          # settled: within 1 MHz of the final frequency
+A_TOL = 0.9          # started: 90 % of the final amplitude
+
+
+def peaks(t, v):
+    """Times and values of the positive peaks of v: the maximum between consecutive
+    rising and falling zero crossings."""
+    r = measure.crossings(t, v, 0.0, "rise")
+    f = measure.crossings(t, v, 0.0, "fall")
+    out_t, out_v = [], []
+    for a in r:
+        j = np.searchsorted(f, a)
+        if j >= f.size:
+            break
+        sel = (t >= a) & (t <= f[j])
+        if np.any(sel):
+            k = np.argmax(v[sel])
+            out_t.append(t[sel][k])
+            out_v.append(v[sel][k])
+    return np.array(out_t), np.array(out_v)
+
+
+def start_figures(t, v, t_en=T_EN, t_end=None):
+    """start_ns, settle_ns, f_final_ghz, amp_v of one core's differential waveform."""
+    t_end = t[-1] if t_end is None else t_end
+    pt, pv = peaks(t, v)
+    if pt.size < 20 or pt[-1] < t_end - 20e-9:
+        raise ValueError("the oscillator has not started (no steady peaks at the end)")
+    final_amp = float(np.mean(pv[pt >= t_end - 20e-9]))
+    above = pv >= A_TOL * final_amp
+    # the first peak from which every later peak stays above 90 %
+    k = np.flatnonzero(~above)
+    first = 0 if k.size == 0 else k[-1] + 1
+    if first >= pt.size:
+        raise ValueError("the amplitude never settles at 90 % of its final value")
+    start = pt[first] - t_en
+    f_final = measure.vco_frequency(t, v, t_end - 20e-9, t_end)
+    edges = np.arange(t_en, t_end - WIN + 1e-15, WIN)
+    settled_from = None
+    for a in edges[::-1]:
+        try:
+            f = measure.vco_frequency(t, v, a, a + WIN)
+        except ValueError:
+            break
+        if abs(f - f_final) > F_TOL:
+            break
+        settled_from = a
+    if settled_from is None:
+        raise ValueError("the frequency does not settle within 1 MHz before the end")
+    return {"start_ns": start * 1e9, "settle_ns": (settled_from - t_en) * 1e9,
+            "f_final_ghz": f_final / 1e9, "amp_v": final_amp}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--band", type=int, default=16)
+    ap.add_argument("--vt", type=float, default=0.6)
+    ap.add_argument("--tstop-ns", type=float, default=400.0)
+    ap.add_argument("--dir", default=None)
+    a = ap.parse_args(argv)
+    run_dir = Path(a.dir or HERE.parent / "runs" / "vco_start" / a.corner)
+    values = {"band": a.band, "vt": a.vt, "tstop": f"{a.tstop_ns}n"}
+    body = spicerun.render((HERE / "vco_start.sp").read_text(), run_dir, values)
+    title, _, rest = body.partition("\n")
+    spicerun.run(title + "\n" + spicerun.header(a.corner) + rest, run_dir, name="vco_start")
+    d = measure.read_wrdata(run_dir / "start.txt")
+    t = d["time"]
+    ok = True
+    for core, name in (("a", "vda"), ("b", "vdb")):
+        try:
+            fig = start_figures(t, d[name])
+        except ValueError as exc:
+            print(f"core {core}: {exc}", file=sys.stderr)
+            ok = False
+            continue
+        for k, v in fig.items():
+            print(f"{k}_{core} = {v:.4f}")
+    print(f"started = {1 if ok else 0}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""Tests of the figure parser and the corner header of benches/spicerun.py."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+# a batch log in ngspice's layout: banner, .meas results, echo lines, and lines that are
+# not figures
+LOG = """\
+Note: Compatibility modes selected: hs a
+Circuit: * lock bench (tt)
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+ Reference value :  1.00000e-09
+No. of Data Rows : 4123
+tpd                 =  2.250000e-11 targ=  1.022500e-09 trig=  1.000000e-09
+trise = 1.5e-11 targ= 2.015e-09 trig= 2.000e-09
+fvco=8.0125e+09
+err_ps = 3.125
+power_mw = -0.5
+slips = 0
+tpd = 3.5e-11x
+vdd = 1.2V
+= 4.0
+Warning: vtune = 0.6 is out of range
+skew_ps = 1.5 ps
+"""
+
+
+def test_figures_reads_meas_and_echo_lines():
+    figs = spicerun.figures(LOG)
+    assert figs == {
+        "tpd": 2.25e-11,
+        "trise": 1.5e-11,
+        "fvco": 8.0125e9,
+        "err_ps": 3.125,
+        "power_mw": -0.5,
+        "slips": 0.0,
+        "skew_ps": 1.5,
+    }
+
+
+def test_figures_garbled_line_is_not_a_figure():
+    # '3.5e-11x' is not a number: tpd keeps its value, and '1.2V' gives no vdd
+    figs = spicerun.figures(LOG)
+    assert figs["tpd"] == 2.25e-11
+    assert "vdd" not in figs
+    assert "Warning" not in figs and "vtune" not in figs
+
+
+def test_figures_last_value_wins():
+    assert spicerun.figures("a = 1\nb = 2\na = 3e-3\n") == {"a": 3e-3, "b": 2.0}
+
+
+def test_figures_of_text_without_figures_is_empty():
+    assert spicerun.figures("") == {}
+    assert spicerun.figures("ngspice done\nerr_ps = nan\n") == {}
+
+
+def test_header_typical_corner():
+    text = spicerun.header("tt")
+    lines = text.splitlines()
+    assert lines[0] == "* tt"
+    assert any(l.startswith(".lib ") and l.endswith("cornerMOSlv.lib mos_tt") for l in lines)
+    assert any(l.startswith(".lib ") and l.endswith("cornerMOShv.lib mos_tt") for l in lines)
+    assert any(l.endswith("cornerRES.lib res_typ") for l in lines)
+    assert ".temp 27" in lines
+    assert ".param vdd=1.2" in lines
+    assert ".param coil_q=11" in lines
+    assert "mos_ss" not in text and "mos_ff" not in text
+
+
+def test_header_slow_corner():
+    lines = spicerun.header("ss").splitlines()
+    assert any(l.endswith("cornerMOSlv.lib mos_ss") for l in lines)
+    assert any(l.endswith("cornerRES.lib res_wcs") for l in lines)
+    assert ".temp 125" in lines
+    assert ".param vdd=1.14" in lines
+
+
+def test_header_unknown_corner_raises():
+    with pytest.raises(KeyError):
+        spicerun.header("nokit")
