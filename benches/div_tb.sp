@@ -5,7 +5,7 @@ div_tb: div64 fed from a tank-like source, its /32 and /64 counted against the i
 * in antiphase, through 140 Ohm (the tank's impedance at resonance). The divider's
 * start from noise is stood in for by an unbalanced slave latch at t = 0 (.ic).
 * rst is held until 2 ns (TSPC chain frozen, div_cml running), then released.
-* Loads: d32 drives the PFD's div input, which is the CLK pin of a sg13g2_dfrbpq_1
+* Loads: d32 drives the PFD's div input, which is the CLK pin of a sg13g2_dfrbpq_2
 * (one 0.74/1.12 um inverter: sg13g2_inv_1 is the same gate), plus 10 fF of wire;
 * d64 drives one logic flip-flop CLK pin (the same gate) plus 20 fF of wire to the logic.
 *

@@ -3,17 +3,19 @@
 A command bench of signoff (also run by hand: `python3 benches/lock.py --corner tt`).
 It reads the corner's header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST),
 adds the levels above them (ip/vco.sp, ip/div64.sp, ip/sumloc.sp) and the kit's
-standard cells, and runs three ngspice transients in $SIGNOFF_DIR:
+standard cells, and runs three ngspice transients of the whole IP in $SIGNOFF_DIR, each
+from the preset band code and a vtune preset on the filter's capacitors, the reference
+through 50 Ohm with 100 ps edges, the eight lane buffers loaded by 30 fF a side plus wire:
 
-  1. `tune`:  the IP with both pumps off and vtune held on the filter capacitors at a
-     first guess; the VCO's frequency there, and the vtune that puts it at 32 x f_ref
-     (the lock voltage) by the VCO's slope from a second point.
-  2. `phase`: the same, vtune preset at the lock voltage, to read the detector phase
-     error that the start-up leaves at the handoff instant t_on.
-  3. `lock`:  from the same preset codes and voltages, with the reference delayed so
-     that the detector phase error at t_on is +20 ps (VCO late); at t_on the logic's
-     handoff is played by the bench: SSPD pump on, FLL pump off (it stays off). The run
-     goes on until the loop has settled and then 20 more reference cycles.
+  1. `tune1`, `tune2`: both pumps off; the VCO's frequency at a first vtune guess and at
+     the vtune that the nominal slope predicts (each read back as it stood), and from the
+     two points the lock voltage, where the VCO runs at 32 x f_ref.
+  2. From tune2's sampling instants: the reference delay that puts the detector phase
+     error at +20 ps (VCO late) at the first instant after the oscillator has started.
+  3. `lock`: the same start at the lock voltage with that reference delay, the SSPD pump
+     on from the operating point and the FLL's pump off throughout (the state the
+     logic's handoff leaves); the run goes on until the loop has settled and then 20
+     more reference cycles.
 
 It prints err_ps (rms detector phase error over the last 20 reference cycles),
 slips (of those 20 cycles, how many had a VCO cycle count other than 32), power_mw
@@ -24,7 +26,6 @@ At the slow and fast corners the closed-loop settle is not run yet (the two-run 
 the specification comes with the corners); there the command says so and exits 1.
 """
 import argparse
-import math
 import os
 import sys
 import time
@@ -51,8 +52,9 @@ T_EDGE = 100e-12        # reference edges, 10-90 % (specification)
 R_SRC = 50.0            # reference source impedance (Ohm)
 C_LANE = 30e-15         # lane input load a side (specification)
 C_LANE_WIRE = 20e-15    # lane buffer output wire a side, est. 150 um
-ERR0 = 20e-12           # detector phase error at the handoff (VCO late)
-T_ON = 8e-9             # handoff instant: SSPD pump on (amplitude settled by ~6 ns)
+ERR0 = 20e-12           # detector phase error at the start (VCO late)
+T_ON = 8e-9             # the tuning runs' frequency window ends 2.5 reference cycles after
+                        # this (the oscillator's amplitude has settled by ~6 ns)
 T_STEP = 2.5e-12        # largest time step: 50 a VCO cycle (tools notes)
 LAST = 20               # reference cycles judged at the end
 
@@ -68,7 +70,8 @@ PRESET = {"tt": {"band": 11, "vtune": 0.6}}
 # a 20 ps start. The error is judged over the LAST reference cycles after it.
 T_SETTLE = 120e-9
 KVCO_NOM = 150e6        # VCO slope for the first step of the lock-voltage search (Hz/V)
-SKEW_NOM = 0.0          # sampler skew when the tuning runs give none (s)
+SKEW_NOM = 0.59e-12     # the detector's zero against the tank's crossing at tt (s), from
+                        # benches/sspd_tb.sp (delay at zero pump charge)
 
 # Probe names inside the IP instance xip (see ip/sumloc.sp and the blocks).
 PROBES = {
@@ -103,7 +106,7 @@ def band_levels(code):
     return {f"b{i}": (code >> i) & 1 for i in range(5)}
 
 
-def deck(corner, *, vtune, band, ref_delay, pump_on_at, t_stop, save_name):
+def deck(corner, *, vtune, band, ref_delay, pump_on, t_stop, save_name):
     """One transient of the whole IP with the bench around it."""
     lines = [f"* sumloc lock bench ({corner})", header_text(corner), cells_text(),
              f".include {KIT_CELLS}"]
@@ -132,10 +135,8 @@ def deck(corner, *, vtune, band, ref_delay, pump_on_at, t_stop, save_name):
         "* the divider is held in reset for the first nanosecond (its TSPC nodes are dynamic)",
         "vrst rst_div 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
     ]
-    if pump_on_at is None:
-        lines.append("ven_pump en_pump 0 0")
-    else:
-        lines.append(f"ven_pump en_pump 0 pwl(0 0 {pump_on_at:.4e} 0 {pump_on_at + 50e-12:.4e} {{vdd}})")
+    # the SSPD pump is on from the operating point (its bias settled), or off throughout
+    lines.append(f"ven_pump en_pump 0 {on if pump_on else 0}")
     lines += [
         f"xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk",
         f"+ hold preset0 preset1 rst_div clk_ctrl d64 win_lo win_hi vtune_mon {lanes} vdd 0 sumloc",
@@ -148,13 +149,14 @@ def deck(corner, *, vtune, band, ref_delay, pump_on_at, t_stop, save_name):
             for s in "pn":
                 lines.append(f"cl{k}{p}{s} l{k}{p}_{s} 0 {(C_LANE + C_LANE_WIRE):.3e}")
     ic = " ".join(f"v({n})={vtune:.4f}" for n in FILTER_IC)
-    ic += " " + " ".join(f"v({n})={v}" for n, v in VCO_START["ic"].items())
+    start = vco_start(band, spicerun.corners()[corner]["vdd"])
+    ic += " " + " ".join(f"v({n})={v}" for n, v in start["ic"].items())
     lines += [
         f".ic {ic}",
         "* start of both cores: the amplitude loops' integrators preset near their steady",
         "* value and a 25 ps differential kick into each tank (vco bench's start)",
-        f"ika xip.na xip.pa pulse(0 {VCO_START['kick']} 10p 5p 5p 20p 1)",
-        f"ikb xip.nb xip.pb pulse(0 {VCO_START['kick']} 10p 5p 5p 20p 1)",
+        f"ika xip.na xip.pa pulse(0 {start['kick']} 10p 5p 5p 20p 1)",
+        f"ikb xip.nb xip.pb pulse(0 {start['kick']} 10p 5p 5p 20p 1)",
     ]
     save = " ".join(PROBES.values())
     lines += [
@@ -173,8 +175,13 @@ def deck(corner, *, vtune, band, ref_delay, pump_on_at, t_stop, save_name):
     return "\n".join(lines) + "\n"
 
 
-# start of the oscillator from the vco bench (benches/vco_tune.sp): integrator preset, kick
-VCO_START = {"ic": {"xip.xvco.xa.c": 0.44, "xip.xvco.xb.c": 0.44}, "kick": "5m"}
+def vco_start(band, vdd):
+    """The oscillator's start, as the vco bench (benches/vco_tune.sp) makes it: both
+    amplitude-loop integrators preset near their steady value, and a 25 ps differential
+    current kick into each tank."""
+    c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
+    kick = 4.6e-3 + 20e-3 * (vdd - 1.2)
+    return {"ic": {"xip.xvco.xa.c": round(c0, 4), "xip.xvco.xb.c": round(c0, 4)}, "kick": f"{kick:.4g}"}
 
 
 def simulate(corner, run_dir, name, **kw):
@@ -197,20 +204,13 @@ def window_mean(data, name, t0, t1):
     return float(np.mean(data[name][sel]))
 
 
-def instant_after(samples, t):
-    """Index of the first sampling instant at or after t."""
-    k = int(np.searchsorted(samples["t_ref"], t))
-    if k >= samples["t_ref"].size:
-        raise ValueError(f"no sampling instant after {t:.4g} s")
-    return k
-
-
-def skew_of(samples):
-    """Timing form less held form where the held form is inside its range (s), else None."""
-    ok = np.abs(samples["held_err_ps"]) < 25.0
-    if not np.any(ok):
-        return None
-    return float(np.median(samples["timing_err_ps"][ok] - samples["held_err_ps"][ok])) * 1e-12
+def first_settled(samples, share=0.8):
+    """Index of the first sampling instant at which the sampler's input amplitude has
+    reached `share` of its largest value in the record: the oscillator has started."""
+    ok = np.flatnonzero(samples["amp"] >= share * float(np.max(samples["amp"])))
+    if ok.size == 0:
+        raise ValueError("the oscillator never reaches its amplitude in the record")
+    return int(ok[0])
 
 
 def main(argv=None):
@@ -237,7 +237,7 @@ def main(argv=None):
     per = 1.0 / F_REF
     f_target = N * F_REF
     win = (T_ON - 2e-9, T_ON + 2.5 * per)   # frequency window of the tuning runs
-    pre = dict(band=p["band"], ref_delay=per / 4, pump_on_at=None, t_stop=T_ON + 3 * per)
+    pre = dict(band=p["band"], ref_delay=per / 4, pump_on=False, t_stop=T_ON + 3 * per)
 
     # 1. the free-running frequency at the first guess of vtune, then at the vtune that the
     #    nominal slope predicts; the lock voltage from the two points (vtune as it stood
@@ -268,25 +268,30 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    # 2. the reference delay that gives the detector phase error ERR0 at the handoff: from
-    #    the second run's timing at T_ON, moved by the phase that the small frequency change
-    #    to the lock voltage adds by T_ON, and the sampler's own skew
+    # 2. the reference delay that gives the detector phase error ERR0 at the first sampling
+    #    instant after the oscillator has started: from the second run's timing error
+    #    there, moved by the phase that the small frequency change to the lock voltage adds
+    #    by then, and by the sampler's own skew (its zero against the tank's crossing)
     s2 = measure.sample_errors(d2, PROBES_ROLES)
-    k = instant_after(s2, T_ON)
-    tau = s2["timing_err_ps"][k] * 1e-12 - (f_target - f2) / f_target * s2["t_ref"][k]
-    skew = skew_of(s2)
-    if skew is None:
-        skew = SKEW_NOM
-    ref_delay = (per / 4 + tau - (ERR0 + skew)) % per
+    k = first_settled(s2)
+    t_first = s2["t_ref"][k]
+    tau = s2["timing_err_ps"][k] * 1e-12 - (f_target - f2) / f_target * t_first
+    ref_delay = (per / 4 + tau - (ERR0 + SKEW_NOM)) % per
 
-    # 3. the closed loop: SSPD pump on at T_ON, run to settle, then LAST cycles judged
-    t_stop = T_ON + a.settle_ns * 1e-9 + (LAST + 1.5) * per
+    # 3. the closed loop: the same start with the SSPD pump on from the operating point
+    #    (FLL pump off), run to settle, then LAST cycles judged
+    t_stop = t_first + a.settle_ns * 1e-9 + (LAST + 1.5) * per
     d3, minutes = simulate(corner, run_dir, "lock", vtune=v_lock, band=p["band"], ref_delay=ref_delay,
-                           pump_on_at=T_ON, t_stop=t_stop)
+                           pump_on=True, t_stop=t_stop)
     s3 = measure.sample_errors(d3, PROBES_ROLES)
     fig = measure.lock_figures(d3, PROBES_ROLES, n=N, last=LAST)
-    k = instant_after(s3, T_ON)
-    print(f"err0_ps = {s3['held_err_ps'][k]:.3f}")
+    k = first_settled(s3)
+    # the start's error in the timing form, less the detector's own zero (the mean of timing
+    # less held form over the judged cycles, where both are small and agree in scale)
+    zero = float(np.mean(fig["timing_err_ps"] - fig["held_err_ps"]))
+    print(f"t_first_ns = {s3['t_ref'][k] * 1e9:.3f}")
+    print(f"err0_ps = {s3['timing_err_ps'][k] - zero:.3f}")
+    print(f"detector_zero_ps = {zero:.3f}")
     print(f"skew_ps = {fig['skew_ps']:.3f}")
     print(f"f_vco_ghz = {fig['f_vco_ghz']:.5f}")
     print(f"vtune_end_v = {float(d3[PROBES['vtune']][-1]):.4f}")

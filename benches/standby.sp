@@ -4,6 +4,8 @@
 * with its follower holding vtune (hold = 1, en_lpf = 1), the band code held, the bias
 * core on, the reference still arriving and the /4 that clocks the logic still running.
 * The power is averaged over 8 reference cycles after 40 ns of settling.
+* Run by benches/standby.py (signoff), which replaces the include lines below with the
+* corner's cells; by hand through spicerun.py the includes serve.
 .include {KITCELLS}
 .include {ROOT}/ip/bias.sp
 .include {ROOT}/ip/coil.sp
@@ -52,14 +54,15 @@ xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_
 + l2i_p l2i_n l2q_p l2q_n l3i_p l3i_n l3q_p l3q_n vdd 0 sumloc
 cclk clk_ctrl 0 3f
 cd64 d64 0 3f
-.ic v(xip.lf)=0.6 v(xip.vtune)=0.6
+.ic v(xip.lf)=0.6 v(vtune)=0.6 v(xip.xlpf.c1)=0.6 v(xip.xlpf.mid)=0.6
+.csparam vddv={vdd}
 .tran 5p 72n 0 20p
 .control
 set num_threads=1
 run
 meas tran isup avg i(vsup) from=40n to=72n
-let p_uw = -isup*{vdd}*1e6
+let p_uw = -isup*vddv*1e6
 echo "power_uw = $&p_uw"
-meas tran vt_end find v(xip.vtune) at=72n
+meas tran vt_end find v(vtune) at=72n
 .endc
 .end

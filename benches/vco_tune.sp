@@ -22,8 +22,8 @@
 
 .param band={band}
 .param vt={vt}
-.param c0=0.61
-.param ik=4.6m
+.param c0={0.756+0.0028*band+1.2*(1.2-vdd)}
+.param ik={4.6m+20m*(vdd-1.2)}
 .param tset=3n
 * band code decoded into bit levels, b0 the LSB
 .param d0={band-2*floor(band/2)}
@@ -88,12 +88,12 @@ let c_a = c_avg
 let st = 0
 set worst = none
 foreach k a b
-  * pairs, device by device: M1 p-gp p-t p-vss gp-t gp-vss t-vss; M2 n-gn n-t gn-t gn-vss;
+  * pairs, device by device: M1 p-gp p-t p-vss gp-t gp-vss t-vss; M2 n-gn n-t n-vss gn-t gn-vss;
   * MR1/MR2 c-gp c-gn c-t c-vss; MD ib-vss; MN1 nm-ib nm-vss; MEN pg-en pg-nm pg-vss en-nm
   * en-vss; MPD pg-vdd; MP2 c-pg c-vdd; MEI/MEP enb-en enb-vss en-vdd enb-vdd; MOFF c-enb;
   * MV1/MV2 vtune-p vtune-vss vtune-n (a pair already listed is not repeated)
-  set la = ( p$k p$k p$k xvco.x{$k}.gp xvco.x{$k}.gp xvco.x{$k}.t n$k n$k xvco.x{$k}.gn xvco.x{$k}.gn xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.c ib_$k xvco.x{$k}.nm xvco.x{$k}.nm xvco.x{$k}.pg xvco.x{$k}.pg xvco.x{$k}.pg en en xvco.x{$k}.pg xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.enb xvco.x{$k}.enb en xvco.x{$k}.enb xvco.x{$k}.c vtune vtune vtune )
-  set lb = ( xvco.x{$k}.gp xvco.x{$k}.t vss xvco.x{$k}.t vss vss xvco.x{$k}.gn xvco.x{$k}.t xvco.x{$k}.t vss xvco.x{$k}.gp xvco.x{$k}.gn xvco.x{$k}.t vss vss ib_$k vss en xvco.x{$k}.nm vss xvco.x{$k}.nm vss vdd xvco.x{$k}.pg vdd en vss vdd vdd xvco.x{$k}.enb p$k vss n$k )
+  set la = ( p$k p$k p$k xvco.x{$k}.gp xvco.x{$k}.gp xvco.x{$k}.t n$k n$k n$k xvco.x{$k}.gn xvco.x{$k}.gn xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.c ib_$k xvco.x{$k}.nm xvco.x{$k}.nm xvco.x{$k}.pg xvco.x{$k}.pg xvco.x{$k}.pg en en xvco.x{$k}.pg xvco.x{$k}.c xvco.x{$k}.c xvco.x{$k}.enb xvco.x{$k}.enb en xvco.x{$k}.enb xvco.x{$k}.c vtune vtune vtune )
+  set lb = ( xvco.x{$k}.gp xvco.x{$k}.t vss xvco.x{$k}.t vss vss xvco.x{$k}.gn xvco.x{$k}.t vss xvco.x{$k}.t vss xvco.x{$k}.gp xvco.x{$k}.gn xvco.x{$k}.t vss vss ib_$k vss en xvco.x{$k}.nm vss xvco.x{$k}.nm vss vdd xvco.x{$k}.pg vdd en vss vdd vdd xvco.x{$k}.enb p$k vss n$k )
   let j = 1
   while j <= $#la
     set x = $la[$&j]

@@ -13,9 +13,10 @@
 * Latches are tail-less: the clock transistors' sources sit on vss and their gates swing
 * about the reference voltage, so the stack is two devices plus the load and keeps
 * headroom at 1.14 V. The converter is a differential pair (tail mirrored from ib) whose
-* 0.6 V swing is AC-coupled into a self-biased inverter, then two inverters sharpen it.
+* 0.75 V swing is AC-coupled into a self-biased inverter, then two inverters sharpen it.
 * Hand-written; sizes were set with benches/div_tb.sp at tt, ss and ff. Counts correctly
-* from 7.4 GHz up to 12.0 GHz at tt, 9.2 GHz at ss and at least 12.0 GHz at ff (schematic).
+* from 7.4 GHz up to 12.5 GHz at tt, 9.5 GHz at ss, at least 13 GHz at ff and 9.2 GHz at the
+* slow crossing (ss MOS, fast passives, 125 C, 1.14 V); schematic, docs/notes/div.md.
 
 .subckt div_cml ip in op on cmos_out en ib vdd vss
 
@@ -72,14 +73,16 @@ CWOP op vss 2f
 CWON on vss 2f
 
 * ---- CML to CMOS ----
-* differential pair, tail mirrored from ib (about 0.2 mA at tt): both slave outputs see
-* the same gate, and ya swings about 0.45-1.05 V
-XMTA ta ib vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* differential pair, tail mirrored from ib (about 0.25 mA at tt): both slave outputs see
+* the same gate, and ya swings about 0.3-1.0 V. 10 um and the 3.7 kOhm loads were set by
+* the slow crossing (ss MOS, fast passives, 125 C, 1.14 V): 8 um and 3.2 kOhm counted to
+* 8.8 GHz there, these to 9.2 GHz
+XMTA ta ib vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XNA ya on ta vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XNAD yad op ta vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-* about 3.2 kOhm: 0.7 V swing at the tail current; RC about 30 ps
-XRA vdd ya vss rppd w=0.5u l=6u
-XRAD vdd yad vss rppd w=0.5u l=6u
+* about 3.7 kOhm: 0.75 V swing at the tail current; RC about 35 ps
+XRA vdd ya vss rppd w=0.5u l=7u
+XRAD vdd yad vss rppd w=0.5u l=7u
 * the unused side gets about the 10 fF that the coupling below presents to ya
 XCYD yad vss cap_cmim w=2.6u l=2.6u
 * 54 fF coupling and a 20 kOhm self-bias resistor: the inverter sits at its own switching
@@ -90,7 +93,7 @@ XRF xb yb vss rppd w=0.5u l=40u
 * static current of the converter's CMOS part); a footer, not a header: a 3 um PMOS header
 * cost the 0.1 V of swing that made the first TSPC drop edges at 9.5 GHz, tt
 XMH sb en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* self-biased inverter: 1.6/2.6 um amplifies the +-0.26 V at xb to most of the rail at
+* self-biased inverter: 1.6/2.6 um amplifies the +-0.3 V at xb to most of the rail at
 * 4.5 GHz, ss
 XNB yb xb sb vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XPB yb xb vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
@@ -102,7 +105,7 @@ XPB2 yc yb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u p
 * output stage 2.6/2.6 um drives the first TSPC clock (about 4 um of gates, 8 fF). Its
 * switching point sits low on purpose: the chain before it stretches the high phase of
 * cmos_out (64 % at 9 GHz, ss, with a 2/3.2 um stage) and the TSPC needs the low phase to
-* precharge; equal widths give 49 % at 8 GHz, tt and 54 % at 9 GHz, ss
+* precharge; equal widths give 48 % at 8 GHz, tt and 51 % at 9 GHz, ss
 XNC cmos_out yc vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 XPC cmos_out yc vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 * estimated wire to the first TSPC stage beside it

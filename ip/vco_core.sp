@@ -1,82 +1,105 @@
 * vco_core: one core of the SUMLOC dual-core oscillator: a high-swing class-C NMOS
-* cross-coupled pair, AC-coupled gates biased through R_bias by an amplitude loop, a 5-bit
-* binary cap_cmim bank and a MOS varactor. The coil is outside (coil.sp), centre tap at vdd.
+* cross-coupled pair with AC-coupled gates, biased through R_bias by an amplitude loop;
+* a 5-bit binary cap_cmim bank; a MOS varactor. The coil is outside (coil.sp, centre tap at
+* vdd in vco.sp).
 *
 * Ports: p, n tank; vtune (frequency rises with vtune); b0..b4 band code, b0 the LSB, a set
-* bit adds capacitance (frequency falls with the code); en high = on; ib the 10 uA bias leg
-* (sunk here into an NMOS diode); vdd, vss.
+* bit adds capacitance (frequency falls as the code rises); en high = on; ib the 10 uA bias
+* leg, sunk here into the NMOS diode MD; vdd, vss.
 *
 * Amplitude loop (after "Dual-Core High-Swing Class-C VCO design", Section II.B, Fig. 1):
-* replica devices MR1/MR2, 1/40 of the pair, share the pair's gates and sink a copy of its
-* current from node c; MP2 sources a reference of 5 x ib into c; Cint integrates the
-* difference, and c sets the pair's gate bias through R_bias. In steady state the pair
-* draws 40 x 50 uA = 2 mA. With no oscillation c rises until the replicas alone carry the
-* reference, so the pair starts at ~1 mA a side with gm well above the start condition.
+* the replicas MR1/MR2 share the pair's gates and tail and carry ~1/9 of its current out of
+* node c; MP2 (plus the band legs) sources 20 x 5 uA into c; the difference is integrated on
+* c, and c sets the pair's gate bias through R_bias. The loop holds the pair's mean current
+* at ~0.95 mA at tt and so the tank amplitude near 0.58 V differential peak.
+* The tail R_T with C_T degenerates the mean current only: without it the tail-less pair's
+* amplitude has no stable point below the triode limit, and the loop squegged; with 150 ohm
+* the wake from standby overshot to 1.7 V on the drains at ff (see docs/notes/vco.md).
+* Band legs: a set b4 adds 15 uA, a set b3 10 uA to the reference, because the tank's
+* parallel resistance falls with frequency (series-R coil) and the amplitude would fall by
+* ~25 % from band 0 to band 31 at a fixed current.
 *
-* en low: MEN opens the reference, MOFF pulls c (and through R_bias the gates) to vss.
+* en low: MEN opens the reference mirror, MOFF pulls c, and through R_bias the gates, to vss;
+* the pair, replicas and legs carry no current. The ib leg itself is switched off in the
+* bias block.
 *
-* Device stress (R11): the tank sits at vdd and swings A each side, so the pair's drain,
-* the varactor gate and the off bank switches' drains reach vdd + A against vss; the
-* amplitude loop holds A near 0.33 V, and the gate coupling divides the swing to the gate
-* so that drain-gate stays below drain-bulk.
+* Device stress (R11): the tank sits at vdd and swings A a side, so the pair's drains, the
+* varactor gates and the off bank switches' drains reach vdd + A against vss. The amplitude
+* is set for vdd + A <= 1.63 V at ff (1.26 V, coil Q 12) in every band; the gate coupling
+* divides the swing to k ~ 0.85 at the gate, so drain-gate stays well below drain-bulk.
 *
-* Internal nodes (for .ic): gp, gn gates; c amplitude-loop control (integrator);
-* pg reference mirror gate; enb; bx0..bx4, by0..by4 bank switch nodes; bb0..bb4 inverted bits.
+* Internal nodes (for .ic): c amplitude-loop control (integrator, gate bias); gp, gn gates;
+* t tail; pg reference mirror gate; enb; bx0..bx4, by0..by4 bank plates; bb0..bb4 inverted
+* bits; s3, s4 band-leg nodes.
 
 .subckt vco_core p n vtune b0 b1 b2 b3 b4 en ib vdd vss
 
-* ---- cross-coupled pair: 32 um gives ~3 mA pulses at ~0.75 V peak gate drive, and
-* ---- ~10 mS a side at the 1 mA start-up bias (start needs k*gm > 2/Rd ~ 4.5 mS)
+* ---- cross-coupled pair: 48 fingers of 1 um (the replica's finger, so the two match);
+* ---- ~1.7 mA current pulses at ~0.7 V peak gate-source drive, ~160 degrees of conduction
+* ---- at tt; with no oscillation the loop biases it at the same ~1 mA mean current, which
+* ---- starts the tank at every corner
 XM1 p gp t vss sg13_lv_nmos w=48u l=0.13u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 XM2 n gn t vss sg13_lv_nmos w=48u l=0.13u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 
-* ---- tail: R_T 250 ohm with C_T 2 pF (5 ohm at 2f) to vss
+* ---- tail: R_T 300 ohm sets ~0.3 V at ~1 mA and limits how far the mean current can
+* ---- run ahead of the loop; C_T 2 pF (5 ohm at 16 GHz) passes the class-C pulses;
+* ---- 6 um wide for 0.17 mA/um in the poly
 XRT t vss vss rppd w=6u l=6.66u
 XCT t vss cap_cmim w=36.5u l=36.5u
 
-* ---- gate coupling: 200 fF against ~55 fF of gate gives k ~ 0.8 of the opposite drain's
-* ---- swing at the gate, which keeps drain-gate below drain-bulk (R11)
+* ---- gate coupling: 431 fF against ~75 fF on the gate gives k ~ 0.85 of the opposite
+* ---- drain's swing; drain-gate then peaks ~0.95 V, far below drain-bulk (R11)
 XCC1 n gp cap_cmim w=16.9u l=16.9u
 XCC2 p gn cap_cmim w=16.9u l=16.9u
 
-* ---- R_bias: 5 kohm; with ~250 fF on the gate the bias pole sits near 130 MHz, above the
-* ---- amplitude loop's crossover; it loads the tank as ~8 kohm a side, little beside Rp
+* ---- R_bias: 3 kohm; bias pole 1/(2 pi 3k 0.5p) ~ 100 MHz above the loop's crossover; it
+* ---- loads the tank like 3k/k^2 = 4 kohm a side, ~10 % of the tank's loss
 XRB1 c gp vss rppd w=0.5u l=5.57u
 XRB2 c gn vss rppd w=0.5u l=5.57u
 
-* ---- amplitude loop: replicas 0.8 um = 1/40 of the pair, drains at c
+* ---- amplitude loop: replicas of 6 fingers (1/8 of the pair; ~1/9 in operation, their
+* ---- drains sit at c ~ 0.8 V instead of the tank's ~1 V)
 XMR1 c gp t vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 XMR2 c gn t vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-* Cint 2 pF: integrator, crossover ~20 MHz well below the R_bias pole (no squegging)
+* Cint 200 fF: filters the replicas' 16 GHz pulses on c; the integration is mostly done
+* by the ~1 pF of coupling and gate capacitance that c drives through R_bias
 XCI c vss cap_cmim w=11.5u l=11.5u
-* ib diode: the mirror reference, l=1u for matching, 10 uA at ~0.1 V overdrive
+* ib diode, the mirror reference; l=4u so that MN1 copies it within ~4 % although its drain
+* follows vdd - Vsg(MPD)
 XMD ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* MN1 copies ib 1:1 into the PMOS diode, through the enable switch MEN
-XMN1 nm ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 nm ib vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* MEN: enable switch in the reference, minimum length
 XMEN pg en nm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS diode and the 5x reference into c (50 uA); l=1u for matching and output resistance
-XMPD pg pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMP2 c pg vdd vdd sg13_lv_pmos w=42u l=2u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
-XMPL4 s4 pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* PMOS mirror in 4u/2u fingers of 5 uA: W/L = 2 keeps Vdsat low, so MP2 still gives ~95 %
+* of its current with c at 0.91 V and vdd at 1.14 V (ss, band 31); l=2u for output resistance
+XMPD pg pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* MP2: 20 fingers = 100 uA reference into c
+XMP2 c pg vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* band legs: 3 fingers (15 uA) switched by b4, 2 fingers (10 uA) by b3; the switches
+* are PMOS on the inverted bits, 2 um so that they drop < 30 mV
+XMPL4 s4 pg vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 XMSL4 c bb4 s4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPL3 s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPL3 s3 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMSL3 c bb3 s3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* enable: minimum inverter, and MOFF pulls c to vss when en is low
+* enable: minimum inverter; MOFF pulls c to vss when en is low
 XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- varactor: inversion-mode NMOS, gate on the tank (dc vdd), source/drain on vtune.
-* ---- Vgs = vdd - vtune falls as vtune rises, so C falls and f rises (Kvco > 0).
-* ---- 4u x 0.5u: ~35 to ~7 fF small-signal over vtune 0.25-0.95 V
+* ---- varactor: inversion-mode NMOS (rfmode=1), gate on the tank (dc vdd), source and
+* ---- drain on vtune. Vgs = vdd - vtune falls as vtune rises, so C falls and f rises
+* ---- (Kvco > 0). 1.8u x 0.5u: ~31 to ~6 fF small-signal over vtune 0.25-0.95 V, which
+* ---- gives ~100-150 MHz of tuning a band; the steep part lies above vtune ~0.6 V
 XMV1 vtune p vtune vss sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 XMV2 vtune n vtune vss sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 
-* ---- 5-bit binary bank: per bit a MIM on each side, a differential NMOS switch between
-* ---- the bottom plates, and 20 kohm rppd biasing the plates at the inverted bit (0 V on,
-* ---- vdd off, so an off switch is reverse-biased and its drain cap is small).
-* ---- Unit 8.3 fF (2.3 um square); MIMs sized to 2^i units; switches 2.5 um a unit,
-* ---- Q ~ 20 per bit at 8 GHz (705 ohm.um on-resistance).
+* ---- 5-bit binary bank: per bit a MIM on each side, a differential NMOS switch between the
+* ---- bottom plates, and 20 kohm rppd biasing the plates at the inverted bit (0 V when on;
+* ---- vdd when off, so the off switch is reverse-biased and its junctions are small).
+* ---- Switches 1.5 um per unit, Q ~ 20 a bit at 8 GHz (705 ohm.um on-resistance).
+* ---- The MIMs are not plain 2^i areas: each is sized so that its on-off step is 2^i steps
+* ---- of ~3.2 fF a side against the fixed ~3-12 fF on its plates (switch junctions, rppd),
+* ---- which keeps every bit within 1 % of binary (one step ~32 MHz at 8 GHz).
 * bit 0 (LSB)
 XCP0 p bx0 cap_cmim w=1.806u l=1.806u
 XCN0 n by0 cap_cmim w=1.806u l=1.806u
@@ -118,9 +141,9 @@ XRY4 by4 bb4 vss rppd w=0.5u l=40u
 XMI4 bb4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMJ4 bb4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- fixed tank capacitance, differential (counts as 2x on each side): sets the
-* ---- centre frequency with the 2 nH coil
-XCF p n cap_cmim w=6.778u l=6.778u
+* ---- fixed tank capacitance, differential (69 fF, worth 138 fF a side): places band 0 at
+* ---- 8.55 GHz and band 31 at 7.43 GHz at tt with the 2 nH coil
+XCF p n cap_cmim w=6.739u l=6.739u
 
 * ---- estimated wire loads: the tank nets run ~150 um across pair, bank and varactor
 CWP p vss 10f

@@ -1,0 +1,44 @@
+"""The `standby` bench: the whole IP in standby, supply power of its analog blocks.
+
+A command bench of signoff (also by hand: `python3 benches/standby.py --corner tt`). It
+reads the corner's header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST), adds the
+levels above them and the kit's standard cells, and runs the deck benches/standby.sp (its
+own include lines are replaced by those) in $SIGNOFF_DIR. Prints power_uw; a failed
+simulation or a missing figure exits 1.
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import lock  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def deck(corner):
+    body = (HERE / "standby.sp").read_text()
+    title, _, rest = body.partition("\n")
+    rest = "\n".join(l for l in rest.splitlines() if not re.match(r"\s*\.include\s", l, re.I))
+    parts = [title, lock.header_text(corner), lock.cells_text(), f".include {lock.KIT_CELLS}"]
+    parts += [f".include {lock.ROOT}/ip/{b}.sp" for b in lock.LEVELS]
+    return "\n".join(parts) + "\n" + rest + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the standby bench")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(lock.ROOT / "runs" / "standby")))
+    a = ap.parse_args(argv)
+    figs, _ = spicerun.run(deck(a.corner), a.dir, name="standby", timeout=1800)
+    if "power_uw" not in figs:
+        print("standby: no power_uw in the log", file=sys.stderr)
+        return 1
+    print(f"power_uw = {figs['power_uw']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
