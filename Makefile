@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest signoff pending lock model review r3 r4 r8 r9 r11 clean
+.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -40,14 +40,21 @@ review: r3 r4 r8 r9 r11
 r3: setup
 	$(BENCH) benches/hold_tb.sp --corner ss --dir runs/review/r3
 r4: setup
-	$(BENCH) benches/standby.sp --corner tt --dir runs/review/r4
+	$(PY) benches/standby.py --corner tt --dir runs/review/r4
 r8: setup
 	$(BENCH) benches/div_tb.sp --corner tt --dir runs/review/r8_86 --set fin_ghz=8.6
 r9: setup
 	$(BENCH) benches/quad_tb.sp --corner tt --dir runs/review/r9
 r11: setup
-	$(BENCH) benches/vco_tune.sp --corner tt --dir runs/review/r11_tt --set band=31 --set vt=0.25
-	$(BENCH) benches/vco_tune.sp --corner ff --dir runs/review/r11_ff --set band=31 --set vt=0.25
+	for c in tt ff; do \
+	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_31 --set band=31 --set vt=0.25; \
+	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_11 --set band=11 --set vt=0.6; \
+	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_0 --set band=0 --set vt=0.95; \
+	done
+
+# The oscillator's start from standby at each corner (second review's C1), about 5 minutes each.
+vco-start: setup
+	for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 
 clean:
 	rm -rf build runs

@@ -392,25 +392,13 @@ def lock_figures(data, names, n=32, last=20):
         raise ValueError(f"lock_figures: n must be a positive integer, not {n!r}")
     if isinstance(last, bool) or int(last) != last or last <= 0:
         raise ValueError(f"lock_figures: last must be a positive integer, not {last!r}")
-    missing = [r for r in ROLES if r not in names]
-    if missing:
-        raise ValueError(f"lock_figures: roles without a vector name: {missing}")
-    if "time" not in data:
-        raise ValueError("lock_figures: no 'time' vector")
-    t = _time(data["time"])
-
-    def vec(name):
-        if name not in data:
-            raise ValueError(f"lock_figures: vector {name!r} not in the data "
-                             f"(has {sorted(k for k in data if k != 'time')})")
-        return _series(t, data[name], name)[1]
-
-    vdiff = vec(names["vp"]) - vec(names["vn"])
-    ref = vec(names["ref"])
-    vheld = vec(names["hp"]) - vec(names["hn"])
-    vsamp = np.abs(vec(names["sp"]) - vec(names["sn"]))
-    vdds = [vec(s) for s in _names(names, "vdd")]
-    idds = [vec(s) for s in _names(names, "idd")]
+    r = _roles(data, names, ROLES)
+    t = r["t"]
+    vdiff = r["vp"] - r["vn"]
+    ref = r["ref"]
+    vheld = r["hp"] - r["hn"]
+    vsamp = np.abs(r["sp"] - r["sn"])
+    vdds, idds = r["vdd"], r["idd"]
     if len(vdds) != len(idds):
         raise ValueError(f"lock_figures: {len(vdds)} supply voltages against {len(idds)} currents")
 

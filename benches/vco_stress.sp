@@ -1,15 +1,17 @@
 * SUMLOC vco_stress: dual-core VCO waking from standby, standby current and device stress
 *
 * Run: python3 benches/spicerun.py benches/vco_stress.sp --corner ff --dir runs/vco/stress \
-*        --set band=0 --set vt=0.95 [--set tstop=70n]
+*        --set band=0 --set vt=0.95 [--set tstop=120n]
+* The slow corner starts later (its reference mirror settles slowest): use tstop=200n there.
 * The corner header (models, temperature, {vdd}, {coil_q}) is added by spicerun.py.
 *
 * The VCO sits in standby (en low, both 10 uA bias legs off as the bias block turns them off)
 * until ton = 2 ns, then en and the legs step on with 100 ps edges. Nothing is preset: the
 * amplitude-loop integrators start from vss, and the tanks start from a seeded Gaussian
-* current noise (trrandom, 5 ps steps, 1.44 uA rms into each tank, seed 7), sized so that a
-* tank's noise voltage is ~kT/C; ngspice's devices are silent in transient, so this stands in
-* for the thermal noise a real start grows from. Loads: 30 fF on each tank side for the next
+* current noise (trrandom, 20 ps steps, 0.72 uA rms into each tank, seed 7): a white density
+* of ~2e-23 A^2/Hz, the 4kT/Rp of an 800 ohm tank, so a tank's noise voltage is ~kT/C.
+* ngspice's devices are silent in transient, so this stands in for the thermal noise a real
+* start grows from. Loads: 30 fF on each tank side for the next
 * stages' inputs, as in vco_tune.sp.
 *
 * Figures: standby_ua (vdd current in standby, legs off), amp_v (differential peak of core A
@@ -57,8 +59,8 @@ CLPB pb vss 30f
 CLNB nb vss 30f
 
 * seeded thermal-level noise current into each tank (see above)
-INA na pa dc 0 trrandom(2 5p 0 1.44u 0)
-INB nb pb dc 0 trrandom(2 5p 0 1.44u 0)
+INA na pa dc 0 trrandom(2 20p 0 0.72u 0)
+INB nb pb dc 0 trrandom(2 20p 0 0.72u 0)
 
 .csparam tstopv={tstop}
 .csparam tonv={ton}

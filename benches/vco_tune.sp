@@ -1,12 +1,16 @@
 * SUMLOC vco_tune: dual-core VCO at one band and tuning voltage, from a kicked start
 *
 * Run: python3 benches/spicerun.py benches/vco_tune.sp --corner tt --dir runs/vco/tune \
-*        --set band=16 --set vt=0.6 [--set c0=0.44 --set ik=12m --set tset=3n]
+*        --set band=13 --set vt=0.67 [--set c0=0.79 --set ik=3.7m --set tset=3n]
 * The corner header (models, temperature, {vdd}, {coil_q}) is added by spicerun.py.
 *
 * Start: the amplitude-loop integrators (xvco.xa.c, xvco.xb.c) are held at c0 for the
 * operating point, and a 25 ps differential current pulse of ik into each tank kicks it to
-* about its steady amplitude. The window is 2 ns after a settle of tset.
+* about its steady amplitude (the coil is a dc short to vdd, so the tank itself cannot be
+* preset). Defaults, fitted to the steady values of this bench at tt, ss and ff (within
+* 15 mV and ~10 %): c0 = 0.756 + 0.0028 band + 1.2 (1.2 - vdd) V, ik = 3.7 mA + 14 mA/V
+* (vdd - 1.2 V). The window is 2 ns after a settle of tset; time step at most 1 ps (125
+* points a cycle), which reads frequency ~0.02 % low (trapezoidal phase error).
 * Loads: 30 fF on each tank side stands for the inputs of the SSPD buffer and div_cml (core A)
 * and of the quadrature divider (core B), each with its dummy; the real loads come with the
 * whole IP.
@@ -14,7 +18,8 @@
 * Figures: f_ghz (core A differential, 12 periods), fb_ghz (core B), amp_v and ampb_v
 * (differential peak), idd_ma and p_mw (vdd, both 10 uA bias legs included), c_a (mean of
 * the integrator node), stress_v (largest voltage between any two terminals of any MOS of
-* both cores over the window).
+* both cores over the window). A crossing, extreme or mean that cannot be found fails the
+* run (ngspice's error, caught by spicerun.py).
 
 .include {ROOT}/ip/coil.sp
 .include {ROOT}/ip/vco_core.sp
@@ -23,7 +28,7 @@
 .param band={band}
 .param vt={vt}
 .param c0={0.756+0.0028*band+1.2*(1.2-vdd)}
-.param ik={4.6m+20m*(vdd-1.2)}
+.param ik={3.7m+14m*(vdd-1.2)}
 .param tset=3n
 * band code decoded into bit levels, b0 the LSB
 .param d0={band-2*floor(band/2)}

@@ -16,7 +16,7 @@
 * 0.75 V swing is AC-coupled into a self-biased inverter, then two inverters sharpen it.
 * Hand-written; sizes were set with benches/div_tb.sp at tt, ss and ff. Counts correctly
 * from 7.4 GHz up to 12.5 GHz at tt, 9.5 GHz at ss, at least 13 GHz at ff and 9.2 GHz at the
-* slow crossing (ss MOS, fast passives, 125 C, 1.14 V); schematic, docs/notes/div.md.
+* slow crossing (ss MOS, fast passives, 125 C, 1.14 V); schematic, docs/blocks/div.md.
 
 .subckt div_cml ip in op on cmos_out en ib vdd vss
 

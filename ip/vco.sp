@@ -15,8 +15,10 @@ XLA pa na vdd vss coil
 XLB pb nb vdd vss coil
 XA pa na vtune b0 b1 b2 b3 b4 en ib_a vdd vss vco_core
 XB pb nb vtune b0 b1 b2 b3 b4 en ib_b vdd vss vco_core
-* coupling: 33 ohm each, ~1/15 of a tank's Rp, tight enough to hold the cores together
-* against a few tenths of a percent of frequency mismatch; 10u x 1u keeps the rppd short
+* coupling: 33 ohm each, ~1/25 of a tank's ~800 ohm differential Rp: holds the cores in
+* phase (0.13 ps apart) with core B detuned by 8 fF a side, ~1 % of its frequency (schematic;
+* docs/blocks/vco.md), while matched cores pass no current through it; 10u x 1u keeps the
+* rppd short and its own capacitance ~1 fF
 XRCP pa pb vss rppd w=10u l=1u
 XRCN na nb vss rppd w=10u l=1u
 * estimated wire loads: the coupling traces run ~250 um between the two coils

@@ -14,10 +14,10 @@
 * at ~0.95 mA at tt and so the tank amplitude near 0.58 V differential peak.
 * The tail R_T with C_T degenerates the mean current only: without it the tail-less pair's
 * amplitude has no stable point below the triode limit, and the loop squegged; with 150 ohm
-* the wake from standby overshot to 1.7 V on the drains at ff (see docs/notes/vco.md).
+* the wake from standby overshot to 1.7 V on the drains at ff (see docs/blocks/vco.md).
 * Band legs: a set b4 adds 15 uA, a set b3 10 uA to the reference, because the tank's
 * parallel resistance falls with frequency (series-R coil) and the amplitude would fall by
-* ~25 % from band 0 to band 31 at a fixed current.
+* ~30 % from band 0 to band 31 at a fixed current.
 *
 * en low: MEN opens the reference mirror, MOFF pulls c, and through R_bias the gates, to vss;
 * the pair, replicas and legs carry no current. The ib leg itself is switched off in the
@@ -64,14 +64,19 @@ XMR2 c gn t vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.
 * Cint 200 fF: filters the replicas' 16 GHz pulses on c; the integration is mostly done
 * by the ~1 pF of coupling and gate capacitance that c drives through R_bias
 XCI c vss cap_cmim w=11.5u l=11.5u
-* ib diode, the mirror reference; l=4u so that MN1 copies it within ~4 % although its drain
+* ib diode, the mirror reference; l=4u so that MN1 copies it within ~5 % although its drain
 * follows vdd - Vsg(MPD)
 XMD ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MN1: 2 x ib = 20 uA into the PMOS diode. This current against the ~3 pF of mirror gates on
+* pg sets how fast the reference rises after en: ~20 ns, a soft start. With 40 uA the
+* integrator ran past its final value before the tank had grown, and the wake overshot to
+* 1.78 V on the drains at ff; with 20 uA it does not (docs/blocks/vco.md)
 XMN1 nm ib vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * MEN: enable switch in the reference, minimum length
 XMEN pg en nm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS mirror in 4u/2u fingers of 5 uA: W/L = 2 keeps Vdsat low, so MP2 still gives ~95 %
-* of its current with c at 0.91 V and vdd at 1.14 V (ss, band 31); l=2u for output resistance
+* of its current with c at 0.91 V and vdd at 1.14 V (ss, band 31); l=2u for output
+* resistance. MPD: 4 fingers carry the 20 uA
 XMPD pg pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * MP2: 20 fingers = 100 uA reference into c
 XMP2 c pg vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u

@@ -7,23 +7,8 @@ plan-target parameters of `loop.PARAMS`; none is fitted to a block bench yet.
 
 ## Traps
 
-**Picosecond tests that passed anything.** A test that dropped the reference-edge-to-pulse
-delay from `loop.cycle_response` still passed. Cause: `pytest.approx` has a default absolute
-tolerance of 1e-12, larger than any time error written in seconds (20 ps = 2e-11), so every
-comparison of seconds passed within a picosecond or more, whatever its `rel`. Second cause:
-the first cycle can't see the delay, since vtune is at rest during it. Fix: every comparison
-of seconds in `tests/test_loop.py` sets `abs=0`; the known-answer test checks the second
-cycle too, with a 2 ns delay so that it shows. The dropped delay now fails.
-
-**A 20 ps step is not small.** 20 ps is 1.0 rad of VCO phase at 8 GHz, where the sampled
-sine gives 0.84 of its linear gain. Cause: the detector is A_s·sin(θ), not A_s·θ. On the
-20 ps step, the linear per-cycle loop departs from the sine one by up to 1.2 ps (6 % of the
-step). The continuous linear form (`step_response`) departs by only 0.41 ps (2 %), because
-the gain it loses to the sine is about what the pulse gains by arriving early in each cycle.
-Fix: the transistor loop is compared with `cycle_response(detector="sin")`, which is exact
-for an ideal sample-and-hold and follows the behavioural deck within 0.005 ps a cycle
-(`python3 model/run_behav.py`, tt). Don't compare it with the continuous form or the linear
-one.
+Each design failure of these blocks, with its cause and fix, is in
+`docs/design-notes.md` under this group's heading.
 
 ## Open
 

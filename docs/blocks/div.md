@@ -170,69 +170,8 @@ were written with these files.
 
 ## Design failures
 
-1. **Divider stayed in its balanced state.** A noiseless simulation starts a divider at
-   its symmetric operating point, and with the first sizes (clock 3 um, pairs 1-1.5 um,
-   1-2.4 kOhm) the latch loop gain was below 1, so nothing toggled, at ss at any
-   frequency. Cause: too little current per latch and too low a load; the pairs' gates sit
-   near vdd and their sources near vss, so they run at a large overdrive and a low gm/I.
-   Fix: 5 um clock switches, 3 um pairs, 1.9 kOhm loads; the bench starts from an
-   unbalanced slave latch (`.ic`), standing in for noise.
-2. **A tail current source did not fit.** With a mirrored tail under the clock pair the
-   tail sat at 40 mV (in triode) at tt and the current fell to half. Cause: tail, clock
-   pair, latch pair and a 0.45 V load drop do not fit in 1.14-1.2 V. Fix: tail-less
-   latches with AC-coupled clock gates biased at the reference's gate voltage.
-3. **An inverter biased at its switching point cannot amplify 4.5 GHz.** The first
-   converters (AC-coupled self-biased inverter on one slave output; then a resistor-loaded
-   NMOS stage) gave 0.1-0.4 V at 4-4.75 GHz and the TSPC saw no clock at ss. Cause: at its
-   switching point a 0.8/1.3 um inverter carries 15 uA (moderate inversion); its unity-gain
-   frequency into 5 fF is 7.3 GHz at tt and 4.7 GHz at ss (AC runs in the run folder).
-   Fix: a differential pair with a 0.75 V swing in front, so the self-biased
-   inverter works in large signal.
-4. **A PMOS header on the self-biased inverter cost its swing.** With a 3 um header the
-   first TSPC dropped edges at 9.5 GHz, tt (c1 periods of 4 and 7 input periods). Fix: an
-   NMOS footer (4 um) with a PMOS pull-up on the inverter's output for standby.
-5. **cmos_out's duty cycle starved the TSPC.** At 9 GHz, ss, cmos_out was high 140 ps and
-   low 80 ps (64 %); the TSPC needs its low phase to precharge and lost edges. Cause: the
-   chain after the pair stretches one phase. Fix: an output stage with equal widths
-   (2.6/2.6 um), whose low switching point brings the duty to 48 % (8 GHz, tt) and 51 %
-   (9 GHz, ss; final sizes, scratch copy of div_tb with the waveforms written).
-6. **TSPC reset in the qb pull-up was too slow.** A reset PMOS in series with the stage-3
-   pull-up left qb at 0.73 V within the half period at 4.5 GHz, ss. Fix: reset on the
-   precharged node b (pull-down plus a series PMOS in the precharge), and a 1.4 um stage-1
-   PMOS stack, which is what limited the stage at ss (a sine clock through 300 Ohm: 5.25
-   GHz at ss, 7.5 GHz at tt, scratch runs in the run folder).
-7. **The kit's MOS model is not linear in width beyond about 10 um a finger.** An 80 um
-   single-finger PMOS carried what a 2 um one does (24 uA); 20 um single fingers were also
-   off. Fix: every wide device in fingers of at most 5 um (`ng` with the kit's area
-   formulas). A second effect of the same kind: a 0.15 um wide device runs at about twice
-   the current density of a 0.3 um one, so mirror references are 0.3 um or wider.
-8. **Pump switches: the first two arrangements lost most of the current.** A 24 um PMOS
-   drain switch left its source node at 0.77 V and passed 0.2 mA; source switching then
-   kicked vbp by 0.13 V through the sources' gate capacitance (1.06 mA instead of 1.8 mA)
-   and let the sources' inner node (an estimated 200 fF) discharge into out for about
-   0.3 ns after each pulse. Fix:
-   drain switching with a 60 um PMOS switch (15 fingers), the sources' gates held by MIM.
-9. **The dead zone was set by the switch drivers, not by the delay.** With the AND after
-   the delay, the narrowest pulse the drivers pass (80-105 ps at tt) made the dead zone
-   regardless of the ramp current, and the difference pulse had been stretched unequally
-   by a slow NAND3 input. Fix: the other input reaches the NAND3 through three inverters,
-   widening every difference pulse by a fixed delay; the ramp currents then set the edges
-   (2.8 and 4.2 um sources for +61.7/-60.2 ps at tt).
-10. **Standby leakage into out was 11.8 nA at 125 C.** The off PMOS source held its inner
-    node near vdd, so the 60 um switch leaked with its full drain voltage. Fix: a 0.3 um
-    NMOS pulls that node to vss when en is low (3.3 nA at ss). A matching pull-up on the
-    DN side made the worst case worse (5.1 nA at 0.25 V) and was left out.
-11. **The first fast crossing run showed the converter was marginal.** At ss MOS with fast
-    passives the divider counted only to 8.8 GHz (lower rppd loads and MIM coupling).
-    Fix: converter tail 8 -> 10 um and loads 3.2 -> 3.7 kOhm: 9.2 GHz there, and ss went
-    from 9.2 to 9.5 GHz, tt from 12.0 to 12.5 GHz.
-12. **Bench: the first div edge after the PFD's enable was lost at ss.** With en rising at
-    0.55 ns and the div edge at 0.7 ns, the flip-flop was still recovering from reset and
-    UP stayed on for a whole period (+5979 fC at -300 ps). Fix: en at 0.35 ns, first edges
-    at 1.5 ns. Also in the benches: ngspice's `compose` reads `-300 -250` as a subtraction,
-    so the skew lists are written shifted; operating points with floating nodes printed
-    "gmin stepping failed", which the runner counts as a failure, so the leakage is
-    measured in a transient.
+Each design failure of these blocks, with its cause and fix, is in
+`docs/design-notes.md` under this group's heading.
 
 ## Open items
 

@@ -8,7 +8,7 @@ R3, R4, R5 and R7 of the SUMLOC plan review.
 Every figure below comes from the **schematic** (hand-written SPICE with estimated wire
 loads, no layout, no extraction), simulated with ngspice 45 and the kit's PSP models. Each
 table names its runs; the exact commands are listed under it. Runs at the three locked
-corners use `benches/spicerun.py`; runs at the crossings (X1-X4, outside CI) use a helper
+corners use `benches/spicerun.py`; runs at the crossings (X1-X4, outside CI) use a script
 kept in the run folder (`runs/lpf/tools/cross.py`, not committed) that renders the deck
 exactly as `spicerun.py` does and writes the same header with the corner's fields replaced:
 
@@ -240,53 +240,8 @@ or a missing reference source all failed.
 
 ## Design failures met (cause, fix)
 
-The figures in these entries come from the benches at the block's earlier states or from
-prototype decks kept in the run folder (not committed), all on the schematic.
-
-1. **Bias legs out of saturation at ss.** A pin at 0.89 V with vdd at 1.14 V left the first
-   legs (4u/2u mirror, |Vgs| ~0.5 V at 5 uA) at the edge of saturation: 6 % spread. Fix:
-   M3/M4 and the legs widened (8u and 16u at L 2u), halving the overdrive: 3.1 % at ss.
-2. **Follower error of tens of mV.** The first follower (1u-L pairs, 2u-L loads) was off by
-   +12/-53 mV over c1 = 0.2-0.95 V at ss. Cause: the kit's lv devices have an Early voltage
-   of only ~1.4-2.2 V at 0.5 uA for L = 1-4u (8u reaches ~7.6 V; prototype DC deck, NMOS at
-   W/L = 4, tt and ss), so a 5T stage has a gain of ~40, and the load's headroom at
-   c1 = 0.9 V, vdd 1.14 V. Fix: 4u-L pairs and wide 2u-L
-   loads: +5.5/-11.4 mV at ss over 0.3-0.9 V. Longer loads lost headroom at 0.9 V; a
-   cascoded or two-stage follower was not tried. The error stays in `offset_mv` and
-   `step_mv`.
-3. **C1 leaked through SWB's well.** With SWB's PMOS well at vdd its drain junction on c1
-   leaked ~4.3 nA at ss, 125 C (prototype op deck), ~8 mV in 100 us on C1's 56 pF, whatever
-   the follower did. Fix: SWB's PMOS in its own n-well tied to mid, which the follower
-   holds within a few mV of c1 (and SWA's PMOS likewise, for lower resistance at slow and
-   cold corners).
-4. **Follower leaking into the loop when off.** With only its tails switched off, the
-   follower's mirror gates floated and its PMOS output device leaked 54 nA into mid at X2
-   with vtune at 0.3 V (11 nA at 0.9 V), in normal operation. Fix: two small devices pull
-   the mirror gates to the rails when hold = 0: 2.8 nA. Its off NMOS output (4u/2u) still
-   leaks 80-120 nA out of mid at X2: long-L lv NMOS leak more than short ones in this kit
-   (at 125 C, ff: ~5 nA/um at L = 0.13u, ~29 nA/um at 0.3u). (Prototype op deck with the X2
-   header, with and without the two devices; not a committed bench.)
-5. **Preset switch leakage in hold.** With the ladder switched at its bottom, every tap
-   sat at vdd in standby and the 0.6 V path's PMOS leaked ~0.2 uA into mid at X2 (prototype
-   op deck), raising
-   the follower error at c1 = 0.3 V to 14 mV. Fix: the ladder is switched at its top (taps
-   at vss when off, the PMOS paths then firmly off) and the NMOS preset paths carry a third
-   series device on hold_b, so two stacked off devices block them in hold.
-6. **Capacitance read biased by leakage.** At X2 the bench read C1 as 94 pF: the 1 kHz
-   capacitance came from Im(Z), which a leakage conductance on `in` inflates. Fix: read it
-   from Im(1/Z); the known-answer network now has 30 MOhm across it, and the old read fails
-   against it.
-7. **Supply power read at one instant.** In the quiet 100 us hold transient, i(vdd) at one
-   time point jumps by ~15 % with the time step. Fix: the mean over 10-90 us.
-8. **Window and ladder on in standby.** The window was enabled by `en` alone, but the top
-   level ties the lpf's `en` to the bias's `en_lpf`, which stays high in standby for the
-   follower's bias: the ladder (~0.1 mW) and the comparators would have stayed on against
-   the 100 uW standby row. Fix: the window enable inside the lpf is en AND NOT hold (a NAND
-   and an inverter); hold_tb now runs with en high by default and with en low (`-en0`),
-   with equal figures.
-9. **--set not reaching expressions.** `--set tramp=`/`--set v0=` replace only `{tramp}` or
-   `{v0}` literally, so `{tramp+30u}` kept the default and the known answers failed. Fix: an
-   intermediate `.param` carries the set value into expressions.
+Each design failure of these blocks, with its cause and fix, is in
+`docs/design-notes.md` under this group's heading.
 
 ## Open points
 

@@ -148,34 +148,5 @@ pre_buf than the budgets allow (the slope at the lane inputs is about I/C with C
 
 ## Design failures
 
-1. **Divider sat at its balanced point.** A symmetric ring with a symmetric clock has a
-   metastable equilibrium that transient analysis keeps. Fix: the bench starts the master
-   latch from one state (`.ic`).
-2. **No division at tt.** 8 um track and 6 um latch pairs at ~0.5 mA a side with
-   240-350 Ohm loads gave a latch loop gain below 1, so the held state decayed. Fix:
-   12 um track and latch pairs, 355 Ohm.
-3. **Clock too weak at the gates.** A 37 fF coupling cap against the gates of two
-   12 um clock devices passed only +-0.17 V, and the "off" clock device still conducted.
-   Fix: 75 fF coupling, clock devices 14 um; the input is then 30 fF a side.
-4. **Divider stopped at ss with the route and pre_buf on its latches.** 50 fF of route
-   plus a 48 um pre_buf pair on each latch output: no division even at tt; with a
-   smaller pre_buf input, none at ss above 8 GHz.
-   Fix: an output buffer per phase in quad_div, and pre_buf placed beside quad_div
-   (15 fF route).
-5. **A dead chain still gave an err_ps.** With the divider stopped, microvolt residues
-   still crossed zero and the deck reported -0.17 ps. Fix: a lane swing under 100 mV is
-   an error and no err_ps is printed.
-6. **pre_buf mirror too large and too small.** A single 500:1 mirror from 10 uA is out
-   of range; the first two-step chain used a 0.5 um x 0.35 um reference, whose Vt mismatch
-   (about 9 mV, kit figure) was estimated to move the I and Q pre_buf tails apart by
-   ~14 %, 0.27 ps at the measured 0.02 ps per %. Fix: x10 then x50, with a 2 um x 1 um
-   reference and 20 um x 0.5 um PMOS.
-7. **pre_buf tail in triode.** A 24 um pair at 2.25 mA a side needed 0.77 V of Vgs,
-   leaving 0.21 V across the tail, which then gave 3.7 mA of its nominal 4.5 mA. Fix:
-   32 um pair, 200 um tail at 0.35 um (x50 of 100 uA). Partly open: at tt the tail still
-   sits at 0.215 V and gives 4.46 mA of its nominal 5 mA.
-8. **Clock coupling still settling in the window.** 10 kOhm bias resistors with
-   ~125 fF gave a 1.3 ns time constant; the sine's start left opposite DC offsets on the
-   two clock gates, -0.26 ps of spacing error at 1.5-2.5 ns. Fix: 2.5 kOhm (0.3 ns), the
-   window moved to 2-3 ns: -0.012 ps.
-9. **Mismatch far over budget** (open): see the Monte Carlo above.
+Each design failure of these blocks, with its cause and fix, is in
+`docs/design-notes.md` under this group's heading.

@@ -163,35 +163,8 @@ The response is monotonic over the whole +-30 ps (a quarter of the VCO period is
 
 ## Design failures (cause, fix)
 
-1. Class-A follower, 50 fF hold: held swing +-75 mV a side, about 7 mV/ps (tt, scratch
-   deck). Cause: at 8 GHz a 300 uA follower cannot move ~75 fF by +-0.25 V (peak current
-   C w A ~ 0.9 mA) and the switch plus follower resistance (~900 Ohm) into that load is a
-   70 ps pole. Fix: sinks cross-driven from the opposite tank side (class AB), hold cap
-   15 fF (the plan's ~50 fF is the whole hold node with the pump's input and wire, ~32 fF),
-   switch 8 um: 20 mV/ps at 0.82 mW. Going further costs power and tank load: a 20 um
-   follower at 200 uA gave 18.9 mV/ps at 0.95 mW and 30.8 fF a side (50 fF hold).
-2. Three-stage sampling clock: ck fell 120 ps after ref_s and ref_s itself rose in
-   ~60 ps. Fix: ck driven by one inverter from ref_s, refbuf's ref_s driver sized for
-   ~60 fF.
-3. Switched-tail pump (the plan's form): charging the pair's sources and the mirror diodes
-   from rest took ~300 ps of a 0.5 ns pulse and kicked the hold nodes by ~50 mV common
-   mode at each pulse. Fix: the pair and mirrors run while en is high; the pulse switches
-   only the output devices.
-4. Output gates switched onto the diodes: charge sharing pulled the I2 diode down 70 mV
-   and the PMOS side settled in ~300 ps. Fix: switches in the output devices' sources,
-   gates left on the diodes, always-on switch copies in the diodes' sources.
-5. Source switches alone: after each pulse the PMOS output kept sourcing from its floating
-   source node (+2.3 fC, then +6 fC with an NMOS-only clamp). Fix: a pass gate from each
-   output source to its gate between pulses.
-6. The PMOS source's 0.55 V step at turn-on lifted its diode through Cgs and cost
-   -2.5 fC. Fix: 3.6 fF from pbi onto the diode (turn-on residual at tt: -0.3 fC).
-7. refbuf standby at 31 uW (then 28 uW) against 25 uW. Cause: NAND gating behind a
-   re-buffer made the whole ref path toggle in standby, and the first flip-flop was clocked
-   through an extra inverter. Fix: small NOR gates on the input inverter, the /4 clocked
-   straight from it: 24.6 uW at tt.
-8. Pump compliance at ss: at 0.95 V out on 1.14 V and 125 C the charge slope fell to 51 %.
-   Fix: PMOS output and diode 24 um / 0.13 um (same gate area as 12 / 0.26, four times
-   W/L), NMOS output 8 um: 91 % at 0.95 V and 97 % at 0.25 V (ss).
+Each design failure of these blocks, with its cause and fix, is in
+`docs/design-notes.md` under this group's heading.
 
 ## Open, and what was not run
 
