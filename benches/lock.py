@@ -176,9 +176,11 @@ def deck(corner, *, vtune, band, ref_delay, pump_on, t_stop, save_name):
 
 
 def vco_start(band, vdd):
-    """The oscillator's start, as the vco bench (benches/vco_tune.sp) makes it: both
-    amplitude-loop integrators preset near their steady value, and a 25 ps differential
-    current kick into each tank."""
+    """The oscillator's start: both amplitude-loop integrators preset near their steady
+    value (the vco bench's formula, benches/vco_tune.sp) and a 25 ps differential current
+    kick into each tank. The kick is the one the vco bench used when this bench was set up
+    (4.6 mA at 1.2 V); the vco bench now uses 3.7 mA, which overshoots less in the first
+    nanosecond."""
     c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
     kick = 4.6e-3 + 20e-3 * (vdd - 1.2)
     return {"ic": {"xip.xvco.xa.c": round(c0, 4), "xip.xvco.xb.c": round(c0, 4)}, "kick": f"{kick:.4g}"}

@@ -311,3 +311,8 @@ one.
    arcsine of held over input peak only holds near lock. Fix: the start's error is read in
    the timing form less the detector's own zero, which is taken over the judged cycles
    where both forms agree (within 0.1 ps there); err_ps keeps the held form near lock.
+6. **Lock bench helpers had no tests.** The lock bench picks its start instant
+   (`first_settled`) and reads vtune back (`window_mean`) with code of its own, written
+   without tests at first. Fix: `tests/test_lock_helpers.py`, known answers in both orders
+   and bad inputs that must raise.
+
