@@ -46,7 +46,7 @@ r8: setup
 r9: setup
 	$(BENCH) benches/quad_tb.sp --corner tt --dir runs/review/r9
 r11: setup
-	for c in tt ff; do \
+	set -e; for c in tt ff; do \
 	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_31 --set band=31 --set vt=0.25; \
 	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_11 --set band=11 --set vt=0.6; \
 	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_0 --set band=0 --set vt=0.95; \
@@ -54,7 +54,7 @@ r11: setup
 
 # The oscillator's start from standby at each corner (second review's C1), about 5 minutes each.
 vco-start: setup
-	for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
+	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 
 clean:
 	rm -rf build runs
