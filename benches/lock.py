@@ -106,11 +106,16 @@ def band_levels(code):
     return {f"b{i}": (code >> i) & 1 for i in range(5)}
 
 
+def preamble(title, corner):
+    """A whole-IP deck's start: title, the corner's header, the leaf cells, the kit's
+    standard cells and the levels above the leaves."""
+    lines = [title, header_text(corner), cells_text(), f".include {KIT_CELLS}"]
+    return lines + [f".include {ROOT}/ip/{b}.sp" for b in LEVELS]
+
+
 def deck(corner, *, vtune, band, ref_delay, pump_on, t_stop, save_name):
     """One transient of the whole IP with the bench around it."""
-    lines = [f"* sumloc lock bench ({corner})", header_text(corner), cells_text(),
-             f".include {KIT_CELLS}"]
-    lines += [f".include {ROOT}/ip/{b}.sp" for b in LEVELS]
+    lines = preamble(f"* sumloc lock bench ({corner})", corner)
     per = 1.0 / F_REF
     lv = band_levels(band)
     lanes = " ".join(f"l{k}{p}_{s}" for k in range(4) for p in "iq" for s in "pn")

@@ -22,9 +22,7 @@ def deck(corner):
     body = (HERE / "standby.sp").read_text()
     title, _, rest = body.partition("\n")
     rest = "\n".join(l for l in rest.splitlines() if not re.match(r"\s*\.include\s", l, re.I))
-    parts = [title, lock.header_text(corner), lock.cells_text(), f".include {lock.KIT_CELLS}"]
-    parts += [f".include {lock.ROOT}/ip/{b}.sp" for b in lock.LEVELS]
-    return "\n".join(parts) + "\n" + rest + "\n"
+    return "\n".join(lock.preamble(title, corner)) + "\n" + rest + "\n"
 
 
 def main(argv=None):
