@@ -20,7 +20,7 @@ $(VENV)/.stamp: requirements.txt
 # The test command: measurement and model tests, then signoff whole, then the pending list.
 test: setup
 	$(PY) -m pytest -q tests
-	signoff run $(CONFIG)
+	set -e; for c in signoff/sumloc.toml signoff/quad_div.toml; do signoff run $$c; done
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 
