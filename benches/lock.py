@@ -194,7 +194,7 @@ def vco_start(band, vdd):
 def simulate(corner, run_dir, name, **kw):
     text = deck(corner, save_name=f"{name}.txt", **kw)
     t0 = time.time()
-    spicerun.run(text, run_dir, name=name, timeout=3 * 3600)
+    spicerun.run(text, run_dir, name=name)
     data = measure.read_wrdata(Path(run_dir) / f"{name}.txt")
     return data, (time.time() - t0) / 60.0
 

@@ -65,14 +65,17 @@ def prepare(run_dir):
     return run_dir
 
 
-def run(deck_text, run_dir, name="deck", timeout=3600):
-    """Run one deck in run_dir; return (figures, log).  A failed run raises."""
+def run(deck_text, run_dir, name="deck"):
+    """Run one deck in run_dir; return (figures, log).  A failed run raises.
+
+    No wall clock: a run is bounded by its deck, the stop time and the largest step of
+    its transients and ngspice's own step and iteration limits."""
     run_dir = prepare(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.log").write_text(log)
     # gmin and source stepping may fail on the way to an operating point that the

@@ -30,7 +30,7 @@ def main(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(lock.ROOT / "runs" / "standby")))
     a = ap.parse_args(argv)
-    figs, _ = spicerun.run(deck(a.corner), a.dir, name="standby", timeout=1800)
+    figs, _ = spicerun.run(deck(a.corner), a.dir, name="standby")
     if "power_uw" not in figs:
         print("standby: no power_uw in the log", file=sys.stderr)
         return 1

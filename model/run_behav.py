@@ -155,7 +155,7 @@ def main(argv=None):
     if wave.exists():
         wave.unlink()                      # never read a stale waveform
     spicerun.run(render(p, a.err0_ps, a.tstop, run_dir, a.corner), run_dir,
-                 name="behav_loop", timeout=120)
+                 name="behav_loop")
     w = columns(wave, COLUMNS)
     t = w["time"]
 
