@@ -1,4 +1,6 @@
-# SUMLOC: make lock (the main job: the transistor loop at typical), make test (what CI runs).
+#-------------------------------------------------------------------------------
+# Makefile   SUMLOC set-up, tests and runs
+#-------------------------------------------------------------------------------
 SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -11,13 +13,14 @@ BENCH = $(PY) benches/spicerun.py
 
 .PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
 
+#---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The test command: measurement and model tests, then signoff whole, then the pending list.
+#---- test command, as CI runs it ----------------------------------------------
 test: setup
 	$(PY) -m pytest -q tests
 	set -e; for c in signoff/sumloc.toml signoff/quad_div.toml; do signoff run $$c; done
@@ -27,15 +30,15 @@ test: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# The main job: the closed loop on transistors at typical (about half an hour on one core).
+#---- closed loop on transistors at tt -----------------------------------------
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 
-# The behavioural loop (model/), its figures and plot.
+#---- behavioural loop ---------------------------------------------------------
 model: setup
 	$(PY) model/run_behav.py
 
-# Runs behind the review table (docs/design-review.md); each names its bench and corner.
+#---- runs behind doc/design_review.rst ----------------------------------------
 review: r3 r4 r8 r9 r11
 r3: setup
 	$(BENCH) benches/hold_tb.sp --corner ss --dir runs/review/r3
@@ -52,7 +55,7 @@ r11: setup
 	  $(BENCH) benches/vco_tune.sp --corner $$c --dir runs/review/r11_$${c}_0 --set band=0 --set vt=0.95; \
 	done
 
-# The oscillator's start from standby at each corner (second review's C1), about 5 minutes each.
+#---- oscillator start from standby, every corner ------------------------------
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 

@@ -1,24 +1,10 @@
-bias_tb: SUMLOC bias reference, 18 legs into NMOS diodes; leg currents, standby, start-up
-* The bias block with every leg loaded by a stand-in NMOS diode of a receiving block,
-* through a 0 V ammeter and an estimated 50 fF route (cparasitic) a leg. Three diode
-* sizes put the pins at the ends and middle of the 0.3-0.8 V range:
-*   lo  W/L = 8u/1u   (pin ~0.29 V): ib_vcoa, ib_c0i
-*   hi  W/L = 0.6u/2u (pin ~0.6-0.8 V): ib_vcob, ib_c3q
-*   mid W/L = 2u/1u   (pin ~0.4 V): the other fourteen legs
-* Figures:
-*   p_standby_uw   supply power with every enable low (op)
-*   ileg_off_na    largest leg current with its enable low (op)
-*   ileg_min_ua, ileg_max_ua, ileg_mean_ua, ileg_spread_pct   the 18 legs, all enables high (op);
-*                  spread = (max - min) / mean
-*   vpin_min_v, vpin_max_v   lowest and highest pin voltage, all enables high
-*   p_on_uw        supply power with all legs on (op)
-*   istart_ua      ib_lpf current at the end of the supply ramp run (tran)
-*   tstart_us      time from the start of the supply ramp to ib_lpf at 90 % of its
-*                  final value (supply 0 V to vdd in tramp, enables ramp with it)
-* Known answers: the spread formula on 9, 11, 10 and on 11, 9, 10 (both 20 %); the start-up
-* read on a reference ramp (0 to 1 in tramp, 90 % at 0.9 tramp). A miss prints an error
-* line and fails the bench.
+SUMLOC bias_tb
+*-------------------------------------------------------------------------------
+* bias_tb.sp   bias legs, standby power and start-up
+*-------------------------------------------------------------------------------
 .include {ROOT}/ip/bias.sp
+
+* --set replaces only a literal {tramp}, so expressions take it through trx.
 .param tramp=10u
 .param trx={tramp}
 .csparam vddc={vdd}
@@ -26,72 +12,79 @@ bias_tb: SUMLOC bias reference, 18 legs into NMOS diodes; leg currents, standby,
 .csparam tmeas={trx+29u}
 .csparam trampc={trx}
 
-* known-answer ramp (bench only)
-Vkr kr 0 dc 0 pwl(0 0 {tramp} 1)
-Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-Ven en 0 dc 0 pwl(0 0 {tramp} {vdd})
-XB en en en en en en en
+*---- stimulus -----------------------------------------------------------------
+Vkr  kr   0  dc  0      pwl(0 0 {tramp} 1)       ; known-answer ramp
+Vdd  vdd  0  dc  {vdd}  pwl(0 0 {tramp} {vdd})
+Ven  en   0  dc  0      pwl(0 0 {tramp} {vdd})
+
+*---- bias block ---------------------------------------------------------------
+XB  en  en  en  en  en  en  en
 + ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq
 + ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q vdd 0 bias
 
-VA01 ib_vcoa d01 0
-XD01 d01 d01 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCW01 ib_vcoa 0 cparasitic c=50f
-VA02 ib_vcob d02 0
-XD02 d02 d02 0 0 sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCW02 ib_vcob 0 cparasitic c=50f
-VA03 ib_sspd d03 0
-XD03 d03 d03 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW03 ib_sspd 0 cparasitic c=50f
-VA04 ib_pump d04 0
-XD04 d04 d04 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW04 ib_pump 0 cparasitic c=50f
-VA05 ib_fll d05 0
-XD05 d05 d05 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW05 ib_fll 0 cparasitic c=50f
-VA06 ib_div d06 0
-XD06 d06 d06 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW06 ib_div 0 cparasitic c=50f
-VA07 ib_lpf d07 0
-XD07 d07 d07 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW07 ib_lpf 0 cparasitic c=50f
-VA08 ib_quad d08 0
-XD08 d08 d08 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW08 ib_quad 0 cparasitic c=50f
-VA09 ib_prei d09 0
-XD09 d09 d09 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW09 ib_prei 0 cparasitic c=50f
-VA10 ib_preq d10 0
-XD10 d10 d10 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW10 ib_preq 0 cparasitic c=50f
-VA11 ib_c0i d11 0
-XD11 d11 d11 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCW11 ib_c0i 0 cparasitic c=50f
-VA12 ib_c0q d12 0
-XD12 d12 d12 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW12 ib_c0q 0 cparasitic c=50f
-VA13 ib_c1i d13 0
-XD13 d13 d13 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW13 ib_c1i 0 cparasitic c=50f
-VA14 ib_c1q d14 0
-XD14 d14 d14 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW14 ib_c1q 0 cparasitic c=50f
-VA15 ib_c2i d15 0
-XD15 d15 d15 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW15 ib_c2i 0 cparasitic c=50f
-VA16 ib_c2q d16 0
-XD16 d16 d16 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW16 ib_c2q 0 cparasitic c=50f
-VA17 ib_c3i d17 0
-XD17 d17 d17 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCW17 ib_c3i 0 cparasitic c=50f
-VA18 ib_c3q d18 0
-XD18 d18 d18 0 0 sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCW18 ib_c3q 0 cparasitic c=50f
+*---- legs ---------------------------------------------------------------------
+* Each leg ends in a stand-in diode through a 0 V ammeter and 50 fF of route. The diode
+* sizes put the pins at both ends and the middle of 0.3-0.8 V: 8u/1u (about 0.29 V),
+* 0.6u/2u (0.6-0.8 V) and 2u/1u (about 0.4 V).
+VA01   ib_vcoa  d01  0
+XD01   d01  d01  0  0  sg13_lv_nmos  w=8u    l=1u  ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
+XCW01  ib_vcoa  0  cparasitic  c=50f
+VA02   ib_vcob  d02  0
+XD02   d02  d02  0  0  sg13_lv_nmos  w=0.6u  l=2u  ng=1  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XCW02  ib_vcob  0  cparasitic  c=50f
+VA03   ib_sspd  d03  0
+XD03   d03  d03  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW03  ib_sspd  0  cparasitic  c=50f
+VA04   ib_pump  d04  0
+XD04   d04  d04  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW04  ib_pump  0  cparasitic  c=50f
+VA05   ib_fll   d05  0
+XD05   d05  d05  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW05  ib_fll   0  cparasitic  c=50f
+VA06   ib_div   d06  0
+XD06   d06  d06  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW06  ib_div   0  cparasitic  c=50f
+VA07   ib_lpf   d07  0
+XD07   d07  d07  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW07  ib_lpf   0  cparasitic  c=50f
+VA08   ib_quad  d08  0
+XD08   d08  d08  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW08  ib_quad  0  cparasitic  c=50f
+VA09   ib_prei  d09  0
+XD09   d09  d09  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW09  ib_prei  0  cparasitic  c=50f
+VA10   ib_preq  d10  0
+XD10   d10  d10  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW10  ib_preq  0  cparasitic  c=50f
+VA11   ib_c0i   d11  0
+XD11   d11  d11  0  0  sg13_lv_nmos  w=8u    l=1u  ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
+XCW11  ib_c0i   0  cparasitic  c=50f
+VA12   ib_c0q   d12  0
+XD12   d12  d12  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW12  ib_c0q   0  cparasitic  c=50f
+VA13   ib_c1i   d13  0
+XD13   d13  d13  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW13  ib_c1i   0  cparasitic  c=50f
+VA14   ib_c1q   d14  0
+XD14   d14  d14  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW14  ib_c1q   0  cparasitic  c=50f
+VA15   ib_c2i   d15  0
+XD15   d15  d15  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW15  ib_c2i   0  cparasitic  c=50f
+VA16   ib_c2q   d16  0
+XD16   d16  d16  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW16  ib_c2q   0  cparasitic  c=50f
+VA17   ib_c3i   d17  0
+XD17   d17  d17  0  0  sg13_lv_nmos  w=2u    l=1u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XCW17  ib_c3i   0  cparasitic  c=50f
+VA18   ib_c3q   d18  0
+XD18   d18  d18  0  0  sg13_lv_nmos  w=0.6u  l=2u  ng=1  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XCW18  ib_c3q   0  cparasitic  c=50f
 
 .control
 set num_threads=1
-* ---- standby: every enable low ----
+
+* standby, every enable low
 op
 let p_standby_uw = -i(vdd) * vddc * 1e6
 let ioff = vector(18)
@@ -116,7 +109,8 @@ let ioff[17] = i(va18)
 let ileg_off_na = vecmax(abs(ioff)) * 1e9
 echo "p_standby_uw = $&p_standby_uw"
 echo "ileg_off_na = $&ileg_off_na"
-* ---- every enable high ----
+
+* every enable high
 alter ven dc = $&vddc
 op
 let ion = vector(18)
@@ -157,7 +151,8 @@ let vpin[14] = v(ib_c2i)
 let vpin[15] = v(ib_c2q)
 let vpin[16] = v(ib_c3i)
 let vpin[17] = v(ib_c3q)
-* known answers of the spread lines, both orders: 9, 11, 10 and 11, 9, 10 give 20 %
+
+* spread, with known answers in both orders (20 %)
 let ka = vector(3)
 let ka[0] = 9
 let ka[1] = 11
@@ -191,9 +186,10 @@ echo "ileg_spread_pct = $&ileg_spread_pct"
 echo "vpin_min_v = $&vpin_min_v"
 echo "vpin_max_v = $&vpin_max_v"
 echo "p_on_uw = $&p_on_uw"
-* ---- start-up from a 0 V supply ramp ----
+
+* start-up from a 0 V supply ramp
 tran 10n $&tstop
-* case 0: the ib_lpf leg current; case 1: the reference ramp (90 % at 0.9 tramp)
+* case 0 reads ib_lpf, case 1 the reference ramp (90 % at 0.9 tramp)
 foreach k 0 1
   if $k = 0
     set sg = "i(va07)"

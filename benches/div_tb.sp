@@ -1,27 +1,7 @@
-div_tb: div64 fed from a tank-like source, its /32 and /64 counted against the input
-* Run: python3 benches/spicerun.py benches/div_tb.sp --corner tt --dir runs/div/div_tt --set fin_ghz=8.0
-*
-* Stimulus: core A's tank seen from the divider: each side a sine about vdd, +-0.375 V,
-* in antiphase, through 140 Ohm (the tank's impedance at resonance). The divider's
-* start from noise is stood in for by an unbalanced slave latch at t = 0 (.ic).
-* rst is held until 2 ns (TSPC chain frozen, div_cml running), then released.
-* Loads: d32 drives the PFD's div input, which is the CLK pin of a sg13g2_dfrbpq_2
-* (one 0.74/1.12 um inverter: sg13g2_inv_1 is the same gate), plus 10 fF of wire;
-* d64 drives one logic flip-flop CLK pin (the same gate) plus 20 fF of wire to the logic.
-*
-* Figures (schematic):
-*   tin_ps          input period measured from the source (known answer 1000/fin_ghz)
-*   d32_ratio_min/max, d64_ratio_min/max
-*                   each measured output period over the input period (3 periods of d32,
-*                   2 of d64, from the second edge after 3 ns); a correct count gives exactly
-*                   32 and 64, a lost or extra input edge moves a period by 1
-*   count_ok        1 when every measured ratio is within 0.25 of 32 or 64, else 0
-*   p_cml_mw        supply power while rst holds the TSPC chain (div_cml and its load)
-*   p_total_mw      supply power of div64 counting, 10 uA bias leg included
-*   p_tspc_mw       p_total_mw - p_cml_mw: the five TSPC stages' share
-*   cinp_ff, cinn_ff  first-harmonic input capacitance of ip and in while dividing
-*   cref_ff         the same measurement on a known 20 fF reference (self-check)
-
+SUMLOC div_tb
+*-------------------------------------------------------------------------------
+* div_tb.sp   div64 count, power and input capacitance
+*-------------------------------------------------------------------------------
 .include {ROOT}/ip/div_cml.sp
 .include {ROOT}/ip/div_tspc.sp
 .include {ROOT}/ip/div64.sp
@@ -29,30 +9,35 @@ div_tb: div64 fed from a tank-like source, its /32 and /64 counted against the i
 
 .param fin={fin_ghz}*1e9
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Iib vdd ib 10u
-Vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+*---- supplies and controls ----------------------------------------------------
+Vdd   vdd  0   {vdd}
+Ven   en   0   {vdd}
+Iib   vdd  ib  10u
+Vrst  rst  0   pwl(0 {vdd} 2n {vdd} 2.05n 0)   ; TSPC chain held until 2 ns
 
-* tank-like source
-Vsp sp 0 dc {vdd} sin({vdd} 0.375 {fin} 0 0 0)
-Vsn sn 0 dc {vdd} sin({vdd} 0.375 {fin} 0 0 180)
-Rsp sp ip 140
-Rsn sn in 140
+*---- tank-like source ---------------------------------------------------------
+* Each side of core A's tank as the divider sees it: vdd +-0.375 V through the tank's
+* 140 Ohm at resonance.
+Vsp  sp  0  dc  {vdd}  sin({vdd} 0.375 {fin} 0 0 0)
+Vsn  sn  0  dc  {vdd}  sin({vdd} 0.375 {fin} 0 0 180)
+Rsp  sp  ip  140
+Rsn  sn  in  140
 
-XD ip in d32 d64 en ib rst vdd 0 div64
+*---- divider and loads --------------------------------------------------------
+XD  ip  in  d32  d64  en  ib  rst  vdd  0  div64
 
-* loads: flip-flop clock pins (sg13g2_inv_1 = the dfrbpq_1 CLK gate) and wire
-XL32 l32 d32 vdd 0 sg13g2_inv_1
-CW32 d32 0 10f
-XL64 l64 d64 vdd 0 sg13g2_inv_1
-CW64 d64 0 20f
+* a kit flip-flop's CLK pin is the gate of one sg13g2_inv_1
+XL32  l32  d32  vdd  0  sg13g2_inv_1
+CW32  d32  0  10f                      ; wire to the PFD
+XL64  l64  d64  vdd  0  sg13g2_inv_1
+CW64  d64  0  20f                      ; wire to the logic
 
-* self-check of the capacitance measurement: the same source and impedance into 20 fF
-Vsr sr 0 dc {vdd} sin({vdd} 0.375 {fin} 0 0 0)
-Rsr sr cr 140
-Cref cr 0 20f
+*---- known 20 fF for the capacitance read -------------------------------------
+Vsr   sr  0  dc  {vdd}  sin({vdd} 0.375 {fin} 0 0 0)
+Rsr   sr  cr  140
+Cref  cr  0   20f
 
+* An unbalanced slave latch stands in for the noise that starts a real divider.
 .ic v(xd.op)=0.8 v(xd.on)={vdd}
 
 .control
@@ -66,7 +51,7 @@ let vdd = v(vdd)[0]
 let vh = vdd/2
 let w = 2*pi*f
 
-* input period over 100 cycles, measured like the outputs
+* input period over 100 cycles
 let vdiff = v(sp) - v(sn)
 meas tran ti0 when vdiff=0 rise=10
 meas tran ti1 when vdiff=0 rise=110
@@ -77,8 +62,7 @@ if abs(tin*f - 1) > 1e-3
   echo "ERROR: input period measurement off its known answer"
 end
 
-* output periods from the second rising edge after 3 ns (rst released at 2 ns): the first
-* edges after the release still carry the converter's settling
+* output periods from the second edge after 3 ns, past the converter's settling
 meas tran a1 when v(d32)=vh rise=2 td=3n
 meas tran a2 when v(d32)=vh rise=3 td=3n
 meas tran a3 when v(d32)=vh rise=4 td=3n
@@ -107,7 +91,7 @@ if vecmax(abs(r64 - 64)) > 0.25
 end
 print count_ok
 
-* power: TSPC chain held (1-2 ns), then everything counting (3 ns to the end)
+* power, TSPC chain held (1-2 ns) and counting (3 ns on)
 meas tran icml avg i(Vdd) from=1n to=2n
 meas tran itot avg i(Vdd) from=3n to=$&tstop
 let p_cml_mw = -icml*vdd*1e3
@@ -115,7 +99,7 @@ let p_total_mw = -itot*vdd*1e3
 let p_tspc_mw = p_total_mw - p_cml_mw
 print p_cml_mw p_total_mw p_tspc_mw
 
-* first-harmonic input capacitance over the last 40 input cycles
+* first-harmonic input capacitance, last 40 input cycles
 let t1 = tend - 40*tin
 let vs = v(ip)*sin(w*time)
 let vc = v(ip)*cos(w*time)

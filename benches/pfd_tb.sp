@@ -1,66 +1,37 @@
-pfd_tb: pfd and dz_pump, charge per reference cycle against the ref-div skew
-* Run: python3 benches/spicerun.py benches/pfd_tb.sp --corner tt --dir runs/div/pfd_tt
-*
-* ref: 250 MHz from a pulse with 50 ps edges through a sg13g2_buf_1 (real edges and
-* drive). div: the same edge through a sg13g2_inv_1 (the size of a div_tspc output stage)
-* with the 10 fF of wire to div64's d32, moved by the skew. The PFD's en is low until
-* 0.35 ns so both flip-flops start reset. The pump drives a 0.6 V bench source (the
-* filter's node held mid-window); the charge per cycle is the integral of that source's
-* current over the first reference period after the reset (1.1-5.1 ns).
-* One 5.2 ns transient per skew. The skew is measured at the PFD's pins (div minus ref
-* crossing vdd/2, + = ref first = UP), so the drivers' own delays do not enter the
-* figures. Each dead-zone edge is found by bisection of the source skew over 0..300 ps
-* (7 steps, 2.3 ps), assuming a monotonic charge against skew; the slopes come from the
-* points at source skews of 150 and 300 ps on each side.
-*
-* Figures (schematic):
-*   qref_fc          a 1 mA, 100 ps reference pulse measured like the pump (self-check)
-*   skew0_ps         pin skew at a source skew of 0 (the drivers' offset)
-*   q_m300_fc, q_m150_fc, q_0_fc, q_p150_fc, q_p300_fc   charge into out over one cycle
-*                    (+ = UP) at those source skews
-*   dz_up_ps, dz_dn_ps      dead zone edges at the pins: where the charge crosses +5 fC
-*                    (UP side) and -5 fC (DN side), midpoint of the last bisection step
-*   gain_up_ma, gain_dn_ma  |slope| of charge against pin skew beyond each edge, from the
-*                    150 and 300 ps points (fC/ps = mA)
-*   p_pfd_idle_uw, p_dz_idle_uw   supply power of each block at source skew 0 (both
-*                    inputs together: the locked state), dz_pump's 10 uA bias leg included
-*   q_p300_at025_fc, q_m300_at025_fc, q_p300_at095_fc, q_m300_at095_fc   the +-300 ps
-*                    charges with out held at 0.25 V and at 0.95 V (the compliance ends)
-*   i_up_025_ma, i_up_095_ma, i_dn_025_ma, i_dn_095_ma   pump current at those ends: the
-*                    gain scaled by the charge ratio to the 0.6 V point
-*   q_off_fc         charge per cycle at +300 ps with dz_pump's en low
-*   leak_off_na      |current| into out with dz_pump's en low, out at 0.25 V and at
-*                    0.95 V (the larger), each held 4 ns in one transient at the
-*                    corner's temperature
-
+SUMLOC pfd_tb
+*-------------------------------------------------------------------------------
+* pfd_tb.sp   PFD and dead-zone pump charge against skew
+*-------------------------------------------------------------------------------
 .include {ROOT}/ip/pfd.sp
 .include {ROOT}/ip/dz_pump.sp
 .include sg13g2_stdcell.spice
 
-Vddp vddp 0 {vdd}
-Vddz vddz 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Ven en 0 pwl(0 0 0.3n 0 0.35n {vdd})
-Venz enz 0 {vdd}
-Iib vddz ib 10u
+*---- supplies and controls ----------------------------------------------------
+Vddp  vddp  0   {vdd}
+Vddz  vddz  0   {vdd}
+Vdrv  vdrv  0   {vdd}
+Ven   en    0   pwl(0 0 0.3n 0 0.35n {vdd})   ; both flip-flops start in reset
+Venz  enz   0   {vdd}
+Iib   vddz  ib  10u
 
-* edges at 1.5 ns + k*4 ns; the div edge moved by the skew (altered in the loop)
-Vrs rs 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
-Vds ds 0 pulse({vdd} 0 1.5n 50p 50p 1.95n 4n)
-XBR ref rs vdrv 0 sg13g2_buf_1
-XBD div ds vdrv 0 sg13g2_inv_1
-CWD div 0 10f
+*---- reference and divider edges ----------------------------------------------
+* Edges at 1.5 ns + k 4 ns through real kit drivers. The control loop moves the div edge.
+Vrs  rs   0  pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
+Vds  ds   0  pulse({vdd} 0 1.5n 50p 50p 1.95n 4n)
+XBR  ref  rs  vdrv  0  sg13g2_buf_1
+XBD  div  ds  vdrv  0  sg13g2_inv_1
+CWD  div  0  10f                                    ; wire of d32 to the PFD
 
-* self-check of the charge measurement: 1 mA for 100 ps (10 ps edges) into its own 0.6 V
-* source, integrated the same way: known answer 100 fC
-Iqr qr 0 pulse(0 1m 2n 10p 10p 90p 4n)
-Vqr qr 0 0.6
+*---- known 100 fC for the charge read -----------------------------------------
+Iqr  qr  0  pulse(0 1m 2n 10p 10p 90p 4n)
+Vqr  qr  0  0.6
 
-XP ref div up dn en vddp 0 pfd
-XZ up dn out enz ib vddz 0 dz_pump
-* the filter node: 0.6 V, stepped to 0.25 V and 0.95 V only in the leakage test
-Vout out om 0.6
-Vstep om 0 pwl(0 0 10n 0)
+*---- PFD, pump and filter node ------------------------------------------------
+XP     ref  div  up   dn   en  vddp  0  pfd
+XZ     up   dn   out  enz  ib  vddz  0  dz_pump
+* out is held at 0.6 V. Vstep moves it to the window ends in the compliance and leakage runs.
+Vout   out  om  0.6
+Vstep  om   0   pwl(0 0 10n 0)
 
 .control
 set num_threads=1
@@ -70,14 +41,11 @@ set vdds = "$&vddv"
 setplot const
 let vdd = $vdds
 let vh = vdd/2
-let qlast = 0
-let slast = 0
 
-* one point: source skew $sk (ps) -> const.qlast (fC), const.slast (pin skew, ps);
-* the power is kept from the run at source skew 0
+* five fixed skews; power is taken at skew 0
 let p_pfd_idle_uw = 0
 let p_dz_idle_uw = 0
-* compose reads a leading minus as a subtraction: the skews are written shifted by +300
+* compose reads a leading minus as a subtraction, so the skews are written shifted by +300.
 compose fx values 300 450 600 150 0
 let fixed = fx - 300
 let qf = vector(5)
@@ -118,8 +86,8 @@ while k < 5
   let k = k + 1
 end
 let skew0_ps = sf[0]
-* self-checks: the 300 ps source step must move the pin skew by 300 ps (the drivers are
-* the same at every point), and the reference pulse must integrate to 100 fC
+
+* a 300 ps source step must move the pin skew by 300 ps
 let dsk = sf[2] - sf[0]
 if abs(dsk - 300) > 2
   echo "ERROR: pin skew does not follow the source skew"
@@ -133,7 +101,7 @@ let gain_up_ma = (qf[2] - qf[1])/(sf[2] - sf[1])
 let gain_dn_ma = (qf[4] - qf[3])/(sf[4] - sf[3])
 print qref_fc skew0_ps q_m300_fc q_m150_fc q_0_fc q_p150_fc q_p300_fc gain_up_ma gain_dn_ma
 
-* bisection of each edge over source skews 0..300 ps
+* dead-zone edges by bisection over 0-300 ps, 7 steps (charge assumed monotonic in skew)
 compose sd values 2 0
 let sides = sd - 1
 let dz = vector(2)
@@ -191,9 +159,7 @@ if q_m300_fc >= -5
   echo "ERROR: no DN charge at -300 ps"
 end
 
-* compliance: the +-300 ps points with out at 0.25 V and at 0.95 V; the pump current at
-* each end is the mid-window gain scaled by the charge ratio (pulse widths do not depend
-* on out)
+* compliance at out = 0.25 V and 0.95 V, gain scaled by the charge ratio
 compose vx values 0.25 0.95
 let qe = vector(4)
 let j = 0
@@ -231,7 +197,7 @@ let i_dn_095_ma = gain_dn_ma*q_m300_at095_fc/q_m300_fc
 print q_p300_at025_fc q_m300_at025_fc q_p300_at095_fc q_m300_at095_fc
 print i_up_025_ma i_up_095_ma i_dn_025_ma i_dn_095_ma
 
-* dz_pump disabled: no charge at +300 ps
+* dz_pump disabled
 alter venz dc = 0
 let td = 1.5e-9 + 300e-12
 set tds = "$&td"
@@ -244,7 +210,7 @@ let qoffv = $qos
 let q_off_fc = qoffv*1e15
 print q_off_fc
 
-* standby leakage into out at both ends of the window, en still low
+* leakage into out at both window ends, en low
 alter @vstep[pwl] = [ 0 0 0.5n -0.35 4.5n -0.35 5n 0.35 9n 0.35 ]
 tran 20p 9n 0
 meas tran il1 avg i(vout) from=4n to=4.5n

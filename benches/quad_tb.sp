@@ -1,27 +1,7 @@
-SUMLOC quad bench: quad_div, two pre_buf and eight clk_buf from an 8 GHz VCO-like source
-* Run: python3 benches/spicerun.py benches/quad_tb.sp --corner tt --dir runs/quad/quad_tb
-* The corner header (models, .temp, .param vdd) comes from spicerun.py or signoff.
-*
-* Figures (all from the schematic, with the blocks' estimated wire loads):
-*   err_ps        signed largest quarter-period spacing error over the four lanes: for each
-*                 lane, time from I's rising differential crossing to Q's next rising
-*                 crossing, less T/4 (T = 2/fin); the largest in magnitude, with its sign
-*   lane*_ps      that error for each lane
-*   swing_mv      smallest peak differential swing of the eight lane outputs
-*   slope_mvps    smallest differential slope at the lane buffer inputs (pre_buf outputs),
-*                 over I and Q, rising and falling crossings
-*   cin_p_ff, cin_n_ff  quad_div input capacitance a side at fin, small signal at the
-*                 balanced operating point, with the other side driven in antiphase
-*   power_mw      supply power of quad_div, both pre_buf, all eight clk_buf and their
-*                 ten-microamp bias legs, averaged over four output periods
-*   p_div_mw, p_pre_mw, p_lane_mw  the same by block group (bias legs excluded)
-*   standby_uw    the same supplies with en low and the bias legs off at their source
-* Before reporting, the deck measures two sets of ideal differential pulses with known
-* spacing errors through the same code (answers -1.3 ps and +1.3 ps, worst first in one
-* set and last in the other); a wrong answer prints an error and no err_ps.
-* A lane that never crosses makes its measurement fail, which fails the run; a lane
-* swing below 100 mV (a divider that has stopped) prints an error and no err_ps.
-
+SUMLOC quad_tb
+*-------------------------------------------------------------------------------
+* quad_tb.sp   quadrature spacing, swing, slope and power
+*-------------------------------------------------------------------------------
 .include {ROOT}/ip/quad_div.sp
 .include {ROOT}/ip/pre_buf.sp
 .include {ROOT}/ip/clk_buf.sp
@@ -30,107 +10,107 @@ SUMLOC quad bench: quad_div, two pre_buf and eight clk_buf from an 8 GHz VCO-lik
 .csparam tout={2/fin}
 .csparam vddv={vdd}
 
-* supplies, one per block group so that each group's power is read on its own
-vdiv vdd_div 0 {vdd}
-vpre vdd_pre 0 {vdd}
-vlan vdd_lan 0 {vdd}
-vbia vdd_ib 0 {vdd}
-ven en 0 {vdd}
+*---- supplies, one a block group ----------------------------------------------
+vdiv  vdd_div  0  {vdd}
+vpre  vdd_pre  0  {vdd}
+vlan  vdd_lan  0  {vdd}
+vbia  vdd_ib   0  {vdd}
+ven   en       0  {vdd}
 
-* the bias block's 10 uA legs, one per block
-iqd vdd_ib ib_qd 10u
-ipi vdd_ib ib_pi 10u
-ipq vdd_ib ib_pq 10u
-ii0 vdd_ib ib_i0 10u
-ii1 vdd_ib ib_i1 10u
-ii2 vdd_ib ib_i2 10u
-ii3 vdd_ib ib_i3 10u
-iq0 vdd_ib ib_q0 10u
-iq1 vdd_ib ib_q1 10u
-iq2 vdd_ib ib_q2 10u
-iq3 vdd_ib ib_q3 10u
+*---- 10 uA bias legs ----------------------------------------------------------
+iqd  vdd_ib  ib_qd  10u
+ipi  vdd_ib  ib_pi  10u
+ipq  vdd_ib  ib_pq  10u
+ii0  vdd_ib  ib_i0  10u
+ii1  vdd_ib  ib_i1  10u
+ii2  vdd_ib  ib_i2  10u
+ii3  vdd_ib  ib_i3  10u
+iq0  vdd_ib  ib_q0  10u
+iq1  vdd_ib  ib_q1  10u
+iq2  vdd_ib  ib_q2  10u
+iq3  vdd_ib  ib_q3  10u
 
-* core B's tank as seen by the divider: each side centred on vdd, 0.375 V peak, antiphase,
-* through the tank's ~140 Ohm source impedance at resonance
-vsp tp 0 sin({vdd} 0.375 {fin}) ac 1 0
-vsn tn 0 sin({vdd} -0.375 {fin}) ac 1 180
-rsp tp ckp 140
-rsn tn ckn 140
+*---- tank-like source ---------------------------------------------------------
+* Each side of core B's tank as the divider sees it: vdd +-0.375 V through the tank's
+* 140 Ohm at resonance.
+vsp  tp  0  sin({vdd} 0.375 {fin})   ac  1  0
+vsn  tn  0  sin({vdd} -0.375 {fin})  ac  1  180
+rsp  tp  ckp  140
+rsn  tn  ckn  140
 
-* the clock distribution
-xdiv ckp ckn i_p i_n q_p q_n en ib_qd vdd_div 0 quad_div
-xpi i_p i_n pi_p pi_n en ib_pi vdd_pre 0 pre_buf
-xpq q_p q_n pq_p pq_n en ib_pq vdd_pre 0 pre_buf
-xi0 pi_p pi_n oip0 oin0 en ib_i0 vdd_lan 0 clk_buf
-xi1 pi_p pi_n oip1 oin1 en ib_i1 vdd_lan 0 clk_buf
-xi2 pi_p pi_n oip2 oin2 en ib_i2 vdd_lan 0 clk_buf
-xi3 pi_p pi_n oip3 oin3 en ib_i3 vdd_lan 0 clk_buf
-xq0 pq_p pq_n oqp0 oqn0 en ib_q0 vdd_lan 0 clk_buf
-xq1 pq_p pq_n oqp1 oqn1 en ib_q1 vdd_lan 0 clk_buf
-xq2 pq_p pq_n oqp2 oqn2 en ib_q2 vdd_lan 0 clk_buf
-xq3 pq_p pq_n oqp3 oqn3 en ib_q3 vdd_lan 0 clk_buf
+*---- clock distribution -------------------------------------------------------
+xdiv  ckp  ckn  i_p  i_n  q_p  q_n  en  ib_qd  vdd_div  0  quad_div
+xpi   i_p   i_n   pi_p  pi_n  en  ib_pi  vdd_pre  0  pre_buf
+xpq   q_p   q_n   pq_p  pq_n  en  ib_pq  vdd_pre  0  pre_buf
+xi0   pi_p  pi_n  oip0  oin0  en  ib_i0  vdd_lan  0  clk_buf
+xi1   pi_p  pi_n  oip1  oin1  en  ib_i1  vdd_lan  0  clk_buf
+xi2   pi_p  pi_n  oip2  oin2  en  ib_i2  vdd_lan  0  clk_buf
+xi3   pi_p  pi_n  oip3  oin3  en  ib_i3  vdd_lan  0  clk_buf
+xq0   pq_p  pq_n  oqp0  oqn0  en  ib_q0  vdd_lan  0  clk_buf
+xq1   pq_p  pq_n  oqp1  oqn1  en  ib_q1  vdd_lan  0  clk_buf
+xq2   pq_p  pq_n  oqp2  oqn2  en  ib_q2  vdd_lan  0  clk_buf
+xq3   pq_p  pq_n  oqp3  oqn3  en  ib_q3  vdd_lan  0  clk_buf
 
-* each lane's samplers: 30 fF a side
-cli0p oip0 0 30f
-cli0n oin0 0 30f
-cli1p oip1 0 30f
-cli1n oin1 0 30f
-cli2p oip2 0 30f
-cli2n oin2 0 30f
-cli3p oip3 0 30f
-cli3n oin3 0 30f
-clq0p oqp0 0 30f
-clq0n oqn0 0 30f
-clq1p oqp1 0 30f
-clq1n oqn1 0 30f
-clq2p oqp2 0 30f
-clq2n oqn2 0 30f
-clq3p oqp3 0 30f
-clq3n oqn3 0 30f
+*---- lane samplers, 30 fF a side ----------------------------------------------
+cli0p  oip0  0  30f
+cli0n  oin0  0  30f
+cli1p  oip1  0  30f
+cli1n  oin1  0  30f
+cli2p  oip2  0  30f
+cli2n  oin2  0  30f
+cli3p  oip3  0  30f
+cli3n  oin3  0  30f
+clq0p  oqp0  0  30f
+clq0n  oqn0  0  30f
+clq1p  oqp1  0  30f
+clq1n  oqn1  0  30f
+clq2p  oqp2  0  30f
+clq2n  oqn2  0  30f
+clq3p  oqp3  0  30f
+clq3n  oqn3  0  30f
 
-* a perfectly symmetric divider sits at its balanced point: start it from one state
+* A symmetric ring stays at its balanced point in a noiseless run, so it starts from one state.
 .ic v(xdiv.mi_p)=1.2 v(xdiv.mi_n)=0.9
 
-* known-answer signals for the measurement (not connected to the circuit): pairs 4-7
-* carry spacing errors -1.3, +0.8, +0.2, +0.5 ps, pairs 8-11 carry +0.5, +0.2, -0.8, +1.3 ps;
-* 40 ps edges, period 2/fin, each side +-0.3 V, I crossing at 1.02 ns + k 2/fin
-vti4p oip4 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti4n oin4 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq4p oqp4 0 pulse(-0.3 0.3 {1n+0.5/fin-1.3p} 40p 40p {1/fin-40p} {2/fin})
-vtq4n oqn4 0 pulse(0.3 -0.3 {1n+0.5/fin-1.3p} 40p 40p {1/fin-40p} {2/fin})
-vti5p oip5 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti5n oin5 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq5p oqp5 0 pulse(-0.3 0.3 {1n+0.5/fin+0.8p} 40p 40p {1/fin-40p} {2/fin})
-vtq5n oqn5 0 pulse(0.3 -0.3 {1n+0.5/fin+0.8p} 40p 40p {1/fin-40p} {2/fin})
-vti6p oip6 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti6n oin6 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq6p oqp6 0 pulse(-0.3 0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
-vtq6n oqn6 0 pulse(0.3 -0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
-vti7p oip7 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti7n oin7 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq7p oqp7 0 pulse(-0.3 0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
-vtq7n oqn7 0 pulse(0.3 -0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
-vti8p oip8 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti8n oin8 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq8p oqp8 0 pulse(-0.3 0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
-vtq8n oqn8 0 pulse(0.3 -0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
-vti9p oip9 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti9n oin9 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq9p oqp9 0 pulse(-0.3 0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
-vtq9n oqn9 0 pulse(0.3 -0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
-vti10p oip10 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti10n oin10 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq10p oqp10 0 pulse(-0.3 0.3 {1n+0.5/fin-0.8p} 40p 40p {1/fin-40p} {2/fin})
-vtq10n oqn10 0 pulse(0.3 -0.3 {1n+0.5/fin-0.8p} 40p 40p {1/fin-40p} {2/fin})
-vti11p oip11 0 pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vti11n oin11 0 pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
-vtq11p oqp11 0 pulse(-0.3 0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
-vtq11n oqn11 0 pulse(0.3 -0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
+*---- known spacing errors for the measurement ---------------------------------
+* pairs 4-7: -1.3, +0.8, +0.2, +0.5 ps (worst first); pairs 8-11: +0.5, +0.2, -0.8, +1.3 ps
+vti4p   oip4   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti4n   oin4   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq4p   oqp4   0  pulse(-0.3 0.3 {1n+0.5/fin-1.3p} 40p 40p {1/fin-40p} {2/fin})
+vtq4n   oqn4   0  pulse(0.3 -0.3 {1n+0.5/fin-1.3p} 40p 40p {1/fin-40p} {2/fin})
+vti5p   oip5   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti5n   oin5   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq5p   oqp5   0  pulse(-0.3 0.3 {1n+0.5/fin+0.8p} 40p 40p {1/fin-40p} {2/fin})
+vtq5n   oqn5   0  pulse(0.3 -0.3 {1n+0.5/fin+0.8p} 40p 40p {1/fin-40p} {2/fin})
+vti6p   oip6   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti6n   oin6   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq6p   oqp6   0  pulse(-0.3 0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
+vtq6n   oqn6   0  pulse(0.3 -0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
+vti7p   oip7   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti7n   oin7   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq7p   oqp7   0  pulse(-0.3 0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
+vtq7n   oqn7   0  pulse(0.3 -0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
+vti8p   oip8   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti8n   oin8   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq8p   oqp8   0  pulse(-0.3 0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
+vtq8n   oqn8   0  pulse(0.3 -0.3 {1n+0.5/fin+0.5p} 40p 40p {1/fin-40p} {2/fin})
+vti9p   oip9   0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti9n   oin9   0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq9p   oqp9   0  pulse(-0.3 0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
+vtq9n   oqn9   0  pulse(0.3 -0.3 {1n+0.5/fin+0.2p} 40p 40p {1/fin-40p} {2/fin})
+vti10p  oip10  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti10n  oin10  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq10p  oqp10  0  pulse(-0.3 0.3 {1n+0.5/fin-0.8p} 40p 40p {1/fin-40p} {2/fin})
+vtq10n  oqn10  0  pulse(0.3 -0.3 {1n+0.5/fin-0.8p} 40p 40p {1/fin-40p} {2/fin})
+vti11p  oip11  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti11n  oin11  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq11p  oqp11  0  pulse(-0.3 0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
+vtq11n  oqn11  0  pulse(0.3 -0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
 
 .control
 set num_threads=1
 
-* input capacitance of quad_div a side, at the balanced operating point
+* quad_div input capacitance at the balanced point
 op
 ac lin 1 8e9 8e9
 let yp = (v(tp) - v(ckp)) / 140 / v(ckp)
@@ -139,10 +119,10 @@ let cin_p_ff = real(imag(yp) / (2 * pi * frequency) * 1e15)
 let cin_n_ff = real(imag(yn) / (2 * pi * frequency) * 1e15)
 print cin_p_ff cin_n_ff
 
-* 200 steps a VCO cycle; measured over 2-3 ns, four output periods
+* 200 steps a VCO cycle, judged over 2-3 ns
 tran 0.5p 3n 0 0.625p
 
-* lane output swing, peak differential, smallest of the eight
+* smallest lane swing, peak differential
 let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
@@ -162,7 +142,7 @@ foreach k 0 1 2 3
 end
 print swing_mv
 
-* spacing error a lane: pairs 0-3 are the lanes, 4-11 the known-answer signals
+* spacing error, lanes 0-3 and known answers 4-11
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
@@ -210,7 +190,7 @@ if selftest_ok > 0.5
   print err_ps
 end
 
-* slope at the lane buffer inputs, differential, rising and falling, I and Q
+* slope at the lane buffer inputs
 let dpi = v(pi_p) - v(pi_n)
 let dpq = v(pq_p) - v(pq_n)
 let spi = deriv(dpi)
@@ -239,7 +219,7 @@ let p_lane_mw = -ilan * vddv * 1e3
 let power_mw = -(idiv + ipre + ilan + ibia) * vddv * 1e3
 print p_div_mw p_pre_mw p_lane_mw power_mw
 
-* standby: en low, and the bias block's legs off at their source
+* standby, en low and the legs off
 alter ven dc = 0
 foreach s iqd ipi ipq ii0 ii1 ii2 ii3 iq0 iq1 iq2 iq3
   alter $s dc = 0

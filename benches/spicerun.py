@@ -1,16 +1,6 @@
-"""Run a plain ngspice deck of the project at one corner, outside signoff.
-
-The header is the one signoff gives a bench: the kit's corner libraries, the
-temperature, the supply and the corner's parameters, read from the locked
-corner table in signoff/sumloc.limits.toml.  Inside a signoff command bench the
-header signoff wrote ($SIGNOFF_HEADER) is used as it is.
-
-    python3 benches/spicerun.py DECK --corner tt --dir runs/NAME [--set k=v]
-
-In the deck, {ROOT} stands for the project's root, {RUN} for the run folder,
-{KITCELLS} for the kit's standard-cell netlist;
-{name} for any --set value.  Figures are the deck's lines 'name = number'.
-"""
+#-------------------------------------------------------------------------------
+# spicerun.py   run a plain deck at one corner outside signoff
+#-------------------------------------------------------------------------------
 import argparse
 import os
 import re
@@ -25,6 +15,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+# a figure is a log line "name = number"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
@@ -66,10 +57,7 @@ def prepare(run_dir):
 
 
 def run(deck_text, run_dir, name="deck"):
-    """Run one deck in run_dir; return (figures, log).  A failed run raises.
-
-    No wall clock: a run is bounded by its deck, the stop time and the largest step of
-    its transients and ngspice's own step and iteration limits."""
+    """Run one deck in run_dir; return (figures, log). A failed run raises."""
     run_dir = prepare(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
@@ -78,8 +66,8 @@ def run(deck_text, run_dir, name="deck"):
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.log").write_text(log)
-    # gmin and source stepping may fail on the way to an operating point that the
-    # transient's own op then finds; a run whose op fails says so in other words
+    # Gmin and source stepping may fail on the way to an operating point that the
+    # transient then finds, so those two lines alone do not fail a run.
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|failed|singular|timestep too small", l, re.I)
            and not re.search(r"gmin stepping failed|source stepping failed", l, re.I)]
@@ -99,6 +87,7 @@ def figures(text):
 
 
 def render(template, run_dir, values):
+    """The deck with {ROOT}, {RUN}, {KITCELLS} and every --set name filled in."""
     text = template.replace("{ROOT}", str(ROOT)).replace("{RUN}", str(Path(run_dir).resolve()))
     text = text.replace("{KITCELLS}", str(KIT_CELLS))
     for k, v in values.items():
@@ -107,7 +96,8 @@ def render(template, run_dir, values):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Run a plain ngspice deck of the project at one corner, outside signoff.")
     ap.add_argument("deck")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--dir", required=True)
@@ -115,6 +105,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     values = dict(kv.split("=", 1) for kv in a.set)
     body = render(Path(a.deck).read_text(), a.dir, values)
+
+    # the corner's header goes after the deck's title line
     title, _, rest = body.partition("\n")
     text = title + "\n" + header(a.corner) + rest
     figs, _ = run(text, a.dir, name=Path(a.deck).stem)

@@ -1,4 +1,6 @@
-"""Tests of the figure parser and the corner header of benches/spicerun.py."""
+#-------------------------------------------------------------------------------
+# test_spicerun.py   figure parser and corner header of spicerun
+#-------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -7,8 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spicerun  # noqa: E402
 
-# a batch log in ngspice's layout: banner, .meas results, echo lines, and lines that are
-# not figures
+# batch log with .meas results, echo lines and lines that are not figures
 LOG = """\
 Note: Compatibility modes selected: hs a
 Circuit: * lock bench (tt)
