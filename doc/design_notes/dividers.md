@@ -1,0 +1,78 @@
+# Design notes: dividers
+
+These are the failures met in designing div_cml, div_tspc and div64, each with its cause,
+its fix and the run that showed it. Every run is on the schematic.
+
+## 1 Divider held at its balanced point
+
+With the first sizes (clock switches 3 µm, pairs 1-1.5 µm, loads 1-2.4 kΩ) nothing toggled
+at ss at any frequency.
+
+- Cause: the latch loop gain was below 1. The pairs' gates sit near vdd and their sources
+  near vss, so they run at a large overdrive and a low gm/I. A noiseless run also starts a
+  divider at its symmetric operating point.
+- Fix: 5 µm clock switches, 3 µm pairs and 1.9 kΩ loads. The bench starts from an
+  unbalanced slave latch (`.ic`), which stands in for noise.
+- Run: `benches/div_tb.sp` at ss.
+
+## 2 No room for a tail current source
+
+With a mirrored tail under the clock pair the tail sat at 40 mV, in triode, and the latch
+current fell to half at tt.
+
+- Cause: tail, clock pair, latch pair and a 0.45 V load drop do not fit in 1.14-1.2 V.
+- Fix: tail-less latches whose clock gates are AC-coupled and biased at the reference
+  diode's gate voltage.
+- Run: `benches/div_tb.sp` at tt.
+
+## 3 Self-biased inverter too slow at 4.5 GHz
+
+The first converters (an AC-coupled self-biased inverter on one slave output, then a
+resistor-loaded NMOS stage) gave 0.1-0.4 V at 4-4.75 GHz, and the TSPC saw no clock at ss.
+
+- Cause: at its switching point a 0.8/1.3 µm inverter carries 15 µA, in moderate inversion.
+  Its unity-gain frequency into 5 fF is 7.3 GHz at tt and 4.7 GHz at ss.
+- Fix: a differential pair with a 0.75 V swing in front, so the inverter works in large
+  signal.
+- Run: `benches/div_tb.sp` at ss, and AC runs of the inverter in the run folder (not kept).
+
+## 4 PMOS header cost the converter's swing
+
+With a 3 µm PMOS header on the self-biased inverter the first TSPC dropped edges at
+9.5 GHz, tt (periods of 4 and 7 input periods on its output).
+
+- Cause: the header took about 0.1 V of the inverter's swing.
+- Fix: a 4 µm NMOS footer, with a PMOS pull-up on the inverter's output for standby.
+- Run: `benches/div_tb.sp` at tt with `--set fin_ghz=9.5`.
+
+## 5 cmos_out's duty cycle starved the TSPC
+
+At 9 GHz, ss, cmos_out was high for 140 ps and low for 80 ps (64 %), and the first TSPC
+stage lost edges.
+
+- Cause: the chain after the pair stretches one phase, and the TSPC needs its low phase to
+  precharge.
+- Fix: an output stage of equal widths (2.6/2.6 µm), whose low switching point brings the
+  duty cycle to 48 % at 8 GHz, tt and 51 % at 9 GHz, ss.
+- Run: a copy of `benches/div_tb.sp` with the waveforms written, in the run folder.
+
+## 6 TSPC reset too slow in the qb pull-up
+
+A reset PMOS in series with the stage-3 pull-up left qb at 0.73 V within the half period
+at 4.5 GHz, ss.
+
+- Cause: the series device slows the one transition that must finish in half a period.
+- Fix: reset acts on the precharged node b (a pull-down and a series PMOS in the
+  precharge), and the stage-1 PMOS stack is 1.4 µm, which is what limits the stage at ss.
+- Run: single-stage runs from a sine clock through 300 Ω in the run folder (5.25 GHz at
+  ss, 7.5 GHz at tt).
+
+## 7 Converter marginal at the slow crossing
+
+At slow MOS with fast passives (125 °C, 1.14 V) the divider counted only to 8.8 GHz.
+
+- Cause: fast passives lower the converter's rppd loads and its MIM coupling.
+- Fix: converter tail 8 to 10 µm and loads 3.2 to 3.7 kΩ. The divider then counts to
+  9.2 GHz at that crossing, and to 9.5 GHz at ss and 12.5 GHz at tt (from 9.2 and 12.0).
+- Run: `benches/div_tb.sp` with the ss header's res_wcs and cap_wcs replaced by res_bcs and
+  cap_bcs, through spicerun's `header`, `render` and `run` functions.
