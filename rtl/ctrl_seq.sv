@@ -86,7 +86,7 @@ module ctrl_seq (
   logic        second;
   logic [4:0]  first_band;
   logic [11:0] first_miss;
-  logic        neighbour_used;
+  logic        fixed_band;
   logic        fll_moved;
   logic [4:0]  fll_first;
   logic [3:0]  exact_run;
@@ -177,7 +177,7 @@ module ctrl_seq (
     second         <= 1'b0;
     first_band     <= '0;
     first_miss     <= '0;
-    neighbour_used <= 1'b0;
+    fixed_band     <= 1'b0;
     fll_moved      <= 1'b0;
     fll_first      <= '0;
     exact_run      <= '0;
@@ -214,7 +214,7 @@ module ctrl_seq (
 
   task automatic go_search(input logic settled, input logic fresh);
     if (man_en) begin
-      neighbour_used <= 1'b1;
+      fixed_band     <= 1'b1;
       fll_moved      <= 1'b0;
       cal_fail       <= 1'b0;
       calibrated     <= 1'b0;
@@ -224,6 +224,8 @@ module ctrl_seq (
     end else begin
       searches   <= fresh ? 2'd1 : searches + 2'd1;
       rearmed    <= 1'b0;
+      fixed_band <= 1'b0;
+      second     <= 1'b0;
       state      <= S_SEARCH;
       band       <= 5'd16;
       bit_index  <= 3'd4;
@@ -286,13 +288,21 @@ module ctrl_seq (
   endtask
 
   // A band whose FLL lock point is outside the comparator window, or which
-  // never counts exactly, gives way once to its neighbour on that side.
+  // never counts exactly, gives way once to its neighbour on that side, unless
+  // the final choice has already found that neighbour short of the target.
+  logic [4:0] up_band, down_band;
+  logic       up_open, down_open;
+
+  assign up_band   = band + 5'd1;
+  assign down_band = band - 5'd1;
+  assign up_open   = band != 5'd31 && !(second && up_band == first_band);
+  assign down_open = band != 5'd0  && !(second && down_band == first_band);
+
   task automatic fll_reject(input logic too_fast);
-    if (!neighbour_used && (too_fast ? band != 5'd31 : band != 5'd0)) begin
-      neighbour_used <= 1'b1;
-      fll_moved      <= 1'b1;
-      fll_first      <= band;
-      go_fll(too_fast ? band + 5'd1 : band - 5'd1);
+    if (!fixed_band && !fll_moved && (too_fast ? up_open : down_open)) begin
+      fll_moved <= 1'b1;
+      fll_first <= band;
+      go_fll(too_fast ? up_band : down_band);
     end else begin
       go_fail(fll_moved ? fll_first : band);
     end
@@ -399,8 +409,7 @@ module ctrl_seq (
               if (count == '0) begin
                 go_fail(band);
               end else if (reaches) begin
-                neighbour_used <= second;
-                fll_moved      <= 1'b0;
+                fll_moved <= 1'b0;
                 go_fll(band);
               end else if (!second && (below ? band != 5'd31 : band != 5'd0)) begin
                 second     <= 1'b1;

@@ -41,6 +41,7 @@ module sumloc_ctrl (
   logic             ref_toggle;
   logic             lost_event;
   logic             lost_event_sync;
+  logic             ref_lost_sync;
   logic             win_lo_sync;
   logic             win_hi_sync;
   logic             standby_sync;
@@ -110,11 +111,11 @@ module sumloc_ctrl (
       ref_toggle <= ~ref_toggle;
 
   //---- asynchronous inputs, two-flop synchronisers ---------------------------
-  sync_2ff #(.WIDTH(4)) input_sync (
+  sync_2ff #(.WIDTH(5)) input_sync (
     .clk   (clk_ctrl),
     .rst_n (ctrl_rst_n),
-    .d     ({lost_event,      win_lo,      win_hi,      standby}),
-    .q     ({lost_event_sync, win_lo_sync, win_hi_sync, standby_sync})
+    .d     ({ref_lost,      lost_event,      win_lo,      win_hi,      standby}),
+    .q     ({ref_lost_sync, lost_event_sync, win_lo_sync, win_hi_sync, standby_sync})
   );
 
   //---- count windows ---------------------------------------------------------
@@ -140,9 +141,9 @@ module sumloc_ctrl (
     .rdata       (rdata),
     .state       (state),
     .band        (band),
-    .lock        (lock),
+    .lock        (lock_seq && !ref_lost_sync),
     .cal_fail    (cal_fail),
-    .ref_lost    (ref_lost),
+    .ref_lost    (ref_lost_sync),
     .hold        (hold),
     .last_count  (count),
     .soft_reset  (soft_reset),
