@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
+.PHONY: setup test pytest lock model logic review r3 r4 r8 r9 r11 vco-start clean
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -34,6 +34,11 @@ lock: setup
 # The behavioural loop (model/), its figures and plot.
 model: setup
 	$(PY) model/run_behav.py
+
+# The logic: unit testbench cases, reset test and synthesis check (Icarus, yosys).
+logic: setup
+	$(PY) -m pytest -q tests/test_logic.py
+	$(PY) benches/logic.py
 
 # Runs behind the review table (docs/design-review.md); each names its bench and corner.
 review: r3 r4 r8 r9 r11

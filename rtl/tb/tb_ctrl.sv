@@ -374,6 +374,39 @@ module tb_ctrl;
     check(seen && on_target() && in_window(), "locked again inside the window");
   endtask
 
+  task automatic case_ref_lost_search;
+    bit  seen;
+    real t;
+    start_up(250e6);
+    #8000;
+    check(state == S_SEARCH, "reference stopped during the search");
+    plant.ref_on = 1'b0;
+    #2000;
+    check(ref_lost === 1'b1 && lock === 1'b0 && en_fll === 1'b0 && en_pump === 1'b0, "ref_lost with both pumps off");
+    plant.ref_on = 1'b1;
+    wait_for(1'b1, COLD_LOCK_NS, seen, t);
+    $display("lock %0.2f us after the reference returned", t / 1e3);
+    check(seen && on_target() && ref_lost === 1'b0, "search restarts and locks");
+  endtask
+
+  task automatic case_standby_search;
+    bit  seen;
+    real t;
+    int  entries;
+    start_up(250e6);
+    #8000;
+    check(state == S_SEARCH, "standby requested during the search");
+    standby = 1'b1;
+    #5000;
+    check(state == S_STANDBY && hold === 1'b1 && en_vco === 1'b0, "standby entered");
+    entries = search_entries;
+    standby = 1'b0;
+    wait_for(1'b1, COLD_LOCK_NS, seen, t);
+    $display("lock %0.2f us after the wake", t / 1e3);
+    check(search_entries > entries, "an uncalibrated wake runs the search");
+    check(seen && on_target() && in_window(), "locks");
+  endtask
+
   task automatic case_reset_search;
     bit  seen, cleared;
     real t;
@@ -463,6 +496,8 @@ module tb_ctrl;
     else if (case_name == "window_reject")     case_window_reject();
     else if (case_name == "window_gap")        case_window_gap();
     else if (case_name == "drift_edge")        case_drift();
+    else if (case_name == "ref_lost_search")   case_ref_lost_search();
+    else if (case_name == "standby_search")    case_standby_search();
     else if (case_name == "reset_search")      case_reset_search();
     else if (case_name == "registers")         case_registers();
     else begin
