@@ -232,8 +232,8 @@ window comparators, a slewing FLL and an SSPD with a 15 MHz pull-in. Its figures
 that plant, not from the model or the schematic. Each case runs alone (`vvp tb.vvp
 +case=NAME`), and every case also checks that rst_div is high whenever en_div is low,
 that en_pump leads every handoff by 60 ns and that en_fll is low whenever lock is high.
-The cases and their results are given in the following table (Icarus 13.0, commit of
-this datasheet's RTL, `python3 -m pytest tests/test_logic.py`).
+The cases and their results are given in the following table (Icarus 13.0, RTL and
+testbench of commit 25e3d14, `python3 -m pytest tests/test_logic.py`).
 
 | case | what it does | result |
 |---|---|---|
