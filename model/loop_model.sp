@@ -1,0 +1,126 @@
+*-------------------------------------------------------------------------------
+* loop_model.sp   phase-domain SUMLOC loop with the logic
+*-------------------------------------------------------------------------------
+* model/scenario.py fills each field in braces from the fits and the scenario.
+
+*---- scenario ------------------------------------------------------------------
+Vfr     fr      0  PWL({fr_pwl})
+Vth     th      0  PWL({th_pwl})
+Vrgate  rgate   0  PWL({rgate_pwl})
+Vvgate  vgate   0  PWL({vgate_pwl})
+Vdstop  dstop   0  PWL({dstop_pwl})
+Vcdiv   cdiv    0  PWL({cdiv_pwl})
+Vph0    ph0     0  PWL({ph0_pwl})
+
+Astim [rst_n stby we adr3 adr2 adr1 adr0 wdt7 wdt6 wdt5 wdt4 wdt3 wdt2 wdt1 wdt0] stim
+.model stim d_source input_file="{RUN}/stim.txt"
+
+*---- logic ---------------------------------------------------------------------
+{LOGIC}
+
+*---- logic outputs as levels ---------------------------------------------------
+Adac [b4d b3d b2d b1d b0d en_refd en_vcod en_sspdd en_pumpd en_flld en_divd en_lpfd en_clkd
++     holdd preset0d preset1d rst_divd]
++    [b4 b3 b2 b1 b0 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
++     hold preset0 preset1 rst_div] dac
+.model dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
+.model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+
+*---- oscillator, dividers and reference timing ---------------------------------
+Benosc  enosc   0  V = V(en_vco)*V(vgate)
+Bdgate  dgate   0  V = V(en_div)*(1 - V(rst_div))*V(dstop)
+Bpgate  pgate   0  V = V(en_pump)*V(en_sspd)*V(en_ref)
+Nosc vtune b0 b1 b2 b3 b4 enosc fr th cdiv ph0 dgate rgate en_fll pgate
++    ph amp1 amp vp vn d32a d64a refa plsa clka osc
+.model osc vco_phase nratio={n} vmid={vmid} vhalf={vhalf} q0={q0} q1={q1} q2={q2}
++ q3={q3} q4={q4} q5={q5} qb1={qb1} qb2={qb2} qbx={qbx} amp_v={amp_v} tau_a={tau_a}
++ df_start={df_start} vcm={vdd} pulse_delay={pulse_delay} pulse_width={pulse_width}
+
+Aref  [refa d32a d64a clka] [refd d32d d64d clk_ctrl] adc
+
+Aone  one pullup
+.model pullup d_pullup
+.model inv d_inverter rise_delay=1p fall_delay=1p
+
+*---- sub-sampling detector: track while ref is low, hold from its rising edge ---
+* A conductance, not a switch: a switch cuts the time step at every edge.
+Bdet  vdet  0  V = {det_vs}*tanh({det_k}*sin(2*pi*(V(ph) - {det_ph0}))/{det_vs})
++                  *V(amp)/{amp_v}*V(en_sspd)*V(en_ref)
+Btrk  0  held  I = (V(vdet) - V(held))*{g_track}*(1 - V(refa))
+Chold held  0  1p
+
+*---- sampling pump: Gm*(hn - hp) through the pulse -----------------------------
+Bpump 0  in  I = V(pgate)*V(plsa)*({gm_s}*(-V(held)) + {i_resid})*V(room)
+
+*---- frequency-locked helper: PFD and dead-zone pump ---------------------------
+Arefp [refd en_refd] refp and2
+Aup   one refp  NULL rstp up upn pfdff
+Adn   one d32d  NULL rstp dn dnn pfdff
+Aboth [up dn] both and2r
+Aoff  en_flld enfn inv
+Arst  [both enfn] rstp or2
+.model pfdff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
+.model and2  d_and  rise_delay=1p fall_delay=1p
+.model and2r d_and  rise_delay={pfd_reset} fall_delay=1p
+.model or2   d_or   rise_delay=1p fall_delay=1p
+
+* pass only the part of each difference pulse beyond the dead zone, then add the
+* charge that the pump delivers at the zone's edge as a one-shot of width {up_ext}
+Apu   [up dnn] pu  and2
+Apd   [dn upn] pd  and2
+Apud  pu  pudz  dzu
+Apdd  pd  pddz  dzd
+Aupz  [pu pudz] upz and2
+Adnz  [pd pddz] dnz and2
+Aupo  one upz NULL upr upo upon pfdff
+Adno  one dnz NULL dnr dno dnon pfdff
+Aupr  upo upr dlu
+Adnr  dno dnr dld
+.model dzu d_buffer rise_delay={dz_up} fall_delay={dz_up}
+.model dzd d_buffer rise_delay={dz_dn} fall_delay={dz_dn}
+.model dlu d_buffer rise_delay={up_ext} fall_delay=1p
+.model dld d_buffer rise_delay={dn_ext} fall_delay=1p
+Adz   [upz upo dnz dno] [upa upoa dna dnoa] dacf
+.model dacf dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
+Bfll  0  in  I = V(en_fll)*((V(upa) + V(upoa))*{i_up}*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
++                          - (V(dna) + V(dnoa))*{i_dn}*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
+
+*---- pump headroom: the output devices leave saturation within 0.1 V of a rail ---
+Broomup room_up  0  V = max(min(({vdd} - 0.1 - V(in))/0.05, 1), 0)
+Broomdn room_dn  0  V = max(min((V(in) - 0.1)/0.05, 1), 0)
+Broom   room     0  V = (V(held) < 0 ? V(room_up) : V(room_dn))
+
+*---- loop filter: R, C1, C2, T-switch hold with follower, presets --------------
+C2    in    0  {c2}
+Rz    in    nr {r}
+Sa    nr    c1 0 hold open
+C1    c1    0  {c1}
+.model open sw vt=-0.5 vh=0.1 ron=1 roff=1e15
+Bfol  fol   0  V = V(c1) + {hold_offset}
+Sv    fol   in hold 0 close
+.model close sw vt=0.5 vh=0.1 ron={r_fol} roff=1e15
+Bdroop 0  c1  I = V(hold)*{c1}*{droop_rate}
+Btap  0  c1  I = (1 - V(hold))*((V(preset0)*(1 - V(preset1))*({tap01} - V(c1))/{rtap01})
++                + (V(preset1)*(1 - V(preset0))*({tap10} - V(c1))/{rtap10})
++                + (V(preset1)*V(preset0)*({tap11} - V(c1))/{rtap11}))
+Vtune vtune in 0
+
+*---- window comparators ---------------------------------------------------------
+Bwlo  wloa  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) < {th_lo} ? 1 : 0)
+Bwhi  whia  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) > {th_hi} ? 1 : 0)
+Awin  [wloa whia] [win_lo win_hi] adc
+
+.ic v(in)={vtune0} v(c1)={vtune0} v(nr)={vtune0} v(ph)={ph_ic} v(amp1)={amp_ic} v(amp)={amp_ic} v(held)=0
+
+.control
+set num_threads=1
+pre_osdi {OSDI}
+option method=trap
+tran {tstep} {tstop} 0 {tmax}
+set wr_singlescale
+set wr_vecnames
+wrdata {RUN}/wave.txt v(vtune) v(ph) v(amp) v(c1)
+eprvcd clk_ctrl {VCD_NODES} > {RUN}/logic.vcd
+quit
+.endc
+.end
