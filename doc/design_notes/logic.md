@@ -70,3 +70,31 @@ operand width error.
 - Cause: Icarus 13.0 does not compare string variables in a `case` statement correctly.
 - Fix: an if-else chain of string equalities.
 - Run: `vvp tb.vvp +case=cold_250`.
+
+## 7 Lock flag high at wake with the reference moved
+
+In the model, with the reference stepped up 0.5 % during standby, the lock flag rose 2.15 µs
+after the divider restarted and stayed high for 0.72 µs while the oscillator ran 40 MHz
+below 32 f_ref, until the running difference cleared it and re-armed the FLL.
+
+- Cause: two lock windows take 512 reference cycles, over which a 0.5 % error moves the
+  count by 1.28, and the running difference needs two counts (up to 4.8 µs at 0.5 %, with
+  its sampling) to trip. Lock on two windows, as specified, cannot see it sooner.
+- Fix: none in the default settings. The flag is bounded by the running difference to
+  about 5 µs, and the bench's cases allow no longer. LOCK_RUN = 5 makes the lock wait long
+  enough for the running difference to see a 0.5 % error first, at the cost of 3 µs of
+  lock time.
+- Run: `python3 benches/logic.py --params rtl/tb/model_standin.json --case wake_step` (model
+  with hand-set stand-in parameters, not fits).
+
+## 8 A re-armed lock at the edge of the window
+
+After the 0.5 % step in lock (same run with `--case ref_step`), the re-armed FLL made the
+count exact with vtune at 0.844 V, the handoff followed, and the SSPD then settled at
+0.909 V. Lock was asserted and cleared 16 ns later when win_hi came through its
+synchroniser, and the search ran.
+
+- Cause: the FLL's dead zone leaves vtune short of the lock point when the count turns
+  exact, so the comparators read a point that is not the final one.
+- Fix: none needed, the search that follows picks a band whose lock point is inside. The
+  cost is one lock window and a handoff (about 2.3 µs).
