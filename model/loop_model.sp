@@ -64,26 +64,58 @@ Arst  [both enfn] rstp or2
 .model and2r d_and  rise_delay={pfd_reset} fall_delay=1p
 .model or2   d_or   rise_delay=1p fall_delay=1p
 
-* pass only the part of each difference pulse beyond the dead zone, then add the
-* charge that the pump delivers at the zone's edge as a one-shot of width {up_ext}
+* The charge against skew is the table of the fit, interpolated: each window passes
+* the part of the difference pulse beyond one table skew and adds that segment's change
+* of slope, so a pulse of width w delivers the table's charge at w.
 Apu   [up dnn] pu  and2
 Apd   [dn upn] pd  and2
-Apud  pu  pudz  dzu
-Apdd  pd  pddz  dzd
-Aupz  [pu pudz] upz and2
-Adnz  [pd pddz] dnz and2
-Aupo  one upz NULL upr upo upon pfdff
-Adno  one dnz NULL dnr dno dnon pfdff
-Aupr  upo upr dlu
-Adnr  dno dnr dld
-.model dzu d_buffer rise_delay={dz_up} fall_delay={dz_up}
-.model dzd d_buffer rise_delay={dz_dn} fall_delay={dz_dn}
-.model dlu d_buffer rise_delay={up_ext} fall_delay=1p
-.model dld d_buffer rise_delay={dn_ext} fall_delay=1p
-Adz   [upz upo dnz dno] [upa upoa dna dnoa] dacf
+Audl1  pu  pu1  dlu1
+Auw1   [pu pu1] wu1  and2
+.model dlu1 d_buffer rise_delay={su1} fall_delay={su1}
+Audl2  pu  pu2  dlu2
+Auw2   [pu pu2] wu2  and2
+.model dlu2 d_buffer rise_delay={su2} fall_delay={su2}
+Audl3  pu  pu3  dlu3
+Auw3   [pu pu3] wu3  and2
+.model dlu3 d_buffer rise_delay={su3} fall_delay={su3}
+Audl4  pu  pu4  dlu4
+Auw4   [pu pu4] wu4  and2
+.model dlu4 d_buffer rise_delay={su4} fall_delay={su4}
+Audl5  pu  pu5  dlu5
+Auw5   [pu pu5] wu5  and2
+.model dlu5 d_buffer rise_delay={su5} fall_delay={su5}
+Audl6  pu  pu6  dlu6
+Auw6   [pu pu6] wu6  and2
+.model dlu6 d_buffer rise_delay={su6} fall_delay={su6}
+Audl7  pu  pu7  dlu7
+Auw7   [pu pu7] wu7  and2
+.model dlu7 d_buffer rise_delay={su7} fall_delay={su7}
+Addl1  pd  pd1  dld1
+Adw1   [pd pd1] wd1  and2
+.model dld1 d_buffer rise_delay={sd1} fall_delay={sd1}
+Addl2  pd  pd2  dld2
+Adw2   [pd pd2] wd2  and2
+.model dld2 d_buffer rise_delay={sd2} fall_delay={sd2}
+Addl3  pd  pd3  dld3
+Adw3   [pd pd3] wd3  and2
+.model dld3 d_buffer rise_delay={sd3} fall_delay={sd3}
+Addl4  pd  pd4  dld4
+Adw4   [pd pd4] wd4  and2
+.model dld4 d_buffer rise_delay={sd4} fall_delay={sd4}
+Addl5  pd  pd5  dld5
+Adw5   [pd pd5] wd5  and2
+.model dld5 d_buffer rise_delay={sd5} fall_delay={sd5}
+Addl6  pd  pd6  dld6
+Adw6   [pd pd6] wd6  and2
+.model dld6 d_buffer rise_delay={sd6} fall_delay={sd6}
+Addl7  pd  pd7  dld7
+Adw7   [pd pd7] wd7  and2
+.model dld7 d_buffer rise_delay={sd7} fall_delay={sd7}
+Awin2 [wu1 wu2 wu3 wu4 wu5 wu6 wu7 wd1 wd2 wd3 wd4 wd5 wd6 wd7]
++     [wu1a wu2a wu3a wu4a wu5a wu6a wu7a wd1a wd2a wd3a wd4a wd5a wd6a wd7a] dacf
 .model dacf dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
-Bfll  0  in  I = V(en_fll)*((V(upa) + V(upoa))*{i_up}*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
-+                          - (V(dna) + V(dnoa))*{i_dn}*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
+Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu4}*V(wu4a) + {mu5}*V(wu5a) + {mu6}*V(wu6a) + {mu7}*V(wu7a))*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
++                        - ({md1}*V(wd1a) + {md2}*V(wd2a) + {md3}*V(wd3a) + {md4}*V(wd4a) + {md5}*V(wd5a) + {md6}*V(wd6a) + {md7}*V(wd7a))*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
 
 *---- pump headroom: the output devices leave saturation within 0.1 V of a rail ---
 Broomup room_up  0  V = max(min(({vdd} - 0.1 - V(in))/0.05, 1), 0)

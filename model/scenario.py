@@ -20,6 +20,7 @@ N = 32
 F_REF = 250e6
 FSCALE = 1e8                 # V(fr) in units of 100 MHz, as the oscillator reads it
 T_CLOCK = 4                  # reference cycles in a clk_ctrl cycle
+FLL_POINTS = 7               # charge table points of each side of the helper pump
 
 #---- logic ports ---------------------------------------------------------------
 DIN = ["wdt7", "wdt6", "wdt5", "wdt4", "wdt3", "wdt2", "wdt1", "wdt0", "adr3", "adr2", "adr1", "adr0",
@@ -45,11 +46,11 @@ def model_parameters(p, n=N, f_ref=F_REF):
             "pulse_width_ps", "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf", "lpf_th_lo_v",
             "lpf_th_hi_v", "lpf_tap01_v", "lpf_tap10_v", "lpf_tap11_v", "lpf_rtap01_ohm",
             "lpf_rtap10_ohm", "lpf_rtap11_ohm", "hold_droop_mv", "hold_offset_mv",
-            "fll_dz_up_ps", "fll_dz_dn_ps", "fll_s0_up_ps", "fll_s0_dn_ps", "fll_i_up_ma",
-            "fll_i_dn_ma", "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
+            "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
             "start_amp_ns", "start_df_mhz", "vdd_v"]
     need += [f"vco_q{i}_per_ghz2" for i in range(6)]
     need += ["vco_qb1_per_ghz2", "vco_qb2_per_ghz2", "vco_qbx_per_ghz2"]
+    need += [f"fll_{side}{k}_{u}" for side in ("up", "dn") for k in range(1, FLL_POINTS + 1) for u in ("ps", "fc")]
     missing = [k for k in need if k not in p]
     if missing:
         raise ValueError(f"fitted parameters missing: {', '.join(missing)}")
@@ -58,7 +59,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise ValueError(f"fitted parameter {k} = {v!r} is not a finite number")
     for k in ("vco_amp_v", "det_sat_v", "pulse_width_ps", "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf",
-              "pump_gmtau_fc_per_v", "start_amp_ns", "fll_i_up_ma", "fll_i_dn_ma", "vco_vhalf_v"):
+              "pump_gmtau_fc_per_v", "start_amp_ns", "vco_vhalf_v"):
         if p[k] <= 0:
             raise ValueError(f"fitted parameter {k} = {p[k]} must be positive")
     if p["det_gain_mv_per_ps"] >= 0:
@@ -86,17 +87,33 @@ def model_parameters(p, n=N, f_ref=F_REF):
         "rtap01": p["lpf_rtap01_ohm"], "rtap10": p["lpf_rtap10_ohm"], "rtap11": p["lpf_rtap11_ohm"],
         "hold_offset": p["hold_offset_mv"] * 1e-3, "r_fol": 2e3,
         "droop_rate": p["hold_droop_mv"] * 1e-3 / 100e-6,
-        "dz_up": p["fll_dz_up_ps"] * 1e-12, "dz_dn": p["fll_dz_dn_ps"] * 1e-12,
-        "up_ext": max(p["fll_dz_up_ps"] - p["fll_s0_up_ps"], 1.0) * 1e-12,
-        "dn_ext": max(p["fll_dz_dn_ps"] - p["fll_s0_dn_ps"], 1.0) * 1e-12,
-        "i_up": p["fll_i_up_ma"] * 1e-3, "i_dn": p["fll_i_dn_ma"] * 1e-3,
         "cu1": p["fll_cu1_per_v"], "cu2": p["fll_cu2_per_v2"],
         "cd1": p["fll_cd1_per_v"], "cd2": p["fll_cd2_per_v2"],
+        **fll_segments(p),
         "pfd_reset": 100e-12,
         "g_track": 1e-12 / 20e-12,
     }
     if not 0 < out["det_k"]:
         raise ValueError("detector gain gives no slope")
+    return out
+
+
+def fll_segments(p):
+    """Delays and changes of slope of the helper pump's windows: the charge table of
+    each side, a piecewise-linear charge against skew continued with its last slope."""
+    out = {}
+    n = FLL_POINTS
+    for side, key in (("u", "up"), ("d", "dn")):
+        s = [p[f"fll_{key}{k}_ps"] * 1e-12 for k in range(1, n + 1)]
+        q = [p[f"fll_{key}{k}_fc"] * 1e-15 for k in range(1, n + 1)]
+        if any(b <= a for a, b in zip(s, s[1:])) or s[0] <= 0:
+            raise ValueError(f"the {key} pump's table skews must rise from above zero")
+        slopes = [(q[k + 1] - q[k]) / (s[k + 1] - s[k]) for k in range(n - 1)]
+        prev = 0.0
+        for k in range(n):
+            out[f"s{side}{k + 1}"] = s[k]
+            out[f"m{side}{k + 1}"] = (slopes[k] - prev) if k < n - 1 else 0.0
+            prev = slopes[k] if k < n - 1 else prev
     return out
 
 

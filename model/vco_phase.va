@@ -33,7 +33,7 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
     //---- amplitude and start from standby ------------------------------------
     parameter real amp_v    = 0.55;       // differential peak at the tank
     parameter real tau_a    = 10e-9;      // each of two equal poles
-    parameter real df_start = 0;          // frequency offset while the amplitude is low
+    parameter real df_start = 0;          // frequency offset with no amplitude, fading as its square
     parameter real vcm      = 1.2;
     parameter real run_frac = 0.5;        // dividers count above this share of amp_v
 
@@ -55,7 +55,7 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
         q = q0 + x*(q1 + x*(q2 + x*(q3 + x*(q4 + x*q5))))
           + code*(qb1 + code*qb2) + qbx*code*x;
         ena  = max(min(V(en), 1), 0);
-        fvco = 1e9/sqrt(q) + df_start*(1 - V(amp)/amp_v);
+        fvco = 1e9/sqrt(q) + df_start*pow(1 - min(V(amp)/amp_v, 1), 2);
         fref = V(fr)*fscale;
 
         //---- amplitude: two equal poles after en ------------------------------

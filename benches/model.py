@@ -1,0 +1,188 @@
+#-------------------------------------------------------------------------------
+# model.py   block fits, then the phase-domain loop at one corner
+#-------------------------------------------------------------------------------
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(HERE))
+
+import fits      # noqa: E402
+import loop      # noqa: E402
+import scenario  # noqa: E402
+import spicerun  # noqa: E402
+
+REFS = (247e6, 250e6, 253e6)
+T_COLD = 60e-6                   # cold-lock runs stop here
+T_SLEEP = 50e-6                  # relock run: standby from here
+T_STANDBY = 100e-6
+T_AFTER = 6e-6                   # and on for this long after the wake
+SEED = 20241                     # divider and oscillator phase at wake
+HOT = 125.0
+
+
+#---- measurements --------------------------------------------------------------
+
+def lock_point(run, t_from, share=0.25):
+    """Band and vtune over the last share of the run after t_from (the loop's lock point)."""
+    t = run["t"]
+    sel = t >= t_from + (t[-1] - t_from) * (1 - share)
+    if not np.any(sel):
+        raise ValueError("lock_point: no samples at the end of the run")
+    bands = np.unique(run["band"][sel])
+    if bands.size != 1:
+        raise ValueError(f"lock_point: the band changes at the end of the run ({bands.tolist()})")
+    return int(bands[0]), float(np.mean(run["vtune"][sel]))
+
+
+def local_kvco(p, band, vtune, dv=5e-3):
+    """Slope of the fitted tank at (band, vtune), Hz/V."""
+    return float((fits.tank_hz(p, band, vtune + dv) - fits.tank_hz(p, band, vtune - dv)) / (2 * dv))
+
+
+def loop_parameters(p, band, vtune, f_ref):
+    """The loop's equations' parameters at a lock point, from the fits."""
+    m = scenario.model_parameters(p, f_ref=f_ref)
+    return loop.params(fref_hz=f_ref, kvco_hz_per_v=local_kvco(p, band, vtune), v0_v=vtune,
+                       as_v=m["det_k"], tau_p_s=m["pulse_width"], gm_s=m["gm_s"],
+                       r_ohm=m["r"], c1_f=m["c1"], c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
+
+
+def lock_vtune(p, band, f_target):
+    """vtune at which the fitted tank of band runs at f_target, by bisection over the
+    window; None if it does not reach it."""
+    lo, hi = 0.25, 0.95
+    f_lo, f_hi = fits.tank_hz(p, band, lo) - f_target, fits.tank_hz(p, band, hi) - f_target
+    if f_lo * f_hi > 0:
+        return None
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if (fits.tank_hz(p, band, mid) - f_target) * f_lo > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def operating_vtune(p, f_target):
+    """The lock vtune nearest mid-window over every band, where the pumps are fitted."""
+    best = None
+    for band in range(32):
+        v = lock_vtune(p, band, f_target)
+        if v is not None and (best is None or abs(v - 0.6) < abs(best - 0.6)):
+            best = v
+    if best is None:
+        raise ValueError("no band of the fitted tank reaches the target frequency")
+    return best
+
+
+#---- the bench -------------------------------------------------------------------
+
+def fit_all(corner, run_dir, hot):
+    """Every fit at this corner; the hold path only where the relock is judged."""
+    p, times = {"vdd_v": fits.corner_vdd(corner)}, {}
+
+    def timed(name, fn, *args):
+        t0 = time.time()
+        out = fn(*args)
+        times[name] = (time.time() - t0) / 60
+        return out
+
+    p.update(timed("bias", fits.fit_bias, corner, run_dir))
+    ileg = p["bias_leg_ua"]
+    vco = timed("vco", fits.fit_vco, corner, run_dir, ileg)
+    p.update({k: v for k, v in vco.items() if k != "points"})
+    v0 = operating_vtune(p, fits.N * fits.F_REF)
+    sspd = timed("sspd", fits.fit_sspd, corner, run_dir, p["vco_amp_v"], v0, ileg)
+    p.update({k: v for k, v in sspd.items() if k != "sweep"})
+    p.update(timed("lpf", fits.fit_lpf, corner, run_dir, ileg))
+    fll = timed("fll", fits.fit_fll, corner, run_dir, ileg)
+    p.update({k: v for k, v in fll.items() if k != "sweep"})
+    p.update(timed("start", fits.fit_start, corner, run_dir, ileg))
+    if hot:
+        p.update(timed("hold", fits.fit_hold, corner, run_dir, ileg, v0))
+    else:
+        # the cold-lock runs never enter standby; the hold parameters are not read
+        p.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
+    return p, times
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="block fits and the phase-domain loop")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--logic", default=None, help="co-simulation wrapper other than model/ctrl_cosim.sv")
+    a = ap.parse_args(argv)
+    corner = a.corner
+    run_dir = Path(a.dir or ROOT / "runs" / "model" / corner).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    own_temp = float(spicerun.corners()[corner]["temp"])
+    temp = float(os.environ.get("SIGNOFF_TEMP", own_temp))
+    relock = abs(temp - HOT) < 0.5
+    cold = abs(temp - own_temp) < 0.5
+    start = time.time()
+
+    p, times = fit_all(corner, run_dir, relock)
+    print(f"# corner {corner} at {temp:g} C; figures from the phase-domain model fitted to the schematic")
+    for k in sorted(p):
+        if isinstance(p[k], float):
+            print(f"# fit {k} = {p[k]:.6g}")
+    for k, v in times.items():
+        print(f"fit_{k}_minutes = {v:.2f}")
+
+    status = 0
+    if cold:
+        for f_ref in REFS:
+            tag = f"{f_ref / 1e6:.0f}"
+            run = scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)]},
+                               run_dir / f"cold_{tag}", a.logic)
+            t_lock = scenario.lock_time(run["t_edges"], run["err_ps"], run["counts"])
+            if t_lock is None or not np.any(run["lock"][run["t"] >= t_lock]):
+                print(f"# {tag} MHz: no lock by the end of the {T_COLD * 1e6:.0f} us run; "
+                      f"cold_lock_us below is the run's length")
+                print(f"cold_lock_us = {T_COLD * 1e6:.3f}")
+                status = 1
+                band, vt = int(run["band"][-1]), float(run["vtune"][-1])
+            else:
+                print(f"cold_lock_us = {(t_lock - 100e-9) * 1e6:.3f}")
+                band, vt = lock_point(run, t_lock)
+            lp = loop_parameters(p, band, vt, f_ref)
+            fc = loop.crossover_hz(lp)
+            print(f"# {tag} MHz: band {band}, vtune {vt:.4f} V, Kvco {lp['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
+            print(f"bw_mhz = {fc / 1e6:.4f}")
+            print(f"pm_deg_{tag} = {loop.phase_margin_deg(lp, fc):.2f}")
+
+    if relock:
+        rng = np.random.default_rng(SEED)
+        div_phase = int(rng.integers(0, 64))
+        osc_phase = float(rng.random())
+        t_wake = T_SLEEP + T_STANDBY
+        sc = {"f_ref_hz": 250e6, "t_stop_s": t_wake + T_AFTER, "reset": [(0.0, 100e-9)],
+              "standby": [(T_SLEEP, t_wake)], "div_phase_at_wake": div_phase,
+              "osc_phase_at_wake": osc_phase}
+        run = scenario.run(p, sc, run_dir / "relock", a.logic)
+        after = run["t_edges"] > t_wake
+        t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[1:]])
+        print(f"# relock: divider phase {div_phase} cycles, oscillator phase {osc_phase:.3f} at wake")
+        if t_lock is None:
+            print(f"# relock: no lock within {T_AFTER * 1e6:.0f} us of the wake; relock_us below is that span")
+            print(f"relock_us = {T_AFTER * 1e6:.3f}")
+            status = 1
+        else:
+            print(f"relock_us = {(t_lock - t_wake) * 1e6:.3f}")
+    print(f"minutes = {(time.time() - start) / 60:.2f}")
+    if status:
+        print("# a run did not lock: its figure is the run's span and fails its row")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

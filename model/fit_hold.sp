@@ -1,0 +1,44 @@
+*-------------------------------------------------------------------------------
+* fit_hold.sp   hold path over 100 us, then reconnection
+*-------------------------------------------------------------------------------
+* model/fits.py puts the corner's header and the leaf cells after the title and
+* fills each field in braces. The temperature is the header's.
+
+.include {ROOT}/ip/vco.sp
+
+Vdd    vdd  0  {vdd}
+Iil    vdd  ib_lpf {ileg}
+Vhold  holds 0 PWL(0 0 1n {vdd} 100u {vdd} 100.001u 0)
+Rhold  holds hold 1k
+Ven    en   0  {vdd}
+XL in vtune hold 0 0 wlo whi en ib_lpf vdd 0 lpf
+Cwl    wlo   0  5f
+Cwh    whi   0  5f
+
+*---- standby neighbours: both pumps off, both cores off with their tanks at vdd ----
+XP 0 0 0 0 in 0 vdd 0 sspd_pump
+XZ 0 0 in 0 0 vdd 0 dz_pump
+XV pa na pb nb vtune 0 0 0 0 0 0 0 0 vdd 0 vco
+
+.ic v(in)={v0} v(vtune)={v0} v(xl.c1)={v0} v(xl.mid)={v0} v(xl.nr)={v0}
+
+.control
+set num_threads=1
+tran 2n 101u 0 20n
+meas tran c1_0   find v(xl.c1)  at=0
+meas tran c1_h   find v(xl.c1)  at=99.99u
+meas tran vt_0   find v(vtune)  at=0
+meas tran vt_h   find v(vtune)  at=99.99u
+meas tran vt_a   find v(vtune)  at=100.2u
+meas tran mid_m  find v(xl.mid) at=50u
+meas tran c1_m   find v(xl.c1)  at=50u
+let hold_droop_mv  = (c1_h - c1_0)*1e3
+let hold_step_mv   = (vt_a - vt_h)*1e3
+let hold_total_mv  = (vt_a - vt_0)*1e3
+let hold_offset_mv = (mid_m - c1_m)*1e3
+echo "hold_droop_mv = $&hold_droop_mv"
+echo "hold_step_mv = $&hold_step_mv"
+echo "hold_total_mv = $&hold_total_mv"
+echo "hold_offset_mv = $&hold_offset_mv"
+.endc
+.end
