@@ -56,64 +56,7 @@ def loop_parameters(p, band, vtune, f_ref):
                        r_ohm=m["r"], c1_f=m["c1"], c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
 
 
-def lock_vtune(p, band, f_target):
-    """vtune at which the fitted tank of band runs at f_target, by bisection over the
-    window; None if it does not reach it."""
-    lo, hi = 0.25, 0.95
-    f_lo, f_hi = fits.tank_hz(p, band, lo) - f_target, fits.tank_hz(p, band, hi) - f_target
-    if f_lo * f_hi > 0:
-        return None
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if (fits.tank_hz(p, band, mid) - f_target) * f_lo > 0:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
-
-
-def operating_vtune(p, f_target):
-    """The lock vtune nearest mid-window over every band, where the pumps are fitted."""
-    best = None
-    for band in range(32):
-        v = lock_vtune(p, band, f_target)
-        if v is not None and (best is None or abs(v - 0.6) < abs(best - 0.6)):
-            best = v
-    if best is None:
-        raise ValueError("no band of the fitted tank reaches the target frequency")
-    return best
-
-
 #---- the bench -------------------------------------------------------------------
-
-def fit_all(corner, run_dir, hot):
-    """Every fit at this corner; the hold path only where the relock is judged."""
-    p, times = {"vdd_v": fits.corner_vdd(corner)}, {}
-
-    def timed(name, fn, *args):
-        t0 = time.time()
-        out = fn(*args)
-        times[name] = (time.time() - t0) / 60
-        return out
-
-    p.update(timed("bias", fits.fit_bias, corner, run_dir))
-    ileg = p["bias_leg_ua"]
-    vco = timed("vco", fits.fit_vco, corner, run_dir, ileg)
-    p.update({k: v for k, v in vco.items() if k != "points"})
-    v0 = operating_vtune(p, fits.N * fits.F_REF)
-    sspd = timed("sspd", fits.fit_sspd, corner, run_dir, p["vco_amp_v"], v0, ileg)
-    p.update({k: v for k, v in sspd.items() if k != "sweep"})
-    p.update(timed("lpf", fits.fit_lpf, corner, run_dir, ileg))
-    fll = timed("fll", fits.fit_fll, corner, run_dir, ileg)
-    p.update({k: v for k, v in fll.items() if k != "sweep"})
-    p.update(timed("start", fits.fit_start, corner, run_dir, ileg))
-    if hot:
-        p.update(timed("hold", fits.fit_hold, corner, run_dir, ileg, v0))
-    else:
-        # the cold-lock runs never enter standby; the hold parameters are not read
-        p.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
-    return p, times
-
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="block fits and the phase-domain loop")
@@ -130,7 +73,8 @@ def main(argv=None):
     cold = abs(temp - own_temp) < 0.5
     start = time.time()
 
-    p, times = fit_all(corner, run_dir, relock)
+    times = {}
+    p = fits.parameters(corner, run_dir, hold=relock, minutes=times)
     print(f"# corner {corner} at {temp:g} C; figures from the phase-domain model fitted to the schematic")
     for k in sorted(p):
         if isinstance(p[k], float):

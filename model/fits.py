@@ -606,3 +606,66 @@ def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=13
     _, folder = simulate("fit_start", corner, run_dir, values)
     w = measure.read_wrdata(folder / "start.txt")
     return start_times(w["time"], w["vda"])
+
+
+#---- every fit at a corner ----------------------------------------------------------
+
+def parameters(corner, run_dir=None, hold=True, minutes=None):
+    """Every fit at this corner, merged into the block parameters that the model reads.
+    The hold path is fitted only when hold is set (the relock reads it); otherwise its
+    parameters are zero. minutes, a dict, gets each fit's wall-clock minutes."""
+    import time
+    if run_dir is None:
+        base = os.environ.get("SIGNOFF_DIR")
+        run_dir = Path(base) / "fits" if base else ROOT / "runs" / "fits" / corner
+    run_dir = Path(run_dir)
+    times = {} if minutes is None else minutes
+    p = {"vdd_v": corner_vdd(corner)}
+
+    def timed(name, fn, *args):
+        t0 = time.time()
+        out = fn(*args)
+        times[name] = (time.time() - t0) / 60
+        return {k: v for k, v in out.items() if k not in ("points", "sweep")}
+
+    p.update(timed("bias", fit_bias, corner, run_dir))
+    ileg = p["bias_leg_ua"]
+    p.update(timed("vco", fit_vco, corner, run_dir, ileg))
+    v0 = operating_vtune(p, N * F_REF)
+    p.update(timed("sspd", fit_sspd, corner, run_dir, p["vco_amp_v"], v0, ileg))
+    p.update(timed("lpf", fit_lpf, corner, run_dir, ileg))
+    p.update(timed("fll", fit_fll, corner, run_dir, ileg))
+    p.update(timed("start", fit_start, corner, run_dir, ileg))
+    if hold:
+        p.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
+    else:
+        p.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
+    return p
+
+
+def lock_vtune(p, band, f_target, lo=0.25, hi=0.95):
+    """vtune at which the fitted tank of band runs at f_target, by bisection over the
+    window; None if it does not reach it."""
+    f_lo = tank_hz(p, band, lo) - f_target
+    f_hi = tank_hz(p, band, hi) - f_target
+    if f_lo * f_hi > 0:
+        return None
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if (tank_hz(p, band, mid) - f_target) * f_lo > 0:
+            lo = mid
+        else:
+            hi = mid
+    return float(0.5 * (lo + hi))
+
+
+def operating_vtune(p, f_target):
+    """The lock vtune nearest mid-window over every band, where the pumps are fitted."""
+    best = None
+    for band in range(32):
+        v = lock_vtune(p, band, f_target)
+        if v is not None and (best is None or abs(v - 0.6) < abs(best - 0.6)):
+            best = v
+    if best is None:
+        raise ValueError("no band of the fitted tank reaches the target frequency")
+    return best

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fits      # noqa: E402
 import loop      # noqa: E402
 import model     # noqa: E402  benches/model.py
 import scenario  # noqa: E402
@@ -216,24 +217,27 @@ def test_read_vcd_known_and_garbled(tmp_path):
 
 def test_lock_vtune_and_kvco_of_a_known_tank():
     p = params()
-    v = model.lock_vtune(p, 12, 8e9)
+    v = fits.lock_vtune(p, 12, 8e9)
     # 1/f^2 = q0 + qb1 b + q1 x at 8 GHz
     x = (1 / 64 - 0.014172 - 12 * 1.24e-4) / -2.05e-4
     assert v == pytest.approx(0.6 + 0.35 * x, abs=1e-9)
     kv = model.local_kvco(p, 12, v)
     assert kv == pytest.approx(8e9 ** 3 / 2 * 2.05e-4 / 0.35 * 1e-27 * 1e9, rel=1e-3)
-    assert model.lock_vtune(p, 0, 8e9) is None
+    assert fits.lock_vtune(p, 0, 8e9) is None
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_operating_vtune_nearest_mid(order):
+@pytest.mark.parametrize("mirror", [False, True])
+def test_operating_vtune_nearest_mid(mirror):
+    """The same tank with its bands numbered the other way round: the scan meets the
+    nearest lock point first in one case and last in the other."""
     p = params()
-    v = model.operating_vtune(p, 8e9)
-    cands = [model.lock_vtune(p, b, 8e9) for b in range(32)[::order]]
-    cands = [c for c in cands if c is not None]
-    assert v == min(cands, key=lambda c: abs(c - 0.6))
+    if mirror:
+        p = params(vco_q0_per_ghz2=0.014172 + 31 * 1.24e-4, vco_qb1_per_ghz2=-1.24e-4)
+    v = fits.operating_vtune(p, 8e9)
+    # 1/f^2 at 8 GHz less q0 over qb1: band 11.72; band 12 (19 mirrored) locks at 0.66 V
+    assert v == pytest.approx(fits.lock_vtune(params(), 12, 8e9), abs=1e-9)
     with pytest.raises(ValueError):
-        model.operating_vtune(p, 20e9)
+        fits.operating_vtune(p, 20e9)
 
 
 def test_lock_point_end_of_run():
@@ -253,7 +257,7 @@ def test_deck_follows_the_per_cycle_equations(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     p = params()
-    v = model.lock_vtune(p, 12, 8e9)
+    v = fits.lock_vtune(p, 12, 8e9)
     run = scenario.run(p, {"f_ref_hz": 250e6, "t_stop_s": 0.3e-6,
                            "start_locked": {"band": 12, "vtune_v": v, "err0_ps": 2.0}}, tmp_path)
     lp = model.loop_parameters(p, 12, v, 250e6)
