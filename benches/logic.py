@@ -187,7 +187,7 @@ def false_lock(out, start, f_ref, span=5 * US):
 
 def case_cold(f_ref):
     def build(p):
-        return {"f_ref_hz": f_ref, "t_stop_s": 35 * US}, {}
+        return {"f_ref_hz": f_ref, "t_stop_s": 33 * US}, {}
 
     def judge(out, p):
         checks, t_lock = lock_checks(out, 0.0, COLD_LOCK_S, p, f_ref, "cold start")
@@ -205,7 +205,7 @@ def case_cold(f_ref):
 
 def case_unreachable(f_ref, nearest):
     def build(p):
-        return {"f_ref_hz": f_ref, "t_stop_s": 25 * US}, {}
+        return {"f_ref_hz": f_ref, "t_stop_s": 22 * US}, {}
 
     def judge(out, p):
         t_fail = first_time(out, "cal_fail", 1)
@@ -220,6 +220,15 @@ def case_unreachable(f_ref, nearest):
     return build, judge
 
 
+def relock_span(p, f_ref, f_new):
+    """Run time after a 0.5 % step: short when the fast-start band's new lock point lies
+    0.05 V inside the window (the re-armed FLL relocks), long enough for a search if not."""
+    _, band = fast_start(p, f_ref)
+    v_new = lock_point(p, band, 32 * f_new)
+    inside = v_new is not None and p["lpf_th_lo_v"] + 0.05 < v_new < p["lpf_th_hi_v"] - 0.05
+    return 16 * US if inside else 44 * US
+
+
 def case_ref_step(f_ref):
     t_step = 14 * US
     f_new = f_ref * 1.005
@@ -227,7 +236,7 @@ def case_ref_step(f_ref):
     def build(p):
         registers, _ = fast_start(p, f_ref)
         return {"f_ref_hz": [(0.0, f_ref), (t_step, f_new)], "registers": registers,
-                "t_stop_s": t_step + 44 * US}, {}
+                "t_stop_s": t_step + relock_span(p, f_ref, f_new)}, {}
 
     def judge(out, p):
         follows = abs(vco_offset_hz(out, t_step + 1 * US, t_step + 2 * US, f_new)) < 2 * MHZ
@@ -248,7 +257,7 @@ def case_stop(what, in_lock, f_ref=250e6):
     key = "vco_stop" if what == "vco" else "div_stop"
 
     def build(p):
-        scenario = {"f_ref_hz": f_ref, key: [(t_stop, 1.0)], "t_stop_s": t_stop + (16 if in_lock else 6) * US}
+        scenario = {"f_ref_hz": f_ref, key: [(t_stop, 1.0)], "t_stop_s": t_stop + (11 if in_lock else 6) * US}
         if in_lock:
             scenario["registers"], _ = fast_start(p, f_ref)
         return scenario, {}
@@ -330,7 +339,7 @@ def case_wake_step(f_ref=250e6):
     def build(p):
         registers, _ = fast_start(p, f_ref)
         return {"f_ref_hz": [(0.0, f_ref), (16 * US, f_new)], "standby": sleeps, "div_phase_at_wake": 17,
-                "registers": registers, "t_stop_s": sleeps[0][1] + 38 * US}, {}
+                "registers": registers, "t_stop_s": sleeps[0][1] + relock_span(p, f_ref, f_new)}, {}
 
     def judge(out, p):
         t_wake = sleeps[0][1]
@@ -372,7 +381,7 @@ def case_window_reject():
 
     def build(p):
         band, f_ref, trip = plan(p)
-        return {"f_ref_hz": f_ref, "t_stop_s": 40 * US}, {"lpf_th_lo_v": trip}
+        return {"f_ref_hz": f_ref, "t_stop_s": 38 * US}, {"lpf_th_lo_v": trip}
 
     def judge(out, p):
         band, f_ref, trip = plan(p)
@@ -387,12 +396,19 @@ def case_window_reject():
 
 def case_drift(f_ref=250e6):
     t_ramp = 12 * US
+    rate = 0.2 * MHZ / US              # on the reference, 6.4 MHz/us at the oscillator
+
+    def plan(p):
+        import scenario
+        _, band = fast_start(p, f_ref)
+        to_trip = scenario.oscillator_hz(p, band, p["lpf_th_hi_v"]) - 32 * f_ref
+        return t_ramp + max(to_trip, 0.0) / (32 * rate) + 3 * US
 
     def build(p):
         registers, _ = fast_start(p, f_ref)
-        # 0.1 MHz/us on the reference, 3.2 MHz/us at the oscillator, which the loop follows
-        steps = [(0.0, f_ref)] + [(t_ramp + k * 0.25 * US, f_ref + 25e3 * (k + 1)) for k in range(88)]
-        return {"f_ref_hz": steps, "registers": registers, "t_stop_s": t_ramp + 24 * US}, {}
+        t_stop = plan(p)
+        ramp = [(t, f_ref + rate * (t - t_ramp + 0.25 * US)) for t in np.arange(t_ramp, t_stop, 0.25 * US)]
+        return {"f_ref_hz": [(0.0, f_ref)] + ramp, "registers": registers, "t_stop_s": t_stop}, {}
 
     def judge(out, p):
         t_search = state_entered(out, S_SEARCH, t_ramp)
