@@ -21,7 +21,8 @@ import scenario  # noqa: E402
 import spicerun  # noqa: E402
 
 REFS = (247e6, 250e6, 253e6)
-T_COLD = 60e-6                   # cold-lock runs stop here
+T_COLD = 60e-6                   # cold-lock runs stop here at the latest
+T_HELD = 2e-6                    # or this long after the logic asserts lock
 T_SLEEP = 50e-6                  # relock run: standby from here
 T_STANDBY = 100e-6
 T_AFTER = 6e-6                   # and on for this long after the wake
@@ -86,7 +87,8 @@ def main(argv=None):
     if cold:
         for f_ref in REFS:
             tag = f"{f_ref / 1e6:.0f}"
-            run = scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)]},
+            run = scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)],
+                                   "stop_after_lock_s": T_HELD},
                                run_dir / f"cold_{tag}", a.logic)
             t_lock = scenario.lock_time(run["t_edges"], run["err_ps"], run["counts"])
             if t_lock is None or not np.any(run["lock"][run["t"] >= t_lock]):
@@ -114,7 +116,7 @@ def main(argv=None):
               "osc_phase_at_wake": osc_phase}
         run = scenario.run(p, sc, run_dir / "relock", a.logic)
         after = run["t_edges"] > t_wake
-        t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[1:]])
+        t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[:-1]])
         print(f"# relock: divider phase {div_phase} cycles, oscillator phase {osc_phase:.3f} at wake")
         if t_lock is None:
             print(f"# relock: no lock within {T_AFTER * 1e6:.0f} us of the wake; relock_us below is that span")

@@ -23,7 +23,7 @@ KIT_CELLS = spicerun.KIT_CELLS
 N = 32
 F_REF = 250e6
 VMID, VHALF = 0.6, 0.35          # tuning variable x = (vtune - VMID)/VHALF
-POLY = 5                         # degree of the varactor's polynomial in x
+POLY = 6                         # degree of the varactor's polynomial in x
 DECK_PARAMS = {"vdd", "coil_q"}  # braces that ngspice itself evaluates
 
 
@@ -86,7 +86,7 @@ def pwl(points):
 #---- oscillator ----------------------------------------------------------------
 
 # vtune points of each band, swept upwards in one transient a band
-VCO_BANDS = {16: (0.25, 0.40, 0.55, 0.70, 0.85, 0.95), 0: (0.25, 0.60, 0.95),
+VCO_BANDS = {16: tuple(round(0.25 + 0.07 * k, 2) for k in range(11)), 0: (0.25, 0.60, 0.95),
              31: (0.25, 0.60, 0.95), 8: (0.60,), 24: (0.60,)}
 T_FIRST = 3.0e-9                 # settle from the kick
 T_STEP = 0.6e-9                  # settle after a vtune step
@@ -157,6 +157,31 @@ def fit_tank(bands, vtunes, f_hz):
     return dict(zip(TANK_NAMES, map(float, coef))), float(np.max(np.abs(model - f)) / 1e6)
 
 
+def kvco_misfit(p, bands, vtunes, f_hz):
+    """Largest difference (MHz/V) between the fitted tank's chord and the measured chord
+    of each pair of neighbouring vtune points of one band."""
+    b, v, f = (np.asarray(a, float) for a in (bands, vtunes, f_hz))
+    worst = 0.0
+    found = False
+    for band in np.unique(b):
+        sel = b == band
+        vv, ff = v[sel], f[sel]
+        order = np.argsort(vv)
+        vv, ff = vv[order], ff[order]
+        for k in range(vv.size - 1):
+            chord = (ff[k + 1] - ff[k]) / (vv[k + 1] - vv[k])
+            mid = 0.5 * (vv[k] + vv[k + 1])
+            h = 0.5 * (vv[k + 1] - vv[k])
+            fit = (tank_hz(p, band, mid + h) - tank_hz(p, band, mid - h)) / (2 * h)
+            if chord <= 0:
+                raise ValueError(f"kvco_misfit: band {band:g} does not rise from {vv[k]:g} to {vv[k + 1]:g} V")
+            worst = max(worst, abs(fit - chord) / 1e6)
+            found = True
+    if not found:
+        raise ValueError("kvco_misfit: no band has two vtune points")
+    return float(worst)
+
+
 def tank_hz(p, band, vtune):
     """f(band, vtune) of a fitted tank model, with vtune clipped as the oscillator model does."""
     x = np.clip((np.asarray(vtune, float) - p.get("vco_vmid_v", VMID)) / p.get("vco_vhalf_v", VHALF), -1.15, 1.15)
@@ -189,9 +214,10 @@ def fit_vco(corner, run_dir, ileg):
             points.append((band, v, window_frequency(t, vd, t0, t1, H_VCO), window_amplitude(t, vd, t0, t1)))
     bands, vts, f, amp = (np.array(c) for c in zip(*points))
     coef, misfit = fit_tank(bands, vts, f)
+    kv_err = kvco_misfit(coef, bands, vts, f)
     near = np.argsort(np.abs(f - N * F_REF))[:3]
     out = {"vco_vmid_v": VMID, "vco_vhalf_v": VHALF, **coef,
-           "vco_misfit_mhz": misfit,
+           "vco_misfit_mhz": misfit, "vco_kvco_misfit_mhz_per_v": kv_err,
            "vco_amp_v": float(np.mean(amp[near])),
            "vco_fmin_ghz": float(f.min()) / 1e9, "vco_fmax_ghz": float(f.max()) / 1e9}
     out["points"] = points

@@ -33,24 +33,25 @@ Bpgate  pgate   0  V = V(en_pump)*V(en_sspd)*V(en_ref)
 Nosc vtune b0 b1 b2 b3 b4 enosc fr th cdiv ph0 dgate rgate en_fll pgate
 +    ph amp1 amp vp vn d32a d64a refa plsa clka osc
 .model osc vco_phase nratio={n} vmid={vmid} vhalf={vhalf} q0={q0} q1={q1} q2={q2}
-+ q3={q3} q4={q4} q5={q5} qb1={qb1} qb2={qb2} qbx={qbx} amp_v={amp_v} tau_a={tau_a}
++ q3={q3} q4={q4} q5={q5} q6={q6} qb1={qb1} qb2={qb2} qbx={qbx} amp_v={amp_v} tau_a={tau_a}
 + df_start={df_start} vcm={vdd} pulse_delay={pulse_delay} pulse_width={pulse_width}
 
-Aref  [refa d32a d64a clka] [refd d32d d64d clk_ctrl] adc
+* the reference and /32 reach the digital side only while the helper compares them
+Bfref reff  0  V = V(refa)*V(en_fll)
+Bfdiv d32f  0  V = V(d32a)*V(en_fll)
+Aref  [reff d32f d64a clka] [refd d32d d64d clk_ctrl] adc
 
 Aone  one pullup
 .model pullup d_pullup
 .model inv d_inverter rise_delay=1p fall_delay=1p
 
-*---- sub-sampling detector: track while ref is low, hold from its rising edge ---
-* A conductance, not a switch: a switch cuts the time step at every edge.
+*---- sub-sampling detector and sampling pump: Gm*(hn - hp) through the pulse -----
+* The pump reads the detector during the pulse rather than a value held from the edge:
+* the excess phase moves by the offset frequency times 0.4 ns in between, and a held
+* node would cut the time step at every edge.
 Bdet  vdet  0  V = {det_vs}*tanh({det_k}*sin(2*pi*(V(ph) - {det_ph0}))/{det_vs})
 +                  *V(amp)/{amp_v}*V(en_sspd)*V(en_ref)
-Btrk  0  held  I = (V(vdet) - V(held))*{g_track}*(1 - V(refa))
-Chold held  0  1p
-
-*---- sampling pump: Gm*(hn - hp) through the pulse -----------------------------
-Bpump 0  in  I = V(pgate)*V(plsa)*({gm_s}*(-V(held)) + {i_resid})*V(room)
+Bpump 0  in  I = V(pgate)*V(plsa)*({gm_s}*(-V(vdet)) + {i_resid})*V(room)
 
 *---- frequency-locked helper: PFD and dead-zone pump ---------------------------
 Arefp [refd en_refd] refp and2
@@ -120,7 +121,7 @@ Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu
 *---- pump headroom: the output devices leave saturation within 0.1 V of a rail ---
 Broomup room_up  0  V = max(min(({vdd} - 0.1 - V(in))/0.05, 1), 0)
 Broomdn room_dn  0  V = max(min((V(in) - 0.1)/0.05, 1), 0)
-Broom   room     0  V = (V(held) < 0 ? V(room_up) : V(room_dn))
+Broom   room     0  V = (V(vdet) < 0 ? V(room_up) : V(room_dn))
 
 *---- loop filter: R, C1, C2, T-switch hold with follower, presets --------------
 C2    in    0  {c2}
@@ -137,22 +138,29 @@ Btap  0  c1  I = (1 - V(hold))*((V(preset0)*(1 - V(preset1))*({tap01} - V(c1))/{
 +                + (V(preset1)*V(preset0)*({tap11} - V(c1))/{rtap11}))
 Vtune vtune in 0
 
+*---- time since the logic asserted lock, in microseconds, for an early stop ------
+Blk   0  lktime  I = V(lockx)*1e-6
+Clk   lktime  0  1p
+Rlk   lktime  0  1e12
+Adacl [lockd] [lockx] dac
+
 *---- window comparators ---------------------------------------------------------
 Bwlo  wloa  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) < {th_lo} ? 1 : 0)
 Bwhi  whia  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) > {th_hi} ? 1 : 0)
 Awin  [wloa whia] [win_lo win_hi] adc
 
-.ic v(in)={vtune0} v(c1)={vtune0} v(nr)={vtune0} v(ph)={ph_ic} v(amp1)={amp_ic} v(amp)={amp_ic} v(held)=0
+.ic v(in)={vtune0} v(c1)={vtune0} v(nr)={vtune0} v(ph)={ph_ic} v(amp1)={amp_ic} v(amp)={amp_ic}
 
 .control
 set num_threads=1
 pre_osdi {OSDI}
 option method=trap
+{STOP}
 tran {tstep} {tstop} 0 {tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata {RUN}/wave.txt v(vtune) v(ph) v(amp) v(c1)
 eprvcd clk_ctrl {VCD_NODES} > {RUN}/logic.vcd
+wrdata {RUN}/wave.txt v(vtune) v(ph) v(amp) v(c1)
 quit
 .endc
 .end

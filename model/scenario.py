@@ -21,6 +21,7 @@ F_REF = 250e6
 FSCALE = 1e8                 # V(fr) in units of 100 MHz, as the oscillator reads it
 T_CLOCK = 4                  # reference cycles in a clk_ctrl cycle
 FLL_POINTS = 7               # charge table points of each side of the helper pump
+TANK_POLY = 6                # degree of the tank's polynomial in vtune
 
 #---- logic ports ---------------------------------------------------------------
 DIN = ["wdt7", "wdt6", "wdt5", "wdt4", "wdt3", "wdt2", "wdt1", "wdt0", "adr3", "adr2", "adr1", "adr0",
@@ -34,7 +35,8 @@ LEVELS = ENABLES + ["hold", "preset0", "preset1", "rst_div", "lock", "cal_fail",
 RECORDED = [n for n in DOUT if not n.startswith("rd")] + ["clk_ctrl", "d64d", "win_lo", "win_hi"]
 
 SCENARIO_KEYS = {"f_ref_hz", "ref_off", "vco_stop", "div_stop", "standby", "div_phase_at_wake",
-                 "osc_phase_at_wake", "reset", "registers", "t_stop_s", "start_locked", "t_max_s"}
+                 "osc_phase_at_wake", "reset", "registers", "t_stop_s", "start_locked", "t_max_s",
+                 "stop_after_lock_s"}
 
 
 #---- model parameters from the fits --------------------------------------------
@@ -48,7 +50,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
             "lpf_rtap10_ohm", "lpf_rtap11_ohm", "hold_droop_mv", "hold_offset_mv",
             "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
             "start_amp_ns", "start_df_mhz", "vdd_v"]
-    need += [f"vco_q{i}_per_ghz2" for i in range(6)]
+    need += [f"vco_q{i}_per_ghz2" for i in range(TANK_POLY + 1)]
     need += ["vco_qb1_per_ghz2", "vco_qb2_per_ghz2", "vco_qbx_per_ghz2"]
     need += [f"fll_{side}{k}_{u}" for side in ("up", "dn") for k in range(1, FLL_POINTS + 1) for u in ("ps", "fc")]
     missing = [k for k in need if k not in p]
@@ -69,7 +71,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
     out = {
         "n": n, "vdd": p["vdd_v"],
         "vmid": p["vco_vmid_v"], "vhalf": p["vco_vhalf_v"],
-        **{f"q{i}": p[f"vco_q{i}_per_ghz2"] for i in range(6)},
+        **{f"q{i}": p[f"vco_q{i}_per_ghz2"] for i in range(TANK_POLY + 1)},
         "qb1": p["vco_qb1_per_ghz2"], "qb2": p["vco_qb2_per_ghz2"], "qbx": p["vco_qbx_per_ghz2"],
         "amp_v": p["vco_amp_v"],
         # two equal poles reach 90 % after 3.89 tau
@@ -120,7 +122,7 @@ def fll_segments(p):
 def oscillator_hz(p, band, vtune):
     """The fitted frequency f(band, vtune), as the oscillator model computes it."""
     x = np.clip((np.asarray(vtune, float) - p["vco_vmid_v"]) / p["vco_vhalf_v"], -1.15, 1.15)
-    q = sum(p[f"vco_q{i}_per_ghz2"] * x ** i for i in range(6))
+    q = sum(p[f"vco_q{i}_per_ghz2"] * x ** i for i in range(TANK_POLY + 1))
     q = q + band * (p["vco_qb1_per_ghz2"] + band * p["vco_qb2_per_ghz2"]) + p["vco_qbx_per_ghz2"] * band * x
     if np.any(q <= 0):
         raise ValueError("the fitted tank gives no frequency here")
@@ -345,7 +347,9 @@ def render(params, scenario, run_dir, logic_vvp=None):
         "tstep": 1e-9, "tstop": t_stop, "tmax": scenario.get("t_max_s", 2e-9),
         "VCD_NODES": " ".join(n for n in RECORDED if n != "clk_ctrl"),
     })
-    text = DECK.read_text().replace("{LOGIC}", _logic_block(scenario, band))
+    after = scenario.get("stop_after_lock_s")
+    stop = f"stop when v(lktime) > {float(after) * 1e6!r}" if after else ""
+    text = DECK.read_text().replace("{LOGIC}", _logic_block(scenario, band)).replace("{STOP}", stop)
     text = text.replace("{RUN}", str(run_dir)).replace("{OSDI}", str(run_dir / "vco_phase.osdi"))
     if logic_vvp is not None:
         text = text.replace("{VVP}", str(logic_vvp))

@@ -26,6 +26,7 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
     parameter real q3       = 0;
     parameter real q4       = 0;
     parameter real q5       = 0;
+    parameter real q6       = 0;
     parameter real qb1      = 0;
     parameter real qb2      = 0;
     parameter real qbx      = 0;
@@ -52,7 +53,7 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
              + 4.0*max(min(V(b2), 1), 0) + 8.0*max(min(V(b3), 1), 0)
              + 16.0*max(min(V(b4), 1), 0);
         x = max(min((V(vtune) - vmid)/vhalf, xlim), -xlim);
-        q = q0 + x*(q1 + x*(q2 + x*(q3 + x*(q4 + x*q5))))
+        q = q0 + x*(q1 + x*(q2 + x*(q3 + x*(q4 + x*(q5 + x*q6)))))
           + code*(qb1 + code*qb2) + qbx*code*x;
         ena  = max(min(V(en), 1), 0);
         fvco = 1e9/sqrt(q) + df_start*pow(1 - min(V(amp)/amp_v, 1), 2);

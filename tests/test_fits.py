@@ -42,7 +42,7 @@ def test_window_frequency_and_amplitude():
 
 
 def synthetic_tank(bands, vts):
-    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5])}
+    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5, 2e-5])}
     p.update(vco_qb1_per_ghz2=1.2e-4, vco_qb2_per_ghz2=-5e-9, vco_qbx_per_ghz2=2e-7)
     return p, fits.tank_hz(p, bands, vts)
 
