@@ -31,9 +31,9 @@ pytest: setup
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 
-# The behavioural loop (model/), its figures and plot.
+# The model bench at typical: block fits, cold lock at each reference, bandwidth.
 model: setup
-	$(PY) model/run_behav.py
+	$(PY) benches/model.py --corner tt
 
 # The logic: unit testbench cases, reset test and synthesis check (Icarus, yosys).
 logic: setup

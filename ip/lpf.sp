@@ -36,9 +36,10 @@ XC1C c1 vss cap_cmim w=74.5u l=74.5u
 XC1D c1 vss cap_cmim w=74.5u l=74.5u
 XC1E c1 vss cap_cmim w=74.5u l=74.5u
 XC1F c1 vss cap_cmim w=74.5u l=74.5u
-* C2: 32.7u x 32.7u, 1.6 pF. Below ~200 MHz the varactor gates on vtune (1-2 pF, through
-* R3) add to it: ~3.3 pF in all = C1/15, pole at ~16 x the zero, 4 x the crossover.
-XC2 in vss cap_cmim w=32.7u l=32.7u
+* C2: two plates of 32.7u x 32.7u, 3.2 pF. The varactor gates on vtune add only ~0.1 pF
+* (both cores' varactors, fit_lpf), so C2 itself makes the ~3.4 pF of C1/15.
+XC2A in vss cap_cmim w=32.7u l=32.7u
+XC2B in vss cap_cmim w=32.7u l=32.7u
 * R3: rppd w = 1u, 1.66 squares and two heads, ~0.5 kOhm: ripple pole at 160-320 MHz with
 * the 2-1 pF of varactor gates on vtune (>= 32 x the crossover, < 2 deg at 5 MHz).
 XR3 in vtune vss rppd w=1u l=1.66u

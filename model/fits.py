@@ -494,8 +494,8 @@ def compliance_poly(r_lo, r_hi, v_lo=0.25, v_hi=0.95, v0=0.6):
     return float(c1), float(c2)
 
 
-FLL_SEGMENTS = 7                 # charge-against-skew table points a side: the last zero and
-                                 # at most every skew above it
+FLL_SEGMENTS = 8                 # charge-against-skew table points a side: the last zero and
+                                 # at most every skew above it, zero skew included
 
 
 def charge_table(skew_ps, q_fc, side, n=FLL_SEGMENTS):

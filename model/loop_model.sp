@@ -91,6 +91,9 @@ Auw6   [pu pu6] wu6  and2
 Audl7  pu  pu7  dlu7
 Auw7   [pu pu7] wu7  and2
 .model dlu7 d_buffer rise_delay={su7} fall_delay={su7}
+Audl8  pu  pu8  dlu8
+Auw8   [pu pu8] wu8  and2
+.model dlu8 d_buffer rise_delay={su8} fall_delay={su8}
 Addl1  pd  pd1  dld1
 Adw1   [pd pd1] wd1  and2
 .model dld1 d_buffer rise_delay={sd1} fall_delay={sd1}
@@ -112,11 +115,14 @@ Adw6   [pd pd6] wd6  and2
 Addl7  pd  pd7  dld7
 Adw7   [pd pd7] wd7  and2
 .model dld7 d_buffer rise_delay={sd7} fall_delay={sd7}
-Awin2 [wu1 wu2 wu3 wu4 wu5 wu6 wu7 wd1 wd2 wd3 wd4 wd5 wd6 wd7]
-+     [wu1a wu2a wu3a wu4a wu5a wu6a wu7a wd1a wd2a wd3a wd4a wd5a wd6a wd7a] dacf
+Addl8  pd  pd8  dld8
+Adw8   [pd pd8] wd8  and2
+.model dld8 d_buffer rise_delay={sd8} fall_delay={sd8}
+Awin2 [wu1 wu2 wu3 wu4 wu5 wu6 wu7 wu8 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8]
++     [wu1a wu2a wu3a wu4a wu5a wu6a wu7a wu8a wd1a wd2a wd3a wd4a wd5a wd6a wd7a wd8a] dacf
 .model dacf dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
-Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu4}*V(wu4a) + {mu5}*V(wu5a) + {mu6}*V(wu6a) + {mu7}*V(wu7a))*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
-+                        - ({md1}*V(wd1a) + {md2}*V(wd2a) + {md3}*V(wd3a) + {md4}*V(wd4a) + {md5}*V(wd5a) + {md6}*V(wd6a) + {md7}*V(wd7a))*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
+Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu4}*V(wu4a) + {mu5}*V(wu5a) + {mu6}*V(wu6a) + {mu7}*V(wu7a) + {mu8}*V(wu8a))*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
++                        - ({md1}*V(wd1a) + {md2}*V(wd2a) + {md3}*V(wd3a) + {md4}*V(wd4a) + {md5}*V(wd5a) + {md6}*V(wd6a) + {md7}*V(wd7a) + {md8}*V(wd8a))*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
 
 *---- pump headroom: the output devices leave saturation within 0.1 V of a rail ---
 Broomup room_up  0  V = max(min(({vdd} - 0.1 - V(in))/0.05, 1), 0)

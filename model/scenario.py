@@ -20,7 +20,7 @@ N = 32
 F_REF = 250e6
 FSCALE = 1e8                 # V(fr) in units of 100 MHz, as the oscillator reads it
 T_CLOCK = 4                  # reference cycles in a clk_ctrl cycle
-FLL_POINTS = 7               # charge table points of each side of the helper pump
+FLL_POINTS = 8               # charge table points of each side of the helper pump
 TANK_POLY = 6                # degree of the tank's polynomial in vtune
 
 #---- logic ports ---------------------------------------------------------------

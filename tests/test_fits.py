@@ -228,7 +228,10 @@ def test_charge_table_starts_at_the_last_zero():
     assert tab[1] == (62.0, pytest.approx(2.5 * 92))
     tab = fits.charge_table(SKEWS, q, -1)
     assert tab[0] == (45.0, 0.0)
-    assert tab[-1][0] == 300.0
+    assert tab[6][0] == 300.0
+    # padded with the last slope continued
+    assert tab[7][0] == 400.0
+    assert tab[7][1] == pytest.approx(tab[6][1] + 100 * (tab[6][1] - tab[5][1]) / 150)
     with pytest.raises(ValueError):
         fits.charge_table(SKEWS, q, -1, n=5)
 

@@ -31,8 +31,8 @@ def params(**over):
              lpf_rtap11_ohm=3000.0, hold_droop_mv=1.0, hold_offset_mv=-2.0, fll_cu1_per_v=0.0,
              fll_cu2_per_v2=0.0, fll_cd1_per_v=0.0, fll_cd2_per_v2=0.0, start_amp_ns=50.0,
              start_df_mhz=0.0, vdd_v=1.2)
-    tables = {"up": [(56.5, 0), (63.7, 50), (71.8, 203), (86.4, 301), (151.4, 514), (301.4, 928), (401.4, 1204)],
-              "dn": [(53.6, 0), (60.6, 80), (68.6, 161), (83.6, 212), (148.6, 353), (298.6, 631), (398.6, 816)]}
+    tables = {"up": [(56.5, 0), (63.7, 50), (71.8, 203), (86.4, 301), (151.4, 514), (301.4, 928), (401.4, 1204), (501.4, 1480)],
+              "dn": [(53.6, 0), (60.6, 80), (68.6, 161), (83.6, 212), (148.6, 353), (298.6, 631), (398.6, 816), (498.6, 1001)]}
     for side, tab in tables.items():
         for k, (s, q) in enumerate(tab, start=1):
             p[f"fll_{side}{k}_ps"] = s
@@ -69,7 +69,7 @@ def test_fll_segments_reproduce_the_table():
     for side, key in (("u", "up"), ("d", "dn")):
         for k in range(1, scenario.FLL_POINTS + 1):
             w = p[f"fll_{key}{k}_ps"] * 1e-12
-            q = sum(seg[f"m{side}{j}"] * max(0.0, w - seg[f"s{side}{j}"]) for j in range(1, 8))
+            q = sum(seg[f"m{side}{j}"] * max(0.0, w - seg[f"s{side}{j}"]) for j in range(1, scenario.FLL_POINTS + 1))
             assert q * 1e15 == pytest.approx(p[f"fll_{key}{k}_fc"], abs=1e-6)
     with pytest.raises(ValueError):
         scenario.fll_segments(params(fll_up3_ps=60.0))                  # skews not rising
