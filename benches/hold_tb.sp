@@ -1,31 +1,9 @@
-hold_tb: SUMLOC lpf hold path over 100 us, then reconnection (R3)
-* The whole hold path: bias (its lpf leg on, the other legs off), lpf with no preset and en
-* at hen (default 1: en high in standby, as when en and the bias leg's enable are one
-* signal; hold turns the window and ladder off either way), pump outputs and varactor gates
-* on its nodes.
-*  - pump stand-ins: the SSPD pump and the FLL pump each leave one off PMOS and one off NMOS
-*    on in, W/L = 4u/0.13u each (gates at their rails): four devices in all.
-*  - varactor stand-in: the gates of two MOS varactors (sg13_lv_nmos, rfmode=1, one a core,
-*    W/L = 20u/2u, 10 fingers; ~0.6 pF each in inversion by area x Cox, a hand estimate) on
-*    vtune, source and drain on the tank node, which sits at vdd in standby (core off, coil
-*    centre tap at vdd).
-* C1, C2 and the loop nodes start at v0 (default 0.6 V, .ic); hold rises at t = 0 (1 ns edge),
-* falls at t = 100 us; vtune is read 200 ns later (R C2 ~ 8 ns: settled; the loop is open, so
-* later reads would add the slow drift from the leakage into the loop nodes, which the
-* relocking loop takes out).
-* Figures (signed, mV; MHz at Kvco = 150 MHz/V, the plan's mid value):
-*   droop_mv        c1(100 us) - c1(0)
-*   vtune_droop_mv  vtune(100 us) - vtune(0)
-*   c1_entry_mv     c1(1 us) - c1(0): the kick of the switch edges at hold entry
-*   c1_leak_mv      c1(100 us) - c1(1 us): the leakage part of droop_mv
-*   step_mv         vtune(100.2 us) - vtune(100 us): the step at reconnection; step_mhz
-*   total_mv        vtune(100.2 us) - vtune(0): droop including the reconnection step; total_mhz
-*   p_lpf_uw        lpf supply power in hold, mean over 10-90 us; p_bias_uw the same for the
-*                   bias block (core and the lpf leg)
-*   offset_mv       mid(50 us) - c1(50 us): the follower's error in hold
-* Known answer: the same reads and sums run on a reference node (a PWL source: v0 at 0, falling
-* linearly 10 mV to 100 us, then 3 mV up at 100.1 us): ref_droop_mv = -10, ref_step_mv = +3,
-* ref_total_mv = -7 to 0.05 mV, or the bench prints an error line and fails.
+*-------------------------------------------------------------------------------
+* hold_tb.sp   hold path over 100 us, then reconnection
+*-------------------------------------------------------------------------------
+* The same reads run on a reference PWL node whose answers are typed in below; a miss
+* prints an error line and fails the bench.
+
 .include {ROOT}/ip/bias.sp
 .include {ROOT}/ip/lpf.sp
 .param v0=0.6

@@ -1,42 +1,9 @@
-lpf_tb: SUMLOC loop filter: impedance and model loop gain, window thresholds, presets
-* The lpf biased by the bias block (lpf leg on), hold = 0, en = 1, with
-*  - pump stand-ins on in: the SSPD pump and the FLL pump each leave one off PMOS and one off
-*    NMOS, W/L = 4u/0.13u each (their junctions load in);
-*  - varactor stand-in on vtune: a 1.5 pF cap_cmim (31.6u x 31.6u), the middle of the
-*    1-2 pF of varactor gates of the two cores;
-*  - vtune forced from Vf through Rf: 1 GOhm in the AC and preset parts (a DC level only),
-*    1 kOhm in the threshold part.
-*
-* (a) AC, vtune at vop (default 0.6 V): a 1 A AC current into in.
-*   Zin = v(in): ct_pf = Im(1/Zin)/w at 1 kHz (the admittance, so a leakage conductance on
-*   the node does not bias it); at 5 MHz N = j w Zin ct = (1 + j w tz) / (1 + j w tp)
-*   gives tz and tp exactly for a two-time-constant network:
-*     fz_mhz, fp_mhz (zero, pole); c2_pf = ct tp / tz (all the capacitance at in, varactors
-*     included), c1_pf = ct - c2_pf, r_kohm = tz / c1_pf (rppd plus the T-switch).
-*   f3_mhz: ripple pole, |v(vtune) / v(in)| = 1/sqrt(2).
-*   Model loop gain G = Kpd Kvco v(vtune) / (j w), Kpd = 1.33e-5 A/rad, Kvco = 2 pi 150 MHz/V,
-*   no divider in the locked path: fc_mhz where |G| = 1, pm_deg = phase of -G there.
-*   Known answer: the same lines run on an ideal network (2.5 kOhm, 50 pF, 3.3333 pF, 30 MOhm
-*   across; and 500 Ohm into 1.5 pF) whose answers are typed in below from the closed forms
-*   (fz 1.27324, fp 20.3720, fc 4.71816 MHz, pm 61.858 deg, f3 212.207 MHz); the bench
-*   prints an error line, and fails, when one is missed by more than 0.5 % (pm 0.2 deg).
-* (b) DC sweep of Vf through 1 kOhm, 0.15 to 1.05 V: th_lo_v, th_hi_v = vtune where win_lo,
-*   win_hi cross vdd/2; tap_lo_v, tap_hi_v the ladder taps; en = 0 at vtune 0.15 and 1.05 V:
-*   wlo_en0_v, whi_en0_v (must be ~0). p_on_uw: lpf supply power, en = 1, vtune 0.6 V (ladder
-*   and comparators); leak_na: current Vf supplies to hold vtune at 0.6 V (all leakage into
-*   the loop nodes: off switches, pump stand-ins, comparator inputs; the pumps must supply
-*   it in lock); p_off_uw: en = 0, hold = 0, no preset. With en = 1 and hold = 1 (standby)
-*   the window must be off too: wlo_hold_v, whi_hold_v at vtune 0.15 and 1.05 V (~0), and
-*   p_hold_uw, the lpf power then (the follower on, ladder and comparators off).
-* (c) Presets from vtune = c1 = 0 V: 01 at 10 ns, 11 at 2 us, 10 at 4 us, 00 at 6 us.
-*   p01_v, p11_v, p10_v: vtune 2 us after each selection; p01_err_mv, p11_err_mv, p10_err_mv:
-*   c1 (the slowest node) less the tap, 1 us after each selection; p00_drift_mv: vtune
-*   change over the 1 us after the preset is released.
-* Known answers for (b) and (c): ideal reference comparators of vtune (output vdd below
-* 0.4 V, and above 0.8 V) read by the lines of (b) give ref_th_lo_v = 0.4, ref_th_hi_v = 0.8;
-* a reference ramp (0 to 0.2 V over 2 us) less a 0.1 V level, read by the lines of (c) at
-* 1.01 us, gives ref_err_mv = 1.0. A miss prints an error line and fails the bench.
-* Each part runs one set of lines over the lpf's nodes and the reference's (foreach).
+*-------------------------------------------------------------------------------
+* lpf_tb.sp   filter impedance, window trips and presets
+*-------------------------------------------------------------------------------
+* Each measure also runs on an ideal network or a reference comparator whose answer is
+* typed in below; a miss prints an error line and fails the bench.
+
 .include {ROOT}/ip/bias.sp
 .include {ROOT}/ip/lpf.sp
 .param vop=0.6
@@ -113,7 +80,7 @@ Vkt kt 0 dc 0.1
 
 .control
 set num_threads=1
-* ================= (a) impedance and model loop gain =================
+*---- (a) impedance and model loop gain ----------------------------------------
 * case 0: the lpf; case 1: the known-answer network
 foreach k 0 1
   if $k = 0
@@ -193,7 +160,7 @@ end
 if abs($f3_1/212.207 - 1) > 0.005
   echo "ERROR: known answer missed: ref_f3_mhz"
 end
-* ================= (b) window thresholds, power, leakage =================
+*---- (b) window thresholds, power, leakage ------------------------------------
 alter rf = 1e3
 dc vf 0.15 1.05 0.5m
 let half = vddc/2
@@ -249,7 +216,7 @@ echo "wlo_hold_v = $&wlo_hold_v"
 echo "whi_hold_v = $&whi_hold_v"
 echo "p_hold_uw = $&p_hold_uw"
 alter vhold dc = 0
-* ================= (c) presets =================
+*---- (c) presets --------------------------------------------------------------
 alter rf = 1e9
 alter vf dc = 0
 tran 1n 7u 0 5n

@@ -1,19 +1,9 @@
-* sspd_pump_tb: the SSPD pump alone, charge per reference cycle versus held input
-*
-* The held nodes hp/hn are 50 fF cap_cmim fed from DC sources through 100 kOhm (a hold
-* that barely moves over a cycle, as in sspd); pulse is a 0/vdd square at 250 MHz,
-* 0.46 ns wide at half vdd (as sspd makes it) with 30 ps edges, through 100 Ohm; out is a 0.6 V source
-* standing for the loop filter, with 20 fF of wire. ib is 10 uA from vdd.
-* For each differential input vd = hn - hp (common mode {vcm}) the deck integrates the
-* current into out over the second reference cycle (q = charge per cycle into the filter).
-* Figures (schematic):
-*   qv_fc_per_v   slope of q against vd by least squares over -0.3..0.3 V (fC/V), i.e. Gm*tau_p
-*   q0_fc         q at vd = 0 (residual charge at zero input, fC)
-*   lin_pct       largest departure of q from that line over -0.3..0.3 V, % of q at 0.3 V
-*   qv_lo_pct, qv_hi_pct  slope over +-0.1 V with out at 0.25 V and at 0.95 V, % of the slope at 0.6 V
-*   p_on_uw       supply power with en high (average over a cycle)
-*   p_off_uw      supply power with en low and ib off
-*   q_off_fc      |q| with en low and vd = 0.3 V
+*-------------------------------------------------------------------------------
+* sspd_pump_tb.sp   pump charge per cycle against held input
+*-------------------------------------------------------------------------------
+* The held nodes are 50 fF fed through 100 kOhm, the pulse 0.46 ns wide through 100 Ohm,
+* out a 0.6 V source for the filter; charge is integrated over the second cycle.
+
 .include {ROOT}/ip/sspd_pump.sp
 .param vcm=0.33
 Vdd vdd 0 {vdd}

@@ -1,41 +1,10 @@
-* sspd_tb: reference buffer, sub-sampling detector and its pump, swept in phase
-*
-* refbuf + sspd + sspd_pump as in the loop. The reference is a 0/vdd square at 250 MHz
-* from a pulse source with 100 ps edges through 50 Ohm. The VCO stand-in is two sine
-* sources around vdd, +-0.375 V each, in antiphase, through 140 Ohm each (the tank's
-* impedance), with 5 fF of wire a side. Loads: ref_pfd drives a kit flip-flop (the PFD)
-* and clk_ctrl a kit clock buffer (the logic's clock root), each with 20 fF of wire;
-* hp/hn and pulse carry 5 and 10 fF of wire to the pump; out goes through 20 fF of wire
-* into a 0.6 V source that stands for the loop filter. ib of each block is 10 uA from
-* vdd, switched off with en as the bias block does. Each block has its own supply
-* source of {vdd} for its power.
-*
-* One run sweeps the VCO's delay: its frequency is 32/(T_ref + {ramp_ps}), so each
-* reference cycle finds the VCO {ramp_ps} later. A first short run (VCO still) finds the
-* ref_s edge at this corner; the VCO is then placed so that cycle 8 sees a delay of
-* {dt_ps}, and cycles 2..14 cover dt_ps - 6 ramp .. dt_ps + 6 ramp.
-* For each cycle k the deck measures at the pins of sspd:
-*   d_k  delay of the rising zero crossing of vp - vn after the rising ref_s edge (ps)
-*   h_k  hp - hn, 300 ps after that edge, during the pulse (mV)
-*   q_k  charge into out over the cycle, from the ref_s edge to the next (fC)
-* and prints them as "point" lines. Then en goes low for 5 cycles (standby).
-* Figures (schematic):
-*   det_gain_mv_per_ps  slope of hp - hn against d where hp - hn crosses zero (signed)
-*   pump_gain_fc_per_ps slope of q against d where q crosses zero (signed)
-*   gm_tau_fc_per_v     charge per volt of hn - hp: pump gain over minus detector gain
-*   skew_ps             d where q = 0: the delay the loop locks to (static skew)
-*   hold_zero_ps        d where hp - hn = 0
-*   q_resid_fc          q at the d where hp - hn = 0: residual charge at zero input
-*   pulse_width_ps, pulse_delay_ps  pulse at half vdd, delay from the ref_s edge
-*   ref_s_rise_ps .. ref_pfd_fall_ps  20-80 % edges at the pins of sspd and the PFD
-*   clk_ctrl_ns, clk_ctrl_sb_ns  period of clk_ctrl with en high; twice its high time in standby
-*   p_refbuf_mw, p_sspd_mw, p_pump_mw   supply power, en high, over 12 cycles
-*   p_refbuf_sb_uw, p_sspd_sb_uw, p_pump_sb_uw   the same with en low, over 4 cycles
-*   cin_p_ff, cin_n_ff  capacitance into sspd's vp and vn pins at 8 GHz, tracking (ac;
-*                       the 5 fF wire estimate taken off)
-* Every measurement that fails makes ngspice print "failed", which fails the run; so does
-* a measured delay that does not step by {ramp_ps} from cycle to cycle, or an hp - hn or
-* q that does not cross zero exactly once with the loop's sign (hp - hn falling, q rising).
+*-------------------------------------------------------------------------------
+* sspd_tb.sp   reference buffer, detector and pump swept in phase
+*-------------------------------------------------------------------------------
+* The oscillator stand-in is two sines around vdd through the tank's 140 Ohm, its delay
+* growing {ramp_ps} a reference cycle so that cycle 8 sees {dt_ps}. A failed measure, a
+* delay that does not step by the ramp, or a crossing with the loop's wrong sign fails
+* the run.
 
 .include {ROOT}/ip/refbuf.sp
 .include {ROOT}/ip/sspd.sp
@@ -50,22 +19,22 @@ Vpdt pdt 0 {dt_ps}
 Vprp prp 0 {ramp_ps}
 Vptsb ptsb 0 {tsb}
 
-* ---- supplies, one per block ----
+*---- supplies, one per block --------------------------------------------------
 Vdda vdda 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddp vddp 0 {vdd}
 Vddl vddl 0 {vdd}
 
-* ---- enable and bias legs: on, then standby from tsb ----
+*---- enable and bias legs: on, then standby from tsb --------------------------
 Ven en 0 PWL(0 {vdd} {tsb} {vdd} {tsb+50p} 0)
 Iibs vdds ibs PWL(0 10u {tsb} 10u {tsb+50p} 0)
 Iibp vddp ibp PWL(0 10u {tsb} 10u {tsb+50p} 0)
 
-* ---- reference: 0/vdd, 100 ps edges, 50 Ohm ----
+*---- reference: 0/vdd, 100 ps edges, 50 Ohm -----------------------------------
 Vref rsrc 0 PULSE(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 Rref rsrc ref_in 50
 
-* ---- VCO stand-in: placed by the .control block; Vsp2/Vsn2 stop it for standby ----
+*---- VCO stand-in: placed by the .control block; Vsp2/Vsn2 stop it for standby 
 Vsp psrc p2 DC {vdd} AC 0.5 SIN({vdd} 0.375 8e9 100n 0 0)
 Vsp2 p2 0 SIN(0 -0.375 8e9 200n 0 0)
 Vsn nsrc n2 DC {vdd} AC 0.5 180 SIN({vdd} -0.375 8e9 100n 0 0)
@@ -75,12 +44,12 @@ Rsn nsrc vn 140
 Cwvp vp 0 5f ; wire estimate: tank of core A to sspd, ~50 um
 Cwvn vn 0 5f ; wire estimate, as Cwvp
 
-* ---- the blocks ----
+*---- the blocks ---------------------------------------------------------------
 XRB ref_in ref_s ref_pfd clk_ctrl en vdda 0 refbuf
 XSD vp vn ref_s hp hn pulse en ibs vdds 0 sspd
 XPU hp hn pulse en out ibp vddp 0 sspd_pump
 
-* ---- loads and wires ----
+*---- loads and wires ----------------------------------------------------------
 Cwrs ref_s 0 20f ; wire estimate: refbuf to sspd, ~200 um
 Cwrp ref_pfd 0 20f ; wire estimate: refbuf to the PFD, ~200 um
 Cwck clk_ctrl 0 20f ; wire estimate: refbuf to the logic, ~200 um
@@ -100,7 +69,7 @@ let dtp = @vpdt[dc]
 let ramp = @vprp[dc]
 let tsb = @vptsb[dc]
 
-* ---- 1: input capacitance at 8 GHz, tracking (ref low) ----
+*---- 1: input capacitance at 8 GHz, tracking (ref low) ------------------------
 ac lin 1 8e9 8e9
 let w = 2*pi*8e9
 let cp = imag((v(psrc) - v(vp))/140/v(vp))/w*1e15 - 5
@@ -111,14 +80,14 @@ set cin_n = "$&cn"
 let tpin = -phase((v(vp) - v(vn))/(v(psrc) - v(nsrc)))/w
 set tpin = "$&tpin"
 
-* ---- 2: where is the ref_s edge at this corner (VCO still) ----
+*---- 2: where is the ref_s edge at this corner (VCO still) --------------------
 tran 5p 4.6n 0 20p
 let vh = vd/2
 meas tran trs when v(ref_s)=vh rise=2
 let t0 = trs - 4n
 set t0 = "$&t0"
 
-* ---- 3: place the VCO and sweep ----
+*---- 3: place the VCO and sweep -----------------------------------------------
 let tr = 4n
 let s = ramp*1e-12
 let fv = 32/(tr + s)
@@ -170,7 +139,7 @@ while k <= 14
   let k = k + 1
 end
 
-* ---- edges, pulse, clk_ctrl, power (cycle 8) ----
+*---- edges, pulse, clk_ctrl, power (cycle 8) ----------------------------------
 let te = $t0 + 8*tr
 let tn = te + tr
 let tw = te - 200p
@@ -224,7 +193,7 @@ meas tran tk4 when v(clk_ctrl)=vh fall=1 from=$tk3_s to=$t4_s
 let ckps = 2*(tk4 - tk3)*1e9
 wrdata {RUN}/sspd_tb_wave.txt v(ref_s) v(xsd.ck) v(xsd.fp) v(xsd.fn) v(hp) v(hn) v(pulse) i(vout) vpn
 
-* ---- zero crossings of hp - hn and of q, gains at them ----
+*---- zero crossings of hp - hn and of q, gains at them ------------------------
 compose dv values $dl
 compose hv values $hl
 compose qv values $ql

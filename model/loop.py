@@ -1,57 +1,38 @@
-"""SUMLOC sampling loop: its equations, in the phase domain.
-
-Locked, the sub-sampling detector samples core A's differential tank voltage
-vp - vn (amplitude A_s at the sampler) at the rising edge of the reference and
-holds it; a pulsed transconductance Gm then drives I = Gm*(hn - hp) into the
-filter for tau_p once a reference cycle.  No divider is in the path, so the
-detector sees the VCO's own phase.
-
-Sign convention of the IP: theta is the VCO's phase lag behind 32 x the
-reference, in radians of VCO phase (positive = VCO late).  At the reference edge
-vp - vn = A_s*sin(-theta), so a late VCO gives hp - hn < 0, current into the
-filter, vtune up and, with Kvco > 0, a faster VCO.
-
-    Kpd  = Gm*tau_p*f_ref*A_s                    [A/rad]   mean pump current per rad
-    Z(s) = 1 / (s*C2 + s*C1/(1 + s*R*C1))       [Ohm]     pump node 'in' = vtune
-    G(s) = Kpd * Z(s) * 2*pi*Kvco / s                     open loop, Kvco in Hz/V
-    E(s) = theta0/s * 1/(1 + G(s))                         phase error after a phase step
-
-The continuous form holds while fc << f_ref (here fc/f_ref = 1/50).  The
-per-cycle form (cycle_response) is exact for an ideal sample-and-hold and a
-rectangular pulse: it is the reference that the behavioural ngspice loop
-(model/behav_loop.sp) and, later, the transistor loop are compared with cycle by
-cycle.
-
-    python3 model/loop.py      # crossover, margin, Gm*tau_p for 5 MHz, corner sweep
-
-Every figure here comes from the model (equations), not from a circuit.
-"""
+#-------------------------------------------------------------------------------
+# loop.py   equations of the sampling loop in the phase domain
+#-------------------------------------------------------------------------------
+# theta is the oscillator's lag behind 32 x the reference in radians of its phase
+# (positive = late); at the reference edge vp - vn = A_s sin(-theta).
+#
+#   Kpd  = Gm tau_p f_ref A_s                  mean pump current per radian (A/rad)
+#   Z(s) = 1 / (s C2 + s C1 / (1 + s R C1))    impedance of the pump node
+#   G(s) = Kpd Z(s) 2 pi Kvco / s              open loop, Kvco in Hz/V
+#
+# The continuous form holds while fc << f_ref; cycle_response is the exact per-cycle
+# form for a sample at the edge and a rectangular pulse.
 import math
 import sys
 
 import numpy as np
 
-# Parameters of the loop, one place.  Source of each beside it: plan targets
-# from the architecture's frequency and loop plan until block benches fit them.
+#---- plan targets; the model bench takes every value from the fits ---------------
 PARAMS = {
-    "fref_hz": 250e6,         # reference, mid of 247-253 MHz (plan)
-    "n": 32,                  # sampling ratio, f_vco = n*f_ref (plan)
-    "kvco_hz_per_v": 150e6,   # VCO gain, nominal of 100-250 MHz/V (plan)
-    "v0_v": 0.6,              # vtune where f_vco = n*f_ref: mid preset tap (plan)
-    "as_v": 0.5,              # vp - vn amplitude at the sampler, peak (plan)
-    "tau_p_s": 0.5e-9,        # pump pulse width each reference cycle (plan)
-    "gm_s": 2.27e-4,          # pump Gm: set here so fc = 5.0 MHz at nominal
-                              #   (gm_tau_p_for(5e6, p) / tau_p, rounded to 3 digits)
-    "r_ohm": 2.5e3,           # filter R, rppd (plan)
-    "c1_f": 50e-12,           # filter C1, cap_cmim; zero 1/(2 pi R C1) = 1.27 MHz ~ fc/4 (plan)
-    "c2_f": 50e-12 / 15,      # filter C2 = C1/15 (plan)
-    "pulse_delay_s": 50e-12,  # reference edge to pump pulse start (behavioural deck's
-                              #   sampling aperture and hold; to be fitted to the sspd bench)
+    "fref_hz":       250e6,
+    "n":             32,
+    "kvco_hz_per_v": 150e6,
+    "v0_v":          0.6,
+    "as_v":          0.5,
+    "tau_p_s":       0.5e-9,
+    "gm_s":          2.27e-4,      # 5.0 MHz with the values above
+    "r_ohm":         2.5e3,
+    "c1_f":          50e-12,
+    "c2_f":          50e-12 / 15,
+    "pulse_delay_s": 50e-12,
 }
 
-FC_TARGET_HZ = 5e6            # open-loop unity-gain crossover (plan)
-FC_SPREAD = 0.35              # +-35 % over corners and bands (plan)
-PM_MIN_DEG = 55.0             # phase margin (plan)
+FC_TARGET_HZ = 5e6            # open-loop unity-gain crossover
+FC_SPREAD = 0.35              # over corners and bands
+PM_MIN_DEG = 55.0
 
 
 def _check(p):
@@ -265,7 +246,7 @@ def main(argv=None):
     fc = crossover_hz(p)
     pm = phase_margin_deg(p, fc)
     need = gm_tau_p_for(FC_TARGET_HZ, p)
-    print("SUMLOC loop equations (model/loop.py); figures from the model, plan-target parameters")
+    print("# loop equations with the plan's target parameters; figures from the model")
     for k, v in p.items():
         print(f"#   {k:15s} {v:.6g}")
     print(f"kpd_ua_per_rad = {kpd(p) * 1e6:.6g}")

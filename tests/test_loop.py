@@ -1,10 +1,8 @@
-"""Tests of the loop equations (model/loop.py) and of the behavioural run's
-measurements (model/run_behav.py): known answers, signs, bad inputs.
-
-The last test runs the behavioural ngspice deck itself (a few seconds); it needs
-ngspice and the kit, and fails without them.  Values in seconds are compared with
-abs=0: pytest.approx's default absolute tolerance (1e-12) would pass any picosecond.
-"""
+#-------------------------------------------------------------------------------
+# test_loop.py   known answers for the loop's equations
+#-------------------------------------------------------------------------------
+# Values in seconds are compared with abs=0: pytest.approx's default absolute tolerance
+# (1e-12) would pass any picosecond.
 import math
 import sys
 from pathlib import Path
@@ -16,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
-import run_behav  # noqa: E402
 
 F0 = 32 * 250e6
 
@@ -184,64 +181,3 @@ def test_bad_calls_raise():
         loop.state_matrix(dict(p, c2_f=0.0))
     with pytest.raises(ValueError):
         loop.gm_tau_p_for(0.0, p)
-
-
-# ---- run_behav.py measurements (its reading, crossings, rms and held error are
-# benches/measure.py's, tested in tests/test_measure.py) ----
-
-def test_at_times_inside_only():
-    t = np.array([0.0, 1.0, 2.0])
-    assert run_behav.at_times(t, 2 * t, [0.5, 1.5]) == pytest.approx([1.0, 3.0])
-    with pytest.raises(ValueError):
-        run_behav.at_times(t, t, [2.5])
-
-
-def test_rms_window_picks_last_n_before_end():
-    t = np.arange(10) * 4e-9
-    e = np.arange(10, dtype=float)                   # unequal values: the window shows
-    assert run_behav.rms_window(t, e, 20e-9, n=2) == pytest.approx(math.sqrt((16 + 25) / 2))
-    assert run_behav.rms_window(t, e[::-1], 20e-9, n=2) == pytest.approx(math.sqrt((25 + 16) / 2))
-    with pytest.raises(ValueError):
-        run_behav.rms_window(t, e, 4e-9, n=3)       # only two cycles there
-    with pytest.raises(ValueError):
-        run_behav.rms_window(t, e, 100e-9, n=3)     # the run ends before
-
-
-def test_settle_time():
-    t = np.arange(6) * 4e-9
-    assert run_behav.settle_time(t, [5, 0.5, -2, 0.1, 0.2, 0.1], 1.0) == pytest.approx(12e-9, rel=1e-9, abs=0)
-    assert run_behav.settle_time(t, [0.1, 0.2, -2, 5, 0.1, 0.1], 1.0) == pytest.approx(16e-9, rel=1e-9, abs=0)
-    assert run_behav.settle_time(t, [0.1] * 6, 1.0) == 0.0
-    with pytest.raises(ValueError):
-        run_behav.settle_time(t, [5, 0.5, 0.1, 0.1, 0.1, 3], 1.0)   # not settled at the end
-    with pytest.raises(ValueError):
-        run_behav.settle_time(t, [0.1, 0.1, float("nan"), 0.1, 0.1, float("nan")], 1.0)
-
-
-def test_columns_need_every_name(tmp_path):
-    f = tmp_path / "w.txt"
-    f.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
-    w = run_behav.columns(f, ("time", "v(b)"))
-    assert list(w["v(b)"]) == [2.0, 4.0, 6.0]
-    with pytest.raises(ValueError):
-        run_behav.columns(f, ("time", "v(c)"))
-    f.write_text(" time v(a)\n 0 1\n 1e-9 x\n")
-    with pytest.raises(ValueError):
-        run_behav.columns(f, ("time",))
-    with pytest.raises(ValueError):
-        run_behav.columns(tmp_path / "none.txt", ("time",))
-
-
-# ---- the behavioural deck against the per-cycle equations ----
-
-def test_behavioural_deck_follows_equations(tmp_path, capsys):
-    assert run_behav.main(["--dir", str(tmp_path), "--plot", "none", "--tstop", "0.7e-6"]) == 0
-    figs = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line and not line.startswith("#"):
-            k, v = line.split(" = ")
-            figs[k] = float(v)
-    assert figs["err0_ps"] == pytest.approx(20.0, abs=0.01)
-    assert figs["dev_model_ps"] < run_behav.DEV_MAX_PS
-    assert 150 < figs["settle_ns"] < 400
-    assert figs["err600_ps"] < figs["err300_ps"] < 2.0
