@@ -42,7 +42,7 @@ def test_window_frequency_and_amplitude():
 
 
 def synthetic_tank(bands, vts):
-    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5])}
+    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5, 2e-5])}
     p.update(vco_qb1_per_ghz2=1.2e-4, vco_qb2_per_ghz2=-5e-9, vco_qbx_per_ghz2=2e-7)
     return p, fits.tank_hz(p, bands, vts)
 
@@ -228,7 +228,10 @@ def test_charge_table_starts_at_the_last_zero():
     assert tab[1] == (62.0, pytest.approx(2.5 * 92))
     tab = fits.charge_table(SKEWS, q, -1)
     assert tab[0] == (45.0, 0.0)
-    assert tab[-1][0] == 300.0
+    assert tab[6][0] == 300.0
+    # padded with the last slope continued
+    assert tab[7][0] == 400.0
+    assert tab[7][1] == pytest.approx(tab[6][1] + 100 * (tab[6][1] - tab[5][1]) / 150)
     with pytest.raises(ValueError):
         fits.charge_table(SKEWS, q, -1, n=5)
 

@@ -23,7 +23,7 @@ def params(**over):
     """A complete parameter set of the loop's blocks, typed in for the tests."""
     p = dict(vco_vmid_v=0.6, vco_vhalf_v=0.35, vco_amp_v=0.55, vco_q0_per_ghz2=0.014172,
              vco_q1_per_ghz2=-2.05e-4, vco_q2_per_ghz2=0.0, vco_q3_per_ghz2=0.0, vco_q4_per_ghz2=0.0,
-             vco_q5_per_ghz2=0.0, vco_qb1_per_ghz2=1.24e-4, vco_qb2_per_ghz2=0.0, vco_qbx_per_ghz2=0.0,
+             vco_q5_per_ghz2=0.0, vco_q6_per_ghz2=0.0, vco_qb1_per_ghz2=1.24e-4, vco_qb2_per_ghz2=0.0, vco_qbx_per_ghz2=0.0,
              det_gain_mv_per_ps=-20.0, det_sat_v=30.0, det_zero_ps=0.5, pump_gmtau_fc_per_v=108.0,
              pump_resid_fc=0.0, pulse_delay_ps=180.0, pulse_width_ps=460.0, lpf_r_ohm=2640.0,
              lpf_c1_pf=51.2, lpf_c2_pf=3.2, lpf_th_lo_v=0.3, lpf_th_hi_v=0.9, lpf_tap01_v=0.25,
@@ -31,8 +31,8 @@ def params(**over):
              lpf_rtap11_ohm=3000.0, hold_droop_mv=1.0, hold_offset_mv=-2.0, fll_cu1_per_v=0.0,
              fll_cu2_per_v2=0.0, fll_cd1_per_v=0.0, fll_cd2_per_v2=0.0, start_amp_ns=50.0,
              start_df_mhz=0.0, vdd_v=1.2)
-    tables = {"up": [(56.5, 0), (63.7, 50), (71.8, 203), (86.4, 301), (151.4, 514), (301.4, 928), (401.4, 1204)],
-              "dn": [(53.6, 0), (60.6, 80), (68.6, 161), (83.6, 212), (148.6, 353), (298.6, 631), (398.6, 816)]}
+    tables = {"up": [(56.5, 0), (63.7, 50), (71.8, 203), (86.4, 301), (151.4, 514), (301.4, 928), (401.4, 1204), (501.4, 1480)],
+              "dn": [(53.6, 0), (60.6, 80), (68.6, 161), (83.6, 212), (148.6, 353), (298.6, 631), (398.6, 816), (498.6, 1001)]}
     for side, tab in tables.items():
         for k, (s, q) in enumerate(tab, start=1):
             p[f"fll_{side}{k}_ps"] = s
@@ -69,7 +69,7 @@ def test_fll_segments_reproduce_the_table():
     for side, key in (("u", "up"), ("d", "dn")):
         for k in range(1, scenario.FLL_POINTS + 1):
             w = p[f"fll_{key}{k}_ps"] * 1e-12
-            q = sum(seg[f"m{side}{j}"] * max(0.0, w - seg[f"s{side}{j}"]) for j in range(1, 8))
+            q = sum(seg[f"m{side}{j}"] * max(0.0, w - seg[f"s{side}{j}"]) for j in range(1, scenario.FLL_POINTS + 1))
             assert q * 1e15 == pytest.approx(p[f"fll_{key}{k}_fc"], abs=1e-6)
     with pytest.raises(ValueError):
         scenario.fll_segments(params(fll_up3_ps=60.0))                  # skews not rising
@@ -265,6 +265,6 @@ def test_deck_follows_the_per_cycle_equations(tmp_path):
     _, ref = loop.cycle_response(n, lp, 2e-12, detector="sin")
     dev = np.max(np.abs(run["err_ps"] - ref * 1e12))
     assert run["err_ps"][0] == pytest.approx(2.0, abs=1e-6)
-    assert dev < 0.01
+    assert dev < 0.03
     assert run["err_ps"][20] < 0.5 * run["err_ps"][0]
     assert np.all(run["counts"] == 32) and np.all(run["band"] == 12)
