@@ -496,20 +496,28 @@ def model_cases(params, work, names, jobs=1):
 
 def fitted_parameters():
     """The block parameters fitted at the typical corner, or None without model/fits.py."""
-    try:
-        import fits
-    except ImportError:
+    if not (ROOT / "model" / "fits.py").is_file():
         return None
+    import fits
     if not hasattr(fits, "parameters"):
         raise BenchError("model/fits.py has no parameters(corner)")
     return fits.parameters("tt")
+
+
+def read_parameters(path):
+    """Parameters saved by --save-params: the fitted set under "parameters"."""
+    data = json.loads(Path(path).read_text())
+    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
+        raise BenchError(f"{path} holds no parameters")
+    return data["parameters"]
 
 
 #---- main ----------------------------------------------------------------------
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the logic bench")
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "logic")))
-    ap.add_argument("--params", help="JSON file of block parameters in place of the fits")
+    ap.add_argument("--params", help="parameters saved by --save-params, in place of the fits")
+    ap.add_argument("--save-params", help="write the fitted parameters to this JSON file")
     ap.add_argument("--case", action="append", choices=list(CASES), help="run only this model case (repeatable)")
     ap.add_argument("--jobs", type=int, default=1, help="model cases run side by side")
     a = ap.parse_args(argv)
@@ -523,10 +531,13 @@ def main(argv=None):
     print(f"reset_unknown = {unknown}")
 
     try:
-        params = json.loads(Path(a.params).read_text()) if a.params else fitted_parameters()
-    except (BenchError, OSError, ValueError) as error:
-        print(f"logic: {error}", file=sys.stderr)
+        params = read_parameters(a.params) if a.params else fitted_parameters()
+    except (BenchError, OSError, ValueError, RuntimeError, ImportError) as error:
+        print(f"logic: the model's parameters: {error}", file=sys.stderr)
         return 1
+    if a.save_params and params is not None:
+        note = "fits.parameters('tt') through python3 benches/logic.py --save-params"
+        Path(a.save_params).write_text(json.dumps({"generated_by": note, "parameters": params}, indent=1) + "\n")
     if params is None:
         print("logic: the model cases did not run: model/fits.py is not there to give their parameters",
               file=sys.stderr)

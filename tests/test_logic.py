@@ -144,6 +144,15 @@ def test_levels_and_first_times_have_known_answers():
     assert logic.state_entered(out, 3, after=2e-6) is None
 
 
+def test_saved_parameters_must_hold_a_parameter_set(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"generated_by": "x", "parameters": {"vdd_v": 1.2}}))
+    assert logic.read_parameters(path) == {"vdd_v": 1.2}
+    path.write_text(json.dumps({"vdd_v": 1.2}))
+    with pytest.raises(logic.BenchError):
+        logic.read_parameters(path)
+
+
 def test_a_missing_logic_signal_fails():
     with pytest.raises(logic.BenchError):
         logic.level(synthetic_run(), "cal_fail", 1e-6)
@@ -219,7 +228,7 @@ def test_false_lock_needs_both_lock_and_an_offset_for_the_whole_span():
 
 #---- one case around the model ------------------------------------------------------
 def test_logic_runs_in_the_model(tmp_path):
-    params = json.loads((ROOT / "rtl" / "tb" / "model_standin.json").read_text())
+    params = logic.read_parameters(ROOT / "rtl" / "tb" / "model_tt_params.json")
     results, note, ran = logic.run_case("reset_search", params, tmp_path)
     assert ran, note
     assert all(ok for _, ok in results), results
