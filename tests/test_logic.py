@@ -174,7 +174,7 @@ def test_oscillator_offset_from_counts_keeps_its_sign():
 def oscillator_params():
     p = {"vco_vmid_v": 0.6, "vco_vhalf_v": 0.35, "vco_qb1_per_ghz2": 1.37e-4,
          "vco_qb2_per_ghz2": 0.0, "vco_qbx_per_ghz2": 0.0}
-    p.update({f"vco_q{i}_per_ghz2": 0.0 for i in range(6)})
+    p.update({f"vco_q{i}_per_ghz2": 0.0 for i in range(10)})
     p["vco_q0_per_ghz2"] = 1 / 64 - 13 * 1.37e-4
     p["vco_q1_per_ghz2"] = -1e-4
     return p
