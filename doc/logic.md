@@ -275,30 +275,30 @@ checks the bit map of section 2.
 The signoff bench `logic` (`python3 benches/logic.py`) also runs 16 cases around the
 phase-domain model (`model/scenario.py`, deck `model/loop_model.sp`, the logic in d_cosim
 through `model/ctrl_cosim.sv`) and prints failures and checks for the rows logic_bench and
-logic_checks. Its parameters come from `model/fits.py` at the typical corner. That file is
-not there yet, so in signoff the model cases do not run and those two rows are not
-measured. By hand they ran with hand-set stand-in parameters (`rtl/tb/model_standin.json`,
-near the first loop's typical figures: 8 GHz near band 13, about 117 MHz/V, detector
--20.2 mV/ps, pump 108 fC/V, 50 pF and 2.5 kΩ), so the figures in the following table come
-from the model but not from fits. The in-lock cases reach lock through the manual band
+logic_checks. Its parameters are fitted at the typical corner by `model/fits.py`
+(`fits.parameters("tt")`, on the schematic of the leaf cells), so its figures come from
+the model with fits of the schematic. The in-lock cases reach lock through the manual band
 nearest mid vtune and then hand the search back to the sequencer, to save time. Each case
 judges its checks on the logic's outputs (exact change times) and on the oscillator's cycle
-counts and detector error at each reference edge.
+counts and detector error at each reference edge. The cases and their results are given in
+the following table (`signoff sim signoff/sumloc.toml logic --corner tt`, commit 5d1b584).
 
 | case | scenario | result |
 |---|---|---|
-| cold_247, cold_250, cold_253 | cold start | lock flag at 22.14, 27.05, 21.63 µs in bands 15, 13, 10, detector error under 10 ps by then |
+| cold_247, cold_250, cold_253 | cold start | lock flag at 27.37, 27.05, 21.63 µs in bands 14, 11, 8, detector error under 10 ps by then |
 | unreachable_high, unreachable_low | reference at 290 and 215 MHz | cal_fail at 15.03 and 20.25 µs, bands 0 and 31, FLL on |
-| ref_step | 0.5 % reference step in lock | lock cleared by the running difference, new lock 33.76 µs after the step (through the search) |
+| ref_step | 0.5 % reference step in lock | lock cleared by the running difference 2.89 µs after the step, FLL re-armed, lock again 7.33 µs after the step |
 | vco_stop_lock, div_stop_lock | oscillator or divider stopped in lock | lock cleared within 1 µs, cal_fail 8.31 and 8.33 µs after the stop |
 | vco_stop_search, div_stop_search | stopped during the search | cal_fail 4.09 µs after the stop |
 | ref_lost | reference stopped for 3 µs in lock | ref_lost after 135 ns, lock and both pumps off, vtune held within 10 mV, search on return |
 | standby_wake | 10 µs of standby, wake at divider phase 60 (seed 7) | FLL off to lock, lock flag 2.57 µs after wake, detector error under 10 ps from 2 µs after wake |
-| wake_step | reference stepped 0.5 % during standby | FLL re-armed, lock 34.15 µs after wake |
-| window_reject | low trip moved 0.05 V above band 13's lock point | band 13 given up in FLL, lock in band 14 at 0.800 V |
-| drift_edge | reference ramped 0.1 MHz/µs in lock | search when vtune reached the high trip, 12.09 µs into the ramp |
+| wake_step | reference stepped 0.5 % during standby | a lock flag for 0.86 µs (section 4.4), FLL re-armed, lock 7.85 µs after wake |
+| window_reject | low trip moved 0.05 V above band 11's lock point | band 11 given up in FLL, lock in band 12 at 0.659 V |
+| drift_edge | reference ramped 0.2 MHz/µs in lock | search when vtune reached the high trip, 14.05 µs into the ramp |
 | reset_search | rst_n during the search | reset values, then the search again |
 
-All 16 cases pass, with 97 checks and no failure (`python3 benches/logic.py --params
-rtl/tb/model_standin.json` at commit cb722b5). The run took 17.5 minutes on one core;
-`--jobs N` runs N cases side by side. The OpenROAD flow of the logic is not run.
+All 16 cases pass, with 97 checks and no failure, and the rows logic_bench, logic_checks
+and logic_reset are met in that run. The bench took 16.2 minutes on one core, about 4 of them
+in the fits. `--jobs N` runs N cases side by side, and `--params rtl/tb/model_tt_params.json`
+uses the fitted set saved by `--save-params` in place of new fits (as the pytest of one
+case does). The OpenROAD flow of the logic is not run.

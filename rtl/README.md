@@ -10,10 +10,10 @@ The testbenches are in `tb/`, as listed in the following table.
 | `tb/tb_ctrl.sv`, `tb/plant.sv` | unit testbench around a behavioural plant, one case a run (`+case=NAME`) |
 | `tb/tb_reset.sv` | reset test from X, prints reset_unknown |
 | `tb/cosim_smoke.sp` | `model/ctrl_cosim.sv` under ngspice d_cosim with ideal clocks |
-| `tb/model_standin.json` | hand-set block parameters for the model cases until the fits exist |
+| `tb/model_tt_params.json` | block parameters fitted at tt, written by `benches/logic.py --save-params` |
 
 `python3 -m pytest tests/test_logic.py` runs every case, the reset test and the synthesis
 check, and `python3 benches/logic.py` is the signoff bench `logic` (the reset test and the
-cases around the model; `--params rtl/tb/model_standin.json` in place of the fits). For the smoke deck,
+cases around the model; `--params rtl/tb/model_tt_params.json` in place of new fits). For the smoke deck,
 compile `iverilog -g2012 -o ctl.vvp model/ctrl_cosim.sv rtl/*.sv` in a run folder and run
 `ngspice -b` on the deck there.

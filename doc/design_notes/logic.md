@@ -73,9 +73,9 @@ operand width error.
 
 ## 7 Lock flag high at wake with the reference moved
 
-In the model, with the reference stepped up 0.5 % during standby, the lock flag rose 2.15 µs
-after the divider restarted and stayed high for 0.72 µs while the oscillator ran 40 MHz
-below 32 f_ref, until the running difference cleared it and re-armed the FLL.
+In the model, with the reference stepped up 0.5 % during standby, the lock flag rose
+2.23 µs after the divider restarted and stayed high for 0.86 µs while the oscillator ran
+40 MHz below 32 f_ref, until the running difference cleared it and re-armed the FLL.
 
 - Cause: two lock windows take 512 reference cycles, over which a 0.5 % error moves the
   count by 1.28, and the running difference needs two counts (up to 4.8 µs at 0.5 %, with
@@ -84,17 +84,20 @@ below 32 f_ref, until the running difference cleared it and re-armed the FLL.
   about 5 µs, and the bench's cases allow no longer. LOCK_RUN = 5 makes the lock wait long
   enough for the running difference to see a 0.5 % error first, at the cost of 3 µs of
   lock time.
-- Run: `python3 benches/logic.py --params rtl/tb/model_standin.json --case wake_step` (model
-  with hand-set stand-in parameters, not fits).
+- Run: case wake_step of `signoff sim signoff/sumloc.toml logic --corner tt` (model with
+  the fits at tt). The hand-set parameters used before the fits existed gave 0.72 µs.
 
 ## 8 A re-armed lock at the edge of the window
 
-After the 0.5 % step in lock (same run with `--case ref_step`), the re-armed FLL made the
-count exact with vtune at 0.844 V, the handoff followed, and the SSPD then settled at
-0.909 V. Lock was asserted and cleared 16 ns later when win_hi came through its
-synchroniser, and the search ran.
+With the hand-set parameters used before the fits existed (about 117 MHz/V), the 0.5 %
+step in lock left band 13's new lock point at 0.909 V. The re-armed FLL made the count
+exact with vtune at 0.844 V, the handoff followed, and the SSPD then settled at 0.909 V.
+Lock was asserted and cleared 16 ns later by win_hi, and the search ran.
 
 - Cause: the FLL's dead zone leaves vtune short of the lock point when the count turns
   exact, so the comparators read a point that is not the final one.
 - Fix: none needed, the search that follows picks a band whose lock point is inside. The
-  cost is one lock window and a handoff (about 2.3 µs).
+  cost is one handoff and two lock windows (about 2.3 µs). With the fits (about 240 MHz/V
+  near mid vtune) the new lock point stays inside and the FLL relocks in the same band.
+- Run: `python3 benches/logic.py --params rtl/tb/model_standin.json --case ref_step` at
+  commit 6ba4f10, where that parameter file was kept.
