@@ -56,9 +56,11 @@ The ports of `sumloc_ctrl` are listed in the following table. The co-simulation 
 
 ## 3 Sequencer states
 
-The states and the outputs that each one drives are given in the following table. Outputs
-not listed are low, and rst_div is high wherever en_div or the divider release is low.
-en_pump, en_fll and lock are also forced low while ref_lost is high.
+The states and the outputs that each one drives are given in the following table. From
+START to FAIL, en_ref, en_vco, en_sspd, en_clk, en_div and en_lpf stay high and the divider
+runs, so the table gives the other outputs. Outputs not given are low, and rst_div is high
+wherever en_div or the divider release is low. en_pump, en_fll and lock are also forced low
+while ref_lost is high.
 
 | code | state | outputs | leaves when |
 |---|---|---|---|
@@ -176,7 +178,7 @@ cycles (4 clk_ctrl cycles, 8 counts at lock), and a length of 0 is not allowed.
 
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x0 | CTRL | 0 soft_reset, 1 man_en, 2 standby, 3 recal | 0x00 | soft_reset and recal read 0 and act once; standby ORs with the pin; man_en replaces the search by the manual band |
+| 0x0 | CTRL | 0 soft_reset, 1 man_en, 2 standby, 3 recal | 0x00 | soft_reset and recal act once and read 0. standby is ORed with the pin. man_en replaces the search by the manual band |
 | 0x1 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 hold, 7:4 state | 0x00 | read only |
 | 0x2 | BAND | 4:0 | 0x10 | band in use, read only |
 | 0x3 | MAN_BAND | 4:0 | 0x10 | manual band |
