@@ -76,7 +76,7 @@ while ref_lost is high.
 | 9 | REARM | en_fll | lock windows exact and vtune in the window, or the FLL deadline |
 | 10 | FAIL | en_fll, cal_fail, nearest band | reset, recalibration, a reference loss, standby |
 | 11 | STANDBY | en_lpf, hold, band held, rst_div high | standby released |
-| 12 | WAKE | en_ref, en_vco, en_sspd, en_clk, en_div, hold; then en_pump; then hold low and the divider released | wake time + 12 cycles |
+| 12 | WAKE | en_ref, en_vco, en_sspd, en_clk, en_div and hold, then en_pump, then hold low and the divider released | wake time + 12 cycles |
 
 A standby request acts in every state but RESET. A reference loss seen in states 3-10 sends
 the sequencer to SEARCH, as does a write of the recalibration bit.
