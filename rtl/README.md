@@ -13,7 +13,7 @@ The testbenches are in `tb/`, as listed in the following table.
 | `tb/model_tt_params.json` | block parameters fitted at tt, written by `benches/logic.py --save-params` |
 
 `python3 -m pytest tests/test_logic.py` runs every case, the reset test and the synthesis
-check, and `python3 benches/logic.py` is the signoff bench `logic`, which runs the reset test and the
-cases around the model (`--params rtl/tb/model_tt_params.json` in place of new fits). For the smoke deck,
-compile `iverilog -g2012 -o ctl.vvp model/ctrl_cosim.sv rtl/*.sv` in a run folder and run
-`ngspice -b` on the deck there.
+check. `python3 benches/logic.py` is the signoff bench `logic`, which runs the reset test
+and the cases around the model (`--params rtl/tb/model_tt_params.json` in place of new
+fits). For the smoke deck, compile `iverilog -g2012 -o ctl.vvp model/ctrl_cosim.sv
+rtl/*.sv` in a run folder and run `ngspice -b` on the deck there.
