@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
+.PHONY: setup test pytest lock model logic review r3 r4 r8 r9 r11 vco-start clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -34,9 +34,13 @@ pytest: setup
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 
-#---- behavioural loop ---------------------------------------------------------
+#---- model and logic -----------------------------------------------------------
 model: setup
-	$(PY) model/run_behav.py
+	$(PY) benches/model.py --corner tt
+
+logic: setup
+	$(PY) -m pytest -q tests/test_logic.py
+	$(PY) benches/logic.py
 
 #---- runs behind doc/design_review.rst ----------------------------------------
 review: r3 r4 r8 r9 r11
