@@ -33,7 +33,7 @@ lock: setup
 
 # The model bench at typical: block fits, cold lock at each reference, bandwidth.
 model: setup
-	$(PY) benches/model.py --corner tt
+	$(PY) benches/model.py --corner tt --plot doc/plots/model_lock_tt.png
 
 # The logic: unit testbench cases, reset test and synthesis check (Icarus, yosys).
 logic: setup

@@ -2,7 +2,6 @@
 # model.py   block fits, then the phase-domain loop at one corner
 #-------------------------------------------------------------------------------
 import argparse
-import math
 import os
 import sys
 import time
@@ -57,6 +56,41 @@ def loop_parameters(p, band, vtune, f_ref):
                        r_ohm=m["r"], c1_f=m["c1"], c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
 
 
+#---- plot ------------------------------------------------------------------------
+
+def plot_lock(path, run, f_ref, corner, t_lock, cmd):
+    """vtune, the band and the detector error of a cold lock against time."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t_us = run["t"] * 1e6
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True, dpi=90)
+    a1.plot(t_us, run["vtune"], lw=0.8, color="C1", label="vtune")
+    a1.set_ylabel("vtune (V)")
+    a1b = a1.twinx()
+    a1b.step(t_us, run["band"], where="post", lw=0.8, color="C0", label="band")
+    a1b.set_ylabel("band code")
+    a1.grid(alpha=0.3)
+    e_us = run["t_edges"][:-1] * 1e6
+    a2.plot(e_us, np.clip(run["err_ps"][:-1], -70, 70), ".", ms=1.0, color="C0")
+    a2.axhspan(-10, 10, color="C2", alpha=0.15, lw=0)
+    if t_lock is not None:
+        for ax in (a1, a2):
+            ax.axvline(t_lock * 1e6, color="C2", lw=0.8, ls="--")
+    a2.set_ylabel("detector error (ps)\noscillator late > 0")
+    a2.set_xlabel("time from the start of the run (us)")
+    a2.grid(alpha=0.3)
+    fig.suptitle(f"Cold lock at {f_ref / 1e6:.0f} MHz, corner {corner}: phase-domain model fitted to "
+                 f"the schematic\nlocked (error within 10 ps, count 32) from "
+                 f"{t_lock * 1e6:.1f} us" if t_lock else "no lock", fontsize=9)
+    fig.text(0.01, 0.005, f"made by: {cmd}", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
 #---- the bench -------------------------------------------------------------------
 
 def main(argv=None):
@@ -64,6 +98,7 @@ def main(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--logic", default=None, help="co-simulation wrapper other than model/ctrl_cosim.sv")
+    ap.add_argument("--plot", default=None, help="PNG of the 250 MHz cold lock")
     a = ap.parse_args(argv)
     corner = a.corner
     run_dir = Path(a.dir or ROOT / "runs" / "model" / corner).resolve()
@@ -100,6 +135,9 @@ def main(argv=None):
             else:
                 print(f"cold_lock_us = {(t_lock - 100e-9) * 1e6:.3f}")
                 band, vt = lock_point(run, t_lock)
+            if a.plot and f_ref == 250e6:
+                plot_lock(a.plot, run, f_ref, corner, t_lock,
+                          f"python3 benches/model.py --corner {corner} --plot {a.plot}")
             lp = loop_parameters(p, band, vt, f_ref)
             fc = loop.crossover_hz(lp)
             print(f"# {tag} MHz: band {band}, vtune {vt:.4f} V, Kvco {lp['kvco_hz_per_v'] / 1e6:.1f} MHz/V")

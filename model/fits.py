@@ -262,20 +262,22 @@ def fit_detector(d_s, h_v, f_vco=N * F_REF):
             "det_zero_ps": float(dz * 1e12)}
 
 
-def fit_pump(h_v, q_fc, span_v=0.3):
+def fit_pump(h_v, q_fc, span_v=0.45):
     """Charge per cycle against hp - hn, a line over |hp - hn| <= span: the charge per volt
-    of hn - hp (Gm tau_p) and the charge at zero. Fewer than three points inside the span,
-    or charge that rises with hp - hn (the wrong sign), raises."""
+    of hn - hp (Gm tau_p), the charge at zero and the largest departure from the line (fC).
+    Fewer than four points inside the span, or charge that rises with hp - hn (the wrong
+    sign), raises."""
     h, q = np.asarray(h_v, float), np.asarray(q_fc, float)
     if h.shape != q.shape or not np.all(np.isfinite(h)) or not np.all(np.isfinite(q)):
         raise ValueError("fit_pump: held voltages and charges must be equal finite arrays")
     sel = np.abs(h) <= span_v
-    if np.count_nonzero(sel) < 3:
-        raise ValueError(f"fit_pump: fewer than three points within +-{span_v} V")
+    if np.count_nonzero(sel) < 4:
+        raise ValueError(f"fit_pump: fewer than four points within +-{span_v} V")
     slope, icpt = np.polyfit(h[sel], q[sel], 1)
     if slope >= 0:
         raise ValueError("fit_pump: the charge rises with hp - hn, the wrong sign for the loop")
-    return {"pump_gmtau_fc_per_v": float(-slope), "pump_resid_fc": float(icpt)}
+    dev = float(np.max(np.abs(q[sel] - (slope * h[sel] + icpt))))
+    return {"pump_gmtau_fc_per_v": float(-slope), "pump_resid_fc": float(icpt), "pump_line_dev_fc": dev}
 
 
 def zero_crossing(x, y):

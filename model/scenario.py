@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,7 +18,6 @@ LOGIC = HERE / "ctrl_cosim.sv"
 N = 32
 F_REF = 250e6
 FSCALE = 1e8                 # V(fr) in units of 100 MHz, as the oscillator reads it
-T_CLOCK = 4                  # reference cycles in a clk_ctrl cycle
 FLL_POINTS = 8               # charge table points of each side of the helper pump
 TANK_POLY = 6                # degree of the tank's polynomial in vtune
 
@@ -483,7 +481,20 @@ def lock_time(t_edges, err_ps, counts, limit_ps=10.0, n=N, hold_cycles=256):
 #---- the run -------------------------------------------------------------------
 
 def run(params, scenario, run_dir, logic_sv=None):
-    """Render and run the phase-domain loop for one scenario; return its time series."""
+    """Render and run the phase-domain loop for one scenario; return its time series.
+
+    scenario keys (times in s): t_stop_s; f_ref_hz (a number, or [(t, f)] steps from
+    t = 0); ref_off, vco_stop, div_stop, standby, reset ([(t_from, t_to)]; reset
+    defaults to the first 100 ns); registers [(t, addr, data)]; div_phase_at_wake
+    (oscillator cycles, 0-64) and osc_phase_at_wake (cycles); start_locked {band,
+    vtune_v, err0_ps} for a run without the logic, its outputs fixed in lock;
+    stop_after_lock_s, to end the run that long after lock rises; t_max_s.
+
+    Returned: t, vtune, phase_cycles, amp_v, c1_v on the time points; t_edges, err_ps
+    (oscillator late > 0, against the detector's zero) and counts (oscillator cycles in
+    each reference cycle) at the reference's rising edges; lock, cal_fail, ref_lost,
+    hold, preset0, preset1, rst_div, en_*, band, state, win_lo, win_hi as levels on t;
+    events, each logic output's (times, values) changes."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         for name in ("wave.txt", "logic.vcd"):

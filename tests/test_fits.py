@@ -130,8 +130,11 @@ def test_fit_pump_line():
     assert out["pump_resid_fc"] == pytest.approx(-0.8, abs=1e-9)
     with pytest.raises(ValueError):
         fits.fit_pump(h, -q)                      # charge rising with hp - hn
+    assert out["pump_line_dev_fc"] == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         fits.fit_pump(h + 1.0, q)                 # nothing inside the span
+    bent = q + np.where(np.abs(h) > 0.25, 3.0, 0.0)
+    assert fits.fit_pump(h, bent)["pump_line_dev_fc"] > 1.0
 
 
 def test_zero_crossing():

@@ -268,3 +268,21 @@ def test_deck_follows_the_per_cycle_equations(tmp_path):
     assert dev < 0.03
     assert run["err_ps"][20] < 0.5 * run["err_ps"][0]
     assert np.all(run["counts"] == 32) and np.all(run["band"] == 12)
+
+
+def test_loop_parameters_units_and_crossover():
+    """At a lock point of the typed-in tank: the detector's 20 mV/ps on an 8 GHz sine is
+    k = 20e9/(2 pi 8e9) V a radian, Gm tau_p is 108 fC/V, and with C1 very large and no C2
+    the crossover is Kpd R Kvco exactly (Kpd = Gm tau_p f_ref k)."""
+    p = params(lpf_c1_pf=1e9, lpf_c2_pf=1e-6)
+    v = fits.lock_vtune(p, 12, 8e9)
+    lp = model.loop_parameters(p, 12, v, 250e6)
+    k = 20e9 / (2 * math.pi * 8e9)
+    assert lp["as_v"] == pytest.approx(k, rel=1e-12)
+    assert lp["gm_s"] * lp["tau_p_s"] == pytest.approx(108e-15, rel=1e-12)
+    kvco = model.local_kvco(p, 12, v)
+    want = 108e-15 * 250e6 * k * 2640.0 * kvco
+    assert loop.crossover_hz(lp) == pytest.approx(want, rel=1e-3)
+    # twice the pump, twice the crossover
+    lp2 = model.loop_parameters(params(lpf_c1_pf=1e9, lpf_c2_pf=1e-6, pump_gmtau_fc_per_v=216.0), 12, v, 250e6)
+    assert loop.crossover_hz(lp2) / loop.crossover_hz(lp) == pytest.approx(2.0, rel=1e-3)
