@@ -153,6 +153,10 @@ def main(argv=None):
               "standby": [(T_SLEEP, t_wake)], "div_phase_at_wake": div_phase,
               "osc_phase_at_wake": osc_phase}
         run = scenario.run(p, sc, run_dir / "relock", a.logic)
+        before = run["t"] <= T_SLEEP
+        if not run["lock"][before][-1]:
+            print(f"# relock: the loop was not locked when standby began at {T_SLEEP * 1e6:.0f} us")
+            status = 1
         after = run["t_edges"] > t_wake
         t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[:-1]])
         print(f"# relock: divider phase {div_phase} cycles, oscillator phase {osc_phase:.3f} at wake")

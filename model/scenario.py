@@ -342,7 +342,7 @@ def render(params, scenario, run_dir, logic_vvp=None):
         "cdiv_pwl": steps_pwl(0.0, cdiv_ch),
         "ph0_pwl": steps_pwl(seed_phase, [(a + 1e-9, seed_phase) for a, _ in sleeps]),
         "vtune0": vt0, "ph_ic": ph_ic, "amp_ic": amp_ic,
-        "tstep": 1e-9, "tstop": t_stop, "tmax": scenario.get("t_max_s", 2e-9),
+        "tstep": 1e-9, "tstop": t_stop, "tmax": scenario.get("t_max_s", 4e-9),
         "VCD_NODES": " ".join(n for n in RECORDED if n != "clk_ctrl"),
     })
     after = scenario.get("stop_after_lock_s")

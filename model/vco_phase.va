@@ -93,11 +93,13 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
         //---- time points at the transitions that carry timing --------------------
         // The pump pulse while pgate is high, the rising edges of ref and d32 while
         // fine is high (the frequency-locked helper compares them): every landing
-        // costs a run of short steps, so none is made that nothing reads.
-        if (fref > 0 && (V(pgate) > 0.5 || V(fine) > 0.5)) begin
+        // costs a run of short steps, so none is made that nothing reads. While the
+        // oscillator runs, no step is longer than a quarter of a d64 cycle, so that
+        // its samples see every level of d64.
+        if (fref > 0) begin
             tau = 1.0/fref;
             if (V(pgate) > 0.5) begin
-                nxt = 1.0;
+                nxt = 1.0 + tpd;
                 if (frac_r < tpd)
                     nxt = tpd;
                 else if (frac_r < tpw)
@@ -115,10 +117,14 @@ module vco_phase(vtune, b0, b1, b2, b3, b4, en, fr, th, cdiv, ph0, dgate, rgate,
                         tau = tgt;
                 end
             end
-            if (tau > 2*margin)
-                $bound_step(tau - margin);
-            else
-                $bound_step(tau + margin);
+            if (V(pgate) > 0.5 || V(fine) > 0.5) begin
+                if (tau > 2*margin)
+                    $bound_step(tau - margin);
+                else
+                    $bound_step(tau + margin);
+            end else if (run > 0.5) begin
+                $bound_step(0.5/fref);
+            end
         end
     end
 endmodule
