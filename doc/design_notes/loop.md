@@ -95,3 +95,19 @@ The amplitude of the oscillator model decayed to zero with en high.
   named `a1`.
 - Fix: the logic's address and data nodes are `adr*` and `wdt*`.
 - Run: the deck started in lock, by hand.
+
+## 9 Bandwidth below the row at ss and ff with the first varactor
+
+With the first varactor the crossover at the picked band's lock point was 4.37-4.58 MHz
+at tt, 2.65-5.54 MHz at ss and 1.98-3.70 MHz at ff, against 3.25-6.75 MHz. The phase
+margin fell to 48.9° at ff, 250 MHz.
+
+- Cause: the slope of the tank at the lock point. The search leaves the lock point below
+  0.6 V, where the first varactor's slope runs from about 50 MHz/V at 0.3 V to 220 MHz/V
+  at 0.6 V (band 16 at tt); at ff, 250 MHz, the lock point fell at 0.526 V and 92 MHz/V.
+  The rest of the loop gain (detector gain, Gm tau_p and R) spreads less: their product is
+  4.49e6, 4.94e6 and 3.72e6 mV/ps fC/V Ohm at tt, ss and ff.
+- Fix: the flattened varactor (local Kvco within 15 % over 0.4-0.8 V) comes from the
+  oscillator's branch; Gm tau_p is then set for the crossover.
+- Run: `signoff sim signoff/sumloc.toml model --corner C` for C = tt, ss, ff (commits
+  6599464 and a3a05fa), the figures printed in each run's command log.
