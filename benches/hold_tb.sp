@@ -59,9 +59,11 @@ XPP1 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XPN1 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPP2 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPN2 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* varactor gate stand-ins, one a core
-XVA vdd vtune vdd 0 sg13_lv_nmos w=20u l=2u ng=10 rfmode=1 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XVB vdd vtune vdd 0 sg13_lv_nmos w=20u l=2u ng=10 rfmode=1 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* the cores' four varactors as in vco_core, gates on the tanks at vdd
+XVA1 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+XVA2 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+XVB1 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
+XVB2 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 * vtune route to the two cores (estimate)
 XCWV vtune 0 cparasitic c=60f
 

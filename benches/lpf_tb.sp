@@ -54,8 +54,8 @@ XPP1 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XPN1 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPP2 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPN2 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* varactor stand-in and the vtune route (estimate)
-XCV vtune 0 cap_cmim w=31.6u l=31.6u
+* varactor stand-in (both cores' four varactors, ~0.1 pF) and the vtune route (estimate)
+XCV vtune 0 cap_cmim w=8.2u l=8.2u
 XCWV vtune 0 cparasitic c=60f
 
 * stimulus: AC current into in; DC level of vtune
