@@ -111,3 +111,44 @@ margin fell to 48.9° at ff, 250 MHz.
   oscillator's branch; Gm tau_p is then set for the crossover.
 - Run: `signoff sim signoff/sumloc.toml model --corner C` for C = tt, ss, ff (commits
   6599464 and a3a05fa), the figures printed in each run's command log.
+
+## 10 With the flattened varactor the crossover sat low
+
+After the flattened varactor (three staggered sections, merged from the oscillator's
+branch) the slope at the lock points was 177-190 MHz/V, but the crossover was 3.83-4.03
+MHz at tt, and the loop's equations over every lock point from 0.35 to 0.62 V gave
+3.21-3.75 MHz at ff, 0.04 MHz from the row's 3.25 MHz.
+
+- Cause: Gm tau_p (106 fC/V at tt) was set for the first varactor's steep slope above
+  0.6 V, and ff has the least loop gain of the three corners (detector gain, Gm tau_p and
+  R multiply to 3.74e6 against 4.49e6 at tt and 4.82e6 at ss).
+- Fix: note 11.
+- Run: `benches/model.py --corner tt` and `fits.fit_*` at ss and ff, by hand at commit
+  5fb662c; the equations by `benches/model.py`'s `loop_parameters` over those fits.
+
+## 11 Pulse width set for the centre of the row
+
+The spread of the loop gain over the corners (ss/ff 1.3) and over the lock points (1.1)
+leaves room in a row of 2.08; the crossover was centred on the row's geometric middle
+(4.7 MHz) by Gm tau_p, through the pulse and not through the pump, whose degeneration
+sets its linear range.
+
+- Cause: as note 10.
+- Fix: the pulser's capacitor in `sspd` from 40 to 63 fF: the pulse from 459 to 619 ps and
+  Gm tau_p from 106 to 144 fC/V at tt. The pulse still ends 1 ns after the edge at ss
+  (776 ps from 253 ps), inside the hold phase.
+- Run: `signoff sim signoff/sumloc.toml model --corner C` at commit 9412034, and
+  `benches/model.py --corner tt` and `--corner ss` by hand for the factors below.
+
+The factors of the crossover at each corner are given in the following table (schematic
+fits, model crossover at the picked band's lock point, references 247, 250 and 253 MHz).
+
+| corner | tank amplitude (V) | detector gain (mV/ps) | Gm tau_p (fC/V) | R (kOhm) | Kvco at lock (MHz/V) | crossover (MHz) | margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.586 | -16.1 | 144 | 2.65 | 177-190 | 5.02-5.36 | 61.7-61.9 |
+| ss | 0.495 | -12.4 | 170 | 3.08 | 173-186 | 5.02-5.35 | 60.4-60.9 |
+| ff | 0.644 | -17.0 | 129 | 2.37 | 180-194 | 4.51-4.81 | 61.2-61.5 |
+
+Gm tau_p tracks the rppd and MIM corners through the pulser's RC and the pump's rppd
+degeneration, so with R it moves the loop gain up at ss, where the amplitude and the
+detector gain fall, and down at ff.
