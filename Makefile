@@ -36,7 +36,7 @@ lock: setup
 
 #---- model and logic -----------------------------------------------------------
 model: setup
-	$(PY) benches/model.py --corner tt
+	$(PY) benches/model.py --corner tt --plot doc/plots/model_lock_tt.png
 
 logic: setup
 	$(PY) -m pytest -q tests/test_logic.py
