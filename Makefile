@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
+.PHONY: setup test pytest lock lock-full model review r3 r4 r8 r9 r11 vco-start clean
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -27,9 +27,13 @@ test: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-# The main job: the closed loop on transistors at typical (about half an hour on one core).
+# The main job: the lock bench at typical, its two runs on two cores.
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
+
+# The whole IP settling on its own at typical, one run of about 45 minutes on one core.
+lock-full: setup
+	$(PY) benches/lock.py --full --corner tt --dir runs/lock-full
 
 # The behavioural loop (model/), its figures and plot.
 model: setup

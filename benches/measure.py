@@ -1,18 +1,12 @@
-"""Measurements of SUMLOC's benches on ngspice waveforms.
-
-Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`:
-one header line of vector names (time first), then one row of numbers a time point.
-Times are in seconds, voltages in volts, currents in amperes.
-
-Sign convention of the loop: it locks the rising zero crossing of the VCO's differential
-signal to the rising edge of the reference.  The detector error is the time of that
-crossing minus the sampling instant, so a late VCO gives a positive error; at the
-sampling instant its signal is still below zero, so the held voltage is negative.
-
-Every function raises ValueError on an input it cannot answer from: a missing or empty
-input, a non-finite value, a time axis that does not strictly increase, vectors of
-unequal lengths, or too few crossings.  None returns a silent zero or NaN.
-"""
+#-------------------------------------------------------------------------------
+# measure.py   measurements on ngspice waveforms
+#-------------------------------------------------------------------------------
+# Waveforms are ngspice wrdata files written with wr_singlescale and wr_vecnames.
+# The loop locks the rising zero crossing of the VCO's differential signal to the
+# rising reference edge. The detector error is that crossing's time less the sampling
+# instant, so a late VCO has a positive error and a negative held voltage.
+# Every function raises ValueError on an input it cannot answer from, and none
+# returns a silent zero or NaN.
 import math
 from pathlib import Path
 
@@ -23,7 +17,7 @@ EDGES = ("rise", "fall")
 ROLES = ("vp", "vn", "ref", "hp", "hn", "sp", "sn", "vdd", "idd")
 
 
-# ---- input checks ----
+#---- input checks -------------------------------------------------------------
 
 def _vector(x, name):
     """x as a non-empty, finite, one-dimensional float array."""
@@ -65,7 +59,7 @@ def _finite(x, name):
     return x
 
 
-# ---- reading ----
+#---- reading ------------------------------------------------------------------
 
 def read_wrdata(path):
     """The vectors of an ngspice `wrdata` file, by name: key 'time' and each vector name
@@ -121,7 +115,7 @@ def read_wrdata(path):
     return data
 
 
-# ---- crossings and the detector error ----
+#---- crossings and the detector error -----------------------------------------
 
 def crossings(t, v, level=0.0, edge="rise"):
     """Times at which v crosses level, rising (below level, then at or above it) or
@@ -181,7 +175,19 @@ def held_error(vhold, amp, f_vco):
     return -np.arcsin(vhold / amp) / (2 * np.pi * f_vco)
 
 
-# ---- cycle counts ----
+def first_settled(amp, share=0.8):
+    """Index of the first sampling instant whose amplitude reaches share of the
+    largest in the record: the oscillator has started."""
+    amp = _vector(amp, "amp")
+    share = _finite(share, "share")
+    if not 0 < share <= 1:
+        raise ValueError(f"first_settled: share must be in (0, 1], not {share!r}")
+    top = float(np.max(amp))
+    if top <= 0:
+        raise ValueError("first_settled: no positive amplitude in the record")
+    return int(np.flatnonzero(amp >= share * top)[0])
+
+#---- cycle counts -------------------------------------------------------------
 
 def cycle_counts(t, vdiff, t_edges):
     """Number of rising zero crossings of vdiff in each window [t_k + T/2, t_k+1 + T/2)
@@ -216,7 +222,7 @@ def slips(counts, n):
     return int(np.count_nonzero(c != n))
 
 
-# ---- reductions ----
+#---- reductions ---------------------------------------------------------------
 
 def rms(x):
     """Root mean square of x."""
@@ -249,7 +255,7 @@ def supply_power(t, v, i, t0, t1):
     return float(trapezoid(pp, tt) / (t1 - t0))
 
 
-# ---- the lock bench ----
+#---- the lock bench -----------------------------------------------------------
 
 def _names(names, role):
     x = names[role]
@@ -460,3 +466,56 @@ def lock_figures(data, names, n=32, last=20):
         "timing_err_ps": timing,
         "counts": counts,
     }
+
+
+#---- pump charge and its sign -------------------------------------------------
+def cycle_charge(t, i, t_edges):
+    """Charge of current i in each window [t_k, t_k+1) between consecutive edges (C),
+    by trapezoidal integration with i interpolated at the window ends."""
+    t, i = _series(t, i, "i")
+    e = _vector(t_edges, "t_edges")
+    if e.size < 2:
+        raise ValueError("cycle_charge: fewer than two edges")
+    if np.any(np.diff(e) <= 0):
+        raise ValueError("cycle_charge: edges not strictly increasing")
+    if e[0] < t[0] or e[-1] > t[-1]:
+        raise ValueError(f"cycle_charge: edges [{e[0]:.6g}, {e[-1]:.6g}] reach outside the record "
+                         f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    k = np.clip(np.searchsorted(t, e, "right") - 1, 0, t.size - 2)
+    ie = np.interp(e, t, i)
+    qe = q[k] + 0.5 * (i[k] + ie) * (e - t[k])
+    return np.diff(qe)
+
+
+def wrong_sign(err, charge, floor):
+    """Cycles with |err| >= floor whose charge does not have the sign of err.
+
+    A late VCO (err > 0) needs charge into the filter (> 0), which raises vtune and
+    the frequency; a zero charge on such a cycle is wrong too. Returns (wrong, judged).
+    No judged cycle raises, since it would show nothing."""
+    err = _vector(err, "err")
+    charge = _vector(charge, "charge")
+    if err.size != charge.size:
+        raise ValueError(f"wrong_sign: {err.size} errors against {charge.size} charges")
+    floor = _finite(floor, "floor")
+    if floor <= 0:
+        raise ValueError(f"wrong_sign: floor must be positive, not {floor!r}")
+    judged = np.abs(err) >= floor
+    if not np.any(judged):
+        raise ValueError(f"wrong_sign: no cycle with |err| >= {floor:g}")
+    bad = judged & (np.sign(charge) != np.sign(err))
+    return int(np.count_nonzero(bad)), int(np.count_nonzero(judged))
+
+
+#---- model against circuit ----------------------------------------------------
+def agreement(model, circuit, step):
+    """Largest |model - circuit| over cycles aligned by index, as % of |step|."""
+    model = _vector(model, "model")
+    circuit = _vector(circuit, "circuit")
+    if model.size != circuit.size:
+        raise ValueError(f"agreement: {model.size} model cycles against {circuit.size} circuit cycles")
+    step = _finite(step, "step")
+    if step == 0:
+        raise ValueError("agreement: zero step")
+    return float(np.max(np.abs(model - circuit)) / abs(step) * 100.0)

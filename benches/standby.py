@@ -1,11 +1,6 @@
-"""The `standby` bench: the whole IP in standby, supply power of its analog blocks.
-
-A command bench of signoff (also by hand: `python3 benches/standby.py --corner tt`). It
-reads the corner's header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST), adds the
-levels above them and the kit's standard cells, and runs the deck benches/standby.sp (its
-own include lines are replaced by those) in $SIGNOFF_DIR. Prints power_uw; a failed
-simulation or a missing figure exits 1.
-"""
+#-------------------------------------------------------------------------------
+# standby.py   standby power of the whole IP
+#-------------------------------------------------------------------------------
 import argparse
 import os
 import re
@@ -14,21 +9,23 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-import lock  # noqa: E402
+
+import ipdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 
 def deck(corner):
+    """standby.sp with its include lines replaced by the corner's cells."""
     body = (HERE / "standby.sp").read_text()
     title, _, rest = body.partition("\n")
     rest = "\n".join(l for l in rest.splitlines() if not re.match(r"\s*\.include\s", l, re.I))
-    return "\n".join(lock.preamble(title, corner)) + "\n" + rest + "\n"
+    return "\n".join(ipdeck.preamble(title, corner)) + "\n" + rest + "\n"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="the standby bench")
+    ap = argparse.ArgumentParser(description="standby bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(lock.ROOT / "runs" / "standby")))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ipdeck.ROOT / "runs" / "standby")))
     a = ap.parse_args(argv)
     figs, _ = spicerun.run(deck(a.corner), a.dir, name="standby")
     if "power_uw" not in figs:

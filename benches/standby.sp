@@ -1,11 +1,8 @@
-* standby: the whole SUMLOC IP in standby at one corner, supply power of the analog blocks
-* Standby as the plan sets it: oscillator, pumps, dividers and buffers off (their enables
-* low, which also switches their bias legs off at the source), the filter's T-switch open
-* with its follower holding vtune (hold = 1, en_lpf = 1), the band code held, the bias
-* core on, the reference still arriving and the /4 that clocks the logic still running.
-* The power is averaged over 8 reference cycles after 40 ns of settling.
-* Run by benches/standby.py (signoff), which replaces the include lines below with the
-* corner's cells; by hand through spicerun.py the includes serve.
+* sumloc standby bench
+*-------------------------------------------------------------------------------
+* standby.sp   whole IP in standby, supply power
+*-------------------------------------------------------------------------------
+* benches/standby.py replaces the include lines with the corner's cells.
 .include {KITCELLS}
 .include {ROOT}/ip/bias.sp
 .include {ROOT}/ip/coil.sp
@@ -25,12 +22,15 @@
 .include {ROOT}/ip/div64.sp
 .include {ROOT}/ip/sumloc.sp
 
+
+*---- supply and reference -------------------------------------------------------
 vsup vdd 0 {vdd}
-* reference: 0/vdd square at 250 MHz through 50 Ohm, 100 ps edges
 vref refsrc 0 pulse(0 {vdd} 1n 125p 125p 1.875n 4n)
 rref refsrc ref_in 50
 cpad ref_in 0 100f
-* logic levels in standby: band 16 held, every enable low but the filter's, hold on
+
+*---- logic levels in standby ----------------------------------------------------
+* The filter's enable stays high to bias the follower that holds vtune.
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -48,12 +48,16 @@ vhold hold 0 {vdd}
 vpre0 preset0 0 0
 vpre1 preset1 0 0
 vrst rst_div 0 {vdd}
+
+*---- IP -------------------------------------------------------------------------
 xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
 + hold preset0 preset1 rst_div clk_ctrl d64 win_lo win_hi vtune
 + l0i_p l0i_n l0q_p l0q_n l1i_p l1i_n l1q_p l1q_n
 + l2i_p l2i_n l2q_p l2q_n l3i_p l3i_n l3q_p l3q_n vdd 0 sumloc
 cclk clk_ctrl 0 3f
 cd64 d64 0 3f
+
+*---- power over 8 reference cycles after 40 ns -----------------------------------
 .ic v(xip.lf)=0.6 v(vtune)=0.6 v(xip.xlpf.c1)=0.6 v(xip.xlpf.mid)=0.6
 .csparam vddv={vdd}
 .tran 5p 72n 0 20p

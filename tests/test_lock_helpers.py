@@ -1,4 +1,7 @@
-"""Known answers for the lock bench's own small measurements (benches/lock.py)."""
+#-------------------------------------------------------------------------------
+# test_lock_helpers.py   known answers for the lock bench's own helpers
+#-------------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -6,21 +9,138 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ipdeck  # noqa: E402
 import lock  # noqa: E402
 
-
-def test_first_settled_picks_the_first_instant_over_the_share():
-    s = {"amp": np.array([0.1, 0.3, 0.45, 0.5, 0.49])}
-    assert lock.first_settled(s) == 2                  # 0.45 >= 0.8 * 0.5, 0.3 is not
-    assert lock.first_settled(s, share=0.95) == 3
-    # the same amplitudes in the other order: the first one over the share wins
-    r = {"amp": s["amp"][::-1].copy()}
-    assert lock.first_settled(r) == 0
+PS = 1e-12
+F_VCO = 8e9
+T_REF = 4e-9
+E0 = 1e-9
+P = ipdeck.PROBES
 
 
-def test_first_settled_bad_input_raises():
+#---- synthetic run 2 ----------------------------------------------------------------
+def run2_record(cycles=8, decay=0.7, flip=None, amp_ramp=2):
+    """A loop started 20 ps late: the VCO's crossing k reference cycles on lies
+    20 * decay**k ps after the edge. The tank's amplitude is half its final value
+    over the first amp_ramp cycles. The pump puts 2 fC/ps of the error into the filter each cycle,
+    with its sign flipped in cycle flip. One supply at 1.2 V and 25 mA."""
+    n_edges = cycles + amp_ramp + 1
+    t = np.arange(0.0, E0 + T_REF * n_edges + 0.3e-9, 1 * PS)
+    edges = E0 + T_REF * np.arange(n_edges)
+    k = np.arange(n_edges)
+    err = np.where(k < amp_ramp, 20.0, 20.0 * decay ** (k - amp_ramp)) * PS
+    e_t = np.interp(t, edges, err)
+    amp = np.where(t < E0 + amp_ramp * T_REF + 0.1e-9, 0.5, 1.0)
+    tank = 0.6 * amp * np.sin(2 * np.pi * F_VCO * (t - E0 - e_t))
+    samp = 0.5 * amp * np.sin(2 * np.pi * F_VCO * (t - E0 - e_t))
+    held = samp.copy()
+    ipump = np.zeros_like(t)
+    ref_t, ref_v = [0.0], [0.0]
+    for j, e in enumerate(edges):
+        hold = (t >= e) & (t < e + T_REF / 2)
+        held[hold] = np.interp(e, t, samp)
+        ref_t += [e - 5 * PS, e + 5 * PS, e + T_REF / 2 - 5 * PS, e + T_REF / 2 + 5 * PS]
+        ref_v += [0.0, 1.2, 1.2, 0.0]
+        sign = -1.0 if j == flip else 1.0
+        pulse = (t >= e + 0.2e-9) & (t < e + 0.7e-9)
+        ipump[pulse] = sign * 2e-15 * err[j] / PS / 0.5e-9
+    return {
+        "time": t,
+        P["vp"]: 1.2 + tank / 2, P["vn"]: 1.2 - tank / 2,
+        P["ref"]: np.interp(t, ref_t, ref_v),
+        P["hp"]: 0.4 + held / 2, P["hn"]: 0.4 - held / 2,
+        P["sp"]: 0.4 + samp / 2, P["sn"]: 0.4 - samp / 2,
+        P["vdd"]: np.full_like(t, 1.2), P["idd"]: np.full_like(t, -25e-3),
+        P["vtune"]: np.full_like(t, 0.6), P["ipump"]: ipump,
+    }
+
+
+@pytest.fixture(scope="module")
+def record():
+    return run2_record()
+
+
+def test_run2_figures_known_answers(record):
+    fig = lock.run2_figures(record)
+    want = 20.0 * 0.7 ** np.arange(fig["counts"].size)
+    assert fig["timing_err_ps"] == pytest.approx(want, abs=0.1)
+    assert fig["charge_fc"] == pytest.approx(2 * want, abs=0.05)
+    assert fig["counts"].tolist() == [32] * fig["counts"].size
+    assert fig["slips"] == 0
+    assert fig["wrong_sign"] == 0
+    assert fig["judged"] == int(np.count_nonzero(want >= lock.SIGN_FLOOR))
+    assert fig["power_mw"] == pytest.approx(30.0, rel=1e-6)
+    assert fig["t_ref"][0] == pytest.approx(E0 + 2 * T_REF, abs=0.01 * PS)
+
+
+def test_run2_figures_flipped_pump_cycle():
+    fig = lock.run2_figures(run2_record(flip=4))
+    assert fig["wrong_sign"] == 1
+    assert fig["charge_fc"][2] < 0 < fig["timing_err_ps"][2]
+
+
+def test_run2_figures_swapped_pump_every_cycle(record):
+    swapped = dict(record, **{P["ipump"]: -record[P["ipump"]]})
+    fig = lock.run2_figures(swapped)
+    assert fig["wrong_sign"] == fig["judged"] > 0
+
+
+def test_run2_figures_missing_probe_raises(record):
+    with pytest.raises((KeyError, ValueError)):
+        lock.run2_figures({k: v for k, v in record.items() if k != P["ipump"]})
+
+
+#---- lock point and start ------------------------------------------------------------
+def points(pairs):
+    return [{"vtune": v, "f_hz": f} for v, f in pairs]
+
+
+def test_lock_point_on_a_line_and_a_curve():
+    line = points([(0.5, 7.98e9), (0.6, 8.00e9), (0.7, 8.02e9)])
+    v, k = lock.lock_point(line, 8.01e9)
+    assert v == pytest.approx(0.65, abs=1e-9)
+    assert k == pytest.approx(200e6, rel=1e-9)
+
+    def f(v):
+        return 7.9e9 + 300e6 * (v - 0.4) - 200e6 * (v - 0.4) ** 2
+    curve = points([(x, f(x)) for x in (0.7, 0.5, 0.6)])    # any order
+    v, k = lock.lock_point(curve, f(0.62))
+    assert v == pytest.approx(0.62, abs=1e-9)
+    assert k == pytest.approx(300e6 - 400e6 * 0.22, rel=1e-9)
+
+
+def test_lock_point_outside_or_falling_raises():
+    line = points([(0.5, 7.98e9), (0.6, 8.00e9), (0.7, 8.02e9)])
     with pytest.raises(ValueError):
-        lock.first_settled({"amp": np.array([])})
+        lock.lock_point(line, 8.03e9)
+    with pytest.raises(ValueError):
+        lock.lock_point(line, 7.97e9)
+    with pytest.raises(ValueError):
+        lock.lock_point(points([(0.5, 8.02e9), (0.6, 8.00e9), (0.7, 7.98e9)]), 8.0e9)
+
+
+def test_ref_delay_moves_the_edge_by_the_error():
+    per = 1 / ipdeck.F_REF
+    point = {"f_hz": 8e9, "t_first": 10e-9, "timing_first": 30 * PS}
+    # at the target frequency: the edge moves 30 - 20 - 1 = 9 ps later than per/4
+    d = lock.ref_delay_for(point, 8e9, 20 * PS, 1 * PS)
+    assert d == pytest.approx(per / 4 + 9 * PS, abs=1e-3 * PS)
+    # a VCO 1 MHz slow in the fit runs faster at the lock voltage: its crossing comes
+    # 1.25 ps earlier by 10 ns, so the edge must move 1.25 ps earlier too
+    slow = dict(point, f_hz=8e9 - 1e6)
+    assert lock.ref_delay_for(slow, 8e9, 20 * PS, 1 * PS) == pytest.approx(d - 1.25 * PS, abs=1e-3 * PS)
+    # an error larger than the fit's timing wraps into the reference period
+    late = lock.ref_delay_for(dict(point, timing_first=-60 * PS), 8e9, 20 * PS, 0.0)
+    assert 0 <= late < per
+    assert late == pytest.approx(per / 4 - 80 * PS, abs=1e-3 * PS)
+
+
+def test_detector_zero_from_small_cycles_only():
+    fig = {"timing_err_ps": np.array([30.0, 8.0, 3.5, 1.6]),
+           "held_err_ps": np.array([12.0, 7.0, 3.0, 1.0])}
+    assert lock.detector_zero(fig) == pytest.approx(0.55)
+    assert lock.detector_zero(fig, small=0.5) is None
 
 
 def test_window_mean_known_and_bad_window():
@@ -34,10 +154,42 @@ def test_window_mean_known_and_bad_window():
         lock.window_mean(d, "v(y)", 1e-9, 2e-9)
 
 
+#---- whole-IP deck ---------------------------------------------------------------------
 def test_vco_start_follows_band_and_supply():
-    a = lock.vco_start(11, 1.2)
-    b = lock.vco_start(11, 1.14)
-    c = lock.vco_start(0, 1.2)
+    a = ipdeck.vco_start(11, 1.2)
+    b = ipdeck.vco_start(11, 1.14)
+    c = ipdeck.vco_start(0, 1.2)
     assert a["ic"]["xip.xvco.xa.c"] == pytest.approx(0.756 + 0.0028 * 11, abs=1e-4)
     assert b["ic"]["xip.xvco.xa.c"] > a["ic"]["xip.xvco.xa.c"] > c["ic"]["xip.xvco.xa.c"]
     assert float(a["kick"]) == pytest.approx(4.6e-3)
+
+
+def test_band_levels_lsb_first_and_range():
+    assert ipdeck.band_levels(11) == {"b0": 1, "b1": 1, "b2": 0, "b3": 1, "b4": 0}
+    assert ipdeck.band_levels(16) == {"b0": 0, "b1": 0, "b2": 0, "b3": 0, "b4": 1}
+    for bad in (-1, 32, 1.5, True):
+        with pytest.raises(ValueError):
+            ipdeck.band_levels(bad)
+
+
+def test_controls_pump_and_helper_levels():
+    lines = ipdeck.controls(11, pump=True)
+    assert "ven_pump en_pump 0 {vdd}" in lines
+    assert "ven_fll en_fll 0 0" in lines
+    assert "vhold hold 0 0" in lines
+    assert "ven_pump en_pump 0 0" in ipdeck.controls(11, pump=False)
+
+
+def test_instance_loads_every_lane():
+    lines = ipdeck.instance()
+    loads = [l for l in lines if l.startswith("cl")]
+    assert len(loads) == 16
+    assert all(math.isclose(float(l.split()[-1]), 50e-15) for l in loads)
+
+
+def test_reference_edges_and_period():
+    src = ipdeck.reference(1e-9)[0].split("(")[1].rstrip(")").split()
+    rise, width, period = float(src[3]), float(src[5]), float(src[6])
+    assert rise == pytest.approx(125e-12)          # 100 ps from 10 to 90 %
+    assert period == pytest.approx(4e-9)
+    assert width + rise == pytest.approx(2e-9)     # 50 % duty at the mid points

@@ -536,3 +536,118 @@ def test_sample_errors_bad_input_raises(record):
     stuck = dict(record, **{"v(xip.ref_s)": np.zeros_like(record["time"])})
     with pytest.raises(ValueError):
         measure.sample_errors(stuck, NAMES)
+
+
+#---- first settled instant --------------------------------------------------------
+def test_first_settled_picks_the_first_instant_over_the_share():
+    amp = np.array([0.1, 0.3, 0.45, 0.5, 0.49])
+    assert measure.first_settled(amp) == 2                 # 0.45 >= 0.8 * 0.5, 0.3 is not
+    assert measure.first_settled(amp, share=0.95) == 3
+    assert measure.first_settled(amp[::-1].copy()) == 0    # the other order: the first wins
+
+
+@pytest.mark.parametrize("amp, share", [
+    ([], 0.8), ([0.1, np.nan], 0.8), ([0.0, 0.0], 0.8), ([0.1, 0.2], 0.0), ([0.1, 0.2], 1.5),
+])
+def test_first_settled_bad_input_raises(amp, share):
+    with pytest.raises(ValueError):
+        measure.first_settled(np.array(amp, dtype=float), share)
+
+
+#---- charge a cycle and its sign ----------------------------------------------------
+def pump_pulses(signs, amp=50e-6, width=0.5e-9, delay=0.2e-9, dt=3 * PS):
+    """Current pulses of amp for width, delay after each 4 ns edge, with the given signs;
+    a 1 nA leak under them."""
+    t = grid(E0 + T_REF * len(signs) + 1e-9, dt)
+    i = np.full_like(t, 1e-9)
+    for k, s in enumerate(signs):
+        on = (t >= E0 + k * T_REF + delay) & (t < E0 + k * T_REF + delay + width)
+        i[on] += s * amp
+    return t, i, E0 + T_REF * np.arange(len(signs) + 1)
+
+
+def test_cycle_charge_pulses_and_leak():
+    t, i, edges = pump_pulses([1, -1, 0.5, -2])
+    q = measure.cycle_charge(t, i, edges)
+    leak = 1e-9 * T_REF
+    assert q == pytest.approx(np.array([25, -25, 12.5, -50]) * 1e-15 + leak, abs=0.2e-15)
+
+
+def test_cycle_charge_window_ends_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    i = np.array([0.0, 2.0, 2.0, 2.0, 0.0])
+    # [0.5, 1] gives 0.5 * (1 + 2) / 2; [1, 3.5] gives 2 * 2 + 0.5 * (2 + 1) / 2
+    assert measure.cycle_charge(t, i, [0.5, 1.0, 3.5]) == pytest.approx([0.75, 4 + 0.75])
+    assert measure.cycle_charge(t, -i, [0.5, 1.0]) == pytest.approx([-0.75])
+
+
+@pytest.mark.parametrize("edges", [
+    [-1.0, 2.0], [1.0, 5.0], [2.0, 1.0], [1.0, 1.0], [1.0], [], [1.0, np.nan],
+])
+def test_cycle_charge_bad_edges_raise(edges):
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.ones(4), np.array(edges, dtype=float))
+
+
+def test_cycle_charge_bad_current_raises():
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.ones(3), [0.5, 1.5])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.array([1.0, np.nan, 1.0, 1.0]), [0.5, 1.5])
+
+
+def test_wrong_sign_right_loop():
+    err = np.array([20.0, 10.0, -5.0, 1.0, -0.5])
+    charge = np.array([40.0, 20.0, -10.0, -2.0, 1.0])     # the last two under the floor
+    assert measure.wrong_sign(err, charge, 2.0) == (0, 3)
+    assert measure.wrong_sign(err, charge, 0.1) == (2, 5)
+
+
+def test_wrong_sign_swapped_pump():
+    err = np.array([20.0, 10.0, -5.0])
+    assert measure.wrong_sign(err, -np.array([40.0, 20.0, -10.0]), 2.0) == (3, 3)
+
+
+@pytest.mark.parametrize("err, charge, wrong", [
+    ([5.0, -5.0], [-1.0, -1.0], 1), ([-5.0, 5.0], [-1.0, -1.0], 1),
+    ([5.0, 3.0], [2.0, 0.0], 1), ([3.0, 5.0], [0.0, 2.0], 1),     # no charge is wrong too
+])
+def test_wrong_sign_one_wrong_either_order(err, charge, wrong):
+    assert measure.wrong_sign(np.array(err), np.array(charge), 2.0) == (wrong, 2)
+
+
+@pytest.mark.parametrize("err, charge, floor", [
+    ([5.0, 3.0], [1.0], 2.0), ([5.0, np.nan], [1.0, 1.0], 2.0), ([], [], 2.0),
+    ([5.0], [1.0], 0.0), ([5.0], [1.0], np.inf), ([1.0, -1.5], [1.0, -1.0], 2.0),
+])
+def test_wrong_sign_bad_input_raises(err, charge, floor):
+    with pytest.raises(ValueError):
+        measure.wrong_sign(np.array(err, dtype=float), np.array(charge, dtype=float), floor)
+
+
+#---- model against circuit ----------------------------------------------------------
+def test_agreement_largest_difference_as_share_of_the_step():
+    model = np.array([20.0, 15.0, 10.0, 6.0])
+    circuit = np.array([20.0, 14.0, 13.0, 5.0])
+    assert measure.agreement(model, circuit, 20.0) == pytest.approx(15.0)
+    assert measure.agreement(circuit, model, 20.0) == pytest.approx(15.0)
+    assert measure.agreement(model, circuit, -20.0) == pytest.approx(15.0)
+    assert measure.agreement(model, circuit, 10.0) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("model, circuit", [
+    ([1.0, 5.0], [1.0, 1.0]), ([5.0, 1.0], [1.0, 1.0]), ([1.0, 1.0], [1.0, -3.0]), ([1.0, -3.0], [1.0, 1.0]),
+])
+def test_agreement_worst_in_either_order_and_sign(model, circuit):
+    assert measure.agreement(np.array(model), np.array(circuit), 20.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, circuit, step", [
+    ([1.0, 2.0], [1.0], 20.0), ([], [], 20.0), ([1.0], [np.nan], 20.0), ([1.0], [1.0], 0.0),
+    ([1.0], [1.0], np.nan),
+])
+def test_agreement_bad_input_raises(model, circuit, step):
+    with pytest.raises(ValueError):
+        measure.agreement(np.array(model, dtype=float), np.array(circuit, dtype=float), step)

@@ -1,0 +1,168 @@
+#-------------------------------------------------------------------------------
+# ipdeck.py   whole-IP deck: preamble, stimuli and probes
+#-------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import spicerun  # noqa: E402
+
+ROOT = HERE.parent
+KIT_CELLS = spicerun.KIT_CELLS
+
+LEAVES = ["bias", "coil", "vco_core", "refbuf", "sspd", "sspd_pump", "lpf", "div_cml",
+          "div_tspc", "pfd", "dz_pump", "quad_div", "pre_buf", "clk_buf"]
+LEVELS = ["vco", "div64", "sumloc"]
+
+#---- bench constants -----------------------------------------------------------
+F_REF       = 250e6      # Hz, middle of 247-253 MHz
+N           = 32
+T_EDGE      = 100e-12    # reference 10-90 %
+R_SRC       = 50.0
+C_PAD       = 100e-15    # reference pad and input wire
+C_LANE      = 30e-15     # lane input a side
+C_LANE_WIRE = 20e-15     # lane buffer output wire a side, est. 150 um
+T_STEP      = 2.5e-12    # 50 steps a VCO cycle
+T_RESET     = 1e-9       # divider reset at the start
+
+LANES = [f"l{k}{p}_{s}" for k in range(4) for p in "iq" for s in "pn"]
+
+#---- probes --------------------------------------------------------------------
+# Roles of measure.lock_figures; vtune is read at the IP's monitor pin.
+PROBES = {
+    "vp":    "v(xip.pa)",
+    "vn":    "v(xip.na)",
+    "ref":   "v(xip.ref_s)",
+    "hp":    "v(xip.hp)",
+    "hn":    "v(xip.hn)",
+    "sp":    "v(xip.xsspd.fp)",
+    "sn":    "v(xip.xsspd.fn)",
+    "vdd":   "v(vdd)",
+    "idd":   "i(vsup)",
+    "vtune": "v(vtune_mon)",
+    "ipump": "i(v.xip.vpump)",
+}
+ROLES = {k: v for k, v in PROBES.items() if k not in ("vtune", "ipump")}
+
+# Nodes that hold vtune, preset by .ic. The IP's vtune port is the top-level net
+# vtune_mon: an .ic on xip.vtune would be ignored.
+FILTER_IC = ["xip.lf", "vtune_mon", "xip.xlpf.nr", "xip.xlpf.mid", "xip.xlpf.c1"]
+
+
+#---- text of the corner --------------------------------------------------------
+def cells_text():
+    """Leaf cells: signoff's netlist under signoff, else the ip/ files."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in LEAVES)
+
+
+def header_text(corner):
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return spicerun.header(corner)
+
+
+def corner_vdd(corner):
+    return float(spicerun.corners()[corner]["vdd"])
+
+
+def preamble(title, corner, levels=LEVELS):
+    """Title, the corner's header, leaf cells, kit cells and the levels above."""
+    lines = [title, header_text(corner), cells_text(), f".include {KIT_CELLS}"]
+    return lines + [f".include {ROOT}/ip/{b}.sp" for b in levels]
+
+
+#---- stimuli -------------------------------------------------------------------
+def band_levels(code):
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 31:
+        raise ValueError(f"band code must be 0-31, not {code!r}")
+    return {f"b{i}": (int(code) >> i) & 1 for i in range(5)}
+
+
+def supplies():
+    return ["vsup vdd 0 {vdd}"]
+
+
+def reference(delay, f_ref=F_REF, node="ref_in"):
+    """0/vdd square through 50 Ohm with 100 ps edges, first rise at delay."""
+    per = 1.0 / f_ref
+    ramp = T_EDGE / 0.8
+    return [
+        f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} {ramp:.4e} {ramp:.4e} "
+        f"{per / 2 - ramp:.6e} {per:.6e})",
+        f"rref refsrc {node} {R_SRC:g}",
+        f"cpad {node} 0 {C_PAD:.3e}",
+    ]
+
+
+def controls(band, *, pump, fll=False, vco=True, div=True, clk=True, hold=False):
+    """Levels that the logic drives, standing in for the logic itself."""
+    on = "{vdd}"
+    level = {True: on, False: "0", 1: on, 0: "0"}
+    lines = [f"v{k} {k} 0 {level[v]}" for k, v in band_levels(band).items()]
+    enables = {"en_ref": True, "en_vco": vco, "en_sspd": True, "en_pump": pump,
+               "en_fll": fll, "en_div": div, "en_lpf": True, "en_clk": clk, "hold": hold,
+               "preset0": False, "preset1": False}
+    lines += [f"v{k} {k} 0 {level[bool(v)]}" for k, v in enables.items()]
+    # the TSPC nodes are dynamic while their clock rests, so the divider starts in reset
+    lines.append(f"vrst rst_div 0 pwl(0 {{vdd}} {T_RESET:.3e} {{vdd}} {T_RESET + 50e-12:.3e} 0)")
+    return lines
+
+
+def instance():
+    """The IP with its loads: logic inputs and eight lane buffers."""
+    lines = [
+        "xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk",
+        "+ hold preset0 preset1 rst_div clk_ctrl d64 win_lo win_hi vtune_mon",
+        "+ " + " ".join(LANES[:8]),
+        "+ " + " ".join(LANES[8:]) + " vdd 0 sumloc",
+        "cclk clk_ctrl 0 3f",
+        "cd64 d64    0 3f",
+        "cwl  win_lo 0 2f",
+        "cwh  win_hi 0 2f",
+    ]
+    lines += [f"c{name} {name} 0 {C_LANE + C_LANE_WIRE:.3e}" for name in LANES]
+    return lines
+
+
+def vco_start(band, vdd):
+    """Amplitude-loop integrators preset near their steady value, 25 ps kick a tank."""
+    c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
+    kick = 4.6e-3 + 20e-3 * (vdd - 1.2)
+    return {"ic": {"xip.xvco.xa.c": round(c0, 4), "xip.xvco.xb.c": round(c0, 4)},
+            "kick": f"{kick:.4g}"}
+
+
+def start(vtune, band, vdd):
+    """Initial conditions of the filter and both cores, and the kicks."""
+    ic = {n: f"{vtune:.4f}" for n in FILTER_IC}
+    osc = vco_start(band, vdd)
+    ic.update({n: str(v) for n, v in osc["ic"].items()})
+    return [
+        ".ic " + " ".join(f"v({n})={v}" for n, v in ic.items()),
+        f"ika xip.na xip.pa pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
+        f"ikb xip.nb xip.pb pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
+    ]
+
+
+def control(save_name, vectors, t_stop, t_step=T_STEP):
+    vectors = " ".join(vectors)
+    return [
+        f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "rusage totiter trantime",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {save_name} {vectors}",
+        ".endc",
+        ".end",
+    ]
