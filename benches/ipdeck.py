@@ -151,13 +151,14 @@ def start(vtune, band, vdd):
     ]
 
 
-def control(save_name, vectors, t_stop, t_step=T_STEP):
+def control(save_name, vectors, t_stop, t_step=T_STEP, osdi=None):
     vectors = " ".join(vectors)
     return [
         f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
+    ] + ([f"pre_osdi {osdi}"] if osdi else []) + [
         "run",
         "rusage totiter trantime",
         "set wr_singlescale",

@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 import argparse
 import os
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,8 +29,10 @@ LAST        = 20         # cycles judged by err_ps
 SIGN_FLOOR  = 2.0        # ps, smallest error whose charge sign is judged
 SETTLED     = 0.8        # share of the final amplitude that marks the start
 FIT_VTUNE   = (0.45, 0.55, 0.65, 0.75)
-FIT_STOP    = 10e-9
+FIT_STOP    = 9e-9
 FIT_WINDOW  = 5e-9       # frequency window at the end of each fit run
+VMID        = 0.6        # tuning fit in x = (vtune - VMID) / VHALF
+VHALF       = 0.35
 RUN2_CYCLES = 12         # transistor cycles after the start
 FULL_SETTLE = 120e-9     # whole-IP settle of lock-full before its judged cycles
 
@@ -37,8 +40,17 @@ FULL_SETTLE = 120e-9     # whole-IP settle of lock-full before its judged cycles
 # from benches/sspd_tb.sp. The start's error is aimed with it.
 SKEW_NOM = 0.59e-12
 
+VA = ROOT / "model" / "vco_phase.va"
+RUN1_CYCLES = 30
+C_VTUNE     = 0.1e-12    # varactor gates seen from vtune, estimate
+
+# The oscillator's amplitude grows from zero in a few tau at the start. A tank preset to
+# its full swing would charge the detector's coupling capacitors to that instant's
+# voltage at the operating point and offset the first held samples.
+TAU_START   = 50e-12
+
 # Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
-PRESET = {"tt": 11}
+PRESET = {"tt": 11, "ss": 5, "ff": 16}
 
 
 #---- whole-IP deck ---------------------------------------------------------------
@@ -75,45 +87,64 @@ def window_mean(data, name, t0, t1):
 
 #---- oscillator fit with the IP's loads ------------------------------------------
 def fit_point(corner, band, vtune, run_dir):
-    """Whole IP with both pumps off at one vtune: frequency, vtune read back, start."""
+    """Whole IP with both pumps off at one vtune."""
     name = f"fit_{vtune:.3f}".replace(".", "p")
     per = 1.0 / ipdeck.F_REF
     text = ip_deck(corner, band=band, vtune=vtune, ref_delay=per / 4, pump=False,
                    t_stop=FIT_STOP, save_name=f"{name}.txt")
     data, minutes = simulate(text, run_dir, name)
-    t0, t1 = FIT_STOP - FIT_WINDOW, FIT_STOP
+    return dict(fit_figures(data, FIT_STOP - FIT_WINDOW, FIT_STOP), minutes=minutes)
+
+
+def fit_figures(data, t0, t1):
+    """Frequency, vtune and tank amplitude over [t0, t1]; the start's instants."""
     samples = measure.sample_errors(data, ROLES)
     k = measure.first_settled(samples["amp"], SETTLED)
+    t, vd = vdiff(data)
     return {
         "vtune": window_mean(data, PROBES["vtune"], t0, t1),
-        "f_hz": measure.vco_frequency(*vdiff(data), t0, t1),
+        "f_hz": measure.vco_frequency(t, vd, t0, t1),
+        "tank_v": float(np.max(np.abs(vd[(t >= t0) & (t <= t1)]))),
+        "t_ref0": float(samples["t_ref"][0]),
         "t_first": float(samples["t_ref"][k]),
         "timing_first": float(samples["timing_err_ps"][k]) * 1e-12,
-        "amp_v": float(np.median(samples["amp"][k:])),
-        "minutes": minutes,
     }
 
 
-def lock_point(points, f_target):
-    """Lock voltage and local slope from the fit points (quadratic through three)."""
-    v = np.array([p["vtune"] for p in points])
-    f = np.array([p["f_hz"] for p in points])
+def tuning_fit(points):
+    """1/f^2 (1/GHz^2) as a quadratic in x = (vtune - VMID)/VHALF, least squares: the
+    form of the behavioural oscillator's tank."""
+    v = np.array([p["vtune"] for p in points], dtype=float)
+    f = np.array([p["f_hz"] for p in points], dtype=float)
+    if v.size < 3:
+        raise ValueError(f"tuning_fit: {v.size} points, need 3")
     order = np.argsort(v)
     v, f = v[order], f[order]
-    if np.any(np.diff(f) <= 0):
-        raise ValueError("lock_point: the frequency does not rise with vtune over the fit points")
-    if not f[0] <= f_target <= f[-1]:
-        raise ValueError(f"lock_point: {f_target / 1e9:.5f} GHz lies outside the fitted "
-                         f"{f[0] / 1e9:.5f}-{f[-1] / 1e9:.5f} GHz")
-    coef = np.polyfit(v, f, min(2, v.size - 1))
-    roots = np.roots(coef - np.array([0.0] * (coef.size - 1) + [f_target]))
-    roots = roots[np.isreal(roots)].real
-    roots = roots[(roots >= v[0]) & (roots <= v[-1])]
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("tuning_fit: the frequency does not rise with vtune over the points")
+    q2, q1, q0 = np.polyfit((v - VMID) / VHALF, 1e18 / f ** 2, 2)
+    return {"q0": float(q0), "q1": float(q1), "q2": float(q2), "v_lo": float(v[0]), "v_hi": float(v[-1])}
+
+
+def tuning_hz(fit, vtune):
+    x = (np.asarray(vtune, dtype=float) - VMID) / VHALF
+    return 1e9 / np.sqrt(fit["q0"] + x * (fit["q1"] + x * fit["q2"]))
+
+
+def lock_point(fit, f_target):
+    """Lock voltage inside the fitted span and the slope there (Hz/V)."""
+    c = [fit["q2"], fit["q1"], fit["q0"] - 1e18 / f_target ** 2]
+    roots = np.roots(c) if c[0] != 0 else np.array([-c[2] / c[1]])
+    roots = roots[np.isreal(roots)].real * VHALF + VMID
+    roots = roots[(roots >= fit["v_lo"]) & (roots <= fit["v_hi"])]
     if roots.size != 1:
-        raise ValueError("lock_point: no single lock voltage inside the fit points")
+        raise ValueError(f"lock_point: {f_target / 1e9:.5f} GHz has no single lock voltage in "
+                         f"{fit['v_lo']:.3f}-{fit['v_hi']:.3f} V")
     v_lock = float(roots[0])
-    kvco = float(np.polyval(np.polyder(coef), v_lock))
-    return v_lock, kvco
+    x = (v_lock - VMID) / VHALF
+    q = fit["q0"] + x * (fit["q1"] + x * fit["q2"])
+    dq = (fit["q1"] + 2 * x * fit["q2"]) / VHALF
+    return v_lock, float(-0.5e9 * dq * q ** -1.5)
 
 
 def ref_delay_for(point, f_target, err0, zero):
@@ -125,28 +156,114 @@ def ref_delay_for(point, f_target, err0, zero):
     return (per / 4 + point["timing_first"] - drift - (err0 + zero)) % per
 
 
-#---- run 2: whole IP started in lock ---------------------------------------------
-def run2_figures(data, n=ipdeck.N, floor=SIGN_FLOOR):
-    """Count, charge sign and power of every cycle from the first settled instant."""
-    samples = measure.sample_errors(data, ROLES)
+#---- run 1: loop blocks on transistors around the behavioural oscillator --------
+RUN1_LEAVES = ["bias", "refbuf", "sspd", "sspd_pump", "lpf", "pfd", "dz_pump"]
+
+LOOP = """\
+xbias en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
++ ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq
++ ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q vdd 0 bias
+xref   ref_in ref_s ref_pfd clk_ctrl en_ref vdd 0 refbuf
+cw_refs ref_s   0 10f
+cw_refp ref_pfd 0 10f
+xsspd  pa na ref_s hp hn pulse en_sspd ib_sspd vdd 0 sspd
+xpump  hp hn pulse en_pump pump ib_pump vdd 0 sspd_pump
+vpump  pump lf 0
+xlpf   lf vtune hold preset0 preset1 win_lo win_hi en_lpf ib_lpf vdd 0 lpf
+cw_vt  vtune 0 20f
+xpfd   ref_pfd d32 up dn en_fll vdd 0 pfd
+xdz    up dn lf en_fll ib_fll vdd 0 dz_pump
+cw_d32 d32 0 8f
+cclk   clk_ctrl 0 3f
+cwl    win_lo 0 2f
+cwh    win_hi 0 2f
+"""
+
+# Run 1's probes: the loop blocks sit at the top level of the deck.
+RUN1_PROBES = {
+    "vp": "v(pa)", "vn": "v(na)", "ref": "v(ref_s)", "hp": "v(hp)", "hn": "v(hn)",
+    "sp": "v(xsspd.fp)", "sn": "v(xsspd.fn)", "vdd": "v(vdd)", "idd": "i(vsup)",
+    "vtune": "v(vtune)", "ipump": "i(vpump)",
+}
+RUN1_IC = ["lf", "vtune", "xlpf.nr", "xlpf.mid", "xlpf.c1"]
+
+
+def oscillator(fit, amp_v, phase):
+    """Behavioural oscillator and dividers at the fitted tuning, its excess phase
+    preset to phase (cycles)."""
+    return [
+        f"vfr    fr    0 {ipdeck.F_REF / 1e8:.6g}",
+        "vth    th    0 0",
+        "venosc enosc 0 1",
+        "vdgate dgate 0 1",
+        "vnil   nil   0 0",
+        "nosc vtune nil nil nil nil nil enosc fr th nil nil dgate nil nil nil",
+        "+ ph a1 amp pa na d32a d64a refa plsa osc",
+        f".model osc vco_phase nratio={ipdeck.N} vmid={VMID} vhalf={VHALF} q0={fit['q0']:.9e}",
+        f"+ q1={fit['q1']:.9e} q2={fit['q2']:.9e} amp_v={amp_v:.4f} tau_a={TAU_START:.3e} vcm={{vdd}}",
+        "bd32 d32 0 v = {vdd}*v(d32a)",
+        f"cvt  vtune 0 {C_VTUNE:.3e}",
+        f".ic v(ph)={phase:.6f} v(a1)=0 v(amp)=0",
+    ]
+
+
+def run1_phase(t_sample, err0, zero):
+    """Excess phase (cycles) that puts the tank's rising crossing err0 + zero after
+    the sampling instant t_sample, for a tank at exactly N x f_ref."""
+    f0 = ipdeck.N * ipdeck.F_REF
+    return float((-f0 * (t_sample + err0 + zero)) % 1.0)
+
+
+def run1_deck(corner, *, lines, vtune, band, ref_delay, t_stop, save_name, osdi):
+    """Loop blocks as transistors around the given oscillator lines."""
+    deck = [f"* sumloc lock bench, run 1 ({corner})", ipdeck.header_text(corner),
+            ipdeck.cells_text(), f".include {ipdeck.KIT_CELLS}"]
+    deck += ipdeck.supplies()
+    deck += ipdeck.reference(ref_delay)
+    deck += ipdeck.controls(band, pump=True, vco=False, div=False, clk=False)
+    deck += LOOP.splitlines()
+    deck += lines
+    deck.append(".ic " + " ".join(f"v({n})={vtune:.4f}" for n in RUN1_IC))
+    deck += ipdeck.control(save_name, RUN1_PROBES.values(), t_stop, osdi=osdi)
+    return "\n".join(deck) + "\n"
+
+
+def build_oscillator(run_dir):
+    """The behavioural oscillator's OSDI in the run folder."""
+    osdi = Path(run_dir).resolve() / "vco_phase.osdi"
+    done = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.exists():
+        raise RuntimeError("openvaf failed on vco_phase.va:\n" + done.stdout + done.stderr)
+    return osdi
+
+
+#---- figures of a run's cycles --------------------------------------------------
+def cycle_figures(data, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
+    """Error, count, charge and its sign, and power of every cycle from the first
+    settled instant."""
+    roles = {k: probes[k] for k in ROLES}
+    samples = measure.sample_errors(data, roles)
     k = measure.first_settled(samples["amp"], SETTLED)
-    t, vd = vdiff(data)
+    t = data["time"]
+    vd = data[probes["vp"]] - data[probes["vn"]]
     half = 0.5 / measure.vco_frequency(t, vd, t[0] + 0.5 * (t[-1] - t[0]), t[-1])
     edges = samples["t_ref"][k:]
     edges = edges[edges + half <= t[-1]]
     if edges.size < 2:
-        raise ValueError("run2_figures: fewer than two settled sampling instants")
+        raise ValueError("cycle_figures: fewer than two settled sampling instants")
     counts = measure.cycle_counts(t, vd, edges)
-    charge = measure.cycle_charge(t, data[PROBES["ipump"]], edges)
+    charge = measure.cycle_charge(t, data[probes["ipump"]], edges)
+    vtune = measure.cycle_charge(t, data[probes["vtune"]], edges) / np.diff(edges)
     timing = samples["timing_err_ps"][k:k + edges.size - 1]
     held = samples["held_err_ps"][k:k + edges.size - 1]
     wrong, judged = measure.wrong_sign(timing, charge, floor)
-    power = measure.supply_power(t, data[PROBES["vdd"]], data[PROBES["idd"]], edges[0], edges[-1])
+    power = measure.supply_power(t, data[probes["vdd"]], data[probes["idd"]], edges[0], edges[-1])
     return {
         "t_ref": edges[:-1].copy(),
         "timing_err_ps": timing,
         "held_err_ps": held,
         "charge_fc": charge * 1e15,
+        "vtune_v": vtune,
         "counts": counts,
         "slips": measure.slips(counts, n),
         "wrong_sign": wrong,
@@ -155,19 +272,12 @@ def run2_figures(data, n=ipdeck.N, floor=SIGN_FLOOR):
     }
 
 
-def detector_zero(figures, small=4.0):
-    """Mean of timing less held form over the cycles where both are small (ps)."""
-    sel = np.abs(figures["held_err_ps"]) < small
-    if not np.any(sel):
-        return None
-    return float(np.mean(figures["timing_err_ps"][sel] - figures["held_err_ps"][sel]))
-
-
-def save_cycles(path, figures):
-    cols = [figures["t_ref"], figures["timing_err_ps"], figures["held_err_ps"],
-            figures["charge_fc"], figures["counts"]]
+def save_cycles(path, figures, zero):
+    cols = [figures["t_ref"], figures["timing_err_ps"] - zero, figures["held_err_ps"],
+            figures["charge_fc"], figures["counts"], figures["vtune_v"]]
     np.savetxt(path, np.column_stack(cols), fmt="%.9e",
-               header="t_ref_s timing_err_ps held_err_ps charge_fc count  (benches/lock.py)")
+               header=f"t_ref_s err_ps held_err_ps charge_fc count vtune_v  (benches/lock.py; "
+                      f"err_ps is the tank's crossing less the loop's balance point {zero:.3f} ps)")
 
 
 #---- lock-full: the whole IP settling on its own --------------------------------
@@ -191,11 +301,34 @@ def run_full(corner, band, v_lock, delay, t_first, run_dir):
     return 0
 
 
+#---- the two runs ------------------------------------------------------------------
+def run1(corner, band, fit, v_lock, point, run_dir, cycles):
+    per = 1.0 / ipdeck.F_REF
+    osdi = build_oscillator(run_dir)
+    phase = run1_phase(point["t_ref0"], ERR0, SKEW_NOM)
+    lines = oscillator(fit, point["tank_v"], phase)
+    text = run1_deck(corner, lines=lines, vtune=v_lock, band=band, ref_delay=per / 4,
+                     t_stop=point["t_ref0"] + (cycles + 0.6) * per, save_name="run1.txt", osdi=osdi)
+    data, minutes = simulate(text, run_dir, "run1")
+    return cycle_figures(data, RUN1_PROBES), minutes
+
+
+def run2(corner, band, v_lock, point, run_dir, cycles):
+    per = 1.0 / ipdeck.F_REF
+    f_target = ipdeck.N * ipdeck.F_REF
+    delay = ref_delay_for(point, f_target, ERR0, SKEW_NOM)
+    text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
+                   t_stop=point["t_first"] + (cycles + 0.6) * per, save_name="run2.txt")
+    data, minutes = simulate(text, run_dir, "run2")
+    return cycle_figures(data), minutes
+
+
 #---- bench -----------------------------------------------------------------------
 def main(argv=None):
     ap = argparse.ArgumentParser(description="lock bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "lock")))
+    ap.add_argument("--run1-cycles", type=int, default=RUN1_CYCLES)
     ap.add_argument("--run2-cycles", type=int, default=RUN2_CYCLES)
     ap.add_argument("--full", action="store_true", help="whole IP settling on its own (lock-full)")
     a = ap.parse_args(argv)
@@ -209,49 +342,61 @@ def main(argv=None):
         print(f"lock: no preset band for corner {corner}", file=sys.stderr)
         return 1
     band = PRESET[corner]
-    per = 1.0 / ipdeck.F_REF
     f_target = ipdeck.N * ipdeck.F_REF
     start = time.time()
 
-    # oscillator fit
     with ThreadPoolExecutor(WORKERS) as pool:
+        # oscillator with the IP's loads
         jobs = [pool.submit(fit_point, corner, band, v, run_dir) for v in FIT_VTUNE]
         points = [j.result() for j in jobs]
-    fit_minutes = (time.time() - start) / 60.0
-    for p in points:
-        print(f"fit_f_ghz_{p['vtune']:.3f}".replace(".", "p") + f" = {p['f_hz'] / 1e9:.5f}")
-    v_lock, kvco = lock_point(points, f_target)
-    nearest = min(points, key=lambda p: abs(p["vtune"] - v_lock))
-    print(f"band = {band}")
-    print(f"vtune_lock_v = {v_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"amp_v = {nearest['amp_v']:.4f}")
-    print(f"fit_minutes = {fit_minutes:.1f}")
+        fit = tuning_fit(points)
+        v_lock, kvco = lock_point(fit, f_target)
+        point = min(points, key=lambda p: abs(p["vtune"] - v_lock))
+        print(f"band = {band}")
+        for p in points:
+            print(f"fit_f_ghz_{p['vtune']:.3f}".replace(".", "p") + f" = {p['f_hz'] / 1e9:.5f}")
+        print(f"vtune_lock_v = {v_lock:.4f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"tank_v = {point['tank_v']:.4f}")
+        print(f"fit_minutes = {(time.time() - start) / 60:.1f}")
+        if a.full:
+            delay = ref_delay_for(point, f_target, ERR0, SKEW_NOM)
+            return run_full(corner, band, v_lock, delay, point["t_first"], run_dir)
 
-    delay = ref_delay_for(nearest, f_target, ERR0, SKEW_NOM)
-    if a.full:
-        return run_full(corner, band, v_lock, delay, nearest["t_first"], run_dir)
+        # settling run and transistor cycles, one worker each
+        job1 = pool.submit(run1, corner, band, fit, v_lock, point, run_dir, a.run1_cycles)
+        job2 = pool.submit(run2, corner, band, v_lock, point, run_dir, a.run2_cycles)
+        fig2, minutes2 = job2.result()
+        fig1, minutes1 = job1.result()
 
-    # run 2
-    t_stop = nearest["t_first"] + (a.run2_cycles + 0.6) * per
-    text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
-                   t_stop=t_stop, save_name="run2.txt")
-    data, run2_minutes = simulate(text, run_dir, "run2")
-    fig2 = run2_figures(data)
-    save_cycles(run_dir / "run2_cycles.txt", fig2)
-    zero = detector_zero(fig2)
-    print(f"run2_err0_timing_ps = {fig2['timing_err_ps'][0]:.3f}")
-    if zero is not None:
-        print(f"run2_detector_zero_ps = {zero:.3f}")
+    # run 1: settling from preset codes on the behavioural oscillator
+    zero1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
+    save_cycles(run_dir / "run1_cycles.txt", fig1, zero1)
+    if fig1["counts"].size < LAST:
+        print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
+        return 1
+    print(f"run1_err0_ps = {fig1['timing_err_ps'][0] - zero1:.3f}")
+    print(f"run1_zero_ps = {zero1:.3f}")
+    print(f"run1_cycles = {fig1['counts'].size}")
+    print(f"run1_minutes = {minutes1:.1f}")
+
+    # run 2: whole IP started in lock
+    zero2 = measure.loop_zero(fig2["timing_err_ps"], fig2["charge_fc"])
+    save_cycles(run_dir / "run2_cycles.txt", fig2, zero2)
+    print(f"run2_err0_ps = {fig2['timing_err_ps'][0] - zero2:.3f}")
+    print(f"run2_zero_ps = {zero2:.3f}")
     print(f"run2_cycles = {fig2['counts'].size}")
     print(f"run2_sign_cycles = {fig2['judged']}")
-    print(f"run2_minutes = {run2_minutes:.1f}")
+    print(f"run2_minutes = {minutes2:.1f}")
     print(f"minutes = {(time.time() - start) / 60:.1f}")
+
+    # judged figures: the error from run 1, slips from each run, the rest from run 2
+    print(f"err_ps = {measure.rms(fig1['timing_err_ps'][-LAST:]):.3f}")
+    print(f"slips = {fig1['slips']}")
     print(f"slips = {fig2['slips']}")
     print(f"wrong_sign = {fig2['wrong_sign']}")
     print(f"power_mw = {fig2['power_mw']:.3f}")
-    print("lock: run 1 (settling run on the behavioural oscillator) is not built yet", file=sys.stderr)
-    return 1
+    return 0
 
 
 if __name__ == "__main__":

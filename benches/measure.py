@@ -384,7 +384,8 @@ def lock_figures(data, names, n=32, last=20):
       timing  detector_error of vp - vn at the instant (ps)
       counts  cycle_counts of vp - vn
     Figures:
-      err_ps     rms of held over the window
+      err_ps     rms of timing over the window (the held form reads low by the
+                 sampler's gain, about 0.5 in this detector)
       skew_ps    mean of timing over the window
       err0_ps    held of the first sampling instant of the record
       slips      windows whose count is not n
@@ -453,7 +454,7 @@ def lock_figures(data, names, n=32, last=20):
     f_vco = (win.size - 1) / (win[-1] - win[0])
     power = sum(supply_power(t, v, i, e[0], e[-1]) for v, i in zip(vdds, idds))
     return {
-        "err_ps": rms(held),
+        "err_ps": rms(timing),
         "skew_ps": float(np.mean(timing)),
         "err0_ps": err0,
         "slips": slips(counts, n),
@@ -486,6 +487,24 @@ def cycle_charge(t, i, t_edges):
     ie = np.interp(e, t, i)
     qe = q[k] + 0.5 * (i[k] + ie) * (e - t[k])
     return np.diff(qe)
+
+
+def loop_zero(err, charge, span=10.0):
+    """Error at which the charge a cycle crosses zero: the loop's own balance point,
+    from a straight line through the cycles with |err| < span. Needs three such cycles
+    and a charge that rises with the error."""
+    err = _vector(err, "err")
+    charge = _vector(charge, "charge")
+    if err.size != charge.size:
+        raise ValueError(f"loop_zero: {err.size} errors against {charge.size} charges")
+    span = _finite(span, "span")
+    sel = np.abs(err) < span
+    if np.count_nonzero(sel) < 3:
+        raise ValueError(f"loop_zero: {np.count_nonzero(sel)} cycle(s) with |err| < {span:g}, need 3")
+    slope, offset = np.polyfit(err[sel], charge[sel], 1)
+    if not slope > 0:
+        raise ValueError(f"loop_zero: the charge does not rise with the error (slope {slope:.3g})")
+    return float(-offset / slope)
 
 
 def wrong_sign(err, charge, floor):

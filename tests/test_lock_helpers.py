@@ -24,7 +24,8 @@ def run2_record(cycles=8, decay=0.7, flip=None, amp_ramp=2):
     """A loop started 20 ps late: the VCO's crossing k reference cycles on lies
     20 * decay**k ps after the edge. The tank's amplitude is half its final value
     over the first amp_ramp cycles. The pump puts 2 fC/ps of the error into the filter each cycle,
-    with its sign flipped in cycle flip. One supply at 1.2 V and 25 mA."""
+    with its sign flipped in cycle flip. One supply at 1.2 V and 25 mA; vtune rises
+    1 mV a nanosecond."""
     n_edges = cycles + amp_ramp + 1
     t = np.arange(0.0, E0 + T_REF * n_edges + 0.3e-9, 1 * PS)
     edges = E0 + T_REF * np.arange(n_edges)
@@ -52,7 +53,7 @@ def run2_record(cycles=8, decay=0.7, flip=None, amp_ramp=2):
         P["hp"]: 0.4 + held / 2, P["hn"]: 0.4 - held / 2,
         P["sp"]: 0.4 + samp / 2, P["sn"]: 0.4 - samp / 2,
         P["vdd"]: np.full_like(t, 1.2), P["idd"]: np.full_like(t, -25e-3),
-        P["vtune"]: np.full_like(t, 0.6), P["ipump"]: ipump,
+        P["vtune"]: 0.6 + 1e6 * t, P["ipump"]: ipump,
     }
 
 
@@ -62,7 +63,7 @@ def record():
 
 
 def test_run2_figures_known_answers(record):
-    fig = lock.run2_figures(record)
+    fig = lock.cycle_figures(record)
     want = 20.0 * 0.7 ** np.arange(fig["counts"].size)
     assert fig["timing_err_ps"] == pytest.approx(want, abs=0.1)
     assert fig["charge_fc"] == pytest.approx(2 * want, abs=0.05)
@@ -71,24 +72,25 @@ def test_run2_figures_known_answers(record):
     assert fig["wrong_sign"] == 0
     assert fig["judged"] == int(np.count_nonzero(want >= lock.SIGN_FLOOR))
     assert fig["power_mw"] == pytest.approx(30.0, rel=1e-6)
+    assert fig["vtune_v"] == pytest.approx(0.6 + 1e6 * (fig["t_ref"] + T_REF / 2), abs=1e-6)
     assert fig["t_ref"][0] == pytest.approx(E0 + 2 * T_REF, abs=0.01 * PS)
 
 
 def test_run2_figures_flipped_pump_cycle():
-    fig = lock.run2_figures(run2_record(flip=4))
+    fig = lock.cycle_figures(run2_record(flip=4))
     assert fig["wrong_sign"] == 1
     assert fig["charge_fc"][2] < 0 < fig["timing_err_ps"][2]
 
 
 def test_run2_figures_swapped_pump_every_cycle(record):
     swapped = dict(record, **{P["ipump"]: -record[P["ipump"]]})
-    fig = lock.run2_figures(swapped)
+    fig = lock.cycle_figures(swapped)
     assert fig["wrong_sign"] == fig["judged"] > 0
 
 
 def test_run2_figures_missing_probe_raises(record):
     with pytest.raises((KeyError, ValueError)):
-        lock.run2_figures({k: v for k, v in record.items() if k != P["ipump"]})
+        lock.cycle_figures({k: v for k, v in record.items() if k != P["ipump"]})
 
 
 #---- lock point and start ------------------------------------------------------------
@@ -96,28 +98,45 @@ def points(pairs):
     return [{"vtune": v, "f_hz": f} for v, f in pairs]
 
 
-def test_lock_point_on_a_line_and_a_curve():
-    line = points([(0.5, 7.98e9), (0.6, 8.00e9), (0.7, 8.02e9)])
-    v, k = lock.lock_point(line, 8.01e9)
-    assert v == pytest.approx(0.65, abs=1e-9)
-    assert k == pytest.approx(200e6, rel=1e-9)
-
-    def f(v):
-        return 7.9e9 + 300e6 * (v - 0.4) - 200e6 * (v - 0.4) ** 2
-    curve = points([(x, f(x)) for x in (0.7, 0.5, 0.6)])    # any order
-    v, k = lock.lock_point(curve, f(0.62))
-    assert v == pytest.approx(0.62, abs=1e-9)
-    assert k == pytest.approx(300e6 - 400e6 * 0.22, rel=1e-9)
+def tank(v, q=(0.0156, -0.0008, 0.0002)):
+    """A tank whose 1/f^2 (1/GHz^2) is quadratic in x = (v - 0.6)/0.35."""
+    x = (np.asarray(v) - 0.6) / 0.35
+    return 1e9 / np.sqrt(q[0] + q[1] * x + q[2] * x * x)
 
 
-def test_lock_point_outside_or_falling_raises():
-    line = points([(0.5, 7.98e9), (0.6, 8.00e9), (0.7, 8.02e9)])
+def test_tuning_fit_recovers_the_tank_in_any_order():
+    v = np.array([0.65, 0.45, 0.75, 0.55])
+    fit = lock.tuning_fit(points(zip(v, tank(v))))
+    assert [fit["q0"], fit["q1"], fit["q2"]] == pytest.approx([0.0156, -0.0008, 0.0002], rel=1e-9)
+    assert (fit["v_lo"], fit["v_hi"]) == (0.45, 0.75)
+    assert lock.tuning_hz(fit, 0.6) == pytest.approx(1e9 / math.sqrt(0.0156))
+
+
+def test_lock_point_voltage_and_slope():
+    v = np.array([0.45, 0.55, 0.65, 0.75])
+    fit = lock.tuning_fit(points(zip(v, tank(v))))
+    v_lock, kvco = lock.lock_point(fit, float(tank(0.62)))
+    assert v_lock == pytest.approx(0.62, abs=1e-9)
+    assert kvco == pytest.approx((tank(0.62 + 1e-6) - tank(0.62 - 1e-6)) / 2e-6, rel=1e-5)
+    assert kvco > 0
+
+
+def test_lock_point_outside_the_span_raises():
+    v = np.array([0.45, 0.55, 0.65, 0.75])
+    fit = lock.tuning_fit(points(zip(v, tank(v))))
+    for f in (tank(0.44), tank(0.76)):
+        with pytest.raises(ValueError):
+            lock.lock_point(fit, float(f))
+
+
+@pytest.mark.parametrize("pairs", [
+    [(0.45, 8.02e9), (0.55, 8.00e9), (0.65, 7.98e9)],      # falling
+    [(0.45, 7.98e9), (0.55, 8.00e9)],                       # two points
+    [(0.45, 7.98e9), (0.45, 7.99e9), (0.65, 8.02e9)],       # a repeated vtune
+])
+def test_tuning_fit_bad_points_raise(pairs):
     with pytest.raises(ValueError):
-        lock.lock_point(line, 8.03e9)
-    with pytest.raises(ValueError):
-        lock.lock_point(line, 7.97e9)
-    with pytest.raises(ValueError):
-        lock.lock_point(points([(0.5, 8.02e9), (0.6, 8.00e9), (0.7, 7.98e9)]), 8.0e9)
+        lock.tuning_fit(points(pairs))
 
 
 def test_ref_delay_moves_the_edge_by_the_error():
@@ -134,13 +153,6 @@ def test_ref_delay_moves_the_edge_by_the_error():
     late = lock.ref_delay_for(dict(point, timing_first=-60 * PS), 8e9, 20 * PS, 0.0)
     assert 0 <= late < per
     assert late == pytest.approx(per / 4 - 80 * PS, abs=1e-3 * PS)
-
-
-def test_detector_zero_from_small_cycles_only():
-    fig = {"timing_err_ps": np.array([30.0, 8.0, 3.5, 1.6]),
-           "held_err_ps": np.array([12.0, 7.0, 3.0, 1.0])}
-    assert lock.detector_zero(fig) == pytest.approx(0.55)
-    assert lock.detector_zero(fig, small=0.5) is None
 
 
 def test_window_mean_known_and_bad_window():

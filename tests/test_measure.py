@@ -413,7 +413,7 @@ def record():
 
 def test_lock_figures_known_answers(record):
     fig = measure.lock_figures(record, NAMES, n=32, last=20)
-    assert fig["err_ps"] == pytest.approx(math.sqrt(45), abs=0.05)   # rms of 3 and 9 ps
+    assert fig["err_ps"] == pytest.approx(3.0, abs=0.05)             # the tank, not the held 3 and 9 ps
     assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
     assert fig["err0_ps"] == pytest.approx(-20.0, abs=0.05)
     assert fig["slips"] == 0                                         # the slip is before the window
@@ -468,7 +468,8 @@ def test_lock_figures_through_a_file(tmp_path, record):
     np.savetxt(path, table, fmt="%.9e", header=" ".join(keys), comments=" ")
     data = measure.read_wrdata(path)
     fig = measure.lock_figures(data, NAMES, last=5)
-    assert fig["err_ps"] == pytest.approx(math.sqrt((3 * 9 + 2 * 81) / 5), abs=0.05)
+    assert fig["err_ps"] == pytest.approx(3.0, abs=0.05)
+    assert measure.rms(fig["held_err_ps"]) == pytest.approx(math.sqrt((3 * 9 + 2 * 81) / 5), abs=0.05)
     assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
 
 
@@ -596,6 +597,26 @@ def test_cycle_charge_bad_current_raises():
         measure.cycle_charge(t, np.ones(3), [0.5, 1.5])
     with pytest.raises(ValueError):
         measure.cycle_charge(t, np.array([1.0, np.nan, 1.0, 1.0]), [0.5, 1.5])
+
+
+def test_loop_zero_line_and_offset():
+    err = np.array([20.0, 9.0, 6.0, 3.0, 1.0])
+    charge = 1.5 * (err - 0.4)                      # balance at 0.4 ps
+    charge[0] = 24.0                                # compressed, outside the span
+    assert measure.loop_zero(err, charge) == pytest.approx(0.4)
+    assert measure.loop_zero(err, charge + 1.5) == pytest.approx(-0.6)
+    assert measure.loop_zero(err[::-1].copy(), charge[::-1].copy()) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("err, charge", [
+    ([9.0, 6.0, 3.0], [-9.0, -6.0, -3.0]),          # swapped pump: no balance point
+    ([20.0, 15.0, 3.0], [20.0, 15.0, 3.0]),         # two cycles only inside the span
+    ([9.0, 6.0], [9.0, 6.0, 3.0]),
+    ([9.0, np.nan, 3.0], [9.0, 6.0, 3.0]),
+])
+def test_loop_zero_bad_input_raises(err, charge):
+    with pytest.raises(ValueError):
+        measure.loop_zero(np.array(err), np.array(charge))
 
 
 def test_wrong_sign_right_loop():
