@@ -1,0 +1,42 @@
+# Design notes: lock bench
+
+These are the failures met in building the lock bench in its two-run form, each with its
+cause, its fix and the run that showed it. The bench is `benches/lock.py`; its runs are on
+the schematic, and run 1's oscillator and dividers are the behavioural model.
+
+## 1 The held voltage read the error at half its size
+
+At tt, run 2 started with the tank's crossing 20.5 ps after the sampling instant while the
+held-voltage form of the detector error read 9.9 ps, and the two kept a ratio of about 0.5
+down to 3 ps. The first loop's `err_ps` came from the held form.
+
+- Cause: the held form takes the arcsine of the held voltage over the peak at the
+  sampler's input, which assumes a sample-and-hold of unit gain. The buffered sampler holds
+  about half the input's slope (20 mV/ps against 38 mV/ps for a 0.75 V sine at 8 GHz).
+- Fix: `err_ps` is the rms of the timing form (the tank's rising crossing less the
+  sampling instant) with nothing taken off, so the detector's own offset counts against
+  the limit. The held form is kept in the cycle files for reference only.
+- Run: `python3 benches/lock.py --corner tt` on commit cd7d197, run 2 (its cycle file).
+
+## 2 A behavioural tank preset at full swing upset the first samples
+
+The first cycle of run 1 put 40.8 fC into the filter at a 20.6 ps error, where the next
+cycles and run 2 gave about 23 fC.
+
+- Cause: the operating point was found with the tank at its instantaneous value, up to
+  0.28 V a side off the supply, so the detector's coupling capacitors started charged to
+  that offset and the first held samples carried it.
+- Fix: the oscillator's amplitude starts at zero and grows with two 50 ps poles, so the
+  operating point sees the tank at the supply and the tank is at full swing well before
+  the first sampling instant at 1.3 ns.
+- Run: run 1 alone at tt for four cycles, before and after the change (run folder).
+
+## 3 Preset band at ss
+
+Band 5 at ss put 8.002 GHz at vtune 0.45 V, below the fit's span, so no lock voltage was
+found.
+
+- Cause: the preset came from the oscillator bench's range at band 0 and 31, which does
+  not fix the band whose lock point lies near mid-vtune.
+- Fix: the preset of each corner is taken from a fit at that corner (table in section 4).
+- Run: the bench's oscillator fit at ss, band 5 (run folder).
