@@ -28,29 +28,32 @@ ERR0        = 20e-12     # detector phase error at the start, VCO late
 LAST        = 20         # cycles judged by err_ps
 SIGN_FLOOR  = 2.0        # ps, smallest error whose charge sign is judged
 SETTLED     = 0.8        # share of the final amplitude that marks the start
-FIT_VTUNE   = (0.45, 0.55, 0.65, 0.75)
-FIT_STOP    = 9e-9
-FIT_WINDOW  = 5e-9       # frequency window at the end of each fit run
-VMID        = 0.6        # tuning fit in x = (vtune - VMID) / VHALF
-VHALF       = 0.35
-RUN2_CYCLES = 12         # transistor cycles after the start
-FULL_SETTLE = 120e-9     # whole-IP settle of lock-full before its judged cycles
+RUN1_CYCLES = 30
+RUN2_CYCLES = 12
+FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
-# Detector zero (tank crossing against the sampling instant at zero held voltage) at tt,
-# from benches/sspd_tb.sp. The start's error is aimed with it.
+# Detector zero at tt from benches/sspd_tb.sp (tank crossing against the sampling instant
+# at zero held voltage). The start's error is aimed with it.
 SKEW_NOM = 0.59e-12
 
-VA = ROOT / "model" / "vco_phase.va"
-RUN1_CYCLES = 30
+# Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
+PRESET = {"tt": 11, "ss": 6, "ff": 16}
+
+#---- oscillator fit --------------------------------------------------------------
+FIT_VTUNE   = (0.45, 0.55, 0.65, 0.75)
+FIT_STOP    = 9e-9
+FIT_WINDOW  = 5e-9       # frequency window at the end of each run
+VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
+VHALF       = 0.35
+
+#---- behavioural oscillator of run 1 -------------------------------------------------
+VA          = ROOT / "model" / "vco_phase.va"
 C_VTUNE     = 0.1e-12    # varactor gates seen from vtune, estimate
 
-# The oscillator's amplitude grows from zero in a few tau at the start. A tank preset to
-# its full swing would charge the detector's coupling capacitors to that instant's
-# voltage at the operating point and offset the first held samples.
+# The amplitude grows from zero with two TAU_START poles. A tank preset to its full swing
+# would charge the detector's coupling capacitors to that instant's voltage at the
+# operating point and offset the first held samples.
 TAU_START   = 50e-12
-
-# Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
-PRESET = {"tt": 11, "ss": 5, "ff": 16}
 
 
 #---- whole-IP deck ---------------------------------------------------------------
