@@ -6,7 +6,7 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +14,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import ipdeck  # noqa: E402
-import measure  # noqa: E402
+sys.path.insert(0, str(HERE.parent / "model"))
+
+import fits      # noqa: E402
+import ipdeck    # noqa: E402
+import measure   # noqa: E402
+import scenario  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = ipdeck.ROOT
@@ -32,15 +36,12 @@ RUN1_CYCLES = 30
 RUN2_CYCLES = 12
 FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
-# Detector zero at tt from benches/sspd_tb.sp (tank crossing against the sampling instant
-# at zero held voltage). The start's error is aimed with it.
-SKEW_NOM = 0.59e-12
-
 # Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
 PRESET = {"tt": 11, "ss": 6, "ff": 16}
 
 #---- oscillator fit --------------------------------------------------------------
-FIT_VTUNE   = (0.45, 0.55, 0.65, 0.75)
+FIT_ENDS    = (0.45, 0.75)
+FIT_STEP    = 0.04       # the last two points: where the ends put the lock, and this above
 FIT_STOP    = 9e-9
 FIT_WINDOW  = 5e-9       # frequency window at the end of each run
 VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
@@ -114,6 +115,24 @@ def fit_figures(data, t0, t1):
     }
 
 
+def detector_fit(corner, run_dir, amp_v, v0):
+    """The model's fit of refbuf, sspd and sspd_pump at this corner around the tank's
+    amplitude: among others the loop's zero (ps), the tank's crossing against ref_s
+    at which the pump's charge a cycle is zero."""
+    run_dir = Path(run_dir) / "detector"
+    ileg = fits.fit_bias(corner, run_dir)["bias_leg_ua"]
+    out = fits.fit_sspd(corner, run_dir, amp_v, v0, ileg)
+    return {k: v for k, v in out.items() if k != "sweep"}
+
+
+def line_estimate(points, f_target):
+    """vtune where the straight line through two fit points meets f_target."""
+    (v0, f0), (v1, f1) = [(p["vtune"], p["f_hz"]) for p in points]
+    if not f1 > f0:
+        raise ValueError("line_estimate: the frequency does not rise with vtune")
+    return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+
+
 def tuning_fit(points):
     """1/f^2 (1/GHz^2) as a quadratic in x = (vtune - VMID)/VHALF, least squares: the
     form of the behavioural oscillator's tank."""
@@ -127,6 +146,15 @@ def tuning_fit(points):
         raise ValueError("tuning_fit: the frequency does not rise with vtune over the points")
     q2, q1, q0 = np.polyfit((v - VMID) / VHALF, 1e18 / f ** 2, 2)
     return {"q0": float(q0), "q1": float(q1), "q2": float(q2), "v_lo": float(v[0]), "v_hi": float(v[-1])}
+
+
+def local_fit(points, f_target):
+    """tuning_fit through the three points nearest the lock voltage that all the points
+    put it at."""
+    v_all, _ = lock_point(tuning_fit(points), f_target)
+    near = sorted(points, key=lambda p: abs(p["vtune"] - v_all))[:3]
+    return dict(tuning_fit(near), v_lo=min(p["vtune"] for p in points),
+                v_hi=max(p["vtune"] for p in points))
 
 
 def tuning_hz(fit, vtune):
@@ -201,7 +229,7 @@ def oscillator(fit, amp_v, phase):
         "vdgate dgate 0 1",
         "vnil   nil   0 0",
         "nosc vtune nil nil nil nil nil enosc fr th nil nil dgate nil nil nil",
-        "+ ph a1 amp pa na d32a d64a refa plsa osc",
+        "+ ph a1 amp pa na d32a d64a refa plsa clka osc",
         f".model osc vco_phase nratio={ipdeck.N} vmid={VMID} vhalf={VHALF} q0={fit['q0']:.9e}",
         f"+ q1={fit['q1']:.9e} q2={fit['q2']:.9e} amp_v={amp_v:.4f} tau_a={TAU_START:.3e} vcm={{vdd}}",
         "bd32 d32 0 v = {vdd}*v(d32a)",
@@ -241,9 +269,9 @@ def build_oscillator(run_dir):
 
 
 #---- figures of a run's cycles --------------------------------------------------
-def cycle_figures(data, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
-    """Error, count, charge and its sign, and power of every cycle from the first
-    settled instant."""
+def cycle_figures(data, zero_ps, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
+    """Error against the loop's zero, count, charge and its sign, and power of every
+    cycle from the first settled instant."""
     roles = {k: probes[k] for k in ROLES}
     samples = measure.sample_errors(data, roles)
     k = measure.first_settled(samples["amp"], SETTLED)
@@ -259,11 +287,12 @@ def cycle_figures(data, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
     vtune = measure.cycle_charge(t, data[probes["vtune"]], edges) / np.diff(edges)
     timing = samples["timing_err_ps"][k:k + edges.size - 1]
     held = samples["held_err_ps"][k:k + edges.size - 1]
-    wrong, judged = measure.wrong_sign(timing, charge, floor)
+    wrong, judged = measure.wrong_sign(timing - zero_ps, charge, floor)
     power = measure.supply_power(t, data[probes["vdd"]], data[probes["idd"]], edges[0], edges[-1])
     return {
         "t_ref": edges[:-1].copy(),
         "timing_err_ps": timing,
+        "err_ps": timing - zero_ps,
         "held_err_ps": held,
         "charge_fc": charge * 1e15,
         "vtune_v": vtune,
@@ -276,54 +305,81 @@ def cycle_figures(data, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
 
 
 def save_cycles(path, figures, zero):
-    cols = [figures["t_ref"], figures["timing_err_ps"] - zero, figures["held_err_ps"],
+    cols = [figures["t_ref"], figures["err_ps"], figures["held_err_ps"],
             figures["charge_fc"], figures["counts"], figures["vtune_v"]]
     np.savetxt(path, np.column_stack(cols), fmt="%.9e",
                header=f"t_ref_s err_ps held_err_ps charge_fc count vtune_v  (benches/lock.py; "
-                      f"err_ps is the tank's crossing less the loop's balance point {zero:.3f} ps)")
+                      f"err_ps is the tank's crossing less the loop's zero {zero:.3f} ps)")
 
 
 #---- lock-full: the whole IP settling on its own --------------------------------
-def run_full(corner, band, v_lock, delay, t_first, run_dir):
+def run_full(corner, band, v_lock, delay, t_first, zero, run_dir):
     per = 1.0 / ipdeck.F_REF
-    t_stop = t_first + FULL_SETTLE + (LAST + 1.5) * per
+    t_stop = t_first + FULL_SETTLE + (LAST + 0.6) * per
     text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
                    t_stop=t_stop, save_name="full.txt")
     data, minutes = simulate(text, run_dir, "full")
-    fig = measure.lock_figures(data, ROLES, n=ipdeck.N, last=LAST)
-    samples = measure.sample_errors(data, ROLES)
-    np.savetxt(run_dir / "full_cycles.txt",
-               np.column_stack([samples["t_ref"], samples["timing_err_ps"], samples["held_err_ps"]]),
-               fmt="%.9e", header="t_ref_s timing_err_ps held_err_ps  (benches/lock.py --full)")
-    k = measure.first_settled(samples["amp"], SETTLED)
-    print(f"full_err0_timing_ps = {samples['timing_err_ps'][k]:.3f}")
+    fig = cycle_figures(data, zero * 1e12)
+    save_cycles(run_dir / "full_cycles.txt", fig, zero * 1e12)
+    print(f"full_err0_ps = {fig['err_ps'][0]:.3f}")
+    print(f"full_cycles = {fig['counts'].size}")
     print(f"full_minutes = {minutes:.1f}")
-    print(f"err_ps = {fig['err_ps']:.3f}")
+    print(f"err_ps = {measure.rms(fig['err_ps'][-LAST:]):.3f}")
     print(f"slips = {fig['slips']}")
     print(f"power_mw = {fig['power_mw']:.3f}")
     return 0
 
 
 #---- the two runs ------------------------------------------------------------------
-def run1(corner, band, fit, v_lock, point, run_dir, cycles):
+def run1(corner, band, fit, v_lock, point, zero, run_dir, cycles):
     per = 1.0 / ipdeck.F_REF
     osdi = build_oscillator(run_dir)
-    phase = run1_phase(point["t_ref0"], ERR0, SKEW_NOM)
+    phase = run1_phase(point["t_ref0"], ERR0, zero)
     lines = oscillator(fit, point["tank_v"], phase)
     text = run1_deck(corner, lines=lines, vtune=v_lock, band=band, ref_delay=per / 4,
                      t_stop=point["t_ref0"] + (cycles + 0.6) * per, save_name="run1.txt", osdi=osdi)
     data, minutes = simulate(text, run_dir, "run1")
-    return cycle_figures(data, RUN1_PROBES), minutes
+    return cycle_figures(data, zero * 1e12, RUN1_PROBES), minutes
 
 
-def run2(corner, band, v_lock, point, run_dir, cycles):
+def run2(corner, band, v_lock, point, zero, run_dir, cycles):
     per = 1.0 / ipdeck.F_REF
     f_target = ipdeck.N * ipdeck.F_REF
-    delay = ref_delay_for(point, f_target, ERR0, SKEW_NOM)
+    delay = ref_delay_for(point, f_target, ERR0, zero)
     text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
                    t_stop=point["t_first"] + (cycles + 0.6) * per, save_name="run2.txt")
     data, minutes = simulate(text, run_dir, "run2")
-    return cycle_figures(data), minutes
+    return cycle_figures(data, zero * 1e12), minutes
+
+
+#---- the model's response to run 2's step -------------------------------------------
+def model_response(corner, band, err0_ps, cycles, run_dir):
+    """Block fits at the corner, then the phase-domain loop started at its own lock
+    point of the band with run 2's error: the error at each reference edge (ps)."""
+    run_dir = Path(run_dir)
+    minutes = {}
+    params = fits.parameters(corner, run_dir / "fits", hold=False, minutes=minutes)
+    f_target = ipdeck.N * ipdeck.F_REF
+    v0 = fits.lock_vtune(params, band, f_target)
+    if v0 is None:
+        raise ValueError(f"the model's tank of band {band} does not reach {f_target / 1e9:.3f} GHz")
+    locked = {"band": band, "vtune_v": v0, "err0_ps": float(err0_ps)}
+    out = scenario.run(params, {"f_ref_hz": ipdeck.F_REF, "t_stop_s": (cycles + 1.5) / ipdeck.F_REF,
+                                "start_locked": locked}, run_dir / "model")
+    err = np.asarray(out["err_ps"], dtype=float)
+    if err.size < cycles:
+        raise ValueError(f"the model gave {err.size} reference edges, need {cycles}")
+    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0,
+            "fit_minutes": sum(minutes.values())}
+
+
+def run2_and_model(corner, band, v_lock, point, zero, run_dir, cycles):
+    """Run 2, then the model's response to the step that run 2 started from."""
+    fig, minutes = run2(corner, band, v_lock, point, zero, run_dir, cycles)
+    start = time.time()
+    model = model_response(corner, band, fig["timing_err_ps"][0] - zero * 1e12, fig["counts"].size, run_dir)
+    model["minutes"] = (time.time() - start) / 60.0
+    return fig, minutes, model
 
 
 #---- bench -----------------------------------------------------------------------
@@ -349,56 +405,81 @@ def main(argv=None):
     start = time.time()
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # oscillator with the IP's loads
-        jobs = [pool.submit(fit_point, corner, band, v, run_dir) for v in FIT_VTUNE]
-        points = [j.result() for j in jobs]
-        fit = tuning_fit(points)
+        # oscillator with the IP's loads at both ends, the detector and pump fit at the
+        # tank's amplitude on the first free worker, then two points at the lock
+        ends = [pool.submit(fit_point, corner, band, v, run_dir) for v in FIT_ENDS]
+
+        def detector_job():
+            first = next(as_completed(ends)).result()
+            return detector_fit(corner, run_dir, first["tank_v"], first["vtune"])
+
+        detector_future = pool.submit(detector_job)
+        ends = [j.result() for j in ends]
+        v_est = line_estimate(ends, f_target)
+        if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
+            print(f"lock: band {band} puts the lock at {v_est:.3f} V, outside the fit's "
+                  f"{FIT_ENDS[0]}-{FIT_ENDS[1]} V", file=sys.stderr)
+            return 1
+        near = [pool.submit(fit_point, corner, band, round(v, 3), run_dir)
+                for v in (v_est, v_est + FIT_STEP)]
+        points = ends + [j.result() for j in near]
+        detector = detector_future.result()
+        fit = local_fit(points, f_target)
         v_lock, kvco = lock_point(fit, f_target)
         point = min(points, key=lambda p: abs(p["vtune"] - v_lock))
+        zero = detector["chain_skew_ps"] * 1e-12
         print(f"band = {band}")
         for p in points:
             print(f"fit_f_ghz_{p['vtune']:.3f}".replace(".", "p") + f" = {p['f_hz'] / 1e9:.5f}")
         print(f"vtune_lock_v = {v_lock:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
         print(f"tank_v = {point['tank_v']:.4f}")
+        print(f"loop_zero_ps = {zero * 1e12:.3f}")
         print(f"fit_minutes = {(time.time() - start) / 60:.1f}")
         if a.full:
-            delay = ref_delay_for(point, f_target, ERR0, SKEW_NOM)
-            return run_full(corner, band, v_lock, delay, point["t_first"], run_dir)
+            delay = ref_delay_for(point, f_target, ERR0, zero)
+            return run_full(corner, band, v_lock, delay, point["t_first"], zero, run_dir)
 
         # settling run and transistor cycles, one worker each
-        job1 = pool.submit(run1, corner, band, fit, v_lock, point, run_dir, a.run1_cycles)
-        job2 = pool.submit(run2, corner, band, v_lock, point, run_dir, a.run2_cycles)
-        fig2, minutes2 = job2.result()
+        job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
+        job2 = pool.submit(run2_and_model, corner, band, v_lock, point, zero, run_dir, a.run2_cycles)
+        fig2, minutes2, model = job2.result()
         fig1, minutes1 = job1.result()
 
     # run 1: settling from preset codes on the behavioural oscillator
-    zero1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
-    save_cycles(run_dir / "run1_cycles.txt", fig1, zero1)
     if fig1["counts"].size < LAST:
         print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
         return 1
-    print(f"run1_err0_ps = {fig1['timing_err_ps'][0] - zero1:.3f}")
-    print(f"run1_zero_ps = {zero1:.3f}")
+    zero_ps = zero * 1e12
+    err1 = fig1["err_ps"]
+    save_cycles(run_dir / "run1_cycles.txt", fig1, zero_ps)
+    print(f"run1_err0_ps = {err1[0]:.3f}")
+    print(f"run1_balance_ps = {measure.loop_zero(fig1['timing_err_ps'], fig1['charge_fc']):.3f}")
     print(f"run1_cycles = {fig1['counts'].size}")
     print(f"run1_minutes = {minutes1:.1f}")
 
-    # run 2: whole IP started in lock
-    zero2 = measure.loop_zero(fig2["timing_err_ps"], fig2["charge_fc"])
-    save_cycles(run_dir / "run2_cycles.txt", fig2, zero2)
-    print(f"run2_err0_ps = {fig2['timing_err_ps'][0] - zero2:.3f}")
-    print(f"run2_zero_ps = {zero2:.3f}")
+    # run 2: whole IP started in lock, and the model from the same step
+    err2 = fig2["err_ps"]
+    save_cycles(run_dir / "run2_cycles.txt", fig2, zero_ps)
+    np.savetxt(run_dir / "model_cycles.txt", np.column_stack([model["t_edges"], model["err_ps"]]),
+               fmt="%.9e", header="t_edge_s err_ps  (benches/lock.py; model/scenario.py, run 2's step)")
+    print(f"run2_err0_ps = {err2[0]:.3f}")
+    print(f"run2_balance_ps = {measure.loop_zero(fig2['timing_err_ps'], fig2['charge_fc']):.3f}")
     print(f"run2_cycles = {fig2['counts'].size}")
     print(f"run2_sign_cycles = {fig2['judged']}")
     print(f"run2_minutes = {minutes2:.1f}")
+    print(f"model_vtune_lock_v = {model['vtune_v']:.4f}")
+    print(f"model_fit_minutes = {model['fit_minutes']:.1f}")
+    print(f"model_minutes = {model['minutes']:.1f}")
     print(f"minutes = {(time.time() - start) / 60:.1f}")
 
     # judged figures: the error from run 1, slips from each run, the rest from run 2
-    print(f"err_ps = {measure.rms(fig1['timing_err_ps'][-LAST:]):.3f}")
+    print(f"err_ps = {measure.rms(err1[-LAST:]):.3f}")
     print(f"slips = {fig1['slips']}")
     print(f"slips = {fig2['slips']}")
     print(f"wrong_sign = {fig2['wrong_sign']}")
     print(f"power_mw = {fig2['power_mw']:.3f}")
+    print(f"agree_pct = {measure.agreement(model['err_ps'], err2, err2[0]):.2f}")
     return 0
 
 

@@ -255,13 +255,13 @@ def supply_power(t, v, i, t0, t1):
     return float(trapezoid(pp, tt) / (t1 - t0))
 
 
-#---- the lock bench -----------------------------------------------------------
+#---- sampling instants --------------------------------------------------------
 
 def _names(names, role):
     x = names[role]
     lst = [x] if isinstance(x, str) else list(x)
     if not lst or not all(isinstance(s, str) for s in lst):
-        raise ValueError(f"lock_figures: role {role!r} must name one vector or a list of them")
+        raise ValueError(f"sample_errors: role {role!r} must name one vector or a list of them")
     return lst
 
 
@@ -285,14 +285,14 @@ def _roles(data, names, roles):
     """The time axis and each role's vector; the supplies as lists."""
     missing = [r for r in roles if r not in names]
     if missing:
-        raise ValueError(f"lock_figures: roles without a vector name: {missing}")
+        raise ValueError(f"sample_errors: roles without a vector name: {missing}")
     if "time" not in data:
-        raise ValueError("lock_figures: no 'time' vector")
+        raise ValueError("sample_errors: no 'time' vector")
     t = _time(data["time"])
 
     def vec(name):
         if name not in data:
-            raise ValueError(f"lock_figures: vector {name!r} not in the data "
+            raise ValueError(f"sample_errors: vector {name!r} not in the data "
                              f"(has {sorted(k for k in data if k != 'time')})")
         return _series(t, data[name], name)[1]
 
@@ -309,7 +309,7 @@ def sample_errors(data, names):
     """Every sampling instant of a record and the detector error there.
 
     names maps the roles 'vp', 'vn', 'ref', 'hp', 'hn', 'sp', 'sn' and 'vdd' to vector
-    names, as in lock_figures.  The instants are the rising crossings of ref at half the
+    names, a list of names for the supplies.  The instants are the rising crossings of ref at half the
     first supply's median voltage that have a hold phase (a falling ref crossing) and a
     whole VCO cycle around them inside the record.  Returns a dict of arrays:
       t_ref          the instants (s)
@@ -363,109 +363,6 @@ def sample_errors(data, names):
         "f_loc": f,
         "held_err_ps": held_error(vh, amp, f) * 1e12,
         "timing_err_ps": detector_error(t, vdiff, ts) * 1e12,
-    }
-
-
-def lock_figures(data, names, n=32, last=20):
-    """The lock bench's figures from a read_wrdata dict.
-
-    names maps roles to vector names: 'vp', 'vn' (core A tank), 'ref' (ref_s, a 0..vdd
-    clock), 'hp', 'hn' (held nodes), 'sp', 'sn' (the sampler's input), 'vdd' and 'idd'
-    (supply voltage and source current, each one name or a list of them, in pairs).
-
-    The sampling instants are the rising crossings of ref at half the first supply's
-    median voltage; the hold phase after an instant lasts until ref's next falling
-    crossing.  The judged window is the last `last` reference cycles [t_k, t_k+1) whose
-    count window [t_k + T/2, t_k+1 + T/2) ends inside the record.  For each cycle:
-      vhold   hp - hn at the middle of the hold phase (V)
-      amp     peak of |sp - sn| over the cycle (V)
-      held    held_error(vhold, amp, f), f the VCO frequency (vp - vn) of the VCO cycle
-              around the instant (ps)
-      timing  detector_error of vp - vn at the instant (ps)
-      counts  cycle_counts of vp - vn
-    Figures:
-      err_ps     rms of timing over the window (the held form reads low by the
-                 sampler's gain, about 0.5 in this detector)
-      skew_ps    mean of timing over the window
-      err0_ps    held of the first sampling instant of the record
-      slips      windows whose count is not n
-      power_mw   sum over the supplies of supply_power from the window's first edge to
-                 its last (mW)
-      f_vco_ghz  mean VCO frequency over the window: whole periods between its first
-                 and last rising crossings of vp - vn, over their span
-    and the per-cycle arrays t_ref (s), vhold, amp, held_err_ps, timing_err_ps, counts.
-    """
-    if isinstance(n, bool) or int(n) != n or n <= 0:
-        raise ValueError(f"lock_figures: n must be a positive integer, not {n!r}")
-    if isinstance(last, bool) or int(last) != last or last <= 0:
-        raise ValueError(f"lock_figures: last must be a positive integer, not {last!r}")
-    r = _roles(data, names, ROLES)
-    t = r["t"]
-    vdiff = r["vp"] - r["vn"]
-    ref = r["ref"]
-    vheld = r["hp"] - r["hn"]
-    vsamp = np.abs(r["sp"] - r["sn"])
-    vdds, idds = r["vdd"], r["idd"]
-    if len(vdds) != len(idds):
-        raise ValueError(f"lock_figures: {len(vdds)} supply voltages against {len(idds)} currents")
-
-    level = 0.5 * float(np.median(vdds[0]))
-    if level <= 0:
-        raise ValueError(f"lock_figures: supply {names['vdd']!r} not positive")
-    rises = crossings(t, ref, level, "rise")
-    falls = crossings(t, ref, level, "fall")
-    c = crossings(t, vdiff, 0.0, "rise")
-    if c.size < 2:
-        raise ValueError(f"lock_figures: {c.size} rising crossing(s) of vp - vn")
-    half = 0.5 * float(np.median(np.diff(c)))
-    edges = rises[rises + half <= t[-1]]
-    if edges.size < last + 1:
-        raise ValueError(f"lock_figures: {edges.size} reference edges in the record, need {last + 1}")
-    e = edges[-(last + 1):]
-
-    def sample(k_edges):
-        """vhold, amp and local VCO frequency at the instants k_edges[:-1]."""
-        vh, amp, f = [], [], []
-        for a, b in zip(k_edges[:-1], k_edges[1:]):
-            j = np.searchsorted(falls, a, "right")
-            if j >= falls.size or falls[j] >= b:
-                raise ValueError(f"lock_figures: no hold phase (falling ref edge) after the instant {a:.6g}")
-            vh.append(float(np.interp(0.5 * (a + falls[j]), t, vheld)))
-            i0, i1 = np.searchsorted(t, a, "left"), np.searchsorted(t, b, "left")
-            if i1 <= i0:
-                raise ValueError(f"lock_figures: no samples in the reference cycle from {a:.6g}")
-            amp.append(float(np.max(vsamp[i0:i1])))
-            m = np.searchsorted(c, a, "right")
-            if m < 1 or m >= c.size:
-                raise ValueError(f"lock_figures: no VCO cycle around the instant {a:.6g}")
-            f.append(1.0 / (c[m] - c[m - 1]))
-        return np.array(vh), np.array(amp), np.array(f)
-
-    vhold, amp, f_loc = sample(e)
-    held = held_error(vhold, amp, f_loc) * 1e12
-    timing = detector_error(t, vdiff, e[:-1]) * 1e12
-    counts = cycle_counts(t, vdiff, e)
-    v0, a0, f0 = sample(rises[:2])
-    err0 = float(held_error(v0, a0, f0)[0]) * 1e12
-
-    win = c[(c >= e[0]) & (c <= e[-1])]
-    if win.size < 2:
-        raise ValueError("lock_figures: fewer than two VCO crossings in the window")
-    f_vco = (win.size - 1) / (win[-1] - win[0])
-    power = sum(supply_power(t, v, i, e[0], e[-1]) for v, i in zip(vdds, idds))
-    return {
-        "err_ps": rms(timing),
-        "skew_ps": float(np.mean(timing)),
-        "err0_ps": err0,
-        "slips": slips(counts, n),
-        "power_mw": power * 1e3,
-        "f_vco_ghz": f_vco / 1e9,
-        "t_ref": e[:-1].copy(),
-        "vhold": vhold,
-        "amp": amp,
-        "held_err_ps": held,
-        "timing_err_ps": timing,
-        "counts": counts,
     }
 
 

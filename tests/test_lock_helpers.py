@@ -63,7 +63,7 @@ def record():
 
 
 def test_run2_figures_known_answers(record):
-    fig = lock.cycle_figures(record)
+    fig = lock.cycle_figures(record, 0.0)
     want = 20.0 * 0.7 ** np.arange(fig["counts"].size)
     assert fig["timing_err_ps"] == pytest.approx(want, abs=0.1)
     assert fig["charge_fc"] == pytest.approx(2 * want, abs=0.05)
@@ -77,20 +77,20 @@ def test_run2_figures_known_answers(record):
 
 
 def test_run2_figures_flipped_pump_cycle():
-    fig = lock.cycle_figures(run2_record(flip=4))
+    fig = lock.cycle_figures(run2_record(flip=4), 0.0)
     assert fig["wrong_sign"] == 1
     assert fig["charge_fc"][2] < 0 < fig["timing_err_ps"][2]
 
 
 def test_run2_figures_swapped_pump_every_cycle(record):
     swapped = dict(record, **{P["ipump"]: -record[P["ipump"]]})
-    fig = lock.cycle_figures(swapped)
+    fig = lock.cycle_figures(swapped, 0.0)
     assert fig["wrong_sign"] == fig["judged"] > 0
 
 
 def test_run2_figures_missing_probe_raises(record):
     with pytest.raises((KeyError, ValueError)):
-        lock.cycle_figures({k: v for k, v in record.items() if k != P["ipump"]})
+        lock.cycle_figures({k: v for k, v in record.items() if k != P["ipump"]}, 0.0)
 
 
 #---- lock point and start ------------------------------------------------------------
@@ -205,3 +205,23 @@ def test_reference_edges_and_period():
     assert rise == pytest.approx(125e-12)          # 100 ps from 10 to 90 %
     assert period == pytest.approx(4e-9)
     assert width + rise == pytest.approx(2e-9)     # 50 % duty at the mid points
+
+
+def test_local_fit_beats_the_global_quadratic_on_a_cubic_tank():
+    def f(v):
+        x = (np.asarray(v) - 0.6) / 0.35
+        return 1e9 / np.sqrt(0.0156 - 0.0008 * x + 0.0002 * x * x - 0.0004 * x ** 3)
+    v = np.array([0.45, 0.75, 0.58, 0.62])
+    pts = points(zip(v, f(v)))
+    target = float(f(0.605))
+    v_global, _ = lock.lock_point(lock.tuning_fit(pts), target)
+    v_local, _ = lock.lock_point(lock.local_fit(pts, target), target)
+    assert abs(v_local - 0.605) < 0.5e-3
+    assert abs(v_local - 0.605) < abs(v_global - 0.605)
+
+
+def test_line_estimate_and_falling_ends():
+    pts = points([(0.45, 7.97e9), (0.75, 8.03e9)])
+    assert lock.line_estimate(pts, 8.0e9) == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        lock.line_estimate(points([(0.45, 8.03e9), (0.75, 7.97e9)]), 8.0e9)

@@ -1,4 +1,6 @@
-"""Tests of benches/measure.py on signals with known answers, made here."""
+#-------------------------------------------------------------------------------
+# test_measure.py   known answers for the measurements
+#-------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -25,7 +27,7 @@ def grid(t_end, dt=1 * PS):
     return np.linspace(0.0, t_end, int(round(t_end / dt)) + 1)
 
 
-# ---- crossings ----
+#---- crossings ----------------------------------------------------------------
 
 def test_crossings_of_a_sine_rise_and_fall():
     t = grid(5e-9, 7 * PS)  # a step that does not divide the period
@@ -58,7 +60,7 @@ def test_crossings_bad_input_raises(t, v, kw):
         measure.crossings(np.array(t), np.array(v), **kw)
 
 
-# ---- detector error, timing and voltage forms ----
+#---- detector error, timing and voltage forms ---------------------------------
 
 def edges_250mhz(n=20, first=2e-9):
     return first + T_REF * np.arange(n)
@@ -140,7 +142,7 @@ def test_held_error_bad_input_raises(vhold, amp, f):
         measure.held_error(vhold, amp, f)
 
 
-# ---- cycle counts and slips ----
+#---- cycle counts and slips ---------------------------------------------------
 
 def count_case(f_vco, t_rise=1e-9, n_edges=21, phase=None):
     t = grid(1e-9 + T_REF * n_edges + 1e-9)
@@ -224,7 +226,7 @@ def test_slips_counts_and_bad_input():
             measure.slips(counts, n)
 
 
-# ---- reductions ----
+#---- reductions ---------------------------------------------------------------
 
 def test_rms_known_values():
     assert measure.rms(np.array([3.0, -4.0])) == pytest.approx(math.sqrt(12.5))
@@ -252,7 +254,7 @@ def test_signed_worst_bad_input_raises():
             measure.signed_worst(np.array(x))
 
 
-# ---- supply power ----
+#---- supply power -------------------------------------------------------------
 
 def test_supply_power_sine_current_both_signs():
     t = grid(10e-9, 3 * PS)
@@ -290,7 +292,7 @@ def test_supply_power_bad_vectors_raise():
         measure.supply_power(t[::-1], np.ones(4), -np.ones(4), 0.5, 1.5)
 
 
-# ---- reading wrdata ----
+#---- reading wrdata -----------------------------------------------------------
 
 # ngspice 45's layout with wr_singlescale and wr_vecnames: names and numbers in columns,
 # a trailing space on each line
@@ -355,7 +357,7 @@ def test_read_wrdata_missing_file_raises(tmp_path):
         measure.read_wrdata(tmp_path)            # a folder
 
 
-# ---- the lock bench's figures ----
+#---- a locked record ----------------------------------------------------------
 
 NAMES = {
     "vp": "v(xip.pa)", "vn": "v(xip.na)", "ref": "v(xip.ref_s)",
@@ -411,91 +413,23 @@ def record():
     return lock_record()
 
 
-def test_lock_figures_known_answers(record):
-    fig = measure.lock_figures(record, NAMES, n=32, last=20)
-    assert fig["err_ps"] == pytest.approx(3.0, abs=0.05)             # the tank, not the held 3 and 9 ps
-    assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
-    assert fig["err0_ps"] == pytest.approx(-20.0, abs=0.05)
-    assert fig["slips"] == 0                                         # the slip is before the window
-    assert fig["power_mw"] == pytest.approx(1.5, rel=1e-4)
-    assert fig["f_vco_ghz"] == pytest.approx(8.0, abs=1e-4)
-    assert fig["t_ref"] == pytest.approx(E0 + T_REF * np.arange(5, 25), abs=0.01 * PS)
-    assert fig["counts"].tolist() == [32] * 20
-    assert fig["held_err_ps"] == pytest.approx([held_offset(k) / PS for k in range(5, 25)], abs=0.05)
-    assert fig["timing_err_ps"] == pytest.approx(np.full(20, 3.0), abs=0.05)
-    assert fig["amp"] == pytest.approx(np.full(20, 0.5), rel=1e-3)
 
 
-def test_lock_figures_window_reaches_the_slip(record):
-    fig = measure.lock_figures(record, NAMES, n=32, last=25)
-    assert fig["slips"] == 1
-    assert fig["counts"][1] == 33
 
 
-def test_lock_figures_slip_inside_the_last_cycles():
-    fig = measure.lock_figures(lock_record(slip_cycle=20), NAMES, n=32, last=20)
-    assert fig["slips"] == 1
-    assert fig["counts"].tolist() == [32] * 15 + [33] + [32] * 4
 
 
-def test_lock_figures_record_ending_within_half_a_vco_period(record):
-    # the last edge's count window would reach past the record: the window ends an edge earlier
-    cut = record["time"] <= E0 + T_REF * (N_EDGES - 1) + 30 * PS
-    fig = measure.lock_figures({k: v[cut] for k, v in record.items()}, NAMES)
-    assert fig["t_ref"] == pytest.approx(E0 + T_REF * np.arange(4, 24), abs=0.01 * PS)
-    assert fig["counts"].tolist() == [32] * 20
 
 
-def test_lock_figures_signs(record):
-    # held nodes swapped: the first error changes sign; tank swapped: its rising crossings
-    # are the falling ones, half a VCO period away
-    fig = measure.lock_figures(record, dict(NAMES, hp=NAMES["hn"], hn=NAMES["hp"]))
-    assert fig["err0_ps"] == pytest.approx(20.0, abs=0.05)
-    fig = measure.lock_figures(record, dict(NAMES, vp=NAMES["vn"], vn=NAMES["vp"]))
-    assert fig["skew_ps"] == pytest.approx(3.0 - 62.5, abs=0.05)
 
 
-def test_lock_figures_one_supply(record):
-    fig = measure.lock_figures(record, dict(NAMES, vdd="v(vdd)", idd="i(vsup)"))
-    assert fig["power_mw"] == pytest.approx(1.2, rel=1e-4)
 
 
-def test_lock_figures_through_a_file(tmp_path, record):
-    keys = list(record)
-    cut = record["time"] <= 30e-9
-    table = np.column_stack([record[k][cut] for k in keys])
-    path = tmp_path / "lock.txt"
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(keys), comments=" ")
-    data = measure.read_wrdata(path)
-    fig = measure.lock_figures(data, NAMES, last=5)
-    assert fig["err_ps"] == pytest.approx(3.0, abs=0.05)
-    assert measure.rms(fig["held_err_ps"]) == pytest.approx(math.sqrt((3 * 9 + 2 * 81) / 5), abs=0.05)
-    assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
 
 
-def test_lock_figures_bad_input_raises(record):
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, {k: v for k, v in NAMES.items() if k != "sp"})
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, dict(NAMES, hp="v(xip.nothere)"))
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, dict(NAMES, idd=["i(vsup)"]))     # two voltages, one current
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, NAMES, last=26)                   # 26 edges: 25 cycles
-    with pytest.raises(ValueError):
-        measure.lock_figures({k: v for k, v in record.items() if k != "time"}, NAMES)
-    short = dict(record, **{"v(xip.hn)": record["v(xip.hn)"][:-1]})
-    with pytest.raises(ValueError):
-        measure.lock_figures(short, NAMES)
-    flat = dict(record, **{"v(xip.pa)": record["v(xip.na)"]})          # no VCO signal
-    with pytest.raises(ValueError):
-        measure.lock_figures(flat, NAMES)
-    stuck = dict(record, **{"v(xip.ref_s)": np.full_like(record["time"], 1.2)})   # no ref edge
-    with pytest.raises(ValueError):
-        measure.lock_figures(stuck, NAMES)
 
 
-# ---- frequency over a window, and every sampling instant's error ----
+#---- frequency over a window, and every sampling instant's error --------------
 
 def test_vco_frequency_known_and_factor_two():
     t = grid(6e-9)
@@ -539,7 +473,7 @@ def test_sample_errors_bad_input_raises(record):
         measure.sample_errors(stuck, NAMES)
 
 
-#---- first settled instant --------------------------------------------------------
+#---- first settled instant ----------------------------------------------------
 def test_first_settled_picks_the_first_instant_over_the_share():
     amp = np.array([0.1, 0.3, 0.45, 0.5, 0.49])
     assert measure.first_settled(amp) == 2                 # 0.45 >= 0.8 * 0.5, 0.3 is not
@@ -555,7 +489,7 @@ def test_first_settled_bad_input_raises(amp, share):
         measure.first_settled(np.array(amp, dtype=float), share)
 
 
-#---- charge a cycle and its sign ----------------------------------------------------
+#---- charge a cycle and its sign ----------------------------------------------
 def pump_pulses(signs, amp=50e-6, width=0.5e-9, delay=0.2e-9, dt=3 * PS):
     """Current pulses of amp for width, delay after each 4 ns edge, with the given signs;
     a 1 nA leak under them."""
@@ -648,7 +582,7 @@ def test_wrong_sign_bad_input_raises(err, charge, floor):
         measure.wrong_sign(np.array(err, dtype=float), np.array(charge, dtype=float), floor)
 
 
-#---- model against circuit ----------------------------------------------------------
+#---- model against circuit ----------------------------------------------------
 def test_agreement_largest_difference_as_share_of_the_step():
     model = np.array([20.0, 15.0, 10.0, 6.0])
     circuit = np.array([20.0, 14.0, 13.0, 5.0])

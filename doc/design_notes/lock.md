@@ -40,3 +40,21 @@ found.
   not fix the band whose lock point lies near mid-vtune.
 - Fix: the preset of each corner is taken from a fit at that corner (table in section 4).
 - Run: the bench's oscillator fit at ss, band 5 (run folder).
+
+## 4 The loop's zero lies 8 ps late at ss
+
+At ss the loop settled with the tank's crossing 6.5 ps after the sampling instant, and its
+charge a cycle crossed zero at 7.8 ps. Measured from the sampling instant, `err_ps` read
+7.1 ps, almost all of it this offset, four of twelve cycles of run 2 counted as a wrong
+sign although their charge pulled towards the loop's own zero, and the start lay 12.7 ps
+from that zero instead of 20 ps.
+
+- Cause: the sampler's aperture and the pulse lag the reference's 50 % point by an amount
+  that grows at the slow corner. The start was aimed with the tt detector zero of
+  `benches/sspd_tb.sp` (0.59 ps) at every corner.
+- Fix: every error is taken against the loop's zero at the corner, the crossing at which
+  the pump's charge a cycle is zero in the model's detector and pump fit
+  (`fits.fit_sspd`, its `chain_skew_ps`). That fit runs in its own deck, so the sign check
+  of run 2 is not judged against a zero taken from run 2's own charges. The start is
+  aimed 20 ps from the same zero.
+- Run: `python3 benches/lock.py --corner ss` (band 6) on commit b0f3418, both runs.
