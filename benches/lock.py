@@ -37,11 +37,11 @@ RUN2_CYCLES = 12
 FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
 # Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
-PRESET = {"tt": 11, "ss": 6, "ff": 16}
+PRESET = {"tt": 11, "ss": 6, "ff": 17}
 
 #---- oscillator fit --------------------------------------------------------------
 FIT_ENDS    = (0.45, 0.75)
-FIT_STEP    = 0.04       # the last two points: where the ends put the lock, and this above
+FIT_MIN_STEP = 0.01      # least spacing of the two points at the lock
 FIT_STOP    = 9e-9
 FIT_WINDOW  = 5e-9       # frequency window at the end of each run
 VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
@@ -157,11 +157,6 @@ def local_fit(points, f_target):
                 v_hi=max(p["vtune"] for p in points))
 
 
-def tuning_hz(fit, vtune):
-    x = (np.asarray(vtune, dtype=float) - VMID) / VHALF
-    return 1e9 / np.sqrt(fit["q0"] + x * (fit["q1"] + x * fit["q2"]))
-
-
 def lock_point(fit, f_target):
     """Lock voltage inside the fitted span and the slope there (Hz/V)."""
     c = [fit["q2"], fit["q1"], fit["q0"] - 1e18 / f_target ** 2]
@@ -188,8 +183,6 @@ def ref_delay_for(point, f_target, err0, zero):
 
 
 #---- run 1: loop blocks on transistors around the behavioural oscillator --------
-RUN1_LEAVES = ["bias", "refbuf", "sspd", "sspd_pump", "lpf", "pfd", "dz_pump"]
-
 LOOP = """\
 xbias en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
 + ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq
@@ -353,32 +346,34 @@ def run2(corner, band, v_lock, point, zero, run_dir, cycles):
 
 
 #---- the model's response to run 2's step -------------------------------------------
-def model_response(corner, band, err0_ps, cycles, run_dir):
-    """Block fits at the corner, then the phase-domain loop started at its own lock
-    point of the band with run 2's error: the error at each reference edge (ps)."""
-    run_dir = Path(run_dir)
-    minutes = {}
-    params = fits.parameters(corner, run_dir / "fits", hold=False, minutes=minutes)
+def model_fits(corner, run_dir):
+    """Every block fit of the model at the corner but the hold path, which the start in
+    lock does not reach."""
+    start = time.time()
+    params = fits.parameters(corner, Path(run_dir) / "fits", hold=False)
+    return params, (time.time() - start) / 60.0
+
+
+def model_response(params, band, err0_ps, cycles, run_dir):
+    """The phase-domain loop started at its own lock point of the band with run 2's
+    error: the error at each reference edge (ps)."""
     f_target = ipdeck.N * ipdeck.F_REF
     v0 = fits.lock_vtune(params, band, f_target)
     if v0 is None:
         raise ValueError(f"the model's tank of band {band} does not reach {f_target / 1e9:.3f} GHz")
     locked = {"band": band, "vtune_v": v0, "err0_ps": float(err0_ps)}
     out = scenario.run(params, {"f_ref_hz": ipdeck.F_REF, "t_stop_s": (cycles + 1.5) / ipdeck.F_REF,
-                                "start_locked": locked}, run_dir / "model")
+                                "start_locked": locked}, Path(run_dir) / "model")
     err = np.asarray(out["err_ps"], dtype=float)
     if err.size < cycles:
         raise ValueError(f"the model gave {err.size} reference edges, need {cycles}")
-    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0,
-            "fit_minutes": sum(minutes.values())}
+    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0}
 
 
-def run2_and_model(corner, band, v_lock, point, zero, run_dir, cycles):
+def run2_and_model(corner, band, v_lock, point, zero, run_dir, cycles, params):
     """Run 2, then the model's response to the step that run 2 started from."""
     fig, minutes = run2(corner, band, v_lock, point, zero, run_dir, cycles)
-    start = time.time()
-    model = model_response(corner, band, fig["timing_err_ps"][0] - zero * 1e12, fig["counts"].size, run_dir)
-    model["minutes"] = (time.time() - start) / 60.0
+    model = model_response(params, band, fig["err_ps"][0], fig["counts"].size, run_dir)
     return fig, minutes, model
 
 
@@ -405,8 +400,9 @@ def main(argv=None):
     start = time.time()
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # oscillator with the IP's loads at both ends, the detector and pump fit at the
-        # tank's amplitude on the first free worker, then two points at the lock
+        # The oscillator with the IP's loads at both ends of the fit's span. Then, as the
+        # workers free up: the detector and pump fit at the tank's amplitude, a point where
+        # the ends put the lock, a point where those three put it, the model's fits.
         ends = [pool.submit(fit_point, corner, band, v, run_dir) for v in FIT_ENDS]
 
         def detector_job():
@@ -417,12 +413,17 @@ def main(argv=None):
         ends = [j.result() for j in ends]
         v_est = line_estimate(ends, f_target)
         if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
-            print(f"lock: band {band} puts the lock at {v_est:.3f} V, outside the fit's "
-                  f"{FIT_ENDS[0]}-{FIT_ENDS[1]} V", file=sys.stderr)
+            print(f"lock: band {band} runs at {ends[0]['f_hz'] / 1e9:.5f} and "
+                  f"{ends[1]['f_hz'] / 1e9:.5f} GHz at {FIT_ENDS[0]} and {FIT_ENDS[1]} V, so its "
+                  f"lock at {v_est:.3f} V lies outside them", file=sys.stderr)
             return 1
-        near = [pool.submit(fit_point, corner, band, round(v, 3), run_dir)
-                for v in (v_est, v_est + FIT_STEP)]
-        points = ends + [j.result() for j in near]
+        points = ends + [pool.submit(fit_point, corner, band, round(v_est, 3), run_dir).result()]
+        v_near, _ = lock_point(tuning_fit(points), f_target)
+        if abs(v_near - v_est) < FIT_MIN_STEP:
+            v_near = v_est + (FIT_MIN_STEP if v_near >= v_est else -FIT_MIN_STEP)
+        near_future = pool.submit(fit_point, corner, band, round(v_near, 3), run_dir)
+        model_future = None if a.full else pool.submit(model_fits, corner, run_dir)
+        points.append(near_future.result())
         detector = detector_future.result()
         fit = local_fit(points, f_target)
         v_lock, kvco = lock_point(fit, f_target)
@@ -442,7 +443,9 @@ def main(argv=None):
 
         # settling run and transistor cycles, one worker each
         job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
-        job2 = pool.submit(run2_and_model, corner, band, v_lock, point, zero, run_dir, a.run2_cycles)
+        params, model_minutes = model_future.result()
+        job2 = pool.submit(run2_and_model, corner, band, v_lock, point, zero, run_dir, a.run2_cycles,
+                           params)
         fig2, minutes2, model = job2.result()
         fig1, minutes1 = job1.result()
 
@@ -469,8 +472,7 @@ def main(argv=None):
     print(f"run2_sign_cycles = {fig2['judged']}")
     print(f"run2_minutes = {minutes2:.1f}")
     print(f"model_vtune_lock_v = {model['vtune_v']:.4f}")
-    print(f"model_fit_minutes = {model['fit_minutes']:.1f}")
-    print(f"model_minutes = {model['minutes']:.1f}")
+    print(f"model_fit_minutes = {model_minutes:.1f}")
     print(f"minutes = {(time.time() - start) / 60:.1f}")
 
     # judged figures: the error from run 1, slips from each run, the rest from run 2

@@ -48,7 +48,8 @@ def main(argv=None):
     bottom.set_ylabel("pump charge (fC)")
     bottom.set_xlabel("reference cycles from the start")
     top.legend(fontsize=7)
-    top.set_title(f"SUMLOC lock bench at {corner} (schematic and model)\n{label}", fontsize=8)
+    top.set_title(f"SUMLOC lock bench at {corner}: schematic, with run 1's oscillator and the model "
+                  f"behavioural\n{label}; drawn by benches/plot_lock.py", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     return 0

@@ -58,3 +58,17 @@ from that zero instead of 20 ps.
   of run 2 is not judged against a zero taken from run 2's own charges. The start is
   aimed 20 ps from the same zero.
 - Run: `python3 benches/lock.py --corner ss` (band 6) on commit b0f3418, both runs.
+
+## 5 A lock voltage 3.5 mV high made run 2 settle early
+
+At tt, run 2 started at 0.6182 V settled about 2 ps further in eleven cycles than the same
+start at 0.6147 V, and ended 19 % away from the model.
+
+- Cause: the lock voltage came from a quadratic through three points 0.3 V apart, one of
+  them at the straight-line estimate 0.574 V. The varactor's slope rises through the span,
+  so the quadratic put the lock 3.5 mV high, about 0.9 MHz fast, and the start's phase
+  then ran ahead by about 0.45 ps a cycle on top of the loop's own correction.
+- Fix: a fourth point goes where the first three put the lock, and the lock voltage
+  comes from the quadratic through the three points nearest it.
+- Run: `python3 benches/lock.py --corner tt`, two runs on the pre-merge circuits (run
+  folders), against the four-point fit of an earlier run at 0.6147 V.
