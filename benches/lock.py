@@ -354,10 +354,21 @@ def model_fits(corner, run_dir):
     return params, (time.time() - start) / 60.0
 
 
+def trap_tank(params, h=ipdeck.T_STEP, f_hz=ipdeck.N * ipdeck.F_REF):
+    """The fitted tank as the trapezoidal rule at a fixed step h integrates it near f_hz:
+    every 1/f^2 term scaled by (tan x / x)^2, x = pi f h, so each frequency falls by
+    x / tan x."""
+    x = np.pi * f_hz * h
+    scale = (np.tan(x) / x) ** 2
+    return dict(params, **{k: params[k] * scale for k in fits.TANK_NAMES})
+
+
 def model_response(params, band, err0_ps, cycles, run_dir):
-    """The phase-domain loop started at its own lock point of the band with run 2's
-    error: the error at each reference edge (ps)."""
+    """The phase-domain loop started at its lock point of the band with run 2's error:
+    the error at each reference edge (ps). Its tank is the one that run 2's time step
+    sees, so both start at the same vtune."""
     f_target = ipdeck.N * ipdeck.F_REF
+    params = trap_tank(params)
     v0 = fits.lock_vtune(params, band, f_target)
     if v0 is None:
         raise ValueError(f"the model's tank of band {band} does not reach {f_target / 1e9:.3f} GHz")

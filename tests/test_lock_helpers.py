@@ -224,3 +224,18 @@ def test_line_estimate_and_falling_ends():
     assert lock.line_estimate(pts, 8.0e9) == pytest.approx(0.6)
     with pytest.raises(ValueError):
         lock.line_estimate(points([(0.45, 8.03e9), (0.75, 7.97e9)]), 8.0e9)
+
+
+#---- the model's tank at run 2's step ---------------------------------------------------
+def test_trap_tank_lowers_every_frequency_by_the_rule():
+    p = {k: 0.0 for k in lock.fits.TANK_NAMES}
+    p.update({"vco_q0_per_ghz2": 0.0156, "vco_q1_per_ghz2": -0.0008, "vco_qb1_per_ghz2": 1.2e-4,
+              "vco_vmid_v": 0.6, "vco_vhalf_v": 0.35, "other": 7.0})
+    w = lock.trap_tank(p, h=2.5e-12, f_hz=8e9)
+    x = math.pi * 8e9 * 2.5e-12
+    for band, v in ((11, 0.6), (0, 0.3), (31, 0.9)):
+        ratio = lock.fits.tank_hz(w, band, v) / lock.fits.tank_hz(p, band, v)
+        assert ratio == pytest.approx(x / math.tan(x), rel=1e-12)
+    assert 1 - x / math.tan(x) == pytest.approx(1.316e-3, rel=1e-3)   # 10.5 MHz at 8 GHz
+    assert w["other"] == 7.0 and p["vco_q0_per_ghz2"] == 0.0156       # the input is left alone
+    assert lock.trap_tank(p, h=1.25e-12, f_hz=8e9)["vco_q0_per_ghz2"] < w["vco_q0_per_ghz2"]
