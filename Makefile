@@ -35,9 +35,9 @@ lock: setup
 lock-full: setup
 	$(PY) benches/lock.py --full --corner tt --dir runs/lock-full
 
-# The behavioural loop (model/), its figures and plot.
+# The model bench at typical: block fits, cold lock at each reference, bandwidth.
 model: setup
-	$(PY) model/run_behav.py
+	$(PY) benches/model.py --corner tt --plot doc/plots/model_lock_tt.png
 
 # The logic: unit testbench cases, reset test and synthesis check (Icarus, yosys).
 logic: setup

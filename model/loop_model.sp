@@ -33,24 +33,25 @@ Bpgate  pgate   0  V = V(en_pump)*V(en_sspd)*V(en_ref)
 Nosc vtune b0 b1 b2 b3 b4 enosc fr th cdiv ph0 dgate rgate en_fll pgate
 +    ph amp1 amp vp vn d32a d64a refa plsa clka osc
 .model osc vco_phase nratio={n} vmid={vmid} vhalf={vhalf} q0={q0} q1={q1} q2={q2}
-+ q3={q3} q4={q4} q5={q5} qb1={qb1} qb2={qb2} qbx={qbx} amp_v={amp_v} tau_a={tau_a}
++ q3={q3} q4={q4} q5={q5} q6={q6} qb1={qb1} qb2={qb2} qbx={qbx} amp_v={amp_v} tau_a={tau_a}
 + df_start={df_start} vcm={vdd} pulse_delay={pulse_delay} pulse_width={pulse_width}
 
-Aref  [refa d32a d64a clka] [refd d32d d64d clk_ctrl] adc
+* the reference and /32 reach the digital side only while the helper compares them
+Bfref reff  0  V = V(refa)*V(en_fll)
+Bfdiv d32f  0  V = V(d32a)*V(en_fll)
+Aref  [reff d32f d64a clka] [refd d32d d64d clk_ctrl] adc
 
 Aone  one pullup
 .model pullup d_pullup
 .model inv d_inverter rise_delay=1p fall_delay=1p
 
-*---- sub-sampling detector: track while ref is low, hold from its rising edge ---
-* A conductance, not a switch: a switch cuts the time step at every edge.
+*---- sub-sampling detector and sampling pump: Gm*(hn - hp) through the pulse -----
+* The pump reads the detector during the pulse rather than a value held from the edge:
+* the excess phase moves by the offset frequency times 0.4 ns in between, and a held
+* node would cut the time step at every edge.
 Bdet  vdet  0  V = {det_vs}*tanh({det_k}*sin(2*pi*(V(ph) - {det_ph0}))/{det_vs})
 +                  *V(amp)/{amp_v}*V(en_sspd)*V(en_ref)
-Btrk  0  held  I = (V(vdet) - V(held))*{g_track}*(1 - V(refa))
-Chold held  0  1p
-
-*---- sampling pump: Gm*(hn - hp) through the pulse -----------------------------
-Bpump 0  in  I = V(pgate)*V(plsa)*({gm_s}*(-V(held)) + {i_resid})*V(room)
+Bpump 0  in  I = V(pgate)*V(plsa)*({gm_s}*(-V(vdet)) + {i_resid})*V(room)
 
 *---- frequency-locked helper: PFD and dead-zone pump ---------------------------
 Arefp [refd en_refd] refp and2
@@ -90,6 +91,9 @@ Auw6   [pu pu6] wu6  and2
 Audl7  pu  pu7  dlu7
 Auw7   [pu pu7] wu7  and2
 .model dlu7 d_buffer rise_delay={su7} fall_delay={su7}
+Audl8  pu  pu8  dlu8
+Auw8   [pu pu8] wu8  and2
+.model dlu8 d_buffer rise_delay={su8} fall_delay={su8}
 Addl1  pd  pd1  dld1
 Adw1   [pd pd1] wd1  and2
 .model dld1 d_buffer rise_delay={sd1} fall_delay={sd1}
@@ -111,16 +115,19 @@ Adw6   [pd pd6] wd6  and2
 Addl7  pd  pd7  dld7
 Adw7   [pd pd7] wd7  and2
 .model dld7 d_buffer rise_delay={sd7} fall_delay={sd7}
-Awin2 [wu1 wu2 wu3 wu4 wu5 wu6 wu7 wd1 wd2 wd3 wd4 wd5 wd6 wd7]
-+     [wu1a wu2a wu3a wu4a wu5a wu6a wu7a wd1a wd2a wd3a wd4a wd5a wd6a wd7a] dacf
+Addl8  pd  pd8  dld8
+Adw8   [pd pd8] wd8  and2
+.model dld8 d_buffer rise_delay={sd8} fall_delay={sd8}
+Awin2 [wu1 wu2 wu3 wu4 wu5 wu6 wu7 wu8 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8]
++     [wu1a wu2a wu3a wu4a wu5a wu6a wu7a wu8a wd1a wd2a wd3a wd4a wd5a wd6a wd7a wd8a] dacf
 .model dacf dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
-Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu4}*V(wu4a) + {mu5}*V(wu5a) + {mu6}*V(wu6a) + {mu7}*V(wu7a))*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
-+                        - ({md1}*V(wd1a) + {md2}*V(wd2a) + {md3}*V(wd3a) + {md4}*V(wd4a) + {md5}*V(wd5a) + {md6}*V(wd6a) + {md7}*V(wd7a))*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
+Bfll  0  in  I = V(en_fll)*(({mu1}*V(wu1a) + {mu2}*V(wu2a) + {mu3}*V(wu3a) + {mu4}*V(wu4a) + {mu5}*V(wu5a) + {mu6}*V(wu6a) + {mu7}*V(wu7a) + {mu8}*V(wu8a))*(1 + {cu1}*(V(in) - 0.6) + {cu2}*(V(in) - 0.6)^2)*V(room_up)
++                        - ({md1}*V(wd1a) + {md2}*V(wd2a) + {md3}*V(wd3a) + {md4}*V(wd4a) + {md5}*V(wd5a) + {md6}*V(wd6a) + {md7}*V(wd7a) + {md8}*V(wd8a))*(1 + {cd1}*(V(in) - 0.6) + {cd2}*(V(in) - 0.6)^2)*V(room_dn))
 
 *---- pump headroom: the output devices leave saturation within 0.1 V of a rail ---
 Broomup room_up  0  V = max(min(({vdd} - 0.1 - V(in))/0.05, 1), 0)
 Broomdn room_dn  0  V = max(min((V(in) - 0.1)/0.05, 1), 0)
-Broom   room     0  V = (V(held) < 0 ? V(room_up) : V(room_dn))
+Broom   room     0  V = (V(vdet) < 0 ? V(room_up) : V(room_dn))
 
 *---- loop filter: R, C1, C2, T-switch hold with follower, presets --------------
 C2    in    0  {c2}
@@ -137,22 +144,29 @@ Btap  0  c1  I = (1 - V(hold))*((V(preset0)*(1 - V(preset1))*({tap01} - V(c1))/{
 +                + (V(preset1)*V(preset0)*({tap11} - V(c1))/{rtap11}))
 Vtune vtune in 0
 
+*---- time since the logic asserted lock, in microseconds, for an early stop ------
+Blk   0  lktime  I = V(lockx)*1e-6
+Clk   lktime  0  1p
+Rlk   lktime  0  1e12
+Adacl [lockd] [lockx] dac
+
 *---- window comparators ---------------------------------------------------------
 Bwlo  wloa  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) < {th_lo} ? 1 : 0)
 Bwhi  whia  0  V = V(en_lpf)*(1 - V(hold))*(V(vtune) > {th_hi} ? 1 : 0)
 Awin  [wloa whia] [win_lo win_hi] adc
 
-.ic v(in)={vtune0} v(c1)={vtune0} v(nr)={vtune0} v(ph)={ph_ic} v(amp1)={amp_ic} v(amp)={amp_ic} v(held)=0
+.ic v(in)={vtune0} v(c1)={vtune0} v(nr)={vtune0} v(ph)={ph_ic} v(amp1)={amp_ic} v(amp)={amp_ic}
 
 .control
 set num_threads=1
 pre_osdi {OSDI}
 option method=trap
+{STOP}
 tran {tstep} {tstop} 0 {tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata {RUN}/wave.txt v(vtune) v(ph) v(amp) v(c1)
 eprvcd clk_ctrl {VCD_NODES} > {RUN}/logic.vcd
+wrdata {RUN}/wave.txt v(vtune) v(ph) v(amp) v(c1)
 quit
 .endc
 .end

@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,8 +18,8 @@ LOGIC = HERE / "ctrl_cosim.sv"
 N = 32
 F_REF = 250e6
 FSCALE = 1e8                 # V(fr) in units of 100 MHz, as the oscillator reads it
-T_CLOCK = 4                  # reference cycles in a clk_ctrl cycle
-FLL_POINTS = 7               # charge table points of each side of the helper pump
+FLL_POINTS = 8               # charge table points of each side of the helper pump
+TANK_POLY = 6                # degree of the tank's polynomial in vtune
 
 #---- logic ports ---------------------------------------------------------------
 DIN = ["wdt7", "wdt6", "wdt5", "wdt4", "wdt3", "wdt2", "wdt1", "wdt0", "adr3", "adr2", "adr1", "adr0",
@@ -34,7 +33,8 @@ LEVELS = ENABLES + ["hold", "preset0", "preset1", "rst_div", "lock", "cal_fail",
 RECORDED = [n for n in DOUT if not n.startswith("rd")] + ["clk_ctrl", "d64d", "win_lo", "win_hi"]
 
 SCENARIO_KEYS = {"f_ref_hz", "ref_off", "vco_stop", "div_stop", "standby", "div_phase_at_wake",
-                 "osc_phase_at_wake", "reset", "registers", "t_stop_s", "start_locked", "t_max_s"}
+                 "osc_phase_at_wake", "reset", "registers", "t_stop_s", "start_locked", "t_max_s",
+                 "stop_after_lock_s"}
 
 
 #---- model parameters from the fits --------------------------------------------
@@ -48,7 +48,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
             "lpf_rtap10_ohm", "lpf_rtap11_ohm", "hold_droop_mv", "hold_offset_mv",
             "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
             "start_amp_ns", "start_df_mhz", "vdd_v"]
-    need += [f"vco_q{i}_per_ghz2" for i in range(6)]
+    need += [f"vco_q{i}_per_ghz2" for i in range(TANK_POLY + 1)]
     need += ["vco_qb1_per_ghz2", "vco_qb2_per_ghz2", "vco_qbx_per_ghz2"]
     need += [f"fll_{side}{k}_{u}" for side in ("up", "dn") for k in range(1, FLL_POINTS + 1) for u in ("ps", "fc")]
     missing = [k for k in need if k not in p]
@@ -69,7 +69,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
     out = {
         "n": n, "vdd": p["vdd_v"],
         "vmid": p["vco_vmid_v"], "vhalf": p["vco_vhalf_v"],
-        **{f"q{i}": p[f"vco_q{i}_per_ghz2"] for i in range(6)},
+        **{f"q{i}": p[f"vco_q{i}_per_ghz2"] for i in range(TANK_POLY + 1)},
         "qb1": p["vco_qb1_per_ghz2"], "qb2": p["vco_qb2_per_ghz2"], "qbx": p["vco_qbx_per_ghz2"],
         "amp_v": p["vco_amp_v"],
         # two equal poles reach 90 % after 3.89 tau
@@ -120,7 +120,7 @@ def fll_segments(p):
 def oscillator_hz(p, band, vtune):
     """The fitted frequency f(band, vtune), as the oscillator model computes it."""
     x = np.clip((np.asarray(vtune, float) - p["vco_vmid_v"]) / p["vco_vhalf_v"], -1.15, 1.15)
-    q = sum(p[f"vco_q{i}_per_ghz2"] * x ** i for i in range(6))
+    q = sum(p[f"vco_q{i}_per_ghz2"] * x ** i for i in range(TANK_POLY + 1))
     q = q + band * (p["vco_qb1_per_ghz2"] + band * p["vco_qb2_per_ghz2"]) + p["vco_qbx_per_ghz2"] * band * x
     if np.any(q <= 0):
         raise ValueError("the fitted tank gives no frequency here")
@@ -345,7 +345,9 @@ def render(params, scenario, run_dir, logic_vvp=None):
         "tstep": 1e-9, "tstop": t_stop, "tmax": scenario.get("t_max_s", 2e-9),
         "VCD_NODES": " ".join(n for n in RECORDED if n != "clk_ctrl"),
     })
-    text = DECK.read_text().replace("{LOGIC}", _logic_block(scenario, band))
+    after = scenario.get("stop_after_lock_s")
+    stop = f"stop when v(lktime) > {float(after) * 1e6!r}" if after else ""
+    text = DECK.read_text().replace("{LOGIC}", _logic_block(scenario, band)).replace("{STOP}", stop)
     text = text.replace("{RUN}", str(run_dir)).replace("{OSDI}", str(run_dir / "vco_phase.osdi"))
     if logic_vvp is not None:
         text = text.replace("{VVP}", str(logic_vvp))
@@ -479,7 +481,20 @@ def lock_time(t_edges, err_ps, counts, limit_ps=10.0, n=N, hold_cycles=256):
 #---- the run -------------------------------------------------------------------
 
 def run(params, scenario, run_dir, logic_sv=None):
-    """Render and run the phase-domain loop for one scenario; return its time series."""
+    """Render and run the phase-domain loop for one scenario; return its time series.
+
+    scenario keys (times in s): t_stop_s; f_ref_hz (a number, or [(t, f)] steps from
+    t = 0); ref_off, vco_stop, div_stop, standby, reset ([(t_from, t_to)]; reset
+    defaults to the first 100 ns); registers [(t, addr, data)]; div_phase_at_wake
+    (oscillator cycles, 0-64) and osc_phase_at_wake (cycles); start_locked {band,
+    vtune_v, err0_ps} for a run without the logic, its outputs fixed in lock;
+    stop_after_lock_s, to end the run that long after lock rises; t_max_s.
+
+    Returned: t, vtune, phase_cycles, amp_v, c1_v on the time points; t_edges, err_ps
+    (oscillator late > 0, against the detector's zero) and counts (oscillator cycles in
+    each reference cycle) at the reference's rising edges; lock, cal_fail, ref_lost,
+    hold, preset0, preset1, rst_div, en_*, band, state, win_lo, win_hi as levels on t;
+    events, each logic output's (times, values) changes."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         for name in ("wave.txt", "logic.vcd"):

@@ -42,7 +42,7 @@ def test_window_frequency_and_amplitude():
 
 
 def synthetic_tank(bands, vts):
-    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5])}
+    p = {f"vco_q{i}_per_ghz2": c for i, c in enumerate([0.0145, -3e-4, -2e-4, 1e-4, 1e-4, -5e-5, 2e-5])}
     p.update(vco_qb1_per_ghz2=1.2e-4, vco_qb2_per_ghz2=-5e-9, vco_qbx_per_ghz2=2e-7)
     return p, fits.tank_hz(p, bands, vts)
 
@@ -130,8 +130,11 @@ def test_fit_pump_line():
     assert out["pump_resid_fc"] == pytest.approx(-0.8, abs=1e-9)
     with pytest.raises(ValueError):
         fits.fit_pump(h, -q)                      # charge rising with hp - hn
+    assert out["pump_line_dev_fc"] == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         fits.fit_pump(h + 1.0, q)                 # nothing inside the span
+    bent = q + np.where(np.abs(h) > 0.25, 3.0, 0.0)
+    assert fits.fit_pump(h, bent)["pump_line_dev_fc"] > 1.0
 
 
 def test_zero_crossing():
@@ -228,7 +231,10 @@ def test_charge_table_starts_at_the_last_zero():
     assert tab[1] == (62.0, pytest.approx(2.5 * 92))
     tab = fits.charge_table(SKEWS, q, -1)
     assert tab[0] == (45.0, 0.0)
-    assert tab[-1][0] == 300.0
+    assert tab[6][0] == 300.0
+    # padded with the last slope continued
+    assert tab[7][0] == 400.0
+    assert tab[7][1] == pytest.approx(tab[6][1] + 100 * (tab[6][1] - tab[5][1]) / 150)
     with pytest.raises(ValueError):
         fits.charge_table(SKEWS, q, -1, n=5)
 
