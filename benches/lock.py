@@ -117,8 +117,8 @@ def fit_figures(data, t0, t1):
 
 def detector_fit(corner, run_dir, amp_v, v0):
     """The model's fit of refbuf, sspd and sspd_pump at this corner around the tank's
-    amplitude: among others the loop's zero (ps), the tank's crossing against ref_s
-    at which the pump's charge a cycle is zero."""
+    amplitude. Its chain_skew_ps, the tank's crossing against ref_s at which the pump's
+    charge a cycle is zero, aims both runs' starts."""
     run_dir = Path(run_dir) / "detector"
     ileg = fits.fit_bias(corner, run_dir)["bias_leg_ua"]
     out = fits.fit_sspd(corner, run_dir, amp_v, v0, ileg)
@@ -262,9 +262,9 @@ def build_oscillator(run_dir):
 
 
 #---- figures of a run's cycles --------------------------------------------------
-def cycle_figures(data, zero_ps, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
-    """Error against the loop's zero, count, charge and its sign, and power of every
-    cycle from the first settled instant."""
+def cycle_figures(data, probes=PROBES, n=ipdeck.N):
+    """Timing error, count, charge, vtune and power of every cycle from the first
+    settled instant."""
     roles = {k: probes[k] for k in ROLES}
     samples = measure.sample_errors(data, roles)
     k = measure.first_settled(samples["amp"], SETTLED)
@@ -280,44 +280,43 @@ def cycle_figures(data, zero_ps, probes=PROBES, n=ipdeck.N, floor=SIGN_FLOOR):
     vtune = measure.cycle_charge(t, data[probes["vtune"]], edges) / np.diff(edges)
     timing = samples["timing_err_ps"][k:k + edges.size - 1]
     held = samples["held_err_ps"][k:k + edges.size - 1]
-    wrong, judged = measure.wrong_sign(timing - zero_ps, charge, floor)
     power = measure.supply_power(t, data[probes["vdd"]], data[probes["idd"]], edges[0], edges[-1])
     return {
         "t_ref": edges[:-1].copy(),
         "timing_err_ps": timing,
-        "err_ps": timing - zero_ps,
         "held_err_ps": held,
         "charge_fc": charge * 1e15,
         "vtune_v": vtune,
         "counts": counts,
         "slips": measure.slips(counts, n),
-        "wrong_sign": wrong,
-        "judged": judged,
         "power_mw": power * 1e3,
     }
 
 
 def save_cycles(path, figures, zero):
-    cols = [figures["t_ref"], figures["err_ps"], figures["held_err_ps"],
+    cols = [figures["t_ref"], figures["timing_err_ps"] - zero, figures["held_err_ps"],
             figures["charge_fc"], figures["counts"], figures["vtune_v"]]
     np.savetxt(path, np.column_stack(cols), fmt="%.9e",
                header=f"t_ref_s err_ps held_err_ps charge_fc count vtune_v  (benches/lock.py; "
-                      f"err_ps is the tank's crossing less the loop's zero {zero:.3f} ps)")
+                      f"err_ps is the tank's crossing less the loop's balance point {zero:.3f} ps)")
 
 
 #---- lock-full: the whole IP settling on its own --------------------------------
-def run_full(corner, band, v_lock, delay, t_first, zero, run_dir):
+def run_full(corner, band, v_lock, delay, t_first, run_dir):
     per = 1.0 / ipdeck.F_REF
     t_stop = t_first + FULL_SETTLE + (LAST + 0.6) * per
     text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
                    t_stop=t_stop, save_name="full.txt")
     data, minutes = simulate(text, run_dir, "full")
-    fig = cycle_figures(data, zero * 1e12)
-    save_cycles(run_dir / "full_cycles.txt", fig, zero * 1e12)
-    print(f"full_err0_ps = {fig['err_ps'][0]:.3f}")
+    fig = cycle_figures(data)
+    balance = measure.loop_zero(fig["timing_err_ps"], fig["charge_fc"])
+    err = fig["timing_err_ps"] - balance
+    save_cycles(run_dir / "full_cycles.txt", fig, balance)
+    print(f"full_balance_ps = {balance:.3f}")
+    print(f"full_err0_ps = {err[0]:.3f}")
     print(f"full_cycles = {fig['counts'].size}")
     print(f"full_minutes = {minutes:.1f}")
-    print(f"err_ps = {measure.rms(fig['err_ps'][-LAST:]):.3f}")
+    print(f"err_ps = {measure.rms(err[-LAST:]):.3f}")
     print(f"slips = {fig['slips']}")
     print(f"power_mw = {fig['power_mw']:.3f}")
     return 0
@@ -332,7 +331,7 @@ def run1(corner, band, fit, v_lock, point, zero, run_dir, cycles):
     text = run1_deck(corner, lines=lines, vtune=v_lock, band=band, ref_delay=per / 4,
                      t_stop=point["t_ref0"] + (cycles + 0.6) * per, save_name="run1.txt", osdi=osdi)
     data, minutes = simulate(text, run_dir, "run1")
-    return cycle_figures(data, zero * 1e12, RUN1_PROBES), minutes
+    return cycle_figures(data, RUN1_PROBES), minutes
 
 
 def run2(corner, band, v_lock, point, zero, run_dir, cycles):
@@ -342,7 +341,7 @@ def run2(corner, band, v_lock, point, zero, run_dir, cycles):
     text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
                    t_stop=point["t_first"] + (cycles + 0.6) * per, save_name="run2.txt")
     data, minutes = simulate(text, run_dir, "run2")
-    return cycle_figures(data, zero * 1e12), minutes
+    return cycle_figures(data), minutes
 
 
 #---- the model's response to run 2's step -------------------------------------------
@@ -384,8 +383,9 @@ def model_response(params, band, err0_ps, cycles, run_dir):
 def run2_and_model(corner, band, v_lock, point, zero, run_dir, cycles, params):
     """Run 2, then the model's response to the step that run 2 started from."""
     fig, minutes = run2(corner, band, v_lock, point, zero, run_dir, cycles)
-    model = model_response(params, band, fig["err_ps"][0], fig["counts"].size, run_dir)
-    return fig, minutes, model
+    balance = measure.loop_zero(fig["timing_err_ps"], fig["charge_fc"])
+    model = model_response(params, band, fig["timing_err_ps"][0] - balance, fig["counts"].size, run_dir)
+    return fig, balance, minutes, model
 
 
 #---- bench -----------------------------------------------------------------------
@@ -446,41 +446,45 @@ def main(argv=None):
         print(f"vtune_lock_v = {v_lock:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
         print(f"tank_v = {point['tank_v']:.4f}")
-        print(f"loop_zero_ps = {zero * 1e12:.3f}")
+        print(f"fit_zero_ps = {zero * 1e12:.3f}")
         print(f"fit_minutes = {(time.time() - start) / 60:.1f}")
         if a.full:
             delay = ref_delay_for(point, f_target, ERR0, zero)
-            return run_full(corner, band, v_lock, delay, point["t_first"], zero, run_dir)
+            return run_full(corner, band, v_lock, delay, point["t_first"], run_dir)
 
         # settling run and transistor cycles, one worker each
         job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
         params, model_minutes = model_future.result()
         job2 = pool.submit(run2_and_model, corner, band, v_lock, point, zero, run_dir, a.run2_cycles,
                            params)
-        fig2, minutes2, model = job2.result()
+        fig2, balance2, minutes2, model = job2.result()
         fig1, minutes1 = job1.result()
 
-    # run 1: settling from preset codes on the behavioural oscillator
+    # run 1: settling from preset codes on the behavioural oscillator, judged against
+    # the point where its charge a cycle balances
     if fig1["counts"].size < LAST:
         print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
         return 1
-    zero_ps = zero * 1e12
-    err1 = fig1["err_ps"]
-    save_cycles(run_dir / "run1_cycles.txt", fig1, zero_ps)
+    balance1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
+    err1 = fig1["timing_err_ps"] - balance1
+    save_cycles(run_dir / "run1_cycles.txt", fig1, balance1)
+    print(f"run1_balance_ps = {balance1:.3f}")
     print(f"run1_err0_ps = {err1[0]:.3f}")
-    print(f"run1_balance_ps = {measure.loop_zero(fig1['timing_err_ps'], fig1['charge_fc']):.3f}")
     print(f"run1_cycles = {fig1['counts'].size}")
     print(f"run1_minutes = {minutes1:.1f}")
 
-    # run 2: whole IP started in lock, and the model from the same step
-    err2 = fig2["err_ps"]
-    save_cycles(run_dir / "run2_cycles.txt", fig2, zero_ps)
+    # run 2: whole IP started in lock. The sign of its charge is judged against run 1's
+    # balance, which its own charges do not set; the model starts from its step as seen
+    # from its own balance.
+    err2 = fig2["timing_err_ps"] - balance2
+    wrong, judged = measure.wrong_sign(fig2["timing_err_ps"] - balance1, fig2["charge_fc"], SIGN_FLOOR)
+    save_cycles(run_dir / "run2_cycles.txt", fig2, balance2)
     np.savetxt(run_dir / "model_cycles.txt", np.column_stack([model["t_edges"], model["err_ps"]]),
                fmt="%.9e", header="t_edge_s err_ps  (benches/lock.py; model/scenario.py, run 2's step)")
+    print(f"run2_balance_ps = {balance2:.3f}")
     print(f"run2_err0_ps = {err2[0]:.3f}")
-    print(f"run2_balance_ps = {measure.loop_zero(fig2['timing_err_ps'], fig2['charge_fc']):.3f}")
     print(f"run2_cycles = {fig2['counts'].size}")
-    print(f"run2_sign_cycles = {fig2['judged']}")
+    print(f"run2_sign_cycles = {judged}")
     print(f"run2_minutes = {minutes2:.1f}")
     print(f"model_vtune_lock_v = {model['vtune_v']:.4f}")
     print(f"model_fit_minutes = {model_minutes:.1f}")
@@ -490,7 +494,7 @@ def main(argv=None):
     print(f"err_ps = {measure.rms(err1[-LAST:]):.3f}")
     print(f"slips = {fig1['slips']}")
     print(f"slips = {fig2['slips']}")
-    print(f"wrong_sign = {fig2['wrong_sign']}")
+    print(f"wrong_sign = {wrong}")
     print(f"power_mw = {fig2['power_mw']:.3f}")
     print(f"agree_pct = {measure.agreement(model['err_ps'], err2, err2[0]):.2f}")
     return 0

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ipdeck  # noqa: E402
 import lock  # noqa: E402
+import measure  # noqa: E402
 
 PS = 1e-12
 F_VCO = 8e9
@@ -62,35 +63,38 @@ def record():
     return run2_record()
 
 
-def test_run2_figures_known_answers(record):
-    fig = lock.cycle_figures(record, 0.0)
+def test_cycle_figures_known_answers(record):
+    fig = lock.cycle_figures(record)
     want = 20.0 * 0.7 ** np.arange(fig["counts"].size)
     assert fig["timing_err_ps"] == pytest.approx(want, abs=0.1)
     assert fig["charge_fc"] == pytest.approx(2 * want, abs=0.05)
     assert fig["counts"].tolist() == [32] * fig["counts"].size
     assert fig["slips"] == 0
-    assert fig["wrong_sign"] == 0
-    assert fig["judged"] == int(np.count_nonzero(want >= lock.SIGN_FLOOR))
+    assert measure.wrong_sign(fig["timing_err_ps"], fig["charge_fc"], lock.SIGN_FLOOR) == \
+        (0, int(np.count_nonzero(want >= lock.SIGN_FLOOR)))
     assert fig["power_mw"] == pytest.approx(30.0, rel=1e-6)
     assert fig["vtune_v"] == pytest.approx(0.6 + 1e6 * (fig["t_ref"] + T_REF / 2), abs=1e-6)
     assert fig["t_ref"][0] == pytest.approx(E0 + 2 * T_REF, abs=0.01 * PS)
 
 
-def test_run2_figures_flipped_pump_cycle():
-    fig = lock.cycle_figures(run2_record(flip=4), 0.0)
-    assert fig["wrong_sign"] == 1
+def test_cycle_figures_flipped_pump_cycle():
+    fig = lock.cycle_figures(run2_record(flip=4))
     assert fig["charge_fc"][2] < 0 < fig["timing_err_ps"][2]
+    assert measure.wrong_sign(fig["timing_err_ps"], fig["charge_fc"], lock.SIGN_FLOOR)[0] == 1
 
 
-def test_run2_figures_swapped_pump_every_cycle(record):
+def test_cycle_figures_swapped_pump_every_cycle(record):
     swapped = dict(record, **{P["ipump"]: -record[P["ipump"]]})
-    fig = lock.cycle_figures(swapped, 0.0)
-    assert fig["wrong_sign"] == fig["judged"] > 0
+    fig = lock.cycle_figures(swapped)
+    wrong, judged = measure.wrong_sign(fig["timing_err_ps"], fig["charge_fc"], lock.SIGN_FLOOR)
+    assert wrong == judged > 0
+    with pytest.raises(ValueError):
+        measure.loop_zero(fig["timing_err_ps"], fig["charge_fc"])      # no balance either
 
 
-def test_run2_figures_missing_probe_raises(record):
+def test_cycle_figures_missing_probe_raises(record):
     with pytest.raises((KeyError, ValueError)):
-        lock.cycle_figures({k: v for k, v in record.items() if k != P["ipump"]}, 0.0)
+        lock.cycle_figures({k: v for k, v in record.items() if k != P["ipump"]})
 
 
 #---- lock point and start ------------------------------------------------------------
