@@ -1,8 +1,10 @@
 # Design notes: lock bench
 
 These are the failures met in building the lock bench in its two-run form, each with its
-cause, its fix and the run that showed it. The bench is `benches/lock.py`; its runs are on
-the schematic, and run 1's oscillator and dividers are the behavioural model.
+cause, its fix and the run that showed it. The bench is `benches/lock.py`. Its runs are on
+the schematic, except run 1's oscillator and dividers and the model, which are
+behavioural. Runs named "run folder" were made by hand with the bench's own functions and
+are not committed.
 
 ## 1 The held voltage read the error at half its size
 
@@ -13,10 +15,10 @@ down to 3 ps. The first loop's `err_ps` came from the held form.
 - Cause: the held form takes the arcsine of the held voltage over the peak at the
   sampler's input, which assumes a sample-and-hold of unit gain. The buffered sampler holds
   about half the input's slope (20 mV/ps against 38 mV/ps for a 0.75 V sine at 8 GHz).
-- Fix: `err_ps` is the rms of the timing form (the tank's rising crossing less the
-  sampling instant) with nothing taken off, so the detector's own offset counts against
-  the limit. The held form is kept in the cycle files for reference only.
-- Run: `python3 benches/lock.py --corner tt` on commit cd7d197, run 2 (its cycle file).
+- Fix: the bench reads the error in the timing form, the tank's rising crossing less the
+  sampling instant. The held form stays in the cycle files for reference only.
+- Run: `python3 benches/lock.py --corner tt` with the bench of commit cd7d197, run 2's
+  cycle file (run folder).
 
 ## 2 A behavioural tank preset at full swing upset the first samples
 
@@ -31,15 +33,16 @@ cycles and run 2 gave about 23 fC.
   the first sampling instant at 1.3 ns.
 - Run: run 1 alone at tt for four cycles, before and after the change (run folder).
 
-## 3 Preset band at ss
+## 3 Preset bands
 
-Band 5 at ss put 8.002 GHz at vtune 0.45 V, below the fit's span, so no lock voltage was
-found.
+Band 5 at ss put 8.002 GHz at vtune 0.45 V and band 16 at ff put the lock at 0.37 V, both
+outside the fit's span, so no lock voltage was found.
 
-- Cause: the preset came from the oscillator bench's range at band 0 and 31, which does
+- Cause: the presets came from the oscillator bench's range at its end bands, which does
   not fix the band whose lock point lies near mid-vtune.
-- Fix: the preset of each corner is taken from a fit at that corner (table in section 4).
-- Run: the bench's oscillator fit at ss, band 5 (run folder).
+- Fix: each corner's preset is the band that the bench's own fit puts nearest mid-vtune,
+  and the bench prints both ends' frequencies when the lock falls outside them.
+- Run: `python3 benches/lock.py --corner ss` and `--corner ff` (run folders).
 
 ## 4 The loop's zero lies 8 ps late at ss
 
@@ -50,14 +53,14 @@ sign although their charge pulled towards the loop's own zero, and the start lay
 from that zero instead of 20 ps.
 
 - Cause: the sampler's aperture and the pulse lag the reference's 50 % point by an amount
-  that grows at the slow corner. The start was aimed with the tt detector zero of
+  that grows at the slow corner, and the start was aimed with the tt detector zero of
   `benches/sspd_tb.sp` (0.59 ps) at every corner.
-- Fix: every error is taken against the loop's zero at the corner, the crossing at which
-  the pump's charge a cycle is zero in the model's detector and pump fit
-  (`fits.fit_sspd`, its `chain_skew_ps`). That fit runs in its own deck, so the sign check
-  of run 2 is not judged against a zero taken from run 2's own charges. The start is
-  aimed 20 ps from the same zero.
-- Run: `python3 benches/lock.py --corner ss` (band 6) on commit b0f3418, both runs.
+- Fix: run 1's error is taken against its balance point, the crossing at which a straight
+  line through its charge a cycle against its error passes zero. Run 2's charge sign is
+  judged against run 1's balance point, which run 2's own charges do not set. The starts
+  are aimed with the model's detector and pump fit at the corner (section 6).
+- Run: `python3 benches/lock.py --corner ss`, band 6, on the circuits before the model's
+  and the oscillator's changes (run folder).
 
 ## 5 A lock voltage 3.5 mV high made run 2 settle early
 
@@ -72,3 +75,35 @@ start at 0.6147 V, and ended 19 % away from the model.
   comes from the quadratic through the three points nearest it.
 - Run: `python3 benches/lock.py --corner tt`, two runs on the pre-merge circuits (run
   folders), against the four-point fit of an earlier run at 0.6147 V.
+
+## 6 The detector fit's zero lies 3.4 ps from the loop's balance
+
+With the detector and pump of the model's branch at 6599464, `fits.fit_sspd` put the
+charge's zero at -2.27 ps at tt, while run 1 balanced at 1.62 ps and run 2 at 1.14 ps.
+
+- Cause: not found. The fit slides the oscillator 10 ps a cycle, 20 MHz off 32 times the
+  reference, while the loop holds it nearly still; any lag of the held sample or of the
+  pump's reading then shows as a shift of the zero.
+- Fix: in the bench, the fit's zero only aims the starts, so both starts lie within a few
+  picoseconds of 20 ps from the balance; every judged figure is taken against a balance
+  point measured in the runs. Each run prints its start against its own balance.
+- Run: `python3 benches/lock.py --corner tt` after merging the model's branch at
+  6599464 (run folder).
+
+## 7 The model and the transistor run locked at different vtune
+
+At ff the model locked band 17 at 0.532 V and run 2 at 0.585 V, and the model's step
+response fell 28 % behind run 2's in twelve cycles (19 % at tt, with the lock voltage of
+section 5).
+
+- Cause: the trapezoidal rule at a fixed 2.5 ps step runs an 8 GHz resonance slow by
+  x / tan x, x = pi f h, that is 10.5 MHz. The whole IP at tt, band 11, vtune 0.6 gave
+  7.99627 GHz at 2.5 ps and 8.00424 GHz at 1.25 ps, the 7.9 MHz that the rule predicts.
+  The model's tank is fitted with that error taken out, so it locks some 40 mV lower,
+  where its slope is smaller.
+- Fix: the model is compared with run 2 on the tank that run 2's step integrates, every
+  1/f^2 term of its fit scaled by (tan x / x)^2, so both start at the same vtune. Run 1's
+  oscillator is fitted from runs at the same step, so it shares run 2's lock voltage.
+- Run: whole IP with the pumps off at tt, band 11, vtune 0.6, 9 ns at each step (run
+  folder); `python3 benches/lock.py --corner ff`, band 17, on the circuits before the
+  model's and the oscillator's changes (run folder).
