@@ -380,14 +380,6 @@ def model_response(params, band, err0_ps, cycles, run_dir):
     return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0}
 
 
-def run2_and_model(corner, band, v_lock, point, zero, run_dir, cycles, params):
-    """Run 2, then the model's response to the step that run 2 started from."""
-    fig, minutes = run2(corner, band, v_lock, point, zero, run_dir, cycles)
-    balance = measure.loop_zero(fig["timing_err_ps"], fig["charge_fc"])
-    model = model_response(params, band, fig["timing_err_ps"][0] - balance, fig["counts"].size, run_dir)
-    return fig, balance, minutes, model
-
-
 #---- bench -----------------------------------------------------------------------
 def main(argv=None):
     ap = argparse.ArgumentParser(description="lock bench")
@@ -455,17 +447,18 @@ def main(argv=None):
         # settling run and transistor cycles, one worker each
         job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
         params, model_minutes = model_future.result()
-        job2 = pool.submit(run2_and_model, corner, band, v_lock, point, zero, run_dir, a.run2_cycles,
-                           params)
-        fig2, balance2, minutes2, model = job2.result()
+        job2 = pool.submit(run2, corner, band, v_lock, point, zero, run_dir, a.run2_cycles)
         fig1, minutes1 = job1.result()
+        if fig1["counts"].size < LAST:
+            print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
+            return 1
+        balance1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
+        fig2, minutes2 = job2.result()
+        model = model_response(params, band, fig2["timing_err_ps"][0] - balance1,
+                               fig2["counts"].size, run_dir)
 
     # run 1: settling from preset codes on the behavioural oscillator, judged against
     # the point where its charge a cycle balances
-    if fig1["counts"].size < LAST:
-        print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
-        return 1
-    balance1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
     err1 = fig1["timing_err_ps"] - balance1
     save_cycles(run_dir / "run1_cycles.txt", fig1, balance1)
     print(f"run1_balance_ps = {balance1:.3f}")
@@ -473,15 +466,14 @@ def main(argv=None):
     print(f"run1_cycles = {fig1['counts'].size}")
     print(f"run1_minutes = {minutes1:.1f}")
 
-    # run 2: whole IP started in lock. The sign of its charge is judged against run 1's
-    # balance, which its own charges do not set; the model starts from its step as seen
-    # from its own balance.
-    err2 = fig2["timing_err_ps"] - balance2
-    wrong, judged = measure.wrong_sign(fig2["timing_err_ps"] - balance1, fig2["charge_fc"], SIGN_FLOOR)
-    save_cycles(run_dir / "run2_cycles.txt", fig2, balance2)
+    # run 2: whole IP started in lock. It does not reach its balance in its cycles, so
+    # its error, the sign of its charge and the model's step are taken against run 1's
+    # balance, which the same detector and pump set and run 2's own charges do not.
+    err2 = fig2["timing_err_ps"] - balance1
+    wrong, judged = measure.wrong_sign(err2, fig2["charge_fc"], SIGN_FLOOR)
+    save_cycles(run_dir / "run2_cycles.txt", fig2, balance1)
     np.savetxt(run_dir / "model_cycles.txt", np.column_stack([model["t_edges"], model["err_ps"]]),
                fmt="%.9e", header="t_edge_s err_ps  (benches/lock.py; model/scenario.py, run 2's step)")
-    print(f"run2_balance_ps = {balance2:.3f}")
     print(f"run2_err0_ps = {err2[0]:.3f}")
     print(f"run2_cycles = {fig2['counts'].size}")
     print(f"run2_sign_cycles = {judged}")
