@@ -6,7 +6,7 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -403,23 +403,18 @@ def main(argv=None):
     start = time.time()
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # The oscillator with the IP's loads at both ends of the fit's span. Then, as the
-        # workers free up: the detector and pump fit at the tank's amplitude, a point where
-        # the ends put the lock, a point where those three put it, the model's fits.
-        ends = [pool.submit(fit_point, corner, band, v, run_dir) for v in FIT_ENDS]
-
-        def detector_job():
-            first = next(as_completed(ends)).result()
-            return detector_fit(corner, run_dir, first["tank_v"], first["vtune"])
-
-        detector_future = pool.submit(detector_job)
-        ends = [j.result() for j in ends]
+        # The oscillator with the IP's loads at both ends of the fit's span; then a point
+        # where the ends put the lock beside the detector and pump fit at the ends' mean
+        # amplitude; then a point where those three put the lock beside the model's fits.
+        ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir), FIT_ENDS))
         v_est = line_estimate(ends, f_target)
         if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
             print(f"lock: band {band} runs at {ends[0]['f_hz'] / 1e9:.5f} and "
                   f"{ends[1]['f_hz'] / 1e9:.5f} GHz at {FIT_ENDS[0]} and {FIT_ENDS[1]} V, so its "
                   f"lock at {v_est:.3f} V lies outside them", file=sys.stderr)
             return 1
+        amp = float(np.mean([p["tank_v"] for p in ends]))
+        detector_future = pool.submit(detector_fit, corner, run_dir, amp, v_est)
         points = ends + [pool.submit(fit_point, corner, band, round(v_est, 3), run_dir).result()]
         v_near, _ = lock_point(tuning_fit(points), f_target)
         if abs(v_near - v_est) < FIT_MIN_STEP:

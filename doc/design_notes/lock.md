@@ -55,10 +55,10 @@ from that zero instead of 20 ps.
 - Cause: the sampler's aperture and the pulse lag the reference's 50 % point by an amount
   that grows at the slow corner, and the start was aimed with the tt detector zero of
   `benches/sspd_tb.sp` (0.59 ps) at every corner.
-- Fix: run 1's error is taken against its balance point, the crossing at which a straight
-  line through its charge a cycle against its error passes zero. Run 2's charge sign is
-  judged against run 1's balance point, which run 2's own charges do not set. The starts
-  are aimed with the model's detector and pump fit at the corner (section 6).
+- Fix: errors are taken against run 1's balance point, the crossing at which a straight
+  line through its charge a cycle against its error (within 10 ps of the sampling
+  instant) passes zero. The starts are aimed with the model's detector and pump fit at
+  the corner (section 6).
 - Run: `python3 benches/lock.py --corner ss`, band 6, on the circuits before the model's
   and the oscillator's changes (run folder).
 
@@ -85,8 +85,8 @@ charge's zero at -2.27 ps at tt, while run 1 balanced at 1.62 ps and run 2 at 1.
   reference, while the loop holds it nearly still; any lag of the held sample or of the
   pump's reading then shows as a shift of the zero.
 - Fix: in the bench, the fit's zero only aims the starts, so both starts lie within a few
-  picoseconds of 20 ps from the balance; every judged figure is taken against a balance
-  point measured in the runs. Each run prints its start against its own balance.
+  picoseconds of 20 ps from the balance; every judged figure is taken against run 1's
+  balance, and each run prints its start against it.
 - Run: `python3 benches/lock.py --corner tt` after merging the model's branch at
   6599464 (run folder).
 
@@ -107,3 +107,19 @@ section 5).
 - Run: whole IP with the pumps off at tt, band 11, vtune 0.6, 9 ns at each step (run
   folder); `python3 benches/lock.py --corner ff`, band 17, on the circuits before the
   model's and the oscillator's changes (run folder).
+
+## 8 Run 2 did not reach its balance in twelve cycles
+
+With the flattened varactor (Kvco 190 MHz/V at the tt lock point against 265 before) run 2
+fell from 23.8 to 10.0 ps in twelve cycles, so no cycle lay within 10 ps of the sampling
+instant and its own balance could not be fitted. The bench stopped with an error.
+
+- Cause: the loop is slower with the smaller slope, and the charge a cycle is far from a
+  straight line at 10-24 ps (0.85 fC/ps there against 1.7 fC/ps near the balance), so a
+  balance extrapolated from run 2's cycles would be wrong by several picoseconds.
+- Fix: run 2's error, its charge sign and the model's step are taken against run 1's
+  balance. Run 1 settles through its balance within its thirty cycles, with the same
+  detector, pump and filter on transistors. Before the oscillator's change the two
+  runs' balances differed by 0.5 ps at tt, 0.1 ps at ss and 1.6 ps at ff.
+- Run: `signoff sim signoff/sumloc.toml lock --corner tt` with the bench of commit
+  6caa9e7.
