@@ -123,3 +123,18 @@ instant and its own balance could not be fitted. The bench stopped with an error
   runs' balances differed by 0.5 ps at tt, 0.1 ps at ss and 1.6 ps at ff.
 - Run: `signoff sim signoff/sumloc.toml lock --corner tt` with the bench of commit
   6caa9e7.
+
+## 9 Run 2 at ss runs 0.8 MHz fast of the fit
+
+At ss the model's step response ended 4.5 ps behind run 2's after eleven cycles, 22.8 % of
+the step against the row's 20 %, while run 1 followed the model within 0.9 ps. Over run 2
+the whole IP's oscillator ran 0.8-1.2 MHz faster than the fit of the same IP put it at the
+same mean vtune; at tt the difference was -0.2 MHz.
+
+- Cause: not settled. The fit runs with both pumps off and reads the frequency 4-9 ns
+  after the start; run 2 has the sampling pump on (its bias leg, its pulses on the
+  filter) and runs to 50 ns while the amplitude still grows at 125 C (0.504 to 0.518 V).
+  At 0.8 MHz the start's phase runs ahead by 0.4 ps a cycle, about the gap to the model.
+- Fix: none yet. The bench prints the figure as measured, and the row is missed at ss.
+- Run: `signoff sim signoff/sumloc.toml lock --corner ss` on commit d52af75; the
+  frequency against vtune was read from that run's `run2.txt` and fit files.
