@@ -31,7 +31,7 @@ T_RESET     = 1e-9       # divider reset at the start
 LANES = [f"l{k}{p}_{s}" for k in range(4) for p in "iq" for s in "pn"]
 
 #---- probes --------------------------------------------------------------------
-# Roles of measure.lock_figures; vtune is read at the IP's monitor pin.
+# Roles of measure.sample_errors, plus vtune at the monitor pin and the pump current.
 PROBES = {
     "vp":    "v(xip.pa)",
     "vn":    "v(xip.na)",

@@ -14,7 +14,6 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 EDGES = ("rise", "fall")
-ROLES = ("vp", "vn", "ref", "hp", "hn", "sp", "sn", "vdd", "idd")
 
 
 #---- input checks -------------------------------------------------------------
