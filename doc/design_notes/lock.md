@@ -83,7 +83,9 @@ charge's zero at -2.27 ps at tt, while run 1 balanced at 1.62 ps and run 2 at 1.
 
 - Cause: not found. The fit slides the oscillator 10 ps a cycle, 20 MHz off 32 times the
   reference, while the loop holds it nearly still; any lag of the held sample or of the
-  pump's reading then shows as a shift of the zero.
+  pump's reading then shows as a shift of the zero. The zero also moved from 3.86 to
+  -2.23 ps at tt with the amplitude and vtune of the end point handed to it (0.45 or
+  0.75 V), and lay at 0.98 ps with their mean, against run 1's balance at 1.44 ps.
 - Fix: in the bench, the fit's zero only aims the starts, so both starts lie within a few
   picoseconds of 20 ps from the balance; every judged figure is taken against run 1's
   balance, and each run prints its start against it.
@@ -138,3 +140,28 @@ same mean vtune; at tt the difference was -0.2 MHz.
 - Fix: none yet. The bench prints the figure as measured, and the row is missed at ss.
 - Run: `signoff sim signoff/sumloc.toml lock --corner ss` on commit d52af75; the
   frequency against vtune was read from that run's `run2.txt` and fit files.
+
+## 10 Results at the three corners
+
+The bench's figures on the merged circuits (flattened varactor, the model's detector and
+filter changes) are in the following table, each from `signoff sim signoff/sumloc.toml
+lock --corner C` on two cores. Run 1 is the settling run (behavioural oscillator and
+dividers, every other loop block on the schematic), run 2 the whole IP on the schematic
+started in lock; the model is the phase-domain loop fitted at the corner.
+
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| preset band, lock voltage (V) | fit | 13, 0.6023 | 8, 0.6199 | 19, 0.5639 |
+| Kvco at the lock (MHz/V) | fit | 189.8 | 185.1 | 192.5 |
+| start against run 1's balance (ps) | run 1 / run 2 | 19.43 / 19.47 | 19.88 / 19.90 | 19.05 / 19.10 |
+| err_ps, rms of the last 20 of 30 cycles (ps) | run 1 | 3.267 | 3.564 | 3.358 |
+| slips | run 1 / run 2 | 0 / 0 | 0 / 0 | 0 / 0 |
+| wrong_sign, of 12 cycles | run 2 | 0 | 0 | 0 |
+| power_mw | run 2 | 30.085 | 28.173 | 32.082 |
+| agree_pct | model against run 2 | 6.64 | 22.76 (missed) | 9.33 |
+| minutes: fits, run 1, run 2, bench | | 5.5, 11.0, 9.8, 18.0 | 5.8, 13.8, 11.7, 20.1 | 6.1, 13.3, 11.1, 20.6 |
+
+The ss and ff runs are on commit d52af75 and the tt run on commit 7ecb7ff, which adds
+only notes. Power is held at tt only. The full transistor settle (`make lock-full`) was not
+run on these circuits. `doc/plots/lock_tt.png` is drawn by `benches/plot_lock.py` from the
+tt run's cycle files.
