@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock model logic review r3 r4 r8 r9 r11 vco-start clean
+.PHONY: setup test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -30,9 +30,13 @@ test: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
-#---- closed loop on transistors at tt -----------------------------------------
+#---- lock bench at tt, its two runs on two cores -------------------------------
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
+
+#---- whole IP settling alone at tt, one core, about 45 minutes -----------------
+lock-full: setup
+	$(PY) benches/lock.py --full --corner tt --dir runs/lock-full
 
 #---- model and logic -----------------------------------------------------------
 model: setup

@@ -1,34 +1,12 @@
-"""The `lock` bench: the whole transistor IP closing its sub-sampling loop.
-
-A command bench of signoff (also run by hand: `python3 benches/lock.py --corner tt`).
-It reads the corner's header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST),
-adds the levels above them (ip/vco.sp, ip/div64.sp, ip/sumloc.sp) and the kit's
-standard cells, and runs three ngspice transients of the whole IP in $SIGNOFF_DIR, each
-from the preset band code and a vtune preset on the filter's capacitors, the reference
-through 50 Ohm with 100 ps edges, the eight lane buffers loaded by 30 fF a side plus wire:
-
-  1. `tune1`, `tune2`: both pumps off; the VCO's frequency at a first vtune guess and at
-     the vtune that the nominal slope predicts (each read back as it stood), and from the
-     two points the lock voltage, where the VCO runs at 32 x f_ref.
-  2. From tune2's sampling instants: the reference delay that puts the detector phase
-     error at +20 ps (VCO late) at the first instant after the oscillator has started.
-  3. `lock`: the same start at the lock voltage with that reference delay, the SSPD pump
-     on from the operating point and the FLL's pump off throughout (the state the
-     logic's handoff leaves); the run goes on until the loop has settled and then 20
-     more reference cycles.
-
-It prints err_ps (rms detector phase error over the last 20 reference cycles),
-slips (of those 20 cycles, how many had a VCO cycle count other than 32), power_mw
-(supply power of the whole IP over the same window), and, for the record, err0_ps,
-skew_ps, f_vco_ghz, vtune_v and minutes.  Any failed simulation exits non-zero.
-
-At the slow and fast corners the closed-loop settle is not run yet (the two-run form of
-the specification comes with the corners); there the command says so and exits 1.
-"""
+#-------------------------------------------------------------------------------
+# lock.py   two-run lock bench of the sampling loop
+#-------------------------------------------------------------------------------
 import argparse
 import os
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,167 +14,67 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import measure  # noqa: E402
+sys.path.insert(0, str(HERE.parent / "model"))
+
+import fits      # noqa: E402
+import ipdeck    # noqa: E402
+import measure   # noqa: E402
+import scenario  # noqa: E402
 import spicerun  # noqa: E402
 
-ROOT = HERE.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = ipdeck.ROOT
+PROBES = ipdeck.PROBES
+ROLES = ipdeck.ROLES
 
-LEAVES = ["bias", "coil", "vco_core", "refbuf", "sspd", "sspd_pump", "lpf", "div_cml",
-          "div_tspc", "pfd", "dz_pump", "quad_div", "pre_buf", "clk_buf"]
-LEVELS = ["vco", "div64", "sumloc"]
+#---- bench -----------------------------------------------------------------------
+WORKERS     = 2
+ERR0        = 20e-12     # detector phase error at the start, VCO late
+LAST        = 20         # cycles judged by err_ps
+SIGN_FLOOR  = 2.0        # ps, smallest error whose charge sign is judged
+SETTLED     = 0.8        # share of the final amplitude that marks the start
+RUN1_CYCLES = 30
+RUN2_CYCLES = 12
+FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
-F_REF = 250e6           # reference frequency of the bench (Hz), mid-range
-N = 32                  # sampling ratio
-T_EDGE = 100e-12        # reference edges, 10-90 % (specification)
-R_SRC = 50.0            # reference source impedance (Ohm)
-C_LANE = 30e-15         # lane input load a side (specification)
-C_LANE_WIRE = 20e-15    # lane buffer output wire a side, est. 150 um
-ERR0 = 20e-12           # detector phase error at the start (VCO late)
-T_ON = 8e-9             # the tuning runs' frequency window ends 2.5 reference cycles after
-                        # this (the oscillator's amplitude has settled by ~6 ns)
-T_STEP = 2.5e-12        # largest time step: 50 a VCO cycle (tools notes)
-LAST = 20               # reference cycles judged at the end
+# Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
+PRESET = {"tt": 13, "ss": 8, "ff": 19}
 
-# Preset band code and first vtune guess at each corner, from the oscillator bench
-# (benches/vco_tune.sp at vtune 0.6 V, tt: band 10 8.065, band 12 7.999, band 14 7.935,
-# band 16 7.874 GHz; the whole IP's loads pull it ~23 MHz lower): band 11 puts 32 x 250 MHz
-# nearest mid-vtune.
-PRESET = {"tt": {"band": 11, "vtune": 0.6}}
+#---- oscillator fit --------------------------------------------------------------
+FIT_ENDS    = (0.45, 0.75)
+FIT_MIN_STEP = 0.01      # least spacing of the two points at the lock
+FIT_STOP    = 9e-9
+FIT_WINDOW  = 5e-9       # frequency window at the end of each run
+VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
+VHALF       = 0.35
 
-# Settle time of the closed loop after the handoff, from the loop's equations
-# (model/loop.py) with the first-cut blocks' gains (detector 20.2 mV/ps, Gm*tau_p 108 fC/V,
-# Kvco 77-150 MHz/V): the rms error of the 20 cycles that follow is 3.3-4 ps there, from
-# a 20 ps start. The error is judged over the LAST reference cycles after it.
-T_SETTLE = 120e-9
-KVCO_NOM = 150e6        # VCO slope for the first step of the lock-voltage search (Hz/V)
-SKEW_NOM = 0.59e-12     # the detector's zero against the tank's crossing at tt (s), from
-                        # benches/sspd_tb.sp (delay at zero pump charge)
+#---- behavioural oscillator of run 1 -------------------------------------------------
+VA          = ROOT / "model" / "vco_phase.va"
+C_VTUNE     = 0.1e-12    # varactor gates seen from vtune, estimate
 
-# Probe names inside the IP instance xip (see ip/sumloc.sp and the blocks).
-PROBES = {
-    "vp": "v(xip.pa)", "vn": "v(xip.na)",
-    "ref": "v(xip.ref_s)",
-    "hp": "v(xip.hp)", "hn": "v(xip.hn)",
-    "sp": "v(xip.xsspd.fp)", "sn": "v(xip.xsspd.fn)",
-    "vtune": "v(vtune_mon)",
-    "vdd": "v(vdd)", "idd": "i(vsup)",
-}
-PROBES_ROLES = {k: v for k, v in PROBES.items() if k != "vtune"}
-# internal nodes of the filter that hold vtune (preset by .ic)
-FILTER_IC = ["xip.lf", "vtune_mon", "xip.xlpf.nr", "xip.xlpf.mid", "xip.xlpf.c1"]
+# The amplitude grows from zero with two TAU_START poles. A tank preset to its full swing
+# would charge the detector's coupling capacitors to that instant's voltage at the
+# operating point and offset the first held samples.
+TAU_START   = 50e-12
 
 
-def cells_text():
-    """The leaf cells: signoff's netlist under signoff, else the ip/ files."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in LEAVES)
-
-
-def header_text(corner):
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        return Path(path).read_text()
-    return spicerun.header(corner)
-
-
-def band_levels(code):
-    return {f"b{i}": (code >> i) & 1 for i in range(5)}
-
-
-def preamble(title, corner):
-    """A whole-IP deck's start: title, the corner's header, the leaf cells, the kit's
-    standard cells and the levels above the leaves."""
-    lines = [title, header_text(corner), cells_text(), f".include {KIT_CELLS}"]
-    return lines + [f".include {ROOT}/ip/{b}.sp" for b in LEVELS]
-
-
-def deck(corner, *, vtune, band, ref_delay, pump_on, t_stop, save_name):
-    """One transient of the whole IP with the bench around it."""
-    lines = preamble(f"* sumloc lock bench ({corner})", corner)
-    per = 1.0 / F_REF
-    lv = band_levels(band)
-    lanes = " ".join(f"l{k}{p}_{s}" for k in range(4) for p in "iq" for s in "pn")
-    lines += [
-        "* supply of the whole IP, and the bench's own supply for its stimuli",
-        "vsup vdd 0 {vdd}",
-        "vstim vst 0 {vdd}",
-        "* reference: a 0/vdd square through 50 Ohm with 100 ps edges",
-        f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {T_EDGE / 0.8:.4e} {T_EDGE / 0.8:.4e} "
-        f"{per / 2 - T_EDGE / 0.8:.6e} {per:.6e})",
-        f"rref refsrc ref_in {R_SRC}",
-        "cpad ref_in 0 100f  ; pad and input wire",
-        "* control levels that the logic will drive (standing in for rtl/ here)",
-    ]
-    for k, v in lv.items():
-        lines.append(f"v{k} {k} 0 {'{vdd}' if v else 0}")
-    on = "{vdd}"
-    lines += [
-        f"ven_ref en_ref 0 {on}", f"ven_vco en_vco 0 {on}", f"ven_sspd en_sspd 0 {on}",
-        f"ven_fll en_fll 0 0", f"ven_div en_div 0 {on}", f"ven_lpf en_lpf 0 {on}",
-        f"ven_clk en_clk 0 {on}", "vhold hold 0 0", "vpre0 preset0 0 0", "vpre1 preset1 0 0",
-        "* the divider is held in reset for the first nanosecond (its TSPC nodes are dynamic)",
-        "vrst rst_div 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-    ]
-    # the SSPD pump is on from the operating point (its bias settled), or off throughout
-    lines.append(f"ven_pump en_pump 0 {on if pump_on else 0}")
-    lines += [
-        f"xip ref_in b0 b1 b2 b3 b4 en_ref en_vco en_sspd en_pump en_fll en_div en_lpf en_clk",
-        f"+ hold preset0 preset1 rst_div clk_ctrl d64 win_lo win_hi vtune_mon {lanes} vdd 0 sumloc",
-        "* the logic's inputs: a flip-flop's clock pin each (est.)",
-        "cclk clk_ctrl 0 3f", "cd64 d64 0 3f", "cwl win_lo 0 2f", "cwh win_hi 0 2f",
-        "* lane inputs: 30 fF a side plus the buffer's output wire",
-    ]
-    for k in range(4):
-        for p in "iq":
-            for s in "pn":
-                lines.append(f"cl{k}{p}{s} l{k}{p}_{s} 0 {(C_LANE + C_LANE_WIRE):.3e}")
-    ic = " ".join(f"v({n})={vtune:.4f}" for n in FILTER_IC)
-    start = vco_start(band, spicerun.corners()[corner]["vdd"])
-    ic += " " + " ".join(f"v({n})={v}" for n, v in start["ic"].items())
-    lines += [
-        f".ic {ic}",
-        "* start of both cores: the amplitude loops' integrators preset near their steady",
-        "* value and a 25 ps differential kick into each tank (vco bench's start)",
-        f"ika xip.na xip.pa pulse(0 {start['kick']} 10p 5p 5p 20p 1)",
-        f"ikb xip.nb xip.pb pulse(0 {start['kick']} 10p 5p 5p 20p 1)",
-    ]
-    save = " ".join(PROBES.values())
-    lines += [
-        f".tran {T_STEP:.3e} {t_stop:.6e} 0 {T_STEP:.3e}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "rusage totiter trantime",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {save_name} {save}",
-        ".endc",
-        ".end",
-    ]
+#---- whole-IP deck ---------------------------------------------------------------
+def ip_deck(corner, *, band, vtune, ref_delay, pump, t_stop, save_name):
+    vdd = ipdeck.corner_vdd(corner)
+    lines = ipdeck.preamble(f"* sumloc lock bench, whole IP ({corner})", corner)
+    lines += ipdeck.supplies()
+    lines += ipdeck.reference(ref_delay)
+    lines += ipdeck.controls(band, pump=pump)
+    lines += ipdeck.instance()
+    lines += ipdeck.start(vtune, band, vdd)
+    lines += ipdeck.control(save_name, PROBES.values(), t_stop)
     return "\n".join(lines) + "\n"
 
 
-def vco_start(band, vdd):
-    """The oscillator's start: both amplitude-loop integrators preset near their steady
-    value (the vco bench's formula, benches/vco_tune.sp) and a 25 ps differential current
-    kick into each tank. The kick is the one the vco bench used when this bench was set up
-    (4.6 mA at 1.2 V); the vco bench now uses 3.7 mA, which overshoots less in the first
-    nanosecond."""
-    c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
-    kick = 4.6e-3 + 20e-3 * (vdd - 1.2)
-    return {"ic": {"xip.xvco.xa.c": round(c0, 4), "xip.xvco.xb.c": round(c0, 4)}, "kick": f"{kick:.4g}"}
-
-
-def simulate(corner, run_dir, name, **kw):
-    text = deck(corner, save_name=f"{name}.txt", **kw)
-    t0 = time.time()
+def simulate(text, run_dir, name):
+    start = time.time()
     spicerun.run(text, run_dir, name=name)
     data = measure.read_wrdata(Path(run_dir) / f"{name}.txt")
-    return data, (time.time() - t0) / 60.0
+    return data, (time.time() - start) / 60.0
 
 
 def vdiff(data):
@@ -211,105 +89,401 @@ def window_mean(data, name, t0, t1):
     return float(np.mean(data[name][sel]))
 
 
-def first_settled(samples, share=0.8):
-    """Index of the first sampling instant at which the sampler's input amplitude has
-    reached `share` of its largest value in the record: the oscillator has started."""
-    ok = np.flatnonzero(samples["amp"] >= share * float(np.max(samples["amp"])))
-    if ok.size == 0:
-        raise ValueError("the oscillator never reaches its amplitude in the record")
-    return int(ok[0])
+#---- oscillator fit with the IP's loads ------------------------------------------
+def fit_point(corner, band, vtune, run_dir):
+    """Whole IP with both pumps off at one vtune."""
+    name = f"fit_{vtune:.3f}".replace(".", "p")
+    per = 1.0 / ipdeck.F_REF
+    text = ip_deck(corner, band=band, vtune=vtune, ref_delay=per / 4, pump=False,
+                   t_stop=FIT_STOP, save_name=f"{name}.txt")
+    data, minutes = simulate(text, run_dir, name)
+    return dict(fit_figures(data, FIT_STOP - FIT_WINDOW, FIT_STOP), minutes=minutes)
 
 
+def fit_figures(data, t0, t1):
+    """Frequency, vtune and tank amplitude over [t0, t1]; the start's instants."""
+    samples = measure.sample_errors(data, ROLES)
+    k = measure.first_settled(samples["amp"], SETTLED)
+    t, vd = vdiff(data)
+    return {
+        "vtune": window_mean(data, PROBES["vtune"], t0, t1),
+        "f_hz": measure.vco_frequency(t, vd, t0, t1),
+        "tank_v": float(np.max(np.abs(vd[(t >= t0) & (t <= t1)]))),
+        "t_ref0": float(samples["t_ref"][0]),
+        "t_first": float(samples["t_ref"][k]),
+        "timing_first": float(samples["timing_err_ps"][k]) * 1e-12,
+    }
+
+
+def detector_fit(corner, run_dir, amp_v, v0):
+    """The model's fit of refbuf, sspd and sspd_pump at this corner around the tank's
+    amplitude. Its chain_skew_ps, the tank's crossing against ref_s at which the pump's
+    charge a cycle is zero, aims both runs' starts."""
+    run_dir = Path(run_dir) / "detector"
+    ileg = fits.fit_bias(corner, run_dir)["bias_leg_ua"]
+    out = fits.fit_sspd(corner, run_dir, amp_v, v0, ileg)
+    return {k: v for k, v in out.items() if k != "sweep"}
+
+
+def line_estimate(points, f_target):
+    """vtune where the straight line through two fit points meets f_target."""
+    (v0, f0), (v1, f1) = [(p["vtune"], p["f_hz"]) for p in points]
+    if not f1 > f0:
+        raise ValueError("line_estimate: the frequency does not rise with vtune")
+    return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def tuning_fit(points):
+    """1/f^2 (1/GHz^2) as a quadratic in x = (vtune - VMID)/VHALF, least squares: the
+    form of the behavioural oscillator's tank."""
+    v = np.array([p["vtune"] for p in points], dtype=float)
+    f = np.array([p["f_hz"] for p in points], dtype=float)
+    if v.size < 3:
+        raise ValueError(f"tuning_fit: {v.size} points, need 3")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("tuning_fit: the frequency does not rise with vtune over the points")
+    q2, q1, q0 = np.polyfit((v - VMID) / VHALF, 1e18 / f ** 2, 2)
+    return {"q0": float(q0), "q1": float(q1), "q2": float(q2), "v_lo": float(v[0]), "v_hi": float(v[-1])}
+
+
+def local_fit(points, f_target):
+    """tuning_fit through the three points nearest the lock voltage that all the points
+    put it at."""
+    v_all, _ = lock_point(tuning_fit(points), f_target)
+    near = sorted(points, key=lambda p: abs(p["vtune"] - v_all))[:3]
+    return dict(tuning_fit(near), v_lo=min(p["vtune"] for p in points),
+                v_hi=max(p["vtune"] for p in points))
+
+
+def lock_point(fit, f_target):
+    """Lock voltage inside the fitted span and the slope there (Hz/V)."""
+    c = [fit["q2"], fit["q1"], fit["q0"] - 1e18 / f_target ** 2]
+    roots = np.roots(c) if c[0] != 0 else np.array([-c[2] / c[1]])
+    roots = roots[np.isreal(roots)].real * VHALF + VMID
+    roots = roots[(roots >= fit["v_lo"]) & (roots <= fit["v_hi"])]
+    if roots.size != 1:
+        raise ValueError(f"lock_point: {f_target / 1e9:.5f} GHz has no single lock voltage in "
+                         f"{fit['v_lo']:.3f}-{fit['v_hi']:.3f} V")
+    v_lock = float(roots[0])
+    x = (v_lock - VMID) / VHALF
+    q = fit["q0"] + x * (fit["q1"] + x * fit["q2"])
+    dq = (fit["q1"] + 2 * x * fit["q2"]) / VHALF
+    return v_lock, float(-0.5e9 * dq * q ** -1.5)
+
+
+def ref_delay_for(point, f_target, err0, zero):
+    """Reference delay that puts the detector error at err0 at the first settled
+    instant, from a fit run whose reference rose at per/4: the run's timing error
+    there, less the phase that the step to f_target adds by then."""
+    per = 1.0 / ipdeck.F_REF
+    drift = (f_target - point["f_hz"]) / f_target * point["t_first"]
+    return (per / 4 + point["timing_first"] - drift - (err0 + zero)) % per
+
+
+#---- run 1: loop blocks on transistors around the behavioural oscillator --------
+LOOP = """\
+xbias en_vco en_sspd en_pump en_fll en_div en_lpf en_clk
++ ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq
++ ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q vdd 0 bias
+xref   ref_in ref_s ref_pfd clk_ctrl en_ref vdd 0 refbuf
+cw_refs ref_s   0 10f
+cw_refp ref_pfd 0 10f
+xsspd  pa na ref_s hp hn pulse en_sspd ib_sspd vdd 0 sspd
+xpump  hp hn pulse en_pump pump ib_pump vdd 0 sspd_pump
+vpump  pump lf 0
+xlpf   lf vtune hold preset0 preset1 win_lo win_hi en_lpf ib_lpf vdd 0 lpf
+cw_vt  vtune 0 20f
+xpfd   ref_pfd d32 up dn en_fll vdd 0 pfd
+xdz    up dn lf en_fll ib_fll vdd 0 dz_pump
+cw_d32 d32 0 8f
+cclk   clk_ctrl 0 3f
+cwl    win_lo 0 2f
+cwh    win_hi 0 2f
+"""
+
+# Run 1's probes: the loop blocks sit at the top level of the deck.
+RUN1_PROBES = {
+    "vp": "v(pa)", "vn": "v(na)", "ref": "v(ref_s)", "hp": "v(hp)", "hn": "v(hn)",
+    "sp": "v(xsspd.fp)", "sn": "v(xsspd.fn)", "vdd": "v(vdd)", "idd": "i(vsup)",
+    "vtune": "v(vtune)", "ipump": "i(vpump)",
+}
+RUN1_IC = ["lf", "vtune", "xlpf.nr", "xlpf.mid", "xlpf.c1"]
+
+
+def oscillator(fit, amp_v, phase):
+    """Behavioural oscillator and dividers at the fitted tuning, its excess phase
+    preset to phase (cycles)."""
+    return [
+        f"vfr    fr    0 {ipdeck.F_REF / 1e8:.6g}",
+        "vth    th    0 0",
+        "venosc enosc 0 1",
+        "vdgate dgate 0 1",
+        "vnil   nil   0 0",
+        "nosc vtune nil nil nil nil nil enosc fr th nil nil dgate nil nil nil",
+        "+ ph a1 amp pa na d32a d64a refa plsa clka osc",
+        f".model osc vco_phase nratio={ipdeck.N} vmid={VMID} vhalf={VHALF} q0={fit['q0']:.9e}",
+        f"+ q1={fit['q1']:.9e} q2={fit['q2']:.9e} amp_v={amp_v:.4f} tau_a={TAU_START:.3e} vcm={{vdd}}",
+        "bd32 d32 0 v = {vdd}*v(d32a)",
+        f"cvt  vtune 0 {C_VTUNE:.3e}",
+        f".ic v(ph)={phase:.6f} v(a1)=0 v(amp)=0",
+    ]
+
+
+def run1_phase(t_sample, err0, zero):
+    """Excess phase (cycles) that puts the tank's rising crossing err0 + zero after
+    the sampling instant t_sample, for a tank at exactly N x f_ref."""
+    f0 = ipdeck.N * ipdeck.F_REF
+    return float((-f0 * (t_sample + err0 + zero)) % 1.0)
+
+
+def run1_deck(corner, *, lines, vtune, band, ref_delay, t_stop, save_name, osdi):
+    """Loop blocks as transistors around the given oscillator lines."""
+    deck = [f"* sumloc lock bench, run 1 ({corner})", ipdeck.header_text(corner),
+            ipdeck.cells_text(), f".include {ipdeck.KIT_CELLS}"]
+    deck += ipdeck.supplies()
+    deck += ipdeck.reference(ref_delay)
+    deck += ipdeck.controls(band, pump=True, vco=False, div=False, clk=False)
+    deck += LOOP.splitlines()
+    deck += lines
+    deck.append(".ic " + " ".join(f"v({n})={vtune:.4f}" for n in RUN1_IC))
+    deck += ipdeck.control(save_name, RUN1_PROBES.values(), t_stop, osdi=osdi)
+    return "\n".join(deck) + "\n"
+
+
+def build_oscillator(run_dir):
+    """The behavioural oscillator's OSDI in the run folder."""
+    osdi = Path(run_dir).resolve() / "vco_phase.osdi"
+    done = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.exists():
+        raise RuntimeError("openvaf failed on vco_phase.va:\n" + done.stdout + done.stderr)
+    return osdi
+
+
+#---- figures of a run's cycles --------------------------------------------------
+def cycle_figures(data, probes=PROBES, n=ipdeck.N):
+    """Timing error, count, charge, vtune and power of every cycle from the first
+    settled instant."""
+    roles = {k: probes[k] for k in ROLES}
+    samples = measure.sample_errors(data, roles)
+    k = measure.first_settled(samples["amp"], SETTLED)
+    t = data["time"]
+    vd = data[probes["vp"]] - data[probes["vn"]]
+    half = 0.5 / measure.vco_frequency(t, vd, t[0] + 0.5 * (t[-1] - t[0]), t[-1])
+    edges = samples["t_ref"][k:]
+    edges = edges[edges + half <= t[-1]]
+    if edges.size < 2:
+        raise ValueError("cycle_figures: fewer than two settled sampling instants")
+    counts = measure.cycle_counts(t, vd, edges)
+    charge = measure.cycle_charge(t, data[probes["ipump"]], edges)
+    vtune = measure.cycle_charge(t, data[probes["vtune"]], edges) / np.diff(edges)
+    timing = samples["timing_err_ps"][k:k + edges.size - 1]
+    held = samples["held_err_ps"][k:k + edges.size - 1]
+    power = measure.supply_power(t, data[probes["vdd"]], data[probes["idd"]], edges[0], edges[-1])
+    return {
+        "t_ref": edges[:-1].copy(),
+        "timing_err_ps": timing,
+        "held_err_ps": held,
+        "charge_fc": charge * 1e15,
+        "vtune_v": vtune,
+        "counts": counts,
+        "slips": measure.slips(counts, n),
+        "power_mw": power * 1e3,
+    }
+
+
+def save_cycles(path, figures, zero):
+    cols = [figures["t_ref"], figures["timing_err_ps"] - zero, figures["held_err_ps"],
+            figures["charge_fc"], figures["counts"], figures["vtune_v"]]
+    np.savetxt(path, np.column_stack(cols), fmt="%.9e",
+               header=f"t_ref_s err_ps held_err_ps charge_fc count vtune_v  (benches/lock.py; "
+                      f"err_ps is the tank's crossing less the loop's balance point {zero:.3f} ps)")
+
+
+#---- lock-full: the whole IP settling on its own --------------------------------
+def run_full(corner, band, v_lock, delay, t_first, run_dir):
+    per = 1.0 / ipdeck.F_REF
+    t_stop = t_first + FULL_SETTLE + (LAST + 0.6) * per
+    text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
+                   t_stop=t_stop, save_name="full.txt")
+    data, minutes = simulate(text, run_dir, "full")
+    fig = cycle_figures(data)
+    balance = measure.loop_zero(fig["timing_err_ps"], fig["charge_fc"])
+    err = fig["timing_err_ps"] - balance
+    save_cycles(run_dir / "full_cycles.txt", fig, balance)
+    print(f"full_balance_ps = {balance:.3f}")
+    print(f"full_err0_ps = {err[0]:.3f}")
+    print(f"full_cycles = {fig['counts'].size}")
+    print(f"full_minutes = {minutes:.1f}")
+    print(f"err_ps = {measure.rms(err[-LAST:]):.3f}")
+    print(f"slips = {fig['slips']}")
+    print(f"power_mw = {fig['power_mw']:.3f}")
+    return 0
+
+
+#---- the two runs ------------------------------------------------------------------
+def run1(corner, band, fit, v_lock, point, zero, run_dir, cycles):
+    per = 1.0 / ipdeck.F_REF
+    osdi = build_oscillator(run_dir)
+    phase = run1_phase(point["t_ref0"], ERR0, zero)
+    lines = oscillator(fit, point["tank_v"], phase)
+    text = run1_deck(corner, lines=lines, vtune=v_lock, band=band, ref_delay=per / 4,
+                     t_stop=point["t_ref0"] + (cycles + 0.6) * per, save_name="run1.txt", osdi=osdi)
+    data, minutes = simulate(text, run_dir, "run1")
+    return cycle_figures(data, RUN1_PROBES), minutes
+
+
+def run2(corner, band, v_lock, point, zero, run_dir, cycles):
+    per = 1.0 / ipdeck.F_REF
+    f_target = ipdeck.N * ipdeck.F_REF
+    delay = ref_delay_for(point, f_target, ERR0, zero)
+    text = ip_deck(corner, band=band, vtune=v_lock, ref_delay=delay, pump=True,
+                   t_stop=point["t_first"] + (cycles + 0.6) * per, save_name="run2.txt")
+    data, minutes = simulate(text, run_dir, "run2")
+    return cycle_figures(data), minutes
+
+
+#---- the model's response to run 2's step -------------------------------------------
+def model_fits(corner, run_dir):
+    """Every block fit of the model at the corner but the hold path, which the start in
+    lock does not reach."""
+    start = time.time()
+    params = fits.parameters(corner, Path(run_dir) / "fits", hold=False)
+    return params, (time.time() - start) / 60.0
+
+
+def trap_tank(params, h=ipdeck.T_STEP, f_hz=ipdeck.N * ipdeck.F_REF):
+    """The fitted tank as the trapezoidal rule at a fixed step h integrates it near f_hz:
+    every 1/f^2 term scaled by (tan x / x)^2, x = pi f h, so each frequency falls by
+    x / tan x."""
+    x = np.pi * f_hz * h
+    scale = (np.tan(x) / x) ** 2
+    return dict(params, **{k: params[k] * scale for k in fits.TANK_NAMES})
+
+
+def model_response(params, band, err0_ps, cycles, run_dir):
+    """The phase-domain loop started at its lock point of the band with run 2's error:
+    the error at each reference edge (ps). Its tank is the one that run 2's time step
+    sees, so both start at the same vtune."""
+    f_target = ipdeck.N * ipdeck.F_REF
+    params = trap_tank(params)
+    v0 = fits.lock_vtune(params, band, f_target)
+    if v0 is None:
+        raise ValueError(f"the model's tank of band {band} does not reach {f_target / 1e9:.3f} GHz")
+    locked = {"band": band, "vtune_v": v0, "err0_ps": float(err0_ps)}
+    out = scenario.run(params, {"f_ref_hz": ipdeck.F_REF, "t_stop_s": (cycles + 1.5) / ipdeck.F_REF,
+                                "start_locked": locked}, Path(run_dir) / "model")
+    err = np.asarray(out["err_ps"], dtype=float)
+    if err.size < cycles:
+        raise ValueError(f"the model gave {err.size} reference edges, need {cycles}")
+    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0}
+
+
+#---- bench -----------------------------------------------------------------------
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="the lock bench")
+    ap = argparse.ArgumentParser(description="lock bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "lock")))
-    ap.add_argument("--settle-ns", type=float, default=T_SETTLE * 1e9,
-                    help="closed-loop time after the handoff before the judged cycles")
+    ap.add_argument("--run1-cycles", type=int, default=RUN1_CYCLES)
+    ap.add_argument("--run2-cycles", type=int, default=RUN2_CYCLES)
+    ap.add_argument("--full", action="store_true", help="whole IP settling on its own (lock-full)")
     a = ap.parse_args(argv)
     corner = a.corner
     run_dir = Path(a.dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cells = cells_text()   # read under signoff, also at corners not run yet
-    hdr = header_text(corner)
-    if not cells.strip() or not hdr.strip():
+    if not ipdeck.cells_text().strip() or not ipdeck.header_text(corner).strip():
         print("lock: empty header or netlist", file=sys.stderr)
         return 1
     if corner not in PRESET:
-        print(f"lock: the closed-loop settle at corner {corner} is not run yet "
-              f"(its preset band and the two-run form come with the corners)", file=sys.stderr)
+        print(f"lock: no preset band for corner {corner}", file=sys.stderr)
         return 1
+    band = PRESET[corner]
+    f_target = ipdeck.N * ipdeck.F_REF
     start = time.time()
-    p = PRESET[corner]
-    per = 1.0 / F_REF
-    f_target = N * F_REF
-    win = (T_ON - 2e-9, T_ON + 2.5 * per)   # frequency window of the tuning runs
-    pre = dict(band=p["band"], ref_delay=per / 4, pump_on=False, t_stop=T_ON + 3 * per)
 
-    # 1. the free-running frequency at the first guess of vtune, then at the vtune that the
-    #    nominal slope predicts; the lock voltage from the two points (vtune as it stood
-    #    in each run's window, read back, not as it was preset)
-    v1 = p["vtune"]
-    d1, _ = simulate(corner, run_dir, "tune1", vtune=v1, **pre)
-    f1 = measure.vco_frequency(*vdiff(d1), *win)
-    v1 = window_mean(d1, PROBES["vtune"], *win)
-    v2 = min(max(v1 + (f_target - f1) / KVCO_NOM, 0.25), 0.95)
-    if abs(v2 - v1) < 0.03:
-        v2 = v1 + (0.03 if v1 < 0.6 else -0.03)
-    d2, _ = simulate(corner, run_dir, "tune2", vtune=v2, **pre)
-    f2 = measure.vco_frequency(*vdiff(d2), *win)
-    v2 = window_mean(d2, PROBES["vtune"], *win)
-    kvco = (f2 - f1) / (v2 - v1)
-    print(f"f_tune1_ghz = {f1 / 1e9:.5f}")
-    print(f"vtune1_v = {v1:.4f}")
-    print(f"f_tune2_ghz = {f2 / 1e9:.5f}")
-    print(f"vtune2_v = {v2:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    if kvco <= 0:
-        print(f"lock: the VCO's slope is not positive ({kvco / 1e6:.1f} MHz/V)", file=sys.stderr)
-        return 1
-    v_lock = v2 + (f_target - f2) / kvco
-    print(f"vtune_lock_v = {v_lock:.4f}")
-    if not 0.25 <= v_lock <= 0.95:
-        print(f"lock: the lock voltage {v_lock:.3f} V is outside the window of band {p['band']}",
-              file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(WORKERS) as pool:
+        # The oscillator with the IP's loads at both ends of the fit's span; then a point
+        # where the ends put the lock beside the detector and pump fit at the ends' mean
+        # amplitude; then a point where those three put the lock beside the model's fits.
+        ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir), FIT_ENDS))
+        v_est = line_estimate(ends, f_target)
+        if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
+            print(f"lock: band {band} runs at {ends[0]['f_hz'] / 1e9:.5f} and "
+                  f"{ends[1]['f_hz'] / 1e9:.5f} GHz at {FIT_ENDS[0]} and {FIT_ENDS[1]} V, so its "
+                  f"lock at {v_est:.3f} V lies outside them", file=sys.stderr)
+            return 1
+        amp = float(np.mean([p["tank_v"] for p in ends]))
+        detector_future = pool.submit(detector_fit, corner, run_dir, amp, v_est)
+        points = ends + [pool.submit(fit_point, corner, band, round(v_est, 3), run_dir).result()]
+        v_near, _ = lock_point(tuning_fit(points), f_target)
+        if abs(v_near - v_est) < FIT_MIN_STEP:
+            v_near = v_est + (FIT_MIN_STEP if v_near >= v_est else -FIT_MIN_STEP)
+        near_future = pool.submit(fit_point, corner, band, round(v_near, 3), run_dir)
+        model_future = None if a.full else pool.submit(model_fits, corner, run_dir)
+        points.append(near_future.result())
+        detector = detector_future.result()
+        fit = local_fit(points, f_target)
+        v_lock, kvco = lock_point(fit, f_target)
+        point = min(points, key=lambda p: abs(p["vtune"] - v_lock))
+        zero = detector["chain_skew_ps"] * 1e-12
+        print(f"band = {band}")
+        for p in points:
+            print(f"fit_f_ghz_{p['vtune']:.3f}".replace(".", "p") + f" = {p['f_hz'] / 1e9:.5f}")
+        print(f"vtune_lock_v = {v_lock:.4f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"tank_v = {point['tank_v']:.4f}")
+        print(f"fit_zero_ps = {zero * 1e12:.3f}")
+        print(f"fit_minutes = {(time.time() - start) / 60:.1f}")
+        if a.full:
+            delay = ref_delay_for(point, f_target, ERR0, zero)
+            return run_full(corner, band, v_lock, delay, point["t_first"], run_dir)
 
-    # 2. the reference delay that gives the detector phase error ERR0 at the first sampling
-    #    instant after the oscillator has started: from the second run's timing error
-    #    there, moved by the phase that the small frequency change to the lock voltage adds
-    #    by then, and by the sampler's own skew (its zero against the tank's crossing)
-    s2 = measure.sample_errors(d2, PROBES_ROLES)
-    k = first_settled(s2)
-    t_first = s2["t_ref"][k]
-    tau = s2["timing_err_ps"][k] * 1e-12 - (f_target - f2) / f_target * t_first
-    ref_delay = (per / 4 + tau - (ERR0 + SKEW_NOM)) % per
+        # settling run and transistor cycles, one worker each
+        job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
+        params, model_minutes = model_future.result()
+        job2 = pool.submit(run2, corner, band, v_lock, point, zero, run_dir, a.run2_cycles)
+        fig1, minutes1 = job1.result()
+        if fig1["counts"].size < LAST:
+            print(f"lock: run 1 has {fig1['counts'].size} cycles, fewer than {LAST}", file=sys.stderr)
+            return 1
+        balance1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
+        fig2, minutes2 = job2.result()
+        model = model_response(params, band, fig2["timing_err_ps"][0] - balance1,
+                               fig2["counts"].size, run_dir)
 
-    # 3. the closed loop: the same start with the SSPD pump on from the operating point
-    #    (FLL pump off), run to settle, then LAST cycles judged
-    t_stop = t_first + a.settle_ns * 1e-9 + (LAST + 1.5) * per
-    d3, minutes = simulate(corner, run_dir, "lock", vtune=v_lock, band=p["band"], ref_delay=ref_delay,
-                           pump_on=True, t_stop=t_stop)
-    s3 = measure.sample_errors(d3, PROBES_ROLES)
-    fig = measure.lock_figures(d3, PROBES_ROLES, n=N, last=LAST)
-    k = first_settled(s3)
-    # the start's error in the timing form, less the detector's own zero (the mean of timing
-    # less held form over the judged cycles, where both are small and agree in scale)
-    zero = float(np.mean(fig["timing_err_ps"] - fig["held_err_ps"]))
-    print(f"t_first_ns = {s3['t_ref'][k] * 1e9:.3f}")
-    print(f"err0_ps = {s3['timing_err_ps'][k] - zero:.3f}")
-    print(f"detector_zero_ps = {zero:.3f}")
-    print(f"skew_ps = {fig['skew_ps']:.3f}")
-    print(f"f_vco_ghz = {fig['f_vco_ghz']:.5f}")
-    print(f"vtune_end_v = {float(d3[PROBES['vtune']][-1]):.4f}")
-    np.savetxt(run_dir / "lock_cycles.txt",
-               np.column_stack([s3["t_ref"], s3["held_err_ps"], s3["timing_err_ps"]]),
-               header="t_ref_s held_err_ps timing_err_ps  (written by benches/lock.py)")
-    print(f"lock_run_minutes = {minutes:.1f}")
+    # run 1: settling from preset codes on the behavioural oscillator, judged against
+    # the point where its charge a cycle balances
+    err1 = fig1["timing_err_ps"] - balance1
+    save_cycles(run_dir / "run1_cycles.txt", fig1, balance1)
+    print(f"run1_balance_ps = {balance1:.3f}")
+    print(f"run1_err0_ps = {err1[0]:.3f}")
+    print(f"run1_cycles = {fig1['counts'].size}")
+    print(f"run1_minutes = {minutes1:.1f}")
+
+    # run 2: whole IP started in lock. It does not reach its balance in its cycles, so
+    # its error, the sign of its charge and the model's step are taken against run 1's
+    # balance, which the same detector and pump set and run 2's own charges do not.
+    err2 = fig2["timing_err_ps"] - balance1
+    wrong, judged = measure.wrong_sign(err2, fig2["charge_fc"], SIGN_FLOOR)
+    save_cycles(run_dir / "run2_cycles.txt", fig2, balance1)
+    np.savetxt(run_dir / "model_cycles.txt", np.column_stack([model["t_edges"], model["err_ps"]]),
+               fmt="%.9e", header="t_edge_s err_ps  (benches/lock.py; model/scenario.py, run 2's step)")
+    print(f"run2_err0_ps = {err2[0]:.3f}")
+    print(f"run2_cycles = {fig2['counts'].size}")
+    print(f"run2_sign_cycles = {judged}")
+    print(f"run2_minutes = {minutes2:.1f}")
+    print(f"model_vtune_lock_v = {model['vtune_v']:.4f}")
+    print(f"model_fit_minutes = {model_minutes:.1f}")
     print(f"minutes = {(time.time() - start) / 60:.1f}")
-    print(f"err_ps = {fig['err_ps']:.3f}")
-    print(f"slips = {fig['slips']:d}")
-    print(f"power_mw = {fig['power_mw']:.3f}")
+
+    # judged figures: the error from run 1, slips from each run, the rest from run 2
+    print(f"err_ps = {measure.rms(err1[-LAST:]):.3f}")
+    print(f"slips = {fig1['slips']}")
+    print(f"slips = {fig2['slips']}")
+    print(f"wrong_sign = {wrong}")
+    print(f"power_mw = {fig2['power_mw']:.3f}")
+    print(f"agree_pct = {measure.agreement(model['err_ps'], err2, err2[0]):.2f}")
     return 0
 
 

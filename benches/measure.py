@@ -1,18 +1,12 @@
-"""Measurements of SUMLOC's benches on ngspice waveforms.
-
-Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`:
-one header line of vector names (time first), then one row of numbers a time point.
-Times are in seconds, voltages in volts, currents in amperes.
-
-Sign convention of the loop: it locks the rising zero crossing of the VCO's differential
-signal to the rising edge of the reference.  The detector error is the time of that
-crossing minus the sampling instant, so a late VCO gives a positive error; at the
-sampling instant its signal is still below zero, so the held voltage is negative.
-
-Every function raises ValueError on an input it cannot answer from: a missing or empty
-input, a non-finite value, a time axis that does not strictly increase, vectors of
-unequal lengths, or too few crossings.  None returns a silent zero or NaN.
-"""
+#-------------------------------------------------------------------------------
+# measure.py   measurements on ngspice waveforms
+#-------------------------------------------------------------------------------
+# Waveforms are ngspice wrdata files written with wr_singlescale and wr_vecnames.
+# The loop locks the rising zero crossing of the VCO's differential signal to the
+# rising reference edge. The detector error is that crossing's time less the sampling
+# instant, so a late VCO has a positive error and a negative held voltage.
+# Every function raises ValueError on an input it cannot answer from, and none
+# returns a silent zero or NaN.
 import math
 from pathlib import Path
 
@@ -20,10 +14,9 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 EDGES = ("rise", "fall")
-ROLES = ("vp", "vn", "ref", "hp", "hn", "sp", "sn", "vdd", "idd")
 
 
-# ---- input checks ----
+#---- input checks -------------------------------------------------------------
 
 def _vector(x, name):
     """x as a non-empty, finite, one-dimensional float array."""
@@ -65,7 +58,7 @@ def _finite(x, name):
     return x
 
 
-# ---- reading ----
+#---- reading ------------------------------------------------------------------
 
 def read_wrdata(path):
     """The vectors of an ngspice `wrdata` file, by name: key 'time' and each vector name
@@ -121,7 +114,7 @@ def read_wrdata(path):
     return data
 
 
-# ---- crossings and the detector error ----
+#---- crossings and the detector error -----------------------------------------
 
 def crossings(t, v, level=0.0, edge="rise"):
     """Times at which v crosses level, rising (below level, then at or above it) or
@@ -181,7 +174,19 @@ def held_error(vhold, amp, f_vco):
     return -np.arcsin(vhold / amp) / (2 * np.pi * f_vco)
 
 
-# ---- cycle counts ----
+def first_settled(amp, share=0.8):
+    """Index of the first sampling instant whose amplitude reaches share of the
+    largest in the record: the oscillator has started."""
+    amp = _vector(amp, "amp")
+    share = _finite(share, "share")
+    if not 0 < share <= 1:
+        raise ValueError(f"first_settled: share must be in (0, 1], not {share!r}")
+    top = float(np.max(amp))
+    if top <= 0:
+        raise ValueError("first_settled: no positive amplitude in the record")
+    return int(np.flatnonzero(amp >= share * top)[0])
+
+#---- cycle counts -------------------------------------------------------------
 
 def cycle_counts(t, vdiff, t_edges):
     """Number of rising zero crossings of vdiff in each window [t_k + T/2, t_k+1 + T/2)
@@ -216,7 +221,7 @@ def slips(counts, n):
     return int(np.count_nonzero(c != n))
 
 
-# ---- reductions ----
+#---- reductions ---------------------------------------------------------------
 
 def rms(x):
     """Root mean square of x."""
@@ -249,13 +254,13 @@ def supply_power(t, v, i, t0, t1):
     return float(trapezoid(pp, tt) / (t1 - t0))
 
 
-# ---- the lock bench ----
+#---- sampling instants --------------------------------------------------------
 
 def _names(names, role):
     x = names[role]
     lst = [x] if isinstance(x, str) else list(x)
     if not lst or not all(isinstance(s, str) for s in lst):
-        raise ValueError(f"lock_figures: role {role!r} must name one vector or a list of them")
+        raise ValueError(f"sample_errors: role {role!r} must name one vector or a list of them")
     return lst
 
 
@@ -279,14 +284,14 @@ def _roles(data, names, roles):
     """The time axis and each role's vector; the supplies as lists."""
     missing = [r for r in roles if r not in names]
     if missing:
-        raise ValueError(f"lock_figures: roles without a vector name: {missing}")
+        raise ValueError(f"sample_errors: roles without a vector name: {missing}")
     if "time" not in data:
-        raise ValueError("lock_figures: no 'time' vector")
+        raise ValueError("sample_errors: no 'time' vector")
     t = _time(data["time"])
 
     def vec(name):
         if name not in data:
-            raise ValueError(f"lock_figures: vector {name!r} not in the data "
+            raise ValueError(f"sample_errors: vector {name!r} not in the data "
                              f"(has {sorted(k for k in data if k != 'time')})")
         return _series(t, data[name], name)[1]
 
@@ -303,7 +308,7 @@ def sample_errors(data, names):
     """Every sampling instant of a record and the detector error there.
 
     names maps the roles 'vp', 'vn', 'ref', 'hp', 'hn', 'sp', 'sn' and 'vdd' to vector
-    names, as in lock_figures.  The instants are the rising crossings of ref at half the
+    names, a list of names for the supplies.  The instants are the rising crossings of ref at half the
     first supply's median voltage that have a hold phase (a falling ref crossing) and a
     whole VCO cycle around them inside the record.  Returns a dict of arrays:
       t_ref          the instants (s)
@@ -360,103 +365,72 @@ def sample_errors(data, names):
     }
 
 
-def lock_figures(data, names, n=32, last=20):
-    """The lock bench's figures from a read_wrdata dict.
+#---- pump charge and its sign -------------------------------------------------
+def cycle_charge(t, i, t_edges):
+    """Charge of current i in each window [t_k, t_k+1) between consecutive edges (C),
+    by trapezoidal integration with i interpolated at the window ends."""
+    t, i = _series(t, i, "i")
+    e = _vector(t_edges, "t_edges")
+    if e.size < 2:
+        raise ValueError("cycle_charge: fewer than two edges")
+    if np.any(np.diff(e) <= 0):
+        raise ValueError("cycle_charge: edges not strictly increasing")
+    if e[0] < t[0] or e[-1] > t[-1]:
+        raise ValueError(f"cycle_charge: edges [{e[0]:.6g}, {e[-1]:.6g}] reach outside the record "
+                         f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    k = np.clip(np.searchsorted(t, e, "right") - 1, 0, t.size - 2)
+    ie = np.interp(e, t, i)
+    qe = q[k] + 0.5 * (i[k] + ie) * (e - t[k])
+    return np.diff(qe)
 
-    names maps roles to vector names: 'vp', 'vn' (core A tank), 'ref' (ref_s, a 0..vdd
-    clock), 'hp', 'hn' (held nodes), 'sp', 'sn' (the sampler's input), 'vdd' and 'idd'
-    (supply voltage and source current, each one name or a list of them, in pairs).
 
-    The sampling instants are the rising crossings of ref at half the first supply's
-    median voltage; the hold phase after an instant lasts until ref's next falling
-    crossing.  The judged window is the last `last` reference cycles [t_k, t_k+1) whose
-    count window [t_k + T/2, t_k+1 + T/2) ends inside the record.  For each cycle:
-      vhold   hp - hn at the middle of the hold phase (V)
-      amp     peak of |sp - sn| over the cycle (V)
-      held    held_error(vhold, amp, f), f the VCO frequency (vp - vn) of the VCO cycle
-              around the instant (ps)
-      timing  detector_error of vp - vn at the instant (ps)
-      counts  cycle_counts of vp - vn
-    Figures:
-      err_ps     rms of held over the window
-      skew_ps    mean of timing over the window
-      err0_ps    held of the first sampling instant of the record
-      slips      windows whose count is not n
-      power_mw   sum over the supplies of supply_power from the window's first edge to
-                 its last (mW)
-      f_vco_ghz  mean VCO frequency over the window: whole periods between its first
-                 and last rising crossings of vp - vn, over their span
-    and the per-cycle arrays t_ref (s), vhold, amp, held_err_ps, timing_err_ps, counts.
-    """
-    if isinstance(n, bool) or int(n) != n or n <= 0:
-        raise ValueError(f"lock_figures: n must be a positive integer, not {n!r}")
-    if isinstance(last, bool) or int(last) != last or last <= 0:
-        raise ValueError(f"lock_figures: last must be a positive integer, not {last!r}")
-    r = _roles(data, names, ROLES)
-    t = r["t"]
-    vdiff = r["vp"] - r["vn"]
-    ref = r["ref"]
-    vheld = r["hp"] - r["hn"]
-    vsamp = np.abs(r["sp"] - r["sn"])
-    vdds, idds = r["vdd"], r["idd"]
-    if len(vdds) != len(idds):
-        raise ValueError(f"lock_figures: {len(vdds)} supply voltages against {len(idds)} currents")
+def loop_zero(err, charge, span=10.0):
+    """Error at which the charge a cycle crosses zero: the loop's own balance point,
+    from a straight line through the cycles with |err| < span. Needs three such cycles
+    and a charge that rises with the error."""
+    err = _vector(err, "err")
+    charge = _vector(charge, "charge")
+    if err.size != charge.size:
+        raise ValueError(f"loop_zero: {err.size} errors against {charge.size} charges")
+    span = _finite(span, "span")
+    sel = np.abs(err) < span
+    if np.count_nonzero(sel) < 3:
+        raise ValueError(f"loop_zero: {np.count_nonzero(sel)} cycle(s) with |err| < {span:g}, need 3")
+    slope, offset = np.polyfit(err[sel], charge[sel], 1)
+    if not slope > 0:
+        raise ValueError(f"loop_zero: the charge does not rise with the error (slope {slope:.3g})")
+    return float(-offset / slope)
 
-    level = 0.5 * float(np.median(vdds[0]))
-    if level <= 0:
-        raise ValueError(f"lock_figures: supply {names['vdd']!r} not positive")
-    rises = crossings(t, ref, level, "rise")
-    falls = crossings(t, ref, level, "fall")
-    c = crossings(t, vdiff, 0.0, "rise")
-    if c.size < 2:
-        raise ValueError(f"lock_figures: {c.size} rising crossing(s) of vp - vn")
-    half = 0.5 * float(np.median(np.diff(c)))
-    edges = rises[rises + half <= t[-1]]
-    if edges.size < last + 1:
-        raise ValueError(f"lock_figures: {edges.size} reference edges in the record, need {last + 1}")
-    e = edges[-(last + 1):]
 
-    def sample(k_edges):
-        """vhold, amp and local VCO frequency at the instants k_edges[:-1]."""
-        vh, amp, f = [], [], []
-        for a, b in zip(k_edges[:-1], k_edges[1:]):
-            j = np.searchsorted(falls, a, "right")
-            if j >= falls.size or falls[j] >= b:
-                raise ValueError(f"lock_figures: no hold phase (falling ref edge) after the instant {a:.6g}")
-            vh.append(float(np.interp(0.5 * (a + falls[j]), t, vheld)))
-            i0, i1 = np.searchsorted(t, a, "left"), np.searchsorted(t, b, "left")
-            if i1 <= i0:
-                raise ValueError(f"lock_figures: no samples in the reference cycle from {a:.6g}")
-            amp.append(float(np.max(vsamp[i0:i1])))
-            m = np.searchsorted(c, a, "right")
-            if m < 1 or m >= c.size:
-                raise ValueError(f"lock_figures: no VCO cycle around the instant {a:.6g}")
-            f.append(1.0 / (c[m] - c[m - 1]))
-        return np.array(vh), np.array(amp), np.array(f)
+def wrong_sign(err, charge, floor):
+    """Cycles with |err| >= floor whose charge does not have the sign of err.
 
-    vhold, amp, f_loc = sample(e)
-    held = held_error(vhold, amp, f_loc) * 1e12
-    timing = detector_error(t, vdiff, e[:-1]) * 1e12
-    counts = cycle_counts(t, vdiff, e)
-    v0, a0, f0 = sample(rises[:2])
-    err0 = float(held_error(v0, a0, f0)[0]) * 1e12
+    A late VCO (err > 0) needs charge into the filter (> 0), which raises vtune and
+    the frequency; a zero charge on such a cycle is wrong too. Returns (wrong, judged).
+    No judged cycle raises, since it would show nothing."""
+    err = _vector(err, "err")
+    charge = _vector(charge, "charge")
+    if err.size != charge.size:
+        raise ValueError(f"wrong_sign: {err.size} errors against {charge.size} charges")
+    floor = _finite(floor, "floor")
+    if floor <= 0:
+        raise ValueError(f"wrong_sign: floor must be positive, not {floor!r}")
+    judged = np.abs(err) >= floor
+    if not np.any(judged):
+        raise ValueError(f"wrong_sign: no cycle with |err| >= {floor:g}")
+    bad = judged & (np.sign(charge) != np.sign(err))
+    return int(np.count_nonzero(bad)), int(np.count_nonzero(judged))
 
-    win = c[(c >= e[0]) & (c <= e[-1])]
-    if win.size < 2:
-        raise ValueError("lock_figures: fewer than two VCO crossings in the window")
-    f_vco = (win.size - 1) / (win[-1] - win[0])
-    power = sum(supply_power(t, v, i, e[0], e[-1]) for v, i in zip(vdds, idds))
-    return {
-        "err_ps": rms(held),
-        "skew_ps": float(np.mean(timing)),
-        "err0_ps": err0,
-        "slips": slips(counts, n),
-        "power_mw": power * 1e3,
-        "f_vco_ghz": f_vco / 1e9,
-        "t_ref": e[:-1].copy(),
-        "vhold": vhold,
-        "amp": amp,
-        "held_err_ps": held,
-        "timing_err_ps": timing,
-        "counts": counts,
-    }
+
+#---- model against circuit ----------------------------------------------------
+def agreement(model, circuit, step):
+    """Largest |model - circuit| over cycles aligned by index, as % of |step|."""
+    model = _vector(model, "model")
+    circuit = _vector(circuit, "circuit")
+    if model.size != circuit.size:
+        raise ValueError(f"agreement: {model.size} model cycles against {circuit.size} circuit cycles")
+    step = _finite(step, "step")
+    if step == 0:
+        raise ValueError("agreement: zero step")
+    return float(np.max(np.abs(model - circuit)) / abs(step) * 100.0)

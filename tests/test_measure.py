@@ -1,4 +1,6 @@
-"""Tests of benches/measure.py on signals with known answers, made here."""
+#-------------------------------------------------------------------------------
+# test_measure.py   known answers for the measurements
+#-------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -25,7 +27,7 @@ def grid(t_end, dt=1 * PS):
     return np.linspace(0.0, t_end, int(round(t_end / dt)) + 1)
 
 
-# ---- crossings ----
+#---- crossings ----------------------------------------------------------------
 
 def test_crossings_of_a_sine_rise_and_fall():
     t = grid(5e-9, 7 * PS)  # a step that does not divide the period
@@ -58,7 +60,7 @@ def test_crossings_bad_input_raises(t, v, kw):
         measure.crossings(np.array(t), np.array(v), **kw)
 
 
-# ---- detector error, timing and voltage forms ----
+#---- detector error, timing and voltage forms ---------------------------------
 
 def edges_250mhz(n=20, first=2e-9):
     return first + T_REF * np.arange(n)
@@ -140,7 +142,7 @@ def test_held_error_bad_input_raises(vhold, amp, f):
         measure.held_error(vhold, amp, f)
 
 
-# ---- cycle counts and slips ----
+#---- cycle counts and slips ---------------------------------------------------
 
 def count_case(f_vco, t_rise=1e-9, n_edges=21, phase=None):
     t = grid(1e-9 + T_REF * n_edges + 1e-9)
@@ -224,7 +226,7 @@ def test_slips_counts_and_bad_input():
             measure.slips(counts, n)
 
 
-# ---- reductions ----
+#---- reductions ---------------------------------------------------------------
 
 def test_rms_known_values():
     assert measure.rms(np.array([3.0, -4.0])) == pytest.approx(math.sqrt(12.5))
@@ -252,7 +254,7 @@ def test_signed_worst_bad_input_raises():
             measure.signed_worst(np.array(x))
 
 
-# ---- supply power ----
+#---- supply power -------------------------------------------------------------
 
 def test_supply_power_sine_current_both_signs():
     t = grid(10e-9, 3 * PS)
@@ -290,7 +292,7 @@ def test_supply_power_bad_vectors_raise():
         measure.supply_power(t[::-1], np.ones(4), -np.ones(4), 0.5, 1.5)
 
 
-# ---- reading wrdata ----
+#---- reading wrdata -----------------------------------------------------------
 
 # ngspice 45's layout with wr_singlescale and wr_vecnames: names and numbers in columns,
 # a trailing space on each line
@@ -355,7 +357,7 @@ def test_read_wrdata_missing_file_raises(tmp_path):
         measure.read_wrdata(tmp_path)            # a folder
 
 
-# ---- the lock bench's figures ----
+#---- a locked record ----------------------------------------------------------
 
 NAMES = {
     "vp": "v(xip.pa)", "vn": "v(xip.na)", "ref": "v(xip.ref_s)",
@@ -411,90 +413,23 @@ def record():
     return lock_record()
 
 
-def test_lock_figures_known_answers(record):
-    fig = measure.lock_figures(record, NAMES, n=32, last=20)
-    assert fig["err_ps"] == pytest.approx(math.sqrt(45), abs=0.05)   # rms of 3 and 9 ps
-    assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
-    assert fig["err0_ps"] == pytest.approx(-20.0, abs=0.05)
-    assert fig["slips"] == 0                                         # the slip is before the window
-    assert fig["power_mw"] == pytest.approx(1.5, rel=1e-4)
-    assert fig["f_vco_ghz"] == pytest.approx(8.0, abs=1e-4)
-    assert fig["t_ref"] == pytest.approx(E0 + T_REF * np.arange(5, 25), abs=0.01 * PS)
-    assert fig["counts"].tolist() == [32] * 20
-    assert fig["held_err_ps"] == pytest.approx([held_offset(k) / PS for k in range(5, 25)], abs=0.05)
-    assert fig["timing_err_ps"] == pytest.approx(np.full(20, 3.0), abs=0.05)
-    assert fig["amp"] == pytest.approx(np.full(20, 0.5), rel=1e-3)
 
 
-def test_lock_figures_window_reaches_the_slip(record):
-    fig = measure.lock_figures(record, NAMES, n=32, last=25)
-    assert fig["slips"] == 1
-    assert fig["counts"][1] == 33
 
 
-def test_lock_figures_slip_inside_the_last_cycles():
-    fig = measure.lock_figures(lock_record(slip_cycle=20), NAMES, n=32, last=20)
-    assert fig["slips"] == 1
-    assert fig["counts"].tolist() == [32] * 15 + [33] + [32] * 4
 
 
-def test_lock_figures_record_ending_within_half_a_vco_period(record):
-    # the last edge's count window would reach past the record: the window ends an edge earlier
-    cut = record["time"] <= E0 + T_REF * (N_EDGES - 1) + 30 * PS
-    fig = measure.lock_figures({k: v[cut] for k, v in record.items()}, NAMES)
-    assert fig["t_ref"] == pytest.approx(E0 + T_REF * np.arange(4, 24), abs=0.01 * PS)
-    assert fig["counts"].tolist() == [32] * 20
 
 
-def test_lock_figures_signs(record):
-    # held nodes swapped: the first error changes sign; tank swapped: its rising crossings
-    # are the falling ones, half a VCO period away
-    fig = measure.lock_figures(record, dict(NAMES, hp=NAMES["hn"], hn=NAMES["hp"]))
-    assert fig["err0_ps"] == pytest.approx(20.0, abs=0.05)
-    fig = measure.lock_figures(record, dict(NAMES, vp=NAMES["vn"], vn=NAMES["vp"]))
-    assert fig["skew_ps"] == pytest.approx(3.0 - 62.5, abs=0.05)
 
 
-def test_lock_figures_one_supply(record):
-    fig = measure.lock_figures(record, dict(NAMES, vdd="v(vdd)", idd="i(vsup)"))
-    assert fig["power_mw"] == pytest.approx(1.2, rel=1e-4)
 
 
-def test_lock_figures_through_a_file(tmp_path, record):
-    keys = list(record)
-    cut = record["time"] <= 30e-9
-    table = np.column_stack([record[k][cut] for k in keys])
-    path = tmp_path / "lock.txt"
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(keys), comments=" ")
-    data = measure.read_wrdata(path)
-    fig = measure.lock_figures(data, NAMES, last=5)
-    assert fig["err_ps"] == pytest.approx(math.sqrt((3 * 9 + 2 * 81) / 5), abs=0.05)
-    assert fig["skew_ps"] == pytest.approx(3.0, abs=0.05)
 
 
-def test_lock_figures_bad_input_raises(record):
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, {k: v for k, v in NAMES.items() if k != "sp"})
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, dict(NAMES, hp="v(xip.nothere)"))
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, dict(NAMES, idd=["i(vsup)"]))     # two voltages, one current
-    with pytest.raises(ValueError):
-        measure.lock_figures(record, NAMES, last=26)                   # 26 edges: 25 cycles
-    with pytest.raises(ValueError):
-        measure.lock_figures({k: v for k, v in record.items() if k != "time"}, NAMES)
-    short = dict(record, **{"v(xip.hn)": record["v(xip.hn)"][:-1]})
-    with pytest.raises(ValueError):
-        measure.lock_figures(short, NAMES)
-    flat = dict(record, **{"v(xip.pa)": record["v(xip.na)"]})          # no VCO signal
-    with pytest.raises(ValueError):
-        measure.lock_figures(flat, NAMES)
-    stuck = dict(record, **{"v(xip.ref_s)": np.full_like(record["time"], 1.2)})   # no ref edge
-    with pytest.raises(ValueError):
-        measure.lock_figures(stuck, NAMES)
 
 
-# ---- frequency over a window, and every sampling instant's error ----
+#---- frequency over a window, and every sampling instant's error --------------
 
 def test_vco_frequency_known_and_factor_two():
     t = grid(6e-9)
@@ -536,3 +471,138 @@ def test_sample_errors_bad_input_raises(record):
     stuck = dict(record, **{"v(xip.ref_s)": np.zeros_like(record["time"])})
     with pytest.raises(ValueError):
         measure.sample_errors(stuck, NAMES)
+
+
+#---- first settled instant ----------------------------------------------------
+def test_first_settled_picks_the_first_instant_over_the_share():
+    amp = np.array([0.1, 0.3, 0.45, 0.5, 0.49])
+    assert measure.first_settled(amp) == 2                 # 0.45 >= 0.8 * 0.5, 0.3 is not
+    assert measure.first_settled(amp, share=0.95) == 3
+    assert measure.first_settled(amp[::-1].copy()) == 0    # the other order: the first wins
+
+
+@pytest.mark.parametrize("amp, share", [
+    ([], 0.8), ([0.1, np.nan], 0.8), ([0.0, 0.0], 0.8), ([0.1, 0.2], 0.0), ([0.1, 0.2], 1.5),
+])
+def test_first_settled_bad_input_raises(amp, share):
+    with pytest.raises(ValueError):
+        measure.first_settled(np.array(amp, dtype=float), share)
+
+
+#---- charge a cycle and its sign ----------------------------------------------
+def pump_pulses(signs, amp=50e-6, width=0.5e-9, delay=0.2e-9, dt=3 * PS):
+    """Current pulses of amp for width, delay after each 4 ns edge, with the given signs;
+    a 1 nA leak under them."""
+    t = grid(E0 + T_REF * len(signs) + 1e-9, dt)
+    i = np.full_like(t, 1e-9)
+    for k, s in enumerate(signs):
+        on = (t >= E0 + k * T_REF + delay) & (t < E0 + k * T_REF + delay + width)
+        i[on] += s * amp
+    return t, i, E0 + T_REF * np.arange(len(signs) + 1)
+
+
+def test_cycle_charge_pulses_and_leak():
+    t, i, edges = pump_pulses([1, -1, 0.5, -2])
+    q = measure.cycle_charge(t, i, edges)
+    leak = 1e-9 * T_REF
+    assert q == pytest.approx(np.array([25, -25, 12.5, -50]) * 1e-15 + leak, abs=0.2e-15)
+
+
+def test_cycle_charge_window_ends_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    i = np.array([0.0, 2.0, 2.0, 2.0, 0.0])
+    # [0.5, 1] gives 0.5 * (1 + 2) / 2; [1, 3.5] gives 2 * 2 + 0.5 * (2 + 1) / 2
+    assert measure.cycle_charge(t, i, [0.5, 1.0, 3.5]) == pytest.approx([0.75, 4 + 0.75])
+    assert measure.cycle_charge(t, -i, [0.5, 1.0]) == pytest.approx([-0.75])
+
+
+@pytest.mark.parametrize("edges", [
+    [-1.0, 2.0], [1.0, 5.0], [2.0, 1.0], [1.0, 1.0], [1.0], [], [1.0, np.nan],
+])
+def test_cycle_charge_bad_edges_raise(edges):
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.ones(4), np.array(edges, dtype=float))
+
+
+def test_cycle_charge_bad_current_raises():
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.ones(3), [0.5, 1.5])
+    with pytest.raises(ValueError):
+        measure.cycle_charge(t, np.array([1.0, np.nan, 1.0, 1.0]), [0.5, 1.5])
+
+
+def test_loop_zero_line_and_offset():
+    err = np.array([20.0, 9.0, 6.0, 3.0, 1.0])
+    charge = 1.5 * (err - 0.4)                      # balance at 0.4 ps
+    charge[0] = 24.0                                # compressed, outside the span
+    assert measure.loop_zero(err, charge) == pytest.approx(0.4)
+    assert measure.loop_zero(err, charge + 1.5) == pytest.approx(-0.6)
+    assert measure.loop_zero(err[::-1].copy(), charge[::-1].copy()) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("err, charge", [
+    ([9.0, 6.0, 3.0], [-9.0, -6.0, -3.0]),          # swapped pump: no balance point
+    ([20.0, 15.0, 3.0], [20.0, 15.0, 3.0]),         # two cycles only inside the span
+    ([9.0, 6.0], [9.0, 6.0, 3.0]),
+    ([9.0, np.nan, 3.0], [9.0, 6.0, 3.0]),
+])
+def test_loop_zero_bad_input_raises(err, charge):
+    with pytest.raises(ValueError):
+        measure.loop_zero(np.array(err), np.array(charge))
+
+
+def test_wrong_sign_right_loop():
+    err = np.array([20.0, 10.0, -5.0, 1.0, -0.5])
+    charge = np.array([40.0, 20.0, -10.0, -2.0, 1.0])     # the last two under the floor
+    assert measure.wrong_sign(err, charge, 2.0) == (0, 3)
+    assert measure.wrong_sign(err, charge, 0.1) == (2, 5)
+
+
+def test_wrong_sign_swapped_pump():
+    err = np.array([20.0, 10.0, -5.0])
+    assert measure.wrong_sign(err, -np.array([40.0, 20.0, -10.0]), 2.0) == (3, 3)
+
+
+@pytest.mark.parametrize("err, charge, wrong", [
+    ([5.0, -5.0], [-1.0, -1.0], 1), ([-5.0, 5.0], [-1.0, -1.0], 1),
+    ([5.0, 3.0], [2.0, 0.0], 1), ([3.0, 5.0], [0.0, 2.0], 1),     # no charge is wrong too
+])
+def test_wrong_sign_one_wrong_either_order(err, charge, wrong):
+    assert measure.wrong_sign(np.array(err), np.array(charge), 2.0) == (wrong, 2)
+
+
+@pytest.mark.parametrize("err, charge, floor", [
+    ([5.0, 3.0], [1.0], 2.0), ([5.0, np.nan], [1.0, 1.0], 2.0), ([], [], 2.0),
+    ([5.0], [1.0], 0.0), ([5.0], [1.0], np.inf), ([1.0, -1.5], [1.0, -1.0], 2.0),
+])
+def test_wrong_sign_bad_input_raises(err, charge, floor):
+    with pytest.raises(ValueError):
+        measure.wrong_sign(np.array(err, dtype=float), np.array(charge, dtype=float), floor)
+
+
+#---- model against circuit ----------------------------------------------------
+def test_agreement_largest_difference_as_share_of_the_step():
+    model = np.array([20.0, 15.0, 10.0, 6.0])
+    circuit = np.array([20.0, 14.0, 13.0, 5.0])
+    assert measure.agreement(model, circuit, 20.0) == pytest.approx(15.0)
+    assert measure.agreement(circuit, model, 20.0) == pytest.approx(15.0)
+    assert measure.agreement(model, circuit, -20.0) == pytest.approx(15.0)
+    assert measure.agreement(model, circuit, 10.0) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("model, circuit", [
+    ([1.0, 5.0], [1.0, 1.0]), ([5.0, 1.0], [1.0, 1.0]), ([1.0, 1.0], [1.0, -3.0]), ([1.0, -3.0], [1.0, 1.0]),
+])
+def test_agreement_worst_in_either_order_and_sign(model, circuit):
+    assert measure.agreement(np.array(model), np.array(circuit), 20.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, circuit, step", [
+    ([1.0, 2.0], [1.0], 20.0), ([], [], 20.0), ([1.0], [np.nan], 20.0), ([1.0], [1.0], 0.0),
+    ([1.0], [1.0], np.nan),
+])
+def test_agreement_bad_input_raises(model, circuit, step):
+    with pytest.raises(ValueError):
+        measure.agreement(np.array(model, dtype=float), np.array(circuit, dtype=float), step)
