@@ -1,16 +1,6 @@
-"""The oscillator's start from standby (benches/vco_start.sp), measured.
-
-    python3 benches/vco_start.py --corner tt [--band 16 --vt 0.6 --tstop-ns 400]
-
-Prints, for core A (and B where named):
-  start_ns    from en rising to the differential amplitude reaching 90 % of its final value
-  settle_ns   from en rising to the frequency staying within 1 MHz of its final value
-              (frequency of each 2 ns window of whole periods)
-  f_final_ghz mean frequency over the last 20 ns
-  amp_v       final differential peak amplitude (mean of the last 20 ns's peaks)
-  started     1 when both cores oscillate at the end, else 0 (the run then exits 1)
-A noiseless run: the start time is that of the bench's seed charge, stated in the deck.
-"""
+#-------------------------------------------------------------------------------
+# vco_start.py   oscillator start from standby, measured
+#-------------------------------------------------------------------------------
 import argparse
 import sys
 from pathlib import Path
@@ -21,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import vco  # noqa: E402
 
 T_EN = 2e-9          # en rises here (deck)
 WIN = 2e-9           # frequency window
@@ -54,12 +45,14 @@ def start_figures(t, v, t_en=T_EN, t_end=None):
         raise ValueError("the oscillator has not started (no steady peaks at the end)")
     final_amp = float(np.mean(pv[pt >= t_end - 20e-9]))
     above = pv >= A_TOL * final_amp
-    # the first peak from which every later peak stays above 90 %
+
+    # first peak from which every later one stays above 90 %
     k = np.flatnonzero(~above)
     first = 0 if k.size == 0 else k[-1] + 1
     if first >= pt.size:
         raise ValueError("the amplitude never settles at 90 % of its final value")
     start = pt[first] - t_en
+
     f_final = measure.vco_frequency(t, v, t_end - 20e-9, t_end)
     edges = np.arange(t_en, t_end - WIN + 1e-15, WIN)
     settled_from = None
@@ -78,7 +71,7 @@ def start_figures(t, v, t_en=T_EN, t_end=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="oscillator start from standby")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--band", type=int, default=16)
     ap.add_argument("--vt", type=float, default=0.6)
@@ -86,10 +79,16 @@ def main(argv=None):
     ap.add_argument("--dir", default=None)
     a = ap.parse_args(argv)
     run_dir = Path(a.dir or HERE.parent / "runs" / "vco_start" / a.corner)
-    values = {"band": a.band, "vt": a.vt, "tstop": f"{a.tstop_ns}n"}
+
+    # stress over the whole wake, every terminal pair of every MOS of both cores
+    cells = "\n".join((HERE.parent / "ip" / f).read_text() for f in ("coil.sp", "vco_core.sp", "vco.sp"))
+    pairs = vco.terminal_pairs(vco.mos_terminals(cells, vco.VCO_LINE))
+    values = {"band": a.band, "vt": a.vt, "tstop": f"{a.tstop_ns}n",
+              "STRESS": "\n".join(vco.stress_lines(pairs))}
     body = spicerun.render((HERE / "vco_start.sp").read_text(), run_dir, values)
     title, _, rest = body.partition("\n")
-    spicerun.run(title + "\n" + spicerun.header(a.corner) + rest, run_dir, name="vco_start")
+    _, log = spicerun.run(title + "\n" + spicerun.header(a.corner) + rest, run_dir, name="vco_start")
+
     d = measure.read_wrdata(run_dir / "start.txt")
     t = d["time"]
     ok = True
@@ -102,6 +101,12 @@ def main(argv=None):
             continue
         for k, v in fig.items():
             print(f"{k}_{core} = {v:.4f}")
+    vdd = vco.header_value(spicerun.header(a.corner), "vdd")
+    standby = measure.supply_power(t, np.full_like(t, vdd), d["i(vdd)"], 0.5e-9, T_EN - 0.1e-9) / vdd
+    wake, pair = vco.parse_stress(log, pairs)
+    print(f"standby_ua = {standby * 1e6:.4f}")
+    print(f"wake_stress_v = {wake:.4f}")
+    print(f"# worst pair {pair[0]} - {pair[1]}")
     print(f"started = {1 if ok else 0}")
     return 0 if ok else 1
 
