@@ -29,11 +29,14 @@ XMR2   c    gn   t    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=6   as=1.44p  ad=1.
 XCI    c    vss  cap_cmim       w=11.5u  l=11.5u        ; 200 fF, filters the replica pulses
 
 * reference mirror
+* The reference must rise slower than the tank grows from noise: with a 20 ns ramp the
+* integrator ran past its final bias and a wake at ff overshot to 1.69 V on the drains.
 XMD    ib   ib   vss  vss  sg13_lv_nmos  w=2u    l=4u     ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; long L: MN1 copies it within 5 %
-XMN1   nm   ib   vss  vss  sg13_lv_nmos  w=4u    l=4u     ng=2   as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u   ; 20 uA: soft start over ~20 ns
+XMN1   nm   ib   vss  vss  sg13_lv_nmos  w=4u    l=4u     ng=2   as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u   ; 20 uA into the reference diode
 XMEN   pg   en   nm   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMPD   pg   pg   vdd  vdd  sg13_lv_pmos  w=16u   l=2u     ng=4   as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; 4u/2u fingers of 5 uA
 XMP2   c    pg   vdd  vdd  sg13_lv_pmos  w=80u   l=2u     ng=20  as=16.4p  ad=15.2p  ps=96.2u   pd=87.6u   ; 100 uA into c
+XCPG   pg   vdd  cap_cmim       w=36.5u  l=36.5u        ; 2 pF: slows the wake's reference ramp
 
 * band legs
 * The coil's series R lowers the tank's parallel R at the low bands, so b4 and b3 add
