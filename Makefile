@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start clean
+.PHONY: setup test pytest lock model review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -58,3 +58,9 @@ vco-start: setup
 
 clean:
 	rm -rf build runs
+
+# The oscillator's tuning curves at tt, every band at eight tuning voltages (about 40 minutes), and their plot.
+vco-curves: setup
+	$(PY) benches/vco.py --corner tt --dir runs/vco/curves_tt --vtune 0.25,0.35,0.45,0.55,0.65,0.75,0.85,0.95 --no-divider
+	$(PY) benches/vco_plot.py runs/vco/curves_tt --out doc/plots/vco_tuning_tt.png \
+	  --label "make vco-curves: python3 benches/vco.py --corner tt --vtune 0.25,0.35,...,0.95 --no-divider (commit $$(git rev-parse --short HEAD))"

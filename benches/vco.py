@@ -542,6 +542,7 @@ def main(argv=None):
     ap.add_argument("--vtune", default=None, help="comma list of tuning voltages instead of the trips")
     ap.add_argument("--bands", default=None, help="comma list of bands (default all)")
     ap.add_argument("--no-divider", action="store_true")
+    ap.add_argument("--leg-ua", type=float, default=None, help="every bias leg ideal, in uA")
     a = ap.parse_args(argv)
     run_dir = Path(a.dir or ROOT / "runs" / "vco" / a.corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -554,11 +555,14 @@ def main(argv=None):
 
     # bias legs, then the window comparator trips
     legs = bias_legs(header, cells, run_dir)
+    if a.leg_ua is not None:
+        legs = {leg: a.leg_ua * 1e-6 for leg in legs}
     for leg in ("ib_vcoa", "ib_sspd", "ib_div", "ib_quad"):
         print(f"{leg}_ua = {legs[leg] * 1e6:.3f}")
     v_lo, v_hi = trips(header, cells, legs, run_dir, vdd)
     print(f"trip_lo_v = {v_lo:.4f}")
     print(f"trip_hi_v = {v_hi:.4f}")
+    (run_dir / "trips.txt").write_text(f"{v_lo:.4f} {v_hi:.4f}\n")
 
     # band sweep
     vts = [v_lo, v_hi] if a.vtune is None else [float(v) for v in a.vtune.split(",")]
@@ -586,11 +590,10 @@ def main(argv=None):
                 table.write(f"{band} {vt:.4f} {freq[i, j] / 1e9:.6f} {freq_b[i, j] / 1e9:.6f} "
                             f"{amp[i, j]:.4f} {s:.4f} {100 * fig['drift']:.2f}\n")
 
-    lo, hi = band_ranges(freq) if len(vts) > 1 else (freq[:, 0], freq[:, 0])
     print(f"fmin_ghz = {freq.min() / 1e9:.4f}")
     print(f"fmax_ghz = {freq.max() / 1e9:.4f}")
-    if len(bands) > 1 and bands == list(range(bands[0], bands[0] + len(bands))):
-        ov = overlaps(lo, hi)
+    if len(bands) > 1 and len(vts) > 1 and bands == list(range(bands[0], bands[0] + len(bands))):
+        ov = overlaps(*band_ranges(freq))
         st = steps(freq)
         print(f"overlap_mhz = {ov.min() / 1e6:.2f}")
         print(f"overlap_worst_band = {bands[int(np.argmin(ov))]}")

@@ -23,12 +23,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="tuning curves of every band from a vco bench run")
     ap.add_argument("run", help="the bench's run folder (holds tuning.txt)")
     ap.add_argument("--label", required=True, help="the run, as the plot names it")
-    ap.add_argument("--trips", default=None, help="window trips lo,hi (V), drawn as lines")
+
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     band, vt, f = read_table(Path(a.run) / "tuning.txt")
 
-    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=110)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     cmap = plt.get_cmap("viridis")
     for b in np.unique(band):
         sel = band == b
@@ -37,13 +37,16 @@ def main(argv=None):
         if b % 4 == 0 or b == 31:
             ax.annotate(str(b), (vt[sel][k][-1], f[sel][k][-1]), fontsize=6,
                         xytext=(2, 0), textcoords="offset points", va="center")
-    if a.trips:
-        for v in (float(x) for x in a.trips.split(",")):
+    ax.text(0.99, 0.01, "grey band: 7.904-8.096 GHz; dashed: window trips", transform=ax.transAxes,
+            fontsize=7, ha="right", va="bottom", color="0.3")
+    trips = Path(a.run) / "trips.txt"
+    if trips.is_file():
+        for v in (float(x) for x in trips.read_text().split()):
             ax.axvline(v, color="0.5", lw=0.6, ls="--")
     ax.axhspan(7.904, 8.096, color="0.85", zorder=0)
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("frequency of core A (GHz)")
-    ax.set_title(f"Tuning curves, bands 0-31 (schematic, {a.label})", fontsize=9)
+    ax.set_title(f"Tuning curves of bands 0-31, schematic\nrun: {a.label}", fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(a.out)
