@@ -55,8 +55,7 @@ def trip_voltage(x, y, level):
 
 
 def window_trips(lo_trips, hi_trips):
-    """Narrowest window from the trips of every sweep direction: highest low trip,
-    lowest high trip."""
+    """Narrowest window of the sweeps: the highest low trip and the lowest high trip."""
     lo = [float(v) for v in lo_trips]
     hi = [float(v) for v in hi_trips]
     if not lo or not hi or not np.all(np.isfinite(lo + hi)):
@@ -105,8 +104,7 @@ def overlaps(lo, hi):
 
 
 def steps(freq):
-    """Frequency drop from each band to the next at every point (positive when the
-    bank is monotonic)."""
+    """Frequency drop from each band to the next at every point (positive if monotonic)."""
     f = np.asarray(freq, dtype=float)
     if f.ndim != 2 or f.shape[0] < 2:
         raise ValueError("steps: need a table of bands by points")
@@ -114,8 +112,7 @@ def steps(freq):
 
 
 def kvco_flatness(vts, freq, v_lo=0.4, v_hi=0.8):
-    """Chord slope over [v_lo, v_hi] of each band (Hz/V) and the largest deviation of
-    a local slope (between neighbouring points inside the span) from it, as a ratio."""
+    """Chord slope of each band over [v_lo, v_hi] (Hz/V), and its local slopes' largest deviation from it."""
     v = np.asarray(vts, dtype=float)
     f = np.asarray(freq, dtype=float)
     if f.ndim != 2 or f.shape[1] != v.size or not np.all(np.isfinite(f)):
@@ -162,8 +159,7 @@ def subckts(text):
 
 
 def mos_terminals(text, instance):
-    """Every MOS below a top-level instance line, as (path, drain, gate, source, bulk)
-    with ngspice's vector names (top-level nodes bare, inner ones path.node, ground 0)."""
+    """Every MOS below a top-level instance line as (path, d, g, s, b), in ngspice's vector names."""
     defs = subckts(text)
     out = []
 
@@ -260,9 +256,7 @@ def parse_stress(log, pairs):
 
 
 def point_figures(data, pairs, t0, t1):
-    """Frequency of each core (Hz), core A's differential peak (V), its drift over the
-    window (last half-nanosecond's peak over the first one's, less 1) and the stress of
-    one sweep point, over the record from t0 to t1."""
+    """Frequencies (Hz), core A's peak (V), its drift and the stress over one window t0-t1."""
     t = measure._time(data["time"])
     sel = (t >= t0) & (t <= t1)
     if np.count_nonzero(sel) < 2 or t[-1] < t1 - 1e-12:
@@ -298,17 +292,15 @@ def cycle_phase(t, vin):
 
 
 def exact_count_limit(t, vin, outputs, t_release, threshold):
-    """Highest input frequency up to which every output period spans exactly its
-    ratio of input cycles. outputs: {ratio: waveform}. The first edge of each output
-    after t_release (the divider's reset) is its release, not a count, and is skipped.
-    Returns (frequency, failed): failed is False when no period failed, and the
-    frequency is then a lower bound."""
+    """Highest input frequency below which every period of each output {ratio: wave} spans
+    exactly its ratio of input cycles, and whether a period failed (else a lower bound)."""
     t, vin = measure._series(t, vin, "vin")
     phase, c = cycle_phase(t, vin)
     ends = []
     for n, v in outputs.items():
         _, v = measure._series(t, v, f"d{n}")
         e = measure.crossings(t, v, threshold, "rise")
+        # the first edge after the reset is the chain's release, not a count
         e = e[e > t_release][1:]
         e = e[(e >= c[1]) & (e <= c[-2])]
         if e.size < 3:
@@ -401,8 +393,7 @@ VCO_LINE = "xvco pa na pb nb vtune b0 b1 b2 b3 b4 en ib_a ib_b vdd vss vco"
 
 
 def loads(legs):
-    """Core A: the detector buffer and the /2. Core B: the quadrature divider. The
-    blocks behind them (a TSPC clock pin, the pre-buffers) are estimated loads."""
+    """Core A's detector buffer and /2, core B's quadrature divider, estimated loads behind them."""
     lines = [
         "xsa pa na ref_s hpa hna pla en ib_s vdd vss sspd",
         "xda pa na opa ona cka en ib_d vdd vss div_cml",
@@ -424,9 +415,9 @@ def preset(vdd, band):
 
 
 def hop(prev, band):
-    """Settle after a band step. A bit that turns off lets its plates rise through their
-    bias resistors, which takes a few hundred picoseconds; a step that switches a
-    reference leg (b3, b4) waits for the amplitude loop."""
+    """Settle after a band step."""
+    # a bit that turns off lets its plates rise through 20 kohm, a few hundred ps; a
+    # step that switches a reference leg (b3, b4) waits for the amplitude loop
     if (prev ^ band) & 0b11000:
         return T_HOP_LEG
     return T_HOP + T_HOP_OFF * bin(prev & ~band & 0b111).count("1")
@@ -450,8 +441,7 @@ def band_schedule(bands):
 
 
 def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
-    """One session, one transient a tuning voltage: the band code steps through the
-    bands, each held for a settle and a window, from a preset integrator and a kick."""
+    """One session, one transient a tuning voltage, the band code stepping through the bands."""
     starts, bits = band_schedule(bands)
     t_stop = starts[-1] + T_WINDOW
     c0, kick = preset(vdd, bands[0])

@@ -36,7 +36,7 @@ XMN1   nm   ib   vss  vss  sg13_lv_nmos  w=4u    l=4u     ng=2   as=1.36p  ad=0.
 XMEN   pg   en   nm   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMPD   pg   pg   vdd  vdd  sg13_lv_pmos  w=16u   l=2u     ng=4   as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; 4u/2u fingers of 5 uA
 XMP2   c    pg   vdd  vdd  sg13_lv_pmos  w=80u   l=2u     ng=20  as=16.4p  ad=15.2p  ps=96.2u   pd=87.6u   ; 100 uA into c
-XCPG   pg   vdd  cap_cmim       w=36.5u  l=36.5u        ; 2 pF: slows the wake's reference ramp
+XCPG   pg   vdd  cap_cmim       w=36.5u  l=36.5u        ; 2 pF
 
 * band legs
 * The coil's series R lowers the tank's parallel R at the low bands, so b4 and b3 add

@@ -1,4 +1,6 @@
-"""Known answers for the oscillator start measurement (benches/vco_start.py)."""
+#-------------------------------------------------------------------------------
+# test_vco_start.py   known answers for the oscillator start measurement
+#-------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 

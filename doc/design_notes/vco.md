@@ -55,26 +55,25 @@ about 0.23 mS a side, which the coupling resistors share.
 
 ## 3. Results
 
-The vco bench (`python3 benches/vco.py --corner C`, run folders `runs/vco/final_<corner>`,
-core of commit bb7fc4f) gave the figures below. After the 2 pF on the mirror gate (commit
-2a82598, a dc node) only tt was rerun, through signoff (`signoff sim signoff/sumloc.toml vco
---corner tt`, 9.7 minutes): 7.4265 / 8.5178 GHz, 62.5 MHz, 1.502 V and >= 2.10 GHz, every
-row met. Range and overlap are judged at the window comparators' trip voltages, which
-the bench measures first at the same corner. The bias legs are the bias block's own at the
-corner, measured by the bench (10.1 uA at tt, 12.2 uA at ss, 9.2 uA at ff).
+The vco bench gave the figures below on the final core (commit 2a82598): at tt through
+signoff (`signoff sim signoff/sumloc.toml vco --corner tt`), at ss and ff by hand
+(`python3 benches/vco.py --corner C`, run folders `runs/vco/last_<corner>`). Range and
+overlap are judged at the window comparators' trip voltages, which the bench measures
+first at the same corner. The bias legs are the bias block's own at the corner, measured
+by the bench (10.1 uA at tt, 12.2 uA at ss, 9.2 uA at ff).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.851 | 0.317 / 0.949 | |
-| fmin_ghz (band 31, low trip) | 7.4267 | 7.2306 | 7.6369 | <= 7.85 |
+| fmin_ghz (band 31, low trip) | 7.4265 | 7.2306 | 7.6368 | <= 7.85 |
 | fmax_ghz (band 0, high trip) | 8.5178 | 8.3507 | 8.6899 | >= 8.15 |
-| overlap_mhz (bands 30/31) | 62.6 | 50.7 | 76.7 | >= 1 |
-| band step (MHz) | 25.9-40.4 | 27.2-41.7 | 24.4-40.0 | |
-| stress_v | 1.506 | 1.408 | 1.609 | <= 1.65 |
-| worst pair | na-vss, band 8 | na-vss, band 0 | pa-vss, band 24 | |
-| amplitude, differential peak (V) | 0.553-0.618 | 0.414-0.543 | 0.624-0.705 | |
+| overlap_mhz (bands 30/31) | 62.5 | 50.7 | 76.6 | >= 1 |
+| band step (MHz) | 26.0-39.7 | 27.2-41.7 | 24.4-39.4 | |
+| stress_v | 1.502 | 1.408 | 1.606 | <= 1.65 |
+| worst pair | na-vss, band 8 | na-vss, band 0 | pa-vss, band 25 | |
+| amplitude, differential peak (V) | 0.555-0.612 | 0.414-0.543 | 0.624-0.700 | |
 | div_margin_ghz | >= 2.10 | 1.15 | >= 2.07 | >= 0 |
-| bench minutes, one core | 10.1 | 9.9 | 10.0 | 12 |
+| bench minutes, one core | 9.7 | 10.0 | 10.5 | 12 |
 
 The bank is monotonic at every corner, and the smallest overlap stays above 50 MHz. The ff
 bottom has 213 MHz of margin and the ss top 201 MHz. A divider figure marked >= is a lower
@@ -84,7 +83,8 @@ single-ended peak.
 
 The local Kvco (50 mV steps over vtune 0.4-0.8 V) in every band whose window range meets
 7.904-8.096 GHz is given below (`benches/vco.py --bands ... --vtune 0.4,0.45,...,0.8
---no-divider`, run folders `runs/vco/flat_<corner>`).
+--no-divider`, run folders `runs/vco/flat_<corner>`, core of commit bb7fc4f, which differs only by the
+2 pF on the mirror gate).
 
 | corner | bands | chord Kvco (MHz/V) | largest local deviation from the chord |
 |---|---|---|---|
