@@ -623,7 +623,7 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
             "start_df_mhz": (f_first - f_final) / 1e6, "start_final_amp_v": final}
 
 
-def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=120e-9):
+def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=260e-9):
     """Both cores from standby (integrators at vss, no current) to en high at 2 ns, the
     bias legs switching on with en, a 20 aC seed in each tank: time to 90 % amplitude
     and to 1 MHz of the final frequency. The loads are their input capacitance."""

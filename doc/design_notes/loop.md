@@ -152,3 +152,15 @@ fits, model crossover at the picked band's lock point, references 247, 250 and 2
 Gm tau_p tracks the rppd and MIM corners through the pulser's RC and the pump's rppd
 degeneration, so with R it moves the loop gain up at ss, where the amplitude and the
 detector gain fall, and down at ff.
+
+## 12 Start fit too short for the slower wake
+
+- Cause: the 2 pF on the oscillator's reference mirror gate (XCPG), added to stop the
+  wake's overshoot at ff, slows the start from standby to about 130-210 ns; the start fit
+  ran 120 ns, so at ss its frequency never settled inside the run and the model bench
+  stopped with "start_times: the frequency does not settle".
+- Fix: the start fit runs 260 ns. At ss it then reads 140 ns to 90 % amplitude and 128 ns to
+  1 MHz of the final frequency (320 ns by hand, `fits.fit_start("ss", ..., 12.2)`, 4.5
+  minutes on one core).
+- Run: `signoff sim signoff/sumloc.toml model --corner ss` on the merged design, which
+  failed with the 120 ns run.
