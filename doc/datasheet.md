@@ -80,35 +80,38 @@ also switches its blocks' bias legs off at the source.
 ## 4 Blocks
 
 The IP contains the leaf blocks of the following table, one hand-written SPICE subcircuit a
-file in `ip/`. The budget is the plan's power at tt and the figure is the block's own
-bench at tt. `ip/vco.sp` (two cores, two coils, coupling), `ip/div64.sp` and `ip/sumloc.sp`
-are levels above the leaf blocks.
+file in `ip/`. The budget is the plan's power at tt, and the figure is the block's own
+bench at tt (run in brackets, listed in section 6.3). `ip/vco.sp` (two cores, two coils,
+coupling, load dummy), `ip/div64.sp` and `ip/sumloc.sp` are levels above the leaf blocks.
 
 | block | function | budget at tt | at tt |
 |---|---|---|---|
-| bias | beta-multiplier reference, 18 switched 10 µA legs | ≤ 30 µW core | 14.8 µW core |
+| bias | beta-multiplier reference, 18 switched 10 µA legs | ≤ 30 µW core | 14.8 µW core (BT) |
 | coil | one core's 2 nH differential coil, pi model | | |
-| vco_core | class-C core with amplitude loop, 5-bit bank, MOS varactor | ≤ 4.5 mW a core | ≤ 1.47 mW a core |
-| refbuf | input buffer, ref_s and ref_pfd, /4 for the logic | ≤ 0.5 mW, ≤ 25 µW in standby | 0.110 mW, 24.6 µW |
-| sspd | isolation buffer, sample-and-hold, pulser | ≤ 1 mW | 0.818 mW |
-| sspd_pump | pulsed Gm pump | ≤ 0.3 mW | 0.254 mW |
-| lpf | R, C1, C2, T-switch hold with follower, presets, window comparators | ≤ 10 µW | 104 µW, 3.5 µW in standby |
-| div_cml | CML /2 with CMOS output | ≤ 2.5 mW | 1.57 mW |
-| div_tspc | TSPC /2 stage, five in div64 | ≤ 0.5 mW all | 0.19 mW all |
-| pfd | tri-state PFD of kit flip-flops | ≤ 0.2 mW | 60 µW |
-| dz_pump | dead-zone charge pump | ≤ 0.2 mW | 75 µW |
-| quad_div | CML quadrature /2 | ≤ 5 mW | 4.89 mW |
-| pre_buf | CML pre-buffer, one a phase | ≈ 6 mW each | 5.7 mW each |
-| clk_buf | CML lane buffer, eight | ≈ 1.1 mW each | 0.97 mW each |
+| vco_core | class-C core with amplitude loop, 5-bit bank, three-section MOS varactor | ≤ 4.5 mW a core | 2.67 mW both cores (V) |
+| refbuf | input buffer, ref_s and ref_pfd, /4 for the logic | ≤ 0.5 mW, ≤ 25 µW in standby | 0.110 mW, 24.6 µW (SD) |
+| sspd | isolation buffer, sample-and-hold, pulser | ≤ 1 mW | 0.818 mW (SD) |
+| sspd_pump | pulsed Gm pump | ≤ 0.3 mW | 0.254 mW (SD) |
+| lpf | R, C1, C2, T-switch hold with follower, presets, window comparators | ≤ 10 µW | 104 µW, 3.5 µW in standby (LP) |
+| div_cml | CML /2 with CMOS output | ≤ 2.5 mW | 1.57 mW (DV) |
+| div_tspc | TSPC /2 stage, five in div64 | ≤ 0.5 mW all | 0.19 mW all (DV) |
+| pfd | tri-state PFD of kit flip-flops | ≤ 0.2 mW | 60 µW (PF) |
+| dz_pump | dead-zone charge pump | ≤ 0.2 mW | 75 µW (PF) |
+| quad_div | CML quadrature /2 | ≤ 5 mW | 4.89 mW (QD) |
+| pre_buf | CML pre-buffer, one a phase | ≈ 6 mW each | 5.7 mW each (QD) |
+| clk_buf | CML lane buffer, eight | ≈ 1.1 mW each | 0.97 mW each (QD) |
 
-The whole IP drew 30.0 mW at tt with all eight buffers loaded (run CI of section 6), against
-the plan's 41 mW and the 50 mW row.
+The whole IP's power is the power row of section 6.
 
 Every figure in this section comes from the schematic (hand-written SPICE with junction
-areas and estimated wire loads) and was run by hand on circuits whose device lines are those
-of commit 6727cc2, unchanged since. The commands are given with each table, with C the
-corner. Runs at the crossings used a header of the crossing written by a script that is
-not in the project, and say so. No jitter or phase noise is given for any block.
+areas and estimated wire loads, the coil a model with estimated values), except where a
+table says model. The runs named BT, SD, LP, HT, DV, PF and QD were made by hand on the
+circuits of commit 6727cc2. The instance lines of bias, refbuf, div_cml, div_tspc, div64,
+pfd, dz_pump, sspd_pump and the clock chain are the same now (compared line by line), so
+their figures stand. vco_core, lpf (C2) and
+sspd (pulser) have changed, and their sections say which figures come from which circuit.
+Runs at the crossings used a header of the crossing written by a script that is not in the
+project. No jitter or phase noise is given for any block.
 
 ### 4.1 Bias
 
@@ -159,109 +162,128 @@ The reference path's figures are given in the following table
 
 Each core is a cross-coupled NMOS pair (48 fingers of 1 µm) whose gates are AC-coupled
 from the opposite drains (k ≈ 0.85) and biased from the amplitude loop through 3 kΩ. The
-loop mirrors the pair's current in replicas against a 100 µA reference and integrates the
-difference on node c. A tail resistor of 300 Ω with 2 pF degenerates the mean current
-only, which gives the amplitude a stable point (without it the pair squegs). The bank has
-five binary cap_cmim bits, the varactor is an sg13_lv_nmos with rfmode=1, and a set b4 or
-b3 adds 15 or 10 µA to the reference to keep the amplitude flat over the bands. The swing
-is set so that no lv device sees more than 1.65 V at ff. When en_vco is low, c and the gates
-are pulled to vss. The coil is 2.0 nH differential, two coupled halves (k = 0.7) with
-series R from coil_q, and its values are estimates.
+loop mirrors the pair's current in replicas against a 100 µA reference mirrored from the
+core's bias leg and integrates the difference on node c. A tail resistor of 300 Ω with
+2 pF degenerates the mean current only, which gives the amplitude a stable point (without
+it the pair squegs). A set b4 or b3 adds 15 or 10 µA to the reference to keep the amplitude
+flat over the bands. 2 pF on the reference mirror's gate slows its rise at wake, so the
+integrator cannot run past its final bias before the tank has grown. When en_vco is low, c
+and the gates are pulled to vss. The coil is 2.0 nH differential, two coupled halves
+(k = 0.7) with series R from coil_q, and its values are estimates.
 
-Tuning over every band at vtune 0.25 and 0.95 V is given in the following table
-(`python3 benches/spicerun.py benches/vco_tune.sp --corner C --dir runs/vco/tab/C_B_V --set band=B --set vt=V`,
-30 fF stand-in loads on every tank side). Stress is the largest voltage between any two
-terminals of any MOS of both cores over a cycle.
+The bank has five binary cap_cmim bits, and a set bit adds capacitance, so the frequency
+falls as the code rises. A fixed 60 fF MIM centres the range. The varactor has three
+inversion-mode sg13_lv_nmos sections (rfmode=1, source and drain on vtune) whose C-V steps
+are staggered along vtune, so that the local Kvco is flat over 0.4-0.8 V. Their sizes and
+gate biases are given in the following table (each side of each core).
 
-| figure | tt | ss | ff |
+| section | device | gate | step near vtune (tt) |
 |---|---|---|---|
-| frequency range | 7.432-8.553 GHz | 7.231-8.386 GHz | 7.650-8.714 GHz |
-| smallest overlap of neighbouring bands | 80.3 MHz | 72.2 MHz | 76.2 MHz |
-| band step | 26.2-37.5 MHz | 27.1-40.1 MHz | 24.6-35.8 MHz |
-| tuning range of one band | 106.5-154.2 MHz | 99.7-144.9 MHz | 100.9-145.9 MHz |
-| differential peak amplitude | 0.568-0.626 V | 0.392-0.533 V | 0.690-0.749 V |
-| power, dual core | 2.46-2.93 mW | 2.25-2.61 mW | 2.71-3.29 mW |
-| stress | 1.508 V | 1.403 V | 1.629 V |
+| top | 1.8 × 0.3 µm, 2 fingers | on the tank (dc vdd) | 0.75 V |
+| upper | 2.0 × 0.2 µm, 2 fingers | 35 fF from the tank, 40 kΩ to a tap at 0.72 vdd | 0.45 V |
+| lower | 2.4 × 0.2 µm, 2 fingers | 43 fF from the tank, 40 kΩ to a tap at 0.60 vdd | 0.3 V |
 
-Kvco varies about 3:1 along vtune within a band, because the varactor's inversion edge
-lies near vtune 0.75 V. At tt, band 13 gives 96 MHz/V from 0.25 to 0.6 V and 277 MHz/V
-from 0.6 to 0.95 V. At tt, 8.000 GHz lies at band 13 and vtune 0.67 V.
+The taps come from a 150 kΩ ladder that is off in standby. Core A carries the detector and
+div_cml (38.3 fF a side, first harmonic on the oscillating tank) and core B quad_div
+(29.3 fF), so core B has a 9 fF cap_cmim dummy a side. The two cores then agree within
+20 kHz, and 33 Ω rppd resistors couple them.
 
-The wake from standby was run with `benches/vco_stress.sp` (same command form, the tanks
-growing from a seeded noise current). At ff, band 25, vtune 0.95 V the wake peaks at
-1.630 V, equal to the steady stress, and the amplitude reaches 90 % in 50.8 ns. Both cores
-start at every corner from en alone (`make vco-start`, band 11, vtune 0.6 V, commit 6727cc2),
-within 90 % of the final amplitude after 48.9 ns at tt, 67.8 ns at ss and 38.9 ns at ff.
+The vco bench (section 6.3, run V) measures the window comparators' trip voltages first and
+judges range and overlap at those trips at the same corner. Stress is taken over every pair
+of terminals of every MOS of both cores, in every band. Those figures are rows and are
+given in section 6.1. The oscillator's other figures are given in the following table.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| window trips, low / high | 0.299 / 0.899 V | 0.283 / 0.851 V | 0.317 / 0.949 V | V |
+| band step | 26.0-39.7 MHz | 27.2-41.7 MHz | 24.4-39.4 MHz | V |
+| bias leg into the core | 10.1 µA | 12.2 µA | 9.2 µA | V |
+| amplitude, differential peak, every band | 0.555-0.612 V | 0.414-0.543 V | 0.624-0.700 V | V |
+| amplitude near 8 GHz (band) | 0.58-0.59 V (13) | 0.51-0.53 V (8) | 0.66-0.67 V (19) | V |
+| bands whose window range meets 7.904-8.096 GHz | 9-17 | 4-11 | 15-24 | VK |
+| chord Kvco over vtune 0.4-0.8 V | 174.5-191.9 MHz/V | 169.8-186.5 MHz/V | 178.0-195.9 MHz/V | VK |
+| largest local Kvco deviation from the chord | 5.1 % | 9.0 % | 7.5 % | VK |
+| start from standby, 90 % amplitude | 133 ns | 167 ns | 104 ns | VS |
+| start from standby, within 1 MHz | 166 ns | 206 ns | 128 ns | VS |
+| peak stress during the wake | 1.485 V | 1.355 V | 1.605 V | VS |
+
+The bank is monotonic at every corner. The amplitude follows the bias leg, so the bias
+block's legs (21 % above tt at ss, 9 % below at ff) narrow the amplitude's spread over the
+corners. The wake peaks at its steady stress at every corner. Transients at the benches'
+2.5 ps step read the frequency about 0.13 % (10 MHz) low against 0.5 ps, an error common to
+neighbouring bands, so it cancels in the overlap. `doc/plots/vco_tuning_tt.png` shows the
+tuning curves of every band at tt (schematic, run VC).
 
 ### 4.4 Detector and pump
 
 In sspd each tank side is AC-coupled into an NMOS source follower near 0.38 V whose sink is
 driven from the opposite side (class AB). An 8 µm switch samples onto 15 fF (about 32 fF
 with the pump input) at the falling edge of its clock, one gate after ref_s rises. A dummy
-sampler on the other clock phase keeps the tank's load equal in both phases. A pulser makes
-a pulse of about 0.46 ns after the sample. sspd_pump is a degenerated PMOS pair whose two
-tails run while en_pump is high. The pulse only closes switches in the output devices'
-sources, so the pump is high-impedance between pulses.
-
-The detector and pump figures that the loop uses are given in the following table
-(`python3 benches/spicerun.py benches/sspd_tb.sp --corner C --dir runs/sspd/tb_C`). The
-delay is that of the VCO's rising crossing after ref_s, positive when the VCO is late, and a
+sampler on the other clock phase keeps the tank's load equal in both phases. After the
+sample a pulser (8 kΩ rppd and 63 fF) makes a pulse of about 0.62 ns at tt. sspd_pump is a
+degenerated PMOS pair whose two tails run while en_pump is high. The pulse only closes
+switches in the output devices' sources, so the pump is high-impedance between pulses. A
 late VCO raises vtune.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| detector gain, d(hp - hn)/d(delay) | -20.2 mV/ps | -16.5 mV/ps | -20.3 mV/ps |
-| charge per ps of delay, per reference cycle | 2.19 fC/ps | 1.96 fC/ps | 1.98 fC/ps |
-| Gm·τp | 108 fC/V | 119 fC/V | 97 fC/V |
-| static skew | +0.59 ps | +8.4 ps | -5.3 ps |
-| pulse width | 459 ps | 585 ps | 355 ps |
-| sspd power | 0.818 mW | 0.738 mW | 0.865 mW |
-| sspd_pump power | 0.254 mW | 0.221 mW | 0.293 mW |
-| input capacitance a side, tracking | 27.2 fF | 27.2 fF | 27.1 fF |
+The loop's detector and pump figures are fitted by the model's fits on the schematic, with
+the detector driven at the tank's own amplitude at each corner. They are given in the
+following table.
 
-The bench drives the detector at 0.75 V differential, above the tank's own amplitude, and the
-held swing saturates near ±0.33 V. The response is monotonic over ±30 ps with the loop's
-sign throughout.
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| tank amplitude, differential peak | 0.586 V | 0.495 V | 0.644 V | M |
+| detector gain at that amplitude | -16.1 mV/ps | -12.4 mV/ps | -17.0 mV/ps | M |
+| Gm·τp | 144 fC/V | 170 fC/V | 129 fC/V | M |
+| pulse width, start after the reference edge | 619 ps, 179 ps | 776 ps, 253 ps | not recorded | M |
+| sspd power (40 fF pulser) | 0.818 mW | 0.738 mW | 0.865 mW | SD |
+| sspd_pump power | 0.254 mW | 0.221 mW | 0.293 mW | SD |
+
+The pulse ends about 1.03 ns after the edge at ss, inside the hold phase. Gm·τp follows the
+rppd and MIM corners through the pulser's RC and the pump's rppd degeneration, so it
+rises at ss where the detector gain falls. At the detector bench's 0.75 V drive, an
+amplitude the tank never has, the first cut read -20.2, -16.5 and -20.3 mV/ps (SD). No
+fitted gain comes from that bench.
 
 ### 4.5 Loop filter
 
-The pumps drive a node that carries R (2.64 kΩ at tt) in series with C1 (51.2 pF at the
-node), and C2 (3.21 pF at the node, varactors included) in parallel with them. A 0.5 kΩ
-ripple resistor leads to vtune. C1 is connected through a T-switch of two series switches.
-In standby hold opens it while a unity-gain follower of C1 drives the middle node and vtune,
-so the switch on the C1 side sees only millivolts. One rppd ladder gives the presets (0.25,
-0.6, 0.95 V) and the window taps (0.3, 0.9 V) as fractions of vdd. hold = 1 turns the window
-and the ladder off whatever en_lpf is.
+The pumps drive a node that carries R in series with C1 (six 8.3 pF plates), and C2 (two
+1.6 pF plates, 3.2 pF drawn) in parallel with them. The cores' varactor gates add about
+0.1 pF, so C2 is C1/15 at the node. A 0.5 kΩ ripple resistor leads to vtune. C1 is
+connected through a T-switch of two series switches. In standby hold opens it while a
+unity-gain follower of C1 drives the middle node and vtune, so the switch on the C1 side
+sees only millivolts. One rppd ladder gives the presets (0.25, 0.6, 0.95 V) and the window
+taps (0.3, 0.9 V) as fractions of vdd. hold = 1 turns the window and the ladder off
+whatever en_lpf is. The window trips are given in section 4.3.
 
-The filter's figures are given in the following table
-(`python3 benches/spicerun.py benches/lpf_tb.sp --corner C --dir runs/lpf/lpf_tb.C`). The
-crossover and margin are the model loop gain with Kpd = 1.33e-5 A/rad and
-Kvco = 2π 150 MHz/V.
+The filter and the loop at the lock point are given in the following table. The crossover
+is the loop_bandwidth row of section 6.1.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| crossover | 4.94 MHz | 5.48 MHz | 4.58 MHz |
-| phase margin | 61.3° | 59.3° | 60.8° |
-| window trips, low / high | 0.299 / 0.900 V | 0.282 / 0.852 V | 0.316 / 0.948 V |
-| preset 0.25 / 0.6 / 0.95 V taps | 0.252 / 0.606 / 0.962 V | 0.240 / 0.575 / 0.913 V | 0.265 / 0.637 / 1.01 V |
-| power, en high | 104 µW | 84.2 µW | 128 µW |
-| leakage holding vtune at 0.6 V | 1.15 nA | 2.94 nA | 0.41 nA |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| R at the pump node | 2.65 kΩ | 3.08 kΩ | 2.37 kΩ | M |
+| C1, C2 at the pump node | 51.2 pF, 3.41 pF | not recorded | not recorded | M |
+| Kvco at the lock points of 247, 250, 253 MHz | 177-190 MHz/V | 173-186 MHz/V | 180-194 MHz/V | M |
+| phase margin at the crossover | 61.7-61.9° | 60.4-60.9° | 61.2-61.5° | M |
+| preset 0.25 / 0.6 / 0.95 V taps | 0.252 / 0.606 / 0.962 V | 0.240 / 0.575 / 0.913 V | 0.265 / 0.637 / 1.01 V | LP |
+| power, en high | 104 µW | 84.2 µW | 128 µW | LP |
+| leakage holding vtune at 0.6 V | 1.15 nA | 2.94 nA | 0.41 nA | LP |
 
-The hold path over 100 µs is given in the following table
-(`python3 benches/spicerun.py benches/hold_tb.sp --corner C --dir runs/lpf/hold_tb.C`,
-vtune 0.6 V, Kvco 150 MHz/V). Droop is that of C1, and the step is vtune's at reconnection.
+The hold path over 100 µs at vtune 0.6 V is given in the following table. Droop is that of
+C1, and the step is vtune's at reconnection. The HT runs predate the doubled C2, and the
+model's hold fit is on the present filter.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| C1 droop | 1.89 mV | 1.13 mV | 2.54 mV |
-| step at reconnection | 0.40 mV | 1.73 mV | -0.78 mV |
-| vtune after less before | -0.05 mV | -0.64 mV | 0.39 mV |
-| follower and bias in standby | 3.5 + 27.0 µW | 3.8 + 30.4 µW | 4.0 + 26.5 µW |
+| figure | tt | ss | ff | tt at 125 °C |
+|---|---|---|---|---|
+| C1 droop | 1.89 mV | 1.13 mV | 2.54 mV | 1.62 mV |
+| step at reconnection | 0.40 mV | 1.73 mV | -0.78 mV | 4.02 mV |
+| vtune after less before | -0.05 mV | -0.64 mV | 0.39 mV | -1.41 mV |
+| follower offset | | | | -6.89 mV |
+| run | HT | HT | HT | M |
 
-Over vtune 0.3-0.9 V at ss the droop and the step add to at most 9.8 mV against the
-plan's 16 mV. The follower's error grows toward the window ends (+5.5 / -11.4 mV at ss).
-The ladder draws about 0.1 mW whenever en_lpf is high and hold is low, ten times the plan's
-10 µW (`lpf_active_power` in `signoff/pending`). It is off in standby.
+Over vtune 0.3-0.9 V at ss the droop and the step add to at most 9.8 mV (HT) against the
+plan's 16 mV (4 MHz). The ladder draws about 0.1 mW whenever en_lpf is high and hold is
+low, ten times the plan's 10 µW (`lpf_active_power` in `signoff/pending`). It is off in
+standby.
 
 ### 4.6 Frequency-locked helper
 
@@ -279,37 +301,39 @@ the PFD's shared reset pulse never enters the dead zone. Each side passes only t
 its difference pulse that outlasts a current-ramp delay, then drives a drain-switched pump
 of at least 1 mA. When en_fll is low, out is high-impedance.
 
-The divider's range, power and input capacitance are given in the following table
-(`python3 benches/spicerun.py benches/div_tb.sp --corner C --dir runs/div/div_C_F --set fin_ghz=F`).
-A count is correct when every d32 and d64 period lies within 0.25 input periods of 32 and 64.
+The divider's range against the oscillator's top is the divider_range row of section 6.1
+(run V, a chirp through the tank's impedance). Its block figures are given in the
+following table. A count is correct when every d32 and d64 period lies within 0.25 input
+periods of 32 and 64.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| counts correctly | 7.4-12.5 GHz | 7.4-9.5 GHz | 7.4-13.0 GHz (highest run) |
-| div_cml power at 8 GHz (p_cml_mw) | 1.565 mW | 1.190 mW | 1.786 mW |
-| five TSPC stages at 8 GHz (p_tspc_mw) | 0.194 mW | 0.206 mW | 0.232 mW |
-| input capacitance a side at 8 GHz | 11.7 fF | 11.9 fF | 11.4 fF |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| counts correctly | 7.4-12.5 GHz | 7.4-9.5 GHz | 7.4-13.0 GHz (highest run) | DV |
+| div_cml power at 8 GHz | 1.565 mW | 1.190 mW | 1.786 mW | DV |
+| five TSPC stages at 8 GHz | 0.194 mW | 0.206 mW | 0.232 mW | DV |
+| input capacitance a side at 8 GHz | 11.7 fF | 11.9 fF | 11.4 fF | DV |
 
 At the crossing of slow MOS with fast passives (125 °C, 1.14 V) the divider counts to
-9.2 GHz, about 0.2 GHz above the plan's 9 GHz VCO top there.
+9.2 GHz (DV), about 0.2 GHz above the plan's 9 GHz VCO top there.
 
-The PFD and pump are given in the following table
-(`python3 benches/spicerun.py benches/pfd_tb.sp --corner C --dir runs/div/pfd_C`). Skews
-are measured at the PFD's pins, positive when ref leads (UP). A dead-zone edge is where the
-charge a cycle crosses ±5 fC.
+The PFD and pump are given in the following table. Skews are measured at the PFD's pins,
+positive when ref leads (UP). A dead-zone edge is where the charge a cycle crosses ±5 fC.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| dead zone, UP / DN edge | +61.7 / -60.2 ps | +57.0 / -69.6 ps | +75.6 / -58.0 ps |
-| UP current at out 0.25 / 0.95 V | 2.93 / 1.85 mA | 2.45 / 1.28 mA | 3.36 / 2.44 mA |
-| DN current at out 0.25 / 0.95 V | 1.48 / 2.04 mA | 1.27 / 1.78 mA | 1.54 / 2.18 mA |
-| PFD power at 250 MHz, zero skew | 60.3 µW | 53.2 µW | 68.5 µW |
-| dz_pump power, zero skew | 75.2 µW | 70.2 µW | 80.2 µW |
-| leakage into out, en low | 0.51 nA | 3.29 nA | 0.09 nA |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| dead zone, UP / DN edge | +61.7 / -60.2 ps | +57.0 / -69.6 ps | +75.6 / -58.0 ps | PF |
+| UP current at out 0.25 / 0.95 V | 2.93 / 1.85 mA | 2.45 / 1.28 mA | 3.36 / 2.44 mA | PF |
+| DN current at out 0.25 / 0.95 V | 1.48 / 2.04 mA | 1.27 / 1.78 mA | 1.54 / 2.18 mA | PF |
+| PFD power at 250 MHz, zero skew | 60.3 µW | 53.2 µW | 68.5 µW | PF |
+| dz_pump power, zero skew | 75.2 µW | 70.2 µW | 80.2 µW | PF |
+| leakage into out, en low | 0.51 nA | 3.29 nA | 0.09 nA | PF |
 
 The dead zone lies beyond T_vco/2 (62.5 ps) on the DN side at ss and on the UP side at ff,
 because the PMOS and NMOS switch paths drift apart over corners (`fll_dead_zone` in
-`signoff/pending`).
+`signoff/pending`). The model's helper fit at tt put the dead zone at 57.2 / 54.0 ps
+(a fit made before the pulse change). At ff and 125 °C, the model's relock point,
+the bias leg is 17.1 µA and the fitted DN dead zone 4.5 ps (run M), so the helper's
+behaviour at the crossings is still open (section 7).
 
 ### 4.7 Clock distribution
 
@@ -324,12 +348,12 @@ mirror gate is grounded and only leakage flows.
 
 The chain's figures are given in the following table
 (`python3 benches/spicerun.py benches/quad_tb.sp --corner C --dir runs/quad/quad_tb_C`,
-8.000 GHz source through 140 Ω a side). err_ps is the signed largest of the four lanes'
-spacing errors, the time from I's rising crossing to Q's less a quarter period.
+8.000 GHz source through 140 Ω a side). The spacing error err_ps, the signed largest of
+the four lanes' time from I's rising crossing to Q's less a quarter period, is the
+quadrature row of section 6.1.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| spacing error, no mismatch (err_ps) | -0.012 ps | -0.017 ps | -0.009 ps |
 | smallest lane swing, peak differential | 319 mV | 236 mV | 311 mV |
 | slope at the lane buffer inputs | 8.03 mV/ps | 5.20 mV/ps | 9.56 mV/ps |
 | quad_div input capacitance a side | 30.0 fF | 30.1 fF | 29.5 fF |
@@ -340,141 +364,233 @@ spacing errors, the time from I's rising crossing to Q's less a quarter period.
 The slope at the lane buffer inputs is below the plan's 10 mV/ps (`lane_slope` in
 `signoff/pending`), because each clk_buf input is about 45 fF, twice the plan's estimate.
 
-Under mismatch the chain misses the quadrature row. Thirty fixed seeds at tt with the
-kit's mismatch sections, run outside signoff by a script that is not in the project, gave
-err_ps a σ of 2.34 ps and a mean ± 3σ of -6.8 / +7.2 ps. Most of it comes from quad_div's
-output buffers and pre_buf, whose DC gain exceeds their 4 GHz gain, so their offset turns
-into time.
+Under mismatch the chain misses the quadrature_mismatch row (section 6.1, run QM), with a
+σ of err_ps of 2.34 ps over thirty seeds at tt. Most of it comes from quad_div's output
+buffers and pre_buf, whose DC gain exceeds their 4 GHz gain, so their offset turns into
+time. The chain's rework (AC coupling after the divider) comes later.
 
 ### 4.8 Logic
 
-The logic (`rtl/`, clocked by clk_ctrl) holds the sequencer, the band search, the handoff,
-lock and loss-of-lock detection, standby and the registers. Its ports and registers are in
-`doc/logic.md`.
+The logic (`rtl/`, top `sumloc_ctrl`) is synthesisable SystemVerilog clocked by clk_ctrl,
+with a d64 domain for a free-running Gray counter and the reference watchdog. It holds the
+sequencer, the band search, the handoff, lock and loss-of-lock detection, standby and the
+register block. Its ports, states, registers, clock-domain crossings and verification are
+given in `doc/logic.md`. Yosys (`read_slang`, `synth`) maps it to 304 flip-flops and 3195
+generic cells with no latch (run Y). The OpenROAD flow is not run yet.
 
 ## 5 Operating modes
 
-The modes below are those of the plan that the logic implements. The plan's timing budget
-is given in the following table.
-
-| step | budget |
-|---|---|
-| VCO start | ≤ 1 µs |
-| band search | 5 × 2.6 µs |
-| final band choice | ≤ 3 × 4.6 µs |
-| FLL acquisition | ≤ 5 µs |
-| SSPD settling and lock windows | ≤ 3 µs |
-| cold lock, in all | ≤ 36 µs of the 50 µs row |
-| relock after wake | ≈ 1 µs of the 2 µs row |
+The modes below are those that the RTL implements. Cycle counts are in clk_ctrl
+(f_ref/4), and window lengths in reference cycles at the register defaults of
+`doc/logic.md`.
 
 ### 5.1 Cold start
 
-Reset is asserted asynchronously. The bias comes up first, then both VCO cores at band 16
-with vtune preset to 0.6 V. rst_div stays high until the divider is enabled.
+rst_n asserts every register asynchronously. After its release the bias and the filter
+come up for 16 cycles. The VCO, detector, clock chain and divider are then enabled at band
+16 with vtune preset to 0.6 V and the divider held in reset. After 64 cycles (1.0 µs) of
+start and preset settling the divider is released.
 
-### 5.2 Calibration
+### 5.2 Band search
 
-The search counts d64 against the reference. Five windows of 512 reference cycles set the
-band bits from the MSB, where the target count is 256 and one count is about 31 MHz. Then
-windows of 1024 reference cycles at the vtune end on the target's side pick, among b-1, b
-and b+1, the band whose lock point lies nearest mid-vtune and inside the window
-comparators' worst trip voltages. If no band fits, cal_fail is asserted and the loop stays
-in FLL with the nearest band. Every window is timed in clk_ctrl, which runs without the
-VCO, and a window with no result counts as zero.
+Five windows of 512 reference cycles set the band from b4 down, with a target of 256
+counts of d64 (about 31 MHz a count). A trial bit is kept when the count exceeds 256,
+because a set bit adds capacitance. The result b is the highest code still above the target
+at 0.6 V. One window of 1024 reference cycles (target 512) then counts at the vtune end on
+the target's side (0.25 V for b, or 0.95 V when no bit was kept). If b reaches the target
+there, the FLL is armed in b. If not, its neighbour on that side is counted at the other
+end and taken if it reaches. If neither reaches, cal_fail is asserted and the band of the
+smaller miss is kept with the FLL running.
 
-### 5.3 Acquisition and lock
+Every window is timed in clk_ctrl, which runs without the VCO. A stopped VCO or divider
+therefore closes its window with a count of zero, which asserts cal_fail during the search
+and the FLL.
 
-The FLL pulls the VCO until its phase lies within the SSPD's capture range. At handoff
-en_fll falls and the SSPD pump takes over. The pump's bias needs about 60 ns after en_pump
-rises, so its leg is enabled ahead of the handoff. Lock is declared on two windows of 256
-reference cycles with a count of 128 ± 1.
+### 5.3 Band acceptance
 
-### 5.4 Loss of lock
+In the FLL the preset is released and the helper pulls the VCO. Lock windows of 256
+reference cycles are counted until two in a row are exact (128 ± 1). The window
+comparators then decide. With win_lo and win_hi both low the band is accepted. With the
+lock point under the low trip (win_lo) the band is too fast and the next higher code is
+tried, and above the high trip (win_hi) the next lower code. The FLL deadline (5.1 µs at
+250 MHz) rejects a band the same way, using the comparators or, if both are low, the sign
+of the last count. After a rejection a band is tried only once, and never one that the final
+count found short of the target. Otherwise cal_fail is asserted and the loop stays in the
+FLL with the first band tried.
 
-A count outside 128 ± 1, or a running difference of the d64 count against the reference
-that drifts by more than one count, clears lock and re-arms the FLL. If the count is not
-exact 5 µs later, or vtune leaves the window (win_lo or win_hi), the band search runs
-again. When the reference stops, a watchdog in the d64 domain asserts ref_lost after 16 of
-its cycles without a clk_ctrl toggle, clears lock and turns both pumps off. The sequencer
-restarts at the band search when the reference returns.
+The band is thus chosen by where the comparators place its lock point, not as the band
+whose lock point lies nearest mid-vtune. Counts cannot place a lock point more finely than
+about 0.15 V. A lock point inside the window lies at least 50 mV (5-13 MHz) from the preset
+ends.
 
-### 5.5 Standby
+### 5.4 Handoff and lock
 
-The VCO gates are pulled to vss and the pumps, dividers and buffers are off, with rst_div
-high. hold = 1 isolates C1 and the follower holds the middle node and vtune, so en_lpf stays
-high. The band code is held in the logic, and the bias core and refbuf's /4 keep running.
-The droop budget at 125 °C over 100 µs, reconnection step included, is 16 mV (4 MHz).
+At handoff en_pump rises 8 cycles (126-130 ns) before en_fll falls, because the pump's bias
+needs about 60 ns to settle. The FLL stays off from then on. Lock is asserted after two
+exact lock windows with the running difference inside one count. The running difference
+compares the sampled d64 count with two counts a cycle from the first lock window on, and is
+not restarted until lock is lost.
 
-### 5.6 Wake
+Two windows cannot see a frequency error below about 0.78 % (one count in 128). The
+running difference clears such a lock once it reaches two counts, which takes up to 4.8 µs
+at 0.5 %. Setting LOCK_RUN to 5 delays lock until the running difference has seen a 0.5 %
+error, at a cost of about 3 µs of lock time.
 
-The VCO restarts, hold falls and the SSPD pump is enabled with the FLL disarmed, because
-the divider restarts at a random phase and an armed FLL would drag the loop away. The
-count decides lock as in 5.3.
+The cold-lock path at the defaults takes 1362 to 2190 cycles (22.1-35.5 µs at 247 MHz) of
+the logic's own windows and waits, plus the FLL's acquisition, which the model gives
+(cold_lock row, section 6.1).
+
+### 5.5 Loss of lock
+
+In lock a window outside 128 ± 1, or a running difference beyond one count, clears lock,
+turns the SSPD pump off and re-arms the FLL. If the count is exact within the FLL deadline
+and vtune is inside the window, the handoff is repeated. If the deadline passes, vtune is
+outside the window, or lock is lost again before it is asserted, the band search runs
+again. vtune leaving the window while locked starts the search at once. A third search
+without a lock in between asserts cal_fail. A stopped VCO or divider clears lock through its
+zero count.
+
+A watchdog in the d64 domain asserts ref_lost after 16 d64 cycles without a clk_ctrl
+toggle. ref_lost forces lock, en_pump and en_fll low at the outputs, since the sequencer
+stops with clk_ctrl. When the reference returns, ref_lost falls and the search restarts.
+The watchdog needs d64, so it cannot act in standby.
+
+### 5.6 Standby
+
+A high standby pin or control bit turns off the VCO, detector, pumps, dividers, reference
+outputs and clock chain, asserts hold and rst_div, and keeps en_lpf high for the follower.
+The band code is held, and the bias core and refbuf's /4 keep running. The plan's droop
+budget at 125 °C over 100 µs, reconnection step included, is 16 mV (4 MHz).
+
+### 5.7 Wake
+
+The blocks are enabled with hold still high. After the wake time (8 cycles) en_pump rises,
+and 8 cycles later hold falls and the divider is released, at whatever phase. The FLL stays
+off, because an armed FLL would drag the loop away from the divider's random phase, so the
+SSPD relocks alone and the count decides lock as in 5.4. A failed relock goes through the
+re-armed FLL and then the search. A wake with no calibrated band runs the search.
 
 ## 6 Results
 
-The following table gives each row of the specification with its limit and today's
-figure. Kind is schematic (transistors), model or estimate. No figure comes from an
-extracted layout yet. A row marked pending is printed in `signoff/pending`, and only a
-`signoff` verdict of SIGNOFF PASS signs the IP off.
+### 6.1 Rows
 
-| row | limit | figure | kind | run | status |
-|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.432 GHz at tt, 7.231 at ss, 7.650 at ff (band 31, vtune 0.25 V) | schematic | VT | pending: vco_range_low (vco bench) |
-| vco_range_high | ≥ 8.15 GHz | 8.553 GHz at tt, 8.386 at ss, 8.714 at ff (band 0, vtune 0.95 V) | schematic | VT | pending: vco_range_high (vco bench) |
-| vco_band_overlap | ≥ 1 MHz | 80 MHz at tt, 72 at ss, 76 at ff | schematic | VT | pending: vco_band_overlap (vco bench) |
-| vco_stress | ≤ 1.65 V | 1.508 V at tt, 1.403 at ss, 1.629 at ff, and 1.630 V in a wake at ff | schematic | VT, VS | pending: vco_stress (vco bench) |
-| divider_range | ≥ 0 GHz | counts to 12.5 GHz at tt, 9.5 at ss, 13.0 at ff against a VCO top of 8.55, 8.39, 8.71 GHz | schematic | DV | pending: divider_range (vco bench) |
-| lock_tt_phase | ≤ 10 ps | 0.84 ps rms over the last 20 reference cycles, from 20.1 ps | schematic | CI | met |
-| lock_tt_count | 0 slips | 0 | schematic | CI | met |
-| lock_phase | ≤ 10 ps | tt as above | schematic | CI | pending: lock_phase (lock bench, two-run form) |
-| lock_count | 0 slips | tt as above | schematic | CI | pending: lock_count (lock bench, two-run form) |
-| lock_sign | 0 | pending | schematic | | pending: lock_sign (lock bench, second run) |
-| model_agreement | ≤ 20 % | pending | model | | pending: model_agreement (lock bench) |
-| power | ≤ 50 mW at tt | 30.0 mW | schematic | CI | met |
-| standby_power | ≤ 100 µW at tt | 53.6 µW | schematic | CI | met |
-| cold_lock | ≤ 50 µs | pending | model | | pending: cold_lock (model bench) |
-| loop_bandwidth | 3.25-6.75 MHz | pending | model | | pending: loop_bandwidth (model bench) |
-| relock | ≤ 2 µs | pending (parts: VCO restart in 48.9 ns at tt, C1 droop 1.13 mV in 100 µs at ss) | model | VST, HT | pending: relock (model bench) |
-| jitter | ≤ 1.5 ps rms | pending | estimate | | pending: jitter (noise budget) |
-| dual_core_gain | ≥ 2.5 dB, stretch | pending | estimate | | stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | pending | schematic | | pending: reference_spur (spur bench) |
-| quadrature | ±2 ps | -0.012 ps at tt, -0.017 at ss, -0.009 at ff | schematic | QD | pending: quadrature (bench not in the configuration) |
-| quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 ps (mean ± 3σ, 30 seeds at tt) | schematic | QM | unmet, pending |
-| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 10 checks, 0 unknown | pending | | | pending (logic bench) |
-| flow_setup, flow_hold, flow_routing | slack ≥ 0, 0 violations | pending | | | pending (flow) |
-| quad_div_skew | ±0.5 ps | pending | extracted | | pending: quad_div_skew (drawn quad_div) |
+The following table gives each row of the specification with its limit, the latest
+figure at each corner, its kind and its run (section 6.3). Kind is schematic, model, or
+run 1 (the two-run lock form's settling run, with a behavioural oscillator and dividers
+fitted at the corner and every other loop block on the schematic). No figure comes from an
+extracted layout yet. Status is that of run CI, the whole signoff on main. CI's own figures
+are not recorded here, so a status can rest on a later circuit than the figure beside it.
+A row marked pending stands in `signoff/pending`, and only a `signoff` verdict of
+SIGNOFF PASS signs the IP off.
 
-The runs named in the results table are listed in the following table.
+| row | limit | tt | ss | ff | kind | run | status |
+|---|---|---|---|---|---|---|---|
+| vco_range_low | ≤ 7.85 GHz | 7.4265 | 7.2306 | 7.6368 | schematic | V | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5178 | 8.3507 | 8.6899 | schematic | V | met |
+| vco_band_overlap | ≥ 1 MHz | 62.5 | 50.7 | 76.6 | schematic | V | met |
+| vco_stress | ≤ 1.65 V | 1.502 | 1.408 | 1.606 | schematic | V | met |
+| divider_range | ≥ 0 GHz | ≥ 2.10 | 1.15 | ≥ 2.07 | schematic | V | met |
+| lock_tt_phase | ≤ 10 ps, tt | 3.267 | | | run 1 | L | met |
+| lock_tt_count | 0 slips, tt | 0 | | | run 1 | L | met |
+| lock_phase | ≤ 10 ps | 3.267 | 3.564 | 3.358 | run 1 | L | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | L | met |
+| lock_sign | 0 | 0 | 0 | 0 | schematic (run 2) | L | met |
+| model_agreement | ≤ 20 % | 6.64 | 22.76 | 9.33 | model against run 2 | L | unmet at ss, pending (lock bench) |
+| power | ≤ 50 mW, tt | 30.085 | | | schematic (run 2) | L | met |
+| standby_power | ≤ 100 µW, tt | 53.605 | | | schematic | SB | met |
+| cold_lock | ≤ 50 µs | 19.34-19.80 | 19.31-25.01 | 19.35-19.96 | model | M | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.02-5.36 | 5.02-5.35 | 4.51-4.81 | model | M | met |
+| relock | ≤ 2 µs at 125 °C | 0.214 | 0.362 | 0.278 | model | M | met |
+| jitter | ≤ 1.5 ps rms | not built | | | estimate | | pending (noise budget) |
+| dual_core_gain | ≥ 2.5 dB, stretch | not built | | | estimate | | stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | not built | | | schematic | | pending (spur bench) |
+| quadrature | ±2 ps | -0.012 | -0.017 | -0.009 | schematic | QD | pending (bench not in the configuration) |
+| quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 | | | schematic | QM | unmet, pending (clock chain rework) |
+| logic_bench | 0 failures, tt | 2 | | | model | CI | unmet, pending (case window_reject) |
+| logic_checks | ≥ 10, tt | 97 | | | model | G | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | G | met |
+| flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
+| flow_routing | 0 violations | not run | | | | | pending (flow) |
+| quad_div_skew | ±0.5 ps | not drawn | | | extracted | | pending (drawn quad_div) |
 
-| run | command | commit |
+The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
+and 253 MHz. divider_range figures marked ≥ are lower bounds, since the chirp ended without
+a miscount. In run CI the logic bench's two failures are both in case window_reject, whose
+low trip is moved above band 13's lock point: band 13 was given up for band 12 instead of
+14 (lock in band 12 at 0.322 V with the trip at 0.550 V), so the checks of the band and of
+lock at the end failed. In run G, on the first varactor, the same bench read no failure in
+97 checks. logic_reset was not among the rows that run CI listed as met, so its status
+rests on run G. At ss the model's step response ended 4.5 ps behind run 2's,
+and over run 2 the whole IP's oscillator ran 0.8-1.2 MHz faster than its pump-off fit at
+the same vtune. The cause is not settled.
+
+`doc/plots/lock_tt.png` shows run L at tt cycle by cycle (run 1, run 2 and the model's
+response to run 2's step), drawn by `benches/plot_lock.py` from the run's cycle files.
+`doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the model (run MP).
+
+### 6.2 Bench time
+
+The time of each bench is given in the following table, in minutes on one core unless it
+says otherwise.
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| vco | 9.7 | 10.0 | 10.5 | V |
+| lock, wall on two cores | 18.0 | 20.1 | 20.6 | L |
+| lock: fits, run 1, run 2 | 5.5, 11.0, 9.8 | 5.8, 13.8, 11.7 | 6.1, 13.3, 11.1 | L |
+| model, plain point | 5.83 | 7.95 | 5.57 | M |
+| model, point at 125 °C | 7.18 | 7.94 | 7.31 | M |
+| logic (about 4 of them in the fits) | 16.2 | | | G |
+| standby | not recorded | | | |
+
+The model's minutes were taken with two points in parallel on a loaded machine, and
+before the start fit grew from 120 to 260 ns (that fit alone took 4.5 minutes at ss at
+320 ns, by hand). The whole signoff took 42 minutes on 8 cores (run CI), against the
+30 minutes that CI aims at.
+
+### 6.3 Runs
+
+The runs named in this datasheet are listed in the following table. C is the corner. The
+circuit column gives the design state of each run, since not every figure has been re-run
+on the merged design.
+
+| run | command | commit, circuit |
 |---|---|---|
-| CI | `signoff run signoff/sumloc.toml` inside `.ci/run` | 6727cc2 |
-| VT | `python3 benches/spicerun.py benches/vco_tune.sp --corner C --dir runs/vco/tab/C_B_V --set band=B --set vt=V`, every band at vt 0.25 and 0.95 V | circuits of 6727cc2 |
-| VS | `python3 benches/spicerun.py benches/vco_stress.sp --corner ff --dir runs/vco/final_stress_ff_25_0.95 --set band=25 --set vt=0.95` | circuits of 6727cc2 |
-| DV | `python3 benches/spicerun.py benches/div_tb.sp --corner C --dir runs/div/div_C_F --set fin_ghz=F` over F = 7.4-13.0 | circuits of 6727cc2 |
+| CI | `make test` inside `.ci/run` (pytest, then `signoff run` on each configuration in `signoff/`), 8 cores, pytest 305 passed | 4ee75c3, merged design |
+| V | `signoff sim signoff/sumloc.toml vco --corner tt`; ss and ff by hand, `python3 benches/vco.py --corner C` | 2a82598, final oscillator core |
+| VK | `python3 benches/vco.py --corner C --bands LIST --vtune 0.4,0.45,...,0.8 --no-divider`, LIST the bands of section 4.3 | bb7fc4f, final core less the mirror-gate 2 pF |
+| VS | `python3 benches/vco_start.py --corner C --band 11 --vt 0.6 --tstop-ns 300` (400 at ss), ideal 10 µA legs, lumped loads | 2a82598 |
+| VC | `make vco-curves` (36 minutes) | bb7fc4f |
+| M | `signoff sim signoff/sumloc.toml model --corner C` (a plain point and a point at 125 °C) | 9412034, flattened varactor and 0.62 ns pulse, before the mirror-gate 2 pF and the 260 ns start fit |
+| MP | `make model` | df8b2ab, as M |
+| L | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | 7ecb7ff (tt), d52af75 (ss, ff): flattened varactor, 0.46 ns pulse, before the mirror-gate 2 pF |
+| SB | `signoff sim signoff/sumloc.toml standby --corner tt` | as L |
+| G | `signoff sim signoff/sumloc.toml logic --corner tt` (model with the fits at tt) | 5d1b584, first varactor, 0.46 ns pulse |
+| Y | `yosys -p "read_slang rtl/*.sv --top sumloc_ctrl; synth -top sumloc_ctrl"` | RTL of 5d1b584 |
+| BT | `python3 benches/spicerun.py benches/bias_tb.sp --corner C --dir runs/lpf/bias_tb.C` | circuits of 6727cc2 |
+| SD | `python3 benches/spicerun.py benches/sspd_tb.sp --corner C --dir runs/sspd/tb_C` | circuits of 6727cc2, 40 fF pulser |
+| LP | `python3 benches/spicerun.py benches/lpf_tb.sp --corner C --dir runs/lpf/lpf_tb.C` | circuits of 6727cc2 |
+| HT | `python3 benches/spicerun.py benches/hold_tb.sp --corner C --dir runs/lpf/hold_tb.C` | circuits of 6727cc2, 1.6 pF C2 |
+| DV | `python3 benches/spicerun.py benches/div_tb.sp --corner C --dir runs/div/div_C_F --set fin_ghz=F`, F = 7.4-13.0 | circuits of 6727cc2 |
+| PF | `python3 benches/spicerun.py benches/pfd_tb.sp --corner C --dir runs/div/pfd_C` | circuits of 6727cc2 |
 | QD | `python3 benches/spicerun.py benches/quad_tb.sp --corner C --dir runs/quad/quad_tb_C` | circuits of 6727cc2 |
 | QM | `benches/quad_tb.sp` at tt with the kit's mismatch sections, seeds 1-30, by a script that is not in the project | circuits of 6727cc2 |
-| VST | `make vco-start` (band 11, vtune 0.6 V, every corner) | 6727cc2 |
-| HT | `python3 benches/spicerun.py benches/hold_tb.sp --corner ss --dir runs/lpf/hold_tb.ss` | circuits of 6727cc2 |
-
-The lock bench at tt took 47.2 minutes on one core, 39.1 of them in its closed-loop
-transient. At the lock point it read Kvco 273 MHz/V at band 11, vtune 0.614 V and the VCO at
-7.99990 GHz over the judged cycles. `doc/plots/lock_tt.png` shows that run's settling cycle
-by cycle, drawn by `benches/plot_lock.py` from the run folder.
 
 ## 7 Not run
 
 The following were not run, so no figure in this datasheet covers them:
 
-- the closed loop at ss and ff, the model, the logic and its flow, the noise budget and the
-  spur bench
-- any layout, extraction or LVS
+- the noise budget (jitter, dual-core gain) and the spur bench
+- the lock, model and logic benches on the merged design, other than inside run CI, whose
+  figures are not recorded here, and the full transistor settle (`make lock-full`)
+- the clock chain's rework for the quadrature_mismatch row, and the drawn quad_div (layout,
+  DRC, LVS, extraction and its row)
+- the logic's OpenROAD flow
+- the four faults of the specification
 - the crossings of the specification's ranges for the oscillator, detector, PFD and clock
   chain, and for the divider beyond its slow crossing (the bias and the filter were run at
-  all four)
-- mismatch of the bias legs, follower, comparators, dead zone and detector
-- noise of the filter and follower, the comparators' response time, and the detector's
-  input capacitance while holding
-- the dividers and the detector on the real VCO tank, for which the benches use a
-  tank-like source
+  all four). The bias block gives 16.6 µA at its fast, hot, low-supply crossing, and the
+  oscillator's amplitude and stress follow the leg.
+- mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
+  two cores
+- noise of the filter and follower, and the comparators' response time
