@@ -10,8 +10,12 @@ fix, the test or run that covers it and its status.
 Severity has three levels. *Critical* means a row of the specification is missed, or the
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
-CI time only. Figures are from the schematic unless they say otherwise, and the runs are
-those of the datasheet (``doc/datasheet.md``).
+CI time only. The runs (V, VK, VS, M, L, G, CI and the block benches) are those of the
+datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
+state. Figures of runs M and G come from the phase-domain model fitted to the schematic
+(G at tt, with the RTL in the loop), those of run L from its two runs as named, and the
+others from the schematic. A finding is covered when a run shows its fix at work, open
+when a run shows it failing, and pending until the part that it waits for is built.
 
 .. list-table::
    :header-rows: 1
@@ -32,68 +36,81 @@ those of the datasheet (``doc/datasheet.md``).
      - The logic turns dz_pump off at handoff (en_fll low) and re-arms it only on a count
        error.
      - pfd_tb with en low passes -0.001 fC a cycle and leaks 0.51 nA at tt. Logic bench
-       handoff case.
-     - pending (comes with the logic bench)
+       (run G): every case checks that en_fll is low whenever lock is high, and cold_247,
+       cold_250 and cold_253 lock after the handoff at 27.37, 27.05 and 21.63 µs.
+     - covered
    * - R2
      - At wake the dividers restart at a random phase.
      - An armed FLL fires pulses of up to 1.85 ns and turns a relock into an acquisition of
        about 8 µs against 2 µs.
      - critical
      - Wake starts with the FLL disarmed and the SSPD relocks alone.
-     - Model bench relock run from a random divider phase, and the logic bench wake case.
-     - pending (comes with the model bench and the logic bench)
+     - Model bench relock at 125 °C after 100 µs of standby, divider and oscillator phase
+       at wake from a fixed seed: 0.214, 0.362 and 0.278 µs at tt, ss and ff (run M).
+       Logic bench standby_wake, divider phase 60: FLL off throughout, lock flag 2.57 µs
+       after wake (run G).
+     - covered
    * - R3
      - The hold switch leaks at 125 °C and vtune floats.
      - A 10 µm hold gate leaks 10-500 nA, 17-80 MHz of droop on 30 pF over 100 µs.
      - critical
      - A T-switch with a unity-gain follower of C1 holding the middle node and vtune.
      - hold_tb at ss, 100 µs: C1 droop 1.13 mV, step 1.73 mV at vtune 0.6 V, and at most
-       9.8 mV together over 0.3-0.9 V against 16 mV.
-     - covered (first-cut hold path)
+       9.8 mV together over 0.3-0.9 V against 16 mV (run HT, before C2 was doubled). The
+       model's hold fit at tt and 125 °C on the present filter: droop 1.62 mV, step
+       4.02 mV, net -1.41 mV (run M).
+     - covered
    * - R4
      - Standby power misses the blocks without enables.
      - Eighteen 10 µA legs left on take 216 µW against 100 µW.
      - critical
      - Every enable switches its leg off at the source, sspd gets en, and refbuf keeps only
        its input and /4.
-     - Standby bench, 53.6 µW at tt (run CI).
+     - Standby bench, 53.605 µW at tt (run SB).
      - covered
    * - R5
      - Loss of lock never leaves the held band.
      - A reference step from 247 to 253 MHz asks more than one band gives, and the loop
        re-arms the FLL forever without cal_fail.
      - critical
-     - Window comparators at 0.3 and 0.9 V, a band chosen nearest mid-vtune, and a new
-       search when the count stays wrong 5 µs or vtune leaves the window.
-     - lpf_tb: trips at 0.299 and 0.900 V at tt. Logic bench reference-step and drift
-       cases.
-     - pending (comes with the logic bench)
+     - Window comparators at 0.3 and 0.9 V, a band accepted only when the comparators
+       place its lock point inside the window (counts cannot place it nearer mid-vtune
+       than about 0.15 V), and a new search when the count stays wrong 5 µs or vtune
+       leaves the window.
+     - Trips 0.299 / 0.899 V at tt (run V). Logic bench (run G): ref_step clears lock
+       2.89 µs after a 0.5 % step and relocks 7.33 µs after it, drift_edge restarts the
+       search 14.05 µs into a 0.2 MHz/µs ramp, window_reject gives up the band under the
+       moved trip.
+     - open: window_reject fails twice in run CI (band 13 given up for 12, not 14)
    * - R6
      - No reference stops the logic's clock.
      - Without a reference, lock stays high and a synchronous reset never acts.
      - critical
      - Asynchronous reset, and a watchdog in the d64 domain that asserts ref_lost and
        turns both pumps off.
-     - Logic bench reference removed and restored.
-     - pending (comes with the logic bench)
+     - Logic bench ref_lost (run G): ref_lost 135 ns after the reference stops, lock and
+       both pumps off, vtune held within 10 mV, search on return.
+     - covered
    * - R7
      - Cold lock overruns, and the filter could not make the presets.
      - 1024-cycle windows give 50.8 µs at 247 MHz, and only a mid-rail preset existed.
      - critical
      - Presets of 0.25, 0.6 and 0.95 V, 512-cycle search windows and a final choice among
        at most three bands.
-     - lpf_tb: 50 pF settles within 6.1 mV in 1 µs at tt, ss and ff. Model bench cold-start
-       run.
-     - presets covered, search pending (comes with the model bench)
+     - lpf_tb: 50 pF settles within 6.1 mV in 1 µs at tt, ss and ff. Model bench cold lock
+       over 247, 250 and 253 MHz: 19.34-19.80 µs at tt, 19.31-25.01 at ss, 19.35-19.96 at
+       ff (run M).
+     - covered
    * - R8
      - The dividers were checked below the frequencies they must count.
      - At the top band the first TSPC runs at 4.5 GHz, and a divider that drops edges sends
        the search to cal_fail.
      - critical
      - div_cml and every TSPC stage count to the VCO's fmax at every corner and crossing.
-     - div_tb counts to 12.5 GHz at tt, 9.5 at ss, 13.0 at ff and 9.2 at the slow crossing.
-       The vco bench's div_margin_ghz.
-     - covered by hand, row pending (comes with the vco bench)
+     - vco bench div_margin_ghz, a chirp through the tank's impedance above fmax: ≥ 2.10,
+       1.15 and ≥ 2.07 GHz at tt, ss and ff (run V). div_tb counts to 9.2 GHz at the slow
+       crossing (run DV).
+     - covered
    * - R9
      - The quadrature budget fails at the planned buffer power.
      - 3σ of about 3.8 ps per I/Q pair against 2 ps.
@@ -107,32 +124,38 @@ those of the datasheet (``doc/datasheet.md``).
      - The transistor settle takes 20-30 minutes a corner.
      - major
      - Time it at tt and use the two-run form above 25 minutes.
-     - The lock bench took 47.2 minutes at tt (run CI).
-     - pending (comes with the lock bench two-run form)
+     - Two-run lock form at every corner: 18.0, 20.1 and 20.6 minutes a corner on two
+       cores (run L). The whole signoff took 42 minutes on 8 cores (run CI).
+     - open: the whole signoff above 30 minutes, the lock, model and vco benches' time
+       pending
    * - R11
      - The class-C swing overstresses thin-oxide devices.
      - At ff a drain at vdd + 0.6 V with its gate at -0.3 V puts 2.2 V across the oxide.
      - critical
      - No lv device above 1.65 V between any two terminals, with the swing set by that.
-     - vco_tune over every band: 1.508 V at tt, 1.403 at ss, 1.629 at ff. vco_stress: 1.630 V
-       in a wake at ff.
-     - covered by hand, row pending (comes with the vco bench)
+     - vco bench stress_v over every MOS terminal pair in every band: 1.502, 1.408 and
+       1.606 V at tt, ss and ff (run V). Wake from standby: 1.485, 1.355 and 1.605 V
+       (run VS).
+     - covered at the three corners (crossings not run)
    * - R12
      - A pump-gain code taken from preset chords cannot hold the bandwidth row.
      - Chords of 96 and 277 MHz/V at tt spread the crossover by 2.4×, beyond the row's 2.08×.
      - critical
      - Flatten Kvco to ±15 % over vtune 0.4-0.8 V and fix Gm·τp. A code, if needed, uses
        the band's full 0.25-0.95 V chord.
-     - vco bench, and the model bench's loop_bandwidth.
-     - pending (comes with the vco bench and the model bench)
+     - Flattened varactor: local Kvco over 0.4-0.8 V within 5.1, 9.0 and 7.5 % of the
+       chord at tt, ss and ff (run VK). Gm·τp fixed by the pulse (144 fC/V at tt), no code.
+       Model bench loop_bandwidth: 5.02-5.36, 5.02-5.35 and 4.51-4.81 MHz (run M).
+     - covered
    * - R13
      - The detector gain is fitted at an amplitude the tank never has.
      - sspd_tb drives 0.75 V, and the tank gives about 0.58 V at tt and 0.45 V at ss, which
        puts the crossover at 3.19 MHz at ss.
      - critical
      - The detector gain is fitted with the tank's own amplitude at each corner.
-     - Model bench fits.
-     - pending (comes with the model bench)
+     - Model bench fits at the tank's own amplitude: -16.1, -12.4 and -17.0 mV/ps at
+       0.586, 0.495 and 0.644 V (run M).
+     - covered
    * - R14
      - No row reads the transistor run, and the model is compared with itself.
      - With the behavioural oscillator in run 1, agree_pct reads about 0 even with a wrong
@@ -140,8 +163,9 @@ those of the datasheet (``doc/datasheet.md``).
      - major
      - Run 2 starts the whole transistor IP 20 ps from lock for at least ten cycles, and
        slips, wrong_sign, power_mw and agree_pct come from it.
-     - Lock bench two-run form.
-     - pending (comes with the lock bench two-run form)
+     - Lock bench run 2 (run L): slips 0 and wrong_sign 0 at every corner, power 30.085 mW
+       at tt, agree_pct 6.64, 22.76 and 9.33 % at tt, ss and ff.
+     - open: agree_pct missed at ss, pending the lock bench's agreement at ss
    * - R15
      - The quadrature budget does not close on the row's statistic.
      - σ 0.25 ps common and 0.3 ps a lane give 3σ of about 2.45 ps for the worst of four.
@@ -149,32 +173,38 @@ those of the datasheet (``doc/datasheet.md``).
      - Budget σ of the worst-lane statistic to 0.6 ps at ss, and AC-couple every stage after
        the divider at its output.
      - quad bench with mismatch seeds, on the reworked chain.
-     - pending (comes with the reworked clock chain)
+     - pending (the clock chain rework)
    * - R16
      - The lock bench alone breaks the CI budget.
      - About 40 minutes a corner and 198 core-minutes before the other benches.
      - major
      - Run 1 sized from the equations (about 30 cycles), the two runs in parallel, and run 2
        started at the fitted lock voltage.
-     - Lock bench two-run form, timed.
-     - pending (comes with the lock bench two-run form)
+     - Lock bench (run L): run 1 of 30 cycles took 11.0-13.8 minutes, run 2 9.8-11.7,
+       the bench 18.0-20.6 minutes on two cores. The whole signoff took 42 minutes on
+       8 cores (run CI).
+     - open: the whole signoff above 30 minutes, the lock bench's time pending
    * - C1
      - No bench starts the transistor VCO from standby.
      - Relock and cold start rest on an assumed start time.
      - major
      - vco_start.py starts both cores from en with a 20 aC seed and fails if either does
        not start.
-     - make vco-start: 90 % amplitude after 48.9 ns at tt, 67.8 at ss and 38.9 at ff
-       (commit 6727cc2).
-     - covered, its use in the model pending (comes with the model bench)
+     - vco_start: 90 % amplitude after 133, 167 and 104 ns at tt, ss and ff (run VS). The
+       model's cold lock and relock take the start from its own fit, 58.0 ns to 90 % and
+       62 ns to within 1 MHz at tt before the mirror-gate 2 pF (run M), and 140 and
+       128 ns at ss with it (260 ns fit, by hand).
+     - covered
    * - C2
      - The lock count accepts a VCO up to 62 MHz off.
      - Lock stays high and the FLL stays off while the VCO drifts.
      - critical
      - A running difference of the d64 count against the reference, never restarted,
        clears lock when it drifts by more than one count.
-     - Logic bench drift case (lock_count_drift).
-     - pending (comes with the logic bench)
+     - Logic bench (run G): in ref_step the running difference clears lock 2.89 µs after
+       a 0.5 % step. In wake_step the lock flag is high for 0.86 µs with the VCO 40 MHz
+       off, then cleared.
+     - covered
    * - C3
      - Band overlap is measured over a wider vtune range than the logic lets the loop use.
      - Overlap taken at 0.25 and 0.95 V can hide a gap inside the window's trips
@@ -182,13 +212,15 @@ those of the datasheet (``doc/datasheet.md``).
      - major
      - Range and overlap judged at the comparators' worst trips, and a band accepted only
        if its lock point lies inside them.
-     - vco bench and logic bench (band_lock_window).
-     - pending (comes with the vco bench and the logic bench)
+     - vco bench overlap at the measured trips: 62.5, 50.7 and 76.6 MHz at tt, ss and ff
+       (run V). Logic bench window_reject (run G): band 11 given up under the moved trip,
+       lock in band 12 at 0.659 V.
+     - open: window_reject fails in run CI (as R5)
    * - C4
      - If the VCO or divider stops, the counter that should report it stops too.
      - Lock stays high with no VCO.
      - critical
      - Every count window timed in clk_ctrl, and a missing result counted as zero.
-     - Logic bench with a stopped oscillator and a stopped divider, in lock and in the
-       search (count_timeout).
-     - pending (comes with the logic bench)
+     - Logic bench (run G): oscillator or divider stopped in lock, cal_fail 8.31 and
+       8.33 µs after the stop; stopped during the search, cal_fail 4.09 µs after.
+     - covered
