@@ -4,14 +4,10 @@ SUMLOC is an 8 GHz sub-sampling PLL for IHP SG13G2 CMOS at 1.2 V ±5 %, -40 to 1
 the shared receive clock of a four-lane, 16 Gb/s quarter-rate serial receiver and gives every
 lane I and Q at 4 GHz. A dual-core high-swing class-C LC oscillator is locked by a
 sample-and-hold sub-sampling detector driving a pulsed transconductance pump into a passive
-filter; a frequency-locked helper (/32, PFD, dead-zone pump) acquires frequency, the band is
-calibrated by the logic, and in standby the filter voltage and band code are held so that
-the loop relocks within microseconds of waking.
-
-This is the first loop: every analog block as first-cut transistors, closing the
-sub-sampling loop at the typical corner. The logic, the phase-domain model, the noise budget,
-the drawn quadrature divider and the other corners come next; everything not met or not
-built yet is listed in `signoff/pending`.
+filter. A frequency-locked helper (/32, PFD, dead-zone pump) acquires frequency, the logic
+calibrates the band with the filter's window comparators, and in standby the filter voltage
+and band code are held so that the loop relocks within microseconds of waking. The
+datasheet is `doc/datasheet.md`, and the logic is described in `doc/logic.md`.
 
 ## Block diagram
 
@@ -25,76 +21,88 @@ built yet is listed in `signoff/pending`.
  bias (self-biased) ─► a switched 10 µA leg to every block
 ```
 
-Blocks (one leaf a file in `ip/`, hand-written SPICE on sg13_lv MOS, rppd and cap_cmim; each
-size has its reason beside the device): `bias`, `coil`, `vco_core`, `refbuf`, `sspd`,
-`sspd_pump`, `lpf`, `div_cml`, `div_tspc`, `pfd`, `dz_pump`, `quad_div`, `pre_buf`, `clk_buf`.
-Levels above them, included by decks and never listed as cells: `ip/vco.sp` (two cores, two
-coils, coupling resistors), `ip/div64.sp`, `ip/sumloc.sp` (the whole IP).
-
-## Results
-
-Figures of this first loop. Kind: **transistors** (the schematic of the transistor
-blocks, hand-written SPICE with estimated wire loads; nothing is drawn or extracted yet),
-**model**, **estimate**. Runs: *CI* is `signoff run signoff/sumloc.toml` inside
-`.ci/run` (`make test`) on commit 6727cc2; *by hand* runs are named by their command and
-are not in CI. The specification holds each row at every corner (tt, ss, ff) unless it says
-otherwise; a row judged at fewer corners says which.
-
-| row (specification) | limit | this run's figure | kind | run | status |
-|---|---|---|---|---|---|
-| VCO range, low end | ≤ 7.85 GHz at every corner | 7.432 GHz at tt, 7.650 at ff, 7.231 at ss (band 31, vtune 0.25 V, 30 fF stand-in loads) | transistors | by hand: `python3 benches/spicerun.py benches/vco_tune.sp --corner C --dir runs/X --set band=31 --set vt=0.25` | pending: the `vco` bench (every band, both vtune ends, every corner) is not built |
-| VCO range, high end | ≥ 8.15 GHz at every corner | 8.553 GHz at tt, 8.714 at ff, 8.386 at ss (band 0, vtune 0.95 V) | transistors | by hand: `benches/vco_tune.sp --set band=0 --set vt=0.95` | pending, as above |
-| band overlap | ≥ 1 MHz, all 31 pairs | smallest 80 MHz at tt, 72 at ss, 76 at ff (every band at vtune 0.25 and 0.95 V) | transistors | by hand: `benches/vco_tune.sp`, every band (`docs/blocks/vco.md`) | pending (`vco` bench; overlap at the comparators' trip voltages) |
-| VCO device stress | ≤ 1.65 V | 1.508 V at tt, 1.403 at ss, 1.629 at ff (every band), 1.630 V during a wake at ff | transistors | by hand: `benches/vco_tune.sp`, `benches/vco_stress.sp` (`docs/blocks/vco.md`) | pending (`vco` bench) |
-| divider range | ≥ 0 GHz margin | counts /32 and /64 exactly to 12.5 GHz at tt, 9.5 GHz at ss, 13.0 GHz at ff (highest run); the VCO tops at 8.55 / 8.71 GHz at tt / ff | transistors | by hand: `benches/div_tb.sp --set fin_ghz=F` (`docs/blocks/div.md`) | pending (`vco` bench's `div_margin_ghz`) |
-| lock on transistors at tt, phase | ≤ 10 ps | 0.84 ps rms over the last 20 reference cycles, from a start of 20.1 ps | transistors | CI: bench `lock` at tt | met |
-| lock on transistors at tt, count | 0 slips | 0 of 20 cycles | transistors | CI: bench `lock` at tt | met |
-| lock at every corner | ≤ 10 ps, 0 slips | tt as above; ss and ff not run | transistors | CI | pending (two-run form at the corners) |
-| model agreement | ≤ 20 % | not built | model | — | pending |
-| power at tt, 8 lanes loaded | ≤ 50 mW | 30.0 mW | transistors | CI: bench `lock` at tt | met |
-| standby power at tt | ≤ 100 µW | 53.6 µW | transistors | CI: bench `standby` at tt | met |
-| cold-start lock | ≤ 50 µs | not built | model | — | pending (logic, model) |
-| relock after standby at 125 °C | ≤ 2 µs | not built; the oscillator restarts from standby in 49 ns at tt, 68 ns at ss and 39 ns at ff (`make vco-start`) (C1 in `docs/design-review.md`) and the first-cut hold path droops 1.13 mV in 100 µs at ss | model | — | pending (logic, model) |
-| random jitter at 4 GHz, 10 kHz-100 MHz | ≤ 1.5 ps | not built | estimate | — | pending (noise budget) |
-| reference spur | ≤ -40 dBc | not built | — | — | pending (spur bench) |
-| quadrature spacing | ±2 ps | -0.012 ps at tt, -0.017 at ss, -0.009 at ff, no mismatch | transistors | by hand: `benches/quad_tb.sp` | pending (bench not in the configuration) |
-| quadrature, 3σ mismatch | ±2 ps | -6.8 / +7.2 ps (mean ± 3σ of 30 fixed seeds at tt, outside signoff) | transistors | by hand (`docs/blocks/quad.md`) | **unmet**, pending |
-| dual-core gain (stretch) | ≥ 2.5 dB at 1 MHz | not built | estimate | — | stretch, gates nothing |
-| logic bench, checks, reset; flow slack and routing | 0 failures, ≥ 10 checks, 0 unknown; slack ≥ 0; 0 violations | not built | — | — | pending (logic, flow) |
-
-The lock bench at tt took 47.2 minutes on one core (its closed-loop transient
-39.1 of them), above the 25 minutes a corner that the plan allows for the full
-settle: the corners will use the specification's two-run form. The loop's figures at the
-lock point: Kvco 273 MHz/V from the bench's two tuning runs at band 11, lock voltage
-0.614 V, VCO 7.99990 GHz over the judged cycles. `docs/plots/lock_tt.png` is that run's settling, cycle by cycle (transistors, generated
-by `benches/plot_lock.py` from the run folder); `docs/plots/lock_behav.png` is the
-behavioural loop's settling from 20 ps (model, `make model`).
-
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines
-(`signoff help`). CI runs it whole on `signoff/sumloc.toml`; its last line is the verdict,
-and only **SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict
-is SIGNOFF OPEN, which is not a sign-off.
+(`signoff help`). CI runs `signoff run` on each configuration in `signoff/`
+(`signoff/sumloc.toml`, `signoff/quad_div.toml`). Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict is
+SIGNOFF OPEN, which is not a sign-off.
 
 ## Use
 
-On a fresh machine of this kind (ngspice, signoff and the kit under `$PDK_ROOT`), two
-commands do all the set-up themselves (a Python venv in `build/venv` from
-`requirements.txt`):
+The project needs ngspice, openvaf, iverilog (with vvp), yosys, `signoff` and the IHP
+SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv` from
+`requirements.txt` (`make setup`, which every target below runs first).
 
-- `make lock` runs the main job: the closed loop on transistors at the typical corner
-  (`signoff sim signoff/sumloc.toml lock --corner tt`, about 47 minutes on one core).
-- `make test` passes the tests: pytest on the measurement and model code, then
-  `signoff run signoff/sumloc.toml`, then it prints `signoff/pending`. CI (`.ci/run`) calls it.
+- `make test` is CI's test command (`.ci/run` calls it): pytest, then `signoff run` on each
+  configuration, then it prints `signoff/pending`.
+- `make lock` runs the two-run lock bench at tt on two cores
+  (`signoff sim signoff/sumloc.toml lock --corner tt`).
+- `make lock-full` runs the whole IP's transistor settle alone at tt on one core.
+- `make model` runs the model bench at tt and draws `doc/plots/model_lock_tt.png`.
+- `make logic` runs the logic's pytest (Icarus cases, reset test, synthesis) and the logic
+  bench around the model.
+- `make vco-curves` runs every band at eight tuning voltages at tt and draws
+  `doc/plots/vco_tuning_tt.png`.
+- `make vco-start` starts the oscillator from standby at tt, ss and ff.
+- `make review` repeats the block runs behind `doc/design_review.rst`.
+- `python3 benches/spicerun.py benches/NAME.sp --corner C --dir runs/X` runs a block
+  bench at a corner with the kit's header (`--set k=v` sets a parameter).
 
-Other targets: `make model` (the behavioural loop and its plot), `make review` (the runs
-behind `docs/design-review.md`), and `python3 benches/spicerun.py benches/NAME.sp --corner C
---dir runs/X` for any block bench.
+## Layout
 
-## Layout of the project
+| folder | contents |
+|---|---|
+| `ip/` | leaf blocks, one hand-written SPICE subcircuit a file, and the levels above them (`vco.sp`, `div64.sp`, `sumloc.sp`) |
+| `benches/` | block decks, the vco, lock, standby, model and logic benches, measurements, plots |
+| `model/` | phase-domain loop (Verilog-A oscillator phase, logic in d_cosim), block fits |
+| `rtl/` | the logic in SystemVerilog, its unit testbench in `rtl/tb/` |
+| `signoff/` | configurations, the copied limits, `pending` |
+| `tests/` | pytest |
+| `doc/` | datasheet, logic, design notes, review table, plots |
 
-`ip/` blocks · `benches/` decks, the lock bench and the measurement code · `model/` the loop's
-equations and the behavioural loop · `signoff/` configuration, locked limits copy, pending ·
-`tests/` pytest · `docs/` design notes, block notes, review table, plots · `rtl/` (the logic's rules; the logic comes next), `flow/`, `layout/`
-(next) · `Makefile` · `.ci/run`.
+## Results
+
+Each row of the specification is given in the following table with its limit, its latest
+figure (tt / ss / ff), its kind and its run. The runs are listed with their commit and
+circuit state in section 6.3 of the datasheet, and the status is that of run CI, the whole
+signoff on main at 4ee75c3. Run 1 is the two-run lock form's settling run (behavioural
+oscillator and dividers, every other loop block on the schematic), and run 2 the whole IP on
+the schematic started in lock. No figure comes from an extracted layout yet, and jitter and
+phase noise, when built, are estimates.
+
+| row | limit | figure (tt / ss / ff) | kind | run | status |
+|---|---|---|---|---|---|
+| vco_range_low | ≤ 7.85 GHz | 7.4265 / 7.2306 / 7.6368 GHz | schematic | V | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5178 / 8.3507 / 8.6899 GHz | schematic | V | met |
+| vco_band_overlap | ≥ 1 MHz | 62.5 / 50.7 / 76.6 MHz | schematic | V | met |
+| vco_stress | ≤ 1.65 V | 1.502 / 1.408 / 1.606 V | schematic | V | met |
+| divider_range | ≥ 0 GHz | ≥ 2.10 / 1.15 / ≥ 2.07 GHz | schematic | V | met |
+| lock_tt_phase | ≤ 10 ps at tt | 3.267 ps | run 1 | L | met |
+| lock_tt_count | 0 slips at tt | 0 | run 1 | L | met |
+| lock_phase | ≤ 10 ps | 3.267 / 3.564 / 3.358 ps | run 1 | L | met |
+| lock_count | 0 slips | 0 / 0 / 0 | run 1 | L | met |
+| lock_sign | 0 | 0 / 0 / 0 | schematic, run 2 | L | met |
+| model_agreement | ≤ 20 % | 6.64 / 22.76 / 9.33 % | model against run 2 | L | unmet at ss, pending (lock bench) |
+| power | ≤ 50 mW at tt | 30.085 mW | schematic, run 2 | L | met |
+| standby_power | ≤ 100 µW at tt | 53.605 µW | schematic | SB | met |
+| cold_lock | ≤ 50 µs | 19.34-19.80 / 19.31-25.01 / 19.35-19.96 µs | model | M | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.02-5.36 / 5.02-5.35 / 4.51-4.81 MHz | model | M | met |
+| relock | ≤ 2 µs at 125 °C | 0.214 / 0.362 / 0.278 µs | model | M | met |
+| jitter | ≤ 1.5 ps rms | not built | estimate | | pending (noise budget) |
+| dual_core_gain | ≥ 2.5 dB, stretch | not built | estimate | | stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | not built | schematic | | pending (spur bench) |
+| quadrature | ±2 ps | -0.012 / -0.017 / -0.009 ps | schematic | QD | pending (bench not in the configuration) |
+| quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 ps at tt (mean ± 3σ, 30 seeds) | schematic | QM | unmet, pending (clock chain rework) |
+| logic_bench | 0 failures at tt | 2, both in case window_reject | model | CI | unmet, pending (window_reject) |
+| logic_checks | ≥ 10 at tt | 97 | model | G | met |
+| logic_reset | 0 unknown at tt | 0 | RTL in Icarus | G | met (run G) |
+| flow_setup, flow_hold | slack ≥ 0 ns | not run | | | pending (flow) |
+| flow_routing | 0 violations | not run | | | pending (flow) |
+| quad_div_skew | ±0.5 ps | not drawn | extracted | | pending (drawn quad_div) |
+
+Several figures predate the merged design: the lock runs (L, SB) and the model runs (M)
+were made before the 2 pF on the oscillator's mirror gate, L and G with the first cut's
+0.46 ns pulse, and G on the first varactor. CI's own figures are not recorded here. The
+whole signoff took 42 minutes on 8 cores, above the 30 minutes that CI aims at.
