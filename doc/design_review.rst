@@ -222,5 +222,5 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Every count window timed in clk_ctrl, and a missing result counted as zero.
      - Logic bench (run G): oscillator or divider stopped in lock, cal_fail 8.31 and
-       8.33 µs after the stop; stopped during the search, cal_fail 4.09 µs after.
+       8.33 µs after the stop. Stopped during the search, cal_fail 4.09 µs after.
      - covered

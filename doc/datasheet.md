@@ -557,7 +557,7 @@ on the merged design.
 | run | command | commit, circuit |
 |---|---|---|
 | CI | `make test` inside `.ci/run` (pytest, then `signoff run` on each configuration in `signoff/`), 8 cores, pytest 305 passed | 4ee75c3, merged design |
-| V | `signoff sim signoff/sumloc.toml vco --corner tt`; ss and ff by hand, `python3 benches/vco.py --corner C` | 2a82598, final oscillator core |
+| V | `signoff sim signoff/sumloc.toml vco --corner tt`, and at ss and ff by hand `python3 benches/vco.py --corner C` | 2a82598, final oscillator core |
 | VK | `python3 benches/vco.py --corner C --bands LIST --vtune 0.4,0.45,...,0.8 --no-divider`, LIST the bands of section 4.3 | bb7fc4f, final core less the mirror-gate 2 pF |
 | VS | `python3 benches/vco_start.py --corner C --band 11 --vt 0.6 --tstop-ns 300` (400 at ss), ideal 10 µA legs, lumped loads | 2a82598 |
 | VC | `make vco-curves` (36 minutes) | bb7fc4f |
