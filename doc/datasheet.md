@@ -475,9 +475,11 @@ re-armed FLL and then the search. A wake with no calibrated band runs the search
 ### 6.1 Rows
 
 The following table gives each row of the specification with its limit, the latest
-figure at each corner, its kind and its run (section 6.3). Kind is schematic, model, or
-run 1 (the two-run lock form's settling run, with a behavioural oscillator and dividers
-fitted at the corner and every other loop block on the schematic). No figure comes from an
+figure at each corner, its kind and its run (section 6.3). Kind is schematic, model (fitted
+to the schematic), RTL in Icarus, estimate, extracted, or run 1 (the two-run lock form's
+settling run, with a behavioural oscillator and dividers fitted at the corner and every
+other loop block on the schematic). Run 2 is the whole IP on the schematic, started in
+lock. No figure comes from an
 extracted layout yet. Status is that of run CI, the whole signoff on main. CI's own figures
 are not recorded here, so a status can rest on a later circuit than the figure beside it.
 A row marked pending stands in `signoff/pending`, and only a `signoff` verdict of
@@ -508,7 +510,7 @@ SIGNOFF PASS signs the IP off.
 | quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 | | | schematic | QM | unmet, pending (clock chain rework) |
 | logic_bench | 0 failures, tt | 2 | | | model | CI | unmet, pending (case window_reject) |
 | logic_checks | ≥ 10, tt | 97 | | | model | G | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | G | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | G | met (run G) |
 | flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
 | flow_routing | 0 violations | not run | | | | | pending (flow) |
 | quad_div_skew | ±0.5 ps | not drawn | | | extracted | | pending (drawn quad_div) |
@@ -520,8 +522,7 @@ low trip is moved above band 13's lock point: band 13 was given up for band 12 i
 14 (lock in band 12 at 0.322 V with the trip at 0.550 V), so the checks of the band and of
 lock at the end failed. In run G, on the first varactor, the same bench read no failure in
 97 checks. logic_reset was not among the rows that run CI listed as met, so its status
-rests on run G. At ss the model's step response ended 4.5 ps behind run 2's,
-and over run 2 the whole IP's oscillator ran 0.8-1.2 MHz faster than its pump-off fit at
+rests on run G. At ss the model's step response ended 4.5 ps behind run 2's, and over run 2 the whole IP's oscillator ran 0.8-1.2 MHz faster than its pump-off fit at
 the same vtune. The cause is not settled.
 
 `doc/plots/lock_tt.png` shows run L at tt cycle by cycle (run 1, run 2 and the model's
