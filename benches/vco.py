@@ -23,17 +23,17 @@ LEAVES = ["bias", "coil", "vco_core", "lpf", "sspd", "div_cml", "div_tspc", "qua
 BANDS = 32
 T_STEP = 2.5e-12            # largest step, 50 a cycle at 8 GHz
 T_FIRST = 6e-9              # from the preset and kick to the first band's window
-T_HOP = 0.5e-9              # from a band step to its window
-T_HOP_OFF = 0.4e-9          # added for each bit that turns off
+T_HOP = 0.75e-9             # from a band step to its window
+T_HOP_OFF = 0.6e-9          # added for each bit that turns off
 T_HOP_LEG = 4e-9            # the same when the step switches a reference leg
 T_EDGE = 20e-12             # band bit edges
-T_WINDOW = 2.0e-9
+T_WINDOW = 0.5e-9           # four cycles at 8 GHz
 C_QUAD_OUT = 50e-15         # pre_buf input and route on each quad_div output (est.)
 C_TSPC = 5e-15              # first TSPC clock pin and route (est.)
 SWEEP_STEP = 2e-3           # window comparator sweep (V)
-CHIRP_BELOW = 0.3e9         # divider chirp starts this far below fmax
-CHIRP_SPAN = 2.5e9          # and sweeps this much
-CHIRP_TIME = 80e-9
+CHIRP_BELOW = 0.5e9         # divider chirp starts this far below fmax
+CHIRP_SPAN = 2.1e9          # and sweeps this much
+CHIRP_TIME = 48e-9
 T_RST = 1.5e-9              # divider reset released here
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -265,8 +265,9 @@ def point_figures(data, pairs, t0, t1):
     t = window["time"]
     va = window["v(pa)"] - window["v(na)"]
     vb = window["v(pb)"] - window["v(nb)"]
-    first = va[t <= t[0] + 0.5e-9]
-    last = va[t >= t[-1] - 0.5e-9]
+    quarter = 0.25 * (t[-1] - t[0])
+    first = va[t <= t[0] + quarter]
+    last = va[t >= t[-1] - quarter]
     s, pair = stress(window, pairs)
     return {"f": measure.vco_frequency(t, va, t[0], t[-1]),
             "fb": measure.vco_frequency(t, vb, t[0], t[-1]),
