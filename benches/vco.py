@@ -31,9 +31,9 @@ T_WINDOW = 0.5e-9           # four cycles at 8 GHz
 C_QUAD_OUT = 50e-15         # pre_buf input and route on each quad_div output (est.)
 C_TSPC = 5e-15              # first TSPC clock pin and route (est.)
 SWEEP_STEP = 2e-3           # window comparator sweep (V)
-CHIRP_BELOW = 0.5e9         # divider chirp starts this far below fmax
-CHIRP_SPAN = 2.1e9          # and sweeps this much
-CHIRP_TIME = 48e-9
+CHIRP_BELOW = 0.3e9         # divider chirp starts this far below fmax
+CHIRP_SPAN = 1.9e9          # and sweeps this much
+CHIRP_TIME = 60.8e-9        # 31.25 MHz/ns
 T_RST = 1.5e-9              # divider reset released here
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -265,9 +265,10 @@ def point_figures(data, pairs, t0, t1):
     t = window["time"]
     va = window["v(pa)"] - window["v(na)"]
     vb = window["v(pb)"] - window["v(nb)"]
+    # a quarter of a 0.5 ns window is under one cycle at 7.2 GHz but holds a peak of |va|
     quarter = 0.25 * (t[-1] - t[0])
-    first = va[t <= t[0] + quarter]
-    last = va[t >= t[-1] - quarter]
+    first = np.abs(va[t <= t[0] + quarter])
+    last = np.abs(va[t >= t[-1] - quarter])
     s, pair = stress(window, pairs)
     return {"f": measure.vco_frequency(t, va, t[0], t[-1]),
             "fb": measure.vco_frequency(t, vb, t[0], t[-1]),
@@ -474,6 +475,8 @@ def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
 
 def divider_deck(header, cells, legs, f0, f1, amp, r_tank, out):
     """div64 driven by a chirp of core A's amplitude through the tank's impedance."""
+    # Keep the rate: each count also gains the rate times a period times the chain's
+    # latency, 0.5 cycle at ss by 43.75 MHz/ns, which reads as a miscount.
     k = (f1 - f0) / CHIRP_TIME
     ph = f"2*pi*({f0:.6e}*time+{0.5 * k:.6e}*time*time)"
     t_stop = CHIRP_TIME

@@ -341,3 +341,16 @@ def test_kvco_flatness_bad_input_raises():
         vco.kvco_flatness(np.array([0.4, 0.8]), np.array([[8e9, 8.1e9]]))
     with pytest.raises(ValueError):
         vco.kvco_flatness(v, np.array([[8.1e9, 8.05e9, 8.0e9]]))    # tunes the wrong way
+
+
+@pytest.mark.parametrize("f", [8.0e9, 7.2e9])
+@pytest.mark.parametrize("rise,sign", [(0.04, 1), (-0.04, -1)])
+def test_point_figures_drift_over_a_short_window_both_ways(rise, sign, f):
+    t = np.arange(0, 1e-9, 1e-12)
+    grow = 1.0 + rise * np.clip((t - 0.5e-9) / 0.5e-9, 0.0, None)    # linear over the window 0.5-1 ns
+    # at 7.2 GHz the first quarter (125 ps) holds no positive peak of this phase
+    s = 0.3 * grow * np.sin(2 * np.pi * f * (t - 0.5e-9) + np.pi / 2 + 0.31)
+    d = {"time": t, "v(pa)": 1.2 + s, "v(na)": 1.2 - s, "v(pb)": 1.2 + s, "v(nb)": 1.2 - s}
+    fig = vco.point_figures(d, [("pa", "na")], 0.5e-9, 0.999e-9)
+    assert fig["f"] == pytest.approx(f, rel=1e-4)
+    assert sign * fig["drift"] == pytest.approx(0.03, abs=0.008)   # first and last quarter peaks
