@@ -26,6 +26,7 @@ T_FIRST = 6e-9              # from the preset and kick to the first band's windo
 T_HOP = 0.75e-9             # from a band step to its window
 T_HOP_OFF = 0.6e-9          # added for each bit that turns off
 T_HOP_LEG = 4e-9            # the same when the step switches a reference leg
+T_HOP_LEGS = 7e-9           # and when it switches both (15 to 16)
 T_EDGE = 20e-12             # band bit edges
 T_WINDOW = 0.5e-9           # four cycles at 8 GHz
 C_QUAD_OUT = 50e-15         # pre_buf input and route on each quad_div output (est.)
@@ -294,8 +295,8 @@ def cycle_phase(t, vin):
 
 
 def exact_count_limit(t, vin, outputs, t_release, threshold):
-    """Highest input frequency below which every period of each output {ratio: wave} spans
-    exactly its ratio of input cycles, and whether a period failed (else a lower bound)."""
+    """Highest input frequency below which each output {ratio: wave} counts its ratio of
+    input cycles without a miss, and whether a period failed (else a lower bound)."""
     t, vin = measure._series(t, vin, "vin")
     phase, c = cycle_phase(t, vin)
     ends = []
@@ -307,8 +308,11 @@ def exact_count_limit(t, vin, outputs, t_release, threshold):
         e = e[(e >= c[1]) & (e <= c[-2])]
         if e.size < 3:
             raise ValueError(f"exact_count_limit: {e.size} edges of the /{n} output")
+        # Under the chirp a count also gains rate x period x the chain's latency (0.3-0.5
+        # cycle at ss), and that latency grows near the limit, while a miscount is a whole
+        # cycle: the first period is held to n, every later one to the one before.
         cycles = np.diff(phase(e))
-        bad = np.flatnonzero(np.abs(cycles - n) >= 0.5)
+        bad = np.flatnonzero(np.abs(np.diff(cycles, prepend=n)) >= 0.5)
         ends.append((e[bad[0]] if bad.size else e[-1], bool(bad.size)))
     t_ok = min(tt for tt, _ in ends)
     failed = any(f for tt, f in ends if tt == t_ok)
@@ -418,9 +422,13 @@ def preset(vdd, band):
 
 def hop(prev, band):
     """Settle after a band step."""
-    # a bit that turns off lets its plates rise through 20 kohm, a few hundred ps; a
-    # step that switches a reference leg (b3, b4) waits for the amplitude loop
-    if (prev ^ band) & 0b11000:
+    # A bit that turns off lets its plates rise through 20 kohm, a few hundred ps. A
+    # step that switches a reference leg (b3, b4) waits for the amplitude loop, and one
+    # that switches both rings longest: 12 % of amplitude low at ss after 4 ns.
+    legs = (prev ^ band) & 0b11000
+    if legs == 0b11000:
+        return T_HOP_LEGS
+    if legs:
         return T_HOP_LEG
     return T_HOP + T_HOP_OFF * bin(prev & ~band & 0b111).count("1")
 
@@ -475,8 +483,8 @@ def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
 
 def divider_deck(header, cells, legs, f0, f1, amp, r_tank, out):
     """div64 driven by a chirp of core A's amplitude through the tank's impedance."""
-    # Keep the rate: each count also gains the rate times a period times the chain's
-    # latency, 0.5 cycle at ss by 43.75 MHz/ns, which reads as a miscount.
+    # Keep the rate: the first count, held to exactly n, also gains the rate times a
+    # period times the chain's latency (0.33 cycle at ss).
     k = (f1 - f0) / CHIRP_TIME
     ph = f"2*pi*({f0:.6e}*time+{0.5 * k:.6e}*time*time)"
     t_stop = CHIRP_TIME

@@ -119,7 +119,9 @@ def test_hop_by_bits_turning_off_and_legs():
     assert vco.hop(3, 4) == pytest.approx(h + 2 * off)
     assert vco.hop(4, 3) == pytest.approx(h + off)
     assert vco.hop(7, 8) == pytest.approx(leg)
-    assert vco.hop(16, 15) == pytest.approx(leg)
+    assert vco.hop(8, 24) == pytest.approx(leg)
+    assert vco.hop(16, 15) == pytest.approx(vco.T_HOP_LEGS)
+    assert vco.hop(15, 16) == pytest.approx(vco.T_HOP_LEGS)
 
 
 def test_band_schedule_levels_and_windows():
@@ -287,6 +289,27 @@ def test_exact_count_limit_earliest_failure_of_either_output():
     fb, _ = vco.exact_count_limit(t, v, b, 1e-9, 0.6)
     for f in (fa, fb):
         assert f0 + k * 12.5e-9 < f < f0 + k * 27.5e-9
+
+
+def late(t, cycles, n, lose_after=None):
+    """divided() behind a chain whose latency grows from 1.5 to 1.62 ns over the chirp,
+    so its counts read 64.46 rising to 64.57 as the /64 does at ss."""
+    latency = 1.5e-9 + 0.12e-9 * (t / 60e-9) ** 2
+    c = np.interp(t - latency, t, cycles, left=0.0)
+    return divided(t, c, n, lose_after=lose_after)
+
+
+def test_exact_count_limit_takes_a_growing_latency_under_the_chirp():
+    t, v, cyc, f0, k = chirp()
+    f, failed = vco.exact_count_limit(t, v, {64: late(t, cyc, 64)}, 1e-9, 0.6)
+    assert not failed
+
+
+def test_exact_count_limit_finds_a_miss_behind_the_latency():
+    t, v, cyc, f0, k = chirp()
+    f, failed = vco.exact_count_limit(t, v, {64: late(t, cyc, 64, lose_after=40e-9)}, 1e-9, 0.6)
+    assert failed
+    assert f0 + k * (40e-9 - 7.5e-9) < f < f0 + k * (40e-9 + 7.5e-9)
 
 
 def test_exact_count_limit_bad_input_raises():
