@@ -55,31 +55,34 @@ about 0.23 mS a side, which the coupling resistors share.
 
 ## 3. Results
 
-The vco bench gave the figures below on the final core (commit 2a82598): at tt through
-signoff (`signoff sim signoff/sumloc.toml vco --corner tt`), at ss and ff by hand
-(`python3 benches/vco.py --corner C`, run folders `runs/vco/last_<corner>`). Range and
-overlap are judged at the window comparators' trip voltages, which the bench measures
+The vco bench gave the figures below on the final core (commit 711b383, whose core is
+that of 2a82598) with the bench of commit 3fcd7db, at every corner through signoff
+(`signoff sim signoff/sumloc.toml vco --corner C`, run folders `runs/sig_<corner>`). Range
+and overlap are judged at the window comparators' trip voltages, which the bench measures
 first at the same corner. The bias legs are the bias block's own at the corner, measured
 by the bench (10.1 uA at tt, 12.2 uA at ss, 9.2 uA at ff).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.851 | 0.317 / 0.949 | |
-| fmin_ghz (band 31, low trip) | 7.4265 | 7.2306 | 7.6368 | <= 7.85 |
-| fmax_ghz (band 0, high trip) | 8.5178 | 8.3507 | 8.6899 | >= 8.15 |
-| overlap_mhz (bands 30/31) | 62.5 | 50.7 | 76.6 | >= 1 |
-| band step (MHz) | 26.0-39.7 | 27.2-41.7 | 24.4-39.4 | |
-| stress_v | 1.502 | 1.408 | 1.606 | <= 1.65 |
-| worst pair | na-vss, band 8 | na-vss, band 0 | pa-vss, band 25 | |
-| amplitude, differential peak (V) | 0.555-0.612 | 0.414-0.543 | 0.624-0.700 | |
-| div_margin_ghz | >= 2.10 | 1.15 | >= 2.07 | >= 0 |
-| bench minutes, one core | 9.7 | 10.0 | 10.5 | 12 |
+| fmin_ghz (band 31, low trip) | 7.4262 | 7.2305 | 7.6365 | <= 7.85 |
+| fmax_ghz (band 0, high trip) | 8.5178 | 8.3508 | 8.6899 | >= 8.15 |
+| overlap_mhz (bands 30/31) | 62.2 | 50.7 | 76.3 | >= 1 |
+| band step (MHz) | 25.9-39.5 | 27.2-41.8 | 24.5-39.0 | |
+| stress_v | 1.501 | 1.407 | 1.607 | <= 1.65 |
+| worst pair | na-vss, band 8 | pa-vss, band 0 | pa-vss, band 25 | |
+| amplitude, differential peak (V) | 0.552-0.609 | 0.412-0.541 | 0.622-0.701 | |
+| div_margin_ghz | >= 1.52 | 1.15 | >= 1.49 | >= 0 |
+| bench minutes, one core | 8.8 | 8.8 | 6.8 | 12 |
 
 The bank is monotonic at every corner, and the smallest overlap stays above 50 MHz. The ff
 bottom has 213 MHz of margin and the ss top 201 MHz. A divider figure marked >= is a lower
-bound, since the chirp ended (fmax + 2.2 GHz) before a miscount. At ss /32 and /64 count
-exactly to 9.505 GHz. The stress is always a tank node against vss, that is vdd plus the
-single-ended peak.
+bound, since the chirp ended (fmax + 1.6 GHz) before a miss. At ss the /32 and /64 count
+without a miss to 9.505 GHz. The stress is always a tank node against vss, that is vdd
+plus the single-ended peak. The minutes are wall-clock at a load average of 6-8 on
+8 cores. Against the previous bench's figures on the same core (2 ns windows, earlier runs
+at ss and ff by hand) the ranges moved by at most 0.3 MHz, the overlaps by 0.4 MHz and the
+stress by 1.4 mV or less.
 
 The local Kvco (50 mV steps over vtune 0.4-0.8 V) in every band whose window range meets
 7.904-8.096 GHz is given below (`benches/vco.py --bands ... --vtune 0.4,0.45,...,0.8
@@ -138,24 +141,106 @@ the first loop (49, 68 and 39 ns).
    are kept);
 3. the dual core with core A's detector buffer and div_cml, core B's quad_div (the blocks
    behind them are estimated loads), one transient for each trip voltage. The band code
-   steps through 0-31 inside the transient, each band held for a settle and a 2 ns window.
-   The first band starts from a preset integrator and a 25 ps kick and settles 6 ns;
+   steps through 0-31 inside the transient, each band held for a settle and a 0.5 ns
+   window. The first band starts from a preset integrator and a 25 ps kick and settles 6 ns;
 4. div64 driven by a chirp with core A's amplitude at fmax, from fmax - 0.3 GHz up by
-   2.5 GHz over 80 ns, through the two cores' tank impedance from the coil model; each
-   /32 and /64 period must span exactly 32 or 64 input cycles.
+   1.9 GHz over 60.8 ns, through the two cores' tank impedance from the coil model. The
+   first /32 and /64 period must span exactly 32 or 64 input cycles, and each later one
+   the count of the one before within half a cycle.
 
-A band step settles 0.5 ns, plus 0.4 ns for each bank bit that turns off, because its
-plates rise through their 20 kOhm. A step that switches a reference leg (b3, b4) settles
-4 ns. Against runs that settled 14 ns (scratch, `runs/scratch/settle`, tt band 4 at
-0.899 V) the windows read within 0.4 MHz and 0.3 % of amplitude. The time step is at most
-2.5 ps, which reads frequency 0.13 % low (10 MHz at 8 GHz) against 0.5 ps (tt, band 13,
-0.6 V, scratch). The error is common to neighbouring bands, so it cancels in the overlap.
+A band step settles 0.75 ns, plus 0.6 ns for each bank bit that turns off, because its
+plates rise through their 20 kOhm. A step that switches one reference leg (b3 or b4)
+settles 4 ns, and the step from band 15 to 16, which switches both, 7 ns. The time step is
+at most 2.5 ps, which reads frequency 0.13 % low (10 MHz at 8 GHz) against 0.5 ps (tt,
+band 13, 0.6 V, scratch). The error is common to neighbouring bands, so it cancels in the
+overlap.
+
+The divider's counts under the chirp carry the rate times a period times the chain's
+latency. At ss the /64 periods read 64.33 cycles at 8.4 GHz, rising to 64.50 at 9.30 GHz
+as the latency grows, and then 87.2 at 9.51 GHz where the chain misses
+(`runs/sig_ss`). A miss is a whole cycle, so each count is held to the one before it. The
+rate is kept at 31.25 MHz/ns, since at 43.75 MHz/ns the first counts at ss already read
+64.47.
 
 Stress is taken over every pair of terminals of every MOS below the `vco` instance, which
 the bench reads from the netlist itself. `tests/test_vco_bench.py` holds known answers for
-the trips, ranges and overlaps, the MOS pairs and the stress, the band schedule, the Kvco
-flatness and the divider count. The plot `doc/plots/vco_tuning_tt.png` is made by
-`benches/vco_plot.py` from a hand run of the bench (command in the plot's title).
+the trips, ranges and overlaps, the MOS pairs and the stress, the band schedule, the
+amplitude drift, the Kvco flatness and the divider count (with a latency that grows under
+the chirp). The plot `doc/plots/vco_tuning_tt.png` is made by `benches/vco_plot.py` from a
+hand run of the bench (command in the plot's title). It was made with the previous bench's
+2 ns windows, and at tt the new schedule moves every band by less than 1 MHz (section 5.1),
+so it was not remade.
+
+### 5.1 Windows and settling
+
+The windows and settles were sized from the records of the previous bench (2 ns windows,
+0.5 ns settle plus 0.4 ns a bit off, 4 ns after a leg) at tt, run by
+`signoff sim signoff/sumloc.toml vco --corner tt` on commit 4ee75c3 (`runs/base/tt_run`),
+whose records cover every band step. Inside the settled last nanosecond of each window a
+0.5 ns window reads the frequency within 0.13 MHz of the 1 ns reading (rms 0.03 MHz) at
+both trips, so the measurement needs no more than four cycles. The settling after each
+kind of step in those records is listed below (four-cycle averages of frequency and
+peaks of amplitude, against the end of the 2 ns window, worst of both trips).
+
+| step | bands | frequency within 0.3 MHz after (ns) | amplitude within 0.3 % after (ns) |
+|---|---|---|---|
+| one bit on | 1, 3, 5, ... | 1.40 | 1.25 |
+| one bit on, one off | 2, 6, 10, ... | 1.75 | 2.15 |
+| one bit on, two off | 4, 12, 20, 28 | 2.15 | 2.60 |
+| one leg | 8, 24 | 3.45 | 4.85 |
+| both legs | 16 | 4.95 | 5.20 |
+
+The new windows lie over 0.75-1.25 ns, 1.35-1.85 ns and 1.95-2.45 ns after those steps,
+where the frequency is settled to about 0.5 MHz, and 4.0-4.5 ns after a leg. Both legs
+ring longer at ss. Hand runs of bands 15 and 16 with a 12 ns settle
+(`runs/exp/P16_ss`, `P16_ff`, scratch bench settings) read band 16 at ss 5.4 MHz and 12 %
+of amplitude low 4 ns after the step, and 0.4 MHz and 0.9 % low after 7 ns. At ff it
+settles from above (+2.1 % at 4 ns). The first band relaxes from the preset with a time
+constant of about 2.5 ns (band 0 at tt, `runs/exp/F0`): 0.67 % of amplitude low and
+0.40 MHz high at 6 ns, within 0.05 % by 12 ns.
+
+The schedule was compared with the previous bench on the same header and cells at tt, by
+hand runs with the schedule's constants set (`runs/exp/E1`, `E2`, `--no-divider`). E1 is
+the previous settles with 0.5 ns windows, and E2 the new settles with 4 ns after both legs.
+Each band at each trip is compared below with the previous bench's reading.
+
+| run | sweep (ns, per trip) | frequency, mean and worst (MHz) | amplitude (%) | stress (mV) | stress_v |
+|---|---|---|---|---|---|
+| previous bench | 102.4 | | | | 1.5021 |
+| E1 | 54.4 | -0.62, -1.79 (band 4) | -1.25 to +0.54 | -3.6 to +1.5 | 1.5006 |
+| E2 | 64.6 | -0.24, -1.10 (band 17) | -0.72 to +0.78 | -2.0 to +2.3 | 1.5007 |
+| final | 67.6 | -0.12, +0.79 (band 16) | -0.67 to +0.53 | -2.0 to +1.5 | 1.5007 |
+
+The amplitude error follows the dwell. Every reading is still on the loop's slow tail,
+so the previous bench's own amplitudes were a few tenths of a percent low (drift of
+0.3-1.0 % within each 2 ns window).
+
+The figures at tt before and after are given below (both `signoff sim signoff/sumloc.toml
+vco --corner tt`, schematic, run folders `runs/base/tt_run` and `runs/sig_tt`). The minutes
+are wall-clock on one core of a machine with a load average of 6-8 on 8 cores. The E2
+sweep deck took 5.96 to 7.35 minutes in three runs (one by hand, two through signoff on
+commits 13c82c4 and 60e8f80), so the times hold to about 10 %.
+
+| figure | before (commit 4ee75c3) | after (commit 3fcd7db) |
+|---|---|---|
+| trip voltages (V) | 0.2990 / 0.8990 | 0.2990 / 0.8990 |
+| fmin_ghz (band 31, low trip) | 7.4265 | 7.4262 |
+| fmax_ghz (band 0, high trip) | 8.5178 | 8.5178 |
+| overlap_mhz (bands 30/31) | 62.51 | 62.21 |
+| band step (MHz) | 25.96-39.73 | 25.85-39.46 |
+| stress_v (na-vss, band 8, high trip) | 1.5021 | 1.5007 |
+| amplitude, differential peak (V) | 0.5546-0.6115 | 0.5524-0.6085 |
+| core split (MHz) | 0.001 | 0.006 |
+| div_margin_ghz | >= 2.103 | >= 1.523 |
+| sweep minutes | 12.95 | 7.41 |
+| divider minutes | 1.60 | 1.29 |
+| bench minutes | 14.66 | 8.79 |
+
+The final row of the comparison above is the `runs/sig_tt` run. The divider figure is a
+lower bound in both runs, which the shorter chirp lowers. In these two runs the bench takes
+60 % of its previous time. The previous bench took 9.7 minutes at tt, 10.0 at ss and 10.5
+at ff in earlier runs (commit 2a82598) at a lighter load. At 60 % that would be 5.8-6.3
+minutes, an estimate that was not measured.
 
 ## 6. Design failures
 
@@ -205,6 +290,21 @@ flatness and the divider count. The plot `doc/plots/vco_tuning_tt.png` is made b
    fmax (`runs/vco/f2_ss`). Fix: the first edge after the release is skipped, as
    `div_tb.sp` does. The same run shows the real limit, 9.3-9.5 GHz.
 
+11. **A faster divider chirp read the chain's latency as a miscount.** With the chirp at
+   43.75 MHz/ns (fmax - 0.5 GHz up by 2.1 GHz over 48 ns) the ss run read a /64 period
+   of 64.53 cycles at 8.67 GHz and reported a margin of 0.318 GHz (`runs/first/sig_ss`).
+   Cause: each count also gains the rate times a period times the latency, and every
+   count was held to exactly 64. Fix: the rate is kept at 31.25 MHz/ns, and each count
+   after the first is held to the one before it. That run then reads 1.234 GHz.
+12. **Both legs switching rang past the window at ss.** With 4 ns after the step from
+   band 15 to 16, the amplitude in band 16 rose 7.7-8.4 % within its 0.5 ns window at ss
+   (`runs/second/sig_ss`). Fix: 7 ns after that step (section 5.1).
+13. **The drift of a short window missed a peak.** The amplitude drift compared the
+   peaks of va in the window's first and last quarter, and below 8 GHz a quarter of
+   0.5 ns can hold no positive peak. Band 23 at ss printed 3.4 % (`runs/first/sig_ss`),
+   where the peaks of |va| give under 1.4 % on a rerun of the same deck
+   (`runs/second/sig_ss`). Fix: peaks of |va|.
+
 ## 7. Not done, or open
 
 - The wake stress is not in the vco bench (a wake takes 100-170 ns to settle, several
@@ -218,3 +318,8 @@ flatness and the divider count. The plot `doc/plots/vco_tuning_tt.png` is made b
   against about 45 fF); the noise bench must include them.
 - The loads behind the tank's own loads (the TSPC chain on div_cml, the pre-buffers on
   quad_div) are estimated capacitors in the bench.
+- The amplitude loop has a slow tail of about 2.5 ns (section 5.1), so the bench's
+  amplitudes and stress are read some tenths of a percent below the fully settled
+  values, before this change as after it.
+- The step of 2.5 ps is 47 steps a cycle at the top band (8.5 GHz at tt, 8.7 GHz at ff),
+  a little under the 50 that the frequency readings assume.
