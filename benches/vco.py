@@ -23,17 +23,18 @@ LEAVES = ["bias", "coil", "vco_core", "lpf", "sspd", "div_cml", "div_tspc", "qua
 BANDS = 32
 T_STEP = 2.5e-12            # largest step, 50 a cycle at 8 GHz
 T_FIRST = 6e-9              # from the preset and kick to the first band's window
-T_HOP = 0.5e-9              # from a band step to its window
-T_HOP_OFF = 0.4e-9          # added for each bit that turns off
+T_HOP = 0.75e-9             # from a band step to its window
+T_HOP_OFF = 0.6e-9          # added for each bit that turns off
 T_HOP_LEG = 4e-9            # the same when the step switches a reference leg
+T_HOP_LEGS = 7e-9           # and when it switches both (15 to 16)
 T_EDGE = 20e-12             # band bit edges
-T_WINDOW = 2.0e-9
+T_WINDOW = 0.5e-9           # four cycles at 8 GHz
 C_QUAD_OUT = 50e-15         # pre_buf input and route on each quad_div output (est.)
 C_TSPC = 5e-15              # first TSPC clock pin and route (est.)
 SWEEP_STEP = 2e-3           # window comparator sweep (V)
 CHIRP_BELOW = 0.3e9         # divider chirp starts this far below fmax
-CHIRP_SPAN = 2.5e9          # and sweeps this much
-CHIRP_TIME = 80e-9
+CHIRP_SPAN = 1.9e9          # and sweeps this much
+CHIRP_TIME = 60.8e-9        # 31.25 MHz/ns
 T_RST = 1.5e-9              # divider reset released here
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -265,8 +266,10 @@ def point_figures(data, pairs, t0, t1):
     t = window["time"]
     va = window["v(pa)"] - window["v(na)"]
     vb = window["v(pb)"] - window["v(nb)"]
-    first = va[t <= t[0] + 0.5e-9]
-    last = va[t >= t[-1] - 0.5e-9]
+    # a quarter of a 0.5 ns window is under one cycle at 7.2 GHz but holds a peak of |va|
+    quarter = 0.25 * (t[-1] - t[0])
+    first = np.abs(va[t <= t[0] + quarter])
+    last = np.abs(va[t >= t[-1] - quarter])
     s, pair = stress(window, pairs)
     return {"f": measure.vco_frequency(t, va, t[0], t[-1]),
             "fb": measure.vco_frequency(t, vb, t[0], t[-1]),
@@ -292,8 +295,8 @@ def cycle_phase(t, vin):
 
 
 def exact_count_limit(t, vin, outputs, t_release, threshold):
-    """Highest input frequency below which every period of each output {ratio: wave} spans
-    exactly its ratio of input cycles, and whether a period failed (else a lower bound)."""
+    """Highest input frequency below which each output {ratio: wave} counts its ratio of
+    input cycles without a miss, and whether a period failed (else a lower bound)."""
     t, vin = measure._series(t, vin, "vin")
     phase, c = cycle_phase(t, vin)
     ends = []
@@ -305,8 +308,11 @@ def exact_count_limit(t, vin, outputs, t_release, threshold):
         e = e[(e >= c[1]) & (e <= c[-2])]
         if e.size < 3:
             raise ValueError(f"exact_count_limit: {e.size} edges of the /{n} output")
+        # Under the chirp a count also gains rate x period x the chain's latency (0.3-0.5
+        # cycle at ss), and that latency grows near the limit, while a miscount is a whole
+        # cycle: the first period is held to n, every later one to the one before.
         cycles = np.diff(phase(e))
-        bad = np.flatnonzero(np.abs(cycles - n) >= 0.5)
+        bad = np.flatnonzero(np.abs(np.diff(cycles, prepend=n)) >= 0.5)
         ends.append((e[bad[0]] if bad.size else e[-1], bool(bad.size)))
     t_ok = min(tt for tt, _ in ends)
     failed = any(f for tt, f in ends if tt == t_ok)
@@ -416,9 +422,13 @@ def preset(vdd, band):
 
 def hop(prev, band):
     """Settle after a band step."""
-    # a bit that turns off lets its plates rise through 20 kohm, a few hundred ps; a
-    # step that switches a reference leg (b3, b4) waits for the amplitude loop
-    if (prev ^ band) & 0b11000:
+    # A bit that turns off lets its plates rise through 20 kohm, a few hundred ps. A
+    # step that switches a reference leg (b3, b4) waits for the amplitude loop, and one
+    # that switches both rings longest: 12 % of amplitude low at ss after 4 ns.
+    legs = (prev ^ band) & 0b11000
+    if legs == 0b11000:
+        return T_HOP_LEGS
+    if legs:
         return T_HOP_LEG
     return T_HOP + T_HOP_OFF * bin(prev & ~band & 0b111).count("1")
 
@@ -473,6 +483,8 @@ def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
 
 def divider_deck(header, cells, legs, f0, f1, amp, r_tank, out):
     """div64 driven by a chirp of core A's amplitude through the tank's impedance."""
+    # Keep the rate: the first count, held to exactly n, also gains the rate times a
+    # period times the chain's latency (0.33 cycle at ss).
     k = (f1 - f0) / CHIRP_TIME
     ph = f"2*pi*({f0:.6e}*time+{0.5 * k:.6e}*time*time)"
     t_stop = CHIRP_TIME

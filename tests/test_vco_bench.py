@@ -119,7 +119,9 @@ def test_hop_by_bits_turning_off_and_legs():
     assert vco.hop(3, 4) == pytest.approx(h + 2 * off)
     assert vco.hop(4, 3) == pytest.approx(h + off)
     assert vco.hop(7, 8) == pytest.approx(leg)
-    assert vco.hop(16, 15) == pytest.approx(leg)
+    assert vco.hop(8, 24) == pytest.approx(leg)
+    assert vco.hop(16, 15) == pytest.approx(vco.T_HOP_LEGS)
+    assert vco.hop(15, 16) == pytest.approx(vco.T_HOP_LEGS)
 
 
 def test_band_schedule_levels_and_windows():
@@ -289,6 +291,27 @@ def test_exact_count_limit_earliest_failure_of_either_output():
         assert f0 + k * 12.5e-9 < f < f0 + k * 27.5e-9
 
 
+def late(t, cycles, n, lose_after=None):
+    """divided() behind a chain whose latency grows from 1.5 to 1.62 ns over the chirp,
+    so its counts read 64.46 rising to 64.57 as the /64 does at ss."""
+    latency = 1.5e-9 + 0.12e-9 * (t / 60e-9) ** 2
+    c = np.interp(t - latency, t, cycles, left=0.0)
+    return divided(t, c, n, lose_after=lose_after)
+
+
+def test_exact_count_limit_takes_a_growing_latency_under_the_chirp():
+    t, v, cyc, f0, k = chirp()
+    f, failed = vco.exact_count_limit(t, v, {64: late(t, cyc, 64)}, 1e-9, 0.6)
+    assert not failed
+
+
+def test_exact_count_limit_finds_a_miss_behind_the_latency():
+    t, v, cyc, f0, k = chirp()
+    f, failed = vco.exact_count_limit(t, v, {64: late(t, cyc, 64, lose_after=40e-9)}, 1e-9, 0.6)
+    assert failed
+    assert f0 + k * (40e-9 - 7.5e-9) < f < f0 + k * (40e-9 + 7.5e-9)
+
+
 def test_exact_count_limit_bad_input_raises():
     t, v, cyc, f0, k = chirp()
     with pytest.raises(ValueError):
@@ -341,3 +364,16 @@ def test_kvco_flatness_bad_input_raises():
         vco.kvco_flatness(np.array([0.4, 0.8]), np.array([[8e9, 8.1e9]]))
     with pytest.raises(ValueError):
         vco.kvco_flatness(v, np.array([[8.1e9, 8.05e9, 8.0e9]]))    # tunes the wrong way
+
+
+@pytest.mark.parametrize("f", [8.0e9, 7.2e9])
+@pytest.mark.parametrize("rise,sign", [(0.04, 1), (-0.04, -1)])
+def test_point_figures_drift_over_a_short_window_both_ways(rise, sign, f):
+    t = np.arange(0, 1e-9, 1e-12)
+    grow = 1.0 + rise * np.clip((t - 0.5e-9) / 0.5e-9, 0.0, None)    # linear over the window 0.5-1 ns
+    # at 7.2 GHz the first quarter (125 ps) holds no positive peak of this phase
+    s = 0.3 * grow * np.sin(2 * np.pi * f * (t - 0.5e-9) + np.pi / 2 + 0.31)
+    d = {"time": t, "v(pa)": 1.2 + s, "v(na)": 1.2 - s, "v(pb)": 1.2 + s, "v(nb)": 1.2 - s}
+    fig = vco.point_figures(d, [("pa", "na")], 0.5e-9, 0.999e-9)
+    assert fig["f"] == pytest.approx(f, rel=1e-4)
+    assert sign * fig["drift"] == pytest.approx(0.03, abs=0.008)   # first and last quarter peaks
