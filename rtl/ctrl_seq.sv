@@ -77,6 +77,9 @@ module ctrl_seq (
   // en_pump leads the FLL turn-off by 8 cycles (126 ns at 63.25 MHz) because
   // the pump's bias needs about 60 ns to settle.
   localparam logic [11:0] PUMP_LEAD   = 12'd8;
+  // The search can end one band early and the final choice can keep that band,
+  // so a window narrowed from one side can need two FLL moves to reach its band.
+  localparam logic [1:0]  FLL_MOVES   = 2'd2;
 
   //---- sequencer registers ---------------------------------------------------
   logic [11:0] timer;
@@ -87,7 +90,8 @@ module ctrl_seq (
   logic [4:0]  first_band;
   logic [11:0] first_miss;
   logic        fixed_band;
-  logic        fll_moved;
+  logic [1:0]  fll_moves;
+  logic        fll_up;
   logic [4:0]  fll_first;
   logic [3:0]  exact_run;
   logic [1:0]  searches;
@@ -178,7 +182,8 @@ module ctrl_seq (
     first_band     <= '0;
     first_miss     <= '0;
     fixed_band     <= 1'b0;
-    fll_moved      <= 1'b0;
+    fll_moves      <= '0;
+    fll_up         <= 1'b0;
     fll_first      <= '0;
     exact_run      <= '0;
     searches       <= '0;
@@ -215,7 +220,7 @@ module ctrl_seq (
   task automatic go_search(input logic settled, input logic fresh);
     if (man_en) begin
       fixed_band     <= 1'b1;
-      fll_moved      <= 1'b0;
+      fll_moves      <= '0;
       cal_fail       <= 1'b0;
       calibrated     <= 1'b0;
       go_fll(man_band);
@@ -288,8 +293,10 @@ module ctrl_seq (
   endtask
 
   // A band whose FLL lock point is outside the comparator window, or which
-  // never counts exactly, gives way once to its neighbour on that side, unless
-  // the final choice has already found that neighbour short of the target.
+  // never counts exactly, gives way to its neighbour on that side, unless the
+  // final choice has already found that neighbour short of the target. Further
+  // moves keep the first move's direction, up to FLL_MOVES in all, so the FLL
+  // never returns to a band it has given up.
   logic [4:0] up_band, down_band;
   logic       up_open, down_open;
 
@@ -299,12 +306,15 @@ module ctrl_seq (
   assign down_open = band != 5'd0  && !(second && down_band == first_band);
 
   task automatic fll_reject(input logic too_fast);
-    if (!fixed_band && !fll_moved && (too_fast ? up_open : down_open)) begin
-      fll_moved <= 1'b1;
-      fll_first <= band;
+    if (!fixed_band && (too_fast ? up_open : down_open)
+        && (fll_moves == '0 || (fll_moves < FLL_MOVES && too_fast == fll_up))) begin
+      fll_moves <= fll_moves + 2'd1;
+      fll_up    <= too_fast;
+      if (fll_moves == '0)
+        fll_first <= band;
       go_fll(too_fast ? up_band : down_band);
     end else begin
-      go_fail(fll_moved ? fll_first : band);
+      go_fail(fll_moves != '0 ? fll_first : band);
     end
   endtask
 
@@ -409,7 +419,7 @@ module ctrl_seq (
               if (count == '0) begin
                 go_fail(band);
               end else if (reaches) begin
-                fll_moved <= 1'b0;
+                fll_moves <= '0;
                 go_fll(band);
               end else if (!second && (below ? band != 5'd31 : band != 5'd0)) begin
                 second     <= 1'b1;

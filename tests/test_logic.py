@@ -22,7 +22,7 @@ CASES = [
     "vco_stop_lock", "div_stop_lock", "vco_stop_search", "div_stop_search",
     "ref_lost", "ref_lost_search",
     "standby_wake", "wake_fallback", "standby_search",
-    "window_reject", "window_gap",
+    "window_reject", "window_reject_two", "window_gap",
     "drift_edge",
     "reset_search",
     "registers",

@@ -340,6 +340,21 @@ module tb_ctrl;
     check(plant.vtune > 0.45 && plant.vtune < 0.9, "lock point inside the moved window");
   endtask
 
+  task automatic case_window_reject_two;
+    bit  seen;
+    real t;
+    // Comparators moved up to 0.7 V, above band 13's lock point (0.652 V): the
+    // search ends on band 12, so the FLL must give up 12 and 13 for band 14.
+    plant.trip_low = 0.7;
+    start_up(250.09375e6);
+    wait_for(1'b1, COLD_LOCK_NS, seen, t);
+    $display("lock %0.2f us, band %0d, vtune %0.3f V, FLL tried bands 12 and 13: %0d %0d",
+             t / 1e3, band, plant.vtune, fll_bands[12], fll_bands[13]);
+    check(seen, "lock within 50 us");
+    check(fll_bands[12] && fll_bands[13] && band == 5'd14, "bands 12 and 13 tried in FLL and given up for 14");
+    check(plant.vtune > 0.7 && plant.vtune < 0.9, "lock point inside the moved window");
+  endtask
+
   task automatic case_window_gap;
     bit  seen;
     real t;
@@ -494,6 +509,7 @@ module tb_ctrl;
     else if (case_name == "standby_wake")      case_standby(7);
     else if (case_name == "wake_fallback")     case_wake_fallback();
     else if (case_name == "window_reject")     case_window_reject();
+    else if (case_name == "window_reject_two") case_window_reject_two();
     else if (case_name == "window_gap")        case_window_gap();
     else if (case_name == "drift_edge")        case_drift();
     else if (case_name == "ref_lost_search")   case_ref_lost_search();

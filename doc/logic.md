@@ -120,9 +120,13 @@ counted until two in a row are exact (128 ± 1). The window comparators then dec
 win_lo and win_hi both low the band is accepted. If the lock point is under the low trip
 (win_lo) the band is too fast and its upper neighbour is tried, and above the high trip the
 lower neighbour. The FLL deadline (5.1 µs at 250 MHz) rejects a band the same way,
-using the comparators or, if both are low, the sign of the last count. A band is tried
-after a rejection only once, and never one that the final choice found short of the
+using the comparators or, if both are low, the sign of the last count. After a rejection
+the FLL moves to the neighbour on that side, and it may move once more in the same
+direction, never back and never to a band that the final choice found short of the
 target. Otherwise cal_fail is asserted and the loop stays in FLL with the first band tried.
+The second move is needed because the search can end one band early and the final choice
+keeps that band whenever its lock point lies above the low preset, so with the low trip
+moved up the band that fits can lie two codes above the first one tried.
 
 The band is chosen by where its lock point lies against the comparators. The counts cannot
 place a lock point more finely than about 0.15 V at 96 MHz/V, so the band whose lock point
@@ -223,12 +227,12 @@ table, as counted in the unit testbench (cold_247, cold_253, window_reject). One
 | START (VCO start and preset settling) | 65 |
 | SEARCH, five windows | 675 |
 | FINAL, each window with its preset settling | 323, once or twice |
-| FLL, each band | 135 when its first two windows are exact, at most 320 (deadline), at most two bands |
+| FLL, each band | 135 when its first two windows are exact, at most 320 (deadline), at most three bands |
 | HANDOFF | 9 |
 | SETTLE, two lock windows | 135 |
 
 The shortest path is 1362 cycles (22.1 µs at 247 MHz), and the longest that still locks is
-2190 cycles (35.5 µs at 247 MHz). How long the FLL takes to make its windows exact is set
+2510 cycles (40.6 µs at 247 MHz). How long the FLL takes to make its windows exact is set
 by the FLL itself, which only the model gives.
 
 ## 8 Verification
@@ -256,12 +260,13 @@ testbench of commit 25e3d14, `python3 -m pytest tests/test_logic.py`).
 | wake_fallback | VCO moved 60 MHz during standby | FLL re-armed, search, lock in band 14 |
 | standby_search | standby during the search | search after wake, lock |
 | window_reject | comparators moved to 0.45 V, band 12's lock point at 0.37 V | band 12 tried in FLL and given up, lock in band 13 at 0.652 V |
+| window_reject_two | comparators moved to 0.7 V, above band 13's lock point (0.652 V) | bands 12 and 13 tried in FLL and given up, lock in band 14 at 0.792 V |
 | window_gap | Kvco at 0.3 of nominal, no lock point inside the window | cal_fail after 22.45 µs, FLL on |
 | drift_edge | 2 MHz/µs VCO drift in lock | search at vtune 0.888 V, relock in band 11 at 0.621 V |
 | reset_search | rst_n asserted during the search | outputs at reset values before any clock edge, lock after release |
 | registers | defaults, manual band, recalibration, standby and soft reset by register | all as section 5 |
 
-All 20 cases pass. The same pytest file runs the Icarus reset test, which starts every
+All 21 cases pass. The same pytest file runs the Icarus reset test, which starts every
 register and input at X and asserts rst_n alone. It reads `reset_unknown = 0`, and a copy of
 the RTL with one output register's reset removed (a deliberate test bug) reads 1. The
 signoff bench `logic` (`python3 benches/logic.py`) prints that figure for the row

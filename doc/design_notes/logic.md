@@ -101,3 +101,28 @@ Lock was asserted and cleared 16 ns later by win_hi, and the search ran.
   near mid vtune) the new lock point stays inside and the FLL relocks in the same band.
 - Run: `python3 benches/logic.py --params rtl/tb/model_standin.json --case ref_step` at
   commit 6ba4f10, where that parameter file was kept.
+
+## 9 One FLL move could not reach the band inside a narrowed window
+
+In the model with the fits at tt (flattened varactor), case window_reject ended in FAIL
+with band 12 kept, although band 14's lock point (0.673 V) lay inside the moved window
+(low trip 0.55 V). The search had ended on band 12, the final choice kept it (lock point
+0.322 V, above the 0.25 V preset), and the FLL gave up band 12 for 13 and then band 13
+(lock point 0.500 V) on win_lo, with no move left.
+
+- Cause: the search's count of band 13 at the 0.6 V preset was 0.59 count above the
+  target (256.59 expected), so it read 256 and the bit was dropped, one band early as
+  section 4.2 of `doc/logic.md` allows. The final choice moves only a band that is short
+  at its preset, and the FLL was allowed one move. With the low trip above the next
+  band's lock point, the band that fits was two codes away. This is the logic's fault,
+  not the case's: for most references one of two neighbouring bands reads ambiguously in
+  the search (the band step is 1.04-1.07 counts at tt), so no choice of reference makes
+  the search end on a given band, and the case only stated the band nearest mid vtune.
+- Fix: the FLL may move twice, the second time only in the first move's direction
+  (`FLL_MOVES` in `ctrl_seq.sv`), so it never returns to a band it has given up. The
+  longest path that still locks grows by one FLL deadline, from 2190 to 2510 clk_ctrl
+  cycles. The unit case window_reject_two (low trip at 0.7 V, bands 12 and 13 given up
+  for 14) fails on the old rule and passes on the new one.
+- Run: `python3 benches/logic.py --params P --case window_reject` with P the fits at tt
+  of commit 4ee75c3 (before: 2 failures, "lock in band 12 at 0.322 V"; after: pass, lock
+  in band 14 at 0.673 V, 26.24 µs); `vvp tb.vvp +case=window_reject_two` on both rules.
