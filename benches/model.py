@@ -22,7 +22,7 @@ import spicerun  # noqa: E402
 REFS = (247e6, 250e6, 253e6)
 T_COLD = 60e-6                   # cold-lock runs stop here at the latest
 T_HELD = 2e-6                    # or this long after the logic asserts lock
-T_SLEEP = 50e-6                  # relock run: standby from here
+T_LOCKED = 4e-6                  # relock run: standby this long after the lock flag
 T_STANDBY = 100e-6
 T_AFTER = 6e-6                   # and on for this long after the wake
 SEED = 20241                     # divider and oscillator phase at wake
@@ -54,6 +54,18 @@ def loop_parameters(p, band, vtune, f_ref):
     return loop.params(fref_hz=f_ref, kvco_hz_per_v=local_kvco(p, band, vtune), v0_v=vtune,
                        as_v=m["det_k"], tau_p_s=m["pulse_width"], gm_s=m["gm_s"],
                        r_ohm=m["r"], c1_f=m["c1"], c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
+
+
+def flag_time(run):
+    """First time the logic's lock flag is high, or None."""
+    on = np.flatnonzero(run["lock"] > 0)
+    return None if on.size == 0 else float(run["t"][on[0]])
+
+
+def cold_run(p, f_ref, folder, logic):
+    """A cold lock from reset, stopped T_HELD after the lock flag."""
+    return scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)],
+                            "stop_after_lock_s": T_HELD}, folder, logic)
 
 
 #---- plot ------------------------------------------------------------------------
@@ -119,12 +131,13 @@ def main(argv=None):
         print(f"fit_{k}_minutes = {v:.2f}")
 
     status = 0
+    t_flag = None
     if cold:
         for f_ref in REFS:
             tag = f"{f_ref / 1e6:.0f}"
-            run = scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)],
-                                   "stop_after_lock_s": T_HELD},
-                               run_dir / f"cold_{tag}", a.logic)
+            run = cold_run(p, f_ref, run_dir / f"cold_{tag}", a.logic)
+            if f_ref == 250e6:
+                t_flag = flag_time(run)
             t_lock = scenario.lock_time(run["t_edges"], run["err_ps"], run["counts"])
             if t_lock is None or not np.any(run["lock"][run["t"] >= t_lock]):
                 print(f"# {tag} MHz: no lock by the end of the {T_COLD * 1e6:.0f} us run; "
@@ -145,17 +158,23 @@ def main(argv=None):
             print(f"pm_deg_{tag} = {loop.phase_margin_deg(lp, fc):.2f}")
 
     if relock:
+        # Standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz, the
+        # one above or one run here, since a longer wait in lock costs the most time.
+        if not cold:
+            t_flag = flag_time(cold_run(p, 250e6, run_dir / "relock_lock", a.logic))
+        t_sleep = (t_flag if t_flag is not None else T_COLD) + T_LOCKED
         rng = np.random.default_rng(SEED)
         div_phase = int(rng.integers(0, 64))
         osc_phase = float(rng.random())
-        t_wake = T_SLEEP + T_STANDBY
+        t_wake = t_sleep + T_STANDBY
         sc = {"f_ref_hz": 250e6, "t_stop_s": t_wake + T_AFTER, "reset": [(0.0, 100e-9)],
-              "standby": [(T_SLEEP, t_wake)], "div_phase_at_wake": div_phase,
+              "standby": [(t_sleep, t_wake)], "div_phase_at_wake": div_phase,
               "osc_phase_at_wake": osc_phase}
         run = scenario.run(p, sc, run_dir / "relock", a.logic)
-        before = run["t"] <= T_SLEEP
+        before = run["t"] <= t_sleep
+        print(f"# relock: standby from {t_sleep * 1e6:.2f} us to {t_wake * 1e6:.2f} us")
         if not run["lock"][before][-1]:
-            print(f"# relock: the loop was not locked when standby began at {T_SLEEP * 1e6:.0f} us")
+            print(f"# relock: the loop was not locked when standby began at {t_sleep * 1e6:.2f} us")
             status = 1
         after = run["t_edges"] > t_wake
         t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[:-1]])

@@ -11,6 +11,8 @@ Iil    vdd  ib_lpf {ileg}
 Vhold  holds 0 PWL(0 0 1n {vdd} 100u {vdd} 100.001u 0)
 Rhold  holds hold 1k
 Ven    en   0  {vdd}
+* time points every 10 ns around the reconnection, where the step would grow to tmax
+Vgrid  grid 0  PWL({grid_pwl})
 XL in vtune hold 0 0 wlo whi en ib_lpf vdd 0 lpf
 Cwl    wlo   0  5f
 Cwh    whi   0  5f
@@ -24,7 +26,7 @@ XV pa na pb nb vtune 0 0 0 0 0 0 0 0 vdd 0 vco
 
 .control
 set num_threads=1
-tran 2n 101u 0 20n
+tran 2n 101u 0 {tmax}
 meas tran c1_0   find v(xl.c1)  at=0
 meas tran c1_h   find v(xl.c1)  at=99.99u
 meas tran vt_0   find v(vtune)  at=0

@@ -60,7 +60,7 @@ meas dc th_hi_v find v(vtune) when v(whi)=half rise=1
 *---- presets from 0 V: 01 at 10 ns, 11 at 2 us, 10 at 4 us ------------------------
 alter rf = 1e9
 alter vf dc = 0
-tran 2n 6u 0 5n
+tran 2n 6u 0 {tmax}
 set wr_singlescale
 set wr_vecnames
 wrdata {RUN}/presets.txt v(xl.c1) v(vtune)

@@ -3,7 +3,8 @@
 *-------------------------------------------------------------------------------
 * model/fits.py puts the corner's header and the leaf cells after the title and
 * fills each field in braces. A 20 aC differential charge into each tank at the
-* edge stands for the noise that starts a real oscillator.
+* edge stands for the noise that starts a real oscillator. The run stops a set time
+* after pa first swings above its trip, because the settled swing costs the most.
 
 .include {ROOT}/ip/vco.sp
 
@@ -31,7 +32,15 @@ Ikb    nb   pb PULSE(0 1u 2n 5p 5p 20p 1)
 .control
 set num_threads=1
 option method=trap
+stop when v(pa) > {trip}
 tran {tstep} {tstop} 0 {tstep}
+let t_on = time[length(time) - 1]
+if t_on < {tstop} - 1n
+  let t_off = t_on + {tail}
+  delete all
+  stop when time > $&t_off
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 let vda = v(pa) - v(na)

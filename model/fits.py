@@ -397,10 +397,13 @@ def settle_tau(t, v, t0, target, t_a, t_b):
     return (t_b - t_a) / math.log(ea / eb)
 
 
+H_LPF = 20e-9                    # largest step of the presets' run: taps within 0.1 % of 5 ns
+
+
 def fit_lpf(corner, run_dir, ileg, v0=0.6):
     """The filter with both pumps' outputs and both cores' varactors on its nodes: R, C1,
     C2 as built, the window trips, each preset tap and its settling resistance."""
-    figs, folder = simulate("fit_lpf", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0})
+    figs, folder = simulate("fit_lpf", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0, "tmax": H_LPF})
     for k in ("z1k_re", "z1k_im", "z5m_re", "z5m_im", "th_lo_v", "th_hi_v"):
         if k not in figs:
             raise RuntimeError(f"fit_lpf: the deck printed no {k}")
@@ -423,6 +426,7 @@ FLL_COMPLIANCE = [(300, 0.25), (-300, 0.25), (300, 0.95), (-300, 0.95)]
 FLL_PERIOD = 4e-9
 FLL_START = 1.5e-9
 FLL_DZ_FC = 5.0                  # a dead-zone edge is where the charge passes 5 fC
+H_FLL = 15e-12                   # largest step: skews within 0.7 ps and edges within 0.3 ps of 10 ps
 
 
 def fll_schedule(vdd, skews=FLL_SKEWS_PS, compliance=FLL_COMPLIANCE):
@@ -528,7 +532,7 @@ def fit_fll(corner, run_dir, ileg):
     vdd = corner_vdd(corner)
     ref, div, outp, times, cycles, t_end = fll_schedule(vdd)
     values = {"ileg": ileg * 1e-6, "ref_pwl": ref, "div_pwl": div, "out_pwl": outp,
-              "tstep": 5e-12, "tstop": t_end, "tmax": 10e-12}
+              "tstep": 5e-12, "tstop": t_end, "tmax": H_FLL}
     _, folder = simulate("fit_fll", corner, run_dir, values, stdcells=True)
     w = measure.read_wrdata(folder / "fll.txt")
     skew, q = fll_cycles(w["time"], w["v(ref)"], w["v(div)"], w["i(vout)"], times, vdd)
@@ -555,11 +559,17 @@ def fit_fll(corner, run_dir, ileg):
 
 #---- hold path -------------------------------------------------------------------
 
+H_HOLD = 500e-9                  # largest step over the hold: figures within 2 uV of 20 ns
+T_RECONNECT = 100e-6
+
+
 def fit_hold(corner, run_dir, ileg, v0=0.6):
     """The whole hold path (filter with both pumps off and both cores' varactors on its
     nodes) held 100 us at the header's temperature, then reconnected: the droop of C1,
     the follower's offset, the step at reconnection and the total change of vtune."""
-    figs, _ = simulate("fit_hold", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0})
+    grid = pwl([(T_RECONNECT - 100e-9 + k * 10e-9, k % 2) for k in range(61)])
+    figs, _ = simulate("fit_hold", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0,
+                                                     "tmax": H_HOLD, "grid_pwl": grid})
     keys = ("hold_droop_mv", "hold_step_mv", "hold_total_mv", "hold_offset_mv")
     missing = [k for k in keys if k not in figs]
     if missing:
@@ -572,13 +582,15 @@ def fit_hold(corner, run_dir, ileg, v0=0.6):
 START_BAND, START_VT = 16, 0.6
 T_EN = 2e-9                      # en rises here in fit_start.sp
 H_START = 6e-12
+START_TRIP = 0.1                 # the run's end is timed from pa first passing vdd + this
+START_TAIL = 60e-9               # and it runs this long after
+START_CAP = 400e-9               # or stops here if the oscillator has not started
+START_FIT_FROM = 25e-9           # the settle is fitted from this long after the rise
 
 
-def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START):
-    """Time from en to the amplitude staying above share of its final value, and to the
-    frequency staying within tol of its final value (windows of whole periods), and the
-    frequency offset of the first window that has cycles, against the final."""
-    t, vd = np.asarray(t, float), np.asarray(vd, float)
+def oscillation_peaks(t, vd):
+    """Time and value of the largest sample between each rising zero crossing of vd
+    and the falling one after it."""
     r = measure.crossings(t, vd, 0.0, "rise")
     f = measure.crossings(t, vd, 0.0, "fall")
     peaks_t, peaks_v = [], []
@@ -590,11 +602,41 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
         if np.any(sel):
             peaks_t.append(t[sel][np.argmax(vd[sel])])
             peaks_v.append(np.max(vd[sel]))
-    peaks_t, peaks_v = np.array(peaks_t), np.array(peaks_v)
+    return np.array(peaks_t), np.array(peaks_v)
+
+
+def settled_amplitude(peaks_t, peaks_v, t_from, span=20e-9):
+    """Amplitude that the peaks approach after t_from: a - b exp(-(t - t_end)/tau) fitted
+    by least squares. Fewer than 40 peaks or less than span after t_from raises."""
+    from scipy.optimize import curve_fit
+    pt, pv = np.asarray(peaks_t, float), np.asarray(peaks_v, float)
+    sel = pt >= t_from
+    if np.count_nonzero(sel) < 40 or pt[-1] - t_from < span or not np.all(np.isfinite(pv[sel])):
+        raise ValueError("settled_amplitude: the record ends too soon after the oscillator starts")
+    x, y = (pt[sel] - pt[-1]) * 1e9, pv[sel]
+    try:
+        (a, _, _), _ = curve_fit(lambda x, a, b, tau: a - b * np.exp(-x / tau), x, y,
+                                 p0=(y[-1], y[-1] - y[0], 20.0),
+                                 bounds=([0.0, -2.0, 2.0], [5.0, 2.0, 300.0]))
+    except RuntimeError as error:
+        raise ValueError(f"settled_amplitude: {error}") from None
+    return float(a)
+
+
+def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START):
+    """Time from en to the amplitude staying above share of its settled value, and to
+    the frequency staying within tol of its final value (windows of whole periods), and
+    the frequency offset of the first window that has cycles, against the final. The
+    settled amplitude is the asymptote of the peaks fitted from START_FIT_FROM after
+    they first reach half their largest value; the final frequency is that of the last
+    10 ns."""
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    peaks_t, peaks_v = oscillation_peaks(t, vd)
     t_end = t[-1]
     if peaks_t.size < 20 or peaks_t[-1] < t_end - 10e-9:
         raise ValueError("start_times: the oscillator has not started")
-    final = float(np.mean(peaks_v[peaks_t >= t_end - 10e-9]))
+    t_rise = peaks_t[np.argmax(peaks_v >= 0.5 * peaks_v.max())]
+    final = settled_amplitude(peaks_t, peaks_v, t_rise + START_FIT_FROM)
     low = np.flatnonzero(peaks_v < share * final)
     first = 0 if low.size == 0 else low[-1] + 1
     if first >= peaks_t.size:
@@ -623,14 +665,15 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
             "start_df_mhz": (f_first - f_final) / 1e6, "start_final_amp_v": final}
 
 
-def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=260e-9):
+def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=START_CAP):
     """Both cores from standby (integrators at vss, no current) to en high at 2 ns, the
-    bias legs switching on with en, a 20 aC seed in each tank: time to 90 % amplitude
-    and to 1 MHz of the final frequency. The loads are their input capacitance."""
+    bias legs switching on with en, a 20 aC seed in each tank, run until START_TAIL
+    after the swing first passes START_TRIP: time to 90 % of the settled amplitude and
+    to 1 MHz of the final frequency. The loads are their input capacitance."""
     vdd = corner_vdd(corner)
     values = {f"b{i}": vdd * ((START_BAND >> i) & 1) for i in range(5)}
     values.update({"vt": START_VT, "ileg": ileg * 1e-6, "c_load_a": c_load_a, "c_load_b": c_load_b,
-                   "tstep": H_START, "tstop": t_stop})
+                   "tstep": H_START, "tstop": t_stop, "trip": vdd + START_TRIP, "tail": START_TAIL})
     _, folder = simulate("fit_start", corner, run_dir, values)
     w = measure.read_wrdata(folder / "start.txt")
     return start_times(w["time"], w["vda"])

@@ -278,3 +278,29 @@ def test_start_times_known():
     assert out["start_df_mhz"] == pytest.approx(30.0, abs=1.0)
     with pytest.raises(ValueError):
         fits.start_times(t, np.zeros(t.size), h=1e-18)
+
+
+def test_settled_amplitude_recovers_the_asymptote():
+    t = np.arange(0, 60e-9, 125e-12)
+    for final in (0.5, 1.0):
+        peaks = final - 0.08 * final * np.exp(-t / 25e-9)
+        assert fits.settled_amplitude(t, peaks, 0.0) == pytest.approx(final, rel=2e-3)
+
+
+def test_settled_amplitude_from_above():
+    t = np.arange(0, 60e-9, 125e-12)
+    peaks = 0.55 + 0.04 * np.exp(-t / 15e-9)
+    assert fits.settled_amplitude(t, peaks, 0.0) == pytest.approx(0.55, rel=2e-3)
+
+
+def test_settled_amplitude_refuses_a_short_or_garbled_record():
+    t = np.arange(0, 60e-9, 125e-12)
+    peaks = 0.5 - 0.04 * np.exp(-t / 25e-9)
+    with pytest.raises(ValueError):
+        fits.settled_amplitude(t, peaks, 50e-9)
+    with pytest.raises(ValueError):
+        fits.settled_amplitude(t[:30], peaks[:30], 0.0)
+    bad = peaks.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        fits.settled_amplitude(t, bad, 0.0)
