@@ -245,7 +245,7 @@ that plant, not from the model or the schematic. Each case runs alone (`vvp tb.v
 +case=NAME`), and every case also checks that rst_div is high whenever en_div is low,
 that en_pump leads every handoff by 60 ns and that en_fll is low whenever lock is high.
 The cases and their results are given in the following table (Icarus 13.0, RTL and
-testbench of commit 25e3d14, `python3 -m pytest tests/test_logic.py`).
+testbench of commit 6a15acf, `python3 -m pytest tests/test_logic.py`).
 
 | case | what it does | result |
 |---|---|---|
@@ -288,24 +288,25 @@ the model with fits of the schematic. The in-lock cases reach lock through the m
 nearest mid vtune and then hand the search back to the sequencer, to save time. Each case
 judges its checks on the logic's outputs (exact change times) and on the oscillator's cycle
 counts and detector error at each reference edge. The cases and their results are given in
-the following table (`signoff sim signoff/sumloc.toml logic --corner tt`, commit 5d1b584).
+the following table (`signoff sim signoff/sumloc.toml logic --corner tt`, commit 9d5f462).
 
 | case | scenario | result |
 |---|---|---|
-| cold_247, cold_250, cold_253 | cold start | lock flag at 27.37, 27.05, 21.63 µs in bands 14, 11, 8, detector error under 10 ps by then |
-| unreachable_high, unreachable_low | reference at 290 and 215 MHz | cal_fail at 15.03 and 20.25 µs, bands 0 and 31, FLL on |
-| ref_step | 0.5 % reference step in lock | lock cleared by the running difference 2.89 µs after the step, FLL re-armed, lock again 7.33 µs after the step |
+| cold_247, cold_250, cold_253 | cold start | lock flag at 22.14, 21.88, 21.62 µs in bands 15, 12, 10, detector error under 10 ps by then |
+| unreachable_high, unreachable_low | reference at 290 and 215 MHz | cal_fail at 15.03 and 20.23 µs, bands 0 and 31, FLL on |
+| ref_step | 0.5 % reference step in lock | lock cleared within 5 µs, FLL re-armed, lock again 7.46 µs after the step |
 | vco_stop_lock, div_stop_lock | oscillator or divider stopped in lock | lock cleared within 1 µs, cal_fail 8.31 and 8.33 µs after the stop |
 | vco_stop_search, div_stop_search | stopped during the search | cal_fail 4.09 µs after the stop |
 | ref_lost | reference stopped for 3 µs in lock | ref_lost after 135 ns, lock and both pumps off, vtune held within 10 mV, search on return |
 | standby_wake | 10 µs of standby, wake at divider phase 60 (seed 7) | FLL off to lock, lock flag 2.57 µs after wake, detector error under 10 ps from 2 µs after wake |
-| wake_step | reference stepped 0.5 % during standby | a lock flag for 0.86 µs (section 4.4), FLL re-armed, lock 7.85 µs after wake |
-| window_reject | low trip moved 0.05 V above band 11's lock point | band 11 given up in FLL, lock in band 12 at 0.659 V |
-| drift_edge | reference ramped 0.2 MHz/µs in lock | search when vtune reached the high trip, 14.05 µs into the ramp |
+| wake_step | reference stepped 0.5 % during standby | the failed relock re-arms the FLL, lock 8.06 µs after wake |
+| window_reject | low trip moved 0.05 V above band 13's lock point (0.55 V) | search ends on band 12, bands 12 and 13 given up in FLL, lock in band 14 at 0.673 V |
+| drift_edge | reference ramped 0.2 MHz/µs in lock | search when vtune reached the high trip, 9.31 µs into the ramp |
 | reset_search | rst_n during the search | reset values, then the search again |
 
-All 16 cases pass, with 97 checks and no failure, and the rows logic_bench, logic_checks
-and logic_reset are met in that run. The bench took 16.2 minutes on one core, about 4 of them
-in the fits. `--jobs N` runs N cases side by side, and `--params rtl/tb/model_tt_params.json`
+All 16 cases pass, with 97 checks and no failure, and reset_unknown is 0, so the rows
+logic_bench, logic_checks and logic_reset are met in that run. The bench took 15.3 minutes
+on one core, 4.9 of them in the fits, on a machine loaded with other runs. `--jobs N` runs
+N cases side by side, and `--params rtl/tb/model_tt_params.json`
 uses the fitted set saved by `--save-params` in place of new fits (as the pytest of one
 case does). The OpenROAD flow of the logic is not run.

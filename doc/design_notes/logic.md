@@ -126,3 +126,8 @@ with band 12 kept, although band 14's lock point (0.673 V) lay inside the moved 
 - Run: `python3 benches/logic.py --params P --case window_reject` with P the fits at tt
   of commit 4ee75c3 (before: 2 failures, "lock in band 12 at 0.322 V"; after: pass, lock
   in band 14 at 0.673 V, 26.24 µs); `vvp tb.vvp +case=window_reject_two` on both rules.
+- Result: `signoff sim signoff/sumloc.toml logic --corner tt` at commit 9d5f462 (model
+  fitted to the schematic at tt) reads failures = 0, checks = 97 and reset_unknown = 0
+  over 16 cases. window_reject now locks in band 14 at 0.673 V (lock flag at 26.24 µs)
+  after giving up bands 12 and 13. The bench took 15.3 minutes on one core, 4.9 of them
+  in the fits, on a machine loaded with other runs.

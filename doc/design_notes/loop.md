@@ -164,3 +164,114 @@ detector gain fall, and down at ff.
   minutes on one core).
 - Run: `signoff sim signoff/sumloc.toml model --corner ss` on the merged design, which
   failed with the 120 ns run.
+
+## 13 The model bench took too long for CI
+
+Each point of the model bench spent about 10 minutes in the fits at ss, and the ss point
+about 13.5 minutes in all, where CI allows 30 minutes for every bench on eight cores.
+
+- Cause: the start fit ran 260 ns of both cores at a 6 ps step, and most of its cost is
+  the settled swing. The oscillator starts from the solver's own noise, about 1e-12 V,
+  100-120 ns after en (the seed has died away by 10 ns), and the 90 % point follows within
+  15-20 ns, but the swing then creeps up with a time constant of about 27 ns, which the
+  260 ns run waited out to read the final amplitude. The hold fit ran 100 µs at steps of
+  20 ns, and the relock run spent 60 % of its points in the 25 µs of lock before standby,
+  where the pump's pulse edges set the step.
+- Fix:
+  - The start run stops 60 ns after pa first passes vdd + 0.1 V (ngspice `stop when`),
+    and the settled amplitude is the asymptote of an exponential fitted to the peaks from
+    25 ns after they first reach half their largest value (`fits.settled_amplitude`). Run
+    on the 260 ns records cut at that point, it gives 131.8 ns at tt and 138.1 ns at ss
+    for the 90 % time, against 130.8 and 138.6 ns from the whole records; a 40 ns tail
+    was 3-10 ns off, so 60 ns is kept.
+  - The hold run takes steps up to 500 ns with time points every 10 ns for 300 ns around
+    the reconnection: its four figures move by at most 5 µV. Without those points the
+    step at reconnection moved by 0.1 mV.
+  - The filter's preset run takes steps up to 20 ns (settling resistances within 0.12 %,
+    taps within 2 µV), the FLL run up to 15 ps (skews within 0.8 ps, dead-zone edges
+    within 0.8 ps, charges within 4 fC but one point on the steep edge at ss, 10 fC).
+  - The relock run enters standby 4 µs after the lock flag of the 250 MHz cold lock,
+    which the cold points run anyway and the 125 °C points run for this alone, in place
+    of a fixed 50 µs. The check that the loop is locked when standby begins stays.
+- Not changed: the start fit's step (at 12 ps the final frequency read 7.919 GHz against
+  7.750 GHz at 6 ps, at 20 ps the 90 % time read 128.5 ns against 138.6 ns, and neither
+  ran more than 30 % faster, because ngspice cut the step to converge), the oscillator
+  fit's windows (0.5 ns windows moved the slope of band 16 by up to 13 MHz/V near 0.65 V)
+  and step (5 ps moved the tank model by up to 15 MHz), and the detector fit.
+- Run: `fits.parameters` by hand at tt and ss before (commit 4ee75c3) and after, and
+  `signoff sim signoff/sumloc.toml model --corner C -j 2` for C = tt, ss, ff at commit
+  9d5f462.
+
+The fits' minutes by fit are given in the following table (ss, the slowest point, which
+runs both the cold locks and the relock). Before is the model bench at ss on the merged
+design (commit 4ee75c3), after is `signoff sim signoff/sumloc.toml model --corner ss -j 2`
+at commit 9d5f462, both on a machine loaded with other runs.
+
+| fit | before (min) | after (min) |
+|---|---|---|
+| vco | 1.88 | 1.78 |
+| start | 4.14 | 2.57 |
+| hold | 0.93 | 0.14 |
+| sspd | 0.80 | 0.92 |
+| fll | 0.78 | 0.48 |
+| lpf | 0.39 | 0.28 |
+| bias | 0.01 | 0.01 |
+| all fits | 8.93 | 6.18 |
+| model runs | 3.57 | 2.19 |
+| bench | about 12.5 | 8.37 |
+
+The fitted parameters that moved are given in the following table (`fits.parameters` by
+hand before and after; every other parameter is unchanged to its last printed digit).
+
+| parameter | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| start_amp_ns | 130.80 | 131.82 | 138.57 | 138.05 |
+| start_df_mhz | 145.36 | 144.18 | 223.29 | 223.59 |
+| start_final_amp_v | 0.5985 | 0.6002 | 0.4998 | 0.4987 |
+| start_freq_ns | 168 | 138 | 126 | 136 |
+| fll_dz_up_ps | 57.18 | 57.34 | 46.99 | 46.90 |
+| fll_dz_dn_ps | 54.01 | 54.78 | 60.88 | 61.14 |
+| fll_i_up_ma | 2.762 | 2.766 | 2.410 | 2.412 |
+| fll_i_dn_ma | 1.855 | 1.850 | 1.761 | 1.759 |
+| hold_step_mv | -0.231 | -0.226 | 1.289 | 1.290 |
+| hold_offset_mv | -1.567 | -1.568 | -3.005 | -3.007 |
+| lpf_rtap01_ohm | 2898 | 2895 | 3551 | 3549 |
+
+start_freq_ns is now taken against the frequency 60 ns after the start, not at 260 ns,
+and the model does not read it. At ff and 125 °C, where the swing settles at about 1 V,
+the 260 ns run reads 85.37 ns to 90 %, 1.0266 V and 154.4 MHz for start_df_mhz, and the
+short run 85.37 ns, 1.0259 V and 151.2 MHz (5.76 against 1.79 minutes). The model's figures with the fits before and after agree:
+at tt the cold locks read 19.805, 19.566 and 19.337 µs before and 19.805, 19.570 and
+19.337 µs after, with the same bandwidths, and at ss 25.283, 19.542 and 19.309 µs before
+and 25.262, 19.538 and 19.309 µs after, again with the same bandwidths.
+The relock at ss reads 0.354 µs with the fits and the 50 µs wait before, 0.382 µs with
+the fits after and the 50 µs wait, 0.362 µs with the fits before and standby 4 µs after
+the lock flag (at 25.88 µs), and 0.393 µs with both after, against the row's 2 µs. The
+relock run took 1.74 minutes with the 50 µs wait and 0.83 minutes with the shorter one
+(`scenario.run` by hand, one core).
+
+## 14 Figures of the model bench on the final code
+
+The model bench's figures are given in the following table (model fitted to the
+schematic, `signoff sim signoff/sumloc.toml model --corner C -j 2` at commit 9d5f462, C =
+tt, ss, ff, each also running its 125 °C point; minutes on one core each, on a loaded
+machine). The ss point and its 125 °C point are the same run twice.
+
+| point | cold_lock_us 247 / 250 / 253 MHz | bw_mhz 247 / 250 / 253 MHz | relock_us | fits (min) | bench (min) |
+|---|---|---|---|---|---|
+| tt, 27 °C | 19.805 / 19.570 / 19.337 | 5.033 / 5.179 / 5.346 | | 5.63 | 6.55 |
+| tt, 125 °C | | | 0.217 | 5.88 | 6.85 |
+| ss, 125 °C | 25.262 / 19.538 / 19.309 | 5.013 / 5.291 / 5.341 | 0.393 | 6.18 | 8.37 |
+| ss, 125 °C (temp point) | 25.262 / 19.538 / 19.309 | 5.013 / 5.291 / 5.341 | 0.393 | 6.13 | 8.36 |
+| ff, -40 °C | 19.955 / 19.574 / 19.349 | 4.503 / 4.804 / 4.641 | | 5.23 | 6.40 |
+| ff, 125 °C | | | 0.240 | 4.96 | 6.23 |
+
+The targets of 5 minutes of fits a point and 8 minutes of bench at ss are not met: the
+fits take 4.96-6.18 minutes and the ss bench 8.37 minutes. The start fit (1.79-2.57
+minutes) is the largest part, and about half of it is the 55-120 ns before the oscillator
+starts, run at the 6 ps step. A coarser step over the whole run moved the start time by
+10 ns at 20 ps (note 13), and a coarser step for that quiet part alone was not tried.
+
+The cold lock plot at tt (`doc/plots/model_lock_tt.png`) is remade on these fits by
+`python3 benches/model.py --corner tt --plot doc/plots/model_lock_tt.png` (by hand at
+commit 9d5f462): lock from 19.7 µs at 250 MHz in band 12.
