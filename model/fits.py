@@ -397,7 +397,7 @@ def settle_tau(t, v, t0, target, t_a, t_b):
     return (t_b - t_a) / math.log(ea / eb)
 
 
-H_LPF = 20e-9                    # largest step of the presets' run: taps within 0.1 % of 5 ns
+H_LPF = 20e-9                    # largest step of the presets' run: within 0.2 % of 5 ns
 
 
 def fit_lpf(corner, run_dir, ileg, v0=0.6):
@@ -426,7 +426,7 @@ FLL_COMPLIANCE = [(300, 0.25), (-300, 0.25), (300, 0.95), (-300, 0.95)]
 FLL_PERIOD = 4e-9
 FLL_START = 1.5e-9
 FLL_DZ_FC = 5.0                  # a dead-zone edge is where the charge passes 5 fC
-H_FLL = 15e-12                   # largest step: skews within 0.7 ps and edges within 0.3 ps of 10 ps
+H_FLL = 15e-12                   # largest step: skews and dead-zone edges within 0.8 ps of 10 ps
 
 
 def fll_schedule(vdd, skews=FLL_SKEWS_PS, compliance=FLL_COMPLIANCE):
@@ -559,7 +559,7 @@ def fit_fll(corner, run_dir, ileg):
 
 #---- hold path -------------------------------------------------------------------
 
-H_HOLD = 500e-9                  # largest step over the hold: figures within 2 uV of 20 ns
+H_HOLD = 500e-9                  # largest step over the hold: figures within 5 uV of 20 ns
 T_RECONNECT = 100e-6
 
 
