@@ -414,9 +414,11 @@ comparators then decide. With win_lo and win_hi both low the band is accepted. W
 lock point under the low trip (win_lo) the band is too fast and the next higher code is
 tried, and above the high trip (win_hi) the next lower code. The FLL deadline (5.1 µs at
 250 MHz) rejects a band the same way, using the comparators or, if both are low, the sign
-of the last count. After a rejection a band is tried only once, and never one that the final
-count found short of the target. Otherwise cal_fail is asserted and the loop stays in the
-FLL with the first band tried.
+of the last count. After a rejection the FLL moves to the neighbour on that side, and it may
+move once more in the same direction, never back and never to a band that the final count
+found short of the target. Otherwise cal_fail is asserted and the loop stays in the FLL with
+the first band tried. The second move is needed because the search can end one band early
+(a band step is only about one search count at tt).
 
 The band is thus chosen by where the comparators place its lock point, not as the band
 whose lock point lies nearest mid-vtune. Counts cannot place a lock point more finely than
@@ -436,7 +438,7 @@ running difference clears such a lock once it reaches two counts, which takes up
 at 0.5 %. Setting LOCK_RUN to 5 delays lock until the running difference has seen a 0.5 %
 error, at a cost of about 3 µs of lock time.
 
-The cold-lock path at the defaults takes 1362 to 2190 cycles (22.1-35.5 µs at 247 MHz) of
+The cold-lock path at the defaults takes 1362 to 2510 cycles (22.1-40.6 µs at 247 MHz) of
 the logic's own windows and waits, plus the FLL's acquisition, which the model gives
 (cold_lock row, section 6.1).
 
