@@ -131,23 +131,32 @@ def instance():
     return lines
 
 
-def vco_start(band, vdd):
-    """Amplitude-loop integrators preset near their steady value, 25 ps kick a tank."""
-    c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
-    kick = 4.6e-3 + 20e-3 * (vdd - 1.2)
+# Settled amplitude-loop integrator of the whole IP at band 0, from runs at vtune near
+# 0.6 V in bands 13, 8 and 19 less 2.8 mV a band. At ss the old supply-only preset lay
+# 37 mV low, and the amplitude then grew for 15 ns.
+INTEGRATOR = {"tt": 0.7613, "ss": 0.8650, "ff": 0.6722}
+
+
+def vco_start(band, corner):
+    """Amplitude-loop integrators preset at their settled value, 25 ps kick a tank."""
+    c0 = INTEGRATOR[corner] + 0.0028 * band
+    kick = 4.6e-3 + 20e-3 * (corner_vdd(corner) - 1.2)
     return {"ic": {"xip.xvco.xa.c": round(c0, 4), "xip.xvco.xb.c": round(c0, 4)},
             "kick": f"{kick:.4g}"}
 
 
-def start(vtune, band, vdd):
+def start(vtune, band, corner):
     """Initial conditions of the filter and both cores, and the kicks."""
     ic = {n: f"{vtune:.4f}" for n in FILTER_IC}
-    osc = vco_start(band, vdd)
+    osc = vco_start(band, corner)
     ic.update({n: str(v) for n, v in osc["ic"].items()})
+    # The quadrature divider's latches start balanced and at ss take 8 ns to divide,
+    # with the tank 1.5 MHz slow until they do, so a 10 fC kick sets their state.
     return [
         ".ic " + " ".join(f"v({n})={v}" for n, v in ic.items()),
         f"ika xip.na xip.pa pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
         f"ikb xip.nb xip.pb pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
+        "ikq xip.xquad.mi_n xip.xquad.mi_p pulse(0 0.4m 10p 5p 5p 20p 1)",
     ]
 
 

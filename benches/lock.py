@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE.parent / "model"))
 
 import fits      # noqa: E402
 import ipdeck    # noqa: E402
+import loop      # noqa: E402
 import measure   # noqa: E402
 import scenario  # noqa: E402
 import spicerun  # noqa: E402
@@ -32,7 +33,8 @@ ERR0        = 20e-12     # detector phase error at the start, VCO late
 LAST        = 20         # cycles judged by err_ps
 SIGN_FLOOR  = 2.0        # ps, smallest error whose charge sign is judged
 SETTLED     = 0.8        # share of the final amplitude that marks the start
-RUN1_CYCLES = 30
+SETTLE_RMS  = 5.0        # ps, the loop's equations' rms over the judged cycles of run 1
+RUN1_MAX    = 40
 RUN2_CYCLES = 12
 FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
@@ -41,9 +43,8 @@ PRESET = {"tt": 13, "ss": 8, "ff": 19}
 
 #---- oscillator fit --------------------------------------------------------------
 FIT_ENDS    = (0.45, 0.75)
-FIT_MIN_STEP = 0.01      # least spacing of the two points at the lock
-FIT_STOP    = 9e-9
-FIT_WINDOW  = 5e-9       # frequency window at the end of each run
+FIT_STOP    = 9.5e-9     # the tank's frequency settles to 0.1 MHz of its mean over run 2
+FIT_PERIODS = 1          # reference periods of VCO cycles read at the end of each run
 VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
 VHALF       = 0.35
 
@@ -59,13 +60,12 @@ TAU_START   = 50e-12
 
 #---- whole-IP deck ---------------------------------------------------------------
 def ip_deck(corner, *, band, vtune, ref_delay, pump, t_stop, save_name):
-    vdd = ipdeck.corner_vdd(corner)
     lines = ipdeck.preamble(f"* sumloc lock bench, whole IP ({corner})", corner)
     lines += ipdeck.supplies()
     lines += ipdeck.reference(ref_delay)
     lines += ipdeck.controls(band, pump=pump)
     lines += ipdeck.instance()
-    lines += ipdeck.start(vtune, band, vdd)
+    lines += ipdeck.start(vtune, band, corner)
     lines += ipdeck.control(save_name, PROBES.values(), t_stop)
     return "\n".join(lines) + "\n"
 
@@ -97,32 +97,40 @@ def fit_point(corner, band, vtune, run_dir):
     text = ip_deck(corner, band=band, vtune=vtune, ref_delay=per / 4, pump=False,
                    t_stop=FIT_STOP, save_name=f"{name}.txt")
     data, minutes = simulate(text, run_dir, name)
-    return dict(fit_figures(data, FIT_STOP - FIT_WINDOW, FIT_STOP), minutes=minutes)
+    return dict(fit_figures(data, FIT_STOP, FIT_PERIODS), minutes=minutes)
 
 
-def fit_figures(data, t0, t1):
-    """Frequency, vtune and tank amplitude over [t0, t1]; the start's instants."""
+def fit_figures(data, t_end, periods):
+    """Frequency over the last whole reference periods of VCO cycles before t_end, and
+    vtune and the tank's amplitude over those periods; the start's instants. The
+    sampler kicks the tank at every reference edge, so only whole periods read the
+    frequency that a locked loop sees."""
     samples = measure.sample_errors(data, ROLES)
     k = measure.first_settled(samples["amp"], SETTLED)
     t, vd = vdiff(data)
+    t0 = t_end - periods / ipdeck.F_REF
     return {
-        "vtune": window_mean(data, PROBES["vtune"], t0, t1),
-        "f_hz": measure.vco_frequency(t, vd, t0, t1),
-        "tank_v": float(np.max(np.abs(vd[(t >= t0) & (t <= t1)]))),
+        "vtune": window_mean(data, PROBES["vtune"], t0, t_end),
+        "f_hz": measure.cycles_frequency(t, vd, t_end, ipdeck.N * periods),
+        "tank_v": float(np.max(np.abs(vd[(t >= t0) & (t <= t_end)]))),
         "t_ref0": float(samples["t_ref"][0]),
         "t_first": float(samples["t_ref"][k]),
         "timing_first": float(samples["timing_err_ps"][k]) * 1e-12,
     }
 
 
-def detector_fit(corner, run_dir, amp_v, v0):
-    """The model's fit of refbuf, sspd and sspd_pump at this corner around the tank's
-    amplitude. Its chain_skew_ps, the tank's crossing against ref_s at which the pump's
-    charge a cycle is zero, aims both runs' starts."""
-    run_dir = Path(run_dir) / "detector"
+def block_fits(corner, run_dir, amp_v, v0):
+    """The model's fits of the loop's other blocks at this corner: the bias leg, refbuf,
+    sspd and sspd_pump around the tank's amplitude, and the filter. The detector fit's
+    chain_skew_ps, the tank's crossing against ref_s at which the pump's charge a cycle
+    is zero, aims both runs' starts."""
+    start = time.time()
+    run_dir = Path(run_dir) / "blocks"
     ileg = fits.fit_bias(corner, run_dir)["bias_leg_ua"]
-    out = fits.fit_sspd(corner, run_dir, amp_v, v0, ileg)
-    return {k: v for k, v in out.items() if k != "sweep"}
+    out = {k: v for k, v in fits.fit_sspd(corner, run_dir, amp_v, v0, ileg).items() if k != "sweep"}
+    out.update(fits.fit_lpf(corner, run_dir, ileg, v0))
+    out["bias_leg_ua"] = ileg
+    return out, (time.time() - start) / 60.0
 
 
 def line_estimate(points, f_target):
@@ -146,15 +154,6 @@ def tuning_fit(points):
         raise ValueError("tuning_fit: the frequency does not rise with vtune over the points")
     q2, q1, q0 = np.polyfit((v - VMID) / VHALF, 1e18 / f ** 2, 2)
     return {"q0": float(q0), "q1": float(q1), "q2": float(q2), "v_lo": float(v[0]), "v_hi": float(v[-1])}
-
-
-def local_fit(points, f_target):
-    """tuning_fit through the three points nearest the lock voltage that all the points
-    put it at."""
-    v_all, _ = lock_point(tuning_fit(points), f_target)
-    near = sorted(points, key=lambda p: abs(p["vtune"] - v_all))[:3]
-    return dict(tuning_fit(near), v_lo=min(p["vtune"] for p in points),
-                v_hi=max(p["vtune"] for p in points))
 
 
 def lock_point(fit, f_target):
@@ -345,39 +344,56 @@ def run2(corner, band, v_lock, point, zero, run_dir, cycles):
 
 
 #---- the model's response to run 2's step -------------------------------------------
-def model_fits(corner, run_dir):
-    """Every block fit of the model at the corner but the hold path, which the start in
-    lock does not reach."""
-    start = time.time()
-    params = fits.parameters(corner, Path(run_dir) / "fits", hold=False)
-    return params, (time.time() - start) / 60.0
+# A run started in lock begins at full amplitude, with the helper, hold and presets off,
+# so the model's start, helper and hold are not fitted here: the helper stands as a pump
+# that delivers no charge, the hold as one without droop or offset.
+HELPER_OFF = {f"fll_{side}{k}_{unit}": (100.0 * k if unit == "ps" else 0.0)
+              for side in ("up", "dn") for k in range(1, scenario.FLL_POINTS + 1) for unit in ("ps", "fc")}
+HELPER_OFF.update({k: 0.0 for k in ("fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2")})
+START_OFF = {"start_amp_ns": 1.0, "start_df_mhz": 0.0, "hold_droop_mv": 0.0, "hold_offset_mv": 0.0}
 
 
-def trap_tank(params, h=ipdeck.T_STEP, f_hz=ipdeck.N * ipdeck.F_REF):
-    """The fitted tank as the trapezoidal rule at a fixed step h integrates it near f_hz:
-    every 1/f^2 term scaled by (tan x / x)^2, x = pi f h, so each frequency falls by
-    x / tan x."""
-    x = np.pi * f_hz * h
-    scale = (np.tan(x) / x) ** 2
-    return dict(params, **{k: params[k] * scale for k in fits.TANK_NAMES})
+def locked_model(blocks, fit, amp_v, vdd):
+    """The model's parameters for a start in lock: the bench's block fits, and as its
+    tank the quadratic in x that the whole IP's points give near the lock, which the
+    same 2.5 ps step as run 2 measured."""
+    tank = {f"vco_q{i}_per_ghz2": 0.0 for i in range(scenario.TANK_POLY + 1)}
+    tank.update({"vco_q0_per_ghz2": fit["q0"], "vco_q1_per_ghz2": fit["q1"], "vco_q2_per_ghz2": fit["q2"],
+                 "vco_qb1_per_ghz2": 0.0, "vco_qb2_per_ghz2": 0.0, "vco_qbx_per_ghz2": 0.0,
+                 "vco_vmid_v": VMID, "vco_vhalf_v": VHALF, "vco_amp_v": amp_v})
+    return {**blocks, **tank, **HELPER_OFF, **START_OFF, "vdd_v": vdd}
 
 
-def model_response(params, band, err0_ps, cycles, run_dir):
-    """The phase-domain loop started at its lock point of the band with run 2's error:
-    the error at each reference edge (ps). Its tank is the one that run 2's time step
-    sees, so both start at the same vtune."""
-    f_target = ipdeck.N * ipdeck.F_REF
-    params = trap_tank(params)
-    v0 = fits.lock_vtune(params, band, f_target)
-    if v0 is None:
-        raise ValueError(f"the model's tank of band {band} does not reach {f_target / 1e9:.3f} GHz")
-    locked = {"band": band, "vtune_v": v0, "err0_ps": float(err0_ps)}
+def loop_equations(params, kvco):
+    """The loop's equations (model/loop.py) with the model's parameters and a slope."""
+    m = scenario.model_parameters(params)
+    return loop.params(fref_hz=ipdeck.F_REF, kvco_hz_per_v=kvco, as_v=m["det_k"],
+                       tau_p_s=m["pulse_width"], gm_s=m["gm_s"], r_ohm=m["r"], c1_f=m["c1"],
+                       c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
+
+
+def run1_length(equations, err0=ERR0, last=LAST, settle_rms=SETTLE_RMS, most=RUN1_MAX):
+    """Cycles of run 1: the fewest whose last `last` have an rms error of at most
+    settle_rms ps in the loop's per-cycle equations after a step of err0."""
+    _, err = loop.cycle_response(most, equations, err0)
+    err = err * 1e12
+    for n in range(last, most + 1):
+        if measure.rms(err[n - last:n]) <= settle_rms:
+            return n
+    raise ValueError(f"run1_length: the loop's equations do not settle to {settle_rms} ps rms "
+                     f"within {most} cycles")
+
+
+def model_response(params, v_lock, band, err0_ps, cycles, run_dir):
+    """The phase-domain loop started at the lock voltage with run 2's error: the error
+    at each reference edge (ps)."""
+    locked = {"band": band, "vtune_v": v_lock, "err0_ps": float(err0_ps)}
     out = scenario.run(params, {"f_ref_hz": ipdeck.F_REF, "t_stop_s": (cycles + 1.5) / ipdeck.F_REF,
                                 "start_locked": locked}, Path(run_dir) / "model")
     err = np.asarray(out["err_ps"], dtype=float)
     if err.size < cycles:
         raise ValueError(f"the model gave {err.size} reference edges, need {cycles}")
-    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles], "vtune_v": v0}
+    return {"t_edges": np.asarray(out["t_edges"][:cycles]), "err_ps": err[:cycles]}
 
 
 #---- bench -----------------------------------------------------------------------
@@ -385,7 +401,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="lock bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "lock")))
-    ap.add_argument("--run1-cycles", type=int, default=RUN1_CYCLES)
+    ap.add_argument("--run1-cycles", type=int, help="run 1's cycles, instead of the loop's equations' count")
     ap.add_argument("--run2-cycles", type=int, default=RUN2_CYCLES)
     ap.add_argument("--full", action="store_true", help="whole IP settling on its own (lock-full)")
     a = ap.parse_args(argv)
@@ -403,9 +419,9 @@ def main(argv=None):
     start = time.time()
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # The oscillator with the IP's loads at both ends of the fit's span; then a point
-        # where the ends put the lock beside the detector and pump fit at the ends' mean
-        # amplitude; then a point where those three put the lock beside the model's fits.
+        # The oscillator with the IP's loads at both ends of the fit's span, then at the
+        # point where the ends put the lock, beside the other blocks' fits at the ends'
+        # mean amplitude. The quadratic through the three gives the lock.
         ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir), FIT_ENDS))
         v_est = line_estimate(ends, f_target)
         if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
@@ -414,19 +430,15 @@ def main(argv=None):
                   f"lock at {v_est:.3f} V lies outside them", file=sys.stderr)
             return 1
         amp = float(np.mean([p["tank_v"] for p in ends]))
-        detector_future = pool.submit(detector_fit, corner, run_dir, amp, v_est)
+        blocks_future = pool.submit(block_fits, corner, run_dir, amp, v_est)
         points = ends + [pool.submit(fit_point, corner, band, round(v_est, 3), run_dir).result()]
-        v_near, _ = lock_point(tuning_fit(points), f_target)
-        if abs(v_near - v_est) < FIT_MIN_STEP:
-            v_near = v_est + (FIT_MIN_STEP if v_near >= v_est else -FIT_MIN_STEP)
-        near_future = pool.submit(fit_point, corner, band, round(v_near, 3), run_dir)
-        model_future = None if a.full else pool.submit(model_fits, corner, run_dir)
-        points.append(near_future.result())
-        detector = detector_future.result()
-        fit = local_fit(points, f_target)
+        blocks, block_minutes = blocks_future.result()
+        fit = tuning_fit(points)
         v_lock, kvco = lock_point(fit, f_target)
         point = min(points, key=lambda p: abs(p["vtune"] - v_lock))
-        zero = detector["chain_skew_ps"] * 1e-12
+        zero = blocks["chain_skew_ps"] * 1e-12
+        params = locked_model(blocks, fit, point["tank_v"], ipdeck.corner_vdd(corner))
+        cycles1 = a.run1_cycles or run1_length(loop_equations(params, kvco))
         print(f"band = {band}")
         for p in points:
             print(f"fit_f_ghz_{p['vtune']:.3f}".replace(".", "p") + f" = {p['f_hz'] / 1e9:.5f}")
@@ -435,13 +447,14 @@ def main(argv=None):
         print(f"tank_v = {point['tank_v']:.4f}")
         print(f"fit_zero_ps = {zero * 1e12:.3f}")
         print(f"fit_minutes = {(time.time() - start) / 60:.1f}")
+        fit_core = sum(p["minutes"] for p in points) + block_minutes
+        print(f"fit_core_minutes = {fit_core:.1f}")
         if a.full:
             delay = ref_delay_for(point, f_target, ERR0, zero)
             return run_full(corner, band, v_lock, delay, point["t_first"], run_dir)
 
-        # settling run and transistor cycles, one worker each
-        job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, a.run1_cycles)
-        params, model_minutes = model_future.result()
+        # settling run and transistor cycles, one worker each; the model shares their tank
+        job1 = pool.submit(run1, corner, band, fit, v_lock, point, zero, run_dir, cycles1)
         job2 = pool.submit(run2, corner, band, v_lock, point, zero, run_dir, a.run2_cycles)
         fig1, minutes1 = job1.result()
         if fig1["counts"].size < LAST:
@@ -449,7 +462,7 @@ def main(argv=None):
             return 1
         balance1 = measure.loop_zero(fig1["timing_err_ps"], fig1["charge_fc"])
         fig2, minutes2 = job2.result()
-        model = model_response(params, band, fig2["timing_err_ps"][0] - balance1,
+        model = model_response(params, v_lock, band, fig2["timing_err_ps"][0] - balance1,
                                fig2["counts"].size, run_dir)
 
     # run 1: settling from preset codes on the behavioural oscillator, judged against
@@ -473,8 +486,7 @@ def main(argv=None):
     print(f"run2_cycles = {fig2['counts'].size}")
     print(f"run2_sign_cycles = {judged}")
     print(f"run2_minutes = {minutes2:.1f}")
-    print(f"model_vtune_lock_v = {model['vtune_v']:.4f}")
-    print(f"model_fit_minutes = {model_minutes:.1f}")
+    print(f"core_minutes = {fit_core + minutes1 + minutes2:.1f}")
     print(f"minutes = {(time.time() - start) / 60:.1f}")
 
     # judged figures: the error from run 1, slips from each run, the rest from run 2

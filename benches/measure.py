@@ -280,6 +280,22 @@ def vco_frequency(t, vdiff, t0, t1):
     return float((c.size - 1) / (c[-1] - c[0]))
 
 
+def cycles_frequency(t, vdiff, t_end, cycles):
+    """Mean frequency of vdiff over its last `cycles` whole periods before t_end (Hz):
+    cycles over the span of the cycles + 1 rising zero crossings that end them. Fewer
+    crossings than that raises."""
+    t, vdiff = _series(t, vdiff, "vdiff")
+    t_end = _finite(t_end, "t_end")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles_frequency: cycles must be a whole number >= 1, not {cycles!r}")
+    c = crossings(t, vdiff, 0.0, "rise")
+    c = c[c <= t_end]
+    if c.size < cycles + 1:
+        raise ValueError(f"cycles_frequency: {c.size} rising crossing(s) before {t_end:.6g}, "
+                         f"need {int(cycles) + 1}")
+    return float(cycles / (c[-1] - c[-1 - int(cycles)]))
+
+
 def _roles(data, names, roles):
     """The time axis and each role's vector; the supplies as lists."""
     missing = [r for r in roles if r not in names]

@@ -170,13 +170,24 @@ def test_window_mean_known_and_bad_window():
 
 
 #---- whole-IP deck ---------------------------------------------------------------------
-def test_vco_start_follows_band_and_supply():
-    a = ipdeck.vco_start(11, 1.2)
-    b = ipdeck.vco_start(11, 1.14)
-    c = ipdeck.vco_start(0, 1.2)
-    assert a["ic"]["xip.xvco.xa.c"] == pytest.approx(0.756 + 0.0028 * 11, abs=1e-4)
+def test_vco_start_follows_band_and_corner():
+    a = ipdeck.vco_start(11, "tt")
+    b = ipdeck.vco_start(11, "ss")
+    c = ipdeck.vco_start(0, "tt")
+    assert a["ic"]["xip.xvco.xa.c"] == pytest.approx(0.7613 + 0.0028 * 11, abs=1e-4)
     assert b["ic"]["xip.xvco.xa.c"] > a["ic"]["xip.xvco.xa.c"] > c["ic"]["xip.xvco.xa.c"]
     assert float(a["kick"]) == pytest.approx(4.6e-3)
+    assert float(b["kick"]) < float(a["kick"]) < float(ipdeck.vco_start(11, "ff")["kick"])
+    with pytest.raises(KeyError):
+        ipdeck.vco_start(11, "none")
+
+
+def test_start_kicks_both_tanks_and_the_quadrature_divider():
+    lines = ipdeck.start(0.6, 8, "ss")
+    assert lines[0].count("=0.6000") == len(ipdeck.FILTER_IC)
+    assert "v(xip.xvco.xa.c)=0.8874" in lines[0]
+    kicks = {l.split()[1] + " " + l.split()[2] for l in lines[1:]}
+    assert kicks == {"xip.na xip.pa", "xip.nb xip.pb", "xip.xquad.mi_n xip.xquad.mi_p"}
 
 
 def test_band_levels_lsb_first_and_range():
@@ -210,19 +221,6 @@ def test_reference_edges_and_period():
     assert width + rise == pytest.approx(2e-9)     # 50 % duty at the mid points
 
 
-def test_local_fit_beats_the_global_quadratic_on_a_cubic_tank():
-    def f(v):
-        x = (np.asarray(v) - 0.6) / 0.35
-        return 1e9 / np.sqrt(0.0156 - 0.0008 * x + 0.0002 * x * x - 0.0004 * x ** 3)
-    v = np.array([0.45, 0.75, 0.58, 0.62])
-    pts = points(zip(v, f(v)))
-    target = float(f(0.605))
-    v_global, _ = lock.lock_point(lock.tuning_fit(pts), target)
-    v_local, _ = lock.lock_point(lock.local_fit(pts, target), target)
-    assert abs(v_local - 0.605) < 0.5e-3
-    assert abs(v_local - 0.605) < abs(v_global - 0.605)
-
-
 def test_line_estimate_and_falling_ends():
     pts = points([(0.45, 7.97e9), (0.75, 8.03e9)])
     assert lock.line_estimate(pts, 8.0e9) == pytest.approx(0.6)
@@ -230,16 +228,47 @@ def test_line_estimate_and_falling_ends():
         lock.line_estimate(points([(0.45, 8.03e9), (0.75, 7.97e9)]), 8.0e9)
 
 
-#---- the model's tank at run 2's step ---------------------------------------------------
-def test_trap_tank_lowers_every_frequency_by_the_rule():
-    p = {k: 0.0 for k in lock.fits.TANK_NAMES}
-    p.update({"vco_q0_per_ghz2": 0.0156, "vco_q1_per_ghz2": -0.0008, "vco_qb1_per_ghz2": 1.2e-4,
-              "vco_vmid_v": 0.6, "vco_vhalf_v": 0.35, "other": 7.0})
-    w = lock.trap_tank(p, h=2.5e-12, f_hz=8e9)
-    x = math.pi * 8e9 * 2.5e-12
-    for band, v in ((11, 0.6), (0, 0.3), (31, 0.9)):
-        ratio = lock.fits.tank_hz(w, band, v) / lock.fits.tank_hz(p, band, v)
-        assert ratio == pytest.approx(x / math.tan(x), rel=1e-12)
-    assert 1 - x / math.tan(x) == pytest.approx(1.316e-3, rel=1e-3)   # 10.5 MHz at 8 GHz
-    assert w["other"] == 7.0 and p["vco_q0_per_ghz2"] == 0.0156       # the input is left alone
-    assert lock.trap_tank(p, h=1.25e-12, f_hz=8e9)["vco_q0_per_ghz2"] < w["vco_q0_per_ghz2"]
+#---- the model of a start in lock and run 1's length -----------------------------------
+BLOCKS = {
+    "det_gain_mv_per_ps": -12.4, "det_sat_v": 0.3, "det_zero_ps": 0.5, "pump_gmtau_fc_per_v": 170.0,
+    "pump_resid_fc": 0.0, "pulse_delay_ps": 250.0, "pulse_width_ps": 620.0, "lpf_r_ohm": 3.08e3,
+    "lpf_c1_pf": 50.0, "lpf_c2_pf": 3.41, "lpf_th_lo_v": 0.3, "lpf_th_hi_v": 0.9, "lpf_tap01_v": 0.25,
+    "lpf_tap10_v": 0.6, "lpf_tap11_v": 0.95, "lpf_rtap01_ohm": 1e3, "lpf_rtap10_ohm": 1e3,
+    "lpf_rtap11_ohm": 1e3,
+}
+
+
+def test_locked_model_oscillator_is_the_points_tank():
+    v = np.array([0.45, 0.62, 0.75])
+    fit = lock.tuning_fit(points(zip(v, tank(v))))
+    p = lock.locked_model(BLOCKS, fit, 0.5, 1.14)
+    for band in (0, 8, 31):
+        for vt in (0.5, 0.62, 0.7):
+            assert lock.scenario.oscillator_hz(p, band, vt) == pytest.approx(float(tank(vt)), rel=1e-12)
+    m = lock.scenario.model_parameters(p)
+    assert m["vdd"] == 1.14 and m["amp_v"] == 0.5
+    assert m["det_k"] == pytest.approx(12.4e9 / (2 * math.pi * 8e9))
+    # the helper delivers no charge at any skew
+    assert all(m[f"m{side}{k}"] == 0.0 for side in "ud" for k in range(1, 9))
+
+
+def test_run1_length_grows_as_the_loop_slows():
+    fit = lock.tuning_fit(points(zip([0.45, 0.62, 0.75], tank([0.45, 0.62, 0.75]))))
+    p = lock.locked_model(BLOCKS, fit, 0.5, 1.14)
+    fast = lock.run1_length(lock.loop_equations(p, 185e6))
+    slow = lock.run1_length(lock.loop_equations(p, 92.5e6))
+    assert lock.LAST <= fast < slow <= lock.RUN1_MAX
+    # the rule itself: the last 20 of the chosen count meet the rms, one cycle fewer does not
+    eq = lock.loop_equations(p, 185e6)
+    _, err = lock.loop.cycle_response(fast, eq, lock.ERR0)
+    assert measure.rms(err[-lock.LAST:] * 1e12) <= lock.SETTLE_RMS
+    assert measure.rms(err[-lock.LAST - 1:-1] * 1e12) > lock.SETTLE_RMS
+
+
+def test_run1_length_raises_when_the_loop_does_not_settle():
+    fit = lock.tuning_fit(points(zip([0.45, 0.62, 0.75], tank([0.45, 0.62, 0.75]))))
+    p = lock.locked_model(BLOCKS, fit, 0.5, 1.14)
+    with pytest.raises(ValueError):
+        lock.run1_length(lock.loop_equations(p, 5e6))
+    with pytest.raises(ValueError):
+        lock.loop_equations(dict(p, lpf_r_ohm=float("nan")), 185e6)

@@ -452,6 +452,31 @@ def test_vco_frequency_bad_input_raises():
         measure.vco_frequency(t, sine(t, F_VCO, 0.0), 1.00e-9, 1.05e-9)    # one crossing at most
 
 
+def test_cycles_frequency_takes_the_last_cycles_in_either_order():
+    t = grid(8e-9)
+    v = sine(t, F_VCO, 0.1e-9)
+    assert measure.cycles_frequency(t, v, 5e-9, 32) == pytest.approx(F_VCO, rel=1e-6)
+    assert measure.cycles_frequency(t, sine(t, F_VCO / 2, 0.1e-9), 5e-9, 16) == pytest.approx(F_VCO / 2, rel=1e-6)
+    # slow then fast, and fast then slow: the last cycles before t_end decide
+    f2 = 8.1e9
+    up = np.where(t < 3e-9, v, sine(t, f2, 3e-9))
+    down = np.where(t < 3e-9, sine(t, f2, 0.1e-9), sine(t, F_VCO, 3e-9))
+    assert measure.cycles_frequency(t, up, 7.5e-9, 32) == pytest.approx(f2, rel=1e-5)
+    assert measure.cycles_frequency(t, down, 7.5e-9, 32) == pytest.approx(F_VCO, rel=1e-5)
+    assert measure.cycles_frequency(t, up, 2.9e-9, 16) == pytest.approx(F_VCO, rel=1e-5)
+
+
+def test_cycles_frequency_bad_input_raises():
+    t = grid(2e-9)
+    v = sine(t, F_VCO, 0.0)
+    with pytest.raises(ValueError):
+        measure.cycles_frequency(t, v, 2e-9, 32)                          # too few crossings
+    with pytest.raises(ValueError):
+        measure.cycles_frequency(t, v, 2e-9, 0)                           # no cycle
+    with pytest.raises(ValueError):
+        measure.cycles_frequency(t, np.where(t > 1e-9, np.nan, v), 2e-9, 4)  # garbled record
+
+
 def test_sample_errors_every_instant(record):
     # the last edge's hold phase ends after the record: 25 instants of the 26 edges
     s = measure.sample_errors(record, NAMES)
