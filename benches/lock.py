@@ -44,6 +44,7 @@ PRESET = {"tt": 13, "ss": 8, "ff": 19}
 #---- oscillator fit --------------------------------------------------------------
 FIT_ENDS    = (0.45, 0.75)
 FIT_STOP    = 9.5e-9     # the tank's frequency settles to 0.1 MHz of its mean over run 2
+ENDS_STOP   = 6e-9       # the ends set the slope alone, and their common offset cancels
 FIT_PERIODS = 1          # reference periods of VCO cycles read at the end of each run
 VMID        = 0.6        # fit in x = (vtune - VMID) / VHALF, as the oscillator model
 VHALF       = 0.35
@@ -90,14 +91,14 @@ def window_mean(data, name, t0, t1):
 
 
 #---- oscillator fit with the IP's loads ------------------------------------------
-def fit_point(corner, band, vtune, run_dir):
+def fit_point(corner, band, vtune, run_dir, t_stop=FIT_STOP):
     """Whole IP with both pumps off at one vtune."""
     name = f"fit_{vtune:.3f}".replace(".", "p")
     per = 1.0 / ipdeck.F_REF
     text = ip_deck(corner, band=band, vtune=vtune, ref_delay=per / 4, pump=False,
-                   t_stop=FIT_STOP, save_name=f"{name}.txt")
+                   t_stop=t_stop, save_name=f"{name}.txt")
     data, minutes = simulate(text, run_dir, name)
-    return dict(fit_figures(data, FIT_STOP, FIT_PERIODS), minutes=minutes)
+    return dict(fit_figures(data, t_stop, FIT_PERIODS), minutes=minutes)
 
 
 def fit_figures(data, t_end, periods):
@@ -421,8 +422,10 @@ def main(argv=None):
     with ThreadPoolExecutor(WORKERS) as pool:
         # The oscillator with the IP's loads at both ends of the fit's span, then at the
         # point where the ends put the lock, beside the other blocks' fits at the ends'
-        # mean amplitude. The quadratic through the three gives the lock.
-        ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir), FIT_ENDS))
+        # mean amplitude. The quadratic through the three gives the lock. The ends stop
+        # while the tank still settles, 0.1-0.3 MHz fast of the middle point's reading,
+        # which moves the slope at the lock by under 0.5 %.
+        ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir, ENDS_STOP), FIT_ENDS))
         v_est = line_estimate(ends, f_target)
         if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
             print(f"lock: band {band} runs at {ends[0]['f_hz'] / 1e9:.5f} and "
