@@ -137,31 +137,122 @@ same mean vtune; at tt the difference was -0.2 MHz.
   after the start; run 2 has the sampling pump on (its bias leg, its pulses on the
   filter) and runs to 50 ns while the amplitude still grows at 125 C (0.504 to 0.518 V).
   At 0.8 MHz the start's phase runs ahead by 0.4 ps a cycle, about the gap to the model.
-- Fix: none yet. The bench prints the figure as measured, and the row is missed at ss.
+- Fix: note 10 found the cause in the fit's start, not in the pump.
 - Run: `signoff sim signoff/sumloc.toml lock --corner ss` on commit d52af75; the
   frequency against vtune was read from that run's `run2.txt` and fit files.
 
-## 10 Results at the three corners
+## 10 The fit read the whole IP's oscillator before it had settled
 
-The bench's figures on the merged circuits (flattened varactor, the model's detector and
-filter changes) are in the following table, each from `signoff sim signoff/sumloc.toml
-lock --corner C` on two cores. Run 1 is the settling run (behavioural oscillator and
-dividers, every other loop block on the schematic), run 2 the whole IP on the schematic
-started in lock; the model is the phase-domain loop fitted at the corner.
+This is the first recorded attempt on the model's agreement at ss (note 9). The whole IP
+ran 40 ns at ss in band 8 with a source holding the pump node at 0.62 V, once with the
+sampling pump off and once on. The pump moved the frequency by -0.07 MHz, so it is not
+the cause. Over whole reference periods after the third edge the oscillator ran 1.17 MHz
+above 8 GHz, falling to 0.92 MHz at 37 ns, where the fit's window (4-9 ns) read about
+0 MHz.
+
+- Cause: three effects at the start of every whole-IP run.
+  - The quadrature divider's latches start balanced. At ss they swing 6 mV until 5 ns and
+    divide fully only from about 10 ns, and until they do, core B's load holds the tank
+    about 1.5 MHz slow. At tt they divide from about 4 ns.
+  - The sampler kicks the tank at every reference edge (4-5 MHz fast for two cycles at
+    the rising edge), so a window that is not a whole number of reference periods, as
+    the fit's 5 ns, counts a kick more or less than its share.
+  - The amplitude loop's integrator was preset 37 mV below its settled value at ss, so
+    the amplitude grew from 0.48 to 0.517 V over 15 ns and the frequency fell with it.
+- Fix: `ipdeck.start` kicks the quadrature divider's latches with 10 fC and presets the
+  integrator at its settled value for the corner (tt, ss and ff measured). Each fit point
+  reads its frequency over its last 32 oscillator cycles, one reference period, and the
+  point near the lock runs 9.5 ns. At ss with the first two changes that reading was
+  1.107, 1.000 and 0.962 MHz above 8 GHz at 6, 9.5 and 12.5 ns. The model takes the
+  bench's own tank (the quadratic through the fit points, at run 2's step), detector,
+  pump and filter fits in place of the model's block fits, so the trapezoidal correction
+  of note 7 is no longer needed.
+- Result: over run 2 the oscillator ran within -0.1 to -0.14 MHz of the fit at the same
+  mean vtune at ss (-0.03 MHz at tt), and agree_pct at ss fell from 22.17 to 9.54 %
+  (9.46 % on the final bench, note 12). What remains is a difference of loop gain, not
+  of frequency: after eleven cycles the model lies 1.9 ps behind run 2 at ss and 1.2 ps
+  ahead of it at ff, while run 1 and run 2 agree within 0.3 ps at both corners. That
+  points at the model's detector and pump fit at the corner, which was left as it is.
+- Run: `signoff sim signoff/sumloc.toml lock --corner ss` on commit 4ee75c3 (22.17 %) and
+  on commit 3daab28 (9.54 %); the causes from whole-IP runs made with the bench's deck
+  functions (run folders).
+
+## 11 The bench took 27 minutes at ss
+
+On the final circuits the bench took 26.7 minutes at ss on two cores and about 48
+core-minutes (commit 4ee75c3). Four whole-IP fit points ran in three stages (8.0 minutes),
+the model's block fits 8.8 minutes (4.4 of them the start from standby), run 1 of 30
+cycles 15.4 minutes and run 2 12.7 minutes.
+
+- Cause: the model's fits repeated the detector fit and fitted blocks that a start in
+  lock does not use (the helper, the start from standby, the hold, 32 bands of the
+  oscillator), run 1's length was set for the first varactor, and the fit points took
+  three stages.
+- Fix:
+  - The model takes the bench's own fits (note 10) and the filter's, which runs beside
+    the middle fit point. A start in lock begins at full amplitude with the helper, the
+    hold and the presets off, so the helper stands as a pump that delivers no charge and
+    the start's and the hold's parameters are not read.
+  - Three fit points in two stages. With the flattened varactor the quadratic through
+    the ends and the point where they put the lock placed the lock within 0.002 mV of the
+    quadratic through the three points nearest it (the four points of commit 4ee75c3 at
+    ss), so the fourth point of note 5 was dropped. The ends set only the slope and stop
+    at 6 ns. Their reading is 0.1-0.3 MHz fast of the 9.5 ns one, which moves the slope
+    at the lock by under 0.5 %.
+  - Run 1's length comes from the loop's per-cycle equations (`model/loop.py`) with the
+    bench's fits and slope: the fewest cycles whose last 20 have an rms error of at most
+    5 ps after the 20 ps step. That gave 26 cycles at every corner, and err_ps at ss
+    rose from 2.76 ps (30 cycles, commit 4ee75c3) to 4.89 ps against the row's 10 ps.
+  - Run 2 keeps its twelve cycles. The model's gap grows with them, so fewer would hide
+    part of it (commit 4ee75c3 at ss: 19.56 % over ten cycles, 22.17 % over twelve).
+- Left: at ss the bench took 14.1 minutes and 26.7 core-minutes, against targets of 14
+  and 25 (14.5 minutes and 27.4 and 27.6 core-minutes at tt and ff). Run 1 costs 0.39 and run 2 0.77 minutes a reference cycle at ss, so the two
+  runs alone take about 20 core-minutes, and the longer of them sets the wall time after
+  the fits' 3.7 minutes. Every figure moves with the machine's other load: the same bench
+  with 9.5 ns ends (commit 3daab28) took 20.4 minutes at ss while the machine ran more
+  jobs. The time step and both runs' judged cycles stay as they are. In both runs pfd
+  and dz_pump are off but simulated, 150 of run 1's 353 MOS.
+- Run: note 12 against the table below.
+
+The times before the change are given in the following table (ss, commit 4ee75c3,
+`signoff sim signoff/sumloc.toml lock --corner ss`, two cores, the machine shared with
+other runs).
+
+| stage | minutes |
+|---|---|
+| fit points, 4 of 9 ns in three stages (wall) | 8.0 |
+| model's block fits | 8.8 |
+| run 1, 30 cycles | 15.4 |
+| run 2, 12 cycles | 12.7 |
+| bench (wall) | 26.7 |
+| core-minutes: fit points, fits, run 1 and run 2 | about 48 |
+
+## 12 Results at the three corners
+
+The bench's figures on the final circuits are in the following table, each from
+`signoff sim signoff/sumloc.toml lock --corner C` on commit e65aad2 with the schematic
+netlists, on two cores (ss and ff at the same time, tt after them). Run 1 is the settling
+run (behavioural oscillator and dividers, every other loop block on the schematic), run 2
+the whole IP on the schematic started in lock, and the model the phase-domain loop with
+the bench's own fits at the corner.
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
-| preset band, lock voltage (V) | fit | 13, 0.6023 | 8, 0.6199 | 19, 0.5639 |
-| Kvco at the lock (MHz/V) | fit | 189.8 | 185.1 | 192.5 |
-| start against run 1's balance (ps) | run 1 / run 2 | 19.43 / 19.47 | 19.88 / 19.90 | 19.05 / 19.10 |
-| err_ps, rms of the last 20 of 30 cycles (ps) | run 1 | 3.267 | 3.564 | 3.358 |
+| preset band, lock voltage (V) | fit | 13, 0.6026 | 8, 0.6143 | 19, 0.5638 |
+| Kvco at the lock (MHz/V) | fit | 183.5 | 176.9 | 186.5 |
+| tank amplitude at the lock (V) | fit | 0.5761 | 0.5169 | 0.6487 |
+| vtune over run 2's cycles (V) | run 2 | 0.6098-0.6223 | 0.6205-0.6344 | 0.5719-0.5824 |
+| start against run 1's balance (ps) | run 1 / run 2 | 19.36 / 19.40 | 19.77 / 19.80 | 19.03 / 19.04 |
+| err_ps, rms of the last 20 of 26 cycles (ps) | run 1 | 4.366 | 4.889 | 4.288 |
 | slips | run 1 / run 2 | 0 / 0 | 0 / 0 | 0 / 0 |
 | wrong_sign, of 12 cycles | run 2 | 0 | 0 | 0 |
-| power_mw | run 2 | 30.085 | 28.173 | 32.082 |
-| agree_pct | model against run 2 | 6.64 | 22.76 (missed) | 9.33 |
-| minutes: fits, run 1, run 2, bench | | 5.5, 11.0, 9.8, 18.0 | 5.8, 13.8, 11.7, 20.1 | 6.1, 13.3, 11.1, 20.6 |
+| power_mw | run 2 | 30.109 | 28.252 | 32.088 |
+| agree_pct | model against run 2 | 3.42 | 9.46 | 6.23 |
+| minutes: fits (wall), run 1, run 2, bench | | 3.7, 10.6, 10.8, 14.5 | 3.7, 10.5, 9.9, 14.1 | 3.6, 10.3, 10.9, 14.5 |
+| core-minutes: fit points, block fits, run 1 and run 2 | | 27.4 | 26.7 | 27.6 |
 
-The ss and ff runs are on commit d52af75 and the tt run on commit 7ecb7ff, which adds
-only notes. Power is held at tt only. The full transistor settle (`make lock-full`) was not
-run on these circuits. `doc/plots/lock_tt.png` is drawn by `benches/plot_lock.py` from the
-tt run's cycle files.
+Power is held at tt only. The model's own run takes seconds and is not counted. Against
+the older state of note 9's runs, agree_pct fell from 22.76 to 9.46 % at ss, and the
+rows lock_phase, lock_count, lock_sign and model_agreement are met at all three corners.
+The full transistor settle (`make lock-full`) was not run on these circuits.
+`doc/plots/lock_tt.png` is drawn by `benches/plot_lock.py` from the tt run's cycle files.
