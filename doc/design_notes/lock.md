@@ -153,7 +153,8 @@ above 8 GHz, falling to 0.92 MHz at 37 ns, where the fit's window (4-9 ns) read 
 - Cause: three effects at the start of every whole-IP run.
   - The quadrature divider's latches start balanced. At ss they swing 6 mV until 5 ns and
     divide fully only from about 10 ns, and until they do, core B's load holds the tank
-    about 1.5 MHz slow. At tt they divide from about 4 ns.
+    about 1.5 MHz slow. At tt, without the kick, the tank ran 2.4 MHz slow at 2-3 ns and
+    was settled by 4 ns.
   - The sampler kicks the tank at every reference edge (4-5 MHz fast for two cycles at
     the rising edge), so a window that is not a whole number of reference periods, as
     the fit's 5 ns, counts a kick more or less than its share.
