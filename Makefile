@@ -34,7 +34,7 @@ pytest: setup
 lock: setup
 	signoff sim $(CONFIG) lock --corner tt
 
-#---- whole IP settling alone at tt, one core, about 45 minutes -----------------
+#---- whole IP settling alone at tt, about 52 minutes -------------------------
 lock-full: setup
 	$(PY) benches/lock.py --full --corner tt --dir runs/lock-full
 
@@ -70,7 +70,7 @@ vco-start: setup
 clean:
 	rm -rf build runs
 
-# The oscillator's tuning curves at tt, every band at eight tuning voltages (about 40 minutes), and their plot.
+#---- tuning curves at tt, every band at eight tuning voltages, and their plot --
 vco-curves: setup
 	$(PY) benches/vco.py --corner tt --dir runs/vco/curves_tt --vtune 0.25,0.35,0.45,0.55,0.65,0.75,0.85,0.95 --no-divider
 	$(PY) benches/vco_plot.py runs/vco/curves_tt --out doc/plots/vco_tuning_tt.png \
