@@ -494,14 +494,14 @@ def model_cases(params, work, names, jobs=1):
     return failures, checks, all_ran
 
 
-def fitted_parameters():
+def fitted_parameters(workers=1):
     """The block parameters fitted at the typical corner, or None without model/fits.py."""
     if not (ROOT / "model" / "fits.py").is_file():
         return None
     import fits
     if not hasattr(fits, "parameters"):
         raise BenchError("model/fits.py has no parameters(corner)")
-    return fits.parameters("tt")
+    return fits.parameters("tt", workers=workers)
 
 
 def read_parameters(path):
@@ -519,7 +519,7 @@ def main(argv=None):
     ap.add_argument("--params", help="parameters saved by --save-params, in place of the fits")
     ap.add_argument("--save-params", help="write the fitted parameters to this JSON file")
     ap.add_argument("--case", action="append", choices=list(CASES), help="run only this model case (repeatable)")
-    ap.add_argument("--jobs", type=int, default=1, help="model cases run side by side")
+    ap.add_argument("--jobs", type=int, default=1, help="fits and model cases run side by side")
     a = ap.parse_args(argv)
     work = Path(a.dir).resolve()
 
@@ -531,7 +531,7 @@ def main(argv=None):
     print(f"reset_unknown = {unknown}")
 
     try:
-        params = read_parameters(a.params) if a.params else fitted_parameters()
+        params = read_parameters(a.params) if a.params else fitted_parameters(a.jobs)
     except (BenchError, OSError, ValueError, RuntimeError, ImportError) as error:
         print(f"logic: the model's parameters: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,11 @@ fix, the test or run that covers it and its status.
 Severity has three levels. *Critical* means a row of the specification is missed, or the
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
-CI time only. The runs (V, VK, VS, M, L, G, CI and the block benches) are those of the
+CI time only. The runs (CI, LT, L, G, VK, VS and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
-state. Figures of runs M and G come from the phase-domain model fitted to the schematic
-(G at tt, with the RTL in the loop), those of run L from its two runs as named, and the
-others from the schematic. A finding is covered when a run shows its fix at work, open
+state. The figures of the model and logic benches come from the phase-domain model fitted
+to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
+from its two runs as named, and the others from the schematic. A finding is covered when a run shows its fix at work, open
 when a run shows it failing, and pending until the part that it waits for is built.
 
 .. list-table::
@@ -36,8 +36,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - The logic turns dz_pump off at handoff (en_fll low) and re-arms it only on a count
        error.
      - pfd_tb with en low passes -0.001 fC a cycle and leaks 0.51 nA at tt. Logic bench
-       (run G): every case checks that en_fll is low whenever lock is high, and cold_247,
-       cold_250 and cold_253 lock after the handoff at 27.37, 27.05 and 21.63 µs.
+       (run CI): every case checks that en_fll is low whenever lock is high, and cold_247,
+       cold_250 and cold_253 lock after the handoff at 22.14, 21.88 and 21.62 µs.
      - covered
    * - R2
      - At wake the dividers restart at a random phase.
@@ -46,9 +46,9 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Wake starts with the FLL disarmed and the SSPD relocks alone.
      - Model bench relock at 125 °C after 100 µs of standby, divider and oscillator phase
-       at wake from a fixed seed: 0.214, 0.362 and 0.278 µs at tt, ss and ff (run M).
+       at wake from a fixed seed: 0.217, 0.393 and 0.240 µs at tt, ss and ff (run CI).
        Logic bench standby_wake, divider phase 60: FLL off throughout, lock flag 2.57 µs
-       after wake (run G).
+       after wake (run CI).
      - covered
    * - R3
      - The hold switch leaks at 125 °C and vtune floats.
@@ -57,8 +57,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - A T-switch with a unity-gain follower of C1 holding the middle node and vtune.
      - hold_tb at ss, 100 µs: C1 droop 1.13 mV, step 1.73 mV at vtune 0.6 V, and at most
        9.8 mV together over 0.3-0.9 V against 16 mV (run HT, before C2 was doubled). The
-       model's hold fit at tt and 125 °C on the present filter: droop 1.62 mV, step
-       4.02 mV, net -1.41 mV (run M).
+       model's hold fit at ss on the present filter: droop 1.35 mV, follower offset
+       -3.01 mV (run CI).
      - covered
    * - R4
      - Standby power misses the blocks without enables.
@@ -66,7 +66,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Every enable switches its leg off at the source, sspd gets en, and refbuf keeps only
        its input and /4.
-     - Standby bench, 53.605 µW at tt (run SB).
+     - Standby bench, 53.601 µW at tt (run CI).
      - covered
    * - R5
      - Loss of lock never leaves the held band.
@@ -77,18 +77,19 @@ when a run shows it failing, and pending until the part that it waits for is bui
        place its lock point inside the window (counts cannot place it nearer mid-vtune
        than about 0.15 V), and a new search when the count stays wrong 5 µs or vtune
        leaves the window.
-     - Trips 0.299 / 0.899 V at tt (run V). Logic bench (run G): ref_step clears lock
-       2.89 µs after a 0.5 % step and relocks 7.33 µs after it, drift_edge restarts the
-       search 14.05 µs into a 0.2 MHz/µs ramp, window_reject gives up the band under the
-       moved trip.
-     - open: window_reject fails twice in run CI (band 13 given up for 12, not 14)
+     - Trips 0.299 / 0.899 V at tt (run CI). Logic bench (run CI): ref_step relocks
+       7.46 µs after a 0.5 % step, drift_edge restarts the search 9.31 µs into a
+       0.2 MHz/µs ramp, window_reject gives up bands 12 and 13 under the moved trip and
+       locks in band 14 at 0.673 V (the FLL may move twice in one direction since the
+       search can end one band early).
+     - covered
    * - R6
      - No reference stops the logic's clock.
      - Without a reference, lock stays high and a synchronous reset never acts.
      - critical
      - Asynchronous reset, and a watchdog in the d64 domain that asserts ref_lost and
        turns both pumps off.
-     - Logic bench ref_lost (run G): ref_lost 135 ns after the reference stops, lock and
+     - Logic bench ref_lost (run CI): ref_lost 135 ns after the reference stops, lock and
        both pumps off, vtune held within 10 mV, search on return.
      - covered
    * - R7
@@ -98,8 +99,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - Presets of 0.25, 0.6 and 0.95 V, 512-cycle search windows and a final choice among
        at most three bands.
      - lpf_tb: 50 pF settles within 6.1 mV in 1 µs at tt, ss and ff. Model bench cold lock
-       over 247, 250 and 253 MHz: 19.34-19.80 µs at tt, 19.31-25.01 at ss, 19.35-19.96 at
-       ff (run M).
+       over 247, 250 and 253 MHz: 19.34-19.81 µs at tt, 19.31-25.26 at ss, 19.35-19.96 at
+       ff (run CI).
      - covered
    * - R8
      - The dividers were checked below the frequencies they must count.
@@ -107,8 +108,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the search to cal_fail.
      - critical
      - div_cml and every TSPC stage count to the VCO's fmax at every corner and crossing.
-     - vco bench div_margin_ghz, a chirp through the tank's impedance above fmax: ≥ 2.10,
-       1.15 and ≥ 2.07 GHz at tt, ss and ff (run V). div_tb counts to 9.2 GHz at the slow
+     - vco bench div_margin_ghz, a chirp through the tank's impedance above fmax: ≥ 1.52,
+       1.15 and ≥ 1.49 GHz at tt, ss and ff (run CI). div_tb counts to 9.2 GHz at the slow
        crossing (run DV).
      - covered
    * - R9
@@ -124,17 +125,18 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - The transistor settle takes 20-30 minutes a corner.
      - major
      - Time it at tt and use the two-run form above 25 minutes.
-     - Two-run lock form at every corner: 18.0, 20.1 and 20.6 minutes a corner on two
-       cores (run L). The whole signoff took 42 minutes on 8 cores (run CI).
-     - open: the whole signoff above 30 minutes, the lock, model and vco benches' time
-       pending
+     - Two-run lock form at every corner: 14.1-14.5 minutes a corner on two cores alone
+       (run LT), 20.4-21.0 inside run CI, with no ngspice run above 16.0 minutes. Run CI
+       took 31.8 minutes in all, the logic bench started last making the tail, which now
+       runs its fits and cases four at a time.
+     - open until a whole run is within 30 minutes
    * - R11
      - The class-C swing overstresses thin-oxide devices.
      - At ff a drain at vdd + 0.6 V with its gate at -0.3 V puts 2.2 V across the oxide.
      - critical
      - No lv device above 1.65 V between any two terminals, with the swing set by that.
-     - vco bench stress_v over every MOS terminal pair in every band: 1.502, 1.408 and
-       1.606 V at tt, ss and ff (run V). Wake from standby: 1.485, 1.355 and 1.605 V
+     - vco bench stress_v over every MOS terminal pair in every band: 1.501, 1.407 and
+       1.607 V at tt, ss and ff (run CI). Wake from standby: 1.485, 1.355 and 1.605 V
        (run VS).
      - covered at the three corners (crossings not run)
    * - R12
@@ -145,7 +147,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the band's full 0.25-0.95 V chord.
      - Flattened varactor: local Kvco over 0.4-0.8 V within 5.1, 9.0 and 7.5 % of the
        chord at tt, ss and ff (run VK). Gm·τp fixed by the pulse (144 fC/V at tt), no code.
-       Model bench loop_bandwidth: 5.02-5.36, 5.02-5.35 and 4.51-4.81 MHz (run M).
+       Model bench loop_bandwidth: 5.03-5.35, 5.01-5.34 and 4.50-4.80 MHz (run CI).
      - covered
    * - R13
      - The detector gain is fitted at an amplitude the tank never has.
@@ -154,7 +156,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - The detector gain is fitted with the tank's own amplitude at each corner.
      - Model bench fits at the tank's own amplitude: -16.1, -12.4 and -17.0 mV/ps at
-       0.586, 0.495 and 0.644 V (run M).
+       0.586, 0.495 and 0.644 V (run CI).
      - covered
    * - R14
      - No row reads the transistor run, and the model is compared with itself.
@@ -163,9 +165,12 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Run 2 starts the whole transistor IP 20 ps from lock for at least ten cycles, and
        slips, wrong_sign, power_mw and agree_pct come from it.
-     - Lock bench run 2 (run L): slips 0 and wrong_sign 0 at every corner, power 30.085 mW
-       at tt, agree_pct 6.64, 22.76 and 9.33 % at tt, ss and ff.
-     - open: agree_pct missed at ss, pending the lock bench's agreement at ss
+     - Lock bench run 2 (run CI): slips 0 and wrong_sign 0 at every corner, power
+       30.109 mW at tt, agree_pct 3.42, 9.46 and 6.23 % at tt, ss and ff. The ss miss of
+       an earlier state (22.17 %) came from the oscillator fit, not the model: the
+       quadrature divider's slow start and a fit window of 1.25 reference periods (note
+       10 of the lock bench's design notes).
+     - covered
    * - R15
      - The quadrature budget does not close on the row's statistic.
      - σ 0.25 ps common and 0.3 ps a lane give 3σ of about 2.45 ps for the worst of four.
@@ -180,10 +185,11 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Run 1 sized from the equations (about 30 cycles), the two runs in parallel, and run 2
        started at the fitted lock voltage.
-     - Lock bench (run L): run 1 of 30 cycles took 11.0-13.8 minutes, run 2 9.8-11.7,
-       the bench 18.0-20.6 minutes on two cores. The whole signoff took 42 minutes on
-       8 cores (run CI).
-     - open: the whole signoff above 30 minutes, the lock bench's time pending
+     - Lock bench (run LT): run 1 of 26 cycles took 10.3-10.6 minutes, run 2 9.9-10.9,
+       the bench 14.1-14.5 minutes and 26.7-27.6 core-minutes a corner, against
+       18.0-20.6 minutes and about 38 core-minutes before (run L). The model reuses the
+       bench's own fits, and the fit points are three in two stages.
+     - covered for the lock bench, the whole run as R10
    * - C1
      - No bench starts the transistor VCO from standby.
      - Relock and cold start rest on an assumed start time.
@@ -191,9 +197,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - vco_start.py starts both cores from en with a 20 aC seed and fails if either does
        not start.
      - vco_start: 90 % amplitude after 133, 167 and 104 ns at tt, ss and ff (run VS). The
-       model's cold lock and relock take the start from its own fit, 58.0 ns to 90 % and
-       62 ns to within 1 MHz at tt before the mirror-gate 2 pF (run M), and 140 and
-       128 ns at ss with it (260 ns fit, by hand).
+       model's cold lock and relock take the start from its own fit at the corner, 131.8,
+       138.1 and 108.8 ns to 90 % at tt, ss and ff (run CI).
      - covered
    * - C2
      - The lock count accepts a VCO up to 62 MHz off.
@@ -201,9 +206,9 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - A running difference of the d64 count against the reference, never restarted,
        clears lock when it drifts by more than one count.
-     - Logic bench (run G): in ref_step the running difference clears lock 2.89 µs after
-       a 0.5 % step. In wake_step the lock flag is high for 0.86 µs with the VCO 40 MHz
-       off, then cleared.
+     - Logic bench (run CI): ref_step and wake_step pass, each checking that lock is
+       cleared after a 0.5 % step and found again (7.46 and 8.06 µs). With the first
+       varactor (run G) the running difference cleared lock 2.89 µs after the step.
      - covered
    * - C3
      - Band overlap is measured over a wider vtune range than the logic lets the loop use.
@@ -212,15 +217,15 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Range and overlap judged at the comparators' worst trips, and a band accepted only
        if its lock point lies inside them.
-     - vco bench overlap at the measured trips: 62.5, 50.7 and 76.6 MHz at tt, ss and ff
-       (run V). Logic bench window_reject (run G): band 11 given up under the moved trip,
-       lock in band 12 at 0.659 V.
-     - open: window_reject fails in run CI (as R5)
+     - vco bench overlap at the measured trips: 62.21, 50.70 and 76.26 MHz at tt, ss and
+       ff (run CI). Logic bench window_reject (run CI): bands 12 and 13 given up under the
+       moved trip, lock in band 14 at 0.673 V.
+     - covered
    * - C4
      - If the VCO or divider stops, the counter that should report it stops too.
      - Lock stays high with no VCO.
      - critical
      - Every count window timed in clk_ctrl, and a missing result counted as zero.
-     - Logic bench (run G): oscillator or divider stopped in lock, cal_fail 8.31 and
+     - Logic bench (run CI): oscillator or divider stopped in lock, cal_fail 8.31 and
        8.33 µs after the stop. Stopped during the search, cal_fail 4.09 µs after.
      - covered

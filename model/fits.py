@@ -681,11 +681,13 @@ def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=ST
 
 #---- every fit at a corner ----------------------------------------------------------
 
-def parameters(corner, run_dir=None, hold=True, minutes=None):
+def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
     """Every fit at this corner, merged into the block parameters that the model reads.
     The hold path is fitted only when hold is set (the relock reads it); otherwise its
-    parameters are zero. minutes, a dict, gets each fit's wall-clock minutes."""
+    parameters are zero. minutes, a dict, gets each fit's wall-clock minutes. workers
+    above 1 run the fits that don't wait for the oscillator's beside its chain."""
     import time
+    from concurrent.futures import ThreadPoolExecutor
     if run_dir is None:
         base = os.environ.get("SIGNOFF_DIR")
         run_dir = Path(base) / "fits" if base else ROOT / "runs" / "fits" / corner
@@ -701,16 +703,27 @@ def parameters(corner, run_dir=None, hold=True, minutes=None):
 
     p.update(timed("bias", fit_bias, corner, run_dir))
     ileg = p["bias_leg_ua"]
-    p.update(timed("vco", fit_vco, corner, run_dir, ileg))
-    v0 = operating_vtune(p, N * F_REF)
-    p.update(timed("sspd", fit_sspd, corner, run_dir, p["vco_amp_v"], v0, ileg))
-    p.update(timed("lpf", fit_lpf, corner, run_dir, ileg))
-    p.update(timed("fll", fit_fll, corner, run_dir, ileg))
-    p.update(timed("start", fit_start, corner, run_dir, ileg))
-    if hold:
-        p.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
-    else:
-        p.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
+
+    # oscillator chain: the detector and the hold path read its amplitude and lock point
+    def chain():
+        q = dict(p)
+        q.update(timed("vco", fit_vco, corner, run_dir, ileg))
+        v0 = operating_vtune(q, N * F_REF)
+        q.update(timed("sspd", fit_sspd, corner, run_dir, q["vco_amp_v"], v0, ileg))
+        if hold:
+            q.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
+        else:
+            q.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
+        return q
+
+    # fits on the bias leg alone
+    alone = [("lpf", fit_lpf), ("fll", fit_fll), ("start", fit_start)]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        first = pool.submit(chain)
+        rest = [pool.submit(timed, name, fn, corner, run_dir, ileg) for name, fn in alone]
+        p.update(first.result())
+        for job in rest:
+            p.update(job.result())
     return p
 
 

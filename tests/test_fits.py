@@ -304,3 +304,57 @@ def test_settled_amplitude_refuses_a_short_or_garbled_record():
     bad[100] = np.nan
     with pytest.raises(ValueError):
         fits.settled_amplitude(t, bad, 0.0)
+
+
+#---- fits side by side ---------------------------------------------------------
+
+def _stand_ins(monkeypatch, seen):
+    """Each fit returns a value that names its inputs, so a wrong argument shows."""
+    def fit(name, keys):
+        def run(corner, run_dir, *args):
+            seen.append(name)
+            return {key: (name, args) for key in keys} | {"points": [], "sweep": []}
+        return run
+    monkeypatch.setattr(fits, "fit_bias", lambda corner, run_dir: {"bias_leg_ua": 10.0})
+    monkeypatch.setattr(fits, "fit_vco", fit("vco", ["vco_amp_v_copy"]))
+    monkeypatch.setattr(fits, "operating_vtune", lambda p, f: 0.61)
+    monkeypatch.setattr(fits, "fit_sspd", fit("sspd", ["det_gain"]))
+    monkeypatch.setattr(fits, "fit_hold", fit("hold", ["hold_droop_mv"]))
+    for name in ("lpf", "fll", "start"):
+        monkeypatch.setattr(fits, f"fit_{name}", fit(name, [f"{name}_value"]))
+
+
+def test_parameters_same_with_workers(monkeypatch, tmp_path):
+    runs = []
+    for workers in (1, 4):
+        seen = []
+        _stand_ins(monkeypatch, seen)
+        monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.58, "points": []})
+        runs.append((fits.parameters("tt", tmp_path, workers=workers), sorted(seen)))
+    assert runs[0] == runs[1]
+    p = runs[0][0]
+    assert p["det_gain"] == ("sspd", (0.58, 0.61, 10.0))
+    assert p["hold_droop_mv"] == ("hold", (10.0, 0.61))
+    assert p["start_value"] == ("start", (10.0,))
+    assert "points" not in p and "sweep" not in p
+
+
+def test_parameters_without_hold(monkeypatch, tmp_path):
+    seen = []
+    _stand_ins(monkeypatch, seen)
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.5})
+    p = fits.parameters("tt", tmp_path, hold=False, workers=3)
+    assert "hold" not in seen
+    assert p["hold_droop_mv"] == 0.0 and p["hold_offset_mv"] == 0.0
+
+
+def test_parameters_fit_failure_raises(monkeypatch, tmp_path):
+    seen = []
+    _stand_ins(monkeypatch, seen)
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.5})
+
+    def broken(corner, run_dir, ileg):
+        raise RuntimeError("ngspice failed")
+    monkeypatch.setattr(fits, "fit_fll", broken)
+    with pytest.raises(RuntimeError):
+        fits.parameters("tt", tmp_path, workers=4)

@@ -64,45 +64,49 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv`
 
 ## Results
 
-Each row of the specification is given in the following table with its limit, its latest
-figure (tt / ss / ff), its kind and its run. The runs are listed with their commit and
-circuit state in section 6.3 of the datasheet, and the status is that of run CI, the whole
-signoff on main at 4ee75c3. Run 1 is the two-run lock form's settling run (behavioural
-oscillator and dividers, every other loop block on the schematic), and run 2 the whole IP on
-the schematic started in lock. No figure comes from an extracted layout yet, and jitter and
-phase noise, when built, are estimates.
+Each row of the specification is given in the following table with its limit, its figure
+at tt / ss / ff, its kind and its status. Every figure comes from run CI: `bash .ci/run`
+on a clean clone of commit 184fc75 with an empty HOME, 8 cores, which ended SIGNOFF OPEN
+with every failure on `signoff/pending`. The kinds are schematic (the hand-written SPICE
+blocks with estimated wire loads), model (the phase-domain loop fitted to the schematic at
+the same corner), run 1 (the two-run lock form's settling run, with a behavioural oscillator
+and dividers fitted at the corner and every other loop block on the schematic) and run 2
+(the whole IP on the schematic, started in lock). No figure comes from an extracted layout
+yet, and jitter and phase noise, when built, are estimates. The datasheet
+(`doc/datasheet.md`, section 6) gives the runs made outside CI.
 
-| row | limit | figure (tt / ss / ff) | kind | run | status |
-|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4265 / 7.2306 / 7.6368 GHz | schematic | V | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5178 / 8.3507 / 8.6899 GHz | schematic | V | met |
-| vco_band_overlap | ≥ 1 MHz | 62.5 / 50.7 / 76.6 MHz | schematic | V | met |
-| vco_stress | ≤ 1.65 V | 1.502 / 1.408 / 1.606 V | schematic | V | met |
-| divider_range | ≥ 0 GHz | ≥ 2.10 / 1.15 / ≥ 2.07 GHz | schematic | V | met |
-| lock_tt_phase | ≤ 10 ps at tt | 3.267 ps | run 1 | L | met |
-| lock_tt_count | 0 slips at tt | 0 | run 1 | L | met |
-| lock_phase | ≤ 10 ps | 3.267 / 3.564 / 3.358 ps | run 1 | L | met |
-| lock_count | 0 slips | 0 / 0 / 0 | run 1 | L | met |
-| lock_sign | 0 | 0 / 0 / 0 | schematic, run 2 | L | met |
-| model_agreement | ≤ 20 % | 6.64 / 22.76 / 9.33 % | model against run 2 | L | unmet at ss, pending (lock bench) |
-| power | ≤ 50 mW at tt | 30.085 mW | schematic, run 2 | L | met |
-| standby_power | ≤ 100 µW at tt | 53.605 µW | schematic | SB | met |
-| cold_lock | ≤ 50 µs | 19.34-19.80 / 19.31-25.01 / 19.35-19.96 µs | model | M | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.02-5.36 / 5.02-5.35 / 4.51-4.81 MHz | model | M | met |
-| relock | ≤ 2 µs at 125 °C | 0.214 / 0.362 / 0.278 µs | model | M | met |
-| jitter | ≤ 1.5 ps rms | not built | estimate | | pending (noise budget) |
-| dual_core_gain | ≥ 2.5 dB, stretch | not built | estimate | | stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | not built | schematic | | pending (spur bench) |
-| quadrature | ±2 ps | -0.012 / -0.017 / -0.009 ps | schematic | QD | pending (bench not in the configuration) |
-| quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 ps at tt (mean ± 3σ, 30 seeds) | schematic | QM | unmet, pending (clock chain rework) |
-| logic_bench | 0 failures at tt | 2, both in case window_reject | model | CI | unmet, pending (window_reject) |
-| logic_checks | ≥ 10 at tt | 97 | model | G | met |
-| logic_reset | 0 unknown at tt | 0 | RTL in Icarus | G | met (run G) |
-| flow_setup, flow_hold | slack ≥ 0 ns | not run | | | pending (flow) |
-| flow_routing | 0 violations | not run | | | pending (flow) |
-| quad_div_skew | ±0.5 ps | not drawn | extracted | | pending (drawn quad_div) |
+| row | limit | figure (tt / ss / ff) | kind | status |
+|---|---|---|---|---|
+| vco_range_low | ≤ 7.85 GHz | 7.4262 / 7.2305 / 7.6365 GHz | schematic | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5178 / 8.3508 / 8.6899 GHz | schematic | met |
+| vco_band_overlap | ≥ 1 MHz | 62.21 / 50.70 / 76.26 MHz | schematic | met |
+| vco_stress | ≤ 1.65 V | 1.5007 / 1.4068 / 1.6073 V | schematic | met |
+| divider_range | ≥ 0 GHz | ≥ 1.523 / 1.154 / ≥ 1.492 GHz | schematic | met |
+| lock_tt_phase | ≤ 10 ps at tt | 4.366 ps | run 1 | met |
+| lock_tt_count | 0 slips at tt | 0 | run 1 | met |
+| lock_phase | ≤ 10 ps | 4.366 / 4.889 / 4.288 ps | run 1 | met |
+| lock_count | 0 slips | 0 / 0 / 0 | run 1 | met |
+| lock_sign | 0 | 0 / 0 / 0 | run 2 | met |
+| model_agreement | ≤ 20 % | 3.42 / 9.46 / 6.23 % | model against run 2 | met |
+| power | ≤ 50 mW at tt | 30.109 mW | run 2 | met |
+| standby_power | ≤ 100 µW at tt | 53.601 µW | schematic | met |
+| cold_lock | ≤ 50 µs | 19.34-19.81 / 19.31-25.26 / 19.35-19.96 µs | model | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.03-5.35 / 5.01-5.34 / 4.50-4.80 MHz | model | met |
+| relock | ≤ 2 µs at 125 °C | 0.217 / 0.393 / 0.240 µs | model | met |
+| jitter | ≤ 1.5 ps rms | not built | estimate | pending (noise budget) |
+| dual_core_gain | ≥ 2.5 dB, stretch | not built | estimate | stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | not built | schematic | pending (spur bench) |
+| quadrature | ±2 ps | not in CI; -0.012 / -0.017 / -0.009 ps by hand (`benches/quad_tb.sp`) | schematic | pending (bench not in the configuration) |
+| quadrature_mismatch | ±2 ps at 3σ | not in CI; -6.8 / +7.2 ps at tt by hand (30 seeds) | schematic | unmet, pending (clock chain rework) |
+| logic_bench | 0 failures at tt | 0 (16 cases) | model | met |
+| logic_checks | ≥ 10 at tt | 97 | model | met |
+| logic_reset | 0 unknown at tt | 0 | RTL in Icarus | met |
+| flow_setup, flow_hold | slack ≥ 0 ns | not run | | pending (flow) |
+| flow_routing | 0 violations | not run | | pending (flow) |
+| quad_div_skew | ±0.5 ps | not drawn | extracted | pending (drawn quad_div) |
 
-Several figures predate the merged design: the lock runs (L, SB) and the model runs (M)
-were made before the 2 pF on the oscillator's mirror gate, L and G with the first cut's
-0.46 ns pulse, and G on the first varactor. CI's own figures are not recorded here. The
-whole signoff took 42 minutes on 8 cores, above the 30 minutes that CI aims at.
+cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The whole IP
+settling on its own at tt (`make lock-full`, commit 4ee75c3) reads 2.012 ps rms over the
+last 20 of 50 cycles, no slip, 30.096 mW. Run CI took 31.8 minutes, the logic bench's
+16 minutes at the end making the tail; that bench now runs its fits and cases four at a
+time, in 6.6 minutes alone at tt with the same case results.

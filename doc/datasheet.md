@@ -476,98 +476,106 @@ re-armed FLL and then the search. A wake with no calibrated band runs the search
 
 ### 6.1 Rows
 
-The following table gives each row of the specification with its limit, the latest
-figure at each corner, its kind and its run (section 6.3). Kind is schematic, model (fitted
-to the schematic), RTL in Icarus, estimate, extracted, or run 1 (the two-run lock form's
+The following table gives each row of the specification with its limit, its figure at each
+corner, its kind and its run (section 6.3). Kind is schematic, model (fitted to the
+schematic at the same corner), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
 other loop block on the schematic). Run 2 is the whole IP on the schematic, started in
-lock. No figure comes from an
-extracted layout yet. Status is that of run CI, the whole signoff on main. CI's own figures
-are not recorded here, so a status can rest on a later circuit than the figure beside it.
-A row marked pending stands in `signoff/pending`, and only a `signoff` verdict of
-SIGNOFF PASS signs the IP off.
+lock. No figure comes from an extracted layout yet. A row marked pending stands in
+`signoff/pending`, and only a `signoff` verdict of SIGNOFF PASS signs the IP off.
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4265 | 7.2306 | 7.6368 | schematic | V | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5178 | 8.3507 | 8.6899 | schematic | V | met |
-| vco_band_overlap | ≥ 1 MHz | 62.5 | 50.7 | 76.6 | schematic | V | met |
-| vco_stress | ≤ 1.65 V | 1.502 | 1.408 | 1.606 | schematic | V | met |
-| divider_range | ≥ 0 GHz | ≥ 2.10 | 1.15 | ≥ 2.07 | schematic | V | met |
-| lock_tt_phase | ≤ 10 ps, tt | 3.267 | | | run 1 | L | met |
-| lock_tt_count | 0 slips, tt | 0 | | | run 1 | L | met |
-| lock_phase | ≤ 10 ps | 3.267 | 3.564 | 3.358 | run 1 | L | met |
-| lock_count | 0 slips | 0 | 0 | 0 | run 1 | L | met |
-| lock_sign | 0 | 0 | 0 | 0 | schematic (run 2) | L | met |
-| model_agreement | ≤ 20 % | 6.64 | 22.76 | 9.33 | model against run 2 | L | unmet at ss, pending (lock bench) |
-| power | ≤ 50 mW, tt | 30.085 | | | schematic (run 2) | L | met |
-| standby_power | ≤ 100 µW, tt | 53.605 | | | schematic | SB | met |
-| cold_lock | ≤ 50 µs | 19.34-19.80 | 19.31-25.01 | 19.35-19.96 | model | M | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.02-5.36 | 5.02-5.35 | 4.51-4.81 | model | M | met |
-| relock | ≤ 2 µs at 125 °C | 0.214 | 0.362 | 0.278 | model | M | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4262 | 7.2305 | 7.6365 | schematic | CI | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5178 | 8.3508 | 8.6899 | schematic | CI | met |
+| vco_band_overlap | ≥ 1 MHz | 62.21 | 50.70 | 76.26 | schematic | CI | met |
+| vco_stress | ≤ 1.65 V | 1.5007 | 1.4068 | 1.6073 | schematic | CI | met |
+| divider_range | ≥ 0 GHz | ≥ 1.523 | 1.154 | ≥ 1.492 | schematic | CI | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.366 | | | run 1 | CI | met |
+| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI | met |
+| lock_phase | ≤ 10 ps | 4.366 | 4.889 | 4.288 | run 1 | CI | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI | met |
+| lock_sign | 0 | 0 | 0 | 0 | schematic (run 2) | CI | met |
+| model_agreement | ≤ 20 % | 3.42 | 9.46 | 6.23 | model against run 2 | CI | met |
+| power | ≤ 50 mW, tt | 30.109 | | | schematic (run 2) | CI | met |
+| standby_power | ≤ 100 µW, tt | 53.601 | | | schematic | CI | met |
+| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.31-25.26 | 19.35-19.96 | model | CI | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.03-5.35 | 5.01-5.34 | 4.50-4.80 | model | CI | met |
+| relock | ≤ 2 µs at 125 °C | 0.217 | 0.393 | 0.240 | model | CI | met |
 | jitter | ≤ 1.5 ps rms | not built | | | estimate | | pending (noise budget) |
 | dual_core_gain | ≥ 2.5 dB, stretch | not built | | | estimate | | stretch, gates nothing |
 | reference_spur | ≤ -40 dBc | not built | | | schematic | | pending (spur bench) |
 | quadrature | ±2 ps | -0.012 | -0.017 | -0.009 | schematic | QD | pending (bench not in the configuration) |
 | quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 | | | schematic | QM | unmet, pending (clock chain rework) |
-| logic_bench | 0 failures, tt | 2 | | | model | CI | unmet, pending (case window_reject) |
-| logic_checks | ≥ 10, tt | 97 | | | model | G | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | G | met (run G) |
+| logic_bench | 0 failures, tt | 0 | | | model | CI | met |
+| logic_checks | ≥ 10, tt | 97 | | | model | CI | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI | met |
 | flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
 | flow_routing | 0 violations | not run | | | | | pending (flow) |
 | quad_div_skew | ±0.5 ps | not drawn | | | extracted | | pending (drawn quad_div) |
 
 The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
-and 253 MHz. divider_range figures marked ≥ are lower bounds, since the chirp ended without
-a miscount. In run CI the logic bench's two failures are both in case window_reject, whose
-low trip is moved above band 13's lock point: band 13 was given up for band 12 instead of
-14 (lock in band 12 at 0.322 V with the trip at 0.550 V), so the checks of the band and of
-lock at the end failed. In run G, on the first varactor, the same bench read no failure in
-97 checks. logic_reset was not among the rows that run CI listed as met, so its status
-rests on run G. At ss the model's step response ended 4.5 ps behind run 2's, and over run 2 the whole IP's oscillator ran 0.8-1.2 MHz faster than its pump-off fit at
-the same vtune. The cause is not settled.
+and 253 MHz, and relock is run at each corner's process and supply at 125 °C. divider_range
+figures marked ≥ are lower bounds, since the chirp ended without a miscount. Run 1 judges
+the last 20 of 26 reference cycles, and run 2 runs 12. In run 2 the lock points were band
+13 at 0.603 V, band 8 at 0.614 V and band 19 at 0.564 V at tt, ss and ff (Kvco 183.5,
+176.9 and 186.5 MHz/V). The model that agree_pct compares is built from the lock bench's
+own fits of the oscillator with the IP's loads, the detector and pump, and the filter.
 
-`doc/plots/lock_tt.png` shows run L at tt cycle by cycle (run 1, run 2 and the model's
-response to run 2's step), drawn by `benches/plot_lock.py` from the run's cycle files.
-`doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the model (run MP).
+The whole IP settling on its own at tt (`make lock-full`, run LF) reads err_ps 2.012 over
+the last 20 of 50 cycles from a 19.76 ps start, no slip and 30.096 mW, which agrees with
+run 1's 4.366 ps in kind (run 1 settles for 6 cycles before its window, the full run for
+30).
+
+`doc/plots/lock_tt.png` shows the lock bench at tt cycle by cycle (run 1, run 2 and the
+model's response to run 2's step), drawn by `benches/plot_lock.py` from run LT's cycle
+files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the model
+(run MP).
 
 ### 6.2 Bench time
 
-The time of each bench is given in the following table, in minutes on one core unless it
-says otherwise.
+The time of each bench inside run CI is given in the following table, in minutes of wall
+time with eight cores shared by all the benches' points (the machine was loaded with 8 to 11
+processes, so a bench alone runs about a third faster). The lock bench runs its two runs on
+two cores, every other bench on one.
 
-| bench | tt | ss | ff | run |
-|---|---|---|---|---|
-| vco | 9.7 | 10.0 | 10.5 | V |
-| lock, wall on two cores | 18.0 | 20.1 | 20.6 | L |
-| lock: fits, run 1, run 2 | 5.5, 11.0, 9.8 | 5.8, 13.8, 11.7 | 6.1, 13.3, 11.1 | L |
-| model, plain point | 5.83 | 7.95 | 5.57 | M |
-| model, point at 125 °C | 7.18 | 7.94 | 7.31 | M |
-| logic (about 4 of them in the fits) | 16.2 | | | G |
-| standby | not recorded | | | |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 11.3 | 11.5 | 12.6 |
+| lock (run 1, run 2) | 20.6 (15.5, 14.9) | 21.0 (16.0, 15.1) | 20.4 (15.5, 15.8) |
+| model, own temperature | 9.1 | 11.6 | 10.1 |
+| model, 125 °C | 9.3 | 9.8 | 9.0 |
+| standby | 2.7 | | |
+| logic (fits and cases on one core) | 16.0 | | |
 
-The model's minutes were taken with two points in parallel on a loaded machine, and
-before the start fit grew from 120 to 260 ns (that fit alone took 4.5 minutes at ss at
-320 ns, by hand). The whole signoff took 42 minutes on 8 cores (run CI), against the
-30 minutes that CI aims at.
+Alone on a quieter machine the lock bench took 14.1-14.5 minutes a corner (run LT), the
+vco bench 6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT) and the logic bench
+15.3 (run GT). The whole `.ci/run` of run CI took 31.8 minutes, of which the logic bench's
+16 minutes, started last, made the tail. Since then the logic bench runs its fits and its
+cases four at a time (`benches/logic.py --jobs 4`), which takes 6.6 minutes alone at tt with
+the same 16 case results (run GJ).
 
 ### 6.3 Runs
 
 The runs named in this datasheet are listed in the following table. C is the corner. The
-circuit column gives the design state of each run, since not every figure has been re-run
-on the merged design.
+circuit column gives the design state of each run.
 
 | run | command | commit, circuit |
 |---|---|---|
-| CI | `make test` inside `.ci/run` (pytest, then `signoff run` on each configuration in `signoff/`), 8 cores, pytest 305 passed | 4ee75c3, merged design |
+| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 319 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN | 184fc75, merged design |
+| LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
+| LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
+| VT | `signoff sim signoff/sumloc.toml vco --corner C` | 3fcd7db, merged design |
+| MT | `signoff sim signoff/sumloc.toml model --corner C -j 2` | 9d5f462, merged design |
+| GT | `signoff sim signoff/sumloc.toml logic --corner tt` | 9d5f462, merged design |
+| GJ | `signoff sim signoff/sumloc.toml logic --corner tt` with `--jobs 4` in the bench's command | merged design, 184fc75 with the fits side by side |
 | V | `signoff sim signoff/sumloc.toml vco --corner tt`, and at ss and ff by hand `python3 benches/vco.py --corner C` | 2a82598, final oscillator core |
 | VK | `python3 benches/vco.py --corner C --bands LIST --vtune 0.4,0.45,...,0.8 --no-divider`, LIST the bands of section 4.3 | bb7fc4f, final core less the mirror-gate 2 pF |
 | VS | `python3 benches/vco_start.py --corner C --band 11 --vt 0.6 --tstop-ns 300` (400 at ss), ideal 10 µA legs, lumped loads | 2a82598 |
 | VC | `make vco-curves` (36 minutes) | bb7fc4f |
 | M | `signoff sim signoff/sumloc.toml model --corner C` (a plain point and a point at 125 °C) | 9412034, flattened varactor and 0.62 ns pulse, before the mirror-gate 2 pF and the 260 ns start fit |
-| MP | `make model` | df8b2ab, as M |
+| MP | `make model` | 9d5f462, merged design |
 | L | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | 7ecb7ff (tt), d52af75 (ss, ff): flattened varactor, 0.46 ns pulse, before the mirror-gate 2 pF |
-| SB | `signoff sim signoff/sumloc.toml standby --corner tt` | as L |
 | G | `signoff sim signoff/sumloc.toml logic --corner tt` (model with the fits at tt) | 5d1b584, first varactor, 0.46 ns pulse |
 | Y | `yosys -p "read_slang rtl/*.sv --top sumloc_ctrl; synth -top sumloc_ctrl"` | RTL of 5d1b584 |
 | BT | `python3 benches/spicerun.py benches/bias_tb.sp --corner C --dir runs/lpf/bias_tb.C` | circuits of 6727cc2 |
@@ -584,8 +592,6 @@ on the merged design.
 The following were not run, so no figure in this datasheet covers them:
 
 - the noise budget (jitter, dual-core gain) and the spur bench
-- the lock, model and logic benches on the merged design, other than inside run CI, whose
-  figures are not recorded here, and the full transistor settle (`make lock-full`)
 - the clock chain's rework for the quadrature_mismatch row, and the drawn quad_div (layout,
   DRC, LVS, extraction and its row)
 - the logic's OpenROAD flow
@@ -593,7 +599,8 @@ The following were not run, so no figure in this datasheet covers them:
 - the crossings of the specification's ranges for the oscillator, detector, PFD and clock
   chain, and for the divider beyond its slow crossing (the bias and the filter were run at
   all four). The bias block gives 16.6 µA at its fast, hot, low-supply crossing, and the
-  oscillator's amplitude and stress follow the leg.
+  oscillator's amplitude and stress follow the leg. The model's fits at ff and 125 °C read
+  a 17.1 µA leg and a 1.03 V settled swing, where no stress row is judged yet.
 - mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
   two cores
 - noise of the filter and follower, and the comparators' response time

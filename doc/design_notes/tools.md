@@ -10,3 +10,16 @@ their cause, their fix and the run that showed them.
 - Fix: those two lines alone no longer fail a run. A run whose operating point really fails
   still prints other error lines, and fails.
 - Run: the first transient of the whole IP in the lock bench at tt.
+
+## 2 The whole sign-off ran past 30 minutes
+
+- Cause: signoff starts the bench points in the order of the rows, so the logic bench,
+  whose rows come last, started 14 minutes into the run, when the oscillator benches had
+  freed their cores. It then fitted the blocks and ran its 16 cases one after another for
+  16 minutes, and the whole `.ci/run` took 31.8 minutes (42 before the lock, model and vco
+  benches were shortened).
+- Fix: `model/fits.py` runs the fits that need only the bias leg (filter, helper, start)
+  beside the oscillator's chain (oscillator, detector, hold), and the logic bench runs its
+  fits and cases four at a time (`--jobs 4`). The fitted values are the same, since every
+  fit has its own run folder and reads only the bias leg or the oscillator's fit.
+- Run: `bash .ci/run` on a clean clone of 184fc75, 8 cores.
