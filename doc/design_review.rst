@@ -126,10 +126,10 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Time it at tt and use the two-run form above 25 minutes.
      - Two-run lock form at every corner: 14.1-14.5 minutes a corner on two cores alone
-       (run LT), 20.4-21.0 inside run CI, with no ngspice run above 16.0 minutes. Run CI
-       took 31.8 minutes in all, the logic bench started last making the tail, which now
-       runs its fits and cases four at a time.
-     - open until a whole run is within 30 minutes
+       (run LT), 23.0-23.2 inside run CI, with no ngspice run above 18.1 minutes. Run CI
+       took 26.0 minutes and 188 core-minutes in all, with the logic bench, which signoff
+       starts last, running its fits and cases four at a time (31.8 minutes before that).
+     - covered
    * - R11
      - The class-C swing overstresses thin-oxide devices.
      - At ff a drain at vdd + 0.6 V with its gate at -0.3 V puts 2.2 V across the oxide.
@@ -189,7 +189,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the bench 14.1-14.5 minutes and 26.7-27.6 core-minutes a corner, against
        18.0-20.6 minutes and about 38 core-minutes before (run L). The model reuses the
        bench's own fits, and the fit points are three in two stages.
-     - covered for the lock bench, the whole run as R10
+     - covered
    * - C1
      - No bench starts the transistor VCO from standby.
      - Relock and cold start rest on an assumed start time.

@@ -66,8 +66,8 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv`
 
 Each row of the specification is given in the following table with its limit, its figure
 at tt / ss / ff, its kind and its status. Every figure comes from run CI: `bash .ci/run`
-on a clean clone of commit 184fc75 with an empty HOME, 8 cores, which ended SIGNOFF OPEN
-with every failure on `signoff/pending`. The kinds are schematic (the hand-written SPICE
+on a clean clone of commit 9a01be6 with an empty HOME, 8 cores, 26.0 minutes, which ended
+SIGNOFF OPEN with every failure on `signoff/pending`. The kinds are schematic (the hand-written SPICE
 blocks with estimated wire loads), model (the phase-domain loop fitted to the schematic at
 the same corner), run 1 (the two-run lock form's settling run, with a behavioural oscillator
 and dividers fitted at the corner and every other loop block on the schematic) and run 2
@@ -107,6 +107,5 @@ yet, and jitter and phase noise, when built, are estimates. The datasheet
 
 cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The whole IP
 settling on its own at tt (`make lock-full`, commit 4ee75c3) reads 2.012 ps rms over the
-last 20 of 50 cycles, no slip, 30.096 mW. Run CI took 31.8 minutes, the logic bench's
-16 minutes at the end making the tail; that bench now runs its fits and cases four at a
-time, in 6.6 minutes alone at tt with the same case results.
+last 20 of 50 cycles, no slip, 30.096 mW. The datasheet gives each bench's minutes
+(section 6.2).

@@ -536,24 +536,25 @@ files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the 
 
 The time of each bench inside run CI is given in the following table, in minutes of wall
 time with eight cores shared by all the benches' points (the machine was loaded with 8 to 11
-processes, so a bench alone runs about a third faster). The lock bench runs its two runs on
+processes, so a bench alone runs about a third faster). The whole `.ci/run` took 26.0
+minutes and 188 core-minutes (user and system time). The lock bench runs its two runs on
 two cores, every other bench on one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 11.3 | 11.5 | 12.6 |
-| lock (run 1, run 2) | 20.6 (15.5, 14.9) | 21.0 (16.0, 15.1) | 20.4 (15.5, 15.8) |
-| model, own temperature | 9.1 | 11.6 | 10.1 |
-| model, 125 °C | 9.3 | 9.8 | 9.0 |
-| standby | 2.7 | | |
-| logic (fits and cases on one core) | 16.0 | | |
+| vco | 12.1 | 12.5 | 12.5 |
+| lock (run 1, run 2) | 23.2 (18.0, 17.3) | 23.0 (17.9, 17.1) | 23.1 (18.0, 18.1) |
+| model, own temperature | 9.4 | 11.5 | 11.1 |
+| model, 125 °C | 11.4 | 12.2 | 11.5 |
+| standby | 3.1 | | |
+| logic (fits and cases four at a time) | 8.7 | | |
 
 Alone on a quieter machine the lock bench took 14.1-14.5 minutes a corner (run LT), the
 vco bench 6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT) and the logic bench
-15.3 (run GT). The whole `.ci/run` of run CI took 31.8 minutes, of which the logic bench's
-16 minutes, started last, made the tail. Since then the logic bench runs its fits and its
-cases four at a time (`benches/logic.py --jobs 4`), which takes 6.6 minutes alone at tt with
-the same 16 case results (run GJ).
+15.3 with its fits and cases on one core (run GT). In an earlier whole run at 184fc75 that
+bench, which signoff starts last, took 16 minutes and the whole `.ci/run` 31.8, with the
+same figures as run CI. It now runs its fits and cases four at a time (`benches/logic.py
+--jobs 4`), in 6.6 minutes alone at tt (run GJ).
 
 ### 6.3 Runs
 
@@ -562,7 +563,7 @@ circuit column gives the design state of each run.
 
 | run | command | commit, circuit |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 319 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN | 184fc75, merged design |
+| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 322 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN on both, 26.0 minutes | 9a01be6, merged design |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
 | LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
 | VT | `signoff sim signoff/sumloc.toml vco --corner C` | 3fcd7db, merged design |
