@@ -1,7 +1,6 @@
 #-------------------------------------------------------------------------------
 # ipdeck.py   whole-IP deck: preamble, stimuli and probes
 #-------------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -53,28 +52,13 @@ FILTER_IC = ["xip.lf", "vtune_mon", "xip.xlpf.nr", "xip.xlpf.mid", "xip.xlpf.c1"
 
 
 #---- text of the corner --------------------------------------------------------
-def cells_text():
-    """Leaf cells: signoff's netlist under signoff, else the ip/ files."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in LEAVES)
-
-
-def header_text(corner):
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        return Path(path).read_text()
-    return spicerun.header(corner)
-
-
 def corner_vdd(corner):
     return float(spicerun.corners()[corner]["vdd"])
 
 
 def preamble(title, corner, levels=LEVELS):
     """Title, the corner's header, leaf cells, kit cells and the levels above."""
-    lines = [title, header_text(corner), cells_text(), f".include {KIT_CELLS}"]
+    lines = [title, spicerun.header_text(corner), spicerun.cells_text(LEAVES), f".include {KIT_CELLS}"]
     return lines + [f".include {ROOT}/ip/{b}.sp" for b in levels]
 
 

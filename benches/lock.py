@@ -240,8 +240,8 @@ def run1_phase(t_sample, err0, zero):
 
 def run1_deck(corner, *, lines, vtune, band, ref_delay, t_stop, save_name, osdi):
     """Loop blocks as transistors around the given oscillator lines."""
-    deck = [f"* sumloc lock bench, run 1 ({corner})", ipdeck.header_text(corner),
-            ipdeck.cells_text(), f".include {ipdeck.KIT_CELLS}"]
+    deck = [f"* sumloc lock bench, run 1 ({corner})", spicerun.header_text(corner),
+            spicerun.cells_text(ipdeck.LEAVES), f".include {ipdeck.KIT_CELLS}"]
     deck += ipdeck.supplies()
     deck += ipdeck.reference(ref_delay)
     deck += ipdeck.controls(band, pump=True, vco=False, div=False, clk=False)
@@ -409,7 +409,7 @@ def main(argv=None):
     corner = a.corner
     run_dir = Path(a.dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    if not ipdeck.cells_text().strip() or not ipdeck.header_text(corner).strip():
+    if not spicerun.cells_text(ipdeck.LEAVES).strip() or not spicerun.header_text(corner).strip():
         print("lock: empty header or netlist", file=sys.stderr)
         return 1
     if corner not in PRESET:

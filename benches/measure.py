@@ -186,6 +186,25 @@ def first_settled(amp, share=0.8):
         raise ValueError("first_settled: no positive amplitude in the record")
     return int(np.flatnonzero(amp >= share * top)[0])
 
+def positive_peaks(t, v):
+    """Time and value of the largest sample between each rising zero crossing of v and
+    the falling one after it."""
+    t, v = _series(t, v)
+    r = crossings(t, v, 0.0, "rise")
+    f = crossings(t, v, 0.0, "fall")
+    peaks_t, peaks_v = [], []
+    for a in r:
+        j = np.searchsorted(f, a)
+        if j >= f.size:
+            break
+        sel = (t >= a) & (t <= f[j])
+        if np.any(sel):
+            k = np.argmax(v[sel])
+            peaks_t.append(t[sel][k])
+            peaks_v.append(v[sel][k])
+    return np.array(peaks_t), np.array(peaks_v)
+
+
 #---- cycle counts -------------------------------------------------------------
 
 def cycle_counts(t, vdiff, t_edges):

@@ -48,6 +48,22 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def header_text(corner):
+    """The corner's model lines: signoff's header under signoff, else header(corner)."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return header(corner)
+
+
+def cells_text(leaves):
+    """Leaf cells: signoff's netlist under signoff, else the ip/ files of leaves."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in leaves)
+
+
 def prepare(run_dir):
     """A run folder with the kit's .spiceinit beside the deck."""
     run_dir = Path(run_dir)

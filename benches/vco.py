@@ -321,20 +321,6 @@ def exact_count_limit(t, vin, outputs, t_release, threshold):
 
 
 #---- decks ---------------------------------------------------------------------
-def cells_text():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in LEAVES)
-
-
-def header_text(corner):
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        return Path(path).read_text()
-    return spicerun.header(corner)
-
-
 def header_value(header, name):
     m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header, re.M)
     if not m:
@@ -550,8 +536,8 @@ def main(argv=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
 
-    header = header_text(a.corner)
-    cells = cells_text()
+    header = spicerun.header_text(a.corner)
+    cells = spicerun.cells_text(LEAVES)
     vdd = header_value(header, "vdd")
     coil_q = header_value(header, "coil_q")
 

@@ -19,28 +19,10 @@ F_TOL = 1e6          # settled: within 1 MHz of the final frequency
 A_TOL = 0.9          # started: 90 % of the final amplitude
 
 
-def peaks(t, v):
-    """Times and values of the positive peaks of v: the maximum between consecutive
-    rising and falling zero crossings."""
-    r = measure.crossings(t, v, 0.0, "rise")
-    f = measure.crossings(t, v, 0.0, "fall")
-    out_t, out_v = [], []
-    for a in r:
-        j = np.searchsorted(f, a)
-        if j >= f.size:
-            break
-        sel = (t >= a) & (t <= f[j])
-        if np.any(sel):
-            k = np.argmax(v[sel])
-            out_t.append(t[sel][k])
-            out_v.append(v[sel][k])
-    return np.array(out_t), np.array(out_v)
-
-
 def start_figures(t, v, t_en=T_EN, t_end=None):
     """start_ns, settle_ns, f_final_ghz, amp_v of one core's differential waveform."""
     t_end = t[-1] if t_end is None else t_end
-    pt, pv = peaks(t, v)
+    pt, pv = measure.positive_peaks(t, v)
     if pt.size < 20 or pt[-1] < t_end - 20e-9:
         raise ValueError("the oscillator has not started (no steady peaks at the end)")
     final_amp = float(np.mean(pv[pt >= t_end - 20e-9]))

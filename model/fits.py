@@ -29,22 +29,6 @@ DECK_PARAMS = {"vdd", "coil_q"}  # braces that ngspice itself evaluates
 
 #---- decks ---------------------------------------------------------------------
 
-def header_text(corner):
-    """The corner's header: signoff's under signoff, else the one spicerun writes."""
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        return Path(path).read_text()
-    return spicerun.header(corner)
-
-
-def cells_text():
-    """The leaf cells: signoff's netlist under signoff, else the ip/ files."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    return "\n".join((ROOT / "ip" / f"{b}.sp").read_text() for b in LEAVES)
-
-
 def corner_vdd(corner):
     value = os.environ.get("SIGNOFF_VDD")
     return float(value) if value else float(spicerun.corners()[corner]["vdd"])
@@ -56,7 +40,7 @@ def render(name, corner, run_dir, values, stdcells=False):
     text = spicerun.render(text, run_dir, {k: _fmt(v) for k, v in values.items()})
     text = spicerun.render(text, run_dir, {})
     title, _, body = text.partition("\n")
-    parts = [title, header_text(corner), cells_text()]
+    parts = [title, spicerun.header_text(corner), spicerun.cells_text(LEAVES)]
     if stdcells:
         parts.append(f".include {KIT_CELLS}")
     left = set(re.findall(r"\{([A-Za-z_][A-Za-z0-9_]*)\}", body)) - DECK_PARAMS
@@ -588,23 +572,6 @@ START_CAP = 400e-9               # or stops here if the oscillator has not start
 START_FIT_FROM = 25e-9           # the settle is fitted from this long after the rise
 
 
-def oscillation_peaks(t, vd):
-    """Time and value of the largest sample between each rising zero crossing of vd
-    and the falling one after it."""
-    r = measure.crossings(t, vd, 0.0, "rise")
-    f = measure.crossings(t, vd, 0.0, "fall")
-    peaks_t, peaks_v = [], []
-    for a in r:
-        j = np.searchsorted(f, a)
-        if j >= f.size:
-            break
-        sel = (t >= a) & (t <= f[j])
-        if np.any(sel):
-            peaks_t.append(t[sel][np.argmax(vd[sel])])
-            peaks_v.append(np.max(vd[sel]))
-    return np.array(peaks_t), np.array(peaks_v)
-
-
 def settled_amplitude(peaks_t, peaks_v, t_from, span=20e-9):
     """Amplitude that the peaks approach after t_from: a - b exp(-(t - t_end)/tau) fitted
     by least squares. Fewer than 40 peaks or less than span after t_from raises."""
@@ -631,7 +598,7 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
     they first reach half their largest value; the final frequency is that of the last
     10 ns."""
     t, vd = np.asarray(t, float), np.asarray(vd, float)
-    peaks_t, peaks_v = oscillation_peaks(t, vd)
+    peaks_t, peaks_v = measure.positive_peaks(t, vd)
     t_end = t[-1]
     if peaks_t.size < 20 or peaks_t[-1] < t_end - 10e-9:
         raise ValueError("start_times: the oscillator has not started")

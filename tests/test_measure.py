@@ -66,6 +66,33 @@ def edges_250mhz(n=20, first=2e-9):
     return first + T_REF * np.arange(n)
 
 
+def test_positive_peaks_of_a_growing_sine():
+    f = 8e9
+    t = np.arange(0, 2e-9, 0.1e-12)
+    v = (0.2 + 0.1 * t / 1e-9) * np.sin(2 * np.pi * f * t)
+    pt, pv = measure.positive_peaks(t, v)
+    assert pt.size == 15                      # the sine starts at zero: no rise at t = 0
+    assert pt[0] == pytest.approx(1.25 / f, abs=0.2e-12)
+    assert np.all(np.diff(pt) == pytest.approx(1 / f, abs=0.2e-12))
+    assert pv[0] == pytest.approx(0.2 + 0.1 * pt[0] / 1e-9, rel=1e-3)
+    assert pv[-1] > pv[0]
+
+
+def test_positive_peaks_not_the_troughs():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = -0.3 + 0.1 * np.sin(2 * np.pi * 8e9 * t)
+    assert measure.positive_peaks(t, v)[0].size == 0
+    assert measure.positive_peaks(t, -v)[0].size == 0
+    pt, pv = measure.positive_peaks(t, v + 0.35)
+    assert np.all(pv == pytest.approx(0.15, abs=1e-4))
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0, 1, 2], [0, 1]), ([0, 2, 1], [0, 1, 0])])
+def test_positive_peaks_bad_input_raises(t, v):
+    with pytest.raises(ValueError):
+        measure.positive_peaks(t, v)
+
+
 def test_detector_error_vco_early_and_late():
     t = grid(85e-9)
     ts = edges_250mhz()
