@@ -126,8 +126,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Time it at tt and use the two-run form above 25 minutes.
      - Two-run lock form at every corner: 14.1-14.5 minutes a corner on two cores alone
-       (run LT), 23.0-23.2 inside run CI, with no ngspice run above 18.1 minutes. Run CI
-       took 26.0 minutes and 188 core-minutes in all, with the logic bench, which signoff
+       (run LT), 24.8-25.1 inside run CI, with no ngspice run above 19.6 minutes. Run CI
+       took 27.6 minutes and 201 core-minutes in all, with the logic bench, which signoff
        starts last, running its fits and cases four at a time (31.8 minutes before that).
      - covered
    * - R11

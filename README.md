@@ -66,7 +66,7 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv`
 
 Each row of the specification is given in the following table with its limit, its figure
 at tt / ss / ff, its kind and its status. Every figure comes from run CI: `bash .ci/run`
-on a clean clone of commit 9a01be6 with an empty HOME, 8 cores, 26.0 minutes, which ended
+on a clean clone of commit 60ee1fe with an empty HOME, 8 cores, 27.6 minutes, which ended
 SIGNOFF OPEN with every failure on `signoff/pending`. The kinds are schematic (the hand-written SPICE
 blocks with estimated wire loads), model (the phase-domain loop fitted to the schematic at
 the same corner), run 1 (the two-run lock form's settling run, with a behavioural oscillator

@@ -536,18 +536,20 @@ files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the 
 
 The time of each bench inside run CI is given in the following table, in minutes of wall
 time with eight cores shared by all the benches' points (the machine was loaded with 8 to 11
-processes, so a bench alone runs about a third faster). The whole `.ci/run` took 26.0
-minutes and 188 core-minutes (user and system time). The lock bench runs its two runs on
+processes, so a bench alone runs about a third to a half faster). The whole `.ci/run`
+took 27.6 minutes and 201 core-minutes (user and system time). The same code at 9a01be6,
+before the deck helpers were merged into one copy, took 26.0 minutes with the same
+figures. The lock bench runs its two runs on
 two cores, every other bench on one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 12.1 | 12.5 | 12.5 |
-| lock (run 1, run 2) | 23.2 (18.0, 17.3) | 23.0 (17.9, 17.1) | 23.1 (18.0, 18.1) |
-| model, own temperature | 9.4 | 11.5 | 11.1 |
-| model, 125 °C | 11.4 | 12.2 | 11.5 |
-| standby | 3.1 | | |
-| logic (fits and cases four at a time) | 8.7 | | |
+| vco | 13.6 | 12.6 | 13.4 |
+| lock (run 1, run 2) | 25.1 (19.5, 18.7) | 24.8 (19.2, 18.1) | 24.9 (19.4, 19.6) |
+| model, own temperature | 10.3 | 12.3 | 12.2 |
+| model, 125 °C | 12.4 | 12.8 | 12.3 |
+| standby | 3.3 | | |
+| logic (fits and cases four at a time) | 9.3 | | |
 
 Alone on a quieter machine the lock bench took 14.1-14.5 minutes a corner (run LT), the
 vco bench 6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT) and the logic bench
@@ -563,7 +565,7 @@ circuit column gives the design state of each run.
 
 | run | command | commit, circuit |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 322 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN on both, 26.0 minutes | 9a01be6, merged design |
+| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 327 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN on both, 27.6 minutes | 60ee1fe, merged design |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
 | LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
 | VT | `signoff sim signoff/sumloc.toml vco --corner C` | 3fcd7db, merged design |

@@ -23,4 +23,5 @@ their cause, their fix and the run that showed them.
   fits and cases four at a time (`--jobs 4`). The fitted values are the same, since every
   fit has its own run folder and reads only the bias leg or the oscillator's fit.
 - Run: `bash .ci/run` on a clean clone of 184fc75, 8 cores (31.8 minutes), and of 9a01be6
-  with the fix (26.0 minutes, the logic bench 8.7 of them, the same figures).
+  with the fix (26.0 minutes, the logic bench 8.7 of them, the same figures), and of
+  60ee1fe (27.6 minutes, the logic bench 9.3).
