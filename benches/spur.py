@@ -152,21 +152,24 @@ CYCLES      = 16         # cycles read at each point
 LEAD        = 0.3e-9     # at the lock voltage before the first edge
 LAG_GUESS   = 0.3e-9     # reference to sampler clock, aims the first edge
 HOLD_IN     = 0.6e-9     # first edge to the reference's correction
-TAIL        = 1.0e-9     # first edge to the kick's window
+HOLD_PULSE  = 1.6e-9     # edge to the end of its pump pulse (1.2 ns at ss) and to the correction
+OFFSET      = 8e-12      # second edge before its crossing, for the detector's zero
+TAIL        = 1.7e-9     # second edge to the kick's window, third to the run's end
 T_STEP      = 2.5e-12
+T_MOVE      = 0.1e-9     # vtune's move between points
 C_PREBUF    = 45e-15     # a pre-buffer's input and wire, each quadrature output
 VCO_VECTORS = {"vp": "v(pa)", "vn": "v(na)", "vpb": "v(pb)", "vnb": "v(nb)", "ref": "v(ref_s)",
-               "vtune": "v(vtune)"}
+               "vtune": "v(vtune)", "ipump": "i(vpump)"}
 
 #---- loop run ----------------------------------------------------------------------
 # The tank is behavioural, so no oscillator's frequency rests on the step: 5 and 2.5 ps
-# gave the same ripple within 0.5 dB at tt. The loop starts on the sampling instant,
-# about a picosecond from its balance, and the charge of that settling stays in the
-# transform, which makes the ripple read high.
+# gave the same ripple within 0.5 dB at tt. The loop starts at the detector's zero
+# found on the transistor tank; what charge its settling still moves stays in the
+# transform and makes the ripple read high.
 SETTLE      = 2          # reference periods before the transform
 PERIODS     = 8          # reference periods in the transform
 LOOP_STEP   = 5e-12
-LOCK_SPAN   = 10.0       # ps, largest timing error of a cycle in lock
+LOCK_SPAN   = 10.0       # ps, largest distance of a cycle's error from that zero
 
 
 def reference_fields(delay, f_ref=F_REF):
@@ -201,7 +204,7 @@ def vco_times():
     """Ends of the two points, and of the run."""
     t1 = T_FIRST
     t2 = t1 + T_SECOND
-    return t1, t2, t2 + LEAD + 1.0 / (N * F_REF) + TAIL + 1.0 / F_REF
+    return t1, t2, t2 + LEAD + 1.0 / (N * F_REF) + 2.0 / F_REF + TAIL
 
 
 def vco_run(corner, band, run_dir):
@@ -218,14 +221,15 @@ def vco_run(corner, band, run_dir):
     ramp = ipdeck.T_EDGE / 0.8
     values = {k: f"{vdd * int(v):g}" for k, v in ipdeck.band_levels(band).items()}
     values.update({
-        "v1": f"{v1:g}", "v2": f"{v2:g}", "t1": f"{t1:.4e}", "t2": f"{t2:.4e}",
+        "v1": f"{v1:g}", "v2": f"{v2:g}", "v_move": f"{v2 - v1:g}", "t1": f"{t1:.4e}", "t2": f"{t2:.4e}",
         "w1": f"{t1 - window:.6e}", "w2": f"{t2 - window:.6e}",
         "cycles": str(CYCLES), "crossings": str(CYCLES + 1), "f_lock": f"{f_lock:.6e}",
         "f_ref": f"{F_REF:.6e}", "ramp": f"{ramp:.4e}", "ramp_share": f"{ramp * F_REF:.6g}",
         "lead": f"{LEAD:.4e}", "lag_guess": f"{LAG_GUESS:.4e}", "hold_in": f"{HOLD_IN:.4e}",
+        "hold_pulse": f"{HOLD_PULSE:.4e}", "offset": f"{OFFSET:.4e}", "period": f"{1.0 / F_REF:.6e}",
         "half": f"{0.5 * vdd:g}", "half_vco": f"{0.5 / f_lock:.4e}",
         "c0": f"{osc['ic']['xip.xvco.xa.c']:g}", "kick": osc["kick"], "c_prebuf": f"{C_PREBUF:.3e}",
-        "tstep": f"{T_STEP:.3e}", "tstop": f"{t_stop:.6e}",
+        "tstep": f"{T_STEP:.3e}", "tstop": f"{t_stop:.6e}", "t_move": f"{T_MOVE:.3e}",
     })
     data, figures, minutes = simulate("spur_vco", corner, run_dir, values)
     if "lag_s" not in figures:
@@ -250,7 +254,32 @@ def vco_run(corner, band, run_dir):
         "kick_b_s": kick_b,
         "phase_ps": sampling_phase(t, vd, data[VCO_VECTORS["ref"]], vdd, t0, t_end),
     }
+
+    # detector's zero from the second and third edges, OFFSET and 0 before their crossings
+    edges = measure.crossings(t, data[VCO_VECTORS["ref"]], 0.5 * vdd, "rise")
+    edges = edges[edges > t2]
+    if edges.size != 3:
+        raise ValueError(f"spur_vco: {edges.size} sampling instants at the lock, expected 3")
+    err = measure.detector_error(t, vd, edges[1:]) * 1e12
+    charge = np.array([measure.cycle_charge(t, data[VCO_VECTORS["ipump"]], [e - 0.1e-9, e + HOLD_PULSE])[0]
+                       for e in edges[1:]]) * 1e15
+    at_lock["zero_ps"], at_lock["slope_fc_per_ps"] = two_point_zero(err, charge)
     return points, at_lock, figures["lag_s"], minutes
+
+
+def two_point_zero(err, charge):
+    """Error (ps) at which the straight line through two (error, charge) points gives
+    no charge, and its slope. The charge must rise with the error."""
+    err = measure._vector(err, "err")
+    charge = measure._vector(charge, "charge")
+    if err.size != 2 or charge.size != 2:
+        raise ValueError(f"two_point_zero: {err.size} errors and {charge.size} charges, need two of each")
+    if err[0] == err[1]:
+        raise ValueError("two_point_zero: both points at one error")
+    slope = (charge[1] - charge[0]) / (err[1] - err[0])
+    if not slope > 0:
+        raise ValueError(f"two_point_zero: the charge does not rise with the error (slope {slope:.3g})")
+    return float(err[0] - charge[0] / slope), float(slope)
 
 
 def sampling_phase(t, vdiff, ref, vdd, t0, t1):
@@ -276,12 +305,13 @@ def tuning(points, f_target):
     return fit, v_lock, kvco
 
 
-def loop_run(corner, fit, v_lock, amp_v, t_ref0, run_dir, settle=SETTLE, periods=PERIODS):
+def loop_run(corner, fit, v_lock, amp_v, t_ref0, zero_ps, run_dir, settle=SETTLE, periods=PERIODS):
     """Detector, pump and filter on transistors around the behavioural tank, started
-    at the lock voltage with the tank's crossing on the first sampling instant."""
+    at the lock voltage with the tank's crossing zero_ps after the first sampling
+    instant."""
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     osdi = lock.build_oscillator(run_dir)
-    lines = lock.oscillator(fit, amp_v, lock.run1_phase(t_ref0, 0.0, 0.0))
+    lines = lock.oscillator(fit, amp_v, lock.run1_phase(t_ref0, 0.0, zero_ps * 1e-12))
     values = reference_fields(0.25 / F_REF)
     values.update({"oscillator": "\n".join(lines), "vtune": f"{v_lock:.5f}", "osdi": str(osdi),
                    "tstep": f"{LOOP_STEP:.3e}", "tstop": f"{t_ref0 + (settle + periods + 0.5) / F_REF:.6e}"})
@@ -321,17 +351,19 @@ def main(argv=None):
     print(f"kick_vtune_v = {at_lock['vtune']:.4f}")
     print(f"kick_f_ghz = {at_lock['f_hz'] / 1e9:.5f}")
     print(f"kick_phase_ps = {at_lock['phase_ps']:.2f}")
+    print(f"detector_zero_ps = {at_lock['zero_ps']:.3f}")
+    print(f"pump_fc_per_ps = {at_lock['slope_fc_per_ps']:.3f}")
     print(f"vco_minutes = {vco_minutes:.1f}")
 
     # loop in lock: the ripple on vtune
     t_ref0 = 0.25 / F_REF + 0.5 * ipdeck.T_EDGE / 0.8 + lag
-    data, _, loop_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, run_dir / "loop",
-                                     a.settle, a.periods)
+    data, _, loop_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, at_lock["zero_ps"],
+                                     run_dir / "loop", a.settle, a.periods)
     cycles = lock.cycle_figures(data, lock.RUN1_PROBES)
     t_end = t_ref0 + (a.settle + a.periods) / F_REF
     judged = cycles["t_ref"] >= t_end - a.periods / F_REF - 1e-12
     err = cycles["timing_err_ps"][judged]
-    if cycles["slips"] or err.size < a.periods - 1 or np.max(np.abs(err)) > LOCK_SPAN:
+    if cycles["slips"] or err.size < a.periods - 1 or np.max(np.abs(err - at_lock["zero_ps"])) > LOCK_SPAN:
         print(f"spur: the loop is not in lock over the transform (slips {cycles['slips']}, "
               f"errors {np.round(err, 2).tolist()} ps)", file=sys.stderr)
         return 1

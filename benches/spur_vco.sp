@@ -17,8 +17,17 @@ Vb1    b1     0  {b1}
 Vb2    b2     0  {b2}
 Vb3    b3     0  {b3}
 Vb4    b4     0  {b4}
-Vtune  vtune  0  {v1}
 Vrst   rst    0  pwl(0 {vdd} 1n {vdd} 1.05n 0)
+
+*---- tuning -------------------------------------------------------------------
+* vtune moves from v(base) by v(step) on a raised cosine that starts at v(start). An
+* abrupt step set by alter would ring in the trapezoidal rule's capacitor currents
+* (+-10 mA in the pump's output at ss) and swamp the pump's charge.
+.func smooth(x) {x <= 0 ? 0 : (x >= 1 ? 1 : 0.5 - 0.5*cos(3.14159265*x))}
+Vbase  base   0  {v1}
+Vstep  step   0  0
+Vstart start  0  1
+Btune  vtune  0  v = v(base) + v(step)*smooth((time - v(start))/{t_move})
 
 *---- bias legs ----------------------------------------------------------------
 xbias  on on on off on off on
@@ -44,10 +53,11 @@ cw_rp  ref_pfd 0 10f
 cclk   clk_ctrl 0 3f
 
 *---- detector and pump on core A ----------------------------------------------
-* The pump's output goes into the ideal vtune source: only its inputs load the
-* detector here.
+* The pump's output goes into the ideal vtune source, through vpump, which reads
+* its charge.
 xsspd  pa na ref_s hp hn pulse on ib_sspd vdd 0 sspd
-xpump  hp hn pulse on vtune ib_pump vdd 0 sspd_pump
+xpump  hp hn pulse on pump ib_pump vdd 0 sspd_pump
+vpump  pump vtune 0
 
 *---- first divider stages on core A -------------------------------------------
 xdiv   pa na dop don dck on ib_div vdd 0 div_cml
@@ -80,7 +90,9 @@ meas tran f1_t1 when v(pa)=v(na) rise={crossings} from={w1}
 let f1_hz = {cycles}/(f1_t1 - f1_t0)
 
 *---- second point -------------------------------------------------------------
-alter vtune = {v2}
+let t_now = time[length(time) - 1] + {tstep}
+alter vstep = {v_move}
+alter vstart = $&t_now
 delete all
 stop when time > {t2}
 resume
@@ -89,10 +101,16 @@ meas tran f2_t1 when v(pa)=v(na) rise={crossings} from={w2}
 let f2_hz = {cycles}/(f2_t1 - f2_t0)
 
 *---- lock: vtune on the line through both points, reference on a crossing -----
-* The first edge is aimed with a guessed buffer delay, then the reference is moved
-* by the error seen at that edge, while it is high.
+* The first edge is aimed with a guessed buffer delay. While the reference is high
+* after it, the reference is moved so that the second edge samples a few picoseconds
+* before a crossing, and after the second pulse so that the third samples on one. The
+* pump's charge at those two edges gives the detector's zero.
 let vlock_v = {v1} + ({f_lock} - f1_hz)*({v2} - {v1})/(f2_hz - f1_hz)
-alter vtune = $&vlock_v
+let move_v = vlock_v - {v2}
+let t_now = time[length(time) - 1] + {tstep}
+alter vbase = {v2}
+alter vstep = $&move_v
+alter vstart = $&t_now
 meas tran t_last when v(pa)=v(na) rise=last
 let t_aim = t_last + ceil(({t2} + {lead} - t_last)*{f_lock})/{f_lock}
 let delay_s = t_aim - {lag_guess} - {ramp}/2
@@ -102,11 +120,20 @@ let t_stop3 = t_aim + {hold_in}
 stop when time > $&t_stop3
 resume
 meas tran t_src when v(refsrc)={half} rise=1 from={t2}
-meas tran t_ref when v(ref_s)={half} rise=1 from={t2}
-let t_from = t_ref - {half_vco}
-meas tran t_cross when v(pa)=v(na) rise=1 from=$&t_from
-let lag_s = t_ref - t_src
-let delay_s = delay_s + t_cross - t_ref
+meas tran t_ref1 when v(ref_s)={half} rise=1 from={t2}
+let t_from = t_ref1 - {half_vco}
+meas tran t_cross1 when v(pa)=v(na) rise=1 from=$&t_from
+let lag_s = t_ref1 - t_src
+let delay_s = delay_s + t_cross1 - t_ref1 - {offset}
+alter vdelay = $&delay_s
+delete all
+let t_stop4 = t_ref1 + {period} + {hold_pulse}
+stop when time > $&t_stop4
+resume
+meas tran t_ref2 when v(ref_s)={half} rise=2 from={t2}
+let t_from = t_ref2 - {half_vco}
+meas tran t_cross2 when v(pa)=v(na) rise=1 from=$&t_from
+let delay_s = delay_s + t_cross2 - t_ref2
 alter vdelay = $&delay_s
 delete all
 resume
@@ -115,6 +142,6 @@ print f1_hz f2_hz vlock_v lag_s delay_s
 rusage totiter trantime
 set wr_singlescale
 set wr_vecnames
-wrdata {RUN}/spur_vco.txt v(pa) v(na) v(pb) v(nb) v(ref_s) v(vtune)
+wrdata {RUN}/spur_vco.txt v(pa) v(na) v(pb) v(nb) v(ref_s) v(vtune) i(vpump)
 .endc
 .end

@@ -106,6 +106,22 @@ def test_tuning_finds_the_lock_and_the_slope():
     assert kvco == pytest.approx(180e6, rel=0.01)
 
 
+def test_two_point_zero_of_a_known_line():
+    # charge = 1.7 fC/ps x (err - 3 ps), points given in either order
+    for err in ([0.0, 8.0], [8.0, 0.0]):
+        zero, slope = spur.two_point_zero(err, [1.7 * (e - 3.0) for e in err])
+        assert zero == pytest.approx(3.0, abs=1e-9)
+        assert slope == pytest.approx(1.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("err, charge", [([0.0, 8.0], [5.0, -5.0]), ([0.0, 8.0], [1.0, 1.0]),
+                                         ([4.0, 4.0], [0.0, 1.0]), ([0.0], [1.0]),
+                                         ([0.0, 8.0], [0.0, np.nan])])
+def test_two_point_zero_bad_input_raises(err, charge):
+    with pytest.raises(ValueError):
+        spur.two_point_zero(err, charge)
+
+
 #---- bad inputs ---------------------------------------------------------------
 
 def test_a_missing_or_garbled_record_fails(tmp_path):
