@@ -153,8 +153,9 @@ LEAD        = 0.3e-9     # at the lock voltage before the first edge
 LAG_GUESS   = 0.3e-9     # reference to sampler clock, aims the first edge
 HOLD_IN     = 0.6e-9     # first edge to the reference's correction
 HOLD_PULSE  = 1.6e-9     # edge to the end of its pump pulse (1.2 ns at ss) and to the correction
+LEAD_IN     = 0.1e-9     # before an edge, where its charge is counted from
 OFFSET      = 8e-12      # second edge before its crossing, for the detector's zero
-TAIL        = 1.7e-9     # second edge to the kick's window, third to the run's end
+TAIL        = 1.7e-9     # fourth edge to the kick's window, fifth to the run's end
 T_STEP      = 2.5e-12
 T_MOVE      = 0.1e-9     # vtune's move between points
 C_PREBUF    = 45e-15     # a pre-buffer's input and wire, each quadrature output
@@ -167,7 +168,7 @@ VCO_VECTORS = {"vp": "v(pa)", "vn": "v(na)", "vpb": "v(pb)", "vnb": "v(nb)", "re
 # found on the transistor tank; what charge its settling still moves stays in the
 # transform and makes the ripple read high.
 SETTLE      = 2          # reference periods before the transform
-PERIODS     = 8          # reference periods in the transform
+PERIODS     = 4          # reference periods in the transform
 LOOP_STEP   = 5e-12
 LOCK_SPAN   = 10.0       # ps, largest distance of a cycle's error from that zero
 
@@ -204,7 +205,7 @@ def vco_times():
     """Ends of the two points, and of the run."""
     t1 = T_FIRST
     t2 = t1 + T_SECOND
-    return t1, t2, t2 + LEAD + 1.0 / (N * F_REF) + 2.0 / F_REF + TAIL
+    return t1, t2, t2 + LEAD + 1.0 / (N * F_REF) + 4.0 / F_REF + TAIL
 
 
 def vco_run(corner, band, run_dir):
@@ -226,7 +227,8 @@ def vco_run(corner, band, run_dir):
         "cycles": str(CYCLES), "crossings": str(CYCLES + 1), "f_lock": f"{f_lock:.6e}",
         "f_ref": f"{F_REF:.6e}", "ramp": f"{ramp:.4e}", "ramp_share": f"{ramp * F_REF:.6g}",
         "lead": f"{LEAD:.4e}", "lag_guess": f"{LAG_GUESS:.4e}", "hold_in": f"{HOLD_IN:.4e}",
-        "hold_pulse": f"{HOLD_PULSE:.4e}", "offset": f"{OFFSET:.4e}", "period": f"{1.0 / F_REF:.6e}",
+        "hold_pulse": f"{HOLD_PULSE:.4e}", "lead_in": f"{LEAD_IN:.4e}", "offset": f"{OFFSET:.4e}",
+        "period": f"{1.0 / F_REF:.6e}",
         "half": f"{0.5 * vdd:g}", "half_vco": f"{0.5 / f_lock:.4e}",
         "c0": f"{osc['ic']['xip.xvco.xa.c']:g}", "kick": osc["kick"], "c_prebuf": f"{C_PREBUF:.3e}",
         "tstep": f"{T_STEP:.3e}", "tstop": f"{t_stop:.6e}", "t_move": f"{T_MOVE:.3e}",
@@ -255,15 +257,17 @@ def vco_run(corner, band, run_dir):
         "phase_ps": sampling_phase(t, vd, data[VCO_VECTORS["ref"]], vdd, t0, t_end),
     }
 
-    # detector's zero from the second and third edges, OFFSET and 0 before their crossings
+    # detector's zero from the second and third edges, OFFSET and 0 before their
+    # crossings; the fifth samples there, and its charge checks it
     edges = measure.crossings(t, data[VCO_VECTORS["ref"]], 0.5 * vdd, "rise")
     edges = edges[edges > t2]
-    if edges.size != 3:
-        raise ValueError(f"spur_vco: {edges.size} sampling instants at the lock, expected 3")
-    err = measure.detector_error(t, vd, edges[1:]) * 1e12
-    charge = np.array([measure.cycle_charge(t, data[VCO_VECTORS["ipump"]], [e - 0.1e-9, e + HOLD_PULSE])[0]
-                       for e in edges[1:]]) * 1e15
-    at_lock["zero_ps"], at_lock["slope_fc_per_ps"] = two_point_zero(err, charge)
+    if edges.size != 5:
+        raise ValueError(f"spur_vco: {edges.size} sampling instants at the lock, expected 5")
+    err = measure.detector_error(t, vd, edges) * 1e12
+    charge = np.array([measure.cycle_charge(t, data[VCO_VECTORS["ipump"]], [e - LEAD_IN, e + HOLD_PULSE])[0]
+                       for e in edges]) * 1e15
+    at_lock["zero_ps"], at_lock["slope_fc_per_ps"] = two_point_zero(err[1:3], charge[1:3])
+    at_lock["zero_charge_fc"] = float(charge[4])
     return points, at_lock, figures["lag_s"], minutes
 
 
@@ -353,6 +357,7 @@ def main(argv=None):
     print(f"kick_phase_ps = {at_lock['phase_ps']:.2f}")
     print(f"detector_zero_ps = {at_lock['zero_ps']:.3f}")
     print(f"pump_fc_per_ps = {at_lock['slope_fc_per_ps']:.3f}")
+    print(f"zero_charge_fc = {at_lock['zero_charge_fc']:.3f}")
     print(f"vco_minutes = {vco_minutes:.1f}")
 
     # loop in lock: the ripple on vtune

@@ -102,9 +102,9 @@ let f2_hz = {cycles}/(f2_t1 - f2_t0)
 
 *---- lock: vtune on the line through both points, reference on a crossing -----
 * The first edge is aimed with a guessed buffer delay. While the reference is high
-* after it, the reference is moved so that the second edge samples a few picoseconds
-* before a crossing, and after the second pulse so that the third samples on one. The
-* pump's charge at those two edges gives the detector's zero.
+* after each edge, the reference is moved for the next: the second edge samples a
+* few picoseconds before a crossing, the third on one, and the pump's charge at those
+* two gives the detector's zero, where the fourth and fifth edges sample as in lock.
 let vlock_v = {v1} + ({f_lock} - f1_hz)*({v2} - {v1})/(f2_hz - f1_hz)
 let move_v = vlock_v - {v2}
 let t_now = time[length(time) - 1] + {tstep}
@@ -119,6 +119,8 @@ delete all
 let t_stop3 = t_aim + {hold_in}
 stop when time > $&t_stop3
 resume
+
+*---- first edge: lag, then the second edge before its crossing -----------------
 meas tran t_src when v(refsrc)={half} rise=1 from={t2}
 meas tran t_ref1 when v(ref_s)={half} rise=1 from={t2}
 let t_from = t_ref1 - {half_vco}
@@ -130,14 +132,36 @@ delete all
 let t_stop4 = t_ref1 + {period} + {hold_pulse}
 stop when time > $&t_stop4
 resume
+
+*---- second edge: its error and charge, then the third on its crossing ---------
 meas tran t_ref2 when v(ref_s)={half} rise=2 from={t2}
 let t_from = t_ref2 - {half_vco}
 meas tran t_cross2 when v(pa)=v(na) rise=1 from=$&t_from
-let delay_s = delay_s + t_cross2 - t_ref2
+let t_from = t_ref2 - {lead_in}
+let t_to = t_ref2 + {hold_pulse}
+meas tran q2 integ i(vpump) from=$&t_from to=$&t_to
+let err2 = t_cross2 - t_ref2
+let delay_s = delay_s + err2
+alter vdelay = $&delay_s
+delete all
+let t_stop5 = t_ref2 + {period} + {hold_pulse}
+stop when time > $&t_stop5
+resume
+
+*---- third edge: the zero, then the fourth and fifth edges on it -------------
+meas tran t_ref3 when v(ref_s)={half} rise=3 from={t2}
+let t_from = t_ref3 - {half_vco}
+meas tran t_cross3 when v(pa)=v(na) rise=1 from=$&t_from
+let t_from = t_ref3 - {lead_in}
+let t_to = t_ref3 + {hold_pulse}
+meas tran q3 integ i(vpump) from=$&t_from to=$&t_to
+let err3 = t_cross3 - t_ref3
+let zero_s = err3 - q3*(err2 - err3)/(q2 - q3)
+let delay_s = delay_s + err3 - zero_s
 alter vdelay = $&delay_s
 delete all
 resume
-print f1_hz f2_hz vlock_v lag_s delay_s
+print f1_hz f2_hz vlock_v lag_s zero_s delay_s
 
 rusage totiter trantime
 set wr_singlescale
