@@ -164,13 +164,14 @@ VCO_VECTORS = {"vp": "v(pa)", "vn": "v(na)", "vpb": "v(pb)", "vnb": "v(nb)", "re
 
 #---- loop run ----------------------------------------------------------------------
 # The tank is behavioural, so no oscillator's frequency rests on the step: 5 and 2.5 ps
-# gave the same ripple within 0.5 dB at tt. The loop starts at the detector's zero
-# found on the transistor tank; what charge its settling still moves stays in the
-# transform and makes the ripple read high.
+# gave the same ripple within 0.5 dB at tt. The behavioural tank's zero lies up to 2 ps
+# from the transistor tank's (ff), so one cycle started at the latter finds it; what
+# charge the loop's settling still moves stays in the transform and makes the ripple
+# read high.
 SETTLE      = 2          # reference periods before the transform
 PERIODS     = 4          # reference periods in the transform
 LOOP_STEP   = 5e-12
-LOCK_SPAN   = 10.0       # ps, largest distance of a cycle's error from that zero
+LOCK_SPAN   = 10.0       # ps, largest distance of a cycle's error from the loop's zero
 
 
 def reference_fields(delay, f_ref=F_REF):
@@ -360,15 +361,21 @@ def main(argv=None):
     print(f"zero_charge_fc = {at_lock['zero_charge_fc']:.3f}")
     print(f"vco_minutes = {vco_minutes:.1f}")
 
-    # loop in lock: the ripple on vtune
+    # loop in lock: one cycle from the transistor tank's zero, then the run from the
+    # behavioural loop's own zero, on that cycle's charge and the pump's slope
     t_ref0 = 0.25 / F_REF + 0.5 * ipdeck.T_EDGE / 0.8 + lag
-    data, _, loop_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, at_lock["zero_ps"],
+    first, _, first_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, at_lock["zero_ps"],
+                                       run_dir / "loop_start", 0, 1)
+    first = lock.cycle_figures(first, lock.RUN1_PROBES)
+    zero = float(first["timing_err_ps"][0] - first["charge_fc"][0] / at_lock["slope_fc_per_ps"])
+    data, _, loop_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, zero,
                                      run_dir / "loop", a.settle, a.periods)
     cycles = lock.cycle_figures(data, lock.RUN1_PROBES)
     t_end = t_ref0 + (a.settle + a.periods) / F_REF
     judged = cycles["t_ref"] >= t_end - a.periods / F_REF - 1e-12
     err = cycles["timing_err_ps"][judged]
-    if cycles["slips"] or err.size < a.periods - 1 or np.max(np.abs(err - at_lock["zero_ps"])) > LOCK_SPAN:
+    print(f"loop_zero_ps = {zero:.3f}")
+    if cycles["slips"] or err.size < a.periods - 1 or np.max(np.abs(err - zero)) > LOCK_SPAN:
         print(f"spur: the loop is not in lock over the transform (slips {cycles['slips']}, "
               f"errors {np.round(err, 2).tolist()} ps)", file=sys.stderr)
         return 1
@@ -376,7 +383,7 @@ def main(argv=None):
     ripple = ripple_harmonics(t, data[lock.RUN1_PROBES["vtune"]], F_REF, t_end, a.periods)
     print(f"lock_err_ps = {np.mean(err):.3f}")
     print(f"lock_charge_fc = {np.mean(cycles['charge_fc'][judged]):.3f}")
-    print(f"loop_minutes = {loop_minutes:.1f}")
+    print(f"loop_minutes = {first_minutes + loop_minutes:.1f}")
 
     # each harmonic: ripple as FM, the larger core's kick as PM, added in amplitude
     total = []

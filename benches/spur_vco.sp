@@ -2,9 +2,9 @@
 * spur_vco.sp   oscillator gain and the sampler's kick at lock
 *-------------------------------------------------------------------------------
 * benches/spur.py puts the corner's header, the leaf cells and the kit's cells after
-* the title and fills each field in braces. The run stops twice: after the second
-* point it moves vtune to the lock and starts the reference on a tank crossing, and
-* after the first sampling instant it moves the reference onto the crossing exactly.
+* the title and fills each field in braces. The control block stops the run after
+* each point and after each of the first three sampling instants, to move vtune and
+* the reference.
 
 .include {ROOT}/ip/vco.sp
 

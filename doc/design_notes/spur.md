@@ -84,9 +84,10 @@ quarter of a VCO cycle apart gave the sidebands at f_ref in the following table.
   the sampling switch opens and the dummy closes, and its effect on the phase depends on
   the tank's phase at that instant. In lock the loop holds the sampling instant on the
   rising crossing.
-- Fix: the oscillator run stops after the two points and aims the reference at a
-  crossing, measures the error at the first edge and moves the reference by it, so the
-  judged edge lies within 0.3 ps of the crossing (`kick_phase_ps`).
+- Fix: the oscillator run stops after the two points and aims the reference at the
+  tank, measuring the error at each edge and moving the reference by it (section 1).
+  Commit 9cdadda aimed the judged edge at the crossing, within 0.3 ps. Section 2.5 moved
+  it to the detector's zero.
 - Run: the first cut's oscillator deck at tt, band 13, with the reference delay shifted
   by hand (run folders).
 
@@ -129,6 +130,24 @@ read 1.7 dB above the kick alone at ss and 3.8 dB at ff.
   ripple at f_ref fell to 24 uV (-101.3 dBc).
 - Run: `signoff sim signoff/sumloc.toml spur --corner ss` and `--corner ff` on the bench
   of commit 9cdadda (first cut), and `--corner ss` on commit 8c0dade.
+
+### 2.5 The falling edge's kick follows the held sample
+
+With the judged rising edge on the crossing, the kick at f_ref at tt read -66.0 dBc on
+the bench of commit 9cdadda (core A) and -64.5 dBc on commit 8c0dade, although the rising edge's kick was the
+same in both (the tank 4.7-5.1 MHz fast for one cycle, then 0.4 MHz and less for five).
+The falling edge's kick had changed from 1.6 to 1.0 MHz for one cycle.
+
+- Cause: the falling edge closes the sampling switch again, and the held voltage, which
+  the previous rising edge sampled, is shared back onto the follower and the tank. On
+  9cdadda that edge followed the first, unaimed edge (43 ps from its crossing), and on
+  8c0dade the second, aimed 8 ps before its crossing. The rising and falling kicks lie
+  half a period apart, so at f_ref they partly cancel and their difference sets the
+  sideband.
+- Fix: the judged rising edge and the one before it sample at the detector's zero, as
+  the locked loop does, so the held voltage is the locked loop's.
+- Run: `signoff sim signoff/sumloc.toml spur --corner tt` on commits 9cdadda and 8c0dade;
+  the kicks by cycle from their oscillator records.
 
 ## 3 Time step of the loop run
 
