@@ -144,7 +144,7 @@ def largest(values):
 # The band of each corner is the lock bench's preset, whose lock lies near mid-vtune.
 # Both points run with the sampler tracking, so their readings need no whole
 # reference period. The kick is read at the lock, on one whole reference period that
-# starts after the first edge's tail.
+# starts after the fourth edge's tail.
 VT_POINTS   = (0.5, 0.7)
 T_FIRST     = 4e-9       # end of the first point, from the start
 T_SECOND    = 2.5e-9     # end of the second point, from the step
@@ -365,7 +365,7 @@ def main(argv=None):
     # behavioural loop's own zero, on that cycle's charge and the pump's slope
     t_ref0 = 0.25 / F_REF + 0.5 * ipdeck.T_EDGE / 0.8 + lag
     first, _, first_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, at_lock["zero_ps"],
-                                       run_dir / "loop_start", 0, 1)
+                                       run_dir / "loop_start", 0, 2)
     first = lock.cycle_figures(first, lock.RUN1_PROBES)
     zero = float(first["timing_err_ps"][0] - first["charge_fc"][0] / at_lock["slope_fc_per_ps"])
     data, _, loop_minutes = loop_run(corner, fit, v_lock, at_lock["tank_v"], t_ref0, zero,
