@@ -91,6 +91,30 @@ def test_the_largest_timing_harmonic_is_picked_in_either_order(a1, a2, worst):
     assert spur.largest([spur.pm_spur_dbc(a, f) for a in amps])[0] == worst
 
 
+def triangle(rise_shift, fall_shift, periods=1):
+    """A +-1 triangle at F_VCO, sampled at its corners, whose rising and falling
+    crossings move by the given functions of time (s)."""
+    t, v = [], []
+    for k in range(32 * periods + 2):
+        r = k / F_VCO
+        t += [r + rise_shift(r), r + 0.25 / F_VCO, r + 0.5 / F_VCO + fall_shift(r + 0.5 / F_VCO), r + 0.75 / F_VCO]
+        v += [0.0, 1.0, 0.0, -1.0]
+    return np.array(t), np.array(v)
+
+
+def test_only_rising_crossings_are_read():
+    def tone(x):
+        return 30 * FS * np.sin(2 * np.pi * F_REF * x)
+
+    def still(x):
+        return 0.0
+
+    t, v = triangle(tone, still)
+    assert spur.crossing_harmonics(t, v, F_REF, 32, t[-1], 1)[0][0] == pytest.approx(30 * FS, rel=0.02)
+    t, v = triangle(still, tone)
+    assert spur.crossing_harmonics(t, v, F_REF, 32, t[-1], 1)[0][0] < 0.1 * FS
+
+
 def test_sidebands_add_in_amplitude():
     assert spur.add_dbc(-60.0, -60.0) == pytest.approx(-60.0 + 20 * math.log10(2), abs=1e-9)
     assert spur.add_dbc(-60.0, -200.0) == pytest.approx(-60.0, abs=1e-6)
