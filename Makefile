@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -20,8 +20,18 @@ $(VENV)/.stamp: requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+#---- drawn divider, with EXTBlock added over the rppd bodies --------------------
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/quad_div.gds
+build/layout/quad_div.gds: layout/quad_div.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/quad_div.tcl > magic.log 2>&1
+	grep -q '^quad_div.tcl: written' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
 #---- test command, as CI runs it ----------------------------------------------
-test: setup
+test: setup layout
 	$(PY) -m pytest -q tests
 	set -e; for c in signoff/sumloc.toml signoff/quad_div.toml; do signoff run $$c; done
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="

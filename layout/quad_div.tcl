@@ -1,0 +1,479 @@
+#-------------------------------------------------------------------------------
+# quad_div.tcl   Magic layout of the CML quadrature divider
+#-------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc quad_div.tcl
+# writes quad_div.gds in the working folder.
+
+#---- device sizes, as ip/quad_div.sp (total w um, l um, fingers) --------------
+set size(clock)   {14    0.13  4}   ;# XMC1-4
+set size(track)   {12    0.13  4}   ;# XMT1-4
+set size(latch)   {12    0.13  4}   ;# XML1-4
+set size(buftail) {14    0.35  3}   ;# XMBT1-2
+set size(buffer)  {16    0.13  4}   ;# XMB1-4
+set size(ref)     {0.35  0.13  1}   ;# XM0
+set size(off)     {1     0.13  1}   ;# XMOFF
+set size(inv_n)   {0.3   0.13  1}   ;# XMEN
+set size(inv_p)   {0.5   0.13  1}   ;# XMEP
+set size(rload)   {4     5.2}       ;# XRL1-4, w l
+set size(rbuf)    {4     9.6}       ;# XRB1-4
+set size(rbias)   {0.5   4.7}       ;# XRBP, XRBN
+set size(cin)     {7     7}         ;# XCCP, XCCN
+
+#---- floorplan ----------------------------------------------------------------
+set wire   0.3     ;# signal width on Metal3 and Metal4
+set pitch  0.8     ;# channel track pitch
+set gap    0.6     ;# between device rings
+set pairgap 0.4    ;# between the two devices of a pair
+
+drc off
+load quad_div -silent
+box 0 0 0 0
+
+#---- drawing helpers ----------------------------------------------------------
+proc fmt {v} { return [format %.3f $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# horizontal and vertical wires about a centre line
+proc hwire {layer y x1 x2 {w 0.3}} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    rect $layer [expr {$x1 - $w/2}] [expr {$y - $w/2}] [expr {$x2 + $w/2}] [expr {$y + $w/2}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect $layer [expr {$x - $w/2}] [expr {$y1 - $w/2}] [expr {$x + $w/2}] [expr {$y2 + $w/2}]
+}
+
+# One cut. Each metal is padded along the wire that it meets: Metal2 and Metal4
+# run vertically, Metal1 jumpers too, Metal3 horizontally.
+proc pad {layer x y dir} {
+    switch $dir {
+        v2 { rect $layer [expr {$x - 0.1}]  [expr {$y - 0.25}] [expr {$x + 0.1}]  [expr {$y + 0.25}] }
+        v3 { rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] }
+        h3 { rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}] }
+    }
+}
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc v1 {x y} { pad m1 $x $y v3; pad m2 $x $y v2; cut via1 $x $y }
+proc v2 {x y} { pad m2 $x $y v2; pad m3 $x $y h3; cut via2 $x $y }
+proc v3 {x y} { pad m3 $x $y h3; pad m4 $x $y v3; cut via3 $x $y }
+proc v4 {x y} { pad m4 $x $y v3; cut via4 $x $y }
+
+# Metal1 to Metal3 on a vss shield; the lone Metal2 piece is kept above its minimum area
+proc stack {x y} {
+    pad m1 $x $y v3
+    pad m2 $x $y v3
+    pad m3 $x $y h3
+    cut via1 $x $y
+    cut via2 $x $y
+}
+
+#---- device placement ---------------------------------------------------------
+# Each device is placed by the kit's generator with its own guard ring, centred
+# at x and with its ring's outer edge at y. dev() keeps its strips and gate bar.
+proc place {gen name params x y} {
+    global dev
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2)/2.0}]
+    set dy [expr {$y - $y1}]
+    if {abs($dx) > 0.001} { move e [fmt $dx]um }
+    if {abs($dy) > 0.001} { move n [fmt $dy]um }
+    select cell $name
+    set dev($name,bbox) [select bbox]
+    select clear
+}
+
+proc label_at {name lab} {
+    goto $name/$lab
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+proc mos {gen name key x y gates {extra {}}} {
+    global dev size
+    lassign $size($key) w l ng
+    set wf [expr {round(100.0 * $w / $ng) / 100.0}]
+    place $gen $name [list w $wf l $l nf $ng guard 1 conn_gates 1 topc 1 botc 1 {*}$extra] $x $y
+    if {$ng == 1} {
+        lassign [label_at $name D] x0 yc
+        lassign [label_at $name S] x1
+    } else {
+        lassign [label_at $name D0] x0 yc
+        lassign [label_at $name S1] x1
+    }
+    if {$gates eq "top"} { set side 1 } else { set side -1 }
+    set yg [expr {$yc + $side * ($wf / 2 + 0.22)}]
+    set dev($name,x0)    $x0
+    set dev($name,pitch) [expr {$x1 - $x0}]
+    set dev($name,n)     [expr {$ng + 1}]
+    set dev($name,yc)    $yc
+    set dev($name,wf)    $wf
+    set dev($name,yg)    $yg
+}
+
+proc res {name key x y} {
+    global dev size
+    lassign $size($key) w l
+    place rppd $name [list w $w l $l bar 0] $x $y
+    lassign [label_at $name R1] xr y1
+    lassign [label_at $name R2] xr y2
+    set dev($name,x)   $xr
+    set dev($name,top) [expr {max($y1, $y2)}]
+    set dev($name,bot) [expr {min($y1, $y2)}]
+}
+
+proc strip {name k} {
+    global dev
+    return [expr {$dev($name,x0) + $k * $dev($name,pitch)}]
+}
+proc centre {name} {
+    global dev
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Metal3 strap across the even (outer) or odd (inner) strips of a device, one
+# via2 pair on each, at dy from the strips' centre.
+proc strap {name parity dy} {
+    global dev
+    set y [expr {$dev($name,yc) + $dy}]
+    set xs {}
+    for {set k $parity} {$k < $dev($name,n)} {incr k 2} {
+        set x [strip $name $k]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.31}] [expr {$x + 0.1}] [expr {$y + 0.31}]
+        rect m2   [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+        lappend xs $x
+    }
+    rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.36}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.36}]
+    return $y
+}
+
+# gate bar to a Metal3 track by a Metal2 riser on the gate nearest the centre line
+proc gate_to {name ytrack} {
+    global dev
+    set x [centre $name]
+    if {$dev($name,n) % 2} {
+        set x [expr {$x - ($x > 0 ? 1 : -1) * $dev($name,pitch) / 2.0}]
+    }
+    vwire m2 $x $dev($name,yg) $ytrack 0.2
+    v2 $x $ytrack
+}
+
+# guard ring corner to a vss shield: Metal1 from the ring, via1 and via2
+proc ring_to {name ytrack} {
+    global dev
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    if {$ytrack < $y1} { set yr [expr {$y1 + 0.46}] } else { set yr [expr {$y2 - 0.46}] }
+    foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] {
+        vwire m1 $x $yr $ytrack 0.16
+        stack $x $ytrack
+    }
+}
+
+#---- rows ---------------------------------------------------------------------
+# Bottom to top: input capacitors, clock channel, clock switches and buffer tails
+# (row A), pairs (row B), ring channel, loads (row C), vdd.
+lassign $size(cin) cw cl
+set ycap  0.0
+set ylow  [expr {$ycap + $cl + 1.2 + 2.0}]   ;# vss rail of the clock channel
+foreach {k net} {0 vss0 1 ckp 2 vss1 3 ckn 4 vss2 5 ib 6 vss3} {
+    set trk($net) [expr {$ylow + $k * $pitch}]
+}
+set yA [expr {$trk(vss3) + 0.7}]
+
+#---- columns, right half; the left half is its mirror ------------------------
+# Centre: bias resistors, reference and enable. Then track pairs (T), latch
+# pairs (L) and output buffers (B), outwards.
+set devw   3.98
+set xT0    3.4
+set cT     [expr {$xT0 + $devw + $pairgap / 2}]
+set xL0    [expr {$xT0 + 2 * $devw + $pairgap + $gap}]
+set cL     [expr {$xL0 + $devw + $pairgap / 2}]
+set xB0    [expr {$xL0 + 2 * $devw + $pairgap + $gap}]
+set resw   6.04
+set cB     [expr {$xB0 + $resw + $pairgap / 2}]
+set half   [expr {$devw / 2 + $pairgap / 2}]
+set rhalf  [expr {$resw / 2 + $pairgap / 2}]
+set xend   [expr {$cB + $rhalf + $resw / 2 + 0.6}]
+
+#---- row A: clock switches and buffer tails ----------------------------------
+# Master on the left (XMC1 ckp, XMC2 ckn), slave on the right (XMC3 ckn, XMC4 ckp).
+foreach {s csam clat tail} {-1 XMC1 XMC2 XMBT1  1 XMC3 XMC4 XMBT2} {
+    mos sg13_lv_nmos $csam clock   [expr {$s * $cT}] $yA bot
+    mos sg13_lv_nmos $clat clock   [expr {$s * $cL}] $yA bot
+    mos sg13_lv_nmos $tail buftail [expr {$s * $cB}] $yA bot
+}
+set topA 0
+foreach n {XMC1 XMBT1} { set topA [expr {max($topA, [lindex $dev($n,bbox) 3])}] }
+set yB [expr {$topA + $gap}]
+
+#---- row B: track, latch and buffer pairs ------------------------------------
+# Device a drives the n output, device b the p output; a sits nearer the centre.
+foreach {s ta tb la lb ba bb} {-1 XMT1 XMT2 XML1 XML2 XMB1 XMB2  1 XMT3 XMT4 XML3 XML4 XMB3 XMB4} {
+    mos sg13_lv_nmos $ta track  [expr {$s * ($cT - $half)}] $yB top
+    mos sg13_lv_nmos $tb track  [expr {$s * ($cT + $half)}] $yB top
+    mos sg13_lv_nmos $la latch  [expr {$s * ($cL - $half)}] $yB top
+    mos sg13_lv_nmos $lb latch  [expr {$s * ($cL + $half)}] $yB top
+    mos sg13_lv_nmos $ba buffer [expr {$s * ($cB - $half)}] $yB top
+    mos sg13_lv_nmos $bb buffer [expr {$s * ($cB + $half)}] $yB top
+}
+set topB 0
+foreach n {XMT1 XMB1} { set topB [expr {max($topB, [lindex $dev($n,bbox) 3])}] }
+
+#---- ring channel -------------------------------------------------------------
+# Each output of the ring has its own track between vss shields, all four over
+# the full width, so I and Q see the same wire.
+set yup [expr {$topB + 0.7}]
+foreach {k net} {0 vss4 1 mi_n 2 vss5 3 mq_n 4 vss6 5 mi_p 6 vss7 7 mq_p 8 vss8} {
+    set trk($net) [expr {$yup + $k * $pitch}]
+}
+set yC [expr {$trk(vss8) + 0.7}]
+
+#---- row C: loads ---------------------------------------------------------------
+set cTL [expr {($cT + $cL) / 2}]
+foreach {s ra rb oa ob} {-1 XRL2 XRL1 XRB2 XRB1  1 XRL4 XRL3 XRB4 XRB3} {
+    res $ra rload [expr {$s * ($cTL - $rhalf)}] $yC
+    res $rb rload [expr {$s * ($cTL + $rhalf)}] $yC
+    res $oa rbuf  [expr {$s * ($cB - $rhalf)}]  $yC
+    res $ob rbuf  [expr {$s * ($cB + $rhalf)}]  $yC
+}
+set topC [lindex $dev(XRB1,bbox) 3]
+set yvdd [expr {$topC + 1.0}]
+
+#---- centre: bias resistors, reference, enable ------------------------------------
+res XRBP rbias -1.6 $yA
+res XRBN rbias  1.6 $yA
+# The single-finger devices get no via1 from the generator, whose gate and
+# source/drain vias would sit closer than V1.b and M1.b allow; see small().
+set novia {viasrc 0 viadrn 0 viagate 0}
+mos sg13_lv_nmos XM0   ref   -2.0 [expr {$yC + 1.0}] top $novia
+mos sg13_lv_nmos XMOFF off    2.0 [expr {$yC + 1.0}] top $novia
+set ygap [expr {max([lindex $dev(XM0,bbox) 3], [lindex $dev(XMOFF,bbox) 3])}]
+set yE [expr {$ygap + 2.0}]
+mos sg13_lv_nmos XMEN  inv_n -2.0 $yE top $novia
+mos sg13_lv_pmos XMEP  inv_p  2.0 $yE top $novia
+
+#---- input capacitors -----------------------------------------------------------
+# Bottom plate (Metal5) on the tank, top plate (TopMetal1) on the clock gates.
+foreach {s name} {-1 XCCP 1 XCCN} {
+    place cap_cmim $name [list w $cw l $cl] [expr {$s * ($cw / 2.0 + 0.6 + 0.5)}] $ycap
+}
+
+#---- clock channel --------------------------------------------------------------
+foreach net {vss0 vss1 vss2 vss3} { hwire m3 $trk($net) -$xend $xend }
+foreach net {ckp ckn ib}          { hwire m3 $trk($net) -$xend $xend }
+hwire m3 $trk(vss0) -$xend $xend 0.6
+
+# clock gates: XMC1 and XMC4 on ckp, XMC2 and XMC3 on ckn
+foreach {name net} {XMC1 ckp XMC2 ckn XMC3 ckn XMC4 ckp} {
+    gate_to $name $trk($net)
+}
+foreach name {XMBT1 XMBT2} { gate_to $name $trk(ib) }
+
+# sources to vss3, drains up to the pair tails
+foreach {name up} {XMC1 {XMT1 XMT2} XMC2 {XML1 XML2} XMBT1 {XMB1 XMB2}
+                   XMC3 {XMT3 XMT4} XMC4 {XML3 XML4} XMBT2 {XMB3 XMB4}} {
+    set x [centre $name]
+    set ys [strap $name 0 -0.8]
+    set yd [strap $name 1  0.8]
+    foreach k {0 2} {
+        set xs [strip $name $k]
+        vwire m4 $xs $ys $trk(vss3)
+        v3 $xs $ys
+        v3 $xs $trk(vss3)
+    }
+    lassign $up a b
+    set yt [strap $a 0 -0.7]
+    strap $b 0 -0.7
+    rect m3 [strip $a 0] [expr {$yt - 0.36}] [strip $b 0] [expr {$yt + 0.36}]
+    vwire m4 $x $yd $yt
+    v3 $x $yd
+    v3 $x $yt
+    ring_to $name $trk(vss3)
+}
+
+# capacitor top plates up to the clock tracks
+foreach {name net} {XCCP ckp XCCN ckn} {
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set yv [expr {$y2 + 0.3 + 0.41}]
+    rect m6 [expr {$xc - 0.82}] [expr {$y2 - 1.2}] [expr {$xc + 0.82}] [expr {$yv + 0.82}]
+    rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
+    rect m5 [expr {$xc - 0.41}] [expr {$yv - 0.41}] [expr {$xc + 0.41}] [expr {$yv + 0.41}]
+    v4 $xc $yv
+    vwire m4 $xc $yv $trk($net)
+    v3 $xc $trk($net)
+}
+
+# bias resistors: bottom to the clock tracks, top to ib at the centre line
+foreach {name net s} {XRBP ckp -1 XRBN ckn 1} {
+    set x $dev($name,x)
+    v2 $x $dev($name,bot)
+    v3 $x $dev($name,bot)
+    vwire m4 $x $dev($name,bot) $trk($net)
+    v3 $x $trk($net)
+    v2 $x $dev($name,top)
+    hwire m3 $dev($name,top) $x 0
+}
+
+#---- ring channel wiring ----------------------------------------------------------
+foreach net {vss4 vss5 vss6 vss7 vss8} { hwire m3 $trk($net) -$xend $xend }
+foreach net {mi_n mq_n mi_p mq_p}      { hwire m3 $trk($net) -$xend $xend }
+
+# outputs of each pair device up to its track; gates by Metal2 risers
+foreach {name out gate} {
+    XMT1 mi_n mq_n   XMT2 mi_p mq_p   XML1 mi_n mi_p   XML2 mi_p mi_n
+    XMT3 mq_n mi_p   XMT4 mq_p mi_n   XML3 mq_n mq_p   XML4 mq_p mq_n
+    XMB1 {} mi_p     XMB2 {} mi_n     XMB3 {} mq_p     XMB4 {} mq_n} {
+    set x [centre $name]
+    set yd [strap $name 1 0.7]
+    if {$out ne ""} {
+        vwire m4 $x $yd $trk($out)
+        v3 $x $yd
+        v3 $x $trk($out)
+    }
+    gate_to $name $trk($gate)
+    ring_to $name $trk(vss4)
+}
+
+# loads: top to vdd, bottom to the outputs
+foreach {name net} {XRL1 mi_p XRL2 mi_n XRL3 mq_p XRL4 mq_n} {
+    set x $dev($name,x)
+    v2 $x $dev($name,bot)
+    v3 $x $dev($name,bot)
+    vwire m4 $x $dev($name,bot) $trk($net)
+    v3 $x $trk($net)
+}
+foreach {name buf} {XRB1 XMB2 XRB2 XMB1 XRB3 XMB4 XRB4 XMB3} {
+    set x [centre $buf]
+    v2 $x $dev($name,bot)
+    v3 $x $dev($name,bot)
+    vwire m4 $x $dev($name,bot) [expr {$dev($buf,yc) + 0.7}]
+    v3 $x [expr {$dev($buf,yc) + 0.7}]
+}
+foreach name {XRL1 XRL2 XRL3 XRL4 XRB1 XRB2 XRB3 XRB4} {
+    set x $dev($name,x)
+    set yt $dev($name,top)
+    rect via2 [expr {$x - 1.5}] [expr {$yt - 0.1}] [expr {$x + 1.5}] [expr {$yt + 0.1}]
+    rect m3 [expr {$x - 1.6}] [expr {$yt - 0.15}] [expr {$x + 1.6}] $yvdd
+    ring_to $name $trk(vss8)
+}
+hwire m3 $yvdd -$xend $xend 1.0
+
+#---- centre devices -----------------------------------------------------------------
+# A single-finger device with its source on side (-1 left, 1 right): the source
+# joins the ring in Metal1, the drain and the top gate get a via1 each where
+# Metal1 keeps 0.18 um from its neighbours. Returns the gate and drain via1 points.
+proc small {name side} {
+    global dev
+    set xl $dev($name,x0)
+    set xm [expr {$xl + $dev($name,pitch) / 2.0}]
+    set yc $dev($name,yc)
+    set yg [expr {$yc + $dev($name,wf) / 2 + 0.22}]
+    set xs [expr {$xm + $side * $dev($name,pitch) / 2.0}]
+    set xd [expr {$xm - $side * $dev($name,pitch) / 2.0}]
+    set xr [expr {$xm + $side * 0.765}]
+    rect m1 $xr [expr {$yc - 0.08}] $xs [expr {$yc + 0.08}]
+    set d1 [expr {$xd + $side * 0.2}]
+    set d2 [expr {$xd - $side * 0.25}]
+    rect m1 $d1 [expr {$yc - 0.11}] $d2 [expr {$yc + 0.11}]
+    set xdv [expr {($d1 + $d2) / 2.0}]
+    set g1 [expr {$xs + $side * 0.25}]
+    set g2 [expr {$xs - $side * 0.04}]
+    rect m1 $g1 [expr {$yg - 0.11}] $g2 [expr {$yg + 0.11}]
+    set xgv [expr {($g1 + $g2) / 2.0}]
+    set yb [expr {$yc - $dev($name,wf) / 2 - 0.22}]
+    rect m1 [expr {$xm - 0.3}] [expr {$yb - 0.08}] [expr {$xm + 0.3}] [expr {$yb + 0.08}]
+    foreach {x y} [list $xdv $yc $xgv $yg] {
+        cut via1 $x $y
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+    return [list $xgv $yg $xdv $yc]
+}
+lassign [small XM0   -1] xg0 yg0 xd0 yd0
+lassign [small XMOFF  1] xgo ygo xdo ydo
+lassign [small XMEN  -1] xgn ygn xdn ydn
+lassign [small XMEP   1] xgp ygp xdp ydp
+
+ring_to XM0   $trk(vss8)
+ring_to XMOFF $trk(vss8)
+ring_to XRBP  $trk(vss3)
+ring_to XRBN  $trk(vss3)
+lassign $dev(XMEN,bbox) x1 y1 x2 y2
+foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] {
+    vwire m1 $x [expr {[lindex $dev(XM0,bbox) 3] - 0.46}] [expr {$y1 + 0.46}] 0.16
+}
+
+# ib: reference diode, off switch, bias resistors, buffer tails
+set yib  [expr {$ygap + 0.55}]
+set yenb [expr {$yib + 0.8}]
+foreach {x y} [list $xg0 $yg0 $xd0 $yd0 $xdo $ydo] {
+    vwire m2 $x $y $yib 0.2
+    v2 $x $yib
+}
+hwire m3 $yib $xg0 $xdo
+vwire m4 0 $yib $trk(ib)
+foreach y [list $yib $dev(XRBP,top) $trk(ib)] { v3 0 $y }
+
+# enb: inverter drains to the off switch gate
+foreach {x y} [list $xgo $ygo $xdn $ydn $xdp $ydp] {
+    vwire m2 $x $y $yenb 0.2
+    v2 $x $yenb
+}
+hwire m3 $yenb $xdn $xgo
+
+# en: inverter gates
+set yen [expr {max($ygn, $ygp) + 1.0}]
+foreach {x y} [list $xgn $ygn $xgp $ygp] {
+    vwire m2 $x $y $yen 0.2
+    v2 $x $yen
+}
+hwire m3 $yen $xgn $xgp
+
+# XMEP ring (n-well) to vdd
+lassign $dev(XMEP,bbox) x1 y1 x2 y2
+set x [expr {$x2 - 0.46}]
+set y [expr {$yen + 0.9}]
+vwire m1 $x [expr {$y2 - 0.46}] $y 0.16
+stack $x $y
+vwire m3 $x $y $yvdd
+
+#---- vss shields tied at both ends ----------------------------------------------------
+foreach s {-1 1} {
+    set x [expr {$s * ($xend - 0.2)}]
+    vwire m4 $x $trk(vss0) $trk(vss8)
+    foreach net {vss0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8} { v3 $x $trk($net) }
+}
+
+#---- ports ----------------------------------------------------------------------------
+proc pin {name layer x y} {
+    box [fmt [expr {$x - 0.1}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.1}]]um [fmt [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+foreach {name net} {XCCP ip XCCN in} {
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    rect m5 [expr {$xc - 1.0}] [expr {$y1 - 1.0}] [expr {$xc + 1.0}] [expr {$y1 + 0.5}]
+    pin $net m5 $xc [expr {$y1 - 0.5}]
+}
+set ymid [expr {($trk(vss4) + $trk(vss8)) / 2}]
+foreach {buf net} {XMB1 i_n XMB2 i_p XMB3 q_n XMB4 q_p} {
+    pin $net m4 [centre $buf] $ymid
+}
+pin en  m3 0 $yen
+pin ib  m3 0 $trk(ib)
+pin vdd m3 0 $yvdd
+pin vss m3 0 $trk(vss0)
+
+gds write quad_div.gds
+puts "quad_div.tcl: written quad_div.gds"
+quit -noprompt
