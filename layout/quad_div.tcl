@@ -21,7 +21,8 @@ set size(cin)     {7     7}         ;# XCCP, XCCN
 
 #---- floorplan ----------------------------------------------------------------
 set wire   0.3     ;# signal width on Metal3 and Metal4
-set pitch  0.8     ;# channel track pitch
+set pitch  1.2     ;# clock channel track pitch
+set rpitch 1.0     ;# ring channel track pitch
 set gap    0.6     ;# between device rings
 set pairgap 0.4    ;# between the two devices of a pair
 
@@ -233,7 +234,7 @@ foreach n {XMT1 XMB1} { set topB [expr {max($topB, [lindex $dev($n,bbox) 3])}] }
 # the full width, so I and Q see the same wire.
 set yup [expr {$topB + 0.7}]
 foreach {k net} {0 vss4 1 mi_n 2 vss5 3 mq_n 4 vss6 5 mi_p 6 vss7 7 mq_p 8 vss8} {
-    set trk($net) [expr {$yup + $k * $pitch}]
+    set trk($net) [expr {$yup + $k * $rpitch}]
 }
 set yC [expr {$trk(vss8) + 0.7}]
 
@@ -268,9 +269,11 @@ foreach {s name} {-1 XCCP 1 XCCN} {
 }
 
 #---- clock channel --------------------------------------------------------------
-foreach net {vss0 vss1 vss2 vss3} { hwire m3 $trk($net) -$xend $xend }
-foreach net {ckp ckn ib}          { hwire m3 $trk($net) -$xend $xend }
-hwire m3 $trk(vss0) -$xend $xend 0.6
+# Each clock track spans its own sample switch on one side and latch switch on
+# the other, so ckp and ckn are mirror images of equal length.
+foreach net {vss0 vss1 vss2 vss3 ib} { hwire m3 $trk($net) -$xend $xend }
+hwire m3 $trk(ckp) [expr {-$cT - 2.0}] [expr {$cL + 2.0}]
+hwire m3 $trk(ckn) [expr {-$cL - 2.0}] [expr {$cT + 2.0}]
 
 # clock gates: XMC1 and XMC4 on ckp, XMC2 and XMC3 on ckn
 foreach {name net} {XMC1 ckp XMC2 ckn XMC3 ckn XMC4 ckp} {
@@ -326,7 +329,10 @@ foreach {name net s} {XRBP ckp -1 XRBN ckn 1} {
 
 #---- ring channel wiring ----------------------------------------------------------
 foreach net {vss4 vss5 vss6 vss7 vss8} { hwire m3 $trk($net) -$xend $xend }
-foreach net {mi_n mq_n mi_p mq_p}      { hwire m3 $trk($net) -$xend $xend }
+set far  [expr {$cB + $half + 0.5}]
+set near [expr {$cT + $half + 0.5}]
+foreach net {mi_n mi_p} { hwire m3 $trk($net) -$far $near }
+foreach net {mq_n mq_p} { hwire m3 $trk($net) -$near $far }
 
 # outputs of each pair device up to its track; gates by Metal2 risers
 foreach {name out gate} {
@@ -468,6 +474,10 @@ foreach {name net} {XCCP ip XCCN in} {
 set ymid [expr {($trk(vss4) + $trk(vss8)) / 2}]
 foreach {buf net} {XMB1 i_n XMB2 i_p XMB3 q_n XMB4 q_p} {
     pin $net m4 [centre $buf] $ymid
+}
+foreach net {mi_p mi_n mq_p mq_n} {
+    box [fmt [expr {-0.1}]]um [fmt [expr {$trk($net) - 0.1}]]um 0.1um [fmt [expr {$trk($net) + 0.1}]]um
+    label $net c m3
 }
 pin en  m3 0 $yen
 pin ib  m3 0 $trk(ib)
