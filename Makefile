@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -29,6 +29,9 @@ build/layout/quad_div.gds: layout/quad_div.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/quad_div.tcl > magic.log 2>&1
 	grep -q '^quad_div.tcl: written' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
 #---- test command, as CI runs it ----------------------------------------------
 test: setup layout

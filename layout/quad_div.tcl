@@ -20,7 +20,6 @@ set size(rbias)   {0.5   4.7}       ;# XRBP, XRBN
 set size(cin)     {7     7}         ;# XCCP, XCCN
 
 #---- floorplan ----------------------------------------------------------------
-set wire   0.3     ;# signal width on Metal3 and Metal4
 set pitch  1.2     ;# clock channel track pitch
 set rpitch 1.0     ;# ring channel track pitch
 set gap    0.6     ;# between device rings
@@ -142,10 +141,11 @@ proc centre {name} {
 }
 
 # Metal3 strap across the even (outer) or odd (inner) strips of a device, one
-# via2 pair on each, at dy from the strips' centre.
-proc strap {name parity dy} {
+# via2 pair on each, below (side -1) or above (side 1) the strips' centre.
+proc strap {name parity side} {
     global dev
-    set y [expr {$dev($name,yc) + $dy}]
+    set dy [expr {max(0.47, min(0.8, $dev($name,wf) / 2 - 0.5))}]
+    set y [expr {$dev($name,yc) + $side * $dy}]
     set xs {}
     for {set k $parity} {$k < $dev($name,n)} {incr k 2} {
         set x [strip $name $k]
@@ -184,7 +184,7 @@ proc ring_to {name ytrack} {
 # (row A), pairs (row B), ring channel, loads (row C), vdd.
 lassign $size(cin) cw cl
 set ycap  0.0
-set ylow  [expr {$ycap + $cl + 1.2 + 2.0}]   ;# vss rail of the clock channel
+set ylow  [expr {$ycap + $cl + 1.2 + 2.0}]   ;# lowest line of the clock channel
 foreach {k net} {0 vss0 1 ckp 2 vss1 3 ckn 4 vss2 5 ib 6 vss3} {
     set trk($net) [expr {$ylow + $k * $pitch}]
 }
@@ -193,13 +193,18 @@ set yA [expr {$trk(vss3) + 0.7}]
 #---- columns, right half; the left half is its mirror ------------------------
 # Centre: bias resistors, reference and enable. Then track pairs (T), latch
 # pairs (L) and output buffers (B), outwards.
-set devw   3.98
+# generator extents: a MOS ring is nf (l + 0.38) + 1.94 wide, an rppd ring w + 2.04
+set devw 0
+foreach key {track latch buffer clock buftail} {
+    lassign $size($key) w l ng
+    set devw [expr {max($devw, $ng * ($l + 0.38) + 1.94)}]
+}
+set resw [expr {max([lindex $size(rload) 0], [lindex $size(rbuf) 0]) + 2.04}]
 set xT0    3.4
 set cT     [expr {$xT0 + $devw + $pairgap / 2}]
 set xL0    [expr {$xT0 + 2 * $devw + $pairgap + $gap}]
 set cL     [expr {$xL0 + $devw + $pairgap / 2}]
 set xB0    [expr {$xL0 + 2 * $devw + $pairgap + $gap}]
-set resw   6.04
 set cB     [expr {$xB0 + $resw + $pairgap / 2}]
 set half   [expr {$devw / 2 + $pairgap / 2}]
 set rhalf  [expr {$resw / 2 + $pairgap / 2}]
@@ -230,8 +235,9 @@ set topB 0
 foreach n {XMT1 XMB1} { set topB [expr {max($topB, [lindex $dev($n,bbox) 3])}] }
 
 #---- ring channel -------------------------------------------------------------
-# Each output of the ring has its own track between vss shields, all four over
-# the full width, so I and Q see the same wire.
+# Each output of the ring has its own track between vss shields. The I tracks run
+# from the left buffers to the right track pair and the Q tracks mirror them, so
+# all four are of one length.
 set yup [expr {$topB + 0.7}]
 foreach {k net} {0 vss4 1 mi_n 2 vss5 3 mq_n 4 vss6 5 mi_p 6 vss7 7 mq_p 8 vss8} {
     set trk($net) [expr {$yup + $k * $rpitch}]
@@ -285,8 +291,8 @@ foreach name {XMBT1 XMBT2} { gate_to $name $trk(ib) }
 foreach {name up} {XMC1 {XMT1 XMT2} XMC2 {XML1 XML2} XMBT1 {XMB1 XMB2}
                    XMC3 {XMT3 XMT4} XMC4 {XML3 XML4} XMBT2 {XMB3 XMB4}} {
     set x [centre $name]
-    set ys [strap $name 0 -0.8]
-    set yd [strap $name 1  0.8]
+    set ys [strap $name 0 -1]
+    set yd [strap $name 1  1]
     foreach k {0 2} {
         set xs [strip $name $k]
         vwire m4 $xs $ys $trk(vss3)
@@ -294,8 +300,8 @@ foreach {name up} {XMC1 {XMT1 XMT2} XMC2 {XML1 XML2} XMBT1 {XMB1 XMB2}
         v3 $xs $trk(vss3)
     }
     lassign $up a b
-    set yt [strap $a 0 -0.7]
-    strap $b 0 -0.7
+    set yt [strap $a 0 -1]
+    strap $b 0 -1
     rect m3 [strip $a 0] [expr {$yt - 0.36}] [strip $b 0] [expr {$yt + 0.36}]
     vwire m4 $x $yd $yt
     v3 $x $yd
@@ -317,7 +323,7 @@ foreach {name net} {XCCP ckp XCCN ckn} {
 }
 
 # bias resistors: bottom to the clock tracks, top to ib at the centre line
-foreach {name net s} {XRBP ckp -1 XRBN ckn 1} {
+foreach {name net} {XRBP ckp XRBN ckn} {
     set x $dev($name,x)
     v2 $x $dev($name,bot)
     v3 $x $dev($name,bot)
@@ -340,7 +346,8 @@ foreach {name out gate} {
     XMT3 mq_n mi_p   XMT4 mq_p mi_n   XML3 mq_n mq_p   XML4 mq_p mq_n
     XMB1 {} mi_p     XMB2 {} mi_n     XMB3 {} mq_p     XMB4 {} mq_n} {
     set x [centre $name]
-    set yd [strap $name 1 0.7]
+    set yd [strap $name 1 1]
+    set dev($name,yd) $yd
     if {$out ne ""} {
         vwire m4 $x $yd $trk($out)
         v3 $x $yd
@@ -362,8 +369,8 @@ foreach {name buf} {XRB1 XMB2 XRB2 XMB1 XRB3 XMB4 XRB4 XMB3} {
     set x [centre $buf]
     v2 $x $dev($name,bot)
     v3 $x $dev($name,bot)
-    vwire m4 $x $dev($name,bot) [expr {$dev($buf,yc) + 0.7}]
-    v3 $x [expr {$dev($buf,yc) + 0.7}]
+    vwire m4 $x $dev($name,bot) $dev($buf,yd)
+    v3 $x $dev($buf,yd)
 }
 foreach name {XRL1 XRL2 XRL3 XRL4 XRB1 XRB2 XRB3 XRB4} {
     set x $dev($name,x)
@@ -475,7 +482,7 @@ set ymid [expr {($trk(vss4) + $trk(vss8)) / 2}]
 foreach {buf net} {XMB1 i_n XMB2 i_p XMB3 q_n XMB4 q_p} {
     pin $net m4 [centre $buf] $ymid
 }
-foreach net {mi_p mi_n mq_p mq_n} {
+foreach net {mi_p mi_n mq_p mq_n ckp ckn} {
     box [fmt [expr {-0.1}]]um [fmt [expr {$trk($net) - 0.1}]]um 0.1um [fmt [expr {$trk($net) + 0.1}]]um
     label $net c m3
 }
