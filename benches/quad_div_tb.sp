@@ -73,6 +73,15 @@ vti11p  oip11  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
 vti11n  oin11  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
 vtq11p  oqp11  0  pulse(-0.3 0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
 vtq11n  oqn11  0  pulse(0.3 -0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
+* pair 12: +0.3 ps rising, -0.9 ps falling; pair 13: -0.9 ps rising, +0.3 ps falling
+vti12p  oip12  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti12n  oin12  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq12p  oqp12  0  pulse(-0.3 0.3 {1n+0.5/fin+0.3p} 40p 40p {1/fin-40p-1.2p} {2/fin})
+vtq12n  oqn12  0  pulse(0.3 -0.3 {1n+0.5/fin+0.3p} 40p 40p {1/fin-40p-1.2p} {2/fin})
+vti13p  oip13  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vti13n  oin13  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
+vtq13p  oqp13  0  pulse(-0.3 0.3 {1n+0.5/fin-0.9p} 40p 40p {1/fin-40p+1.2p} {2/fin})
+vtq13n  oqn13  0  pulse(0.3 -0.3 {1n+0.5/fin-0.9p} 40p 40p {1/fin-40p+1.2p} {2/fin})
 
 .control
 set num_threads=1
@@ -95,7 +104,7 @@ end
 print swing_mv
 
 * spacing error: I to Q on rising and on falling crossings, two output periods each
-foreach k 0 4 5 6 7 8 9 10 11
+foreach k 0 4 5 6 7 8 9 10 11 12 13
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
   meas tran t1 when di=0 rise=1 td=2n
@@ -118,7 +127,7 @@ foreach k 0 4 5 6 7 8 9 10 11
   end
 end
 
-* worst of the known pairs, in both orders
+* worst of the known pairs, in both orders, and of rising against falling
 let test_a = e4
 foreach k 5 6 7
   if abs(e$k) > abs(test_a)
@@ -138,6 +147,14 @@ if abs(test_a + 1.3) > 0.02
 end
 if abs(test_b - 1.3) > 0.02
   echo "error: spacing measurement gave $&test_b ps on a known +1.3 ps"
+  let selftest_ok = 0
+end
+if abs(e12 + 0.9) > 0.02
+  echo "error: spacing measurement gave $&e12 ps on a known -0.9 ps falling"
+  let selftest_ok = 0
+end
+if abs(e13 + 0.9) > 0.02
+  echo "error: spacing measurement gave $&e13 ps on a known -0.9 ps rising"
   let selftest_ok = 0
 end
 if swing_mv < 50
