@@ -357,9 +357,21 @@ foreach {name out gate} {
     ring_to $name $trk(vss4)
 }
 
-# loads: top to vdd, bottom to the outputs
+# loads: top to vdd, bottom to the outputs. A load's Metal4 drop takes the point of
+# its terminal farthest from the pair devices' drops below.
+set drops {}
+foreach name {XMT1 XMT2 XML1 XML2 XMB1 XMB2 XMT3 XMT4 XML3 XML4 XMB3 XMB4} {
+    lappend drops [centre $name]
+}
 foreach {name net} {XRL1 mi_p XRL2 mi_n XRL3 mq_p XRL4 mq_n} {
-    set x $dev($name,x)
+    set reach [expr {($dev($name,x) > 0 ? 1 : -1) * ([lindex $size(rload) 0] / 2.0 - 0.3)}]
+    set best -1
+    foreach dx [list 0 [expr {-$reach}] $reach] {
+        set xc [expr {$dev($name,x) + $dx}]
+        set clear 1e9
+        foreach xd $drops { set clear [expr {min($clear, abs($xc - $xd))}] }
+        if {$clear > $best + 0.01} { set best $clear; set x $xc }
+    }
     v2 $x $dev($name,bot)
     v3 $x $dev($name,bot)
     vwire m4 $x $dev($name,bot) $trk($net)
