@@ -158,14 +158,32 @@ proc strap {name parity side} {
 }
 
 # gate bar to a Metal3 track by a Metal2 riser on the gate nearest the centre line
-proc gate_to {name ytrack} {
+proc riser {name} {
     global dev
     set x [centre $name]
     if {$dev($name,n) % 2} {
         set x [expr {$x - ($x > 0 ? 1 : -1) * $dev($name,pitch) / 2.0}]
     }
+    return $x
+}
+proc gate_to {name ytrack} {
+    global dev
+    set x [riser $name]
     vwire m2 $x $dev($name,yg) $ytrack 0.2
     v2 $x $ytrack
+}
+
+# The drain's Metal4 drop sits on the odd strip farthest from the gate riser, so
+# that the two do not run side by side.
+proc drop {name} {
+    global dev
+    set xr [riser $name]
+    set best -1
+    for {set k 1} {$k < $dev($name,n)} {incr k 2} {
+        set x [strip $name $k]
+        if {abs($x - $xr) > $best + 0.001} { set best [expr {abs($x - $xr)}]; set xd $x }
+    }
+    return $xd
 }
 
 # guard ring corner to a vss shield: Metal1 from the ring, via1 and via2
@@ -290,10 +308,11 @@ foreach name {XMBT1 XMBT2} { gate_to $name $trk(ib) }
 # sources to vss3, drains up to the pair tails
 foreach {name up} {XMC1 {XMT1 XMT2} XMC2 {XML1 XML2} XMBT1 {XMB1 XMB2}
                    XMC3 {XMT3 XMT4} XMC4 {XML3 XML4} XMBT2 {XMB3 XMB4}} {
-    set x [centre $name]
+    set x [drop $name]
     set ys [strap $name 0 -1]
     set yd [strap $name 1  1]
-    foreach k {0 2} {
+    set last [expr {2 * (($dev($name,n) - 1) / 2)}]
+    foreach k [list 0 $last] {
         set xs [strip $name $k]
         vwire m4 $xs $ys $trk(vss3)
         v3 $xs $ys
@@ -345,7 +364,7 @@ foreach {name out gate} {
     XMT1 mi_n mq_n   XMT2 mi_p mq_p   XML1 mi_n mi_p   XML2 mi_p mi_n
     XMT3 mq_n mi_p   XMT4 mq_p mi_n   XML3 mq_n mq_p   XML4 mq_p mq_n
     XMB1 {} mi_p     XMB2 {} mi_n     XMB3 {} mq_p     XMB4 {} mq_n} {
-    set x [centre $name]
+    set x [drop $name]
     set yd [strap $name 1 1]
     set dev($name,yd) $yd
     if {$out ne ""} {
@@ -361,7 +380,7 @@ foreach {name out gate} {
 # its terminal farthest from the pair devices' drops below.
 set drops {}
 foreach name {XMT1 XMT2 XML1 XML2 XMB1 XMB2 XMT3 XMT4 XML3 XML4 XMB3 XMB4} {
-    lappend drops [centre $name]
+    lappend drops [drop $name]
 }
 foreach {name net} {XRL1 mi_p XRL2 mi_n XRL3 mq_p XRL4 mq_n} {
     set reach [expr {($dev($name,x) > 0 ? 1 : -1) * ([lindex $size(rload) 0] / 2.0 - 0.3)}]
@@ -378,7 +397,7 @@ foreach {name net} {XRL1 mi_p XRL2 mi_n XRL3 mq_p XRL4 mq_n} {
     v3 $x $trk($net)
 }
 foreach {name buf} {XRB1 XMB2 XRB2 XMB1 XRB3 XMB4 XRB4 XMB3} {
-    set x [centre $buf]
+    set x [drop $buf]
     v2 $x $dev($name,bot)
     v3 $x $dev($name,bot)
     vwire m4 $x $dev($name,bot) $dev($buf,yd)
@@ -492,7 +511,7 @@ foreach {name net} {XCCP ip XCCN in} {
 }
 set ymid [expr {($trk(vss4) + $trk(vss8)) / 2}]
 foreach {buf net} {XMB1 i_n XMB2 i_p XMB3 q_n XMB4 q_p} {
-    pin $net m4 [centre $buf] $ymid
+    pin $net m4 [drop $buf] $ymid
 }
 foreach net {mi_p mi_n mq_p mq_n ckp ckn} {
     box [fmt [expr {-0.1}]]um [fmt [expr {$trk($net) - 0.1}]]um 0.1um [fmt [expr {$trk($net) + 0.1}]]um
