@@ -101,6 +101,9 @@ proc mos {gen name key x y gates {extra {}}} {
     global dev size
     lassign $size($key) w l ng
     set wf [expr {round(100.0 * $w / $ng) / 100.0}]
+    # Metal2 only where the straps land: the even strips' lower part, the odd
+    # strips' upper part. Full-length Metal2 doubled the output-to-tail coupling.
+    if {$extra eq ""} { set extra {viadrn +45 viasrc -45} }
     place $gen $name [list w $wf l $l nf $ng guard 1 conn_gates 1 topc 1 botc 1 {*}$extra] $x $y
     if {$ng == 1} {
         lassign [label_at $name D] x0 yc
