@@ -36,8 +36,11 @@ cpqn  pq_n  0  180f
 
 * A symmetric ring stays at its balanced point in a noiseless run, and from a one-sided
 * kick it takes nanoseconds to divide at ss, so the run starts from the running state
-* (latch outputs as at a rising clock crossing in a tt run).
+* (latch outputs as at a rising clock crossing in a tt run). The outputs start level, so
+* the pre_buf coupling capacitors start with equal charge and add no offset that decays
+* through the measurement.
 .ic v(xdiv.mi_p)={vdd-0.07} v(xdiv.mi_n)={vdd-0.35} v(xdiv.mq_p)={vdd-0.12} v(xdiv.mq_n)={vdd-0.32}
+.ic v(oip0)={vdd-0.23} v(oin0)={vdd-0.23} v(oqp0)={vdd-0.23} v(oqn0)={vdd-0.23}
 
 *---- known spacing errors for the measurement ---------------------------------
 * pairs 4-7: -1.3, +0.8, +0.2, +0.5 ps (worst first); pairs 8-11: +0.5, +0.2, -0.8, +1.3 ps

@@ -10,7 +10,7 @@ set size(track)   {12    0.13  4}   ;# XMT1-4
 set size(latch)   {12    0.13  4}   ;# XML1-4
 set size(buftail) {14    0.35  3}   ;# XMBT1-2
 set size(buffer)  {16    0.13  4}   ;# XMB1-4
-set size(ref)     {0.35  0.13  1}   ;# XM0
+set size(ref)     {0.18  0.13  1}   ;# XM0
 set size(off)     {1     0.13  1}   ;# XMOFF
 set size(inv_n)   {0.3   0.13  1}   ;# XMEN
 set size(inv_p)   {0.5   0.13  1}   ;# XMEP
@@ -112,8 +112,9 @@ proc mos {gen name key x y gates {extra {}}} {
         lassign [label_at $name D0] x0 yc
         lassign [label_at $name S1] x1
     }
+    # the gate contacts stand at least 0.37 um from the strips' centre
     if {$gates eq "top"} { set side 1 } else { set side -1 }
-    set yg [expr {$yc + $side * ($wf / 2 + 0.22)}]
+    set yg [expr {$yc + $side * (max($wf, 0.3) / 2 + 0.22)}]
     set dev($name,x0)    $x0
     set dev($name,pitch) [expr {$x1 - $x0}]
     set dev($name,n)     [expr {$ng + 1}]
@@ -424,10 +425,10 @@ proc small {name side} {
     set xl $dev($name,x0)
     set xm [expr {$xl + $dev($name,pitch) / 2.0}]
     set yc $dev($name,yc)
-    set yg [expr {$yc + $dev($name,wf) / 2 + 0.22}]
+    set yg $dev($name,yg)
     set xs [expr {$xm + $side * $dev($name,pitch) / 2.0}]
     set xd [expr {$xm - $side * $dev($name,pitch) / 2.0}]
-    set xr [expr {$xm + $side * 0.765}]
+    set xr [expr {$xs + $side * 0.51}]
     rect m1 $xr [expr {$yc - 0.08}] $xs [expr {$yc + 0.08}]
     set d1 [expr {$xd + $side * 0.2}]
     set d2 [expr {$xd - $side * 0.25}]
@@ -437,7 +438,7 @@ proc small {name side} {
     set g2 [expr {$xs - $side * 0.04}]
     rect m1 $g1 [expr {$yg - 0.11}] $g2 [expr {$yg + 0.11}]
     set xgv [expr {($g1 + $g2) / 2.0}]
-    set yb [expr {$yc - $dev($name,wf) / 2 - 0.22}]
+    set yb [expr {2 * $yc - $yg}]
     rect m1 [expr {$xm - 0.3}] [expr {$yb - 0.08}] [expr {$xm + 0.3}] [expr {$yb + 0.08}]
     foreach {x y} [list $xdv $yc $xgv $yg] {
         cut via1 $x $y
