@@ -12,7 +12,9 @@ track. `make layout` writes build/layout/quad_div.gds and adds EXTBlock over the
 (`layout/extblock.py`), since Magic writes rppd without it.
 
 These are the failures met in drawing it, each with its cause, its fix and the run that
-showed it. Figures are from the extracted layout unless a line says schematic.
+showed it. Figures are from the extracted layout unless a line says schematic. Sections 1
+to 10 use the netlist of main at 55e756f (XM0 0.35 µm, pre_buf coupled directly), 11 to 14
+that of branch chain at e8c9571.
 
 ## 1 Input capacitors touching, ip and in shorted
 
@@ -112,13 +114,38 @@ After 9 the divider ran at ss with 119 mV of swing against 266 mV for the schema
   fell from 7.6 to 4.4 fF and the swing at ss rose to 158 mV. The drain drops also moved
   to the strip farthest from each gate riser.
 - Run: `signoff sim signoff/quad_div.toml quad_div --corner ss`, commits 0ea794d and 83c1dfc.
-- Open: 158 mV at ss is still 60 % of the schematic's swing; the rest is the latches'
-  wiring and device metal, and more margin needs larger latch gain.
+- Left: 158 mV at ss was still 60 % of the schematic's swing with that netlist; with the
+  0.18 µm reference of 11 it is 271 mV against 318 mV (section 13).
 
-## 11 Results
+## 11 The redraw for a 0.18 µm reference diode
 
-The extracted wiring capacitance of each port and inner node, from `signoff extract
-signoff/quad_div.toml` at commit 83c1dfc (capacitance only, total 233 fF), is as follows.
+The netlist of branch chain at e8c9571 narrows XM0 to 0.18 µm. Drawn with the rules of 3,
+it failed M1.a and M1.b at XM0.
+
+- Cause: under 0.3 µm the generator keeps the gate contacts 0.37 µm from the strips'
+  centre and widens the strip pitch to 0.57 µm, where 3 assumed w/2 + 0.22 and 0.51 µm.
+- Fix: gate contacts at max(w, 0.3)/2 + 0.22 µm, ring and pads placed from the strips.
+- Run: `signoff run signoff/quad_div.toml --only drc,lvs` with ip/ of chain e8c9571.
+
+## 12 Rising and falling spacing apart with the AC-coupled pre_buf
+
+With the pre_buf of chain e8c9571 (inputs through 300 fF and 10 kΩ) the schematic gave
++0.27 ps on rising crossings and -0.34 ps on falling ones at ss.
+
+- Cause: the bench's start state held the divider outputs apart, so the pre_buf coupling
+  capacitors started with unequal charge, which decays with 3.4 ns through the 2-3 ns
+  window.
+- Fix: the divider outputs start level (`.ic` at vdd - 0.23 V on all four); rising and
+  falling then agree within 0.13 ps, and err_ps is -0.066 ps.
+- Run: `signoff sim signoff/quad_div.toml quad_div --corner ss --schematic`, and the same
+  deck by hand printing each crossing.
+
+## 13 Results
+
+These figures are from commit 24ba361 of this layout with ip/quad_div.sp, ip/pre_buf.sp and
+ip/clk_buf.sp of branch chain at e8c9571, the netlist that the layout draws. The extracted
+wiring capacitance of each port and inner node, from `signoff extract
+signoff/quad_div.toml` (capacitance only, total 233 fF), is as follows.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
@@ -129,27 +156,27 @@ signoff/quad_div.toml` at commit 83c1dfc (capacitance only, total 233 fF), is as
 
 The I/Q spacing error at the divider's outputs, each loaded by a pre_buf, driven from the
 tank-like source at 8 GHz, is listed below with the output swing (peak differential, 2-3
-ns). The extracted figures are from `signoff run signoff/quad_div.toml` at commit 83c1dfc,
-the schematic ones from `signoff sim signoff/quad_div.toml quad_div --schematic` at commit
-610c38e. The limit is ±0.5 ps.
+ns). The extracted figures are from `signoff run signoff/quad_div.toml`, the schematic ones
+from `signoff sim signoff/quad_div.toml quad_div --schematic`. The limit is ±0.5 ps.
 
 | Corner | err_ps extracted | swing extracted (mV) | err_ps schematic | swing schematic (mV) |
 |---|---|---|---|---|
-| tt | 0.049 | 313 | -0.007 | 350 |
-| ss | -0.107 | 158 | -0.013 | 266 |
-| ff | 0.034 | 349 | -0.001 | 382 |
+| tt | 0.089 | 371 | -0.058 | 396 |
+| ss | 0.096 | 271 | -0.066 | 318 |
+| ff | 0.086 | 388 | -0.039 | 413 |
 
 The cell measures 3974 µm² (its bounding box, capacitors included). The whole
-`signoff run signoff/quad_div.toml` took 56 s, one bench run at one corner about 20 s.
+`signoff run signoff/quad_div.toml` took 66 s, one bench run at one corner about 20 s.
 
-## 12 Layout fault
+## 14 Layout fault
 
-`tests/faults/ckp_track_as_rail.patch` draws the ckp track 0.6 µm wide across the whole
-clock channel while ckn keeps its trimmed 0.3 µm track. DRC and LVS still pass. The row
-quad_div_skew catches it at every corner, as the following table from the same run shows.
+`tests/faults/ckp_track_as_rail.patch` draws the ckp track 1.0 µm wide across the whole
+clock channel, as the vdd line is, while ckn keeps its trimmed 0.3 µm track. DRC and LVS
+still pass. The row quad_div_skew catches it at tt and ff, as the following table from the
+same run shows.
 
 | Corner | err_ps with the fault |
 |---|---|
-| tt | -0.586 |
-| ss | -0.567 |
-| ff | -0.712 |
+| tt | -0.611 |
+| ss | -0.341 |
+| ff | -0.936 |
