@@ -1,8 +1,6 @@
 #-------------------------------------------------------------------------------
 # quad_div.tcl   Magic layout of the CML quadrature divider
 #-------------------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc quad_div.tcl
-# writes quad_div.gds in the working folder.
 
 #---- device sizes, as ip/quad_div.sp (total w um, l um, fingers) --------------
 set size(clock)   {14    0.13  4}   ;# XMC1-4
