@@ -175,14 +175,15 @@ def tank_hz(p, band, vtune):
     return 1e9 / np.sqrt(q)
 
 
-def fit_vco(corner, run_dir, ileg):
+def fit_vco(corner, run_dir, ileg, workers=1):
     """The oscillator with its real loads (detector buffer and divider on core A,
     quadrature divider on core B, the bias block's legs), each band a run from a kicked
     start stepped up in vtune: the tank model f(band, vtune), its misfit, the amplitude
-    near 8 GHz."""
+    near 8 GHz. workers above 1 run the bands side by side."""
+    from concurrent.futures import ThreadPoolExecutor
     vdd = corner_vdd(corner)
-    points = []
-    for band, vtunes in VCO_BANDS.items():
+
+    def band_run(band, vtunes):
         windows, vt, t_end = vco_schedule(vtunes)
         values = {f"b{i}": vdd * ((band >> i) & 1) for i in range(5)}
         values.update({
@@ -194,8 +195,12 @@ def fit_vco(corner, run_dir, ileg):
         _, folder = simulate("fit_vco", corner, Path(run_dir) / f"band{band}", values)
         w = measure.read_wrdata(folder / "vco_sweep.txt")
         t, vd = w["time"], w["vd"]
-        for v, (t0, t1) in zip(vtunes, windows):
-            points.append((band, v, window_frequency(t, vd, t0, t1, H_VCO), window_amplitude(t, vd, t0, t1)))
+        return [(band, v, window_frequency(t, vd, t0, t1, H_VCO), window_amplitude(t, vd, t0, t1))
+                for v, (t0, t1) in zip(vtunes, windows)]
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = [pool.submit(band_run, band, vtunes) for band, vtunes in VCO_BANDS.items()]
+        points = [point for job in runs for point in job.result()]
     bands, vts, f, amp = (np.array(c) for c in zip(*points))
     coef, misfit = fit_tank(bands, vts, f)
     kv_err = kvco_misfit(coef, bands, vts, f)
@@ -652,7 +657,8 @@ def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
     """Every fit at this corner, merged into the block parameters that the model reads.
     The hold path is fitted only when hold is set (the relock reads it); otherwise its
     parameters are zero. minutes, a dict, gets each fit's wall-clock minutes. workers
-    above 1 run the fits that don't wait for the oscillator's beside its chain."""
+    above 1 run the fits that don't wait for the oscillator's beside its chain, and the
+    oscillator's bands side by side."""
     import time
     from concurrent.futures import ThreadPoolExecutor
     if run_dir is None:
@@ -674,7 +680,7 @@ def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
     # oscillator chain: the detector and the hold path read its amplitude and lock point
     def chain():
         q = dict(p)
-        q.update(timed("vco", fit_vco, corner, run_dir, ileg))
+        q.update(timed("vco", fit_vco, corner, run_dir, ileg, workers))
         v0 = operating_vtune(q, N * F_REF)
         q.update(timed("sspd", fit_sspd, corner, run_dir, q["vco_amp_v"], v0, ileg))
         if hold:

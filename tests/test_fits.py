@@ -329,7 +329,7 @@ def test_parameters_same_with_workers(monkeypatch, tmp_path):
     for workers in (1, 4):
         seen = []
         _stand_ins(monkeypatch, seen)
-        monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.58, "points": []})
+        monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.58, "points": []})
         runs.append((fits.parameters("tt", tmp_path, workers=workers), sorted(seen)))
     assert runs[0] == runs[1]
     p = runs[0][0]
@@ -342,7 +342,7 @@ def test_parameters_same_with_workers(monkeypatch, tmp_path):
 def test_parameters_without_hold(monkeypatch, tmp_path):
     seen = []
     _stand_ins(monkeypatch, seen)
-    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.5})
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.5})
     p = fits.parameters("tt", tmp_path, hold=False, workers=3)
     assert "hold" not in seen
     assert p["hold_droop_mv"] == 0.0 and p["hold_offset_mv"] == 0.0
@@ -351,7 +351,7 @@ def test_parameters_without_hold(monkeypatch, tmp_path):
 def test_parameters_fit_failure_raises(monkeypatch, tmp_path):
     seen = []
     _stand_ins(monkeypatch, seen)
-    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg: {"vco_amp_v": 0.5})
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.5})
 
     def broken(corner, run_dir, ileg):
         raise RuntimeError("ngspice failed")
