@@ -34,9 +34,18 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
 #---- test command, as CI runs it ----------------------------------------------
+# The short quad_div sign-off runs on two cores beside sumloc's, and its log is printed
+# after it. sumloc's points get a quarter more slots than cores, because the lock bench's
+# points run two simulations each and the logic bench, started last, runs eight.
+SLOTS = $(shell echo $$(( $$(nproc) * 5 / 4 )))
 test: setup layout
 	$(PY) -m pytest -q tests
-	set -e; for c in signoff/sumloc.toml signoff/quad_div.toml; do signoff run $$c; done
+	@mkdir -p build
+	signoff run -j 2 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \
+	  sumloc=0; signoff run -j $(SLOTS) signoff/sumloc.toml || sumloc=$$?; \
+	  drawn=0; wait $$divider || drawn=$$?; \
+	  echo "== signoff run signoff/quad_div.toml =="; cat build/quad_div.signoff.log; \
+	  test $$sumloc -eq 0 -a $$drawn -eq 0
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 
