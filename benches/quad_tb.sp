@@ -2,9 +2,9 @@ SUMLOC quad_tb
 *-------------------------------------------------------------------------------
 * quad_tb.sp   quadrature spacing, swing, slope and power
 *-------------------------------------------------------------------------------
-.include {ROOT}/ip/quad_div.sp
-.include {ROOT}/ip/pre_buf.sp
-.include {ROOT}/ip/clk_buf.sp
+.include $ROOT/ip/quad_div.sp
+.include $ROOT/ip/pre_buf.sp
+.include $ROOT/ip/clk_buf.sp
 
 .param fin=8e9
 .csparam tout={2/fin}
@@ -31,12 +31,19 @@ iq2  vdd_ib  ib_q2  10u
 iq3  vdd_ib  ib_q3  10u
 
 *---- tank-like source ---------------------------------------------------------
-* Each side of core B's tank as the divider sees it: vdd +-0.375 V through the tank's
-* 140 Ohm at resonance.
-vsp  tp  0  sin({vdd} 0.375 {fin})   ac  1  0
-vsn  tn  0  sin({vdd} -0.375 {fin})  ac  1  180
-rsp  tp  ckp  140
-rsn  tn  ckn  140
+* Core B's differential peak near 8 GHz at the corner (vco bench: 0.585 V at tt, 0.52 V
+* at ss, 0.665 V at ff), picked by the corner's coil Q, through each side's share of the
+* two coupled tanks at resonance, 2 pi f L Q / 4 with the coil's 2 nH. In the tank the
+* divider's 30 fF only retunes, so the source is raised by the divider it forms with the
+* resistor and the input keeps the tank's own amplitude.
+.param amp   = {coil_q < 10.5 ? 0.52 : (coil_q < 11.5 ? 0.585 : 0.665)}
+.param rtank = {25.13 * coil_q}                                    ; 2 pi 8 GHz 2 nH / 4, times Q
+.param vsrc  = {amp / 2 * sqrt(1 + (5.027e10 * rtank * 30e-15) ** 2)}
+.csparam rsrc={rtank}
+vsp  tp  0  sin({vdd} {vsrc} {fin})   ac  1  0
+vsn  tn  0  sin({vdd} {-vsrc} {fin})  ac  1  180
+rsp  tp  ckp  {rtank}
+rsn  tn  ckn  {rtank}
 
 *---- clock distribution -------------------------------------------------------
 xdiv  ckp  ckn  i_p  i_n  q_p  q_n  en  ib_qd  vdd_div  0  quad_div
@@ -69,8 +76,10 @@ clq2n  oqn2  0  30f
 clq3p  oqp3  0  30f
 clq3n  oqn3  0  30f
 
-* A symmetric ring stays at its balanced point in a noiseless run, so it starts from one state.
-.ic v(xdiv.mi_p)=1.2 v(xdiv.mi_n)=0.9
+* The ring starts at its balanced point, where every coupling capacitor holds its
+* steady-state charge, and a 10 fC kick sets its state; a latched start would leave each
+* capacitor a full swing away from its mean.
+ikq  xdiv.mi_n  xdiv.mi_p  pulse(0 0.4m 10p 5p 5p 20p 1)
 
 *---- known spacing errors for the measurement ---------------------------------
 * pairs 4-7: -1.3, +0.8, +0.2, +0.5 ps (worst first); pairs 8-11: +0.5, +0.2, -0.8, +1.3 ps
@@ -113,24 +122,24 @@ set num_threads=1
 * quad_div input capacitance at the balanced point
 op
 ac lin 1 8e9 8e9
-let yp = (v(tp) - v(ckp)) / 140 / v(ckp)
-let yn = (v(tn) - v(ckn)) / 140 / v(ckn)
+let yp = (v(tp) - v(ckp)) / rsrc / v(ckp)
+let yn = (v(tn) - v(ckn)) / rsrc / v(ckn)
 let cin_p_ff = real(imag(yp) / (2 * pi * frequency) * 1e15)
 let cin_n_ff = real(imag(yn) / (2 * pi * frequency) * 1e15)
 print cin_p_ff cin_n_ff
 
-* 200 steps a VCO cycle, judged over 2-3 ns
-tran 0.5p 3n 0 0.625p
+* 200 steps a VCO cycle, judged over 2.5-3.5 ns
+tran 0.5p 3.5n 0 0.625p
 
 * smallest lane swing, peak differential
 let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ihi max di from=2n to=3n
-  meas tran ilo min di from=2n to=3n
-  meas tran qhi max dq from=2n to=3n
-  meas tran qlo min dq from=2n to=3n
+  meas tran ihi max di from=2.5n to=3.5n
+  meas tran ilo min di from=2.5n to=3.5n
+  meas tran qhi max dq from=2.5n to=3.5n
+  meas tran qlo min dq from=2.5n to=3.5n
   let swi = (ihi - ilo) / 2 * 1e3
   let swq = (qhi - qlo) / 2 * 1e3
   if swi < swing_mv
@@ -146,7 +155,7 @@ print swing_mv
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ti when di=0 rise=1 td=2n
+  meas tran ti when di=0 rise=1 td=2.5n
   meas tran tq when dq=0 rise=1 td=$&ti
   let e$k = (tq - ti - tout / 4) * 1e12
 end
@@ -190,29 +199,28 @@ if selftest_ok > 0.5
   print err_ps
 end
 
-* slope at the lane buffer inputs
-let dpi = v(pi_p) - v(pi_n)
-let dpq = v(pq_p) - v(pq_n)
-let spi = deriv(dpi)
-let spq = deriv(dpq)
-meas tran sir find spi when dpi=0 rise=1 td=2n
-meas tran sif find spi when dpi=0 fall=1 td=2n
-meas tran sqr find spq when dpq=0 rise=1 td=2n
-meas tran sqf find spq when dpq=0 fall=1 td=2n
-let slope_mvps = abs(sir)
-foreach s sif sqr sqf
-  if abs($s) < slope_mvps
-    let slope_mvps = abs($s)
+* smallest slope at the lane buffer gates, behind their coupling capacitors
+let slope_mvps = 1e12
+foreach b i0 i1 i2 i3 q0 q1 q2 q3
+  let dg = v(x{$b}.gp) - v(x{$b}.gn)
+  let sg = deriv(dg)
+  meas tran sr find sg when dg=0 rise=1 td=2.5n
+  meas tran sf find sg when dg=0 fall=1 td=2.5n
+  if abs(sr) < slope_mvps
+    let slope_mvps = abs(sr)
+  end
+  if abs(sf) < slope_mvps
+    let slope_mvps = abs(sf)
   end
 end
 let slope_mvps = slope_mvps * 1e-9
 print slope_mvps
 
 * power over four output periods
-meas tran idiv avg i(vdiv) from=2n to=3n
-meas tran ipre avg i(vpre) from=2n to=3n
-meas tran ilan avg i(vlan) from=2n to=3n
-meas tran ibia avg i(vbia) from=2n to=3n
+meas tran idiv avg i(vdiv) from=2.5n to=3.5n
+meas tran ipre avg i(vpre) from=2.5n to=3.5n
+meas tran ilan avg i(vlan) from=2.5n to=3.5n
+meas tran ibia avg i(vbia) from=2.5n to=3.5n
 let p_div_mw = -idiv * vddv * 1e3
 let p_pre_mw = -ipre * vddv * 1e3
 let p_lane_mw = -ilan * vddv * 1e3

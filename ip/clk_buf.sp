@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* clk_buf.sp   CML lane clock buffer
+* clk_buf.sp   AC-coupled CML lane clock buffer
 *-------------------------------------------------------------------------------
 .subckt clk_buf inp inn outp outn en ib vdd vss
 
@@ -9,18 +9,43 @@ XMEN   enb  en   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.
 XMOFF  ib   enb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u   ; grounds the mirror gate when en is low
 
 *---- bias ---------------------------------------------------------------------
-XM0  ib    ib  vss  vss  sg13_lv_nmos  w=0.5u  l=0.35u  ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u    ; reference diode, 10 uA
-XMT  tail  ib  vss  vss  sg13_lv_nmos  w=36u   l=0.35u  ng=9  as=7.44p  ad=7.44p  ps=43.72u  pd=43.72u   ; 72 x, about 0.8 mA; Vdsat 0.15 V under sources at 0.35 V
+* The lane's I and Q delays follow their tails (about 0.02 ps per %), so the reference is
+* 4 um^2, which holds the tail to about 2 % a lane.
+XM0  ib    ib  vss  vss  sg13_lv_nmos  w=2u    l=2u  ng=1   as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u    ; reference diode, 10 uA
+XMT  tail  ib  vss  vss  sg13_lv_nmos  w=144u  l=2u  ng=36  as=29.8p  ad=29.8p  ps=170.9u  pd=170.9u   ; 72 x, about 0.8 mA
+
+*---- common mode replicas -----------------------------------------------------
+* Gates and lane both sit at the output's own level, vdd less half the tail times the
+* load, from 10 uA into 40 times the load.
+XMRI  vci  ib   vss  vss  sg13_lv_nmos  w=2u    l=2u  ng=1   as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u    ; 10 uA each
+XMRO  vco  ib   vss  vss  sg13_lv_nmos  w=2u    l=2u  ng=1   as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u
+XRRI  vdd  vci  vss  rppd  w=0.5u  l=31u                                                                  ; 16 kOhm
+XRRO  vdd  vco  vss  rppd  w=0.5u  l=31u
+XCRI  vci  vss  vss  vss  sg13_lv_nmos  w=5u  l=5u  ng=1  as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u          ; about 0.25 pF each
+XCRO  vco  vss  vss  vss  sg13_lv_nmos  w=5u  l=5u  ng=1  as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
+
+*---- input coupling -----------------------------------------------------------
+XCIP  gp   inp  cap_cmim  w=14u  l=14u                                                                    ; 300 fF, 87 % of the swing at the gates
+XCIN  gn   inn  cap_cmim  w=14u  l=14u
+XRBP  vci  gp   vss  rppd   w=0.5u  l=4.7u                                                                ; about 10 kOhm, 3.4 ns
+XRBN  vci  gn   vss  rppd   w=0.5u  l=4.7u
 
 *---- stage --------------------------------------------------------------------
 * 20 x 0.2 um gives the 4 um^2 that the lane's matching needs (3.9 mV um a device, 2.8 mV
 * the pair). L = 0.2 um, where Vt is lowest, gives the most gm for that area and input C.
-XMI1  outn  inp  tail  vss  sg13_lv_nmos  w=20u  l=0.2u  ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
-XMI2  outp  inn  tail  vss  sg13_lv_nmos  w=20u  l=0.2u  ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
-XRL1  vdd  outp  vss  rppd  w=4u  l=6u                                                                  ; 405 Ohm, +-0.32 V differential; 4 um wide for matching
-XRL2  vdd  outn  vss  rppd  w=4u  l=6u
+XMI1  don  gp  tail  vss  sg13_lv_nmos  w=20u  l=0.2u  ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XMI2  dop  gn  tail  vss  sg13_lv_nmos  w=20u  l=0.2u  ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XRL1  vdd  dop  vss  rppd  w=4u  l=6u                                                                     ; 405 Ohm; 4 um wide for matching
+XRL2  vdd  don  vss  rppd  w=4u  l=6u
+
+*---- output coupling ----------------------------------------------------------
+* At the lane end of the wire, so the capacitor works against the sampler's 30 fF alone.
+XCOP  outp  dop  cap_cmim  w=13u  l=13u                                                                   ; 255 fF, 89 % of the swing
+XCON  outn  don  cap_cmim  w=13u  l=13u
+XRLP  vco   outp  vss  rppd   w=0.5u  l=4.7u
+XRLN  vco   outn  vss  rppd   w=0.5u  l=4.7u
 
 *---- wire estimates -----------------------------------------------------------
-CWO1  outp  vss  20f   ; 100 um to the lane's samplers
-CWO2  outn  vss  20f
+CWO1  dop  vss  20f   ; 100 um to the lane's samplers
+CWO2  don  vss  20f
 .ends clk_buf
