@@ -128,18 +128,19 @@ let cin_p_ff = real(imag(yp) / (2 * pi * frequency) * 1e15)
 let cin_n_ff = real(imag(yn) / (2 * pi * frequency) * 1e15)
 print cin_p_ff cin_n_ff
 
-* 200 steps a VCO cycle, judged over 2.5-3.5 ns
-tran 0.5p 3.5n 0 0.625p
+* 200 steps a VCO cycle. The start's imbalance leaves the coupling capacitors a
+* transient of about 1 ns, under 0.01 ps by 4 ns, so the judged window is 4-5 ns.
+tran 0.5p 5n 0 0.625p
 
 * smallest lane swing, peak differential
 let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ihi max di from=2.5n to=3.5n
-  meas tran ilo min di from=2.5n to=3.5n
-  meas tran qhi max dq from=2.5n to=3.5n
-  meas tran qlo min dq from=2.5n to=3.5n
+  meas tran ihi max di from=4n to=5n
+  meas tran ilo min di from=4n to=5n
+  meas tran qhi max dq from=4n to=5n
+  meas tran qlo min dq from=4n to=5n
   let swi = (ihi - ilo) / 2 * 1e3
   let swq = (qhi - qlo) / 2 * 1e3
   if swi < swing_mv
@@ -155,7 +156,7 @@ print swing_mv
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ti when di=0 rise=1 td=2.5n
+  meas tran ti when di=0 rise=1 td=4n
   meas tran tq when dq=0 rise=1 td=$&ti
   let e$k = (tq - ti - tout / 4) * 1e12
 end
@@ -204,8 +205,8 @@ let slope_mvps = 1e12
 foreach b i0 i1 i2 i3 q0 q1 q2 q3
   let dg = v(x{$b}.gp) - v(x{$b}.gn)
   let sg = deriv(dg)
-  meas tran sr find sg when dg=0 rise=1 td=2.5n
-  meas tran sf find sg when dg=0 fall=1 td=2.5n
+  meas tran sr find sg when dg=0 rise=1 td=4n
+  meas tran sf find sg when dg=0 fall=1 td=4n
   if abs(sr) < slope_mvps
     let slope_mvps = abs(sr)
   end
@@ -217,10 +218,10 @@ let slope_mvps = slope_mvps * 1e-9
 print slope_mvps
 
 * power over four output periods
-meas tran idiv avg i(vdiv) from=2.5n to=3.5n
-meas tran ipre avg i(vpre) from=2.5n to=3.5n
-meas tran ilan avg i(vlan) from=2.5n to=3.5n
-meas tran ibia avg i(vbia) from=2.5n to=3.5n
+meas tran idiv avg i(vdiv) from=4n to=5n
+meas tran ipre avg i(vpre) from=4n to=5n
+meas tran ilan avg i(vlan) from=4n to=5n
+meas tran ibia avg i(vbia) from=4n to=5n
 let p_div_mw = -idiv * vddv * 1e3
 let p_pre_mw = -ipre * vddv * 1e3
 let p_lane_mw = -ilan * vddv * 1e3

@@ -70,13 +70,104 @@ With the divider stopped, microvolt residues still crossed zero and the deck rep
 
 ## 9 Mismatch far over the budget
 
-Thirty fixed mismatch seeds at tt gave err_ps a σ of 2.34 ps against the ±2 ps row at 3σ.
-This failure is open and stands as `quadrature_mismatch` in `signoff/pending`.
+Thirty fixed mismatch seeds at tt gave err_ps a σ of 2.34 ps against the ±2 ps row at 3σ
+(signoff sim quad at tt on the circuits of 55e756f, 140 Ω and 0.75 V drive).
 
 - Cause: quad_div's output buffers and pre_buf have a DC gain (about 1.9) above their
   4 GHz gain (about 0.5-1), so each turns its offset into time 2-4 times worse than offset
-  over input slope.
-- Fix: none yet. AC coupling every stage after the divider at its output is the plan's
-  next step.
-- Run: `benches/quad_tb.sp` at tt with the kit's mismatch sections, seeds 1-30, by a script
-  that is not in the project.
+  over input slope. Section 14 gives the contributors.
+- Fix: pre_buf and clk_buf take their inputs through MIM capacitors and bias their gates
+  from a replica drop, and clk_buf reaches its lane through MIM capacitors biased from a
+  replica of its own output level. A DC offset then stops at the next capacitor. The σ
+  fell to 0.76 ps at tt with the same drive (run on the working tree before e8c9571).
+- Run: `signoff sim signoff/sumloc.toml quad --corner tt -j 3`.
+
+## 10 AC-coupled chain still settling in the window
+
+Started as before, from a latched divider (`.ic`), every coupling capacitor charged to a
+full swing that the divider then left, and lane 0 read 0.14 ps at 1 ns, still 0.008 ps at
+5.5 ns, with 10 kΩ bias resistors (3.4 ns).
+
+- Cause: the operating point holds the latched state, which is a full swing away from
+  the mean that the capacitors settle to.
+- Fix: the bench starts at the balanced point, where each capacitor holds its
+  steady-state charge, and a 10 fC kick sets the divider's state, as in the lock bench.
+  The bias resistors are 2.5 kΩ (0.85 ns). The start's imbalance still leaves about
+  0.1 ps at 2 ns, so the judged window is 4-5 ns (under 0.01 ps there).
+- Run: tt and ss, lane 0 read every 0.5 ns over 6 ns, on a copy of the deck.
+
+## 11 Divider barely dividing with the tank's own amplitude
+
+The bench had driven quad_div with 0.75 V differential peak through 140 Ω at every
+corner. Core B gives 0.585 V at tt, 0.52 V at ss and 0.665 V at ff near 8 GHz (vco bench),
+through 2π f L Q / 4 a side (251-302 Ω). With that drive the divider's outputs fell to
+0.19 V at ss, the lanes to 0.125 V, and the lane gates' slope to 3.5 mV/ps.
+
+- Cause: the clock gates, biased at the reference diode's Vgs, swing only about ±0.16 V
+  at ss, so the tail-less clock devices give the latches too little current.
+- Fix: the reference diode narrowed from 0.35 µm to 0.18 µm (same L as the clock devices,
+  so the bias tracks them), which raises the clock current. At ss the divider gives
+  0.29 V and the lanes 0.18 V. quad_div then takes 5.7 mW at tt.
+- Run: copies of the deck at ss with the reference at 0.35, 0.25 and 0.18 µm.
+
+## 12 Lane tails mismatched through a 0.18 µm² reference
+
+After AC coupling the lane-to-lane part of err_ps was still 0.30 ps at tt.
+
+- Cause: each clk_buf mirrored its 10 µA leg through a 0.5 × 0.35 µm diode (σ of Vt about
+  9 mV, about 9 % of tail current), and a lane's delay moves about 0.02-0.03 ps per % of
+  its tail.
+- Fix: a 2 × 2 µm reference and a 144 × 2 µm tail (about 2 %). The lane part fell to
+  0.12-0.14 ps at ss.
+- Run: `signoff sim signoff/sumloc.toml quad --corner ss -j 3` before and after.
+
+## 13 Smaller clock devices stopped dividing under mismatch
+
+Clock devices of 12 µm with 98 fF couplings (input still 30 fF) cut the clock devices'
+share by a third, and 16 µm latch pairs gave σ 0.569 ps at ss. With 12 µm latch pairs,
+four of thirty samples at ss had lanes under 100 mV, and with 16 µm pairs the weakest
+sample had 110 mV.
+
+- Cause: the smaller clock devices give the latches less current at ss.
+- Fix: none kept. quad_div keeps 14 µm clock devices and 12 µm pairs (weakest sample
+  142 mV at ss), since the bands' amplitude at ss goes down to 0.41 V.
+- Run: `signoff sim signoff/sumloc.toml quad --corner ss -j 3` with each variant.
+
+## 14 Mismatch contributors
+
+Each figure below is one device's share of err_ps at 1σ: the change of err_ps for a 5 mV
+gate offset (a source in series with one gate), a 1 % longer load resistor, a 1 % wider
+tail or a 2 nm longer gate (the kit's σ of L), each in a copy of the deck, times that
+device's σ from the kit's mismatch models (Vt 3.9 mV µm over √(WL), rppd 1.5 % µm over
+√(WL), L 2 nm). A stage's row adds its devices in quadrature: four for a clock pair or
+buffer, eight for the latches. The first cut was run at tt with its old drive
+(0.75 V, 140 Ω, judged at 2-3 ns), the AC-coupled chain of e8c9571 at ss with the tank's
+own drive (judged at 2.5-3.5 ns). Both are from the schematic.
+
+| stage | first cut, tt | AC-coupled, ss |
+|---|---|---|
+| quad_div clock devices, Vt (0.054 / 0.056 ps/mV, 2.9 mV) | 0.31 ps | 0.32 ps |
+| quad_div clock devices, L | 0.09 ps | 0.13 ps |
+| quad_div track and latch pairs, Vt and L | 0.56 ps | 0.28 ps |
+| quad_div output buffers, Vt (0.134-0.141 / 0.029 ps/mV, 2.7 mV) | 0.74 ps | 0.16 ps |
+| quad_div output buffers, L | 0.33 ps | 0.01 ps |
+| quad_div buffer tails, I against Q | 0.17 ps | 0.06 ps |
+| quad_div loads | 0.26 ps | 0.04 ps |
+| pre_buf pairs, Vt (0.186 / 0.009 ps/mV, 1.9 mV) | 0.71 ps | 0.03 ps |
+| pre_buf pairs, L | 0.28 ps | 0.13 ps |
+| pre_buf loads | 0.17 ps | 0.03 ps |
+| common to the lanes, sum | 1.34 ps | 0.50 ps |
+| clk_buf pairs, Vt (0.132 / 0.018 ps/mV, 2.0 mV), a lane | 0.51 ps | 0.07 ps |
+| clk_buf pairs L, loads and tails, a lane | 0.28 ps | 0.11 ps |
+| each lane's own, sum | 0.58 ps | 0.13 ps |
+
+The thirty-sample runs split err_ps the same way. The lane mean's σ (common part) was
+1.67 ps for the first cut at tt and 0.49 ps for e8c9571 at ss, and the σ of each lane
+about that mean 0.67 and 0.14 ps. The rest of the first cut's common part comes from
+devices not listed (mirrors, width and mobility mismatch). The row's statistic, the
+signed worst of the four lanes, had σ 2.34 and 0.61 ps.
+
+After AC coupling the divider holds nearly all that is left. Its clock devices turn the
+clock's duty cycle into spacing directly, at the tank's slope, and their gate area is
+fixed by the 30 fF that core B can carry. Its latch pairs move the instant at which each
+latch takes the other's state. Neither is reached by AC coupling after the divider.
