@@ -117,8 +117,8 @@ After AC coupling the lane-to-lane part of err_ps was still 0.30 ps at tt.
 - Cause: each clk_buf mirrored its 10 µA leg through a 0.5 × 0.35 µm diode (σ of Vt about
   9 mV, about 9 % of tail current), and a lane's delay moves about 0.02-0.03 ps per % of
   its tail.
-- Fix: a 2 × 2 µm reference and a 144 × 2 µm tail (about 2 %). The lane part fell to
-  0.12-0.14 ps at ss.
+- Fix: a 2 × 2 µm reference (about 2 % of tail current), which drives the 2 µm-long tail
+  through a ×10 step (section 17). The lane part fell to 0.12-0.14 ps at ss.
 - Run: `signoff sim signoff/sumloc.toml quad --corner ss -j 3` before and after.
 
 ## 13 Smaller clock devices stopped dividing under mismatch
@@ -171,3 +171,50 @@ After AC coupling the divider holds nearly all that is left. Its clock devices t
 clock's duty cycle into spacing directly, at the tank's slope, and their gate area is
 fixed by the 30 fF that core B can carry. Its latch pairs move the instant at which each
 latch takes the other's state. Neither is reached by AC coupling after the divider.
+
+## 15 Mismatch row met at tt without margin
+
+With the circuits of e8c9571 and the bench judged at 4-5 ns, thirty samples at ss gave
+err_ps a mean of -0.095 ps and a σ of 0.546 ps (-1.73 / +1.54 ps at 3σ), within the
+0.6 ps budget, and at tt -0.088 ps and 0.679 ps (-2.12 / +1.95 ps), outside the row,
+which is judged at tt. With the lane bias of section 17 (395f875) tt gives -0.037 ps and
+0.653 ps, so -2.00 / +1.92 ps: inside the row by 3 fs.
+
+- Cause: at tt each quad_div clock device moves err_ps by 0.076 ps per mV of its Vt
+  (0.056 at ss), 0.22 ps at its σ, and by 0.095 ps at its σ of L. The four give 0.48 ps
+  of the 0.52 ps common to the lanes. The clk_buf pairs, more fully switched at tt, give
+  0.038 ps per mV (0.018 at ss).
+- Tried: the reference at 0.35 and 0.25 µm (0.060 and 0.074 ps per mV at tt, and a
+  divider too weak at ss), 12 µm clock devices with 98 fF couplings (0.064 ps per mV at
+  tt, section 13).
+- Fix: none within quad_div's sizes, since the clock devices' gate area is tied to the
+  30 fF input. Open.
+- Run: `signoff sim signoff/sumloc.toml quad --corner tt -j 3` and `--corner ss`; the
+  sensitivities from copies of the deck at tt, judged at 4-5 ns.
+
+## 16 Lane slope under 10 mV/ps
+
+The lane buffer gates see 8.0 mV/ps at tt and 5.4 mV/ps at ss (smallest of the eight
+pairs, after their coupling capacitors).
+
+- Cause: pre_buf runs nearly linear (gain about 1 at 4 GHz) into about 300 fF a side, the
+  100 fF tree and four clk_buf inputs of about 40 fF each behind their capacitors. Its
+  32 µm pair at 2.1-2.25 mA a side is velocity-saturated, and quad_div's buffers, with
+  0.29-0.39 V at their outputs, do not switch it fully. A fully switched pre_buf gives at
+  most its tail over that capacitance, about 13 mV/ps at ss.
+- Fix: none yet. Open.
+- Run: `signoff sim signoff/sumloc.toml quad --corner tt,ss,ff --samples 0 -j 3`.
+
+## 17 Lane bias slow from a cold start
+
+With the 2 × 2 µm reference mirrored straight into a 144 × 2 µm tail, the 10 µA leg had
+to charge about 2.5 pF of gate. After en rose, the lane's common mode was still 48 mV
+from its final level at 100 ns at ss, and the supply current settled only after about
+150 ns.
+
+- Cause: 290 µm² of mirror gate on a 10 µA node.
+- Fix: the reference mirrors ×10 into a PMOS pair, and a 100 µA diode drives the tail and
+  the replicas. The supply current settles by 30 ns, and the gates and the lane's common
+  mode come within 3 mV of their final level by 75 ns at tt and ss.
+- Run: one clk_buf (its tail still 144 µm) and one pre_buf, en rising at 1 ns, 200 ns at
+  tt and ss, on a copy of the deck's cells.
