@@ -77,7 +77,7 @@ clq3p  oqp3  0  30f
 clq3n  oqn3  0  30f
 
 * The ring starts at its balanced point, where every coupling capacitor holds its
-* steady-state charge, and a 10 fC kick sets its state; a latched start would leave each
+* steady-state charge, and a 10 fC kick sets its state. A latched start would leave each
 * capacitor a full swing away from its mean.
 ikq  xdiv.mi_n  xdiv.mi_p  pulse(0 0.4m 10p 5p 5p 20p 1)
 

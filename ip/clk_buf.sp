@@ -33,7 +33,7 @@ XCRO  vco  vss  vss  vss  sg13_lv_nmos  w=5u  l=5u  ng=1  as=1.7p  ad=1.7p  ps=1
 *---- input coupling -----------------------------------------------------------
 XCIP  gp   inp  cap_cmim  w=14u  l=14u                                                                    ; 300 fF, 87 % of the swing at the gates
 XCIN  gn   inn  cap_cmim  w=14u  l=14u
-XRBP  vci  gp   vss  rppd   w=0.5u  l=4.7u                                                                ; about 10 kOhm, 3.4 ns
+XRBP  vci  gp   vss  rppd   w=0.5u  l=4.7u                                                                ; 2.5 kOhm, 0.85 ns
 XRBN  vci  gn   vss  rppd   w=0.5u  l=4.7u
 
 *---- stage --------------------------------------------------------------------

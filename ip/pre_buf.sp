@@ -28,11 +28,11 @@ XCR   vcm   vss  vss  vss  sg13_lv_nmos  w=10u   l=5u     ng=2   as=1.7p   ad=1.
 
 *---- input coupling -----------------------------------------------------------
 * The divider's output offset stops at these capacitors, so it never becomes time here.
-* 300 fF against about 40 fF of gate passes 88 % of the swing; the 10 kOhm bias gives a
-* 3.4 ns time constant, settled long before the oscillator has started.
+* 300 fF against about 40 fF of gate passes 88 % of the swing. The 2.5 kOhm bias gives a
+* 0.85 ns time constant, settled long before the oscillator has started.
 XCIP  gp   inp  cap_cmim  w=14u  l=14u                                                                       ; bottom plate on the driver
 XCIN  gn   inn  cap_cmim  w=14u  l=14u
-XRBP  vcm  gp   vss  rppd   w=0.5u  l=4.7u                                                                   ; about 10 kOhm
+XRBP  vcm  gp   vss  rppd   w=0.5u  l=4.7u                                                                   ; 2.5 kOhm
 XRBN  vcm  gn   vss  rppd   w=0.5u  l=4.7u
 
 *---- stage --------------------------------------------------------------------
