@@ -178,7 +178,8 @@ With the circuits of e8c9571 and the bench judged at 4-5 ns, thirty samples at s
 err_ps a mean of -0.095 ps and a σ of 0.546 ps (-1.73 / +1.54 ps at 3σ), within the
 0.6 ps budget, and at tt -0.088 ps and 0.679 ps (-2.12 / +1.95 ps), outside the row,
 which is judged at tt. With the lane bias of section 17 (395f875) tt gives -0.037 ps and
-0.653 ps, so -2.00 / +1.92 ps: inside the row by 3 fs.
+0.653 ps, so -2.00 / +1.92 ps, inside the row by 3 fs, and ss gives -0.049 ps and
+0.529 ps (-1.64 / +1.54 ps).
 
 - Cause: at tt each quad_div clock device moves err_ps by 0.076 ps per mV of its Vt
   (0.056 at ss), 0.22 ps at its σ, and by 0.095 ps at its σ of L. The four give 0.48 ps
