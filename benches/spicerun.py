@@ -77,7 +77,7 @@ def run(deck_text, run_dir, name="deck"):
     run_dir = prepare(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), ROOT=str(ROOT))
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr

@@ -337,7 +337,7 @@ def coil_inductance(cells):
 
 # bias legs and the receiving diodes (w, l) of the blocks they feed
 LEGS = {"ib_vcoa": ("2u", "4u"), "ib_vcob": ("2u", "4u"), "ib_sspd": ("1u", "0.13u"),
-        "ib_div": ("0.3u", "0.13u"), "ib_lpf": ("4u", "2u"), "ib_quad": ("0.35u", "0.13u")}
+        "ib_div": ("0.3u", "0.13u"), "ib_lpf": ("4u", "2u"), "ib_quad": ("0.18u", "0.13u")}
 BIAS_PORTS = ("ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad ib_prei ib_preq "
               "ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q").split()
 
