@@ -128,9 +128,11 @@ let cin_p_ff = real(imag(yp) / (2 * pi * frequency) * 1e15)
 let cin_n_ff = real(imag(yn) / (2 * pi * frequency) * 1e15)
 print cin_p_ff cin_n_ff
 
-* 200 steps a VCO cycle. The start's imbalance leaves the coupling capacitors a
-* transient of about 1 ns, under 0.01 ps by 4 ns, so the judged window is 4-5 ns.
-tran 0.5p 5n 0 0.625p
+* 200 steps an output cycle, 100 a VCO cycle: five mismatch samples read the same
+* err_ps within 0.01 ps at half this step. The start's imbalance leaves the coupling
+* capacitors a transient of about 1 ns, under 0.01 ps by 4 ns, so the judged window is
+* 4-5 ns.
+tran 0.5p 5n 0 1.25p
 
 * smallest lane swing, peak differential
 let swing_mv = 1e6
