@@ -31,12 +31,15 @@ SIGNOFF OPEN, which is not a sign-off.
 
 ## Use
 
-The project needs ngspice, openvaf, iverilog (with vvp), yosys, `signoff` and the IHP
-SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv` from
+The project needs ngspice, openvaf, iverilog (with vvp), yosys, Magic, netgen, KLayout (and
+the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv` from
 `requirements.txt` (`make setup`, which every target below runs first).
 
-- `make test` is CI's test command (`.ci/run` calls it): pytest, then `signoff run` on each
-  configuration, then it prints `signoff/pending`.
+- `make test` is CI's test command (`.ci/run` calls it): it draws quad_div, runs pytest,
+  then `signoff run` on each configuration (quad_div's beside sumloc's), then it prints
+  `signoff/pending`.
+- `make layout` draws quad_div into `build/layout/quad_div.gds` (Magic, then EXTBlock
+  over the rppd bodies), and `make layout-plot` draws `doc/plots/quad_div_layout.png`.
 - `make lock` runs the two-run lock bench at tt on two cores
   (`signoff sim signoff/sumloc.toml lock --corner tt`).
 - `make lock-full` runs the whole IP's transistor settle alone at tt on one core.
@@ -55,11 +58,12 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv`
 | folder | contents |
 |---|---|
 | `ip/` | leaf blocks, one hand-written SPICE subcircuit a file, and the levels above them (`vco.sp`, `div64.sp`, `sumloc.sp`) |
-| `benches/` | block decks, the vco, lock, standby, model and logic benches, measurements, plots |
+| `benches/` | block decks, the vco, lock, standby, model, logic, spur, quad and quad_div benches, measurements, plots |
 | `model/` | phase-domain loop (Verilog-A oscillator phase, logic in d_cosim), block fits |
 | `rtl/` | the logic in SystemVerilog, its unit testbench in `rtl/tb/` |
+| `layout/` | the Magic script that draws quad_div, its EXTBlock post-step and its plot |
 | `signoff/` | configurations, the copied limits, `pending` |
-| `tests/` | pytest |
+| `tests/` | pytest, and the layout fault's patch in `tests/faults/` |
 | `doc/` | datasheet, logic, design notes, review table, plots |
 
 ## Results
