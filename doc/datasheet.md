@@ -338,36 +338,64 @@ behaviour at the crossings is still open (section 7).
 ### 4.7 Clock distribution
 
 quad_div is two tail-less CML latches in a ring, clocked by core B through 75 fF couplings
-and biased at a reference diode's Vgs. The master gives I and the slave Q. Each latch
-drives a CML output buffer, which keeps the route and the pre_buf input off the latches.
-Each pre_buf (4.5 mA tail) sits beside quad_div at the centre of the lanes and drives four
-clk_buf over a tree of about 100 fF a side. Each clk_buf (0.8 mA tail, 4 µm² input pair)
-drives its lane's samplers. The route from quad_div to pre_buf must stay near 75 µm
-(15 fF a side), because a longer one slows the divider's outputs. When en_clk is low, every
-mirror gate is grounded and only leakage flows.
+and biased at a 0.18 µm reference diode's Vgs. The master gives I and the slave Q. Each
+latch drives a CML output buffer, which keeps the route and the pre_buf input off the
+latches. Every stage after the divider is AC-coupled, so that no stage's DC offset turns
+into time. Each pre_buf (4.5 mA tail) takes its input through 300 fF MIM capacitors, with
+its gates biased through 2.5 kΩ from a replica drop 0.15 V under vdd. It sits beside
+quad_div at the centre of the lanes and drives four clk_buf over a tree of about 100 fF a
+side. Each clk_buf (0.72 mA tail, 4 µm² input pair) is coupled likewise at its input, and
+reaches its lane's samplers through 255 fF capacitors at the lane end of its wire, biased
+from a replica of its own output level. Each lane output therefore has a 2.5 kΩ DC path to
+about vdd - 0.16 V. When en_clk is low, every mirror gate is grounded and only leakage
+flows.
 
-The chain's figures are given in the following table
-(`python3 benches/spicerun.py benches/quad_tb.sp --corner C --dir runs/quad/quad_tb_C`,
-8.000 GHz source through 140 Ω a side). The spacing error err_ps, the signed largest of
-the four lanes' time from I's rising crossing to Q's less a quarter period, is the
-quadrature row of section 6.1.
+The chain's figures are given in the following table. The schematic figures are from run
+QS, the drawn divider's from run QX, both driven with core B's amplitude at the corner
+(0.585, 0.52 and 0.665 V differential peak) through the tank's impedance at 8 GHz. The
+spacing error err_ps, the signed largest of the four lanes' time from I's rising crossing
+to Q's less a quarter period, is the quadrature row of section 6.1.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| smallest lane swing, peak differential | 319 mV | 236 mV | 311 mV |
-| slope at the lane buffer inputs | 8.03 mV/ps | 5.20 mV/ps | 9.56 mV/ps |
-| quad_div input capacitance a side | 30.0 fF | 30.1 fF | 29.5 fF |
-| quad_div / both pre_buf / eight clk_buf | 4.89 / 11.41 / 7.74 mW | 3.83 / 9.45 / 7.03 mW | 5.66 / 13.48 / 8.15 mW |
-| chain with its eleven 10 µA legs | 24.17 mW | 20.44 mW | 27.43 mW |
-| standby | 0.26 µW | 3.17 µW | 0.04 µW |
+| err_ps, no mismatch (schematic) | 0.007 ps | -0.006 ps | 0.001 ps |
+| err_ps, no mismatch (drawn divider) | 0.064 ps | | |
+| smallest lane swing, peak differential | 242 mV | 177 mV | 248 mV |
+| slope at the lane buffer gates | 8.03 mV/ps | 5.42 mV/ps | 8.76 mV/ps |
+| quad_div input capacitance a side (schematic, drawn) | 30.4 fF, 36.0 fF | 30.7 fF | 29.7 fF |
+| quad_div / both pre_buf / eight clk_buf | 5.72 / 11.86 / 9.85 mW | | |
+| chain with its eleven 10 µA legs | 27.56 mW | 23.1 mW | 31.6 mW |
+| standby | 0.72 µW | 9.0 µW | 0.09 µW |
 
-The slope at the lane buffer inputs is below the plan's 10 mV/ps (`lane_slope` in
-`signoff/pending`), because each clk_buf input is about 45 fF, twice the plan's estimate.
+Away from 8 GHz the chain holds its spacing, as the following table from run QF shows
+(schematic).
 
-Under mismatch the chain misses the quadrature_mismatch row (section 6.1, run QM), with a
-σ of err_ps of 2.34 ps over thirty seeds at tt. Most of it comes from quad_div's output
-buffers and pre_buf, whose DC gain exceeds their 4 GHz gain, so their offset turns into
-time. The chain's rework (AC coupling after the divider) comes later.
+| input | err_ps, tt | slope, tt | err_ps, ss | slope, ss |
+|---|---|---|---|---|
+| 7.4 GHz | 0.026 ps | 8.20 mV/ps | 0.002 ps | 5.53 mV/ps |
+| 9.5 GHz | 0.0004 ps | 7.55 mV/ps | -0.035 ps | 4.95 mV/ps |
+
+The mismatch figures over thirty fixed-seed samples are given in the following table. The
+row judges the samples at tt.
+
+| circuit | corner | mean | σ | mean ± 3σ | run |
+|---|---|---|---|---|---|
+| first cut, DC-coupled | tt | 0.2 ps | 2.34 ps | -6.8 / +7.2 ps | QM |
+| AC-coupled, schematic divider | tt | -0.037 ps | 0.653 ps | -2.00 / +1.92 ps | QS |
+| AC-coupled, schematic divider | ss | -0.049 ps | 0.529 ps | -1.64 / +1.54 ps | QS |
+| AC-coupled, drawn divider | tt | 0.188 ps | 0.774 ps | -2.14 / +2.51 ps | QX |
+
+AC coupling removed the offsets of quad_div's output buffers and of pre_buf, which had
+given most of the first cut's spread. What is left is common to the four lanes (0.52 ps of
+the 0.65 ps at tt) and comes from quad_div's four clock devices. Their Vt and length
+mismatch turn the clock's duty cycle into spacing at the tank's slope, and their gate area
+is tied to the 30 fF that core B can carry. The drawn divider adds about 13 fF of wiring at
+each clock gate, which lowers the clock swing there, and its current follows the small
+clock reference (3.5 to 5.9 mA over the samples). The row is missed on the drawn divider and
+stands in `signoff/pending`. The slope at the lane buffer gates is below the plan's
+10 mV/ps (`lane_slope`), because pre_buf runs nearly linear into about 300 fF a side.
+quad_div takes 5.7 mW at tt, above the plan's 5 mW, since its narrower clock reference
+lets the latches divide at ss from core B's own amplitude.
 
 ### 4.8 Logic
 
@@ -377,6 +405,63 @@ sequencer, the band search, the handoff, lock and loss-of-lock detection, standb
 register block. Its ports, states, registers, clock-domain crossings and verification are
 given in `doc/logic.md`. Yosys (`read_slang`, `synth`) maps it to 304 flip-flops and 3195
 generic cells with no latch (run Y). The OpenROAD flow is not run yet.
+
+### 4.9 Drawn quadrature divider
+
+quad_div is the block that is drawn. `layout/quad_div.tcl` places the kit's devices with
+Magic's generators, each in its own guard ring. The master latch and the I buffer sit on the
+left and the slave latch and the Q buffer on the right as mirror images, and the clock
+enters from the two input capacitors at the centre line. Every signal track runs between
+vss shields, and each I track is the mirror image of its Q track. Magic writes rppd without
+its EXTBlock layer, so `layout/extblock.py` adds it to the GDS. The drawing is shown in
+`doc/plots/quad_div_layout.png`, and its design notes are in `doc/design_notes/layout.md`.
+
+The drawn divider's checks and figures are given in the following table (run QL, and run CI
+for its own configuration). DRC is the kit's KLayout deck, LVS is netgen's, and the
+extraction is capacitance only. quad_div_skew is the I/Q spacing error at the divider's own
+outputs, each loaded by a pre_buf, from the 8 GHz tank-like source.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| DRC errors | 0 | | |
+| LVS | match | | |
+| area, bounding box | 3974 µm² | | |
+| wiring: clock inputs / clock gates / outputs / ring nodes | 2.5 / 12.8-13.3 / 5.5 / 22.4-24.4 fF | | |
+| quad_div_skew, extracted | 0.089 ps | 0.096 ps | 0.086 ps |
+| quad_div_skew, schematic | -0.058 ps | -0.066 ps | -0.039 ps |
+| output swing, extracted | 371 mV | 271 mV | 388 mV |
+
+The sumloc configuration simulates the extracted divider in place of its schematic in every
+bench that holds it (vco, lock, standby, model, logic, spur and quad). Its wiring adds
+about 6 fF a side to core B's load (36.0 fF against 30.4 fF at tt), which moves the
+oscillator about 25 MHz down, so the lock bench's preset band is one lower than before
+(12, 7 and 18 at tt, ss and ff). A planted layout slip (`tests/faults/ckp_track_as_rail.patch`,
+the ckp track drawn 1.0 µm wide across the clock channel) passes DRC and LVS and is caught
+by quad_div_skew at tt and ff (-0.611 and -0.936 ps).
+
+### 4.10 Reference spur
+
+The spur bench holds sspd, sspd_pump and lpf on the schematic in lock around the fitted
+behavioural oscillator, and measures the oscillator's gain and the sampler's kick on the
+transistor oscillator with its real loads at the corner. Two mechanisms are estimated. The
+vtune ripple at f_ref and its harmonics gives narrow-band FM sidebands with the fitted
+Kvco. The sampler's kick puts the tank a few MHz fast for one or two cycles after each
+reference edge, a timing step once a period, read as PM sidebands. ref_dbc adds both in
+amplitude at each of the first eight harmonics and takes the largest, at the 8 GHz tank.
+The figures are given in the following table (run SP, schematic). All are estimates.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Kvco at the lock | 181.7 MHz/V | 177.3 MHz/V | 185.1 MHz/V |
+| vtune ripple at f_ref, its sideband | 22.9 µV, -101.6 dBc | 28.9 µV, -99.8 dBc | 107.1 µV, -88.0 dBc |
+| kick at f_ref, its sideband | 26.0 fs, -63.7 dBc | 47.2 fs, -58.5 dBc | 10.6 fs, -71.5 dBc |
+| ref_dbc at the tank | -63.59 dBc | -58.44 dBc | -70.29 dBc |
+| at the 4 GHz lanes | -69.61 dBc | -64.46 dBc | -76.31 dBc |
+
+The kick sets the spur at every corner. At the detector's zero the pump's pulse carries
+almost no net charge, so the ripple is only the pulse's own shape. The kick is largest at
+ss, where its tail lasts longest. The bench leaves out the supply and substrate, and the
+kick's path into vtune through the varactors, which a hand run at tt put below -118 dBc.
 
 ## 5 Operating modes
 
