@@ -219,3 +219,22 @@ from its final level at 100 ns at ss, and the supply current settled only after 
   mode come within 3 mV of their final level by 75 ns at tt and ss.
 - Run: one clk_buf (its tail still 144 µm) and one pre_buf, en rising at 1 ns, 200 ns at
   tt and ss, on a copy of the deck's cells.
+
+## 18 Mismatch row missed on the drawn divider
+
+With the extracted divider in place of its schematic, thirty samples at tt gave err_ps a σ
+of 0.774 ps, -2.14 / +2.51 ps at 3σ, against 0.653 ps on the schematic. The divider's
+current spread from 3.5 to 5.9 mA over the samples, and the smallest lane slope fell to
+3.6 mV/ps.
+
+- Cause: the drawn clock channel puts about 13 fF of wiring on each clock gate, behind the
+  75 fF couplings, which lowers the clock's swing and slope at the gates, so each clock
+  device's mismatch moves the spacing further. The input grew from 30.4 to 36.0 fF a side.
+- Tried: the clock reference at four times the area (0.72 µm in four fingers, fed 40 µA so
+  its Vgs stays) to steady the divider's current. On the schematic at tt it gave σ 0.670 ps
+  (-2.09 / +1.93 ps), no better than 0.653 ps, though the divider's current spread halved.
+  The reference's mismatch moves the current, not the spacing, so it was not kept.
+- Fix: none within the 30 fF input. A smaller duty-cycle error needs more clock gate area
+  or a larger swing at the gates, and both cost input capacitance on core B. Open.
+- Run: `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 3` on 42057fe
+  (drawn divider), and with `--schematic` on a copy with the larger reference.
