@@ -674,16 +674,25 @@ circuit column gives the design state of each run.
 | PF | `python3 benches/spicerun.py benches/pfd_tb.sp --corner C --dir runs/div/pfd_C` | circuits of 6727cc2 |
 | QD | `python3 benches/spicerun.py benches/quad_tb.sp --corner C --dir runs/quad/quad_tb_C` | circuits of 6727cc2 |
 | QM | `benches/quad_tb.sp` at tt with the kit's mismatch sections, seeds 1-30, by a script that is not in the project | circuits of 6727cc2 |
+| QS | `signoff sim signoff/sumloc.toml quad --corner C -j 3`, with `--samples 0` at tt, ss and ff, and with its thirty samples at tt and at ss | 395f875, AC-coupled chain, schematic divider |
+| QF | `signoff sim signoff/sumloc.toml quad --corner tt,ss --samples 0 --at fin=7.4e9,9.5e9 -j 3` | 395f875, schematic divider |
+| QX | `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 3` (0.625 ps step) | 42057fe, drawn divider |
+| QL | `signoff run signoff/quad_div.toml` | layout 24ba361 with the netlists of e8c9571 |
+| SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
+| LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
 
 ## 7 Not run
 
 The following were not run, so no figure in this datasheet covers them:
 
-- the noise budget (jitter, dual-core gain) and the spur bench
-- the clock chain's rework for the quadrature_mismatch row, and the drawn quad_div (layout,
-  DRC, LVS, extraction and its row)
+- the noise budget (jitter, dual-core gain)
+- the whole clock chain from a cold start (only one pre_buf and one clk_buf were started
+  from en, and the divider's own start from a symmetric state is slow at ss)
+- mismatch of the quadrature chain at ss and ff on the drawn divider (the row's samples are
+  at tt), and the bias block's leg mismatch in the quad bench, which uses ideal 10 µA legs
+- the supply and substrate paths of the sampler's kick
 - the logic's OpenROAD flow
-- the four faults of the specification
+- three of the four faults of the specification (the layout fault is written and caught)
 - the crossings of the specification's ranges for the oscillator, detector, PFD and clock
   chain, and for the divider beyond its slow crossing (the bias and the filter were run at
   all four). The bias block gives 16.6 µA at its fast, hot, low-supply crossing, and the
