@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -30,6 +30,13 @@ build/layout/quad_div.gds: layout/quad_div.tcl layout/extblock.py
 	grep -q '^quad_div.tcl: written' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# Magic's netlist of the drawn divider with each device's fingers merged, which the
+# models configuration simulates (its extracted key)
+extracted: build/extracted/quad_div_merged.spice
+build/extracted/quad_div_merged.spice: build/layout/quad_div.gds layout/merge_fingers.py
+	signoff extract signoff/quad_div.toml quad_div
+	$(PY) layout/merge_fingers.py build/extracted/quad_div.spice $@
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
@@ -38,7 +45,7 @@ layout-plot: layout
 # after it. sumloc's points get a quarter more slots than cores, because the lock bench's
 # points run two simulations each and the logic bench, started last, runs eight.
 SLOTS = $(shell echo $$(( $$(nproc) * 5 / 4 )))
-test: setup layout
+test: setup layout extracted
 	$(PY) -m pytest -q tests
 	@mkdir -p build
 	signoff run -j 2 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \

@@ -4,13 +4,13 @@ Design review
 
 The plan was reviewed before design (findings R1-R11) and again after the first loop
 (R12-R16). C1-C4 come from the project's own second reading of the plan and the
-specification. Each finding is listed below with the case that fails, its severity, the
+specification, and C5 and C6 from the runs of the drawn divider and the spur bench. Each finding is listed below with the case that fails, its severity, the
 fix, the test or run that covers it and its status.
 
 Severity has three levels. *Critical* means a row of the specification is missed, or the
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
-CI time only. The runs (CI, LT, L, G, VK, VS and the block benches) are those of the
+CI time only. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
 state. The figures of the model and logic benches come from the phase-domain model fitted
 to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
@@ -116,10 +116,12 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - The quadrature budget fails at the planned buffer power.
      - 3σ of about 3.8 ps per I/Q pair against 2 ps.
      - critical
-     - Lane buffer pairs of at least 4 µm² driven at 10 mV/ps or more.
-     - quad_tb: -0.012 ps with no mismatch, 8.0 mV/ps at the lane inputs, and σ 2.34 ps
-       over 30 mismatch seeds at tt (run QM).
-     - open: quadrature_mismatch unmet, see R15
+     - Lane buffer pairs of at least 4 µm² driven at 10 mV/ps or more. The chain is now
+       AC-coupled after the divider, and each clk_buf input pair is 4 µm².
+     - quad bench: 8.03, 5.42 and 8.76 mV/ps at the lane buffer gates at tt, ss and ff
+       (run QS), 7.1 mV/ps at tt on the drawn divider (run QX). pre_buf runs nearly linear
+       into about 300 fF a side.
+     - open: lane_slope below 10 mV/ps
    * - R10
      - The CI time budget does not add up.
      - The transistor settle takes 20-30 minutes a corner.
@@ -177,8 +179,12 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Budget σ of the worst-lane statistic to 0.6 ps at ss, and AC-couple every stage after
        the divider at its output.
-     - quad bench with mismatch seeds, on the reworked chain.
-     - pending (the clock chain rework)
+     - quad bench, thirty samples: σ 0.529 ps at ss and 0.653 ps at tt on the schematic
+       divider (run QS), so the budget holds at ss. At tt, where the row judges, the drawn
+       divider gives σ {QX_SIGMA} ps, {QX_LO} / {QX_HI} ps at 3σ (run CI). What is left comes
+       from quad_div's clock devices, whose gate area is tied to the 30 fF input, and the
+       drawn clock channel's 13 fF a gate lowers their swing.
+     - open: quadrature_mismatch unmet on the drawn divider
    * - R16
      - The lock bench alone breaks the CI budget.
      - About 40 minutes a corner and 198 core-minutes before the other benches.
@@ -229,3 +235,25 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - Logic bench (run CI): oscillator or divider stopped in lock, cal_fail 8.31 and
        8.33 µs after the stop. Stopped during the search, cal_fail 4.09 µs after.
      - covered
+   * - C5
+     - The drawn divider's wiring retunes core B.
+     - The extracted quad_div loads each side of core B with 36.0 fF against the
+       schematic's 30.4 fF, which moves the oscillator about 25 MHz down, and the lock
+       bench's preset bands then lock at 0.763, 0.79 and 0.707 V, outside its fit span.
+     - critical
+     - The lock bench's preset bands one lower (12, 7 and 18 at tt, ss and ff), the bands
+       whose lock lies nearest mid-vtune with the drawn divider.
+     - Lock bench on the drawn divider (run LI): band 12 locks at 0.587 V at tt, err_ps
+       4.305, no slip, agree_pct 2.25 %. Run CI at every corner.
+     - covered
+   * - C6
+     - The sampler's kick, not the vtune ripple, sets the reference spur.
+     - After every rising reference edge the tank runs a few MHz fast for one or two cycles,
+       a timing step once a period, 47 fs at f_ref at ss.
+     - major
+     - The spur bench reads the kick on the transistor oscillator and adds it to the
+       ripple's sideband.
+     - spur bench: -63.59, -58.44 and -70.29 dBc at tt, ss and ff (run SP), the kick above
+       the ripple by 16-41 dB. The plan's -55 dBc target is met with 3.4 dB at ss.
+     - covered
+
