@@ -41,18 +41,20 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
 #---- test command, as CI runs it ----------------------------------------------
-# The short quad_div sign-off runs on two cores beside sumloc's, and its log is printed
+# pytest and the short quad_div sign-off run beside sumloc's, and their logs are printed
 # after it. sumloc's points get a quarter more slots than cores, because the lock bench's
 # points run two simulations each and the logic bench, started last, runs eight.
 SLOTS = $(shell echo $$(( $$(nproc) * 5 / 4 )))
 test: setup layout extracted
-	$(PY) -m pytest -q tests
 	@mkdir -p build
-	signoff run -j 2 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \
+	$(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	  signoff run -j 2 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \
 	  sumloc=0; signoff run -j $(SLOTS) signoff/sumloc.toml || sumloc=$$?; \
+	  unit=0; wait $$tests || unit=$$?; \
 	  drawn=0; wait $$divider || drawn=$$?; \
+	  echo "== pytest -q tests =="; cat build/pytest.log; \
 	  echo "== signoff run signoff/quad_div.toml =="; cat build/quad_div.signoff.log; \
-	  test $$sumloc -eq 0 -a $$drawn -eq 0
+	  test $$unit -eq 0 -a $$sumloc -eq 0 -a $$drawn -eq 0
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 

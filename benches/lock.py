@@ -35,11 +35,11 @@ SIGN_FLOOR  = 2.0        # ps, smallest error whose charge sign is judged
 SETTLED     = 0.8        # share of the final amplitude that marks the start
 SETTLE_RMS  = 5.0        # ps, the loop's equations' rms over the judged cycles of run 1
 RUN1_MAX    = 40
-RUN2_CYCLES = 12
+RUN2_CYCLES = 10
 FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
 # Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
-PRESET = {"tt": 12, "ss": 7, "ff": 18}
+PRESET = {"tt": 13, "ss": 8, "ff": 19}
 
 #---- oscillator fit --------------------------------------------------------------
 FIT_ENDS    = (0.45, 0.75)
@@ -427,6 +427,15 @@ def main(argv=None):
         # which moves the slope at the lock by under 0.5 %.
         ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir, ENDS_STOP), FIT_ENDS))
         v_est = line_estimate(ends, f_target)
+        if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
+            # The next band, as the calibration would take it; a set band bit lowers the
+            # frequency, so a lock above the span wants the lower code.
+            step = -1 if v_est > FIT_ENDS[1] else 1
+            print(f"# lock: band {band} locks at {v_est:.3f} V, outside {FIT_ENDS[0]}-{FIT_ENDS[1]} V, "
+                  f"so band {band + step} is taken")
+            band += step
+            ends = list(pool.map(lambda v: fit_point(corner, band, v, run_dir, ENDS_STOP), FIT_ENDS))
+            v_est = line_estimate(ends, f_target)
         if not FIT_ENDS[0] < v_est < FIT_ENDS[1]:
             print(f"lock: band {band} runs at {ends[0]['f_hz'] / 1e9:.5f} and "
                   f"{ends[1]['f_hz'] / 1e9:.5f} GHz at {FIT_ENDS[0]} and {FIT_ENDS[1]} V, so its "

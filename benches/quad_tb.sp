@@ -130,19 +130,19 @@ print cin_p_ff cin_n_ff
 
 * 200 steps an output cycle, 100 a VCO cycle: five mismatch samples read the same
 * err_ps within 0.01 ps at half this step. The start's imbalance leaves the coupling
-* capacitors a transient of about 1 ns, under 0.01 ps by 4 ns, so the judged window is
-* 4-5 ns.
-tran 0.5p 5n 0 1.25p
+* capacitors a transient of 0.85 ns, about 0.1 ps at 2 ns and 0.03 ps at 3 ns, the same
+* in every sample, so the window is judged at 3-4 ns to keep the thirty samples short.
+tran 0.5p 4n 0 1.25p
 
 * smallest lane swing, peak differential
 let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ihi max di from=4n to=5n
-  meas tran ilo min di from=4n to=5n
-  meas tran qhi max dq from=4n to=5n
-  meas tran qlo min dq from=4n to=5n
+  meas tran ihi max di from=3n to=4n
+  meas tran ilo min di from=3n to=4n
+  meas tran qhi max dq from=3n to=4n
+  meas tran qlo min dq from=3n to=4n
   let swi = (ihi - ilo) / 2 * 1e3
   let swq = (qhi - qlo) / 2 * 1e3
   if swi < swing_mv
@@ -158,7 +158,7 @@ print swing_mv
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ti when di=0 rise=1 td=4n
+  meas tran ti when di=0 rise=1 td=3n
   meas tran tq when dq=0 rise=1 td=$&ti
   let e$k = (tq - ti - tout / 4) * 1e12
 end
@@ -207,8 +207,8 @@ let slope_mvps = 1e12
 foreach b i0 i1 i2 i3 q0 q1 q2 q3
   let dg = v(x{$b}.gp) - v(x{$b}.gn)
   let sg = deriv(dg)
-  meas tran sr find sg when dg=0 rise=1 td=4n
-  meas tran sf find sg when dg=0 fall=1 td=4n
+  meas tran sr find sg when dg=0 rise=1 td=3n
+  meas tran sf find sg when dg=0 fall=1 td=3n
   if abs(sr) < slope_mvps
     let slope_mvps = abs(sr)
   end
@@ -220,10 +220,10 @@ let slope_mvps = slope_mvps * 1e-9
 print slope_mvps
 
 * power over four output periods
-meas tran idiv avg i(vdiv) from=4n to=5n
-meas tran ipre avg i(vpre) from=4n to=5n
-meas tran ilan avg i(vlan) from=4n to=5n
-meas tran ibia avg i(vbia) from=4n to=5n
+meas tran idiv avg i(vdiv) from=3n to=4n
+meas tran ipre avg i(vpre) from=3n to=4n
+meas tran ilan avg i(vlan) from=3n to=4n
+meas tran ibia avg i(vbia) from=3n to=4n
 let p_div_mw = -idiv * vddv * 1e3
 let p_pre_mw = -ipre * vddv * 1e3
 let p_lane_mw = -ilan * vddv * 1e3
