@@ -237,14 +237,16 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - covered
    * - C5
      - The drawn divider's wiring retunes core B.
-     - The extracted quad_div loads each side of core B with 36.0 fF against the
-       schematic's 30.4 fF, which moves the oscillator about 25 MHz down, and the lock
-       bench's preset bands then lock at 0.763, 0.79 and 0.707 V, outside its fit span.
+     - Simulated finger by finger, the extracted quad_div loads each side of core B with
+       36.0 fF against the schematic's 30.4 fF and moves the oscillator about 25 MHz down,
+       and the lock bench's preset bands then lock at 0.763, 0.79 and 0.707 V, outside
+       its fit span at tt and ss.
      - critical
-     - The lock bench's preset bands one lower (12, 7 and 18 at tt, ss and ff), the bands
-       whose lock lies nearest mid-vtune with the drawn divider.
-     - Lock bench on the drawn divider (run LI): band 12 locks at 0.587 V at tt, err_ps
-       4.305, no slip, agree_pct 2.25 %. Run CI at every corner.
+     - The extracted divider is simulated with each device's fingers merged, as the kit's
+       multi-finger model has them (``layout/merge_fingers.py``), and the lock bench takes
+       the next band when a preset's lock falls outside its span.
+     - Ends of band 13, 8 and 19 with the merged divider: locks at 0.657, 0.674 and
+       0.612 V. Lock bench at every corner (run CI).
      - covered
    * - C6
      - The sampler's kick, not the vtune ripple, sets the reference spur.

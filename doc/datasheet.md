@@ -432,10 +432,16 @@ outputs, each loaded by a pre_buf, from the 8 GHz tank-like source.
 | output swing, extracted | 371 mV | 271 mV | 388 mV |
 
 The sumloc configuration simulates the extracted divider in place of its schematic in every
-bench that holds it (vco, lock, standby, model, logic, spur and quad). Its wiring adds
-about 6 fF a side to core B's load (36.0 fF against 30.4 fF at tt), which moves the
-oscillator about 25 MHz down, so the lock bench's preset band is one lower than before
-(12, 7 and 18 at tt, ss and ff). A planted layout slip (`tests/faults/ckp_track_as_rail.patch`,
+bench that holds it (vco, lock, standby, model, logic, spur and quad). Magic extracts each
+finger of a multi-finger device as a device of its own, so `layout/merge_fingers.py`
+writes each device's fingers back as one instance with their widths, diffusion areas and
+perimeters summed, and every wiring capacitor kept (`make extracted`, the configuration's
+`extracted` key). Finger by finger the divider doubled its MOS count, which cost the
+oscillator decks about a third more time, and its input read 36.0 fF a side against the
+schematic's 30.4 fF at tt (run QX), which moved the oscillator about 25 MHz down. With the
+fingers merged, as the kit's multi-finger model has them, band 13 at tt runs 7.962 and
+8.017 GHz at 0.45 and 0.75 V against 7.943 and 7.998 GHz finger by finger, and the lock
+bench's preset bands (13, 8 and 19 at tt, ss and ff) lock at 0.657, 0.674 and 0.612 V. A planted layout slip (`tests/faults/ckp_track_as_rail.patch`,
 the ckp track drawn 1.0 µm wide across the clock channel) passes DRC and LVS and is caught
 by quad_div_skew at tt and ff (-0.611 and -0.936 ps).
 

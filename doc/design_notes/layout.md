@@ -180,3 +180,20 @@ same run shows.
 | tt | -0.611 |
 | ss | -0.341 |
 | ff | -0.936 |
+
+## 15 Extracted divider slowed every oscillator bench
+
+Magic's netlist gives each finger of a multi-finger device as a device of its own, 74 MOS
+for the divider's 22. Simulated so, one band of the model's oscillator fit took 0.82
+minutes against 0.61 on the schematic, and the divider's input read 36.0 fF a side against
+30.4 fF, which moved the oscillator about 25 MHz down and the lock bench's preset locks
+out of its fit span.
+
+- Cause: every finger instance carries the model's own gate and junction overheads, and
+  the solver pays for each.
+- Fix: `layout/merge_fingers.py` writes each device's fingers back as one instance (widths,
+  diffusion areas and perimeters summed by side, ng counted), with every wiring capacitor
+  kept, and the models configuration simulates that netlist (`extracted` key). The same
+  band then took 0.73 minutes and ran 18 MHz above the finger-by-finger netlist.
+- Run: `fits.fit_vco` for band 16 at tt on the three netlists, by hand, and the lock
+  bench's end fits of bands 12-13, 7-8 and 18-19 at tt, ss and ff, at b731754.
