@@ -46,7 +46,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Wake starts with the FLL disarmed and the SSPD relocks alone.
      - Model bench relock at 125 °C after 100 µs of standby, divider and oscillator phase
-       at wake from a fixed seed: 0.217, 0.393 and 0.240 µs at tt, ss and ff (run CI).
+       at wake from a fixed seed: 0.197, 0.305 and 0.240 µs at tt, ss and ff (run CI).
        Logic bench standby_wake, divider phase 60: FLL off throughout, lock flag 2.57 µs
        after wake (run CI).
      - covered
@@ -57,8 +57,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - A T-switch with a unity-gain follower of C1 holding the middle node and vtune.
      - hold_tb at ss, 100 µs: C1 droop 1.13 mV, step 1.73 mV at vtune 0.6 V, and at most
        9.8 mV together over 0.3-0.9 V against 16 mV (run HT, before C2 was doubled). The
-       model's hold fit at ss on the present filter: droop 1.35 mV, follower offset
-       -3.01 mV (run CI).
+       model's hold fit at ss on the present filter: droop 1.06 mV, follower offset
+       -4.51 mV (run CI).
      - covered
    * - R4
      - Standby power misses the blocks without enables.
@@ -66,7 +66,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - critical
      - Every enable switches its leg off at the source, sspd gets en, and refbuf keeps only
        its input and /4.
-     - Standby bench, 53.601 µW at tt (run CI).
+     - Standby bench, 54.054 µW at tt (run CI).
      - covered
    * - R5
      - Loss of lock never leaves the held band.
@@ -78,7 +78,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
        than about 0.15 V), and a new search when the count stays wrong 5 µs or vtune
        leaves the window.
      - Trips 0.299 / 0.899 V at tt (run CI). Logic bench (run CI): ref_step relocks
-       7.46 µs after a 0.5 % step, drift_edge restarts the search 9.31 µs into a
+       7.22 µs after a 0.5 % step, drift_edge restarts the search 7.58 µs into a
        0.2 MHz/µs ramp, window_reject gives up bands 12 and 13 under the moved trip and
        locks in band 14 at 0.673 V (the FLL may move twice in one direction since the
        search can end one band early).
@@ -99,7 +99,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - Presets of 0.25, 0.6 and 0.95 V, 512-cycle search windows and a final choice among
        at most three bands.
      - lpf_tb: 50 pF settles within 6.1 mV in 1 µs at tt, ss and ff. Model bench cold lock
-       over 247, 250 and 253 MHz: 19.34-19.81 µs at tt, 19.31-25.26 at ss, 19.35-19.96 at
+       over 247, 250 and 253 MHz: 19.34-19.81 µs at tt, 19.52-19.79 at ss, 19.34-19.94 at
        ff (run CI).
      - covered
    * - R8
@@ -108,8 +108,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the search to cal_fail.
      - critical
      - div_cml and every TSPC stage count to the VCO's fmax at every corner and crossing.
-     - vco bench div_margin_ghz, a chirp through the tank's impedance above fmax: ≥ 1.52,
-       1.15 and ≥ 1.49 GHz at tt, ss and ff (run CI). div_tb counts to 9.2 GHz at the slow
+     - vco bench div_margin_ghz, a chirp through the tank's impedance above fmax: ≥ 1.53,
+       1.17 and ≥ 1.49 GHz at tt, ss and ff (run CI). div_tb counts to 9.2 GHz at the slow
        crossing (run DV).
      - covered
    * - R9
@@ -127,17 +127,18 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - The transistor settle takes 20-30 minutes a corner.
      - major
      - Time it at tt and use the two-run form above 25 minutes.
-     - Two-run lock form at every corner: 14.1-14.5 minutes a corner on two cores alone
-       (run LT), 24.8-25.1 inside run CI, with no ngspice run above 19.6 minutes. Run CI
-       took 27.6 minutes and 201 core-minutes in all, with the logic bench, which signoff
-       starts last, running its fits and cases four at a time (31.8 minutes before that).
+     - Two-run lock form at every corner, 24.0-24.1 minutes a corner inside run CI with no
+       ngspice run above 17.2 minutes. Run CI took 26.8 minutes and 201 core-minutes with
+       the spur, quad and quad_div benches added. A run with the drawn divider simulated
+       finger by finger, run 2 of 12 cycles and the quad bench at a 0.625 ps step over
+       4-5 ns took 36.9 minutes and 268 core-minutes (at 247d02d).
      - covered
    * - R11
      - The class-C swing overstresses thin-oxide devices.
      - At ff a drain at vdd + 0.6 V with its gate at -0.3 V puts 2.2 V across the oxide.
      - critical
      - No lv device above 1.65 V between any two terminals, with the swing set by that.
-     - vco bench stress_v over every MOS terminal pair in every band: 1.501, 1.407 and
+     - vco bench stress_v over every MOS terminal pair in every band: 1.501, 1.408 and
        1.607 V at tt, ss and ff (run CI). Wake from standby: 1.485, 1.355 and 1.605 V
        (run VS).
      - covered at the three corners (crossings not run)
@@ -149,7 +150,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the band's full 0.25-0.95 V chord.
      - Flattened varactor: local Kvco over 0.4-0.8 V within 5.1, 9.0 and 7.5 % of the
        chord at tt, ss and ff (run VK). Gm·τp fixed by the pulse (144 fC/V at tt), no code.
-       Model bench loop_bandwidth: 5.03-5.35, 5.01-5.34 and 4.50-4.80 MHz (run CI).
+       Model bench loop_bandwidth: 5.10-5.43, 5.09-6.28 and 4.55-4.85 MHz (run CI).
      - covered
    * - R13
      - The detector gain is fitted at an amplitude the tank never has.
@@ -157,8 +158,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
        puts the crossover at 3.19 MHz at ss.
      - critical
      - The detector gain is fitted with the tank's own amplitude at each corner.
-     - Model bench fits at the tank's own amplitude: -16.1, -12.4 and -17.0 mV/ps at
-       0.586, 0.495 and 0.644 V (run CI).
+     - Model bench fits at the tank's own amplitude: -16.1, -12.8 and -17.0 mV/ps at
+       0.586, 0.513 and 0.644 V (run CI).
      - covered
    * - R14
      - No row reads the transistor run, and the model is compared with itself.
@@ -168,7 +169,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - Run 2 starts the whole transistor IP 20 ps from lock for at least ten cycles, and
        slips, wrong_sign, power_mw and agree_pct come from it.
      - Lock bench run 2 (run CI): slips 0 and wrong_sign 0 at every corner, power
-       30.109 mW at tt, agree_pct 3.42, 9.46 and 6.23 % at tt, ss and ff. The ss miss of
+       33.518 mW at tt, agree_pct 3.90, 8.65 and 1.58 % at tt, ss and ff, over ten cycles. The ss miss of
        an earlier state (22.17 %) came from the oscillator fit, not the model: the
        quadrature divider's slow start and a fit window of 1.25 reference periods (note
        10 of the lock bench's design notes).
@@ -181,7 +182,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the divider at its output.
      - quad bench, thirty samples: σ 0.529 ps at ss and 0.653 ps at tt on the schematic
        divider (run QS), so the budget holds at ss. At tt, where the row judges, the drawn
-       divider gives σ {QX_SIGMA} ps, {QX_LO} / {QX_HI} ps at 3σ (run CI). What is left comes
+       divider gives σ 0.749 ps, -2.13 / +2.37 ps at 3σ (run CI). What is left comes
        from quad_div's clock devices, whose gate area is tied to the 30 fF input, and the
        drawn clock channel's 13 fF a gate lowers their swing.
      - open: quadrature_mismatch unmet on the drawn divider
@@ -213,7 +214,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - A running difference of the d64 count against the reference, never restarted,
        clears lock when it drifts by more than one count.
      - Logic bench (run CI): ref_step and wake_step pass, each checking that lock is
-       cleared after a 0.5 % step and found again (7.46 and 8.06 µs). With the first
+       cleared after a 0.5 % step and found again (7.22 and 7.77 µs). With the first
        varactor (run G) the running difference cleared lock 2.89 µs after the step.
      - covered
    * - C3
@@ -223,7 +224,7 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Range and overlap judged at the comparators' worst trips, and a band accepted only
        if its lock point lies inside them.
-     - vco bench overlap at the measured trips: 62.21, 50.70 and 76.26 MHz at tt, ss and
+     - vco bench overlap at the measured trips: 62.06, 50.73 and 75.89 MHz at tt, ss and
        ff (run CI). Logic bench window_reject (run CI): bands 12 and 13 given up under the
        moved trip, lock in band 14 at 0.673 V.
      - covered

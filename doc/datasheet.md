@@ -351,7 +351,7 @@ about vdd - 0.16 V. When en_clk is low, every mirror gate is grounded and only l
 flows.
 
 The chain's figures are given in the following table. The schematic figures are from run
-QS, the drawn divider's from run QX, both driven with core B's amplitude at the corner
+QS, the drawn divider's from run CI, both driven with core B's amplitude at the corner
 (0.585, 0.52 and 0.665 V differential peak) through the tank's impedance at 8 GHz. The
 spacing error err_ps, the signed largest of the four lanes' time from I's rising crossing
 to Q's less a quarter period, is the quadrature row of section 6.1.
@@ -359,10 +359,10 @@ to Q's less a quarter period, is the quadrature row of section 6.1.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | err_ps, no mismatch (schematic) | 0.007 ps | -0.006 ps | 0.001 ps |
-| err_ps, no mismatch (drawn divider) | 0.064 ps | | |
+| err_ps, no mismatch (drawn divider, judged at 3-4 ns) | 0.139 ps | 0.066 ps | 0.104 ps |
 | smallest lane swing, peak differential | 242 mV | 177 mV | 248 mV |
 | slope at the lane buffer gates | 8.03 mV/ps | 5.42 mV/ps | 8.76 mV/ps |
-| quad_div input capacitance a side (schematic, drawn) | 30.4 fF, 36.0 fF | 30.7 fF | 29.7 fF |
+| quad_div input capacitance a side (schematic / drawn) | 30.4 / 32.3 fF | 30.7 / 32.7 fF | 29.7 / 31.5 fF |
 | quad_div / both pre_buf / eight clk_buf | 5.72 / 11.86 / 9.85 mW | | |
 | chain with its eleven 10 µA legs | 27.56 mW | 23.1 mW | 31.6 mW |
 | standby | 0.72 µW | 9.0 µW | 0.09 µW |
@@ -383,7 +383,8 @@ row judges the samples at tt.
 | first cut, DC-coupled | tt | 0.2 ps | 2.34 ps | -6.8 / +7.2 ps | QM |
 | AC-coupled, schematic divider | tt | -0.037 ps | 0.653 ps | -2.00 / +1.92 ps | QS |
 | AC-coupled, schematic divider | ss | -0.049 ps | 0.529 ps | -1.64 / +1.54 ps | QS |
-| AC-coupled, drawn divider | tt | 0.188 ps | 0.774 ps | -2.14 / +2.51 ps | QX |
+| AC-coupled, drawn divider, finger by finger | tt | 0.188 ps | 0.774 ps | -2.14 / +2.51 ps | QX |
+| AC-coupled, drawn divider, fingers merged | tt | 0.12 ps | 0.749 ps | -2.13 / +2.37 ps | CI |
 
 AC coupling removed the offsets of quad_div's output buffers and of pre_buf, which had
 given most of the first cut's spread. What is left is common to the four lanes (0.52 ps of
@@ -454,15 +455,16 @@ vtune ripple at f_ref and its harmonics gives narrow-band FM sidebands with the 
 Kvco. The sampler's kick puts the tank a few MHz fast for one or two cycles after each
 reference edge, a timing step once a period, read as PM sidebands. ref_dbc adds both in
 amplitude at each of the first eight harmonics and takes the largest, at the 8 GHz tank.
-The figures are given in the following table (run SP, schematic). All are estimates.
+The figures are given in the following table (run CI, bands 13, 8 and 19 with the drawn
+divider). All are estimates. Run SP gave the same within 0.3 dB on the schematic divider.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the lock | 181.7 MHz/V | 177.3 MHz/V | 185.1 MHz/V |
-| vtune ripple at f_ref, its sideband | 22.9 µV, -101.6 dBc | 28.9 µV, -99.8 dBc | 107.1 µV, -88.0 dBc |
-| kick at f_ref, its sideband | 26.0 fs, -63.7 dBc | 47.2 fs, -58.5 dBc | 10.6 fs, -71.5 dBc |
-| ref_dbc at the tank | -63.59 dBc | -58.44 dBc | -70.29 dBc |
-| at the 4 GHz lanes | -69.61 dBc | -64.46 dBc | -76.31 dBc |
+| Kvco at the lock | 181.4 MHz/V | 177.2 MHz/V | 184.8 MHz/V |
+| vtune ripple at f_ref, its sideband | 20.2 µV, -102.7 dBc | 29.6 µV, -99.6 dBc | 86.6 µV, -89.9 dBc |
+| kick at f_ref, its sideband | 25.8 fs, -63.8 dBc | 47.0 fs, -58.6 dBc | 11.3 fs, -70.9 dBc |
+| ref_dbc at the tank | -63.68 dBc | -58.48 dBc | -70.00 dBc |
+| at the 4 GHz lanes | -69.70 dBc | -64.50 dBc | -76.02 dBc |
 
 The kick sets the spur at every corner. At the detector's zero the pump's pulse carries
 almost no net charge, so the ripple is only the pulse's own shape. The kick is largest at
@@ -568,55 +570,60 @@ re-armed FLL and then the search. A wake with no calibrated band runs the search
 ### 6.1 Rows
 
 The following table gives each row of the specification with its limit, its figure at each
-corner, its kind and its run (section 6.3). Kind is schematic, model (fitted to the
-schematic at the same corner), RTL in Icarus, estimate, or run 1 (the two-run lock form's
+corner, its kind and its run (section 6.3). Kind is schematic, extracted, model (fitted to
+the blocks at the same corner), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
-other loop block on the schematic). Run 2 is the whole IP on the schematic, started in
-lock. No figure comes from an extracted layout yet. A row marked pending stands in
-`signoff/pending`, and only a `signoff` verdict of SIGNOFF PASS signs the IP off.
+other loop block as transistors). Run 2 is the whole IP started in lock. In run CI quad_div
+is its extracted layout (capacitance only, fingers merged) in every bench that holds it, and
+every other block is its schematic. A row marked pending stands in `signoff/pending`, and
+only a `signoff` verdict of SIGNOFF PASS signs the IP off.
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4262 | 7.2305 | 7.6365 | schematic | CI | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5178 | 8.3508 | 8.6899 | schematic | CI | met |
-| vco_band_overlap | ≥ 1 MHz | 62.21 | 50.70 | 76.26 | schematic | CI | met |
-| vco_stress | ≤ 1.65 V | 1.5007 | 1.4068 | 1.6073 | schematic | CI | met |
-| divider_range | ≥ 0 GHz | ≥ 1.523 | 1.154 | ≥ 1.492 | schematic | CI | met |
-| lock_tt_phase | ≤ 10 ps, tt | 4.366 | | | run 1 | CI | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4178 | 7.2219 | 7.6276 | schematic | CI | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5053 | 8.3389 | 8.6774 | schematic | CI | met |
+| vco_band_overlap | ≥ 1 MHz | 62.06 | 50.73 | 75.89 | schematic | CI | met |
+| vco_stress | ≤ 1.65 V | 1.5011 | 1.4077 | 1.6069 | schematic | CI | met |
+| divider_range | ≥ 0 GHz | ≥ 1.525 | 1.166 | ≥ 1.494 | schematic | CI | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.557 | | | run 1 | CI | met |
 | lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI | met |
-| lock_phase | ≤ 10 ps | 4.366 | 4.889 | 4.288 | run 1 | CI | met |
+| lock_phase | ≤ 10 ps | 4.557 | 5.298 | 4.339 | run 1 | CI | met |
 | lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI | met |
-| lock_sign | 0 | 0 | 0 | 0 | schematic (run 2) | CI | met |
-| model_agreement | ≤ 20 % | 3.42 | 9.46 | 6.23 | model against run 2 | CI | met |
-| power | ≤ 50 mW, tt | 30.109 | | | schematic (run 2) | CI | met |
-| standby_power | ≤ 100 µW, tt | 53.601 | | | schematic | CI | met |
-| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.31-25.26 | 19.35-19.96 | model | CI | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.03-5.35 | 5.01-5.34 | 4.50-4.80 | model | CI | met |
-| relock | ≤ 2 µs at 125 °C | 0.217 | 0.393 | 0.240 | model | CI | met |
+| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI | met |
+| model_agreement | ≤ 20 % | 3.90 | 8.65 | 1.58 | model against run 2 | CI | met |
+| power | ≤ 50 mW, tt | 33.518 | | | run 2 | CI | met |
+| standby_power | ≤ 100 µW, tt | 54.054 | | | schematic | CI | met |
+| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.52-19.79 | 19.34-19.94 | model | CI | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.10-5.43 | 5.09-6.28 | 4.55-4.85 | model | CI | met |
+| relock | ≤ 2 µs at 125 °C | 0.197 | 0.305 | 0.240 | model | CI | met |
 | jitter | ≤ 1.5 ps rms | not built | | | estimate | | pending (noise budget) |
 | dual_core_gain | ≥ 2.5 dB, stretch | not built | | | estimate | | stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | not built | | | schematic | | pending (spur bench) |
-| quadrature | ±2 ps | -0.012 | -0.017 | -0.009 | schematic | QD | pending (bench not in the configuration) |
-| quadrature_mismatch | ±2 ps at 3σ | -6.8 / +7.2 | | | schematic | QM | unmet, pending (clock chain rework) |
+| reference_spur | ≤ -40 dBc | -63.68 | -58.48 | -70.00 | estimate | CI | met |
+| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI | met |
+| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI | unmet, pending |
 | logic_bench | 0 failures, tt | 0 | | | model | CI | met |
 | logic_checks | ≥ 10, tt | 97 | | | model | CI | met |
 | logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI | met |
 | flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
 | flow_routing | 0 violations | not run | | | | | pending (flow) |
-| quad_div_skew | ±0.5 ps | not drawn | | | extracted | | pending (drawn quad_div) |
+| quad_div_skew | ±0.5 ps | 0.089 | 0.096 | 0.086 | extracted | CI | met |
 
 The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
 and 253 MHz, and relock is run at each corner's process and supply at 125 °C. divider_range
 figures marked ≥ are lower bounds, since the chirp ended without a miscount. Run 1 judges
-the last 20 of 26 reference cycles, and run 2 runs 12. In run 2 the lock points were band
-13 at 0.603 V, band 8 at 0.614 V and band 19 at 0.564 V at tt, ss and ff (Kvco 183.5,
-176.9 and 186.5 MHz/V). The model that agree_pct compares is built from the lock bench's
-own fits of the oscillator with the IP's loads, the detector and pump, and the filter.
+the last 20 of 26 reference cycles, and run 2 runs 10. In run 2 the lock points were band
+13 at 0.658 V, band 8 at 0.672 V and band 19 at 0.615 V at tt, ss and ff (Kvco 183.0,
+173.8 and 189.1 MHz/V). The model that agree_pct compares is built from the lock bench's
+own fits of the oscillator with the IP's loads, the detector and pump, and the filter. The
+quadrature samples give err_ps a mean of 0.12 ps and a σ of 0.749 ps, with the lane
+slope at 6.7-9.6 mV/ps and the lane swing at 221-250 mV over the thirty samples. The
+reference spur is the larger of the sampler's kick and the vtune ripple at the 8 GHz tank
+(-69.70, -64.50 and -76.02 dBc at the 4 GHz lanes).
 
 The whole IP settling on its own at tt (`make lock-full`, run LF) reads err_ps 2.012 over
-the last 20 of 50 cycles from a 19.76 ps start, no slip and 30.096 mW, which agrees with
-run 1's 4.366 ps in kind (run 1 settles for 6 cycles before its window, the full run for
-30).
+the last 20 of 50 cycles from a 19.76 ps start, no slip and 30.096 mW, on the circuits
+before the clock chain's AC coupling and the drawn divider. Run 1 settles for 6 cycles
+before its window, the full run for 30.
 
 `doc/plots/lock_tt.png` shows the lock bench at tt cycle by cycle (run 1, run 2 and the
 model's response to run 2's step), drawn by `benches/plot_lock.py` from run LT's cycle
@@ -626,28 +633,32 @@ files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the 
 ### 6.2 Bench time
 
 The time of each bench inside run CI is given in the following table, in minutes of wall
-time with eight cores shared by all the benches' points (the machine was loaded with 8 to 11
-processes, so a bench alone runs about a third to a half faster). The whole `.ci/run`
-took 27.6 minutes and 201 core-minutes (user and system time). The same code at 9a01be6,
-before the deck helpers were merged into one copy, took 26.0 minutes with the same
-figures. The lock bench runs its two runs on
-two cores, every other bench on one.
+time with eight cores shared by all the benches' points. signoff ran sumloc's points on ten
+slots, with pytest and quad_div's sign-off beside them, so the machine carried 8 to 13
+processes and a bench alone runs about a third to a half faster. The whole `.ci/run` took
+26.8 minutes and 201 core-minutes (user and system time). The lock bench runs its two runs
+on two cores, the logic bench its fits and cases eight at a time, every other bench on one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 13.6 | 12.6 | 13.4 |
-| lock (run 1, run 2) | 25.1 (19.5, 18.7) | 24.8 (19.2, 18.1) | 24.9 (19.4, 19.6) |
-| model, own temperature | 10.3 | 12.3 | 12.2 |
-| model, 125 °C | 12.4 | 12.8 | 12.3 |
-| standby | 3.3 | | |
-| logic (fits and cases four at a time) | 9.3 | | |
+| vco | 14.6 | 13.4 | 13.5 |
+| lock (run 1, run 2) | 24.0 (16.9, 16.4) | 24.1 (17.0, 16.5) | 24.1 (17.2, 17.0) |
+| model, own temperature | 10.5 | 11.7 | 11.2 |
+| model, 125 °C | 10.2 | 11.6 | 10.7 |
+| spur | 6.7 | 6.6 | 7.1 |
+| quad, no mismatch | 0.8 | 0.7 | 0.9 |
+| quad, each of 30 samples at tt | 0.7-1.0 | | |
+| standby | 4.3 | | |
+| logic (fits and cases eight at a time) | 3.7 | | |
+| quad_div sign-off (DRC, LVS, extraction, bench, fault) | about 4 | | |
 
-Alone on a quieter machine the lock bench took 14.1-14.5 minutes a corner (run LT), the
-vco bench 6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT) and the logic bench
-15.3 with its fits and cases on one core (run GT). In an earlier whole run at 184fc75 that
-bench, which signoff starts last, took 16 minutes and the whole `.ci/run` 31.8, with the
-same figures as run CI. It now runs its fits and cases four at a time (`benches/logic.py
---jobs 4`), in 6.6 minutes alone at tt (run GJ).
+An earlier whole run at 247d02d took 36.9 minutes and 268 core-minutes. There the drawn
+divider was simulated finger by finger, run 2 ran 12 cycles and the quad bench judged
+4-5 ns at a 0.625 ps step. Merging the fingers, ten cycles of run 2 and the quad bench's
+1.25 ps step and 3-4 ns window brought it to run CI's time. Alone on a quieter machine the
+lock bench took 14.1-14.5 minutes a corner before the chain's rework (run LT), the vco bench
+6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT), a quad sample about 0.5 and the
+spur bench 3.4-5.5 (run SP).
 
 ### 6.3 Runs
 
@@ -656,7 +667,7 @@ circuit column gives the design state of each run.
 
 | run | command | commit, circuit |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 327 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, verdict SIGNOFF OPEN on both, 27.6 minutes | 60ee1fe, merged design |
+| CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 370 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, SIGNOFF OPEN on sumloc and SIGNOFF PASS on quad_div, 26.8 minutes | b1539f0, merged design, drawn quad_div |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
 | LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
 | VT | `signoff sim signoff/sumloc.toml vco --corner C` | 3fcd7db, merged design |
