@@ -16,12 +16,18 @@ ipi   vdd_pre  ib_pi  10u
 ipq   vdd_pre  ib_pq  10u
 
 *---- tank-like source ---------------------------------------------------------
-* Each side of core B's tank as the divider sees it: vdd +-0.375 V through the tank's
-* 140 Ohm at resonance.
-vsp  tp  0  sin({vdd} 0.375 {fin})
-vsn  tn  0  sin({vdd} -0.375 {fin})
-rsp  tp  ckp  140
-rsn  tn  ckn  140
+* Core B's differential peak near 8 GHz at the corner (0.585 V at tt, 0.52 V at ss,
+* 0.665 V at ff), picked by the corner's coil Q, through each side's share of the two
+* coupled tanks at resonance (2 pi f L Q / 4), as the quad bench drives it. The source is
+* raised by the divider it forms with the input's 30 fF, so the input keeps the tank's
+* own amplitude.
+.param amp   = {coil_q < 10.5 ? 0.52 : (coil_q < 11.5 ? 0.585 : 0.665)}
+.param rtank = {25.13 * coil_q}
+.param vsrc  = {amp / 2 * sqrt(1 + (5.027e10 * rtank * 30e-15) ** 2)}
+vsp  tp  0  sin({vdd} {vsrc} {fin})
+vsn  tn  0  sin({vdd} {-vsrc} {fin})
+rsp  tp  ckp  {rtank}
+rsn  tn  ckn  {rtank}
 
 *---- divider and its two pre_buf loads ----------------------------------------
 xdiv  ckp  ckn  oip0  oin0  oqp0  oqn0  en  ib_qd  vdd_div  0  quad_div
