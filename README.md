@@ -69,7 +69,7 @@ the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under `$P
 ## Results
 
 Each row of the specification is given in the following table with its limit, its figure
-at tt / ss / ff, its kind and its status. Every figure comes from run CI: `bash .ci/run`
+at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run CI: `bash .ci/run`
 on a clean clone of commit b1539f0 with an empty HOME, 8 cores, 26.8 minutes and 201
 core-minutes, which ended SIGNOFF OPEN on sumloc with every failure on `signoff/pending`
 and SIGNOFF PASS on quad_div. The kinds are schematic (the hand-written SPICE blocks with
@@ -110,7 +110,7 @@ the other blocks are schematic. The spur and the jitter are estimates. The datas
 | logic_reset | 0 unknown at tt | 0 | RTL in Icarus | met |
 | flow_setup, flow_hold | slack ≥ 0 ns | not run | | pending (flow) |
 | flow_routing | 0 violations | not run | | pending (flow) |
-| quad_div_skew | ±0.5 ps | 0.089 / 0.096 / 0.086 ps | extracted | met |
+| quad_div_skew | ±0.5 ps | 0.090 / 0.128 / 0.080 ps (run QL2 of the datasheet) | extracted | met |
 
 cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The whole IP
 settling on its own at tt (`make lock-full`, commit 4ee75c3, before the clock chain was

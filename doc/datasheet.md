@@ -417,8 +417,9 @@ vss shields, and each I track is the mirror image of its Q track. Magic writes r
 its EXTBlock layer, so `layout/extblock.py` adds it to the GDS. The drawing is shown in
 `doc/plots/quad_div_layout.png`, and its design notes are in `doc/design_notes/layout.md`.
 
-The drawn divider's checks and figures are given in the following table (run QL, and run CI
-for its own configuration). DRC is the kit's KLayout deck, LVS is netgen's, and the
+The drawn divider's checks and figures are given in the following table (run QL2, driven
+with core B's own amplitude at the corner through the tank's impedance as the quad bench
+is; run QL drove 0.375 V a side through 140 Ω). DRC is the kit's KLayout deck, LVS is netgen's, and the
 extraction is capacitance only. quad_div_skew is the I/Q spacing error at the divider's own
 outputs, each loaded by a pre_buf, from the 8 GHz tank-like source.
 
@@ -428,9 +429,9 @@ outputs, each loaded by a pre_buf, from the 8 GHz tank-like source.
 | LVS | match | | |
 | area, bounding box | 3974 µm² | | |
 | wiring: clock inputs / clock gates / outputs / ring nodes | 2.5 / 12.8-13.3 / 5.5 / 22.4-24.4 fF | | |
-| quad_div_skew, extracted | 0.089 ps | 0.096 ps | 0.086 ps |
-| quad_div_skew, schematic | -0.058 ps | -0.066 ps | -0.039 ps |
-| output swing, extracted | 371 mV | 271 mV | 388 mV |
+| quad_div_skew, extracted | 0.090 ps | 0.128 ps | 0.080 ps |
+| quad_div_skew, schematic (0.375 V through 140 Ω, run QL) | -0.058 ps | -0.066 ps | -0.039 ps |
+| output swing, extracted | 347 mV | 218 mV | 371 mV |
 
 The sumloc configuration simulates the extracted divider in place of its schematic in every
 bench that holds it (vco, lock, standby, model, logic, spur and quad). Magic extracts each
@@ -444,7 +445,7 @@ fingers merged, as the kit's multi-finger model has them, band 13 at tt runs 7.9
 8.017 GHz at 0.45 and 0.75 V against 7.943 and 7.998 GHz finger by finger, and the lock
 bench's preset bands (13, 8 and 19 at tt, ss and ff) lock at 0.657, 0.674 and 0.612 V. A planted layout slip (`tests/faults/ckp_track_as_rail.patch`,
 the ckp track drawn 1.0 µm wide across the clock channel) passes DRC and LVS and is caught
-by quad_div_skew at tt and ff (-0.611 and -0.936 ps).
+by quad_div_skew at tt and ff (-0.717 and -1.092 ps, run QL2).
 
 ### 4.10 Reference spur
 
@@ -606,7 +607,7 @@ only a `signoff` verdict of SIGNOFF PASS signs the IP off.
 | logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI | met |
 | flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
 | flow_routing | 0 violations | not run | | | | | pending (flow) |
-| quad_div_skew | ±0.5 ps | 0.089 | 0.096 | 0.086 | extracted | CI | met |
+| quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | QL2 | met |
 
 The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
 and 253 MHz, and relock is run at each corner's process and supply at 125 °C. divider_range
@@ -695,6 +696,7 @@ circuit column gives the design state of each run.
 | QF | `signoff sim signoff/sumloc.toml quad --corner tt,ss --samples 0 --at fin=7.4e9,9.5e9 -j 3` | 395f875, schematic divider |
 | QX | `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 3` (0.625 ps step) | 42057fe, drawn divider |
 | QL | `signoff run signoff/quad_div.toml` | layout 24ba361 with the netlists of e8c9571 |
+| QL2 | `signoff run -j 2 signoff/quad_div.toml` in a worktree, the bench at core B's own amplitude | b5f84f9, drawn divider |
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
 

@@ -197,3 +197,16 @@ out of its fit span.
   band then took 0.73 minutes and ran 18 MHz above the finger-by-finger netlist.
 - Run: `fits.fit_vco` for band 16 at tt on the three netlists, by hand, and the lock
   bench's end fits of bands 12-13, 7-8 and 18-19 at tt, ss and ff, at b731754.
+
+## 16 quad_div bench over-drove the divider
+
+The quad_div bench drove each input with 0.375 V through 140 Ω at every corner, while core
+B gives 0.585, 0.52 and 0.665 V differential peak near 8 GHz through 251-302 Ω a side, as
+the quad bench already drives it. At ss that was about 44 % more clock than the tank has.
+
+- Cause: the bench kept the first drive of the chain's deck after the chain's own deck
+  moved to the tank's amplitude.
+- Fix: the bench takes the corner's amplitude and tank impedance as the quad bench does.
+  err_ps reads 0.090, 0.128 and 0.080 ps at tt, ss and ff (swing 347, 218 and 371 mV), and
+  the layout fault still fails the row at tt and ff (-0.717 and -1.092 ps).
+- Run: `signoff run -j 2 signoff/quad_div.toml` at b5f84f9 (run QL2 of the datasheet).
