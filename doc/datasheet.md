@@ -77,6 +77,47 @@ also switches its blocks' bias legs off at the source.
 | lKi_p, lKi_n, lKq_p, lKq_n (K = 0-3) | output | lane K's I and Q clocks, CML, 4 GHz |
 | vdd, vss | supply | 1.2 V and ground |
 
+### 3.1 Host port of the logic
+
+The logic (`rtl/sumloc_ctrl.sv`) drives the IP's control pins above and faces the host with
+the ports of the following table. Its clock is clk_ctrl from the IP, so the host's inputs
+are sampled in that domain.
+
+| port | direction | function |
+|---|---|---|
+| rst_n | input | asynchronous reset, low = reset, released through a two-flop synchroniser |
+| standby | input | standby request, ORed with the CTRL register's bit |
+| we, addr[3:0], wdata[7:0] | input | register write, taken at the clk_ctrl edge with we high |
+| rdata[7:0] | output | the register at addr, one clk_ctrl cycle later |
+| lock | output | loop locked |
+| cal_fail | output | no band fits, or no count arrived during the search |
+| ref_lost | output | no clk_ctrl toggle for 16 d64 cycles |
+
+### 3.2 Registers
+
+The registers are listed in the following table. Window lengths are in units of 16 reference
+cycles (4 clk_ctrl cycles, 8 counts at lock), and a length of 0 is not allowed.
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 soft_reset, 1 man_en, 2 standby, 3 recal | 0x00 | soft_reset and recal act once and read 0. standby is ORed with the pin. man_en replaces the search by the manual band |
+| 0x1 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 hold, 7:4 state | 0x00 | read only |
+| 0x2 | BAND | 4:0 | 0x10 | band in use, read only |
+| 0x3 | MAN_BAND | 4:0 | 0x10 | manual band |
+| 0x4 | SEARCH_WIN | 7:0 | 32 | search window (512 reference cycles) |
+| 0x5 | FINAL_WIN | 7:0 | 64 | final choice window (1024 reference cycles) |
+| 0x6 | LOCK_WIN | 7:0 | 16 | lock window (256 reference cycles) |
+| 0x7 | LOCK_TOL | 3:0 window tolerance, 7:4 drift tolerance | 0x11 | counts |
+| 0x8 | LOCK_RUN | 3:0 | 2 | exact windows in a row for lock and for the FLL |
+| 0x9 | FLL_TIME | 7:0 | 20 | FLL and re-arm deadline in units of 16 clk_ctrl cycles (5.1 µs at 250 MHz) |
+| 0xA | SETTLE | 7:0 | 16 | VCO start and preset settling in units of 4 clk_ctrl cycles (1.0 µs) |
+| 0xB | WAKE | 7:0 | 8 | clk_ctrl cycles from wake to en_pump |
+| 0xC | COUNT_LO | 7:0 | 0x00 | last window count, bits 7:0, read only |
+| 0xD | COUNT_HI | 3:0 | 0x00 | last window count, bits 11:8, read only |
+
+Other addresses read 0. In manual mode the FLL runs in MAN_BAND, and a rejection by the
+comparators or the deadline asserts cal_fail.
+
 ## 4 Blocks
 
 The IP contains the leaf blocks of the following table, one hand-written SPICE subcircuit a
@@ -476,7 +517,7 @@ kick's path into vtune through the varactors, which a hand run at tt put below -
 
 The modes below are those that the RTL implements. Cycle counts are in clk_ctrl
 (f_ref/4), and window lengths in reference cycles at the register defaults of
-`doc/logic.md`.
+section 3.2.
 
 ### 5.1 Cold start
 

@@ -175,30 +175,8 @@ calibrated band (standby requested before the first lock) runs the search.
 
 ## 5 Registers
 
-The registers are read and written on the synchronous port: a write takes effect at the
-clk_ctrl edge with we high, and rdata shows the register at addr one cycle later. The
-registers are listed in the following table. Window lengths are in units of 16 reference
-cycles (4 clk_ctrl cycles, 8 counts at lock), and a length of 0 is not allowed.
-
-| address | name | bits | reset | meaning |
-|---|---|---|---|---|
-| 0x0 | CTRL | 0 soft_reset, 1 man_en, 2 standby, 3 recal | 0x00 | soft_reset and recal act once and read 0. standby is ORed with the pin. man_en replaces the search by the manual band |
-| 0x1 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 hold, 7:4 state | 0x00 | read only |
-| 0x2 | BAND | 4:0 | 0x10 | band in use, read only |
-| 0x3 | MAN_BAND | 4:0 | 0x10 | manual band |
-| 0x4 | SEARCH_WIN | 7:0 | 32 | search window (512 reference cycles) |
-| 0x5 | FINAL_WIN | 7:0 | 64 | final choice window (1024 reference cycles) |
-| 0x6 | LOCK_WIN | 7:0 | 16 | lock window (256 reference cycles) |
-| 0x7 | LOCK_TOL | 3:0 window tolerance, 7:4 drift tolerance | 0x11 | counts |
-| 0x8 | LOCK_RUN | 3:0 | 2 | exact windows in a row for lock and for the FLL |
-| 0x9 | FLL_TIME | 7:0 | 20 | FLL and re-arm deadline in units of 16 clk_ctrl cycles (5.1 µs at 250 MHz) |
-| 0xA | SETTLE | 7:0 | 16 | VCO start and preset settling in units of 4 clk_ctrl cycles (1.0 µs) |
-| 0xB | WAKE | 7:0 | 8 | clk_ctrl cycles from wake to en_pump |
-| 0xC | COUNT_LO | 7:0 | 0x00 | last window count, bits 7:0, read only |
-| 0xD | COUNT_HI | 3:0 | 0x00 | last window count, bits 11:8, read only |
-
-Other addresses read 0. In manual mode the FLL runs in MAN_BAND, and a rejection by the
-comparators or the deadline asserts cal_fail.
+The register map is given in the datasheet (`doc/datasheet.md`, section 3.2), with the
+host port's timing.
 
 ## 6 Clock-domain crossings
 
