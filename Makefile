@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -60,6 +60,26 @@ test: setup layout extracted
 
 pytest: setup
 	$(PY) -m pytest -q tests
+
+#---- RTL unit testbench, every case under Icarus --------------------------------
+# Cases are read from the testbench's dispatch. A case without its pass line fails.
+RTL_CASES = $(shell grep -o 'case_name == "[a-z0-9_]*"' rtl/tb/tb_ctrl.sv | cut -d'"' -f2)
+rtl-tb:
+	@test -n "$(RTL_CASES)" || { echo "rtl-tb: no case found in rtl/tb/tb_ctrl.sv"; exit 1; }
+	@mkdir -p build/rtl-tb
+	iverilog -g2012 -o build/rtl-tb/tb_ctrl.vvp -s tb_ctrl rtl/tb/tb_ctrl.sv rtl/tb/plant.sv rtl/*.sv
+	@failed=0; \
+	for c in $(RTL_CASES); do \
+	  vvp -n build/rtl-tb/tb_ctrl.vvp +case=$$c > build/rtl-tb/$$c.log 2>&1 || failed=1; \
+	  grep -E '^check .*: fail$$' build/rtl-tb/$$c.log | sed "s/^/$$c: /"; \
+	  if grep -qE "^case $$c: pass " build/rtl-tb/$$c.log; then \
+	    grep -E "^case $$c: " build/rtl-tb/$$c.log; \
+	  else \
+	    failed=1; grep -E "^case $$c: " build/rtl-tb/$$c.log || echo "case $$c: no verdict"; \
+	  fi; \
+	done; \
+	if [ $$failed -ne 0 ]; then echo "rtl-tb: FAIL"; exit 1; fi; \
+	echo "rtl-tb: every case passed"
 
 #---- lock bench at tt, its two runs on two cores -------------------------------
 lock: setup
