@@ -256,10 +256,13 @@ def kicked_deck(corner, band, vt, dual, kicks, ileg, run_dir):
     lines += oscillator_lines(corner, band, dual, ileg) + [tune]
     lines += [f"ika na pa pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
               f"iisf na pa pwl({kick_pwl(kicks)})"]
+    ic = {n: c0 for n in integrators(dual)}
     if dual:
-        lines += [f"ikb nb pb pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
-                  "ikq xqb.mi_n xqb.mi_p pulse(0 0.4m 10p 5p 5p 20p 1)"]
-    lines += [".ic " + " ".join(f"v({n})={c0}" for n in integrators(dual)),
+        # the quadrature divider's latch preset as in the vco bench: from a symmetric
+        # start it divides only after several ns and moves the tank by about 1 MHz then
+        lines.append(f"ikb nb pb pulse(0 {osc['kick']} 10p 5p 5p 20p 1)")
+        ic.update({"xqb.mi_p": "{vdd}", "xqb.mi_n": 0.9})
+    lines += [".ic " + " ".join(f"v({n})={v}" for n, v in ic.items()),
               f".tran {T_STEP:.4e} {t_stop:.6e} 0 {T_STEP:.4e}",
               ".options method=trap",
               ".control", "set num_threads=1",
@@ -552,7 +555,8 @@ def kicked(corner, band, vt, dual, ileg, run_dir):
 
 def oscillator_noise(osc, f):
     """Open-loop phase density (rad^2/Hz) by class on the grid f, and the ISF fit."""
-    coef = model.isf_fit(osc["phase"], osc["h"], HARMONICS)
+    coef, kept = model.isf_fit_robust(osc["phase"], osc["h"], HARMONICS)
+    osc["dropped"] = int(np.count_nonzero(~kept))
     h = model.isf_eval(coef, osc["bias_phase"])
     out = {}
     for cls in osc["white"]:
@@ -659,6 +663,9 @@ def main(argv=None):
     print(f"isf_h_dc_rad_per_fc = {model.isf_dc(coef_pair) * 1e-15:.5f}")
     print(f"core_isf_h_rms_rad_per_fc = {model.isf_rms(coef_core) * 1e-15:.5f}")
     print(f"core_isf_h_dc_rad_per_fc = {model.isf_dc(coef_core) * 1e-15:.5f}")
+    print(f"isf_kicks = {KICKS}")
+    print(f"isf_dropped = {pair['dropped']}")
+    print(f"core_isf_dropped = {core['dropped']}")
     print(f"ref_floor_dbc = {model.REFERENCE_FLOOR_DBC:.1f}")
     print("# phase noise at 1 MHz from the 8 GHz carrier (the 4 GHz lanes are 6 dB lower)")
     for cls in OSC_ORDER:

@@ -84,6 +84,34 @@ def isf_fit(phase, h, harmonics=4):
     return coef
 
 
+def isf_fit_robust(phase, h, harmonics=4, ratio=5.0, floor=0.02, keep=0.8, probe=2, smooth=0.1):
+    """isf_fit with outliers left out one at a time: while the worst residual of a fit
+    of probe harmonics exceeds ratio times its median residual (and floor times the
+    largest |h|), that sample is dropped and the series refitted. A short series finds
+    them, since a long one bends towards two neighbouring outliers. The coefficients of
+    harmonics terms over the samples kept, and their mask. Fewer than keep of the
+    samples left, or kept samples whose rms residual exceeds smooth times the fit's
+    rms, raises."""
+    phi = _array(phase, "phase")
+    y = _array(h, "h")
+    kept = np.ones(y.size, dtype=bool)
+    while True:
+        coef = isf_fit(phi[kept], y[kept], min(probe, harmonics))
+        resid = np.where(kept, np.abs(y - isf_eval(coef, phi)), -1.0)
+        worst = int(np.argmax(resid))
+        limit = max(ratio * float(np.median(resid[kept])), floor * float(np.max(np.abs(y))))
+        if resid[worst] <= limit:
+            coef = isf_fit(phi[kept], y[kept], harmonics)
+            spread = float(np.sqrt(np.mean((y[kept] - isf_eval(coef, phi[kept])) ** 2)))
+            if spread > smooth * isf_rms(coef):
+                raise ValueError(f"isf_fit_robust: the samples scatter by {spread:.3g} about a fit of rms "
+                                 f"{isf_rms(coef):.3g}")
+            return coef, kept
+        kept[worst] = False
+        if np.count_nonzero(kept) < keep * y.size:
+            raise ValueError(f"isf_fit_robust: more than {1 - keep:.0%} of {y.size} samples off the fit")
+
+
 def _isf_basis(phi, harmonics):
     cols = [np.ones_like(phi)]
     for n in range(1, harmonics + 1):

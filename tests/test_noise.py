@@ -107,6 +107,22 @@ def test_white_source_textbook_l():
     assert float(model.dbc(l_lin)) == pytest.approx(-101.98, abs=0.01)
 
 
+def test_robust_fit_drops_only_outliers():
+    phase = 2 * np.pi * np.arange(20) / 20 + 0.05
+    h = np.cos(phase) + 1e-4 * np.sin(7 * phase)
+    coef, kept = model.isf_fit_robust(phase, h)
+    assert kept.all()
+    bad = h.copy()
+    bad[[8, 9]] = [0.3, -0.2]
+    coef, kept = model.isf_fit_robust(phase, bad)
+    assert list(np.flatnonzero(~kept)) == [8, 9]
+    assert model.isf_rms(coef) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    worse = bad.copy()
+    worse[[1, 3, 12, 15, 17]] = 2.0
+    with pytest.raises(ValueError):
+        model.isf_fit_robust(phase, worse)
+
+
 def test_cyclostationary_weighting():
     # noise only where h is largest counts twice its mean; noise where h = 0 counts nothing
     h = np.array([1.0, 0.0, -1.0, 0.0])
