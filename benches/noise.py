@@ -687,6 +687,8 @@ def main(argv=None):
     return 0
 
 
+# doc/plots/phase_noise_tt.png is made by
+#   python3 benches/noise.py --corner tt --dir runs/noise/tt --plot doc/plots/phase_noise_tt.png
 def plot(path, corner, f, osc, inband, p, rj):
     """Phase noise by source at the output, closed loop."""
     import matplotlib
@@ -694,14 +696,16 @@ def plot(path, corner, f, osc, inband, p, rj):
     import matplotlib.pyplot as plt
     parts, total = model.budget(f, p, osc, inband)
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for name in OSC_ORDER + LOOP_ORDER:
-        if name in parts and np.max(parts[name]) > 0:
-            ax.semilogx(f, 10 * np.log10(np.maximum(parts[name] / 2, 1e-30)), lw=1, label=name)
+    # oscillator sources solid, the loop's dashed
+    for style, names in (("-", OSC_ORDER), ("--", LOOP_ORDER)):
+        for name in names:
+            if name in parts and np.max(parts[name]) > 0:
+                ax.semilogx(f, 10 * np.log10(np.maximum(parts[name] / 2, 1e-30)), style, lw=1, label=name)
     ax.semilogx(f, 10 * np.log10(total / 2), "k", lw=2, label="total")
     ax.set_ylim(-180, -80)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L (dBc/Hz) at 8 GHz")
-    ax.set_title(f"phase noise by source, {corner}, locked (estimate, rj {rj * 1e12:.3f} ps)")
+    ax.set_title(f"Phase noise by source, {corner}, locked, estimate (rj {rj * 1e12:.3f} ps)", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
