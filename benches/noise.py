@@ -46,8 +46,9 @@ GUARD       = 1.0        # cycles after a kick left out of the fit
 T_GUESS     = 1 / 8e9    # aims the kicks; the phases are read from the run
 DV_KVCO     = 0.06       # V, vtune's move for the second frequency
 T_MOVE      = 0.1e-9
-T_KVCO      = 0.6e-9     # settle after the move
-T_READ      = 0.5e-9     # frequency window of each point
+T_KVCO      = 0.5e-9     # settle after the move
+T_READ      = 0.375e-9   # frequency window of the second point
+H_SSPD      = 10e-12     # detector fit's step: its gain 1.5 % below the fit's 4 ps at tt, in 60 % of the time
 F_TOL       = 100e6      # the tank must run within this of N f_ref
 HARMONICS   = 4          # Fourier terms of the ISF fit
 
@@ -593,7 +594,7 @@ def main(argv=None):
             core = kicked(corner, band, vt, False, ileg * 1e-6, run_dir / "core")
             figs, _ = spicerun.run(loop_deck(corner, vt, (run_dir / "loop").resolve()), run_dir / "loop", name="loop")
             pair = pair_job.result()
-            sspd = fits.fit_sspd(corner, run_dir / "fits", pair["amp"], vt, ileg)
+            sspd = fits.fit_sspd(corner, run_dir / "fits", pair["amp"], vt, ileg, h=H_SSPD)
             return core, figs, sspd
 
         rest_job = pool.submit(rest)
