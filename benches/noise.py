@@ -25,6 +25,7 @@ import lock      # noqa: E402
 import loop      # noqa: E402
 import measure   # noqa: E402
 import spicerun  # noqa: E402
+import vco       # noqa: E402
 
 # model/noise.py shares this file's name, so it is loaded by path
 _spec = importlib.util.spec_from_file_location("noise_model", ROOT / "model" / "noise.py")
@@ -219,7 +220,7 @@ def oscillator_lines(corner, band, dual, ileg=None):
     if dual:
         lines += ["xvco pa na pb nb vtune b0 b1 b2 b3 b4 on ib_vcoa ib_vcob vdd 0 vco",
                   "xqb pb nb qip qin qqp qqn on ib_quad vdd 0 quad_div"]
-        lines += [f"c{node} {node} 0 {ipdeck.C_LANE + 20e-15:.3e}" for node in ("qip", "qin", "qqp", "qqn")]
+        lines += [f"c{node} {node} 0 {vco.C_QUAD_OUT:.3e}" for node in ("qip", "qin", "qqp", "qqn")]
     else:
         # core A with the wire of vco.sp, no coupling and no core B
         lines += ["xla pa na vdd 0 coil",
@@ -227,7 +228,7 @@ def oscillator_lines(corner, band, dual, ileg=None):
                   "cwpa pa 0 10f", "cwna na 0 10f"]
     lines += ["xsa pa na ref_s hpa hna pla on ib_sspd vdd 0 sspd",
               "xda pa na opa ona cka on ib_div vdd 0 div_cml",
-              "cka cka 0 5f"]
+              f"cka cka 0 {vco.C_TSPC:.3e}"]
     return lines
 
 
@@ -257,10 +258,11 @@ def kicked_deck(corner, band, vt, dual, kicks, ileg, run_dir):
     lines += oscillator_lines(corner, band, dual, ileg) + [tune]
     lines += [f"ika na pa pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
               f"iisf na pa pwl({kick_pwl(kicks)})"]
+    # the dividers' latches preset as in the vco bench, since from a symmetric start
+    # they take nanoseconds to divide and load the tank differently until they do
     ic = {n: c0 for n in integrators(dual)}
+    ic.update({"opa": 0.8, "ona": "{vdd}"})
     if dual:
-        # the quadrature divider's latch preset as in the vco bench: from a symmetric
-        # start it divides only after several ns and moves the tank by about 1 MHz then
         lines.append(f"ikb nb pb pulse(0 {osc['kick']} 10p 5p 5p 20p 1)")
         ic.update({"xqb.mi_p": "{vdd}", "xqb.mi_n": 0.9})
     lines += [".ic " + " ".join(f"v({n})={v}" for n, v in ic.items()),
