@@ -143,20 +143,22 @@ def white_rate(h, s_white):
     """< h^2 S_i > over the bias points: the density of d theta/dt (rad^2/s^2/Hz)."""
     h = _array(h, "h")
     s = _array(s_white, "s_white")
-    if h.shape != s.shape[-1:] and h.shape != s.shape:
+    if h.shape != s.shape:
         raise ValueError("white_rate: one density a bias point")
     if np.any(s < 0):
         raise ValueError("white_rate: negative density")
-    return np.mean(h ** 2 * s, axis=-1)
+    return float(np.mean(h ** 2 * s))
 
 
 def flicker_rate(h, s_flicker):
     """< h sqrt(S_i) >^2 over the bias points, at the frequency of S_i (rad^2/s^2/Hz)."""
     h = _array(h, "h")
     s = _array(s_flicker, "s_flicker")
+    if h.shape != s.shape:
+        raise ValueError("flicker_rate: one density a bias point")
     if np.any(s < 0):
         raise ValueError("flicker_rate: negative density")
-    return np.mean(h * np.sqrt(s), axis=-1) ** 2
+    return float(np.mean(h * np.sqrt(s))) ** 2
 
 
 def oscillator_l(f, rate_white, rate_flicker_1hz=0.0):
