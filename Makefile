@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -76,6 +76,10 @@ model: setup
 logic: setup
 	$(PY) -m pytest -q tests/test_logic.py
 	$(PY) benches/logic.py
+
+#---- logic through the stock OpenROAD flow, two cores ------------------------
+flow: setup
+	$(PY) flow/flow.py --dir runs/flow
 
 #---- runs behind doc/design_review.rst ----------------------------------------
 review: r3 r4 r8 r9 r11

@@ -22,7 +22,7 @@ export HOLD_SLACK_MARGIN  = 0.10
 #---- floorplan and placement --------------------------------------------------
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.50
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS        = $(SUMLOC_ROOT)/flow/tracks.tcl
 
