@@ -20,6 +20,8 @@ export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.l
 export HOLD_SLACK_MARGIN  = 0.10
 
 #---- floorplan and placement --------------------------------------------------
+# Padding and a low density keep the Via1 landings of neighbouring pins apart
+# on Metal2, where detailed routing otherwise spent six minutes a pass.
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1

@@ -202,8 +202,9 @@ def main():
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     else:
         work = ROOT / "runs" / "flow"
+    scratch = [ROOT / "runs", ROOT / "build"]
     inside = work == ROOT or ROOT in work.parents
-    if inside and not (work == ROOT / "runs" or ROOT / "runs" in work.parents):
+    if inside and not any(work == folder or folder in work.parents for folder in scratch):
         raise SystemExit(f"flow.py: {work} lies in the source tree")
     for folder in ("logs", "objects", "reports", "results", "timing"):
         shutil.rmtree(work / folder, ignore_errors=True)
