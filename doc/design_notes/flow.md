@@ -67,7 +67,9 @@ none. The routed block holds 3554 cells (fillers excluded) in 46287 µm², on a 
 square die. The worst setup path is the 2 ns bound from rst_n to the reset synchronisers,
 and the worst hold path lies in the clk_ctrl domain. The run took 13.4 minutes of wall time
 and 21.9 CPU minutes (user and system, `/usr/bin/time -v`), of which detailed routing took
-about 10 minutes of wall time.
+about 10 minutes of wall time. `signoff sim signoff/sumloc.toml flow --corner tt` on the
+flow of commit 7601d70 gave the same figures, met the rows flow_setup, flow_hold and
+flow_routing, and took 13.25 minutes of wall time and 21.7 CPU minutes.
 
 ## 4 Failures
 
@@ -84,10 +86,11 @@ and B1 of sg13g2_o21ai_1). The second pass took as long again, and the run was s
   a density of 0.50. The first pass then took 2 minutes 16 seconds with 1093 violations,
   and the fourth pass ended clean.
 - Tried without gain: two sites of padding in global placement (1135 violations in the
-  first pass), via-in-pin access on Metal1 (DRT-0073, no access point for pin A of
+  first pass), 45 % utilization and a density of 0.60 with the padding (1161 violations,
+  6.9 CPU minutes in the first pass against 4.3), via-in-pin access on Metal1 (DRT-0073, no access point for pin A of
   sg13g2_nand4_1), Metal1 as a routing layer (no planar access point, the same violations),
   and, to find the cause only, the power straps removed (the same violations).
-- Runs: `runs/flow/try1` to `try3` and detailed-routing runs on their `5_1_grt.odb`.
+- Runs: `runs/flow/try1` to `try4` and detailed-routing runs on their `5_1_grt.odb`.
 
 Detailed routing still takes about 8 of the flow's minutes on two unloaded threads and
 about 10 on a loaded machine, so the aim of six minutes for the whole flow is not met.
