@@ -76,12 +76,14 @@ flow_routing, and took 13.25 minutes of wall time and 21.7 CPU minutes.
 ### 4.1 Detailed routing took six minutes a pass
 
 At 40 % utilization and a density of 0.60 with no padding, the first pass of detailed
-routing took 5 minutes 52 seconds on two threads and left 1529 violations, nearly all
-shorts and spacing on Metal2 where Via1 lands on two pins in one column (for example A2
-and B1 of sg13g2_o21ai_1). The second pass took as long again, and the run was stopped.
+routing took 5 minutes 52 seconds on two threads and left 1529 violations, two thirds of
+them shorts and spacing on Metal2. The first marker examined lies where Via1 lands on two
+pins in one column (A2 and B1 of sg13g2_o21ai_1). The second pass took as long again, and
+the run was stopped.
 
-- Cause: the via landings of neighbouring and stacked pins collide on the Metal2 tracks,
-  and every pass reroutes nearly every region. Congestion is low (30 % of Metal2).
+- Cause, not fully established: the via landings of neighbouring and stacked pins
+  collide on the Metal2 tracks, and every pass reroutes nearly every region. Congestion
+  is low (30 % of Metal2).
 - Fix: one site of padding each side in global and detailed placement, 35 % utilization and
   a density of 0.50. The first pass then took 2 minutes 16 seconds with 1093 violations,
   and the fourth pass ended clean.
@@ -92,8 +94,8 @@ and B1 of sg13g2_o21ai_1). The second pass took as long again, and the run was s
   and, to find the cause only, the power straps removed (the same violations).
 - Runs: `runs/flow/try1` to `try4` and detailed-routing runs on their `5_1_grt.odb`.
 
-Detailed routing still takes about 8 of the flow's minutes on two unloaded threads and
-about 10 on a loaded machine, so the aim of six minutes for the whole flow is not met.
+Detailed routing still takes 8 to 10 minutes of wall time on two threads of this loaded
+machine, so the aim of six minutes for the whole flow is not met.
 
 ### 4.2 The fanout count crashed OpenROAD
 
