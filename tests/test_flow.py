@@ -11,6 +11,9 @@ import flow  # noqa: E402
 
 # timing_*.rpt are reports of flow/timing.tcl on a routed run of flow/flow.py,
 # with all but the worst setup and hold path and most dummy loads cut out.
+# route_clean.log holds the router's count and antenna lines of that run, and
+# route_three.log the same with its last count set to three, beside the first
+# three markers of an unfinished routing report.
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 
