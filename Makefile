@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves clean
+.PHONY: setup layout extracted layout-plot test pytest lock lock-full model logic review r3 r4 r8 r9 r11 vco-start vco-curves crossings clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -97,6 +97,10 @@ r11: setup
 #---- oscillator start from standby, every corner ------------------------------
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
+
+#---- each block's shortest bench at the four crossings, two at a time, about 45 minutes --
+crossings: setup
+	$(PY) benches/crossings.py --dir runs/crossings --jobs 2
 
 clean:
 	rm -rf build runs

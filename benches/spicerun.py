@@ -15,6 +15,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+# kit corner sections
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = (None, "typ", "wcs", "bcs")
+
 # a figure is a log line "name = number"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
@@ -27,13 +31,22 @@ def corners():
 
 def header(corner):
     """SPICE lines equal in effect to signoff's header for this corner."""
-    c = corners()[corner]
+    return settings_header(corner, corners()[corner])
+
+
+def settings_header(name, c):
+    """The header of explicit settings: process, vdd, temp, res, cap, hbt and params."""
+    for kind in ("res", "cap", "hbt"):
+        if c.get(kind) not in PASSIVES:
+            raise ValueError(f"settings {name}: {kind} must be typ, wcs or bcs, not {c.get(kind)!r}")
+    if c.get("process") not in PROCESSES:
+        raise ValueError(f"settings {name}: process must be one of {', '.join(PROCESSES)}, not {c.get('process')!r}")
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(c.get("res"), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(c.get("cap"), "cap_typ")
     hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(c.get("hbt"), "hbt_typ")
     p = c["process"]
     lines = [
-        f"* {corner}",
+        f"* {name}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
         f".lib {MODELS}/cornerMOShv.lib mos_{p}",
         f".lib {MODELS}/cornerRES.lib {res}",
@@ -111,6 +124,25 @@ def render(template, run_dir, values):
     return text
 
 
+def explicit_header(a):
+    """The corner's header, or with any explicit setting given, the settings' header."""
+    given = {k: getattr(a, k) for k in ("process", "vdd", "temp", "res", "cap", "hbt")
+             if getattr(a, k) is not None}
+    if not given and not a.param:
+        return header(a.corner)
+    settings = dict(corners()[a.corner])
+    settings.update(given)
+    params = dict(settings.get("params", {}))
+    for kv in a.param:
+        k, sep, v = kv.partition("=")
+        if not sep or not k.strip() or not v.strip():
+            raise ValueError(f"--param {kv!r}: expected k=v")
+        params[k.strip()] = v.strip()
+    settings["params"] = params
+    name = a.corner + " with " + ", ".join(f"{k}={v}" for k, v in {**given, **params}.items())
+    return settings_header(name, settings)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(
         description="Run a plain ngspice deck of the project at one corner, outside signoff.")
@@ -118,13 +150,22 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--dir", required=True)
     ap.add_argument("--set", action="append", default=[], help="k=v substituted for {k}")
+
+    # explicit settings, each replacing the corner's own
+    ap.add_argument("--process", choices=PROCESSES)
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--res", choices=PASSIVES[1:])
+    ap.add_argument("--cap", choices=PASSIVES[1:])
+    ap.add_argument("--hbt", choices=PASSIVES[1:])
+    ap.add_argument("--param", action="append", default=[], help="k=v as .param k=v in the header")
     a = ap.parse_args(argv)
     values = dict(kv.split("=", 1) for kv in a.set)
     body = render(Path(a.deck).read_text(), a.dir, values)
 
     # the corner's header goes after the deck's title line
     title, _, rest = body.partition("\n")
-    text = title + "\n" + header(a.corner) + rest
+    text = title + "\n" + explicit_header(a) + rest
     figs, _ = run(text, a.dir, name=Path(a.deck).stem)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_spicerun.py   figure parser and corner header of spicerun
 #-------------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -84,3 +85,45 @@ def test_header_slow_corner():
 def test_header_unknown_corner_raises():
     with pytest.raises(KeyError):
         spicerun.header("nokit")
+
+
+def test_settings_header_of_explicit_settings():
+    lines = spicerun.settings_header("X3", {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs",
+                                            "cap": "bcs", "params": {"coil_q": 12}}).splitlines()
+    assert lines[0] == "* X3"
+    assert any(l.endswith("cornerMOSlv.lib mos_ss") for l in lines)
+    assert any(l.endswith("cornerRES.lib res_bcs") for l in lines)
+    assert any(l.endswith("cornerHBT.lib hbt_typ") for l in lines)
+    assert ".temp 125" in lines and ".param vdd=1.14" in lines and ".param coil_q=12" in lines
+
+
+def test_settings_header_unknown_section_raises():
+    with pytest.raises(ValueError):
+        spicerun.settings_header("x", {"process": "nokit", "vdd": 1.2, "temp": 27})
+    with pytest.raises(ValueError):
+        spicerun.settings_header("x", {"process": "ss", "vdd": 1.2, "temp": 27, "res": "worst"})
+
+
+def test_explicit_header_without_settings_is_the_corner():
+    a = argparse.Namespace(corner="ss", process=None, vdd=None, temp=None, res=None, cap=None,
+                           hbt=None, param=[])
+    assert spicerun.explicit_header(a) == spicerun.header("ss")
+
+
+def test_explicit_header_replaces_the_given_settings():
+    a = argparse.Namespace(corner="ss", process=None, vdd=None, temp=-40.0, res="bcs", cap=None,
+                           hbt=None, param=["coil_q=12"])
+    lines = spicerun.explicit_header(a).splitlines()
+    assert ".temp -40.0" in lines and ".temp 125" not in lines
+    assert any(l.endswith("cornerRES.lib res_bcs") for l in lines)
+    assert any(l.endswith("cornerCAP.lib cap_wcs") for l in lines)
+    assert any(l.endswith("cornerMOSlv.lib mos_ss") for l in lines)
+    assert ".param coil_q=12" in lines and ".param coil_q=10" not in lines
+    assert ".param vdd=1.14" in lines
+
+
+def test_explicit_header_garbled_param_raises():
+    a = argparse.Namespace(corner="tt", process=None, vdd=None, temp=None, res=None, cap=None,
+                           hbt=None, param=["coil_q"])
+    with pytest.raises(ValueError):
+        spicerun.explicit_header(a)
