@@ -450,9 +450,11 @@ def cell(value, verdict):
 
 
 def markdown(table, crossings, status, commit, minutes):
-    lines = [f"Crossings run at commit {commit}, {minutes:.1f} minutes.", ""]
+    lines = [f"benches/crossings.py at commit {commit}, {minutes:.1f} minutes on "
+             f"{len(crossings)} crossing(s).", ""]
     for block in dict.fromkeys(r["block"] for r in table):
-        lines += [f"{block}", "",
+        lines += [f"#### {block}", "",
+                  f"The figures of {block} are given in the following table.", "",
                   "| figure (bench) | " + " | ".join(crossings) + " | requirement | verdict |",
                   "|---|" + "---|" * len(crossings) + "---|---|"]
         for r in (r for r in table if r["block"] == block):
@@ -466,7 +468,8 @@ def markdown(table, crossings, status, commit, minutes):
                          + " | ".join(cell(r["values"][c], r["verdicts"][c]) for c in crossings)
                          + f" | {r['requirement']} | {verdict} |")
         lines.append("")
-    lines += ["Runs", "", "| crossing | bench | minutes | result |", "|---|---|---|---|"]
+    lines += ["#### runs", "", "The runs are given in the following table, in minutes of wall time.", "",
+              "| crossing | bench | minutes | result |", "|---|---|---|---|"]
     for (cross, name), s in sorted(status.items()):
         lines.append(f"| {cross} | {name} | {s['minutes']:.1f} | {s['error'] or 'ran'} |")
     return "\n".join(lines) + "\n"
