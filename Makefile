@@ -98,7 +98,7 @@ r11: setup
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 
-#---- each block's shortest bench at the four crossings, two at a time, about 45 minutes --
+#---- each block's shortest bench at the four crossings, two at a time, about 50 minutes --
 crossings: setup
 	$(PY) benches/crossings.py --dir runs/crossings --jobs 2
 

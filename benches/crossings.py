@@ -55,8 +55,8 @@ CHECKS = [
     ("bias", "bias", "vpin_max_v",        None,  0.8,   "≤ 0.8 V, receiving pin at the highest leg (block)"),
     ("bias", "bias", "start_share",       0.9,   1.1,   "0.9-1.1, started leg over its operating point"),
     ("bias", "bias", "p_standby_uw",      None,  None,  "budget ≤ 30 µW at tt"),
-    ("refbuf", "sspd", "clk_ctrl_ns",     15.95, 16.05, "16 ns, f_ref/4"),
-    ("refbuf", "sspd", "clk_ctrl_sb_ns",  15.95, 16.05, "16 ns, f_ref/4 in standby"),
+    ("refbuf", "sspd", "clk_ctrl_ns",     15.5,  16.5,  "16 ± 0.5 ns, f_ref/4"),
+    ("refbuf", "sspd", "clk_ctrl_sb_ns",  15.5,  16.5,  "16 ± 0.5 ns, f_ref/4 in standby"),
     ("refbuf", "sspd", "ref_s_rise_ps",   None,  None,  ""),
     ("refbuf", "sspd", "ref_s_fall_ps",   None,  None,  ""),
     ("refbuf", "sspd", "p_refbuf_mw",     None,  None,  "budget ≤ 0.5 mW at tt"),
@@ -489,7 +489,10 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--crossings", default=",".join(CROSSINGS))
     ap.add_argument("--only", default=None, help="comma list of jobs (their dependencies too)")
+    ap.add_argument("--table", default=None, help="results.json of a run: its table again, no simulation")
     a = ap.parse_args(argv)
+    if a.table:
+        return table_again(Path(a.table))
     crossings = [c for c in a.crossings.split(",") if c]
     unknown = [c for c in crossings if c not in CROSSINGS]
     if unknown or not crossings:
@@ -511,14 +514,32 @@ def main(argv=None):
     table = rows(results, crossings)
     if only:
         table = [r for r in table if r["bench"] in only]
-    text = markdown(table, crossings, status, commit_name(), minutes)
+    commit = commit_name()
+    text = markdown(table, crossings, status, commit, minutes)
     (out_dir / "results.md").write_text(text)
     (out_dir / "results.json").write_text(json.dumps(
-        {"crossings": {c: CROSSINGS[c] for c in crossings}, "figures": results,
+        {"crossings": {c: CROSSINGS[c] for c in crossings}, "figures": results, "commit": commit,
          "runs": {f"{c} {n}": s for (c, n), s in status.items()}, "minutes": minutes}, indent=1))
     print(text)
+    return verdict_code(table, status)
+
+
+def verdict_code(table, status):
     failed = any(v == "fail" for r in table for v in r["verdicts"].values())
     return 1 if failed or any(s["error"] for s in status.values()) else 0
+
+
+def table_again(path):
+    """The table of a recorded run under the present checks, with its own commit."""
+    data = json.loads(path.read_text())
+    crossings = list(data["crossings"])
+    status = {tuple(k.split(" ", 1)): v for k, v in data["runs"].items()}
+    results = {c: {b: derived(b, f) for b, f in data["figures"][c].items()} for c in crossings}
+    commit = data.get("commit", "not recorded")
+    text = markdown(rows(results, crossings), crossings, status, commit, data["minutes"])
+    (path.parent / "results.md").write_text(text)
+    print(text)
+    return verdict_code(rows(results, crossings), status)
 
 
 if __name__ == "__main__":

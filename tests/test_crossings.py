@@ -154,3 +154,22 @@ def test_rows_fail_a_missing_figure_and_name_the_worst():
     results["X3"]["vco"]["stress_v"] = 1.60
     row = next(r for r in crossings.rows(results, list(results)) if r["figure"] == "stress_v")
     assert row["worst"] == "X2"
+
+
+def test_table_again_rebuilds_a_recorded_run(tmp_path):
+    data = {"crossings": {"X1": {}, "X2": {}}, "minutes": 1.0, "commit": "abc1234",
+            "figures": {"X1": {"vco": {"stress_v": 1.40}}, "X2": {"vco": {"stress_v": 1.70}}},
+            "runs": {"X1 vco": {"error": None, "minutes": 0.5}, "X2 vco": {"error": None, "minutes": 0.5}}}
+    path = tmp_path / "results.json"
+    path.write_text(crossings.json.dumps(data))
+    assert crossings.table_again(path) == 1
+    text = (tmp_path / "results.md").read_text()
+    assert "at commit abc1234" in text
+    assert "| stress_v (vco) | 1.4 | 1.7 FAIL | ≤ 1.65 V, vco_stress | fail X2, worst X2 |" in text
+
+
+def test_table_again_garbled_record_fails(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text("{\"crossings\": ")
+    with pytest.raises(ValueError):
+        crossings.table_again(path)

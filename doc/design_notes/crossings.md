@@ -1,0 +1,370 @@
+# Design notes: crossings
+
+Each block's shortest bench is run once, outside CI, at four crossings of the
+specification's ranges of process, supply, temperature, passives and coil Q. `make
+crossings` runs them through `benches/crossings.py`, two simulations at a time, and writes
+the figures and their verdicts to `runs/crossings/results.md` and `results.json`. Every
+figure here comes from the schematic (the `ip/` netlists with junction areas and estimated
+wire loads, quad_div as its schematic), and none is jitter or phase noise. No circuit was
+changed for these runs.
+
+## 1 Crossings
+
+The four crossings are given in the following table. X1 and X2 are the slow and fast
+corners with the temperature moved to the other end of the range (and for X2 the supply to
+its low end), so each keeps its own corner's passives. X3 and X4 set the passives against
+the transistors. The coil's Q follows the temperature at X1 and X2 and the passives at X3
+and X4.
+
+| crossing | MOS | vdd | temperature | rppd, cap_cmim, hbt | coil Q |
+|---|---|---|---|---|---|
+| X1, slow and cold | ss | 1.14 V | -40 °C | worst case | 12 |
+| X2, fast and hot at low supply | ff | 1.14 V | 125 °C | best case | 10 |
+| X3, slow MOS with fast passives | ss | 1.14 V | 125 °C | best case | 12 |
+| X4, fast MOS with slow passives | ff | 1.26 V | -40 °C | worst case | 10 |
+
+The crossings are defined in the script's own table, not in the locked limits. Their
+headers come from `spicerun.settings_header`, and `benches/spicerun.py` takes the same
+settings by hand (`--process`, `--vdd`, `--temp`, `--res`, `--cap`, `--hbt`, `--param`).
+
+## 2 Benches
+
+The benches run at each crossing are given in the following table. Bench scripts (vco,
+standby) read the crossing's header through `SIGNOFF_HEADER`. Plain decks get the header
+after their title line, as spicerun gives it.
+
+| block | bench | run at a crossing |
+|---|---|---|
+| bias | `bias_tb.sp` | as at a corner |
+| refbuf, sspd | `sspd_tb.sp` | legs of the crossing |
+| sspd_pump | `sspd_pump_tb.sp` | leg of the crossing |
+| lpf | `lpf_tb.sp` | AC sweep to 10 GHz (section 4.4) |
+| lpf hold path | `hold_tb.sp` | as at a corner |
+| vco_core, coil | `vco.py --bands 0,31` | window trips, both band ends, divider chirp from fmax - 0.3 GHz |
+| vco_core, coil | `vco_start.sp` | band 11 at 0.6 V, 400 ns (ss MOS) or 300 ns (ff MOS), core legs of the crossing |
+| div_cml, div_tspc | `div_tb.sp` | at the crossing's fmin and fmax, tank amplitude and leg of the crossing |
+| pfd, dz_pump | `pfd_tb.sp` | leg of the crossing |
+| quad_div, pre_buf, clk_buf | `quad_tb.sp` | core B's amplitude and legs of the crossing |
+| whole IP in standby | `standby.py` | as at a corner |
+
+The benches with ideal 10 µA legs get the crossing's legs in their place. The vco bench's
+own bias run gives the legs into the receiving diodes of the core, detector, divider and
+quadrature divider, and the bias bench's mean leg stands for the pump, PFD and buffer legs.
+bias, lpf, hold, vco and standby hold the bias block itself. At a corner the divider and
+quadrature benches drive a fixed amplitude that no crossing has, so at a crossing div_tb is
+driven with half the vco bench's smallest differential amplitude a side (still through
+140 Ω), and quad_tb with that amplitude as core B's.
+
+The requirements come from three sources. The oscillator's range and stress, the divider
+range and the quadrature spacing are the specification's rows. The phase margin, droop
+budget, dead zone (T_vco/2 at 8 GHz), wake time and lane slope are the plan's. The rest are
+the blocks' own: a bias pin at or below 0.8 V, clk_ctrl at f_ref/4 in both modes, the
+pump pulse over before the hold ends (ref_s high for 2 ns), at least 1 mA from the FLL pump,
+and a lane swing of 100 mV, below which the quadrature bench reports no spacing. Power
+budgets and the power rows hold at tt, so power is given as information.
+
+## 3 Results
+
+Every figure below comes from run XR, `make crossings` at commit 365ddb6 on this machine
+with two simulations at a time (52.1 minutes of wall time, the machine shared with other
+work). The tables are written by `python3 benches/crossings.py --table
+runs/crossings/results.json` from that run's record, under the present checks. They differ
+from the run's own printout in one requirement only: clk_ctrl's two periods are held to
+16 ± 0.5 ns instead of ± 0.05 ns, because the standby figure is twice the high time of
+clk_ctrl and so carries its duty cycle (15.93 ns at X3), while a missed or extra count
+moves it by 4 ns or more. A figure marked missing was not measured, and its verdict is a
+fail. Worst names the crossing with the least margin.
+
+The oscillator meets its range and stress rows at every crossing. Its steady stress is
+highest at X2 (1.543 V), and during the wake at band 11 it peaks at 1.621 V there, 29 mV
+under the limit, with the bias block's 16.5 µA core leg. The filter, hold path, bias
+start-up and FLL pump current pass at every crossing. Four blocks stop working or miss a
+requirement: div64 at X1, quad_div at X3, the detector bench at X1 and the dead zone at
+X1, X3 and X4 (section 4). The bias bench's stand-in pin and the lane slope miss the
+block's and the plan's figure.
+
+### 3.1 bias
+
+The figures of bias are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| ileg_mean_ua (bias) | 6.508 | 16.62 | 16.31 | 7.036 | 10 µA nominal | info |
+| ileg_min_ua (bias) | 6.445 | 16.21 | 15.13 | 6.988 |  | info |
+| ileg_max_ua (bias) | 6.543 | 16.74 | 16.54 | 7.067 |  | info |
+| ileg_spread_pct (bias) | 1.497 | 3.202 | 8.647 | 1.124 |  | info |
+| vpin_max_v (bias) | 0.6287 | 0.8457 FAIL | 0.94 FAIL | 0.5332 | ≤ 0.8 V, receiving pin at the highest leg (block) | fail X2, X3, worst X3 |
+| start_share (bias) | 1.001 | 1.003 | 1.008 | 1.001 | 0.9-1.1, started leg over its operating point | pass, worst X3 |
+| p_standby_uw (bias) | 9.24 | 21.91 | 21.45 | 11.41 | budget ≤ 30 µW at tt | info |
+
+### 3.2 refbuf
+
+The figures of refbuf are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| clk_ctrl_ns (sspd) | missing | 16 | 16 | 16 | 16 ± 0.5 ns, f_ref/4 | fail X1, worst X1 |
+| clk_ctrl_sb_ns (sspd) | missing | 15.97 | 15.93 | 15.97 | 16 ± 0.5 ns, f_ref/4 in standby | fail X1, worst X1 |
+| ref_s_rise_ps (sspd) | missing | 31.02 | 42.13 | 22.94 |  | fail X1 |
+| ref_s_fall_ps (sspd) | missing | 30.3 | 40.58 | 21.92 |  | fail X1 |
+| p_refbuf_mw (sspd) | missing | 0.1071 | 0.09715 | 0.1256 | budget ≤ 0.5 mW at tt | fail X1 |
+| p_refbuf_sb_uw (sspd) | missing | 24.12 | 21.87 | 27.86 | budget ≤ 25 µW at tt | fail X1 |
+
+### 3.3 sspd
+
+The figures of sspd are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| det_gain_mv_per_ps (sspd) | missing | -19.63 | -18.04 | -19.42 | negative, a late VCO raises vtune | fail X1, worst X1 |
+| gm_tau_fc_per_v (sspd) | missing | 144.8 | 160.5 | 153 | input to loop_bandwidth | fail X1 |
+| pulse_end_ps (sspd) | missing | 679.4 | 856 | 770.7 | ≤ 2000 ps, pulse ends inside the hold | fail X1, worst X1 |
+| p_sspd_mw (sspd) | missing | 1.028 | 0.9379 | 0.7938 | budget ≤ 1 mW at tt | fail X1 |
+
+### 3.4 sspd_pump
+
+The figures of sspd_pump are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| qv_fc_per_v (pump) | 80.66 | 117.3 | 110.3 | 105 |  | info |
+| lin_pct (pump) | 4.844 | 1.916 | 1.649 | 1.606 |  | info |
+| qv_lo_pct (pump) | 108.6 | 91.43 | 93.3 | 103.6 |  | info |
+| qv_hi_pct (pump) | 105.9 | 77.11 | 84.99 | 98.88 |  | info |
+| q_off_fc (pump) | 0.0001999 | 0.1558 | 0.03424 | 0.0003489 |  | info |
+
+### 3.5 lpf
+
+The figures of lpf are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| pm_deg (lpf) | 57.76 | 61.3 | 61.59 | 60.72 | ≥ 55°, plan (bench's own Kpd, Kvco) | pass, worst X1 |
+| fc_mhz (lpf) | 5.861 | 4.652 | 4.837 | 5.19 | bench's own Kpd, Kvco | info |
+| r_kohm (lpf) | 3.396 | 2.43 | 2.555 | 2.873 |  | info |
+| th_lo_v (lpf) | 0.2841 | 0.2843 | 0.2817 | 0.3167 |  | info |
+| th_hi_v (lpf) | 0.8542 | 0.8547 | 0.8472 | 0.9512 |  | info |
+| window_margin_mv (lpf) | 44.36 | 44.15 | 42.85 | 50.74 | ≥ 0, window inside the preset span | pass, worst X3 |
+| leak_na (lpf) | 0.05341 | 50.19 | 2.938 | 0.4074 |  | info |
+| p_on_uw (lpf) | 84.52 | 105 | 102.3 | 105.5 |  | info |
+| hold_sum_mv (hold) | 1.675 | 3.36 | 2.588 | 2.438 | ≤ 16 mV, droop budget with reconnection | pass, worst X2 |
+| droop_mv (hold) | 0.6456 | 2.404 | 1.443 | 2.134 |  | info |
+| step_mv (hold) | 1.029 | 0.9555 | 1.145 | -0.3043 |  | info |
+| offset_mv (hold) | -2.531 | -3.615 | -3.333 | -1.446 |  | info |
+
+### 3.6 vco
+
+The figures of vco are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| fmin_ghz (vco) | 7.233 | 7.617 | 7.704 | 7.163 | ≤ 7.85 GHz, vco_range_low | pass, worst X3 |
+| fmax_ghz (vco) | 8.345 | 8.652 | 8.746 | 8.294 | ≥ 8.15 GHz, vco_range_high | pass, worst X4 |
+| stress_v (vco) | 1.345 | 1.543 | 1.541 | 1.462 | ≤ 1.65 V, vco_stress | pass, worst X2 |
+| amp_min_v (vco) | 0.3515 | 0.7338 | 0.7357 | 0.3896 |  | info |
+| amp_max_v (vco) | 0.4126 | 0.8137 | 0.8088 | 0.4094 |  | info |
+| ib_vcoa_ua (vco) | 6.489 | 16.49 | 16.22 | 7.02 |  | info |
+| trip_lo_v (vco) | 0.2845 | 0.285 | 0.281 | 0.317 |  | info |
+| trip_hi_v (vco) | 0.855 | 0.855 | 0.847 | 0.951 |  | info |
+| started (start) | 1 | 1 | 1 | 1 | 1, both cores start | pass, worst X1 |
+| start_ns_worst (start) | 176.6 | 92.1 | 105 | 147.8 | ≤ 400 ns, wake budget | pass, worst X1 |
+| settle_ns_worst (start) | 188 | 144 | 148 | 184 | ≤ 1000 ns, within 1 MHz | pass, worst X1 |
+| wake_stress_v (start) | 1.325 | 1.621 | 1.587 | 1.462 | ≤ 1.65 V, vco_stress | pass, worst X2 |
+
+### 3.7 div64
+
+The figures of div64 are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| div_margin_ghz (vco) | missing | 1.502 | 0.891 | 1.552 | ≥ 0 GHz, divider_range | fail X1, worst X1 |
+| count_ok (div_fmax) | missing | 1 | 1 | 1 | 1 at the VCO's fmax | fail X1, worst X1 |
+| count_ok (div_fmin) | 1 | 1 | 1 | 1 | 1 at the VCO's fmin | pass, worst X1 |
+| p_total_mw (div_fmax) | missing | 1.886 | 1.623 | 1.539 |  | fail X1 |
+
+### 3.8 pfd
+
+The figures of pfd are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| dz_up_ps (pfd) | 81.6 FAIL | 48.87 | 40.59 | 101.4 FAIL | ≤ 62.5 ps, T_vco/2 | fail X1, X4, worst X4 |
+| dz_dn_ps (pfd) | -84.8 FAIL | -49.53 | -62.55 FAIL | -74.4 FAIL | ≥ -62.5 ps, T_vco/2 | fail X1, X3, X4, worst X1 |
+
+### 3.9 dz_pump
+
+The figures of dz_pump are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| i_min_ma (pfd) | 1.261 | 1.57 | 1.431 | 1.164 | ≥ 1 mA at out 0.25 and 0.95 V | pass, worst X4 |
+| leak_off_na (pfd) | 0.004299 | 120.9 | 3.258 | 0.08587 |  | info |
+
+### 3.10 clock chain
+
+The figures of clock chain are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| err_ps (quad) | -0.024 | 0.007 | missing | -0.016 | ±2 ps, quadrature | fail X3, worst X3 |
+| swing_mv (quad) | 177.3 | 230.5 | missing | 207 | ≥ 100 mV, dividing | fail X3, worst X3 |
+| slope_mvps (quad) | 5.977 FAIL | 6.765 FAIL | missing | 5.699 FAIL | ≥ 10 mV/ps, plan (lane_slope pending) | fail X1, X2, X3, X4, worst X3 |
+| power_mw (quad) | 17.46 | 34.96 | missing | 23.46 |  | fail X3 |
+
+### 3.11 standby
+
+The figures of standby are given in the following table.
+
+| figure (bench) | X1 | X2 | X3 | X4 | requirement | verdict |
+|---|---|---|---|---|---|---|
+| power_uw (standby) | 38.17 | 145.3 | 74.65 | 49.44 | ≤ 100 µW, row at tt only | info |
+
+## 4 Failures
+
+No circuit is mended here. Each failure is given with what was seen, its likely cause and
+a proposed mend for the block's owner. The diagnostic runs are listed in section 5.
+
+### 4.1 div64 miscounts at X1
+
+The vco bench's divider chirp, which starts at 8.05 GHz (fmax less 0.3 GHz), stops at its
+first counts with two edges of the /32 output, so no div_margin_ghz is printed. div_tb at
+the crossing's fmax (8.345 GHz) fails its count and at fmin (7.233 GHz) passes. The
+diagnostic runs at X1 are given in the following table.
+
+| run | input | drive a side | leg | count |
+|---|---|---|---|---|
+| D1 | 8.345 GHz | 0.375 V | 6.4 µA | wrong |
+| D2 | 8.345 GHz | 0.176 V | 10 µA | wrong |
+| D3 | 8.0 GHz | 0.176 V | 6.4 µA | wrong |
+| D4 | 8.1 GHz | 0.176 V | 6.4 µA | wrong |
+| D5 | 8.345 GHz | 0.375 V | 10 µA | right (32, 64) |
+| D6 | 8.0 GHz | 0.176 V | 6.4 µA | wrong |
+
+In D6 div_cml's CML output and its CMOS output (c0) divide correctly, with c0 at 1.25 V
+swing and a duty cycle of 0.61 as in D5, while the first TSPC stage skips (c1 periods of
+3.6 to 9.4 input cycles). The divider therefore miscounts inside the lock range at X1.
+
+- Likely cause: at X1 the bias block gives 6.5 µA (worst-case rppd, -40 °C) against 10 µA,
+  so the amplitude loop holds the tank at 0.35-0.41 V and the divider's own leg is 6.4 µA.
+  The first TSPC stage at ss and -40 °C then fails on c0 as the converter delivers it from
+  that drive. Which property of c0 it fails on was not isolated.
+- Consequence: the band search and the FLL count wrong at X1, so a cold lock there would
+  be expected to end in cal_fail (not run).
+- Proposed mend: size the converter and the first TSPC stage so that div64 counts to the
+  VCO's fmax at X1 with the tank's own amplitude and the crossing's leg, and keep X1 as a
+  case of the divider's bench. The bias block's spread (6.5-16.6 µA over the crossings)
+  sets both the amplitude and the divider's drive, so a leg that holds better over
+  temperature and the rppd corner would ease this case and 4.2 and 4.4.
+
+### 4.2 quad_div does not divide at X3
+
+quad_tb at X3 stops with a lane swing of 13.7 mV ("the chain is not dividing"). The
+diagnostic runs at X3 are given in the following table.
+
+| run | core B amplitude | legs | result |
+|---|---|---|---|
+| Q1 | 0.52 V (the ss corner's drive) | 10 µA | lane swing 0.14 mV |
+| Q2 | 0.52 V | crossing (16.1-16.3 µA) | lane swing 0.07 mV |
+| Q3 | 0.736 V (the crossing's) | 10 µA | lane swing 99.8 mV, below 100 mV |
+| XR | 0.736 V | crossing | lane swing 13.7 mV |
+| Q4 | 0.736 V, 12 ns | crossing | divider's I swing 0.133 V after the kick, 0.02 V at 3 ns, 0 from 8 ns |
+
+- Likely cause: the latches' loop gain is below one at slow MOS and 125 °C with best-case
+  (lower) rppd loads, so the ring settles at its balanced point. A larger clock amplitude
+  helps and a larger leg does not (Q1 to Q3). This is the failure of
+  section 1 of the divider notes in the quadrature divider. At ss, with worst-case rppd, it
+  divides.
+- Proposed mend: raise the latch gain at X3 (pair width or load against the rppd corner),
+  within the drawn block's symmetry and the mismatch row, and keep X3 as a case of the
+  quad bench. The drawn divider was not run here.
+
+### 4.3 sspd_tb has no operating point at X1
+
+ngspice's operating point fails at X1 (gmin and source stepping fail, then the AC and
+transient operating points), with the crossing's legs and with the bench's 10 µA alike
+(run DS1). At ss it converges (run DS2). The detector alone, with ref_s held low and the
+reference buffer, pump and flip-flop removed, converges only after gmin and source stepping
+have failed (run DS3). refbuf and sspd are therefore not judged at X1.
+
+- Likely cause: a badly conditioned operating point of the detector's bias at -40 °C with
+  worst-case rppd (ngspice warns that the 40 kΩ sink-gate resistors exceed their model's
+  vmax during the iterations). Whether a valid operating point exists was not shown.
+- Proposed mend: give the bench's operating point a start (`.nodeset` of the replica and
+  follower nodes from the ss solution) and judge the detector at X1. If none exists, the
+  detector's bias must be mended.
+
+### 4.4 FLL dead zone beyond T_vco/2
+
+The dead zone's edges are +81.6 / -84.8 ps at X1, -62.55 ps on the DN side at X3 and
++101.4 / -74.4 ps at X4, against ±62.5 ps.
+
+- Likely cause: dz_pump passes the part of a pulse that outlasts a current-ramp delay, and
+  the ramp follows the leg (6.5-7.0 µA at X1 and X4) and the worst-case MIM, so the zone
+  widens where the leg is low. `fll_dead_zone` in `signoff/pending` already lists ss and ff.
+- Proposed mend: a ramp delay that holds over the leg's spread, or a leg that holds (4.1),
+  with X1 and X4 kept as cases of the PFD bench.
+
+### 4.5 Bias pin above 0.8 V at X2 and X3
+
+The bench's 0.6u/2u stand-in diode puts its pin at 0.846 V at X2 and 0.94 V at X3, where
+that leg leaves saturation and the legs spread by 8.6 %. The real receivers are wider (the
+smallest, in vco_core, is 2u/4u), and their pins at the crossings were not measured.
+
+- Proposed mend: load the bench's legs with the blocks' real receiving diodes, as the vco
+  bench's bias run does, and judge the 0.8 V pin there. If a real pin exceeds it, the legs'
+  headroom must be mended.
+
+### 4.6 Lane slope
+
+The slope at the lane buffer gates is 5.7-6.8 mV/ps where the chain divides, below the
+plan's 10 mV/ps, as at the corners (`lane_slope` in `signoff/pending`).
+
+### 4.7 Benches
+
+- `lpf_tb.sp` fails at every corner as committed: the ripple pole lies near 1.8 GHz since
+  its varactor stand-in became 0.1 pF, beyond the 1 GHz end of its AC sweep, so its 3 dB
+  measure fails (run LT at tt). With the sweep to 10 GHz it reads f3_mhz = 1763 at tt and
+  every other figure as before. The crossings run it that way. Proposed mend: end the
+  sweep at 10 GHz.
+- `vco.py` stops with an exception when the /32 output has fewer than three edges in the
+  chirp, and prints no div_margin_ghz. The crossings keep its earlier figures and fail the
+  margin as missing.
+
+## 5 Runs
+
+The runs of this note are given in the following table.
+
+| run | command | commit |
+|---|---|---|
+| XR | `make crossings` (`python3 benches/crossings.py --dir runs/crossings --jobs 2`), 52.1 minutes | 365ddb6 |
+| XT | `python3 benches/crossings.py --table runs/crossings/results.json` | XR's record, checks of this commit |
+| D1-D6 | `benches/div_tb.sp` at X1 through spicerun's render and run, with drive and leg set by `crossings.on_lines` and `with_legs`, by a script in the run folder | 365ddb6 |
+| Q1-Q4 | `benches/quad_tb.sp` at X3 likewise, Q4 over 12 ns | 365ddb6 |
+| DS1 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --temp -40 --param coil_q=12 --dir runs/diag/sspd_x1_10u` | 892b3bd |
+| DS2 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --dir runs/diag/sspd_ss` | 892b3bd |
+| DS3 | DS1's netlist with an operating point alone, whole and with the detector alone, by hand | 892b3bd |
+| LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
+
+The wall time of each bench in run XR, with two simulations at a time on a shared machine,
+is given in the following table (minutes, X1 / X2 / X3 / X4).
+
+| bench | minutes |
+|---|---|
+| vco (bands 0 and 31, divider chirp) | 3.6 / 3.4 / 2.7 / 2.6 |
+| vco_start | 7.9 / 6.7 / 14.2 / 10.5 |
+| standby | 2.8 / 2.3 / 2.7 / 2.5 |
+| sspd_tb | 4.4 / 2.8 / 3.0 / 3.2 |
+| pfd_tb | 2.8 / 3.3 / 2.9 / 2.6 |
+| div_tb, each of two | 1.1-1.2 |
+| quad_tb | 0.6-0.7 |
+| bias_tb, lpf_tb, hold_tb, sspd_pump_tb | 0.1, 0.2-0.3, 0.4, 0.5 |
+
+## 6 Not run
+
+- The model (loop_bandwidth, cold_lock, relock), the lock bench and the spur bench at the
+  crossings. At X1 and X4 the tank's amplitude (0.35-0.41 V) is about two thirds of tt's
+  0.586 V, so the detector gain falls in proportion, and at X2 and X3 (0.73-0.81 V) it
+  rises by about a third. The bandwidth row at the crossings is therefore open.
+- All 32 bands (the overlap row): only bands 0 and 31 were run.
+- The drawn quad_div, and any mismatch.
+- refbuf and sspd at X1 (section 4.3).
