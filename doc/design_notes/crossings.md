@@ -38,7 +38,7 @@ after their title line, as spicerun gives it.
 | bias | `bias_tb.sp` | as at a corner |
 | refbuf, sspd | `sspd_tb.sp` | legs of the crossing |
 | sspd_pump | `sspd_pump_tb.sp` | leg of the crossing |
-| lpf | `lpf_tb.sp` | AC sweep to 10 GHz (section 4.4) |
+| lpf | `lpf_tb.sp` | AC sweep to 10 GHz (section 4.7) |
 | lpf hold path | `hold_tb.sp` | as at a corner |
 | vco_core, coil | `vco.py --bands 0,31` | window trips, both band ends, divider chirp from fmax - 0.3 GHz |
 | vco_core, coil | `vco_start.sp` | band 11 at 0.6 V, 400 ns (ss MOS) or 300 ns (ff MOS), core legs of the crossing |
@@ -50,8 +50,9 @@ after their title line, as spicerun gives it.
 The benches with ideal 10 µA legs get the crossing's legs in their place. The vco bench's
 own bias run gives the legs into the receiving diodes of the core, detector, divider and
 quadrature divider, and the bias bench's mean leg stands for the pump, PFD and buffer legs.
-bias, lpf, hold, vco and standby hold the bias block itself. At a corner the divider and
-quadrature benches drive a fixed amplitude that no crossing has, so at a crossing div_tb is
+bias, lpf, hold, vco and standby hold the bias block itself. At a corner the divider bench
+drives a fixed 0.375 V a side and the quadrature bench picks core B's amplitude by the
+coil's Q, and neither is the crossing's own amplitude. At a crossing div_tb is therefore
 driven with half the vco bench's smallest differential amplitude a side (still through
 140 Ω), and quad_tb with that amplitude as core B's.
 
