@@ -308,12 +308,14 @@ The dead zone's edges are +81.6 / -84.8 ps at X1, -62.55 ps on the DN side at X3
 ### 4.5 Bias pin above 0.8 V at X2 and X3
 
 The bench's 0.6u/2u stand-in diode puts its pin at 0.846 V at X2 and 0.94 V at X3, where
-that leg leaves saturation and the legs spread by 8.6 %. The real receivers are wider (the
-smallest, in vco_core, is 2u/4u), and their pins at the crossings were not measured.
+that leg leaves saturation and the legs spread by 8.6 %. With the receiving diodes of the
+vco bench's bias run (run BP) the highest pin is 0.678 V at X2 and 0.814 V at X3, the
+latter quad_div's 0.18 µm clock reference, whose leg still carries 16.13 µA against
+16.22-16.47 µA in the others.
 
-- Proposed mend: load the bench's legs with the blocks' real receiving diodes, as the vco
-  bench's bias run does, and judge the 0.8 V pin there. If a real pin exceeds it, the legs'
-  headroom must be mended.
+- Proposed mend: load the bias bench's legs with the blocks' real receiving diodes and
+  judge the 0.8 V pin there. quad_div's reference diode at X3 is then 14 mV over, which
+  the quad_div mend of 4.2 can take up.
 
 ### 4.6 Lane slope
 
@@ -345,6 +347,7 @@ The runs of this note are given in the following table.
 | DS2 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --dir runs/diag/sspd_ss` | 892b3bd |
 | DS3 | DS1's netlist with an operating point alone, whole and with the detector alone, by hand | 892b3bd |
 | LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
+| BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
