@@ -283,16 +283,18 @@ diagnostic runs at X3 are given in the following table.
 
 ngspice's operating point fails at X1 (gmin and source stepping fail, then the AC and
 transient operating points), with the crossing's legs and with the bench's 10 µA alike
-(run DS1). At ss it converges (run DS2). The detector alone, with ref_s held low and the
-reference buffer, pump and flip-flop removed, converges only after gmin and source stepping
-have failed (run DS3). refbuf and sspd are therefore not judged at X1.
+(run DS1). At ss it converges (run DS2). With the detector removed the rest converges.
+The detector alone, with ref_s held low and the reference buffer, pump and flip-flop
+removed, converges only after gmin and source stepping have failed, and beside the pump
+it does not converge, nor with `.nodeset` of every node at the ss solution (run DS3).
+refbuf and sspd are therefore not judged at X1.
 
 - Likely cause: a badly conditioned operating point of the detector's bias at -40 °C with
   worst-case rppd (ngspice warns that the 40 kΩ sink-gate resistors exceed their model's
   vmax during the iterations). Whether a valid operating point exists was not shown.
-- Proposed mend: give the bench's operating point a start (`.nodeset` of the replica and
-  follower nodes from the ss solution) and judge the detector at X1. If none exists, the
-  detector's bias must be mended.
+- Proposed mend: find whether the detector has an operating point at X1 (for example by a
+  slow supply ramp from zero in a transient with the legs on), and if it has none, mend
+  the detector's bias. Keep X1 as a case of the detector bench.
 
 ### 4.4 FLL dead zone beyond T_vco/2
 
@@ -345,7 +347,7 @@ The runs of this note are given in the following table.
 | Q1-Q4 | `benches/quad_tb.sp` at X3 likewise, Q4 over 12 ns | 365ddb6 |
 | DS1 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --temp -40 --param coil_q=12 --dir runs/diag/sspd_x1_10u` | 892b3bd |
 | DS2 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --dir runs/diag/sspd_ss` | 892b3bd |
-| DS3 | DS1's netlist with an operating point alone, whole and with the detector alone, by hand | 892b3bd |
+| DS3 | DS1's and XR's X1 netlists with an operating point alone: whole, without one block at a time, the detector alone, and with `.nodeset` at the ss solution, by hand | 892b3bd, 365ddb6 |
 | LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
 | BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
 
