@@ -287,14 +287,20 @@ transient operating points), with the crossing's legs and with the bench's 10 µ
 The detector alone, with ref_s held low and the reference buffer, pump and flip-flop
 removed, converges only after gmin and source stepping have failed, and beside the pump
 it does not converge, nor with `.nodeset` of every node at the ss solution (run DS3).
-refbuf and sspd are therefore not judged at X1.
+A transient from zero without an operating point (`uic`) runs at X1 and settles with the
+followers' outputs at 0.305 V with 10 µA legs and 0.245 V with the crossing's 6.46 µA,
+where the replica sets about 0.35 V at tt. With `.nodeset` at that state the operating
+point converges with 10 µA legs and still fails with 6.46 µA (run DS4). refbuf and sspd are
+therefore not judged at X1.
 
 - Likely cause: a badly conditioned operating point of the detector's bias at -40 °C with
-  worst-case rppd (ngspice warns that the 40 kΩ sink-gate resistors exceed their model's
-  vmax during the iterations). Whether a valid operating point exists was not shown.
-- Proposed mend: find whether the detector has an operating point at X1 (for example by a
-  slow supply ramp from zero in a transient with the legs on), and if it has none, mend
-  the detector's bias. Keep X1 as a case of the detector bench.
+  worst-case rppd and the crossing's low leg (ngspice warns that the 40 kΩ sink-gate
+  resistors exceed their model's vmax during the iterations). The circuit runs in a
+  transient, but its working level follows the leg and is 30 % low at X1. Whether the
+  detector meets its figures there was not shown.
+- Proposed mend: start the bench's analyses from a transient state (or a supply ramp)
+  so that the detector is judged at X1, and set its working level from a reference that
+  does not follow the leg's spread (4.1). Keep X1 as a case of the detector bench.
 
 ### 4.4 FLL dead zone beyond T_vco/2
 
@@ -348,6 +354,7 @@ The runs of this note are given in the following table.
 | DS1 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --temp -40 --param coil_q=12 --dir runs/diag/sspd_x1_10u` | 892b3bd |
 | DS2 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner ss --dir runs/diag/sspd_ss` | 892b3bd |
 | DS3 | DS1's and XR's X1 netlists with an operating point alone: whole, without one block at a time, the detector alone, and with `.nodeset` at the ss solution, by hand | 892b3bd, 365ddb6 |
+| DS4 | XR's X1 sspd netlist, a `uic` transient to 40 ns, then `.nodeset` at its last point, by hand (10 µA and 6.46 µA legs) | 365ddb6 |
 | LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
 | BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
 
