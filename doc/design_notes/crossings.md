@@ -289,14 +289,14 @@ removed, converges only after gmin and source stepping have failed, and beside t
 it does not converge, nor with `.nodeset` of every node at the ss solution (run DS3).
 A transient from zero without an operating point (`uic`) runs at X1 and settles with the
 followers' outputs at 0.305 V with 10 µA legs and 0.245 V with the crossing's 6.46 µA,
-where the replica sets about 0.35 V at tt. With `.nodeset` at that state the operating
+against the 0.38 V near which the sampler is designed to work. With `.nodeset` at that state the operating
 point converges with 10 µA legs and still fails with 6.46 µA (run DS4). refbuf and sspd are
 therefore not judged at X1.
 
 - Likely cause: a badly conditioned operating point of the detector's bias at -40 °C with
   worst-case rppd and the crossing's low leg (ngspice warns that the 40 kΩ sink-gate
   resistors exceed their model's vmax during the iterations). The circuit runs in a
-  transient, but its working level follows the leg and is 30 % low at X1. Whether the
+  transient, but its working level follows the leg and is about a third low at X1. Whether the
   detector meets its figures there was not shown.
 - Proposed mend: start the bench's analyses from a transient state (or a supply ramp)
   so that the detector is judged at X1, and set its working level from a reference that
