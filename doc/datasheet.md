@@ -513,6 +513,40 @@ almost no net charge, so the ripple is only the pulse's own shape. The kick is l
 ss, where its tail lasts longest. The bench leaves out the supply and substrate, and the
 kick's path into vtune through the varactors, which a hand run at tt put below -118 dBc.
 
+### 4.11 Noise budget
+
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. `benches/noise.py` measures the oscillator's impulse
+sensitivity by 20 charge kicks of 2 fC across core A's tank in one transient (trapezoidal
+rule, 200 steps a cycle), on the coupled pair and on core A alone. It finds each device's
+noise by `.noise` at eight frozen points of the cycle, and `model/noise.py` turns the two
+into phase noise by source. The detector, pump, filter and bias noise and the reference
+floor reach the output through the loop's transfer functions, with the blocks fitted at
+the same corner. The reference is taken as a clean source with a flat floor of
+-150 dBc/Hz at 250 MHz, which the loop multiplies by 32 squared. The quadrature divider and
+the lane buffers add no noise of their own in the budget, and the reference buffer's noise
+is left out. The method and every assumption are in `doc/design_notes/noise.md`.
+
+The budget's figures are given in the following table (runs NT, NS and NF, schematic with
+quad_div extracted). L is at 1 MHz from the 8 GHz carrier (the 4 GHz lanes are 6 dB lower),
+and the jitter is integrated from 10 kHz to 100 MHz. All are estimates.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps | 0.116 ps | 0.131 ps | 0.106 ps |
+| L of the coupled pair, open loop | -109.7 dBc/Hz | -106.8 dBc/Hz | -112.1 dBc/Hz |
+| L of one core alone, open loop | -107.3 dBc/Hz | -104.6 dBc/Hz | -109.7 dBc/Hz |
+| dual_gain_db (one core less the pair) | 2.37 dB | 2.23 dB | 2.43 dB |
+| L locked | -117.9 dBc/Hz | -117.1 dBc/Hz | -118.3 dBc/Hz |
+| reference's share of the jitter variance | 65.7 % | 51.2 % | 74.7 % |
+| cross pair, coil loss | 11.8 %, 10.0 % | 19.4 %, 14.6 % | 7.9 %, 7.0 % |
+| pump, filter | 5.7 %, 1.8 % | 6.5 %, 1.7 % | 4.9 %, 1.7 % |
+
+The reference floor sets the jitter at every corner, and the oscillator's own noise is
+suppressed below the 5 MHz crossover. The coupled pair gains about 2.4 dB over one core,
+short of the stretch row's 2.5 dB, because core A alone swings about 10 % more than the
+pair. `doc/plots/phase_noise_tt.png` shows the locked phase noise by source at tt (run NP).
+
 ## 5 Operating modes
 
 The modes below are those that the RTL implements. Cycle counts are in clk_ctrl
@@ -740,6 +774,10 @@ circuit column gives the design state of each run.
 | QL2 | `signoff run -j 2 signoff/quad_div.toml` in a worktree, the bench at core B's own amplitude | b5f84f9, drawn divider |
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
+| NT, NS, NF | `signoff sim signoff/sumloc.toml noise --corner C`, two cores (tt, ss, ff) | c4220b8, drawn divider |
+| NP | `python3 benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png` on run NT's header and netlist | c4220b8, drawn divider |
+| XR | `make crossings`, two simulations at a time, 52.1 minutes | 365ddb6, schematic divider |
+| FA | `signoff sim -j 1 signoff/sumloc.toml BENCH --corner C` on a copy with each fault's patch applied, and `make rtl-tb` on clean and patched copies | efc113a |
 
 ## 7 Not run
 
