@@ -116,7 +116,7 @@ foreach k 0 1
   set c1_$k = "$&c1x"
   set c2_$k = "$&c2x"
   set r_$k = "$&rx"
-  ac dec 200 10k 1g
+  ac dec 200 10k 10g
   let g = kpd*kvco*v($gn)/j(2*pi*frequency)
   let gm = mag(g)
   let pmv = 180/pi*ph(-g)
