@@ -178,8 +178,8 @@ foreach k 0 1
   set thlo_$k = "$&tlx"
   set thhi_$k = "$&thx"
 end
-meas dc tap_lo_v find v(xl.t30) at=0.6
-meas dc tap_hi_v find v(xl.t90) at=0.6
+meas dc tap_lo_v find v(xl.w30) at=0.6
+meas dc tap_hi_v find v(xl.w90) at=0.6
 meas dc il_on find i(vddl) at=0.6
 meas dc ilk find i(vf) at=0.6
 let p_on_uw = -il_on*vddc*1e6

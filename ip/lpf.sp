@@ -4,9 +4,10 @@
 * Loop path: in -R3- vtune; in -C2- vss; in -R- nr -SWA- mid -SWB- c1 -C1- vss, with
 * R the rppd plus both T-switches. Hold: SWA and SWB open, a unity-gain follower of c1
 * drives mid, and vtune through SWV, so SWB sees only the follower's offset. Presets
-* (hold low): preset1,preset0 = 01, 10, 11 give 5/24, 1/2, 19/24 of vdd on mid. Window
-* (en high, hold low): win_hi when vtune > 0.9 V, win_lo when vtune < 0.3 V, at taps of
-* the same ladder, so every level is a fixed fraction of vdd.
+* (hold low): preset1,preset0 = 01, 10, 11 give 5/24, 1/2, 19/24 of vdd on mid, from a
+* ladder that runs only while a preset is applied. Window (en high, hold low): win_hi when
+* vtune > 0.9 V, win_lo when vtune < 0.3 V, at 3/4 and 1/4 of vdd from a 1 uA ladder of
+* its own, so every level is a fixed fraction of vdd.
 
 .subckt lpf in vtune hold preset0 preset1 win_lo win_hi en ib vdd vss
 
@@ -60,40 +61,59 @@ XF12 mid pfd    vss vss sg13_lv_nmos w=4u   l=2u    ng=1 as=1.36p  ad=1.36p  ps=
 XF13 nfd hold   vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; hold low: mirror gates to the rails, output off at once
 XF14 pfd hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-*---- ladder, switched at its top ----------------------------------------------
-* 24 units of ~0.6 kOhm; taps at 19/24 to 5/24 of vdd. Off, every tap sits at vss, so the
-* off preset switches see their gates at or beyond their channels.
-XLA  lt  t95 vss     rppd         w=1u l=10.3u  ; top: 5 units less one enable switch
-XLB  t95 t90 vss     rppd         w=1u l=2.05u
-XLC  t90 t60 vss     rppd         w=1u l=13.66u
-XLD  t60 t30 vss     rppd         w=1u l=13.66u
-XLE  t30 t25 vss     rppd         w=1u l=2.05u
-XLF  t25 vss vss     rppd         w=1u l=11.34u
-XLS1 lt  ewb vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; enable: ew, preset0 or preset1, ~0.26 kOhm
-XLS2 lt  p0b vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XLS3 lt  p1b vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+*---- preset ladder, switched at its top ---------------------------------------
+* 24 units of ~0.6 kOhm; taps at 19/24 to 5/24 of vdd. It draws ~85 uA, so it runs only
+* while a preset is applied. Off, every tap sits at vss, so the off preset switches see
+* their gates at or beyond their channels. t30 and t90 carry no load; the units between
+* them stay so the preset taps keep their fractions.
+XLA  lt  t95 vss      rppd         w=1u l=10.3u  ; top: 5 units less one enable switch
+XLB  t95 t90 vss      rppd         w=1u l=2.05u
+XLC  t90 t60 vss      rppd         w=1u l=13.66u
+XLD  t60 t30 vss      rppd         w=1u l=13.66u
+XLE  t30 t25 vss      rppd         w=1u l=2.05u
+XLF  t25 vss vss      rppd         w=1u l=11.34u
+XLS1 lt  pnor vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; enable: any preset, preset0 or preset1, ~0.26 kOhm each
+XLS2 lt  p0b  vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLS3 lt  p1b  vdd vdd sg13_lv_pmos w=8u l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 *---- presets ------------------------------------------------------------------
 XIP0 p0b  preset0 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XIP1 p0b  preset0 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XIP2 p1b  preset1 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XIP3 p1b  preset1 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XIP4 pnor preset0 pn1  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; pnor = not (preset0 or preset1)
+XIP5 pn1  preset1 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XIP6 pnor preset0 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XIP7 pnor preset1 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XIP8 pon  hold    pn2  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; pon = a preset and not hold
+XIP9 pn2  pnor    vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XIPA pon  hold    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XIPB pon  pnor    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XPA1 t25  preset0 pa   vss sg13_lv_nmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 01 -> 0.25 V: series NMOS, ~0.1 kOhm each
-XPA3 pa   hold_b  pa2  vss sg13_lv_nmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; third device on hold_b: two off in hold, less leakage at 125 C
+XPA3 pa   pon     pa2  vss sg13_lv_nmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; third device on pon: two off without a preset, as the taps then sit at vss
 XPA2 pa2  p1b     mid  vss sg13_lv_nmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPC1 t95  p0b     pc   vdd sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 11 -> 0.95 V: series PMOS, ~0.15 kOhm each
 XPC2 pc   p1b     mid  vdd sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPB1 t60  preset1 pbn  vss sg13_lv_nmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; 10 -> 0.6 V: series transmission gates, ~0.35 kOhm each
-XPB5 pbn  hold_b  pbn2 vss sg13_lv_nmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XPB5 pbn  pon     pbn2 vss sg13_lv_nmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XPB2 pbn2 p0b     mid  vss sg13_lv_nmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XPB3 t60  p1b     pbp  vdd sg13_lv_pmos w=24u  l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 XPB4 pbp  preset0 mid  vdd sg13_lv_pmos w=24u  l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+
+*---- window ladder, on with the comparators -----------------------------------
+* Four units, so the taps are 1/4 and 3/4 of vdd whatever the sheet resistance; the
+* heads are 0.1 kOhm of 1.2 MOhm. The comparators' gates draw nothing, so 1 uA is enough.
+XWA  wt  w90 vss     rppd         w=0.5u l=577u   ; ~0.3 MOhm a unit, ~1 uA at tt
+XWB  w90 w30 vss     rppd         w=0.5u l=1154u  ; two units
+XWC  w30 vss vss     rppd         w=0.5u l=577u
+XWS  wt  ewb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ~1 kOhm, under 1 mV at the taps
+XWP  wt  ewb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; off: the whole ladder held at vss
 
 *---- window comparator, high --------------------------------------------------
 XCH1  hct    ib    vss vss sg13_lv_nmos w=0.2u l=2u    ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u  ; tail 0.5 uA
 XCH2  hcs    ew    hct vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XCH3  hcd    vtune hcs vss sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; NMOS pair at 0.9 V common mode
-XCH4  oh     t90   hcs vss sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XCH4  oh     w90   hcs vss sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XCH5  hcd    hcd   vdd vdd sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XCH6  oh     hcd   vdd vdd sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XCH7  sh     oh    vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; second stage: sh swings rail to rail
@@ -106,7 +126,7 @@ XCH12 win_hi sh    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  
 *---- window comparator, low ---------------------------------------------------
 XCL1  lct    vbp   vdd vdd sg13_lv_pmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; tail 0.5 uA
 XCL2  lcs    ewb   lct vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCL3  lcd    t30   lcs vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; PMOS pair at 0.3 V common mode
+XCL3  lcd    w30   lcs vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; PMOS pair at 0.3 V common mode
 XCL4  ol     vtune lcs vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCL5  lcd    lcd   vss vss sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCL6  ol     lcd   vss vss sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
