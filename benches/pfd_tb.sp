@@ -101,7 +101,7 @@ let gain_up_ma = (qf[2] - qf[1])/(sf[2] - sf[1])
 let gain_dn_ma = (qf[4] - qf[3])/(sf[4] - sf[3])
 print qref_fc skew0_ps q_m300_fc q_m150_fc q_0_fc q_p150_fc q_p300_fc gain_up_ma gain_dn_ma
 
-* dead-zone edges by bisection over 0-300 ps, 7 steps (charge assumed monotonic in skew)
+* dead-zone edges by bisection over 0-300 ps, 9 steps to 0.6 ps (charge assumed monotonic in skew)
 compose sd values 2 0
 let sides = sd - 1
 let dz = vector(2)
@@ -116,7 +116,7 @@ while j < 2
     let shi = sf[4]
   end
   let it = 0
-  while it < 7
+  while it < 9
     let mid = (lo + hi)/2
     let td = 1.5e-9 + sgn*mid*1e-12
     set tds = "$&td"
