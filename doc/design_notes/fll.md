@@ -59,3 +59,50 @@ With en rising at 0.55 ns and the first div edge at 0.7 ns, UP stayed on for a w
   are written shifted. Operating points with floating nodes print "gmin stepping failed",
   which the runner counted as a failure, so the leakage is measured in a transient.
 - Run: `benches/pfd_tb.sp` at ss.
+
+## 6 Dead zone apart over corners, still open
+
+The dead zone is +61.7 / -60.2 ps at tt but +57.0 / -69.6 ps at ss and +75.6 / -58.0 ps
+at ff (pfd_tb), where T_vco/2 is 62.5 ps. The row stays open with the design of commit
+efc113a, whose worst edge is the UP edge at ff, 75.6 ps.
+
+- Cause: d32 reaches the PFD with a slower edge than the reference (60 ps against 21 ps
+  from 20 to 80 % in the bench), and a flip-flop's clock-to-output delay grows with its
+  clock edge, so dn comes 18.9 ps late at tt, 26.1 ps at ss and 12.2 ps at ff. That lag
+  widens UP and narrows DN. The sides are balanced at tt by unequal ramps (2.8 and 4.2
+  µm), a fixed difference that does not scale with the lag. Besides, the switch drivers
+  swallow about 90 ps of a short pulse at tt, and the three-inverter widening that offsets
+  it scales a little faster over corners, which raises both edges at ff. Both ramps run
+  from ib, which pfd_tb holds at an ideal 10 µA, while the bias leg itself gives 10.1 µA
+  at tt and 14.5 µA at tt and 125 °C (the model bench's bias fit).
+- Attempts, each side's edge at tt, ss and ff (ps), 1 and 2 by a short bisection (1 ps)
+  on the bench's stimulus, in the run folder:
+  1. Equal input buffers in the PFD (two inverters on each input, the first at fan-out
+     0.5): UP 67.7 / 64.7 / 79.2, DN 52.5 / 62.4 / 53.6. The lag fell from 18.4 to 12.6
+     ps at tt, but its spread over corners stayed, because the first inverter's delay
+     grows with the input edge in the same way. It also cost power.
+  2. Ramps alone (3.44 and 4.0 µm): UP 46.6 / 45.1 / 58.2, DN 61.0 / 72.2 / 60.6. A ramp
+     moves the level of its side, not its drift.
+  3. The UP widening as one inverter into 8.5 inverter loads, the DN widening with 1.65
+     loads on its first inverter, one load more on dn, ramps of 3.55 and 3.47 µm and the
+     vbp branch at 10 µA (commit de042e4). A DN load alone had already cut the DN
+     spread from 11.6 to 5.0 ps (47.6 / 52.6 / 51.1 with the ramps of 2). In pfd_tb with
+     a bisection of 0.6 ps: UP 57.9 / 61.9 / 62.0, DN 57.6 / 59.9 / 61.2, with the PFD
+     and pump at 132.4 / 118.8 / 146.6 µW against 135.5 / 123.4 / 148.7 µW. The model bench's helper fit at tt and 125 °C,
+     with the bias leg at 14.5 µA, then put the DN edge under 45 ps (-11.3 fC at -44.8 ps)
+     and the UP edge at about 46 ps, under the fit's smallest skew, so the relock point
+     stopped with "fit_dead_zone: the charge does not start below the threshold". The
+     design went back to commit efc113a.
+- Why it is out of reach as built: from 27 to 125 °C at tt the edges of attempt 3 fell by
+  12-14 ps, while the bias leg gained 43 %. At ss, also 125 °C but with the bench's ideal
+  10 µA, they stayed near 60 ps, so most of that fall is the leg's current through the
+  ramps, and the leg gains more at ff and 125 °C (17.1 µA). A sizing that holds the edges
+  within T_vco/2 at the bench's corners therefore leaves them near 45 ps at tt and 125 °C.
+  The ramps need a current that does not follow the bias leg (for example one set by an
+  rppd resistor), and pfd_tb needs the leg's own current and the 125 °C points before a
+  sizing can be judged. Neither was done here.
+- Run: `python3 benches/spicerun.py benches/pfd_tb.sp --corner C` for C = tt, ss, ff at
+  commits efc113a and de042e4, and `signoff sim signoff/sumloc.toml model --corner tt`
+  at commit de042e4 (cold lock 19.809 / 19.574 / 19.341 µs and bandwidth 5.096 / 5.263
+  / 5.420 MHz at 247 / 250 / 253 MHz; relock not measured). The bench's bisection is now
+  9 steps (0.6 ps) instead of 7 (2.3 ps).

@@ -275,3 +275,47 @@ starts, run at the 6 ps step. A coarser step over the whole run moved the start 
 The cold lock plot at tt (`doc/plots/model_lock_tt.png`) is remade on these fits by
 `python3 benches/model.py --corner tt --plot doc/plots/model_lock_tt.png` (by hand at
 commit 9d5f462): lock from 19.7 µs at 250 MHz in band 12.
+
+## 15 The preset ladder drew 0.1 mW whenever the filter was on
+
+With en high and hold low the filter drew 104 µW at tt (84.2 µW at ss, 128 µW at ff),
+against the plan's 10 µW.
+
+- Cause: the window comparators took their 0.3 V and 0.9 V taps from the preset ladder (24
+  units of about 0.6 kΩ), so that ladder ran whenever the window was on. It needs its low
+  resistance only to charge C1 to a preset, which the logic applies at calibration and
+  handoff alone.
+- Fix: the preset ladder's third top switch turns on with any preset bit (pnor) instead of
+  with the window, so the ladder is off with preset 00. The comparators get a ladder of
+  their own, four rppd units of about 0.3 MΩ (1 µA) switched with the window. The two
+  middle units are one 1154 µm resistor, because a node between two of them left a
+  singular matrix in the hold operating point at ff. With the preset ladder off its taps
+  sit at vss, so the NMOS preset switches saw their channels at vss with 0.6 V across them:
+  the leakage holding vtune at 0.6 V rose from 2.94 to 7.08 nA at ss. Their middle series
+  devices now turn on with pon (a preset and not hold) instead of hold_b, so two devices
+  are off in series without a preset, as they already were in hold (4.22 nA at ss).
+- Run: `python3 benches/spicerun.py benches/lpf_tb.sp --corner C` and `benches/hold_tb.sp`
+  for C = tt, ss, ff at commit a586b40 (before: commit c081a7a, the bench's AC sweep
+  taken to 10 GHz, because the ripple pole now lies above 1 GHz and the -3 dB read failed
+  at every corner).
+
+The filter's figures before and after are given in the following table (schematic,
+lpf_tb and hold_tb, 100 µs hold at vtune 0.6 V).
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| power, en high, hold low (µW) | 103.7 | 4.27 | 84.2 | 4.15 | 127.9 | 5.16 |
+| power in hold (µW) | 4.41 | 4.41 | 3.32 | 3.32 | 5.08 | 5.08 |
+| window trip, low (V) | 0.2993 | 0.2988 | 0.2824 | 0.2837 | 0.3163 | 0.3143 |
+| window trip, high (V) | 0.8998 | 0.8984 | 0.8519 | 0.8532 | 0.9482 | 0.9437 |
+| preset 01 / 11 / 10 (V) | 0.2525 / 0.9622 / 0.6060 | unchanged | 0.2398 / 0.9125 / 0.5751 | unchanged | 0.2653 / 1.0118 / 0.6374 | unchanged |
+| C1 less the tap 1 µs after 01 / 11 / 10 (mV) | 0.02 / -1.10 / 1.01 | -0.16 / -1.13 / 0.96 | 0.54 / -6.14 / 3.10 | 0.75 / -6.13 / 3.09 | 0.00 / -0.12 / 0.21 | 0.01 / -0.09 / 0.28 |
+| leakage holding vtune at 0.6 V (nA) | 1.15 | 1.31 | 2.94 | 4.22 | 0.41 | 0.48 |
+| crossover with the bench's loop gain (MHz) | 4.92 | 4.91 | 5.46 | 5.44 | 4.56 | 4.56 |
+| C1 droop over the hold (mV) | 1.90 | 1.87 | 1.15 | 1.13 | 2.63 | 2.48 |
+| vtune step at reconnection (mV) | 0.39 | 0.25 | 1.69 | 1.61 | -1.15 | -1.02 |
+| vtune after less before (mV) | -0.05 | -0.22 | -0.67 | -0.78 | 0.11 | 0.10 |
+
+The window taps now sit within 1 mV of 1/4 and 3/4 of vdd at every corner, where the old
+taps were 0.3-0.4 % high at ff, so the trips moved by at most 4.5 mV (high trip at ff).
+The new taps settle through about 0.2 MΩ when hold falls, which was not simulated.
