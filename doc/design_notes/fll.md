@@ -92,7 +92,11 @@ efc113a, whose worst edge is the UP edge at ff, 75.6 ps.
      with the bias leg at 14.5 µA, then put the DN edge under 45 ps (-11.3 fC at -44.8 ps)
      and the UP edge at about 46 ps, under the fit's smallest skew, so the relock point
      stopped with "fit_dead_zone: the charge does not start below the threshold". The
-     design went back to commit efc113a.
+     design went back to commit efc113a. Its own fit at tt and 125 °C has the UP edge
+     under 45 ps as well (9.8 fC at 45.1 ps) and the DN edge at 45.2 ps, and it passes
+     only because the fit counts the zero-skew cycle (+0.2 ps) on the UP side, where it
+     interpolates the edge to 22.4 ps, but not on the DN side. Its relock at tt and 125
+     °C reads 0.197 µs.
 - Why it is out of reach as built: from 27 to 125 °C at tt the edges of attempt 3 fell by
   12-14 ps, while the bias leg gained 43 %. At ss, also 125 °C but with the bench's ideal
   10 µA, they stayed near 60 ps, so most of that fall is the leg's current through the
@@ -103,6 +107,7 @@ efc113a, whose worst edge is the UP edge at ff, 75.6 ps.
   sizing can be judged. Neither was done here.
 - Run: `python3 benches/spicerun.py benches/pfd_tb.sp --corner C` for C = tt, ss, ff at
   commits efc113a and de042e4, and `signoff sim signoff/sumloc.toml model --corner tt`
-  at commit de042e4 (cold lock 19.809 / 19.574 / 19.341 µs and bandwidth 5.096 / 5.263
-  / 5.420 MHz at 247 / 250 / 253 MHz; relock not measured). The bench's bisection is now
+  at commits de042e4 and c33ad85 (both: cold lock 19.809 / 19.574 / 19.341 µs and
+  bandwidth 5.096 / 5.263 / 5.420 MHz at 247 / 250 / 253 MHz; relock not measured at
+  de042e4, 0.197 µs at c33ad85). The bench's bisection is now
   9 steps (0.6 ps) instead of 7 (2.3 ps).
