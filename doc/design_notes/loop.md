@@ -319,3 +319,8 @@ lpf_tb and hold_tb, 100 µs hold at vtune 0.6 V).
 The window taps now sit within 1 mV of 1/4 and 3/4 of vdd at every corner, where the old
 taps were 0.3-0.4 % high at ff, so the trips moved by at most 4.5 mV (high trip at ff).
 The new taps settle through about 0.2 MΩ when hold falls, which was not simulated.
+The model bench on the new filter (`signoff sim signoff/sumloc.toml model --corner tt`
+at commit c33ad85, model fitted to the schematic) reads cold locks of 19.809 / 19.574 /
+19.341 µs and crossovers of 5.096 / 5.263 / 5.420 MHz at 247 / 250 / 253 MHz, and a
+relock of 0.197 µs at tt and 125 °C. Its filter fit reads the trips at 0.2985 and 0.8985
+V and the preset taps at 0.2526 / 0.9620 / 0.6060 V.
