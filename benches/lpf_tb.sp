@@ -116,7 +116,7 @@ foreach k 0 1
   set c1_$k = "$&c1x"
   set c2_$k = "$&c2x"
   set r_$k = "$&rx"
-  ac dec 200 10k 1g
+  ac dec 200 10k 10g
   let g = kpd*kvco*v($gn)/j(2*pi*frequency)
   let gm = mag(g)
   let pmv = 180/pi*ph(-g)
@@ -178,8 +178,8 @@ foreach k 0 1
   set thlo_$k = "$&tlx"
   set thhi_$k = "$&thx"
 end
-meas dc tap_lo_v find v(xl.t30) at=0.6
-meas dc tap_hi_v find v(xl.t90) at=0.6
+meas dc tap_lo_v find v(xl.w30) at=0.6
+meas dc tap_hi_v find v(xl.w90) at=0.6
 meas dc il_on find i(vddl) at=0.6
 meas dc ilk find i(vf) at=0.6
 let p_on_uw = -il_on*vddc*1e6
