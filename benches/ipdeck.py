@@ -145,10 +145,14 @@ def start(vtune, band, corner):
 
 
 def control(save_name, vectors, t_stop, t_step=T_STEP, osdi=None):
+    # KLU took 24 % less CPU than the default solver on 6 ns of the whole IP, with the
+    # same operating point and waveforms within a few millivolts. Its first Newton pass
+    # at the operating point warns of a singular matrix, which fails a run, so the
+    # operating point starts from gmin stepping (noopiter).
     vectors = " ".join(vectors)
     return [
         f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
-        ".options method=trap",
+        ".options method=trap klu noopiter",
         ".control",
         "set num_threads=1",
     ] + ([f"pre_osdi {osdi}"] if osdi else []) + [

@@ -53,6 +53,11 @@ VHALF       = 0.35
 VA          = ROOT / "model" / "vco_phase.va"
 C_VTUNE     = 0.1e-12    # varactor gates seen from vtune, estimate
 
+# Run 1's tank is behavioural, so no frequency rests on its step. At 5 ps its 26 cycles
+# at tt gave the balance and err_ps within 0.011 ps and every cycle's error within
+# 0.05 ps of the 2.5 ps run, in half the time.
+RUN1_STEP   = 5e-12
+
 # The amplitude grows from zero with two TAU_START poles. A tank preset to its full swing
 # would charge the detector's coupling capacitors to that instant's voltage at the
 # operating point and offset the first held samples.
@@ -248,7 +253,7 @@ def run1_deck(corner, *, lines, vtune, band, ref_delay, t_stop, save_name, osdi)
     deck += LOOP.splitlines()
     deck += lines
     deck.append(".ic " + " ".join(f"v({n})={vtune:.4f}" for n in RUN1_IC))
-    deck += ipdeck.control(save_name, RUN1_PROBES.values(), t_stop, osdi=osdi)
+    deck += ipdeck.control(save_name, RUN1_PROBES.values(), t_stop, t_step=RUN1_STEP, osdi=osdi)
     return "\n".join(deck) + "\n"
 
 
