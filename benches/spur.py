@@ -182,16 +182,21 @@ def reference_fields(delay, f_ref=F_REF):
             "ref_high": f"{per / 2 - ramp:.6e}", "ref_period": f"{per:.6e}"}
 
 
+# The solver of the lock bench's decks (benches/ipdeck.py), which the same loop blocks
+# and oscillator run on there.
+KLU = ".options klu noopiter"
+
+
 def render(name, corner, run_dir, values):
     """A deck of benches/: its title, the corner's header, the leaf cells, the kit's
-    cells, then its body with every field filled."""
+    cells, the solver, then its body with every field filled."""
     text = spicerun.render((HERE / f"{name}.sp").read_text(), run_dir, values)
     title, _, body = text.partition("\n")
     left = sorted(set(re.findall(r"\{([A-Za-z_][A-Za-z0-9_]*)\}", body)) - {"vdd", "coil_q"})
     if left:
         raise ValueError(f"{name}.sp: fields not filled: {', '.join(left)}")
     return "\n".join([title, spicerun.header_text(corner), spicerun.cells_text(LEAVES),
-                      f".include {spicerun.KIT_CELLS}", body])
+                      f".include {spicerun.KIT_CELLS}", KLU, body])
 
 
 def simulate(name, corner, run_dir, values):
