@@ -5,6 +5,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,28 @@ T_STANDBY = 100e-6
 T_AFTER = 6e-6                   # and on for this long after the wake
 SEED = 20241                     # divider and oscillator phase at wake
 HOT = 125.0
+WORKERS = 4                      # fits and cold runs side by side
+
+
+#---- point -----------------------------------------------------------------------
+
+def at_settings(header):
+    """What an at-point sets beyond its corner, from the header's title ('* ss temp=125'
+    gives {'temp': 125.0}); {} at a corner's own point."""
+    lines = header.strip().splitlines()
+    words = lines[0].split() if lines else []
+    if len(words) < 2 or words[0] != "*":
+        raise ValueError(f"header title {lines[0] if lines else ''!r} names no corner")
+    out = {}
+    for word in words[2:]:
+        name, sep, value = word.partition("=")
+        try:
+            out[name] = float(value) if sep and name else None
+        except ValueError:
+            out[name] = None
+        if out[name] is None:
+            raise ValueError(f"header title: {word!r} is not a setting")
+    return out
 
 
 #---- measurements --------------------------------------------------------------
@@ -111,18 +134,27 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--logic", default=None, help="co-simulation wrapper other than model/ctrl_cosim.sv")
     ap.add_argument("--plot", default=None, help="PNG of the 250 MHz cold lock")
+    ap.add_argument("--jobs", type=int, default=WORKERS, help="fits and cold runs side by side")
     a = ap.parse_args(argv)
     corner = a.corner
     run_dir = Path(a.dir or ROOT / "runs" / "model" / corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     own_temp = float(spicerun.corners()[corner]["temp"])
-    temp = float(os.environ.get("SIGNOFF_TEMP", own_temp))
-    relock = abs(temp - HOT) < 0.5
-    cold = abs(temp - own_temp) < 0.5
+    at = at_settings(spicerun.header_text(corner))
+    temp = at.get("temp", own_temp)
+    # The corner's own point gives the cold locks and crossovers, an at-point at 125 C
+    # the relock alone. At ss the two share a temperature, so a test of the temperature
+    # alone would run every figure twice.
+    cold = not at
+    relock = bool(at) and abs(temp - HOT) < 0.5
+    if not (cold or relock):
+        print(f"model: an at-point at {at} has no figure here (the relock is judged at {HOT:g} C)",
+              file=sys.stderr)
+        return 1
     start = time.time()
 
     times = {}
-    p = fits.parameters(corner, run_dir, hold=relock, minutes=times)
+    p = fits.parameters(corner, run_dir, hold=relock, minutes=times, workers=a.jobs)
     print(f"# corner {corner} at {temp:g} C; figures from the phase-domain model fitted to the schematic")
     for k in sorted(p):
         if isinstance(p[k], float):
@@ -131,13 +163,11 @@ def main(argv=None):
         print(f"fit_{k}_minutes = {v:.2f}")
 
     status = 0
-    t_flag = None
     if cold:
-        for f_ref in REFS:
+        with ThreadPoolExecutor(max(1, a.jobs)) as pool:
+            runs = list(pool.map(lambda f: cold_run(p, f, run_dir / f"cold_{f / 1e6:.0f}", a.logic), REFS))
+        for f_ref, run in zip(REFS, runs):
             tag = f"{f_ref / 1e6:.0f}"
-            run = cold_run(p, f_ref, run_dir / f"cold_{tag}", a.logic)
-            if f_ref == 250e6:
-                t_flag = flag_time(run)
             t_lock = scenario.lock_time(run["t_edges"], run["err_ps"], run["counts"])
             if t_lock is None or not np.any(run["lock"][run["t"] >= t_lock]):
                 print(f"# {tag} MHz: no lock by the end of the {T_COLD * 1e6:.0f} us run; "
@@ -158,10 +188,9 @@ def main(argv=None):
             print(f"pm_deg_{tag} = {loop.phase_margin_deg(lp, fc):.2f}")
 
     if relock:
-        # Standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz, the
-        # one above or one run here, since a longer wait in lock costs the most time.
-        if not cold:
-            t_flag = flag_time(cold_run(p, 250e6, run_dir / "relock_lock", a.logic))
+        # Standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz, since a
+        # longer wait in lock costs the most time.
+        t_flag = flag_time(cold_run(p, 250e6, run_dir / "relock_lock", a.logic))
         t_sleep = (t_flag if t_flag is not None else T_COLD) + T_LOCKED
         rng = np.random.default_rng(SEED)
         div_phase = int(rng.integers(0, 64))

@@ -248,6 +248,15 @@ def test_lock_point_end_of_run():
         model.lock_point(run, 0.0, share=0.9)
 
 
+def test_at_settings_from_the_header_title():
+    assert model.at_settings("* ss\n.temp 125\n") == {}
+    assert model.at_settings("* ss temp=125\n.temp 125\n") == {"temp": 125.0}
+    assert model.at_settings("\n* tt temp=-40 vdd=1.08\n") == {"temp": -40.0, "vdd": 1.08}
+    for bad in ("", ".temp 125\n", "* ss temp\n", "* ss temp=hot\n", "* ss =125\n"):
+        with pytest.raises(ValueError):
+            model.at_settings(bad)
+
+
 #---- the deck against the loop's per-cycle equations ----------------------------------
 
 def test_deck_follows_the_per_cycle_equations(tmp_path):
