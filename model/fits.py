@@ -34,14 +34,7 @@ def corner_vdd(corner):
     return float(value) if value else float(spicerun.corners()[corner]["vdd"])
 
 
-# KLU took about 10 % less CPU on the oscillator's and the detector's fits, with the
-# same window frequencies to 0.1 kHz. Its first Newton pass at the operating point warns
-# of a singular matrix, which fails a run, so that point starts from gmin stepping. The
-# start fit keeps the default solver, since its oscillator grows from numerical noise.
-KLU = ".options klu noopiter"
-
-
-def render(name, corner, run_dir, values, stdcells=False, klu=False):
+def render(name, corner, run_dir, values, stdcells=False):
     """A fit deck: its title, the corner's header, the leaf cells, then its body."""
     text = (HERE / f"{name}.sp").read_text()
     text = spicerun.render(text, run_dir, {k: _fmt(v) for k, v in values.items()})
@@ -50,19 +43,17 @@ def render(name, corner, run_dir, values, stdcells=False, klu=False):
     parts = [title, spicerun.header_text(corner), spicerun.cells_text(LEAVES)]
     if stdcells:
         parts.append(f".include {KIT_CELLS}")
-    if klu:
-        parts.append(KLU)
     left = set(re.findall(r"\{([A-Za-z_][A-Za-z0-9_]*)\}", body)) - DECK_PARAMS
     if left:
         raise ValueError(f"{name}.sp: fields not filled: {', '.join(sorted(left))}")
     return "\n".join(parts + [body])
 
 
-def simulate(name, corner, run_dir, values, stdcells=False, klu=False):
+def simulate(name, corner, run_dir, values, stdcells=False):
     """Run a fit deck in its own folder; return the figures its log prints."""
     folder = Path(run_dir) / name
     spicerun.prepare(folder)
-    text = render(name, corner, folder, values, stdcells, klu)
+    text = render(name, corner, folder, values, stdcells)
     figs, _ = spicerun.run(text, folder, name=name)
     return figs, folder
 
@@ -201,7 +192,7 @@ def fit_vco(corner, run_dir, ileg, workers=1):
             "kick": 3.7e-3 + 14e-3 * (vdd - 1.2),
             "c_prebuf": 45e-15, "ileg": ileg * 1e-6,
         })
-        _, folder = simulate("fit_vco", corner, Path(run_dir) / f"band{band}", values, klu=True)
+        _, folder = simulate("fit_vco", corner, Path(run_dir) / f"band{band}", values)
         w = measure.read_wrdata(folder / "vco_sweep.txt")
         t, vd = w["time"], w["vd"]
         return [(band, v, window_frequency(t, vd, t0, t1, H_VCO), window_amplitude(t, vd, t0, t1))
@@ -333,7 +324,7 @@ def fit_sspd(corner, run_dir, amp_v, v0, ileg, h=H_SSPD):
     t_stop = (SSPD_CYCLES + 0.5) / F_REF
     values = {"amp_v": amp_v, "v0": v0, "n": N, "ramp_ps": SSPD_RAMP_PS, "k_mid": SSPD_MID,
               "d_mid_ps": 0.0, "tstep": h, "tstop": t_stop, "ileg": ileg * 1e-6}
-    _, folder = simulate("fit_sspd", corner, run_dir, values, stdcells=True, klu=True)
+    _, folder = simulate("fit_sspd", corner, run_dir, values, stdcells=True)
     w = measure.read_wrdata(folder / "sweep.txt")
     rows = sweep_cycles(w["time"], w["vpn"], w["v(ref_s)"], w["hd"], w["v(pulse)"], w["i(vq)"], vdd)
     rows = rows[1:]

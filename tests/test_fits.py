@@ -358,11 +358,3 @@ def test_parameters_fit_failure_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(fits, "fit_fll", broken)
     with pytest.raises(RuntimeError):
         fits.parameters("tt", tmp_path, workers=4)
-
-
-def test_render_adds_klu_only_when_asked(tmp_path):
-    plain = fits.render("fit_bias", "tt", tmp_path, {"vpin": 0.5})
-    fast = fits.render("fit_bias", "tt", tmp_path, {"vpin": 0.5}, klu=True)
-    assert fits.KLU not in plain
-    assert fast.count(fits.KLU) == 1
-    assert fast.replace(fits.KLU + "\n", "") == plain
