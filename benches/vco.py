@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,11 @@ CHIRP_SPAN = 1.9e9          # and sweeps this much
 CHIRP_TIME = 60.8e-9        # 31.25 MHz/ns
 T_RST = 1.5e-9              # divider reset released here
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+WORKERS = 2                 # tuning voltages side by side
+# KLU took about 10 % less CPU on the oscillator's fit with its loads (model/fits.py).
+# Its first Newton pass warns of a singular matrix, which fails a run, so the operating
+# point starts from gmin stepping.
+KLU = "klu noopiter"
 
 
 #---- measurements --------------------------------------------------------------
@@ -399,9 +405,15 @@ def loads(legs):
     return lines
 
 
-def preset(vdd, band):
+# Settled amplitude-loop integrator at band 0 in this bench, the mean of both tuning
+# ends (clean-clone CI at b1539f0). A preset from the supply alone lay 19 mV low at ss,
+# whose process and temperature move it too.
+INTEGRATOR = {"tt": 0.757, "ss": 0.847, "ff": 0.679}
+
+
+def preset(corner, vdd, band):
     """Amplitude-loop integrator preset (V) and tank kick (A) near the steady state."""
-    c0 = 0.756 + 0.0028 * band + 1.2 * (1.2 - vdd)
+    c0 = INTEGRATOR[corner] + 0.0028 * band - 1.2 * (vdd - float(spicerun.corners()[corner]["vdd"]))
     kick = 3.7e-3 + 14e-3 * (vdd - 1.2)
     return c0, kick
 
@@ -436,15 +448,14 @@ def band_schedule(bands):
     return np.array(starts), bits
 
 
-def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
-    """One session, one transient a tuning voltage, the band code stepping through the bands."""
+def sweep_deck(header, cells, legs, bands, vt, corner, vdd, save, out):
+    """One transient at one tuning voltage, the band code stepping through the bands."""
     starts, bits = band_schedule(bands)
     t_stop = starts[-1] + T_WINDOW
-    c0, kick = preset(vdd, bands[0])
+    c0, kick = preset(corner, vdd, bands[0])
     lines = ["* sumloc vco bench: band sweep", header, cells,
              f".include {ROOT}/ip/vco.sp",
-             ".param vt=0.6",
-             "vdd vdd 0 {vdd}", "vss vss 0 0", "vtune vtune vss {vt}", "ven en vss {vdd}",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", f"vtune vtune vss {vt:.4f}", "ven en vss {vdd}",
              "vref ref_s vss 0"]
     for i, pts in enumerate(bits):
         pwl = " ".join(f"{t:.4e} {{vdd*{lv}}}" for t, lv in pts)
@@ -456,14 +467,11 @@ def sweep_deck(header, cells, legs, bands, vts, vdd, save, run):
               f".ic v(xvco.xa.c)={c0:.4f} v(xvco.xb.c)={c0:.4f} v(opa)=0.8 v(ona)={{vdd}}"
               " v(xqb.mi_p)={vdd} v(xqb.mi_n)=0.9",
               ".save " + " ".join(save),
-              ".options method=trap",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for k, vt in enumerate(vts):
-        lines += [f"alterparam vt={vt:.4f}", "reset",
-                  f"tran 0.5p {t_stop:.4e} {T_FIRST - T_HOP:.4e} {T_STEP:.4e}",
-                  f"wrdata {run}/tune{k}.txt " + " ".join(save),
-                  "destroy all"]
-    lines += ["rusage totiter trantime", ".endc", ".end", ""]
+              f".options method=trap {KLU}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.5p {t_stop:.4e} {T_FIRST - T_HOP:.4e} {T_STEP:.4e}",
+              f"wrdata {out} " + " ".join(save),
+              "rusage totiter trantime", ".endc", ".end", ""]
     return "\n".join(lines), starts
 
 
@@ -485,7 +493,7 @@ def divider_deck(header, cells, legs, f0, f1, amp, r_tank, out):
         "xd ip in d32 d64 en ib rst vdd 0 div64",
         "cw32 d32 0 15f", "cw64 d64 0 25f",
         ".ic v(xd.op)=0.8 v(xd.on)={vdd}",
-        ".options method=trap",
+        f".options method=trap {KLU}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran 0.5p {t_stop:.4e} 0 {T_STEP:.4e}",
         f"wrdata {out} v(sp) v(sn) v(d32) v(d64)",
@@ -531,6 +539,7 @@ def main(argv=None):
     ap.add_argument("--bands", default=None, help="comma list of bands (default all)")
     ap.add_argument("--no-divider", action="store_true")
     ap.add_argument("--leg-ua", type=float, default=None, help="every bias leg ideal, in uA")
+    ap.add_argument("--jobs", type=int, default=WORKERS, help="tuning voltages side by side")
     a = ap.parse_args(argv)
     run_dir = Path(a.dir or ROOT / "runs" / "vco" / a.corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -559,8 +568,13 @@ def main(argv=None):
     pairs = terminal_pairs(devices)
     nodes = sorted({n for p in pairs for n in p if n != "0"} | {"pa", "na", "pb", "nb"})
     save = [f"v({n})" for n in nodes]
-    deck, starts = sweep_deck(header, cells, legs, bands, vts, vdd, save, run_dir)
-    minutes_sweep = run_deck(deck, run_dir, "sweep")
+    decks = [sweep_deck(header, cells, legs, bands, vt, a.corner, vdd, save, f"{run_dir}/tune{j}.txt")
+             for j, vt in enumerate(vts)]
+    starts = decks[0][1]
+    t_sweep = time.time()
+    with ThreadPoolExecutor(max(1, a.jobs)) as pool:
+        list(pool.map(lambda j: run_deck(decks[j][0], run_dir, f"sweep{j}"), range(len(vts))))
+    minutes_sweep = (time.time() - t_sweep) / 60.0
     freq = np.zeros((len(bands), len(vts)))
     freq_b = np.zeros_like(freq)
     amp = np.zeros_like(freq)

@@ -377,3 +377,15 @@ def test_point_figures_drift_over_a_short_window_both_ways(rise, sign, f):
     fig = vco.point_figures(d, [("pa", "na")], 0.5e-9, 0.999e-9)
     assert fig["f"] == pytest.approx(f, rel=1e-4)
     assert sign * fig["drift"] == pytest.approx(0.03, abs=0.008)   # first and last quarter peaks
+
+
+def test_preset_by_corner_and_supply():
+    c_tt, kick = vco.preset("tt", 1.2, 0)
+    assert c_tt == pytest.approx(vco.INTEGRATOR["tt"])
+    assert kick == pytest.approx(3.7e-3)
+    assert vco.preset("ss", 1.14, 0)[0] - c_tt == pytest.approx(0.09, abs=1e-9)
+    assert vco.preset("tt", 1.2, 10)[0] - c_tt == pytest.approx(0.028)
+    # a supply 60 mV low raises it as the old supply-only preset did
+    assert vco.preset("tt", 1.14, 0)[0] - c_tt == pytest.approx(0.072)
+    with pytest.raises(KeyError):
+        vco.preset("nocorner", 1.2, 0)
