@@ -28,7 +28,7 @@ T_STANDBY = 100e-6
 T_AFTER = 6e-6                   # and on for this long after the wake
 SEED = 20241                     # divider and oscillator phase at wake
 HOT = 125.0
-WORKERS = 4                      # fits and cold runs side by side
+WORKERS = 2                      # fits and cold runs side by side
 
 
 #---- point -----------------------------------------------------------------------

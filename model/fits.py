@@ -689,8 +689,8 @@ def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
             q.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
         return q
 
-    # fits on the bias leg alone
-    alone = [("lpf", fit_lpf), ("fll", fit_fll), ("start", fit_start)]
+    # fits on the bias leg alone, the longest first
+    alone = [("start", fit_start), ("lpf", fit_lpf), ("fll", fit_fll)]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         first = pool.submit(chain)
         rest = [pool.submit(timed, name, fn, corner, run_dir, ileg) for name, fn in alone]
