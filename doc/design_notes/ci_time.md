@@ -96,15 +96,18 @@ the crossovers, the hold fit and the relock.
 - Time: the start fit (2.8 to 4.1 minutes) now sets a point's wall time. On two cores
   shared with the machine's load a point took 4.2 minutes (tt) and 4.3 (tt at 125 C),
   against 8.2 and 8.7 in series, and with four workers on two cores 4.6 (ss) and 5.1 (ss
-  at 125 C), against 11.6 and 11.6 in run CI. CPU is nearly unchanged at tt, where nothing
-  was run twice: the bench of efc113a and this one, run by hand at the same time with one
-  worker each, took 494 s and 484 s. At ss the corner's point no longer runs the relock
-  (about 1.1 minutes) or the hold fit (0.15), and the at-point no longer runs two of its
-  three cold locks (about 0.7).
-- Run: `signoff sim -j 1 signoff/sumloc.toml model --corner tt` on efc113a (12.3 CPU
-  minutes, the two points at once) and on 4cf7517 pinned to two cores (`taskset`), and
-  `--corner ss` on 610002c (four workers) pinned to two; `python3 benches/model.py
-  --corner tt` (schematic divider) for the pair by hand.
+  at 125 C), against 11.6 and 11.6 in run CI. CPU is unchanged at tt, where nothing was
+  run twice. At ss the corner's point no longer runs the relock (about 1.1 minutes) or
+  the hold fit (0.15), and the at-point no longer runs two of its three cold locks
+  (about 0.7).
+- CPU at tt: run at the same time, the bench of efc113a on one core took 921 s of CPU
+  and 15.6 minutes for its two points, and this one on two other cores 934 s and 9.7
+  minutes (4.5 and 5.1 a point). By hand with one worker each, at the same time, they
+  took 494 s and 484 s for the corner's point.
+- Run: `signoff sim -j 1 signoff/sumloc.toml model --corner tt` on efc113a pinned to one
+  core and on 4cf7517 pinned to two (`taskset`), at the same time; `--corner ss` on
+  610002c (four workers) pinned to two; `python3 benches/model.py --corner tt`
+  (schematic divider) for the pair by hand.
 
 ## 4 KLU moved the oscillator's fit
 
@@ -141,8 +144,12 @@ tank's fit moved (fmin 7.42702 to 7.42602 GHz) and bw_mhz at 253 MHz fell by 0.6
   tunes it down), while fmin (7.2219 GHz), the overlap (50.76 against 50.73 MHz) and
   div_margin (1.166 GHz) held. The new figures are the truer ones, since the old preset
   left the first bands' amplitude still growing in their windows.
+- At ff every judged figure held (fmin 7.6276 GHz, fmax 8.6774 GHz, overlap 75.90
+  against 75.89 MHz, stress 1.6070 against 1.6069 V, div_margin 1.494 GHz), and the bench
+  took 5.2 minutes on two cores against 13.5 in run CI.
 - Run: `signoff sim -j 1 signoff/sumloc.toml vco --corner tt` on efc113a and, pinned to
-  one core, `--corner tt` and `--corner ss` on 50bb1b1 (537 s of CPU at ss).
+  one core, `--corner tt` and `--corner ss` on 50bb1b1 (537 s of CPU at ss), and
+  `--corner ff` on 4cf7517 pinned to two cores.
 
 ## 6 The quadrature bench
 
