@@ -26,8 +26,8 @@ XMT1  mi_n  mq_n  sm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.2
 XMT2  mi_p  mq_p  sm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XML1  mi_n  mi_p  sl   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u   ; latch pair, gm R near 2, regenerates in half a cycle at ss, 9 GHz
 XML2  mi_p  mi_n  sl   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
-XRL1  vdd  mi_p  vss  rppd  w=4u  l=5.8u                                                                   ; 393 Ohm, so the latch still regenerates with best-case rppd at 125 C; 4 um for 0.4 % matching
-XRL2  vdd  mi_n  vss  rppd  w=4u  l=5.8u
+XRL1  vdd  mi_p  vss  rppd  w=4u  l=5.2u                                                                   ; 355 Ohm, +-0.45 V differential; 4 um for 0.4 % matching
+XRL2  vdd  mi_n  vss  rppd  w=4u  l=5.2u
 
 *---- slave latch, Q -----------------------------------------------------------
 XMC3  sm2   ckn   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u   ; sizes as the master
@@ -36,8 +36,8 @@ XMT3  mq_n  mi_p  sm2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.2
 XMT4  mq_p  mi_n  sm2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XML3  mq_n  mq_p  sl2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XML4  mq_p  mq_n  sl2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
-XRL3  vdd  mq_p  vss  rppd  w=4u  l=5.8u
-XRL4  vdd  mq_n  vss  rppd  w=4u  l=5.8u
+XRL3  vdd  mq_p  vss  rppd  w=4u  l=5.2u
+XRL4  vdd  mq_n  vss  rppd  w=4u  l=5.2u
 
 *---- output buffers -----------------------------------------------------------
 * The buffers keep the route and the pre_buf input (about 55 fF) off the latches, which

@@ -12,7 +12,7 @@ set size(ref)     {0.18  0.13  1}   ;# XM0
 set size(off)     {1     0.13  1}   ;# XMOFF
 set size(inv_n)   {0.3   0.13  1}   ;# XMEN
 set size(inv_p)   {0.5   0.13  1}   ;# XMEP
-set size(rload)   {4     5.8}       ;# XRL1-4, w l
+set size(rload)   {4     5.2}       ;# XRL1-4, w l
 set size(rbuf)    {4     9.6}       ;# XRB1-4
 set size(rbias)   {0.5   4.7}       ;# XRBP, XRBN
 set size(cin)     {7     7}         ;# XCCP, XCCN
