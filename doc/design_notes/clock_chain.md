@@ -238,3 +238,58 @@ current spread from 3.5 to 5.9 mA over the samples, and the smallest lane slope 
   or a larger swing at the gates, and both cost input capacitance on core B. Open.
 - Run: `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 3` on 42057fe
   (drawn divider), and with `--schematic` on a copy with the larger reference.
+
+## 19 Divider stopped at slow MOS with best-case rppd
+
+At crossing X3 of the crossings notes (ss MOS, 1.14 V, 125 °C, best-case rppd, MIM and HBT,
+coil Q 12), quad_tb ended with 13.7 mV of lane swing on the schematic divider, the ring
+back at its balanced point after the kick. The drawn divider still divided there (161.9 mV,
+err_ps 0.113 ps), so the case is marginal rather than a schematic-only fault.
+
+- Cause: with best-case rppd at 125 °C each 5.2 µm load reads 325 Ω, against 394 Ω at ss,
+  and the crossing's 16.1 µA leg lifts the clock gates' bias from 0.737 to 0.814 V. At the
+  peak of the hold phase (gates at the bias ±0.22 V) the latch pair's gm over its node's
+  conductance is 1.21 at X3 against 1.29 at ss, and the net negative conductance
+  (gm - G) 0.73 mS against 0.82 mS, so the latch loses its state within half a cycle.
+- Fix: none kept. Each attempt below divides at X3, and the one carried through every
+  check (loads 5.8 µm long) left the mismatch row 0.037 ps further out.
+- Run: `benches/quad_tb.sp` at X3 through `crossings.with_param` and `with_legs` (core B at
+  0.7357 V, divider leg 16.13 µA, other legs 16.31 µA, as run XR) by a script in the run
+  folder, on 32b016b and with each variant. The gain figures come from an operating point
+  of quad_div alone with its clock gates held at the bias ±0.22 V (X3) or ±0.156 V (ss).
+
+The attempts at X3 on the schematic divider are given in the following table.
+
+| attempt | lane swing at X3 | err_ps at X3 | kept |
+|---|---|---|---|
+| none (5.2 µm loads, 12 µm pairs, 0.18 µm reference) | 13.7 mV | none | |
+| loads 5.8 µm long (393 Ω at tt, 361 Ω at X3, gm - G 0.93 mS) | 193.7 mV | 0.004 ps | no, mismatch |
+| latch pairs 14 µm (junction areas left at 12 µm) | 196.9 mV | 0.000 ps | no, not carried further |
+| clock reference 0.22 µm | 131.9 mV | 0.049 ps | no, less clock current at ss (section 11) |
+
+The 5.8 µm loads were drawn (only `size(rload)` changed, the cell stays at 3974 µm²) and
+run through every check, as the following table shows. Before is 32b016b, after is
+48bc3fc. The err_ps, swing, power and mismatch rows are `signoff sim signoff/sumloc.toml
+quad --corner C --samples 0` (and `--samples 30 -j 1` at tt) with the drawn divider. The
+quad_div rows are `signoff run -j 1 signoff/quad_div.toml` (SIGNOFF PASS, DRC 0, LVS match),
+against run QL2 of the drawn divider's notes. The crossing rows are quad_tb through the
+script above, X1, X2 and X4 before from run XR.
+
+| figure | before | after |
+|---|---|---|
+| X3 lane swing, schematic / drawn | 13.7 / 161.9 mV | 193.7 / 193.6 mV |
+| X3 err_ps, schematic / drawn | none / 0.113 ps | 0.004 / 0.140 ps |
+| X1 / X2 / X4 lane swing, schematic | 177.3 / 230.5 / 207.0 mV | 181.2 / 236.8 / 216.5 mV |
+| X1 / X2 / X4 lane swing, drawn | not run | 179.7 / 233.8 / 215.2 mV |
+| err_ps, tt / ss / ff | 0.139 / 0.066 / 0.104 ps | 0.204 / 0.052 / 0.150 ps |
+| err_ps over 30 samples at tt, 3σ bounds | -2.13 / +2.37 ps (σ 0.749 ps) | -2.02 / +2.41 ps (σ 0.738 ps) |
+| smallest lane swing, tt / ss / ff | 240.1 / 174.4 / 247.2 mV | 241.0 / 181.2 / 247.9 mV |
+| quad_div_skew, tt / ss / ff | 0.090 / 0.128 / 0.080 ps | 0.067 / 0.081 / 0.068 ps |
+| quad_div output swing, tt / ss / ff | 347 / 218 / 371 mV | 355 / 246 / 380 mV |
+| layout fault, quad_div_skew at tt / ff | -0.717 / -1.092 ps | -0.716 / -1.115 ps |
+| quad_div power, tt / ss / ff | 5.71 / 4.68 / 6.25 mW | 5.67 / 4.65 / 6.23 mW |
+| chain power, tt / ss / ff | 27.55 / 23.13 / 31.58 mW | 27.51 / 23.08 / 31.57 mW |
+
+The longer loads lower σ but move the drawn divider's offset at tt from 0.139 to 0.204 ps,
+so the worse 3σ bound goes from 2.37 to 2.41 ps. A load between 5.2 and 5.8 µm, or the
+offset's source in the drawing, is the next step. It was not run.
