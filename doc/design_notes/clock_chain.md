@@ -264,6 +264,7 @@ The attempts at X3 on the schematic divider are given in the following table.
 |---|---|---|---|
 | none (5.2 µm loads, 12 µm pairs, 0.18 µm reference) | 13.7 mV | none | |
 | loads 5.8 µm long (393 Ω at tt, 361 Ω at X3, gm - G 0.93 mS) | 193.7 mV | 0.004 ps | no, mismatch |
+| loads 5.5 µm long (drawn: 186.2 mV, 0.129 ps at X3, err_ps 0.175 ps at tt) | 181.2 mV | 0.006 ps | no, mismatch not run |
 | latch pairs 14 µm (junction areas left at 12 µm) | 196.9 mV | 0.000 ps | no, not carried further |
 | clock reference 0.22 µm | 131.9 mV | 0.049 ps | no, less clock current at ss (section 11) |
 
@@ -291,5 +292,6 @@ script above, X1, X2 and X4 before from run XR.
 | chain power, tt / ss / ff | 27.55 / 23.13 / 31.58 mW | 27.51 / 23.08 / 31.57 mW |
 
 The longer loads lower σ but move the drawn divider's offset at tt from 0.139 to 0.204 ps,
-so the worse 3σ bound goes from 2.37 to 2.41 ps. A load between 5.2 and 5.8 µm, or the
-offset's source in the drawing, is the next step. It was not run.
+so the worse 3σ bound goes from 2.37 to 2.41 ps. With 5.5 µm loads the offset at tt is
+0.175 ps, so the bound is not expected to come back under 2.37 ps (the thirty samples were
+not run). The offset's source in the drawing is the next step.
