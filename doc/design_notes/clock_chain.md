@@ -273,7 +273,8 @@ run through every check, as the following table shows. Before is 32b016b, after 
 48bc3fc. The err_ps, swing, power and mismatch rows are `signoff sim signoff/sumloc.toml
 quad --corner C --samples 0` (and `--samples 30 -j 1` at tt) with the drawn divider. The
 quad_div rows are `signoff run -j 1 signoff/quad_div.toml` (SIGNOFF PASS, DRC 0, LVS match),
-against run QL2 of the drawn divider's notes. The crossing rows are quad_tb through the
+against run QL2 of the drawn divider's notes, and the mismatch before is run CI of the
+datasheet. The crossing rows are quad_tb through the
 script above, X1, X2 and X4 before from run XR.
 
 | figure | before | after |
