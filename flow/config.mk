@@ -38,3 +38,7 @@ export FASTROUTE_TCL      = $(SUMLOC_ROOT)/flow/fastroute.tcl
 
 # plain fillers, no decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
+
+#---- reports ------------------------------------------------------------------
+# flow.py times the routed layout itself, so the stages' own reports are skipped.
+export SKIP_REPORT_METRICS = 1
