@@ -68,7 +68,10 @@ finds no violation. The routed block holds 3555 cells (fillers excluded) in 4629
 square die. The worst setup path is the 2 ns bound from rst_n to the reset synchronisers,
 and the worst hold path lies in the clk_ctrl domain. The run took 5.51 minutes of wall time
 and 9.46 CPU minutes (user and system, `/usr/bin/time -v`), of which detailed routing took
-3.8 minutes of wall time and 7.1 CPU minutes.
+3.8 minutes of wall time and 7.1 CPU minutes. `signoff sim signoff/sumloc.toml flow --corner
+tt` on commit 0c02e5b gave the same figures and router passes, met the rows flow_setup,
+flow_hold and flow_routing, and took 6.38 minutes of wall time and 11.03 CPU minutes, each
+pass taking up to a third longer than in the run above.
 
 ## 4 Failures
 
@@ -111,6 +114,7 @@ CPU and wall time are the router's own report for that pass.
 | first pass, Metal2 derated by 0.8 | 2.15 min | 1.12 min | 571 |
 | first pass, Metal2 derated by 0.9 | 2.02 min | 1.02 min | 574 |
 | whole flow, Metal2 derated by 0.8, no stage reports (commit 38db492) | 9.46 min | 5.51 min | 571 |
+| the same under `signoff sim` (commit 0c02e5b) | 11.03 min | 6.38 min | 571 |
 
 Setting a default via for Via1 and turning off via generation left the first pass
 unchanged (the router lists no default via for Via1 in DRT-0167, before or after the
@@ -121,7 +125,7 @@ the first pass), via-in-pin access on Metal1 (DRT-0073, no access point for pin 
 sg13g2_nand4_1), Metal1 as a routing layer (no planar access point, the same violations),
 and the power straps removed (the same violations).
 
-The flow still takes about 9.5 CPU minutes, of which detailed routing takes 7.1. The two
+The flow still takes 9.5 to 11 CPU minutes, of which detailed routing takes 7.1 to 8.6. The two
 detailed routing runs that follow the antenna repair take 1.4 of them.
 
 ### 4.2 The fanout count crashed OpenROAD
