@@ -125,7 +125,7 @@ the first pass), via-in-pin access on Metal1 (DRT-0073, no access point for pin 
 sg13g2_nand4_1), Metal1 as a routing layer (no planar access point, the same violations),
 and the power straps removed (the same violations).
 
-The flow still takes 9.5 to 11 CPU minutes, of which detailed routing takes 7.1 to 8.1. The two
+The flow still takes 9.5 to 11 CPU minutes, of which detailed routing takes 7.1 to 8.4. The two
 detailed routing runs that follow the antenna repair take 1.4 of them.
 
 ### 4.2 The fanout count crashed OpenROAD
