@@ -44,23 +44,20 @@ CWOP  op  vss  2f                                                               
 CWON  on  vss  2f
 
 *---- CML to CMOS --------------------------------------------------------------
-XMTA  ta   ib  vss  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u   ; tail about 0.25 mA, set at the slow crossing
-XNA   ya   on  ta   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2  as=1.02p   ad=0.57p   ps=7.36u   pd=3.76u
-XNAD  yad  op  ta   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2  as=1.02p   ad=0.57p   ps=7.36u   pd=3.76u
-XRA   vdd  ya   vss  rppd  w=0.5u  l=7u                                                                    ; 3.7 kOhm, 0.75 V swing, RC about 35 ps
-XRAD  vdd  yad  vss  rppd  w=0.5u  l=7u
-XCYD  yad  vss  cap_cmim  w=2.6u  l=2.6u                                                                   ; 10 fF, what the coupling presents to ya
-XCA   ya   xb   cap_cmim  w=6u    l=6u                                                                     ; 54 fF coupling, corner far below 3.7 GHz
-XRF   xb   yb   vss  rppd  w=0.5u  l=40u                                                                   ; 20 kOhm, inverter at its own trip point at any corner
-XMH   sb   en  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2  as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u    ; footer, off in standby; a PMOS header cost the swing
-XNB   yb   xb  sb   vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=1  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u    ; most of the rail from +-0.3 V at 4.5 GHz, ss
-XPB   yb   xb  vdd  vdd  sg13_lv_pmos  w=2.6u  l=0.13u  ng=1  as=0.884p  ad=0.884p  ps=5.88u   pd=5.88u
+* A pair with a mirror load drives the inverters from near the rails. Inverters biased at
+* their own trip point stay in small signal at ss, -40 C and 1.14 V, where Vtn + |Vtp|
+* nears the supply.
+XMTA  ta   ib  vss  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u   ; tail about 0.33 mA at tt
+XNA   yb   on  ta   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2  as=1.02p   ad=0.57p   ps=7.36u   pd=3.76u
+XNAD  yd   op  ta   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2  as=1.02p   ad=0.57p   ps=7.36u   pd=3.76u
+XPD   yd   yd  vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2  as=2.04p   ad=1.14p   ps=12.68u  pd=6.76u    ; mirror load, yb slews rail to rail
+XPM   yb   yd  vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2  as=2.04p   ad=1.14p   ps=12.68u  pd=6.76u
 XMPD  yb   en  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    ; standby: yb high, so cmos_out rests high
 XNB2  yc   yb  vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XPB2  yc   yb  vdd  vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1  as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u
 * Equal widths put the output stage's trip point low on purpose. The chain stretches the
 * high phase of cmos_out, and the TSPC needs the low phase to precharge.
 XNC   cmos_out  yc  vss  vss  sg13_lv_nmos  w=2.6u  l=0.13u  ng=1  as=0.884p  ad=0.884p  ps=5.88u  pd=5.88u   ; 48 % duty at 8 GHz, tt; 51 % at 9 GHz, ss
-XPC   cmos_out  yc  vdd  vdd  sg13_lv_pmos  w=2.6u  l=0.13u  ng=1  as=0.884p  ad=0.884p  ps=5.88u  pd=5.88u
+XPC   cmos_out  yc  vdd  vdd  sg13_lv_pmos  w=4.4u  l=0.13u  ng=2  as=1.496p  ad=0.836p  ps=10.16u  pd=5.16u
 CWCO  cmos_out  vss  2f                                                                                       ; wire est. to the first TSPC stage
 .ends div_cml
