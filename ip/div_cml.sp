@@ -55,9 +55,9 @@ XPM   yb   yd  vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2  as=2.04p   ad=1.14
 XMPD  yb   en  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    ; standby: yb high, so cmos_out rests high
 XNB2  yc   yb  vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XPB2  yc   yb  vdd  vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1  as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u
-* Equal widths put the output stage's trip point low on purpose. The chain stretches the
-* high phase of cmos_out, and the TSPC needs the low phase to precharge.
-XNC   cmos_out  yc  vss  vss  sg13_lv_nmos  w=2.6u  l=0.13u  ng=1  as=0.884p  ad=0.884p  ps=5.88u  pd=5.88u   ; 48 % duty at 8 GHz, tt; 51 % at 9 GHz, ss
+* The output PMOS is wide to raise the stage's trip point. The mirror stage shortens the
+* high phase of cmos_out, and the TSPC's qb must rise within it.
+XNC   cmos_out  yc  vss  vss  sg13_lv_nmos  w=2.6u  l=0.13u  ng=1  as=0.884p  ad=0.884p  ps=5.88u  pd=5.88u   ; 47 % duty at 9.5 GHz, ss; 50 % at 8.345 GHz, X1
 XPC   cmos_out  yc  vdd  vdd  sg13_lv_pmos  w=4.4u  l=0.13u  ng=2  as=1.496p  ad=0.836p  ps=10.16u  pd=5.16u
 CWCO  cmos_out  vss  2f                                                                                       ; wire est. to the first TSPC stage
 .ends div_cml
