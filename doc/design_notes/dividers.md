@@ -76,3 +76,50 @@ At slow MOS with fast passives (125 °C, 1.14 V) the divider counted only to 8.8
   9.2 GHz at that crossing, and to 9.5 GHz at ss and 12.5 GHz at tt (from 9.2 and 12.0).
 - Run: `benches/div_tb.sp` with the ss header's res_wcs and cap_wcs replaced by res_bcs and
   cap_bcs, through spicerun's `header`, `render` and `run` functions.
+
+## 8 Converter in small signal at the cold slow crossing
+
+At X1 of the crossings (ss, 1.14 V, -40 °C, worst-case passives, coil Q 12) div64
+miscounted from 7.9 to 8.345 GHz with the tank's 0.176 V a side and the bias block's
+6.41 µA leg. At 8 GHz cmos_out (c0) swung 0.17-1.21 V with its high phase 61 % of the
+period, and at 8.345 GHz 0.45-1.19 V. Every node of the inverter chain was a near sine of
+0.5-0.6 V peak to peak.
+
+- Cause: the self-biased inverter and the two after it sat at their trip point, where
+  Vtn + |Vtp| nearly equals the supply at ss, -40 °C and 1.14 V. Each stage had about unity
+  gain at 4 GHz, so none restored the swing. The first TSPC stage failed on that c0, not
+  on its own speed. Alone at X1, at 4 GHz, it divided from a rail-to-rail clock with 70 ps
+  edges, with a 61 % high phase, and with a 0.2 V low level and 20 ps edges. It divided by
+  3 with a 0.2 V low level and 70 ps edges, and it skipped on the recorded c0.
+- Two mends that failed: a 16 µm tail with 2.6 kΩ loads, and then 6 µm pair devices,
+  left the loads' swing at 0.61 V, because the latch outputs give the pair only about
+  ±0.25 V at 4.17 GHz. The wider pair loaded them further.
+- Fix: the pair drives a 6 µm PMOS mirror, whose output slews rail to rail into the two
+  inverters. The coupling, the self-biased inverter and its footer are removed. The chain
+  then shortened the high phase of c0 to 38 % at 9.5 GHz, ss, where the TSPC skipped, so
+  the output PMOS is 4.4 µm (from 2.6 µm), which gives 47 % there and 50 % at 8.345 GHz, X1.
+- Runs: `benches/div_tb.sp` at X1 with the crossing's drive and leg set as the crossings'
+  div job sets them (`crossings.on_lines`, `with_legs`) and the waveforms written, by a
+  script in the run folder. The first TSPC stage alone with shaped and recorded clocks,
+  by a script in the run folder. At the corners, `python3 benches/spicerun.py
+  benches/div_tb.sp --corner C --dir runs/div_C_F --set fin_ghz=F`.
+
+The counts after the fix are given in the following table (schematic, circuits of commit
+023e5dc, X1 driven at 0.176 V a side with a 6.41 µA leg, the corners at 0.375 V and 10 µA).
+Before it, X1 miscounted at 8.0 GHz (d32 periods of 57.6-77.9 input periods).
+
+| case | input | count | d32 periods | div_cml / TSPC power |
+|---|---|---|---|---|
+| X1 | 7.9 GHz | right | 31.96-32.04 | 0.984 / 0.165 mW |
+| X1 | 8.1 GHz | right | 31.96-32.04 | 0.985 / 0.168 mW |
+| X1 | 8.345 GHz (fmax) | right | 31.96-32.04 | 0.980 / 0.175 mW |
+| X1 | 8.6 GHz | right | 31.96-32.04 | 0.986 / 0.172 mW |
+| X1 | 8.8 GHz | right | 31.95-32.04 | 0.983 / 0.174 mW |
+| tt | 8.0 GHz | right | 31.97-32.03 | 1.486 / 0.189 mW |
+| tt | 10.1 GHz | right | 31.96-32.04 | 1.500 / 0.234 mW |
+| ss | 9.5 GHz | right | 31.95-32.05 | 1.185 / 0.175 mW |
+| ff | 10.2 GHz | right | 31.97-32.03 | 1.727 / 0.281 mW |
+
+At tt and 8 GHz div_cml takes 1.486 mW against 1.565 mW before (run DV), because the
+mirror replaces the resistor loads at the same tail. The input capacitance is unchanged
+(11.7 fF a side at tt, 12.1 fF at X1).
