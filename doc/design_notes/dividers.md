@@ -121,7 +121,8 @@ Before it, X1 miscounted at 8.0 GHz (d32 periods of 57.6-77.9 input periods).
 | ff | 10.2 GHz | right | 31.97-32.03 | 1.727 / 0.281 mW |
 
 The vco bench's chirp at ss (`signoff sim signoff/sumloc.toml vco --corner ss`, commit
-c50439a, 7.0 minutes) gives div_margin_ghz = 1.143 GHz against 1.166 GHz before.
+c50439a, 7.0 minutes) gives div_margin_ghz = 1.143 GHz against 1.166 GHz before. At tt
+(7.9 minutes) the divider counts to the chirp's end, so the margin is at least 1.519 GHz.
 
 At tt and 8 GHz div_cml takes 1.486 mW against 1.565 mW before (run DV), because the
 mirror replaces the resistor loads at the same tail. The input capacitance is unchanged
