@@ -133,9 +133,9 @@ coupling, load dummy), `ip/div64.sp` and `ip/sumloc.sp` are levels above the lea
 | refbuf | input buffer, ref_s and ref_pfd, /4 for the logic | ≤ 0.5 mW, ≤ 25 µW in standby | 0.110 mW, 24.6 µW (SD) |
 | sspd | isolation buffer, sample-and-hold, pulser | ≤ 1 mW | 0.818 mW (SD) |
 | sspd_pump | pulsed Gm pump | ≤ 0.3 mW | 0.254 mW (SD) |
-| lpf | R, C1, C2, T-switch hold with follower, presets, window comparators | ≤ 10 µW | 104 µW, 3.5 µW in standby (LP) |
-| div_cml | CML /2 with CMOS output | ≤ 2.5 mW | 1.57 mW (DV) |
-| div_tspc | TSPC /2 stage, five in div64 | ≤ 0.5 mW all | 0.19 mW all (DV) |
+| lpf | R, C1, C2, T-switch hold with follower, presets, window comparators | ≤ 10 µW | 4.27 µW, 3.5 µW in standby (LP2, LP) |
+| div_cml | CML /2 with CMOS output | ≤ 2.5 mW | 1.486 mW (DV2) |
+| div_tspc | TSPC /2 stage, five in div64 | ≤ 0.5 mW all | 0.189 mW all (DV2) |
 | pfd | tri-state PFD of kit flip-flops | ≤ 0.2 mW | 60 µW (PF) |
 | dz_pump | dead-zone charge pump | ≤ 0.2 mW | 75 µW (PF) |
 | quad_div | CML quadrature /2 | ≤ 5 mW | 4.89 mW (QD) |
@@ -147,12 +147,12 @@ The whole IP's power is the power row of section 6.
 Every figure in this section comes from the schematic (hand-written SPICE with junction
 areas and estimated wire loads, the coil a model with estimated values), except where a
 table says model. The runs named BT, SD, LP, HT, DV, PF and QD were made by hand on the
-circuits of commit 6727cc2. The instance lines of bias, refbuf, div_cml, div_tspc, div64,
-pfd, dz_pump, sspd_pump and the clock chain are the same now (compared line by line), so
-their figures stand. vco_core, lpf (C2) and
-sspd (pulser) have changed, and their sections say which figures come from which circuit.
-Runs at the crossings used a header of the crossing written by a script that is not in the
-project. No jitter or phase noise is given for any block.
+circuits of commit 6727cc2. The instance lines of bias, refbuf, div_tspc, div64, pfd,
+dz_pump and sspd_pump are the same now (compared line by line), so their figures stand.
+vco_core, lpf, sspd (pulser), div_cml and the clock chain have changed, and their sections
+say which figures come from which circuit. The crossings of section 6.5 were run by
+`benches/crossings.py` (run XR). The jitter and phase noise of section 4.11 are estimates,
+and no block's own jitter is given.
 
 ### 4.1 Bias
 
@@ -292,9 +292,10 @@ The pumps drive a node that carries R in series with C1 (six 8.3 pF plates), and
 0.1 pF, so C2 is C1/15 at the node. A 0.5 kΩ ripple resistor leads to vtune. C1 is
 connected through a T-switch of two series switches. In standby hold opens it while a
 unity-gain follower of C1 drives the middle node and vtune, so the switch on the C1 side
-sees only millivolts. One rppd ladder gives the presets (0.25, 0.6, 0.95 V) and the window
-taps (0.3, 0.9 V) as fractions of vdd. hold = 1 turns the window and the ladder off
-whatever en_lpf is. The window trips are given in section 4.3.
+sees only millivolts. An rppd ladder gives the presets (0.25, 0.6, 0.95 V) as fractions of
+vdd and draws current only while a preset is applied. The window comparators take their
+taps (0.3, 0.9 V) from a ladder of their own of about 1 µA. hold = 1 turns the window and
+both ladders off whatever en_lpf is. The window trips are given in section 4.3.
 
 The filter and the loop at the lock point are given in the following table. The crossover
 is the loop_bandwidth row of section 6.1.
@@ -306,8 +307,9 @@ is the loop_bandwidth row of section 6.1.
 | Kvco at the lock points of 247, 250, 253 MHz | 177-190 MHz/V | 173-186 MHz/V | 180-194 MHz/V | M |
 | phase margin at the crossover | 61.7-61.9° | 60.4-60.9° | 61.2-61.5° | M |
 | preset 0.25 / 0.6 / 0.95 V taps | 0.252 / 0.606 / 0.962 V | 0.240 / 0.575 / 0.913 V | 0.265 / 0.637 / 1.01 V | LP |
-| power, en high | 104 µW | 84.2 µW | 128 µW | LP |
-| leakage holding vtune at 0.6 V | 1.15 nA | 2.94 nA | 0.41 nA | LP |
+| power, en high, no preset | 4.27 µW | 4.15 µW | 5.16 µW | LP2 |
+| window trips, low / high | 0.2988 / 0.8984 V | 0.2837 / 0.8532 V | 0.3143 / 0.9437 V | LP2 |
+| leakage holding vtune at 0.6 V | 1.31 nA | 4.22 nA | 0.48 nA | LP2 |
 
 The hold path over 100 µs at vtune 0.6 V is given in the following table. Droop is that of
 C1, and the step is vtune's at reconnection. The HT runs predate the doubled C2, and the
@@ -322,15 +324,16 @@ model's hold fit is on the present filter.
 | run | HT | HT | HT | M |
 
 Over vtune 0.3-0.9 V at ss the droop and the step add to at most 9.8 mV (HT) against the
-plan's 16 mV (4 MHz). The ladder draws about 0.1 mW whenever en_lpf is high and hold is
-low, ten times the plan's 10 µW (`lpf_active_power` in `signoff/pending`). It is off in
-standby.
+plan's 16 mV (4 MHz). With the preset ladder switched, hold_tb reads -0.22, -0.78 and
++0.10 mV for vtune after less before at tt, ss and ff (LP2).
 
 ### 4.6 Frequency-locked helper
 
 div_cml divides core A by two with tail-less latches whose clock gates are AC-coupled
-(24 fF) and biased at a reference diode's Vgs. A differential pair, an AC-coupled
-self-biased inverter and two inverters turn its output into a rail-to-rail clock. When
+(24 fF) and biased at a reference diode's Vgs. A differential pair with a PMOS mirror load
+and two inverters turn its output into a rail-to-rail clock. The mirror's output slews from
+rail to rail, so the first TSPC stage gets full edges also at the slow, cold crossing, where
+the earlier self-biased inverter left a near-sine of 0.5-0.6 V. When
 en_div is low, cmos_out rests high. Five div_tspc stages follow, and d32 and d64 are the
 fourth and fifth outputs. rst_div holds every stage with q low, and after it falls the first
 rising edge of cmos_out raises each q in turn. The TSPC nodes are dynamic while their clock
@@ -349,13 +352,15 @@ periods of 32 and 64.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| counts correctly | 7.4-12.5 GHz | 7.4-9.5 GHz | 7.4-13.0 GHz (highest run) | DV |
-| div_cml power at 8 GHz | 1.565 mW | 1.190 mW | 1.786 mW | DV |
-| five TSPC stages at 8 GHz | 0.194 mW | 0.206 mW | 0.232 mW | DV |
-| input capacitance a side at 8 GHz | 11.7 fF | 11.9 fF | 11.4 fF | DV |
+| counts correctly at 8.0 GHz and at | 10.1 GHz | 9.5 GHz | 10.2 GHz (highest runs) | DV2 |
+| div_cml power at 8 GHz | 1.486 mW | | | DV2 |
+| five TSPC stages at 8 GHz | 0.189 mW | | | DV2 |
+| input capacitance a side at 8 GHz | 11.7 fF | 11.9 fF | 11.4 fF | DV, DV2 at tt |
 
-At the crossing of slow MOS with fast passives (125 °C, 1.14 V) the divider counts to
-9.2 GHz (DV), about 0.2 GHz above the plan's 9 GHz VCO top there.
+At the slow, cold crossing (ss, 1.14 V, -40 °C, worst-case passives), driven with the
+tank's own 0.176 V a side and the crossing's 6.4 µA leg, the divider counts from 7.9 to
+8.8 GHz, the highest run, against that crossing's VCO top of 8.345 GHz (DV2). The earlier
+converter miscounted there (run XR, `doc/design_notes/dividers.md` section 8).
 
 The PFD and pump are given in the following table. Skews are measured at the PFD's pins,
 positive when ref leads (UP). A dead-zone edge is where the charge a cycle crosses ±5 fC.
@@ -774,6 +779,8 @@ circuit column gives the design state of each run.
 | QL2 | `signoff run -j 2 signoff/quad_div.toml` in a worktree, the bench at core B's own amplitude | b5f84f9, drawn divider |
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
+| LP2 | `python3 benches/spicerun.py benches/lpf_tb.sp --corner C` and `benches/hold_tb.sp` likewise | a586b40, switched preset ladder |
+| DV2 | `benches/div_tb.sp` at the corners (0.375 V a side, 10 µA) and at X1 (the crossing's drive and leg, as `benches/crossings.py` sets them) | 023e5dc, mirror-load converter |
 | NT, NS, NF | `signoff sim signoff/sumloc.toml noise --corner C`, two cores (tt, ss, ff) | c4220b8, drawn divider |
 | NP | `python3 benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png` on run NT's header and netlist | c4220b8, drawn divider |
 | XR | `make crossings`, two simulations at a time, 52.1 minutes | 365ddb6, schematic divider |
