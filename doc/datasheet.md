@@ -450,8 +450,31 @@ The logic (`rtl/`, top `sumloc_ctrl`) is synthesisable SystemVerilog clocked by 
 with a d64 domain for a free-running Gray counter and the reference watchdog. It holds the
 sequencer, the band search, the handoff, lock and loss-of-lock detection, standby and the
 register block. Its ports, states, registers, clock-domain crossings and verification are
-given in `doc/logic.md`. Yosys (`read_slang`, `synth`) maps it to 304 flip-flops and 3195
-generic cells with no latch (run Y). The OpenROAD flow is not run yet.
+given in `doc/logic.md`, and its host port and registers in sections 3.1 and 3.2. Yosys
+(`read_slang`, `synth`) maps it to 304 flip-flops and 3195 generic cells with no latch
+(run Y).
+
+`flow/flow.py` takes the logic through the kit's stock OpenROAD flow (synthesis with
+read_slang, floorplan, placement, clock tree, global and detailed routing on the sg13g2
+cells, repaired at the slow and fast corners together) and times the routed layout with
+OpenRCX's parasitics, one corner a session, with a 5 % derate (late 1.05, early 0.95). The
+constraints (`flow/sumloc_ctrl.sdc`) set clk_ctrl to 15.81 ns (f_ref/4 at 253 MHz) and d64
+to 7.11 ns (a 9 GHz oscillator), give the register port and the outputs a quarter period,
+and bound the two-flop synchronisers' inputs. The routed figures are given in the
+following table (run FL).
+
+| figure | slow (1.08 V, 125 °C) | fast (1.32 V, -40 °C) |
+|---|---|---|
+| setup slack | 1.560 ns | 1.821 ns |
+| hold slack | 0.296 ns | 0.096 ns |
+| routing violations | 0 | |
+| antenna violations | 0 | |
+| cells, cell area | 3555, 46293 µm² | |
+
+Global routing is told to keep long vertical runs off Metal2, whose tracks over the cells
+are the columns where Via1 lands on the pins, because passing wires there left about 1100
+shorts for the detailed router's first pass and doubled the flow's time. The flow's notes
+are in `doc/design_notes/flow.md`.
 
 ### 4.9 Drawn quadrature divider
 
@@ -780,6 +803,7 @@ circuit column gives the design state of each run.
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
 | LP2 | `python3 benches/spicerun.py benches/lpf_tb.sp --corner C` and `benches/hold_tb.sp` likewise | a586b40, switched preset ladder |
+| FL | `python3 flow/flow.py --dir runs/flowB`, two cores, 9.5 CPU-minutes and 5.5 minutes | 38db492 |
 | DV2 | `benches/div_tb.sp` at the corners (0.375 V a side, 10 µA) and at X1 (the crossing's drive and leg, as `benches/crossings.py` sets them) | 023e5dc, mirror-load converter |
 | NT, NS, NF | `signoff sim signoff/sumloc.toml noise --corner C`, two cores (tt, ss, ff) | c4220b8, drawn divider |
 | NP | `python3 benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png` on run NT's header and netlist | c4220b8, drawn divider |
