@@ -4,13 +4,15 @@ Design review
 
 The plan was reviewed before design (findings R1-R11) and again after the first loop
 (R12-R16). C1-C4 come from the project's own second reading of the plan and the
-specification, and C5 and C6 from the runs of the drawn divider and the spur bench. Each finding is listed below with the case that fails, its severity, the
+specification, C5 and C6 from the runs of the drawn divider and the spur bench, and C7-C12
+from the crossings, the filter's power and the logic's flow. F1-F4 are the planted faults,
+each with the check that catches it. Each finding is listed below with the case that fails, its severity, the
 fix, the test or run that covers it and its status.
 
 Severity has three levels. *Critical* means a row of the specification is missed, or the
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
-CI time only. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP and the block benches) are those of the
+CI time only. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
 state. The figures of the model and logic benches come from the phase-domain model fitted
 to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
@@ -260,3 +262,93 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the ripple by 16-41 dB. The plan's -55 dBc target is met with 3.4 dB at ss.
      - covered
 
+   * - C7
+     - At the slow, cold crossing the /32 miscounts inside the lock range.
+     - X1 (ss, 1.14 V, -40 °C, worst-case passives): the bias leg is 6.4 µA and the tank
+       gives the divider 0.176 V a side. The converter's self-biased inverters sit at their
+       trip point with unity gain, c0 is a 0.5-0.6 V near-sine and the first TSPC stage
+       skips at 8.0, 8.1 and 8.345 GHz (run XR, D1-D6).
+     - critical
+     - The converter became a pair with a PMOS mirror load and two inverters, which slews
+       rail to rail, with a 4.4 µm output PMOS for the duty cycle at ss.
+     - div_tb at X1 with the crossing's drive and leg counts from 7.9 to 8.8 GHz, and at
+       tt, ss and ff to 10.1, 9.5 and 10.2 GHz (run DV2). divider_range at every corner
+       (run CI).
+     - covered
+   * - C8
+     - At slow MOS with fast passives the schematic quadrature divider stops.
+     - X3 (ss, 1.14 V, 125 °C, best-case passives): quad_tb on the schematic divider ends
+       with 13.7 mV of lane swing, the latches regenerating too slowly with the lower rppd
+       loads and a 16 µA leg (run XR, Q1-Q4).
+     - critical
+     - None kept. The drawn divider, which every bench of the product uses, divides there
+       with 161.9 mV and err_ps 0.113 ps. Latch loads of 5.8 µm divide at X3 with
+       193.7 mV but moved the mismatch bound at tt from +2.37 to +2.41 ps.
+     - ``doc/design_notes/clock_chain.md`` section 19 (four attempts).
+     - open (``crossing_x3_quad_div``)
+   * - C9
+     - The detector has no operating point at the slow, cold crossing.
+     - sspd_tb at X1 fails its DC operating point with the crossing's legs and with
+       10 µA, and a uic transient puts the follower outputs at 0.245 V against the
+       sampler's 0.38 V (runs DS1-DS4).
+     - major
+     - None yet: refbuf and the detector are not judged at X1.
+     - ``doc/design_notes/crossings.md`` section 4.3.
+     - open (``crossing_x1_sspd``)
+   * - C10
+     - The helper's dead zone follows the bias leg.
+     - Edges of +81.6 / -84.8 ps at X1, -62.55 ps at X3 and +101.4 / -74.4 ps at X4,
+       against T_vco/2 (run XR), beside +75.6 ps at ff and -69.6 ps at ss (PF).
+     - major
+     - Three sizings tried. The last met 62.5 ps at the corners in pfd_tb but put the DN
+       edge under the model fit's 45 ps at tt and 125 °C, so it was not kept.
+     - ``doc/design_notes/fll.md`` section 6.
+     - open (``fll_dead_zone``)
+   * - C11
+     - The filter's preset ladder draws power whenever the filter is on.
+     - About 0.1 mW with en high, ten times the plan's 10 µW (LP).
+     - major
+     - The preset ladder is switched on only while a preset is applied, and the window
+       comparators take their taps from a ladder of about 1 µA.
+     - lpf_tb: 4.27, 4.15 and 5.16 µW at tt, ss and ff, trips within 4.5 mV and the hold
+       path unchanged within 0.2 mV (run LP2).
+     - covered
+   * - C12
+     - The logic's stock flow spends most of its time repairing routing.
+     - Global routing put 67 mm of vertical wiring on Metal2 over the Via1 pin columns,
+       leaving about 1100 violations for the detailed router's first pass, 21.7 CPU-minutes
+       in all.
+     - minor
+     - Metal2 derated by 0.8 in global routing, and the flow's own metric reports skipped.
+     - 9.5 CPU-minutes and 5.5 minutes, rows met (run FL); flow bench (run CI).
+     - covered
+   * - F1
+     - The pump's tail mirror diode drawn at the NMOS mirror's width (2 µm, not 4 µm).
+     - Each pump tail carries 100 µA, and the loop's crossover at ss moves to 6.49-7.94 MHz
+       (run FA).
+     - fault
+     - Planted by ``tests/faults/pump_tail_mirror.patch``.
+     - loop_bandwidth fails at ss (run FA); the fault check (run CI).
+     - covered
+   * - F2
+     - The Q output buffer of quad_div wired with its drains the other way round.
+     - Q leads I by a quarter period, err_ps 125.1-125.3 ps at tt, ss and ff (run FA).
+     - fault
+     - Planted by ``tests/faults/quad_q_inverted.patch`` in the schematic and the layout's
+       pin labels, so LVS still matches.
+     - quadrature fails at every corner (run FA); the fault check (run CI).
+     - covered
+   * - F3
+     - The count window's running difference restarted at every window.
+     - A 0.5 % reference step leaves lock high (run FA).
+     - fault
+     - Planted by ``tests/faults/drift_restarted.patch``.
+     - ``make rtl-tb``: ref_step and wake_fallback fail (run FA); the fault check (run CI).
+     - covered
+   * - F4
+     - The ckp track of quad_div drawn as a rail across the clock channel.
+     - DRC and LVS pass, and the skew moves to -0.717 and -1.092 ps at tt and ff (run QL2).
+     - fault
+     - Planted by ``tests/faults/ckp_track_as_rail.patch``.
+     - quad_div_skew fails (run QL2); the fault check of quad_div (run CI).
+     - covered
