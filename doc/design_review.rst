@@ -12,7 +12,8 @@ fix, the test or run that covers it and its status.
 Severity has three levels. *Critical* means a row of the specification is missed, or the
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
-CI time only. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL and the block benches) are those of the
+CI time only. The F rows are planted faults rather than findings, so their severity reads
+fault. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
 state. The figures of the model and logic benches come from the phase-domain model fitted
 to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
