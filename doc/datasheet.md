@@ -810,6 +810,62 @@ circuit column gives the design state of each run.
 | XR | `make crossings`, two simulations at a time, 52.1 minutes | 365ddb6, schematic divider |
 | FA | `signoff sim -j 1 signoff/sumloc.toml BENCH --corner C` on a copy with each fault's patch applied, and `make rtl-tb` on clean and patched copies | efc113a |
 
+### 6.4 Faults
+
+Four planted faults, each a slip that a designer could make, check that the checks catch
+what they guard. Each is a patch in `tests/faults/` that signoff applies to a copy of the
+project, after which the row or command named must fail where it passes on the design.
+The faults are given in the following table, with their figures from run FA (QL2 for the
+layout fault). Their catch in CI is section 6.6's.
+
+| fault | slip | caught by | design | with the fault |
+|---|---|---|---|---|
+| pump_tail_mirror | the pump's tail mirror diode drawn 2 µm, the NMOS mirror's width, not 4 µm | loop_bandwidth | 5.09-6.28 MHz at ss | 6.49-7.94 MHz at ss |
+| quad_q_inverted | quad_div's Q output buffer with its drains the other way round, in schematic and layout alike | quadrature | 0.139 / 0.066 / 0.104 ps | 125.2 / 125.3 / 125.1 ps |
+| drift_restarted | the count window's running difference restarted at every window | `make rtl-tb` | 21 cases pass | ref_step and wake_fallback fail |
+| ckp_track_as_rail | quad_div's ckp track drawn 1.0 µm wide across the clock channel | quad_div_skew | 0.090 / 0.128 / 0.080 ps | -0.717 / -0.417 / -1.092 ps |
+
+The pump fault is caught at ss alone, where the crossover is highest. `make rtl-tb` runs
+every case of the logic's own testbench (`rtl/tb/tb_ctrl.sv` around a plant model) under
+Icarus, which takes seconds where the logic bench takes about 20 CPU-minutes. The
+quadrature fault must reach the layout too, since signoff simulates quad_div from its
+extraction and refuses one that does not match the schematic.
+
+### 6.5 Crossings
+
+Each block's shortest bench was run once at four crossings of the specification's ranges,
+outside CI (`make crossings`, run XR), as given in the following table.
+
+| crossing | MOS | vdd | temperature | rppd, cap_cmim, hbt | coil Q |
+|---|---|---|---|---|---|
+| X1, slow and cold | ss | 1.14 V | -40 °C | worst case | 12 |
+| X2, fast and hot at low supply | ff | 1.14 V | 125 °C | best case | 10 |
+| X3, slow MOS with fast passives | ss | 1.14 V | 125 °C | best case | 12 |
+| X4, fast MOS with slow passives | ff | 1.26 V | -40 °C | worst case | 10 |
+
+The bias leg spreads from 6.5 µA at X1 to 16.6 µA at X2, and the tank's amplitude follows
+it (0.35-0.41 V at X1, 0.73-0.81 V at X2). The results by block are given in the following
+table, from the schematic. The full tables are in `doc/design_notes/crossings.md`.
+
+| block | result | status |
+|---|---|---|
+| oscillator | range and stress met at every crossing: fmin 7.163-7.704 GHz, fmax 8.294-8.746 GHz, stress at most 1.543 V steady and 1.621 V at a wake (X2) | met |
+| oscillator start | both cores start within 177 ns and settle within 188 ns | met |
+| filter and hold path | phase margin at least 57.8°, window inside the preset span, hold at most 3.36 mV | met |
+| FLL pump | at least 1.16 mA | met |
+| /32 divider | miscounted at X1 with the earlier converter; counts from 7.9 to 8.8 GHz at X1 with the present one (run DV2) | mended |
+| quad_div | the schematic stops at X3 (13.7 mV); the drawn divider divides there (161.9 mV, 0.113 ps) | open |
+| detector and refbuf | no DC operating point at X1, not judged there | open |
+| dead zone | +81.6 / -84.8 ps at X1, -62.55 ps at X3, +101.4 / -74.4 ps at X4, against ±62.5 ps | open |
+| bias pin | 0.678 V at X2 and 0.814 V at X3 with the real receivers, against 0.8 V | open |
+| lane slope | 5.7-6.8 mV/ps, as at the corners | open |
+| standby power | 38-145 µW (the row holds at tt) | information |
+
+The open cases stand in `signoff/pending` (`crossing_x3_quad_div`, `crossing_x1_sspd`,
+`fll_dead_zone`, `crossing_bias_pin`, `lane_slope`), and C7-C10 of the review table give
+their causes. The model, the lock bench and the spur bench were not run at the crossings
+(`crossing_loop`).
+
 ## 7 Not run
 
 The following were not run, so no figure in this datasheet covers them:
