@@ -870,19 +870,20 @@ their causes. The model, the lock bench and the spur bench were not run at the c
 
 The following were not run, so no figure in this datasheet covers them:
 
-- the noise budget (jitter, dual-core gain)
+- in the noise budget, the reference buffer's own noise and any close-in 1/f of the
+  reference, the quadrature divider's and the lane buffers' own noise, low-frequency
+  pushing through the amplitude loop's bias, and core B's own impulse sensitivity (its
+  sources are weighted by core A's)
 - the whole clock chain from a cold start (only one pre_buf and one clk_buf were started
   from en, and the divider's own start from a symmetric state is slow at ss)
 - mismatch of the quadrature chain at ss and ff on the drawn divider (the row's samples are
   at tt), and the bias block's leg mismatch in the quad bench, which uses ideal 10 µA legs
 - the supply and substrate paths of the sampler's kick
-- the logic's OpenROAD flow
-- three of the four faults of the specification (the layout fault is written and caught)
-- the crossings of the specification's ranges for the oscillator, detector, PFD and clock
-  chain, and for the divider beyond its slow crossing (the bias and the filter were run at
-  all four). The bias block gives 16.6 µA at its fast, hot, low-supply crossing, and the
-  oscillator's amplitude and stress follow the leg. The model's fits at ff and 125 °C read
-  a 17.1 µA leg and a 1.03 V settled swing, where no stress row is judged yet.
+- the model, the lock bench and the spur bench at the crossings, bands other than 0 and 31
+  there, and the present /32 converter at X2-X4
+- the routed logic's GDS through the kit's DRC deck (the detailed router does not check the
+  tech LEF's via enclosure rules)
 - mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
   two cores
-- noise of the filter and follower, and the comparators' response time
+- the comparators' response time, and the window comparators' settling after hold falls on
+  their new high-impedance taps (estimated at about 20 ns)
