@@ -31,8 +31,10 @@ SIGNOFF OPEN, which is not a sign-off.
 
 ## Use
 
-The project needs ngspice, openvaf, iverilog (with vvp), yosys, Magic, netgen, KLayout (and
-the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages go into a venv in `build/venv` from
+The project needs ngspice, openvaf, iverilog (with vvp), yosys, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) and GNU time, Magic, netgen,
+KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under
+`$PDK_ROOT`. The Python packages go into a venv in `build/venv` from
 `requirements.txt` (`make setup`, which every target below runs first).
 
 - `make test` is CI's test command (`.ci/run` calls it): it draws quad_div, runs pytest,
@@ -50,6 +52,11 @@ the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under `$P
   `doc/plots/vco_tuning_tt.png`.
 - `make vco-start` starts the oscillator from standby at tt, ss and ff.
 - `make review` repeats the block runs behind `doc/design_review.rst`.
+- `make flow` takes the logic through the stock OpenROAD flow (`flow/flow.py`) and times
+  the routed layout at the slow and fast corners.
+- `make rtl-tb` runs every case of the logic's own testbench under Icarus.
+- `make crossings` runs each block's shortest bench at the four crossings of the
+  specification's ranges (about 50 minutes on two cores), outside CI.
 - `python3 benches/spicerun.py benches/NAME.sp --corner C --dir runs/X` runs a block
   bench at a corner with the kit's header (`--set k=v` sets a parameter).
 
@@ -58,12 +65,13 @@ the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 kit under `$P
 | folder | contents |
 |---|---|
 | `ip/` | leaf blocks, one hand-written SPICE subcircuit a file, and the levels above them (`vco.sp`, `div64.sp`, `sumloc.sp`) |
-| `benches/` | block decks, the vco, lock, standby, model, logic, spur, quad and quad_div benches, measurements, plots |
-| `model/` | phase-domain loop (Verilog-A oscillator phase, logic in d_cosim), block fits |
+| `benches/` | block decks, the vco, lock, standby, model, logic, spur, noise, quad and quad_div benches, the crossings, measurements, plots |
+| `model/` | phase-domain loop (Verilog-A oscillator phase, logic in d_cosim), block fits, noise budget |
 | `rtl/` | the logic in SystemVerilog, its unit testbench in `rtl/tb/` |
+| `flow/` | the logic's stock OpenROAD flow: settings, constraints, routed timing |
 | `layout/` | the Magic script that draws quad_div, its EXTBlock post-step and its plot |
 | `signoff/` | configurations, the copied limits, `pending` |
-| `tests/` | pytest, and the layout fault's patch in `tests/faults/` |
+| `tests/` | pytest, its cases in `tests/cases/`, and the four planted faults' patches in `tests/faults/` |
 | `doc/` | datasheet, logic, design notes, review table, plots |
 
 ## Results
