@@ -677,52 +677,57 @@ The following table gives each row of the specification with its limit, its figu
 corner, its kind and its run (section 6.3). Kind is schematic, extracted, model (fitted to
 the blocks at the same corner), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
-other loop block as transistors). Run 2 is the whole IP started in lock. In run CI quad_div
+other loop block as transistors). Run 2 is the whole IP started in lock. In run RL quad_div
 is its extracted layout (capacitance only, fingers merged) in every bench that holds it, and
 every other block is its schematic. A row marked pending stands in `signoff/pending`, and
 only a `signoff` verdict of SIGNOFF PASS signs the IP off.
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4178 | 7.2219 | 7.6276 | schematic | CI | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5053 | 8.3389 | 8.6774 | schematic | CI | met |
-| vco_band_overlap | ≥ 1 MHz | 62.06 | 50.73 | 75.89 | schematic | CI | met |
-| vco_stress | ≤ 1.65 V | 1.5011 | 1.4077 | 1.6069 | schematic | CI | met |
-| divider_range | ≥ 0 GHz | ≥ 1.525 | 1.166 | ≥ 1.494 | schematic | CI | met |
-| lock_tt_phase | ≤ 10 ps, tt | 4.557 | | | run 1 | CI | met |
-| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI | met |
-| lock_phase | ≤ 10 ps | 4.557 | 5.298 | 4.339 | run 1 | CI | met |
-| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI | met |
-| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI | met |
-| model_agreement | ≤ 20 % | 3.90 | 8.65 | 1.58 | model against run 2 | CI | met |
-| power | ≤ 50 mW, tt | 33.518 | | | run 2 | CI | met |
-| standby_power | ≤ 100 µW, tt | 54.054 | | | schematic | CI | met |
-| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.52-19.79 | 19.34-19.94 | model | CI | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.10-5.43 | 5.09-6.28 | 4.55-4.85 | model | CI | met |
-| relock | ≤ 2 µs at 125 °C | 0.197 | 0.305 | 0.240 | model | CI | met |
-| jitter | ≤ 1.5 ps rms | not built | | | estimate | | pending (noise budget) |
-| dual_core_gain | ≥ 2.5 dB, stretch | not built | | | estimate | | stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.68 | -58.48 | -70.00 | estimate | CI | met |
-| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI | met |
-| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI | unmet, pending |
-| logic_bench | 0 failures, tt | 0 | | | model | CI | met |
-| logic_checks | ≥ 10, tt | 97 | | | model | CI | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI | met |
-| flow_setup, flow_hold | slack ≥ 0 ns | not run | | | | | pending (flow) |
-| flow_routing | 0 violations | not run | | | | | pending (flow) |
-| quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | QL2 | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4178 | 7.2218 | 7.6272 | schematic | RL | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5053 | 8.3385 | 8.6763 | schematic | RL | met |
+| vco_band_overlap | ≥ 1 MHz | 62.04 | 50.92 | 75.38 | schematic | RL | met |
+| vco_stress | ≤ 1.65 V | 1.5011 | 1.4099 | 1.6067 | schematic | RL | met |
+| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 1.153 | ≥ 1.491 | schematic | RL | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.559 | | | run 1 | RL | met |
+| lock_tt_count | 0 slips, tt | 0 | | | run 1 | RL | met |
+| lock_phase | ≤ 10 ps | 4.559 | 5.294 | 4.312 | run 1 | RL | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | RL | met |
+| lock_sign | 0 | 0 | 0 | 0 | run 2 | RL | met |
+| model_agreement | ≤ 20 % | 3.65 | 8.86 | 1.47 | model against run 2 | RL | met |
+| power | ≤ 50 mW, tt | 33.336 | | | run 2 | RL | met |
+| standby_power | ≤ 100 µW, tt | 54.059 | | | schematic | RL | met |
+| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.52-19.79 | 19.34-19.94 | model | RL | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.08-5.40 | 5.07-6.27 | 4.55-4.85 | model | RL | met |
+| relock | ≤ 2 µs at 125 °C | 0.213 | 0.305 | 0.240 | model | RL | met |
+| jitter | ≤ 1.5 ps rms | 0.116 | 0.131 | 0.107 | estimate | RL | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.23 | 2.42 | estimate | RL | unmet, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.68 | -58.47 | -70.01 | estimate | RL | met |
+| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | RL | met |
+| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | RL | unmet, pending |
+| logic_bench | 0 failures, tt | 0 | | | model | RL | met |
+| logic_checks | ≥ 10, tt | 97 | | | model | RL | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | RL | met |
+| flow_setup | slack ≥ 0 ns | 1.560 (slow; fast 1.821) | | | routed and extracted logic | RL | met |
+| flow_hold | slack ≥ 0 ns | 0.096 (fast; slow 0.296) | | | routed and extracted logic | RL | met |
+| flow_routing | 0 violations | 0 | | | routed logic | RL | met |
+| quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | RQ | met |
 
 The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
 and 253 MHz, and relock is run at each corner's process and supply at 125 °C. divider_range
 figures marked ≥ are lower bounds, since the chirp ended without a miscount. Run 1 judges
 the last 20 of 26 reference cycles, and run 2 runs 10. In run 2 the lock points were band
-13 at 0.658 V, band 8 at 0.672 V and band 19 at 0.615 V at tt, ss and ff (Kvco 183.0,
-173.8 and 189.1 MHz/V). The model that agree_pct compares is built from the lock bench's
+13 at 0.658 V, band 8 at 0.672 V and band 19 at 0.615 V at tt, ss and ff (Kvco 183.1,
+173.8 and 189.1 MHz/V). Run 1 steps at 5 ps, since its oscillator is behavioural and no
+frequency in it depends on the step (4.562 against 4.557 ps at 2.5 ps at tt,
+`doc/design_notes/ci_time.md`). The model that agree_pct compares is built from the lock bench's
 own fits of the oscillator with the IP's loads, the detector and pump, and the filter. The
 quadrature samples give err_ps a mean of 0.12 ps and a σ of 0.749 ps, with the lane
 slope at 6.7-9.6 mV/ps and the lane swing at 221-250 mV over the thirty samples. The
 reference spur is the larger of the sampler's kick and the vtune ripple at the 8 GHz tank
-(-69.70, -64.50 and -76.02 dBc at the 4 GHz lanes).
+(-69.70, -64.50 and -76.02 dBc at the 4 GHz lanes in run CI). The jitter and the dual-core
+gain are the noise budget's estimates of section 4.11, and the flow's slack is the worst of
+its slow and fast corners with a 5 % derate (section 4.8).
 
 The whole IP settling on its own at tt (`make lock-full`, run LF) reads err_ps 2.012 over
 the last 20 of 50 cycles from a 19.76 ps start, no slip and 30.096 mW, on the circuits
@@ -736,33 +741,40 @@ files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the 
 
 ### 6.2 Bench time
 
-The time of each bench inside run CI is given in the following table, in minutes of wall
+The time of each bench inside run RL is given in the following table, in minutes of wall
 time with eight cores shared by all the benches' points. signoff ran sumloc's points on ten
-slots, with pytest and quad_div's sign-off beside them, so the machine carried 8 to 13
-processes and a bench alone runs about a third to a half faster. The whole `.ci/run` took
-26.8 minutes and 201 core-minutes (user and system time). The lock bench runs its two runs
-on two cores, the logic bench its fits and cases eight at a time, every other bench on one.
+slots, with pytest and quad_div's sign-off beside them, so the machine carried 10 to 22
+processes. The whole run took 36.9 minutes and 256 CPU-minutes (user and system time): the
+spec check 32.8 minutes and the faults 4.2 minutes after it. That is over the 30 minutes
+that CI aims at, and stands in `signoff/pending` (`ci_time`). The lock, vco, model, noise
+and flow benches run two simulations side by side, the logic bench eight, every other bench
+one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 14.6 | 13.4 | 13.5 |
-| lock (run 1, run 2) | 24.0 (16.9, 16.4) | 24.1 (17.0, 16.5) | 24.1 (17.2, 17.0) |
-| model, own temperature | 10.5 | 11.7 | 11.2 |
-| model, 125 °C | 10.2 | 11.6 | 10.7 |
-| spur | 6.7 | 6.6 | 7.1 |
-| quad, no mismatch | 0.8 | 0.7 | 0.9 |
-| quad, each of 30 samples at tt | 0.7-1.0 | | |
-| standby | 4.3 | | |
-| logic (fits and cases eight at a time) | 3.7 | | |
-| quad_div sign-off (DRC, LVS, extraction, bench, fault) | about 4 | | |
+| vco | 13.4 | 13.4 | 14.1 |
+| lock (fits, run 1, run 2) | 28.7 (10.7, 11.8, 18.0) | 27.4 (10.4, 11.7, 17.0) | 29.3 (11.1, 11.7, 18.2) |
+| model, own temperature | 10.0 | 10.3 | 9.9 |
+| model, 125 °C | 9.4 | 8.8 | 8.7 |
+| noise | 6.1 | 5.4 | 5.3 |
+| spur | 7.7 | 7.1 | 7.3 |
+| quad, no mismatch | 1.0 | 1.0 | 1.1 |
+| quad, each of 30 samples at tt | 0.6-1.2 | | |
+| standby | 7.2 | | |
+| logic (fits and cases eight at a time) | 5.7 | | |
+| flow (12.4 CPU-minutes) | 8.4 | | |
+| faults, all three side by side | 4.2 | | |
+| quad_div sign-off (DRC, LVS, extraction, bench, fault) | 5.7 | | |
 
-An earlier whole run at 247d02d took 36.9 minutes and 268 core-minutes. There the drawn
-divider was simulated finger by finger, run 2 ran 12 cycles and the quad bench judged
-4-5 ns at a 0.625 ps step. Merging the fingers, ten cycles of run 2 and the quad bench's
-1.25 ps step and 3-4 ns window brought it to run CI's time. Alone on a quieter machine the
-lock bench took 14.1-14.5 minutes a corner before the chain's rework (run LT), the vco bench
-6.8-8.8 (run VT), the model bench 6.2-8.4 a point (run MT), a quad sample about 0.5 and the
-spur bench 3.4-5.5 (run SP).
+Signoff starts the points in the order of the limits file's rows, so the logic and flow
+benches, whose rows come last, started at 24.3 minutes, and the lock bench, which starts
+first, ended at 29.3. The previous clean-clone run at b1539f0, without the noise bench,
+the flow and three of the faults, took 26.8 minutes and 201 CPU-minutes. The cuts of
+`doc/design_notes/ci_time.md` (run 1 at a 5 ps step, KLU in the lock, spur and oscillator
+decks, the model bench's fits side by side and its corner and 125 °C points split) took
+off about 28 CPU-minutes, and the noise bench, the flow and the faults added about 55.
+Alone on a loaded machine the lock bench took 13.7 minutes and 19.7 CPU-minutes at tt, the
+model bench 4.5-5.1 minutes a point, the noise bench 3.1-3.2 minutes and the flow 5.5.
 
 ### 6.3 Runs
 
@@ -771,6 +783,8 @@ circuit column gives the design state of each run.
 
 | run | command | commit, circuit |
 |---|---|---|
+| RL | `signoff run --release -j 10 signoff/sumloc.toml` in a worktree, with pytest (439 passed) and `signoff run --release -j 2 signoff/quad_div.toml` beside it, 8 cores, 36.9 minutes | 7adfa38, merged design, drawn quad_div |
+| RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
 | CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 370 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, SIGNOFF OPEN on sumloc and SIGNOFF PASS on quad_div, 26.8 minutes | b1539f0, merged design, drawn quad_div |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
 | LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
@@ -865,6 +879,25 @@ The open cases stand in `signoff/pending` (`crossing_x3_quad_div`, `crossing_x1_
 `fll_dead_zone`, `crossing_bias_pin`, `lane_slope`), and C7-C10 of the review table give
 their causes. The model, the lock bench and the spur bench were not run at the crossings
 (`crossing_loop`).
+
+### 6.6 Release
+
+`signoff run --release` applies the release bars, under which any open item fails. Its
+verdicts are given in the following table (runs RL and RQ, in a worktree with no locked
+limits beside it, so the lock check read N/A there; the clean-clone CI run compares them).
+
+| configuration | verdict | checks | refused |
+|---|---|---|---|
+| sumloc | SIGNOFF FAIL | spec 25 of 26 rows met, faults 3 of 3 caught | quadrature_mismatch |
+| quad_div | SIGNOFF PASS | DRC, LVS, extraction, quad_div_skew, the layout fault caught | none |
+
+The one row refused, quadrature_mismatch, is missed at -2.128 / +2.368 ps at 3σ against
+±2 ps, its best figure. Its attempts are recorded in `doc/design_notes/clock_chain.md`
+(sections 13, 15, 18 and 19: clock references of 0.35, 0.25 and 0.22 µm, 12 µm clock devices
+with 98 fF couplings, 16 µm and 14 µm latch pairs, a clock reference of four times the
+area, latch loads of 5.5 and 5.8 µm). The stretch row dual_core_gain is printed unmet and
+gates nothing. The locked limits file does not mark quadrature_mismatch out of reach, so
+the release stays refused while it is missed.
 
 ## 7 Not run
 
