@@ -893,9 +893,9 @@ limits beside it, so the lock check read N/A there; the clean-clone CI run compa
 
 The one row refused, quadrature_mismatch, is missed at -2.128 / +2.368 ps at 3σ against
 ±2 ps, its best figure. Its attempts are recorded in `doc/design_notes/clock_chain.md`
-(sections 13, 15, 18 and 19: clock references of 0.35, 0.25 and 0.22 µm, 12 µm clock devices
-with 98 fF couplings, 16 µm and 14 µm latch pairs, a clock reference of four times the
-area, latch loads of 5.5 and 5.8 µm). The stretch row dual_core_gain is printed unmet and
+(sections 13, 15 and 18: clock references of 0.35 and 0.25 µm, 12 µm clock devices with
+98 fF couplings, 16 µm latch pairs, a clock reference of four times the area). The latch
+loads of 5.8 µm tried for the X3 crossing (section 19) gave -2.02 / +2.41 ps. The stretch row dual_core_gain is printed unmet and
 gates nothing. The locked limits file does not mark quadrature_mismatch out of reach, so
 the release stays refused while it is missed.
 
