@@ -77,53 +77,54 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 ## Results
 
 Each row of the specification is given in the following table with its limit, its figure
-at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run CI: `bash .ci/run`
-on a clean clone of commit b1539f0 with an empty HOME, 8 cores, 26.8 minutes and 201
-core-minutes, which ended SIGNOFF OPEN on sumloc with every failure on `signoff/pending`
-and SIGNOFF PASS on quad_div. The kinds are schematic (the hand-written SPICE blocks with
+at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run RL
+of the datasheet: `signoff run --release -j 10 signoff/sumloc.toml` at commit 7adfa38, with
+pytest and quad_div's sign-off beside it on 8 cores, 36.9 minutes and 256 CPU-minutes. Its
+verdict is SIGNOFF FAIL, with quadrature_mismatch the one row refused, and quad_div's is
+SIGNOFF PASS (run RQ). The kinds are schematic (the hand-written SPICE blocks with
 estimated wire loads), extracted (quad_div from its drawn layout, capacitance only, with
 each device's fingers merged), model (the phase-domain loop fitted to the blocks at the same
 corner), run 1 (the two-run lock form's settling run, with a behavioural oscillator and
-dividers fitted at the corner and every other loop block on the schematic) and run 2 (the
-whole IP started in lock). quad_div is the extracted layout in every bench that holds it,
-so the vco, lock, model, logic, spur, standby and quad figures include the drawn divider;
-the other blocks are schematic. The spur and the jitter are estimates. The datasheet
-(`doc/datasheet.md`, section 6) gives the runs made outside CI.
+dividers fitted at the corner and every other loop block on the schematic), run 2 (the
+whole IP started in lock) and estimate. quad_div is the extracted layout in every bench
+that holds it. The spur, the jitter and the dual-core gain are estimates. The datasheet
+(`doc/datasheet.md`, section 6) gives the runs, the faults, the crossings and the bench
+times.
 
 | row | limit | figure (tt / ss / ff) | kind | status |
 |---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4178 / 7.2219 / 7.6276 GHz | schematic, extracted quad_div | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5053 / 8.3389 / 8.6774 GHz | schematic, extracted quad_div | met |
-| vco_band_overlap | ≥ 1 MHz | 62.06 / 50.73 / 75.89 MHz | schematic, extracted quad_div | met |
-| vco_stress | ≤ 1.65 V | 1.5011 / 1.4077 / 1.6069 V | schematic, extracted quad_div | met |
-| divider_range | ≥ 0 GHz | ≥ 1.525 / 1.166 / ≥ 1.494 GHz | schematic, extracted quad_div | met |
-| lock_tt_phase | ≤ 10 ps at tt | 4.557 ps | run 1 | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4178 / 7.2218 / 7.6272 GHz | schematic, extracted quad_div | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5053 / 8.3385 / 8.6763 GHz | schematic, extracted quad_div | met |
+| vco_band_overlap | ≥ 1 MHz | 62.04 / 50.92 / 75.38 MHz | schematic, extracted quad_div | met |
+| vco_stress | ≤ 1.65 V | 1.5011 / 1.4099 / 1.6067 V | schematic, extracted quad_div | met |
+| divider_range | ≥ 0 GHz | ≥ 1.519 / ≥ 1.153 / ≥ 1.491 GHz | schematic, extracted quad_div | met |
+| lock_tt_phase | ≤ 10 ps at tt | 4.559 ps | run 1 | met |
 | lock_tt_count | 0 slips at tt | 0 | run 1 | met |
-| lock_phase | ≤ 10 ps | 4.557 / 5.298 / 4.339 ps | run 1 | met |
+| lock_phase | ≤ 10 ps | 4.559 / 5.294 / 4.312 ps | run 1 | met |
 | lock_count | 0 slips | 0 / 0 / 0 | run 1 | met |
 | lock_sign | 0 | 0 / 0 / 0 | run 2 | met |
-| model_agreement | ≤ 20 % | 3.90 / 8.65 / 1.58 % | model against run 2 | met |
-| power | ≤ 50 mW at tt | 33.518 mW | run 2 | met |
-| standby_power | ≤ 100 µW at tt | 54.054 µW | schematic, extracted quad_div | met |
+| model_agreement | ≤ 20 % | 3.65 / 8.86 / 1.47 % | model against run 2 | met |
+| power | ≤ 50 mW at tt | 33.336 mW | run 2 | met |
+| standby_power | ≤ 100 µW at tt | 54.059 µW | schematic, extracted quad_div | met |
 | cold_lock | ≤ 50 µs | 19.34-19.81 / 19.52-19.79 / 19.34-19.94 µs | model | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.10-5.43 / 5.09-6.28 / 4.55-4.85 MHz | model | met |
-| relock | ≤ 2 µs at 125 °C | 0.197 / 0.305 / 0.240 µs | model | met |
-| jitter | ≤ 1.5 ps rms | not built | estimate | pending (noise budget) |
-| dual_core_gain | ≥ 2.5 dB, stretch | not built | estimate | stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.68 / -58.48 / -70.00 dBc | estimate | met |
+| loop_bandwidth | 3.25-6.75 MHz | 5.08-5.40 / 5.07-6.27 / 4.55-4.85 MHz | model | met |
+| relock | ≤ 2 µs at 125 °C | 0.213 / 0.305 / 0.240 µs | model | met |
+| jitter | ≤ 1.5 ps rms | 0.116 / 0.131 / 0.107 ps | estimate | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 / 2.23 / 2.42 dB | estimate | unmet, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.68 / -58.47 / -70.01 dBc | estimate | met |
 | quadrature | ±2 ps | 0.139 / 0.066 / 0.104 ps | schematic, extracted quad_div | met |
 | quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 ps at tt (σ 0.749 ps, 30 samples) | schematic, extracted quad_div | unmet, pending |
 | logic_bench | 0 failures at tt | 0 (16 cases) | model | met |
 | logic_checks | ≥ 10 at tt | 97 | model | met |
 | logic_reset | 0 unknown at tt | 0 | RTL in Icarus | met |
-| flow_setup, flow_hold | slack ≥ 0 ns | not run | | pending (flow) |
-| flow_routing | 0 violations | not run | | pending (flow) |
-| quad_div_skew | ±0.5 ps | 0.090 / 0.128 / 0.080 ps (run QL2 of the datasheet) | extracted | met |
+| flow_setup | slack ≥ 0 ns | 1.560 ns (slow; 1.821 fast) | routed and extracted logic | met |
+| flow_hold | slack ≥ 0 ns | 0.096 ns (fast; 0.296 slow) | routed and extracted logic | met |
+| flow_routing | 0 violations | 0 | routed logic | met |
+| quad_div_skew | ±0.5 ps | 0.090 / 0.128 / 0.080 ps (run RQ) | extracted | met |
 
-cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The whole IP
-settling on its own at tt (`make lock-full`, commit 4ee75c3, before the clock chain was
-AC-coupled and quad_div drawn) reads 2.012 ps rms over the last 20 of 50 cycles, no slip,
-30.096 mW. quadrature_mismatch is missed on the drawn divider: after AC coupling, what is
-left comes from quad_div's clock devices, whose gate area is tied to core B's load (see
-the datasheet, section 4.7). The datasheet gives each bench's minutes
-(section 6.2).
+cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The four planted
+faults (the pump's tail mirror, quad_div's Q outputs inverted, the running count difference
+restarted every window, and the ckp track drawn as a rail) are each caught (runs RL and
+RQ). quadrature_mismatch is missed on the drawn divider: after AC coupling, what is left
+comes from quad_div's clock devices, whose gate area is tied to core B's load (see the
+datasheet, section 4.7). CI overruns its 30-minute budget (`ci_time` in `signoff/pending`).
