@@ -256,6 +256,10 @@ swing and a duty cycle of 0.61 as in D5, while the first TSPC stage skips (c1 pe
   case of the divider's bench. The bias block's spread (6.5-16.6 µA over the crossings)
   sets both the amplitude and the divider's drive, so a leg that holds better over
   temperature and the rppd corner would ease this case and 4.2 and 4.4.
+- Fix: div_cml's converter became a pair with a PMOS mirror load and two inverters, which
+  slews rail to rail (`doc/design_notes/dividers.md` section 8). div_tb at X1 with the
+  crossing's drive and leg then counts from 7.9 to 8.8 GHz (run DV2 of the datasheet,
+  commit 023e5dc). `make crossings` was not run again on it.
 
 ### 4.2 quad_div does not divide at X3
 
@@ -277,7 +281,12 @@ diagnostic runs at X3 are given in the following table.
   divides.
 - Proposed mend: raise the latch gain at X3 (pair width or load against the rppd corner),
   within the drawn block's symmetry and the mismatch row, and keep X3 as a case of the
-  quad bench. The drawn divider was not run here.
+  quad bench.
+- Later runs: the drawn divider, which every sumloc bench simulates, divides at X3 with
+  161.9 mV and err_ps 0.113 ps (at 32b016b). Latch loads of 5.8 µm divide on the schematic
+  with 193.7 mV but moved the mismatch bound at tt from +2.37 to +2.41 ps, so they were not
+  kept (`doc/design_notes/clock_chain.md` section 19). The case stands in `signoff/pending`
+  as `crossing_x3_quad_div`.
 
 ### 4.3 sspd_tb has no operating point at X1
 
