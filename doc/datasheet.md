@@ -746,7 +746,11 @@ time with eight cores shared by all the benches' points. signoff ran sumloc's po
 slots, with pytest and quad_div's sign-off beside them, so the machine carried 10 to 22
 processes. The whole run took 36.9 minutes and 256 CPU-minutes (user and system time): the
 spec check 32.8 minutes and the faults 4.2 minutes after it. That is over the 30 minutes
-that CI aims at, and stands in `signoff/pending` (`ci_time`). The lock, vco, model, noise
+that CI aims at, and stands in `signoff/pending` (`ci_time`). The clean-clone run CI2 at
+52e33f6, on the same design, took 44.8 minutes and 283 CPU-minutes and ended red, because
+two spur points ran past their 10-minute allowance under its load (the lock bench took
+32-35 minutes a corner there). The benches' allowances were raised after it, and no whole
+run was made on them. The lock, vco, model, noise
 and flow benches run two simulations side by side, the logic bench eight, every other bench
 one.
 
@@ -785,6 +789,7 @@ circuit column gives the design state of each run.
 |---|---|---|
 | RL | `signoff run --release -j 10 signoff/sumloc.toml` in a worktree, with pytest (439 passed) and `signoff run --release -j 2 signoff/quad_div.toml` beside it, 8 cores, 36.9 minutes | 7adfa38, merged design, drawn quad_div |
 | RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
+| CI2 | `bash .ci/run` on a clean clone with an empty HOME, 8 cores: pytest 439 passed, SIGNOFF PASS on quad_div, SIGNOFF FAIL on sumloc (the spur bench timed out at two corners; every other row as in run RL, faults 3 of 3 caught), 44.8 minutes | 52e33f6 |
 | CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 370 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, SIGNOFF OPEN on sumloc and SIGNOFF PASS on quad_div, 26.8 minutes | b1539f0, merged design, drawn quad_div |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
 | LT | `signoff sim signoff/sumloc.toml lock --corner C`, two cores | e65aad2, merged design |
