@@ -52,9 +52,11 @@ test: setup layout extracted
 	  sumloc=0; signoff run -j $(SLOTS) signoff/sumloc.toml || sumloc=$$?; \
 	  unit=0; wait $$tests || unit=$$?; \
 	  drawn=0; wait $$divider || drawn=$$?; \
+	  core=0; signoff run signoff/vco_core.toml > build/vco_core.signoff.log 2>&1 || core=$$?; \
 	  echo "== pytest -q tests =="; cat build/pytest.log; \
 	  echo "== signoff run signoff/quad_div.toml =="; cat build/quad_div.signoff.log; \
-	  test $$unit -eq 0 -a $$sumloc -eq 0 -a $$drawn -eq 0
+	  echo "== signoff run signoff/vco_core.toml =="; cat build/vco_core.signoff.log; \
+	  test $$unit -eq 0 -a $$sumloc -eq 0 -a $$drawn -eq 0 -a $$core -eq 0
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 

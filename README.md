@@ -25,7 +25,7 @@ datasheet is `doc/datasheet.md`, and the logic is described in `doc/logic.md`.
 
 The project needs `signoff`, the sign-off command installed on these machines
 (`signoff help`). CI runs `signoff run` on each configuration in `signoff/`
-(`signoff/sumloc.toml`, `signoff/quad_div.toml`). Its last line is the verdict, and only
+(`signoff/sumloc.toml`, `signoff/quad_div.toml`, `signoff/vco_core.toml`, whose core is not drawn yet). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict is
 SIGNOFF OPEN, which is not a sign-off.
 
@@ -38,7 +38,7 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 `requirements.txt` (`make setup`, which every target below runs first).
 
 - `make test` is CI's test command (`.ci/run` calls it): it draws quad_div, runs pytest,
-  then `signoff run` on each configuration (quad_div's beside sumloc's), then it prints
+  then `signoff run` on each configuration (quad_div's beside sumloc's, vco_core's after them), then it prints
   `signoff/pending`.
 - `make layout` draws quad_div into `build/layout/quad_div.gds` (Magic, then EXTBlock
   over the rppd bodies), and `make layout-plot` draws `doc/plots/quad_div_layout.png`.
