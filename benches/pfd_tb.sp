@@ -6,13 +6,15 @@ SUMLOC pfd_tb
 .include {ROOT}/ip/dz_pump.sp
 .include sg13g2_stdcell.spice
 
+.param iib = 10u
+
 *---- supplies and controls ----------------------------------------------------
 Vddp  vddp  0   {vdd}
 Vddz  vddz  0   {vdd}
 Vdrv  vdrv  0   {vdd}
 Ven   en    0   pwl(0 0 0.3n 0 0.35n {vdd})   ; both flip-flops start in reset
 Venz  enz   0   {vdd}
-Iib   vddz  ib  10u
+Iib   vddz  ib  {iib}                          ; the bias block's ib_fll leg
 
 *---- reference and divider edges ----------------------------------------------
 * Edges at 1.5 ns + k 4 ns through real kit drivers. The control loop moves the div edge.

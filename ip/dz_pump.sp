@@ -2,8 +2,16 @@
 * dz_pump.sp   dead-zone charge pump of the frequency-locked helper
 *-------------------------------------------------------------------------------
 * Each side passes only the part of its difference pulse (up and not dn, or dn and not up)
-* that outlasts a current-ramp delay. The switches sit on the drain side of the current
-* sources, so the sources' bias nodes are never kicked.
+* that outlasts a ramp delay. The switches sit on the drain side of the current sources, so
+* the sources' bias nodes are never kicked.
+* Each ramp node is discharged by two paths at once, a mirror of ib and an rppd resistor.
+* The mirror alone made every edge scale with 1/ib, so a reference 25 % off moved the dead
+* zone by 15-20 ps; with the resistor beside it the edges move about half as much.
+* The sides are balanced over corners rather than copied. d32 reaches the PFD with a
+* slower edge than the reference, which makes dn 12 ps (ff) to 26 ps (ss) late. The UP
+* side delays dn by one inverter into a heavy load, the DN side delays up by three
+* inverters with a load on the first, delays that scale differently over corners, and
+* the ramps set the level. The sizes come from the pfd_tb edges at nine points.
 
 .subckt dz_pump up dn out en ib vdd vss
 
@@ -13,19 +21,19 @@ XMEN   enb  en   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.
 XMEP   enb  en   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u
 XMOFF  ib   enb  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u   ; standby: reference shorted, sink and ramps stop
 XCIB   ib   vss  cap_cmim  w=8u   l=8u                                                                     ; 96 fF holds the sink's gate when the DN switch kicks its drain
-XNP    vbp  ib   vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=1  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u   ; 20 uA into the PMOS diode
-XPD    vbp  vbp  vdd  vdd  sg13_lv_pmos  w=0.7u  l=0.26u  ng=1  as=0.238p  ad=0.238p  ps=2.08u  pd=2.08u   ; the source's density, 2.5 mA at tt before the switch
+XNP    vbp  ib   vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u   ; 10 uA into the PMOS diode, held by XCBP
+XPD    vbp  vbp  vdd  vdd  sg13_lv_pmos  w=0.35u l=0.26u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u   ; the source's density, 2.5 mA at tt before the switch
 XPOFF  vbp  en   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u   ; standby: vbp to vdd
 XCBP   vdd  vbp  cap_cmim  w=12u  l=12u                                                                    ; 216 fF holds the source's gate against its drain swing
 
 *---- UP side ------------------------------------------------------------------
-* dn delayed about 50 ps
-XE1Nu  e1u    dn     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    ; small first stages keep dn light
-XE1Pu  e1u    dn     vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
-XE2Nu  e2u    e1u    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XE2Pu  e2u    e1u    vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
-XIBNu  dnb_u  e2u    vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XIBPu  dnb_u  e2u    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
+* dn inverted into a heavy load
+XIBNu  dnb_u  dn     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XIBPu  dnb_u  dn     vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
+XLUN   vss    dnb_u  vss  vss  sg13_lv_nmos  w=4.25u l=0.13u  ng=1  as=1.45p   ad=1.45p   ps=9.18u   pd=9.18u    ; gate load: sets the UP widening
+XLUP   vdd    dnb_u  vdd  vdd  sg13_lv_pmos  w=6.8u  l=0.13u  ng=2  as=2.31p   ad=1.29p   ps=14.96u  pd=7.56u
+XLNN   vss    dn     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    ; gate load on dn, part of the balance
+XLNP   vdd    dn     vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 * NAND3(up, en, dnb)
 XA1u   n3u    up     a1u  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XA2u   a1u    en     a2u  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
@@ -39,7 +47,9 @@ XB2u   pu     n3u    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  a
 * ramp delay
 XPCu   xu     pu     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XNSu   xu     pu     su   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XNIu   su     ib     vss  vss  sg13_lv_nmos  w=2.8u  l=0.26u  ng=1  as=0.952p  ad=0.952p  ps=6.28u   pd=6.28u    ; about 90 uA; its width sets the UP edge of the dead zone
+XNIu   su     ib     vss  vss  sg13_lv_nmos  w=3.2u  l=0.26u  ng=1  as=1.088p  ad=1.088p  ps=7.08u   pd=7.08u    ; about 105 uA, the mirror path
+XNRu   mu     pu     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u    ; resistor path switch
+XRRu   xu     mu     vss  rppd          w=0.5u  l=15u                                                        ; 30 squares, about 7.8 kOhm
 XI1Nu  ru     xu     vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u    ; trip point
 XI1Pu  ru     xu     vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.13u  ng=1  as=0.442p  ad=0.442p  ps=3.28u   pd=3.28u
 * pulse less the dead zone
@@ -55,9 +65,11 @@ XI3Pu  gub    g2u    vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4  as=4.24p   a
 
 *---- DN side ------------------------------------------------------------------
 * As the UP side, with one more inverter because the NMOS switch wants the AND.
-* up delayed about 50 ps
+* up inverted through three stages, a load on the first
 XE1Nd  e1d    up     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 XE1Pd  e1d    up     vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XLDN   vss    e1d    vss  vss  sg13_lv_nmos  w=0.825u l=0.13u ng=1  as=0.281p  ad=0.281p  ps=2.33u   pd=2.33u    ; gate load: sets the DN widening
+XLDP   vdd    e1d    vdd  vdd  sg13_lv_pmos  w=1.32u l=0.13u  ng=1  as=0.449p  ad=0.449p  ps=3.32u   pd=3.32u
 XE2Nd  e2d    e1d    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 XE2Pd  e2d    e1d    vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 XIBNd  upb_d  e2d    vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
@@ -75,7 +87,9 @@ XB2d   pd     n3d    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  a
 * ramp delay
 XPCd   xd     pd     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XNSd   xd     pd     sd   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XNId   sd     ib     vss  vss  sg13_lv_nmos  w=4.2u  l=0.26u  ng=1  as=1.428p  ad=1.428p  ps=9.08u   pd=9.08u   ; wider than UP, its drivers swallow less of a short pulse
+XNId   sd     ib     vss  vss  sg13_lv_nmos  w=3.13u l=0.26u  ng=1  as=1.064p  ad=1.064p  ps=6.94u   pd=6.94u
+XNRd   md     pd     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XRRd   xd     md     vss  rppd          w=0.5u  l=15u
 XI1Nd  rd     xd     vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 XI1Pd  rd     xd     vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.13u  ng=1  as=0.442p  ad=0.442p  ps=3.28u   pd=3.28u
 * pulse less the dead zone
