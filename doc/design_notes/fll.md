@@ -111,3 +111,44 @@ efc113a, whose worst edge is the UP edge at ff, 75.6 ps.
   bandwidth 5.096 / 5.263 / 5.420 MHz at 247 / 250 / 253 MHz; relock not measured at
   de042e4, 0.197 µs at c33ad85). The bench's bisection is now
   9 steps (0.6 ps) instead of 7 (2.3 ps).
+
+## 7 Dead zone on the flat ramp current
+
+With `ib` moved to the temperature-flat reference, pfd_tb takes the ramp current as the
+parameter `iib` and is run at tt, ss and ff, each at -40, 27 and 125 °C. The reference is
+nominally 10 µA and may slope with process by up to about 25 % (higher at ss, lower at
+ff), so every point is also run at 7.5 and 12.5 µA.
+
+- Case: the design of commit efc113a at 10 µA gave UP 52.6-74.6 ps and DN 56.5-71.6 ps
+  over the nine points (UP 72.1-74.6 ps at ff, DN 69.8-71.6 ps at ss), and UP up to
+  96.4 ps at ff and 7.5 µA.
+- Cause: with a flat current the temperature moves an edge by 1-5 ps only, but each
+  ramp is a mirror of ib, so each edge scales with 1/ib (at tt, UP = 2.6 ps + 591 ps·µA /
+  ib). A reference 25 % off moves an edge by 12-20 ps, more than the window between the
+  model's 45 ps and 62.5 ps.
+- Attempts, in a copy of pfd_tb reduced to its bisection (7 steps, 0.7 ps):
+  1. The sizing of commit de042e4 (section 6, attempt 3): 55.0-63.2 ps at 10 µA, but
+     71.3-78.1 ps at ff and 7.5 µA, and 48.7-49.7 ps at tt and 12.5 µA.
+  2. An rppd resistor and switch alone as the ramp, free of ib: ss 64.9-79.4 ps, ff
+     41.0-48.6 ps. The resistor (+10 % at wcs), the switch and the trip inverter all
+     lengthen the ramp at ss, where the mirror's ramp is shortened by the lower supply.
+  3. The DN widening as one inverter into a heavy load, like the UP side: the DN widening
+     then grew 15.5 ps from -40 to 125 °C at tt instead of 9.3 ps. Dropped.
+  4. An rsil resistor in the resistor path to give the ramp the widening's temperature
+     slope: with 193 µm of rsil the DN edge at tt stayed within 1.3 ps over temperature,
+     but the rsil's own capacitance and its +14 % at wcs raised the DN edge to 67.4 ps at
+     ss and -40 °C. Dropped.
+- Fix: each ramp node is discharged by the mirror (3.2 and 3.13 µm, about 105 µA) and by
+  an rppd resistor (30 squares, about 7.8 kΩ) through its own switch, in parallel. An edge
+  then moves about half as much with ib (at tt and 27 °C, UP 59.0 / 52.6 / 47.9 ps and DN
+  57.6 / 50.5 / 46.4 ps at 7.5 / 10 / 12.5 µA). The resistor's corner lengthens the ramp
+  at ss and shortens it at ff, which offsets a reference that slopes the other way. With
+  12.5 µA at ss and 7.5 µA at ff, every edge lies within 47.7-59.3 ps. At tt, 27 °C
+  and 10 µA the pump current, compliance and standby leakage are within 1 % of commit
+  efc113a's.
+- Open: with 10 µA at every process, the DN edge is 62.8 ps at ss and -40 °C and 44.0 ps
+  at ff and 125 °C, a spread wider than the window. The edges are differences of large
+  gate delays (at 27 °C a widening of 92-171 ps and a ramp of 67-100 ps from ff to ss),
+  and at tt the DN edge falls 5.9 ps from -40 to 125 °C, twice as much as the UP edge.
+- Run: `python3 benches/spicerun.py benches/pfd_tb.sp --corner C --temp T --set iib=I`
+  at commit 6ed7570 for C = tt, ss, ff, T = -40, 27, 125 and I = 7.5u, 10u, 12.5u.
