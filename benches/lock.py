@@ -126,16 +126,17 @@ def fit_figures(data, t_end, periods):
 
 
 def block_fits(corner, run_dir, amp_v, v0):
-    """The model's fits of the loop's other blocks at this corner: the bias leg, refbuf,
+    """The model's fits of the loop's other blocks at this corner: the bias legs, refbuf,
     sspd and sspd_pump around the tank's amplitude, and the filter. The detector fit's
     chain_skew_ps, the tank's crossing against ref_s at which the pump's charge a cycle
     is zero, aims both runs' starts."""
     start = time.time()
     run_dir = Path(run_dir) / "blocks"
-    ileg = fits.fit_bias(corner, run_dir)["bias_leg_ua"]
-    out = {k: v for k, v in fits.fit_sspd(corner, run_dir, amp_v, v0, ileg).items() if k != "sweep"}
+    legs = fits.fit_bias(corner, run_dir)
+    ileg, iflat = legs["bias_leg_ua"], legs["flat_leg_ua"]
+    out = {k: v for k, v in fits.fit_sspd(corner, run_dir, amp_v, v0, ileg, iflat).items() if k != "sweep"}
     out.update(fits.fit_lpf(corner, run_dir, ileg, v0))
-    out["bias_leg_ua"] = ileg
+    out.update(legs)
     return out, (time.time() - start) / 60.0
 
 

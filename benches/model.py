@@ -2,7 +2,9 @@
 # model.py   block fits, then the phase-domain loop at one corner
 #-------------------------------------------------------------------------------
 import argparse
+import math
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +31,12 @@ T_AFTER = 6e-6                   # and on for this long after the wake
 SEED = 20241                     # divider and oscillator phase at wake
 HOT = 125.0
 WORKERS = 2                      # fits and cold runs side by side
+
+#---- calibration, as rtl/ctrl_seq.sv at the register defaults ---------------------
+SEARCH_COUNT = 256               # search window of 512 reference cycles, d64 counts at lock
+FINAL_COUNT = 512                # final window of 1024 reference cycles
+FLL_MOVES = 2                    # band moves of the helper, in one direction
+BANDS = 32
 
 
 #---- point -----------------------------------------------------------------------
@@ -72,11 +80,109 @@ def local_kvco(p, band, vtune, dv=5e-3):
 
 
 def loop_parameters(p, band, vtune, f_ref):
-    """The loop's equations' parameters at a lock point, from the fits."""
-    m = scenario.model_parameters(p, f_ref=f_ref)
+    """The loop's equations' parameters at a lock point, from the fits of the tank, the
+    detector with its pump and the filter (as scenario.model_parameters scales them)."""
+    need = ("det_gain_mv_per_ps", "pulse_width_ps", "pulse_delay_ps", "pump_gmtau_fc_per_v",
+            "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf")
+    missing = [k for k in need if k not in p]
+    if missing:
+        raise ValueError(f"fitted parameters missing: {', '.join(missing)}")
+    width = p["pulse_width_ps"] * 1e-12
+    det_k = -p["det_gain_mv_per_ps"] * 1e9 / (2 * np.pi * scenario.N * f_ref)
     return loop.params(fref_hz=f_ref, kvco_hz_per_v=local_kvco(p, band, vtune), v0_v=vtune,
-                       as_v=m["det_k"], tau_p_s=m["pulse_width"], gm_s=m["gm_s"],
-                       r_ohm=m["r"], c1_f=m["c1"], c2_f=m["c2"], pulse_delay_s=m["pulse_delay"])
+                       as_v=det_k, tau_p_s=width, gm_s=p["pump_gmtau_fc_per_v"] * 1e-15 / width,
+                       r_ohm=p["lpf_r_ohm"], c1_f=p["lpf_c1_pf"] * 1e-12, c2_f=p["lpf_c2_pf"] * 1e-12,
+                       pulse_delay_s=p["pulse_delay_ps"] * 1e-12)
+
+
+#---- calibration ---------------------------------------------------------------
+
+def window_outcomes(expected, decide):
+    """The decisions that a count window can give: a window over which expected d64
+    edges fall reads the whole number below or above it, as the phase falls."""
+    if not np.isfinite(expected) or expected < 0:
+        raise ValueError(f"window_outcomes: expected count {expected!r}")
+    return sorted({bool(decide(c)) for c in {math.floor(expected), math.ceil(expected)}})
+
+
+def fll_lock_point(freq, band, f_target, rails):
+    """vtune at which the helper holds band at f_target, or the rail it drives to when
+    the band does not reach (freq rises with vtune)."""
+    lo, hi = rails
+    if freq(band, lo) >= f_target:
+        return float(lo)
+    if freq(band, hi) <= f_target:
+        return float(hi)
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if freq(band, mid) < f_target:
+            lo = mid
+        else:
+            hi = mid
+    return float(0.5 * (lo + hi))
+
+
+def calibration_bands(freq, f_target, presets, trips, rails):
+    """The bands that the calibration of rtl/ctrl_seq.sv can hand to the sampling loop,
+    with their lock points, on a tank freq(band, vtune) in Hz: the search at the mid
+    preset from b4 down (a bit kept when the count exceeds its target), the final
+    choice at the preset end on the target's side with one neighbour, then the helper,
+    which gives a band whose lock point is outside the window trips to its neighbour on
+    that side, at most FLL_MOVES times in one direction, never to the band the final
+    choice found short. A window within one count of its target can read either way,
+    so every reading is followed. Returns ({band: vtune}, whether a reading ends in
+    cal_fail). presets are (low, mid, high), trips (low, high), rails (low, high) V."""
+    v_low, v_mid, v_high = presets
+    trip_lo, trip_hi = trips
+    picked, failed = {}, [False]
+
+    def helper(band, second, first_band):
+        moves, up = 0, None
+        while True:
+            v = fll_lock_point(freq, band, f_target, rails)
+            if trip_lo <= v <= trip_hi:
+                picked[band] = v
+                return
+            too_fast = v < trip_lo
+            step = band + 1 if too_fast else band - 1
+            open_side = 0 <= step < BANDS and not (second and step == first_band)
+            if open_side and (moves == 0 or (moves < FLL_MOVES and too_fast == up)):
+                moves, up, band = moves + 1, too_fast, step
+            else:
+                failed[0] = True
+                return
+
+    def final(band, below, second=False, first_band=None):
+        f = freq(band, v_low if below else v_high)
+        def reaches(c):
+            return c < FINAL_COUNT if below else c > FINAL_COUNT
+        for ok in window_outcomes(FINAL_COUNT * f / f_target, reaches):
+            if ok:
+                helper(band, second, first_band)
+            elif not second and (band != BANDS - 1 if below else band != 0):
+                final(band + 1 if below else band - 1, not below, True, band)
+            else:
+                failed[0] = True
+
+    def search(band, bit, below):
+        f = freq(band, v_mid)
+        for fast in window_outcomes(SEARCH_COUNT * f / f_target, lambda c: c > SEARCH_COUNT):
+            kept = band if fast else band & ~(1 << bit)
+            if bit == 0:
+                final(kept, below or fast)
+            else:
+                search(kept | (1 << (bit - 1)), bit - 1, below or fast)
+
+    search(1 << 4, 4, False)
+    return dict(sorted(picked.items())), failed[0]
+
+
+def farthest_from_design(values):
+    """The crossover farthest from the design's, the lower of two equally far."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("farthest_from_design: no finite crossover")
+    return max(values, key=lambda v: (abs(v - loop.FC_TARGET_HZ), -v))
 
 
 def flag_time(run):
@@ -128,6 +234,27 @@ def plot_lock(path, run, f_ref, corner, t_lock, cmd):
 
 #---- the bench -------------------------------------------------------------------
 
+def rule_bands(p, f_ref):
+    """calibration_bands on the fitted tank, with the fitted presets and window trips."""
+    def freq(band, vtune):
+        return float(fits.tank_hz(p, band, vtune))
+    presets = (p["lpf_tap01_v"], p["lpf_tap10_v"], p["lpf_tap11_v"])
+    return calibration_bands(freq, scenario.N * f_ref, presets, (p["lpf_th_lo_v"], p["lpf_th_hi_v"]),
+                             (0.0, p["vdd_v"]))
+
+
+def describe_bands(tag, bands, failed):
+    text = ", ".join(f"{b} at {v:.3f} V" for b, v in bands.items()) or "none"
+    return f"# {tag} MHz: the calibration's rule on the fitted tank gives band {text}" + \
+        (" (a reading ends in cal_fail)" if failed else "")
+
+
+def cpu_minutes():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="block fits and the phase-domain loop")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -135,6 +262,7 @@ def main(argv=None):
     ap.add_argument("--logic", default=None, help="co-simulation wrapper other than model/ctrl_cosim.sv")
     ap.add_argument("--plot", default=None, help="PNG of the 250 MHz cold lock")
     ap.add_argument("--jobs", type=int, default=WORKERS, help="fits and cold runs side by side")
+    ap.add_argument("--full", action="store_true", help="the cold locks and the relock at an at-point too")
     a = ap.parse_args(argv)
     corner = a.corner
     run_dir = Path(a.dir or ROOT / "runs" / "model" / corner).resolve()
@@ -142,19 +270,16 @@ def main(argv=None):
     own_temp = float(spicerun.corners()[corner]["temp"])
     at = at_settings(spicerun.header_text(corner))
     temp = at.get("temp", own_temp)
-    # The corner's own point gives the cold locks and crossovers, an at-point at 125 C
-    # the relock alone. At ss the two share a temperature, so a test of the temperature
-    # alone would run every figure twice.
-    cold = not at
-    relock = bool(at) and abs(temp - HOT) < 0.5
-    if not (cold or relock):
-        print(f"model: an at-point at {at} has no figure here (the relock is judged at {HOT:g} C)",
-              file=sys.stderr)
-        return 1
+    # The corner's own point gives the cold locks and their crossovers. An at-point skips
+    # the cold locks, which cost the most, for the bands of the calibration's rule, and at
+    # 125 C adds the relock, which the own point leaves out because at ss the two points
+    # share that temperature.
+    cold = not at or a.full
+    relock = (bool(at) and abs(temp - HOT) < 0.5) or a.full
     start = time.time()
 
     times = {}
-    p = fits.parameters(corner, run_dir, hold=relock, minutes=times, workers=a.jobs)
+    p = fits.parameters(corner, run_dir, hold=relock, helper=cold or relock, minutes=times, workers=a.jobs)
     print(f"# corner {corner} at {temp:g} C; figures from the phase-domain model fitted to the schematic")
     for k in sorted(p):
         if isinstance(p[k], float):
@@ -181,11 +306,37 @@ def main(argv=None):
             if a.plot and f_ref == 250e6:
                 plot_lock(a.plot, run, f_ref, corner, t_lock,
                           f"python3 benches/model.py --corner {corner} --plot {a.plot}")
+            print(describe_bands(tag, *rule_bands(p, f_ref)))
             lp = loop_parameters(p, band, vt, f_ref)
             fc = loop.crossover_hz(lp)
-            print(f"# {tag} MHz: band {band}, vtune {vt:.4f} V, Kvco {lp['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
+            print(f"# {tag} MHz: cold lock in band {band}, vtune {vt:.4f} V, "
+                  f"Kvco {lp['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
             print(f"bw_mhz = {fc / 1e6:.4f}")
             print(f"pm_deg_{tag} = {loop.phase_margin_deg(lp, fc):.2f}")
+    else:
+        print("# the band of each reference frequency comes from the calibration's rule (search at the "
+              "mid preset, final choice at the preset ends, the helper's moves on the window trips) "
+              "on the fitted tank, with no cold lock; where a count can read either way every band "
+              "it can pick is taken and bw_mhz is the one farthest from the design's crossover")
+        for f_ref in REFS:
+            tag = f"{f_ref / 1e6:.0f}"
+            bands, failed = rule_bands(p, f_ref)
+            print(describe_bands(tag, bands, failed))
+            if not bands:
+                print(f"model: at {tag} MHz the calibration's rule finds no band on the fitted tank",
+                      file=sys.stderr)
+                return 1
+            found = []
+            for band, vt in bands.items():
+                lp = loop_parameters(p, band, vt, f_ref)
+                fc = loop.crossover_hz(lp)
+                pm = loop.phase_margin_deg(lp, fc)
+                print(f"# {tag} MHz: band {band}, vtune {vt:.4f} V, Kvco {lp['kvco_hz_per_v'] / 1e6:.1f} MHz/V, "
+                      f"crossover {fc / 1e6:.4f} MHz, phase margin {pm:.2f} deg")
+                found.append((fc, pm))
+            fc = farthest_from_design([x for x, _ in found])
+            print(f"bw_mhz = {fc / 1e6:.4f}")
+            print(f"pm_deg_{tag} = {min(pm for _, pm in found):.2f}")
 
     if relock:
         # Standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz, since a
@@ -215,6 +366,7 @@ def main(argv=None):
         else:
             print(f"relock_us = {(t_lock - t_wake) * 1e6:.3f}")
     print(f"minutes = {(time.time() - start) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if status:
         print("# a run did not lock: its figure is the run's span and fails its row")
     return 0

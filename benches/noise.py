@@ -204,19 +204,23 @@ def line_frequency(t, vd, t0, t1):
 
 
 #---- oscillator decks --------------------------------------------------------------------
-def oscillator_lines(corner, band, dual, ileg=None):
+def oscillator_lines(corner, band, dual, legs=None):
     """The dual-core oscillator with its loads as in the vco bench (detector buffer and
     divider on core A, quadrature divider on core B), or core A alone with its loads.
-    The legs are ideal sources of ileg (A) as in the vco bench, or the bias block itself."""
+    The legs are ideal sources as in the vco bench, legs = (ileg, iflat) in A with iflat
+    into the cores and the detector and ileg into the dividers, or the bias block itself."""
     lines = ["vsup vdd 0 {vdd}", "von on 0 {vdd}", "voff off 0 0", "vref ref_s 0 0"]
     for i in range(5):
         lines.append(f"vb{i} b{i} 0 " + ("{vdd}" if (band >> i) & 1 else "0"))
-    if ileg is None:
+    if legs is None:
         lines += ["xbias on on off off on off on ib_vcoa ib_vcob ib_sspd ib_pump ib_fll ib_div ib_lpf ib_quad",
                   "+ ib_prei ib_preq ib_c0i ib_c0q ib_c1i ib_c1q ib_c2i ib_c2q ib_c3i ib_c3q vdd 0 bias"]
     else:
-        legs = ["ib_vcoa", "ib_sspd", "ib_div"] + (["ib_vcob", "ib_quad"] if dual else [])
-        lines += [f"i{leg} vdd {leg} {ileg:.5e}" for leg in legs]
+        ileg, iflat = legs
+        flat = ["ib_vcoa", "ib_sspd"] + (["ib_vcob"] if dual else [])
+        beta = ["ib_div"] + (["ib_quad"] if dual else [])
+        lines += [f"i{leg} vdd {leg} {iflat:.5e}" for leg in flat]
+        lines += [f"i{leg} vdd {leg} {ileg:.5e}" for leg in beta]
     if dual:
         lines += ["xvco pa na pb nb vtune b0 b1 b2 b3 b4 on ib_vcoa ib_vcob vdd 0 vco",
                   "xqb pb nb qip qin qqp qqn on ib_quad vdd 0 quad_div"]
@@ -241,7 +245,7 @@ def preamble(title, corner, dual):
         ([f".include {ROOT}/ip/vco.sp"] if dual else [])
 
 
-def kicked_deck(corner, band, vt, dual, kicks, ileg, run_dir):
+def kicked_deck(corner, band, vt, dual, kicks, legs, run_dir):
     """The kicked transient: the start, KICKS charge kicks into core A, then vtune moved
     up by DV_KVCO (dual only). All node voltages are written just before the first kick."""
     osc = ipdeck.vco_start(band, corner)
@@ -255,7 +259,7 @@ def kicked_deck(corner, band, vt, dual, kicks, ileg, run_dir):
         t_stop = t_end
         tune = f"vtune vtune 0 {vt:.4f}"
     lines = preamble(f"* sumloc noise bench: kicked {'pair' if dual else 'core'} ({corner})", corner, dual)
-    lines += oscillator_lines(corner, band, dual, ileg) + [tune]
+    lines += oscillator_lines(corner, band, dual, legs) + [tune]
     lines += [f"ika na pa pulse(0 {osc['kick']} 10p 5p 5p 20p 1)",
               f"iisf na pa pwl({kick_pwl(kicks)})"]
     # the dividers' latches preset as in the vco bench, since from a symmetric start
@@ -528,12 +532,12 @@ def cpu_minutes():
     return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60
 
 
-def kicked(corner, band, vt, dual, ileg, run_dir):
+def kicked(corner, band, vt, dual, legs, run_dir):
     """The kicked run and its analysis: ISF samples, frequency, amplitude, bias points."""
     run_dir = Path(run_dir)
     spicerun.prepare(run_dir)
     kicks = kick_times()
-    text, t_stop = kicked_deck(corner, band, vt, dual, kicks, ileg, run_dir.resolve())
+    text, t_stop = kicked_deck(corner, band, vt, dual, kicks, legs, run_dir.resolve())
     spicerun.run(text, run_dir, name="kicked")
     w = measure.read_wrdata(run_dir / "kicked.txt")
     t, vd = w["time"], w["vd"]
@@ -588,15 +592,17 @@ def main(argv=None):
     start = time.time()
 
     # the pair on one worker; the core alone, the loop deck and the detector's fit on the other
-    ileg = fits.fit_bias(corner, run_dir / "fits")["bias_leg_ua"]
+    bias = fits.fit_bias(corner, run_dir / "fits")
+    ileg, iflat = bias["bias_leg_ua"], bias["flat_leg_ua"]
+    legs = (ileg * 1e-6, iflat * 1e-6)
     with ThreadPoolExecutor(2) as pool:
-        pair_job = pool.submit(kicked, corner, band, vt, True, ileg * 1e-6, run_dir / "pair")
+        pair_job = pool.submit(kicked, corner, band, vt, True, legs, run_dir / "pair")
 
         def rest():
-            core = kicked(corner, band, vt, False, ileg * 1e-6, run_dir / "core")
+            core = kicked(corner, band, vt, False, legs, run_dir / "core")
             figs, _ = spicerun.run(loop_deck(corner, vt, (run_dir / "loop").resolve()), run_dir / "loop", name="loop")
             pair = pair_job.result()
-            sspd = fits.fit_sspd(corner, run_dir / "fits", pair["amp"], vt, ileg, h=H_SSPD)
+            sspd = fits.fit_sspd(corner, run_dir / "fits", pair["amp"], vt, ileg, iflat, h=H_SSPD)
             return core, figs, sspd
 
         rest_job = pool.submit(rest)

@@ -2,7 +2,8 @@
 * fit_bias.sp   bias block legs at the corner
 *-------------------------------------------------------------------------------
 * model/fits.py puts the corner's header and the leaf cells after the title. Each leg
-* feeds a source at a mid pin voltage of the receiving diodes.
+* feeds a source at a mid pin voltage of the receiving diodes. The beta multiplier's
+* legs and the temperature-flat reference's legs are averaged apart.
 
 Vdd    vdd  0  {vdd}
 Von    on   0  {vdd}
@@ -30,8 +31,9 @@ Rl11 ib_c3q  0 1k
 .control
 set num_threads=1
 op
-let ileg = (i(va) + i(vs) + i(vp) + i(vf) + i(vd) + i(vl) + i(vq))/7
-let ileg_ua = ileg*1e6
-echo "ileg_ua = $&ileg_ua"
+let beta_ua = 1e6*(i(vp) + i(vd) + i(vl) + i(vq))/4
+let flat_ua = 1e6*(i(va) + i(vs) + i(vf))/3
+echo "beta_ua = $&beta_ua"
+echo "flat_ua = $&flat_ua"
 .endc
 .end

@@ -9,7 +9,7 @@ Vddz   vddz 0  {vdd}
 Vdrv   vdrv 0  {vdd}
 Ven    en   0  PWL(0 0 0.3n 0 0.35n {vdd})
 Venz   enz  0  {vdd}
-Iib    vddz ib {ileg}
+Iib    vddz ib {iflat}
 
 *---- reference edges through a kit buffer, divider edges through a kit inverter ----
 Vrs    rs   0  PWL({ref_pwl})

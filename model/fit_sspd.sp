@@ -5,10 +5,10 @@
 * fills each field in braces. The filter's node is held at the lock voltage: over one
 * cycle a pulse moves it by millivolts, and the charge is read from the source.
 
-*---- supply, enables, bias legs at the bias block's own current --------------
+*---- supply, enables, bias legs at the bias block's own currents -------------
 Vdd    vdd  0  {vdd}
 Von    on   0  {vdd}
-Iibs   vdd  ib_sspd {ileg}
+Iibs   vdd  ib_sspd {iflat}
 Iibp   vdd  ib_pump {ileg}
 
 *---- reference: 0/vdd, 100 ps edges, through 50 Ohm ------------------------------

@@ -17,8 +17,8 @@ Vb2    b2   0  {b2}
 Vb3    b3   0  {b3}
 Vb4    b4   0  {b4}
 * the legs switch on with en, as the bias block's
-Iva    vdd  ib_a PULSE(0 {ileg} 2n 50p 50p 1 2)
-Ivb    vdd  ib_b PULSE(0 {ileg} 2n 50p 50p 1 2)
+Iva    vdd  ib_a PULSE(0 {iflat} 2n 50p 50p 1 2)
+Ivb    vdd  ib_b PULSE(0 {iflat} 2n 50p 50p 1 2)
 XV pa na pb nb vtune b0 b1 b2 b3 b4 en ib_a ib_b vdd 0 vco
 
 *---- the loads' input capacitance a side: detector and divider, quadrature divider --

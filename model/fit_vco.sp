@@ -6,7 +6,7 @@
 
 .include {ROOT}/ip/vco.sp
 
-*---- supply, enables, bias legs at the bias block's own current ----------------
+*---- supply, enables, bias legs at the bias block's own currents ---------------
 Vdd    vdd  0  {vdd}
 Von    on   0  {vdd}
 Vtune  vtune 0 PWL({vtune_pwl})
@@ -16,9 +16,9 @@ Vb2    b2   0  {b2}
 Vb3    b3   0  {b3}
 Vb4    b4   0  {b4}
 
-Iva    vdd  ib_vcoa {ileg}
-Ivb    vdd  ib_vcob {ileg}
-Isd    vdd  ib_sspd {ileg}
+Iva    vdd  ib_vcoa {iflat}
+Ivb    vdd  ib_vcob {iflat}
+Isd    vdd  ib_sspd {iflat}
 Idv    vdd  ib_div  {ileg}
 Iqd    vdd  ib_quad {ileg}
 

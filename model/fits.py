@@ -175,9 +175,10 @@ def tank_hz(p, band, vtune):
     return 1e9 / np.sqrt(q)
 
 
-def fit_vco(corner, run_dir, ileg, workers=1):
+def fit_vco(corner, run_dir, ileg, iflat, workers=1):
     """The oscillator with its real loads (detector buffer and divider on core A,
-    quadrature divider on core B, the bias block's legs), each band a run from a kicked
+    quadrature divider on core B, the bias block's legs: iflat into both cores and the
+    detector, ileg into the dividers), each band a run from a kicked
     start stepped up in vtune: the tank model f(band, vtune), its misfit, the amplitude
     near 8 GHz. workers above 1 run the bands side by side."""
     from concurrent.futures import ThreadPoolExecutor
@@ -190,7 +191,7 @@ def fit_vco(corner, run_dir, ileg, workers=1):
             "vtune_pwl": pwl(vt), "tstop": t_end, "tstep": H_VCO,
             "c0": round(0.8 + 1.2 * (1.2 - vdd), 4),
             "kick": 3.7e-3 + 14e-3 * (vdd - 1.2),
-            "c_prebuf": 45e-15, "ileg": ileg * 1e-6,
+            "c_prebuf": 45e-15, "ileg": ileg * 1e-6, "iflat": iflat * 1e-6,
         })
         _, folder = simulate("fit_vco", corner, Path(run_dir) / f"band{band}", values)
         w = measure.read_wrdata(folder / "vco_sweep.txt")
@@ -316,14 +317,15 @@ def sweep_cycles(t, vpn, ref_s, hd, pulse, iq, vdd, period=1 / F_REF):
     return np.array(rows)
 
 
-def fit_sspd(corner, run_dir, amp_v, v0, ileg, h=H_SSPD):
+def fit_sspd(corner, run_dir, amp_v, v0, ileg, iflat, h=H_SSPD):
     """Reference buffer, detector, pump and filter as in the loop, the oscillator a sine
     of the tank's own amplitude at this corner through the tank's impedance, its delay
-    swept cycle by cycle: the detector curve, Gm tau_p, the pulse's timing."""
+    swept cycle by cycle: the detector curve, Gm tau_p, the pulse's timing. iflat feeds
+    the detector, ileg the pump."""
     vdd = corner_vdd(corner)
     t_stop = (SSPD_CYCLES + 0.5) / F_REF
     values = {"amp_v": amp_v, "v0": v0, "n": N, "ramp_ps": SSPD_RAMP_PS, "k_mid": SSPD_MID,
-              "d_mid_ps": 0.0, "tstep": h, "tstop": t_stop, "ileg": ileg * 1e-6}
+              "d_mid_ps": 0.0, "tstep": h, "tstop": t_stop, "ileg": ileg * 1e-6, "iflat": iflat * 1e-6}
     _, folder = simulate("fit_sspd", corner, run_dir, values, stdcells=True)
     w = measure.read_wrdata(folder / "sweep.txt")
     rows = sweep_cycles(w["time"], w["vpn"], w["v(ref_s)"], w["hd"], w["v(pulse)"], w["i(vq)"], vdd)
@@ -342,14 +344,23 @@ def fit_sspd(corner, run_dir, amp_v, v0, ileg, h=H_SSPD):
 #---- bias legs -------------------------------------------------------------------
 
 def fit_bias(corner, run_dir, vpin=0.5):
-    """Mean current of the bias block's legs into a mid pin voltage, the current that
-    the other fits feed each block's ib."""
+    """Mean currents of the bias block's legs into a mid pin voltage, which the other
+    fits feed each block's ib: the beta multiplier's legs (pump, div, lpf, quad) and the
+    temperature-flat reference's legs (vcoa, sspd, fll)."""
     figs, _ = simulate("fit_bias", corner, run_dir, {"vpin": vpin})
-    if "ileg_ua" not in figs:
-        raise RuntimeError("fit_bias: the deck printed no ileg_ua")
-    if not 3 < figs["ileg_ua"] < 30:
-        raise RuntimeError(f"fit_bias: leg current {figs['ileg_ua']:.3g} uA is not a bias leg's")
-    return {"bias_leg_ua": figs["ileg_ua"]}
+    return bias_legs(figs)
+
+
+def bias_legs(figs):
+    """bias_leg_ua and flat_leg_ua from the figures of fit_bias.sp."""
+    out = {}
+    for key, name in (("beta_ua", "bias_leg_ua"), ("flat_ua", "flat_leg_ua")):
+        if key not in figs:
+            raise RuntimeError(f"fit_bias: the deck printed no {key}")
+        if not 3 < figs[key] < 30:
+            raise RuntimeError(f"fit_bias: leg current {key} = {figs[key]:.3g} uA is not a bias leg's")
+        out[name] = float(figs[key])
+    return out
 
 
 #---- loop filter -----------------------------------------------------------------
@@ -514,13 +525,13 @@ def charge_table(skew_ps, q_fc, side, n=FLL_SEGMENTS):
     return pts
 
 
-def fit_fll(corner, run_dir, ileg):
-    """PFD and dead-zone pump, the reference and divider edges from kit cells, one skew a
-    cycle into the filter node held at 0.6 V (and at 0.25 and 0.95 V for the pump's
-    compliance): dead zone, current and intercept on each side."""
+def fit_fll(corner, run_dir, iflat):
+    """PFD and dead-zone pump on the flat leg iflat, the reference and divider edges from
+    kit cells, one skew a cycle into the filter node held at 0.6 V (and at 0.25 and
+    0.95 V for the pump's compliance): dead zone, current and intercept on each side."""
     vdd = corner_vdd(corner)
     ref, div, outp, times, cycles, t_end = fll_schedule(vdd)
-    values = {"ileg": ileg * 1e-6, "ref_pwl": ref, "div_pwl": div, "out_pwl": outp,
+    values = {"iflat": iflat * 1e-6, "ref_pwl": ref, "div_pwl": div, "out_pwl": outp,
               "tstep": 5e-12, "tstop": t_end, "tmax": H_FLL}
     _, folder = simulate("fit_fll", corner, run_dir, values, stdcells=True)
     w = measure.read_wrdata(folder / "fll.txt")
@@ -637,14 +648,14 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
             "start_df_mhz": (f_first - f_final) / 1e6, "start_final_amp_v": final}
 
 
-def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=START_CAP):
+def fit_start(corner, run_dir, iflat, c_load_a=40e-15, c_load_b=30e-15, t_stop=START_CAP):
     """Both cores from standby (integrators at vss, no current) to en high at 2 ns, the
-    bias legs switching on with en, a 20 aC seed in each tank, run until START_TAIL
+    flat legs iflat switching on with en, a 20 aC seed in each tank, run until START_TAIL
     after the swing first passes START_TRIP: time to 90 % of the settled amplitude and
     to 1 MHz of the final frequency. The loads are their input capacitance."""
     vdd = corner_vdd(corner)
     values = {f"b{i}": vdd * ((START_BAND >> i) & 1) for i in range(5)}
-    values.update({"vt": START_VT, "ileg": ileg * 1e-6, "c_load_a": c_load_a, "c_load_b": c_load_b,
+    values.update({"vt": START_VT, "iflat": iflat * 1e-6, "c_load_a": c_load_a, "c_load_b": c_load_b,
                    "tstep": H_START, "tstop": t_stop, "trip": vdd + START_TRIP, "tail": START_TAIL})
     _, folder = simulate("fit_start", corner, run_dir, values)
     w = measure.read_wrdata(folder / "start.txt")
@@ -653,12 +664,14 @@ def fit_start(corner, run_dir, ileg, c_load_a=40e-15, c_load_b=30e-15, t_stop=ST
 
 #---- every fit at a corner ----------------------------------------------------------
 
-def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
+def parameters(corner, run_dir=None, hold=True, helper=True, minutes=None, workers=1):
     """Every fit at this corner, merged into the block parameters that the model reads.
     The hold path is fitted only when hold is set (the relock reads it); otherwise its
-    parameters are zero. minutes, a dict, gets each fit's wall-clock minutes. workers
-    above 1 run the fits that don't wait for the oscillator's beside its chain, and the
-    oscillator's bands side by side."""
+    parameters are zero. Without helper the start and the helper's pump are not fitted
+    and their parameters are absent, which leaves what the loop's crossover needs.
+    minutes, a dict, gets each fit's wall-clock minutes. workers above 1 run the fits
+    that don't wait for the oscillator's beside its chain, and the oscillator's bands
+    side by side."""
     import time
     from concurrent.futures import ThreadPoolExecutor
     if run_dir is None:
@@ -675,25 +688,27 @@ def parameters(corner, run_dir=None, hold=True, minutes=None, workers=1):
         return {k: v for k, v in out.items() if k not in ("points", "sweep")}
 
     p.update(timed("bias", fit_bias, corner, run_dir))
-    ileg = p["bias_leg_ua"]
+    ileg, iflat = p["bias_leg_ua"], p["flat_leg_ua"]
 
     # oscillator chain: the detector and the hold path read its amplitude and lock point
     def chain():
         q = dict(p)
-        q.update(timed("vco", fit_vco, corner, run_dir, ileg, workers))
+        q.update(timed("vco", fit_vco, corner, run_dir, ileg, iflat, workers))
         v0 = operating_vtune(q, N * F_REF)
-        q.update(timed("sspd", fit_sspd, corner, run_dir, q["vco_amp_v"], v0, ileg))
+        q.update(timed("sspd", fit_sspd, corner, run_dir, q["vco_amp_v"], v0, ileg, iflat))
         if hold:
             q.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
         else:
             q.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
         return q
 
-    # fits on the bias leg alone, the longest first
-    alone = [("start", fit_start), ("lpf", fit_lpf), ("fll", fit_fll)]
+    # fits beside the chain, the longest first
+    alone = [("start", fit_start, iflat), ("lpf", fit_lpf, ileg), ("fll", fit_fll, iflat)]
+    if not helper:
+        alone = [job for job in alone if job[0] == "lpf"]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         first = pool.submit(chain)
-        rest = [pool.submit(timed, name, fn, corner, run_dir, ileg) for name, fn in alone]
+        rest = [pool.submit(timed, name, fn, corner, run_dir, leg) for name, fn, leg in alone]
         p.update(first.result())
         for job in rest:
             p.update(job.result())

@@ -315,7 +315,7 @@ def _stand_ins(monkeypatch, seen):
             seen.append(name)
             return {key: (name, args) for key in keys} | {"points": [], "sweep": []}
         return run
-    monkeypatch.setattr(fits, "fit_bias", lambda corner, run_dir: {"bias_leg_ua": 10.0})
+    monkeypatch.setattr(fits, "fit_bias", lambda corner, run_dir: {"bias_leg_ua": 10.0, "flat_leg_ua": 8.0})
     monkeypatch.setattr(fits, "fit_vco", fit("vco", ["vco_amp_v_copy"]))
     monkeypatch.setattr(fits, "operating_vtune", lambda p, f: 0.61)
     monkeypatch.setattr(fits, "fit_sspd", fit("sspd", ["det_gain"]))
@@ -329,32 +329,79 @@ def test_parameters_same_with_workers(monkeypatch, tmp_path):
     for workers in (1, 4):
         seen = []
         _stand_ins(monkeypatch, seen)
-        monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.58, "points": []})
+        monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, iflat, workers=1:
+                            {"vco_amp_v": 0.58, "vco_legs": (ileg, iflat), "points": []})
         runs.append((fits.parameters("tt", tmp_path, workers=workers), sorted(seen)))
     assert runs[0] == runs[1]
     p = runs[0][0]
-    assert p["det_gain"] == ("sspd", (0.58, 0.61, 10.0))
+    assert p["bias_leg_ua"] == 10.0 and p["flat_leg_ua"] == 8.0
+    assert p["vco_legs"] == (10.0, 8.0)
+    assert p["det_gain"] == ("sspd", (0.58, 0.61, 10.0, 8.0))
     assert p["hold_droop_mv"] == ("hold", (10.0, 0.61))
-    assert p["start_value"] == ("start", (10.0,))
+    assert p["start_value"] == ("start", (8.0,))
+    assert p["fll_value"] == ("fll", (8.0,))
+    assert p["lpf_value"] == ("lpf", (10.0,))
     assert "points" not in p and "sweep" not in p
 
 
 def test_parameters_without_hold(monkeypatch, tmp_path):
     seen = []
     _stand_ins(monkeypatch, seen)
-    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.5})
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, iflat, workers=1: {"vco_amp_v": 0.5})
     p = fits.parameters("tt", tmp_path, hold=False, workers=3)
     assert "hold" not in seen
     assert p["hold_droop_mv"] == 0.0 and p["hold_offset_mv"] == 0.0
 
 
+@pytest.mark.parametrize("workers", [1, 3])
+def test_parameters_for_the_crossover_alone(monkeypatch, tmp_path, workers):
+    seen = []
+    _stand_ins(monkeypatch, seen)
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, iflat, workers=1: {"vco_amp_v": 0.5})
+    p = fits.parameters("tt", tmp_path, hold=False, helper=False, workers=workers)
+    assert sorted(seen) == ["lpf", "sspd"]
+    assert "start_value" not in p and "fll_value" not in p
+    assert p["lpf_value"] == ("lpf", (10.0,))
+
+
 def test_parameters_fit_failure_raises(monkeypatch, tmp_path):
     seen = []
     _stand_ins(monkeypatch, seen)
-    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, workers=1: {"vco_amp_v": 0.5})
+    monkeypatch.setattr(fits, "fit_vco", lambda c, d, ileg, iflat, workers=1: {"vco_amp_v": 0.5})
 
-    def broken(corner, run_dir, ileg):
+    def broken(corner, run_dir, iflat):
         raise RuntimeError("ngspice failed")
     monkeypatch.setattr(fits, "fit_fll", broken)
     with pytest.raises(RuntimeError):
         fits.parameters("tt", tmp_path, workers=4)
+
+
+#---- bias legs -------------------------------------------------------------------
+
+def test_bias_legs_known():
+    assert fits.bias_legs({"beta_ua": 10.2, "flat_ua": 9.4}) == {"bias_leg_ua": 10.2, "flat_leg_ua": 9.4}
+    assert fits.bias_legs({"flat_ua": 10.2, "beta_ua": 9.4}) == {"bias_leg_ua": 9.4, "flat_leg_ua": 10.2}
+
+
+@pytest.mark.parametrize("figs", [{"beta_ua": 10.0}, {"flat_ua": 10.0}, {"ileg_ua": 10.0},
+                                  {"beta_ua": 10.0, "flat_ua": 0.01}, {"beta_ua": 100.0, "flat_ua": 10.0}])
+def test_bias_legs_missing_or_not_a_leg(figs):
+    with pytest.raises(RuntimeError):
+        fits.bias_legs(figs)
+
+
+def test_fit_decks_feed_each_leg_its_own_current():
+    """Flat legs (both cores, the detector, the helper's pump) take iflat, the others ileg."""
+    flat = {"ib_vcoa", "ib_vcob", "ib_sspd", "ib_a", "ib_b", "ib"}
+    beta = {"ib_pump", "ib_div", "ib_lpf", "ib_quad"}
+    found = {}
+    for deck in sorted((ROOT / "model").glob("fit_*.sp")):
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if words and words[0].upper().startswith("I") and len(words) > 3 and words[2].startswith("ib"):
+                field = "iflat" if "{iflat}" in line else "ileg" if "{ileg}" in line else None
+                found[(deck.name, words[2])] = field
+    assert found, "no bias leg sources in the fit decks"
+    for (deck, node), field in found.items():
+        assert field == ("iflat" if node in flat else "ileg"), (deck, node, field)
+        assert node in flat | beta

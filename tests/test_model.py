@@ -295,3 +295,195 @@ def test_loop_parameters_units_and_crossover():
     # twice the pump, twice the crossover
     lp2 = model.loop_parameters(params(lpf_c1_pf=1e9, lpf_c2_pf=1e-6, pump_gmtau_fc_per_v=216.0), 12, v, 250e6)
     assert loop.crossover_hz(lp2) / loop.crossover_hz(lp) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_loop_parameters_as_the_model_scales_them():
+    """The crossover needs only the tank, detector, pump and filter fits, and scales them
+    as the model's deck does."""
+    p = params()
+    v = fits.lock_vtune(p, 12, 8e9)
+    m = scenario.model_parameters(p, f_ref=250e6)
+    lp = model.loop_parameters(p, 12, v, 250e6)
+    for name, key in (("as_v", "det_k"), ("tau_p_s", "pulse_width"), ("gm_s", "gm_s"), ("r_ohm", "r"),
+                      ("c1_f", "c1"), ("c2_f", "c2"), ("pulse_delay_s", "pulse_delay")):
+        assert lp[name] == pytest.approx(m[key], rel=1e-12), name
+    lean = {k: v for k, v in params().items() if not k.startswith(("fll_", "start_", "hold_"))}
+    assert model.loop_parameters(lean, 12, v, 250e6) == lp
+    del lean["pump_gmtau_fc_per_v"]
+    with pytest.raises(ValueError, match="pump_gmtau_fc_per_v"):
+        model.loop_parameters(lean, 12, v, 250e6)
+
+
+#---- the calibration's band ------------------------------------------------------------
+
+PRESETS = (0.25, 0.6, 0.95)
+RAILS = (0.05, 1.15)
+
+
+def plant(kv_scale=1.0, offset=0.0):
+    """The tank of the logic's unit testbench (rtl/tb/plant.sv): band 0 at 8.445 GHz at
+    0.6 V, 35 MHz a band, 96 MHz/V below 0.6 V and 250 MHz/V above."""
+    def freq(band, v):
+        kv = kv_scale * (96e6 if v < 0.6 else 250e6)
+        return 8.445e9 - 35e6 * band + kv * (v - 0.6) + offset
+    return freq
+
+
+@pytest.mark.parametrize("f_ref, trips, kv_scale, want", [
+    (247e6, (0.3, 0.9), 1.0, {15: 0.4333}),              # cold_247
+    (253e6, (0.3, 0.9), 1.0, {10: 0.604}),               # cold_253: band 9 does not reach at 0.25 V
+    (250.09375e6, (0.45, 0.9), 1.0, {13: 0.652}),        # window_reject
+    (250.09375e6, (0.7, 0.9), 1.0, {14: 0.792}),         # window_reject_two
+    (250.421875e6, (0.3, 0.9), 0.3, {}),                 # window_gap
+    (272e6, (0.3, 0.9), 1.0, {}),                        # unreachable_high
+    (225e6, (0.3, 0.9), 1.0, {}),                        # unreachable_low
+])
+def test_calibration_as_the_logic_testbench(f_ref, trips, kv_scale, want):
+    """The cases of the logic's unit testbench on its own plant, with the bands and lock
+    points it prints."""
+    bands, failed = model.calibration_bands(plant(kv_scale), 32 * f_ref, PRESETS, trips, RAILS)
+    assert sorted(bands) == sorted(want)
+    for band, v in want.items():
+        assert bands[band] == pytest.approx(v, abs=1e-3)
+    assert failed == (not want)
+
+
+def test_calibration_either_band_within_a_count():
+    """At 250 MHz band 12 lies 8.6 MHz (0.55 of a final count) under 8 GHz at the low
+    preset, so the final window reads either way: band 12 at 0.34 V, or its neighbour 13
+    at 0.64 V (the unit testbench's lock). Band 12 at mid vtune is 0.8 of a search count
+    above the target, so the search can also end on 11, which leads to 12 again."""
+    bands, failed = model.calibration_bands(plant(), 8e9, PRESETS, (0.3, 0.9), RAILS)
+    assert list(bands) == [12, 13]
+    assert bands[12] == pytest.approx(0.6 - 25e6 / 96e6, abs=1e-9)
+    assert bands[13] == pytest.approx(0.6 + 10e6 / 250e6, abs=1e-9)
+    assert not failed
+
+
+def test_calibration_ties():
+    """A count equal to its target is not fast, and a lock point on a trip is inside the
+    window. Band 12 runs at exactly 8 GHz at mid vtune: the search drops it and ends on 11,
+    which overshoots at the low preset, so the final choice takes 12 at 0.6 V."""
+    bands, _ = model.calibration_bands(plant(offset=-25e6), 8e9, PRESETS, (0.3, 0.9), RAILS)
+    assert bands == {12: pytest.approx(0.6, abs=1e-9)}
+    v12 = model.fll_lock_point(plant(), 12, 8e9, RAILS)
+    on_trip, _ = model.calibration_bands(plant(), 8e9, PRESETS, (v12, 0.9), RAILS)
+    over_trip, _ = model.calibration_bands(plant(), 8e9, PRESETS, (v12 + 1e-6, 0.9), RAILS)
+    assert list(on_trip) == [12, 13]
+    assert list(over_trip) == [13]
+
+
+@pytest.mark.parametrize("trips, want, want_failed", [((0.5, 1.1), 16, False), ((0.05, 0.4), 14, True)])
+def test_calibration_helper_moves_either_way(trips, want, want_failed):
+    """Band 15's lock point at 247 MHz (0.433 V) under the low trip moves the helper up a
+    band, over the high trip down a band. Band 15 is 0.5 of a search count above the
+    target at mid vtune, so the search can end on 14, which overshoots at the low preset
+    and leaves 15 to the final choice; from there the move down to 14 is barred, so that
+    reading ends in cal_fail."""
+    bands, failed = model.calibration_bands(plant(), 32 * 247e6, PRESETS, trips, RAILS)
+    assert list(bands) == [want]
+    assert failed == want_failed
+
+
+def test_calibration_band_that_does_not_reach():
+    """No band reaches 7.2 GHz: the search runs down to band 31, whose low-preset
+    frequency stays above the target, and there is no neighbour; the helper's rails
+    drive a band that cannot reach to the trip on the far side."""
+    bands, failed = model.calibration_bands(plant(), 32 * 225e6, PRESETS, (0.3, 0.9), RAILS)
+    assert bands == {} and failed
+    assert model.fll_lock_point(plant(), 31, 7.2e9, RAILS) == RAILS[0]
+    assert model.fll_lock_point(plant(), 0, 9e9, RAILS) == RAILS[1]
+    assert model.fll_lock_point(plant(), 12, 8e9, RAILS) == pytest.approx(0.6 - 25e6 / 96e6, abs=1e-9)
+
+
+def test_calibration_on_a_fitted_tank():
+    """The typed-in tank falls with the band code: its rule picks the band that the tank's
+    own lock points place inside the window."""
+    p = params()
+    bands, failed = model.rule_bands(p, 250e6)
+    assert bands and not failed
+    for band, v in bands.items():
+        assert 0.3 <= v <= 0.9
+        assert fits.tank_hz(p, band, v) == pytest.approx(8e9, rel=1e-9)
+
+
+def test_window_outcomes():
+    def fast(c):
+        return c > 256
+    assert model.window_outcomes(256.4, fast) == [False, True]
+    assert model.window_outcomes(257.0, fast) == [True]
+    assert model.window_outcomes(256.0, fast) == [False]
+    assert model.window_outcomes(255.9, fast) == [False]
+    for bad in (float("nan"), -1.0, float("inf")):
+        with pytest.raises(ValueError):
+            model.window_outcomes(bad, fast)
+
+
+@pytest.mark.parametrize("values, want", [([4.0e6, 6.5e6], 6.5e6), ([5.5e6, 3.9e6], 3.9e6),
+                                          ([4.0e6, 6.0e6], 4.0e6), ([5.2e6], 5.2e6)])
+def test_farthest_from_design_both_orders(values, want):
+    assert model.farthest_from_design(values) == want
+    assert model.farthest_from_design(values[::-1]) == want
+
+
+def test_farthest_from_design_garbled():
+    for bad in ([], [float("nan")], [5e6, float("inf")]):
+        with pytest.raises(ValueError):
+            model.farthest_from_design(bad)
+
+
+#---- the bench's points -----------------------------------------------------------------
+
+class _Stop(Exception):
+    pass
+
+
+def _bench(monkeypatch, tmp_path, title, argv=()):
+    """main() with the fits typed in and the header's title given; a cold run stops it."""
+    calls = []
+
+    def fake_parameters(corner, run_dir, hold=True, helper=True, minutes=None, workers=1):
+        calls.append({"hold": hold, "helper": helper})
+        return params()
+
+    def no_run(*args, **kwargs):
+        raise _Stop()
+    monkeypatch.setattr(model.fits, "parameters", fake_parameters)
+    monkeypatch.setattr(model.spicerun, "header_text", lambda corner: f"{title}\n.temp 0\n")
+    monkeypatch.setattr(model, "cold_run", no_run)
+    monkeypatch.setattr(model.scenario, "run", no_run)
+    return calls, lambda: model.main(["--corner", "tt", "--dir", str(tmp_path), *argv])
+
+
+def test_bench_cold_at_point_prints_three_crossovers(monkeypatch, tmp_path, capsys):
+    calls, run = _bench(monkeypatch, tmp_path, "* tt temp=-40")
+    assert run() == 0
+    out = capsys.readouterr().out
+    assert calls == [{"hold": False, "helper": False}]
+    assert out.count("\nbw_mhz = ") == 3
+    assert "calibration's rule" in out
+    assert "cold_lock_us" not in out and "relock_us" not in out
+    values = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("bw_mhz")]
+    assert all(1.0 < v < 20.0 for v in values)
+
+
+@pytest.mark.parametrize("title, argv, want", [
+    ("* tt temp=125", [], {"hold": True, "helper": True}),       # the relock, after the crossovers
+    ("* tt", [], {"hold": False, "helper": True}),               # the cold locks
+    ("* tt temp=-40", ["--full"], {"hold": True, "helper": True}),
+])
+def test_bench_points_fit_what_they_run(monkeypatch, tmp_path, capsys, title, argv, want):
+    calls, run = _bench(monkeypatch, tmp_path, title, argv)
+    with pytest.raises(_Stop):
+        run()
+    assert calls == [want]
+    out = capsys.readouterr().out
+    assert out.count("\nbw_mhz = ") == (3 if title == "* tt temp=125" else 0)
+
+
+def test_bench_no_band_fails(monkeypatch, tmp_path, capsys):
+    calls, run = _bench(monkeypatch, tmp_path, "* tt temp=-40")
+    slow = params(vco_q0_per_ghz2=0.02)
+    monkeypatch.setattr(model.fits, "parameters", lambda *a, **k: slow)
+    assert run() == 1
+    assert "\nbw_mhz = " not in capsys.readouterr().out

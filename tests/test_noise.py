@@ -236,3 +236,16 @@ def test_bad_numbers_fail():
         model.isf_fit([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], 4)
     with pytest.raises(ValueError):
         model.dominant({})
+
+
+@pytest.mark.parametrize("dual", [True, False])
+def test_oscillator_legs_flat_and_beta(dual):
+    """Ideal legs: the flat current into the cores and the detector, the beta multiplier's
+    into the dividers, with unequal values so that a swap shows."""
+    lines = bench.oscillator_lines("tt", 16, dual, (10e-6, 8e-6))
+    legs = {w[2]: float(w[3]) for w in (line.split() for line in lines) if w[0].startswith("iib_")}
+    want = {"ib_vcoa": 8e-6, "ib_sspd": 8e-6, "ib_div": 10e-6}
+    if dual:
+        want.update({"ib_vcob": 8e-6, "ib_quad": 10e-6})
+    assert legs == pytest.approx(want, rel=1e-4)
+    assert any(line.startswith("xbias ") for line in bench.oscillator_lines("tt", 16, dual))
