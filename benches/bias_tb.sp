@@ -1,6 +1,6 @@
 SUMLOC bias_tb
 *-------------------------------------------------------------------------------
-* bias_tb.sp   bias legs, standby power and start-up
+* bias_tb.sp   bias legs over temperature, standby power and start-up
 *-------------------------------------------------------------------------------
 .include {ROOT}/ip/bias.sp
 
@@ -84,6 +84,26 @@ XCW18  ib_c3q   0  cparasitic  c=50f
 .control
 set num_threads=1
 
+* start-up from a 0 V supply ramp
+tran 10n $&tstop
+* case 0 reads ib_lpf, case 1 the reference ramp (90 % at 0.9 tramp), case 2 ib_vcoa
+foreach k 0 1 2
+  if $k = 0
+    set sg = "i(va07)"
+  end
+  if $k = 1
+    set sg = "v(kr)"
+  end
+  if $k = 2
+    set sg = "i(va01)"
+  end
+  meas tran sfin find $sg at=$&tmeas
+  let sth = 0.9 * sfin
+  meas tran sst when $sg=$&sth rise=1
+  set fin_$k = "$&sfin"
+  set tst_$k = "$&sst"
+end
+
 * standby, every enable low
 op
 let p_standby_uw = -i(vdd) * vddc * 1e6
@@ -107,31 +127,12 @@ let ioff[15] = i(va16)
 let ioff[16] = i(va17)
 let ioff[17] = i(va18)
 let ileg_off_na = vecmax(abs(ioff)) * 1e9
-echo "p_standby_uw = $&p_standby_uw"
-echo "ileg_off_na = $&ileg_off_na"
+set p_standby_s = "$&p_standby_uw"
+set ileg_off_s = "$&ileg_off_na"
 
 * every enable high
 alter ven dc = $&vddc
 op
-let ion = vector(18)
-let ion[0] = i(va01)
-let ion[1] = i(va02)
-let ion[2] = i(va03)
-let ion[3] = i(va04)
-let ion[4] = i(va05)
-let ion[5] = i(va06)
-let ion[6] = i(va07)
-let ion[7] = i(va08)
-let ion[8] = i(va09)
-let ion[9] = i(va10)
-let ion[10] = i(va11)
-let ion[11] = i(va12)
-let ion[12] = i(va13)
-let ion[13] = i(va14)
-let ion[14] = i(va15)
-let ion[15] = i(va16)
-let ion[16] = i(va17)
-let ion[17] = i(va18)
 let vpin = vector(18)
 let vpin[0] = v(ib_vcoa)
 let vpin[1] = v(ib_vcob)
@@ -151,6 +152,97 @@ let vpin[14] = v(ib_c2i)
 let vpin[15] = v(ib_c2q)
 let vpin[16] = v(ib_c3i)
 let vpin[17] = v(ib_c3q)
+let p_on_uw = -i(vdd) * vddc * 1e6
+let x = i(va04)
+set beta_0 = "$&x"
+let x = i(va06)
+set beta_1 = "$&x"
+let x = i(va07)
+set beta_2 = "$&x"
+let x = i(va08)
+set beta_3 = "$&x"
+let x = i(va09)
+set beta_4 = "$&x"
+let x = i(va10)
+set beta_5 = "$&x"
+let x = i(va11)
+set beta_6 = "$&x"
+let x = i(va12)
+set beta_7 = "$&x"
+let x = i(va13)
+set beta_8 = "$&x"
+let x = i(va14)
+set beta_9 = "$&x"
+let x = i(va15)
+set beta_10 = "$&x"
+let x = i(va16)
+set beta_11 = "$&x"
+let x = i(va17)
+set beta_12 = "$&x"
+let x = i(va18)
+set beta_13 = "$&x"
+let x = i(va01)
+set flat_0 = "$&x"
+let x = i(va02)
+set flat_1 = "$&x"
+let x = i(va03)
+set flat_2 = "$&x"
+let x = i(va05)
+set flat_3 = "$&x"
+let vpin_min_v = vecmin(vpin)
+let vpin_max_v = vecmax(vpin)
+set vpin_min_s = "$&vpin_min_v"
+set vpin_max_s = "$&vpin_max_v"
+set p_on_s = "$&p_on_uw"
+print vpin
+
+* both ends of the temperature range, every enable high
+option temp=-40
+op
+let xb = (i(va04) + i(va06) + i(va07) + i(va08) + i(va09) + i(va10) + i(va11))
+let xb = xb + (i(va12) + i(va13) + i(va14) + i(va15) + i(va16) + i(va17) + i(va18))
+let xb = xb / 14
+let xf = (i(va01) + i(va02) + i(va03) + i(va05)) / 4
+set beta_cold = "$&xb"
+set flat_cold = "$&xf"
+option temp=125
+op
+let xb = (i(va04) + i(va06) + i(va07) + i(va08) + i(va09) + i(va10) + i(va11))
+let xb = xb + (i(va12) + i(va13) + i(va14) + i(va15) + i(va16) + i(va17) + i(va18))
+let xb = xb / 14
+let xf = (i(va01) + i(va02) + i(va03) + i(va05)) / 4
+set beta_hot = "$&xb"
+set flat_hot = "$&xf"
+
+* figures
+let ibeta = vector(14)
+let ibeta[0] = $beta_0
+let ibeta[1] = $beta_1
+let ibeta[2] = $beta_2
+let ibeta[3] = $beta_3
+let ibeta[4] = $beta_4
+let ibeta[5] = $beta_5
+let ibeta[6] = $beta_6
+let ibeta[7] = $beta_7
+let ibeta[8] = $beta_8
+let ibeta[9] = $beta_9
+let ibeta[10] = $beta_10
+let ibeta[11] = $beta_11
+let ibeta[12] = $beta_12
+let ibeta[13] = $beta_13
+let iflat = vector(4)
+let iflat[0] = $flat_0
+let iflat[1] = $flat_1
+let iflat[2] = $flat_2
+let iflat[3] = $flat_3
+let beta_t = vector(3)
+let beta_t[0] = mean(ibeta)
+let beta_t[1] = $beta_cold
+let beta_t[2] = $beta_hot
+let flat_t = vector(3)
+let flat_t[0] = mean(iflat)
+let flat_t[1] = $flat_cold
+let flat_t[2] = $flat_hot
 
 * spread, with known answers in both orders (20 %)
 let ka = vector(3)
@@ -161,7 +253,7 @@ let kb = vector(3)
 let kb[0] = 11
 let kb[1] = 9
 let kb[2] = 10
-foreach vn ka kb ion
+foreach vn ka kb ibeta iflat beta_t flat_t
   let sp = 100 * (vecmax($vn) - vecmin($vn)) / mean($vn)
   set spread_$vn = "$&sp"
 end
@@ -171,45 +263,56 @@ end
 if abs($spread_kb - 20) > 1e-6
   echo "ERROR: known answer missed: spread, order 11 9 10"
 end
-let ileg_min_ua = vecmin(ion) * 1e6
-let ileg_max_ua = vecmax(ion) * 1e6
-let ileg_mean_ua = mean(ion) * 1e6
-let ileg_spread_pct = $spread_ion
-let vpin_min_v = vecmin(vpin)
-let vpin_max_v = vecmax(vpin)
-let p_on_uw = -i(vdd) * vddc * 1e6
-print ion vpin
-echo "ileg_min_ua = $&ileg_min_ua"
-echo "ileg_max_ua = $&ileg_max_ua"
-echo "ileg_mean_ua = $&ileg_mean_ua"
-echo "ileg_spread_pct = $&ileg_spread_pct"
-echo "vpin_min_v = $&vpin_min_v"
-echo "vpin_max_v = $&vpin_max_v"
-echo "p_on_uw = $&p_on_uw"
-
-* start-up from a 0 V supply ramp
-tran 10n $&tstop
-* case 0 reads ib_lpf, case 1 the reference ramp (90 % at 0.9 tramp)
-foreach k 0 1
-  if $k = 0
-    set sg = "i(va07)"
-  else
-    set sg = "v(kr)"
-  end
-  meas tran sfin find $sg at=$&tmeas
-  let sth = 0.9 * sfin
-  meas tran sst when $sg=$&sth rise=1
-  set fin_$k = "$&sfin"
-  set tst_$k = "$&sst"
-end
 let ref_tstart_frac = $tst_1 / trampc
 if abs(ref_tstart_frac - 0.9) > 0.002
   echo "ERROR: known answer missed: start-up read on the reference ramp"
 end
+let p_standby_uw = $p_standby_s
+let ileg_off_na = $ileg_off_s
+let ileg_min_ua = vecmin(ibeta) * 1e6
+let ileg_max_ua = vecmax(ibeta) * 1e6
+let ileg_mean_ua = mean(ibeta) * 1e6
+let ileg_spread_pct = $spread_ibeta
+let ileg_cold_ua = $beta_cold * 1e6
+let ileg_hot_ua = $beta_hot * 1e6
+let ileg_temp_pct = $spread_beta_t
+let flat_min_ua = vecmin(iflat) * 1e6
+let flat_max_ua = vecmax(iflat) * 1e6
+let flat_mean_ua = mean(iflat) * 1e6
+let flat_spread_pct = $spread_iflat
+let flat_cold_ua = $flat_cold * 1e6
+let flat_hot_ua = $flat_hot * 1e6
+let flat_temp_pct = $spread_flat_t
+let vpin_min_v = $vpin_min_s
+let vpin_max_v = $vpin_max_s
+let p_on_uw = $p_on_s
 let istart_ua = $fin_0 * 1e6
 let tstart_us = $tst_0 * 1e6
+let istart_flat_ua = $fin_2 * 1e6
+let tstart_flat_us = $tst_2 * 1e6
+echo "p_standby_uw = $&p_standby_uw"
+echo "ileg_off_na = $&ileg_off_na"
+echo "ileg_min_ua = $&ileg_min_ua"
+echo "ileg_max_ua = $&ileg_max_ua"
+echo "ileg_mean_ua = $&ileg_mean_ua"
+echo "ileg_spread_pct = $&ileg_spread_pct"
+echo "ileg_cold_ua = $&ileg_cold_ua"
+echo "ileg_hot_ua = $&ileg_hot_ua"
+echo "ileg_temp_pct = $&ileg_temp_pct"
+echo "flat_min_ua = $&flat_min_ua"
+echo "flat_max_ua = $&flat_max_ua"
+echo "flat_mean_ua = $&flat_mean_ua"
+echo "flat_spread_pct = $&flat_spread_pct"
+echo "flat_cold_ua = $&flat_cold_ua"
+echo "flat_hot_ua = $&flat_hot_ua"
+echo "flat_temp_pct = $&flat_temp_pct"
+echo "vpin_min_v = $&vpin_min_v"
+echo "vpin_max_v = $&vpin_max_v"
+echo "p_on_uw = $&p_on_uw"
 echo "istart_ua = $&istart_ua"
 echo "tstart_us = $&tstart_us"
+echo "istart_flat_ua = $&istart_flat_ua"
+echo "tstart_flat_us = $&tstart_flat_us"
 echo "ref_tstart_frac = $&ref_tstart_frac"
 .endc
 .end

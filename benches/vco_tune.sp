@@ -13,6 +13,7 @@
 .param c0={0.756+0.0028*band+1.2*(1.2-vdd)}
 .param ik={3.7m+14m*(vdd-1.2)}
 .param tset=3n
+.param iref=10u
 
 *---- supplies and controls ----------------------------------------------------
 Vdd    vdd    0    {vdd}
@@ -24,8 +25,8 @@ Vb1    b1     vss  {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2    b2     vss  {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3    b3     vss  {vdd*(floor(band/8)-2*floor(band/16))}
 Vb4    b4     vss  {vdd*(floor(band/16)-2*floor(band/32))}
-IIBA   vdd    ib_a  10u
-IIBB   vdd    ib_b  10u
+IIBA   vdd    ib_a  {iref}
+IIBB   vdd    ib_b  {iref}
 
 XVCO   pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_a  ib_b  vdd  vss  vco
 
