@@ -116,9 +116,10 @@ def instance():
 
 
 # Settled amplitude-loop integrator of the whole IP at band 0, from runs at vtune near
-# 0.6 V in bands 13, 8 and 19 less 2.8 mV a band. At ss the old supply-only preset lay
-# 37 mV low, and the amplitude then grew for 15 ns.
-INTEGRATOR = {"tt": 0.7613, "ss": 0.8650, "ff": 0.6722}
+# 0.6 V in bands 13, 8 and 19 less 2.8 mV a band, then moved by the vco bench's own
+# change at band 0 when the flat reference took over the core's legs. At ss the old
+# supply-only preset lay 37 mV low, and the amplitude then grew for 15 ns.
+INTEGRATOR = {"tt": 0.7596, "ss": 0.8271, "ff": 0.6888}
 
 
 def vco_start(band, corner):

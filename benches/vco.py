@@ -407,9 +407,9 @@ def loads(legs):
 
 
 # Settled amplitude-loop integrator at band 0 in this bench, the mean of both tuning
-# ends (clean-clone CI at b1539f0). A preset from the supply alone lay 19 mV low at ss,
-# whose process and temperature move it too.
-INTEGRATOR = {"tt": 0.757, "ss": 0.847, "ff": 0.679}
+# ends, with the flat reference's legs. A preset from the supply alone lies off by
+# 10-20 mV, since process and temperature move it too.
+INTEGRATOR = {"tt": 0.755, "ss": 0.809, "ff": 0.696}
 
 
 def preset(corner, vdd, band):

@@ -10,7 +10,7 @@
 
 .param band={band}
 .param vt={vt}
-.param c0={0.756+0.0028*band+1.2*(1.2-vdd)}
+.param c0={0.755+0.0028*band+0.95*(1.2-vdd)}
 .param ik={3.7m+14m*(vdd-1.2)}
 .param tset=3n
 .param iref=10u
