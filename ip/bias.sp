@@ -27,7 +27,7 @@ XMS1  vbp  su   vbn  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  
 XMQ3  vbq  vbq  vdd  vdd  sg13_lv_pmos  w=4u    l=2u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    ; one finger of the flat legs
 XMQ4  qy   vbq  vdd  vdd  sg13_lv_pmos  w=4u    l=2u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 XMQ1  qy   qa   vss  vss  sg13_lv_nmos  w=1u    l=4u   ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u    ; W/L 1/4 places 2.6 uA near zero TC
-XMQ2  vbq  qy   qa   vss  sg13_lv_nmos  w=8u    l=1u   ng=4  as=1.82p   ad=1.52p   ps=11.64u  pd=9.52u    ; low Vgs keeps MQ4 saturated at ss, -40 C
+XMQ2  vbq  qy   qa   vss  sg13_lv_nmos  w=8u    l=1u   ng=4  as=2.12p   ad=1.52p   ps=14.12u  pd=9.52u    ; low Vgs keeps MQ4 saturated at ss, -40 C
 XRQ   qa   vss  vss  rppd  w=0.5u  l=378u                                                                 ; 756 squares, about 197 kOhm
 XMQS  vbq  vbn  vss  vss  sg13_lv_nmos  w=0.3u  l=20u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    ; under 0.1 uA
 

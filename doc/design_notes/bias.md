@@ -70,14 +70,17 @@ vector made before it.
 
 ## 7 The swing at ss stays under 0.52 V
 
-With 10 µA legs the core's differential swing at ss is 0.385-0.501 V at 125 °C and
-0.438-0.499 V at -40 °C (bands 0 to 31, both trips), and 14 µA gives only 0.428-0.576 V.
+With 10 µA legs `benches/vco_tune.sp` gives a differential swing at ss of 0.385-0.501 V
+at 125 °C and 0.438-0.499 V at -40 °C (bands 0 to 31, both trips), and 14 µA gives only
+0.428-0.576 V. The oscillator bench with the flat legs (9.7 µA) reads 0.360-0.478 V at
+125 °C and 0.412-0.498 V at -40 °C, against 0.412-0.541 V and 0.275-0.344 V with the beta
+multiplier's 12.2 and 6.5 µA.
 
 - Cause: the integrator node c reaches 0.95 V at ss, where the core's reference mirror
   (MP2 and the band legs, 2 µm PMOS from 1.14 V) leaves saturation: at 20 µA MP2 gave
   117 µA of the 200 µA asked. Even from an ideal source, band 31 needs c = 1.03 V for
-  0.53 V of swing, above what a PMOS from 1.14 V can deliver. About 0.3 V of that level
-  is the drop on the tail resistor R_T.
+  0.53 V of swing, above what a PMOS from 1.14 V can deliver. The drop on the tail
+  resistor R_T is part of that level.
 - Fix: none in the reference or the loop's mirror. The level must come down at the pair
   (R_T or the pair's size), which lies outside the amplitude loop.
 - Run: `benches/vco_tune.sp` with `--set iref=...` at ss, 125 and -40 °C, and the same
@@ -96,3 +99,16 @@ it runs (9.98 and 10.16 µA, detector gain -20.2 mV/ps).
 - Fix: none here. The sampler's own replica needs headroom.
 - Run: `benches/sspd_tb.sp` at ss with `--temp -40` and at tt, legs set to the bias
   block's; an operating point of the sampler alone at the same points.
+
+## 9 The oscillator bench stops at ss, -40 °C
+
+`signoff sim signoff/sumloc.toml vco --corner ss --at temp=-40` exits on "singular matrix"
+at the internal gate node of XMSL4 (the b4 leg's switch) during true gmin stepping,
+although the transient operating point that follows converges and both sweeps finish.
+
+- Cause: at band 0 the switch is off and s4 has no DC path but the leg's own PMOS, so
+  the Jacobian is singular while gmin is stepped. The same happens with the beta
+  multiplier's legs, so it predates the flat reference.
+- Fix: none yet. The figures above were taken from the bench's own records with its own
+  functions.
+- Run: the vco bench at ss, -40 °C with the flat legs and with the previous bias block.
