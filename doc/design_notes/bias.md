@@ -106,9 +106,9 @@ it runs (9.98 and 10.16 µA, detector gain -20.2 mV/ps).
 at the internal gate node of XMSL4 (the b4 leg's switch) during true gmin stepping,
 although the transient operating point that follows converges and both sweeps finish.
 
-- Cause: at band 0 the switch is off and s4 has no DC path but the leg's own PMOS, so
-  the Jacobian is singular while gmin is stepped. The same happens with the beta
-  multiplier's legs, so it predates the flat reference.
+- Cause: not found. At band 0 the switch is off and s4 has no DC path but the leg's own
+  PMOS, which may leave the matrix singular while gmin is stepped. The same happens with
+  the beta multiplier's legs, so it predates the flat reference.
 - Fix: none yet. The figures above were taken from the bench's own records with its own
   functions.
 - Run: the vco bench at ss, -40 °C with the flat legs and with the previous bias block.
