@@ -189,7 +189,7 @@ def fit_vco(corner, run_dir, ileg, iflat, workers=1):
         values = {f"b{i}": vdd * ((band >> i) & 1) for i in range(5)}
         values.update({
             "vtune_pwl": pwl(vt), "tstop": t_end, "tstep": H_VCO,
-            "c0": round(0.8 + 1.2 * (1.2 - vdd), 4),
+            "c0": round(0.807 + 1.0 * (1.2 - vdd), 4),
             "kick": 3.7e-3 + 14e-3 * (vdd - 1.2),
             "c_prebuf": 45e-15, "ileg": ileg * 1e-6, "iflat": iflat * 1e-6,
         })

@@ -174,7 +174,7 @@ def test_vco_start_follows_band_and_corner():
     a = ipdeck.vco_start(11, "tt")
     b = ipdeck.vco_start(11, "ss")
     c = ipdeck.vco_start(0, "tt")
-    assert a["ic"]["xip.xvco.xa.c"] == pytest.approx(0.7613 + 0.0028 * 11, abs=1e-4)
+    assert a["ic"]["xip.xvco.xa.c"] == pytest.approx(0.7596 + 0.0028 * 11, abs=1e-4)
     assert b["ic"]["xip.xvco.xa.c"] > a["ic"]["xip.xvco.xa.c"] > c["ic"]["xip.xvco.xa.c"]
     assert float(a["kick"]) == pytest.approx(4.6e-3)
     assert float(b["kick"]) < float(a["kick"]) < float(ipdeck.vco_start(11, "ff")["kick"])
@@ -185,7 +185,7 @@ def test_vco_start_follows_band_and_corner():
 def test_start_kicks_both_tanks_and_the_quadrature_divider():
     lines = ipdeck.start(0.6, 8, "ss")
     assert lines[0].count("=0.6000") == len(ipdeck.FILTER_IC)
-    assert "v(xip.xvco.xa.c)=0.8874" in lines[0]
+    assert "v(xip.xvco.xa.c)=0.8495" in lines[0]
     kicks = {l.split()[1] + " " + l.split()[2] for l in lines[1:]}
     assert kicks == {"xip.na xip.pa", "xip.nb xip.pb", "xip.xquad.mi_n xip.xquad.mi_p"}
 

@@ -383,7 +383,7 @@ def test_preset_by_corner_and_supply():
     c_tt, kick = vco.preset("tt", 1.2, 0)
     assert c_tt == pytest.approx(vco.INTEGRATOR["tt"])
     assert kick == pytest.approx(3.7e-3)
-    assert vco.preset("ss", 1.14, 0)[0] - c_tt == pytest.approx(0.09, abs=1e-9)
+    assert vco.preset("ss", 1.14, 0)[0] - c_tt == pytest.approx(0.054, abs=1e-9)
     assert vco.preset("tt", 1.2, 10)[0] - c_tt == pytest.approx(0.028)
     # a supply 60 mV low raises it as the old supply-only preset did
     assert vco.preset("tt", 1.14, 0)[0] - c_tt == pytest.approx(0.072)
