@@ -2,16 +2,14 @@
 * dz_pump.sp   dead-zone charge pump of the frequency-locked helper
 *-------------------------------------------------------------------------------
 * Each side passes only the part of its difference pulse (up and not dn, or dn and not up)
-* that outlasts a ramp delay. The switches sit on the drain side of the current sources, so
-* the sources' bias nodes are never kicked.
-* Each ramp node is discharged by two paths at once, a mirror of ib and an rppd resistor.
-* The mirror alone made every edge scale with 1/ib, so a reference 25 % off moved the dead
-* zone by 15-20 ps; with the resistor beside it the edges move about half as much.
+* that outlasts a current-ramp delay. The switches sit on the drain side of the current
+* sources, so the sources' bias nodes are never kicked.
 * The sides are balanced over corners rather than copied. d32 reaches the PFD with a
 * slower edge than the reference, which makes dn 12 ps (ff) to 26 ps (ss) late. The UP
 * side delays dn by one inverter into a heavy load, the DN side delays up by three
 * inverters with a load on the first, delays that scale differently over corners, and
 * the ramps set the level. The sizes come from the pfd_tb edges at nine points.
+* The ramps are mirrors of ib, the flat reference's leg, so every edge scales with 1/ib.
 
 .subckt dz_pump up dn out en ib vdd vss
 
@@ -47,9 +45,7 @@ XB2u   pu     n3u    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  a
 * ramp delay
 XPCu   xu     pu     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XNSu   xu     pu     su   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XNIu   su     ib     vss  vss  sg13_lv_nmos  w=3.2u  l=0.26u  ng=1  as=1.088p  ad=1.088p  ps=7.08u   pd=7.08u    ; about 105 uA, the mirror path
-XNRu   mu     pu     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u    ; resistor path switch
-XRRu   xu     mu     vss  rppd          w=0.5u  l=15u                                                        ; 30 squares, about 7.8 kOhm
+XNIu   su     ib     vss  vss  sg13_lv_nmos  w=3.9u  l=0.26u  ng=1  as=1.326p  ad=1.326p  ps=8.48u   pd=8.48u    ; about 125 uA, its width sets the level of the UP edge
 XI1Nu  ru     xu     vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u    ; trip point
 XI1Pu  ru     xu     vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.13u  ng=1  as=0.442p  ad=0.442p  ps=3.28u   pd=3.28u
 * pulse less the dead zone
@@ -87,9 +83,7 @@ XB2d   pd     n3d    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  as=0.544p  a
 * ramp delay
 XPCd   xd     pd     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u
 XNSd   xd     pd     sd   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XNId   sd     ib     vss  vss  sg13_lv_nmos  w=3.13u l=0.26u  ng=1  as=1.064p  ad=1.064p  ps=6.94u   pd=6.94u
-XNRd   md     pd     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XRRd   xd     md     vss  rppd          w=0.5u  l=15u
+XNId   sd     ib     vss  vss  sg13_lv_nmos  w=3.8u  l=0.26u  ng=1  as=1.292p  ad=1.292p  ps=8.28u   pd=8.28u    ; about 125 uA, its width sets the level of the DN edge
 XI1Nd  rd     xd     vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 XI1Pd  rd     xd     vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.13u  ng=1  as=0.442p  ad=0.442p  ps=3.28u   pd=3.28u
 * pulse less the dead zone
