@@ -138,17 +138,22 @@ ff), so every point is also run at 7.5 and 12.5 µA.
      slope: with 193 µm of rsil the DN edge at tt stayed within 1.3 ps over temperature,
      but the rsil's own capacitance and its +14 % at wcs raised the DN edge to 67.4 ps at
      ss and -40 °C. Dropped.
-- Fix: each ramp node is discharged by the mirror (3.2 and 3.13 µm, about 105 µA) and by
-  an rppd resistor (30 squares, about 7.8 kΩ) through its own switch, in parallel. An edge
-  then moves about half as much with ib (at tt and 27 °C, UP 59.0 / 52.6 / 47.9 ps and DN
-  57.6 / 50.5 / 46.4 ps at 7.5 / 10 / 12.5 µA). The resistor's corner lengthens the ramp
-  at ss and shortens it at ff, which offsets a reference that slopes the other way. With
-  12.5 µA at ss and 7.5 µA at ff, every edge lies within 47.7-59.3 ps. At tt, 27 °C
-  and 10 µA the pump current, compliance and standby leakage are within 1 % of commit
-  efc113a's.
-- Open: with 10 µA at every process, the DN edge is 62.8 ps at ss and -40 °C and 44.0 ps
-  at ff and 125 °C, a spread wider than the window. The edges are differences of large
-  gate delays (at 27 °C a widening of 92-171 ps and a ramp of 67-100 ps from ff to ss),
-  and at tt the DN edge falls 5.9 ps from -40 to 125 °C, twice as much as the UP edge.
+  5. Each ramp node discharged by the mirror (3.2 and 3.13 µm) and by an rppd resistor
+     (30 squares, about 7.8 kΩ) through its own switch, in parallel (commit 6ed7570). An
+     edge then moves about half as much with ib (at tt and 27 °C, UP 59.0 / 52.6 / 47.9
+     ps and DN 57.6 / 50.5 / 46.4 ps at 7.5 / 10 / 12.5 µA), and with 12.5 µA at ss and
+     7.5 µA at ff every edge lies within 47.7-59.3 ps. With 10 µA at every process,
+     though, the DN edge is 62.8 ps at ss and -40 °C and 44.0 ps at ff and 125 °C,
+     because the resistor lengthens the ramp at ss and shortens it at ff. The reference
+     as built is flat in process within 4 % (9.7 µA at ss, 10.4 µA at ff), which is the
+     case this attempt serves worst. Dropped.
+- Fix: the ramps are mirrors alone, as in attempt 1, 9 % wider (3.9 and 3.8 µm), which
+  moves every edge down by about 4.5 ps to the middle of the window. At the reference's
+  own currents the edges lie within 49.9-59.9 ps (pfd_tb), so 2.6 ps under T_vco/2 at
+  the worst point (DN at ss and -40 °C) and 4.9 ps over the model's 45 ps. At tt, 27 °C
+  the pump current, compliance and standby leakage are within 1 % of commit efc113a's.
+- Open: every edge scales with 1/ib, so the margin holds only while the reference stays
+  within a few percent of its value at each point, as it does in the bias testbench.
 - Run: `python3 benches/spicerun.py benches/pfd_tb.sp --corner C --temp T --set iib=I`
-  at commit 6ed7570 for C = tt, ss, ff, T = -40, 27, 125 and I = 7.5u, 10u, 12.5u.
+  for C = tt, ss, ff and T = -40, 27, 125, at commit 6ed7570 with I = 7.5u, 10u, 12.5u
+  (attempt 5) and at commit 823d226 with the reference's current at each point.
