@@ -22,19 +22,18 @@ import vco  # noqa: E402
 ROOT = HERE.parent
 
 #---- configuration -------------------------------------------------------------
-# The b3 and b4 legs add reference current to the low bands, so the swing peaks in the
-# top band of one of the four leg groups, and at the high tuning end. Each band runs
-# alone from the preset, so no band step rings into a window.
+# The b3 and b4 legs add reference current to the low bands, so the largest stress lies
+# in the first band of a leg group or within 0.2 mV of it, and in every band at the high
+# tuning end (ff at -40 and 125 C). Each band runs alone from the preset, so that no
+# band step rings into a window.
 BANDS = (0, 8, 16, 24)
 T_SETTLE = 16e-9            # from the preset and kick to the window
 T_WINDOW = 1e-9             # eight cycles at 8 GHz
 DRIFT_CYCLES = 2            # cycles averaged at each end of the window
-# The loop's fast mode relaxes with about 2.5 ns, so 0.5 mV of drift over the window
-# leaves about 1.5 mV on the integrator and 2 mV on the stress.
+# The loop's fast mode relaxes with about 2.5 ns, so 0.5 mV of drift between the ends
+# of the window leaves at most 2.5 mV on the integrator, 3 mV on the stress.
 DRIFT_LIMIT = 0.5e-3        # integrator drift over the window (V)
 WORKERS = 2                 # bands side by side
-# The sparse solver, not the vco bench's KLU: at ss and -40 C KLU found a singular
-# matrix at the b4 leg's switch and no operating point, where the sparse solver did.
 INTEGRATORS = {"a": "xvco.xa.c", "b": "xvco.xb.c"}
 
 
@@ -63,7 +62,8 @@ def integrator_drift(t, vdiff, vc, cycles=DRIFT_CYCLES):
 
 
 def window_figures(data, t0, t1):
-    """Swing of core A (differential peak), frequency and each integrator's drift over the window."""
+    """Swing of core A (differential peak), frequency, core A's integrator and each
+    integrator's drift over the window."""
     t = measure._time(data["time"])
     if t[0] > t0 + vco.T_STEP or t[-1] < t1 - vco.T_STEP:
         raise ValueError(f"window_figures: the record does not cover {t0:.4g} to {t1:.4g} s")
@@ -75,8 +75,10 @@ def window_figures(data, t0, t1):
     out = {"amp": 0.5 * float(np.max(va) - np.min(va)),
            "amp_b": 0.5 * float(np.max(vb) - np.min(vb)),
            "f": measure.vco_frequency(t, va, t[0], t[-1])}
+    edges = measure.crossings(t, va, 0.0, "rise")
     for core, node in INTEGRATORS.items():
         out[f"drift_{core}"] = integrator_drift(t, va if core == "a" else vb, data[f"v({node})"])
+    out["c"] = cycle_mean(t, data[f"v({INTEGRATORS['a']})"], edges[0], edges[-1])
     return out
 
 
@@ -122,6 +124,8 @@ def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out):
               f".ic v(xvco.xa.c)={c0:.4f} v(xvco.xb.c)={c0:.4f} v(opa)=0.8 v(ona)={{vdd}}"
               " v(xqb.mi_p)={vdd} v(xqb.mi_n)=0.9",
               ".save " + " ".join(f"v({n})" for n in nodes),
+              # The sparse solver, not the vco bench's KLU: at ss and -40 C KLU found a
+              # singular matrix at the b4 leg's switch and no operating point.
               ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {t_stop:.4e} {settle:.4e} {vco.T_STEP:.4e}",
@@ -141,6 +145,7 @@ def run_band(header, cells, legs, band, vt, corner, vdd, settle, pairs, run_dir)
     _, log = spicerun.run(deck, band_dir, name="band")
     fig = window_figures(measure.read_wrdata(out), settle, settle + T_WINDOW)
     fig["stress"], fig["pair"] = vco.parse_stress(log, pairs)
+    fig["preset"] = vco.preset(corner, vdd, band)[0]
     return fig
 
 
@@ -184,7 +189,8 @@ def main(argv=None):
     for band, fig in points.items():
         print(f"# band {band}: stress {fig['stress']:.4f} V ({fig['pair'][0]} - {fig['pair'][1]}), "
               f"amp {fig['amp']:.4f} V, core B {fig['amp_b']:.4f} V, {fig['f'] / 1e9:.4f} GHz, "
-              f"integrator drift {1e3 * fig['drift_a']:+.3f} / {1e3 * fig['drift_b']:+.3f} mV")
+              f"integrator {fig['c']:.4f} V from {fig['preset']:.4f} V, "
+              f"drift {1e3 * fig['drift_a']:+.3f} / {1e3 * fig['drift_b']:+.3f} mV")
 
     worst = worst_band(points)
     fig = points[worst]

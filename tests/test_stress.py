@@ -87,6 +87,8 @@ def test_window_figures_known_answers():
     assert fig["f"] == pytest.approx(F, rel=1e-4)
     assert fig["drift_a"] == pytest.approx(1e6 * 5 * T, rel=0.02)
     assert fig["drift_b"] == pytest.approx(0.5e6 * 5 * T, rel=0.02)
+    # whole cycles from the first crossing (0.952 T) to the last (7.952 T)
+    assert fig["c"] == pytest.approx(0.78 + 1e6 * 4.452 * T, abs=1e-6)
 
 
 def test_window_figures_missing_vector_raises():
@@ -144,7 +146,7 @@ def test_stress_deck_sets_the_band_and_the_window():
 def fake_band(drift):
     def run_band(header, cells, legs, band, vt, corner, vdd, settle, pairs, run_dir):
         return {"stress": 1.70 + 1e-3 * band, "pair": ("pa", "0"), "amp": 1.0, "amp_b": 1.0,
-                "f": F, "drift_a": drift, "drift_b": 0.0}
+                "f": F, "drift_a": drift, "drift_b": 0.0, "c": 0.78, "preset": 0.76}
     return run_band
 
 
