@@ -105,7 +105,7 @@ def unsettled(points, limit=DRIFT_LIMIT):
 
 
 #---- decks ---------------------------------------------------------------------
-def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out, solver=vco.KLU):
+def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out):
     """The dual core in one band from the preset and kick, the stress over the last window."""
     c0, kick = vco.preset(corner, vdd, band)
     t_stop = settle + T_WINDOW
@@ -124,7 +124,9 @@ def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out, 
               f".ic v(xvco.xa.c)={c0:.4f} v(xvco.xb.c)={c0:.4f} v(opa)=0.8 v(ona)={{vdd}}"
               " v(xqb.mi_p)={vdd} v(xqb.mi_n)=0.9",
               ".save " + " ".join(f"v({n})" for n in nodes),
-              f".options method=trap {solver}",
+              # The sparse solver, not the vco bench's KLU: at ss and -40 C KLU found a
+              # singular matrix at the b4 leg's switch and no operating point.
+              ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {t_stop:.4e} {settle:.4e} {vco.T_STEP:.4e}",
               f"wrdata {out} " + " ".join(record)]
@@ -139,16 +141,8 @@ def run_band(header, cells, legs, band, vt, corner, vdd, settle, pairs, run_dir)
     # a run that starts while the other rewrites it reads no OSDI models.
     band_dir = run_dir / f"band{band}"
     out = band_dir / "window.txt"
-    # At ss and -40 C KLU has found a singular matrix at the b4 leg's switch and no
-    # operating point, and the sparse solver has hung in its transient operating point
-    # in other bands, so KLU runs first and the sparse solver only where KLU fails.
-    try:
-        deck = stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out)
-        _, log = spicerun.run(deck, band_dir, name="band")
-    except RuntimeError as exc:
-        print(f"# band {band}: KLU failed, sparse solver instead ({str(exc)[:120]})")
-        deck = stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out, solver="")
-        _, log = spicerun.run(deck, band_dir, name="band_sparse")
+    deck = stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out)
+    _, log = spicerun.run(deck, band_dir, name="band")
     fig = window_figures(measure.read_wrdata(out), settle, settle + T_WINDOW)
     fig["stress"], fig["pair"] = vco.parse_stress(log, pairs)
     fig["preset"] = vco.preset(corner, vdd, band)[0]
