@@ -125,8 +125,10 @@ def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out):
               " v(xqb.mi_p)={vdd} v(xqb.mi_n)=0.9",
               ".save " + " ".join(f"v({n})" for n in nodes),
               # The sparse solver, not the vco bench's KLU: at ss and -40 C KLU found a
-              # singular matrix at the b4 leg's switch and no operating point.
-              ".options method=trap",
+              # singular matrix at the b4 leg's switch and no operating point. There the
+              # sparse solver's gmin and source stepping failed too in the bands with b4
+              # set, so every node gets 1 TOhm to ground, a picoampere at the supply.
+              ".options method=trap rshunt=1e12",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {t_stop:.4e} {settle:.4e} {vco.T_STEP:.4e}",
               f"wrdata {out} " + " ".join(record)]

@@ -60,7 +60,7 @@ Cw2  ckb  vss  5f                                                           ; wi
 
 *---- pulser: pulse = ckb and not(ckb delayed by RC) and en --------------------
 XR3  ckb   y   vss     rppd         w=0.5u l=15.2u  ; 8 kOhm: its spread partly cancels the pump's rppd Gm
-XC4  y     vss         cap_cmim     w=6.5u l=6.5u  ; 63 fF: RC ln2 plus gates ~ 0.61 ns, for a 5 MHz crossover
+XC4  y     vss         cap_cmim     w=6.25u l=6.25u  ; 58 fF: RC ln2 plus gates ~ 0.57 ns, for a 5 MHz crossover
 XM44 yb    y   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; threshold ~ vdd/2 on the RC ramp
 XM45 yb    y   vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM46 pb    ckb pn1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; NAND3, three in series
