@@ -40,7 +40,9 @@ Vlf    lf    0  {v0}
 
 .control
 set num_threads=1
-option method=trap
+* 1 TOhm from every node to ground: at ss and -40 C a pump with twice its tail current
+* stopped the sweep on a step too small at ib_sspd without it.
+option method=trap rshunt=1e12
 
 *---- pin amplitude and delay against the sources at 8 GHz ------------------------
 ac lin 1 8e9 8e9
