@@ -157,29 +157,32 @@ and no block's own jitter is given.
 ### 4.1 Bias
 
 A beta-multiplier (M2 = 8 × M1, Rs of 101 rppd squares, about 5 µA a branch at tt) with a
-start-up branch stays on in standby. Eighteen PMOS legs of 10 µA share seven enables. An
-enable passes the mirror gate line to its legs through an NMOS, or pulls the line to vdd,
-so every leg is off at its source. Each receiving block ends its leg in an NMOS diode, and
-its pin must stay at or below 0.8 V at the highest leg current.
+start-up branch stays on in standby and feeds the CML legs (pump, dividers, filter,
+quad_div and the clock buffers), whose gm·R it holds against their rppd loads. A second
+cell feeds the four legs that set levels: both cores' amplitude loops, the sampler's
+replica and the helper's ramps. It is a Vgs/R reference, a 1 × 4 µm NMOS near its
+zero-temperature-coefficient point over 197 kΩ of rppd, self-biased through its own PMOS
+diode, so its current is flat from -40 to 125 °C. A 0.1 µA sink on the beta multiplier's
+gate starts it. An enable passes a mirror gate line to its legs through an NMOS, or pulls
+the line to vdd, so every leg is off at its source. Each receiving block ends its leg in an
+NMOS diode, and its pin must stay at or below 0.8 V at the highest leg current.
 
-The legs, standby power and start-up are given in the following table
-(`python3 benches/spicerun.py benches/bias_tb.sp --corner C --dir runs/lpf/bias_tb.C`).
-The legs are loaded by stand-in diodes that put the pins at both ends and the middle of
-0.3-0.8 V. Start-up is timed from a 10 µs supply ramp to ib_lpf at 90 % of its final value.
+The two references are given in the following table, at each corner's process, supply and
+passives and at both ends of the temperature range (`python3 benches/spicerun.py
+benches/bias_tb.sp --corner C`, run BT2, schematic).
 
-| figure | tt | ss | ff |
+| leg | tt: 27 / -40 / 125 °C | ss: 125 / -40 °C | ff: -40 / 125 °C |
 |---|---|---|---|
-| leg current, mean (ileg_mean_ua) | 10.2 µA | 12.3 µA | 9.25 µA |
-| leg spread, (max - min)/mean (ileg_spread_pct) | 1.5 % | 3.1 % | 1.2 % |
-| highest pin (vpin_max_v) | 0.681 V | 0.860 V | 0.577 V |
-| standby, every enable low (p_standby_uw) | 14.8 µW | 16.3 µW | 14.8 µW |
-| all legs on (p_on_uw) | 234 µW | 269 µW | 225 µW |
-| off leg (ileg_off_na) | 0.034 nA | 2.31 nA | 0.034 nA |
-| start-up (tstart_us) | 7.62 µs | 7.69 µs | 7.55 µs |
+| flat (vco, sspd, fll) | 10.01 / 10.03 / 10.00 µA | 9.71 / 9.75 µA | 10.38 / 10.33 µA |
+| beta multiplier (CML legs) | 10.16 / 7.74 / 14.52 µA | 12.33 / 6.51 µA | 9.25 / 17.21 µA |
+| bias standby power | 20.8 µW | 21.8 µW | 21.3 µW |
 
-At the four crossings the mean leg is 6.5-16.6 µA. At the crossing of slow MOS with fast
-passives at 125 °C the 0.6u/2u stand-in pushes its pin to 0.94 V and that leg falls 8 %
-short. Start-up works from 1 µs, 10 µs and 200 µs ramps at tt, ss and ff.
+The flat legs move by 0.30, 0.43 and 0.52 % over the temperature range at tt, ss and ff.
+Over process they are 3 % lower at ss and 4 % higher at ff than at tt: ss pairs
+worst-case rppd (+10 %) with a Vgs about 9 % higher, so a MOS voltage over rppd cannot rise
+at ss (`doc/design_notes/bias.md`). At the crossing of slow MOS with fast passives at
+125 °C a beta leg's 0.6u/2u stand-in pushes its pin to 0.94 V and that leg falls 8 % short
+(run XR). Start-up works from 1 µs, 10 µs and 200 µs ramps at tt, ss and ff.
 
 ### 4.2 Reference buffer
 
@@ -364,22 +367,31 @@ converter miscounted there (run XR, `doc/design_notes/dividers.md` section 8).
 
 The PFD and pump are given in the following table. Skews are measured at the PFD's pins,
 positive when ref leads (UP). A dead-zone edge is where the charge a cycle crosses ±5 fC.
+The ramps are mirrors of the flat leg, so the dead zone follows it and not the
+temperature.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| dead zone, UP / DN edge | +61.7 / -60.2 ps | +57.0 / -69.6 ps | +75.6 / -58.0 ps | PF |
 | UP current at out 0.25 / 0.95 V | 2.93 / 1.85 mA | 2.45 / 1.28 mA | 3.36 / 2.44 mA | PF |
 | DN current at out 0.25 / 0.95 V | 1.48 / 2.04 mA | 1.27 / 1.78 mA | 1.54 / 2.18 mA | PF |
 | PFD power at 250 MHz, zero skew | 60.3 µW | 53.2 µW | 68.5 µW | PF |
 | dz_pump power, zero skew | 75.2 µW | 70.2 µW | 80.2 µW | PF |
 | leakage into out, en low | 0.51 nA | 3.29 nA | 0.09 nA | PF |
 
-The dead zone lies beyond T_vco/2 (62.5 ps) on the DN side at ss and on the UP side at ff,
-because the PMOS and NMOS switch paths drift apart over corners (`fll_dead_zone` in
-`signoff/pending`). The model's helper fit at tt put the dead zone at 57.2 / 54.0 ps
-(a fit made before the pulse change). At ff and 125 °C, the model's relock point,
-the bias leg is 17.1 µA and the fitted DN dead zone 4.5 ps (run M), so the helper's
-behaviour at the crossings is still open (section 7).
+The dead zone at the flat leg's own current at each corner's process, supply and passives
+is given in the following table (run PF2, schematic). Every edge lies within T_vco/2
+(62.5 ps) and above the 45 ps that the model's helper fit resolves.
+
+| temperature | tt UP / DN | ss UP / DN | ff UP / DN |
+|---|---|---|---|
+| -40 °C | 53.6 / 54.2 ps | 58.4 / 59.9 ps | 54.3 / 53.6 ps |
+| 27 °C | 52.6 / 52.3 ps | 57.0 / 57.9 ps | 53.7 / 51.8 ps |
+| 125 °C | 53.0 / 50.1 ps | 58.4 / 57.0 ps | 52.7 / 49.9 ps |
+
+The pump currents and powers above are those of run PF; at tt and 27 °C the wider ramps
+leave the pump currents within 1 % (2.744 and 1.966 mA at 0.6 V). Standby leakage into out
+reaches 27.9 nA at tt and 109 nA at ff, both at 125 °C (run PF2), the same as before the
+change. Its effect on the held voltage was not run through the hold bench.
 
 ### 4.7 Clock distribution
 
