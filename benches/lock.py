@@ -410,6 +410,7 @@ def main(argv=None):
     ap.add_argument("--run1-cycles", type=int, help="run 1's cycles, instead of the loop's equations' count")
     ap.add_argument("--run2-cycles", type=int, default=RUN2_CYCLES)
     ap.add_argument("--full", action="store_true", help="whole IP settling on its own (lock-full)")
+    ap.add_argument("--band", type=int, help="preset band code, instead of the corner's PRESET entry")
     a = ap.parse_args(argv)
     corner = a.corner
     run_dir = Path(a.dir)
@@ -417,10 +418,13 @@ def main(argv=None):
     if not spicerun.cells_text(ipdeck.LEAVES).strip() or not spicerun.header_text(corner).strip():
         print("lock: empty header or netlist", file=sys.stderr)
         return 1
-    if corner not in PRESET:
+    if a.band is None and corner not in PRESET:
         print(f"lock: no preset band for corner {corner}", file=sys.stderr)
         return 1
-    band = PRESET[corner]
+    band = PRESET[corner] if a.band is None else a.band
+    if not 0 <= band <= 31:
+        print(f"lock: band {band} is not a code of 0-31", file=sys.stderr)
+        return 1
     f_target = ipdeck.N * ipdeck.F_REF
     start = time.time()
 
