@@ -124,8 +124,8 @@ r11: setup
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 
-#---- each block's shortest bench at the four crossings, two at a time, about 50 minutes --
-crossings: setup
+#---- each block's shortest bench at five crossings, the loop at two, two at a time --
+crossings: setup extracted
 	$(PY) benches/crossings.py --dir runs/crossings --jobs 2
 
 clean:

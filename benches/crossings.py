@@ -9,12 +9,15 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
 
+import fits  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import vco  # noqa: E402
@@ -25,7 +28,7 @@ ROOT = HERE.parent
 #---- crossings -----------------------------------------------------------------
 # X1 and X2 are the slow and fast corners with temperature (and X2's supply) moved to
 # the other end, so each keeps its own corner's passives. X3 and X4 set the passives
-# against the transistors.
+# against the transistors. X5 is the fast corner at 125 C, where the tank swings most.
 CROSSINGS = {
     "X1": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
            "params": {"coil_q": 12}},
@@ -35,7 +38,14 @@ CROSSINGS = {
            "params": {"coil_q": 12}},
     "X4": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
            "params": {"coil_q": 10}},
+    "X5": {"process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+           "params": {"coil_q": 12}},
 }
+
+# The loop runs at X1 and X5 as at-points of the slow and fast corners, because the
+# model and lock benches take the supply and the amplitude loop's preset from the
+# corner's name.
+LOOP_BASE = {"X1": "ss", "X5": "ff"}
 
 #---- bench constants -------------------------------------------------------------
 VCO_BANDS = "0,31"           # fmax at the top of band 0, fmin at the bottom of band 31
@@ -44,6 +54,9 @@ START_VT = 0.6
 START_NS = {"ss": 400, "ff": 300}
 T_VCO_HALF_PS = 62.5         # half a VCO period at 8 GHz
 T_HOLD_PS = 2000.0           # the sampler holds while ref_s is high, half of 4 ns
+F_LOCK = fits.N * fits.F_REF  # the lock bench's 250 MHz reference
+MID_VTUNE = fits.VMID
+MODEL_OPTIONS = ("--jobs", "1", "--full")   # one simulation at a time, every figure at an at-point
 
 #---- requirements --------------------------------------------------------------
 # block, bench, figure, low, high, requirement text; no limits makes a figure information
@@ -107,6 +120,20 @@ CHECKS = [
     ("clock chain", "quad", "slope_mvps", 10.0,  None,  "≥ 10 mV/ps, plan (lane_slope pending)"),
     ("clock chain", "quad", "power_mw",   None,  None,  ""),
     ("standby", "standby", "power_uw",    None,  None,  "≤ 100 µW, row at tt only"),
+    ("loop", "model", "cold_lock_us",     None,  50.0,  "≤ 50 µs at 247, 250, 253 MHz, cold_lock"),
+    ("loop", "model", "bw_mhz",           3.25,  6.75,  "3.25-6.75 MHz at 247, 250, 253 MHz, loop_bandwidth_temp"),
+    ("loop", "model", "pm_deg_247",       55.0,  None,  "≥ 55°, plan"),
+    ("loop", "model", "pm_deg_250",       55.0,  None,  "≥ 55°, plan"),
+    ("loop", "model", "pm_deg_253",       55.0,  None,  "≥ 55°, plan"),
+    ("loop", "model", "relock_us",        None,  2.0,   "≤ 2 µs, relock (row at 125 °C)"),
+    ("loop", "model", "preset_band",      None,  None,  "band nearest mid-vtune on the fitted tank"),
+    ("loop", "lock", "band",              None,  None,  ""),
+    ("loop", "lock", "vtune_lock_v",      None,  None,  ""),
+    ("loop", "lock", "err_ps",            None,  10.0,  "≤ 10 ps, lock_phase (settling run)"),
+    ("loop", "lock", "slips",             None,  0.0,   "0 in each run, lock_count"),
+    ("loop", "lock", "wrong_sign",        None,  0.0,   "0, lock_sign"),
+    ("loop", "lock", "agree_pct",         None,  20.0,  "≤ 20 %, model_agreement"),
+    ("loop", "lock", "power_mw",          None,  None,  "≤ 50 mW, row at tt only"),
 ]
 
 
@@ -127,7 +154,11 @@ def number(value, name):
 
 
 def judge(value, low, high):
-    """'pass' or 'fail' against [low, high], 'info' with no limit; a bad value fails."""
+    """'pass' or 'fail' against [low, high], 'info' with no limit; a bad value fails. A
+    list (a figure printed more than once) fails if any of its values fails."""
+    if isinstance(value, list):
+        verdicts = {judge(v, low, high) for v in value} or {"fail"}
+        return "fail" if "fail" in verdicts else verdicts.pop()
     try:
         x = number(value, "figure")
     except ValueError:
@@ -142,7 +173,12 @@ def judge(value, low, high):
 
 
 def margin(value, low, high):
-    """Distance inside the limits (negative outside); the tighter side counts."""
+    """Distance inside the limits (negative outside); the tighter side counts, and of a
+    list its least."""
+    if isinstance(value, list):
+        if not value:
+            raise ValueError("margin: no values")
+        return min(margin(v, low, high) for v in value)
     x = number(value, "figure")
     sides = [x - low] if low is not None else []
     sides += [high - x] if high is not None else []
@@ -350,9 +386,140 @@ def quad_job(cross, run_dir, done):
     return figs
 
 
+#---- loop benches ----------------------------------------------------------------
+FIT_LINE = re.compile(r"^#\s*fit\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def figure_lists(text):
+    """Every 'name = number' line of a log: a name printed once as its number, a name
+    printed more than once as the list of its values in order."""
+    out = {}
+    for line in text.splitlines():
+        m = spicerun.FIGURE.match(line)
+        if m:
+            out.setdefault(m.group(1), []).append(float(m.group(2)))
+    return {k: v[0] if len(v) == 1 else v for k, v in out.items()}
+
+
+def fitted(text):
+    """The model bench's '# fit name = value' lines as the fitted parameters; a garbled
+    value raises."""
+    out = {}
+    for line in text.splitlines():
+        m = FIT_LINE.match(line.strip())
+        if m:
+            out[m.group(1)] = number(m.group(2), m.group(1))
+    return out
+
+
+TANK_KEYS = [f"vco_q{i}_per_ghz2" for i in range(fits.POLY + 1)] + [
+    "vco_qb1_per_ghz2", "vco_qb2_per_ghz2", "vco_qbx_per_ghz2"]
+
+
+def preset_band(p, f_target=F_LOCK, mid=MID_VTUNE):
+    """(band, vtune) of the band whose lock point on the fitted tank lies nearest
+    mid-vtune, the rule of the lock bench's PRESET table; the lower code on a tie."""
+    missing = [k for k in TANK_KEYS if k not in p]
+    if missing:
+        raise ValueError(f"preset_band: the fit gives no {', '.join(missing)}")
+    best = None
+    for band in range(32):
+        ends = [float(fits.tank_hz(p, band, v)) for v in (0.25, 0.95)]
+        if not all(math.isfinite(f) and f > 0 for f in ends):
+            raise ValueError(f"preset_band: the fitted tank of band {band} gives {ends} Hz")
+        v = fits.lock_vtune(p, band, f_target)
+        if v is not None and (best is None or abs(v - mid) < abs(best[1] - mid)):
+            best = (band, v)
+    if best is None:
+        raise ValueError(f"preset_band: no band reaches {f_target / 1e9:.4g} GHz inside the window")
+    return best
+
+
+def bench_cells(bench, config=ROOT / "signoff" / "sumloc.toml"):
+    """A bench's cells as signoff gives them in SIGNOFF_NETLIST: extracted cells first,
+    then the schematics, in the configuration's order."""
+    data = tomllib.loads(Path(config).read_text())
+    names = next((b["cell"] for b in data.get("bench", []) if b.get("name") == bench), None)
+    if not names:
+        raise ValueError(f"bench_cells: {config} has no bench {bench} with cells")
+    cells = {c["name"]: c for c in data.get("cell", [])}
+    unknown = [n for n in names if n not in cells]
+    if unknown:
+        raise ValueError(f"bench_cells: no cell {', '.join(unknown)} in {config}")
+    drawn = [ROOT / cells[n]["extracted"] for n in names if "extracted" in cells[n]]
+    plain = [ROOT / cells[n]["schematic"] for n in names if "extracted" not in cells[n]]
+    absent = [str(f) for f in drawn + plain if not f.exists()]
+    if absent:
+        raise FileNotFoundError(f"bench_cells: {', '.join(absent)} missing (make layout extracted)")
+    return "\n".join([f"* The cells of bench {bench}"] + [f.read_text() for f in drawn + plain])
+
+
+def loop_header(cross):
+    """The crossing's header, titled as an at-point of its base corner ('* ss temp=-40
+    coil_q=12'), the title that benches/model.py reads."""
+    base = LOOP_BASE[cross]
+    c, b = CROSSINGS[cross], spicerun.corners()[base]
+    for key in ("process", "vdd", "res", "cap", "hbt"):
+        if c.get(key) != b.get(key):
+            raise ValueError(f"loop_header: {cross} differs from {base} in {key}")
+    words = [f"temp={c['temp']:g}"] if c["temp"] != b["temp"] else []
+    own = b.get("params", {})
+    words += [f"{k}={v:g}" for k, v in c.get("params", {}).items() if own.get(k) != v]
+    return spicerun.settings_header(" ".join([base] + words), c)
+
+
+def loop_environment(cross, run_dir, bench):
+    """Header, cells and variables of a loop bench at the crossing, as signoff sets them
+    for a command bench at an at-point."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    c = CROSSINGS[cross]
+    header, cells = run_dir / "header.spice", run_dir / "cells.spice"
+    header.write_text(loop_header(cross))
+    cells.write_text(bench_cells(bench))
+    told = {**{k: v for k, v in c.get("params", {}).items()},
+            **{k: c[k] for k in ("process", "vdd", "temp", "res", "cap", "hbt")},
+            "corner": LOOP_BASE[cross], "seed": "", "dir": run_dir, "netlist": cells, "header": header}
+    return dict(os.environ, OPENBLAS_NUM_THREADS="1",
+                **{f"SIGNOFF_{k.upper()}": str(v) for k, v in told.items()})
+
+
+def loop_run(script, options, cross, run_dir, bench):
+    """A loop bench at the crossing; its figures, a figure printed more than once as a list."""
+    # ngspice lowers the case of the logic's path in the co-simulation model's sim_args,
+    # and Icarus then finds no file and the model runs without its logic.
+    folder = str(Path(run_dir).resolve())
+    if folder != folder.lower():
+        raise ValueError(f"loop_run: {folder} has capitals, which the co-simulation loses")
+    env = loop_environment(cross, run_dir, bench)
+    proc = subprocess.run([sys.executable, str(HERE / script), *options], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    (run_dir / "bench.log").write_text(proc.stdout + proc.stderr)
+    figs = figure_lists(proc.stdout)
+    if proc.returncode != 0:
+        tail = (proc.stderr or proc.stdout).strip().splitlines()[-1:]
+        raise JobFailed(f"{script} exited {proc.returncode}: " + " | ".join(tail), figs)
+    return figs, proc.stdout
+
+
+def model_job(cross, run_dir, done):
+    """benches/model.py at the crossing, and the band that the lock bench presets there."""
+    figs, log = loop_run("model.py", MODEL_OPTIONS, cross, run_dir, "model")
+    band, vtune = preset_band(fitted(log))
+    figs.update({"preset_band": float(band), "preset_vtune_v": vtune})
+    return figs
+
+
+def lock_job(cross, run_dir, done):
+    """benches/lock.py at the crossing, from the band that the model's fitted tank gives."""
+    band = number(done["model"].get("preset_band"), "model preset_band")
+    figs, _ = loop_run("lock.py", ("--band", f"{band:.0f}"), cross, run_dir, "lock")
+    return figs
+
 
 # name, dependencies, run
 JOBS = [
+    ("model", (), model_job),
+    ("lock", ("model",), lock_job),
     ("vco", (), script_job("vco.py", "--bands", VCO_BANDS)),
     ("start", ("vco",), start_job),
     ("standby", (), script_job("standby.py")),
@@ -370,14 +537,28 @@ JOBS = [
     ("quad", ("bias", "vco"), quad_job),
 ]
 
+# jobs at some crossings only, and jobs that run two simulations at a time
+ONLY_AT = {"model": tuple(LOOP_BASE), "lock": tuple(LOOP_BASE)}
+SLOTS = {"lock": 2}
+
+
+def runs_at(name, cross):
+    return cross in ONLY_AT.get(name, CROSSINGS)
+
+
+def slots(name, jobs):
+    return min(SLOTS.get(name, 1), jobs)
+
 
 
 
 #---- runner --------------------------------------------------------------------
 def run_all(crossings, out_dir, jobs, only=None):
-    """Every job at every crossing, dependencies first, jobs at a time."""
+    """Every job at every crossing where it runs, dependencies first, jobs simulations at
+    a time. Jobs start in the table's order, and one that needs more simulations than are
+    free holds back those after it."""
     table = [(c, name, deps, fn) for name, deps, fn in JOBS for c in crossings
-             if only is None or name in only]
+             if (only is None or name in only) and runs_at(name, c)]
     results = {c: {} for c in crossings}
     status = {}
     pending = list(table)
@@ -385,21 +566,22 @@ def run_all(crossings, out_dir, jobs, only=None):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         while pending or running:
             for item in list(pending):
-                if len(running) >= jobs:
-                    break
                 cross, name, deps, fn = item
                 if any((cross, d) not in status for d in deps if any(
                         t[0] == cross and t[1] == d for t in table)):
                     continue
-                pending.remove(item)
                 # a dependency that stopped may still have printed the figures needed
                 failed = [d for d in deps if not results[cross].get(d)]
                 if failed:
+                    pending.remove(item)
                     status[(cross, name)] = {"error": f"not run: {', '.join(failed)} gave no figures",
                                              "minutes": 0.0}
                     results[cross][name] = {}
                     continue
-                run_dir = out_dir / cross / name
+                if sum(slots(n, jobs) for _, n in running.values()) + slots(name, jobs) > jobs:
+                    break
+                pending.remove(item)
+                run_dir = out_dir / cross.lower() / name
                 done = results[cross]
                 print(f"{time.strftime('%H:%M:%S')} start {cross} {name}", flush=True)
                 running[pool.submit(timed, fn, cross, run_dir, done)] = (cross, name)
@@ -427,45 +609,58 @@ def timed(fn, cross, run_dir, done):
 
 
 #---- table ---------------------------------------------------------------------
-def rows(results, crossings):
-    """One row a check: block, bench, figure, value per crossing, requirement, verdicts."""
+def rows(results, crossings, scheduled=None):
+    """One row a check: block, bench, figure, value per crossing, requirement, verdicts.
+    A check covers the crossings where its bench was scheduled (by default, where it
+    runs), and a check of a bench scheduled nowhere has no row."""
+    if scheduled is None:
+        scheduled = {(c, name) for name, _, _ in JOBS for c in crossings if runs_at(name, c)}
     out = []
     for block, bench, figure, low, high, text in CHECKS:
-        values = {c: results.get(c, {}).get(bench, {}).get(figure) for c in crossings}
-        verdicts = {c: judge(values[c], low, high) for c in crossings}
+        here = [c for c in crossings if (c, bench) in scheduled]
+        if not here:
+            continue
+        values = {c: results.get(c, {}).get(bench, {}).get(figure) for c in here}
+        verdicts = {c: judge(values[c], low, high) for c in here}
         limited = low is not None or high is not None
         out.append({"block": block, "bench": bench, "figure": figure, "values": values,
-                    "requirement": text, "verdicts": verdicts,
+                    "requirement": text, "verdicts": verdicts, "low": low, "high": high,
                     "worst": worst(values, low, high) if limited else None})
     return out
 
 
-def cell(value, verdict):
+def cell(value, low, high):
+    """A figure as the table prints it, each value outside its limits marked FAIL."""
+    if isinstance(value, list):
+        return " / ".join(cell(v, low, high) for v in value) if value else "missing"
     try:
         x = number(value, "figure")
     except ValueError:
         return "missing"
     text = f"{x:.4g}"
-    return text if verdict in ("pass", "info") else f"{text} FAIL"
+    return text if judge(x, low, high) in ("pass", "info") else f"{text} FAIL"
 
 
 def markdown(table, crossings, status, commit, minutes):
     lines = [f"benches/crossings.py at commit {commit}, {minutes:.1f} minutes on "
              f"{len(crossings)} crossing(s).", ""]
     for block in dict.fromkeys(r["block"] for r in table):
+        block_rows = [r for r in table if r["block"] == block]
+        columns = [c for c in crossings if any(c in r["values"] for r in block_rows)]
         lines += [f"#### {block}", "",
                   f"The figures of {block} are given in the following table.", "",
-                  "| figure (bench) | " + " | ".join(crossings) + " | requirement | verdict |",
-                  "|---|" + "---|" * len(crossings) + "---|---|"]
-        for r in (r for r in table if r["block"] == block):
+                  "| figure (bench) | " + " | ".join(columns) + " | requirement | verdict |",
+                  "|---|" + "---|" * len(columns) + "---|---|"]
+        for r in block_rows:
             v = list(r["verdicts"].values())
             verdict = "info" if all(x == "info" for x in v) else (
                 "pass" if all(x == "pass" for x in v) else
-                "fail " + ", ".join(c for c in crossings if r["verdicts"][c] == "fail"))
-            if r["worst"] and len(crossings) > 1:
+                "fail " + ", ".join(c for c in r["values"] if r["verdicts"][c] == "fail"))
+            if r["worst"] and len(r["values"]) > 1:
                 verdict += f", worst {r['worst']}"
             lines.append(f"| {r['figure']} ({r['bench']}) | "
-                         + " | ".join(cell(r["values"][c], r["verdicts"][c]) for c in crossings)
+                         + " | ".join(cell(r["values"][c], r["low"], r["high"]) if c in r["values"]
+                                      else "not run" for c in columns)
                          + f" | {r['requirement']} | {verdict} |")
         lines.append("")
     lines += ["#### runs", "", "The runs are given in the following table, in minutes of wall time.", "",
@@ -500,6 +695,9 @@ def main(argv=None):
     only = None
     if a.only:
         only = set(a.only.split(","))
+        unknown = only - {name for name, _, _ in JOBS}
+        if unknown:
+            ap.error(f"unknown job {sorted(unknown)}")
         deps = {name: d for name, d, _ in JOBS}
         for name in list(only):
             only |= set(deps.get(name, ()))
@@ -511,9 +709,7 @@ def main(argv=None):
     t0 = time.time()
     results, status = run_all(crossings, out_dir, a.jobs, only)
     minutes = (time.time() - t0) / 60
-    table = rows(results, crossings)
-    if only:
-        table = [r for r in table if r["bench"] in only]
+    table = rows(results, crossings, set(status))
     commit = commit_name()
     text = markdown(table, crossings, status, commit, minutes)
     (out_dir / "results.md").write_text(text)
@@ -536,10 +732,11 @@ def table_again(path):
     status = {tuple(k.split(" ", 1)): v for k, v in data["runs"].items()}
     results = {c: {b: derived(b, f) for b, f in data["figures"][c].items()} for c in crossings}
     commit = data.get("commit", "not recorded")
-    text = markdown(rows(results, crossings), crossings, status, commit, data["minutes"])
+    table = rows(results, crossings, set(status))
+    text = markdown(table, crossings, status, commit, data["minutes"])
     (path.parent / "results.md").write_text(text)
     print(text)
-    return verdict_code(rows(results, crossings), status)
+    return verdict_code(table, status)
 
 
 if __name__ == "__main__":

@@ -3,12 +3,16 @@
 #-------------------------------------------------------------------------------
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import crossings  # noqa: E402
+import lock  # noqa: E402
+import model  # noqa: E402
 import spicerun  # noqa: E402
 
 
@@ -173,3 +177,261 @@ def test_table_again_garbled_record_fails(tmp_path):
     path.write_text("{\"crossings\": ")
     with pytest.raises(ValueError):
         crossings.table_again(path)
+
+
+#---- X5 and the loop's headers -----------------------------------------------------
+def test_x5_is_the_fast_corner_at_125c():
+    x5 = crossings.header_of("X5").splitlines()
+    assert x5[0] == "* X5"
+    assert any(l.endswith("cornerMOSlv.lib mos_ff") for l in x5)
+    assert any(l.endswith("cornerRES.lib res_bcs") for l in x5)
+    assert any(l.endswith("cornerCAP.lib cap_bcs") for l in x5)
+    assert any(l.endswith("cornerHBT.lib hbt_bcs") for l in x5)
+    assert ".temp 125" in x5 and ".param vdd=1.26" in x5 and ".param coil_q=12" in x5
+
+
+def test_loop_headers_are_at_points_that_the_model_bench_reads():
+    x1 = crossings.loop_header("X1")
+    x5 = crossings.loop_header("X5")
+    assert x1.splitlines()[0] == "* ss temp=-40 coil_q=12"
+    assert x5.splitlines()[0] == "* ff temp=125"
+    assert model.at_settings(x1) == {"temp": -40.0, "coil_q": 12.0}
+    assert model.at_settings(x5) == {"temp": 125.0}
+    assert x1.splitlines()[1:] == crossings.header_of("X1").splitlines()[1:]
+    assert x5.splitlines()[1:] == crossings.header_of("X5").splitlines()[1:]
+
+
+def test_loop_header_refuses_a_crossing_off_its_corner(monkeypatch):
+    monkeypatch.setitem(crossings.LOOP_BASE, "X3", "ss")    # best-case passives on ss
+    with pytest.raises(ValueError):
+        crossings.loop_header("X3")
+    monkeypatch.setitem(crossings.LOOP_BASE, "X2", "ff")    # 1.14 V on ff
+    with pytest.raises(ValueError):
+        crossings.loop_header("X2")
+
+
+def test_loop_environment_as_signoff_sets_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "bench_cells", lambda bench: f"* cells of {bench}\n")
+    env = crossings.loop_environment("X1", tmp_path, "lock")
+    assert env["SIGNOFF_CORNER"] == "ss" and env["SIGNOFF_PROCESS"] == "ss"
+    assert env["SIGNOFF_TEMP"] == "-40" and env["SIGNOFF_VDD"] == "1.14"
+    assert env["SIGNOFF_COIL_Q"] == "12" and env["SIGNOFF_RES"] == "wcs"
+    assert env["SIGNOFF_DIR"] == str(tmp_path)
+    assert Path(env["SIGNOFF_HEADER"]).read_text() == crossings.loop_header("X1")
+    assert Path(env["SIGNOFF_NETLIST"]).read_text() == "* cells of lock\n"
+
+
+#---- the bench's cells -----------------------------------------------------------
+def cell_config(tmp_path, with_drawn=True):
+    files = {}
+    for name in ("bias", "quad_div", "quad_div_drawn"):
+        files[name] = tmp_path / f"{name}.sp"
+        files[name].write_text(f"* {name}\n")
+    if not with_drawn:
+        files["quad_div_drawn"].unlink()
+    config = tmp_path / "c.toml"
+    config.write_text(f"""
+[[cell]]
+name = "bias"
+schematic = "{files['bias']}"
+[[cell]]
+name = "quad_div"
+schematic = "{files['quad_div']}"
+extracted = "{files['quad_div_drawn']}"
+[[bench]]
+name = "model"
+cell = ["bias", "quad_div"]
+""")
+    return config
+
+
+def test_bench_cells_put_the_extracted_divider_first(tmp_path):
+    text = crossings.bench_cells("model", cell_config(tmp_path))
+    lines = [l for l in text.splitlines() if l]
+    assert lines == ["* The cells of bench model", "* quad_div_drawn", "* bias"]
+
+
+def test_bench_cells_missing_bench_or_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        crossings.bench_cells("lock", cell_config(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        crossings.bench_cells("model", cell_config(tmp_path, with_drawn=False))
+
+
+def test_bench_cells_of_the_project_hold_the_drawn_divider():
+    data = crossings.tomllib.loads((crossings.ROOT / "signoff" / "sumloc.toml").read_text())
+    cells = {c["name"]: c for c in data["cell"]}
+    assert cells["quad_div"]["extracted"] == "build/extracted/quad_div_merged.spice"
+    assert {"model", "lock"} <= {b["name"] for b in data["bench"]}
+
+
+#---- figures of the loop benches ---------------------------------------------------
+MODEL_LOG = """# corner ss at -40 C; figures from the phase-domain model fitted to the schematic
+# fit vco_q0_per_ghz2 = 0.0156
+cold_lock_us = 21.5
+# 247 MHz: band 9, vtune 0.5800 V, Kvco 350.0 MHz/V
+bw_mhz = 4.81
+pm_deg_247 = 60.10
+cold_lock_us = 19.250
+bw_mhz = 4.9
+cold_lock_us = nan
+relock_us = 1.2
+"""
+
+
+def test_figure_lists_keep_every_value_in_order():
+    figs = crossings.figure_lists(MODEL_LOG)
+    assert figs["cold_lock_us"] == [21.5, 19.25]       # the garbled third is no figure
+    assert figs["bw_mhz"] == [4.81, 4.9]
+    assert figs["pm_deg_247"] == 60.1 and figs["relock_us"] == 1.2
+    assert "vco_q0_per_ghz2" not in figs
+
+
+def test_fitted_reads_the_fit_lines_and_fails_a_garbled_one():
+    assert crossings.fitted(MODEL_LOG) == {"vco_q0_per_ghz2": 0.0156}
+    with pytest.raises(ValueError):
+        crossings.fitted("# fit vco_q1_per_ghz2 = 1.2e-3x\n")
+    with pytest.raises(ValueError):
+        crossings.fitted("# fit vco_q1_per_ghz2 = nan\n")
+
+
+def test_lists_judged_by_their_worst_value_in_both_orders():
+    assert crossings.judge([30.0, 55.0], None, 50.0) == "fail"
+    assert crossings.judge([55.0, 30.0], None, 50.0) == "fail"
+    assert crossings.judge([30.0, 45.0], None, 50.0) == "pass"
+    assert crossings.judge([3.0, 7.0], 3.25, 6.75) == "fail"
+    assert crossings.judge([4.0, 5.0], None, None) == "info"
+    assert crossings.judge([], None, 50.0) == "fail"
+    assert crossings.judge([30.0, "x"], None, 50.0) == "fail"
+    assert crossings.margin([40.0, 45.0, 30.0], None, 50.0) == pytest.approx(5.0)
+    assert crossings.worst({"X1": [40.0, 45.0], "X5": [20.0, 55.0]}, None, 50.0) == "X5"
+    assert crossings.worst({"X5": [20.0, 55.0], "X1": [40.0, 45.0]}, None, 50.0) == "X5"
+    assert crossings.worst({"X1": [4.0, 6.5], "X5": [3.4, 5.0]}, 3.25, 6.75) == "X5"
+    assert crossings.worst({"X5": [3.4, 5.0], "X1": [4.0, 6.5]}, 3.25, 6.75) == "X5"
+
+
+def test_cell_marks_each_value_of_a_list():
+    assert crossings.cell([21.5, 60.0, 19.25], None, 50.0) == "21.5 / 60 FAIL / 19.25"
+    assert crossings.cell([], None, 50.0) == "missing"
+    assert crossings.cell(None, None, 50.0) == "missing"
+
+
+#---- preset band ------------------------------------------------------------------
+def tank(offset, per_band=0.0002, slope=-0.001):
+    """A fitted tank whose band b locks at 8 GHz at x = (slope_b)(b - offset), vtune
+    0.6 + 0.35 x."""
+    p = {k: 0.0 for k in crossings.TANK_KEYS}
+    p.update({"vco_q0_per_ghz2": 1 / 64 - per_band * offset, "vco_q1_per_ghz2": slope,
+              "vco_qb1_per_ghz2": per_band, "vco_vmid_v": 0.6, "vco_vhalf_v": 0.35})
+    return p
+
+
+def test_preset_band_known_answers_both_sides():
+    band, v = crossings.preset_band(tank(7.3))         # band 7 at 0.579 V, 8 at 0.649 V
+    assert band == 7 and v == pytest.approx(0.579, abs=1e-4)
+    band, v = crossings.preset_band(tank(7.7))         # band 7 at 0.551 V, 8 at 0.621 V
+    assert band == 8 and v == pytest.approx(0.621, abs=1e-4)
+
+
+def test_preset_band_skips_bands_that_do_not_reach():
+    # 1.75 V a band: only band 7 locks inside 0.25-0.95 V
+    band, v = crossings.preset_band(tank(7.1, slope=-0.00004))
+    assert band == 7 and v == pytest.approx(0.425, abs=1e-4)
+    with pytest.raises(ValueError):
+        crossings.preset_band(tank(60.0))
+
+
+def test_preset_band_garbled_tank_fails():
+    with pytest.raises(ValueError):
+        crossings.preset_band(tank(100.0))            # q below zero: no frequency
+    p = tank(7.3)
+    p["vco_q2_per_ghz2"] = float("nan")
+    with pytest.raises(ValueError):
+        crossings.preset_band(p)
+
+
+def test_preset_band_missing_fit_fails():
+    p = tank(7.3)
+    del p["vco_qb1_per_ghz2"]
+    with pytest.raises(ValueError):
+        crossings.preset_band(p)
+
+
+def test_model_job_gives_the_lock_bench_its_band(monkeypatch, tmp_path):
+    p = tank(11.6)
+    log = "\n".join(f"# fit {k} = {v:.6g}" for k, v in p.items()) + "\ncold_lock_us = 20.1\n"
+    monkeypatch.setattr(crossings, "loop_run", lambda *a: (crossings.figure_lists(log), log))
+    figs = crossings.model_job("X1", tmp_path, {})
+    assert figs["preset_band"] == 12.0 and figs["cold_lock_us"] == 20.1
+    assert figs["preset_vtune_v"] == pytest.approx(0.6 + 0.07 * 0.4, abs=1e-3)
+
+
+def test_lock_job_without_a_band_fails_before_running(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "loop_run", lambda *a: pytest.fail("ran without a band"))
+    with pytest.raises(ValueError):
+        crossings.lock_job("X1", tmp_path, {"model": {"cold_lock_us": 20.0}})
+    with pytest.raises(ValueError):
+        crossings.lock_job("X1", tmp_path, {"model": {"preset_band": "x"}})
+
+
+def test_lock_bench_refuses_a_band_off_the_code(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert lock.main(["--corner", "ss", "--band", "32", "--dir", str(tmp_path)]) == 1
+    assert lock.main(["--corner", "ss", "--band", "-1", "--dir", str(tmp_path)]) == 1
+    with pytest.raises(SystemExit):
+        lock.main(["--corner", "ss", "--band", "x", "--dir", str(tmp_path)])
+
+
+#---- loop rows and the runner ------------------------------------------------------
+def test_loop_rows_cover_x1_and_x5_alone():
+    results = {"X1": {"model": {"cold_lock_us": [21.0, 19.0, 60.0]}},
+               "X2": {"vco": {"stress_v": 1.5}},
+               "X5": {"model": {"cold_lock_us": [18.0, 17.0, 16.0]}}}
+    table = crossings.rows(results, ["X1", "X2", "X5"])
+    row = next(r for r in table if r["figure"] == "cold_lock_us")
+    assert list(row["values"]) == ["X1", "X5"]
+    assert row["verdicts"] == {"X1": "fail", "X5": "pass"} and row["worst"] == "X1"
+    text = crossings.markdown(table, ["X1", "X2", "X5"], {}, "abc1234", 1.0)
+    assert "| cold_lock_us (model) | 21 / 19 / 60 FAIL | 18 / 17 / 16 | ≤ 50 µs at 247, 250, 253 MHz, cold_lock | fail X1, worst X1 |" in text
+    assert "| figure (bench) | X1 | X5 | requirement | verdict |" in text
+
+
+def test_rows_of_a_bench_not_scheduled_are_left_out():
+    results = {"X1": {"vco": {"stress_v": 1.4}}}
+    table = crossings.rows(results, ["X1"], {("X1", "vco")})
+    assert {r["bench"] for r in table} == {"vco"}
+
+
+def test_runner_never_runs_more_simulations_than_slots(monkeypatch, tmp_path):
+    active, peak, order = [0], [0], []
+    guard = threading.Lock()
+
+    def job(name, need):
+        def run(cross, run_dir, done):
+            with guard:
+                active[0] += need
+                peak[0] = max(peak[0], active[0])
+                order.append(f"{cross} {name}")
+            time.sleep(0.05)
+            with guard:
+                active[0] -= need
+            return {"x": 1.0}
+        return run
+
+    monkeypatch.setattr(crossings, "JOBS", [("model", (), job("model", 1)),
+                                            ("lock", ("model",), job("lock", 2)),
+                                            ("vco", (), job("vco", 1)),
+                                            ("bias", (), job("bias", 1))])
+    results, status = crossings.run_all(["X1", "X2", "X5"], tmp_path, 2)
+    assert peak[0] == 2
+    assert set(status) == {("X1", "model"), ("X5", "model"), ("X1", "lock"), ("X5", "lock"),
+                           ("X1", "vco"), ("X2", "vco"), ("X5", "vco"),
+                           ("X1", "bias"), ("X2", "bias"), ("X5", "bias")}
+    assert order.index("X1 lock") < order.index("X1 vco")  # the loop goes first
+
+
+def test_loop_run_refuses_a_folder_with_capitals(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *a, **k: pytest.fail("ran"))
+    with pytest.raises(ValueError):
+        crossings.loop_run("model.py", (), "X5", tmp_path / "X5" / "model", "model")
