@@ -1,20 +1,23 @@
 # Design notes: crossings
 
-Each block's shortest bench is run once, outside CI, at four crossings of the
-specification's ranges of process, supply, temperature, passives and coil Q. `make
-crossings` runs them through `benches/crossings.py`, two simulations at a time, and writes
-the figures and their verdicts to `runs/crossings/results.md` and `results.json`. Every
-figure here comes from the schematic (the `ip/` netlists with junction areas and estimated
-wire loads, quad_div as its schematic), and none is jitter or phase noise. No circuit was
-changed for these runs.
+Each block's shortest bench is run once, outside CI, at five crossings of the
+specification's ranges of process, supply, temperature, passives and coil Q, and the loop
+at two of them. `make crossings` runs them through `benches/crossings.py`, two
+simulations at a time, and writes the figures and their verdicts to
+`runs/crossings/results.md` and `results.json`. The block figures come from the schematic
+(the `ip/` netlists with junction areas and estimated wire loads, quad_div as its
+schematic). The loop's figures come from the model fitted to the schematic and from the
+lock bench on the schematic, both with quad_div as its extracted layout. None is jitter
+or phase noise. No circuit was changed for these runs.
 
 ## 1 Crossings
 
-The four crossings are given in the following table. X1 and X2 are the slow and fast
+The five crossings are given in the following table. X1 and X2 are the slow and fast
 corners with the temperature moved to the other end of the range (and for X2 the supply to
 its low end), so each keeps its own corner's passives. X3 and X4 set the passives against
-the transistors. The coil's Q follows the temperature at X1 and X2 and the passives at X3
-and X4.
+the transistors. X5 is the fast corner at 125 °C, where the tank's swing and stress are
+largest. The coil's Q follows the temperature at X1 and X2 and the passives at X3, X4 and
+X5.
 
 | crossing | MOS | vdd | temperature | rppd, cap_cmim, hbt | coil Q |
 |---|---|---|---|---|---|
@@ -22,6 +25,7 @@ and X4.
 | X2, fast and hot at low supply | ff | 1.14 V | 125 °C | best case | 10 |
 | X3, slow MOS with fast passives | ss | 1.14 V | 125 °C | best case | 12 |
 | X4, fast MOS with slow passives | ff | 1.26 V | -40 °C | worst case | 10 |
+| X5, fast and hot | ff | 1.26 V | 125 °C | best case | 12 |
 
 The crossings are defined in the script's own table, not in the locked limits. Their
 headers come from `spicerun.settings_header`, and `benches/spicerun.py` takes the same
@@ -46,6 +50,8 @@ after their title line, as spicerun gives it.
 | pfd, dz_pump | `pfd_tb.sp` | leg of the crossing |
 | quad_div, pre_buf, clk_buf | `quad_tb.sp` | core B's amplitude and legs of the crossing |
 | whole IP in standby | `standby.py` | as at a corner |
+| loop | `model.py --jobs 1 --full` | X1 and X5, cold locks at 247, 250 and 253 MHz, crossover at each, relock |
+| loop | `lock.py --band B` | X1 and X5, the two-run form from the crossing's preset band B |
 
 The benches with ideal 10 µA legs get the crossing's legs in their place. The vco bench's
 own bias run gives the legs into the receiving diodes of the core, detector, divider and
@@ -56,13 +62,31 @@ coil's Q, and neither is the crossing's own amplitude. At a crossing div_tb is t
 driven with half the vco bench's smallest differential amplitude a side (still through
 140 Ω), and quad_tb with that amplitude as core B's.
 
+The loop benches run at X1 and X5 as signoff runs a command bench at an at-point of the
+slow and fast corners. Each reads a header titled as that at-point (`* ss temp=-40
+coil_q=12`, `* ff temp=125`) through `SIGNOFF_HEADER` and the bench's cells through
+`SIGNOFF_NETLIST`, with quad_div as its extracted layout
+(`build/extracted/quad_div_merged.spice`, made by `make layout extracted`), and works in
+`SIGNOFF_DIR`. Both benches take the supply and the amplitude loop's integrator preset from
+the corner's name, so a loop crossing keeps its corner's process, supply and passives and
+differs from it in temperature and coil Q alone. The model bench runs one simulation at a
+time, and `--full` makes it run the cold locks and the relock at an at-point. The lock
+bench presets the band whose lock point at 8 GHz on the model's fitted tank lies nearest
+mid-vtune (0.6 V), the rule of its PRESET table at the corners, and moves one band itself
+when the lock falls outside 0.45-0.75 V. Its two runs take two simulations, so it runs
+alone. The run folders are in lower case, because ngspice lowers the case of the logic's
+path in the co-simulation model and the model then runs without its logic (section 4.8).
+
 The requirements come from three sources. The oscillator's range and stress, the divider
 range and the quadrature spacing are the specification's rows. The phase margin, droop
 budget, dead zone (T_vco/2 at 8 GHz), wake time and lane slope are the plan's. The rest are
 the blocks' own: a bias pin at or below 0.8 V, clk_ctrl at f_ref/4 in both modes, the
 pump pulse over before the hold ends (ref_s high for 2 ns), at least 1 mA from the FLL pump,
-and a lane swing of 100 mV, below which the quadrature bench reports no spacing. Power
-budgets and the power rows hold at tt, so power is given as information.
+and a lane swing of 100 mV, below which the quadrature bench reports no spacing. The
+loop's rows are the specification's (cold_lock, loop_bandwidth_temp, relock, lock_phase,
+lock_count, lock_sign, model_agreement) and its phase margin the plan's. The relock row
+holds at 125 °C, and X1 is held to the same 2 µs. Power budgets and the power rows hold at
+tt, so power is given as information.
 
 ## 3 Results
 
@@ -350,6 +374,20 @@ plan's 10 mV/ps, as at the corners (`lane_slope` in `signoff/pending`).
   chirp, and prints no div_margin_ghz. The crossings keep its earlier figures and fail the
   margin as missing.
 
+### 4.8 The model's logic lost in a folder with capitals
+
+The model's cold and relock runs co-simulate the logic, whose compiled file ngspice passes
+to Icarus through the model's `sim_args`, and ngspice lowers that path's case. In the
+first trial at X5 (run T1, folder `runs/trial_x5/X5/model`) Icarus found no `ctl.vvp`, so
+the logic stayed at its initial state. The bench still ran to its end and printed
+relock_us = 6, the span of a run that never locked, with the error written only to the
+run's `loop_model.log`. With the folder in lower case (run T2) the relock took 0.24 µs.
+
+- Cause: a mixed-case run folder, which signoff avoids by linking the file beside the deck.
+- Fix here: the crossings run in lower-case folders and refuse a folder with capitals.
+- Proposed mend: the scenario fails a run whose log says that an input file could not
+  be opened.
+
 ## 5 Runs
 
 The runs of this note are given in the following table.
@@ -366,6 +404,8 @@ The runs of this note are given in the following table.
 | DS4 | XR's X1 sspd netlist, a `uic` transient to 40 ns, then `.nodeset` at its last point, by hand (10 µA and 6.46 µA legs) | 365ddb6 |
 | LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
 | BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
+| T1 | X5 model bench alone, `crossings.main(['--crossings', 'X5', '--only', 'model', '--dir', 'runs/trial_x5', '--jobs', '1'])` with MODEL_OPTIONS set to `--jobs 1` (the landed model bench has no `--full`), in a folder `X5` | 4f78681 with the crossings code of 7ea7ec4 |
+| T2 | T1 again in a folder `x5` (3.4 minutes) | 7ea7ec4 less its capitals check |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
