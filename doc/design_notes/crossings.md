@@ -404,8 +404,8 @@ The runs of this note are given in the following table.
 | DS4 | XR's X1 sspd netlist, a `uic` transient to 40 ns, then `.nodeset` at its last point, by hand (10 µA and 6.46 µA legs) | 365ddb6 |
 | LT | `python3 benches/spicerun.py benches/lpf_tb.sp --corner tt`, as committed and with the sweep to 10 GHz | efc113a |
 | BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
-| T1 | X5 model bench alone, `crossings.main(['--crossings', 'X5', '--only', 'model', '--dir', 'runs/trial_x5', '--jobs', '1'])` with MODEL_OPTIONS set to `--jobs 1` (the landed model bench has no `--full`), in a folder `X5` | 4f78681 with the crossings code of 7ea7ec4 |
-| T2 | T1 again in a folder `x5` (3.4 minutes) | 7ea7ec4 less its capitals check |
+| T1 | X5 model bench alone, `crossings.main(['--crossings', 'X5', '--only', 'model', '--dir', 'runs/trial_x5', '--jobs', '1'])` with MODEL_OPTIONS set to `--jobs 1` (the landed model bench has no `--full`), in a folder `X5` | 4f78681 with the crossings code of 7ea7ec4 before its lower-case folders |
+| T2 | T1 again in a folder `x5` (3.4 minutes) | 4f78681 with the crossings code of 7ea7ec4 |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
