@@ -127,6 +127,7 @@ CHECKS = [
     ("loop", "model", "pm_deg_253",       55.0,  None,  "≥ 55°, plan"),
     ("loop", "model", "relock_us",        None,  2.0,   "≤ 2 µs, relock (row at 125 °C)"),
     ("loop", "model", "preset_band",      None,  None,  "band nearest mid-vtune on the fitted tank"),
+    ("loop", "model", "preset_vtune_v",   None,  None,  ""),
     ("loop", "lock", "band",              None,  None,  ""),
     ("loop", "lock", "vtune_lock_v",      None,  None,  ""),
     ("loop", "lock", "err_ps",            None,  10.0,  "≤ 10 ps, lock_phase (settling run)"),

@@ -406,6 +406,7 @@ The runs of this note are given in the following table.
 | BP | `vco.bias_deck` at X2 and X3 through `spicerun.run`, with every pin voltage printed, by hand | d7537cc |
 | T1 | X5 model bench alone, `crossings.main(['--crossings', 'X5', '--only', 'model', '--dir', 'runs/trial_x5', '--jobs', '1'])` with MODEL_OPTIONS set to `--jobs 1` (the landed model bench has no `--full`), in a folder `X5` | 4f78681 with the crossings code of 7ea7ec4 before its lower-case folders |
 | T2 | T1 again in a folder `x5` (3.4 minutes) | 4f78681 with the crossings code of 7ea7ec4 |
+| T3 | `python3 benches/crossings.py --crossings X5 --only model --dir runs/trial_full --jobs 1` (5.0 minutes) | 41da1bb |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
