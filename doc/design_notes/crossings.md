@@ -244,6 +244,23 @@ The figures of standby are given in the following table.
 |---|---|---|---|---|---|---|
 | power_uw (standby) | 38.17 | 145.3 | 74.65 | 49.44 | ≤ 100 µW, row at tt only | info |
 
+### 3.12 loop at X5 on the beta multiplier's legs
+
+Before the temperature-flat reference, the model bench at X5 (run T3, commit 41da1bb)
+gives the figures in the following table. The bias block's leg there is 17.1 µA, the
+tank's amplitude 0.97 V and the detector's gain -28.9 mV/ps, so the loop crosses over
+above its range at every reference frequency.
+
+| figure (bench) | X5 | requirement | verdict |
+|---|---|---|---|
+| cold_lock_us (model) | 19.74 / 19.5 / 19.02 | ≤ 50 µs at 247, 250, 253 MHz, cold_lock | pass |
+| bw_mhz (model) | 6.998 FAIL / 8.035 FAIL / 8.381 FAIL | 3.25-6.75 MHz at 247, 250, 253 MHz, loop_bandwidth_temp | fail X5 |
+| pm_deg_247 (model) | 61.61 | ≥ 55°, plan | pass |
+| pm_deg_250 (model) | 60.76 | ≥ 55°, plan | pass |
+| pm_deg_253 (model) | 60.41 | ≥ 55°, plan | pass |
+| relock_us (model) | 0.244 | ≤ 2 µs, relock (row at 125 °C) | pass |
+| preset_band (model) | 20 | band nearest mid-vtune on the fitted tank | info |
+
 ## 4 Failures
 
 No circuit is mended here. Each failure is given with what was seen, its likely cause and
