@@ -67,6 +67,11 @@ CHECKS = [
     ("bias", "bias", "ileg_spread_pct",   None,  None,  ""),
     ("bias", "bias", "vpin_max_v",        None,  0.8,   "≤ 0.8 V, receiving pin at the highest leg (block)"),
     ("bias", "bias", "start_share",       0.9,   1.1,   "0.9-1.1, started leg over its operating point"),
+    ("bias", "bias", "flat_mean_ua",      None,  None,  "10 µA nominal, flat legs"),
+    ("bias", "bias", "flat_min_ua",       None,  None,  ""),
+    ("bias", "bias", "flat_max_ua",       None,  None,  ""),
+    ("bias", "bias", "flat_spread_pct",   None,  None,  ""),
+    ("bias", "bias", "flat_start_share",  0.9,   1.1,   "0.9-1.1, started flat leg over its operating point"),
     ("bias", "bias", "p_standby_uw",      None,  None,  "budget ≤ 30 µW at tt"),
     ("refbuf", "sspd", "clk_ctrl_ns",     15.5,  16.5,  "16 ± 0.5 ns, f_ref/4"),
     ("refbuf", "sspd", "clk_ctrl_sb_ns",  15.5,  16.5,  "16 ± 0.5 ns, f_ref/4 in standby"),
@@ -214,6 +219,8 @@ def derived(bench, figs):
 
     if bench == "bias" and have("istart_ua", "ileg_mean_ua"):
         out["start_share"] = figs["istart_ua"] / figs["ileg_mean_ua"]
+    if bench == "bias" and have("istart_flat_ua", "flat_mean_ua"):
+        out["flat_start_share"] = figs["istart_flat_ua"] / figs["flat_mean_ua"]
     if bench == "sspd" and have("pulse_delay_ps", "pulse_width_ps"):
         out["pulse_end_ps"] = figs["pulse_delay_ps"] + figs["pulse_width_ps"]
     if bench == "lpf" and have("th_lo_v", "th_hi_v", "p01_v", "p11_v"):
@@ -344,12 +351,15 @@ def start_job(cross, run_dir, done):
     return figs
 
 
-def legs_from(bias_names=(), vco_names=None):
-    """Source lines fed with the crossing's bias legs: the bias bench's mean, or the vco
-    bench's own leg into that block's receiving diode."""
+def legs_from(bias_names=(), vco_names=None, flat_names=()):
+    """Source lines fed with the crossing's bias legs: the bias bench's mean beta or flat
+    leg, or the vco bench's own leg into that block's receiving diode."""
     def pick(done):
-        mean = number(done["bias"].get("ileg_mean_ua"), "bias ileg_mean_ua") * 1e-6
-        out = {n: mean for n in bias_names}
+        out = {}
+        for names, fig in ((bias_names, "ileg_mean_ua"), (flat_names, "flat_mean_ua")):
+            if names:
+                mean = number(done["bias"].get(fig), f"bias {fig}") * 1e-6
+                out.update({n: mean for n in names})
         for n, fig in (vco_names or {}).items():
             out[n] = number(done["vco"].get(fig), f"vco {fig}") * 1e-6
         return out
@@ -532,7 +542,8 @@ JOBS = [
     ("hold", (), deck_job("hold_tb.sp")),
     ("sspd", ("bias", "vco"), deck_job("sspd_tb.sp", legs=legs_from(["iibp"], {"iibs": "ib_sspd_ua"}))),
     ("pump", ("bias",), deck_job("sspd_pump_tb.sp", legs=legs_from(["iib"]))),
-    ("pfd", ("bias",), deck_job("pfd_tb.sp", legs=legs_from(["iib"]))),
+    # the pfd bench's leg feeds dz_pump, whose ib_fll is a flat leg
+    ("pfd", ("bias",), deck_job("pfd_tb.sp", legs=legs_from(flat_names=["iib"]))),
     ("div_fmax", ("vco",), div_job("fmax_ghz")),
     ("div_fmin", ("vco",), div_job("fmin_ghz")),
     ("quad", ("bias", "vco"), quad_job),

@@ -435,3 +435,20 @@ def test_loop_run_refuses_a_folder_with_capitals(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", lambda *a, **k: pytest.fail("ran"))
     with pytest.raises(ValueError):
         crossings.loop_run("model.py", (), "X5", tmp_path / "X5" / "model", "model")
+
+
+#---- flat legs ---------------------------------------------------------------------
+def test_legs_from_feeds_beta_and_flat_legs_apart():
+    done = {"bias": {"ileg_mean_ua": 6.5, "flat_mean_ua": 9.75}, "vco": {"ib_sspd_ua": 9.8}}
+    legs = crossings.legs_from(["iibp"], {"iibs": "ib_sspd_ua"}, ["iib"])(done)
+    assert legs == pytest.approx({"iibp": 6.5e-6, "iibs": 9.8e-6, "iib": 9.75e-6})
+    with pytest.raises(ValueError):
+        crossings.legs_from(flat_names=["iib"])({"bias": {"ileg_mean_ua": 6.5}})
+
+
+def test_derived_flat_start_share():
+    out = crossings.derived("bias", {"istart_flat_ua": 9.0, "flat_mean_ua": 10.0,
+                                     "istart_ua": 12.0, "ileg_mean_ua": 10.0})
+    assert out["flat_start_share"] == pytest.approx(0.9)
+    assert out["start_share"] == pytest.approx(1.2)
+    assert "flat_start_share" not in crossings.derived("bias", {"istart_flat_ua": 9.0})
