@@ -271,19 +271,11 @@ def header_of(cross):
     return spicerun.settings_header(cross, CROSSINGS[cross])
 
 
-def replace_once(text, old, new):
-    if text.count(old) != 1:
-        raise ValueError(f"replace_once: {text.count(old)} copies of {old!r}")
-    return text.replace(old, new)
-
-
-def deck_job(deck, values=None, legs=None, edit=None):
+def deck_job(deck, values=None, legs=None):
     """A plain deck through spicerun's render and run, at the crossing's header."""
     def run(cross, run_dir, done):
         body = spicerun.render((HERE / deck).read_text(), run_dir,
                                values(done) if callable(values) else (values or {}))
-        if edit:
-            body = edit(body)
         if legs:
             body = with_legs(body, legs(done))
         title, _, rest = body.partition("\n")
@@ -535,10 +527,7 @@ JOBS = [
     ("start", ("vco",), start_job),
     ("standby", (), script_job("standby.py")),
     ("bias", (), deck_job("bias_tb.sp")),
-    # The ripple pole lies near 1.8 GHz since the bench's varactor stand-in became 0.1 pF,
-    # past the sweep's 1 GHz end, so its 3 dB read fails at every corner: swept to 10 GHz.
-    ("lpf", (), deck_job("lpf_tb.sp", edit=lambda t: replace_once(t, "ac dec 200 10k 1g",
-                                                                  "ac dec 200 10k 10g"))),
+    ("lpf", (), deck_job("lpf_tb.sp")),
     ("hold", (), deck_job("hold_tb.sp")),
     ("sspd", ("bias", "vco"), deck_job("sspd_tb.sp", legs=legs_from(["iibp"], {"iibs": "ib_sspd_ua"}))),
     ("pump", ("bias",), deck_job("sspd_pump_tb.sp", legs=legs_from(["iib"]))),
@@ -718,11 +707,11 @@ def main(argv=None):
 
     for c in crossings:
         (out_dir / f"{c}_header.sp").write_text(header_of(c))
+    commit = commit_name()
     t0 = time.time()
     results, status = run_all(crossings, out_dir, a.jobs, only)
     minutes = (time.time() - t0) / 60
     table = rows(results, crossings, set(status))
-    commit = commit_name()
     text = markdown(table, crossings, status, commit, minutes)
     (out_dir / "results.md").write_text(text)
     (out_dir / "results.json").write_text(json.dumps(
