@@ -91,8 +91,9 @@ tt, so power is given as information.
 
 ## 3 Results
 
-Every figure below comes from run XR, `make crossings` at commit 365ddb6 on this machine
-with two simulations at a time (52.1 minutes of wall time, the machine shared with other
+The block figures at X1-X4 (sections 3.1 to 3.11) come from run XR, `make crossings` at
+commit 365ddb6, before the temperature-flat reference, on this machine with two
+simulations at a time (52.1 minutes of wall time, the machine shared with other
 work). The tables are written by `python3 benches/crossings.py --table
 runs/crossings/results.json` from that run's record, under the present checks. They differ
 from the run's own printout in one requirement only: clk_ctrl's two periods are held to
@@ -107,7 +108,13 @@ under the limit, with the bias block's 16.5 µA core leg. The filter, hold path,
 start-up and FLL pump current pass at every crossing. Four blocks stop working or miss a
 requirement: div64 at X1, quad_div at X3, the detector bench at X1 and the dead zone at
 X1, X3 and X4 (section 4). The bias bench's stand-in pin and the lane slope miss the
-block's and the plan's figure.
+block's and the plan's figure. X1-X4 were not run again on the flat reference.
+
+On the flat reference (sections 3.12 and 3.13) the blocks at X5 meet every row and miss
+the plan's and the blocks' own figures in three places: the FLL dead zone, the bias
+bench's stand-in pin and the lane slope. The loop at X5 meets every row. At X1 the model
+locks and relocks in time, but its crossover lies above 6.75 MHz at every reference
+frequency, and the lock bench finds no operating point (sections 4.9 and 4.10).
 
 ### 3.1 bias
 
@@ -245,7 +252,89 @@ The figures of standby are given in the following table.
 |---|---|---|---|---|---|---|
 | power_uw (standby) | 38.17 | 145.3 | 74.65 | 49.44 | ≤ 100 µW, row at tt only | info |
 
-### 3.12 loop at X5 on the beta multiplier's legs
+### 3.12 blocks at X5
+
+Run B (commit 8611d97, the flat reference merged) ran the block benches at X5, and run B2
+(commit f935580) the filter bench, which stopped in run B on an edit of its sweep that the
+bench no longer needs. Their figures are given in the following table.
+
+| figure (bench) | X5 | requirement | verdict |
+|---|---|---|---|
+| ileg_mean_ua (bias) | 17.21 | 10 µA nominal | info |
+| flat_mean_ua (bias) | 10.33 | 10 µA nominal, flat legs | info |
+| flat_spread_pct (bias) | 1.372 |  | info |
+| vpin_max_v (bias) | 0.8618 FAIL | ≤ 0.8 V, receiving pin at the highest leg (block) | fail |
+| start_share (bias) | 1.001 | 0.9-1.1, started leg over its operating point | pass |
+| flat_start_share (bias) | 1.005 | 0.9-1.1, started flat leg over its operating point | pass |
+| p_standby_uw (bias) | 31.65 | budget ≤ 30 µW at tt | info |
+| clk_ctrl_ns (sspd) | 16 | 16 ± 0.5 ns, f_ref/4 | pass |
+| clk_ctrl_sb_ns (sspd) | 15.98 | 16 ± 0.5 ns, f_ref/4 in standby | pass |
+| p_refbuf_sb_uw (sspd) | 29.92 | budget ≤ 25 µW at tt | info |
+| det_gain_mv_per_ps (sspd) | -18.53 | negative, a late VCO raises vtune | pass |
+| gm_tau_fc_per_v (sspd) | 135.7 | input to loop_bandwidth | info |
+| pulse_end_ps (sspd) | 630 | ≤ 2000 ps, pulse ends inside the hold | pass |
+| qv_fc_per_v (pump) | 122.9 |  | info |
+| pm_deg (lpf) | 61.19 | ≥ 55°, plan (bench's own Kpd, Kvco) | pass |
+| fc_mhz (lpf) | 4.621 | bench's own Kpd, Kvco | info |
+| r_kohm (lpf) | 2.409 |  | info |
+| window_margin_mv (lpf) | 48.55 | ≥ 0, window inside the preset span | pass |
+| leak_na (lpf) | 76.61 |  | info |
+| hold_sum_mv (hold) | 4.063 | ≤ 16 mV, droop budget with reconnection | pass |
+| fmin_ghz (vco) | 7.665 | ≤ 7.85 GHz, vco_range_low | pass |
+| fmax_ghz (vco) | 8.721 | ≥ 8.15 GHz, vco_range_high | pass |
+| stress_v (vco) | 1.632 | ≤ 1.65 V, vco_stress | pass |
+| amp_min_v (vco) | 0.7285 |  | info |
+| amp_max_v (vco) | 0.7506 |  | info |
+| ib_vcoa_ua (vco) | 10.29 |  | info |
+| started (start) | 1 | 1, both cores start | pass |
+| start_ns_worst (start) | 124 | ≤ 400 ns, wake budget | pass |
+| settle_ns_worst (start) | 172 | ≤ 1000 ns, within 1 MHz | pass |
+| wake_stress_v (start) | 1.622 | ≤ 1.65 V, vco_stress | pass |
+| div_margin_ghz (vco) | 1.483 | ≥ 0 GHz, divider_range | pass |
+| count_ok (div_fmax) | 1 | 1 at the VCO's fmax | pass |
+| count_ok (div_fmin) | 1 | 1 at the VCO's fmin | pass |
+| dz_up_ps (pfd) | 69.75 FAIL | ≤ 62.5 ps, T_vco/2 | fail |
+| dz_dn_ps (pfd) | -55.77 | ≥ -62.5 ps, T_vco/2 | pass |
+| i_min_ma (pfd) | 1.277 | ≥ 1 mA at out 0.25 and 0.95 V | pass |
+| err_ps (quad) | 0.006 | ±2 ps, quadrature | pass |
+| swing_mv (quad) | 272.7 | ≥ 100 mV, dividing | pass |
+| slope_mvps (quad) | 8.045 FAIL | ≥ 10 mV/ps, plan (lane_slope pending) | fail |
+| power_mw (quad) | 43.91 |  | info |
+| power_uw (standby) | 176.4 | ≤ 100 µW, row at tt only | info |
+
+The oscillator's stress is 1.632 V steady and 1.622 V in the wake, 18 mV under the row,
+with the flat leg's 10.3 µA in the core against the beta leg's 17.2 µA.
+
+### 3.13 loop at X1 and X5
+
+Run L (commit 2789533, the flat reference merged) ran the model and lock benches at X1
+and X5. Its record names 8611d97, the commit at its end, which changed no loop code. Its
+figures are given in the following table. Three values are those at 247, 250
+and 253 MHz, and the two values of slips are the lock bench's two runs.
+
+| figure (bench) | X1 | X5 | requirement | verdict |
+|---|---|---|---|---|
+| cold_lock_us (model) | 19.75 / 19.69 / 19.44 | 19.95 / 19.72 / 19.48 | ≤ 50 µs at 247, 250, 253 MHz, cold_lock | pass, worst X5 |
+| bw_mhz (model) | 7.485 FAIL / 6.901 FAIL / 7.518 FAIL | 5.16 / 4.698 / 5.26 | 3.25-6.75 MHz at 247, 250, 253 MHz, loop_bandwidth_temp | fail X1 |
+| pm_deg_247 (model) | 54.45 FAIL | 61.89 | ≥ 55°, plan | fail X1 |
+| pm_deg_250 (model) | 55.85 | 61.54 | ≥ 55°, plan | pass, worst X1 |
+| pm_deg_253 (model) | 54.37 FAIL | 61.94 | ≥ 55°, plan | fail X1 |
+| relock_us (model) | 0.277 | 0.152 | ≤ 2 µs, relock (row at 125 °C) | pass, worst X1 |
+| preset_band (model) | 8 | 20 | band nearest mid-vtune on the fitted tank | info |
+| preset_vtune_v (model) | 0.6601 | 0.5817 |  | info |
+| band (lock) | missing | 20 |  | fail X1 |
+| vtune_lock_v (lock) | missing | 0.6197 |  | fail X1 |
+| err_ps (lock) | missing | 4.549 | ≤ 10 ps, lock_phase (settling run) | fail X1 |
+| slips (lock) | missing | 0 / 0 | 0 in each run, lock_count | fail X1 |
+| wrong_sign (lock) | missing | 0 | 0, lock_sign | fail X1 |
+| agree_pct (lock) | missing | 6.37 | ≤ 20 %, model_agreement | fail X1 |
+| power_mw (lock) | missing | 51.09 | ≤ 50 mW, row at tt only | info |
+
+The model bench took 5.3 minutes at each crossing and the lock bench 10.4 minutes at X5,
+with two simulations at a time (15.6 CPU-minutes of simulation). The loop at X5 meets its
+rows with the tank at 0.71-0.73 V and the detector's gain at -18.7 mV/ps.
+
+### 3.14 loop at X5 on the beta multiplier's legs
 
 Before the temperature-flat reference, the model bench at X5 (run T3, commit 41da1bb)
 gives the figures in the following table. The bias block's leg there is 17.1 µA, the
@@ -406,6 +495,55 @@ run's `loop_model.log`. With the folder in lower case (run T2) the relock took 0
 - Proposed mend: the scenario fails a run whose log says that an input file could not
   be opened.
 
+### 4.9 Loop bandwidth and phase margin at X1
+
+The model at X1 crosses over at 7.49, 6.90 and 7.52 MHz at 247, 250 and 253 MHz, above
+6.75 MHz, with phase margins of 54.4-55.9° (run L). Its fitted blocks at X1 and X5 are
+given in the following table.
+
+| fit | X1 | X5 |
+|---|---|---|
+| detector gain | -16.8 mV/ps | -18.7 mV/ps |
+| pump gm·τ | 156 fC/V | 136 fC/V |
+| pump pulse delay, width | 242 ps, 847 ps | 142 ps, 488 ps |
+| filter R | 3.39 kΩ | 2.39 kΩ |
+| Kvco at the cold lock (247, 250, 253 MHz) | 205, 186, 206 MHz/V | 179, 161, 183 MHz/V |
+| lock vtune of the cold locks | 0.343, 0.473, 0.402 V | 0.518, 0.424, 0.475 V |
+
+- Likely cause: the filter's R (rppd, worst case at -40 °C) is 42 % above X5's, the pump's
+  charge per volt 14 % above it, and the cold locks settle at low vtune where Kvco is
+  steepest. Together they raise the loop gain by about 1.6 and the crossover by 1.45
+  against X5. The longer pulse delay at ss and -40 °C takes phase at the crossover.
+- Note that X1 differs from the ss corner's -40 °C point of loop_bandwidth_temp in the
+  coil's Q alone (12 against 10), so that row is expected to miss there as well.
+- Proposed mend: a pump charge that falls as the filter's R rises (its leg or its pulse
+  width set against an rppd reference), or a band choice that keeps the lock nearer
+  mid-vtune.
+
+### 4.10 The whole IP has no operating point at X1
+
+The lock bench stops at X1 on its first fit run (band 8 at 0.45 V), whose operating point
+fails gmin and source stepping and then the transient operating point (run L). The same
+deck fails alike with KLU without noopiter (run DL2) and with ngspice's default solver
+(run DL1). From its initial conditions (`uic`) it runs its 6 ns without error (run DL3).
+sspd_tb at X1 with the flat leg (9.68 µA) still finds no operating point (run DS5, the
+failure of section 4.3), and the vco bench there stops on singular-matrix warnings in
+true gmin stepping, although its transient operating point then converges (also DS5).
+
+- Likely cause: the detector's operating point at ss and -40 °C with worst-case rppd, as
+  in section 4.3, which the flat leg has not removed. It was not isolated in the whole IP.
+- Consequence: lock_phase, lock_count, lock_sign and model_agreement are not judged at X1.
+- Proposed mend: as section 4.3, and the lock bench kept at X1 as a case.
+- Noted in passing: the lock bench's `.ic` names `xip.xlpf.nr` and `xip.xlpf.mid`, which
+  the filter no longer has, so ngspice ignores those two at every corner.
+
+### 4.11 Misses at X5
+
+At X5 (run B) the FLL dead zone's UP edge is 69.75 ps against 62.5 ps (section 4.4), the
+bias bench's stand-in pin is at 0.862 V against 0.8 V (section 4.5) and the lane slope is
+8.0 mV/ps against 10 mV/ps (section 4.6). The dead zone's DN edge (-55.8 ps) and the FLL
+pump's current (1.28 mA) pass with the flat leg at 10.3 µA.
+
 ## 5 Runs
 
 The runs of this note are given in the following table.
@@ -425,6 +563,13 @@ The runs of this note are given in the following table.
 | T1 | X5 model bench alone, `crossings.main(['--crossings', 'X5', '--only', 'model', '--dir', 'runs/trial_x5', '--jobs', '1'])` with MODEL_OPTIONS set to `--jobs 1` (the landed model bench has no `--full`), in a folder `X5` | 4f78681 with the crossings code of 7ea7ec4 before its lower-case folders |
 | T2 | T1 again in a folder `x5` (3.4 minutes) | 4f78681 with the crossings code of 7ea7ec4 |
 | T3 | `python3 benches/crossings.py --crossings X5 --only model --dir runs/trial_full --jobs 1` (5.0 minutes) | 41da1bb |
+| L | `python3 benches/crossings.py --crossings X1,X5 --only lock --dir runs/loop --jobs 2` (the model and lock benches, 16.1 minutes) | 2789533 |
+| B | `python3 benches/crossings.py --crossings X5 --only vco,start,standby,bias,lpf,hold,sspd,pump,pfd,div_fmax,div_fmin,quad --dir runs/x5 --jobs 2` (6.0 minutes) | 8611d97 |
+| B2 | `python3 benches/crossings.py --crossings X5 --only lpf --dir runs/x5_lpf --jobs 1` | f935580 |
+| DL1 | run L's X1 deck `fit_0p450.sp` by hand with `.options method=trap` (default solver, operating point iterations on) | 2789533 |
+| DL2 | the same with `.options method=trap klu` | 2789533 |
+| DL3 | the same as committed with `uic` on its `.tran` line | 2789533 |
+| DS5 | `python3 benches/crossings.py --crossings X1 --only sspd --dir runs/diag/x1_sspd --jobs 1` (vco, bias and sspd benches at X1) | f935580 |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
@@ -442,10 +587,10 @@ is given in the following table (minutes, X1 / X2 / X3 / X4).
 
 ## 6 Not run
 
-- The model (loop_bandwidth, cold_lock, relock), the lock bench and the spur bench at the
-  crossings. At X1 and X4 the tank's amplitude (0.35-0.41 V) is about two thirds of tt's
-  0.586 V, so the detector gain falls in proportion, and at X2 and X3 (0.73-0.81 V) it
-  rises by about a third. The bandwidth row at the crossings is therefore open.
+- The block benches at X1-X4 on the flat reference: their tables in sections 3.1 to 3.11
+  are from before it, and only the detector and oscillator benches at X1 (run DS5) were
+  run on it.
+- The lock bench at X1, which has no operating point (section 4.10).
+- The loop at X2, X3 and X4, and the spur and noise benches at any crossing.
 - All 32 bands (the overlap row): only bands 0 and 31 were run.
-- The drawn quad_div, and any mismatch.
-- refbuf and sspd at X1 (section 4.3).
+- The drawn quad_div in the block benches (it is in the loop benches), and any mismatch.
