@@ -525,13 +525,16 @@ given in the following table.
 The lock bench stops at X1 on its first fit run (band 8 at 0.45 V), whose operating point
 fails gmin and source stepping and then the transient operating point (run L). The same
 deck fails alike with KLU without noopiter (run DL2) and with ngspice's default solver
-(run DL1). From its initial conditions (`uic`) it runs its 6 ns without error (run DL3).
+(run DL1). From its initial conditions (`uic`) it runs its 6 ns without error (run DL3). With the
+detector disabled (en_sspd low) its operating point converges in dynamic gmin stepping
+(run DL4).
 sspd_tb at X1 with the flat leg (9.68 µA) still finds no operating point (run DS5, the
 failure of section 4.3), and the vco bench there stops on singular-matrix warnings in
 true gmin stepping, although its transient operating point then converges (also DS5).
 
 - Likely cause: the detector's operating point at ss and -40 °C with worst-case rppd, as
-  in section 4.3, which the flat leg has not removed. It was not isolated in the whole IP.
+  in section 4.3, which the flat leg has not removed. Which of its nodes fails was not
+  isolated.
 - Consequence: lock_phase, lock_count, lock_sign and model_agreement are not judged at X1.
 - Proposed mend: as section 4.3, and the lock bench kept at X1 as a case.
 - Noted in passing: the lock bench's `.ic` names `xip.xlpf.nr` and `xip.xlpf.mid`, which
@@ -569,6 +572,7 @@ The runs of this note are given in the following table.
 | DL1 | run L's X1 deck `fit_0p450.sp` by hand with `.options method=trap` (default solver, operating point iterations on) | 2789533 |
 | DL2 | the same with `.options method=trap klu` | 2789533 |
 | DL3 | the same as committed with `uic` on its `.tran` line | 2789533 |
+| DL4 | the same as committed with en_sspd at 0 V and 0.2 ns of transient (6.6 s) | 2789533 |
 | DS5 | `python3 benches/crossings.py --crossings X1 --only sspd --dir runs/diag/x1_sspd --jobs 1` (vco, bias and sspd benches at X1) | f935580 |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
