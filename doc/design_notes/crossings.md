@@ -55,9 +55,8 @@ after their title line, as spicerun gives it.
 
 The benches with ideal 10 µA legs get the crossing's legs in their place. The vco bench's
 own bias run gives the legs into the receiving diodes of the core, detector, divider and
-quadrature divider, and the bias bench's mean beta leg stands for the pump and buffer legs and its mean flat
-leg for the FLL pump's (in the PFD bench).
-bias, lpf, hold, vco and standby hold the bias block itself. At a corner the divider bench
+quadrature divider. The bias bench's mean beta leg stands for the pump and buffer legs,
+and its mean flat leg for the FLL pump's leg in the PFD bench. bias, lpf, hold, vco and standby hold the bias block itself. At a corner the divider bench
 drives a fixed 0.375 V a side and the quadrature bench picks core B's amplitude by the
 coil's Q, and neither is the crossing's own amplitude. At a crossing div_tb is therefore
 driven with half the vco bench's smallest differential amplitude a side (still through
