@@ -271,11 +271,14 @@ def header_of(cross):
     return spicerun.settings_header(cross, CROSSINGS[cross])
 
 
-def deck_job(deck, values=None, legs=None):
-    """A plain deck through spicerun's render and run, at the crossing's header."""
+def deck_job(deck, values=None, legs=None, params=None):
+    """A plain deck through spicerun's render and run, at the crossing's header; legs
+    set its 10 uA source lines, params its .param lines, in amperes."""
     def run(cross, run_dir, done):
-        body = spicerun.render((HERE / deck).read_text(), run_dir,
-                               values(done) if callable(values) else (values or {}))
+        text = (HERE / deck).read_text()
+        for name, amps in (params(done) if params else {}).items():
+            text = with_param(text, name, f"{amps * 1e6:.4g}u")
+        body = spicerun.render(text, run_dir, values(done) if callable(values) else (values or {}))
         if legs:
             body = with_legs(body, legs(done))
         title, _, rest = body.partition("\n")
@@ -531,8 +534,8 @@ JOBS = [
     ("hold", (), deck_job("hold_tb.sp")),
     ("sspd", ("bias", "vco"), deck_job("sspd_tb.sp", legs=legs_from(["iibp"], {"iibs": "ib_sspd_ua"}))),
     ("pump", ("bias",), deck_job("sspd_pump_tb.sp", legs=legs_from(["iib"]))),
-    # the pfd bench's leg feeds dz_pump, whose ib_fll is a flat leg
-    ("pfd", ("bias",), deck_job("pfd_tb.sp", legs=legs_from(flat_names=["iib"]))),
+    # the pfd bench's iib feeds dz_pump, whose ib_fll is a flat leg
+    ("pfd", ("bias",), deck_job("pfd_tb.sp", params=legs_from(flat_names=["iib"]))),
     ("div_fmax", ("vco",), div_job("fmax_ghz")),
     ("div_fmin", ("vco",), div_job("fmin_ghz")),
     ("quad", ("bias", "vco"), quad_job),

@@ -452,3 +452,20 @@ def test_derived_flat_start_share():
     assert out["flat_start_share"] == pytest.approx(0.9)
     assert out["start_share"] == pytest.approx(1.2)
     assert "flat_start_share" not in crossings.derived("bias", {"istart_flat_ua": 9.0})
+
+
+def test_pfd_job_sets_the_ramp_current_to_the_flat_leg(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(text, run_dir, name):
+        seen["text"] = text
+        return {"dz_up_ps": 50.0}, ""
+    monkeypatch.setattr(crossings.spicerun, "run", fake_run)
+    job = dict((name, fn) for name, _, fn in crossings.JOBS)["pfd"]
+    figs = job("X5", tmp_path, {"bias": {"ileg_mean_ua": 17.2, "flat_mean_ua": 10.33}})
+    assert figs == {"dz_up_ps": 50.0}
+    lines = seen["text"].splitlines()
+    assert ".param iib = 10.33u" in lines
+    assert lines[1] == "* X5"
+    with pytest.raises(ValueError):
+        job("X5", tmp_path, {"bias": {"ileg_mean_ua": 17.2}})
