@@ -110,10 +110,10 @@ X1, X3 and X4 (section 4). The bias bench's stand-in pin and the lane slope miss
 block's and the plan's figure. X1-X4 were not run again on the flat reference.
 
 On the flat reference (sections 3.12 and 3.13) the blocks at X5 meet every row and miss
-the plan's and the blocks' own figures in three places: the FLL dead zone, the bias
-bench's stand-in pin and the lane slope. The loop at X5 meets every row. At X1 the model
-locks and relocks in time, but its crossover lies above 6.75 MHz at every reference
-frequency, and the lock bench finds no operating point (sections 4.9 and 4.10).
+the plan's and the blocks' own figures in two places, the bias bench's stand-in pin and
+the lane slope. The loop at X5 meets every row. At X1 the model locks and relocks in
+time with phase margins of 55.1-56.5°, but its crossover lies above 6.75 MHz at 247 and
+253 MHz, and the lock bench finds no operating point (sections 4.9 and 4.10).
 
 ### 3.1 bias
 
@@ -253,9 +253,9 @@ The figures of standby are given in the following table.
 
 ### 3.12 blocks at X5
 
-Run B (commit 8611d97, the flat reference merged) ran the block benches at X5, and run B2
-(commit f935580) the filter bench, which stopped in run B on an edit of its sweep that the
-bench no longer needs. Their figures are given in the following table.
+Run B3 (commit 16dc5c6, with the flat reference, the sampler's 58 fF pulser ramp and the
+helper's new ramps) ran the block benches at X5. Its figures are given in the following
+table.
 
 | figure (bench) | X5 | requirement | verdict |
 |---|---|---|---|
@@ -270,8 +270,8 @@ bench no longer needs. Their figures are given in the following table.
 | clk_ctrl_sb_ns (sspd) | 15.98 | 16 ± 0.5 ns, f_ref/4 in standby | pass |
 | p_refbuf_sb_uw (sspd) | 29.92 | budget ≤ 25 µW at tt | info |
 | det_gain_mv_per_ps (sspd) | -18.53 | negative, a late VCO raises vtune | pass |
-| gm_tau_fc_per_v (sspd) | 135.7 | input to loop_bandwidth | info |
-| pulse_end_ps (sspd) | 630 | ≤ 2000 ps, pulse ends inside the hold | pass |
+| gm_tau_fc_per_v (sspd) | 128.2 | input to loop_bandwidth | info |
+| pulse_end_ps (sspd) | 603.5 | ≤ 2000 ps, pulse ends inside the hold | pass |
 | qv_fc_per_v (pump) | 122.9 |  | info |
 | pm_deg (lpf) | 61.19 | ≥ 55°, plan (bench's own Kpd, Kvco) | pass |
 | fc_mhz (lpf) | 4.621 | bench's own Kpd, Kvco | info |
@@ -292,9 +292,9 @@ bench no longer needs. Their figures are given in the following table.
 | div_margin_ghz (vco) | 1.483 | ≥ 0 GHz, divider_range | pass |
 | count_ok (div_fmax) | 1 | 1 at the VCO's fmax | pass |
 | count_ok (div_fmin) | 1 | 1 at the VCO's fmin | pass |
-| dz_up_ps (pfd) | 69.75 FAIL | ≤ 62.5 ps, T_vco/2 | fail |
-| dz_dn_ps (pfd) | -55.77 | ≥ -62.5 ps, T_vco/2 | pass |
-| i_min_ma (pfd) | 1.277 | ≥ 1 mA at out 0.25 and 0.95 V | pass |
+| dz_up_ps (pfd) | 52.69 | ≤ 62.5 ps, T_vco/2 | pass |
+| dz_dn_ps (pfd) | -49.88 | ≥ -62.5 ps, T_vco/2 | pass |
+| i_min_ma (pfd) | 1.273 | ≥ 1 mA at out 0.25 and 0.95 V | pass |
 | err_ps (quad) | 0.006 | ±2 ps, quadrature | pass |
 | swing_mv (quad) | 272.7 | ≥ 100 mV, dividing | pass |
 | slope_mvps (quad) | 8.045 FAIL | ≥ 10 mV/ps, plan (lane_slope pending) | fail |
@@ -302,36 +302,38 @@ bench no longer needs. Their figures are given in the following table.
 | power_uw (standby) | 176.4 | ≤ 100 µW, row at tt only | info |
 
 The oscillator's stress is 1.632 V steady and 1.622 V in the wake, 18 mV under the row,
-with the flat leg's 10.3 µA in the core against the beta leg's 17.2 µA.
+with the flat leg's 10.3 µA in the core against the beta leg's 17.2 µA. Before the
+helper's new ramps (run B, commit 8611d97) the dead zone's UP edge was 69.75 ps.
 
 ### 3.13 loop at X1 and X5
 
-Run L (commit 2789533, the flat reference merged) ran the model and lock benches at X1
-and X5. Its record names 8611d97, the commit at its end, which changed no loop code. Its
-figures are given in the following table. Three values are those at 247, 250
-and 253 MHz, and the two values of slips are the lock bench's two runs.
+Run L2 (commit 16dc5c6) ran the model and lock benches at X1 and X5. Its figures are given
+in the following table. Three values are those at 247, 250 and 253 MHz, and the two
+values of slips are the lock bench's two runs.
 
 | figure (bench) | X1 | X5 | requirement | verdict |
 |---|---|---|---|---|
-| cold_lock_us (model) | 19.75 / 19.69 / 19.44 | 19.95 / 19.72 / 19.48 | ≤ 50 µs at 247, 250, 253 MHz, cold_lock | pass, worst X5 |
-| bw_mhz (model) | 7.485 FAIL / 6.901 FAIL / 7.518 FAIL | 5.16 / 4.698 / 5.26 | 3.25-6.75 MHz at 247, 250, 253 MHz, loop_bandwidth_temp | fail X1 |
-| pm_deg_247 (model) | 54.45 FAIL | 61.89 | ≥ 55°, plan | fail X1 |
-| pm_deg_250 (model) | 55.85 | 61.54 | ≥ 55°, plan | pass, worst X1 |
-| pm_deg_253 (model) | 54.37 FAIL | 61.94 | ≥ 55°, plan | fail X1 |
-| relock_us (model) | 0.277 | 0.152 | ≤ 2 µs, relock (row at 125 °C) | pass, worst X1 |
+| cold_lock_us (model) | 19.78 / 19.65 / 19.4 | 19.77 / 19.54 / 19.28 | ≤ 50 µs at 247, 250, 253 MHz, cold_lock | pass, worst X1 |
+| bw_mhz (model) | 7.176 FAIL / 6.614 / 7.21 FAIL | 4.915 / 4.474 / 5.011 | 3.25-6.75 MHz at 247, 250, 253 MHz, loop_bandwidth_temp | fail X1 |
+| pm_deg_247 (model) | 55.2 | 61.73 | ≥ 55°, plan | pass, worst X1 |
+| pm_deg_250 (model) | 56.54 | 61.27 | ≥ 55°, plan | pass, worst X1 |
+| pm_deg_253 (model) | 55.11 | 61.8 | ≥ 55°, plan | pass, worst X1 |
+| relock_us (model) | 0.285 | 0.153 | ≤ 2 µs, relock (row at 125 °C) | pass, worst X1 |
 | preset_band (model) | 8 | 20 | band nearest mid-vtune on the fitted tank | info |
-| preset_vtune_v (model) | 0.6601 | 0.5817 |  | info |
+| preset_vtune_v (model) | 0.66 | 0.5815 |  | info |
 | band (lock) | missing | 20 |  | fail X1 |
 | vtune_lock_v (lock) | missing | 0.6197 |  | fail X1 |
-| err_ps (lock) | missing | 4.549 | ≤ 10 ps, lock_phase (settling run) | fail X1 |
+| err_ps (lock) | missing | 4.06 | ≤ 10 ps, lock_phase (settling run) | fail X1 |
 | slips (lock) | missing | 0 / 0 | 0 in each run, lock_count | fail X1 |
 | wrong_sign (lock) | missing | 0 | 0, lock_sign | fail X1 |
-| agree_pct (lock) | missing | 6.37 | ≤ 20 %, model_agreement | fail X1 |
+| agree_pct (lock) | missing | 6.1 | ≤ 20 %, model_agreement | fail X1 |
 | power_mw (lock) | missing | 51.09 | ≤ 50 mW, row at tt only | info |
 
-The model bench took 5.3 minutes at each crossing and the lock bench 10.4 minutes at X5,
-with two simulations at a time (15.6 CPU-minutes of simulation). The loop at X5 meets its
-rows with the tank at 0.71-0.73 V and the detector's gain at -18.7 mV/ps.
+The model bench took 5.1-5.7 minutes at each crossing and the lock bench 8.6 minutes at
+X5, with two simulations at a time (13.6 CPU-minutes of simulation). The loop at X5 meets
+its rows with the tank at 0.71-0.73 V and the detector's gain at -18.7 mV/ps. Run L
+(commit 2789533, before the sampler's new pulser ramp) gave 7.485 / 6.901 / 7.518 MHz and
+54.4-55.9° at X1, and at X5 4.698-5.26 MHz and an err_ps of 4.549 ps.
 
 ### 3.14 loop at X5 on the beta multiplier's legs
 
@@ -494,27 +496,27 @@ run's `loop_model.log`. With the folder in lower case (run T2) the relock took 0
 - Proposed mend: the scenario fails a run whose log says that an input file could not
   be opened.
 
-### 4.9 Loop bandwidth and phase margin at X1
+### 4.9 Loop bandwidth at X1
 
-The model at X1 crosses over at 7.49, 6.90 and 7.52 MHz at 247, 250 and 253 MHz, above
-6.75 MHz, with phase margins of 54.4-55.9° (run L). Its fitted blocks at X1 and X5 are
-given in the following table.
+The model at X1 crosses over at 7.18, 6.61 and 7.21 MHz at 247, 250 and 253 MHz, so at
+247 and 253 MHz above 6.75 MHz, with phase margins of 55.1-56.5° (run L2). Its fitted
+blocks at X1 and X5 are given in the following table.
 
 | fit | X1 | X5 |
 |---|---|---|
 | detector gain | -16.8 mV/ps | -18.7 mV/ps |
-| pump gm·τ | 156 fC/V | 136 fC/V |
-| pump pulse delay, width | 242 ps, 847 ps | 142 ps, 488 ps |
+| pump gm·τ | 148 fC/V | 129 fC/V |
+| pump pulse delay, width | 242 ps, 806 ps | 142 ps, 461 ps |
 | filter R | 3.39 kΩ | 2.39 kΩ |
 | Kvco at the cold lock (247, 250, 253 MHz) | 205, 186, 206 MHz/V | 179, 161, 183 MHz/V |
 | lock vtune of the cold locks | 0.343, 0.473, 0.402 V | 0.518, 0.424, 0.475 V |
 
 - Likely cause: the filter's R (rppd, worst case at -40 °C) is 42 % above X5's, the pump's
-  charge per volt 14 % above it, and the cold locks settle at low vtune where Kvco is
-  steepest. Together they raise the loop gain by about 1.6 and the crossover by 1.45
+  charge per volt 15 % above it, and the cold locks settle at low vtune where Kvco is
+  steepest. Together they raise the loop gain by about 1.65 and the crossover by 1.45
   against X5. The longer pulse delay at ss and -40 °C takes phase at the crossover.
 - Note that X1 differs from the ss corner's -40 °C point of loop_bandwidth_temp in the
-  coil's Q alone (12 against 10), so that row is expected to miss there as well.
+  coil's Q alone (12 against 10), so that row is expected to be close there as well.
 - Proposed mend: a pump charge that falls as the filter's R rises (its leg or its pulse
   width set against an rppd reference), or a band choice that keeps the lock nearer
   mid-vtune.
@@ -522,11 +524,11 @@ given in the following table.
 ### 4.10 The whole IP has no operating point at X1
 
 The lock bench stops at X1 on its first fit run (band 8 at 0.45 V), whose operating point
-fails gmin and source stepping and then the transient operating point (run L). The same
-deck fails alike with KLU without noopiter (run DL2) and with ngspice's default solver
+fails gmin and source stepping and then the transient operating point (runs L and L2).
+Run L's deck fails alike with KLU without noopiter (run DL2) and with ngspice's default solver
 (run DL1). From its initial conditions (`uic`) it runs its 6 ns without error (run DL3). With the
 detector disabled (en_sspd low) its operating point converges in dynamic gmin stepping
-(run DL4).
+(run DL4, and run DL5 on run L2's deck).
 sspd_tb at X1 with the flat leg (9.68 µA) still finds no operating point (run DS5, the
 failure of section 4.3), and the vco bench there stops on singular-matrix warnings in
 true gmin stepping, although its transient operating point then converges (also DS5).
@@ -541,10 +543,10 @@ true gmin stepping, although its transient operating point then converges (also 
 
 ### 4.11 Misses at X5
 
-At X5 (run B) the FLL dead zone's UP edge is 69.75 ps against 62.5 ps (section 4.4), the
-bias bench's stand-in pin is at 0.862 V against 0.8 V (section 4.5) and the lane slope is
-8.0 mV/ps against 10 mV/ps (section 4.6). The dead zone's DN edge (-55.8 ps) and the FLL
-pump's current (1.28 mA) pass with the flat leg at 10.3 µA.
+At X5 (run B3) the bias bench's stand-in pin is at 0.862 V against 0.8 V (section 4.5)
+and the lane slope is 8.0 mV/ps against 10 mV/ps (section 4.6). The dead zone, which
+missed at X5 by 7.25 ps before the helper's new ramps (run B), passes there at +52.7 /
+-49.9 ps.
 
 ## 5 Runs
 
@@ -573,6 +575,9 @@ The runs of this note are given in the following table.
 | DL3 | the same as committed with `uic` on its `.tran` line | 2789533 |
 | DL4 | the same as committed with en_sspd at 0 V and 0.2 ns of transient (6.6 s) | 2789533 |
 | DS5 | `python3 benches/crossings.py --crossings X1 --only sspd --dir runs/diag/x1_sspd --jobs 1` (vco, bias and sspd benches at X1) | f935580 |
+| L2 | `python3 benches/crossings.py --crossings X1,X5 --only lock --dir runs/loop2 --jobs 2` (14.7 minutes) | 16dc5c6 |
+| B3 | `python3 benches/crossings.py --crossings X5 --only vco,start,standby,bias,lpf,hold,sspd,pump,pfd,div_fmax,div_fmin,quad --dir runs/x5b --jobs 2` (6.2 minutes) | 16dc5c6 |
+| DL5 | run L2's X1 deck `fit_0p450.sp` by hand with en_sspd at 0 V and 0.2 ns of transient (7.6 s) | 16dc5c6 |
 
 The wall time of each bench in run XR, with two simulations at a time on a shared machine,
 is given in the following table (minutes, X1 / X2 / X3 / X4).
