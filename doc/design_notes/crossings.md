@@ -525,11 +525,11 @@ blocks at X1 and X5 are given in the following table.
 
 The lock bench stops at X1 on its first fit run (band 8 at 0.45 V), whose operating point
 fails gmin and source stepping and then the transient operating point (runs L and L2).
-Run L's deck fails alike with KLU without noopiter (run DL2) and with ngspice's default solver
-(run DL1). From its initial conditions (`uic`) it runs its 6 ns without error (run DL3). With the
-detector disabled (en_sspd low) its operating point converges in dynamic gmin stepping
-(run DL4, and run DL5 on run L2's deck).
-sspd_tb at X1 with the flat leg (9.68 µA) still finds no operating point (run DS5, the
+Run L's deck fails alike with KLU without noopiter (run DL2) and with ngspice's default
+solver (run DL1). From its initial conditions (`uic`) it runs its 6 ns without error, but
+with every node outside its `.ic` starting at zero, so that run says nothing of the lock
+(run DL3). With the detector disabled (en_sspd low) its operating point converges in
+dynamic gmin stepping (run DL4, and run DL5 on run L2's deck). sspd_tb at X1 with the flat leg (9.68 µA) still finds no operating point (run DS5, the
 failure of section 4.3), and the vco bench there stops on singular-matrix warnings in
 true gmin stepping, although its transient operating point then converges (also DS5).
 
