@@ -383,6 +383,15 @@ def build(run_dir, logic_sv=None, need_logic=True):
     return vvp
 
 
+def log_failures(log):
+    """Lines of an ngspice log that void the run. Icarus under d_cosim only prints that
+    it cannot open its program (ngspice lowercases the path in sim_args), and the run
+    then goes on with the logic's outputs at rest, so that line fails it too."""
+    return [l for l in log.splitlines()
+            if re.search(r"\berror\b|failed|singular|timestep too small|aborted|unable to open", l, re.I)
+            and not re.search(r"gmin stepping failed|source stepping failed", l, re.I)]
+
+
 def ngspice(deck_text, run_dir, name="loop_model"):
     """Run one deck in run_dir; a failed run raises, with the lines that say why."""
     run_dir = Path(run_dir)
@@ -393,9 +402,7 @@ def ngspice(deck_text, run_dir, name="loop_model"):
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (run_dir / f"{name}.log").write_text(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small|aborted", l, re.I)
-           and not re.search(r"gmin stepping failed|source stepping failed", l, re.I)]
+    bad = log_failures(log)
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice run {deck} failed: " + "; ".join(bad[:5]))
     return log

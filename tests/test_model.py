@@ -487,3 +487,15 @@ def test_bench_no_band_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(model.fits, "parameters", lambda *a, **k: slow)
     assert run() == 1
     assert "\nbw_mhz = " not in capsys.readouterr().out
+
+
+#---- loop deck's log ----------------------------------------------------------------
+def test_log_failures_catches_a_logic_that_never_ran():
+    log = "\n".join(["Note: Starting dynamic gmin stepping",
+                     "Warning: Dynamic gmin stepping failed",
+                     "Warning: source stepping failed",
+                     "Unable to open input file /work/runs/x/ctl.vvp",
+                     "Transient analysis time = 1.2"])
+    assert scenario.log_failures(log) == ["Unable to open input file /work/runs/x/ctl.vvp"]
+    assert scenario.log_failures("Error: no such vector v(ph)") == ["Error: no such vector v(ph)"]
+    assert scenario.log_failures("Note: Transient op finished successfully") == []
