@@ -85,6 +85,27 @@ def prepare(run_dir):
     return run_dir
 
 
+def log_failures(log):
+    """Lines of an ngspice log that void the run. Gmin and source stepping may fail on
+    the way to an operating point that the transient then finds, so those two lines
+    alone do not fail a run. A singular matrix met inside gmin stepping, when the very
+    next line says that stepping completed, is a step that gmin then carried and passes
+    too; anywhere else it fails."""
+    lines = [l for l in log.splitlines() if l.strip()]
+    bad = []
+    for k, line in enumerate(lines):
+        if not re.search(r"\berror\b|failed|singular|timestep too small", line, re.I):
+            continue
+        if re.search(r"gmin stepping failed|source stepping failed", line, re.I):
+            continue
+        after = lines[k + 1] if k + 1 < len(lines) else ""
+        if (re.search(r"singular matrix", line, re.I)
+                and re.search(r"gmin stepping completed", after, re.I)):
+            continue
+        bad.append(line)
+    return bad
+
+
 def run(deck_text, run_dir, name="deck"):
     """Run one deck in run_dir; return (figures, log). A failed run raises."""
     run_dir = prepare(run_dir)
@@ -95,11 +116,7 @@ def run(deck_text, run_dir, name="deck"):
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.log").write_text(log)
-    # Gmin and source stepping may fail on the way to an operating point that the
-    # transient then finds, so those two lines alone do not fail a run.
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|failed|singular|timestep too small", l, re.I)
-           and not re.search(r"gmin stepping failed|source stepping failed", l, re.I)]
+    bad = log_failures(log)
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice run {deck} failed: " + "; ".join(bad[:5]))
     return figures(log), log

@@ -127,3 +127,31 @@ def test_explicit_header_garbled_param_raises():
                            hbt=None, param=["coil_q"])
     with pytest.raises(ValueError):
         spicerun.explicit_header(a)
+
+
+#---- log failures --------------------------------------------------------------------
+def test_log_failures_passes_a_singular_step_that_gmin_carried():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node n.xlpf.xch2.nsg13_lv_nmos#NOI\n\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert spicerun.log_failures(log) == []
+
+
+def test_log_failures_fails_a_singular_matrix_elsewhere():
+    carried = "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\n"
+    alone = "Warning: singular matrix:  check node b\nNote: Starting true gmin stepping\n"
+    assert spicerun.log_failures(alone) == ["Warning: singular matrix:  check node b"]
+    # order matters: the completion must follow the warning
+    assert spicerun.log_failures("Note: Dynamic gmin stepping completed\n"
+                                 "Warning: singular matrix:  check node c\n") == [
+        "Warning: singular matrix:  check node c"]
+    assert spicerun.log_failures(carried + alone) == ["Warning: singular matrix:  check node b"]
+    assert spicerun.log_failures("Warning: singular matrix:  check node d") == [
+        "Warning: singular matrix:  check node d"]
+
+
+def test_log_failures_keeps_the_other_rules():
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+           "Error: no such vector v(pa)\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert spicerun.log_failures(log) == ["Error: no such vector v(pa)",
+                                          "doAnalyses: TRAN:  Timestep too small; time = 1e-9"]
