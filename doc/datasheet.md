@@ -864,8 +864,12 @@ extraction and refuses one that does not match the schematic.
 
 ### 6.5 Crossings
 
-Each block's shortest bench was run once at four crossings of the specification's ranges,
-outside CI (`make crossings`, run XR), as given in the following table.
+Each block's shortest bench was run once, outside CI, at five crossings of the
+specification's ranges of process, supply, temperature, passives and coil Q, and the loop
+at two of them (`make crossings`, `benches/crossings.py`). X1 and X2 take the slow and fast
+corners to the other end of the temperature range (X2 also to the low supply), X3 and X4
+set the passives against the transistors, and X5 is the fast corner at 125 °C, where the
+tank's swing and stress are largest. The crossings are given in the following table.
 
 | crossing | MOS | vdd | temperature | rppd, cap_cmim, hbt | coil Q |
 |---|---|---|---|---|---|
@@ -873,29 +877,85 @@ outside CI (`make crossings`, run XR), as given in the following table.
 | X2, fast and hot at low supply | ff | 1.14 V | 125 °C | best case | 10 |
 | X3, slow MOS with fast passives | ss | 1.14 V | 125 °C | best case | 12 |
 | X4, fast MOS with slow passives | ff | 1.26 V | -40 °C | worst case | 10 |
+| X5, fast and hot | ff | 1.26 V | 125 °C | best case | 12 |
 
-The bias leg spreads from 6.5 µA at X1 to 16.6 µA at X2, and the tank's amplitude follows
-it (0.35-0.41 V at X1, 0.73-0.81 V at X2). The results by block are given in the following
-table, from the schematic. The full tables are in `doc/design_notes/crossings.md`.
+Benches with ideal 10 µA legs take the crossing's legs from the bias run, div_tb is driven
+with half the tank's smallest amplitude a side, and quad_tb takes that amplitude as core
+B's. The loop runs at X1 and X5 as at-points of the ss and ff corners, so it keeps their
+supply and amplitude-loop preset. The runs of this section are given in the following
+table.
 
-| block | result | status |
+| run | command | commit, circuit |
 |---|---|---|
-| oscillator | range and stress met at every crossing: fmin 7.163-7.704 GHz, fmax 8.294-8.746 GHz, stress at most 1.543 V steady and 1.621 V at a wake (X2) | met |
-| oscillator start | both cores start within 177 ns and settle within 188 ns | met |
-| filter and hold path | phase margin at least 57.8°, window inside the preset span, hold at most 3.36 mV | met |
-| FLL pump | at least 1.16 mA | met |
-| /32 divider | miscounted at X1 with the earlier converter; counts from 7.9 to 8.8 GHz at X1 with the present one (run DV2) | mended |
-| quad_div | the schematic stops at X3 (13.7 mV); the drawn divider divides there (161.9 mV, 0.113 ps) | open |
-| detector and refbuf | no DC operating point at X1, not judged there | open |
-| dead zone | +81.6 / -84.8 ps at X1, -62.55 ps at X3, +101.4 / -74.4 ps at X4, against ±62.5 ps | open |
-| bias pin | 0.678 V at X2 and 0.814 V at X3 with the real receivers, against 0.8 V | open |
-| lane slope | 5.7-6.8 mV/ps, as at the corners | open |
-| standby power | 38-145 µW (the row holds at tt) | information |
+| XR | `make crossings` at X1-X4 (`benches/crossings.py --dir runs/crossings --jobs 2`), 52.1 minutes | 365ddb6, earlier design: beta-multiplier legs, earlier /32 converter and helper ramps, schematic quad_div |
+| XB3 | `benches/crossings.py --crossings X5 --only vco,start,standby,bias,lpf,hold,sspd,pump,pfd,div_fmax,div_fmin,quad --dir runs/x5b --jobs 2`, 6.2 minutes | 16dc5c6, present design, schematic quad_div |
+| XL2 | `benches/crossings.py --crossings X1,X5 --only lock --dir runs/loop2 --jobs 2`, 14.7 minutes | 16dc5c6, model fitted to the schematic, lock bench on the schematic with the drawn quad_div |
 
-The open cases stand in `signoff/pending` (`crossing_x3_quad_div`, `crossing_x1_sspd`,
-`fll_dead_zone`, `crossing_bias_pin`, `lane_slope`), and C7-C10 of the review table give
-their causes. The model, the lock bench and the spur bench were not run at the crossings
-(`crossing_loop`).
+The block figures by crossing are given in the following table, from the schematic. X1-X4
+come from run XR on the earlier design and X5 from run XB3 on the present one. A missing
+figure was not measured and fails.
+
+| figure | X1 | X2 | X3 | X4 | X5 | requirement | verdict |
+|---|---|---|---|---|---|---|---|
+| bias leg, mean | 6.508 µA | 16.62 µA | 16.31 µA | 7.036 µA | 17.21 µA (flat 10.33 µA) | 10 µA nominal | information |
+| bias start share | 1.001 | 1.003 | 1.008 | 1.001 | 1.001 (flat 1.005) | 0.9-1.1 | met |
+| bias stand-in pin | 0.6287 V | 0.8457 V | 0.94 V | 0.5332 V | 0.8618 V | ≤ 0.8 V (block) | missed at X2, X3, X5 |
+| fmin | 7.233 GHz | 7.617 GHz | 7.704 GHz | 7.163 GHz | 7.665 GHz | ≤ 7.85 GHz | met |
+| fmax | 8.345 GHz | 8.652 GHz | 8.746 GHz | 8.294 GHz | 8.721 GHz | ≥ 8.15 GHz | met |
+| tank amplitude | 0.3515-0.4126 V | 0.7338-0.8137 V | 0.7357-0.8088 V | 0.3896-0.4094 V | 0.7285-0.7506 V | | information |
+| stress, steady / wake | 1.345 / 1.325 V | 1.543 / 1.621 V | 1.541 / 1.587 V | 1.462 / 1.462 V | 1.632 / 1.622 V | ≤ 1.65 V | met |
+| wake start / settle | 176.6 / 188 ns | 92.1 / 144 ns | 105 / 148 ns | 147.8 / 184 ns | 124 / 172 ns | ≤ 400 / 1000 ns (plan) | met |
+| div_margin | missing | 1.502 GHz | 0.891 GHz | 1.552 GHz | 1.483 GHz | ≥ 0 GHz | missed at X1, mended (DV2) |
+| clk_ctrl, on / standby | missing | 16 / 15.97 ns | 16 / 15.93 ns | 16 / 15.97 ns | 16 / 15.98 ns | 16 ± 0.5 ns (block) | not judged at X1 |
+| detector gain | missing | -19.63 mV/ps | -18.04 mV/ps | -19.42 mV/ps | -18.53 mV/ps | negative | not judged at X1 |
+| pulse end | missing | 679.4 ps | 856 ps | 770.7 ps | 603.5 ps | ≤ 2000 ps (block) | not judged at X1 |
+| filter phase margin | 57.76° | 61.3° | 61.59° | 60.72° | 61.19° | ≥ 55° (plan) | met |
+| filter window margin | 44.36 mV | 44.15 mV | 42.85 mV | 50.74 mV | 48.55 mV | ≥ 0 mV (block) | met |
+| hold error | 1.675 mV | 3.36 mV | 2.588 mV | 2.438 mV | 4.063 mV | ≤ 16 mV (plan) | met |
+| dead zone, UP / DN | +81.6 / -84.8 ps | +48.87 / -49.53 ps | +40.59 / -62.55 ps | +101.4 / -74.4 ps | +52.69 / -49.88 ps | ±62.5 ps (plan) | met at X5, missed at X1, X3, X4 before the wider ramps |
+| FLL pump current | 1.261 mA | 1.57 mA | 1.431 mA | 1.164 mA | 1.273 mA | ≥ 1 mA (block) | met |
+| helper pump leakage, en low | 0.004299 nA | 120.9 nA | 3.258 nA | 0.08587 nA | 109.3 nA | | information |
+| quadrature | -0.024 ps | 0.007 ps | missing | -0.016 ps | 0.006 ps | ±2 ps | missed at X3 (schematic quad_div) |
+| lane swing | 177.3 mV | 230.5 mV | 13.7 mV | 207 mV | 272.7 mV | ≥ 100 mV (block) | missed at X3 |
+| lane slope | 5.977 mV/ps | 6.765 mV/ps | missing | 5.699 mV/ps | 8.045 mV/ps | ≥ 10 mV/ps (plan) | missed |
+| standby power | 38.17 µW | 145.3 µW | 74.65 µW | 49.44 µW | 176.4 µW | ≤ 100 µW at tt | information |
+
+The FLL pump current is the lower of its currents at out 0.25 and 0.95 V. Three misses of
+run XR are mended or answered on the present design. The /32 divider with the mirror-load
+converter counts from 7.9 to 8.8 GHz at X1 (run DV2). The dead zone's ramps now mirror the
+flat leg (section 4.6). The drawn quad_div, which every sumloc bench uses, divides at X3
+with 161.9 mV and 0.113 ps. The bias pin stays open. With the blocks' real receiving diodes
+in place of the bias bench's stand-in the highest pin is 0.678 V at X2 and 0.814 V at X3,
+and X5 was not run that way. The detector bench finds no DC operating point at X1 with
+either leg, so refbuf and the detector are not judged there.
+
+The loop at X1 and X5 is given in the following table (run XL2). Three values are those
+at 247, 250 and 253 MHz, and the two values of slips are the lock bench's two runs.
+
+| figure | X1 | X5 | requirement | verdict |
+|---|---|---|---|---|
+| cold lock (model) | 19.78 / 19.65 / 19.40 µs | 19.77 / 19.54 / 19.28 µs | ≤ 50 µs, cold_lock | met |
+| crossover (model) | 7.176 / 6.614 / 7.21 MHz | 4.915 / 4.474 / 5.011 MHz | 3.25-6.75 MHz, loop_bandwidth_temp | missed at X1 at 247 and 253 MHz |
+| phase margin (model) | 55.2 / 56.54 / 55.11° | 61.73 / 61.27 / 61.8° | ≥ 55° (plan) | met |
+| relock (model) | 0.285 µs | 0.153 µs | ≤ 2 µs, relock | met |
+| err_ps (lock bench, run 1) | no operating point | 4.06 ps | ≤ 10 ps, lock_phase | met at X5, not judged at X1 |
+| slips (lock bench) | no operating point | 0 / 0 | 0, lock_count | met at X5, not judged at X1 |
+| wrong_sign (lock bench) | no operating point | 0 | 0, lock_sign | met at X5, not judged at X1 |
+| agree_pct (lock bench) | no operating point | 6.1 % | ≤ 20 %, model_agreement | met at X5, not judged at X1 |
+| power (lock bench) | no operating point | 51.09 mW | ≤ 50 mW at tt | information |
+
+X1 differs from the ss corner's -40 °C point of loop_bandwidth_temp only in coil Q (12
+against 10), and that point crosses over at 5.67-6.50 MHz in CI. The lock bench at X1 stops
+on the operating point of its first fit run, as the detector bench does. The open cases
+stand in `signoff/pending` (`crossing_x3_quad_div`, `crossing_x1_sspd`,
+`crossing_bias_pin`, `lane_slope`, `crossing_loop`), and their causes and runs are in
+`doc/design_notes/crossings.md`.
+
+The following were not run at the crossings: `make crossings` as a whole in one run with
+X5 and the loop, the block benches at X1-X4 on the present design (of these only the
+detector, bias and oscillator benches and the /32 divider were run again at X1), the loop
+at X2-X4, the spur and noise benches at any crossing, bands other than 0 and 31, the drawn
+quad_div in the block benches, and any mismatch.
 
 ### 6.6 Release
 
