@@ -60,12 +60,12 @@ longer has, so ngspice ignores them.
 ## 5 FLL dead zone (now met)
 
 In run XR the dead zone's edges were +81.6 / -84.8 ps at X1, -62.55 ps on the DN side at X3
-and +101.4 / -74.4 ps at X4, against T_vco/2 (62.5 ps). Likely cause: dz_pump's current-ramp delay
-followed the bias leg (6.5-7.0 µA at X1 and X4) and the worst-case MIM, so the zone widened
-where the leg was low. Fix: the ramps mirror the temperature-flat leg and were widened, so
-every edge at the corners lies within 62.5 ps (datasheet section 4.6, run PF2). At X5 the
-UP edge was 69.75 ps before the wider ramps (run XB, 8611d97) and is now +52.69 / -49.88 ps
-(run XB3, 16dc5c6). X1-X4 were not run again.
+and +101.4 / -74.4 ps at X4, against T_vco/2 (62.5 ps). Likely cause: dz_pump's
+current-ramp delay followed the bias leg (6.5-7.0 µA at X1 and X4) and the worst-case MIM,
+so the zone widened where the leg was low. Fix: the ramps mirror the temperature-flat leg
+and were widened, so every edge at the corners lies within 62.5 ps (datasheet section 4.6,
+run PF2). At X5 the UP edge was 69.75 ps before the wider ramps (run XB, 8611d97) and is
+now +52.69 / -49.88 ps (run XB3, 16dc5c6). X1-X4 were not run again.
 
 ## 6 Bias stand-in pin above 0.8 V at X2, X3 and X5
 
@@ -93,10 +93,10 @@ that falls as rppd rises, or a band choice nearer mid-vtune.
 
 Before the temperature-flat reference the model at X5 crossed over at 6.998, 8.035 and
 8.381 MHz, all above the row, with a 17.1 µA leg, a tank of 0.97 V and a detector gain of
--28.9 mV/ps (run T3, 41da1bb). Likely cause: the detector's gain follows the tank's amplitude,
-which followed the leg. Fix: the flat reference, on which X5 crosses over at 4.47-5.01 MHz
-with the tank at 0.71-0.73 V and a gain of -18.7 mV/ps (run XL2). Run XL (2789533) gave
-4.698-5.26 MHz there.
+-28.9 mV/ps (run T3, 41da1bb). Likely cause: the detector's gain follows the tank's
+amplitude, which followed the leg. Fix: the flat reference, on which X5 crosses over at
+4.47-5.01 MHz with the tank at 0.71-0.73 V and a gain of -18.7 mV/ps (run XL2). Run XL
+(2789533) gave 4.698-5.26 MHz there.
 
 ## 9 The model's logic lost in a folder with capitals
 
