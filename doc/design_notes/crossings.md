@@ -106,8 +106,8 @@ to Icarus through `sim_args`, and ngspice lowers that path's case. In folder `X5
 its initial state, and the bench still printed relock_us = 6, the span of a run that never
 locked, with the error only in `loop_model.log`. In folder `x5` (run T2) the relock took
 0.24 µs. Fix: the crossings run in lower-case folders and refuse a folder with capitals.
-Proposed mend: the scenario fails a run whose log says that an input file could not be
-opened.
+The model's ngspice run now also fails on a log line saying that it is unable to open a
+file (9e54f05).
 
 ## 10 Benches
 
