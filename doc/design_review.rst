@@ -2,10 +2,11 @@
 Design review
 =============
 
-The plan was reviewed before design (findings R1-R11) and again after the first loop
-(R12-R16). C1-C4 come from the project's own second reading of the plan and the
+The plan was reviewed before design (findings R1-R11), again after the first loop
+(R12-R16) and on the landed design (R17-R27). C1-C4 come from the project's own second reading of the plan and the
 specification, C5 and C6 from the runs of the drawn divider and the spur bench, and C7-C12
-from the crossings, the filter's power and the logic's flow. F1-F4 are the planted faults,
+from the crossings, the filter's power and the logic's flow, and C13-C14 from the loop at
+the crossings. F1-F4 are the planted faults,
 each with the check that catches it. Each finding is listed below with the case that fails, its severity, the
 fix, the test or run that covers it and its status.
 
@@ -263,6 +264,109 @@ when a run shows it failing, and pending until the part that it waits for is bui
        the ripple by 16-41 dB. The plan's -55 dBc target is met with 3.4 dB at ss.
      - covered
 
+   * - R17
+     - The oscillator's amplitude follows the bias leg, and stress and bandwidth are judged
+       at one temperature a process.
+     - At ff, 1.26 V, 125 °C the stress bench read 1.7745 V with a 1.03 V swing (run ST),
+       and the model's crossover at ff and 125 °C read 7.66-8.38 MHz (run MT2).
+     - critical
+     - The amplitude loops take a Vgs/R reference near its zero-TC point, flat within
+       0.52 % from -40 to 125 °C. Rows vco_stress_temp and loop_bandwidth_temp judge
+       stress and crossover at -40 and 125 °C of every corner.
+     - Stress bench at -40 and 125 °C of every corner: 1.3685-1.6339 V (run CI3). Model
+       bench there: 3.51-6.50 MHz (run CI3). Bias bench over temperature (run BT2).
+     - covered
+   * - R18
+     - A band accepted anywhere inside the loss-of-lock window loses lock as the die
+       warms or cools.
+     - Band 13's lock point at 8.0 GHz moves about 70 mV over the range at tt, more than
+       the 50 mV that acceptance may leave.
+     - critical
+     - An inner acceptance window with room for the measured drift, the trips with
+       hysteresis, and row temp_drift.
+     - The drift bench, after the drawn core.
+     - pending (``temp_drift``)
+   * - R19
+     - At wake the sampling pump fires into a node held only by the follower.
+     - About 1 pC lands on C2 in the 128 ns before hold falls, about 0.3 V.
+     - critical
+     - The pump's pulses gated until hold falls, the model's follower with its current
+       limit, relock over several wake phases.
+     - The wake bench of the hold path, not built yet.
+     - pending
+   * - R20
+     - The quadrature row is missed because the divider's clock gate area was held to
+       30 fF of core B's load.
+     - Thirty samples on the drawn divider give -2.13 / +2.37 ps at 3σ (run CI3).
+     - critical
+     - Core B's input reopened to about 60 fF a side, the tanks' fixed capacitor reduced
+       to match, the clock gate area doubled.
+     - The quadrature change, not built yet.
+     - open (``quadrature_mismatch``)
+   * - R21
+     - The sampler's level and the helper's ramps follow I·R of the beta multiplier's leg.
+     - At ss, 1.14 V, -40 °C the leg is 6.5 µA and sspd_tb finds no operating point; the
+       dead zone exceeds T_vco/2 at ss and ff.
+     - major
+     - The sampler's replica and the helper's ramps take the flat legs; the ramps are
+       9 % wider; the loop is run at the slow, cold and fast, hot crossings.
+     - pfd_tb at -40, 27 and 125 °C of every corner: every edge within 49.9-59.9 ps
+       (run PF2). sspd_tb at ss and -40 °C still finds no operating point, with the
+       sampler's level at 0.30 V (run BT2). Loop at X1 and X5 (run XL2).
+     - covered for the dead zone; open for the sampler (``crossing_x1_sspd``)
+   * - R22
+     - CI has little room for the new rows.
+     - 168 CPU-minutes before the new rows, which add about 50.
+     - minor
+     - Crossover-only model points, a short stress bench, and rows ordered so the flow
+       and logic benches start early.
+     - Run CI3 (datasheet, section 6.2).
+     - see R27
+   * - R23
+     - A current flat in temperature does not hold the swing over process.
+     - The ss swing is 0.360-0.478 V at 125 °C and 0.412-0.498 V at -40 °C, under the
+       0.52 V quad_div and the detector were sized for (run VT2).
+     - major
+     - None within bias: a MOS voltage over rppd cannot rise at ss, which pairs
+       worst-case rppd with the higher Vgs, and at ss the core's integrator runs out of
+       headroom above about 0.5 V of swing. The level must come down at the pair.
+       The stress row holds at ff (1.6339 V) and the crossover at ss (3.81-6.50 MHz).
+     - vco bench at every corner and at -40 and 125 °C (run VT2); three attempts in
+       ``doc/design_notes/bias.md`` sections 5-7.
+     - open (``swing_window``)
+   * - R24
+     - An acceptance window with room for drift can be narrower than one band.
+     - At ss the trips leave 0.57 V, and a drift of 0.13-0.16 V could shrink the window
+       below one band's 0.27 V.
+     - major
+     - The drift measured on the final tank; the window covers 1.25 band steps, or the
+       drift is cancelled at the varactor.
+     - The drift bench, after the drawn core.
+     - pending (``temp_drift``)
+   * - R25
+     - Core B's reopened load is balanced in capacitance only.
+     - A loss imbalance of 0.23 mS a side already makes one core swing 10 % above the pair.
+     - major
+     - The divider's input budgeted as an admittance, core A's dummy matched in both.
+     - The quadrature change, not built yet.
+     - pending
+   * - R26
+     - The order of work tunes the tank before it is final.
+     - Drift and the acceptance window set before the divider's load and the drawn core
+       would be set twice.
+     - minor
+     - References and temperature rows first, then the quadrature divider, the drawn
+       core, and the drift on the extracted tank.
+     - This change holds the references and the temperature rows alone.
+     - covered (order kept)
+   * - R27
+     - The CI budget does not close as stated.
+     - 168 CPU-minutes plus about 50 for the new rows exceed 200.
+     - minor
+     - A per-point table before adding points; model at-points that fit only the
+       oscillator, detector, filter and bias unless they judge the relock.
+     - Per-point table and run CI3 (datasheet, section 6.2).
+     - covered
    * - C7
      - At the slow, cold crossing the /32 miscounts inside the lock range.
      - X1 (ss, 1.14 V, -40 °C, worst-case passives): the bias leg is 6.4 µA and the tank
@@ -303,8 +407,9 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - major
      - Three sizings tried. The last met 62.5 ps at the corners in pfd_tb but put the DN
        edge under the model fit's 45 ps at tt and 125 °C, so it was not kept.
-     - ``doc/design_notes/fll.md`` section 6.
-     - open (``fll_dead_zone``)
+     - ``doc/design_notes/fll.md`` sections 6 and 7. On the flat ramp current every edge
+       lies within 49.9-59.9 ps at -40, 27 and 125 °C of every corner (run PF2).
+     - covered at the corners and both temperature ends (crossings X1-X4 not rerun)
    * - C11
      - The filter's preset ladder draws power whenever the filter is on.
      - About 0.1 mW with en high, ten times the plan's 10 µW (LP).
@@ -323,13 +428,32 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - Metal2 derated by 0.8 in global routing, and the flow's own metric reports skipped.
      - 9.5 CPU-minutes and 5.5 minutes, rows met (run FL); flow bench (run CI).
      - covered
+   * - C13
+     - The crossover leaves the row at the slow, cold crossing with the coil's best Q.
+     - At X1 (ss, 1.14 V, -40 °C, worst-case passives, coil Q 12) the model reads
+       7.176 / 6.614 / 7.21 MHz at 247 / 250 / 253 MHz (run XL2); at ss and -40 °C
+       with Q 10 it reads 5.67-6.50 MHz (run CI3).
+     - major
+     - The pulser's capacitor was cut from 63 to 58 fF, which took ss and -40 °C from
+       6.79 to 6.50 MHz. X1 was not rerun after it.
+     - ``doc/design_notes/crossings.md``.
+     - open (``crossing_loop``)
+   * - C14
+     - The whole IP has no operating point at the slow, cold crossing.
+     - The lock bench stops at X1 with KLU, without noopiter and on the default solver;
+       with the detector disabled it converges (run XL2).
+     - major
+     - None yet; the sampler's replica needs headroom at X1 (C9).
+     - ``doc/design_notes/crossings.md``.
+     - open (``crossing_x1_sspd``)
    * - F1
      - The pump's tail mirror diode drawn at the NMOS mirror's width (2 µm, not 4 µm).
      - Each pump tail carries 100 µA, and the loop's crossover at ss moves to 6.49-7.94 MHz
-       (run FA).
+       (run FA). On the flat reference the corners' own points stay inside the row with
+       it (5.15-6.52 MHz at ss and ff), and ss at -40 °C reads 6.83-7.78 MHz (run FA2).
      - fault
-     - Planted by ``tests/faults/pump_tail_mirror.patch``.
-     - loop_bandwidth fails at ss (run FA); the fault check (run CI).
+     - Planted by ``tests/faults/pump_tail_mirror.patch``, judged on loop_bandwidth_temp.
+     - loop_bandwidth_temp fails at ss and -40 °C (run FA2); the fault check (run CI3).
      - covered
    * - F2
      - The Q output buffer of quad_div wired with its drains the other way round.
