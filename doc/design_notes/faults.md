@@ -53,6 +53,19 @@ at ss alone. ff, clean at 4.55-4.85 MHz, was not run with the fault.
 - Run: as above at tt, the plain point only, 8.84 minutes wall. The 125 °C point was
   stopped after 2.3 minutes, and the whole process had used 7.9 CPU minutes by then.
 
+### 1.1 On the flat reference
+
+With the flat reference the swing, and with it the crossover, fell at ss's own point
+(3.81-4.63 MHz), so with the fault the corners' own points stayed inside the row
+(ss 5.15-6.22 MHz, ff 5.43-6.52 MHz), and at ss and -40 °C the detector's fit stopped on
+a step too small at ib_sspd.
+
+- Fix: the fault is judged on loop_bandwidth_temp, whose ss and -40 °C point carries the
+  highest crossover (6.50 MHz on the design, 6.83-7.78 MHz with the fault), and the
+  detector fit's deck has 1 TOhm shunts so its sweep runs there. The design is unchanged.
+- Run: `signoff sim signoff/sumloc.toml model --corner C [--at temp=-40]` on patched
+  copies at 11bef0c and 4c29de3 (datasheet, run FA2).
+
 ## 2 Q outputs inverted in the divider (quad_q_inverted)
 
 The Q output buffer of quad_div has its drains named the other way round from the I

@@ -324,3 +324,25 @@ at commit c33ad85, model fitted to the schematic) reads cold locks of 19.809 / 1
 19.341 µs and crossovers of 5.096 / 5.263 / 5.420 MHz at 247 / 250 / 253 MHz, and a
 relock of 0.197 µs at tt and 125 °C. Its filter fit reads the trips at 0.2985 and 0.8985
 V and the preset taps at 0.2526 / 0.9620 / 0.6060 V.
+
+## 16 Crossover over the row at ss and -40 °C
+
+With the flat reference the model's at-point at ss and -40 °C read 6.75-6.79 MHz at 247
+and 253 MHz, against 6.75 MHz, while ff and 125 °C read down to 3.69 MHz.
+
+- Cause: at ss and -40 °C the tank swings 0.51 V near 8 GHz (0.43 V at 125 °C), and the
+  bands that the calibration may pick there lock at 0.29-0.34 V, where Kvco is 207 MHz/V.
+- Fix: the pulser's capacitor from 63 to 58 fF (w = l = 6.25 µm), which moves every
+  crossover down by about 4 %: 5.67-6.50 MHz at ss and -40 °C and 3.51-5.51 MHz at ff
+  and 125 °C.
+- Run: `signoff sim signoff/sumloc.toml model --corner C --at temp=-40,125` at 0bc3544
+  and at 1445376 (datasheet, run MT2).
+
+## 17 A silent loop when the logic's program was not found
+
+A model run in a folder with capitals printed no lock and exited 0: ngspice lowercases
+the path in d_cosim's sim_args, Icarus could not open its program and only said so in the
+loop's log, and the logic's outputs stayed at rest.
+
+- Fix: the loop's log check fails a run on "Unable to open", with a test.
+- Run: `benches/crossings.py` at X5 (crossings notes) and `tests/test_model.py`.
