@@ -64,7 +64,8 @@ a step too small at ib_sspd.
   highest crossover (6.50 MHz on the design, 6.83-7.78 MHz with the fault), and the
   detector fit's deck has 1 TOhm shunts so its sweep runs there. The design is unchanged.
 - Run: `signoff sim signoff/sumloc.toml model --corner C [--at temp=-40]` on patched
-  copies at 11bef0c and 4c29de3 (datasheet, run FA2).
+  copies, the corners at 0bc3544 (before the 58 fF pulser, which lowers them) and ss at
+  -40 °C at 4c29de3 (datasheet, run FA2).
 
 ## 2 Q outputs inverted in the divider (quad_q_inverted)
 
