@@ -434,8 +434,9 @@ when a run shows it failing, and pending until the part that it waits for is bui
        7.176 / 6.614 / 7.21 MHz at 247 / 250 / 253 MHz (run XL2); at ss and -40 °C
        with Q 10 it reads 5.67-6.50 MHz (run CI3).
      - major
-     - The pulser's capacitor was cut from 63 to 58 fF, which took ss and -40 °C from
-       6.79 to 6.50 MHz. X1 was not rerun after it.
+     - None yet. The pulser's capacitor was cut from 63 to 58 fF, which took ss and
+       -40 °C from 6.79 to 6.50 MHz; run XL2 already has it. A lower loop gain would
+       take ff and 125 °C (3.51 MHz) toward the row's low end.
      - ``doc/design_notes/crossings.md``.
      - open (``crossing_loop``)
    * - C14
