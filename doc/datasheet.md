@@ -239,11 +239,13 @@ given in section 6.1. The oscillator's other figures are given in the following 
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| window trips, low / high | 0.299 / 0.899 V | 0.283 / 0.851 V | 0.317 / 0.949 V | V |
+| window trips, low / high | 0.299 / 0.899 V | 0.283 / 0.853 V | 0.315 / 0.943 V | CI3 |
 | band step | 26.0-39.7 MHz | 27.2-41.7 MHz | 24.4-39.4 MHz | V |
-| bias leg into the core | 10.1 µA | 12.2 µA | 9.2 µA | V |
-| amplitude, differential peak, every band | 0.555-0.612 V | 0.414-0.543 V | 0.624-0.700 V | V |
-| amplitude near 8 GHz (band) | 0.58-0.59 V (13) | 0.51-0.53 V (8) | 0.66-0.67 V (19) | V |
+| flat leg into the core | 9.97 µA | 9.67 µA | 10.35 µA | CI3 |
+| amplitude, differential peak, every band | 0.546-0.603 V | 0.360-0.464 V | 0.684-0.766 V | CI3 |
+| amplitude, every band, at -40 °C | 0.539-0.596 V | 0.412-0.498 V | (own corner) | VT2 |
+| amplitude, every band, at 125 °C | 0.532-0.599 V | (own corner) | 0.698-0.764 V | VT2 |
+| amplitude near 8 GHz, the model's fit | 0.580 V | 0.432 V | 0.707 V | CI3 |
 | bands whose window range meets 7.904-8.096 GHz | 9-17 | 4-11 | 15-24 | VK |
 | chord Kvco over vtune 0.4-0.8 V | 174.5-191.9 MHz/V | 169.8-186.5 MHz/V | 178.0-195.9 MHz/V | VK |
 | largest local Kvco deviation from the chord | 5.1 % | 9.0 % | 7.5 % | VK |
@@ -251,9 +253,13 @@ given in section 6.1. The oscillator's other figures are given in the following 
 | start from standby, within 1 MHz | 166 ns | 206 ns | 128 ns | VS |
 | peak stress during the wake | 1.485 V | 1.355 V | 1.605 V | VS |
 
-The bank is monotonic at every corner. The amplitude follows the bias leg, so the bias
-block's legs (21 % above tt at ss, 9 % below at ff) narrow the amplitude's spread over the
-corners. The wake peaks at its steady stress at every corner. Transients at the benches'
+The bank is monotonic at every corner. The amplitude loops take the flat legs, so the
+amplitude holds over temperature within about 0.05 V at every corner (runs VT2 and CI3,
+whose stress bench reads 0.591 / 0.594 V at tt, 0.468 / 0.464 V at ss and 0.747 / 0.753 V
+at ff, at -40 / 125 °C). Over process it spreads by the tank's loss and the coil's Q: ff
+sits 11 mV under the stress limit, and ss stays under the 0.52 V that quad_div and the
+detector were sized for, because its integrator runs out of headroom above about 0.5 V
+(`swing_window` in `signoff/pending`, `doc/design_notes/bias.md`). The wake peaks at its steady stress at every corner. Transients at the benches'
 2.5 ps step read the frequency about 0.13 % (10 MHz) low against 0.5 ps, an error common to
 neighbouring bands, so it cancels in the overlap. `doc/plots/vco_tuning_tt.png` shows the
 tuning curves of every band at tt (schematic, run VC).
@@ -264,7 +270,7 @@ In sspd each tank side is AC-coupled into an NMOS source follower near 0.38 V wh
 driven from the opposite side (class AB). An 8 µm switch samples onto 15 fF (about 32 fF
 with the pump input) at the falling edge of its clock, one gate after ref_s rises. A dummy
 sampler on the other clock phase keeps the tank's load equal in both phases. After the
-sample a pulser (8 kΩ rppd and 63 fF) makes a pulse of about 0.62 ns at tt. sspd_pump is a
+sample a pulser (8 kΩ rppd and 58 fF) makes a pulse of about 0.59 ns at tt. sspd_pump is a
 degenerated PMOS pair whose two tails run while en_pump is high. The pulse only closes
 switches in the output devices' sources, so the pump is high-impedance between pulses. A
 late VCO raises vtune.
@@ -275,14 +281,14 @@ following table.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| tank amplitude, differential peak | 0.586 V | 0.495 V | 0.644 V | M |
-| detector gain at that amplitude | -16.1 mV/ps | -12.4 mV/ps | -17.0 mV/ps | M |
-| Gm·τp | 144 fC/V | 170 fC/V | 129 fC/V | M |
-| pulse width, start after the reference edge | 619 ps, 179 ps | 776 ps, 253 ps | not recorded | M |
+| tank amplitude, differential peak | 0.580 V | 0.432 V | 0.707 V | CI3 |
+| detector gain at that amplitude | -15.8 mV/ps | -9.95 mV/ps | -19.9 mV/ps | CI3 |
+| Gm·τp | 137 fC/V | 160 fC/V | 120 fC/V | CI3 |
+| pulse width, start after the reference edge | 588 ps, 179 ps | 740 ps, 252 ps | 459 ps, 131 ps | CI3 |
 | sspd power (40 fF pulser) | 0.818 mW | 0.738 mW | 0.865 mW | SD |
 | sspd_pump power | 0.254 mW | 0.221 mW | 0.293 mW | SD |
 
-The pulse ends about 1.03 ns after the edge at ss, inside the hold phase. Gm·τp follows the
+The pulse ends about 0.99 ns after the edge at ss, inside the hold phase. Gm·τp follows the
 rppd and MIM corners through the pulser's RC and the pump's rppd degeneration, so it
 rises at ss where the detector gain falls. At the detector bench's 0.75 V drive, an
 amplitude the tank never has, the first cut read -20.2, -16.5 and -20.3 mV/ps (SD). No
