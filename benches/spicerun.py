@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -81,7 +82,16 @@ def prepare(run_dir):
     """A run folder with the kit's .spiceinit beside the deck."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    # Decks that run side by side share a folder, and an ngspice that read a .spiceinit
+    # while another run rewrote it loaded no OSDI models. The file is left alone when it
+    # is already there, and otherwise renamed into place whole.
+    source = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    target = run_dir / ".spiceinit"
+    if not (target.exists() and target.read_bytes() == source.read_bytes()):
+        fd, tmp = tempfile.mkstemp(dir=run_dir, prefix=".spiceinit.")
+        os.close(fd)
+        shutil.copy(source, tmp)
+        os.replace(tmp, target)
     return run_dir
 
 

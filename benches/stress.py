@@ -139,8 +139,7 @@ def stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out):
 
 #---- bench ---------------------------------------------------------------------
 def run_band(header, cells, legs, band, vt, corner, vdd, settle, pairs, run_dir):
-    # Each band gets its own folder: spicerun.run rewrites .spiceinit beside the deck, and
-    # a run that starts while the other rewrites it reads no OSDI models.
+    # Each band gets its own folder for its deck, log and window record.
     band_dir = run_dir / f"band{band}"
     out = band_dir / "window.txt"
     deck = stress_deck(header, cells, legs, band, vt, corner, vdd, settle, pairs, out)

@@ -155,3 +155,18 @@ def test_log_failures_keeps_the_other_rules():
            "Error: no such vector v(pa)\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     assert spicerun.log_failures(log) == ["Error: no such vector v(pa)",
                                           "doAnalyses: TRAN:  Timestep too small; time = 1e-9"]
+
+
+#---- run folder -------------------------------------------------------------------------
+def test_prepare_places_the_kits_spiceinit_once(tmp_path):
+    kit = (spicerun.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_bytes()
+    spicerun.prepare(tmp_path)
+    target = tmp_path / ".spiceinit"
+    assert target.read_bytes() == kit
+    inode = target.stat().st_ino
+    spicerun.prepare(tmp_path)
+    assert target.stat().st_ino == inode          # left alone, not rewritten under a reader
+    target.write_text("* stale\n")
+    spicerun.prepare(tmp_path)
+    assert target.read_bytes() == kit
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]

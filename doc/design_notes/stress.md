@@ -9,8 +9,11 @@ One of two bands started together failed on an unknown model.
 
 - Cause: spicerun rewrites `.spiceinit` beside each deck, and a run that started while the
   other rewrote it read no OSDI models.
-- Fix: each band runs in its own folder.
-- Run: `signoff sim signoff/sumloc.toml stress --corner ff --at temp=125` at 3f9b3c3.
+- Fix: each band runs in its own folder. The vco bench's two sweeps, which share one,
+  met the same at ss in a clean-clone run (run CR2), so spicerun now leaves a present
+  `.spiceinit` alone and renames a new one into place whole.
+- Run: `signoff sim signoff/sumloc.toml stress --corner ff --at temp=125` at 3f9b3c3;
+  `bash .ci/run` at 57d117d.
 
 ## 2 A short settle read the stress low
 
