@@ -55,8 +55,9 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 - `make flow` takes the logic through the stock OpenROAD flow (`flow/flow.py`) and times
   the routed layout at the slow and fast corners.
 - `make rtl-tb` runs every case of the logic's own testbench under Icarus.
-- `make crossings` runs each block's shortest bench at the four crossings of the
-  specification's ranges (about 50 minutes on two cores), outside CI.
+- `make crossings` runs each block's shortest bench at the five crossings of the
+  specification's ranges, and the model and lock benches at the slow, cold and fast, hot
+  ones, outside CI (the script's `--crossings` and `--only` pick a part).
 - `python3 benches/spicerun.py benches/NAME.sp --corner C --dir runs/X` runs a block
   bench at a corner with the kit's header (`--set k=v` sets a parameter).
 
@@ -65,7 +66,7 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 | folder | contents |
 |---|---|
 | `ip/` | leaf blocks, one hand-written SPICE subcircuit a file, and the levels above them (`vco.sp`, `div64.sp`, `sumloc.sp`) |
-| `benches/` | block decks, the vco, lock, standby, model, logic, spur, noise, quad and quad_div benches, the crossings, measurements, plots |
+| `benches/` | block decks, the vco, stress, lock, standby, model, logic, spur, noise, quad and quad_div benches, the crossings, measurements, plots |
 | `model/` | phase-domain loop (Verilog-A oscillator phase, logic in d_cosim), block fits, noise budget |
 | `rtl/` | the logic in SystemVerilog, its unit testbench in `rtl/tb/` |
 | `flow/` | the logic's stock OpenROAD flow: settings, constraints, routed timing |
@@ -77,41 +78,45 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 ## Results
 
 Each row of the specification is given in the following table with its limit, its figure
-at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run RL
-of the datasheet: `signoff run --release -j 10 signoff/sumloc.toml` at commit 7adfa38, with
-pytest and quad_div's sign-off beside it on 8 cores, 36.9 minutes and 256 CPU-minutes. Its
-verdict is SIGNOFF FAIL, with quadrature_mismatch the one row refused, and quad_div's is
-SIGNOFF PASS (run RQ). The kinds are schematic (the hand-written SPICE blocks with
-estimated wire loads), extracted (quad_div from its drawn layout, capacitance only, with
-each device's fingers merged), model (the phase-domain loop fitted to the blocks at the same
-corner), run 1 (the two-run lock form's settling run, with a behavioural oscillator and
-dividers fitted at the corner and every other loop block on the schematic), run 2 (the
-whole IP started in lock) and estimate. quad_div is the extracted layout in every bench
-that holds it. The spur, the jitter and the dual-core gain are estimates. The datasheet
-(`doc/datasheet.md`, section 6) gives the runs, the faults, the crossings and the bench
-times.
+at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run CI3
+of the datasheet: `bash .ci/run` on a clean clone at commit 0015708, with an empty HOME, on
+a quiet 8-core machine. Its sumloc verdict is SIGNOFF OPEN, with temp_drift (not built) and
+quadrature_mismatch (unmet) the rows on `signoff/pending`; quad_div's is SIGNOFF PASS and
+vco_core's SIGNOFF OPEN (its core is not drawn yet). The kinds are schematic (the
+hand-written SPICE blocks with estimated wire loads), extracted (quad_div from its drawn
+layout, capacitance only, with each device's fingers merged), model (the phase-domain loop
+fitted to the blocks at the same point), run 1 (the two-run lock form's settling run, with
+a behavioural oscillator and dividers fitted at the corner and every other loop block on
+the schematic), run 2 (the whole IP started in lock) and estimate. quad_div is the
+extracted layout in every bench that holds it. The spur, the jitter and the dual-core gain
+are estimates. The rows at -40 / 125 °C keep each corner's process, supply and passives.
+The datasheet (`doc/datasheet.md`, section 6) gives the runs, the faults, the crossings
+and the bench times.
 
 | row | limit | figure (tt / ss / ff) | kind | status |
 |---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4178 / 7.2218 / 7.6272 GHz | schematic, extracted quad_div | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5053 / 8.3385 / 8.6763 GHz | schematic, extracted quad_div | met |
-| vco_band_overlap | ≥ 1 MHz | 62.04 / 50.92 / 75.38 MHz | schematic, extracted quad_div | met |
-| vco_stress | ≤ 1.65 V | 1.5011 / 1.4099 / 1.6067 V | schematic, extracted quad_div | met |
-| divider_range | ≥ 0 GHz | ≥ 1.519 / ≥ 1.153 / ≥ 1.491 GHz | schematic, extracted quad_div | met |
-| lock_tt_phase | ≤ 10 ps at tt | 4.559 ps | run 1 | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4181 / 7.2245 / 7.6254 GHz | schematic, extracted quad_div | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5060 / 8.3481 / 8.6715 GHz | schematic, extracted quad_div | met |
+| vco_band_overlap | ≥ 1 MHz | 62.22 / 51.88 / 73.45 MHz | schematic, extracted quad_div | met |
+| vco_stress | ≤ 1.65 V | 1.4977 / 1.3686 / 1.6388 V | schematic, extracted quad_div | met |
+| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913, 1.4941 / 1.3708, 1.3685 / 1.6292, 1.6339 V | schematic, extracted quad_div | met |
+| divider_range | ≥ 0 GHz | ≥ 1.519 / ≥ 0.939 / ≥ 1.492 GHz | schematic, extracted quad_div | met |
+| lock_tt_phase | ≤ 10 ps at tt | 4.838 ps | run 1 | met |
 | lock_tt_count | 0 slips at tt | 0 | run 1 | met |
-| lock_phase | ≤ 10 ps | 4.559 / 5.294 / 4.312 ps | run 1 | met |
+| lock_phase | ≤ 10 ps | 4.838 / 5.387 / 4.114 ps | run 1 | met |
 | lock_count | 0 slips | 0 / 0 / 0 | run 1 | met |
 | lock_sign | 0 | 0 / 0 / 0 | run 2 | met |
-| model_agreement | ≤ 20 % | 3.65 / 8.86 / 1.47 % | model against run 2 | met |
-| power | ≤ 50 mW at tt | 33.336 mW | run 2 | met |
-| standby_power | ≤ 100 µW at tt | 54.059 µW | schematic, extracted quad_div | met |
-| cold_lock | ≤ 50 µs | 19.34-19.81 / 19.52-19.79 / 19.34-19.94 µs | model | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.08-5.40 / 5.07-6.27 / 4.55-4.85 MHz | model | met |
-| relock | ≤ 2 µs at 125 °C | 0.213 / 0.305 / 0.240 µs | model | met |
-| jitter | ≤ 1.5 ps rms | 0.116 / 0.131 / 0.107 ps | estimate | met |
-| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 / 2.23 / 2.42 dB | estimate | unmet, stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.68 / -58.47 / -70.01 dBc | estimate | met |
+| model_agreement | ≤ 20 % | 3.29 / 11.02 / 1.07 % | model against run 2 | met |
+| power | ≤ 50 mW at tt | 33.292 mW | run 2 | met |
+| standby_power | ≤ 100 µW at tt | 59.993 µW | schematic, extracted quad_div | met |
+| cold_lock | ≤ 50 µs | 19.31-19.75 / 19.48-22.02 / 18.87-19.95 µs | model | met |
+| loop_bandwidth | 3.25-6.75 MHz | 4.74-5.05 / 3.81-4.63 / 4.44-5.33 MHz | model | met |
+| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.16-5.50, 4.15-4.34 / 5.67-6.50, 3.81-4.23 / 4.25-5.18, 3.51-5.51 MHz | model | met |
+| relock | ≤ 2 µs at 125 °C | 0.265 / 0.381 / 0.153 µs | model | met |
+| temp_drift | ≥ 0 mV | not built | | pending |
+| jitter | ≤ 1.5 ps rms | 0.115 / 0.143 / 0.108 ps | estimate | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 / 2.46 / 2.22 dB | estimate | unmet, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.78 / -58.50 / -69.40 dBc | estimate | met |
 | quadrature | ±2 ps | 0.139 / 0.066 / 0.104 ps | schematic, extracted quad_div | met |
 | quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 ps at tt (σ 0.749 ps, 30 samples) | schematic, extracted quad_div | unmet, pending |
 | logic_bench | 0 failures at tt | 0 (16 cases) | model | met |
@@ -121,10 +126,16 @@ times.
 | flow_hold | slack ≥ 0 ns | 0.096 ns (fast; 0.296 slow) | routed and extracted logic | met |
 | flow_routing | 0 violations | 0 | routed logic | met |
 | quad_div_skew | ±0.5 ps | 0.090 / 0.128 / 0.080 ps (run RQ) | extracted | met |
+| vco_core_range | ≥ 0 MHz | core not drawn | | pending |
 
-cold_lock and loop_bandwidth span the references 247, 250 and 253 MHz. The four planted
-faults (the pump's tail mirror, quad_div's Q outputs inverted, the running count difference
-restarted every window, and the ckp track drawn as a rail) are each caught (runs RL and
-RQ). quadrature_mismatch is missed on the drawn divider: after AC coupling, what is left
-comes from quad_div's clock devices, whose gate area is tied to core B's load (see the
-datasheet, section 4.7). CI overruns its 30-minute budget (`ci_time` in `signoff/pending`).
+cold_lock and both bandwidth rows span the references 247, 250 and 253 MHz. The flat
+reference holds each core's swing within about 0.05 V over temperature; at ss it stays at
+0.36-0.50 V, under the 0.52 V the divider and detector were sized for (`swing_window` in
+`signoff/pending`). The four planted faults (the pump's tail mirror, now caught by
+loop_bandwidth_temp at ss and -40 °C, quad_div's Q outputs inverted, the running count
+difference restarted every window, and the ckp track drawn as a rail) are each caught
+(run CI3). quadrature_mismatch is missed on the drawn divider: after AC coupling, what is
+left comes from quad_div's clock devices, whose gate area is tied to core B's load (see
+the datasheet, section 4.7). The loop was run at the slow, cold and fast, hot crossings
+outside CI; at the slow, cold one the crossover leaves the row and the whole IP finds no
+operating point (`crossing_loop`, datasheet section 6.5).

@@ -693,69 +693,74 @@ re-armed FLL and then the search. A wake with no calibrated band runs the search
 
 The following table gives each row of the specification with its limit, its figure at each
 corner, its kind and its run (section 6.3). Kind is schematic, extracted, model (fitted to
-the blocks at the same corner), RTL in Icarus, estimate, or run 1 (the two-run lock form's
+the blocks at the same point), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
-other loop block as transistors). Run 2 is the whole IP started in lock. In run RL quad_div
-is its extracted layout (capacitance only, fingers merged) in every bench that holds it, and
-every other block is its schematic. A row marked pending stands in `signoff/pending`, and
-only a `signoff` verdict of SIGNOFF PASS signs the IP off.
+other loop block as transistors). Run 2 is the whole IP started in lock. In run CI3
+quad_div is its extracted layout (capacitance only, fingers merged) in every bench that
+holds it, and every other block is its schematic. The rows marked at -40 / 125 °C keep
+each corner's process, supply and passives. A row marked pending stands in
+`signoff/pending`, and only a `signoff` verdict of SIGNOFF PASS signs the IP off.
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4178 | 7.2218 | 7.6272 | schematic | RL | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5053 | 8.3385 | 8.6763 | schematic | RL | met |
-| vco_band_overlap | ≥ 1 MHz | 62.04 | 50.92 | 75.38 | schematic | RL | met |
-| vco_stress | ≤ 1.65 V | 1.5011 | 1.4099 | 1.6067 | schematic | RL | met |
-| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 1.153 | ≥ 1.491 | schematic | RL | met |
-| lock_tt_phase | ≤ 10 ps, tt | 4.559 | | | run 1 | RL | met |
-| lock_tt_count | 0 slips, tt | 0 | | | run 1 | RL | met |
-| lock_phase | ≤ 10 ps | 4.559 | 5.294 | 4.312 | run 1 | RL | met |
-| lock_count | 0 slips | 0 | 0 | 0 | run 1 | RL | met |
-| lock_sign | 0 | 0 | 0 | 0 | run 2 | RL | met |
-| model_agreement | ≤ 20 % | 3.65 | 8.86 | 1.47 | model against run 2 | RL | met |
-| power | ≤ 50 mW, tt | 33.336 | | | run 2 | RL | met |
-| standby_power | ≤ 100 µW, tt | 54.059 | | | schematic | RL | met |
-| cold_lock | ≤ 50 µs | 19.34-19.81 | 19.52-19.79 | 19.34-19.94 | model | RL | met |
-| loop_bandwidth | 3.25-6.75 MHz | 5.08-5.40 | 5.07-6.27 | 4.55-4.85 | model | RL | met |
-| relock | ≤ 2 µs at 125 °C | 0.213 | 0.305 | 0.240 | model | RL | met |
-| jitter | ≤ 1.5 ps rms | 0.116 | 0.131 | 0.107 | estimate | RL | met |
-| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.23 | 2.42 | estimate | RL | unmet, stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.68 | -58.47 | -70.01 | estimate | RL | met |
-| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | RL | met |
-| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | RL | unmet, pending |
-| logic_bench | 0 failures, tt | 0 | | | model | RL | met |
-| logic_checks | ≥ 10, tt | 97 | | | model | RL | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | RL | met |
-| flow_setup | slack ≥ 0 ns | 1.560 (slow; fast 1.821) | | | routed and extracted logic | RL | met |
-| flow_hold | slack ≥ 0 ns | 0.096 (fast; slow 0.296) | | | routed and extracted logic | RL | met |
-| flow_routing | 0 violations | 0 | | | routed logic | RL | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4181 | 7.2245 | 7.6254 | schematic | CI3 | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5060 | 8.3481 | 8.6715 | schematic | CI3 | met |
+| vco_band_overlap | ≥ 1 MHz | 62.22 | 51.88 | 73.45 | schematic | CI3 | met |
+| vco_stress | ≤ 1.65 V | 1.4977 | 1.3686 | 1.6388 | schematic | CI3 | met |
+| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913 / 1.4941 | 1.3708 / 1.3685 | 1.6292 / 1.6339 | schematic | CI3 | met |
+| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 0.939 | ≥ 1.492 | schematic | CI3 | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.838 | | | run 1 | CI3 | met |
+| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI3 | met |
+| lock_phase | ≤ 10 ps | 4.838 | 5.387 | 4.114 | run 1 | CI3 | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI3 | met |
+| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI3 | met |
+| model_agreement | ≤ 20 % | 3.29 | 11.02 | 1.07 | model against run 2 | CI3 | met |
+| power | ≤ 50 mW, tt | 33.292 | | | run 2 | CI3 | met |
+| standby_power | ≤ 100 µW, tt | 59.993 | | | schematic | CI3 | met |
+| cold_lock | ≤ 50 µs | 19.31-19.75 | 19.48-22.02 | 18.87-19.95 | model | CI3 | met |
+| loop_bandwidth | 3.25-6.75 MHz | 4.74-5.05 | 3.81-4.63 | 4.44-5.33 | model | CI3 | met |
+| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.16-5.50 / 4.15-4.34 | 5.67-6.50 / 3.81-4.23 | 4.25-5.18 / 3.51-5.51 | model | CI3 | met |
+| relock | ≤ 2 µs at 125 °C | 0.265 | 0.381 | 0.153 | model | CI3 | met |
+| temp_drift | ≥ 0 mV | | | | | | pending, not built |
+| jitter | ≤ 1.5 ps rms | 0.115 | 0.143 | 0.108 | estimate | CI3 | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.46 | 2.22 | estimate | CI3 | unmet, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.78 | -58.50 | -69.40 | estimate | CI3 | met |
+| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI3 | met |
+| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI3 | unmet, pending |
+| logic_bench | 0 failures, tt | 0 | | | model | CI3 | met |
+| logic_checks | ≥ 10, tt | 97 | | | model | CI3 | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI3 | met |
+| flow_setup | slack ≥ 0 ns | 1.560 (slow) | | | routed and extracted logic | CI3 | met |
+| flow_hold | slack ≥ 0 ns | 0.096 (fast) | | | routed and extracted logic | CI3 | met |
+| flow_routing | 0 violations | 0 | | | routed logic | CI3 | met |
 | quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | RQ | met |
+| vco_core_range | ≥ 0 MHz | | | | | | pending, core not drawn |
 
-The units are those of the limit. cold_lock and loop_bandwidth span the references 247, 250
-and 253 MHz, and relock is run at each corner's process and supply at 125 °C. divider_range
-figures marked ≥ are lower bounds, since the chirp ended without a miscount. Run 1 judges
-the last 20 of 26 reference cycles, and run 2 runs 10. In run 2 the lock points were band
-13 at 0.658 V, band 8 at 0.672 V and band 19 at 0.615 V at tt, ss and ff (Kvco 183.1,
-173.8 and 189.1 MHz/V). Run 1 steps at 5 ps, since its oscillator is behavioural and no
-frequency in it depends on the step (4.562 against 4.557 ps at 2.5 ps at tt,
-`doc/design_notes/ci_time.md`). The model that agree_pct compares is built from the lock bench's
-own fits of the oscillator with the IP's loads, the detector and pump, and the filter. The
-quadrature samples give err_ps a mean of 0.12 ps and a σ of 0.749 ps, with the lane
-slope at 6.7-9.6 mV/ps and the lane swing at 221-250 mV over the thirty samples. The
-reference spur is the larger of the sampler's kick and the vtune ripple at the 8 GHz tank
-(-69.70, -64.50 and -76.02 dBc at the 4 GHz lanes in run CI). The jitter and the dual-core
-gain are the noise budget's estimates of section 4.11, and the flow's slack is the worst of
-its slow and fast corners with a 5 % derate (section 4.8).
+The units are those of the limit. cold_lock and both bandwidth rows span the references
+247, 250 and 253 MHz, and relock is run at each corner's process and supply at 125 °C. At
+the corners' own points the crossover is read at the band that the model's cold lock
+reaches; at an at-point it is read at every band that the calibration's rule can pick on
+the fitted tank, where a count window may read either way, and the row takes the one
+farthest from 5 MHz. divider_range figures marked ≥ are lower bounds, since the chirp
+ended without a miscount. Run 1 judges the last 20 of 26 reference cycles, and run 2 runs
+10. In run 2 the lock points were band 13 at 0.656 V, band 8 at 0.644 V and band 19 at
+0.622 V at tt, ss and ff (Kvco 183.6, 185.0 and 189.9 MHz/V). The model that agree_pct
+compares is built from the lock bench's own fits of the oscillator with the IP's loads,
+the detector and pump, and the filter. The quadrature samples give err_ps a mean of
+0.12 ps and a σ of 0.749 ps. The reference spur is the larger of the sampler's kick and
+the vtune ripple at the 8 GHz tank. The jitter and the dual-core gain are the noise
+budget's estimates of section 4.11, and the flow's slack is the worst of its slow and
+fast corners with a 5 % derate (section 4.8).
 
 The whole IP settling on its own at tt (`make lock-full`, run LF) reads err_ps 2.012 over
 the last 20 of 50 cycles from a 19.76 ps start, no slip and 30.096 mW, on the circuits
-before the clock chain's AC coupling and the drawn divider. Run 1 settles for 6 cycles
-before its window, the full run for 30.
+before the clock chain's AC coupling, the drawn divider and the flat reference. Run 1
+settles for 6 cycles before its window, the full run for 30.
 
 `doc/plots/lock_tt.png` shows the lock bench at tt cycle by cycle (run 1, run 2 and the
 model's response to run 2's step), drawn by `benches/plot_lock.py` from run LT's cycle
-files. `doc/plots/model_lock_tt.png` shows a cold lock at 250 MHz and tt in the model
-(run MP).
+files, and `doc/plots/model_lock_tt.png` a cold lock at 250 MHz and tt in the model
+(run MP), both on the design before the flat reference.
 
 ### 6.2 Bench time
 
@@ -807,6 +812,14 @@ circuit column gives the design state of each run.
 |---|---|---|
 | RL | `signoff run --release -j 10 signoff/sumloc.toml` in a worktree, with pytest (439 passed) and `signoff run --release -j 2 signoff/quad_div.toml` beside it, 8 cores, 36.9 minutes | 7adfa38, merged design, drawn quad_div |
 | RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
+| CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine: pytest, SIGNOFF OPEN on sumloc (temp_drift and quadrature_mismatch pending, faults 4 of 4 with quad_div's), SIGNOFF PASS on quad_div, SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
+| CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
+| BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
+| VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
+| PF2 | `python3 benches/spicerun.py benches/pfd_tb.sp --corner C --temp T --set iib=I`, I the flat leg at the point | 823d226, 3.9 and 3.8 µm ramps |
+| ST | `signoff sim -j 1 signoff/sumloc.toml stress --corner C --schematic --at temp=T` | a950abc (beta legs), 977d939 (flat reference) |
+| MT2 | `signoff sim signoff/sumloc.toml model --corner C --at temp=-40,125` | 0afc0d4 (beta legs), 0bc3544 (flat reference), 1445376 (58 fF pulser) |
+| FA2 | `signoff sim signoff/sumloc.toml model --corner C [--at temp=-40]` on a copy with the pump fault's patch | 0bc3544 (corners), 4c29de3 (ss at -40 °C) |
 | CI2 | `bash .ci/run` on a clean clone with an empty HOME, 8 cores: pytest 439 passed, SIGNOFF PASS on quad_div, SIGNOFF FAIL on sumloc (the spur bench timed out at two corners; every other row as in run RL, faults 3 of 3 caught), 44.8 minutes | 52e33f6 |
 | CI | `bash .ci/run` on a clean clone with an empty HOME (pytest 370 passed, then `signoff run` on each configuration in `signoff/`), 8 cores, SIGNOFF OPEN on sumloc and SIGNOFF PASS on quad_div, 26.8 minutes | b1539f0, merged design, drawn quad_div |
 | LF | `make lock-full` (fits on two cores, the whole IP's 50-cycle settle on one, 43.9 minutes) | 4ee75c3, merged design |
@@ -857,12 +870,14 @@ layout fault). Their catch in CI is section 6.6's.
 
 | fault | slip | caught by | design | with the fault |
 |---|---|---|---|---|
-| pump_tail_mirror | the pump's tail mirror diode drawn 2 µm, the NMOS mirror's width, not 4 µm | loop_bandwidth | 5.09-6.28 MHz at ss | 6.49-7.94 MHz at ss |
+| pump_tail_mirror | the pump's tail mirror diode drawn 2 µm, the NMOS mirror's width, not 4 µm | loop_bandwidth_temp | 5.67-6.50 MHz at ss, -40 °C (CI3) | 6.83-7.78 MHz at ss, -40 °C (FA2) |
 | quad_q_inverted | quad_div's Q output buffer with its drains the other way round, in schematic and layout alike | quadrature | 0.139 / 0.066 / 0.104 ps | 125.2 / 125.3 / 125.1 ps |
 | drift_restarted | the count window's running difference restarted at every window | `make rtl-tb` | 21 cases pass | ref_step and wake_fallback fail |
 | ckp_track_as_rail | quad_div's ckp track drawn 1.0 µm wide across the clock channel | quad_div_skew | 0.090 / 0.128 / 0.080 ps | -0.717 / -0.417 / -1.092 ps |
 
-The pump fault is caught at ss alone, where the crossover is highest. `make rtl-tb` runs
+The pump fault is caught at ss and -40 °C, where the crossover is highest. On the flat
+reference the corners' own points stay inside loop_bandwidth with it (5.15-6.52 MHz at ss
+and ff, run FA2), so it is judged on loop_bandwidth_temp. `make rtl-tb` runs
 every case of the logic's own testbench (`rtl/tb/tb_ctrl.sv` around a plant model) under
 Icarus, which takes seconds where the logic bench takes about 20 CPU-minutes. The
 quadrature fault must reach the layout too, since signoff simulates quad_div from its
@@ -965,9 +980,11 @@ quad_div in the block benches, and any mismatch.
 
 ### 6.6 Release
 
-`signoff run --release` applies the release bars, under which any open item fails. Its
-verdicts are given in the following table (runs RL and RQ, in a worktree with no locked
-limits beside it, so the lock check read N/A there; the clean-clone CI run compares them).
+`signoff run --release` applies the release bars, under which any open item fails. It was
+last run on the design before the flat reference (runs RL and RQ, in a worktree with no
+locked limits beside it, so the lock check read N/A there); no release run was made on the
+present design, whose temp_drift row is not built yet. The verdicts of that run are given
+in the following table.
 
 | configuration | verdict | checks | refused |
 |---|---|---|---|
@@ -995,8 +1012,15 @@ The following were not run, so no figure in this datasheet covers them:
 - mismatch of the quadrature chain at ss and ff on the drawn divider (the row's samples are
   at tt), and the bias block's leg mismatch in the quad bench, which uses ideal 10 µA legs
 - the supply and substrate paths of the sampler's kick
-- the model, the lock bench and the spur bench at the crossings, bands other than 0 and 31
-  there, and the present /32 converter at X2-X4
+- the loop at the crossings X2-X4, the spur and noise benches at any crossing, the block
+  benches at X1-X4 on the flat reference, bands other than 0 and 31 there, and the present
+  /32 converter at X2-X4
+- the quadrature benches with the flat reference's lower swing at ss (they drive the
+  divider with amplitudes read off an earlier oscillator run), and so a check that quad_div
+  divides from core B's 0.43-0.46 V at ss (the lock bench's run 2 holds it but does not
+  judge its division)
+- the vco bench's range and overlap at ss and -40 °C (it stops on KLU's singular-matrix
+  warning there), and the crossings of the stress bench
 - the routed logic's GDS through the kit's DRC deck (the detailed router does not check the
   tech LEF's via enclosure rules)
 - mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
