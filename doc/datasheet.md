@@ -764,44 +764,34 @@ files, and `doc/plots/model_lock_tt.png` a cold lock at 250 MHz and tt in the mo
 
 ### 6.2 Bench time
 
-The time of each bench inside run RL is given in the following table, in minutes of wall
-time with eight cores shared by all the benches' points. signoff ran sumloc's points on ten
-slots, with pytest and quad_div's sign-off beside them, so the machine carried 10 to 22
-processes. The whole run took 36.9 minutes and 256 CPU-minutes (user and system time): the
-spec check 32.8 minutes and the faults 4.2 minutes after it. That is over the 30 minutes
-that CI aims at, and stands in `signoff/pending` (`ci_time`). The clean-clone run CI2 at
-52e33f6, on the same design, took 44.8 minutes and 283 CPU-minutes and ended red, because
-two spur points ran past their 10-minute allowance under its load (the lock bench took
-32-35 minutes a corner there). The benches' allowances were raised after it, and no whole
-run was made on them. The lock, vco, model, noise
-and flow benches run two simulations side by side, the logic bench eight, every other bench
-one.
+Run CI3, the whole of `.ci/run` on a clean clone on a quiet 8-core machine, took 16.96
+minutes and 116.3 CPU-minutes (user and system time, `/usr/bin/time -v`), within the 30
+minutes and 200 CPU-minutes that CI aims at: sumloc's spec check 13.5 minutes on ten
+slots and its three faults 3.2 minutes after it, with pytest (526 passed) and quad_div's
+sign-off beside them and vco_core's after. The time of each bench point inside it is
+given in the following table, in minutes of wall time with the machine shared by every
+point, and in parentheses the CPU-minutes that the benches count themselves where they
+print them. The lock, vco, model and noise benches run two simulations side by side, the
+stress bench four bands two at a time, the logic bench eight, every other bench one.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| vco | 13.4 | 13.4 | 14.1 |
-| lock (fits, run 1, run 2) | 28.7 (10.7, 11.8, 18.0) | 27.4 (10.4, 11.7, 17.0) | 29.3 (11.1, 11.7, 18.2) |
-| model, own temperature | 10.0 | 10.3 | 9.9 |
-| model, 125 °C | 9.4 | 8.8 | 8.7 |
-| noise | 6.1 | 5.4 | 5.3 |
-| spur | 7.7 | 7.1 | 7.3 |
-| quad, no mismatch | 1.0 | 1.0 | 1.1 |
-| quad, each of 30 samples at tt | 0.6-1.2 | | |
-| standby | 7.2 | | |
-| logic (fits and cases eight at a time) | 5.7 | | |
-| flow (12.4 CPU-minutes) | 8.4 | | |
-| faults, all three side by side | 4.2 | | |
-| quad_div sign-off (DRC, LVS, extraction, bench, fault) | 5.7 | | |
+| bench | tt | ss | ff | -40 °C of tt / ss / ff | 125 °C of tt / ss / ff |
+|---|---|---|---|---|---|
+| lock (fits on two cores, run 1, run 2) | 13.1 (7.9, 6.1, 8.4) | 12.7 (7.3, 6.3, 8.4) | 13.5 (8.3, 5.9, 8.5) | | |
+| vco | 4.5 | 4.2 | 4.4 | | |
+| model | 3.9 (2.8) | 3.7 (2.9) | 3.6 (2.8) | 2.2 / 2.1 / 2.1 (1.3 / 1.4 / 1.5) | 4.2 / 3.9 / 3.8 (3.0 / 3.2 / 3.2) |
+| stress | | | | 1.8 / 1.9 / 2.0 (1.5 / 1.6 / 1.7) | 1.8 / 1.9 / 1.8 (1.5 / 1.6 / 1.7) |
+| noise | 1.9 (1.5) | 1.8 (1.4) | 1.7 (1.4) | | |
+| spur | 2.5 | 2.2 | 2.1 | | |
 
-Signoff starts the points in the order of the limits file's rows, so the logic and flow
-benches, whose rows come last, started at 24.3 minutes, and the lock bench, which starts
-first, ended at 29.3. The previous clean-clone run at b1539f0, without the noise bench,
-the flow and three of the faults, took 26.8 minutes and 201 CPU-minutes. The cuts of
-`doc/design_notes/ci_time.md` (run 1 at a 5 ps step, KLU in the lock, spur and oscillator
-decks, the model bench's fits side by side and its corner and 125 °C points split) took
-off about 28 CPU-minutes, and the noise bench, the flow and the faults added about 55.
-Alone on a loaded machine the lock bench took 13.7 minutes and 19.7 CPU-minutes at tt, the
-model bench 4.5-5.1 minutes a point, the noise bench 3.1-3.2 minutes and the flow 5.5.
+The flow bench counted 4.6 CPU-minutes, and the standby, logic and quad benches print no
+time of their own. An at-point of the model bench at -40 °C fits only the bias,
+oscillator, detector and filter, and one at 125 °C adds the start, helper and hold fits
+for the relock. The earlier
+clean-clone runs took 26.8 minutes and 201 CPU-minutes (run CI at b1539f0) and 44.8
+minutes and 283 CPU-minutes (run CI2 at 52e33f6, under load from other work). The cuts
+of `doc/design_notes/ci_time.md` and a quiet machine made the difference; the new rows
+added about 20 CPU-minutes (three model points at -40 °C, six stress points, and six
+model points rerun by the pump fault in place of three).
 
 ### 6.3 Runs
 
@@ -812,7 +802,7 @@ circuit column gives the design state of each run.
 |---|---|---|
 | RL | `signoff run --release -j 10 signoff/sumloc.toml` in a worktree, with pytest (439 passed) and `signoff run --release -j 2 signoff/quad_div.toml` beside it, 8 cores, 36.9 minutes | 7adfa38, merged design, drawn quad_div |
 | RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
-| CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine: pytest, SIGNOFF OPEN on sumloc (temp_drift and quadrature_mismatch pending, faults 4 of 4 with quad_div's), SIGNOFF PASS on quad_div, SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
+| CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 16.96 minutes: pytest 526 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div (its fault caught), SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
 | CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
 | BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
 | VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
