@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -249,12 +248,6 @@ def describe_bands(tag, bands, failed):
         (" (a reading ends in cal_fail)" if failed else "")
 
 
-def cpu_minutes():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="block fits and the phase-domain loop")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -366,7 +359,7 @@ def main(argv=None):
         else:
             print(f"relock_us = {(t_lock - t_wake) * 1e6:.3f}")
     print(f"minutes = {(time.time() - start) / 60:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
     if status:
         print("# a run did not lock: its figure is the run's span and fails its row")
     return 0

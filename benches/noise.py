@@ -6,7 +6,6 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -526,12 +525,6 @@ def pump_densities(names, data, duty):
 
 
 #---- bench ------------------------------------------------------------------------------------
-def cpu_minutes():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60
-
-
 def kicked(corner, band, vt, dual, legs, run_dir):
     """The kicked run and its analysis: ISF samples, frequency, amplitude, bias points."""
     run_dir = Path(run_dir)
@@ -688,7 +681,7 @@ def main(argv=None):
             print(f"share_{name}_pct = {share[name]:.2f}")
     print(f"# dominant source: {model.dominant(share)}")
     print(f"minutes = {(time.time() - start) / 60:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
     if a.plot:
         plot(a.plot, corner, f, osc_pair, inband, p, rj)
     print(f"dual_gain_db = {pn_core - pn_pair:.2f}")

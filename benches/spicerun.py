@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -130,6 +131,13 @@ def run(deck_text, run_dir, name="deck"):
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice run {deck} failed: " + "; ".join(bad[:5]))
     return figures(log), log
+
+
+def cpu_minutes():
+    """User and system time of this process and its finished children, in minutes."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60.0
 
 
 def figures(text):

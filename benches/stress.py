@@ -3,7 +3,6 @@
 #-------------------------------------------------------------------------------
 import argparse
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -150,12 +149,6 @@ def run_band(header, cells, legs, band, vt, corner, vdd, settle, pairs, run_dir)
     return fig
 
 
-def cpu_minutes():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    return (r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime) / 60.0
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="dual-core terminal stress at the largest swing")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -203,7 +196,7 @@ def main(argv=None):
     print(f"drift_mv = {1e3 * drift:.3f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
     bad = unsettled(points)
     if bad:
         for line in bad:

@@ -170,3 +170,11 @@ def test_prepare_places_the_kits_spiceinit_once(tmp_path):
     spicerun.prepare(tmp_path)
     assert target.read_bytes() == kit
     assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    import subprocess
+    before = spicerun.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = spicerun.cpu_minutes()
+    assert 0 < after - before < 1.0
