@@ -758,9 +758,10 @@ before the clock chain's AC coupling, the drawn divider and the flat reference. 
 settles for 6 cycles before its window, the full run for 30.
 
 `doc/plots/lock_tt.png` shows the lock bench at tt cycle by cycle (run 1, run 2 and the
-model's response to run 2's step), drawn by `benches/plot_lock.py` from run LT's cycle
+model's response to run 2's step), drawn by `benches/plot_lock.py` from run CI3's cycle
 files, and `doc/plots/model_lock_tt.png` a cold lock at 250 MHz and tt in the model
-(run MP), both on the design before the flat reference.
+(run MP2, with the schematic quad_div, so its figures differ from run CI3's by up to
+0.44 µs of lock time and 0.07 MHz of crossover).
 
 ### 6.2 Bench time
 
@@ -803,6 +804,7 @@ circuit column gives the design state of each run.
 | RL | `signoff run --release -j 10 signoff/sumloc.toml` in a worktree, with pytest (439 passed) and `signoff run --release -j 2 signoff/quad_div.toml` beside it, 8 cores, 36.9 minutes | 7adfa38, merged design, drawn quad_div |
 | RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
 | CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 16.96 minutes: pytest 526 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div (its fault caught), SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
+| MP2 | `make model` (the model bench at tt with `--plot`, outside signoff, schematic quad_div): cold lock 19.760 / 19.066 / 19.309 µs, crossover 4.706-4.982 MHz | 5b13a74 (the circuits of 0015708), flat reference |
 | CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
 | BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
 | VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
