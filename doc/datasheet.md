@@ -805,6 +805,7 @@ circuit column gives the design state of each run.
 | RQ | `signoff run --release -j 2 signoff/quad_div.toml`, beside run RL | 7adfa38 |
 | CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 16.96 minutes: pytest 526 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div (its fault caught), SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
 | MP2 | `make model` (the model bench at tt with `--plot`, outside signoff, schematic quad_div): cold lock 19.760 / 19.066 / 19.309 µs, crossover 4.706-4.982 MHz | 5b13a74 (the circuits of 0015708), flat reference |
+| CI4 | `bash .ci/run` as run CI3 at 3a6d396 (the same circuits and benches, with the shared cpu_minutes and the docs): green, 17.6 minutes and 122.9 CPU-minutes, pytest 527 passed, every figure equal to run CI3's | 3a6d396 |
 | CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
 | BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
 | VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
