@@ -197,7 +197,7 @@ xref   ref_in ref_s ref_pfd clk_ctrl en_ref vdd 0 refbuf
 cw_refs ref_s   0 10f
 cw_refp ref_pfd 0 10f
 xsspd  pa na ref_s hp hn pulse en_sspd ib_sspd vdd 0 sspd
-xpump  hp hn pulse en_pump pump ib_pump vdd 0 sspd_pump
+xpump  hp hn pulse en_pump hold pump ib_pump vdd 0 sspd_pump
 vpump  pump lf 0
 xlpf   lf vtune hold preset0 preset1 win_lo win_hi en_lpf ib_lpf vdd 0 lpf
 cw_vt  vtune 0 20f

@@ -447,7 +447,7 @@ def loop_deck(corner, vt, run_dir):
              "xs vp vn ref_s hp hn pls on ib_sspd vdd 0 sspd",
              "cpls pls 0 10f",
              "vpulse pulse 0 0",
-             "xp hp hn pulse on in ib_pump vdd 0 sspd_pump",
+             "xp hp hn pulse on 0 in ib_pump vdd 0 sspd_pump",
              "xl in vtune hold off off wlo whi on ib_lpf vdd 0 lpf",
              "cwl wlo 0 5f", "cwh whi 0 5f",
              "xv pa na pb nb vtune 0 0 0 0 0 off 0 0 vdd 0 vco",

@@ -26,7 +26,7 @@ cclk   clk_ctrl 0 3f
 
 *---- loop: detector, pump, filter ---------------------------------------------
 xsspd  pa na ref_s hp hn pulse on ib_sspd vdd 0 sspd
-xpump  hp hn pulse on pump ib_pump vdd 0 sspd_pump
+xpump  hp hn pulse on 0 pump ib_pump vdd 0 sspd_pump
 vpump  pump lf 0
 xlpf   lf vtune off off off win_lo win_hi on ib_lpf vdd 0 lpf
 cw_vt  vtune 0 20f

@@ -56,7 +56,7 @@ cclk   clk_ctrl 0 3f
 * The pump's output goes into the ideal vtune source, through vpump, which reads
 * its charge.
 xsspd  pa na ref_s hp hn pulse on ib_sspd vdd 0 sspd
-xpump  hp hn pulse on pump ib_pump vdd 0 sspd_pump
+xpump  hp hn pulse on 0 pump ib_pump vdd 0 sspd_pump
 vpump  pump vtune 0
 
 *---- first divider stages on core A -------------------------------------------

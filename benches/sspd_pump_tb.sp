@@ -18,7 +18,7 @@ XCHN hn 0 cap_cmim w=5.7u l=5.7u
 Vpul psrc 0 PULSE(0 {vdd} 1n 30p 30p 0.43n 4n)
 Rpul psrc pulse 100
 Cwp pulse 0 10f
-XPU hp hn pulse en out ib vdd 0 sspd_pump
+XPU hp hn pulse en 0 out ib vdd 0 sspd_pump
 Cwo out 0 20f
 Vout out 0 0.6
 .control

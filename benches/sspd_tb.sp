@@ -47,7 +47,7 @@ Cwvn vn 0 5f ; wire estimate, as Cwvp
 *---- the blocks ---------------------------------------------------------------
 XRB ref_in ref_s ref_pfd clk_ctrl en vdda 0 refbuf
 XSD vp vn ref_s hp hn pulse en ibs vdds 0 sspd
-XPU hp hn pulse en out ibp vddp 0 sspd_pump
+XPU hp hn pulse en 0 out ibp vddp 0 sspd_pump
 
 *---- loads and wires ----------------------------------------------------------
 Cwrs ref_s 0 20f ; wire estimate: refbuf to sspd, ~200 um

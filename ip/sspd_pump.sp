@@ -8,8 +8,10 @@
 * and its source charge goes to the diode, not to out. I1 (hp side) reaches out through
 * an NMOS and a PMOS mirror, I2 (hn side) through one NMOS mirror: I_out = I1 - I2.
 * Output compliance 0.25-0.95 V. en low: reference and tails off, diode gates at the rails.
+* hold high: no pulse reaches the switches, so a wake's pump lead settles the bias while
+* the filter is held, and nothing is pumped into the follower's node.
 
-.subckt sspd_pump hp hn pulse en out ib vdd vss
+.subckt sspd_pump hp hn pulse en hold out ib vdd vss
 
 *---- bias: ib to the PMOS tail mirror -----------------------------------------------
 XM1  ib   ib   vss  vss  sg13_lv_nmos  w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; 10 uA reference, long L for matching
@@ -50,16 +52,20 @@ XC1  p1   pbi            cap_cmim      w=1.5u  l=1.5u                           
 XM19 p1   en   vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u   pd=1.28u    ; en low: XM14 off
 XM16 d2   enb  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u   pd=1.28u    ; en low: XM15 off
 
-*---- control: pi = pulse and en; pbi its complement, edge-aligned with pi ------------------
-XM20 x    pulse cn  vss  sg13_lv_nmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XM21 cn   en   vss  vss  sg13_lv_nmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+*---- control: pi = pulse and en and not hold; pbi its complement, edge-aligned with pi ----
+XM20 x    pulse cn  vss  sg13_lv_nmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; pulse on top of the stack: its edge as with two inputs
+XM21 cn   en   cn2  vss  sg13_lv_nmos  w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u    ; static inputs twice as wide: stack as strong as 2u + 2u
+XM39 cn2  hldb vss  vss  sg13_lv_nmos  w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XM22 x    pulse vdd vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XM23 x    en   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XM40 x    hldb vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; hold high: x high, switches open
 XM24 pi   x    vss  vss  sg13_lv_nmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; into XM18, ~15 fF
 XM25 pi   x    vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XM28 pbi  vdd  x    vss  sg13_lv_nmos  w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; pbi = x through an on pass gate: the delay of XM24/25
 XM29 pbi  vss  x    vdd  sg13_lv_pmos  w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XM26 enb  en   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 XM27 enb  en   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XM41 hldb hold vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u    ; hold inverter, static
+XM42 hldb hold vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 .ends sspd_pump

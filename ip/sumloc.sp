@@ -24,7 +24,7 @@ Cw_refp ref_pfd vss 10f  ; wire est. 80 um, refbuf to the PFD
 
 *---- sub-sampling loop ---------------------------------------------------------
 Xsspd pa na ref_s hp hn pulse en_sspd ib_sspd vdd vss sspd
-Xpump hp hn pulse en_pump pump ib_pump vdd vss sspd_pump
+Xpump hp hn pulse en_pump hold pump ib_pump vdd vss sspd_pump
 * The lock bench reads the pump's charge each reference cycle through this 0 V source.
 * It is a wire, with no drop or delay.
 Vpump pump lf 0

@@ -18,7 +18,7 @@ Cwl    wlo   0  5f
 Cwh    whi   0  5f
 
 *---- standby neighbours: both pumps off, both cores off with their tanks at vdd ----
-XP 0 0 0 0 in 0 vdd 0 sspd_pump
+XP 0 0 0 0 hold in 0 vdd 0 sspd_pump
 XZ 0 0 in 0 0 vdd 0 dz_pump
 XV pa na pb nb vtune 0 0 0 0 0 0 0 0 vdd 0 vco
 

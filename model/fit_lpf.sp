@@ -27,7 +27,7 @@ Cwh    whi   0  5f
 *---- its neighbours: both pumps' outputs (SSPD pump idle between pulses, FLL pump off)
 *---- and both cores' varactors (oscillator off, tanks at vdd) ----------------------
 Vhld   hld   0  0.35
-XP hld hld 0 on in ib_pump vdd 0 sspd_pump
+XP hld hld 0 on 0 in ib_pump vdd 0 sspd_pump
 XZ 0 0 in 0 0 vdd 0 dz_pump
 XV pa na pb nb vtune 0 0 0 0 0 0 0 0 vdd 0 vco
 

@@ -33,7 +33,7 @@ XS vp vn ref_s hp hn pulse on ib_sspd vdd 0 sspd
 Cwhp   hp    0  5f
 Cwhn   hn    0  5f
 Cwpl   pulse 0  10f
-XP hp hn pulse on out ib_pump vdd 0 sspd_pump
+XP hp hn pulse on 0 out ib_pump vdd 0 sspd_pump
 Cwo    out   0  20f
 Vq     out   lf 0
 Vlf    lf    0  {v0}
