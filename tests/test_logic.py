@@ -25,7 +25,7 @@ CASES = [
     "window_reject", "window_reject_two", "window_gap",
     "drift_edge",
     "reset_search",
-    "registers",
+    "registers", "pump_gate",
 ]
 
 

@@ -20,7 +20,8 @@ module plant (
   output logic       clk_ctrl,
   output logic       d64,
   output logic       win_lo,
-  output logic       win_hi
+  output logic       win_hi,
+  output logic       fire
 );
 
   //---- oscillator ------------------------------------------------------------
@@ -78,6 +79,9 @@ module plant (
   assign vco_on = en_vco && !vco_stop;
   assign div_on = vco_on && en_div && !rst_div && !div_stop;
 
+  // The sampling pump's pulses reach the filter only with hold low, as in sspd_pump.
+  assign fire = en_pump && en_sspd && en_ref && !hold;
+
   //---- filter, FLL and sampling loop -------------------------------------------
   always #(DT) begin
     real target, v_lock, v_preset;
@@ -105,7 +109,7 @@ module plant (
         vtune = vtune - FLL_SLEW * DT;
       else
         vtune = v_lock;
-    end else if (en_pump && en_sspd && en_ref && vco_on && ref_on) begin
+    end else if (fire && vco_on && ref_on) begin
       if ((freq(band, vtune) - target) < PULL_IN && (target - freq(band, vtune)) < PULL_IN) begin
         if ((vtune - v_lock) < 1e-6 && (v_lock - vtune) < 1e-6)
           vtune = v_lock;

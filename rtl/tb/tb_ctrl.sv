@@ -24,7 +24,7 @@ module tb_ctrl;
   logic [7:0] wdata, rdata;
   logic [4:0] band;
   logic       en_ref, en_vco, en_sspd, en_pump, en_fll, en_div, en_lpf, en_clk;
-  logic       hold, preset0, preset1, rst_div, lock, cal_fail, ref_lost;
+  logic       hold, preset0, preset1, rst_div, lock, cal_fail, ref_lost, fire;
   logic [3:0] state;
 
   sumloc_ctrl dut (.*);
@@ -46,7 +46,8 @@ module tb_ctrl;
     .clk_ctrl (clk_ctrl),
     .d64      (d64),
     .win_lo   (win_lo),
-    .win_hi   (win_hi)
+    .win_hi   (win_hi),
+    .fire     (fire)
   );
 
   //---- bookkeeping -----------------------------------------------------------
@@ -79,6 +80,33 @@ module tb_ctrl;
 
   always @(posedge en_pump)
     pump_rise = $realtime;
+
+  // pump lead: hold at en_pump's rise, hold's fall, first pulse after en_pump's rise
+  real pump_on_ns  = -1.0;
+  real hold_off_ns = -1.0;
+  real fire_ns     = -1.0;
+  bit  pump_held   = 1'b0;
+  int  rule_lead   = 0;
+
+  always @(posedge en_pump)
+    #0.001 begin
+      pump_on_ns = $realtime - 0.001;
+      pump_held  = hold === 1'b1;
+    end
+
+  always @(negedge en_pump)
+    fire_ns = -1.0;
+
+  always @(posedge fire)
+    if (fire_ns < 0.0)
+      fire_ns = $realtime;
+
+  always @(negedge hold)
+    if (rst_n === 1'b1) begin
+      hold_off_ns = $realtime;
+      if (en_pump !== 1'b1 || $realtime - pump_rise < PUMP_LEAD_NS)
+        rule_lead++;
+    end
 
   always @(posedge en_fll)
     fll_rises++;
@@ -183,6 +211,29 @@ module tb_ctrl;
   endtask
 
   //---- cases -------------------------------------------------------------------
+  task automatic case_pump_gate;
+    bit  seen;
+    real t;
+    cold_lock(250e6);
+    $display("handoff: hold %0d at en_pump's rise, first pulse %0.3f ns after it", pump_held, fire_ns - pump_on_ns);
+    check(!pump_held && hold === 1'b0, "handoff: hold already low when en_pump rises");
+    check(fire_ns >= 0.0 && fire_ns - pump_on_ns < 0.01, "handoff: pulses from en_pump's rise");
+    #2000;
+    standby = 1'b1;
+    #20000;
+    check(state == S_STANDBY && fire === 1'b0, "standby: no pulses");
+    plant.wake_phase = 23;
+    standby = 1'b0;
+    wait_for(1'b1, 10000.0, seen, t);
+    $display("wake: hold %0d at en_pump's rise, hold falls %0.1f ns later, first pulse %0.3f ns after the fall",
+             pump_held, hold_off_ns - pump_on_ns, fire_ns - hold_off_ns);
+    check(pump_held, "wake: en_pump rises while the filter is held");
+    check(hold_off_ns - pump_on_ns >= PUMP_LEAD_NS, "wake: the pump's bias settles 60 ns or more in hold");
+    check(fire_ns >= 0.0 && fire_ns - hold_off_ns >= 0.0 && fire_ns - hold_off_ns < 0.01,
+          "wake: no pulse until hold falls, pulses from its fall");
+    check(seen && on_target(), "relock after the wake");
+  endtask
+
   task automatic case_cold(input real f_ref_hz);
     int drops;
     cold_lock(f_ref_hz);
@@ -516,6 +567,7 @@ module tb_ctrl;
     else if (case_name == "standby_search")    case_standby_search();
     else if (case_name == "reset_search")      case_reset_search();
     else if (case_name == "registers")         case_registers();
+    else if (case_name == "pump_gate")         case_pump_gate();
     else begin
       $display("unknown case %s", case_name);
       failures++;
@@ -523,6 +575,7 @@ module tb_ctrl;
 
     check(rule_div == 0, "rst_div high whenever en_div is low");
     check(rule_handoff == 0, "en_pump on at least 60 ns before each handoff");
+    check(rule_lead == 0, "en_pump on at least 60 ns before hold falls");
     check(rule_fll_lock == 0, "FLL pump off whenever lock is high");
     $display("case %s: %s (%0d checks, %0d failed)", case_name, failures == 0 ? "pass" : "fail", checks, failures);
     $finish;
