@@ -272,8 +272,9 @@ with the pump input) at the falling edge of its clock, one gate after ref_s rise
 sampler on the other clock phase keeps the tank's load equal in both phases. After the
 sample a pulser (8 kΩ rppd and 58 fF) makes a pulse of about 0.59 ns at tt. sspd_pump is a
 degenerated PMOS pair whose two tails run while en_pump is high. The pulse only closes
-switches in the output devices' sources, so the pump is high-impedance between pulses. A
-late VCO raises vtune.
+switches in the output devices' sources, so the pump is high-impedance between pulses, and
+hold gates the pulse, so the pump never fires into the held filter. A late VCO raises
+vtune.
 
 The loop's detector and pump figures are fitted by the model's fits on the schematic, with
 the detector driven at the tank's own amplitude at each corner. They are given in the
@@ -682,7 +683,8 @@ budget at 125 °C over 100 µs, reconnection step included, is 16 mV (4 MHz).
 ### 5.7 Wake
 
 The blocks are enabled with hold still high. After the wake time (8 cycles) en_pump rises,
-and 8 cycles later hold falls and the divider is released, at whatever phase. The FLL stays
+and 8 cycles later hold falls and the divider is released, at whatever phase. The pump's
+bias settles in those 8 cycles while hold keeps its pulses off the filter. The FLL stays
 off, because an armed FLL would drag the loop away from the divider's random phase, so the
 SSPD relocks alone and the count decides lock as in 5.4. A failed relock goes through the
 re-armed FLL and then the search. A wake with no calibrated band runs the search.

@@ -169,7 +169,8 @@ A high standby pin or control bit turns off the VCO, detector, pumps, dividers, 
 outputs and clock chain, asserts hold and rst_div, and keeps en_lpf high for the follower.
 The band is held. At wake the blocks are enabled with hold still high. After the wake time
 en_pump rises, and 8 cycles later hold falls and the divider is released, at whatever
-phase. The FLL stays off and the sequencer enters SETTLE, so the SSPD relocks alone and the
+phase. The pump's bias settles during those 8 cycles, but its pulses are gated by hold in
+sspd_pump, so nothing is pumped into the held filter while the oscillator restarts. The FLL stays off and the sequencer enters SETTLE, so the SSPD relocks alone and the
 count decides lock. A failed relock goes through REARM and then the search. A wake with no
 calibrated band (standby requested before the first lock) runs the search.
 
@@ -221,9 +222,10 @@ The logic's unit testbench (`rtl/tb/tb_ctrl.sv`) closes the loop around a behavi
 window comparators, a slewing FLL and an SSPD with a 15 MHz pull-in. Its figures come from
 that plant, not from the model or the schematic. Each case runs alone (`vvp tb.vvp
 +case=NAME`), and every case also checks that rst_div is high whenever en_div is low,
-that en_pump leads every handoff by 60 ns and that en_fll is low whenever lock is high.
+that en_pump leads every handoff and every fall of hold by 60 ns and that en_fll is low
+whenever lock is high. The plant's SSPD pulses only with hold low, as sspd_pump does.
 The cases and their results are given in the following table (Icarus 13.0, RTL and
-testbench of commit 6a15acf, `python3 -m pytest tests/test_logic.py`).
+testbench of commit 6a49210, `make rtl-tb`).
 
 | case | what it does | result |
 |---|---|---|
@@ -243,8 +245,9 @@ testbench of commit 6a15acf, `python3 -m pytest tests/test_logic.py`).
 | drift_edge | 2 MHz/µs VCO drift in lock | search at vtune 0.888 V, relock in band 11 at 0.621 V |
 | reset_search | rst_n asserted during the search | outputs at reset values before any clock edge, lock after release |
 | registers | defaults, manual band, recalibration, standby and soft reset by register | all as section 5 |
+| pump_gate | cold lock, then standby and a wake | handoff: hold low at en_pump's rise, pulses from it; wake: en_pump rises in hold, hold falls 144 ns later, first pulse at that fall |
 
-All 21 cases pass. The same pytest file runs the Icarus reset test, which starts every
+All 22 cases pass. The same pytest file runs the Icarus reset test, which starts every
 register and input at X and asserts rst_n alone. It reads `reset_unknown = 0`, and a copy of
 the RTL with one output register's reset removed (a deliberate test bug) reads 1. The
 signoff bench `logic` (`python3 benches/logic.py`) prints that figure for the row
