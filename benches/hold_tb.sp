@@ -6,6 +6,8 @@
 
 .include {ROOT}/ip/bias.sp
 .include {ROOT}/ip/lpf.sp
+.include {ROOT}/ip/sspd_pump.sp
+.include {ROOT}/ip/dz_pump.sp
 .param v0=0.6
 .param hen=1
 .param henx={hen}
@@ -54,11 +56,9 @@ XL in vtune hold 0 0 wlo whi lenl ib_lpf vddl 0 lpf
 XCWL wlo 0 cparasitic c=5f
 XCWH whi 0 cparasitic c=5f
 
-* pump output stand-ins (off), SSPD pump and FLL pump
-XPP1 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPN1 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPP2 in vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPN2 in 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* both pumps off, their legs at ground as in standby: their outputs' leakage reaches in
+XPS 0 0 0 0 hold in 0 vdd 0 sspd_pump
+XPF 0 0 in 0 0 vdd 0 dz_pump
 * the cores' four varactors as in vco_core, gates on the tanks at vdd
 XVA1 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 XVA2 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
