@@ -335,7 +335,11 @@ model's hold fit is on the present filter.
 
 Over vtune 0.3-0.9 V at ss the droop and the step add to at most 9.8 mV (HT) against the
 plan's 16 mV (4 MHz). With the preset ladder switched, hold_tb reads -0.22, -0.78 and
-+0.10 mV for vtune after less before at tt, ss and ff (LP2).
++0.10 mV for vtune after less before at tt, ss and ff (LP2). With both pumps present and off
+instead of stand-ins for their output devices, at 125 °C hold_tb reads a follower offset of
+-4.01 and -4.56 mV, a C1 droop of 1.96 and 2.72 mV and vtune after less before of -0.72 and
+-1.05 mV at tt and ff (HT3). The follower carries the pumps' own leakage into C2, so the
+offset grows; with the stand-ins the ff offset read -1.64 mV.
 
 ### 4.6 Frequency-locked helper
 
@@ -848,6 +852,7 @@ circuit column gives the design state of each run.
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
 | LP2 | `python3 benches/spicerun.py benches/lpf_tb.sp --corner C` and `benches/hold_tb.sp` likewise | a586b40, switched preset ladder |
+| HT3 | `python3 benches/spicerun.py benches/hold_tb.sp --corner C --temp 125 --dir runs/hold/C125` (tt, ff), and at ff with the stand-ins of 6a49210 | 2e2a668, both pumps present and off |
 | FL | `python3 flow/flow.py --dir runs/flowB`, two cores, 9.5 CPU-minutes and 5.5 minutes | 38db492 |
 | DV2 | `benches/div_tb.sp` at the corners (0.375 V a side, 10 µA) and at X1 (the crossing's drive and leg, as `benches/crossings.py` sets them) | 023e5dc, mirror-load converter |
 | NT, NS, NF | `signoff sim signoff/sumloc.toml noise --corner C`, two cores (tt, ss, ff) | c4220b8, drawn divider |
