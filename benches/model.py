@@ -24,10 +24,12 @@ import spicerun  # noqa: E402
 REFS = (247e6, 250e6, 253e6)
 T_COLD = 60e-6                   # cold-lock runs stop here at the latest
 T_HELD = 2e-6                    # or this long after the logic asserts lock
-T_LOCKED = 4e-6                  # relock run: standby this long after the lock flag
+T_LOCKED = 4e-6                  # relock run: first standby this long after the lock flag
 T_STANDBY = 100e-6
-T_AFTER = 6e-6                   # and on for this long after the wake
-SEED = 20241                     # divider and oscillator phase at wake
+T_AFTER = 6e-6                   # each wake runs this long before the next standby
+WAKES = 8                        # standby and wake cycles, each with its own phases
+SEED = 20241                     # divider and oscillator phases at the wakes
+DIV_CYCLES = 64                  # the divider's phase at release, in oscillator cycles
 HOT = 125.0
 WORKERS = 2                      # fits and cold runs side by side
 
@@ -190,6 +192,50 @@ def flag_time(run):
     return None if on.size == 0 else float(run["t"][on[0]])
 
 
+def wake_schedule(t_sleep, wakes=WAKES, standby=T_STANDBY, after=T_AFTER, seed=SEED):
+    """Standby intervals and phases of the relock run: wakes cycles of standby then
+    after on, the first standby at t_sleep. The divider's phase (whole oscillator
+    cycles) and the oscillator's phase against the reference (cycles) are each
+    stratified into wakes equal slices of their cycle, one draw a slice, the slices
+    shuffled independently, from a fixed seed."""
+    if wakes < 1 or DIV_CYCLES % wakes:
+        raise ValueError(f"wake_schedule: {wakes} wakes do not divide {DIV_CYCLES} divider cycles")
+    if not (t_sleep > 0 and standby > 0 and after > 0):
+        raise ValueError("wake_schedule: times must be positive")
+    rng = np.random.default_rng(seed)
+    width = DIV_CYCLES // wakes
+    div_slices, osc_slices = rng.permutation(wakes), rng.permutation(wakes)
+    out = []
+    for k in range(wakes):
+        a = t_sleep + k * (standby + after)
+        out.append({"sleep": a, "wake": a + standby,
+                    "div_phase": int(div_slices[k] * width + rng.integers(0, width)),
+                    "osc_phase": float((osc_slices[k] + rng.random()) / wakes)})
+    return out
+
+
+def wake_relock(run, sleep, wake, until):
+    """Whether the lock flag was high just before standby at sleep, and the relock
+    time after wake judged on the reference edges before until (s), or None."""
+    before = run["t"] <= sleep
+    locked = bool(np.any(before)) and bool(run["lock"][before][-1])
+    e = run["t_edges"]
+    idx = np.flatnonzero((e > wake) & (e < until))
+    if idx.size < 2:
+        return locked, None
+    t_lock = scenario.lock_time(e[idx], run["err_ps"][idx], run["counts"][idx[:-1]])
+    return locked, None if t_lock is None else t_lock - wake
+
+
+def worst_wake(figures):
+    """Index and value of the longest relock over the wakes, the first of equals."""
+    values = [float(v) for v in figures]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("worst_wake: no finite relock time")
+    k = max(range(len(values)), key=lambda i: (values[i], -i))
+    return k, values[k]
+
+
 def cold_run(p, f_ref, folder, logic):
     """A cold lock from reset, stopped T_HELD after the lock flag."""
     return scenario.run(p, {"f_ref_hz": f_ref, "t_stop_s": T_COLD, "reset": [(0.0, 100e-9)],
@@ -332,32 +378,39 @@ def main(argv=None):
             print(f"pm_deg_{tag} = {min(pm for _, pm in found):.2f}")
 
     if relock:
-        # Standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz, since a
-        # longer wait in lock costs the most time.
+        # The first standby begins T_LOCKED after the lock flag of a cold lock at 250 MHz,
+        # since a longer wait in lock costs the most time. Every wake of the one run gets
+        # its own divider and oscillator phases.
         t_flag = flag_time(cold_run(p, 250e6, run_dir / "relock_lock", a.logic))
         t_sleep = (t_flag if t_flag is not None else T_COLD) + T_LOCKED
-        rng = np.random.default_rng(SEED)
-        div_phase = int(rng.integers(0, 64))
-        osc_phase = float(rng.random())
-        t_wake = t_sleep + T_STANDBY
-        sc = {"f_ref_hz": 250e6, "t_stop_s": t_wake + T_AFTER, "reset": [(0.0, 100e-9)],
-              "standby": [(t_sleep, t_wake)], "div_phase_at_wake": div_phase,
-              "osc_phase_at_wake": osc_phase}
+        plan = wake_schedule(t_sleep)
+        t_stop = plan[-1]["wake"] + T_AFTER
+        sc = {"f_ref_hz": 250e6, "t_stop_s": t_stop, "reset": [(0.0, 100e-9)],
+              "standby": [(w["sleep"], w["wake"]) for w in plan],
+              "div_phase_at_wake": [w["div_phase"] for w in plan],
+              "osc_phase_at_wake": [w["osc_phase"] for w in plan]}
         run = scenario.run(p, sc, run_dir / "relock", a.logic)
-        before = run["t"] <= t_sleep
-        print(f"# relock: standby from {t_sleep * 1e6:.2f} us to {t_wake * 1e6:.2f} us")
-        if not run["lock"][before][-1]:
-            print(f"# relock: the loop was not locked when standby began at {t_sleep * 1e6:.2f} us")
-            status = 1
-        after = run["t_edges"] > t_wake
-        t_lock = scenario.lock_time(run["t_edges"][after], run["err_ps"][after], run["counts"][after[:-1]])
-        print(f"# relock: divider phase {div_phase} cycles, oscillator phase {osc_phase:.3f} at wake")
-        if t_lock is None:
-            print(f"# relock: no lock within {T_AFTER * 1e6:.0f} us of the wake; relock_us below is that span")
-            print(f"relock_us = {T_AFTER * 1e6:.3f}")
-            status = 1
-        else:
-            print(f"relock_us = {(t_lock - t_wake) * 1e6:.3f}")
+        figures = []
+        for k, w in enumerate(plan):
+            until = plan[k + 1]["sleep"] if k + 1 < len(plan) else t_stop
+            locked, t_relock = wake_relock(run, w["sleep"], w["wake"], until)
+            span = (until - w["wake"]) * 1e6
+            text = (f"# relock wake {k + 1}: standby {w['sleep'] * 1e6:.2f}-{w['wake'] * 1e6:.2f} us, "
+                    f"divider phase {w['div_phase']} cycles, oscillator phase {w['osc_phase']:.3f}")
+            if not locked:
+                print(f"{text}, not locked when standby began; its figure is the span, {span:.3f} us")
+                figures.append(span)
+                status = 1
+            elif t_relock is None:
+                print(f"{text}, no lock within {span:.1f} us of the wake; its figure is that span")
+                figures.append(span)
+                status = 1
+            else:
+                print(f"{text}, relock {t_relock * 1e6:.3f} us")
+                figures.append(t_relock * 1e6)
+        k, worst = worst_wake(figures)
+        print(f"# relock: worst of {len(plan)} wakes is wake {k + 1}")
+        print(f"relock_us = {worst:.3f}")
     print(f"minutes = {(time.time() - start) / 60:.2f}")
     print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
     if status:

@@ -8,7 +8,8 @@
 
 Vdd    vdd  0  {vdd}
 Iil    vdd  ib_lpf {ileg}
-Vhold  holds 0 PWL(0 0 1n {vdd} 100u {vdd} 100.001u 0)
+Vhold  holds hdc PWL(0 0 1n {vdd} 100u {vdd} 100.001u 0)
+Vhdc   hdc   0   0
 Rhold  holds hold 1k
 Ven    en   0  {vdd}
 * time points every 10 ns around the reconnection, where the step would grow to tmax
@@ -21,6 +22,12 @@ Cwh    whi   0  5f
 XP 0 0 0 0 hold in 0 vdd 0 sspd_pump
 XZ 0 0 in 0 0 vdd 0 dz_pump
 XV pa na pb nb vtune 0 0 0 0 0 0 0 0 vdd 0 vco
+
+*---- follower probes: open in the transient, 1 Ohm in the dc sweeps -----------
+Vc1f   c1f  0      DC {v0}
+Rc1f   c1f  xl.c1  1e15
+Vload  vl   0      DC {v0}
+Rload  vl   vtune  1e15
 
 .ic v(in)={v0} v(vtune)={v0} v(xl.c1)={v0} v(xl.mid)={v0} v(xl.nr)={v0}
 
@@ -42,5 +49,34 @@ echo "hold_droop_mv = $&hold_droop_mv"
 echo "hold_step_mv = $&hold_step_mv"
 echo "hold_total_mv = $&hold_total_mv"
 echo "hold_offset_mv = $&hold_offset_mv"
+
+*---- follower: vtune forced over the preset span with c1 at v0 -----------------
+alter vhdc = {vdd}
+alter rc1f = 1
+alter rload = 1
+dc vload {v_from} {v_to} 5m
+meas dc fol_src  max   i(vload)
+meas dc fol_snk  min   i(vload)
+meas dc fol_z    when  i(vload)=0
+let v_a = fol_z - 5m
+let v_b = fol_z + 5m
+meas dc i_a      find  i(vload) at=$&v_a
+meas dc i_b      find  i(vload) at=$&v_b
+let hold_source_ua = fol_src*1e6
+let hold_sink_ua   = -fol_snk*1e6
+let hold_rout_kohm = (v_b - v_a)/(i_a - i_b)*1e-3
+echo "hold_source_ua = $&hold_source_ua"
+echo "hold_sink_ua = $&hold_sink_ua"
+echo "hold_rout_kohm = $&hold_rout_kohm"
+
+*---- follower: c1 swept over the supply with vtune free -------------------------
+alter rload = 1e15
+dc vc1f 0 {v_rail} 10m
+meas dc fol_lo   min   v(vtune)
+meas dc fol_hi   max   v(vtune)
+let hold_low_v  = fol_lo
+let hold_high_v = fol_hi
+echo "hold_low_v = $&hold_low_v"
+echo "hold_high_v = $&hold_high_v"
 .endc
 .end

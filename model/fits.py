@@ -563,18 +563,41 @@ H_HOLD = 500e-9                  # largest step over the hold: figures within 5 
 T_RECONNECT = 100e-6
 
 
+HOLD_KEYS = ("hold_droop_mv", "hold_step_mv", "hold_total_mv", "hold_offset_mv", "hold_source_ua",
+             "hold_sink_ua", "hold_rout_kohm", "hold_low_v", "hold_high_v")
+
+# no hold fit: an ideal follower, for runs that never enter standby
+HOLD_IDEAL = {"hold_droop_mv": 0.0, "hold_offset_mv": 0.0, "hold_source_ua": 1e3, "hold_sink_ua": 1e3,
+              "hold_rout_kohm": 2.0, "hold_low_v": 0.0, "hold_high_v": None}
+
+
 def fit_hold(corner, run_dir, ileg, v0=0.6):
     """The whole hold path (filter with both pumps off and both cores' varactors on its
     nodes) held 100 us at the header's temperature, then reconnected: the droop of C1,
-    the follower's offset, the step at reconnection and the total change of vtune."""
+    the follower's offset, the step at reconnection and the total change of vtune. Two
+    dc sweeps with hold high then give the follower's largest source and sink current
+    into vtune forced over the presets' span (5/24 to 19/24 of vdd) with c1 at v0, its
+    output resistance over 10 mV about the current's zero, and the lowest and highest
+    vtune it holds as c1 spans the supply."""
+    vdd = corner_vdd(corner)
     grid = pwl([(T_RECONNECT - 100e-9 + k * 10e-9, k % 2) for k in range(61)])
-    figs, _ = simulate("fit_hold", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0,
-                                                     "tmax": H_HOLD, "grid_pwl": grid})
-    keys = ("hold_droop_mv", "hold_step_mv", "hold_total_mv", "hold_offset_mv")
-    missing = [k for k in keys if k not in figs]
+    figs, _ = simulate("fit_hold", corner, run_dir, {"ileg": ileg * 1e-6, "v0": v0, "tmax": H_HOLD,
+                                                     "grid_pwl": grid, "v_from": vdd * 5 / 24,
+                                                     "v_to": vdd * 19 / 24, "v_rail": vdd})
+    return hold_figures(figs)
+
+
+def hold_figures(figs):
+    """The hold fit's figures from its log, checked: every key present, the currents and
+    the resistance positive, the output range rising."""
+    missing = [k for k in HOLD_KEYS if k not in figs]
     if missing:
         raise RuntimeError(f"fit_hold: the deck printed no {', '.join(missing)}")
-    return {k: figs[k] for k in keys}
+    out = {k: float(figs[k]) for k in HOLD_KEYS}
+    bad = [k for k in ("hold_source_ua", "hold_sink_ua", "hold_rout_kohm") if not out[k] > 0]
+    if bad or not out["hold_low_v"] < out["hold_high_v"]:
+        raise RuntimeError(f"fit_hold: the follower's figures make no sense: {out}")
+    return out
 
 
 #---- start from standby ------------------------------------------------------------
@@ -699,7 +722,7 @@ def parameters(corner, run_dir=None, hold=True, helper=True, minutes=None, worke
         if hold:
             q.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
         else:
-            q.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
+            q.update(dict(HOLD_IDEAL, hold_high_v=q["vdd_v"]))
         return q
 
     # fits beside the chain, the longest first

@@ -29,7 +29,7 @@ Adac [b4d b3d b2d b1d b0d en_refd en_vcod en_sspdd en_pumpd en_flld en_divd en_l
 *---- oscillator, dividers and reference timing ---------------------------------
 Benosc  enosc   0  V = V(en_vco)*V(vgate)
 Bdgate  dgate   0  V = V(en_div)*(1 - V(rst_div))*V(dstop)
-Bpgate  pgate   0  V = V(en_pump)*V(en_sspd)*V(en_ref)
+Bpgate  pgate   0  V = V(en_pump)*V(en_sspd)*V(en_ref)*(1 - V(hold))
 Nosc vtune b0 b1 b2 b3 b4 enosc fr th cdiv ph0 dgate rgate en_fll pgate
 +    ph amp1 amp vp vn d32a d64a refa plsa clka osc
 .model osc vco_phase nratio={n} vmid={vmid} vhalf={vhalf} q0={q0} q1={q1} q2={q2}
@@ -135,9 +135,11 @@ Rz    in    nr {r}
 Sa    nr    c1 0 hold open
 C1    c1    0  {c1}
 .model open sw vt=-0.5 vh=0.1 ron=1 roff=1e15
-Bfol  fol   0  V = V(c1) + {hold_offset}
-Sv    fol   in hold 0 close
-.model close sw vt=0.5 vh=0.1 ron={r_fol} roff=1e15
+
+* In hold the follower copies c1 with its offset inside its output range, drives in
+* through its output resistance, and its tails limit the current either way.
+Bfol  fol   0  V = max(min(V(c1) + {hold_offset}, {fol_high}), {fol_low})
+Bhold 0     in I = V(hold)*max(min((V(fol) - V(in))/{r_fol}, {fol_source}), -{fol_sink})
 Bdroop 0  c1  I = V(hold)*{c1}*{droop_rate}
 Btap  0  c1  I = (1 - V(hold))*((V(preset0)*(1 - V(preset1))*({tap01} - V(c1))/{rtap01})
 +                + (V(preset1)*(1 - V(preset0))*({tap10} - V(c1))/{rtap10})

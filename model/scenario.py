@@ -46,6 +46,7 @@ def model_parameters(p, n=N, f_ref=F_REF):
             "pulse_width_ps", "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf", "lpf_th_lo_v",
             "lpf_th_hi_v", "lpf_tap01_v", "lpf_tap10_v", "lpf_tap11_v", "lpf_rtap01_ohm",
             "lpf_rtap10_ohm", "lpf_rtap11_ohm", "hold_droop_mv", "hold_offset_mv",
+            "hold_source_ua", "hold_sink_ua", "hold_rout_kohm", "hold_low_v", "hold_high_v",
             "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
             "start_amp_ns", "start_df_mhz", "vdd_v"]
     need += [f"vco_q{i}_per_ghz2" for i in range(TANK_POLY + 1)]
@@ -59,9 +60,12 @@ def model_parameters(p, n=N, f_ref=F_REF):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise ValueError(f"fitted parameter {k} = {v!r} is not a finite number")
     for k in ("vco_amp_v", "det_sat_v", "pulse_width_ps", "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf",
-              "pump_gmtau_fc_per_v", "start_amp_ns", "vco_vhalf_v"):
+              "pump_gmtau_fc_per_v", "start_amp_ns", "vco_vhalf_v", "hold_source_ua", "hold_sink_ua",
+              "hold_rout_kohm"):
         if p[k] <= 0:
             raise ValueError(f"fitted parameter {k} = {p[k]} must be positive")
+    if not p["hold_low_v"] < p["hold_high_v"]:
+        raise ValueError("the follower's output range must rise from hold_low_v to hold_high_v")
     if p["det_gain_mv_per_ps"] >= 0:
         raise ValueError("the detector gain must be negative (a late oscillator lowers hp - hn)")
     f0 = n * f_ref
@@ -85,7 +89,9 @@ def model_parameters(p, n=N, f_ref=F_REF):
         "th_lo": p["lpf_th_lo_v"], "th_hi": p["lpf_th_hi_v"],
         "tap01": p["lpf_tap01_v"], "tap10": p["lpf_tap10_v"], "tap11": p["lpf_tap11_v"],
         "rtap01": p["lpf_rtap01_ohm"], "rtap10": p["lpf_rtap10_ohm"], "rtap11": p["lpf_rtap11_ohm"],
-        "hold_offset": p["hold_offset_mv"] * 1e-3, "r_fol": 2e3,
+        "hold_offset": p["hold_offset_mv"] * 1e-3, "r_fol": p["hold_rout_kohm"] * 1e3,
+        "fol_source": p["hold_source_ua"] * 1e-6, "fol_sink": p["hold_sink_ua"] * 1e-6,
+        "fol_low": p["hold_low_v"], "fol_high": p["hold_high_v"],
         "droop_rate": p["hold_droop_mv"] * 1e-3 / 100e-6,
         "cu1": p["fll_cu1_per_v"], "cu2": p["fll_cu2_per_v2"],
         "cd1": p["fll_cd1_per_v"], "cd2": p["fll_cd2_per_v2"],
@@ -144,6 +150,7 @@ def reference_steps(scenario):
     return steps
 
 
+START_PHASE = 0.37           # oscillator phase of a cold start, in cycles
 THETA0 = -0.5                # reference phase at t = 0: the first rising edge comes half
                              # a cycle in, after the sampler has tracked
 
@@ -199,6 +206,22 @@ def clock_edges(steps, t_stop, off=()):
 
 def _num(x):
     return repr(float(x))
+
+
+def wake_values(value, wakes, name):
+    """One finite value a standby interval: a number serves every wake, a list gives
+    each its own and must have exactly one entry a wake."""
+    if isinstance(value, (list, tuple, np.ndarray)):
+        values = [float(v) for v in value]
+        if len(values) != wakes or not values:
+            raise ValueError(f"{name} has {len(values)} values for {wakes} standby intervals")
+    elif isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} = {value!r} is neither a number nor a list")
+    else:
+        values = [float(value)] * max(wakes, 1)
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return values
 
 
 def pwl(points):
@@ -311,12 +334,17 @@ def render(params, scenario, run_dir, logic_vvp=None):
     # reference frequency and phase offset: theta = th + fr*FSCALE*t on every segment
     fr_ch = [(t, f / FSCALE) for t, f, _ in seg[1:]]
     th_ch = [(t, th - f * t) for t, f, th in seg[1:]]
-    seed_phase = scenario.get("osc_phase_at_wake", 0.37)
-    div_phase = float(scenario.get("div_phase_at_wake", 0.0))
-    if not 0 <= div_phase < 64:
+    sleeps = [(float(a), float(b)) for a, b in scenario.get("standby", [])]
+    for k, (a, b) in enumerate(sleeps):
+        if not (b > a and (k == 0 or a > sleeps[k - 1][1])):
+            raise ValueError("standby intervals must each end after they start, in increasing time")
+    div_phases = wake_values(scenario.get("div_phase_at_wake", 0.0), len(sleeps), "div_phase_at_wake")
+    osc_given = scenario.get("osc_phase_at_wake", START_PHASE)
+    osc_phases = wake_values(osc_given, len(sleeps), "osc_phase_at_wake")
+    if not all(0 <= d < 64 for d in div_phases):
         raise ValueError("div_phase_at_wake must lie in 0-64 VCO cycles")
-    sleeps = scenario.get("standby", [])
-    cdiv_ch = [(a + 1e-9, div_phase) for a, _ in sleeps]
+    seed_phase = START_PHASE if isinstance(osc_given, (list, tuple, np.ndarray)) else osc_phases[0]
+    cdiv_ch = [(a + 1e-9, d) for (a, _), d in zip(sleeps, div_phases)]
     locked = scenario.get("start_locked")
     f0 = N * steps[0][1]
     if locked:
@@ -340,7 +368,7 @@ def render(params, scenario, run_dir, logic_vvp=None):
         "vgate_pwl": gate_pwl(scenario.get("vco_stop", [])),
         "dstop_pwl": gate_pwl(scenario.get("div_stop", [])),
         "cdiv_pwl": steps_pwl(0.0, cdiv_ch),
-        "ph0_pwl": steps_pwl(seed_phase, [(a + 1e-9, seed_phase) for a, _ in sleeps]),
+        "ph0_pwl": steps_pwl(seed_phase, [(a + 1e-9, o) for (a, _), o in zip(sleeps, osc_phases)]),
         "vtune0": vt0, "ph_ic": ph_ic, "amp_ic": amp_ic,
         "tstep": 1e-9, "tstop": t_stop, "tmax": scenario.get("t_max_s", 4e-9),
         "VCD_NODES": " ".join(n for n in RECORDED if n != "clk_ctrl"),
@@ -493,7 +521,9 @@ def run(params, scenario, run_dir, logic_sv=None):
     scenario keys (times in s): t_stop_s; f_ref_hz (a number, or [(t, f)] steps from
     t = 0); ref_off, vco_stop, div_stop, standby, reset ([(t_from, t_to)]; reset
     defaults to the first 100 ns); registers [(t, addr, data)]; div_phase_at_wake
-    (oscillator cycles, 0-64) and osc_phase_at_wake (cycles); start_locked {band,
+    (oscillator cycles, 0-64) and osc_phase_at_wake (cycles), each a number for every
+    wake or a list with one value a standby interval (a number for osc_phase_at_wake
+    also sets the phase of a cold start, which is START_PHASE otherwise); start_locked {band,
     vtune_v, err0_ps} for a run without the logic, its outputs fixed in lock;
     stop_after_lock_s, to end the run that long after lock rises; t_max_s.
 

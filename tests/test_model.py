@@ -28,7 +28,8 @@ def params(**over):
              pump_resid_fc=0.0, pulse_delay_ps=180.0, pulse_width_ps=460.0, lpf_r_ohm=2640.0,
              lpf_c1_pf=51.2, lpf_c2_pf=3.2, lpf_th_lo_v=0.3, lpf_th_hi_v=0.9, lpf_tap01_v=0.25,
              lpf_tap10_v=0.6, lpf_tap11_v=0.95, lpf_rtap01_ohm=3000.0, lpf_rtap10_ohm=3000.0,
-             lpf_rtap11_ohm=3000.0, hold_droop_mv=1.0, hold_offset_mv=-2.0, fll_cu1_per_v=0.0,
+             lpf_rtap11_ohm=3000.0, hold_droop_mv=1.0, hold_offset_mv=-2.0, hold_source_ua=3.0,
+             hold_sink_ua=3.5, hold_rout_kohm=36.0, hold_low_v=0.04, hold_high_v=1.07, fll_cu1_per_v=0.0,
              fll_cu2_per_v2=0.0, fll_cd1_per_v=0.0, fll_cd2_per_v2=0.0, start_amp_ns=50.0,
              start_df_mhz=0.0, vdd_v=1.2)
     tables = {"up": [(56.5, 0), (63.7, 50), (71.8, 203), (86.4, 301), (151.4, 514), (301.4, 928), (401.4, 1204), (501.4, 1480)],
