@@ -566,10 +566,6 @@ T_RECONNECT = 100e-6
 HOLD_KEYS = ("hold_droop_mv", "hold_step_mv", "hold_total_mv", "hold_offset_mv", "hold_source_ua",
              "hold_sink_ua", "hold_rout_kohm", "hold_low_v", "hold_high_v")
 
-# no hold fit: an ideal follower, for runs that never enter standby
-HOLD_IDEAL = {"hold_droop_mv": 0.0, "hold_offset_mv": 0.0, "hold_source_ua": 1e3, "hold_sink_ua": 1e3,
-              "hold_rout_kohm": 2.0, "hold_low_v": 0.0, "hold_high_v": None}
-
 
 def fit_hold(corner, run_dir, ileg, v0=0.6):
     """The whole hold path (filter with both pumps off and both cores' varactors on its
@@ -722,7 +718,7 @@ def parameters(corner, run_dir=None, hold=True, helper=True, minutes=None, worke
         if hold:
             q.update(timed("hold", fit_hold, corner, run_dir, ileg, v0))
         else:
-            q.update(dict(HOLD_IDEAL, hold_high_v=q["vdd_v"]))
+            q.update({"hold_droop_mv": 0.0, "hold_offset_mv": 0.0})
         return q
 
     # fits beside the chain, the longest first

@@ -39,14 +39,23 @@ SCENARIO_KEYS = {"f_ref_hz", "ref_off", "vco_stop", "div_stop", "standby", "div_
 
 #---- model parameters from the fits --------------------------------------------
 
-def model_parameters(p, n=N, f_ref=F_REF):
-    """The deck's parameters from the fitted block parameters of one corner."""
+FOLLOWER_KEYS = ("hold_source_ua", "hold_sink_ua", "hold_rout_kohm", "hold_low_v", "hold_high_v")
+
+
+def model_parameters(p, n=N, f_ref=F_REF, standby=False):
+    """The deck's parameters from the fitted block parameters of one corner. A run
+    without standby never holds, so without standby and without every one of the
+    follower's fitted keys the follower is ideal (2 kOhm, no current limit, the whole
+    supply)."""
+    if not standby and not any(k in p for k in FOLLOWER_KEYS):
+        p = dict(p, hold_source_ua=1e3, hold_sink_ua=1e3, hold_rout_kohm=2.0, hold_low_v=0.0,
+                 hold_high_v=p.get("vdd_v", 0.0))
     need = ["vco_vmid_v", "vco_vhalf_v", "vco_amp_v", "det_gain_mv_per_ps", "det_sat_v",
             "det_zero_ps", "pump_gmtau_fc_per_v", "pump_resid_fc", "pulse_delay_ps",
             "pulse_width_ps", "lpf_r_ohm", "lpf_c1_pf", "lpf_c2_pf", "lpf_th_lo_v",
             "lpf_th_hi_v", "lpf_tap01_v", "lpf_tap10_v", "lpf_tap11_v", "lpf_rtap01_ohm",
             "lpf_rtap10_ohm", "lpf_rtap11_ohm", "hold_droop_mv", "hold_offset_mv",
-            "hold_source_ua", "hold_sink_ua", "hold_rout_kohm", "hold_low_v", "hold_high_v",
+            *FOLLOWER_KEYS,
             "fll_cu1_per_v", "fll_cu2_per_v2", "fll_cd1_per_v", "fll_cd2_per_v2",
             "start_amp_ns", "start_df_mhz", "vdd_v"]
     need += [f"vco_q{i}_per_ghz2" for i in range(TANK_POLY + 1)]
@@ -328,7 +337,7 @@ def render(params, scenario, run_dir, logic_vvp=None):
         raise ValueError("t_stop_s must be positive")
     steps = reference_steps(scenario)
     seg = phase_segments(steps)
-    m = model_parameters(params, f_ref=steps[0][1])
+    m = model_parameters(params, f_ref=steps[0][1], standby=bool(scenario.get("standby")))
     run_dir = Path(run_dir).resolve()
 
     # reference frequency and phase offset: theta = th + fr*FSCALE*t on every segment
@@ -547,7 +556,7 @@ def run(params, scenario, run_dir, logic_sv=None):
     steps = reference_steps(scenario)
     t_stop = float(scenario["t_stop_s"])
     edges = rising_edges(steps, min(t_stop, t[-1]), scenario.get("ref_off", []))
-    m = model_parameters(params, f_ref=steps[0][1])
+    m = model_parameters(params, f_ref=steps[0][1], standby=bool(scenario.get("standby")))
     err = edge_errors(t, wave["v(ph)"], edges, m["det_ph0"], N * steps[0][1])
     counts = edge_counts(t, wave["v(ph)"], edges)
     levels = sample_levels(hist, t)

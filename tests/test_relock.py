@@ -236,3 +236,16 @@ def test_deck_pump_gate_follows_hold(tmp_path, hold, want):
     body = "\n".join(deck_lines({"Bpgate"}, tmp_path) +
                      ["Vp en_pump 0 1", "Vs en_sspd 0 1", "Vr en_ref 0 1", f"Vh hold 0 {hold}", "Rp pgate 0 1k"])
     assert op_values(tmp_path, body, ["v(pgate)"])["v(pgate)"] == pytest.approx(want, abs=1e-9)
+
+
+def test_follower_keys_needed_with_standby(tmp_path):
+    lean = {k: v for k, v in params().items() if k not in scenario.FOLLOWER_KEYS}
+    m = scenario.model_parameters(lean)
+    assert (m["r_fol"], m["fol_low"], m["fol_high"]) == (2e3, 0.0, 1.2)
+    with pytest.raises(ValueError, match="hold_source_ua"):
+        scenario.model_parameters(lean, standby=True)
+    with pytest.raises(ValueError, match="hold_rout_kohm"):
+        scenario.model_parameters(dict(lean, hold_source_ua=3.0))
+    assert scenario.render(lean, {"t_stop_s": 1e-6}, tmp_path, tmp_path / "ctl.vvp")
+    with pytest.raises(ValueError, match="hold_low_v"):
+        scenario.render(lean, {"t_stop_s": 30 * US, "standby": [(10 * US, 20 * US)]}, tmp_path)
