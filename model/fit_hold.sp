@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* fit_hold.sp   hold path over 100 us, then reconnection
+* fit_hold.sp   hold path over 100 us, reconnection, follower limits
 *-------------------------------------------------------------------------------
 * model/fits.py puts the corner's header and the leaf cells after the title and
 * fills each field in braces. The temperature is the header's.
@@ -8,6 +8,8 @@
 
 Vdd    vdd  0  {vdd}
 Iil    vdd  ib_lpf {ileg}
+* Hold reaches the dc sweeps through Vhdc, altered after the transient. A DC value on
+* Vhold itself would also set the transient's operating point (ngspice 45).
 Vhold  holds hdc PWL(0 0 1n {vdd} 100u {vdd} 100.001u 0)
 Vhdc   hdc   0   0
 Rhold  holds hold 1k
