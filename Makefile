@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves crossings clean
+.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves crossings wake clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -123,6 +123,10 @@ r11: setup
 #---- oscillator start from standby, every corner ------------------------------
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
+
+#---- hold path through a wake at 125 C, both pushes two at a time ---------------
+wake: setup
+	set -e; for c in tt ss ff; do $(PY) benches/wake.py --corner $$c --dir runs/wake/$$c --jobs 2; done
 
 #---- each block's shortest bench at five crossings, the loop at two, two at a time --
 crossings: setup extracted
