@@ -182,6 +182,32 @@ def wake_figures(data, times, t_det):
     return out
 
 
+def read_record(path):
+    """measure.read_wrdata of a wake record, less each row that repeats the time of the
+    row before it: ngspice writes one when it steps below the file's resolution at a
+    breakpoint. A time that falls still fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot be read ({exc.strerror or exc})") from exc
+    kept, last = [], None
+    for line in lines:
+        fields = line.split()
+        try:
+            t = float(fields[0]) if fields else None
+        except ValueError:
+            t = None
+        if t is not None and t == last:
+            continue
+        if t is not None:
+            last = t
+        kept.append(line)
+    clean = path.with_name(path.stem + "_rows.txt")
+    clean.write_text("\n".join(kept) + "\n")
+    return measure.read_wrdata(clean)
+
+
 #---- decks --------------------------------------------------------------------
 
 def corner_header(corner, temp):
@@ -282,7 +308,7 @@ def wake_run(push, header, cells, nodes, source, psi, run_dir):
               "t_stop": times["hold"] + T_READ + 1e-9}
     text = render("wake", header, cells, values, run_dir)
     spicerun.run(text, run_dir, name="wake")
-    data = measure.read_wrdata(Path(run_dir) / "wake.txt")
+    data = read_record(Path(run_dir) / "wake.txt")
     return wake_figures(data, times, ref_rise(k) + 1e-9)
 
 

@@ -90,7 +90,9 @@ XVB1 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.3
 XVB2 vtune vdd vtune 0 sg13_lv_nmos w=1.8u l=0.5u ng=2 rfmode=1 as=0.612p ad=0.342p ps=4.96u pd=2.56u
 XCWV vtune 0 cparasitic c=60f
 
-.ic v(in)={v_hold} v(vtune)={v_hold} v(xl.c1)={v_hold} v(xl.mid)={v_hold} v(xl.nr)={v_hold}
+* Only c1 is set: the operating point then holds the follower's standby state, with its
+* offset and the pumps' leakage, which a run of a few hundred ns could not settle.
+.ic v(xl.c1)={v_hold}
 
 .control
 set num_threads=1

@@ -243,3 +243,27 @@ def test_sampled_phase_tells_the_two_runs_apart():
 def test_sampled_phase_refuses_an_output_without_phase(h):
     with pytest.raises(ValueError):
         wake.sampled_phase(*h)
+
+
+#---- reading ------------------------------------------------------------------
+def test_read_record_drops_a_repeated_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0.0 1.0\n1e-9 2.0\n1e-9 2.5\n2e-9 3.0\n")
+    data = wake.read_record(path)
+    assert list(data["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [1.0, 2.0, 3.0]
+
+
+@pytest.mark.parametrize("text", ["time v(a)\n0.0 1.0\n2e-9 2.0\n1e-9 3.0\n",
+                                  "time v(a)\n0.0 1.0\n1e-9 x\n",
+                                  "time v(a)\n0.0 1.0\n1e-9\n", ""])
+def test_read_record_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        wake.read_record(path)
+
+
+def test_read_record_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        wake.read_record(tmp_path / "none.txt")
