@@ -38,8 +38,8 @@ T_BEFORE   = 2e-9               # held values read this long before the wake
 TEMP       = 125
 SMALL      = 0.1                # differential swing of the phase runs, V
 
-# Held vtune and the sampled phase of each push: the swing's positive peak makes hp > hn,
-# so the pump sinks, from the top of the window; the negative peak sources, from its bottom.
+# Held vtune and sampled phase of each push. The swing's positive peak makes hp > hn, so
+# the pump sinks from the top of the window, and the negative peak sources from its bottom.
 PUSHES = {"down": (0.9, math.pi / 2), "up": (0.3, -math.pi / 2)}
 
 LEAVES = ["bias", "refbuf", "sspd", "sspd_pump", "dz_pump", "lpf"]

@@ -107,18 +107,18 @@ which trades the slope's error for a larger residual.
   Cause: the swing at the sampler lags the tank by about 39 ps (111° at 8 GHz) through
   the pins, the AC coupling and the followers, and the switch opens before ck's midpoint.
   Fix: `benches/wake_phase.sp` reads the held output at two phases 90° apart and
-  the bench takes the sampled phase from them. Run: the tt push down of the first bench
-  (run folder) and W2.
+  the bench takes the sampled phase from them. Run: the first tt push down, whose folder
+  was not kept, and W2.
 - The run stopped at a reference edge. Case: "time step too small" at 52.2 ns, the first
   ref_in corner after en_ref. Cause: a 4 ps maximum step divides the 100 ps edges and the
   4 ns period, so a step landed 5e-24 s short of the corner. Fix: a 4.1 ps maximum step.
-  Run: the tt push up to 53 ns with 4 ps and 4.1 ps (run folder).
+  Run: the tt push up to 53 ns with 4 ps and 4.1 ps, by hand (folders not kept).
 - The held node drifted through the bench. Case: with every filter node set to the held
   voltage, vtune fell 9 mV between the start and hold's fall with the pump gated. Cause:
   the follower's gain-bandwidth at about 1 µA settles C2 over several hundred ns, toward
   its offset and the off pump's leakage (about 50 nA into its output at 0.9 V and
-  125 °C). Fix: only c1 is set, so the operating point is the standby state. Run: the tt
-  push down of the first bench (run folder) and W2.
+  125 °C). Fix: only c1 is set, so the operating point is the standby state. Run: the same
+  first run and W2.
 
 ## 4 Runs
 
