@@ -26,7 +26,7 @@ The bench's figures are listed in the following table, each with a push's prefix
 | figure | meaning |
 |---|---|
 | c1_step_mv, vtune_step_mv | value 40 ns after hold falls less the value 2 ns before the wake |
-| mid_excursion_mv, in_excursion_mv | largest departure from the value before the wake, between en_pump's rise and hold's fall, with its sign |
+| mid_excursion_mv, in_excursion_mv | largest departure of lpf's mid and of C2's node (in) from their values before the wake, between en_pump's rise and hold's fall, with its sign |
 | c1_lead_mv | c1 at hold's fall less c1 at en_pump's rise |
 | q_lead_fc, q_read_fc | sspd_pump's charge into the filter from en_pump's rise to hold's fall, and over the 40 ns read |
 | det_mv | held hp - hn at the last sample before hold falls |
