@@ -134,6 +134,8 @@ used the bench of commit 9c465e5, whose ip/ cells are those of 072fb14.
 | P1, P2 | `python3 benches/spicerun.py benches/sspd_pump_tb.sp --corner tt`, with cc420d2's pump and bench, and at 072fb14 | section 2 |
 | S1, S2 | `python3 benches/spicerun.py benches/sspd_tb.sp --corner tt`, likewise | section 2 |
 
-The start files of W1-W3 hold `fits.fit_start` at the corner and 125 °C (with
+`make -o build/venv/.stamp wake` at commit 2cefa77 repeated W2-W4 with their own start fits
+(30 minutes on two cores), and every printed figure came out the same. The start files of
+W1-W3 hold `fits.fit_start` at the corner and 125 °C (with
 `fits.fit_bias` for its leg current) from the bench's own start fit at tt and the same
 two calls by hand at ss. P1, P2, S1 and S2 ran at 27 °C, the tt corner's own temperature.
