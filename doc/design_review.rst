@@ -14,7 +14,7 @@ Severity has three levels. *Critical* means a row of the specification is missed
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
 CI time only. The F rows are planted faults rather than findings, so their severity reads
-fault. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL and the block benches) are those of the
+fault. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL, W and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
 state. The figures of the model and logic benches come from the phase-domain model fitted
 to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
@@ -288,12 +288,22 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - pending (``temp_drift``)
    * - R19
      - At wake the sampling pump fires into a node held only by the follower.
-     - About 1 pC lands on C2 in the 128 ns before hold falls, about 0.3 V.
+     - The wake bench at 125 °C and tt with the ungated pump (run W1): 0.58 / 0.75 pC
+       pumped in the 144 ns pump lead, C2 127 / 160 mV and the middle node 119 / 150 mV from
+       their held values, and a C1 step at reconnection 9-12 mV larger than with the gate.
+       The hold switch's junction did not discharge C1 (0.34 mV at most).
      - critical
-     - The pump's pulses gated until hold falls, the model's follower with its current
-       limit, relock over several wake phases.
-     - The wake bench of the hold path, not built yet.
-     - pending
+     - sspd_pump's pulses are gated by hold, so its bias settles in the pump lead and nothing
+       is pumped into the held filter. The model's follower has its fitted current limits
+       (2.3-4.9 µA), output resistance and output range, and its pump gate reads hold.
+       relock is the worst of eight wakes, the divider's and oscillator's phases each
+       drawn once in every eighth of their cycle, in one model run.
+     - Wake bench (``make wake``) after the change at tt, ss and ff (runs W2-W4): under
+       10 fC in the pump lead, C2 and the middle node within 3.1 mV. Unit bench case
+       ``pump_gate`` (``make rtl-tb``) checks both the handoff and the wake sequence.
+       relock 0.601 / 0.581 / 0.677 µs at 125 °C (run CI5). ``tests/test_wake.py`` and
+       ``tests/test_relock.py``.
+     - covered
    * - R20
      - The quadrature row is missed because the divider's clock gate area was held to
        30 fF of core B's load.

@@ -51,6 +51,8 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 - `make vco-curves` runs every band at eight tuning voltages at tt and draws
   `doc/plots/vco_tuning_tt.png`.
 - `make vco-start` starts the oscillator from standby at tt, ss and ff.
+- `make wake` runs the hold path through a wake at 125 °C at tt, ss and ff on transistors
+  (`benches/wake.py`, about 30 minutes).
 - `make review` repeats the block runs behind `doc/design_review.rst`.
 - `make flow` takes the logic through the stock OpenROAD flow (`flow/flow.py`) and times
   the routed layout at the slow and fast corners.
@@ -78,9 +80,9 @@ KLayout (and the klayout module of `$PYTHON_EXE`), `signoff` and the IHP SG13G2 
 ## Results
 
 Each row of the specification is given in the following table with its limit, its figure
-at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run CI3
-of the datasheet: `bash .ci/run` on a clean clone at commit 0015708, with an empty HOME, on
-a quiet 8-core machine. Its sumloc verdict is SIGNOFF OPEN, with temp_drift (not built) and
+at tt / ss / ff, its kind and its status. Every figure but quad_div_skew comes from run CI5
+of the datasheet: `bash .ci/run` on a clean clone at commit aa6e618, with an empty HOME, on
+a quiet 8-core machine (18.1 minutes, 122 CPU-minutes). Its sumloc verdict is SIGNOFF OPEN, with temp_drift (not built) and
 quadrature_mismatch (unmet) the rows on `signoff/pending`; quad_div's is SIGNOFF PASS and
 vco_core's SIGNOFF OPEN (its core is not drawn yet). The kinds are schematic (the
 hand-written SPICE blocks with estimated wire loads), extracted (quad_div from its drawn
@@ -101,22 +103,22 @@ and the bench times.
 | vco_stress | ≤ 1.65 V | 1.4977 / 1.3686 / 1.6388 V | schematic, extracted quad_div | met |
 | vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913, 1.4941 / 1.3708, 1.3685 / 1.6292, 1.6339 V | schematic, extracted quad_div | met |
 | divider_range | ≥ 0 GHz | ≥ 1.519 / ≥ 0.939 / ≥ 1.492 GHz | schematic, extracted quad_div | met |
-| lock_tt_phase | ≤ 10 ps at tt | 4.838 ps | run 1 | met |
+| lock_tt_phase | ≤ 10 ps at tt | 4.813 ps | run 1 | met |
 | lock_tt_count | 0 slips at tt | 0 | run 1 | met |
-| lock_phase | ≤ 10 ps | 4.838 / 5.387 / 4.114 ps | run 1 | met |
+| lock_phase | ≤ 10 ps | 4.813 / 5.348 / 4.791 ps | run 1 | met |
 | lock_count | 0 slips | 0 / 0 / 0 | run 1 | met |
 | lock_sign | 0 | 0 / 0 / 0 | run 2 | met |
-| model_agreement | ≤ 20 % | 3.29 / 11.02 / 1.07 % | model against run 2 | met |
-| power | ≤ 50 mW at tt | 33.292 mW | run 2 | met |
-| standby_power | ≤ 100 µW at tt | 59.993 µW | schematic, extracted quad_div | met |
-| cold_lock | ≤ 50 µs | 19.31-19.75 / 19.48-22.02 / 18.87-19.95 µs | model | met |
-| loop_bandwidth | 3.25-6.75 MHz | 4.74-5.05 / 3.81-4.63 / 4.44-5.33 MHz | model | met |
-| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.16-5.50, 4.15-4.34 / 5.67-6.50, 3.81-4.23 / 4.25-5.18, 3.51-5.51 MHz | model | met |
-| relock | ≤ 2 µs at 125 °C | 0.265 / 0.381 / 0.153 µs | model | met |
+| model_agreement | ≤ 20 % | 3.39 / 11.11 / 1.07 % | model against run 2 | met |
+| power | ≤ 50 mW at tt | 33.293 mW | run 2 | met |
+| standby_power | ≤ 100 µW at tt | 59.99 µW | schematic, extracted quad_div | met |
+| cold_lock | ≤ 50 µs | 19.31-19.76 / 19.48-22.02 / 18.95-19.95 µs | model | met |
+| loop_bandwidth | 3.25-6.75 MHz | 4.77-5.08 / 3.84-4.66 / 4.46-5.35 MHz | model | met |
+| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.19-5.53, 4.18-4.36 / 5.71-6.54, 3.84-4.26 / 4.27-5.21, 3.52-5.54 MHz | model | met |
+| relock | ≤ 2 µs at 125 °C | 0.601 / 0.581 / 0.677 µs (worst of 8 wakes) | model | met |
 | temp_drift | ≥ 0 mV | not built | | pending |
 | jitter | ≤ 1.5 ps rms | 0.115 / 0.143 / 0.108 ps | estimate | met |
 | dual_core_gain | ≥ 2.5 dB, stretch | 2.33 / 2.46 / 2.22 dB | estimate | unmet, stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.78 / -58.50 / -69.40 dBc | estimate | met |
+| reference_spur | ≤ -40 dBc | -63.78 / -58.50 / -69.38 dBc | estimate | met |
 | quadrature | ±2 ps | 0.139 / 0.066 / 0.104 ps | schematic, extracted quad_div | met |
 | quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 ps at tt (σ 0.749 ps, 30 samples) | schematic, extracted quad_div | unmet, pending |
 | logic_bench | 0 failures at tt | 0 (16 cases) | model | met |
@@ -134,7 +136,7 @@ reference holds each core's swing within about 0.05 V over temperature; at ss it
 `signoff/pending`). The four planted faults (the pump's tail mirror, now caught by
 loop_bandwidth_temp at ss and -40 °C, quad_div's Q outputs inverted, the running count
 difference restarted every window, and the ckp track drawn as a rail) are each caught
-(run CI3). quadrature_mismatch is missed on the drawn divider: after AC coupling, what is
+(run CI5). quadrature_mismatch is missed on the drawn divider: after AC coupling, what is
 left comes from quad_div's clock devices, whose gate area is tied to core B's load (see
 the datasheet, section 4.7). The loop was run at the slow, cold and fast, hot crossings
 outside CI; at the slow, cold one the crossover leaves the row and the whole IP finds no

@@ -282,10 +282,10 @@ following table.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| tank amplitude, differential peak | 0.580 V | 0.432 V | 0.707 V | CI3 |
-| detector gain at that amplitude | -15.8 mV/ps | -9.95 mV/ps | -19.9 mV/ps | CI3 |
-| Gm·τp | 137 fC/V | 160 fC/V | 120 fC/V | CI3 |
-| pulse width, start after the reference edge | 588 ps, 179 ps | 740 ps, 252 ps | 459 ps, 131 ps | CI3 |
+| tank amplitude, differential peak | 0.580 V | 0.432 V | 0.707 V | CI5 |
+| detector gain at that amplitude | -15.8 mV/ps | -9.95 mV/ps | -19.9 mV/ps | CI5 |
+| Gm·τp | 138 fC/V | 162 fC/V | 120 fC/V | CI5 |
+| pulse width, start after the reference edge | 588 ps, 179 ps | 740 ps, 252 ps | 459 ps, 131 ps | CI5 |
 | sspd power (40 fF pulser) | 0.818 mW | 0.738 mW | 0.865 mW | SD |
 | sspd_pump power | 0.254 mW | 0.221 mW | 0.293 mW | SD |
 
@@ -340,6 +340,34 @@ instead of stand-ins for their output devices, at 125 °C hold_tb reads a follow
 -4.01 and -4.56 mV, a C1 droop of 1.96 and 2.72 mV and vtune after less before of -0.72 and
 -1.05 mV at tt and ff (HT3). The follower carries the pumps' own leakage into C2, so the
 offset grows; with the stand-ins the ff offset read -1.64 mV.
+
+The wake bench (`benches/wake.py`, `make wake`) runs the hold path through a wake at
+125 °C on the schematic: bias, refbuf, sspd, sspd_pump, dz_pump (off) and lpf with the
+cores' varactors, the logic's edges timed on clk_ctrl (en_pump 144 ns after the wake, hold
+falling 144 ns later), and the detector fed by a source that follows the start fit's
+swing and frequency offset. The oscillator is placed so that the detector saturates, with
+vtune held at 0.9 V (the pump sinks) and at 0.3 V (it sources). Until the pump's pulses
+were gated by hold it pumped during the 144 ns pump lead, and C2 ran far from its held value.
+The bench's figures before and after that change are given in the following table
+(down / up pushes; steps read 40 ns after hold falls, five times R·C2).
+
+| figure | tt, ungated pump | tt | ss | ff |
+|---|---|---|---|---|
+| charge pumped in the pump lead | -579 / +748 fC | -7.0 / -1.0 fC | -6.2 / -2.2 fC | -9.2 / +4.4 fC |
+| C2 (in), largest move in the pump lead | -127 / +160 mV | -1.6 / -1.2 mV | +0.8 / -1.0 mV | -3.1 / -1.7 mV |
+| middle node, largest move in the pump lead | -119 / +150 mV | -1.6 / -1.1 mV | +0.8 / -0.9 mV | -3.1 / -1.6 mV |
+| C1 change over the pump lead | -0.23 / +0.34 mV | under 0.02 mV | under 0.02 mV | under 0.02 mV |
+| C1 step at reconnection | -17.6 / +16.6 mV | -8.4 / +4.8 mV | -6.8 / +2.6 mV | -10.6 / +7.2 mV |
+| vtune step at reconnection | -28.6 / +39.7 mV | -18.6 / +26.8 mV | -19.6 / +19.6 mV | -15.8 / +30.0 mV |
+| run | W1 | W2 | W3 | W4 |
+
+The steps after the change are mostly the loop's own charge in the 40 ns read (0.3-0.5 pC,
+the same with either pump) and the follower's offset. The hold switch's p+/n-well junction
+did not discharge C1 even with the ungated pump. The gate moved the pump's charge slope by
++0.92 % and the detector's Gm·τp by +0.61 % at tt, with the pulse unchanged (runs P1, P2,
+S1, S2). The model's follower is fitted from the hold deck with its current limits (2.3-4.9
+µA), output resistance (28-51 kΩ) and output range (0.04 V to 0.99-1.15 V) at 125 °C
+(`doc/design_notes/relock.md`).
 
 ### 4.6 Frequency-locked helper
 
@@ -686,9 +714,10 @@ budget at 125 °C over 100 µs, reconnection step included, is 16 mV (4 MHz).
 
 ### 5.7 Wake
 
-The blocks are enabled with hold still high. After the wake time (8 cycles) en_pump rises,
-and 8 cycles later hold falls and the divider is released, at whatever phase. The pump's
-bias settles in those 8 cycles while hold keeps its pulses off the filter. The FLL stays
+The blocks are enabled with hold still high. After the wake time (8 cycles, 144 ns with the
+edge that acts on the timer) en_pump rises, and 144 ns later hold falls and the divider is
+released, at whatever phase. The pump's bias settles in that pump lead while hold keeps its
+pulses off the filter (section 4.5). The FLL stays
 off, because an armed FLL would drag the loop away from the divider's random phase, so the
 SSPD relocks alone and the count decides lock as in 5.4. A failed relock goes through the
 re-armed FLL and then the search. A wake with no calibrated band runs the search.
@@ -701,7 +730,7 @@ The following table gives each row of the specification with its limit, its figu
 corner, its kind and its run (section 6.3). Kind is schematic, extracted, model (fitted to
 the blocks at the same point), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
-other loop block as transistors). Run 2 is the whole IP started in lock. In run CI3
+other loop block as transistors). Run 2 is the whole IP started in lock. In run CI5
 quad_div is its extracted layout (capacitance only, fingers merged) in every bench that
 holds it, and every other block is its schematic. The rows marked at -40 / 125 °C keep
 each corner's process, supply and passives. A row marked pending stands in
@@ -709,41 +738,44 @@ each corner's process, supply and passives. A row marked pending stands in
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4181 | 7.2245 | 7.6254 | schematic | CI3 | met |
-| vco_range_high | ≥ 8.15 GHz | 8.5060 | 8.3481 | 8.6715 | schematic | CI3 | met |
-| vco_band_overlap | ≥ 1 MHz | 62.22 | 51.88 | 73.45 | schematic | CI3 | met |
-| vco_stress | ≤ 1.65 V | 1.4977 | 1.3686 | 1.6388 | schematic | CI3 | met |
-| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913 / 1.4941 | 1.3708 / 1.3685 | 1.6292 / 1.6339 | schematic | CI3 | met |
-| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 0.939 | ≥ 1.492 | schematic | CI3 | met |
-| lock_tt_phase | ≤ 10 ps, tt | 4.838 | | | run 1 | CI3 | met |
-| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI3 | met |
-| lock_phase | ≤ 10 ps | 4.838 | 5.387 | 4.114 | run 1 | CI3 | met |
-| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI3 | met |
-| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI3 | met |
-| model_agreement | ≤ 20 % | 3.29 | 11.02 | 1.07 | model against run 2 | CI3 | met |
-| power | ≤ 50 mW, tt | 33.292 | | | run 2 | CI3 | met |
-| standby_power | ≤ 100 µW, tt | 59.993 | | | schematic | CI3 | met |
-| cold_lock | ≤ 50 µs | 19.31-19.75 | 19.48-22.02 | 18.87-19.95 | model | CI3 | met |
-| loop_bandwidth | 3.25-6.75 MHz | 4.74-5.05 | 3.81-4.63 | 4.44-5.33 | model | CI3 | met |
-| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.16-5.50 / 4.15-4.34 | 5.67-6.50 / 3.81-4.23 | 4.25-5.18 / 3.51-5.51 | model | CI3 | met |
-| relock | ≤ 2 µs at 125 °C | 0.265 | 0.381 | 0.153 | model | CI3 | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4181 | 7.2245 | 7.6254 | schematic | CI5 | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5060 | 8.3481 | 8.6715 | schematic | CI5 | met |
+| vco_band_overlap | ≥ 1 MHz | 62.22 | 51.88 | 73.45 | schematic | CI5 | met |
+| vco_stress | ≤ 1.65 V | 1.4977 | 1.3686 | 1.6388 | schematic | CI5 | met |
+| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913 / 1.4941 | 1.3708 / 1.3685 | 1.6292 / 1.6339 | schematic | CI5 | met |
+| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 0.939 | ≥ 1.492 | schematic | CI5 | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.813 | | | run 1 | CI5 | met |
+| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI5 | met |
+| lock_phase | ≤ 10 ps | 4.813 | 5.348 | 4.791 | run 1 | CI5 | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI5 | met |
+| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI5 | met |
+| model_agreement | ≤ 20 % | 3.39 | 11.11 | 1.07 | model against run 2 | CI5 | met |
+| power | ≤ 50 mW, tt | 33.293 | | | run 2 | CI5 | met |
+| standby_power | ≤ 100 µW, tt | 59.99 | | | schematic | CI5 | met |
+| cold_lock | ≤ 50 µs | 19.31-19.76 | 19.48-22.02 | 18.95-19.95 | model | CI5 | met |
+| loop_bandwidth | 3.25-6.75 MHz | 4.77-5.08 | 3.84-4.66 | 4.46-5.35 | model | CI5 | met |
+| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.19-5.53 / 4.18-4.36 | 5.71-6.54 / 3.84-4.26 | 4.27-5.21 / 3.52-5.54 | model | CI5 | met |
+| relock | ≤ 2 µs at 125 °C, worst of 8 wakes | 0.601 | 0.581 | 0.677 | model | CI5 | met |
 | temp_drift | ≥ 0 mV | | | | | | pending, not built |
-| jitter | ≤ 1.5 ps rms | 0.115 | 0.143 | 0.108 | estimate | CI3 | met |
-| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.46 | 2.22 | estimate | CI3 | unmet, stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.78 | -58.50 | -69.40 | estimate | CI3 | met |
-| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI3 | met |
-| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI3 | unmet, pending |
-| logic_bench | 0 failures, tt | 0 | | | model | CI3 | met |
-| logic_checks | ≥ 10, tt | 97 | | | model | CI3 | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI3 | met |
-| flow_setup | slack ≥ 0 ns | 1.560 (slow) | | | routed and extracted logic | CI3 | met |
-| flow_hold | slack ≥ 0 ns | 0.096 (fast) | | | routed and extracted logic | CI3 | met |
-| flow_routing | 0 violations | 0 | | | routed logic | CI3 | met |
+| jitter | ≤ 1.5 ps rms | 0.115 | 0.143 | 0.108 | estimate | CI5 | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.46 | 2.22 | estimate | CI5 | unmet, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.78 | -58.50 | -69.38 | estimate | CI5 | met |
+| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI5 | met |
+| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI5 | unmet, pending |
+| logic_bench | 0 failures, tt | 0 | | | model | CI5 | met |
+| logic_checks | ≥ 10, tt | 97 | | | model | CI5 | met |
+| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI5 | met |
+| flow_setup | slack ≥ 0 ns | 1.560 (slow) | | | routed and extracted logic | CI5 | met |
+| flow_hold | slack ≥ 0 ns | 0.096 (fast) | | | routed and extracted logic | CI5 | met |
+| flow_routing | 0 violations | 0 | | | routed logic | CI5 | met |
 | quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | RQ | met |
 | vco_core_range | ≥ 0 MHz | | | | | | pending, core not drawn |
 
 The units are those of the limit. cold_lock and both bandwidth rows span the references
-247, 250 and 253 MHz, and relock is run at each corner's process and supply at 125 °C. At
+247, 250 and 253 MHz, and relock is run at each corner's process and supply at 125 °C,
+as the worst of eight wakes in one model run (after a cold lock, eight cycles of 100 µs of
+standby and 6 µs awake, the divider's and the oscillator's phases at wake each drawn once
+in every eighth of their cycle from a fixed seed). At
 the corners' own points the crossover is read at the band that the model's cold lock
 reaches; at an at-point it is read at every band that the calibration's rule can pick on
 the fitted tank, where a count window may read either way, and the row takes the one
@@ -771,10 +803,10 @@ files, and `doc/plots/model_lock_tt.png` a cold lock at 250 MHz and tt in the mo
 
 ### 6.2 Bench time
 
-Run CI3, the whole of `.ci/run` on a clean clone on a quiet 8-core machine, took 16.96
-minutes and 116.3 CPU-minutes (user and system time, `/usr/bin/time -v`), within the 30
-minutes and 200 CPU-minutes that CI aims at: sumloc's spec check 13.5 minutes on ten
-slots and its three faults 3.2 minutes after it, with pytest (526 passed) and quad_div's
+Run CI5, the whole of `.ci/run` on a clean clone on a quiet 8-core machine, took 18.13
+minutes and 122.1 CPU-minutes (user and system time, `/usr/bin/time -v`), within the 30
+minutes and 200 CPU-minutes that CI aims at: sumloc's spec check 13.4 minutes on ten
+slots and its three faults 4.5 minutes after it, with pytest (599 passed) and quad_div's
 sign-off beside them and vco_core's after. The time of each bench point inside it is
 given in the following table, in minutes of wall time with the machine shared by every
 point, and in parentheses the CPU-minutes that the benches count themselves where they
@@ -783,17 +815,18 @@ stress bench four bands two at a time, the logic bench eight, every other bench 
 
 | bench | tt | ss | ff | -40 °C of tt / ss / ff | 125 °C of tt / ss / ff |
 |---|---|---|---|---|---|
-| lock (fits on two cores, run 1, run 2) | 13.1 (7.9, 6.1, 8.4) | 12.7 (7.3, 6.3, 8.4) | 13.5 (8.3, 5.9, 8.5) | | |
-| vco | 4.5 | 4.2 | 4.4 | | |
-| model | 3.9 (2.8) | 3.7 (2.9) | 3.6 (2.8) | 2.2 / 2.1 / 2.1 (1.3 / 1.4 / 1.5) | 4.2 / 3.9 / 3.8 (3.0 / 3.2 / 3.2) |
-| stress | | | | 1.8 / 1.9 / 2.0 (1.5 / 1.6 / 1.7) | 1.8 / 1.9 / 1.8 (1.5 / 1.6 / 1.7) |
-| noise | 1.9 (1.5) | 1.8 (1.4) | 1.7 (1.4) | | |
-| spur | 2.5 | 2.2 | 2.1 | | |
+| lock (fits on two cores, run 1, run 2) | 12.9 (7.7, 5.4, 8.2) | 12.6 (7.4, 5.8, 8.2) | 13.3 (8.0, 5.4, 8.6) | | |
+| vco | 3.7 | 3.7 | 4.0 | | |
+| model | 3.8 (2.8) | 3.7 (2.9) | 3.6 (2.8) | 2.0 / 2.1 / 1.9 (1.2 / 1.4 / 1.4) | 6.6 / 6.2 / 5.9 (4.3 / 4.3 / 4.3) |
+| stress | | | | 1.5 / 1.9 / 2.1 (1.5 / 1.7 / 1.9) | 1.9 / 2.0 / 1.7 (1.7 / 1.8 / 1.7) |
+| noise | 1.6 (1.5) | 1.6 (1.4) | 1.4 (1.4) | | |
+| spur | 2.2 | 2.1 | 2.4 | | |
 
-The flow bench counted 4.6 CPU-minutes, and the standby, logic and quad benches print no
+The flow bench counted 4.5 CPU-minutes, and the standby, logic and quad benches print no
 time of their own. An at-point of the model bench at -40 °C fits only the bias,
 oscillator, detector and filter, and one at 125 °C adds the start, helper and hold fits
-for the relock. The earlier
+for the relock. The relock over eight wakes added about 1.3 CPU-minutes to each 125 °C
+point against run CI3's single wake. The earlier
 clean-clone runs took 26.8 minutes and 201 CPU-minutes (run CI at b1539f0) and 44.8
 minutes and 283 CPU-minutes (run CI2 at 52e33f6, under load from other work). The cuts
 of `doc/design_notes/ci_time.md` and a quiet machine made the difference; the new rows
@@ -812,6 +845,7 @@ circuit column gives the design state of each run.
 | CI3 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 16.96 minutes: pytest 526 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div (its fault caught), SIGNOFF OPEN on vco_core | 0015708, flat reference, 58 fF pulser, drawn quad_div |
 | MP2 | `make model` (the model bench at tt with `--plot`, outside signoff, schematic quad_div): cold lock 19.760 / 19.066 / 19.309 µs, crossover 4.706-4.982 MHz | 5b13a74 (the circuits of 0015708), flat reference |
 | CI4 | `bash .ci/run` as run CI3 at 3a6d396 (the same circuits and benches, with the shared cpu_minutes and the docs): green, 17.6 minutes and 122.9 CPU-minutes, pytest 527 passed, every figure equal to run CI3's | 3a6d396 |
+| CI5 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 18.13 minutes and 122.1 CPU-minutes: pytest 599 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div, SIGNOFF OPEN on vco_core | aa6e618, pump gated by hold, model follower with its limits, relock over eight wakes |
 | CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
 | BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
 | VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
@@ -852,6 +886,10 @@ circuit column gives the design state of each run.
 | SP | `signoff sim signoff/sumloc.toml spur --corner C`, one core | 4e61bbf, schematic divider, bands 13, 8 and 19 |
 | LI | `signoff sim signoff/sumloc.toml lock --corner tt`, two cores | 6d24e0f, drawn divider, band 12 |
 | LP2 | `python3 benches/spicerun.py benches/lpf_tb.sp --corner C` and `benches/hold_tb.sp` likewise | a586b40, switched preset ladder |
+| W1 | `python3 benches/wake.py --corner tt --dir runs/wake/tt_cc420d2 --pump P --start S --jobs 2`, P the pump of cc420d2 in the run folder | bench of 9c465e5 with cells of 072fb14 but the pump |
+| W2, W3, W4 | `python3 benches/wake.py --corner C --dir runs/wake/C --jobs 2` at tt, ss, ff (125 °C; W2 and W3 from saved start fits), repeated to the last digit by `make wake` at 2cefa77 | bench of 9c465e5, cells of 072fb14 |
+| P1, P2, S1, S2 | `python3 benches/spicerun.py benches/sspd_pump_tb.sp --corner tt` and `benches/sspd_tb.sp` likewise, with the pump of cc420d2 and of 072fb14 | 072fb14 |
+| M1-M3, B1-B3 | `signoff sim signoff/sumloc.toml model --corner C --at temp=125` at tt, ss, ff | bc16c97 (M), 072fb14 (B) |
 | HT3 | `python3 benches/spicerun.py benches/hold_tb.sp --corner C --temp 125 --dir runs/hold/C125` (tt, ff), and at ff with the stand-ins of 6a49210 | 2e2a668, both pumps present and off |
 | FL | `python3 flow/flow.py --dir runs/flowB`, two cores, 9.5 CPU-minutes and 5.5 minutes | 38db492 |
 | DV2 | `benches/div_tb.sp` at the corners (0.375 V a side, 10 µA) and at X1 (the crossing's drive and leg, as `benches/crossings.py` sets them) | 023e5dc, mirror-load converter |
@@ -1025,5 +1063,7 @@ The following were not run, so no figure in this datasheet covers them:
   tech LEF's via enclosure rules)
 - mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
   two cores
+- the wake bench with the oscillator core itself (a source that follows the start fit
+  stands for it) and with the ungated pump at ss and ff
 - the comparators' response time, and the window comparators' settling after hold falls on
   their new high-impedance taps (estimated at about 20 ns)

@@ -39,7 +39,7 @@ is the same before and after the change, and the comparison below takes it out.
 
 ## 1 Figures before and after the gated pump
 
-The pump of commit cc420d2 fires through the lead, and the pump of 072fb14 gates its
+The pump of commit cc420d2 fires through the pump lead, and the pump of 072fb14 gates its
 pulses with hold. The following table gives the bench's figures at 125 °C for both at tt
 and for the gated pump at ss and ff (runs W1-W4, schematic).
 
@@ -66,17 +66,17 @@ and for the gated pump at ss and ff (runs W1-W4, schematic).
 | start_amp_ns, start_df_mhz | 145.8, 204.6 | 145.8, 204.6 | 167.9, 223.0 | 126.3, 132.5 |
 | start_final_amp_v, start_freq_ns | 0.588, 154 | 0.588, 154 | 0.430, 158 | 0.760, 124 |
 
-Before the change the lead put 0.58 pC (down) and 0.75 pC (up) into the filter against
-the follower's 1 µA tails. The pumping began about 50 ns into the lead, once the
+Before the change the pump lead put 0.58 pC (down) and 0.75 pC (up) into the filter against
+the follower's 1 µA tails. The pumping began about 50 ns into the pump lead, once the
 oscillator's offset had faded and the samples stopped beating against the reference, and
 C2 was still moving when hold fell, 127 and 160 mV from its held value. At reconnection
 this charge went to C1, so the step at tt was 9.2 mV (down) and 11.8 mV (up) larger on c1 and 10.0 and
 12.9 mV larger on vtune than with the gate, about 1.5-1.9 MHz at hold_tb's 150 MHz/V. With the gate
-the lead carries only the off output's leakage (7 fC at 0.9 V), and mid and C2 stay within
+the pump lead carries only the off output's leakage (7 fC at 0.9 V), and mid and C2 stay within
 3.1 mV of their held values at every corner. The p+/n-well junction of SWB did not
 discharge C1. c1 moved 0.23 mV (down, with mid 119 mV below c1) and 0.34 mV (up) over the
-lead before the change, and under 0.02 mV after. The steps that remain after the change are mostly the loop's own
-charge over the read (q_read_fc) and the follower's standby offset, since v_held sits
+pump lead before the change, and under 0.02 mV after. The steps that remain after the
+change are mostly the loop's own charge over the read (q_read_fc) and the follower's standby offset, since v_held sits
 13 mV below c1 at 0.9 V and 6 mV above it at 0.3 V at tt.
 
 ## 2 The pump's own figures with the gate
