@@ -145,9 +145,9 @@ def test_charge_of_a_known_pulse_and_its_sign():
 #---- figures of a wake record -------------------------------------------------
 def record():
     """A wake at 10 ns, en_pump at 154 ns, hold falling at 298 ns. c1 holds 0.9 V, loses
-    12 mV over the lead and settles 5 mV above its held value after hold falls; mid
-    dips 80 mV over the lead, in 150 mV. 20 uA flows into the filter over the lead, 2 uA
-    after it. hp - hn reads 300 mV."""
+    12 mV over the pump lead and settles 5 mV above its held value after hold falls; mid
+    dips 80 mV over the pump lead, in 150 mV. 20 uA flows into the filter over the pump
+    lead, 2 uA after it. hp - hn reads 300 mV."""
     times = wake.schedule(10 * NS)
     t = np.arange(0.0, times["hold"] + 50 * NS, 0.1 * NS)
     lead = np.clip((t - times["pump"]) / (times["hold"] - times["pump"]), 0.0, 1.0)

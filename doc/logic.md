@@ -168,7 +168,7 @@ search then restarts. The watchdog needs d64, so it cannot act in standby.
 A high standby pin or control bit turns off the VCO, detector, pumps, dividers, reference
 outputs and clock chain, asserts hold and rst_div, and keeps en_lpf high for the follower.
 The band is held. At wake the blocks are enabled with hold still high. After the wake time
-en_pump rises, and 9 cycles later (the lead of 8 and the edge that acts on it) hold falls and the divider is released, at whatever
+en_pump rises, and 9 cycles later (the pump lead of 8 and the edge that acts on it) hold falls and the divider is released, at whatever
 phase. The pump's bias settles during those 8 cycles, but its pulses are gated by hold in
 sspd_pump, so nothing is pumped into the held filter while the oscillator restarts. The FLL stays off and the sequencer enters SETTLE, so the SSPD relocks alone and the
 count decides lock. A failed relock goes through REARM and then the search. A wake with no
