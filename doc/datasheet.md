@@ -739,6 +739,7 @@ each corner's process, supply and passives. A row marked pending stands in
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
 | vco_range_low | ≤ 7.85 GHz | 7.4181 | 7.2245 | 7.6254 | schematic | CI5 | met |
+| CI6 | `bash .ci/run` as run CI5 at 88f9a43 (the same circuits, benches and model, with the docs and a test docstring): green, 17.8 minutes and 119.7 CPU-minutes, pytest 599 passed, every figure equal to run CI5's | 88f9a43 |
 | vco_range_high | ≥ 8.15 GHz | 8.5060 | 8.3481 | 8.6715 | schematic | CI5 | met |
 | vco_band_overlap | ≥ 1 MHz | 62.22 | 51.88 | 73.45 | schematic | CI5 | met |
 | vco_stress | ≤ 1.65 V | 1.4977 | 1.3686 | 1.6388 | schematic | CI5 | met |
