@@ -44,9 +44,8 @@ FOLLOWER_KEYS = ("hold_source_ua", "hold_sink_ua", "hold_rout_kohm", "hold_low_v
 
 def model_parameters(p, n=N, f_ref=F_REF, standby=False):
     """The deck's parameters from the fitted block parameters of one corner. A run
-    without standby never holds, so without standby and without every one of the
-    follower's fitted keys the follower is ideal (2 kOhm, no current limit, the whole
-    supply)."""
+    without standby never holds, so without standby and with none of the follower's
+    fitted keys the follower is ideal (2 kOhm, no current limit, the whole supply)."""
     if not standby and not any(k in p for k in FOLLOWER_KEYS):
         p = dict(p, hold_source_ua=1e3, hold_sink_ua=1e3, hold_rout_kohm=2.0, hold_low_v=0.0,
                  hold_high_v=p.get("vdd_v", 0.0))
