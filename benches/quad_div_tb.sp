@@ -2,35 +2,69 @@ SUMLOC quad_div_tb
 *-------------------------------------------------------------------------------
 * quad_div_tb.sp   I/Q spacing of the drawn divider
 *-------------------------------------------------------------------------------
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/coil.sp
+.include $ROOT/ip/vco_core.sp
+.include $ROOT/ip/sspd.sp
+.include $ROOT/ip/div_cml.sp
 .include $ROOT/ip/pre_buf.sp
+.include $ROOT/ip/vco.sp
 
 .param fin=8e9
-.csparam tout={2/fin}
+
+*---- band and start by corner -------------------------------------------------
+* The band nearest 8 GHz at vtune 0.6 V (the lock bench's preset band), picked by the
+* corner's coil Q. The amplitude-loop integrators start at their settled value in the
+* oscillator bench with these loads, and a 25 ps kick a tank sets the swing going.
+.param band  = {coil_q < 10.5 ? 8 : (coil_q < 11.5 ? 13 : 19)}
+.param cint  = {(coil_q < 10.5 ? 0.809 : (coil_q < 11.5 ? 0.755 : 0.696)) + 0.0028 * band}
+.param kick  = {3.7e-3 + 14e-3 * (vdd - 1.2)}
 
 *---- supplies -----------------------------------------------------------------
+vosc  vdd_osc  0  {vdd}
 vdiv  vdd_div  0  {vdd}
 vpre  vdd_pre  0  {vdd}
+vbia  vdd_ib   0  {vdd}
 ven   en       0  {vdd}
-iqd   vdd_div  ib_qd  10u
-ipi   vdd_pre  ib_pi  10u
-ipq   vdd_pre  ib_pq  10u
+vtun  vtune    0  0.6
+vref  ref_s    0  0
+vb0   b0       0  {vdd * (band - 2 * floor(band / 2))}
+vb1   b1       0  {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+vb2   b2       0  {vdd * (floor(band / 4) - 2 * floor(band / 8))}
+vb3   b3       0  {vdd * (floor(band / 8) - 2 * floor(band / 16))}
+vb4   b4       0  {vdd * floor(band / 16)}
 
-*---- tank-like source ---------------------------------------------------------
-* Core B's differential peak near 8 GHz at the corner (0.585 V at tt, 0.52 V at ss,
-* 0.665 V at ff), picked by the corner's coil Q, through each side's share of the two
-* coupled tanks at resonance (2 pi f L Q / 4), as the quad bench drives it. The source is
-* raised by the divider it forms with the input's 30 fF, so the input keeps the tank's
-* own amplitude.
-.param amp   = {coil_q < 10.5 ? 0.52 : (coil_q < 11.5 ? 0.585 : 0.665)}
-.param rtank = {25.13 * coil_q}
-.param vsrc  = {amp / 2 * sqrt(1 + (5.027e10 * rtank * 30e-15) ** 2)}
-vsp  tp  0  sin({vdd} {vsrc} {fin})
-vsn  tn  0  sin({vdd} {-vsrc} {fin})
-rsp  tp  ckp  {rtank}
-rsn  tn  ckn  {rtank}
+*---- bias ---------------------------------------------------------------------
+xbias  en  en  en  en  en  en  en
++      ib_va  ib_vb  ib_s  ib_pump  ib_fll  ib_d  ib_lpf  ib_qd  ib_pi  ib_pq
++      ib_c0i  ib_c0q  ib_c1i  ib_c1q  ib_c2i  ib_c2q  ib_c3i  ib_c3q  vdd_ib  0  bias
+
+* legs of blocks outside the bench, each into a receiving diode
+xdpump  ib_pump  ib_pump  0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdfll   ib_fll   ib_fll   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdlpf   ib_lpf   ib_lpf   0  0  sg13_lv_nmos  w=4u  l=2u  ng=1
+xdc0i   ib_c0i   ib_c0i   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc0q   ib_c0q   ib_c0q   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc1i   ib_c1i   ib_c1i   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc1q   ib_c1q   ib_c1q   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc2i   ib_c2i   ib_c2i   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc2q   ib_c2q   ib_c2q   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc3i   ib_c3i   ib_c3i   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdc3q   ib_c3q   ib_c3q   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+
+*---- oscillator ---------------------------------------------------------------
+* Core A carries the detector buffer and the /2, core B drives the divider directly.
+xvco  pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_va  ib_vb  vdd_osc  0  vco
+xsa   pa  na  ref_s  hpa  hna  pla  en  ib_s  vdd_osc  0  sspd
+xda   pa  na  opa  ona  cka  en  ib_d  vdd_osc  0  div_cml
+cka   cka  0  5f
+
+ika  na  pa  pulse(0 {kick} 10p 5p 5p 20p 1)
+ikb  nb  pb  pulse(0 {kick} 10p 5p 5p 20p 1)
+.ic v(xvco.xa.c)={cint} v(xvco.xb.c)={cint} v(opa)=0.8 v(ona)={vdd}
 
 *---- divider and its two pre_buf loads ----------------------------------------
-xdiv  ckp  ckn  oip0  oin0  oqp0  oqn0  en  ib_qd  vdd_div  0  quad_div
+xdiv  pb    nb    oip0  oin0  oqp0  oqn0  en  ib_qd  vdd_div  0  quad_div
 xpi   oip0  oin0  pi_p  pi_n  en  ib_pi  vdd_pre  0  pre_buf
 xpq   oqp0  oqn0  pq_p  pq_n  en  ib_pq  vdd_pre  0  pre_buf
 
@@ -92,19 +126,33 @@ vti13n  oin13  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
 vtq13p  oqp13  0  pulse(-0.3 0.3 {1n+0.5/fin-0.9p} 40p 40p {1/fin-40p+1.2p} {2/fin})
 vtq13n  oqn13  0  pulse(0.3 -0.3 {1n+0.5/fin-0.9p} 40p 40p {1/fin-40p+1.2p} {2/fin})
 
+* KLU with gmin stepping to the operating point, as in the oscillator bench
+.options method=trap klu noopiter
+
 .control
 set num_threads=1
 
-* 200 steps a VCO cycle, judged over 2-3 ns
-tran 0.5p 3n 0 0.625p
+* 200 steps a VCO cycle. The window is 6-7 ns, where the quad bench's lane 0 has settled
+* to within 0.01 ps from the same start of the oscillator.
+tran 0.5p 7n 0 0.625p
 
-* divider swing, peak differential of the smaller phase
+*---- core B in the window -----------------------------------------------------
+let vb = v(pb) - v(nb)
+meas tran bhi max vb from=6n to=7n
+meas tran blo min vb from=6n to=7n
+meas tran tb1 when vb=0 rise=1 td=6n
+meas tran tb8 when vb=0 rise=8 td=6n
+let core_b_amp_mv = (bhi - blo) / 2 * 1e3
+let core_b_ghz = 7 / (tb8 - tb1) * 1e-9
+print core_b_amp_mv core_b_ghz
+
+*---- divider swing, peak differential of the smaller phase --------------------
 let di = v(oip0) - v(oin0)
 let dq = v(oqp0) - v(oqn0)
-meas tran ihi max di from=2n to=3n
-meas tran ilo min di from=2n to=3n
-meas tran qhi max dq from=2n to=3n
-meas tran qlo min dq from=2n to=3n
+meas tran ihi max di from=6n to=7n
+meas tran ilo min di from=6n to=7n
+meas tran qhi max dq from=6n to=7n
+meas tran qlo min dq from=6n to=7n
 let swing_mv = (ihi - ilo) / 2 * 1e3
 let swq = (qhi - qlo) / 2 * 1e3
 if swq < swing_mv
@@ -112,22 +160,26 @@ if swq < swing_mv
 end
 print swing_mv
 
-* spacing error: I to Q on rising and on falling crossings, two output periods each
+*---- spacing error, rising and falling, two output periods each ---------------
+* Each pair's quarter period comes from its own I crossings, since the oscillator sets
+* the divider's frequency and the planted pairs run at 8 GHz.
 foreach k 0 4 5 6 7 8 9 10 11 12 13
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran t1 when di=0 rise=1 td=2n
+  meas tran t1 when di=0 rise=1 td=6n
   meas tran t2 when dq=0 rise=1 td=$&t1
-  meas tran t3 when di=0 rise=2 td=2n
+  meas tran t3 when di=0 rise=2 td=6n
   meas tran t4 when dq=0 rise=1 td=$&t3
-  meas tran t5 when di=0 fall=1 td=2n
+  meas tran t5 when di=0 fall=1 td=6n
   meas tran t6 when dq=0 fall=1 td=$&t5
-  meas tran t7 when di=0 fall=2 td=2n
+  meas tran t7 when di=0 fall=2 td=6n
   meas tran t8 when dq=0 fall=1 td=$&t7
-  let r1 = (t2 - t1 - tout / 4) * 1e12
-  let r2 = (t4 - t3 - tout / 4) * 1e12
-  let f1 = (t6 - t5 - tout / 4) * 1e12
-  let f2 = (t8 - t7 - tout / 4) * 1e12
+  let per$k = t3 - t1
+  let perf = t7 - t5
+  let r1 = (t2 - t1 - per$k / 4) * 1e12
+  let r2 = (t4 - t3 - per$k / 4) * 1e12
+  let f1 = (t6 - t5 - perf / 4) * 1e12
+  let f2 = (t8 - t7 - perf / 4) * 1e12
   let e$k = r1
   foreach s r2 f1 f2
     if abs($s) > abs(e$k)
@@ -136,6 +188,7 @@ foreach k 0 4 5 6 7 8 9 10 11 12 13
   end
 end
 
+*---- checks -------------------------------------------------------------------
 * worst of the known pairs, in both orders, and of rising against falling
 let test_a = e4
 foreach k 5 6 7
@@ -170,9 +223,15 @@ if swing_mv < 50
   echo "error: divider swing $&swing_mv mV: it is not dividing, no spacing reported"
   let selftest_ok = 0
 end
+let ratio = per0 * core_b_ghz * 1e9 / 2
+if abs(ratio - 1) > 0.01
+  echo "error: the divider runs $&ratio times half core B's frequency: it is not dividing by 2"
+  let selftest_ok = 0
+end
 if selftest_ok > 0.5
   let err_ps = e0
   print err_ps
 end
+rusage totiter trantime
 .endc
 .end

@@ -2,51 +2,65 @@ SUMLOC quad_tb
 *-------------------------------------------------------------------------------
 * quad_tb.sp   quadrature spacing, swing, slope and power
 *-------------------------------------------------------------------------------
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/coil.sp
+.include $ROOT/ip/vco_core.sp
+.include $ROOT/ip/sspd.sp
+.include $ROOT/ip/div_cml.sp
 .include $ROOT/ip/quad_div.sp
 .include $ROOT/ip/pre_buf.sp
 .include $ROOT/ip/clk_buf.sp
+.include $ROOT/ip/vco.sp
 
 .param fin=8e9
-.csparam tout={2/fin}
 .csparam vddv={vdd}
 
+*---- band and start by corner -------------------------------------------------
+* The band nearest 8 GHz at vtune 0.6 V (the lock bench's preset band), picked by the
+* corner's coil Q. The amplitude-loop integrators start at their settled value in the
+* oscillator bench with these loads, and a 25 ps kick a tank sets the swing going.
+.param band  = {coil_q < 10.5 ? 8 : (coil_q < 11.5 ? 13 : 19)}
+.param cint  = {(coil_q < 10.5 ? 0.809 : (coil_q < 11.5 ? 0.755 : 0.696)) + 0.0028 * band}
+.param kick  = {3.7e-3 + 14e-3 * (vdd - 1.2)}
+
 *---- supplies, one a block group ----------------------------------------------
+vosc  vdd_osc  0  {vdd}
 vdiv  vdd_div  0  {vdd}
 vpre  vdd_pre  0  {vdd}
 vlan  vdd_lan  0  {vdd}
 vbia  vdd_ib   0  {vdd}
 ven   en       0  {vdd}
+vtun  vtune    0  0.6
+vref  ref_s    0  0
+vb0   b0       0  {vdd * (band - 2 * floor(band / 2))}
+vb1   b1       0  {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+vb2   b2       0  {vdd * (floor(band / 4) - 2 * floor(band / 8))}
+vb3   b3       0  {vdd * (floor(band / 8) - 2 * floor(band / 16))}
+vb4   b4       0  {vdd * floor(band / 16)}
 
-*---- 10 uA bias legs ----------------------------------------------------------
-iqd  vdd_ib  ib_qd  10u
-ipi  vdd_ib  ib_pi  10u
-ipq  vdd_ib  ib_pq  10u
-ii0  vdd_ib  ib_i0  10u
-ii1  vdd_ib  ib_i1  10u
-ii2  vdd_ib  ib_i2  10u
-ii3  vdd_ib  ib_i3  10u
-iq0  vdd_ib  ib_q0  10u
-iq1  vdd_ib  ib_q1  10u
-iq2  vdd_ib  ib_q2  10u
-iq3  vdd_ib  ib_q3  10u
+*---- bias ---------------------------------------------------------------------
+xbias  en  en  en  en  en  en  en
++      ib_va  ib_vb  ib_s  ib_pump  ib_fll  ib_d  ib_lpf  ib_qd  ib_pi  ib_pq
++      ib_i0  ib_q0  ib_i1  ib_q1  ib_i2  ib_q2  ib_i3  ib_q3  vdd_ib  0  bias
 
-*---- tank-like source ---------------------------------------------------------
-* Core B's differential peak near 8 GHz at the corner (vco bench: 0.585 V at tt, 0.52 V
-* at ss, 0.665 V at ff), picked by the corner's coil Q, through each side's share of the
-* two coupled tanks at resonance, 2 pi f L Q / 4 with the coil's 2 nH. In the tank the
-* divider's 30 fF only retunes, so the source is raised by the divider it forms with the
-* resistor and the input keeps the tank's own amplitude.
-.param amp   = {coil_q < 10.5 ? 0.52 : (coil_q < 11.5 ? 0.585 : 0.665)}
-.param rtank = {25.13 * coil_q}                                    ; 2 pi 8 GHz 2 nH / 4, times Q
-.param vsrc  = {amp / 2 * sqrt(1 + (5.027e10 * rtank * 30e-15) ** 2)}
-.csparam rsrc={rtank}
-vsp  tp  0  sin({vdd} {vsrc} {fin})   ac  1  0
-vsn  tn  0  sin({vdd} {-vsrc} {fin})  ac  1  180
-rsp  tp  ckp  {rtank}
-rsn  tn  ckn  {rtank}
+* legs of blocks outside the bench, each into a receiving diode
+xdpump  ib_pump  ib_pump  0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdfll   ib_fll   ib_fll   0  0  sg13_lv_nmos  w=2u  l=1u  ng=1
+xdlpf   ib_lpf   ib_lpf   0  0  sg13_lv_nmos  w=4u  l=2u  ng=1
+
+*---- oscillator ---------------------------------------------------------------
+* Core A carries the detector buffer and the /2, core B drives the divider directly.
+xvco  pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_va  ib_vb  vdd_osc  0  vco
+xsa   pa  na  ref_s  hpa  hna  pla  en  ib_s  vdd_osc  0  sspd
+xda   pa  na  opa  ona  cka  en  ib_d  vdd_osc  0  div_cml
+cka   cka  0  5f
+
+ika  na  pa  pulse(0 {kick} 10p 5p 5p 20p 1)
+ikb  nb  pb  pulse(0 {kick} 10p 5p 5p 20p 1)
+.ic v(xvco.xa.c)={cint} v(xvco.xb.c)={cint} v(opa)=0.8 v(ona)={vdd}
 
 *---- clock distribution -------------------------------------------------------
-xdiv  ckp  ckn  i_p  i_n  q_p  q_n  en  ib_qd  vdd_div  0  quad_div
+xdiv  pb    nb    i_p   i_n   q_p   q_n   en  ib_qd  vdd_div  0  quad_div
 xpi   i_p   i_n   pi_p  pi_n  en  ib_pi  vdd_pre  0  pre_buf
 xpq   q_p   q_n   pq_p  pq_n  en  ib_pq  vdd_pre  0  pre_buf
 xi0   pi_p  pi_n  oip0  oin0  en  ib_i0  vdd_lan  0  clk_buf
@@ -115,34 +129,36 @@ vti11p  oip11  0  pulse(-0.3 0.3 1n 40p 40p {1/fin-40p} {2/fin})
 vti11n  oin11  0  pulse(0.3 -0.3 1n 40p 40p {1/fin-40p} {2/fin})
 vtq11p  oqp11  0  pulse(-0.3 0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
 vtq11n  oqn11  0  pulse(0.3 -0.3 {1n+0.5/fin+1.3p} 40p 40p {1/fin-40p} {2/fin})
+* KLU with gmin stepping to the operating point, as in the oscillator bench
+.options method=trap klu noopiter
 
 .control
 set num_threads=1
 
-* quad_div input capacitance at the balanced point
-op
-ac lin 1 8e9 8e9
-let yp = (v(tp) - v(ckp)) / rsrc / v(ckp)
-let yn = (v(tn) - v(ckn)) / rsrc / v(ckn)
-let cin_p_ff = real(imag(yp) / (2 * pi * frequency) * 1e15)
-let cin_n_ff = real(imag(yn) / (2 * pi * frequency) * 1e15)
-print cin_p_ff cin_n_ff
+* 200 steps an output cycle. Lane 0 settles to within 0.01 ps of its 11 ns value by
+* 5.5 ns at tt and ss, as the chain's couplings and the amplitude loop settle from the
+* start, so the window is 6-7 ns.
+tran 0.5p 7n 0 1.25p
 
-* 200 steps an output cycle, 100 a VCO cycle: five mismatch samples read the same
-* err_ps within 0.01 ps at half this step. The start's imbalance leaves the coupling
-* capacitors a transient of 0.85 ns, about 0.1 ps at 2 ns and 0.03 ps at 3 ns, the same
-* in every sample, so the window is judged at 3-4 ns to keep the thirty samples short.
-tran 0.5p 4n 0 1.25p
+*---- core B in the window -----------------------------------------------------
+let vb = v(pb) - v(nb)
+meas tran bhi max vb from=6n to=7n
+meas tran blo min vb from=6n to=7n
+meas tran tb1 when vb=0 rise=1 td=6n
+meas tran tb8 when vb=0 rise=8 td=6n
+let core_b_amp_mv = (bhi - blo) / 2 * 1e3
+let core_b_ghz = 7 / (tb8 - tb1) * 1e-9
+print core_b_amp_mv core_b_ghz
 
-* smallest lane swing, peak differential
+*---- smallest lane swing, peak differential -----------------------------------
 let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ihi max di from=3n to=4n
-  meas tran ilo min di from=3n to=4n
-  meas tran qhi max dq from=3n to=4n
-  meas tran qlo min dq from=3n to=4n
+  meas tran ihi max di from=6n to=7n
+  meas tran ilo min di from=6n to=7n
+  meas tran qhi max dq from=6n to=7n
+  meas tran qlo min dq from=6n to=7n
   let swi = (ihi - ilo) / 2 * 1e3
   let swq = (qhi - qlo) / 2 * 1e3
   if swi < swing_mv
@@ -154,13 +170,17 @@ foreach k 0 1 2 3
 end
 print swing_mv
 
-* spacing error, lanes 0-3 and known answers 4-11
+*---- spacing error, lanes 0-3 and known answers 4-11 --------------------------
+* Each pair's quarter period comes from its own two I crossings, since the oscillator
+* sets the lanes' frequency and the planted pairs run at 8 GHz.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ti when di=0 rise=1 td=3n
+  meas tran ti when di=0 rise=1 td=6n
+  meas tran tn when di=0 rise=2 td=6n
   meas tran tq when dq=0 rise=1 td=$&ti
-  let e$k = (tq - ti - tout / 4) * 1e12
+  let per$k = tn - ti
+  let e$k = (tq - ti - per$k / 4) * 1e12
 end
 let err_ps = e0
 foreach k 1 2 3
@@ -180,6 +200,8 @@ foreach k 9 10 11
     let test_b = e$k
   end
 end
+
+*---- checks -------------------------------------------------------------------
 let selftest_ok = 1
 if abs(test_a + 1.3) > 0.02
   echo "error: spacing measurement gave $&test_a ps on a known -1.3 ps"
@@ -193,6 +215,13 @@ if swing_mv < 100
   echo "error: lane swing $&swing_mv mV: the chain is not dividing, no spacing reported"
   let selftest_ok = 0
 end
+foreach k 0 1 2 3
+  let ratio = per$k * core_b_ghz * 1e9 / 2
+  if abs(ratio - 1) > 0.01
+    echo "error: lane $k runs $&ratio times half core B's frequency: the chain is not dividing by 2"
+    let selftest_ok = 0
+  end
+end
 if selftest_ok > 0.5
   let lane0_ps = e0
   let lane1_ps = e1
@@ -202,13 +231,13 @@ if selftest_ok > 0.5
   print err_ps
 end
 
-* smallest slope at the lane buffer gates, behind their coupling capacitors
+*---- smallest slope at the lane buffer gates ----------------------------------
 let slope_mvps = 1e12
 foreach b i0 i1 i2 i3 q0 q1 q2 q3
   let dg = v(x{$b}.gp) - v(x{$b}.gn)
   let sg = deriv(dg)
-  meas tran sr find sg when dg=0 rise=1 td=3n
-  meas tran sf find sg when dg=0 fall=1 td=3n
+  meas tran sr find sg when dg=0 rise=1 td=6n
+  meas tran sf find sg when dg=0 fall=1 td=6n
   if abs(sr) < slope_mvps
     let slope_mvps = abs(sr)
   end
@@ -219,24 +248,25 @@ end
 let slope_mvps = slope_mvps * 1e-9
 print slope_mvps
 
-* power over four output periods
-meas tran idiv avg i(vdiv) from=3n to=4n
-meas tran ipre avg i(vpre) from=3n to=4n
-meas tran ilan avg i(vlan) from=3n to=4n
-meas tran ibia avg i(vbia) from=3n to=4n
+*---- power over the window ----------------------------------------------------
+* The bias supply feeds the whole bias block, the oscillator's and detector's legs too.
+meas tran idiv avg i(vdiv) from=6n to=7n
+meas tran ipre avg i(vpre) from=6n to=7n
+meas tran ilan avg i(vlan) from=6n to=7n
+meas tran ibia avg i(vbia) from=6n to=7n
 let p_div_mw = -idiv * vddv * 1e3
 let p_pre_mw = -ipre * vddv * 1e3
 let p_lane_mw = -ilan * vddv * 1e3
+let p_bias_mw = -ibia * vddv * 1e3
 let power_mw = -(idiv + ipre + ilan + ibia) * vddv * 1e3
-print p_div_mw p_pre_mw p_lane_mw power_mw
+print p_div_mw p_pre_mw p_lane_mw p_bias_mw power_mw
 
-* standby, en low and the legs off
+*---- standby, every enable low ------------------------------------------------
+* The chain's own supplies; the bias core stays on in standby and is not the chain's.
 alter ven dc = 0
-foreach s iqd ipi ipq ii0 ii1 ii2 ii3 iq0 iq1 iq2 iq3
-  alter $s dc = 0
-end
 op
-let standby_uw = -(i(vdiv) + i(vpre) + i(vlan) + i(vbia)) * vddv * 1e6
+let standby_uw = -(i(vdiv) + i(vpre) + i(vlan)) * vddv * 1e6
 print standby_uw
+rusage totiter trantime
 .endc
 .end
