@@ -145,9 +145,9 @@ let vb = v(pb) - v(nb)
 meas tran bhi max vb from=6n to=7n
 meas tran blo min vb from=6n to=7n
 meas tran tb1 when vb=0 rise=1 td=6n
-meas tran tb8 when vb=0 rise=8 td=6n
+meas tran tb7 when vb=0 rise=7 td=6n
 let core_b_amp_mv = (bhi - blo) / 2 * 1e3
-let core_b_ghz = 7 / (tb8 - tb1) * 1e-9
+let core_b_ghz = 6 / (tb7 - tb1) * 1e-9
 print core_b_amp_mv core_b_ghz
 
 *---- smallest lane swing, peak differential -----------------------------------
