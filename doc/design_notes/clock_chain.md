@@ -296,3 +296,22 @@ The longer loads lower σ but move the drawn divider's offset at tt from 0.139 t
 so the worse 3σ bound goes from 2.37 to 2.41 ps. With 5.5 µm loads the offset at tt is
 0.175 ps, so the bound is not expected to come back under 2.37 ps (the thirty samples were
 not run). The offset's source in the drawing is the next step.
+
+## 20 Divider driven by a copy of core B's amplitude
+
+quad_tb and quad_div_tb drove the divider from sine sources at core B's amplitude from an
+earlier oscillator run (0.52 V at ss) and fed every block from ideal 10 µA legs, so the
+real drive (0.43 V at ss on the band used here) and the legs' currents and mismatch were
+missing.
+
+- Cause: constants in place of the oscillator and the bias block.
+- Fix: both decks run ip/vco.sp, core A loaded by sspd and div_cml and core B driving the
+  divider, at vtune 0.6 V on the lock bench's preset band, started as in the oscillator
+  bench. Every block takes its leg from bias.sp, and each pair's spacing uses its own I
+  period. Lane 0 settles to within 0.01 ps of its 11 ns value by 5.5 ns at tt and ss, so the
+  window is 6-7 ns (about 50 s of CPU a sample).
+- Run: `signoff sim` of quad and quad_div at tt, ss and ff on 5c67fa8 (drawn divider).
+  err_ps moved from 0.139 / 0.066 / 0.104 to 0.145 / 0.128 / 0.100 ps and quad_div_skew
+  from 0.090 / 0.128 / 0.080 to 0.115 / 0.095 / 0.069 ps. The ss lane swing rose from 174
+  to 205 mV, since the CML legs carry 12.3 µA at 125 °C (run BT2). Thirty samples at tt
+  give a mean of 0.316 ps and σ 0.680 ps, -1.72 / +2.36 ps at 3σ, still over 2 ps.
