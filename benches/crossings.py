@@ -377,18 +377,13 @@ def div_job(frequency):
     return run
 
 
-QUAD_LEGS = ["ipi", "ipq"] + [f"i{p}{k}" for p in "iq" for k in range(4)]
-
-
 def quad_job(cross, run_dir, done):
-    """quad_tb.sp driven at the smallest amplitude of the crossing's vco run."""
-    amp = number(done["vco"].get("amp_min_v"), "vco amp_min_v")
-    body = with_param((HERE / "quad_tb.sp").read_text(), "amp", f"{amp:.4f}")
-    body = spicerun.render(body, run_dir, {})
-    body = with_legs(body, legs_from(QUAD_LEGS, {"iqd": "ib_quad_ua"})(done))
+    """quad_tb.sp at the crossing: the deck's own oscillator drives the divider and its
+    own bias block feeds every leg, on the band that the crossing's coil Q picks."""
+    body = spicerun.render((HERE / "quad_tb.sp").read_text(), run_dir, {})
     title, _, rest = body.partition("\n")
     figs, _ = spicerun.run(title + "\n" + header_of(cross) + rest, run_dir, name="quad_tb")
-    figs["amp_v"] = amp
+    figs["amp_v"] = number(figs.get("core_b_amp_mv"), "quad core_b_amp_mv") / 1e3
     return figs
 
 
@@ -538,7 +533,7 @@ JOBS = [
     ("pfd", ("bias",), deck_job("pfd_tb.sp", params=legs_from(flat_names=["iib"]))),
     ("div_fmax", ("vco",), div_job("fmax_ghz")),
     ("div_fmin", ("vco",), div_job("fmin_ghz")),
-    ("quad", ("bias", "vco"), quad_job),
+    ("quad", (), quad_job),
 ]
 
 # jobs at some crossings only, and jobs that run two simulations at a time

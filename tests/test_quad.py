@@ -28,13 +28,14 @@ def lane(name, shift_ps, amp=0.3):
     ])
 
 
-def synthetic(shifts_ps, gate_amps, lane_amp=0.3, drop_gate=None):
+def synthetic(shifts_ps, gate_amps, lane_amp=0.3, drop_gate=None, core_b_ghz=8.0, core_b_amp=0.56,
+              fin_ghz=None):
     """The bench's own title and measurements around ideal sources in place of the chain."""
     head, rest = DECK.split("\n", 1)
     known = rest[rest.index("*---- known spacing errors"):rest.index(".control")]
     control = rest[rest.index(".control"):]
     circuit = [
-        ".param fin=8e9",
+        f".param fin={fin_ghz or core_b_ghz}e9",
         ".csparam tout={2/fin}",
         ".csparam vddv=1.2",
         ".csparam rsrc=276",
@@ -47,6 +48,9 @@ def synthetic(shifts_ps, gate_amps, lane_amp=0.3, drop_gate=None):
     circuit += [
         "vsp tp 0 sin(1.2 0.3 8e9) ac 1 0", "vsn tn 0 sin(1.2 -0.3 8e9) ac 1 180",
         "rsp tp ckp 276", "rsn tn ckn 276", "cckp ckp 0 30f", "cckn ckn 0 30f",
+        # core B, a differential sine of known peak and frequency
+        f"vpb pb 0 sin(1.2 {core_b_amp / 2} {core_b_ghz}e9)",
+        f"vnb nb 0 sin(1.2 {-core_b_amp / 2} {core_b_ghz}e9)",
         # each fake lane buffer carries its gate pair as a sine of known amplitude
         ".subckt gates en a=0.2",
         "vgp gp 0 sin(0.9 {a/2} 4e9)",
@@ -84,6 +88,22 @@ def test_err_ps_is_the_signed_worst_lane(tmp_path, shifts, worst):
     assert figs["err_ps"] == pytest.approx(worst, abs=0.02)
     for k, s in enumerate(shifts):
         assert figs[f"lane{k}_ps"] == pytest.approx(s, abs=0.02)
+
+
+#---- core B and division -----------------------------------------------------
+
+@pytest.mark.parametrize("ghz, amp", [(8.0, 0.56), (7.6, 0.43)])
+def test_core_b_amplitude_and_frequency(tmp_path, ghz, amp):
+    figs, _ = run(tmp_path, shifts_ps=[0.0] * 4, gate_amps=[0.3] * 8, core_b_ghz=ghz, core_b_amp=amp)
+    assert figs["core_b_amp_mv"] == pytest.approx(amp * 1e3, rel=0.01)
+    assert figs["core_b_ghz"] == pytest.approx(ghz, rel=0.002)
+
+
+def test_lanes_not_at_half_core_b_fail(tmp_path):
+    with pytest.raises(RuntimeError, match="not dividing by 2"):
+        run(tmp_path, shifts_ps=[0.0] * 4, gate_amps=[0.3] * 8, core_b_ghz=7.6, fin_ghz=8.0)
+    log = (tmp_path / "quad_synth.log").read_text()
+    assert not re.search(r"^err_ps\s*=", log, re.M)
 
 
 def test_dead_chain_reports_no_spacing(tmp_path):
