@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves crossings wake clean
+.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves crossings wake quad-contrib clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -131,6 +131,11 @@ wake: setup
 #---- each block's shortest bench at five crossings, the loop at two, two at a time --
 crossings: setup extracted
 	$(PY) benches/crossings.py --dir runs/crossings --jobs 2
+
+#---- quad_div mismatch contributors at tt, schematic and drawn, two at a time ----
+quad-contrib: setup extracted
+	$(PY) benches/quad_contrib.py --corner tt --dir runs/quad-contrib/schematic --jobs 2
+	$(PY) benches/quad_contrib.py --corner tt --divider build/extracted/quad_div_merged.spice --dir runs/quad-contrib/drawn --jobs 2
 
 clean:
 	rm -rf build runs

@@ -296,3 +296,110 @@ The longer loads lower σ but move the drawn divider's offset at tt from 0.139 t
 so the worse 3σ bound goes from 2.37 to 2.41 ps. With 5.5 µm loads the offset at tt is
 0.175 ps, so the bound is not expected to come back under 2.37 ps (the thirty samples were
 not run). The offset's source in the drawing is the next step.
+
+## 20 Mismatch contributors of the drawn divider
+
+`benches/quad_contrib.py` (`make quad-contrib`) moves one device at a time in a copy of the
+quad deck at tt, either with a 5 mV source in series with its gate, with its L 10 nm longer,
+or with a resistor 1 % longer or a coupling 1 % wider. Each change of err_ps is scaled
+to that device's σ from the kit's mismatch libraries (Vt 3.9 mV µm over √(WL), L 2 nm,
+rppd 1.5 % µm over √(WL) with 0.01 µm of W and of L, MIM 1 % µm over √A). For quad_div and
+pre_buf the mean of the four lanes is used, and for clk_buf the lane's own change. Devices
+are found by their nets, so the schematic and Magic's merged netlist give the same groups.
+The bench is used as it stands, with the source compensated for 30 fF.
+
+The following table gives each group's share of err_ps at 1σ, with the devices of a group
+added in quadrature. Before is the drawn divider of 4dadd7c. After is the schematic of
+8d0e289 and its drawing (lay 46e1bf3).
+
+| group | before, drawn | after, schematic | after, drawn |
+|---|---|---|---|
+| quad_div clock devices, Vt | 0.444 ps | 0.318 ps | 0.311 ps |
+| quad_div clock devices, L | 0.196 ps | 0.072 ps | 0.054 ps |
+| quad_div reference, Vt | 0.097 ps | 0.009 ps | 0.012 ps |
+| quad_div track and latch pairs, Vt / L | 0.082 / 0.045 ps | 0.091 / 0.051 ps | 0.090 / 0.050 ps |
+| quad_div output buffers, Vt / L | 0.090 / 0.089 ps | 0.084 / 0.088 ps | 0.087 / 0.088 ps |
+| quad_div buffer tails, Vt / L | 0.031 / 0.009 ps | 0.046 / 0.008 ps | 0.033 / 0.006 ps |
+| quad_div latch loads / buffer loads | 0.070 / 0.034 ps | 0.068 / 0.035 ps | 0.066 / 0.035 ps |
+| quad_div bias resistors | 0.036 ps | 0.004 ps | 0.004 ps |
+| pre_buf pairs, Vt / L | 0.041 / 0.159 ps | 0.040 / 0.164 ps | 0.040 / 0.159 ps |
+| pre_buf loads | 0.026 ps | 0.026 ps | 0.026 ps |
+| common to the lanes, sum | 0.553 ps | 0.411 ps | 0.400 ps |
+| clk_buf pairs of lane 0, Vt / L | 0.136 / 0.081 ps | 0.137 / 0.082 ps | 0.136 / 0.081 ps |
+| clk_buf loads of lane 0 | 0.043 ps | 0.043 ps | 0.043 ps |
+| lane 0's own, sum | 0.164 ps | 0.165 ps | 0.164 ps |
+| one lane, total | 0.577 ps | 0.443 ps | 0.432 ps |
+
+The couplings and the reference's L give under 2 fs. Before the change the four clock
+devices held 0.485 ps of the 0.553 ps common to the lanes. After it the largest rows
+outside quad_div are pre_buf's L (0.16 ps) and clk_buf's Vt (0.14 ps).
+
+- Run: `python3 benches/quad_contrib.py --corner tt` with `--divider
+  build/extracted/quad_div_merged.spice` (before, and after on lay 46e1bf3) and without it
+  (after, 8d0e289).
+
+## 21 Clock devices at twice the gate area
+
+The sizes were chosen for an input of about 60 fF a side on core B and for division at ss
+from 0.40 V differential peak, core B's lowest band amplitude there. Each attempt was a copy
+of quad_tb on the schematic, its source compensated for 60-62 fF, at tt and at ss with
+0.40 V.
+
+- Case: 14 × 0.26 µm clock devices (3.64 µm²) with 12 µm couplings gave 58.5 fF and
+  204 µS at tt, but 14 mV of lane swing at ss from 0.40 V, and no division with the
+  reference at 0.28 or 0.36 µm either. 20 × 0.20 µm and 22 × 0.18 µm devices with the
+  0.18 µm reference gave 3 and 37 mV.
+- Cause: the clock devices, biased well above threshold, stay on through most of the
+  cycle at that swing, so the track and latch pairs share the current instead of taking it
+  in turn. A lower bias divides (22 × 0.18 µm: 148 mV with a 0.28 µm reference), but the
+  reference's lower voltage also starved the buffer tails, and the lane slope fell to
+  6.1-6.6 mV/ps at tt. 28 × 0.13 µm devices divided (173 mV) but kept an L share of 0.145 ps
+  a device and took 7.7 mW and 334 µS.
+- Fix: 20.5 × 0.18 µm clock devices (3.69 µm², four 5.1 µm fingers), where L mismatch moves
+  err_ps about a fifth as much as at 0.13 µm. The reference is 0.40 × 0.18 µm, the
+  couplings 12 × 12 µm (72 % of the swing at the gates, against 61 %), the bias resistors
+  15 kΩ (28.2 µm), which keep the input's loss near 200 µS, and the buffer tails 22 µm wide
+  to restore their current.
+- Run: copies of quad_tb at tt and ss as above, and
+  `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 --schematic -j 2` on 8d0e289.
+  The thirty-sample figures before, and those at ss, come from that run's sample decks
+  (seeds 1-30) with only quad_div, the amplitude or the compensation changed.
+
+The following table compares the divider before (4dadd7c) and after (8d0e289), both
+schematic, with the source compensated for the divider's own input (30 or 62 fF), except
+where noted. Admittances are the mean of the two sides.
+
+| figure | before | after |
+|---|---|---|
+| input at tt, first harmonic, C / G a side | 29.3 fF / 215 µS | 61.3 fF / 202 µS |
+| input at ss (0.52 V) and ff (0.665 V), C / G a side | 29.8 fF / 224 µS, 28.9 fF / 202 µS | 61.9 fF / 230 µS, 60.7 fF / 189 µS |
+| XMC1 at its σ, Vt / L (tt) | 0.221 / 0.102 ps | 0.134 / 0.005 ps |
+| quad_div power, tt / ss / ff | 5.71 / 4.67 / 6.22 mW | 5.95 / 4.58 / 7.16 mW |
+| smallest lane swing, tt / ss | 242 / 177 mV | 243 / 183 mV |
+| lane slope at tt | 8.01 mV/ps | 8.02 mV/ps |
+| lane swing at ss from 0.40 V, nominal | 152 mV | 167 mV |
+| weakest of 30 samples at ss from 0.40 V | 84 mV (sample 9 voided) | 128 mV |
+| lane swing at X3 (section 19's script), 62 fF / 30 fF source | not run / 13.7 mV | 203 / 170 mV |
+| 30 samples at tt, bench as it stands (30 fF) | σ 0.654 ps, -1.95 / +1.97 ps | σ 0.529 ps, -1.75 / +1.42 ps |
+| 30 samples at tt, source compensated for 62 fF | not run | σ 0.497 ps, -1.63 / +1.36 ps |
+
+The 15 kΩ bias resistors give the gates a time constant near 4 ns. At 3-4 ns the two gates'
+means still differ by 1 mV, and err_ps reads 0.05 ps below its value at 13-14 ns. The bench
+needs a window from about 12 ns to read the settled value. Standby at ss rose from 9.02
+to 9.21 µW.
+
+## 22 Mismatch row on the redrawn divider
+
+With the divider drawn at the sizes of section 21 (lay 46e1bf3, 4518 µm²), thirty samples
+at tt gave err_ps a σ of 0.586 ps, -1.94 / +1.58 ps at 3σ, inside the row by 65 fs. The
+drawn divider gave σ 0.749 ps, -2.13 / +2.37 ps before.
+
+- Cause of what is left: the clock devices' Vt (0.31 ps), pre_buf's L (0.16 ps) and
+  clk_buf's Vt (0.14 ps) of section 20. The bench's source is still compensated for 30 fF,
+  so it drives the 62 fF input about 18 % below the tank's amplitude.
+- Fix: none further in quad_div. The drawn input is 60.9 fF and 159-165 µS a side at tt,
+  and the drawn divider gives 167 mV at ss from 0.40 V (weakest of 30 samples 132 mV) and
+  204 mV at X3.
+- Run: `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 2` with lay
+  46e1bf3's extracted netlist in build/extracted; ss and X3 from copies of quad_tb as in
+  section 21.
