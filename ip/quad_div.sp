@@ -13,15 +13,15 @@ XMOFF  ib   enb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p   ad=0.
 *---- clock bias and coupling --------------------------------------------------
 * The clock pairs have no tail. Their gates are AC-coupled from the tank and biased at the
 * reference's Vgs, so the latches keep headroom at 1.14 V, 125 C.
-XM0   ib  ib  vss  vss  sg13_lv_nmos  w=0.18u  l=0.13u  ng=1  as=0.0612p ad=0.0612p ps=1.04u  pd=1.04u   ; narrow, so the latches still divide at ss from the tank's 0.52 V; L as the clock devices
-XRBP  ib  ckp  vss  rppd  w=0.5u  l=4.7u                                                                 ; 2.5 kOhm, corner near 0.5 GHz, settles in 0.3 ns
-XRBN  ib  ckn  vss  rppd  w=0.5u  l=4.7u
-XCCP  ckp  ip  cap_cmim  w=7u  l=7u                                                                      ; 75 fF, 60 % of the swing at the gates, 30 fF on the tank; bottom plate on the tank
-XCCN  ckn  in  cap_cmim  w=7u  l=7u
+XM0   ib  ib  vss  vss  sg13_lv_nmos  w=0.18u  l=0.26u  ng=1  as=0.0612p ad=0.0612p ps=1.04u  pd=1.04u   ; narrow, so the latches still divide at ss from the tank's 0.52 V; L as the clock devices
+XRBP  ib  ckp  vss  rppd  w=0.5u  l=18.8u                                                               ; about 10 kOhm
+XRBN  ib  ckn  vss  rppd  w=0.5u  l=18.8u
+XCCP  ckp  ip  cap_cmim  w=12u  l=12u                                                                    ; about 220 fF; bottom plate on the tank
+XCCN  ckn  in  cap_cmim  w=12u  l=12u
 
 *---- master latch, I ----------------------------------------------------------
-XMC1  sm    ckp   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u   ; clock switch; wider pushes the input past 30 fF
-XMC2  sl    ckn   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u
+XMC1  sm    ckp   vss  vss  sg13_lv_nmos  w=14u  l=0.26u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u   ; clock switch; wider pushes the input past 30 fF
+XMC2  sl    ckn   vss  vss  sg13_lv_nmos  w=14u  l=0.26u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u
 XMT1  mi_n  mq_n  sm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u   ; track pair, data from the slave inverted
 XMT2  mi_p  mq_p  sm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XML1  mi_n  mi_p  sl   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u   ; latch pair, gm R near 2, regenerates in half a cycle at ss, 9 GHz
@@ -30,8 +30,8 @@ XRL1  vdd  mi_p  vss  rppd  w=4u  l=5.2u                                        
 XRL2  vdd  mi_n  vss  rppd  w=4u  l=5.2u
 
 *---- slave latch, Q -----------------------------------------------------------
-XMC3  sm2   ckn   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u   ; sizes as the master
-XMC4  sl2   ckp   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u
+XMC3  sm2   ckn   vss  vss  sg13_lv_nmos  w=14u  l=0.26u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u   ; sizes as the master
+XMC4  sl2   ckp   vss  vss  sg13_lv_nmos  w=14u  l=0.26u  ng=4  as=3.71p  ad=2.66p  ps=23.12u  pd=15.52u
 XMT3  mq_n  mi_p  sm2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XMT4  mq_p  mi_n  sm2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u
 XML3  mq_n  mq_p  sl2  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4  as=3.18p  ad=2.28p  ps=20.12u  pd=13.52u

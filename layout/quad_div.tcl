@@ -3,19 +3,19 @@
 #-------------------------------------------------------------------------------
 
 #---- device sizes, as ip/quad_div.sp (total w um, l um, fingers) --------------
-set size(clock)   {14    0.13  4}   ;# XMC1-4
+set size(clock)   {14    0.26  4}   ;# XMC1-4
 set size(track)   {12    0.13  4}   ;# XMT1-4
 set size(latch)   {12    0.13  4}   ;# XML1-4
 set size(buftail) {14    0.35  3}   ;# XMBT1-2
 set size(buffer)  {16    0.13  4}   ;# XMB1-4
-set size(ref)     {0.18  0.13  1}   ;# XM0
+set size(ref)     {0.18  0.26  1}   ;# XM0
 set size(off)     {1     0.13  1}   ;# XMOFF
 set size(inv_n)   {0.3   0.13  1}   ;# XMEN
 set size(inv_p)   {0.5   0.13  1}   ;# XMEP
 set size(rload)   {4     5.2}       ;# XRL1-4, w l
 set size(rbuf)    {4     9.6}       ;# XRB1-4
-set size(rbias)   {0.5   4.7}       ;# XRBP, XRBN
-set size(cin)     {7     7}         ;# XCCP, XCCN
+set size(rbias)   {0.5   18.8}      ;# XRBP, XRBN
+set size(cin)     {12    12}        ;# XCCP, XCCN
 
 #---- floorplan ----------------------------------------------------------------
 set pitch  1.2     ;# clock channel track pitch
@@ -213,18 +213,22 @@ set yA [expr {$trk(vss3) + 0.7}]
 #---- columns, right half; the left half is its mirror ------------------------
 # Centre: bias resistors, reference and enable. Then track pairs (T), latch
 # pairs (L) and output buffers (B), outwards.
-# generator extents: a MOS ring is nf (l + 0.38) + 1.94 wide, an rppd ring w + 2.04
-set devw 0
-foreach key {track latch buffer clock buftail} {
+# Generator extents: a MOS ring is nf (l + 0.38) + 1.94 wide, an rppd ring w + 2.04.
+# A T or L column is as wide as its pair, or as its clock switch if that is wider.
+proc ringw {key} {
+    global size
     lassign $size($key) w l ng
-    set devw [expr {max($devw, $ng * ($l + 0.38) + 1.94)}]
+    return [expr {$ng * ($l + 0.38) + 1.94}]
 }
+set devw 0
+foreach key {track latch buffer buftail} { set devw [expr {max($devw, [ringw $key])}] }
+set colw   [expr {max(2 * $devw + $pairgap, [ringw clock])}]
 set resw [expr {max([lindex $size(rload) 0], [lindex $size(rbuf) 0]) + 2.04}]
 set xT0    3.4
-set cT     [expr {$xT0 + $devw + $pairgap / 2}]
-set xL0    [expr {$xT0 + 2 * $devw + $pairgap + $gap}]
-set cL     [expr {$xL0 + $devw + $pairgap / 2}]
-set xB0    [expr {$xL0 + 2 * $devw + $pairgap + $gap}]
+set cT     [expr {$xT0 + $colw / 2}]
+set xL0    [expr {$xT0 + $colw + $gap}]
+set cL     [expr {$xL0 + $colw / 2}]
+set xB0    [expr {$xL0 + $colw + $gap}]
 set cB     [expr {$xB0 + $resw + $pairgap / 2}]
 set half   [expr {$devw / 2 + $pairgap / 2}]
 set rhalf  [expr {$resw / 2 + $pairgap / 2}]
@@ -276,8 +280,20 @@ set topC [lindex $dev(XRB1,bbox) 3]
 set yvdd [expr {$topC + 1.0}]
 
 #---- centre: bias resistors, reference, enable ------------------------------------
-res XRBP rbias -1.6 $yA
-res XRBN rbias  1.6 $yA
+# Each bias resistor stands across the clock channel with its lower terminal right under
+# its own clock track, so it joins the track by a via stack and adds no drop.
+proc res_at {name key x yterm} {
+    global dev
+    res $name $key $x $yterm
+    set dy [expr {$yterm - $dev($name,bot)}]
+    select cell $name
+    move n [fmt $dy]um
+    set dev($name,bbox) [select bbox]
+    select clear
+    foreach k {top bot} { set dev($name,$k) [expr {$dev($name,$k) + $dy}] }
+}
+res_at XRBP rbias -1.6 $trk(ckp)
+res_at XRBN rbias  1.6 $trk(ckn)
 # The single-finger devices get no via1 from the generator, whose gate and
 # source/drain vias would sit closer than V1.b and M1.b allow; see small().
 set novia {viasrc 0 viadrn 0 viagate 0}
@@ -295,11 +311,12 @@ foreach {s name} {-1 XCCP 1 XCCN} {
 }
 
 #---- clock channel --------------------------------------------------------------
-# Each clock track spans its own sample switch on one side and latch switch on
-# the other, so ckp and ckn are mirror images of equal length.
+# Each clock track runs from the gate riser of its own sample switch on one side to
+# that of its latch switch on the other, so ckp and ckn are mirror images of equal
+# length. The coupling and the bias resistor join it in between.
 foreach net {vss0 vss1 vss2 vss3 ib} { hwire m3 $trk($net) -$xend $xend }
-hwire m3 $trk(ckp) [expr {-$cT - 2.0}] [expr {$cL + 2.0}]
-hwire m3 $trk(ckn) [expr {-$cL - 2.0}] [expr {$cT + 2.0}]
+hwire m3 $trk(ckp) [riser XMC1] [riser XMC4]
+hwire m3 $trk(ckn) [riser XMC2] [riser XMC3]
 
 # clock gates: XMC1 and XMC4 on ckp, XMC2 and XMC3 on ckn
 foreach {name net} {XMC1 ckp XMC2 ckn XMC3 ckn XMC4 ckp} {
@@ -343,15 +360,14 @@ foreach {name net} {XCCP ckp XCCN ckn} {
     v3 $xc $trk($net)
 }
 
-# bias resistors: bottom to the clock tracks, top to ib at the centre line
-foreach {name net} {XRBP ckp XRBN ckn} {
+# bias resistors: bottom on the clock tracks, tops joined at the lower one and taken to ib
+set yrb [expr {min($dev(XRBP,top), $dev(XRBN,top))}]
+foreach name {XRBP XRBN} {
     set x $dev($name,x)
     v2 $x $dev($name,bot)
-    v3 $x $dev($name,bot)
-    vwire m4 $x $dev($name,bot) $trk($net)
-    v3 $x $trk($net)
-    v2 $x $dev($name,top)
-    hwire m3 $dev($name,top) $x 0
+    vwire m2 $x $dev($name,top) $yrb 0.2
+    v2 $x $yrb
+    hwire m3 $yrb $x 0
 }
 
 #---- ring channel wiring ----------------------------------------------------------
@@ -451,8 +467,11 @@ lassign [small XMEP   1] xgp ygp xdp ydp
 
 ring_to XM0   $trk(vss8)
 ring_to XMOFF $trk(vss8)
-ring_to XRBP  $trk(vss3)
-ring_to XRBN  $trk(vss3)
+# the bias resistors' rings cross the channel, so each ties to the shield above its terminal
+foreach {name net} {XRBP vss1 XRBN vss2} {
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] { stack $x $trk($net) }
+}
 lassign $dev(XMEN,bbox) x1 y1 x2 y2
 foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] {
     vwire m1 $x [expr {[lindex $dev(XM0,bbox) 3] - 0.46}] [expr {$y1 + 0.46}] 0.16
@@ -467,7 +486,7 @@ foreach {x y} [list $xg0 $yg0 $xd0 $yd0 $xdo $ydo] {
 }
 hwire m3 $yib $xg0 $xdo
 vwire m4 0 $yib $trk(ib)
-foreach y [list $yib $dev(XRBP,top) $trk(ib)] { v3 0 $y }
+foreach y [list $yib $yrb $trk(ib)] { v3 0 $y }
 
 # enb: inverter drains to the off switch gate
 foreach {x y} [list $xgo $ygo $xdn $ydn $xdp $ydp] {
