@@ -305,9 +305,12 @@ mos sg13_lv_nmos XMEN  inv_n -2.0 $yE top $novia
 mos sg13_lv_pmos XMEP  inv_p  2.0 $yE top $novia
 
 #---- input capacitors -----------------------------------------------------------
-# Bottom plate (Metal5) on the tank, top plate (TopMetal1) on the clock gates.
+# Bottom plate (Metal5) on the tank, top plate (TopMetal1) on the clock gates. The two
+# stand 5 um apart, which cuts the plates' coupling from ip to in and from ckp to ckn
+# to about a fifth and a half of what 1 um gave.
+set capgap 5.0
 foreach {s name} {-1 XCCP 1 XCCN} {
-    place cap_cmim $name [list w $cw l $cl] [expr {$s * ($cw / 2.0 + 0.6 + 0.5)}] $ycap
+    place cap_cmim $name [list w $cw l $cl] [expr {$s * ($cw / 2.0 + 0.6 + $capgap / 2)}] $ycap
 }
 
 #---- clock channel --------------------------------------------------------------
@@ -347,10 +350,11 @@ foreach {name up} {XMC1 {XMT1 XMT2} XMC2 {XML1 XML2} XMBT1 {XMB1 XMB2}
     ring_to $name $trk(vss3)
 }
 
-# capacitor top plates up to the clock tracks
-foreach {name net} {XCCP ckp XCCN ckn} {
+# Capacitor top plates up to the clock tracks. Each rises under the gate riser of its
+# sample switch where the plate reaches, so the clock goes straight up to that gate.
+foreach {name net sw} {XCCP ckp XMC1 XCCN ckn XMC3} {
     lassign $dev($name,bbox) x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2}]
+    set xc [expr {min(max([riser $sw], $x1 + 1.62), $x2 - 1.62)}]
     set yv [expr {$y2 + 0.3 + 0.41}]
     rect m6 [expr {$xc - 0.82}] [expr {$y2 - 1.2}] [expr {$xc + 0.82}] [expr {$yv + 0.82}]
     rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
@@ -362,6 +366,7 @@ foreach {name net} {XCCP ckp XCCN ckn} {
 
 # bias resistors: bottom on the clock tracks, tops joined at the lower one and taken to ib
 set yrb [expr {min($dev(XRBP,top), $dev(XRBN,top))}]
+if {$yrb > $trk(vss4) - 0.66} { error "bias resistor tops reach the ring channel" }
 foreach name {XRBP XRBN} {
     set x $dev($name,x)
     v2 $x $dev($name,bot)
