@@ -3,18 +3,18 @@
 #-------------------------------------------------------------------------------
 
 #---- device sizes, as ip/quad_div.sp (total w um, l um, fingers) --------------
-set size(clock)   {14    0.26  4}   ;# XMC1-4
+set size(clock)   {20.5  0.18  4}   ;# XMC1-4
 set size(track)   {12    0.13  4}   ;# XMT1-4
 set size(latch)   {12    0.13  4}   ;# XML1-4
-set size(buftail) {14    0.35  3}   ;# XMBT1-2
+set size(buftail) {22    0.35  3}   ;# XMBT1-2
 set size(buffer)  {16    0.13  4}   ;# XMB1-4
-set size(ref)     {0.18  0.26  1}   ;# XM0
+set size(ref)     {0.4   0.18  1}   ;# XM0
 set size(off)     {1     0.13  1}   ;# XMOFF
 set size(inv_n)   {0.3   0.13  1}   ;# XMEN
 set size(inv_p)   {0.5   0.13  1}   ;# XMEP
 set size(rload)   {4     5.2}       ;# XRL1-4, w l
 set size(rbuf)    {4     9.6}       ;# XRB1-4
-set size(rbias)   {0.5   18.8}      ;# XRBP, XRBN
+set size(rbias)   {0.5   28.2}      ;# XRBP, XRBN
 set size(cin)     {12    12}        ;# XCCP, XCCN
 
 #---- floorplan ----------------------------------------------------------------
@@ -280,8 +280,9 @@ set topC [lindex $dev(XRB1,bbox) 3]
 set yvdd [expr {$topC + 1.0}]
 
 #---- centre: bias resistors, reference, enable ------------------------------------
-# Each bias resistor stands across the clock channel with its lower terminal right under
-# its own clock track, so it joins the track by a via stack and adds no drop.
+# The bias resistors stand at the centre line from the clock channel up to row C. Both
+# lower terminals lie under vss1, between the clock tracks, so ckp and ckn each reach
+# theirs by a 1.2 um Metal2 stub, one down and one up.
 proc res_at {name key x yterm} {
     global dev
     res $name $key $x $yterm
@@ -292,17 +293,18 @@ proc res_at {name key x yterm} {
     select clear
     foreach k {top bot} { set dev($name,$k) [expr {$dev($name,$k) + $dy}] }
 }
-res_at XRBP rbias -1.6 $trk(ckp)
-res_at XRBN rbias  1.6 $trk(ckn)
+res_at XRBP rbias -1.6 $trk(vss1)
+res_at XRBN rbias  1.6 $trk(vss1)
 # The single-finger devices get no via1 from the generator, whose gate and
 # source/drain vias would sit closer than V1.b and M1.b allow; see small().
 set novia {viasrc 0 viadrn 0 viagate 0}
-mos sg13_lv_nmos XM0   ref   -2.0 [expr {$yC + 1.0}] top $novia
-mos sg13_lv_nmos XMOFF off    2.0 [expr {$yC + 1.0}] top $novia
+set xs 3.0   ;# keeps the ring ties off the bias resistors' Metal2
+mos sg13_lv_nmos XM0   ref   -$xs [expr {$yC + 1.0}] top $novia
+mos sg13_lv_nmos XMOFF off    $xs [expr {$yC + 1.0}] top $novia
 set ygap [expr {max([lindex $dev(XM0,bbox) 3], [lindex $dev(XMOFF,bbox) 3])}]
 set yE [expr {$ygap + 2.0}]
-mos sg13_lv_nmos XMEN  inv_n -2.0 $yE top $novia
-mos sg13_lv_pmos XMEP  inv_p  2.0 $yE top $novia
+mos sg13_lv_nmos XMEN  inv_n -$xs $yE top $novia
+mos sg13_lv_pmos XMEP  inv_p  $xs $yE top $novia
 
 #---- input capacitors -----------------------------------------------------------
 # Bottom plate (Metal5) on the tank, top plate (TopMetal1) on the clock gates. The two
@@ -364,12 +366,16 @@ foreach {name net sw} {XCCP ckp XMC1 XCCN ckn XMC3} {
     v3 $xc $trk($net)
 }
 
-# bias resistors: bottom on the clock tracks, tops joined at the lower one and taken to ib
-set yrb [expr {min($dev(XRBP,top), $dev(XRBN,top))}]
-if {$yrb > $trk(vss4) - 0.66} { error "bias resistor tops reach the ring channel" }
+# bias resistors: bottoms to the clock tracks, tops up past vss8 and across to ib
+set yrb [expr {$trk(vss8) + 0.7}]
 foreach name {XRBP XRBN} {
+    lassign $dev($name,bbox) x1 y1 x2 y2
+    if {$dev($name,top) > $yrb || $y2 > $yC + 0.4} { error "$name reaches row C" }
+}
+foreach {name net} {XRBP ckp XRBN ckn} {
     set x $dev($name,x)
-    v2 $x $dev($name,bot)
+    vwire m2 $x $dev($name,bot) $trk($net) 0.2
+    v2 $x $trk($net)
     vwire m2 $x $dev($name,top) $yrb 0.2
     v2 $x $yrb
     hwire m3 $yrb $x 0
@@ -472,10 +478,10 @@ lassign [small XMEP   1] xgp ygp xdp ydp
 
 ring_to XM0   $trk(vss8)
 ring_to XMOFF $trk(vss8)
-# the bias resistors' rings cross the channel, so each ties to the shield above its terminal
-foreach {name net} {XRBP vss1 XRBN vss2} {
+# the bias resistors' rings cross the channel and tie to vss2 on their sides
+foreach name {XRBP XRBN} {
     lassign $dev($name,bbox) x1 y1 x2 y2
-    foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] { stack $x $trk($net) }
+    foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] { stack $x $trk(vss2) }
 }
 lassign $dev(XMEN,bbox) x1 y1 x2 y2
 foreach x [list [expr {$x1 + 0.46}] [expr {$x2 - 0.46}]] {
