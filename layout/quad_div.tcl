@@ -261,9 +261,11 @@ foreach n {XMT1 XMB1} { set topB [expr {max($topB, [lindex $dev($n,bbox) 3])}] }
 #---- ring channel -------------------------------------------------------------
 # Each output of the ring has its own track between vss shields. The I tracks run
 # from the left buffers to the right track pair and the Q tracks mirror them, so
-# all four are of one length.
+# all four are of one length. A track's wiring grows with its height, since five of
+# its six drops come from row B. The I tracks take the middle places and the Q
+# tracks the outer ones, so I and Q carry the same wiring on average.
 set yup [expr {$topB + 0.7}]
-foreach {k net} {0 vss4 1 mi_n 2 vss5 3 mq_n 4 vss6 5 mi_p 6 vss7 7 mq_p 8 vss8} {
+foreach {k net} {0 vss4 1 mq_n 2 vss5 3 mi_n 4 vss6 5 mi_p 6 vss7 7 mq_p 8 vss8} {
     set trk($net) [expr {$yup + $k * $rpitch}]
 }
 set yC [expr {$trk(vss8) + 0.7}]
