@@ -14,7 +14,10 @@ track. `make layout` writes build/layout/quad_div.gds and adds EXTBlock over the
 These are the failures met in drawing it, each with its cause, its fix and the run that
 showed it. Figures are from the extracted layout unless a line says schematic. Sections 1
 to 10 use the netlist of main at 55e756f (XM0 0.35 µm, pre_buf coupled directly), 11 to 14
-that of branch chain at e8c9571.
+that of branch chain at e8c9571. Sections 17 to 19 use provisional sizes (clock switches 14
+× 0.26 µm, 12 µm couplings, 18.8 µm bias resistors), 20 and 21 the netlist of branch div at
+8d0e289 (clock switches 20.5 × 0.18 µm, XM0 0.4 × 0.18 µm, 12 µm couplings, 28.2 µm bias
+resistors, 22 µm buffer tails).
 
 ## 1 Input capacitors touching, ip and in shorted
 
@@ -210,3 +213,91 @@ the quad bench already drives it. At ss that was about 44 % more clock than the 
   err_ps reads 0.090, 0.128 and 0.080 ps at tt, ss and ff (swing 347, 218 and 371 mV), and
   the layout fault still fails the row at tt and ff (-0.717 and -1.092 ps).
 - Run: `signoff run -j 2 signoff/quad_div.toml` at b5f84f9 (run QL2 of the datasheet).
+
+## 17 Bias resistors too long for row A
+
+The 18.8 µm bias resistors are 21.7 µm tall with their rings, and the final 28.2 µm ones
+31.1 µm, while row A is 7 to 9 µm tall.
+
+- Cause: the bias resistors stood in row A at the centre line and reached the clock tracks
+  by Metal4 drops.
+- Fix: each resistor stands at the centre line from the clock channel up. The 18.8 µm ones
+  had each lower terminal right under its own clock track. For the 28.2 µm ones, both
+  lower terminals lie under vss1 and reach ckp and ckn by 1.2 µm Metal2 stubs, one down and
+  one up, so the two are mirror images. The upper terminals rise past vss8 and join ib
+  there. The reference and enable devices moved out to ±3 µm to keep their ring ties clear
+  of that Metal2.
+- Run: `signoff run -j 2 signoff/quad_div.toml --only drc,lvs` at 2f6c3a7 and 707b7d5.
+
+## 18 Metal1 notches at the bias resistors' ring ties
+
+Four M1.b errors beside the bias resistors, at (0.946, 17.93), (2.254, 17.93) and
+(-2.254, 15.53) µm and one more.
+
+- Cause: each ring was tied at its lower corners to the shield just below it, 0.03 µm under
+  the ring. The stack's Metal1 pad ended 0.04 µm short of the inner edge of the ring's
+  bottom side and left a notch.
+- Fix: the rings tie on their straight sides to a shield that crosses them (vss2 since
+  707b7d5).
+- Run: `signoff run -j 2 signoff/quad_div.toml --only drc,lvs` on the first drawing of 17,
+  before 2f6c3a7.
+
+## 19 Clock wiring grew although the clock tracks were shortened
+
+With the provisional sizes ckp and ckn carried 14.57 and 14.31 fF of wiring, against 13.26
+and 12.82 fF on main, though each clock track now runs from riser to riser (24.1 µm against
+28.7 µm).
+
+- Cause: parts of the devices that extraction counts as wiring. A 14 µm clock switch
+  extracted alone has 2.66 fF from its gate to substrate and source at L = 0.26 µm and 2.15
+  fF at 0.13 µm, so the two switches on a clock net add 1.0 fF. The 12 µm coupling adds 0.6
+  fF to vss, 0.37 fF to its own input and 0.24 fF to the other clock. With the old L, or
+  with the old coupling, this floorplan gives 13.34 or 13.35 fF on ckp. Adding the two
+  device parts to main's 13.26 fF, this floorplan carries about 1.2 fF less than main's
+  would with the same devices.
+- Fix: none for the device parts. The couplings stand 5 µm apart instead of 1 µm, which
+  cuts ip to in from 0.69 to 0.14 fF and ckp to ckn from 0.76 to 0.39 fF (ckp 14.24, ckn
+  13.99 fF). Each top plate rises under the gate riser of its own sample switch.
+- Run: Magic extractions by hand of variants of 2f6c3a7, with the extraction settings of
+  signoff, and `signoff run -j 2 signoff/quad_div.toml` at 2f6c3a7 and 529e5fa.
+
+## 20 Ring channel loaded Q more than I
+
+With the final sizes the drawn divider read quad_div_skew 0.143, 0.216 and 0.123 ps at tt,
+ss and ff, against -0.097, -0.090 and -0.105 ps on the schematic.
+
+- Cause: the bench's tt deck run by hand with groups of extracted capacitors removed read
+  -0.096 ps without the ring nodes' wiring and 0.141 ps without the clock nets', so the ring
+  channel carried the whole shift. The old track order (mi_n, mq_n, mi_p, mq_p from the
+  bottom) put each Q track one pitch above its I track. Five of a track's six drops come
+  from row B, so the Q nodes carried 0.7 fF more than the I nodes on average. Over seven
+  orders the error at tt moved by about 0.2 ps for each fF of Q over I.
+- Fix: the I tracks take the middle places (mq_n, mi_n, mi_p, mq_p), so I and Q carry 46.75
+  and 46.91 fF in total. quad_div_skew reads -0.081, 0.167 and -0.111 ps, and the layout
+  fault is caught at all three corners.
+- Run: the tt deck of `signoff run` at 707b7d5 by hand, the orders through `signoff run
+  --only drc,lvs,pex` and `signoff sim signoff/quad_div.toml quad_div` at tt and ss, and
+  `signoff run -j 2 signoff/quad_div.toml` at 0b0d3d4.
+
+## 21 Results with the sizes of branch div
+
+The figures below compare main at 4dadd7c with commit 0b0d3d4 of this layout, each from
+`signoff run -j 2 signoff/quad_div.toml` (extracted layout, capacitance only) with the quad_div
+bench of main. Schematic figures are from `signoff sim signoff/quad_div.toml quad_div
+--corner C --schematic` on the netlist of each. The drawn clock switches are 20.52 µm wide
+and the buffer tails 21.99 µm, because the script rounds each finger to 0.01 µm.
+
+| Figure | main, 4dadd7c | 0b0d3d4 |
+|---|---|---|
+| Area (µm²) | 3973.9 | 4517.7 |
+| ckp, ckn wiring (fF) | 13.26, 12.82 | 14.03, 13.81 |
+| ip, in wiring (fF) | 2.52, 2.52 | 3.93, 3.93 |
+| mi_p, mi_n, mq_p, mq_n wiring (fF) | 23.70, 22.36, 24.38, 23.02 | 23.69, 23.06, 24.51, 22.40 |
+| err_ps extracted, tt / ss / ff | 0.090 / 0.128 / 0.080 | -0.081 / 0.167 / -0.111 |
+| swing extracted, tt / ss / ff (mV) | 347 / 218 / 371 | 347 / 192 / 384 |
+| err_ps schematic, tt / ss / ff | -0.056 / -0.068 / -0.042 | -0.097 / -0.090 / -0.105 |
+| swing schematic, tt / ss / ff (mV) | 378 / 283 / 403 | 375 / 280 / 405 |
+| err_ps with the layout fault, tt / ss / ff | -0.717 / -0.417 / -1.092 | -0.656 / -0.506 / -0.878 |
+
+The extracted divider keeps 69 % of the schematic's swing at ss, against 77 % on main. The
+layout fault fails quad_div_skew at every corner, narrowly at ss.
