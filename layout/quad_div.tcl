@@ -310,8 +310,8 @@ mos sg13_lv_pmos XMEP  inv_p  $xs $yE top $novia
 
 #---- input capacitors -----------------------------------------------------------
 # Bottom plate (Metal5) on the tank, top plate (TopMetal1) on the clock gates. The two
-# stand 5 um apart, which cuts the plates' coupling from ip to in and from ckp to ckn
-# to about a fifth and a half of what 1 um gave.
+# stand 5 um apart to hold ip to in at 0.14 fF and ckp to ckn at 0.39 fF, against 0.69
+# and 0.76 fF at 1 um.
 set capgap 5.0
 foreach {s name} {-1 XCCP 1 XCCN} {
     place cap_cmim $name [list w $cw l $cl] [expr {$s * ($cw / 2.0 + 0.6 + $capgap / 2)}] $ycap
