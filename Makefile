@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/sumloc.toml
 BENCH = $(PY) benches/spicerun.py
 
-.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves crossings wake clean
+.PHONY: setup layout extracted layout-plot test pytest rtl-tb lock lock-full model logic flow review r3 r4 r8 r9 r11 vco-start vco-curves yload crossings wake clean
 
 #---- set-up -------------------------------------------------------------------
 setup: $(VENV)/.stamp
@@ -123,6 +123,12 @@ r11: setup
 #---- oscillator start from standby, every corner ------------------------------
 vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
+
+#---- tank loads' first-harmonic admittance, the band nearest 8 GHz a corner ----
+yload: setup
+	$(PY) benches/yload.py --corner tt --band 13 --dir runs/yload/tt
+	$(PY) benches/yload.py --corner ss --band 8 --dir runs/yload/ss
+	$(PY) benches/yload.py --corner ff --band 20 --dir runs/yload/ff
 
 #---- hold path through a wake at 125 C, both pushes two at a time ---------------
 wake: setup

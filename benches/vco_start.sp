@@ -26,15 +26,15 @@ IIBB   vdd    ib_b  pulse(0 10u 2n 50p 50p 1 2)
 XVCO   pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_a  ib_b  vdd  vss  vco
 
 *---- loads --------------------------------------------------------------------
-* The first harmonic of each block's input current on the oscillating tank (tt, ss, ff
-* within 1 fF): detector buffer and /2 38 fF on core A, quadrature divider 29 fF and
-* 4.8 kohm on core B.
+* First harmonic of each block's input a side at tt, band 13, vtune 0.6 V (yload run
+* runs/yload/tt): detector buffer and /2 on core A, quadrature divider on core B.
+* Core A's dummy is in vco.sp, and its loads' small conductance (-18 uS) is left out.
 CLPA   pa     vss  38f
 CLNA   na     vss  38f
-CLPB   pb     vss  29f
-CLNB   nb     vss  29f
-RLPB   pb     vdd  4.8k
-RLNB   nb     vdd  4.8k
+CLPB   pb     vss  62f
+CLNB   nb     vss  62f
+RLPB   pb     vdd  4.9k
+RLNB   nb     vdd  4.9k
 
 *---- start seed ---------------------------------------------------------------
 * A balanced noiseless pair would stay at rest, so 20 aC into each tank at the enable

@@ -19,10 +19,18 @@ XRCP   pa   pb   vss  rppd      w=10u    l=1u
 XRCN   na   nb   vss  rppd      w=10u    l=1u
 
 *---- load dummy ---------------------------------------------------------------
-* The detector buffer and the /2 put 38 fF on each side of core A, the quadrature
-* divider 29 fF on core B, at every corner. The difference is padded on core B.
-XDPB   pb   vss  cap_cmim       w=2.4u   l=2.4u         ; 9 fF
-XDNB   nb   vss  cap_cmim       w=2.4u   l=2.4u
+* The quadrature divider loads core B more than the detector buffer and the /2 load core
+* A, so core A carries the difference as a copy of the divider's clock input: a MIM into
+* a gate held near threshold from ib_a. The series rsil gives a loss that rises at ss and
+* falls at ff as the divider's does, and the two sides' currents cancel at ib_a.
+XDCPA  pa   spa   cap_cmim        w=7.85u  l=7.85u      ; 23.6 fF, 221 uS a side at tt, 8 GHz
+XDCNA  na   sna   cap_cmim        w=7.85u  l=7.85u
+XDSPA  spa  dpa   vss  rsil       w=0.5u   l=2.8u       ; about 50 ohm
+XDSNA  sna  dna   vss  rsil       w=0.5u   l=2.8u
+XDRPA  dpa  ib_a  vss  rppd       w=0.5u   l=7.8u       ; about 4.1 kohm
+XDRNA  dna  ib_a  vss  rppd       w=0.5u   l=7.8u
+XDMPA  vss  dpa   vss  vss  sg13_lv_nmos  w=16u  l=0.18u  ng=4  as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; L as the divider's clock devices
+XDMNA  vss  dna   vss  vss  sg13_lv_nmos  w=16u  l=0.18u  ng=4  as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u
 
 * wire load estimate, ~250 um of coupling trace
 CWPA   pa   vss  10f

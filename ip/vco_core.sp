@@ -32,18 +32,18 @@ XCI    c    vss  cap_cmim       w=11.5u  l=11.5u        ; 200 fF, filters the re
 * The reference must rise slower than the tank grows from noise: with a 20 ns ramp the
 * integrator ran past its final bias and a wake at ff overshot to 1.69 V on the drains.
 XMD    ib   ib   vss  vss  sg13_lv_nmos  w=2u    l=4u     ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; long L: MN1 copies it within 5 %
-XMN1   nm   ib   vss  vss  sg13_lv_nmos  w=4u    l=4u     ng=2   as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u   ; 20 uA into the reference diode
+XMN1   nm   ib   vss  vss  sg13_lv_nmos  w=4.2u  l=4u     ng=2   as=1.428p ad=0.798p ps=9.76u   pd=4.96u   ; 21 uA into the reference diode
 XMEN   pg   en   nm   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMPD   pg   pg   vdd  vdd  sg13_lv_pmos  w=16u   l=2u     ng=4   as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; 4u/2u fingers of 5 uA
-XMP2   c    pg   vdd  vdd  sg13_lv_pmos  w=80u   l=2u     ng=20  as=16.4p  ad=15.2p  ps=96.2u   pd=87.6u   ; 100 uA into c
+XMPD   pg   pg   vdd  vdd  sg13_lv_pmos  w=16u   l=2u     ng=4   as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; 4u/2u fingers of 5.25 uA
+XMP2   c    pg   vdd  vdd  sg13_lv_pmos  w=80u   l=2u     ng=20  as=16.4p  ad=15.2p  ps=96.2u   pd=87.6u   ; 105 uA into c
 XCPG   pg   vdd  cap_cmim       w=36.5u  l=36.5u        ; 2 pF
 
 * band legs
 * The coil's series R lowers the tank's parallel R at the low bands, so b4 and b3 add
 * reference current (+15 %, +10 %) to keep the amplitude flat at ff, where stress binds.
-XMPL4  s4   pg   vdd  vdd  sg13_lv_pmos  w=12u   l=2u     ng=3   as=2.88p  ad=2.88p  ps=17.44u  pd=17.44u  ; 15 uA
+XMPL4  s4   pg   vdd  vdd  sg13_lv_pmos  w=12u   l=2u     ng=3   as=2.88p  ad=2.88p  ps=17.44u  pd=17.44u  ; 16 uA
 XMSL4  c    bb4  s4   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMPL3  s3   pg   vdd  vdd  sg13_lv_pmos  w=8u    l=2u     ng=2   as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u   ; 10 uA
+XMPL3  s3   pg   vdd  vdd  sg13_lv_pmos  w=8u    l=2u     ng=2   as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u   ; 10.5 uA
 XMSL3  c    bb3  s3   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 
 * enable
@@ -130,7 +130,7 @@ XMI4   bb4  b4   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   as=0.17p  ad=0.
 XMJ4   bb4  b4   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 *---- fixed tank capacitance ---------------------------------------------------
-XCF    p    n    cap_cmim       w=6.28u   l=6.28u       ; places the bands on 7.45-8.55 GHz at tt
+XCF    p    n    cap_cmim       w=5.6u    l=5.6u        ; places the bands on 7.45-8.55 GHz at tt
 
 * wire load estimate, ~150 um of tank net
 CWP    p    vss  10f
