@@ -32,8 +32,8 @@ XVCO   pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_a  ib_b  vdd  vss  vco
 
 *---- loads --------------------------------------------------------------------
 * First harmonic of each block's input a side at tt, band 13, vtune 0.6 V (yload run
-* runs/yload/tt): detector buffer and /2 on core A, quadrature divider on core B.
-* Core A's dummy is in vco.sp, and its loads' small conductance (-18 uS) is left out.
+* runs/yload/tt at 83d17ae): detector buffer and /2 on core A, quadrature divider on
+* core B. Core A's dummy is in vco.sp, and its loads' -18 uS is left out.
 CLPA   pa     vss  38f
 CLNA   na     vss  38f
 CLPB   pb     vss  62f

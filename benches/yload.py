@@ -150,8 +150,8 @@ def deck(header, cells, vco_text, sensed, legs, band, vt, corner, vdd, out):
 
 #---- figures -------------------------------------------------------------------
 def load_table(data, sensed):
-    """Admittance a side of each load, each dummy and each core's total: name ->
-    (C, G, f), the side's figures averaged over p and n."""
+    """Admittance a side of each load, each dummy and each core's total as name -> (C, G),
+    the mean of the p and n sides, with the frequency and each core's differential peak."""
     t = measure._time(data["time"])
     va = data["v(pa)"] - data["v(na)"]
     vb = data["v(pb)"] - data["v(nb)"]

@@ -25,7 +25,7 @@ XRCN   na   nb   vss  rppd      w=10u    l=1u
 * falls at ff as the divider's does, and the two sides' currents cancel at ib_a.
 XDCPA  pa   spa   cap_cmim        w=7.85u  l=7.85u      ; 23.6 fF, 221 uS a side at tt, 8 GHz
 XDCNA  na   sna   cap_cmim        w=7.85u  l=7.85u
-XDSPA  spa  dpa   vss  rsil       w=0.5u   l=2.8u       ; about 50 ohm
+XDSPA  spa  dpa   vss  rsil       w=0.5u   l=2.8u       ; about 55 ohm
 XDSNA  sna  dna   vss  rsil       w=0.5u   l=2.8u
 XDRPA  dpa  ib_a  vss  rppd       w=0.5u   l=7.8u       ; about 4.1 kohm
 XDRNA  dna  ib_a  vss  rppd       w=0.5u   l=7.8u

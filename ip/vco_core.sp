@@ -130,7 +130,7 @@ XMI4   bb4  b4   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   as=0.17p  ad=0.
 XMJ4   bb4  b4   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 *---- fixed tank capacitance ---------------------------------------------------
-XCF    p    n    cap_cmim       w=5.6u    l=5.6u        ; places the bands on 7.45-8.55 GHz at tt
+XCF    p    n    cap_cmim       w=5.6u    l=5.6u        ; places the bands on 7.43-8.52 GHz at tt
 
 * wire load estimate, ~150 um of tank net
 CWP    p    vss  10f

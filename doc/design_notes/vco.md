@@ -2,7 +2,7 @@
 
 The dual-core class-C oscillator (`ip/coil.sp`, `ip/vco_core.sp`, `ip/vco.sp`) keeps the
 first loop's pair, amplitude loop and bank. Its varactor was rebuilt as three sections with
-staggered C-V steps, so that the local Kvco is flat over vtune 0.4-0.8 V, and core B
+staggered C-V steps, so that the local Kvco is flat over vtune 0.4-0.8 V, and core A
 carries a load dummy. Every figure here comes from the schematic (hand-written SPICE on the
 kit's PSP models, estimated wire loads, the coil a model with estimated values) and names
 its run. Runs under `runs/` are not committed; those marked "scratch" used decks written in
@@ -33,56 +33,95 @@ the measured slope profile of each section type (single core, one section at a t
 `runs/scratch/basis`), because a table of single-finger devices overstated the multi-finger
 sections' swing by about a quarter.
 
-The fixed MIM is 60 fF differential, which centres the range between the ss top and the
-ff bottom with the real loads (section 3).
+The fixed MIM is 5.6 um square (about 48 fF differential), which centres the range between
+the ss top and the ff bottom with the real loads (section 3).
 
-## 2. Load dummy
+## 2. Loads and the dummy
 
-The first harmonic of each load's input current on the oscillating tank (band 13 at tt,
-band 8 at ss, band 20 at ff, vtune 0.6 V, scratch runs in `runs/scratch/yload`) is listed
-below, per side.
+The quadrature divider loads core B more than the detector buffer and the /2 load core A,
+so core A carries a dummy that makes up the difference in both capacitance and loss. The
+dummy copies the divider's clock input. On each side a 7.85 um cap_cmim feeds a gate node
+that carries a 16 um x 0.18 um `sg13_lv_nmos` gate (source and drain on vss) and is held
+near threshold from ib_a through a 4.1 kOhm rppd. A 2.8 um rsil (about 55 Ohm) lies in
+series with the MIM. Core B carries no pad.
 
-| load | tt | ss | ff |
+`benches/yload.py` (`make yload`) measures each load on the oscillating tank. It runs the
+dual core with the vco bench's loads and the bias block's legs at one corner, band and
+vtune, with a 0 V source ahead of each load's input and of the dummy. After 10 ns from the
+preset and kick it divides the first harmonic of each current by that of its tank node
+over the whole cycles of the next 2 ns. Each admittance is given as C and G in parallel,
+a side, the mean of the two sides. `tests/test_yload.py` holds its known answers.
+
+The figures at the band nearest 8 GHz, vtune 0.6 V, are listed below (commit 83d17ae with
+the resized quad_div schematic of commit 8d0e289, `make yload`, run folders
+`runs/yload/<corner>`).
+
+| load, a side | tt, band 13 | ss, band 8 | ff, band 20 |
 |---|---|---|---|
-| sspd buffer | 26.7 fF, -63 uS | 26.9 fF, -56 uS | 26.4 fF, -67 uS |
-| div_cml | 11.6 fF, +44 uS | 11.8 fF, +48 uS | 11.3 fF, +41 uS |
-| quad_div | 29.3 fF, +209 uS | 29.9 fF, +213 uS | 28.8 fF, +197 uS |
+| sspd buffer | 26.70 fF, -63.3 uS | 26.95 fF, -56.0 uS | 26.35 fF, -67.9 uS |
+| div_cml | 11.61 fF, +45.2 uS | 11.72 fF, +50.3 uS | 11.35 fF, +42.9 uS |
+| dummy | 23.60 fF, +221.9 uS | 23.95 fF, +250.4 uS | 23.12 fF, +206.3 uS |
+| core A in all | 61.91 fF, +203.9 uS | 62.62 fF, +244.8 uS | 60.82 fF, +181.4 uS |
+| quad_div, core B in all | 61.84 fF, +203.6 uS | 63.00 fF, +242.4 uS | 61.12 fF, +186.5 uS |
+| core A less core B | +0.10 %, +0.14 % | -0.60 %, +0.97 % | -0.48 %, -2.77 % |
+| frequency (GHz) | 8.008 | 8.038 | 7.957 |
 
-Core A carries 38.3 fF a side and core B 29.3 fF, 9.0 fF apart within 0.2 fF at every
-corner, so `vco.sp` pads pb and nb with 9 fF of cap_cmim each. The two cores' frequencies
-agree within 20 kHz in every point of the vco bench (`core_split_mhz`). The loss differs by
-about 0.23 mS a side, which the coupling resistors share.
+The cores agree within 1 % in C at every corner and in G at tt and ss. At ff core A's loss
+is 5.1 uS a side below core B's (2.8 %), where the previous 9 fF pad left 0.23 mS. The
+divider's loss rises 19 % at ss and falls 8 % at ff with its clock bias, which its own leg
+sets, and the dummy's gate sees only the core's flat leg. The loss of the rsil in series
+with the MIM also rises at ss and falls at ff, and gives the dummy most of that trend
+(section 6, item 14). Over the bands at tt the match holds within 0.2 % in C and 2 % in G
+(band 0 at 8.468 GHz reads +0.19 % and -1.57 %, band 31 at 7.482 GHz -0.05 % and
++1.97 %, run folders `runs/yload/tt_b0` and `tt_b31`).
+
+The benches with lumped loads (`vco_start.sp`, `vco_tune.sp`) take the tt column: 38 fF a
+side on core A beside the dummy, and 62 fF with 4.9 kOhm to vdd a side on core B.
 
 ## 3. Results
 
-The vco bench gave the figures below on the final core (commit 711b383, whose core is
-that of 2a82598) with the bench of commit 3fcd7db, at every corner through signoff
-(`signoff sim signoff/sumloc.toml vco --corner C`, run folders `runs/sig_<corner>`). Range
-and overlap are judged at the window comparators' trip voltages, which the bench measures
-first at the same corner. The bias legs are the bias block's own at the corner, measured
-by the bench (10.1 uA at tt, 12.2 uA at ss, 9.2 uA at ff).
+The vco bench gave the figures below on commit 83d17ae with the resized quad_div schematic
+of commit 8d0e289, at every corner through signoff (`signoff sim signoff/sumloc.toml vco
+--corner tt,ss,ff --schematic`, run folder `runs/final/vco`). Range and overlap are judged
+at the window comparators' trip voltages, which the bench measures first at the same
+corner. The previous design (commit 4dadd7c with the previous divider schematic, the same
+bench) is given beside each corner (run folders `runs/orig/runs/sig/vco_ss` and `vco_ff`,
+and at tt `runs/orig/runs/vco_tt`, `benches/vco.py --corner tt --no-divider --jobs 1`).
 
-| figure | tt | ss | ff | limit |
+| figure | tt | tt before | ss | ss before | ff | ff before | limit |
+|---|---|---|---|---|---|---|---|
+| trip voltages (V) | 0.299 / 0.899 | 0.299 / 0.899 | 0.283 / 0.853 | 0.283 / 0.853 | 0.315 / 0.943 | 0.315 / 0.943 | |
+| fmin_ghz (band 31, low trip) | 7.4274 | 7.4260 | 7.2499 | 7.2318 | 7.6116 | 7.6339 | <= 7.85 |
+| fmax_ghz (band 0, high trip) | 8.5202 | 8.5181 | 8.3930 | 8.3592 | 8.6498 | 8.6836 | >= 8.15 |
+| overlap_mhz (bands 30/31) | 62.5 | 62.4 | 54.1 | 52.0 | 73.2 | 73.8 | >= 1 |
+| band step (MHz) | 25.8-39.6 | 25.9-39.6 | 27.2-42.4 | 27.1-41.7 | 24.3-37.7 | 24.5-39.3 | |
+| stress_v | 1.4954 | 1.4974 | 1.3589 | 1.3678 | 1.6410 | 1.6391 | <= 1.65 |
+| worst pair, band | nb-vss, 8 | na-vss, 8 | nb-vss, 0 | na-vss, 0 | pb-vss, 25 | na-vss, 25 | |
+| amplitude, differential peak (V) | 0.541-0.595 | 0.546-0.602 | 0.342-0.443 | 0.360-0.462 | 0.677-0.763 | 0.685-0.766 | |
+| core split (MHz) | 0.021 | 0.020 | 0.284 | 0.037 | 0.022 | 0.020 | |
+| div_margin_ghz | >= 1.516 | not run | >= 0.933 | 0.937 | >= 1.496 | >= 1.490 | >= 0 |
+| bench minutes | 1.72 | 2.61 | 1.76 | 1.66 | 1.82 | 1.71 | |
+
+The ss top has 243 MHz of margin and the ff bottom 238 MHz (209 and 216 MHz before). At
+ss every band is 2.5-5.1 % lower in amplitude than before, the low bands most, because
+the divider's loss there is 242 uS a side and the integrator nears its top. The swing
+window at ss moves from 0.360-0.462 V to 0.342-0.443 V. The core split at ss rose to
+0.28 MHz (35 ppm), which was not traced further. The tt run before used one worker, so its
+minutes do not compare.
+
+The stress bench gave the figures below at both ends of the temperature range
+(`signoff sim signoff/sumloc.toml stress --corner C --at temp=-40,125 --schematic`, the
+same code, run folders `runs/final/stress_<corner>`). The previous design read 1.6295 and
+1.6333 V at ff (`runs/orig/runs/sig/stress_ff`).
+
+| corner | stress_v at -40 C | stress_v at 125 C | band of the largest | limit |
 |---|---|---|---|---|
-| trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.851 | 0.317 / 0.949 | |
-| fmin_ghz (band 31, low trip) | 7.4262 | 7.2305 | 7.6365 | <= 7.85 |
-| fmax_ghz (band 0, high trip) | 8.5178 | 8.3508 | 8.6899 | >= 8.15 |
-| overlap_mhz (bands 30/31) | 62.2 | 50.7 | 76.3 | >= 1 |
-| band step (MHz) | 25.9-39.5 | 27.2-41.8 | 24.5-39.0 | |
-| stress_v | 1.501 | 1.407 | 1.607 | <= 1.65 |
-| worst pair | na-vss, band 8 | pa-vss, band 0 | pa-vss, band 25 | |
-| amplitude, differential peak (V) | 0.552-0.609 | 0.412-0.541 | 0.622-0.701 | |
-| div_margin_ghz | >= 1.52 | 1.15 | >= 1.49 | >= 0 |
-| bench minutes, one core | 8.8 | 8.8 | 6.8 | 12 |
+| tt | 1.4918 | 1.4862 | 8, 8 | <= 1.65 |
+| ss | 1.3708 | 1.3616 | 8, 0 | <= 1.65 |
+| ff | 1.6305 | 1.6231 | 24, 8 | <= 1.65 |
 
-The bank is monotonic at every corner, and the smallest overlap stays above 50 MHz. The ff
-bottom has 213 MHz of margin and the ss top 201 MHz. A divider figure marked >= is a lower
-bound, since the chirp ended (fmax + 1.6 GHz) before a miss. At ss the /32 and /64 count
-without a miss to 9.505 GHz. The stress is always a tank node against vss, that is vdd
-plus the single-ended peak. The minutes are wall-clock at a load average of 6-8 on
-8 cores. Against the previous bench's figures on the same core (2 ns windows, earlier runs
-at ss and ff by hand) the ranges moved by at most 0.3 MHz, the overlaps by 0.4 MHz and the
-stress by 1.4 mV or less.
+The Kvco and amplitude figures that follow are from earlier cores with the previous loads,
+and were not rerun with the dummy.
 
 The local Kvco (50 mV steps over vtune 0.4-0.8 V) in every band whose window range meets
 7.904-8.096 GHz is given below (`benches/vco.py --bands ... --vtune 0.4,0.45,...,0.8
@@ -117,16 +156,22 @@ is within 3 % of the first loop), so the cost is nil. The 10 uA runs are
 
 `benches/vco_start.py` wakes the dual core from standby (en, both legs and the ladder off,
 integrators at vss) with vtune held, and a 20 aC seed in each tank standing for noise.
-Its loads are the lumped equivalents of section 2 (38 fF on core A, 29 fF and 4.8 kOhm on
-core B) and its legs ideal 10 uA. The table below is for band 11, vtune 0.6 V, commit
-2a82598 (`python3 benches/vco_start.py --corner C --band 11 --vt 0.6 --tstop-ns 300`, 400 at
-ss, run folders `runs/vco_start/tt2`, `ss2` and `ff_cpg2`).
+Its loads are the lumped equivalents of section 2 and its legs ideal 10 uA. The table
+below is for band 11, vtune 0.6 V (`python3 benches/vco_start.py --corner C --band 11 --vt
+0.6 --tstop-ns 300`, 400 at ss). Its rows are commit 2a82598 with the previous loads
+(38 fF on core A, 29 fF, 4.8 kOhm and a 9 fF pad on core B, run folders
+`runs/vco_start/tt2`, `ss2` and `ff_cpg2`) unless marked otherwise. The rows of commit
+83d17ae carry the loads of section 2, core A's dummy and the 21 uA reference feed (run
+folders `runs/final/start_<corner>`).
 
 | corner | 90 % amplitude (ns after en) | frequency within 1 MHz (ns) | amplitude (V) | wake stress (V) | standby current (uA) |
 |---|---|---|---|---|---|
 | tt | 133 | 166 | 0.578 | 1.485 | 0.0072 |
 | ss | 167 | 206 | 0.436 | 1.355 | 0.068 |
 | ff | 104 | 128 | 0.698 | 1.605 | 0.0042 |
+| tt, commit 83d17ae | 137 | 166 | 0.572 | 1.482 | 0.0072 |
+| ss, commit 83d17ae | 171 | 210 | 0.426 | 1.350 | 0.068 |
+| ff, commit 83d17ae | 108 | 128 | 0.690 | 1.602 | 0.0042 |
 
 The wake peaks at its steady stress at every corner. The 2 pF on the mirror gate, which
 makes the reference ramp slow enough for that, cost about 60-85 ns of start time against
@@ -304,6 +349,23 @@ minutes, an estimate that was not measured.
    0.5 ns can hold no positive peak. Band 23 at ss printed 3.4 % (`runs/first/sig_ss`),
    where the peaks of |va| give under 1.4 % on a rerun of the same deck
    (`runs/second/sig_ss`). Fix: peaks of |va|.
+14. **The dummy's loss ran against the divider's over corners.** The first dummy was a
+   MIM, a gate and a 2.5 kOhm rppd to ib_a. It matched at tt (-0.2 % in C, -0.1 % in G)
+   but read -0.5 % and -16.1 % at ss and -0.9 % and +11.1 % at ff (`runs/yl/f2_<corner>`,
+   resized divider). Cause: the rppd's conductance falls at ss and rises at ff, while the
+   divider's loss rises 19 % at ss and falls 8 % at ff with the bias of its own leg.
+   Longer dummy gates (0.35-1.2 um) moved the ratio by 3 % at most (fixed-drive scratch
+   runs, `runs/scratch/fx9_<corner>`). Fix: a 55 Ohm rsil in series with the MIM, whose
+   loss rises at ss and falls at ff. The cores then differ in G by +1.0 % at ss and
+   -2.8 % at ff (`runs/yload/<corner>`).
+15. **The added loss lowered the swing by 4.5-4.7 %.** Both cores now carry about 0.2 mS a
+   side, and band 13 at tt fell from 0.570 to 0.544 V, band 8 at ss from 0.436 to 0.415 V
+   and band 20 at ff from 0.706 to 0.674 V (yload runs of the previous design,
+   `runs/yl/o_<corner>`, against `runs/yl/d2_<corner>` on a provisional divider). Fix: the
+   reference diode's feed XMN1 from 4 to 4.2 um (21 uA), which restores tt and ff within
+   1 % (0.565 and 0.701 V, `runs/yload/<corner>`). The ss bands stay 2.5-5.1 % low
+   (section 3), since the resized divider's loss is largest at ss and the integrator
+   nears its top there.
 
 ## 7. Not done, or open
 
@@ -311,8 +373,17 @@ minutes, an estimate that was not measured.
   minutes a corner); `benches/vco_start.py` prints it as a hand run (section 4).
 - The specification's crossings were not run. The amplitude loop follows the bias leg,
   and the bias block gives 16.6 uA at its fast-MOS, hot, 1.14 V crossing (`bias_tb`),
-  so the stress must be checked there.
+  so the stress must be checked there. The 21 uA reference feed adds about 5 % of swing
+  at every point, and the crossings were not rerun with it.
 - No mismatch between the cores beyond the dummy; no Monte Carlo.
+- The dummy was sized on the resized quad_div schematic (commit 8d0e289). The drawn divider
+  must be re-extracted at those sizes before the vco and stress benches run on it.
+- The noise bench classes the oscillator's devices by instance name and knows the
+  previous pad (XDPB, XDNB) only, so it must class the XD devices as loads before it runs
+  on this core. Its single-core deck (core A alone) has no dummy.
+- The start fit of the model (`model/fits.py`, `fit_start`) lumps 40 fF on core A and
+  30 fF on core B beside the vco subcircuit, which now holds core A's dummy. Its loads
+  must become those of section 2 before its start times are used.
 - No phase noise was simulated. By estimate the 40 kOhm bias resistors of the AC-coupled
   sections put their thermal noise on the section gates up to about 90 MHz (40 kOhm
   against about 45 fF); the noise bench must include them.
