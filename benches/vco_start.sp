@@ -27,14 +27,14 @@ XVCO   pa  na  pb  nb  vtune  b0  b1  b2  b3  b4  en  ib_a  ib_b  vdd  vss  vco
 
 *---- loads --------------------------------------------------------------------
 * First harmonic of each block's input a side at tt, band 13, vtune 0.6 V (yload run
-* runs/yload/tt at 83d17ae): detector buffer and /2 on core A, quadrature divider on
-* core B. Core A's dummy is in vco.sp, and its loads' -18 uS is left out.
+* runs/yload/tt_drawn, drawn divider): detector buffer and /2 on core A, quadrature
+* divider on core B. Core A's dummy is in vco.sp, and its loads' -18 uS is left out.
 CLPA   pa     vss  38f
 CLNA   na     vss  38f
-CLPB   pb     vss  62f
-CLNB   nb     vss  62f
-RLPB   pb     vdd  4.9k
-RLNB   nb     vdd  4.9k
+CLPB   pb     vss  61f
+CLNB   nb     vss  61f
+RLPB   pb     vdd  6.0k
+RLNB   nb     vdd  6.0k
 
 *---- start seed ---------------------------------------------------------------
 * A balanced noiseless pair would stay at rest, so 20 aC into each tank at the enable

@@ -23,12 +23,12 @@ XRCN   na   nb   vss  rppd      w=10u    l=1u
 * A, so core A carries the difference as a copy of the divider's clock input: a MIM into
 * a gate held near threshold from ib_a. The series rsil gives a loss that rises at ss and
 * falls at ff as the divider's does, and the two sides' currents cancel at ib_a.
-XDCPA  pa   spa   cap_cmim        w=7.85u  l=7.85u      ; 23.6 fF, 221 uS a side at tt, 8 GHz
-XDCNA  na   sna   cap_cmim        w=7.85u  l=7.85u
-XDSPA  spa  dpa   vss  rsil       w=0.5u   l=2.8u       ; about 55 ohm
-XDSNA  sna  dna   vss  rsil       w=0.5u   l=2.8u
-XDRPA  dpa  ib_a  vss  rppd       w=0.5u   l=7.8u       ; about 4.1 kohm
-XDRNA  dna  ib_a  vss  rppd       w=0.5u   l=7.8u
+XDCPA  pa   spa   cap_cmim        w=7.2u   l=7.2u       ; 22.9 fF, 184 uS a side at tt, 8 GHz
+XDCNA  na   sna   cap_cmim        w=7.2u   l=7.2u
+XDSPA  spa  dpa   vss  rsil       w=1u     l=2.3u       ; about 25 ohm
+XDSNA  sna  dna   vss  rsil       w=1u     l=2.3u
+XDRPA  dpa  ib_a  vss  rppd       w=0.5u   l=6.6u       ; about 3.5 kohm
+XDRNA  dna  ib_a  vss  rppd       w=0.5u   l=6.6u
 XDMPA  vss  dpa   vss  vss  sg13_lv_nmos  w=16u  l=0.18u  ng=4  as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u  ; L as the divider's clock devices
 XDMNA  vss  dna   vss  vss  sg13_lv_nmos  w=16u  l=0.18u  ng=4  as=4.24p  ad=3.04p  ps=26.12u  pd=17.52u
 
