@@ -125,10 +125,12 @@ vco-start: setup
 	set -e; for c in tt ss ff; do $(PY) benches/vco_start.py --corner $$c --band 11 --vt 0.6 --tstop-ns 300; done
 
 #---- tank loads' first-harmonic admittance, the band nearest 8 GHz a corner ----
-yload: setup
-	$(PY) benches/yload.py --corner tt --band 13 --dir runs/yload/tt
-	$(PY) benches/yload.py --corner ss --band 8 --dir runs/yload/ss
-	$(PY) benches/yload.py --corner ff --band 20 --dir runs/yload/ff
+# quad_div is the drawn one, as in the configured benches
+QUAD_DRAWN := build/extracted/quad_div_merged.spice
+yload: setup extracted
+	$(PY) benches/yload.py --corner tt --band 13 --dir runs/yload/tt --quad-netlist $(QUAD_DRAWN)
+	$(PY) benches/yload.py --corner ss --band 8 --dir runs/yload/ss --quad-netlist $(QUAD_DRAWN)
+	$(PY) benches/yload.py --corner ff --band 20 --dir runs/yload/ff --quad-netlist $(QUAD_DRAWN)
 
 #---- hold path through a wake at 125 C, both pushes two at a time ---------------
 wake: setup

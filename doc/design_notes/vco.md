@@ -5,8 +5,9 @@ first loop's pair, amplitude loop and bank. Its varactor was rebuilt as three se
 staggered C-V steps, so that the local Kvco is flat over vtune 0.4-0.8 V, and core A
 carries a load dummy. Every figure here comes from the schematic (hand-written SPICE on the
 kit's PSP models, estimated wire loads, the coil a model with estimated values) and names
-its run. Runs under `runs/` are not committed; those marked "scratch" used decks written in
-the run folder. No phase noise or jitter was simulated.
+its run, except that sections 2 and 3 take quad_div from its drawn layout's extracted
+netlist where they say so. Runs under `runs/` are not committed, and those marked
+"scratch" used decks written in the run folder. No phase noise or jitter was simulated.
 
 ## 1. Varactor
 
@@ -40,10 +41,11 @@ the ss top and the ff bottom with the real loads (section 3).
 
 The quadrature divider loads core B more than the detector buffer and the /2 load core A,
 so core A carries a dummy that makes up the difference in both capacitance and loss. The
-dummy copies the divider's clock input. On each side a 7.85 um cap_cmim feeds a gate node
+dummy copies the divider's clock input. On each side a 7.2 um cap_cmim feeds a gate node
 that carries a 16 um x 0.18 um `sg13_lv_nmos` gate (source and drain on vss) and is held
-near threshold from ib_a through a 4.1 kOhm rppd. A 2.8 um rsil (about 55 Ohm) lies in
-series with the MIM. Core B carries no pad.
+near threshold from ib_a through a 3.5 kOhm rppd. A 1 um x 2.3 um rsil (about 25 Ohm)
+lies in series with the MIM. Core B carries no pad. The dummy is matched to the drawn
+divider, which the product and the configured benches use.
 
 `benches/yload.py` (`make yload`) measures each load on the oscillating tank. It runs the
 dual core with the vco bench's loads and the bias block's legs at one corner, band and
@@ -52,73 +54,75 @@ preset and kick it divides the first harmonic of each current by that of its tan
 over the whole cycles of the next 2 ns. Each admittance is given as C and G in parallel,
 a side, the mean of the two sides. `tests/test_yload.py` holds its known answers.
 
-The figures at the band nearest 8 GHz, vtune 0.6 V, are listed below (commit 83d17ae with
-the resized quad_div schematic of commit 8d0e289, `make yload`, run folders
-`runs/yload/<corner>`).
+The figures at the band nearest 8 GHz, vtune 0.6 V, are listed below (commit 86efa40 with
+the extracted netlist of the drawn quad_div at its resized sizes, commit 46e1bf3, the
+commands of `make yload`, run folders `runs/yload/<corner>`).
 
 | load, a side | tt, band 13 | ss, band 8 | ff, band 20 |
 |---|---|---|---|
-| sspd buffer | 26.70 fF, -63.3 uS | 26.95 fF, -56.0 uS | 26.35 fF, -67.9 uS |
-| div_cml | 11.61 fF, +45.2 uS | 11.72 fF, +50.3 uS | 11.35 fF, +42.9 uS |
-| dummy | 23.60 fF, +221.9 uS | 23.95 fF, +250.4 uS | 23.12 fF, +206.3 uS |
-| core A in all | 61.91 fF, +203.9 uS | 62.62 fF, +244.8 uS | 60.82 fF, +181.4 uS |
-| quad_div, core B in all | 61.84 fF, +203.6 uS | 63.00 fF, +242.4 uS | 61.12 fF, +186.5 uS |
-| core A less core B | +0.10 %, +0.14 % | -0.60 %, +0.97 % | -0.48 %, -2.77 % |
-| frequency (GHz) | 8.008 | 8.038 | 7.957 |
+| sspd buffer | 26.70 fF, -63.1 uS | 26.95 fF, -55.8 uS | 26.35 fF, -67.7 uS |
+| div_cml | 11.61 fF, +45.1 uS | 11.72 fF, +50.0 uS | 11.35 fF, +42.9 uS |
+| dummy | 22.90 fF, +184.2 uS | 23.43 fF, +191.5 uS | 22.31 fF, +181.7 uS |
+| core A in all | 61.21 fF, +166.3 uS | 62.11 fF, +185.4 uS | 60.01 fF, +156.9 uS |
+| quad_div, core B in all | 61.23 fF, +166.1 uS | 62.37 fF, +187.6 uS | 60.38 fF, +159.6 uS |
+| core A less core B | -0.04 %, +0.09 % | -0.41 %, -1.18 % | -0.62 %, -1.68 % |
+| frequency (GHz) | 8.017 | 8.046 | 7.967 |
 
-The cores agree within 1 % in C at every corner and in G at tt and ss. At ff core A's loss
-is 5.1 uS a side below core B's (2.8 %), where the previous 9 fF pad left 0.23 mS. The
-divider's loss rises 19 % at ss and falls 8 % at ff with its clock bias, which its own leg
-sets, and the dummy's gate sees only the core's flat leg. The loss of the rsil in series
-with the MIM also rises at ss and falls at ff, and gives the dummy most of that trend
-(section 6, item 14). Over the bands at tt the match holds within 0.2 % in C and 2 % in G
-(band 0 at 8.468 GHz reads +0.19 % and -1.57 %, band 31 at 7.482 GHz -0.05 % and
-+1.97 %, run folders `runs/yload/tt_b0` and `tt_b31`).
+The cores agree within 1 % in C at every corner and in G at tt. At ss and ff core A's
+loss is 2.2 and 2.7 uS a side below core B's (1.2 % and 1.7 %), where the previous 9 fF pad
+left 0.23 mS. The divider's loss rises 13 % at ss and falls 4 % at ff with its clock bias,
+which its own leg sets, and the dummy's gate sees only the core's flat leg. The loss of
+the rsil in series with the MIM rises at ss and falls at ff, and gives the dummy that
+trend (section 6, item 14). Over the bands at tt the capacitance holds within 0.2 %, and
+the loss within 4.2 %, because the divider's loss grows with frequency faster than the
+dummy's (band 0 at 8.478 GHz reads +0.06 % and -3.63 %, band 31 at 7.489 GHz -0.18 % and
++4.15 %, run folders `runs/yload/tt_b0` and `tt_b31`).
+
+The divider's schematic has 22 % more loss than the drawn divider at tt (203.2 against
+166.1 uS a side) and 0.6 fF more capacitance, so against the schematic the same dummy
+reads -1.0 % and -18.3 % at tt, -1.35 % and -23.1 % at ss, and -1.8 % and -16.0 % at ff
+(`benches/yload.py` without `--quad-netlist`, run folders `runs/yload/<corner>_sch`,
+section 6, item 16).
 
 The benches with lumped loads (`vco_start.sp`, `vco_tune.sp`) take the tt column: 38 fF a
-side on core A beside the dummy, and 62 fF with 4.9 kOhm to vdd a side on core B.
+side on core A beside the dummy, and 61 fF with 6.0 kOhm to vdd a side on core B.
 
 ## 3. Results
 
-The vco bench gave the figures below on commit 83d17ae with the resized quad_div schematic
-of commit 8d0e289, at every corner through signoff (`signoff sim signoff/sumloc.toml vco
---corner tt,ss,ff --schematic`, run folder `runs/final/vco`). Range and overlap are judged
-at the window comparators' trip voltages, which the bench measures first at the same
-corner. The previous design (commit 4dadd7c with the previous divider schematic, the same
-bench) is given beside each corner (run folders `runs/orig/runs/sig/vco_ss` and `vco_ff`,
-and at tt `runs/orig/runs/vco_tt`, `benches/vco.py --corner tt --no-divider --jobs 1`).
+The vco bench gave the figures below on commit 86efa40 with the drawn divider of section 2,
+at every corner through signoff (`signoff sim signoff/sumloc.toml vco --corner tt,ss,ff`,
+run folder `runs/final2/vco`). Range and overlap are judged at the window comparators'
+trip voltages, which the bench measures first at the same corner.
 
-| figure | tt | tt before | ss | ss before | ff | ff before | limit |
-|---|---|---|---|---|---|---|---|
-| trip voltages (V) | 0.299 / 0.899 | 0.299 / 0.899 | 0.283 / 0.853 | 0.283 / 0.853 | 0.315 / 0.943 | 0.315 / 0.943 | |
-| fmin_ghz (band 31, low trip) | 7.4274 | 7.4260 | 7.2499 | 7.2318 | 7.6116 | 7.6339 | <= 7.85 |
-| fmax_ghz (band 0, high trip) | 8.5202 | 8.5181 | 8.3930 | 8.3592 | 8.6498 | 8.6836 | >= 8.15 |
-| overlap_mhz (bands 30/31) | 62.5 | 62.4 | 54.1 | 52.0 | 73.2 | 73.8 | >= 1 |
-| band step (MHz) | 25.8-39.6 | 25.9-39.6 | 27.2-42.4 | 27.1-41.7 | 24.3-37.7 | 24.5-39.3 | |
-| stress_v | 1.4954 | 1.4974 | 1.3589 | 1.3678 | 1.6410 | 1.6391 | <= 1.65 |
-| worst pair, band | nb-vss, 8 | na-vss, 8 | nb-vss, 0 | na-vss, 0 | pb-vss, 25 | na-vss, 25 | |
-| amplitude, differential peak (V) | 0.541-0.595 | 0.546-0.602 | 0.342-0.443 | 0.360-0.462 | 0.677-0.763 | 0.685-0.766 | |
-| core split (MHz) | 0.021 | 0.020 | 0.284 | 0.037 | 0.022 | 0.020 | |
-| div_margin_ghz | >= 1.516 | not run | >= 0.933 | 0.937 | >= 1.496 | >= 1.490 | >= 0 |
-| bench minutes | 1.72 | 2.61 | 1.76 | 1.66 | 1.82 | 1.71 | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.853 | 0.315 / 0.943 | |
+| fmin_ghz (band 31, low trip) | 7.4342 | 7.2585 | 7.6200 | <= 7.85 |
+| fmax_ghz (band 0, high trip) | 8.5302 | 8.4006 | 8.6628 | >= 8.15 |
+| overlap_mhz (bands 30/31) | 62.4 | 53.3 | 73.3 | >= 1 |
+| band step (MHz) | 25.9-39.7 | 27.6-42.3 | 24.3-37.9 | |
+| stress_v | 1.5010 | 1.3674 | 1.6443 | <= 1.65 |
+| worst pair, band | pb-vss, 8 | nb-vss, 0 | pb-vss, 25 | |
+| amplitude, differential peak (V) | 0.551-0.606 | 0.353-0.460 | 0.686-0.771 | |
+| core split (MHz) | 0.028 | 0.036 | 0.028 | |
+| div_margin_ghz | >= 1.514 | >= 0.931 | >= 1.494 | >= 0 |
+| bench minutes | 1.76 | 1.72 | 1.84 | |
 
-The ss top has 243 MHz of margin and the ff bottom 238 MHz (209 and 216 MHz before). At
-ss every band is 2.5-5.1 % lower in amplitude than before, the low bands most, because
-the divider's loss there is 242 uS a side and the integrator nears its top. The swing
-window at ss moves from 0.360-0.462 V to 0.342-0.443 V. The core split at ss rose to
-0.28 MHz (35 ppm), which was not traced further. The tt run before used one worker, so its
-minutes do not compare.
+The ss top has 251 MHz of margin and the ff bottom 230 MHz. Against the previous design
+in the clean-clone runs, the amplitude is 0.3-0.9 % higher at tt and ff (0.546-0.603 V and
+0.684-0.766 V in CI3), and the swing window at ss, 125 C reads 0.353-0.460 V against
+0.360-0.464 V (CI3). The ff stress is 5.7 mV under its limit and 5.5 mV over the previous
+1.6388 V (CI5).
 
 The stress bench gave the figures below at both ends of the temperature range
-(`signoff sim signoff/sumloc.toml stress --corner C --at temp=-40,125 --schematic`, the
-same code, run folders `runs/final/stress_<corner>`). The previous design read 1.6295 and
-1.6333 V at ff (`runs/orig/runs/sig/stress_ff`).
+(`signoff sim signoff/sumloc.toml stress --corner C --at temp=-40,125`, the same code and
+divider, run folders `runs/final2/stress_<corner>`).
 
 | corner | stress_v at -40 C | stress_v at 125 C | band of the largest | limit |
 |---|---|---|---|---|
-| tt | 1.4918 | 1.4862 | 8, 8 | <= 1.65 |
-| ss | 1.3708 | 1.3616 | 8, 0 | <= 1.65 |
-| ff | 1.6305 | 1.6231 | 24, 8 | <= 1.65 |
+| tt | 1.4958 | 1.4939 | 8, 8 | <= 1.65 |
+| ss | 1.3750 | 1.3694 | 0, 0 | <= 1.65 |
+| ff | 1.6340 | 1.6320 | 24, 8 | <= 1.65 |
 
 The Kvco and amplitude figures that follow are from earlier cores with the previous loads,
 and were not rerun with the dummy.
@@ -161,17 +165,17 @@ below is for band 11, vtune 0.6 V (`python3 benches/vco_start.py --corner C --ba
 0.6 --tstop-ns 300`, 400 at ss). Its rows are commit 2a82598 with the previous loads
 (38 fF on core A, 29 fF, 4.8 kOhm and a 9 fF pad on core B, run folders
 `runs/vco_start/tt2`, `ss2` and `ff_cpg2`) unless marked otherwise. The rows of commit
-83d17ae carry the loads of section 2, core A's dummy and the 21 uA reference feed (run
-folders `runs/final/start_<corner>`).
+86efa40 carry the loads of section 2, core A's dummy and the 21 uA reference feed (run
+folders `runs/final2/start_<corner>`).
 
 | corner | 90 % amplitude (ns after en) | frequency within 1 MHz (ns) | amplitude (V) | wake stress (V) | standby current (uA) |
 |---|---|---|---|---|---|
 | tt | 133 | 166 | 0.578 | 1.485 | 0.0072 |
 | ss | 167 | 206 | 0.436 | 1.355 | 0.068 |
 | ff | 104 | 128 | 0.698 | 1.605 | 0.0042 |
-| tt, commit 83d17ae | 137 | 166 | 0.572 | 1.482 | 0.0072 |
-| ss, commit 83d17ae | 171 | 210 | 0.426 | 1.350 | 0.068 |
-| ff, commit 83d17ae | 108 | 128 | 0.690 | 1.602 | 0.0042 |
+| tt, commit 86efa40 | 136 | 166 | 0.583 | 1.488 | 0.0073 |
+| ss, commit 86efa40 | 169 | 208 | 0.438 | 1.356 | 0.068 |
+| ff, commit 86efa40 | 107 | 128 | 0.701 | 1.607 | 0.0043 |
 
 The wake peaks at its steady stress at every corner. The 2 pF on the mirror gate, which
 makes the reference ramp slow enough for that, cost about 60-85 ns of start time against
@@ -350,22 +354,32 @@ minutes, an estimate that was not measured.
    where the peaks of |va| give under 1.4 % on a rerun of the same deck
    (`runs/second/sig_ss`). Fix: peaks of |va|.
 14. **The dummy's loss ran against the divider's over corners.** The first dummy was a
-   MIM, a gate and a 2.5 kOhm rppd to ib_a. It matched at tt (-0.2 % in C, -0.1 % in G)
-   but read -0.5 % and -16.1 % at ss and -0.9 % and +11.1 % at ff (`runs/yl/f2_<corner>`,
-   resized divider). Cause: the rppd's conductance falls at ss and rises at ff, while the
-   divider's loss rises 19 % at ss and falls 8 % at ff with the bias of its own leg.
-   Longer dummy gates (0.35-1.2 um) moved the ratio by 3 % at most (fixed-drive scratch
-   runs, `runs/scratch/fx9_<corner>`). Fix: a 55 Ohm rsil in series with the MIM, whose
-   loss rises at ss and falls at ff. The cores then differ in G by +1.0 % at ss and
-   -2.8 % at ff (`runs/yload/<corner>`).
+   MIM, a gate and a 2.5 kOhm rppd to ib_a. Against the resized divider's schematic it
+   matched at tt (-0.2 % in C, -0.1 % in G) but read -0.5 % and -16.1 % at ss and -0.9 %
+   and +11.1 % at ff (`runs/yl/f2_<corner>`). Cause: the rppd's conductance falls at ss
+   and rises at ff, while the divider's loss rises at ss and falls at ff with the bias of
+   its own leg. Longer dummy gates (0.35-1.2 um) moved the ratio by 3 % at most
+   (fixed-drive scratch runs, `runs/scratch/fx9_<corner>`). Fix: an rsil in series with
+   the MIM, whose loss rises at ss and falls at ff. Against the same schematic a 55 Ohm
+   rsil gave +0.8 % at ss and -2.5 % at ff (`runs/yl/g4_<corner>`).
 15. **The added loss lowered the swing by 4.5-4.7 %.** Both cores now carry about 0.2 mS a
    side, and band 13 at tt fell from 0.570 to 0.544 V, band 8 at ss from 0.436 to 0.415 V
    and band 20 at ff from 0.706 to 0.674 V (yload runs of the previous design,
    `runs/yl/o_<corner>`, against `runs/yl/d2_<corner>` on a provisional divider). Fix: the
-   reference diode's feed XMN1 from 4 to 4.2 um (21 uA), which restores tt and ff within
-   1 % (0.565 and 0.701 V, `runs/yload/<corner>`). The ss bands stay 2.5-5.1 % low
-   (section 3), since the resized divider's loss is largest at ss and the integrator
-   nears its top there.
+   reference diode's feed XMN1 from 4 to 4.2 um (21 uA). With the drawn divider, whose loss
+   is lower, tt and ff end 0.3-0.9 % above the previous design and ss 0.9-1.9 % below
+   (section 3).
+16. **The drawn divider has less loss than its schematic.** The dummy sized on the resized
+   schematic read +22.6 % in G at tt against the drawn divider (166.4 against 203.0 uS a
+   side, printout `runs/yload_tt_drawn.out`, whose run folder was later replaced). Cause,
+   in part: the drawn wiring (14 fF on each clock gate node among others). With a fixed
+   drive at tt the schematic reads 61.8 fF and 191 uS, the schematic with the kit's
+   post-layout device setting 50.8 fF and 191 uS, and the drawn divider 61.2 fF and
+   157 uS (scratch runs `runs/scratch/pl1`, `pl0`, `plx`), so the device setting moves
+   the capacitance only. The loss was not traced further. Fix: the dummy matched to the
+   drawn divider (7.2 um MIM, 25 Ohm rsil, 3.5 kOhm rppd), since the product and the
+   configured benches use it. The schematic divider now reads 16-23 % more loss than core
+   A (section 2).
 
 ## 7. Not done, or open
 
@@ -376,8 +390,9 @@ minutes, an estimate that was not measured.
   so the stress must be checked there. The 21 uA reference feed adds about 5 % of swing
   at every point, and the crossings were not rerun with it.
 - No mismatch between the cores beyond the dummy; no Monte Carlo.
-- The dummy was sized on the resized quad_div schematic (commit 8d0e289). The drawn divider
-  must be re-extracted at those sizes before the vco and stress benches run on it.
+- The dummy is matched to the drawn divider of commit 46e1bf3. A divider drawn again needs
+  `make yload` and, if the loads move, the dummy matched again. The drawn core's own
+  wiring on the dummy is not in these figures.
 - The noise bench classes the oscillator's devices by instance name and knows the
   previous pad (XDPB, XDNB) only, so it must class the XD devices as loads before it runs
   on this core. Its single-core deck (core A alone) has no dummy.
