@@ -2,11 +2,12 @@
 
 The dual-core class-C oscillator (`ip/coil.sp`, `ip/vco_core.sp`, `ip/vco.sp`) keeps the
 first loop's pair, amplitude loop and bank. Its varactor was rebuilt as three sections with
-staggered C-V steps, so that the local Kvco is flat over vtune 0.4-0.8 V, and core B
+staggered C-V steps, so that the local Kvco is flat over vtune 0.4-0.8 V, and core A
 carries a load dummy. Every figure here comes from the schematic (hand-written SPICE on the
 kit's PSP models, estimated wire loads, the coil a model with estimated values) and names
-its run. Runs under `runs/` are not committed; those marked "scratch" used decks written in
-the run folder. No phase noise or jitter was simulated.
+its run, except that sections 2 and 3 take quad_div from its drawn layout's extracted
+netlist where they say so. Runs under `runs/` are not committed, and those marked
+"scratch" used decks written in the run folder. No phase noise or jitter was simulated.
 
 ## 1. Varactor
 
@@ -33,56 +34,98 @@ the measured slope profile of each section type (single core, one section at a t
 `runs/scratch/basis`), because a table of single-finger devices overstated the multi-finger
 sections' swing by about a quarter.
 
-The fixed MIM is 60 fF differential, which centres the range between the ss top and the
-ff bottom with the real loads (section 3).
+The fixed MIM is 5.6 um square (about 48 fF differential), which centres the range between
+the ss top and the ff bottom with the real loads (section 3).
 
-## 2. Load dummy
+## 2. Loads and the dummy
 
-The first harmonic of each load's input current on the oscillating tank (band 13 at tt,
-band 8 at ss, band 20 at ff, vtune 0.6 V, scratch runs in `runs/scratch/yload`) is listed
-below, per side.
+The quadrature divider loads core B more than the detector buffer and the /2 load core A,
+so core A carries a dummy that makes up the difference in both capacitance and loss. The
+dummy copies the divider's clock input. On each side a 7.2 um cap_cmim feeds a gate node
+that carries a 16 um x 0.18 um `sg13_lv_nmos` gate (source and drain on vss) and is held
+near threshold from ib_a through a 3.5 kOhm rppd. A 1 um x 2.3 um rsil (about 25 Ohm)
+lies in series with the MIM. Core B carries no pad. The dummy is matched to the drawn
+divider, which the product and the configured benches use.
 
-| load | tt | ss | ff |
+`benches/yload.py` (`make yload`) measures each load on the oscillating tank. It runs the
+dual core with the vco bench's loads and the bias block's legs at one corner, band and
+vtune, with a 0 V source ahead of each load's input and of the dummy. After 10 ns from the
+preset and kick it divides the first harmonic of each current by that of its tank node
+over the whole cycles of the next 2 ns. Each admittance is given as C and G in parallel,
+a side, the mean of the two sides. `tests/test_yload.py` holds its known answers.
+
+The figures at the band nearest 8 GHz, vtune 0.6 V, are listed below (commit 86efa40 with
+the extracted netlist of the drawn quad_div at its resized sizes, commit 46e1bf3, the
+commands of `make yload`, run folders `runs/yload/<corner>`).
+
+| load, a side | tt, band 13 | ss, band 8 | ff, band 20 |
 |---|---|---|---|
-| sspd buffer | 26.7 fF, -63 uS | 26.9 fF, -56 uS | 26.4 fF, -67 uS |
-| div_cml | 11.6 fF, +44 uS | 11.8 fF, +48 uS | 11.3 fF, +41 uS |
-| quad_div | 29.3 fF, +209 uS | 29.9 fF, +213 uS | 28.8 fF, +197 uS |
+| sspd buffer | 26.70 fF, -63.1 uS | 26.95 fF, -55.8 uS | 26.35 fF, -67.7 uS |
+| div_cml | 11.61 fF, +45.1 uS | 11.72 fF, +50.0 uS | 11.35 fF, +42.9 uS |
+| dummy | 22.90 fF, +184.2 uS | 23.43 fF, +191.5 uS | 22.31 fF, +181.7 uS |
+| core A in all | 61.21 fF, +166.3 uS | 62.11 fF, +185.4 uS | 60.01 fF, +156.9 uS |
+| quad_div, core B in all | 61.23 fF, +166.1 uS | 62.37 fF, +187.6 uS | 60.38 fF, +159.6 uS |
+| core A less core B | -0.04 %, +0.09 % | -0.41 %, -1.18 % | -0.62 %, -1.68 % |
+| frequency (GHz) | 8.017 | 8.046 | 7.967 |
 
-Core A carries 38.3 fF a side and core B 29.3 fF, 9.0 fF apart within 0.2 fF at every
-corner, so `vco.sp` pads pb and nb with 9 fF of cap_cmim each. The two cores' frequencies
-agree within 20 kHz in every point of the vco bench (`core_split_mhz`). The loss differs by
-about 0.23 mS a side, which the coupling resistors share.
+The cores agree within 1 % in C at every corner and in G at tt. At ss and ff core A's
+loss is 2.2 and 2.7 uS a side below core B's (1.2 % and 1.7 %), where the previous 9 fF pad
+left 0.23 mS. The divider's loss rises 13 % at ss and falls 4 % at ff with its clock bias,
+which its own leg sets, and the dummy's gate sees only the core's flat leg. The loss of
+the rsil in series with the MIM rises at ss and falls at ff, and gives the dummy that
+trend (section 6, item 14). Over the bands at tt the capacitance holds within 0.2 %, and
+the loss within 4.2 %, because the divider's loss grows with frequency faster than the
+dummy's (band 0 at 8.478 GHz reads +0.06 % and -3.63 %, band 31 at 7.489 GHz -0.18 % and
++4.15 %, run folders `runs/yload/tt_b0` and `tt_b31`).
+
+The divider's schematic has 22 % more loss than the drawn divider at tt (203.2 against
+166.1 uS a side) and 0.6 fF more capacitance, so against the schematic the same dummy
+reads -1.0 % and -18.3 % at tt, -1.35 % and -23.1 % at ss, and -1.8 % and -16.0 % at ff
+(`benches/yload.py` without `--quad-netlist`, run folders `runs/yload/<corner>_sch`,
+section 6, item 16).
+
+The benches with lumped loads (`vco_start.sp`, `vco_tune.sp`) take the tt column: 38 fF a
+side on core A beside the dummy, and 61 fF with 6.0 kOhm to vdd a side on core B.
 
 ## 3. Results
 
-The vco bench gave the figures below on the final core (commit 711b383, whose core is
-that of 2a82598) with the bench of commit 3fcd7db, at every corner through signoff
-(`signoff sim signoff/sumloc.toml vco --corner C`, run folders `runs/sig_<corner>`). Range
-and overlap are judged at the window comparators' trip voltages, which the bench measures
-first at the same corner. The bias legs are the bias block's own at the corner, measured
-by the bench (10.1 uA at tt, 12.2 uA at ss, 9.2 uA at ff).
+The vco bench gave the figures below on commit 86efa40 with the drawn divider of section 2,
+at every corner through signoff (`signoff sim signoff/sumloc.toml vco --corner tt,ss,ff`,
+run folder `runs/final2/vco`). Range and overlap are judged at the window comparators'
+trip voltages, which the bench measures first at the same corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.851 | 0.317 / 0.949 | |
-| fmin_ghz (band 31, low trip) | 7.4262 | 7.2305 | 7.6365 | <= 7.85 |
-| fmax_ghz (band 0, high trip) | 8.5178 | 8.3508 | 8.6899 | >= 8.15 |
-| overlap_mhz (bands 30/31) | 62.2 | 50.7 | 76.3 | >= 1 |
-| band step (MHz) | 25.9-39.5 | 27.2-41.8 | 24.5-39.0 | |
-| stress_v | 1.501 | 1.407 | 1.607 | <= 1.65 |
-| worst pair | na-vss, band 8 | pa-vss, band 0 | pa-vss, band 25 | |
-| amplitude, differential peak (V) | 0.552-0.609 | 0.412-0.541 | 0.622-0.701 | |
-| div_margin_ghz | >= 1.52 | 1.15 | >= 1.49 | >= 0 |
-| bench minutes, one core | 8.8 | 8.8 | 6.8 | 12 |
+| trip voltages (V) | 0.299 / 0.899 | 0.283 / 0.853 | 0.315 / 0.943 | |
+| fmin_ghz (band 31, low trip) | 7.4342 | 7.2585 | 7.6200 | <= 7.85 |
+| fmax_ghz (band 0, high trip) | 8.5302 | 8.4006 | 8.6628 | >= 8.15 |
+| overlap_mhz (bands 30/31) | 62.4 | 53.3 | 73.3 | >= 1 |
+| band step (MHz) | 25.9-39.7 | 27.6-42.3 | 24.3-37.9 | |
+| stress_v | 1.5010 | 1.3674 | 1.6443 | <= 1.65 |
+| worst pair, band | pb-vss, 8 | nb-vss, 0 | pb-vss, 25 | |
+| amplitude, differential peak (V) | 0.551-0.606 | 0.353-0.460 | 0.686-0.771 | |
+| core split (MHz) | 0.028 | 0.036 | 0.028 | |
+| div_margin_ghz | >= 1.514 | >= 0.931 | >= 1.494 | >= 0 |
+| bench minutes | 1.76 | 1.72 | 1.84 | |
 
-The bank is monotonic at every corner, and the smallest overlap stays above 50 MHz. The ff
-bottom has 213 MHz of margin and the ss top 201 MHz. A divider figure marked >= is a lower
-bound, since the chirp ended (fmax + 1.6 GHz) before a miss. At ss the /32 and /64 count
-without a miss to 9.505 GHz. The stress is always a tank node against vss, that is vdd
-plus the single-ended peak. The minutes are wall-clock at a load average of 6-8 on
-8 cores. Against the previous bench's figures on the same core (2 ns windows, earlier runs
-at ss and ff by hand) the ranges moved by at most 0.3 MHz, the overlaps by 0.4 MHz and the
-stress by 1.4 mV or less.
+The ss top has 251 MHz of margin and the ff bottom 230 MHz. Against the previous design
+in the clean-clone runs, the amplitude is 0.3-0.9 % higher at tt and ff (0.546-0.603 V and
+0.684-0.766 V in CI3), and the swing window at ss, 125 C reads 0.353-0.460 V against
+0.360-0.464 V (CI3). The ff stress is 5.7 mV under its limit and 5.5 mV over the previous
+1.6388 V (CI5).
+
+The stress bench gave the figures below at both ends of the temperature range
+(`signoff sim signoff/sumloc.toml stress --corner C --at temp=-40,125`, the same code and
+divider, run folders `runs/final2/stress_<corner>`).
+
+| corner | stress_v at -40 C | stress_v at 125 C | band of the largest | limit |
+|---|---|---|---|---|
+| tt | 1.4958 | 1.4939 | 8, 8 | <= 1.65 |
+| ss | 1.3750 | 1.3694 | 0, 0 | <= 1.65 |
+| ff | 1.6340 | 1.6320 | 24, 8 | <= 1.65 |
+
+The Kvco and amplitude figures that follow are from earlier cores with the previous loads,
+and were not rerun with the dummy.
 
 The local Kvco (50 mV steps over vtune 0.4-0.8 V) in every band whose window range meets
 7.904-8.096 GHz is given below (`benches/vco.py --bands ... --vtune 0.4,0.45,...,0.8
@@ -117,16 +160,22 @@ is within 3 % of the first loop), so the cost is nil. The 10 uA runs are
 
 `benches/vco_start.py` wakes the dual core from standby (en, both legs and the ladder off,
 integrators at vss) with vtune held, and a 20 aC seed in each tank standing for noise.
-Its loads are the lumped equivalents of section 2 (38 fF on core A, 29 fF and 4.8 kOhm on
-core B) and its legs ideal 10 uA. The table below is for band 11, vtune 0.6 V, commit
-2a82598 (`python3 benches/vco_start.py --corner C --band 11 --vt 0.6 --tstop-ns 300`, 400 at
-ss, run folders `runs/vco_start/tt2`, `ss2` and `ff_cpg2`).
+Its loads are the lumped equivalents of section 2 and its legs ideal 10 uA. The table
+below is for band 11, vtune 0.6 V (`python3 benches/vco_start.py --corner C --band 11 --vt
+0.6 --tstop-ns 300`, 400 at ss). Its rows are commit 2a82598 with the previous loads
+(38 fF on core A, 29 fF, 4.8 kOhm and a 9 fF pad on core B, run folders
+`runs/vco_start/tt2`, `ss2` and `ff_cpg2`) unless marked otherwise. The rows of commit
+86efa40 carry the loads of section 2, core A's dummy and the 21 uA reference feed (run
+folders `runs/final2/start_<corner>`).
 
 | corner | 90 % amplitude (ns after en) | frequency within 1 MHz (ns) | amplitude (V) | wake stress (V) | standby current (uA) |
 |---|---|---|---|---|---|
 | tt | 133 | 166 | 0.578 | 1.485 | 0.0072 |
 | ss | 167 | 206 | 0.436 | 1.355 | 0.068 |
 | ff | 104 | 128 | 0.698 | 1.605 | 0.0042 |
+| tt, commit 86efa40 | 136 | 166 | 0.583 | 1.488 | 0.0073 |
+| ss, commit 86efa40 | 169 | 208 | 0.438 | 1.356 | 0.068 |
+| ff, commit 86efa40 | 107 | 128 | 0.701 | 1.607 | 0.0043 |
 
 The wake peaks at its steady stress at every corner. The 2 pF on the mirror gate, which
 makes the reference ramp slow enough for that, cost about 60-85 ns of start time against
@@ -304,6 +353,33 @@ minutes, an estimate that was not measured.
    0.5 ns can hold no positive peak. Band 23 at ss printed 3.4 % (`runs/first/sig_ss`),
    where the peaks of |va| give under 1.4 % on a rerun of the same deck
    (`runs/second/sig_ss`). Fix: peaks of |va|.
+14. **The dummy's loss ran against the divider's over corners.** The first dummy was a
+   MIM, a gate and a 2.5 kOhm rppd to ib_a. Against the resized divider's schematic it
+   matched at tt (-0.2 % in C, -0.1 % in G) but read -0.5 % and -16.1 % at ss and -0.9 %
+   and +11.1 % at ff (`runs/yl/f2_<corner>`). Cause: the rppd's conductance falls at ss
+   and rises at ff, while the divider's loss rises at ss and falls at ff with the bias of
+   its own leg. Longer dummy gates (0.35-1.2 um) moved the ratio by 3 % at most
+   (fixed-drive scratch runs, `runs/scratch/fx9_<corner>`). Fix: an rsil in series with
+   the MIM, whose loss rises at ss and falls at ff. Against the same schematic a 55 Ohm
+   rsil gave +0.8 % at ss and -2.5 % at ff (`runs/yl/g4_<corner>`).
+15. **The added loss lowered the swing by 4.5-4.7 %.** Both cores now carry about 0.2 mS a
+   side, and band 13 at tt fell from 0.570 to 0.544 V, band 8 at ss from 0.436 to 0.415 V
+   and band 20 at ff from 0.706 to 0.674 V (yload runs of the previous design,
+   `runs/yl/o_<corner>`, against `runs/yl/d2_<corner>` on a provisional divider). Fix: the
+   reference diode's feed XMN1 from 4 to 4.2 um (21 uA). With the drawn divider, whose loss
+   is lower, tt and ff end 0.3-0.9 % above the previous design and ss 0.9-1.9 % below
+   (section 3).
+16. **The drawn divider has less loss than its schematic.** The dummy sized on the resized
+   schematic read +22.6 % in G at tt against the drawn divider (166.4 against 203.0 uS a
+   side, printout `runs/yload_tt_drawn.out`, whose run folder was later replaced). Cause,
+   in part: the drawn wiring (14 fF on each clock gate node among others). With a fixed
+   drive at tt the schematic reads 61.8 fF and 191 uS, the schematic with the kit's
+   post-layout device setting 50.8 fF and 191 uS, and the drawn divider 61.2 fF and
+   157 uS (scratch runs `runs/scratch/pl1`, `pl0`, `plx`), so the device setting moves
+   the capacitance only. The loss was not traced further. Fix: the dummy matched to the
+   drawn divider (7.2 um MIM, 25 Ohm rsil, 3.5 kOhm rppd), since the product and the
+   configured benches use it. The schematic divider now reads 16-23 % more loss than core
+   A (section 2).
 
 ## 7. Not done, or open
 
@@ -311,8 +387,18 @@ minutes, an estimate that was not measured.
   minutes a corner); `benches/vco_start.py` prints it as a hand run (section 4).
 - The specification's crossings were not run. The amplitude loop follows the bias leg,
   and the bias block gives 16.6 uA at its fast-MOS, hot, 1.14 V crossing (`bias_tb`),
-  so the stress must be checked there.
+  so the stress must be checked there. The 21 uA reference feed adds about 5 % of swing
+  at every point, and the crossings were not rerun with it.
 - No mismatch between the cores beyond the dummy; no Monte Carlo.
+- The dummy is matched to the drawn divider of commit 46e1bf3. A divider drawn again needs
+  `make yload` and, if the loads move, the dummy matched again. The drawn core's own
+  wiring on the dummy is not in these figures.
+- The noise bench classes the oscillator's devices by instance name and knows the
+  previous pad (XDPB, XDNB) only, so it must class the XD devices as loads before it runs
+  on this core. Its single-core deck (core A alone) has no dummy.
+- The start fit of the model (`model/fits.py`, `fit_start`) lumps 40 fF on core A and
+  30 fF on core B beside the vco subcircuit, which now holds core A's dummy. Its loads
+  must become those of section 2 before its start times are used.
 - No phase noise was simulated. By estimate the 40 kOhm bias resistors of the AC-coupled
   sections put their thermal noise on the section gates up to about 90 MHz (40 kOhm
   against about 45 fF); the noise bench must include them.
