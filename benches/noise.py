@@ -225,14 +225,28 @@ def oscillator_lines(corner, band, dual, legs=None):
                   "xqb pb nb qip qin qqp qqn on ib_quad vdd 0 quad_div"]
         lines += [f"c{node} {node} 0 {vco.C_QUAD_OUT:.3e}" for node in ("qip", "qin", "qqp", "qqn")]
     else:
-        # core A with the wire of vco.sp, no coupling and no core B
+        # core A with the wire and load dummy of vco.sp, no coupling and no core B
         lines += ["xla pa na vdd 0 coil",
                   "xa pa na vtune b0 b1 b2 b3 b4 on ib_vcoa vdd 0 vco_core",
-                  "cwpa pa 0 10f", "cwna na 0 10f"]
+                  "cwpa pa 0 10f", "cwna na 0 10f"] + core_a_dummy()
     lines += ["xsa pa na ref_s hpa hna pla on ib_sspd vdd 0 sspd",
               "xda pa na opa ona cka on ib_div vdd 0 div_cml",
               f"cka cka 0 {vco.C_TSPC:.3e}"]
     return lines
+
+
+def core_a_dummy(text=None):
+    """Core A's load dummy as vco.sp draws it, at the top level of a core-alone deck."""
+    text = (ROOT / "ip" / "vco.sp").read_text() if text is None else text
+    nodes = {"vss": "0", "ib_a": "ib_vcoa"}
+    out = []
+    for line in text.splitlines():
+        if re.match(r"^XD\w*A\s", line):
+            words = line.split(";")[0].split()
+            out.append(" ".join(nodes.get(w, w) for w in words))
+    if not out:
+        raise ValueError("vco.sp: no load dummy on core A")
+    return out
 
 
 def integrators(dual):
@@ -401,7 +415,7 @@ def oscillator_class(name):
         raise ValueError(f"oscillator_class: {name}")
     if path[0] in ("xrcp", "xrcn"):
         return "coupling"
-    if path[0] in ("xdpb", "xdnb"):
+    if path[0].startswith("xd"):
         return "loads"
     if path[0] in ("xla", "xlb"):
         return "coil"

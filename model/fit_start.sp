@@ -21,11 +21,14 @@ Iva    vdd  ib_a PULSE(0 {iflat} 2n 50p 50p 1 2)
 Ivb    vdd  ib_b PULSE(0 {iflat} 2n 50p 50p 1 2)
 XV pa na pb nb vtune b0 b1 b2 b3 b4 en ib_a ib_b vdd 0 vco
 
-*---- the loads' input capacitance a side: detector and divider, quadrature divider --
-Cla    pa   0  {c_load_a}
-Cna    na   0  {c_load_a}
-Clb    pb   0  {c_load_b}
-Cnb    nb   0  {c_load_b}
+*---- the loads a side: detector and divider, quadrature divider ---------------
+* Core A's dummy is in vco.sp; core B's divider is its capacitance and loss to vdd.
+Cla    pa   0    {c_load_a}
+Cna    na   0    {c_load_a}
+Clb    pb   0    {c_load_b}
+Cnb    nb   0    {c_load_b}
+Rlb    pb   vdd  {r_load_b}
+Rnb    nb   vdd  {r_load_b}
 Ika    na   pa PULSE(0 1u 2n 5p 5p 20p 1)
 Ikb    nb   pb PULSE(0 1u 2n 5p 5p 20p 1)
 

@@ -667,15 +667,17 @@ def start_times(t, vd, t_en=T_EN, share=0.9, tol_hz=1e6, window=2e-9, h=H_START)
             "start_df_mhz": (f_first - f_final) / 1e6, "start_final_amp_v": final}
 
 
-def fit_start(corner, run_dir, iflat, c_load_a=40e-15, c_load_b=30e-15, t_stop=START_CAP):
+def fit_start(corner, run_dir, iflat, c_load_a=38e-15, c_load_b=61e-15, r_load_b=6.0e3,
+              t_stop=START_CAP):
     """Both cores from standby (integrators at vss, no current) to en high at 2 ns, the
     flat legs iflat switching on with en, a 20 aC seed in each tank, run until START_TAIL
     after the swing first passes START_TRIP: time to 90 % of the settled amplitude and
-    to 1 MHz of the final frequency. The loads are their input capacitance."""
+    to 1 MHz of the final frequency. The loads are their first harmonic at tt a side
+    (core A's capacitance beside vco.sp's dummy, core B's capacitance and loss)."""
     vdd = corner_vdd(corner)
     values = {f"b{i}": vdd * ((START_BAND >> i) & 1) for i in range(5)}
     values.update({"vt": START_VT, "iflat": iflat * 1e-6, "c_load_a": c_load_a, "c_load_b": c_load_b,
-                   "tstep": H_START, "tstop": t_stop, "trip": vdd + START_TRIP, "tail": START_TAIL})
+                   "r_load_b": r_load_b, "tstep": H_START, "tstop": t_stop, "trip": vdd + START_TRIP, "tail": START_TAIL})
     _, folder = simulate("fit_start", corner, run_dir, values)
     w = measure.read_wrdata(folder / "start.txt")
     return start_times(w["time"], w["vda"])

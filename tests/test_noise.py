@@ -227,6 +227,24 @@ def test_unknown_device_fails():
     assert bench.oscillator_class("n.xvco.xrcp.nr1") == "coupling"
 
 
+def test_load_dummy_is_a_load():
+    assert bench.oscillator_class("n.xvco.xdmpa.nsg13_lv_nmos") == "loads"
+    assert bench.oscillator_class("r.xdrna.r1") == "loads"
+
+
+def test_core_alone_takes_core_a_dummy():
+    text = "\n".join([
+        ".subckt vco pa na pb nb vtune b0 b1 b2 b3 b4 en ib_a ib_b vdd vss",
+        "XDCPA  pa   spa   cap_cmim  w=7u  l=7u   ; a side",
+        "XDRPA  spa  ib_a  vss  rppd  w=0.5u  l=6u",
+        "XDPB   pb   vss   cap_cmim  w=2u  l=2u",
+        ".ends vco"])
+    assert bench.core_a_dummy(text) == ["XDCPA pa spa cap_cmim w=7u l=7u",
+                                        "XDRPA spa ib_vcoa 0 rppd w=0.5u l=6u"]
+    with pytest.raises(ValueError):
+        bench.core_a_dummy(text.replace("XDCPA", "XCCPA").replace("XDRPA", "XRRPA"))
+
+
 def test_bad_numbers_fail():
     with pytest.raises(ValueError):
         model.oscillator_l(1e6, -1.0)
