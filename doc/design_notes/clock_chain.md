@@ -422,3 +422,20 @@ drawn divider gave σ 0.749 ps, -2.13 / +2.37 ps before.
 - Run: `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 2` with lay
   46e1bf3's extracted netlist in build/extracted; ss and X3 from copies of quad_tb as in
   section 22.
+
+## 24 Divider's start from a balanced ring
+
+The lock bench kicks the ring with 10 fC, because from an exactly balanced start the
+earlier divider took about 10 ns to divide at ss, started only by the solver's residue.
+
+- Case: the quad deck without its kick, the divider at the sizes of section 22 driven by
+  core B: at ss lane 0 reads 4e-9 mV at 1-2 ns, grows about a hundredfold a nanosecond
+  (0.002, 0.16, 16 mV at 4, 5 and 6 ns) and divides at 7 ns with 220 mV; at tt it
+  divides at 2 ns with 252 mV.
+- Cause: the ring regenerates with a time constant near 0.22 ns at ss. The start is set by
+  the size of the first imbalance, which in a noiseless run is numerical. The latch nodes'
+  own kT/C noise (about 0.3 mV on 50 fF at 125 °C) reaches 200 mV in about 1.5 ns at that
+  rate, far inside the oscillator's own start (126-168 ns at 125 °C).
+- Fix: none needed in the circuit. The benches' kick stands for that noise.
+- Run: `benches/quad_tb.sp` at 73ab2b5 with its kick removed and lane 0 read in 1 ns
+  windows over 16 ns (`benches/spicerun.py --corner ss` and `tt`, run QST).
