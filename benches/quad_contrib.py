@@ -338,18 +338,15 @@ def jobs(quad_text, pre_text, lane_text):
         for d in devs:
             for kind in kinds(d):
                 out.append((f"quad_div {g}", "common", "quad_div", "xdiv", d, kind))
-    pre = grouped(devices(pre_text), buffer_role, {"pairs": 2, "loads": 2})
-    for inst in ("xpi", "xpq"):
-        for g, devs in pre.items():
-            for d in devs:
-                for kind in kinds(d):
-                    out.append((f"pre_buf {g}", "common", "pre_buf", inst, d, kind))
-    lane = grouped(devices(lane_text), buffer_role, {"pairs": 2, "loads": 2})
-    for inst in ("xi0", "xq0"):
-        for g, devs in lane.items():
-            for d in devs:
-                for kind in kinds(d):
-                    out.append((f"clk_buf {g}, lane 0", "lane", "clk_buf", inst, d, kind))
+    buffers = (("pre_buf", pre_text, ("xpi", "xpq"), "common", ""),
+               ("clk_buf", lane_text, ("xi0", "xq0"), "lane", ", lane 0"))
+    for cell, text, instances, section, suffix in buffers:
+        groups = grouped(devices(text), buffer_role, {"pairs": 2, "loads": 2})
+        for inst in instances:
+            for g, devs in groups.items():
+                for d in devs:
+                    for kind in kinds(d):
+                        out.append((f"{cell} {g}{suffix}", section, cell, inst, d, kind))
     return out
 
 

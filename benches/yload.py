@@ -98,19 +98,19 @@ def sensed_vco(text):
 
 def load_lines(legs):
     """The vco bench's loads, each input behind a sense source."""
+    inputs = {"xsa": ("pa_s", "na_s"), "xda": ("pa_c", "na_c"), "xqb": ("pb_q", "nb_q")}
     lines = [
         "vys_pa pa pa_s 0", "vys_na na na_s 0",
         "vyc_pa pa pa_c 0", "vyc_na na na_c 0",
         "vyq_pb pb pb_q 0", "vyq_nb nb nb_q 0",
-        "xsa pa_s na_s ref_s hpa hna pla en ib_s vdd vss sspd",
-        "xda pa_c na_c opa ona cka en ib_d vdd vss div_cml",
-        f"cka cka vss {vco.C_TSPC:g}",
-        "xqb pb_q nb_q ip_ in_ qp_ qn_ en ib_q vdd vss quad_div",
     ]
-    for leg, name in (("s", "ib_sspd"), ("d", "ib_div"), ("q", "ib_quad")):
-        lines.append(f"ii{leg} vdd ib_{leg} {legs[name]:.4e}")
-    for node in ("ip_", "in_", "qp_", "qn_"):
-        lines.append(f"c{node} {node} vss {vco.C_QUAD_OUT:g}")
+    for line in vco.loads(legs):
+        words = line.split()
+        if words[0] in inputs:
+            words[1:3] = inputs.pop(words[0])
+        lines.append(" ".join(words))
+    if inputs:
+        raise ValueError("yload: the vco bench has no load " + ", ".join(inputs))
     return lines
 
 

@@ -179,3 +179,14 @@ def test_sensed_netlist():
     assert "XDCPA  pa_yd   dpa" in out
     assert "XCWNA  na   vss" in out
     assert out.index("vydpa  pa  pa_yd  0") < out.index(".ends vco")
+
+
+def test_each_load_behind_its_sense_source(monkeypatch):
+    legs = {"ib_sspd": 10e-6, "ib_div": 12e-6, "ib_quad": 12e-6}
+    lines = yload.load_lines(legs)
+    assert "xsa pa_s na_s ref_s hpa hna pla en ib_s vdd vss sspd" in lines
+    assert "xda pa_c na_c opa ona cka en ib_d vdd vss div_cml" in lines
+    assert "xqb pb_q nb_q ip_ in_ qp_ qn_ en ib_q vdd vss quad_div" in lines
+    monkeypatch.setattr(yload.vco, "loads", lambda legs: ["xsa pa na ref_s hpa hna pla en ib_s vdd vss sspd"])
+    with pytest.raises(ValueError, match="xda"):
+        yload.load_lines(legs)
