@@ -39,7 +39,7 @@ RUN2_CYCLES = 10
 FULL_SETTLE = 120e-9     # lock-full's settle before its judged cycles
 
 # Band code preset at each corner: the band whose lock point lies nearest mid-vtune.
-PRESET = {"tt": 13, "ss": 8, "ff": 19}
+PRESET = {"tt": 13, "ss": 9, "ff": 19}
 
 #---- oscillator fit --------------------------------------------------------------
 FIT_ENDS    = (0.45, 0.75)

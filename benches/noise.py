@@ -52,10 +52,10 @@ H_SSPD      = 10e-12     # detector fit's step: its gain 1.5 % below the fit's 4
 F_TOL       = 100e6      # the tank must run within this of N f_ref
 HARMONICS   = 4          # Fourier terms of the ISF fit
 
-# The kicks run DV_KVCO/2 below the lock bench's run-2 lock points (band 13, 8, 19 at
-# tt, ss, ff: 0.658, 0.672 and 0.615 V), so that the tank runs within a few MHz of 8 GHz
-# and the chord that gives Kvco is centred on the lock.
-VTUNE = {"tt": 0.63, "ss": 0.64, "ff": 0.59}
+# The kicks run DV_KVCO/2 below the lock bench's lock points (band 13, 9, 19 at tt, ss,
+# ff: 0.550, 0.598 and 0.655 V), so that the tank runs within a few MHz of 8 GHz and the
+# chord that gives Kvco is centred on the lock.
+VTUNE = {"tt": 0.52, "ss": 0.57, "ff": 0.62}
 
 #---- bias points and device noise ----------------------------------------------------
 BIAS_POINTS = 8          # phases of one cycle at which .noise runs

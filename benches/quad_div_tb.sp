@@ -16,7 +16,7 @@ SUMLOC quad_div_tb
 * The band nearest 8 GHz at vtune 0.6 V (the lock bench's preset band), picked by the
 * corner's coil Q. The amplitude-loop integrators start at their settled value in the
 * oscillator bench with these loads, and a 25 ps kick a tank sets the swing going.
-.param band  = {coil_q < 10.5 ? 8 : (coil_q < 11.5 ? 13 : 19)}
+.param band  = {coil_q < 10.5 ? 9 : (coil_q < 11.5 ? 13 : 19)}
 .param cint  = {(coil_q < 10.5 ? 0.809 : (coil_q < 11.5 ? 0.755 : 0.696)) + 0.0028 * band}
 .param kick  = {3.7e-3 + 14e-3 * (vdd - 1.2)}
 

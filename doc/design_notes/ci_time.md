@@ -55,3 +55,18 @@ a fault that reruns six model points.
   a 16 ns settle (2.1-2.8 CPU-minutes a point).
 - Run: `signoff sim signoff/sumloc.toml model --corner C --at temp=-40,125` and
   `... stress ...` at 4c29de3.
+
+## 6 The hold fit crawled at 27 °C
+
+With the tank re-centred for the larger quadrature divider, the logic bench's hold fit at
+tt held vtune at 0.683 V (0.615 V before) and did not finish within the bench's 30
+minutes (run CI7): about 50 ps steps over the 100 µs hold, and 2.9 GB of vectors.
+
+- Cause: the off cores' varactors, gate on the tank at vdd and source and drain at vtune,
+  near 0.68 V at 27 °C held the transient's charge test to tiny steps. The same deck ran
+  in 2 minutes at 0.615 V or 0.65 V, without the oscillator, or at 125 °C.
+- Fix: the hold fit sets chgtol to 0.1 fC. On a 0.3 µs slice the iterations fell from
+  12067 to 406, and at 0.615 V the droop moved from 1.803 to 1.723 mV with every other
+  figure of the fit unchanged.
+- Run: the logic bench's fit_hold.sp of run CI7 by hand with ngspice, at 0.683, 0.65,
+  0.72 and 0.615 V, without the oscillator, and with chgtol, trtol, abstol or xmu set.

@@ -264,3 +264,16 @@ The bench leaves out the following, each checked once by hand or argued.
 - A longer reading of the kick. At ss, one and two reference periods at the lock gave
   the first eight harmonics within 0.3 dB (bench functions with a fifth period added,
   run folder).
+
+## 7 No lock point at ss after the tank was re-centred
+
+The spur bench at ss stopped in run CI7: band 8 no longer reached 8 GHz between its two
+tuning points (0.5 and 0.7 V).
+
+- Cause: the fixed MIM shrank with the divider's larger load, and band 8 at ss locks at
+  0.383 V. The lock bench's rule stepped to band 9, which locks at 0.598 V, but the spur
+  bench takes the preset band alone.
+- Fix: the preset band at ss is 9 in the lock bench's table, which the spur and noise
+  benches read, and the quad decks pick the same band. The noise bench's tuning points
+  moved to the new lock points.
+- Run: `signoff sim signoff/sumloc.toml spur --corner ss` after the change (run SPS).
