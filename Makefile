@@ -41,14 +41,15 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
 #---- test command, as CI runs it ----------------------------------------------
-# pytest and the short quad_div sign-off run beside sumloc's, and their logs are printed
-# after it. sumloc's points get a quarter more slots than cores, because the lock bench's
-# points run two simulations each and the logic bench, started last, runs eight.
+# pytest and the short quad_div sign-off run (one point at a time) beside sumloc's, and
+# their logs are printed after it. sumloc's points get a quarter more slots than cores,
+# because the lock bench's points run two simulations each and the logic bench, started
+# last, runs eight.
 SLOTS = $(shell echo $$(( $$(nproc) * 5 / 4 )))
 test: setup layout extracted
 	@mkdir -p build
 	$(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	  signoff run -j 2 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \
+	  signoff run -j 1 signoff/quad_div.toml > build/quad_div.signoff.log 2>&1 & divider=$$!; \
 	  sumloc=0; signoff run -j $(SLOTS) signoff/sumloc.toml || sumloc=$$?; \
 	  unit=0; wait $$tests || unit=$$?; \
 	  drawn=0; wait $$divider || drawn=$$?; \

@@ -132,16 +132,17 @@ vtq13n  oqn13  0  pulse(0.3 -0.3 {1n+0.5/fin-0.9p} 40p 40p {1/fin-40p+1.2p} {2/f
 .control
 set num_threads=1
 
-* 200 steps a VCO cycle. The window is 6-7 ns, where the quad bench's lane 0 has settled
-* to within 0.01 ps from the same start of the oscillator.
-tran 0.5p 7n 0 0.625p
+* 100 steps a VCO cycle, which reads err_ps within 1 fs of half the step. The window is
+* 5.5-6.5 ns, where the quad bench's lane 0 has settled to within 0.01 ps from the same
+* start of the oscillator.
+tran 0.5p 6.5n 0 1.25p
 
 *---- core B in the window -----------------------------------------------------
 let vb = v(pb) - v(nb)
-meas tran bhi max vb from=6n to=7n
-meas tran blo min vb from=6n to=7n
-meas tran tb1 when vb=0 rise=1 td=6n
-meas tran tb7 when vb=0 rise=7 td=6n
+meas tran bhi max vb from=5.5n to=6.5n
+meas tran blo min vb from=5.5n to=6.5n
+meas tran tb1 when vb=0 rise=1 td=5.5n
+meas tran tb7 when vb=0 rise=7 td=5.5n
 let core_b_amp_mv = (bhi - blo) / 2 * 1e3
 let core_b_ghz = 6 / (tb7 - tb1) * 1e-9
 print core_b_amp_mv core_b_ghz
@@ -149,10 +150,10 @@ print core_b_amp_mv core_b_ghz
 *---- divider swing, peak differential of the smaller phase --------------------
 let di = v(oip0) - v(oin0)
 let dq = v(oqp0) - v(oqn0)
-meas tran ihi max di from=6n to=7n
-meas tran ilo min di from=6n to=7n
-meas tran qhi max dq from=6n to=7n
-meas tran qlo min dq from=6n to=7n
+meas tran ihi max di from=5.5n to=6.5n
+meas tran ilo min di from=5.5n to=6.5n
+meas tran qhi max dq from=5.5n to=6.5n
+meas tran qlo min dq from=5.5n to=6.5n
 let swing_mv = (ihi - ilo) / 2 * 1e3
 let swq = (qhi - qlo) / 2 * 1e3
 if swq < swing_mv
@@ -166,13 +167,13 @@ print swing_mv
 foreach k 0 4 5 6 7 8 9 10 11 12 13
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran t1 when di=0 rise=1 td=6n
+  meas tran t1 when di=0 rise=1 td=5.5n
   meas tran t2 when dq=0 rise=1 td=$&t1
-  meas tran t3 when di=0 rise=2 td=6n
+  meas tran t3 when di=0 rise=2 td=5.5n
   meas tran t4 when dq=0 rise=1 td=$&t3
-  meas tran t5 when di=0 fall=1 td=6n
+  meas tran t5 when di=0 fall=1 td=5.5n
   meas tran t6 when dq=0 fall=1 td=$&t5
-  meas tran t7 when di=0 fall=2 td=6n
+  meas tran t7 when di=0 fall=2 td=5.5n
   meas tran t8 when dq=0 fall=1 td=$&t7
   let per$k = t3 - t1
   let perf = t7 - t5

@@ -138,15 +138,15 @@ set num_threads=1
 
 * 200 steps an output cycle. Lane 0 settles to within 0.01 ps of its 11 ns value by
 * 5.5 ns at tt and ss, as the chain's couplings and the amplitude loop settle from the
-* start, so the window is 6-7 ns.
-tran 0.5p 7n 0 1.25p
+* start, so the window is 5.5-6.5 ns.
+tran 0.5p 6.5n 0 1.25p
 
 *---- core B in the window -----------------------------------------------------
 let vb = v(pb) - v(nb)
-meas tran bhi max vb from=6n to=7n
-meas tran blo min vb from=6n to=7n
-meas tran tb1 when vb=0 rise=1 td=6n
-meas tran tb7 when vb=0 rise=7 td=6n
+meas tran bhi max vb from=5.5n to=6.5n
+meas tran blo min vb from=5.5n to=6.5n
+meas tran tb1 when vb=0 rise=1 td=5.5n
+meas tran tb7 when vb=0 rise=7 td=5.5n
 let core_b_amp_mv = (bhi - blo) / 2 * 1e3
 let core_b_ghz = 6 / (tb7 - tb1) * 1e-9
 print core_b_amp_mv core_b_ghz
@@ -156,10 +156,10 @@ let swing_mv = 1e6
 foreach k 0 1 2 3
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ihi max di from=6n to=7n
-  meas tran ilo min di from=6n to=7n
-  meas tran qhi max dq from=6n to=7n
-  meas tran qlo min dq from=6n to=7n
+  meas tran ihi max di from=5.5n to=6.5n
+  meas tran ilo min di from=5.5n to=6.5n
+  meas tran qhi max dq from=5.5n to=6.5n
+  meas tran qlo min dq from=5.5n to=6.5n
   let swi = (ihi - ilo) / 2 * 1e3
   let swq = (qhi - qlo) / 2 * 1e3
   if swi < swing_mv
@@ -177,8 +177,8 @@ print swing_mv
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let di = v(oip$k) - v(oin$k)
   let dq = v(oqp$k) - v(oqn$k)
-  meas tran ti when di=0 rise=1 td=6n
-  meas tran tn when di=0 rise=2 td=6n
+  meas tran ti when di=0 rise=1 td=5.5n
+  meas tran tn when di=0 rise=2 td=5.5n
   meas tran tq when dq=0 rise=1 td=$&ti
   let per$k = tn - ti
   let e$k = (tq - ti - per$k / 4) * 1e12
@@ -237,8 +237,8 @@ let slope_mvps = 1e12
 foreach b i0 i1 i2 i3 q0 q1 q2 q3
   let dg = v(x{$b}.gp) - v(x{$b}.gn)
   let sg = deriv(dg)
-  meas tran sr find sg when dg=0 rise=1 td=6n
-  meas tran sf find sg when dg=0 fall=1 td=6n
+  meas tran sr find sg when dg=0 rise=1 td=5.5n
+  meas tran sf find sg when dg=0 fall=1 td=5.5n
   if abs(sr) < slope_mvps
     let slope_mvps = abs(sr)
   end
@@ -251,10 +251,10 @@ print slope_mvps
 
 *---- power over the window ----------------------------------------------------
 * The bias supply feeds the whole bias block, the oscillator's and detector's legs too.
-meas tran idiv avg i(vdiv) from=6n to=7n
-meas tran ipre avg i(vpre) from=6n to=7n
-meas tran ilan avg i(vlan) from=6n to=7n
-meas tran ibia avg i(vbia) from=6n to=7n
+meas tran idiv avg i(vdiv) from=5.5n to=6.5n
+meas tran ipre avg i(vpre) from=5.5n to=6.5n
+meas tran ilan avg i(vlan) from=5.5n to=6.5n
+meas tran ibia avg i(vbia) from=5.5n to=6.5n
 let p_div_mw = -idiv * vddv * 1e3
 let p_pre_mw = -ipre * vddv * 1e3
 let p_lane_mw = -ilan * vddv * 1e3
