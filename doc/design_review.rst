@@ -14,7 +14,7 @@ Severity has three levels. *Critical* means a row of the specification is missed
 loop fails to lock or to recover, in a case inside the specification. *Major* means a
 budget or margin is missed, or a check would pass a faulty design. *Minor* means cost or
 CI time only. The F rows are planted faults rather than findings, so their severity reads
-fault. The runs (CI, LT, LI, L, G, VK, VS, QS, QX, SP, XR, FA, FL, W and the block benches) are those of the
+fault. The runs (CI, CI9, LT, LI, L, G, VK, VS, V2, QS, QX, QC, QX3, QSS, QFF, YL, SP, XR, FA, FL, W and the block benches) are those of the
 datasheet, section 6.3 (``doc/datasheet.md``), which gives each run's commit and circuit
 state. The figures of the model and logic benches come from the phase-domain model fitted
 to the schematic (the logic bench at tt, with the RTL in the loop), those of the lock bench
@@ -307,12 +307,22 @@ when a run shows it failing, and pending until the part that it waits for is bui
    * - R20
      - The quadrature row is missed because the divider's clock gate area was held to
        30 fF of core B's load.
-     - Thirty samples on the drawn divider give -2.13 / +2.37 ps at 3σ (run CI3).
+     - Thirty samples on the drawn divider give -2.13 / +2.37 ps at 3σ (run CI3). The
+       contributor table of the drawn divider puts 0.44 ps of the 0.55 ps common to the
+       lanes in the clock devices' Vt and 0.20 ps in their L (run QC).
      - critical
-     - Core B's input reopened to about 60 fF a side, the tanks' fixed capacitor reduced
-       to match, the clock gate area doubled.
-     - The quadrature change, not built yet.
-     - open (``quadrature_mismatch``)
+     - Core B's input reopened to 61 fF a side, budgeted with its loss (166 µS drawn, at
+       tt). The clock devices are 20.5 × 0.18 µm (2.03 times the gate area, L mismatch a
+       fifth as strong), the couplings 12 × 12 µm (72 % of the swing at the gates against
+       61 %), the reference 0.40 × 0.18 µm and the bias resistors 15 kΩ. The tanks' fixed
+       MIM shrinks from 60 to 48 fF, and core A carries a dummy (R25). The quad benches
+       are driven by core B itself and fed by the bias block.
+     - ``benches/quad_contrib.py`` before and after on the drawn divider (run QC): clock
+       devices 0.44 / 0.20 ps to 0.31 / 0.05 ps (Vt / L), common part 0.55 to 0.40 ps.
+       quadrature_mismatch at tt -1.606 / +1.814 ps (run CI9); at ss -1.21 / +1.53 ps
+       and at ff -1.64 / +1.78 ps (runs QSS, QFF). ``tests/test_quad_contrib.py`` and
+       ``tests/test_quad.py``.
+     - covered
    * - R21
      - The sampler's level and the helper's ramps follow I·R of the beta multiplier's leg.
      - At ss, 1.14 V, -40 °C the leg is 6.5 µA and sspd_tb finds no operating point; the
@@ -355,11 +365,19 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - pending (``temp_drift``)
    * - R25
      - Core B's reopened load is balanced in capacitance only.
-     - A loss imbalance of 0.23 mS a side already makes one core swing 10 % above the pair.
+     - A loss imbalance of 0.23 mS a side made one core swing 10 % above the pair
+       (dual_core_gain 2.33 dB at tt, run CI5).
      - major
-     - The divider's input budgeted as an admittance, core A's dummy matched in both.
-     - The quadrature change, not built yet.
-     - pending
+     - Each load's first harmonic measured on the oscillating tank (``benches/yload.py``).
+       Core A carries a copy of the divider's clock input (a MIM into an NMOS gate held
+       from its leg through rppd, a series rsil for the loss's trend over corners), and
+       core B's 9 fF pad is gone. The reference is raised 5 % to restore the swing.
+     - yload on the drawn divider (run YL): core A less core B -0.04 % / +0.09 % in C / G
+       at tt, -0.41 % / -1.18 % at ss, -0.62 % / -1.68 % at ff. dual_core_gain
+       3.06 / 2.91 / 3.06 dB at tt / ss / ff (run CI9). Swing window and stress with the new load in
+       run V2 and CI9. ``tests/test_yload.py``.
+     - covered for capacitance and for loss at tt; open for loss at ss and ff
+       (``load_dummy_loss``)
    * - R26
      - The order of work tunes the tank before it is final.
      - Drift and the acceptance window set before the divider's load and the drawn core
@@ -396,11 +414,13 @@ when a run shows it failing, and pending until the part that it waits for is bui
        with 13.7 mV of lane swing, the latches regenerating too slowly with the lower rppd
        loads and a 16 µA leg (run XR, Q1-Q4).
      - critical
-     - None kept. The drawn divider, which every bench of the product uses, divides there
-       with 161.9 mV and err_ps 0.113 ps. Latch loads of 5.8 µm divide at X3 with
-       193.7 mV but moved the mismatch bound at tt from +2.37 to +2.41 ps.
-     - ``doc/design_notes/clock_chain.md`` section 19 (four attempts).
-     - open (``crossing_x3_quad_div``)
+     - The resizing of R20: the clock devices biased lower through a 0.40 µm reference,
+       with twice the gate area and 72 % of the swing at their gates. (Before it, latch
+       loads of 5.8 µm divided at X3 with 193.7 mV but moved the mismatch bound at tt from
+       +2.37 to +2.41 ps.)
+     - quad_tb at X3 by section 19's script of ``doc/design_notes/clock_chain.md``: 203 mV
+       of lane swing on the schematic and 204 mV drawn (run QX3).
+     - covered
    * - C9
      - The detector has no operating point at the slow, cold crossing.
      - sspd_tb at X1 fails its DC operating point with the crossing's legs and with

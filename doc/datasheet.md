@@ -138,7 +138,7 @@ coupling, load dummy), `ip/div64.sp` and `ip/sumloc.sp` are levels above the lea
 | div_tspc | TSPC /2 stage, five in div64 | ≤ 0.5 mW all | 0.189 mW all (DV2) |
 | pfd | tri-state PFD of kit flip-flops | ≤ 0.2 mW | 60 µW (PF) |
 | dz_pump | dead-zone charge pump | ≤ 0.2 mW | 75 µW (PF) |
-| quad_div | CML quadrature /2 | ≤ 5 mW | 4.89 mW (QD) |
+| quad_div | CML quadrature /2 | ≤ 5 mW | 6.00 mW (CI9) |
 | pre_buf | CML pre-buffer, one a phase | ≈ 6 mW each | 5.7 mW each (QD) |
 | clk_buf | CML lane buffer, eight | ≈ 1.1 mW each | 0.97 mW each (QD) |
 
@@ -206,7 +206,7 @@ The reference path's figures are given in the following table
 
 Each core is a cross-coupled NMOS pair (48 fingers of 1 µm) whose gates are AC-coupled
 from the opposite drains (k ≈ 0.85) and biased from the amplitude loop through 3 kΩ. The
-loop mirrors the pair's current in replicas against a 100 µA reference mirrored from the
+loop mirrors the pair's current in replicas against a 105 µA reference mirrored from the
 core's bias leg and integrates the difference on node c. A tail resistor of 300 Ω with
 2 pF degenerates the mean current only, which gives the amplitude a stable point (without
 it the pair squegs). A set b4 or b3 adds 15 or 10 µA to the reference to keep the amplitude
@@ -216,7 +216,8 @@ and the gates are pulled to vss. The coil is 2.0 nH differential, two coupled ha
 (k = 0.7) with series R from coil_q, and its values are estimates.
 
 The bank has five binary cap_cmim bits, and a set bit adds capacitance, so the frequency
-falls as the code rises. A fixed 60 fF MIM centres the range. The varactor has three
+falls as the code rises. A fixed 48 fF MIM (5.6 µm square) centres the range with the
+loads below. The varactor has three
 inversion-mode sg13_lv_nmos sections (rfmode=1, source and drain on vtune) whose C-V steps
 are staggered along vtune, so that the local Kvco is flat over 0.4-0.8 V. Their sizes and
 gate biases are given in the following table (each side of each core).
@@ -227,10 +228,25 @@ gate biases are given in the following table (each side of each core).
 | upper | 2.0 × 0.2 µm, 2 fingers | 35 fF from the tank, 40 kΩ to a tap at 0.72 vdd | 0.45 V |
 | lower | 2.4 × 0.2 µm, 2 fingers | 43 fF from the tank, 40 kΩ to a tap at 0.60 vdd | 0.3 V |
 
-The taps come from a 150 kΩ ladder that is off in standby. Core A carries the detector and
-div_cml (38.3 fF a side, first harmonic on the oscillating tank) and core B quad_div
-(29.3 fF), so core B has a 9 fF cap_cmim dummy a side. The two cores then agree within
-20 kHz, and 33 Ω rppd resistors couple them.
+The taps come from a 150 kΩ ladder that is off in standby. The loads are budgeted as
+admittances, the first harmonic of each input current on the oscillating tank
+(`benches/yload.py`, run YL). Core A carries the detector buffer and div_cml (38.3 fF and
+-18 µS a side at tt) and core B the drawn quad_div (61.2 fF and +166 µS). Core A therefore
+carries a dummy that copies the divider's clock input: on each side a 7.2 µm cap_cmim
+through about 25 Ω of rsil into the gate of a 16 × 0.18 µm NMOS (source and drain on
+vss), held near threshold from core A's leg through 3.5 kΩ of rppd. The two cores' loads
+are given in the following table (a side, the band nearest 8 GHz at vtune 0.6 V).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| core A, C / G | 61.21 fF / 166.3 µS | 62.11 fF / 185.4 µS | 60.01 fF / 156.9 µS |
+| core B, C / G | 61.23 fF / 166.1 µS | 62.37 fF / 187.6 µS | 60.38 fF / 159.6 µS |
+| core A less core B | -0.04 % / +0.09 % | -0.41 % / -1.18 % | -0.62 % / -1.68 % |
+
+The loss matches within 1 % at tt only (`load_dummy_loss` in `signoff/pending`), since the
+divider's loss follows its own leg; the earlier 9 fF pad on core B left 0.23 mS a side.
+The added loss took about 4.6 % of the swing, which the reference's 5 % rise restores. The
+two cores agree within 40 kHz, and 33 Ω rppd resistors couple them.
 
 The vco bench (section 6.3, run V) measures the window comparators' trip voltages first and
 judges range and overlap at those trips at the same corner. Stress is taken over every pair
@@ -239,26 +255,27 @@ given in section 6.1. The oscillator's other figures are given in the following 
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| window trips, low / high | 0.299 / 0.899 V | 0.283 / 0.853 V | 0.315 / 0.943 V | CI3 |
-| band step | 26.0-39.7 MHz | 27.2-41.7 MHz | 24.4-39.4 MHz | V |
-| flat leg into the core | 9.97 µA | 9.67 µA | 10.35 µA | CI3 |
-| amplitude, differential peak, every band | 0.546-0.603 V | 0.360-0.464 V | 0.684-0.766 V | CI3 |
+| window trips, low / high | 0.299 / 0.899 V | 0.283 / 0.853 V | 0.315 / 0.943 V | CI9 |
+| band step | 25.9-39.7 MHz | 27.6-42.3 MHz | 24.3-37.9 MHz | V2 |
+| flat leg into the core | 9.97 µA | 9.67 µA | 10.35 µA | CI9 |
+| amplitude, differential peak, every band | 0.551-0.606 V | 0.353-0.460 V | 0.686-0.771 V | CI9 |
 | amplitude, every band, at -40 °C | 0.539-0.596 V | 0.412-0.498 V | (own corner) | VT2 |
 | amplitude, every band, at 125 °C | 0.532-0.599 V | (own corner) | 0.698-0.764 V | VT2 |
-| amplitude near 8 GHz, the model's fit | 0.580 V | 0.432 V | 0.707 V | CI3 |
+| amplitude near 8 GHz, the model's fit | 0.585 V | 0.429 V | 0.707 V | CI9 |
 | bands whose window range meets 7.904-8.096 GHz | 9-17 | 4-11 | 15-24 | VK |
 | chord Kvco over vtune 0.4-0.8 V | 174.5-191.9 MHz/V | 169.8-186.5 MHz/V | 178.0-195.9 MHz/V | VK |
 | largest local Kvco deviation from the chord | 5.1 % | 9.0 % | 7.5 % | VK |
-| start from standby, 90 % amplitude | 133 ns | 167 ns | 104 ns | VS |
-| start from standby, within 1 MHz | 166 ns | 206 ns | 128 ns | VS |
-| peak stress during the wake | 1.485 V | 1.355 V | 1.605 V | VS |
+| start from standby, 90 % amplitude | 136 ns | 169 ns | 107 ns | V2 |
+| start from standby, within 1 MHz (earlier loads) | 166 ns | 206 ns | 128 ns | VS |
+| peak stress during the wake | 1.488 V | 1.356 V | 1.607 V | V2 |
 
 The bank is monotonic at every corner. The amplitude loops take the flat legs, so the
-amplitude holds over temperature within about 0.05 V at every corner (runs VT2 and CI3,
-whose stress bench reads 0.591 / 0.594 V at tt, 0.468 / 0.464 V at ss and 0.747 / 0.753 V
-at ff, at -40 / 125 °C). Over process it spreads by the tank's loss and the coil's Q: ff
-sits 11 mV under the stress limit, and ss stays under the 0.52 V that quad_div and the
-detector were sized for, because its integrator runs out of headroom above about 0.5 V
+amplitude holds over temperature within about 0.05 V at every corner (runs VT2 and CI9,
+whose stress bench reads 0.596 / 0.592 V at tt, 0.474 / 0.450 V at ss and 0.739 / 0.746 V
+at ff in band 8, at -40 / 125 °C). Over process it spreads by the tank's loss and the
+coil's Q: ff sits 5.7 mV under the stress limit, and ss stays under the 0.52 V that the
+detector was sized for (the resized quad_div divides from 0.40 V), because its integrator
+runs out of headroom above about 0.5 V
 (`swing_window` in `signoff/pending`, `doc/design_notes/bias.md`). The wake peaks at its steady stress at every corner. Transients at the benches'
 2.5 ps step read the frequency about 0.13 % (10 MHz) low against 0.5 ps, an error common to
 neighbouring bands, so it cancels in the overlap. `doc/plots/vco_tuning_tt.png` shows the
@@ -434,8 +451,12 @@ change. Its effect on the held voltage was not run through the hold bench.
 
 ### 4.7 Clock distribution
 
-quad_div is two tail-less CML latches in a ring, clocked by core B through 75 fF couplings
-and biased at a 0.18 µm reference diode's Vgs. The master gives I and the slave Q. Each
+quad_div is two tail-less CML latches in a ring, clocked by core B through 220 fF
+couplings (12 µm square, 72 % of the swing at the gates) and biased through 15 kΩ at a
+0.40 × 0.18 µm reference diode's Vgs. Its four clock devices are 20.5 × 0.18 µm, twice
+the gate area that the earlier 30 fF input allowed, at a length where their L mismatch
+moves the spacing a fifth as much as at 0.13 µm. Its input is 61 fF and 166 µS a side on
+core B (drawn, at tt). The master gives I and the slave Q. Each
 latch drives a CML output buffer, which keeps the route and the pre_buf input off the
 latches. Every stage after the divider is AC-coupled, so that no stage's DC offset turns
 into time. Each pre_buf (4.5 mA tail) takes its input through 300 fF MIM capacitors, with
@@ -447,25 +468,27 @@ from a replica of its own output level. Each lane output therefore has a 2.5 kΩ
 about vdd - 0.16 V. When en_clk is low, every mirror gate is grounded and only leakage
 flows.
 
-The chain's figures are given in the following table. The schematic figures are from run
-QS, the drawn divider's from run CI, both driven with core B's amplitude at the corner
-(0.585, 0.52 and 0.665 V differential peak) through the tank's impedance at 8 GHz. The
-spacing error err_ps, the signed largest of the four lanes' time from I's rising crossing
-to Q's less a quarter period, is the quadrature row of section 6.1.
+The chain's figures are given in the following table, from run CI9 with the drawn divider.
+The quad bench drives it from core B of the dual-core oscillator at vtune 0.6 V on the
+band nearest 8 GHz (13, 8 and 19 at tt, ss and ff, started at its settled amplitude-loop
+bias) and feeds every block from the bias block, and judges 6-7 ns after the start, when
+lane 0 is within 0.01 ps of its 11 ns value (run QB). The spacing error err_ps, the signed
+largest of the four lanes' time from I's rising crossing to Q's less a quarter of that
+lane's own period, is the quadrature row of section 6.1.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| err_ps, no mismatch (schematic) | 0.007 ps | -0.006 ps | 0.001 ps |
-| err_ps, no mismatch (drawn divider, judged at 3-4 ns) | 0.139 ps | 0.066 ps | 0.104 ps |
-| smallest lane swing, peak differential | 242 mV | 177 mV | 248 mV |
-| slope at the lane buffer gates | 8.03 mV/ps | 5.42 mV/ps | 8.76 mV/ps |
-| quad_div input capacitance a side (schematic / drawn) | 30.4 / 32.3 fF | 30.7 / 32.7 fF | 29.7 / 31.5 fF |
-| quad_div / both pre_buf / eight clk_buf | 5.72 / 11.86 / 9.85 mW | | |
-| chain with its eleven 10 µA legs | 27.56 mW | 23.1 mW | 31.6 mW |
-| standby | 0.72 µW | 9.0 µW | 0.09 µW |
+| core B, differential peak and frequency | 571 mV, 8.016 GHz | 427 mV, 8.008 GHz | 715 mV, 7.995 GHz |
+| err_ps, no mismatch | 0.002 ps | 0.019 ps | -0.005 ps |
+| smallest lane swing, peak differential | 244 mV | 218 mV | 231 mV |
+| slope at the lane buffer gates | 8.06 mV/ps | 6.13 mV/ps | 8.50 mV/ps |
+| quad_div input a side, first harmonic (drawn, run YL) | 61.2 fF, 166 µS | 62.4 fF, 188 µS | 60.4 fF, 160 µS |
+| quad_div / both pre_buf / eight clk_buf | 6.00 / 12.00 / 9.96 mW | 5.00 / 10.22 / 10.34 mW | 7.13 / 13.24 / 10.45 mW |
+| chain with the whole bias block | 28.21 mW | 25.83 mW | 31.06 mW |
+| standby | 0.74 µW | 9.2 µW | 0.09 µW |
 
-Away from 8 GHz the chain holds its spacing, as the following table from run QF shows
-(schematic).
+Away from 8 GHz the chain held its spacing before the divider was resized, as the
+following table from run QF shows (schematic, fixed drive).
 
 | input | err_ps, tt | slope, tt | err_ps, ss | slope, ss |
 |---|---|---|---|---|
@@ -482,18 +505,22 @@ row judges the samples at tt.
 | AC-coupled, schematic divider | ss | -0.049 ps | 0.529 ps | -1.64 / +1.54 ps | QS |
 | AC-coupled, drawn divider, finger by finger | tt | 0.188 ps | 0.774 ps | -2.14 / +2.51 ps | QX |
 | AC-coupled, drawn divider, fingers merged | tt | 0.12 ps | 0.749 ps | -2.13 / +2.37 ps | CI |
+| resized divider, drawn, driven by core B | tt | 0.104 ps | 0.570 ps | -1.606 / +1.814 ps | CI9 |
+| resized divider, drawn, driven by core B | ss | 0.159 ps | 0.456 ps | -1.21 / +1.53 ps | QSS |
+| resized divider, drawn, driven by core B | ff | 0.070 ps | 0.569 ps | -1.64 / +1.78 ps | QFF |
 
 AC coupling removed the offsets of quad_div's output buffers and of pre_buf, which had
-given most of the first cut's spread. What is left is common to the four lanes (0.52 ps of
-the 0.65 ps at tt) and comes from quad_div's four clock devices. Their Vt and length
-mismatch turn the clock's duty cycle into spacing at the tank's slope, and their gate area
-is tied to the 30 fF that core B can carry. The drawn divider adds about 13 fF of wiring at
-each clock gate, which lowers the clock swing there, and its current follows the small
-clock reference (3.5 to 5.9 mA over the samples). The row is missed on the drawn divider and
-stands in `signoff/pending`. The slope at the lane buffer gates is below the plan's
-10 mV/ps (`lane_slope`), because pre_buf runs nearly linear into about 300 fF a side.
-quad_div takes 5.7 mW at tt, above the plan's 5 mW, since its narrower clock reference
-lets the latches divide at ss from core B's own amplitude.
+given most of the first cut's spread. What was left was common to the four lanes and came
+from quad_div's four clock devices, whose gate area was tied to the 30 fF that core B could
+carry. `benches/quad_contrib.py` moves one device at a time by its σ from the kit's
+mismatch libraries and gives each group's share of err_ps. On the drawn divider at tt
+(run QC) the clock devices' Vt and L gave 0.44 and 0.20 ps of the 0.55 ps common to the
+lanes before the resizing, and give 0.31 and 0.05 ps of 0.40 ps after it. The largest
+shares outside quad_div are now pre_buf's L (0.16 ps) and each clk_buf pair's Vt
+(0.14 ps). The samples of the quad bench carry the bias legs' and both cores' mismatch
+too. The slope at the lane buffer gates stays below the plan's 10 mV/ps (`lane_slope`),
+because pre_buf runs nearly linear into about 300 fF a side, and quad_div takes more than
+the plan's 5 mW at tt (`quad_div_power`).
 
 ### 4.8 Logic
 
@@ -537,21 +564,26 @@ vss shields, and each I track is the mirror image of its Q track. Magic writes r
 its EXTBlock layer, so `layout/extblock.py` adds it to the GDS. The drawing is shown in
 `doc/plots/quad_div_layout.png`, and its design notes are in `doc/design_notes/layout.md`.
 
-The drawn divider's checks and figures are given in the following table (run QL2, driven
-with core B's own amplitude at the corner through the tank's impedance as the quad bench
-is; run QL drove 0.375 V a side through 140 Ω). DRC is the kit's KLayout deck, LVS is netgen's, and the
-extraction is capacitance only. quad_div_skew is the I/Q spacing error at the divider's own
-outputs, each loaded by a pre_buf, from the 8 GHz tank-like source.
+The drawn divider's checks and figures are given in the following table (run QL3, the
+divider driven by core B of the oscillator and fed by the bias block as in the quad bench).
+DRC is the kit's KLayout deck, LVS is netgen's, and the extraction is capacitance only.
+quad_div_skew is the I/Q spacing error at the divider's own outputs, each loaded by a
+pre_buf.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | DRC errors | 0 | | |
 | LVS | match | | |
-| area, bounding box | 3974 µm² | | |
-| wiring: clock inputs / clock gates / outputs / ring nodes | 2.5 / 12.8-13.3 / 5.5 / 22.4-24.4 fF | | |
-| quad_div_skew, extracted | 0.090 ps | 0.128 ps | 0.080 ps |
-| quad_div_skew, schematic (0.375 V through 140 Ω, run QL) | -0.058 ps | -0.066 ps | -0.039 ps |
-| output swing, extracted | 347 mV | 218 mV | 371 mV |
+| area, bounding box | 4518 µm² | | |
+| wiring: clock inputs / clock gates / ring nodes | 3.9 / 13.8-14.0 / 22.4-24.5 fF | | |
+| quad_div_skew, extracted | 0.082 ps | 0.069 ps | 0.039 ps |
+| output swing, extracted | 367 mV | 271 mV | 386 mV |
+| core B, differential peak | 565 mV | 425 mV | 707 mV |
+
+The larger couplings stand 5 µm apart, each top plate rising under its own clock device's
+gate, so ckp and ckn run riser to riser. The 28 µm bias resistors stand at the centre line
+from the clock channel to the loads. The ring channel carries the I tracks in its middle
+and the Q tracks outside, which evens the two phases' wiring (46.8 and 46.9 fF).
 
 The sumloc configuration simulates the extracted divider in place of its schematic in every
 bench that holds it (vco, lock, standby, model, logic, spur and quad). Magic extracts each
@@ -563,9 +595,13 @@ oscillator decks about a third more time, and its input read 36.0 fF a side agai
 schematic's 30.4 fF at tt (run QX), which moved the oscillator about 25 MHz down. With the
 fingers merged, as the kit's multi-finger model has them, band 13 at tt runs 7.962 and
 8.017 GHz at 0.45 and 0.75 V against 7.943 and 7.998 GHz finger by finger, and the lock
-bench's preset bands (13, 8 and 19 at tt, ss and ff) lock at 0.657, 0.674 and 0.612 V. A planted layout slip (`tests/faults/ckp_track_as_rail.patch`,
-the ckp track drawn 1.0 µm wide across the clock channel) passes DRC and LVS and is caught
-by quad_div_skew at tt and ff (-0.717 and -1.092 ps, run QL2).
+bench's preset bands (13, 8 and 19 at tt, ss and ff) lock at 0.657, 0.674 and 0.612 V (before the resizing). Two planted layout
+slips pass DRC and LVS. The mi_p ring track drawn 1.0 µm wide across the ring channel
+(`tests/faults/mi_p_track_as_rail.patch`) is caught by quad_div_skew at tt and ff (-0.927
+and -0.933 ps, run QL3). The ckp clock track drawn 1.0 µm wide across the clock channel
+(`tests/faults/ckp_track_as_rail.patch`), which the earlier bench caught through its
+276 Ω source a side, moves quad_div_skew only to -0.137 / 0.063 / -0.255 ps when core B
+itself drives the divider, and stands as a listed miss in `signoff/pending`.
 
 ### 4.10 Reference spur
 
@@ -730,7 +766,7 @@ The following table gives each row of the specification with its limit, its figu
 corner, its kind and its run (section 6.3). Kind is schematic, extracted, model (fitted to
 the blocks at the same point), RTL in Icarus, estimate, or run 1 (the two-run lock form's
 settling run, with a behavioural oscillator and dividers fitted at the corner and every
-other loop block as transistors). Run 2 is the whole IP started in lock. In run CI5
+other loop block as transistors). Run 2 is the whole IP started in lock. In run CI9
 quad_div is its extracted layout (capacitance only, fingers merged) in every bench that
 holds it, and every other block is its schematic. The rows marked at -40 / 125 °C keep
 each corner's process, supply and passives. A row marked pending stands in
@@ -738,38 +774,37 @@ each corner's process, supply and passives. A row marked pending stands in
 
 | row | limit | tt | ss | ff | kind | run | status |
 |---|---|---|---|---|---|---|---|
-| vco_range_low | ≤ 7.85 GHz | 7.4181 | 7.2245 | 7.6254 | schematic | CI5 | met |
-| CI6 | `bash .ci/run` as run CI5 at 88f9a43 (the same circuits, benches and model, with the docs and a test docstring): green, 17.8 minutes and 119.7 CPU-minutes, pytest 599 passed, every figure equal to run CI5's | 88f9a43 |
-| vco_range_high | ≥ 8.15 GHz | 8.5060 | 8.3481 | 8.6715 | schematic | CI5 | met |
-| vco_band_overlap | ≥ 1 MHz | 62.22 | 51.88 | 73.45 | schematic | CI5 | met |
-| vco_stress | ≤ 1.65 V | 1.4977 | 1.3686 | 1.6388 | schematic | CI5 | met |
-| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4913 / 1.4941 | 1.3708 / 1.3685 | 1.6292 / 1.6339 | schematic | CI5 | met |
-| divider_range | ≥ 0 GHz | ≥ 1.519 | ≥ 0.939 | ≥ 1.492 | schematic | CI5 | met |
-| lock_tt_phase | ≤ 10 ps, tt | 4.813 | | | run 1 | CI5 | met |
-| lock_tt_count | 0 slips, tt | 0 | | | run 1 | CI5 | met |
-| lock_phase | ≤ 10 ps | 4.813 | 5.348 | 4.791 | run 1 | CI5 | met |
-| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI5 | met |
-| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI5 | met |
-| model_agreement | ≤ 20 % | 3.39 | 11.11 | 1.07 | model against run 2 | CI5 | met |
-| power | ≤ 50 mW, tt | 33.293 | | | run 2 | CI5 | met |
-| standby_power | ≤ 100 µW, tt | 59.99 | | | schematic | CI5 | met |
-| cold_lock | ≤ 50 µs | 19.31-19.76 | 19.48-22.02 | 18.95-19.95 | model | CI5 | met |
-| loop_bandwidth | 3.25-6.75 MHz | 4.77-5.08 | 3.84-4.66 | 4.46-5.35 | model | CI5 | met |
-| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.19-5.53 / 4.18-4.36 | 5.71-6.54 / 3.84-4.26 | 4.27-5.21 / 3.52-5.54 | model | CI5 | met |
-| relock | ≤ 2 µs at 125 °C, worst of 8 wakes | 0.601 | 0.581 | 0.677 | model | CI5 | met |
+| vco_range_low | ≤ 7.85 GHz | 7.4342 | 7.2585 | 7.6200 | schematic | CI9 | met |
+| vco_range_high | ≥ 8.15 GHz | 8.5302 | 8.4006 | 8.6628 | schematic | CI9 | met |
+| vco_band_overlap | ≥ 1 MHz | 62.44 | 53.31 | 73.28 | schematic | CI9 | met |
+| vco_stress | ≤ 1.65 V | 1.5010 | 1.3674 | 1.6443 | schematic | CI9 | met |
+| vco_stress_temp | ≤ 1.65 V at -40 / 125 °C | 1.4958 / 1.4939 | 1.3750 / 1.3694 | 1.6340 / 1.6320 | schematic | CI9 | met |
+| divider_range | ≥ 0 GHz | ≥ 1.514 | ≥ 0.931 | ≥ 1.494 | schematic | CI9 | met |
+| lock_tt_phase | ≤ 10 ps, tt | 4.513 |  |  | run 1 | CI9 | met |
+| lock_tt_count | 0 slips, tt | 0 |  |  | run 1 | CI9 | met |
+| lock_phase | ≤ 10 ps | 4.513 | 5.132 | 4.173 | run 1 | CI9 | met |
+| lock_count | 0 slips | 0 | 0 | 0 | run 1 | CI9 | met |
+| lock_sign | 0 | 0 | 0 | 0 | run 2 | CI9 | met |
+| model_agreement | ≤ 20 % | 1.96 | 5.66 | 5.55 | model against run 2 | CI9 | met |
+| power | ≤ 50 mW, tt | 33.682 |  |  | run 2 | CI9 | met |
+| standby_power | ≤ 100 µW, tt | 60.01 |  |  | schematic | CI9 | met |
+| cold_lock | ≤ 50 µs | 19.51-24.42 | 19.59-21.49 | 19.27-19.93 | model | CI9 | met |
+| loop_bandwidth | 3.25-6.75 MHz | 4.86-5.18 | 3.82-4.72 | 4.70-5.44 | model | CI9 | met |
+| loop_bandwidth_temp | 3.25-6.75 MHz at -40 / 125 °C | 5.10-5.55 / 4.54-4.82 | 5.33-6.55 / 3.72-4.15 | 3.90-5.44 / 3.93-4.89 | model | CI9 | met |
+| relock | ≤ 2 µs at 125 °C, worst of 8 wakes | 0.457 | 0.449 | 0.553 | model | CI9 | met |
 | temp_drift | ≥ 0 mV | | | | | | pending, not built |
-| jitter | ≤ 1.5 ps rms | 0.115 | 0.143 | 0.108 | estimate | CI5 | met |
-| dual_core_gain | ≥ 2.5 dB, stretch | 2.33 | 2.46 | 2.22 | estimate | CI5 | unmet, stretch, gates nothing |
-| reference_spur | ≤ -40 dBc | -63.78 | -58.50 | -69.38 | estimate | CI5 | met |
-| quadrature | ±2 ps | 0.139 | 0.066 | 0.104 | schematic | CI5 | met |
-| quadrature_mismatch | ±2 ps at 3σ | -2.128 / +2.368 | | | schematic | CI5 | unmet, pending |
-| logic_bench | 0 failures, tt | 0 | | | model | CI5 | met |
-| logic_checks | ≥ 10, tt | 97 | | | model | CI5 | met |
-| logic_reset | 0 unknown, tt | 0 | | | RTL in Icarus | CI5 | met |
-| flow_setup | slack ≥ 0 ns | 1.560 (slow) | | | routed and extracted logic | CI5 | met |
-| flow_hold | slack ≥ 0 ns | 0.096 (fast) | | | routed and extracted logic | CI5 | met |
-| flow_routing | 0 violations | 0 | | | routed logic | CI5 | met |
-| quad_div_skew | ±0.5 ps | 0.090 | 0.128 | 0.080 | extracted | RQ | met |
+| jitter | ≤ 1.5 ps rms | 0.115 | 0.147 | 0.107 | estimate | CI9 | met |
+| dual_core_gain | ≥ 2.5 dB, stretch | 3.06 | 2.91 | 3.06 | estimate | CI9 | met, stretch, gates nothing |
+| reference_spur | ≤ -40 dBc | -63.89 | -58.58 | -69.91 | estimate | CI9 | met |
+| quadrature | ±2 ps | 0.002 | 0.019 | -0.005 | extracted quad_div | CI9 | met |
+| quadrature_mismatch | ±2 ps at 3σ | -1.606 / +1.814 |  |  | extracted quad_div | CI9 | met |
+| logic_bench | 0 failures, tt | 0 |  |  | model | CI9 | met |
+| logic_checks | ≥ 10, tt | 97 |  |  | model | CI9 | met |
+| logic_reset | 0 unknown, tt | 0 |  |  | RTL in Icarus | CI9 | met |
+| flow_setup | slack ≥ 0 ns | 1.560 (slow) |  |  | routed and extracted logic | CI9 | met |
+| flow_hold | slack ≥ 0 ns | 0.096 (fast) |  |  | routed and extracted logic | CI9 | met |
+| flow_routing | 0 violations | 0 |  |  | routed logic | CI9 | met |
+| quad_div_skew | ±0.5 ps | 0.088 | 0.072 | 0.043 | extracted | CI9 | met |
 | vco_core_range | ≥ 0 MHz | | | | | | pending, core not drawn |
 
 The units are those of the limit. cold_lock and both bandwidth rows span the references
@@ -782,11 +817,12 @@ reaches; at an at-point it is read at every band that the calibration's rule can
 the fitted tank, where a count window may read either way, and the row takes the one
 farthest from 5 MHz. divider_range figures marked ≥ are lower bounds, since the chirp
 ended without a miscount. Run 1 judges the last 20 of 26 reference cycles, and run 2 runs
-10. In run 2 the lock points were band 13 at 0.656 V, band 8 at 0.644 V and band 19 at
-0.622 V at tt, ss and ff (Kvco 183.6, 185.0 and 189.9 MHz/V). The model that agree_pct
+10. The lock points were band 13 at 0.550 V, band 9 at 0.598 V and band 19 at 0.655 V at
+tt, ss and ff (Kvco 178.7, 180.5 and 187.7 MHz/V). The model that agree_pct
 compares is built from the lock bench's own fits of the oscillator with the IP's loads,
 the detector and pump, and the filter. The quadrature samples give err_ps a mean of
-0.12 ps and a σ of 0.749 ps. The reference spur is the larger of the sampler's kick and
+0.104 ps and a σ of 0.570 ps. The cold lock at 253 MHz and tt (24.42 µs, band 10) is
+about 5 µs longer than the others; its cause was not looked into. The reference spur is the larger of the sampler's kick and
 the vtune ripple at the 8 GHz tank. The jitter and the dual-core gain are the noise
 budget's estimates of section 4.11, and the flow's slack is the worst of its slow and
 fast corners with a 5 % derate (section 4.8).
@@ -804,35 +840,39 @@ files, and `doc/plots/model_lock_tt.png` a cold lock at 250 MHz and tt in the mo
 
 ### 6.2 Bench time
 
-Run CI5, the whole of `.ci/run` on a clean clone on a quiet 8-core machine, took 18.13
-minutes and 122.1 CPU-minutes (user and system time, `/usr/bin/time -v`), within the 30
-minutes and 200 CPU-minutes that CI aims at: sumloc's spec check 13.4 minutes on ten
-slots and its three faults 4.5 minutes after it, with pytest (599 passed) and quad_div's
-sign-off beside them and vco_core's after. The time of each bench point inside it is
-given in the following table, in minutes of wall time with the machine shared by every
-point, and in parentheses the CPU-minutes that the benches count themselves where they
-print them. The lock, vco, model and noise benches run two simulations side by side, the
-stress bench four bands two at a time, the logic bench eight, every other bench one.
+Run CI9, the whole of `.ci/run` on a clean clone on a quiet 8-core machine, took 26.5
+minutes and 185.8 CPU-minutes (user and system time, `/usr/bin/time -v`), within the 30
+minutes and 200 CPU-minutes that CI aims at: sumloc's spec check 20.9 minutes on ten
+slots and its three faults 5.2 minutes after it, with pytest (642 passed) and quad_div's
+sign-off (one point at a time) beside them and vco_core's after. The time of each bench
+point inside it is given in the following table, in minutes of wall time with the machine
+shared by every point, and in parentheses the CPU-minutes that the benches count
+themselves where they print them. The lock, vco, model and noise benches run two
+simulations side by side, the stress bench four bands two at a time, the logic bench
+eight, every other bench one.
 
 | bench | tt | ss | ff | -40 °C of tt / ss / ff | 125 °C of tt / ss / ff |
 |---|---|---|---|---|---|
-| lock (fits on two cores, run 1, run 2) | 12.9 (7.7, 5.4, 8.2) | 12.6 (7.4, 5.8, 8.2) | 13.3 (8.0, 5.4, 8.6) | | |
-| vco | 3.7 | 3.7 | 4.0 | | |
-| model | 3.8 (2.8) | 3.7 (2.9) | 3.6 (2.8) | 2.0 / 2.1 / 1.9 (1.2 / 1.4 / 1.4) | 6.6 / 6.2 / 5.9 (4.3 / 4.3 / 4.3) |
-| stress | | | | 1.5 / 1.9 / 2.1 (1.5 / 1.7 / 1.9) | 1.9 / 2.0 / 1.7 (1.7 / 1.8 / 1.7) |
-| noise | 1.6 (1.5) | 1.6 (1.4) | 1.4 (1.4) | | |
-| spur | 2.2 | 2.1 | 2.4 | | |
+| lock (fits on two cores, run 1, run 2) | 17.5 (10.6, 7.6, 11.0) | 16.9 (10.0, 8.1, 10.6) | 17.9 (11.9, 7.7, 10.9) | | |
+| vco | 5.4 | 5.4 | 5.9 | | |
+| model | 5.4 (4.1) | 5.6 (4.1) | 5.2 (3.9) | 3.0 / 3.7 / 2.8 (1.8 / 2.4 / 2.0) | 9.4 / 8.6 / 8.3 (5.9 / 6.0 / 5.8) |
+| stress | | | | 2.4 / 2.2 / 2.2 (2.1 / 1.9 / 1.9) | 2.2 / 2.1 / 1.8 (2.0 / 1.8 / 1.7) |
+| noise | 2.0 (1.5) | 2.0 (1.5) | 1.9 (1.5) | | |
+| spur | 2.4 | 2.1 | 2.6 | | |
 
-The flow bench counted 4.5 CPU-minutes, and the standby, logic and quad benches print no
-time of their own. An at-point of the model bench at -40 °C fits only the bias,
-oscillator, detector and filter, and one at 125 °C adds the start, helper and hold fits
-for the relock. The relock over eight wakes added about 1.3 CPU-minutes to each 125 °C
-point against run CI3's single wake. The earlier
-clean-clone runs took 26.8 minutes and 201 CPU-minutes (run CI at b1539f0) and 44.8
-minutes and 283 CPU-minutes (run CI2 at 52e33f6, under load from other work). The cuts
-of `doc/design_notes/ci_time.md` and a quiet machine made the difference; the new rows
-added about 20 CPU-minutes (three model points at -40 °C, six stress points, and six
-model points rerun by the pump fault in place of three).
+The flow, standby, logic and quad benches print no time of their own. The quad bench now
+runs the dual-core oscillator and the bias block with the chain, about 50-60 CPU-seconds
+a point against 15 before, over 33 points and the quadrature fault's three, and quad_div's
+bench does the same at 9 points. The benches' own CPU figures above are 13-45 % over run
+CI5's for the same work, because more simulations share the cores (a load average of 12
+to 17 was read during the run).
+Run CI8 of the same circuits, with the quad benches judged at 6-7 ns, quad_div's at a
+0.625 ps step and its sign-off two points at a time, took 33.2 minutes and 234.5
+CPU-minutes, over the budget; judging at 5.5-6.5 ns, a 1.25 ps step for quad_div's bench
+(err_ps within 1 fs of the finer step, run ACC) and one quad_div point at a time brought
+it back. The earlier clean-clone runs took 18.13 minutes and 122.1 CPU-minutes (run CI5),
+26.8 minutes and 201 CPU-minutes (run CI at b1539f0) and 44.8 minutes and 283
+CPU-minutes (run CI2 at 52e33f6, under load from other work).
 
 ### 6.3 Runs
 
@@ -847,6 +887,7 @@ circuit column gives the design state of each run.
 | MP2 | `make model` (the model bench at tt with `--plot`, outside signoff, schematic quad_div): cold lock 19.760 / 19.066 / 19.309 µs, crossover 4.706-4.982 MHz | 5b13a74 (the circuits of 0015708), flat reference |
 | CI4 | `bash .ci/run` as run CI3 at 3a6d396 (the same circuits and benches, with the shared cpu_minutes and the docs): green, 17.6 minutes and 122.9 CPU-minutes, pytest 527 passed, every figure equal to run CI3's | 3a6d396 |
 | CI5 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 18.13 minutes and 122.1 CPU-minutes: pytest 599 passed, SIGNOFF OPEN on sumloc (27 of 29 rows met, temp_drift and quadrature_mismatch pending, faults 3 of 3 caught), SIGNOFF PASS on quad_div, SIGNOFF OPEN on vco_core | aa6e618, pump gated by hold, model follower with its limits, relock over eight wakes |
+| CI6 | `bash .ci/run` as run CI5 at 88f9a43 (the same circuits, benches and model, with the docs and a test docstring): green, 17.8 minutes and 119.7 CPU-minutes, pytest 599 passed, every figure equal to run CI5's | 88f9a43 |
 | CR, CR2 | `bash .ci/run` on clean clones before CI3, both red: the lock bench at ss stopped on a singular-matrix warning inside gmin stepping (CR), and the vco bench at ss read a half-written `.spiceinit` (CR2); every other row as in CI3 | 42258d1, 57d117d |
 | BT2 | `python3 benches/spicerun.py benches/bias_tb.sp --corner C` (the deck steps the temperature) | 43106d2, flat reference |
 | VT2 | `signoff sim signoff/sumloc.toml vco --corner C [--at temp=T]` at every corner and at -40 and 125 °C | 43106d2 and 53885c2, flat reference |
@@ -898,21 +939,38 @@ circuit column gives the design state of each run.
 | NP | `python3 benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png` on run NT's header and netlist | c4220b8, drawn divider |
 | XR | `make crossings`, two simulations at a time, 52.1 minutes | 365ddb6, schematic divider |
 | FA | `signoff sim -j 1 signoff/sumloc.toml BENCH --corner C` on a copy with each fault's patch applied, and `make rtl-tb` on clean and patched copies | efc113a |
+| QB | `signoff sim signoff/sumloc.toml quad --corner tt,ss,ff --samples 0 -j 2` and `signoff sim signoff/quad_div.toml quad_div --corner tt,ss,ff -j 2` before and after the quad benches took core B and the bias block, quad at tt with 30 samples after, and lane 0 read every 0.5 ns over 12 ns at tt and ss | 4dadd7c and 5c67fa8, drawn divider before its resizing |
+| QC | `python3 benches/quad_contrib.py --corner tt`, with `--divider build/extracted/quad_div_merged.spice` on the drawn divider before and after the resizing, and without it on the schematic after | 4dadd7c; 8d0e289 with layout 46e1bf3 |
+| QX3 | quad_tb at crossing X3 with core B's amplitude (0.7357 V) and the crossing's legs, by section 19's script of the clock chain's notes, schematic and drawn | 8d0e289, layout 46e1bf3 |
+| QZ | `signoff sim signoff/sumloc.toml quad --corner tt --samples 30 -j 3`, the resized divider drawn, before the oscillator's dummy and re-centring: σ 0.548 ps, -1.68 / +1.60 ps | d3bc3a6 with quad_div of 8d0e289, layout 46e1bf3 |
+| QSS, QFF | `signoff sim signoff/sumloc.toml quad --corner ss --samples 30 -j 2` (band 9), and the same at ff (band 19) | fd4672e (ss), 73ab2b5 (ff, whose quad deck and circuits are those of fd4672e) |
+| SPS | `signoff sim signoff/sumloc.toml spur --corner ss` with the preset band 9: -58.58 dBc | fd4672e |
+| QST | quad_tb without its kick, lane 0 in 1 ns windows over 16 ns (`benches/spicerun.py --corner ss`, and tt) | 73ab2b5 |
+| QL3 | `signoff run -j 2 signoff/quad_div.toml` (DRC, LVS, extraction, quad_div_skew, both layout faults): SIGNOFF FAIL on the fault ckp_track_as_rail before it was listed in `signoff/pending` | 73ab2b5 |
+| YL | `make yload` (`benches/yload.py` at tt, ss and ff on the band nearest 8 GHz at vtune 0.6 V, drawn divider), and bands 0 and 31 at tt | 86efa40, layout 46e1bf3 |
+| V2 | `signoff sim signoff/sumloc.toml vco --corner tt,ss,ff -j 1`, `stress --corner C --at temp=-40,125` at each corner, and `benches/vco_start.py --corner C --band 11` | 86efa40, drawn divider |
+| FA3 | `make rtl-tb` on a copy with `tests/faults/drift_restarted.patch` applied | 650fa0a |
+| ACC | quad_tb judged at 5.5-6.5 ns against 6-7 ns (err_ps -0.0080 against -0.0073 ps) and quad_div_tb at a 1.25 ps step against 0.625 ps (0.0488 / 0.0548 against 0.0480 / 0.0550 ps at tt / ss), `benches/spicerun.py`, schematic divider | fd4672e |
+| CI7 | `bash .ci/run` on a clean clone: red, 35.5 minutes. The logic bench's hold fit did not finish in 30 minutes at 27 °C, the spur bench found no lock point at ss on band 8, and the quadrature fault's patch did not apply to the resized divider; every other row met | e00791b |
+| CI8 | `bash .ci/run` on a clean clone with an empty HOME, quiet 8-core machine: green, 33.2 minutes and 234.5 CPU-minutes (over the budget), pytest 642 passed, every row's figure as run CI9's but quadrature's (the window) | b69758c |
+| CI9 | `bash .ci/run` on a clean clone with an empty HOME, on a quiet 8-core machine, 26.5 minutes and 185.8 CPU-minutes: pytest 642 passed, SIGNOFF OPEN on sumloc (28 of 29 rows met, temp_drift pending, faults 3 of 3 caught), SIGNOFF OPEN on quad_div (DRC, LVS, quad_div_skew met, mi_p_track_as_rail caught, ckp_track_as_rail a listed miss), SIGNOFF OPEN on vco_core | 0709765, resized and redrawn quad_div, core A's dummy, re-centred tank, quad benches driven by core B |
 
 ### 6.4 Faults
 
-Four planted faults, each a slip that a designer could make, check that the checks catch
+Five planted faults, each a slip that a designer could make, check that the checks catch
 what they guard. Each is a patch in `tests/faults/` that signoff applies to a copy of the
 project, after which the row or command named must fail where it passes on the design.
-The faults are given in the following table, with their figures from run FA (QL2 for the
-layout fault). Their catch in CI is section 6.6's.
+The faults are given in the following table, with their figures from the runs named.
+Four are caught; ckp_track_as_rail is no longer caught since the quad benches are driven
+by core B itself, and stands as a listed miss in `signoff/pending`.
 
 | fault | slip | caught by | design | with the fault |
 |---|---|---|---|---|
 | pump_tail_mirror | the pump's tail mirror diode drawn 2 µm, the NMOS mirror's width, not 4 µm | loop_bandwidth_temp | 5.67-6.50 MHz at ss, -40 °C (CI3) | 6.83-7.78 MHz at ss, -40 °C (FA2) |
-| quad_q_inverted | quad_div's Q output buffer with its drains the other way round, in schematic and layout alike | quadrature | 0.139 / 0.066 / 0.104 ps | 125.2 / 125.3 / 125.1 ps |
-| drift_restarted | the count window's running difference restarted at every window | `make rtl-tb` | 21 cases pass | ref_step and wake_fallback fail |
-| ckp_track_as_rail | quad_div's ckp track drawn 1.0 µm wide across the clock channel | quad_div_skew | 0.090 / 0.128 / 0.080 ps | -0.717 / -0.417 / -1.092 ps |
+| quad_q_inverted | quad_div's Q output buffer with its drains the other way round, in schematic and layout alike | quadrature | 0.002 / 0.019 / -0.005 ps (CI9) | 124.7 / 124.9 / 125.0 ps (CI9) |
+| drift_restarted | the count window's running difference restarted at every window | `make rtl-tb` | 22 cases pass (CI5) | ref_step and wake_fallback fail, 20 of 22 pass (FA3) |
+| mi_p_track_as_rail | quad_div's mi_p ring track drawn 1.0 µm wide across the ring channel | quad_div_skew | 0.082 / 0.069 / 0.039 ps (QL3) | -0.927 / -0.253 / -0.933 ps (QL3) |
+| ckp_track_as_rail | quad_div's ckp track drawn 1.0 µm wide across the clock channel | quad_div_skew, not caught | 0.082 / 0.069 / 0.039 ps (QL3) | -0.137 / 0.063 / -0.255 ps (QL3) |
 
 The pump fault is caught at ss and -40 °C, where the crossover is highest. On the flat
 reference the corners' own points stay inside loop_bandwidth with it (5.15-6.52 MHz at ss
@@ -939,9 +997,10 @@ tank's swing and stress are largest. The crossings are given in the following ta
 | X4, fast MOS with slow passives | ff | 1.26 V | -40 °C | worst case | 10 |
 | X5, fast and hot | ff | 1.26 V | 125 °C | best case | 12 |
 
-Benches with ideal 10 µA legs take the crossing's legs from the bias run, div_tb is driven
-with half the tank's smallest amplitude a side, and quad_tb takes that amplitude as core
-B's. The loop runs at X1 and X5 as at-points of the ss and ff corners, so it keeps their
+Benches with ideal 10 µA legs take the crossing's legs from the bias run, and div_tb is
+driven with half the tank's smallest amplitude a side. In runs XR and XB3 quad_tb took
+that amplitude as core B's; it now runs its own oscillator and bias block at the
+crossing, on the band that the crossing's coil Q picks. The loop runs at X1 and X5 as at-points of the ss and ff corners, so it keeps their
 supply and amplitude-loop preset. The runs of this section are given in the following
 table.
 
@@ -983,8 +1042,8 @@ figure was not measured and fails.
 The FLL pump current is the lower of its currents at out 0.25 and 0.95 V. Three misses of
 run XR are mended or answered on the present design. The /32 divider with the mirror-load
 converter counts from 7.9 to 8.8 GHz at X1 (run DV2). The dead zone's ramps now mirror the
-flat leg (section 4.6). The drawn quad_div, which every sumloc bench uses, divides at X3
-with 161.9 mV and 0.113 ps. The bias pin stays open. With the blocks' real receiving diodes
+flat leg (section 4.6). The resized quad_div divides at X3 with 203 mV of lane swing on
+the schematic and 204 mV drawn (run QX3). The bias pin stays open. With the blocks' real receiving diodes
 in place of the bias bench's stand-in the highest pin is 0.678 V at X2 and 0.814 V at X3,
 and X5 was not run that way. The detector bench finds no DC operating point at X1 with
 either leg, so refbuf and the detector are not judged there.
@@ -1007,7 +1066,7 @@ at 247, 250 and 253 MHz, and the two values of slips are the lock bench's two ru
 X1 differs from the ss corner's -40 °C point of loop_bandwidth_temp only in coil Q (12
 against 10), and that point crosses over at 5.67-6.50 MHz in CI. The lock bench at X1 stops
 on the operating point of its first fit run, as the detector bench does. The open cases
-stand in `signoff/pending` (`crossing_x3_quad_div`, `crossing_x1_sspd`,
+stand in `signoff/pending` (`crossing_x1_sspd`,
 `crossing_bias_pin`, `lane_slope`, `crossing_loop`), and their causes and runs are in
 `doc/design_notes/crossings.md`.
 
@@ -1030,8 +1089,9 @@ in the following table.
 | sumloc | SIGNOFF FAIL | spec 25 of 26 rows met, faults 3 of 3 caught | quadrature_mismatch |
 | quad_div | SIGNOFF PASS | DRC, LVS, extraction, quad_div_skew, the layout fault caught | none |
 
-The one row refused, quadrature_mismatch, is missed at -2.128 / +2.368 ps at 3σ against
-±2 ps, its best figure. Its attempts are recorded in `doc/design_notes/clock_chain.md`
+The one row refused then, quadrature_mismatch, was missed at -2.128 / +2.368 ps at 3σ
+against ±2 ps. With the resized divider it is met in run CI9 (-1.606 / +1.814 ps); no
+release run was made since. Its attempts are recorded in `doc/design_notes/clock_chain.md`
 (sections 13, 15 and 18: clock references of 0.35 and 0.25 µm, 12 µm clock devices with
 98 fF couplings, 16 µm latch pairs, a clock reference of four times the area). The latch
 loads of 5.8 µm tried for the X3 crossing (section 19) gave -2.02 / +2.41 ps. The stretch row dual_core_gain is printed unmet and
@@ -1047,17 +1107,16 @@ The following were not run, so no figure in this datasheet covers them:
   pushing through the amplitude loop's bias, and core B's own impulse sensitivity (its
   sources are weighted by core A's)
 - the whole clock chain from a cold start (only one pre_buf and one clk_buf were started
-  from en, and the divider's own start from a symmetric state is slow at ss)
-- mismatch of the quadrature chain at ss and ff on the drawn divider (the row's samples are
-  at tt), and the bias block's leg mismatch in the quad bench, which uses ideal 10 µA legs
+  from en, and the divider alone from a balanced ring, run QST)
 - the supply and substrate paths of the sampler's kick
 - the loop at the crossings X2-X4, the spur and noise benches at any crossing, the block
   benches at X1-X4 on the flat reference, bands other than 0 and 31 there, and the present
   /32 converter at X2-X4
-- the quadrature benches with the flat reference's lower swing at ss (they drive the
-  divider with amplitudes read off an earlier oscillator run), and so a check that quad_div
-  divides from core B's 0.43-0.46 V at ss (the lock bench's run 2 holds it but does not
-  judge its division)
+- the quad bench at bands other than the one nearest 8 GHz, so the divider's drive at the
+  band ends (0.353 V at ss, band 31) is judged only by the copies of section 22 of the
+  clock chain's notes (0.40 V)
+- `make quad-contrib` and `make crossings` on the final code (the contributor tables come
+  from the script run directly, run QC, and X3 from section 19's script, run QX3)
 - the vco bench's range and overlap at ss and -40 °C (it stops on KLU's singular-matrix
   warning there), and the crossings of the stress bench
 - the routed logic's GDS through the kit's DRC deck (the detailed router does not check the

@@ -423,6 +423,12 @@ drawn divider gave σ 0.749 ps, -2.13 / +2.37 ps before.
   46e1bf3's extracted netlist in build/extracted; ss and X3 from copies of quad_tb as in
   section 22.
 
+With the quad bench driven by core B (section 20), core A's dummy and the re-centred tank,
+the same thirty seeds give a mean of 0.104 ps and σ 0.570 ps at tt, -1.61 / +1.81 ps
+(run CI9), and at ss and ff -1.21 / +1.53 ps and -1.64 / +1.78 ps (runs QSS and QFF of
+the datasheet). The weakest lane swing over the ss samples is 184 mV, from core B's
+401-445 mV.
+
 ## 24 Divider's start from a balanced ring
 
 The lock bench kicks the ring with 10 fC, because from an exactly balanced start the
