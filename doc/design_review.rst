@@ -5,8 +5,8 @@ Design review
 The plan was reviewed before design (findings R1-R11), again after the first loop
 (R12-R16) and on the landed design (R17-R27). C1-C4 come from the project's own second reading of the plan and the
 specification, C5 and C6 from the runs of the drawn divider and the spur bench, and C7-C12
-from the crossings, the filter's power and the logic's flow, and C13-C14 from the loop at
-the crossings. F1-F4 are the planted faults,
+from the crossings, the filter's power and the logic's flow, C13-C14 from the loop at
+the crossings, and C15 from the wake's bias. F1-F4 are the planted faults,
 each with the check that catches it. Each finding is listed below with the case that fails, its severity, the
 fix, the test or run that covers it and its status.
 
@@ -293,8 +293,8 @@ when a run shows it failing, and pending until the part that it waits for is bui
        their held values, and a C1 step at reconnection 9-12 mV larger than with the gate.
        The hold switch's junction did not discharge C1 (0.34 mV at most).
      - critical
-     - sspd_pump's pulses are gated by hold, so its bias settles in the pump lead and nothing
-       is pumped into the held filter. The model's follower has its fitted current limits
+     - sspd_pump's pulses are gated by hold, so nothing is pumped into the held filter. The
+       model's follower has its fitted current limits
        (2.3-4.9 µA), output resistance and output range, and its pump gate reads hold.
        relock is the worst of eight wakes, the divider's and oscillator's phases each
        drawn once in every eighth of their cycle, in one model run.
@@ -477,6 +477,13 @@ when a run shows it failing, and pending until the part that it waits for is bui
      - None yet; the sampler's replica needs headroom at X1 (C9).
      - ``doc/design_notes/crossings.md``.
      - open (``crossing_x1_sspd``)
+   * - C15
+     - The wake figures assume ideal bias legs.
+     - After a wake the bias block's gate lines settle more slowly.
+     - major
+     - Datasheet sections 4.3, 5.4, 5.7 and 6.1 narrowed.
+     - None (datasheet, section 7).
+     - open (whole IP through a wake not run)
    * - F1
      - The pump's tail mirror diode drawn at the NMOS mirror's width (2 µm, not 4 µm).
      - Each pump tail carries 100 µA, and the loop's crossover at ss moves to 6.49-7.94 MHz

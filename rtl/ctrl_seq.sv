@@ -74,8 +74,8 @@ module ctrl_seq (
   //---- fixed waits, clk_ctrl cycles ------------------------------------------
   localparam logic [11:0] BIAS_CYCLES = 12'd16;
   localparam logic [11:0] GAP         = 12'd4;    // band or divider change to first count
-  // en_pump leads the FLL turn-off by 8 cycles (126 ns at 63.25 MHz) because
-  // the pump's bias needs about 60 ns to settle.
+  // en_pump leads the FLL turn-off by 8 cycles (126 ns at 63.25 MHz) so that
+  // the pump's bias can settle before the FLL stops.
   localparam logic [11:0] PUMP_LEAD   = 12'd8;
   // The search can end one band early and the final choice can keep that band,
   // so a window narrowed from one side can need two FLL moves to reach its band.

@@ -228,7 +228,7 @@ module tb_ctrl;
     $display("wake: hold %0d at en_pump's rise, hold falls %0.1f ns later, first pulse %0.3f ns after the fall",
              pump_held, hold_off_ns - pump_on_ns, fire_ns - hold_off_ns);
     check(pump_held, "wake: en_pump rises while the filter is held");
-    check(hold_off_ns - pump_on_ns >= PUMP_LEAD_NS, "wake: the pump's bias settles 60 ns or more in hold");
+    check(hold_off_ns - pump_on_ns >= PUMP_LEAD_NS, "wake: en_pump leads the fall of hold by 60 ns or more");
     check(fire_ns >= 0.0 && fire_ns - hold_off_ns >= 0.0 && fire_ns - hold_off_ns < 0.01,
           "wake: no pulse until hold falls, pulses from its fall");
     check(seen && on_target(), "relock after the wake");

@@ -265,9 +265,12 @@ given in section 6.1. The oscillator's other figures are given in the following 
 | bands whose window range meets 7.904-8.096 GHz | 9-17 | 4-11 | 15-24 | VK |
 | chord Kvco over vtune 0.4-0.8 V | 174.5-191.9 MHz/V | 169.8-186.5 MHz/V | 178.0-195.9 MHz/V | VK |
 | largest local Kvco deviation from the chord | 5.1 % | 9.0 % | 7.5 % | VK |
-| start from standby, 90 % amplitude | 136 ns | 169 ns | 107 ns | V2 |
-| start from standby, within 1 MHz (earlier loads) | 166 ns | 206 ns | 128 ns | VS |
+| start with ideal 10 µA legs, 90 % amplitude | 136 ns | 169 ns | 107 ns | V2 |
+| start with ideal 10 µA legs, within 1 MHz (earlier loads) | 166 ns | 206 ns | 128 ns | VS |
 | peak stress during the wake | 1.488 V | 1.356 V | 1.607 V | V2 |
+
+In the IP the cores' legs come from the bias block, whose gate lines settle more slowly
+after a wake, so the oscillator starts later than these figures.
 
 The bank is monotonic at every corner. The amplitude loops take the flat legs, so the
 amplitude holds over temperature within about 0.05 V at every corner (runs VT2 and CI9,
@@ -711,8 +714,8 @@ ends.
 
 ### 5.4 Handoff and lock
 
-At handoff en_pump rises 8 cycles (126-130 ns) before en_fll falls, because the pump's bias
-needs about 60 ns to settle. The FLL stays off from then on. Lock is asserted after two
+At handoff en_pump rises 8 cycles (126-130 ns) before en_fll falls, so that the pump's bias
+can settle before the FLL stops. The FLL stays off from then on. Lock is asserted after two
 exact lock windows with the running difference inside one count. The running difference
 compares the sampled d64 count with two counts a cycle from the first lock window on, and is
 not restarted until lock is lost.
@@ -752,11 +755,12 @@ budget at 125 °C over 100 µs, reconnection step included, is 16 mV (4 MHz).
 
 The blocks are enabled with hold still high. After the wake time (8 cycles, 144 ns with the
 edge that acts on the timer) en_pump rises, and 144 ns later hold falls and the divider is
-released, at whatever phase. The pump's bias settles in that pump lead while hold keeps its
-pulses off the filter (section 4.5). The FLL stays
-off, because an armed FLL would drag the loop away from the divider's random phase, so the
-SSPD relocks alone and the count decides lock as in 5.4. A failed relock goes through the
-re-armed FLL and then the search. A wake with no calibrated band runs the search.
+released, at whatever phase. The pump's bias is still settling when hold falls, because the
+clock group's gate line joins the same bias line at the wake. Until then hold keeps the
+pump's pulses off the filter (section 4.5). The FLL stays off, because an armed FLL would
+drag the loop away from the divider's random phase, so the SSPD relocks alone and the count
+decides lock as in 5.4. A failed relock goes through the re-armed FLL and then the search.
+A wake with no calibrated band runs the search.
 
 ## 6 Results
 
@@ -811,7 +815,9 @@ The units are those of the limit. cold_lock and both bandwidth rows span the ref
 247, 250 and 253 MHz, and relock is run at each corner's process and supply at 125 °C,
 as the worst of eight wakes in one model run (after a cold lock, eight cycles of 100 µs of
 standby and 6 µs awake, the divider's and the oscillator's phases at wake each drawn once
-in every eighth of their cycle from a fixed seed). At
+in every eighth of their cycle from a fixed seed). relock is the model's, whose oscillator
+and pumps start on ideal bias legs. It leaves out the bias block's slower settling after a
+wake, so it understates the IP's relock time. At
 the corners' own points the crossover is read at the band that the model's cold lock
 reaches; at an at-point it is read at every band that the calibration's rule can pick on
 the fitted tank, where a count window may read either way, and the row takes the one
@@ -1123,6 +1129,7 @@ The following were not run, so no figure in this datasheet covers them:
   tech LEF's via enclosure rules)
 - mismatch of the bias legs, follower, comparators, dead zone and detector, and between the
   two cores
+- the whole IP on transistors through a wake
 - the wake bench with the oscillator core itself (a source that follows the start fit
   stands for it) and with the ungated pump at ss and ff
 - the comparators' response time, and the window comparators' settling after hold falls on

@@ -14,8 +14,8 @@ hand and are not committed. They are listed below.
 ## 1 The model's pump fired in hold
 
 The sampling pump passes its pulses only while hold is low (`ip/sspd_pump.sp`), so on
-transistors the pump, enabled at wake ahead of the hold's release, settles its bias and
-moves no charge. The model's pump gate read en_pump, en_sspd and en_ref alone, so in that
+transistors the pump, enabled at wake ahead of the hold's release, moves no charge until
+hold falls. The model's pump gate read en_pump, en_sspd and en_ref alone, so in that
 interval it pumped into the held filter.
 
 - Cause: the model's gate predated the gating in the circuit.
