@@ -136,8 +136,8 @@ lies nearest mid-vtune is not found as such. A lock point inside the window is a
 ### 4.4 Handoff and lock
 
 At handoff en_pump rises 8 clk_ctrl cycles (126-130 ns) before en_fll falls, so that the
-pump's bias can settle before the FLL stops. The FLL stays off from then on. SETTLE asserts lock
-after two exact lock windows with the running difference inside its tolerance.
+pump's bias can settle before the FLL stops. The FLL stays off from then on. SETTLE asserts
+lock after two exact lock windows with the running difference inside its tolerance.
 
 Two windows cannot see a frequency error below about 0.78 % (one count in 128). The
 running difference clears such a lock once it reaches two counts, which takes up to 4.8 µs
@@ -168,12 +168,13 @@ search then restarts. The watchdog needs d64, so it cannot act in standby.
 A high standby pin or control bit turns off the VCO, detector, pumps, dividers, reference
 outputs and clock chain, asserts hold and rst_div, and keeps en_lpf high for the follower.
 The band is held. At wake the blocks are enabled with hold still high. After the wake time
-en_pump rises, and 9 cycles later (the pump lead of 8 and the edge that acts on it) hold falls and the divider is released, at whatever
-phase. The pump's bias is still settling when hold falls, because the clock group's gate
-line joins the same bias line at the wake. The pump's pulses are gated by hold in sspd_pump,
-so nothing is pumped into the filter while it is held. The FLL stays off and the sequencer enters SETTLE, so the SSPD relocks alone and the
-count decides lock. A failed relock goes through REARM and then the search. A wake with no
-calibrated band (standby requested before the first lock) runs the search.
+en_pump rises, and 9 cycles later (the pump lead of 8 and the edge that acts on it) hold
+falls and the divider is released, at whatever phase. The pump's bias is still settling
+when hold falls, because the clock group's gate line joins the same bias line at the wake.
+The pump's pulses are gated by hold in sspd_pump, so nothing is pumped into the filter
+while it is held. The FLL stays off and the sequencer enters SETTLE, so the SSPD relocks
+alone and the count decides lock. A failed relock goes through REARM and then the search. A
+wake with no calibrated band (standby requested before the first lock) runs the search.
 
 ## 5 Registers
 
